@@ -1,0 +1,11 @@
+# iprssi_tile: `make` builds, signs off and writes the datasheet; `make test` runs every gate.
+# The kit must be at $PDK_ROOT (sky130A); Magic comes with the machine.
+SHELL := /bin/bash
+TOP   := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+BUILD := $(TOP)/build
+PDK   ?= sky130A
+export PDK
+NPROC := $(shell nproc 2>/dev/null || echo 2)
+
+.DEFAULT_GOAL := all
+include $(sort $(wildcard $(TOP)/mk/*.mk))

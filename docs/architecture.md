@@ -1,0 +1,117 @@
+# lvga: architecture, cells and interfaces
+
+This note fixes what every view of the `lvga` block shares: the cells, their pins and devices, where files live and
+how results travel. The reasons behind the numbers are in `docs/hand-analysis.md`; the limits are in `spec/spec.tsv`.
+
+## How reference 000 maps onto our cells
+
+Reference 000 builds the log VGA from an R-2R ladder whose taps feed segment input pairs of one two-stage amplifier
+with fixed feedback (1+R2/R1); a current conveyor gives the tail current to the pair whose tap is selected by Vc.
+
+- **One amplifier, many input pairs.** Every segment pair is the same nfet differential pair: the *tap* gate is the
+  amplifier's non-inverting input, the *fb* gate the inverting one. All pairs share the first-stage pfet mirror load
+  (`fs_load`): drains on `d1` (diode side, fb transistor) and `out` (output side, tap transistor). The pair that holds
+  the tail current sets which tap the loop copies to the output; two pairs sharing current interpolate.
+- **Pseudo-differential.** One `lvga` is one single-ended half. The differential VGA of a channel (I or Q) is two
+  identical halves, one on each input line (inp, inn), that share Vc and the VR ladder; the two half outputs form the
+  differential signal for the squarer. No common-mode feedback between the halves is needed because each half is
+  closed on itself by its own R2/R1 feedback (a later issue); here the fb gates are held at the input common mode.
+- **Conveyor by current mirroring.** A conveyor stage is a pfet pair comparing Vc with VRk; its two drain currents
+  flow into nfet diodes inside the segment pairs (`bn` pins), which mirror them x2 into the pairs' tails. The
+  mirror decouples the headroom of the signal pairs from the comparator (at 1.8 V, with pfet |Vth| about 1 V, a
+  three-high nfet stack under the pfet load does not fit: see the hand analysis). Vc high selects the full tap t0
+  (highest gain), Vc low the attenuated taps, as in reference 000.
+
+## The R-2R ladder and its return
+
+Taps t0..t(N-1), t0 = vin (no attenuation), tk = vin / 2^k. Every resistor is the same unit strip
+(res_high_po_0p69, L = 10 um, about 5.2 kOhm): R is one strip, 2R two strips in series, so the ratio rests on
+matching identical strips, not on end effects. `ladder_unit` k (k = 0..N-2) is one section: series R from tk to
+t(k+1) and the shunt 2R from t(k+1) to `vcm`. The last unit (k = N-1) terminates the ladder: its 2R leg is the 2R
+terminator at t(N-1) and its series strip is a dummy with both ends on t(N-1). So the tiler places N units for N
+taps and t(N-1) sees R to vcm, as the R-2R rule needs.
+
+The shunt legs return to **vcm**, the input common mode (0.9 V), not to ground: every tap then sits at vcm at DC,
+which is where the nfet pairs have headroom (source about 0.3 V above the tail's Vds,sat, drain about 0.55 V).
+
+## Cells, pins (in this order) and devices
+
+Sizes are totals: W is the sum over fingers (Magic's generator takes w per finger = W/nf). Body of every nfet and
+of every res_high_po is `vss`; body of every pfet is `vdd`. Names of devices are fixed (faults and LVS use them).
+
+### ladder_unit: `a b vcm vss`
+| dev | type | pins (r0 r1 body) | W | L |
+|---|---|---|---|---|
+| XRs  | sky130_fd_pr__res_high_po_0p69 | a b vss | 0.69 | 10 |
+| XRp1 | sky130_fd_pr__res_high_po_0p69 | b m vss | 0.69 | 10 |
+| XRp2 | sky130_fd_pr__res_high_po_0p69 | m vcm vss | 0.69 | 10 |
+
+### seg_pair: `tap fb d1 d2 bn vss`
+| dev | type | pins (d g s b) | W | L | nf |
+|---|---|---|---|---|---|
+| XM1 | nfet_01v8 | d1 fb s vss | 10 | 0.5 | 2 |
+| XM2 | nfet_01v8 | d2 tap s vss | 10 | 0.5 | 2 |
+| XMT | nfet_01v8 | s bn vss vss | 8 | 1 | 2 |
+| XMD | nfet_01v8 | bn bn vss vss | 4 | 1 | 1 |
+
+### conv_stage: `vc vr oa ob vbp vdd`
+| dev | type | pins (d g s b) | W | L | nf |
+|---|---|---|---|---|---|
+| XMT | pfet_01v8 | tail vbp vdd vdd | 24 | 2 | 4 |
+| XMA | pfet_01v8 | oa vr tail vdd | 32 | 0.5 | 4 |
+| XMB | pfet_01v8 | ob vc tail vdd | 32 | 0.5 | 4 |
+
+`oa` (VR side) carries the current when Vc > VRk: it feeds the pair on the *less* attenuated tap.
+
+### fs_load: `d1 d2 vbp vdd`
+| dev | type | pins (d g s b) | W | L | nf |
+|---|---|---|---|---|---|
+| XML1 | pfet_01v8 | d1 d1 vdd vdd | 8 | 1 | 2 |
+| XML2 | pfet_01v8 | d2 d1 vdd vdd | 8 | 1 | 2 |
+| XMB  | pfet_01v8 | vbp vbp vdd vdd | 12 | 2 | 2 |
+
+XMB is the bias diode: the bench (later the tile's bias block) sinks Ibias = 10 uA from `vbp`.
+
+### lvga_n2 (tiled by `cells/lvga/lvga.tcl` with N = 2): `vdd vss vin vcm fb vc vr0 vbp out`
+```
+XU0 vin t1 vcm vss ladder_unit        ; section: t1 = vin/2
+XU1 t1 t1 vcm vss ladder_unit         ; terminator: 2R at t1, series strip a dummy on t1
+XP0 vin fb d1 out bn0 vss seg_pair    ; full tap t0 = vin
+XP1 t1  fb d1 out bn1 vss seg_pair    ; tap t1
+XC0 vc vr0 bn0 bn1 vbp vdd conv_stage ; Vc > VR0 -> current to XP0
+XL  d1 out vbp vdd fs_load
+```
+For general N: pins `vdd vss vin vcm fb vc vr0 .. vr(N-2) vbp out`; units XU0..XU(N-1), pairs XP0..XP(N-1),
+stages XC0..XC(N-2). (For N > 2 the conveyor stages cascade; the N = 2 form has one stage.)
+
+## Files and ownership
+
+| what | where |
+|---|---|
+| spec table, corners, bench conditions | `spec/spec.tsv`, `spec/corners.tsv`, `spec/conditions.tsv` |
+| one folder per cell | `cells/<cell>/<cell>.{sch,sym,spice,tcl}`; `cells/lvga/` holds the tiler `lvga.tcl` and `lvga_n2.{sch,sym,spice}` |
+| Tcl library of the flow | `flow/*.tcl` (spec reading, corners, bench driver, verdicts, datasheet) |
+| sign-off drivers | `flow/` (magic DRC, KLayout DRC, LVS, PEX, guard check) |
+| benches | `benches/tb_lvga_<analysis>.spice` (+ driver code in `flow/`) |
+| make fragments | `mk/<area>.mk`, included by the top `Makefile` |
+| built things | `build/` (never committed): `build/mag`, `build/gds`, `build/netlist`, `build/ext`, `build/pex`, `build/runs/<view>/<bench>/<corner>/`, `build/results/<view>/<bench>/<corner>.txt`, `build/reports` |
+| tests | `tests/run.tcl`, inputs written by us in `tests/cases/`, taken from elsewhere in `tests/fixtures/` |
+
+## Result files
+
+One small text file per bench run: `build/results/<view>/<bench>/<corner>.txt`, one `key value` pair per line.
+Every file starts with what the run used, so a test can compare it with the spec tables:
+```
+bench tb_lvga_ac
+view sch
+corner tt
+fet tt
+rc tt
+temp 27
+vdd 1.80
+seed 20261216        (0 when the run has no random part)
+netlist build/netlist/lvga_n2.spice
+```
+then the measured figures under the `measure` names of `spec/spec.tsv` (plain SI-scaled numbers in the row's unit,
+e.g. `step_db 6.01`, `idd_ua 63.2`), then any extra figures the datasheet shows. A figure that could not be measured
+is written as `nan` and fails its row.

@@ -1,0 +1,137 @@
+# Hand analysis: lvga, the log-VGA input stage (N = 2 form)
+
+A designer's note written before the benches. Every derived row of `spec/spec.tsv` takes its limit from here; the
+benches then check the numbers. Device figures are read from the kit's models (tt, 27 C) unless said otherwise;
+cells, pins and sizes are in `docs/architecture.md`.
+
+## 1. Devices at 1.8 V
+
+| quantity | value | source |
+|---|---|---|
+| nfet_01v8 Vth, L = 0.5 um | 0.62 V | op point, Vds = 0.9 V |
+| pfet_01v8 \|Vth\|, L = 0.5 um | 0.99 V | op point |
+| nfet gm/Id, W/L = 20 | 34 /V weak inversion, 20 /V at 11 uA, 10 /V at 95 uA | dc sweep |
+| res_high_po_0p69, L = 10 um | 5.2 kOhm (about 360 Ohm/sq with the heads) | op point |
+| Vth mismatch (kit) | nfet 3.36 mV*um / sqrt(WL), pfet 5.86 mV*um / sqrt(WL) | models_global |
+| res_high_po mismatch (kit) | 2.06 % * um / sqrt(WL) | models_global |
+
+The pfet's |Vth| near 1 V is the fact that shapes everything below: at 1.8 V (1.62 V at the low corner) a pfet
+diode leaves only 0.5-0.6 V under it.
+
+## 2. The ladder
+
+Taps t0 = vin, t1 = vin/2. Every resistor is one unit strip R (0.69 x 10 um); 2R is two strips in series. The
+section feeds t1 through R; t1 has the section's 2R and the terminator's 2R to vcm, that is R, so
+t1/vin = R/(R+R) = 1/2 = **-6.02 dB per tap**, whatever the sheet resistance and its corner, because all strips move
+together. Input resistance 2R = 10.4 kOhm; its thermal noise at t1 (R/2 source) is 6.6 nV/sqrt(Hz), negligible
+against millivolt tones.
+
+**Return of the shunt legs: vcm** (0.9 V), not ground. Then every tap rests at vcm at DC and the pairs' gates see
+the common mode for which section 3 leaves headroom; the ladder carries no DC current, so the input source sets
+the common mode and the ladder adds no offset. (A return to ground would put t1 at vin/2 in DC as well and starve
+its pair.)
+
+Mismatch of the tap ratio: sigma(R)/R = 2.06 %/sqrt(0.69 * 10) = 0.78 % per strip. t1/vin = Rp/(Rs+Rp) with Rs one
+strip and Rp four strips (2R || 2R), so sigma(ratio)/ratio = 0.5 * sqrt(0.78^2 + 0.39^2) % = 0.44 % = **0.04 dB**.
+
+## 3. Headroom and the choice of a mirrored conveyor
+
+Node voltages at tt, with vcm = 0.9 V and 35 uA in the active pair (17 uA per side):
+
+- load diode (XML1, W/L = 8): Vsg = 1.24 V, so d1 = out = 0.56 V;
+- pair (W/L = 20, moderate inversion): Vgs = 0.61 V, source s = 0.29 V;
+- tail (XMT, W/L = 8, 35 uA): Vds,sat = sqrt(2 Id / (k'n W/L)) = 0.18 V < 0.29 V: saturated;
+- pair drain: 0.56 V >= Vg - Vth = 0.9 - 0.65 = 0.25 V: saturated with 0.3 V to spare.
+
+Reference 000 stacks the conveyor's comparator under the segment pair. Here that would put a third nfet (about
+0.25 V with its own Vds,sat plus the swing of its gate) between s = 0.29 V and ground: it does not fit at 1.62 V.
+So the conveyor is **mirrored**: a pfet pair (Vc against VR0) with its own tail splits its current into two nfet
+diodes (XMD, one in each segment pair), which mirror it x2 into the pairs' tails. The signal path keeps two nfets
+under the load, and the comparator sits in the upper part of the supply where its pfet gates want to be.
+
+Conveyor headroom: the tail node of the pfet pair sits at min(Vc, VR0) + Vsg (Vsg = 1.05-1.1 V, weak inversion, W/L
+= 64); its tail source (W/L = 12, 20 uA) needs Vsd,sat = 0.24 V, so min(Vc, VR0) <= 1.8 - 0.24 - 1.1 = 0.46 V:
+**VR0 = 0.35 V**. Vc above VR0 only turns its own transistor off harder, so Vc may rise to the rail.
+
+## 4. Steering, transition width and interpolation
+
+In weak inversion the pfet pair splits its current as I_A / I_B = exp((Vc - VR0) / (n Ut)), n = 1.4, Ut = 25.9 mV:
+10-90 % of the current moves over 2 n Ut ln 9 = 0.16 V, 99 % is reached at |Vc - VR0| = n Ut ln 99 = 0.17 V. The
+benches' extremes are VR0 -+ 0.35 V (Vc = 0 and 0.7 V), twice that, so the idle pair keeps < 0.5 % of the current
+(the moderate-inversion tail of the curve, seen as 60 nA of 34 uA at tt), which costs < 0.03 dB of step.
+
+Between the extremes both pairs conduct. In the closed-loop VGA the loop forces fb to the gm-weighted mean of the
+taps, gain = (1+R2/R1) (w0 + w1/2) with w_k = gm_k / (gm0 + gm1): monotonic in Vc by construction. In the open-loop
+benches of this issue (fb held at vcm) the first stage gives gm0 * 1 + gm1 * 1/2 at the same output resistance. That
+is monotonic only if moving current from pair 1 to pair 0 never lowers it: d gm / d I of the full pair must stay
+above half of that of the nearly-off pair. The nearly-off pair is in weak inversion, d gm/d I = 1/(n Ut); in the
+EKV model d gm/d I = 1/(n Ut sqrt(1 + 4 IC)), so the condition is **IC <= 0.75** at full tail current. With
+W/L = 20 and 17 uA per side, IC = 0.3: monotonic with margin (a strong-inversion pair, IC >> 1, would give a bump
+in the gain curve near the ends of the transition).
+
+Interpolation for the full VGA (N = 6 or 7): each conveyor stage gives an S-shaped 6.02 dB transition in dB about
+its VRk. With the VR spacing equal to the 10-90 % width (0.16 V) consecutive S-curves join into a line with a small
+ripple; a spacing much larger than the width leaves a staircase (up to +-3 dB of error), much smaller merges the
+transitions and compresses the range. Six stages at 0.16 V need about 1 V of Vc, more than the 0-0.46 V that one
+pfet pair type allows: the full VGA will need degenerated (wider) stages or a complementary nfet set for the upper
+references, as reference 000's "stacked, mirrored" conveyor does. That choice belongs to the N = 7 issue; the cells
+here keep the tail node as a pin so stages can cascade.
+
+**Limit, lvga_lindev <= 0.75 dB**: the N = 2 transition's departure from the straight line between its 10 % and 90 %
+points must stay within half of the brief's +-1.5 dB conformance band, the other half left to the tap ratios and the
+joining of neighbouring transitions. A logistic transition of 6.02 dB departs from that chord by about 0.3-0.5 dB.
+
+**Limit, lvga_mono = 0 falling steps** in a 10 mV sweep (falls smaller than 0.01 dB are numerical noise).
+
+## 5. Gain step between the Vc extremes
+
+Nominal: exactly the tap ratio, **6.02 dB**, because the same tail current and the same load serve whichever pair is
+on. Errors, worst case over the spec corners:
+
+| cause | size |
+|---|---|
+| tail current differs between the two states: the pfet tail node moves by 0.35 V (Vc = 0 vs VR0), through the tail's output resistance (L = 2 um) | <= 2 % in I, <= 0.1 dB in gm |
+| residual current of the idle pair (section 4) | <= 0.03 dB |
+| tap ratio, systematic (identical strips) | 0 |
+| output resistance and out DC level, same in both states | < 0.02 dB |
+
+**Limit, lvga_step: 6.02 dB +- 0.3 dB = 5.72 .. 6.32 dB** (twice the worst sum, so the extracted layout and the
+skewed corners keep margin). A step of the wrong sign (sense swapped) or of 12 dB (a factor of 2) is far outside.
+
+Mismatch (Monte Carlo) of the step: the two pairs' tail mirrors are separate (XMD/XMT of each pair): sigma(dVth) of
+one mirror = 3.36 mV * sqrt(1/4 + 1/8) = 2.1 mV, times gm/Id = 8 /V of the mirror = 1.7 % in current; between two
+pairs 2.4 %; gm goes as I^0.6 in moderate inversion: 1.4 % = 0.12 dB; with the ladder's 0.04 dB, **sigma about
+0.13 dB**. In the closed loop the gm part disappears (feedback sets the gain), leaving 0.04 dB. **Limit,
+lvga_step_sigma <= 0.25 dB**: three sigma (0.75 dB) stay within half of the +-1.5 dB conformance band.
+
+## 6. Offset
+
+Input-referred offset of the active pair with its load: pair sigma = sqrt(2) * 3.36 mV / sqrt(10 * 0.5) = 2.1 mV;
+load mirror sigma = sqrt(2) * 5.86 mV / sqrt(8 * 1) = 2.9 mV, referred to the input by gm_p/gm_n = 170/340 = 0.5:
+1.5 mV. **Sigma about 2.6 mV.** What it costs: in the closed-loop VGA (1+R2/R1 about 4, fixed with the core) a 3 sigma
+offset gives about 31 mV of DC at the half's output; against the 300 mV amplitude the loop holds at the squarer, the
+power error is 10 log10(1 + 2 (31/300)^2) = 0.09 dB. **Limit, lvga_vos sigma <= 4 mV** (about 1.5 x the estimate;
+at 4 mV the error is still only 0.2 dB).
+
+## 7. Bandwidth and current
+
+Bias: Ibias = 10 uA into the pfet diode XMB (W/L = 6); the conveyor tail XMT (W/L = 12) gives 20 uA; each segment
+pair's mirror (XMD W/L = 4, XMT W/L = 8) doubles it to 40 uA. **Supply current 10 + 20 + 40 = 70 uA** ideal; the
+mirrors' Vds differ (the tail at 0.3 V against its diode at 0.8 V), so expect 10-15 % less. **Limit, lvga_idd
+52 .. 88 uA** (-25 % / +25 %): a current outside it means a broken mirror or bias, in either direction. The tile
+budget (2 mA) holds four such halves at N = 7 (about 4 x 7/2 x 60 uA) with room for the second stages, squarer and
+comparator.
+
+First-stage bandwidth, fb held: one pole at out. The open-loop gain at t0 is gm R_out = 75 (37.5 dB) with
+gm = 340 uS, so R_out = 220 kOhm; the first sizing gave 5.5 MHz with 100 fF on out, so the node adds about 30 fF of
+its own. With cload = 50 fF (the second stage's input): f_3dB = 1/(2 pi 220 kOhm 80 fF) = **about 9 MHz**.
+What the VGA needs: the 1 MHz tone must pass with < 0.25 dB of droop, so a single pole must sit at >= 4 MHz
+(10 log10(1 + (1/4)^2) = 0.26 dB); the closed loop only widens the band (GBW / (1+R2/R1) > f_3dB open-loop).
+**Limit, lvga_bw >= 5 MHz** with 50 fF, at the worse of the two Vc states.
+
+## 8. Cross-check
+
+The gain step is measured twice: small-signal AC at 10 kHz (tb_lvga_ac) and the amplitude of a 1 MHz, 1 mV
+transient tone at the two Vc extremes (tb_lvga_tran). They must agree within **+-0.2 dB**: the tone sits well
+below the pole (0.17 dB droop at 5 MHz, the same in both states), so any larger difference is a bench error, a
+factor of 2 (6 dB), a swapped sense (12 dB) or a min taken for a max.
