@@ -1,0 +1,148 @@
+# datasheet.tcl: writes docs/datasheet.md, the committed short report (make datasheet; part of make).
+# Run:  tclsh flow/datasheet.tcl ?-o FILE? ?-results DIR?
+# Every spec row: limit in force, the brief's figure (and the revision with its reason), min / typ (tt) / max over
+# the row's corners for sch and pex side by side, worst margin to the limit, and pass / fail / unmet; then the
+# corners and the Monte Carlo seed and runs. No dates and no host paths: a re-run without change gives the same file.
+source [file join [file dirname [info script]] unmet.tcl]
+
+namespace eval datasheet {}
+
+proc datasheet::num {v} {
+    if {![verdict::is_number $v]} { return $v }
+    return [format %.4g $v]
+}
+
+proc datasheet::cell {text} { return [string map {| \\|} $text] }
+
+# "min / typ / max" of one view over the row's corners (typ = tt); '-' where nothing was measured.
+proc datasheet::spread {checks view} {
+    set values {}
+    set typ -
+    foreach c $checks {
+        if {[dict get $c view] ne $view || ![verdict::is_number [dict get $c value]]} continue
+        lappend values [dict get $c value]
+        if {[dict get $c corner] eq "tt"} { set typ [num [dict get $c value]] }
+    }
+    if {![llength $values]} { return "-" }
+    set values [lsort -real $values]
+    return "[num [lindex $values 0]] / $typ / [num [lindex $values end]]"
+}
+
+# Worst distance to the limit in force over every measured (view, corner); negative = outside the limit.
+proc datasheet::margin {row checks} {
+    set worst ""
+    foreach c $checks {
+        set v [dict get $c value]
+        if {![verdict::is_number $v]} continue
+        foreach {bound sign} [list [dict get $row lo] 1 [dict get $row hi] -1] {
+            if {$bound eq ""} continue
+            set m [expr {$sign * ($v - $bound)}]
+            if {$worst eq "" || $m < $worst} { set worst $m }
+        }
+    }
+    if {$worst eq ""} { return "-" }
+    return "[format %.3g $worst] [dict get $row unit]"
+}
+
+proc datasheet::status {row checks} {
+    set kind [dict get $row kind]
+    if {![verdict::has_bench $row]} { return [expr {$kind eq "stretch" ? "not measured" : "unmet (no bench)"}] }
+    set out 0
+    set missing 0
+    foreach c $checks {
+        if {[dict get $c status] eq "PASS"} continue
+        if {[verdict::is_number [dict get $c value]]} { incr out } else { incr missing }
+    }
+    set ok [expr {$out + $missing == 0}]
+    if {$kind eq "stretch"} { return [expr {$ok ? "met" : "not met"}] }
+    if {$ok} { return "pass ([llength $checks] of [llength $checks])" }
+    set why {}
+    if {$out} { lappend why "$out of [llength $checks] failing" }
+    if {$missing} { lappend why "$missing of [llength $checks] not measured" }
+    return "fail (unmet): [join $why {, }]"
+}
+
+proc datasheet::text {dir} {
+    set rows [spec::rows]
+    set out {}
+    lappend out "# iprssi_tile datasheet" ""
+    lappend out "Closed-loop RSSI power detector tile (SKY130) after reference 000. This release signs off the log-VGA\
+        input stage \`lvga\` at N = 2. Written by \`make datasheet\` (flow/datasheet.tcl) from spec/spec.tsv and the\
+        result files under build/results/; do not edit by hand." ""
+    lappend out "Unmet figures: [llength [unmet::rows $dir]] (the list with reasons: \`make unmet\`)." ""
+    lappend out "## Figures" ""
+    lappend out "Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: xschem netlist;\
+        pex: RC-extracted layout; n/a: the row is not judged on that view. Margin: worst distance to the limit in\
+        force over every measured view and corner (negative: outside). Stretch rows are goals, not gates." ""
+    lappend out "| id | kind | figure | unit | limit | brief | revised (reason) | sch min / typ / max |\
+        pex min / typ / max | margin | status |"
+    lappend out "|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach row $rows {
+        set unit [dict get $row unit]
+        set checks [expr {[verdict::has_bench $row] ? [verdict::row_checks $row {} $dir] : {}}]
+        set revised -
+        if {[dict get $row rev_min] ne "" || [dict get $row rev_max] ne ""} {
+            set revised "[verdict::limit_text [dict get $row lo] [dict get $row hi] {}]([dict get $row reason])"
+        }
+        set cols [list [dict get $row id] [dict get $row kind] [dict get $row figure] $unit \
+            [verdict::limit_text [dict get $row lo] [dict get $row hi] {}] \
+            [verdict::limit_text [dict get $row brief_min] [dict get $row brief_max] {}] $revised]
+        foreach view {sch pex} {
+            lappend cols [expr {$view in [spec::row_views $row] ? [spread $checks $view] : "n/a"}]
+        }
+        lappend cols [margin $row $checks] [status $row $checks]
+        set cells {}
+        foreach c $cols { lappend cells [cell [string trim $c]] }
+        lappend out "| [join $cells { | }] |"
+    }
+    lappend out "" "## Corners" "" "From spec/corners.tsv (rc: res_high_po letter, then cap_mim letter)." ""
+    lappend out "| id | fet | rc | temp (C) | vdd (V) | note |" "|---|---|---|---|---|---|"
+    foreach c [spec::corners] {
+        lappend out "| [join [lmap k {id fet rc temp vdd note} {cell [dict get $c $k]}] { | }] |"
+    }
+    lappend out "" "## Monte Carlo" ""
+    lappend out "Set in spec/conditions.tsv: seed [spec::cond mc_seed], [spec::cond mc_runs] runs in make test." ""
+    set seen {}
+    foreach row $rows {
+        set bench [dict get $row bench]
+        if {![string match *_mc* $bench] || $bench in $seen} continue
+        lappend seen $bench
+        foreach view [spec::row_views $row] {
+            foreach corner [spec::row_corners $row] {
+                set path [verdict::result_path $view $bench $corner $dir]
+                if {![file exists $path]} {
+                    lappend out "- $bench, $view, $corner: no result file"
+                    continue
+                }
+                set res [spec::read_result $path]
+                set seed [verdict::field $res seed -]
+                set runs [verdict::field $res runs -]
+                lappend out "- $bench, $view, $corner: seed $seed, runs $runs"
+            }
+        }
+    }
+    return [join $out \n]\n
+}
+
+proc datasheet::main {argv} {
+    set file [file join $::spec::top docs datasheet.md]
+    set dir ""
+    foreach {opt val} $argv {
+        switch -- $opt {
+            -o       { set file $val }
+            -results { set dir $val }
+            default  { puts stderr "usage: datasheet.tcl ?-o FILE? ?-results DIR?"; exit 2 }
+        }
+    }
+    set text [text $dir]
+    file mkdir [file dirname $file]
+    set fh [open $file w]
+    fconfigure $fh -translation lf
+    puts -nonewline $fh $text
+    close $fh
+    puts "datasheet: wrote [verdict::show_path $file]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    datasheet::main $argv
+}

@@ -1,0 +1,49 @@
+# Magic full DRC of one cell: drc(full) style, check, catchup (without catchup the count reads 0), then the count
+# summed over every cell of the hierarchy (drc listall count total), so an error inside a subcell counts too.
+#   tclsh flow/drc_magic.tcl [-mag build/mag] [-report build/reports/drc_magic_CELL.txt] CELL
+# prints `VERDICT drc_magic CELL PASS|FAIL count=N`, exits 1 on FAIL. Sourced by faults.tcl for drc_magic::run.
+source [file join [file dirname [info script]] signoff_lib.tcl]
+
+namespace eval drc_magic {}
+
+# Returns {ok count}; the report lists every rule hit with its boxes in um.
+proc drc_magic::run {cell magdir report} {
+    set work [signoff::path build signoff drc_magic $cell]
+    set lines {}
+    if {[catch {
+        set mag [file normalize [file join $magdir $cell.mag]]
+        if {![file exists $mag]} {error "$mag not found"}
+        set log [signoff::magic_run $work drc [string map [list @MAG@ $mag @CELL@ $cell] {
+            load @MAG@
+            if {[cellname list self] ne "@CELL@"} {error "loaded [cellname list self], not @CELL@"}
+            select top cell
+            expand
+            drc style drc(full)
+            drc check
+            drc catchup
+            puts "DRC_COUNT [drc listall count total]"
+            foreach {why boxes} [drc listall why] {
+                puts "DRC_WHY [llength $boxes] $why"
+            }
+        }]]
+        if {![regexp -line {^DRC_COUNT (\d+)$} $log -> count]} {error "no DRC count in magic log"}
+        foreach {- l} [regexp -all -inline -line {^DRC_WHY (.*)$} $log] {lappend lines $l}
+    } err]} {
+        set count -1
+        lappend lines "error: $err"
+        puts stderr "drc_magic $cell: $err"
+    }
+    set ok [expr {$count == 0}]
+    signoff::verdict drc_magic $cell $ok "count=$count" $report $lines
+    list $ok $count
+}
+
+if {[signoff::is_main [info script]]} {
+    set opts [signoff::parse_args $argv [dict create mag [signoff::path build mag] report ""] \
+        {drc_magic.tcl [-mag DIR] [-report FILE] CELL}]
+    set cell [dict get $opts cell]
+    set report [dict get $opts report]
+    if {$report eq ""} {set report [signoff::path build reports drc_magic_$cell.txt]}
+    lassign [drc_magic::run $cell [dict get $opts mag] $report] ok
+    exit [expr {!$ok}]
+}

@@ -1,0 +1,37 @@
+# release.tcl: tags a release (make release TAG=v1) only when the unmet list is empty.
+# Run:  tclsh flow/release.tcl TAG ?-results DIR?
+# Refuses (exit 1, says why) without a tag or while any binding or derived row is unmet (flow/unmet.tcl).
+source [file join [file dirname [info script]] unmet.tcl]
+
+namespace eval release {}
+
+proc release::main {argv} {
+    set tag ""
+    set dir ""
+    while {[llength $argv]} {
+        set argv [lassign $argv arg]
+        if {$arg eq "-results"} {
+            set argv [lassign $argv dir]
+        } else {
+            set tag $arg
+        }
+    }
+    set list [unmet::rows $dir]
+    if {[llength $list]} {
+        puts "release: refused: [llength $list] figure(s) unmet:"
+        foreach u $list { puts "  [dict get $u id]: [dict get $u why]" }
+        puts "release: see make unmet"
+        exit 1
+    }
+    if {$tag eq ""} { puts "release: refused: no tag (make release TAG=...)"; exit 1 }
+    if {[catch {exec git -C $::spec::top tag $tag 2>@1} msg]} {
+        puts "release: refused: git tag $tag failed: $msg"
+        exit 1
+    }
+    puts "release: tagged $tag"
+    exit 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    release::main $argv
+}

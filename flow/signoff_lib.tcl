@@ -1,0 +1,92 @@
+# Shared by the sign-off drivers (drc_magic, drc_klayout, lvs, pex, faults): repository paths, Magic in batch,
+# verdict lines. Sourced, never run.
+#
+# Magic in batch exits 0 after a Tcl error and reads a missing subcell as empty (a DRC count of 0 then means
+# nothing), so magic_run wraps the body in catch, ends with a marker line, and treats a missing marker, an error
+# or an incomplete subtree as a failure of the run.
+
+namespace eval signoff {
+    variable top [file normalize [file join [file dirname [info script]] ..]]
+    # Set by callers that judge the judges (faults, gate tests): a FAIL they expect must not read as a FAIL
+    # verdict of the design in the make test output, so the line then goes to the report only.
+    variable quiet 0
+}
+
+proc signoff::path {args} {
+    variable top
+    file join $top {*}$args
+}
+
+# The kit is not in any registry: without it every check says so and fails.
+proc signoff::pdk_file {args} {
+    if {![info exists ::env(PDK_ROOT)]} {error "nokit: PDK_ROOT is not set"}
+    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    set f [file join $::env(PDK_ROOT) $pdk {*}$args]
+    if {![file exists $f]} {error "nokit: $f not found"}
+    return $f
+}
+
+# Options "-name value ..." followed by one positional argument (the cell), over a dict of defaults.
+proc signoff::parse_args {argv defaults usage} {
+    set opts $defaults
+    while {[llength $argv] > 1} {
+        set argv [lassign $argv key value]
+        set key [string trimleft $key -]
+        if {![dict exists $defaults $key]} {error "unknown option -$key; usage: $usage"}
+        dict set opts $key $value
+    }
+    if {[llength $argv] != 1} {error "usage: $usage"}
+    dict set opts cell [lindex $argv 0]
+    return $opts
+}
+
+# Run a Tcl body in a fresh batch Magic whose working directory is $workdir; returns the log text.
+proc signoff::magic_run {workdir name body} {
+    file mkdir $workdir
+    set script [file join $workdir $name.tcl]
+    set log [file join $workdir $name.log]
+    set fh [open $script w]
+    # Magic locks the .mag files it loads and opens a file locked by another Magic read-only (then `cellname list
+    # self` reads empty); the checks never save into build/mag, so they take no locks.
+    puts $fh "locking disable"
+    puts $fh "if {\[catch {\n$body\n} err\]} {puts \"SIGNOFF_ERROR: \$err\"} else {puts SIGNOFF_DONE}"
+    puts $fh "quit -noprompt"
+    close $fh
+    set rc [signoff::pdk_file libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $workdir
+    catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > $log 2>@1} msg
+    cd $here
+    set fh [open $log]; set text [read $fh]; close $fh
+    if {[regexp -line {^SIGNOFF_ERROR: (.*)$} $text -> err]} {error "magic: $err (see $log)"}
+    if {[regexp -line {^(Failure to read in entire subtree.*|Failed on cell.*)$} $text line]} {
+        error "magic: $line (see $log)"
+    }
+    if {![regexp -line {^SIGNOFF_DONE$} $text]} {error "magic did not finish (see $log): $msg"}
+    return $text
+}
+
+# Print the one verdict line and write it (with any detail lines) as the report.
+proc signoff::verdict {check cell ok detail report {lines {}}} {
+    variable quiet
+    set line "VERDICT $check $cell [expr {$ok ? "PASS" : "FAIL"}] $detail"
+    if {!$quiet} {puts $line}
+    if {$report ne ""} {
+        file mkdir [file dirname $report]
+        set fh [open $report w]
+        puts $fh $line
+        foreach l $lines {puts $fh $l}
+        close $fh
+    }
+    return $ok
+}
+
+# True when the script that calls this was started directly (tclsh flow/X.tcl), false when sourced.
+proc signoff::is_main {script} {
+    expr {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize $script]}
+}
+
+proc signoff::read_file {f} {
+    set fh [open $f]; set t [read $fh]; close $fh
+    return $t
+}

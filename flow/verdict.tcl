@@ -1,0 +1,160 @@
+# verdict.tcl: judges the result files of the benches against the spec rows (limits in force, spec/spec.tsv).
+# Run:  tclsh flow/verdict.tcl ?-views sch,pex? ?-results DIR?        (make verdicts ?VIEWS=sch?)
+# Prints, for every row with a bench, every view of the row (or of -views) and every corner of the row:
+#   VERDICT spec <id> <view> <corner> PASS|FAIL value=<v> lo=<lo> hi=<hi> [why]
+# and exits 1 on any FAIL. Stretch rows are goals, not gates: they print STRETCH lines (met / not met) and never
+# fail the run. Sourced by unmet.tcl, datasheet.tcl, release.tcl and the tests for the procs below.
+source [file join [file dirname [info script]] spec.tcl]
+
+namespace eval verdict {
+    variable results [file join $::spec::top build results]
+}
+
+# A field of a dict, or the default when absent or empty (no expr: a nan value must pass through as text).
+proc verdict::field {d key default} {
+    if {![dict exists $d $key] || [dict get $d $key] eq ""} { return $default }
+    return [dict get $d $key]
+}
+
+proc verdict::is_number {v} {
+    # Tcl reads nan and inf as doubles: a result that is not a finite number was not measured.
+    if {![string is double -strict $v]} { return 0 }
+    return [expr {![string match -nocase *nan* $v] && ![string match -nocase *inf* $v]}]
+}
+
+# The one judge: inclusive limits (lo <= v <= hi passes); an empty lo or hi is no bound; not a number fails.
+proc verdict::judge {value row} {
+    if {![is_number $value]} { return FAIL }
+    set lo [dict get $row lo]
+    set hi [dict get $row hi]
+    if {$lo ne "" && $value < $lo} { return FAIL }
+    if {$hi ne "" && $value > $hi} { return FAIL }
+    return PASS
+}
+
+# "5.72 .. 6.32 dB", ">= 30 dB", "<= 1.5 dB": how a limit reads in the unmet list and the datasheet.
+proc verdict::limit_text {lo hi unit} {
+    if {$lo ne "" && $hi ne ""} { return "$lo .. $hi $unit" }
+    if {$lo ne ""} { return ">= $lo $unit" }
+    if {$hi ne ""} { return "<= $hi $unit" }
+    return "no limit"
+}
+
+proc verdict::result_path {view bench corner {dir ""}} {
+    variable results
+    if {$dir eq ""} { set dir $results }
+    return [file join $dir $view $bench $corner.txt]
+}
+
+# A path as printed: relative to the repository when inside it, so no host path reaches a report.
+proc verdict::show_path {path} {
+    set top $::spec::top/
+    set path [file normalize $path]
+    if {[string first $top $path] == 0} { return [string range $path [string length $top] end] }
+    return $path
+}
+
+# What a run used must be what its file name says: the corner's fet, rc, temp and vdd, the view and the bench.
+# Returns the list of mismatches (empty when the header is right).
+proc verdict::header_errors {res view bench corner} {
+    if {[catch {spec::corner $corner} c]} { return [list "corner '$corner' is not in spec/corners.tsv"] }
+    set want [dict create bench $bench view $view corner $corner]
+    foreach k {fet rc temp vdd} { dict set want $k [dict get $c $k] }
+    set errs {}
+    dict for {k w} $want {
+        if {![dict exists $res $k]} { lappend errs "no '$k' in header"; continue }
+        set got [dict get $res $k]
+        if {$k in {temp vdd}} {
+            set ok [expr {[is_number $got] && abs($got - $w) < 1e-9}]
+        } else {
+            set ok [expr {$got eq $w}]
+        }
+        if {!$ok} { lappend errs "$k=$got (corner $corner has $w)" }
+    }
+    return $errs
+}
+
+# One (row, view, corner): dict with status (PASS|FAIL), value (the number, nan, or 'missing') and why.
+proc verdict::judge_file {row view corner {dir ""}} {
+    set bench [dict get $row bench]
+    set path [result_path $view $bench $corner $dir]
+    if {![file exists $path]} {
+        return [dict create status FAIL value missing why "no result file [show_path $path]"]
+    }
+    if {[catch {spec::read_result $path} res]} {
+        return [dict create status FAIL value missing why "unreadable [show_path $path]: $res"]
+    }
+    set measure [dict get $row measure]
+    set value [field $res $measure missing]
+    set status [judge $value $row]
+    set why ""
+    if {$value eq "missing"} { set why "no '$measure' in [show_path $path]" }
+    set errs [header_errors $res $view $bench $corner]
+    if {[llength $errs]} {
+        set status FAIL
+        set why "header: [join $errs {; }]"
+    }
+    return [dict create status $status value $value why $why]
+}
+
+# Every (view, corner) of a row, restricted to the given views (empty = all of the row's views).
+# Returns a list of dicts: view corner status value why.
+proc verdict::row_checks {row {views {}} {dir ""}} {
+    set out {}
+    foreach view [spec::row_views $row] {
+        if {[llength $views] && $view ni $views} continue
+        foreach corner [spec::row_corners $row] {
+            lappend out [dict merge [dict create view $view corner $corner] [judge_file $row $view $corner $dir]]
+        }
+    }
+    return $out
+}
+
+proc verdict::has_bench {row} { return [expr {[dict get $row bench] ni {- ""}}] }
+
+proc verdict::main {argv} {
+    set views {}
+    set dir ""
+    foreach {opt val} $argv {
+        switch -- $opt {
+            -views   { set views [split $val ,] }
+            -results { set dir $val }
+            default  { puts stderr "usage: verdict.tcl ?-views sch,pex? ?-results DIR?"; exit 2 }
+        }
+    }
+    foreach v $views {
+        if {$v ni {sch pex}} { puts stderr "verdict: unknown view '$v' (sch, pex)"; exit 2 }
+    }
+    set fails 0
+    set lines 0
+    foreach row [spec::rows] {
+        if {![has_bench $row]} continue
+        set id [dict get $row id]
+        set lo [field $row lo -]
+        set hi [field $row hi -]
+        set stretch [expr {[dict get $row kind] eq "stretch"}]
+        foreach c [row_checks $row $views $dir] {
+            set status [dict get $c status]
+            set tag VERDICT
+            if {$stretch} {
+                set tag STRETCH
+                set status [expr {$status eq "PASS" ? "met" : "not-met"}]
+            }
+            set line "$tag spec $id [dict get $c view] [dict get $c corner] $status value=[dict get $c value] lo=$lo hi=$hi"
+            if {[dict get $c why] ne ""} { append line " ([dict get $c why])" }
+            puts $line
+            incr lines
+            if {!$stretch && $status eq "FAIL"} { incr fails }
+        }
+    }
+    if {$lines == 0} {
+        puts "VERDICT spec - - - FAIL (no row with a bench in views '[join $views ,]': nothing judged)"
+        exit 1
+    }
+    puts "verdicts: $lines judged, $fails failed"
+    exit [expr {$fails > 0}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    verdict::main $argv
+}

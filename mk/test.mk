@@ -1,0 +1,29 @@
+# Gates and reports.
+#   make              the default goal all: build, sign off, simulate, write docs/datasheet.md, judge every row
+#   make test         tests/run.tcl: every step in order, the unmet list, "N passed, N failed" (STEPS="drc lvs": some)
+#   make verdicts     flow/verdict.tcl: VERDICT spec <id> <view> <corner> ... (VIEWS=sch: the schematic view only)
+#   make unmet        flow/unmet.tcl: the one list of figures not yet met
+#   make release      flow/release.tcl: git tag TAG=... only when the unmet list is empty
+#   make datasheet    flow/datasheet.tcl: docs/datasheet.md from spec/spec.tsv and build/results/
+
+.PHONY: all test verdicts unmet release datasheet
+
+# The others' targets carry their own dependencies; .WAIT keeps the kit check first and the reports after the runs.
+# The datasheet is written before the verdicts so that a failing row still shows in it.
+all: kit .WAIT layout drc lvs guard pex sim postsim mc .WAIT datasheet .WAIT verdicts
+
+# '+': the harness calls make for its steps, which then share this make's -j job slots.
+test:
+	+@tclsh $(TOP)/tests/run.tcl $(STEPS)
+
+verdicts:
+	@tclsh $(TOP)/flow/verdict.tcl $(if $(VIEWS),-views $(VIEWS))
+
+unmet:
+	@tclsh $(TOP)/flow/unmet.tcl
+
+release:
+	@tclsh $(TOP)/flow/release.tcl $(TAG)
+
+datasheet:
+	@tclsh $(TOP)/flow/datasheet.tcl

@@ -1,0 +1,125 @@
+# run.tcl: the test harness behind make test. Runs the steps below in order, each from the repository root with
+# stdin closed; a step passes when it exits 0 AND prints no VERDICT line whose state is FAIL or MISSED (and, when
+# marked V, prints at least one VERDICT line). Each step's output goes to build/test/<step>.out; a failing step
+# shows its tail. Then the unmet list, then exactly the line "N passed, N failed". Exit 1 when any step failed.
+# Run:  tclsh tests/run.tcl ?STEP ...?        (make test ?STEPS="drc lvs"?; no STEP = all)
+# Without the kit at $PDK_ROOT it prints "nokit: ..." and counts a failure: it never passes by skipping.
+
+# The steps, in order. Extend here. name, V (must print a VERDICT line) or -, shell command.
+set steps {
+    spec_consistency  -  {tclsh tests/test_spec_consistency.tcl}
+    spec_gates        -  {tclsh tests/test_spec_gates.tcl}
+    netlist-check     -  {make netlist-check}
+    layout            -  {make layout}
+    drc               V  {make drc}
+    lvs               V  {make lvs}
+    guard             V  {make guard}
+    pex               V  {make pex}
+    gates_signoff     V  {tclsh tests/test_gates_signoff.tcl}
+    sim               -  {make sim}
+    postsim           -  {make postsim}
+    mc                -  {make mc}
+    faults            V  {make faults}
+    fault-tap-ratio   -  {make fault-tap-ratio}
+    verdicts          V  {make verdicts}
+}
+
+# A hung tool (Magic waiting on a prompt) must not eat the CI budget: every step is cut at this many seconds.
+set step_timeout 1800
+set tail_lines 15
+
+set top [file normalize [file join [file dirname [info script]] ..]]
+set outdir [file join $top build test]
+file mkdir $outdir
+cd $top
+
+# The first VERDICT state word of each VERDICT line; returns {count bad-lines}.
+proc scan_verdicts {text} {
+    set count 0
+    set bad {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*VERDICT\s} $line]} continue
+        incr count
+        foreach word [regexp -all -inline {\S+} $line] {
+            if {$word in {PASS FAIL MISSED}} {
+                if {$word ne "PASS"} { lappend bad $line }
+                break
+            }
+        }
+    }
+    return [list $count $bad]
+}
+
+proc tail {text n} {
+    set lines [split [string trimright $text \n] \n]
+    return [join [lmap l [lrange $lines end-[expr {$n - 1}] end] {string cat "    | " $l}] \n]
+}
+
+set wanted $argv
+set names [lmap {name flag cmd} $steps {set name}]
+foreach w $wanted {
+    if {$w ni $names} { puts stderr "run.tcl: no step '$w' (steps: [join $names { }])"; exit 2 }
+}
+
+set passed 0
+set failed 0
+
+# The kit first: without it every tool step is meaningless, and saying so plainly beats a wall of tool errors.
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
+if {$pdk_root ne "" && [file isdirectory [file join $pdk_root sky130A libs.tech]]} {
+    puts "PASS kit (sky130A at \$PDK_ROOT)"
+    incr passed
+} else {
+    puts "nokit: no sky130A kit at \$PDK_ROOT (PDK_ROOT='$pdk_root')"
+    puts "FAIL kit"
+    incr failed
+}
+
+foreach {name flag cmd} $steps {
+    if {[llength $wanted] && $name ni $wanted} continue
+    set out [file join $outdir $name.out]
+    puts "== $name: $cmd"
+    flush stdout
+    set t0 [clock seconds]
+    set status 0
+    if {[catch {exec timeout $step_timeout bash -c $cmd < /dev/null > $out 2>@1} msg opts]} {
+        set code [dict get $opts -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+    set fh [open $out r]
+    set text [read $fh]
+    close $fh
+    lassign [scan_verdicts $text] count bad
+    set why {}
+    if {$status == 124} {
+        lappend why "timed out after $step_timeout s"
+    } elseif {$status != 0} {
+        lappend why "exit $status"
+    }
+    if {[llength $bad]} { lappend why "[llength $bad] VERDICT FAIL/MISSED line(s)" }
+    if {$flag eq "V" && $count == 0} { lappend why "no VERDICT line" }
+    set secs [expr {[clock seconds] - $t0}]
+    if {![llength $why]} {
+        puts "PASS $name ($secs s, $count VERDICT lines)"
+        incr passed
+    } else {
+        puts "FAIL $name ($secs s): [join $why {, }]; output in build/test/$name.out"
+        # The failing verdicts say most; the last lines then say how the step ended.
+        if {[llength $bad]} {
+            foreach line [lrange $bad 0 9] { puts "    > $line" }
+            if {[llength $bad] > 10} { puts "    > ... [expr {[llength $bad] - 10}] more" }
+            puts [tail $text 3]
+        } else {
+            puts [tail $text $tail_lines]
+        }
+        incr failed
+    }
+    flush stdout
+}
+
+puts ""
+if {[catch {exec [info nameofexecutable] [file join $top flow unmet.tcl] 2>@1} list]} { set list "unmet list failed: $list" }
+puts $list
+puts ""
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,211 @@
+# test_spec_gates.tcl: the spec judge fails just past every limit and passes just inside, fails nan, text and a
+# missing file, and the verdict, unmet, release and datasheet scripts behave on a results tree made here.
+# Run:  tclsh tests/test_spec_gates.tcl        (a step of make test; writes build/test/spec_gates/)
+# Calls the real verdict::judge and the real scripts, never a copy. One VERDICT line per group; exit 1 on a miss.
+set top [file normalize [file join [file dirname [info script]] ..]]
+source [file join $top flow verdict.tcl]
+set work [file join $top build test spec_gates]
+file delete -force $work
+file mkdir $work
+
+set misses 0
+proc group {name errs} {
+    global misses
+    if {[llength $errs]} {
+        puts "VERDICT spec_gates $name FAIL misses=[llength $errs]"
+        foreach e $errs { puts "  $e" }
+        incr misses [llength $errs]
+    } else {
+        puts "VERDICT spec_gates $name PASS"
+    }
+}
+
+# One unit of the last printed digit of a limit as written in spec.tsv: 5.72 -> 0.01, 30 -> 1, 1.5e-3 -> 1e-4.
+proc last_digit {text} {
+    set exp 0
+    regexp -nocase {^[^e]*e([-+]?\d+)$} $text -> exp
+    set mant [regsub -nocase {e.*$} $text ""]
+    set decimals [expr {[regexp {\.(\d+)$} $mant -> frac] ? [string length $frac] : 0}]
+    return [expr {10.0 ** ($exp - $decimals)}]
+}
+
+# eps: a thousandth of the limit, and one unit of its last printed digit (a limit of 0 has only the digit).
+proc eps_list {limit} {
+    set out [list [last_digit $limit]]
+    if {$limit != 0} { lappend out [expr {abs($limit) * 1e-3}] }
+    return $out
+}
+
+proc expect {row value want} {
+    set got [verdict::judge $value $row]
+    if {$got ne $want} { return [list "[dict get $row id]: value '$value' lo=[dict get $row lo] hi=[dict get $row hi]: $got, want $want"] }
+    return {}
+}
+
+set rows [spec::rows]
+
+set errs {}
+set cases 0
+foreach row $rows {
+    set lo [dict get $row lo]
+    set hi [dict get $row hi]
+    if {$lo ne ""} {
+        lappend errs {*}[expect $row $lo PASS]
+        incr cases
+        foreach eps [eps_list $lo] {
+            lappend errs {*}[expect $row [expr {$lo - $eps}] FAIL]
+            incr cases
+            if {$hi eq "" || $lo + $eps <= $hi} { lappend errs {*}[expect $row [expr {$lo + $eps}] PASS]; incr cases }
+        }
+    }
+    if {$hi ne ""} {
+        lappend errs {*}[expect $row $hi PASS]
+        incr cases
+        foreach eps [eps_list $hi] {
+            lappend errs {*}[expect $row [expr {$hi + $eps}] FAIL]
+            incr cases
+            if {$lo eq "" || $hi - $eps >= $lo} { lappend errs {*}[expect $row [expr {$hi - $eps}] PASS]; incr cases }
+        }
+    }
+    foreach bad {nan NaN -nan inf -Inf "" missing 6.0x} {
+        lappend errs {*}[expect $row $bad FAIL]
+        incr cases
+    }
+}
+if {$cases == 0} { lappend errs "no row with a limit: nothing judged" }
+group "limits ($cases cases)" $errs
+
+# Result files: a right one passes, nan fails, a missing file fails, a file made at another temp than its corner fails.
+set errs {}
+set cases [file join $top tests cases]
+set judged 0
+foreach row $rows {
+    if {[dict get $row bench] ne "tb_lvga_ac" || "sch" ni [spec::row_views $row]} continue
+    incr judged
+    set id [dict get $row id]
+    set c [verdict::judge_file $row sch tt [file join $cases spec_good]]
+    if {[dict get $c status] ne "PASS"} { lappend errs "$id: spec_good sch/tt: [dict get $c status] ([dict get $c why])" }
+    set c [verdict::judge_file $row sch ss_hot [file join $cases spec_wrong_temp]]
+    if {[dict get $c status] ne "FAIL" || ![string match *temp=27* [dict get $c why]]} {
+        lappend errs "$id: spec_wrong_temp sch/ss_hot: [dict get $c status] ([dict get $c why]), want FAIL on temp"
+    }
+    set c [verdict::judge_file $row sch ff_cold [file join $cases spec_good]]
+    if {[dict get $c status] ne "FAIL" || [dict get $c value] ne "missing"} { lappend errs "$id: missing file: [dict get $c status]" }
+    if {$id eq "lvga_step"} {
+        set c [verdict::judge_file $row sch tt [file join $cases spec_nan]]
+        if {[dict get $c status] ne "FAIL"} { lappend errs "$id: spec_nan sch/tt (step_db nan): [dict get $c status]" }
+    }
+}
+if {$judged == 0} { lappend errs "no sch row of tb_lvga_ac: the case files judge nothing" }
+group result_cases $errs
+
+# A full results tree at every (row, view, corner) with a bench, every figure inside its limits, right headers.
+proc inside {lo hi} {
+    if {$lo ne "" && $hi ne ""} { return [expr {($lo + $hi) / 2.0}] }
+    if {$lo ne ""} { return [expr {$lo > 0 ? 2.0 * $lo : ($lo == 0 ? 1.0 : $lo / 2.0)}] }
+    return [expr {$hi > 0 ? $hi / 2.0 : ($hi == 0 ? 0 : 2.0 * $hi)}]
+}
+proc write_result {dir view bench corner figures} {
+    set c [spec::corner $corner]
+    set path [verdict::result_path $view $bench $corner $dir]
+    file mkdir [file dirname $path]
+    set fh [open $path w]
+    puts $fh "bench $bench\nview $view\ncorner $corner"
+    foreach k {fet rc temp vdd} { puts $fh "$k [dict get $c $k]" }
+    puts $fh "seed 0"
+    dict for {k v} $figures { puts $fh "$k $v" }
+    close $fh
+}
+set tree [file join $work results]
+set files [dict create]
+set expected 0
+set gated {}
+foreach row $rows {
+    if {![verdict::has_bench $row]} continue
+    foreach view [spec::row_views $row] {
+        foreach corner [spec::row_corners $row] {
+            dict set files [list $view [dict get $row bench] $corner] [dict get $row measure] \
+                [inside [dict get $row lo] [dict get $row hi]]
+            if {[dict get $row kind] ne "stretch"} { incr expected; lappend gated $row }
+        }
+    }
+}
+dict for {key figures} $files { write_result $tree {*}$key $figures }
+
+proc run {args} {
+    set status 0
+    if {[catch {exec [info nameofexecutable] {*}$args 2>@1} out opts]} {
+        set status 1
+        if {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS"} { set status [lindex [dict get $opts -errorcode] 2] }
+    }
+    return [list $status $out]
+}
+proc count {pattern text} { return [llength [regexp -all -inline -line $pattern $text]] }
+
+set errs {}
+set verdict [file join $top flow verdict.tcl]
+if {$expected == 0} { lappend errs "no binding or derived row with a bench: verdict.tcl judges nothing" }
+lassign [run $verdict -results $tree] status out
+if {$status != 0 || [count {^VERDICT spec \S+ \S+ \S+ PASS value=} $out] != $expected || [count {^VERDICT.* FAIL} $out]} {
+    lappend errs "all inside: exit $status, [count {^VERDICT.* PASS} $out] PASS of $expected, [count {^VERDICT.* FAIL} $out] FAIL"
+}
+lassign [run $verdict -views sch -results $tree] status out
+if {$status != 0 || [count {^VERDICT spec \S+ pex } $out] || ![count {^VERDICT spec \S+ sch } $out]} {
+    lappend errs "-views sch: exit $status, judged pex or no sch"
+}
+# One figure pushed past its limit: exactly that (row, view, corner) fails, and the script exits non-zero.
+if {[llength $gated]} {
+    set row [lindex $gated 0]
+    set corner [lindex [spec::row_corners $row] end]
+    set view [lindex [spec::row_views $row] end]
+    set lo [dict get $row lo]
+    set hi [dict get $row hi]
+    set past [expr {$hi ne "" ? $hi + [lindex [eps_list $hi] 0] : $lo - [lindex [eps_list $lo] 0]}]
+    set key [list $view [dict get $row bench] $corner]
+    write_result $tree {*}$key [dict replace [dict get $files $key] [dict get $row measure] $past]
+    lassign [run $verdict -results $tree] status out
+    set want "^VERDICT spec [dict get $row id] $view $corner FAIL value=$past "
+    if {$status == 0 || [count {^VERDICT.* FAIL} $out] != 1 || ![count $want $out]} {
+        lappend errs "[dict get $row id] $view/$corner at $past: exit $status, FAIL lines:\
+            [regexp -all -inline -line {^VERDICT.* FAIL.*$} $out]"
+    }
+    # The unmet list names that row and every binding row without a bench; release refuses; exit 0 and a count.
+    set want_unmet [list [dict get $row id]]
+    foreach r $rows {
+        if {[dict get $r kind] eq "binding" && ![verdict::has_bench $r]} { lappend want_unmet [dict get $r id] }
+    }
+    lassign [run [file join $top flow unmet.tcl] -results $tree] status out
+    set listed [lmap {- id} [regexp -all -inline -line {^UNMET (\S+) } $out] {set id}]
+    if {$status != 0 || [lsort $listed] ne [lsort -unique $want_unmet] || ![count "^unmet: [llength $listed]\$" $out]} {
+        lappend errs "unmet: exit $status, listed [lsort $listed], want [lsort -unique $want_unmet]"
+    }
+    foreach r $rows {
+        if {[dict get $r kind] eq "stretch" && ![verdict::has_bench $r] && ![count "^stretch [dict get $r id]: .*not measured\$" $out]} {
+            lappend errs "unmet: stretch row [dict get $r id] not printed as not measured"
+        }
+    }
+    lassign [run [file join $top flow release.tcl] v0-test -results $tree] status out
+    if {$status == 0 || ![string match "*refused*" $out]} { lappend errs "release with unmet rows: exit $status" }
+}
+group scripts $errs
+
+# The datasheet: the same file from the same results, no host path, no date.
+set errs {}
+set ds [file join $top flow datasheet.tcl]
+foreach n {1 2} { lassign [run $ds -o [file join $work datasheet$n.md] -results $tree] dstat($n) out }
+if {$dstat(1) || $dstat(2)} {
+    lappend errs "datasheet.tcl exit $dstat(1) / $dstat(2): $out"
+} else {
+    set a [read [set fh [open [file join $work datasheet1.md]]]][close $fh]
+    set b [read [set fh [open [file join $work datasheet2.md]]]][close $fh]
+    if {$a ne $b} { lappend errs "two runs differ" }
+    if {[string first $top $a] >= 0 || [string first $work $a] >= 0} { lappend errs "host path in the datasheet" }
+    if {[regexp {\d{4}-\d\d-\d\d|\d\d:\d\d:\d\d} $a]} { lappend errs "a date or time in the datasheet" }
+    foreach row $rows {
+        if {[string first "| [dict get $row id] |" $a] < 0} { lappend errs "row [dict get $row id] not in the datasheet" }
+    }
+}
+group datasheet $errs
+
+puts "test_spec_gates: [expr {$misses ? "$misses miss(es)" : "all checks pass"}]"
+exit [expr {$misses > 0}]
