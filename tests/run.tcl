@@ -19,6 +19,7 @@ set steps {
     sim               -  {make sim}
     postsim           -  {make postsim}
     mc                -  {make mc}
+    run_inputs        -  {tclsh tests/test_run_inputs.tcl}
     faults            V  {make faults}
     fault-tap-ratio   -  {make fault-tap-ratio}
     verdicts          V  {make verdicts}

@@ -12,8 +12,8 @@ C {devices/iopin.sym} -300 -240 0 0 {name=p3 lab=vbp}
 C {devices/iopin.sym} -300 -210 0 0 {name=p4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=ML1
 L=1
-W=8
-nf=2
+W=16
+nf=4
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -28,8 +28,8 @@ N -20 0 -60 0 {lab=d1}
 C {devices/lab_pin.sym} -60 0 0 0 {name=l_41 sig_type=std_logic lab=d1}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=ML2
 L=1
-W=8
-nf=2
+W=16
+nf=4
 mult=1
 model=pfet_01v8
 spiceprefix=X

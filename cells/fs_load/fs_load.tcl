@@ -15,7 +15,7 @@
 namespace eval fs_load {
     # w is per finger: W = w * nf
     variable defaults {
-        mirror {w 4 l 1 nf 2}
+        mirror {w 4 l 1 nf 4}
         bias   {w 6 l 2 nf 2}
     }
 }

@@ -1,0 +1,109 @@
+# test_run_inputs.tcl: what the simulator was really given, against the spec tables.
+# A result file's header is written by the same driver that wrote the deck, so checking the header alone would
+# trust the driver. This test reads the run folder behind every result instead: the kit pieces the corner library
+# includes (FET corner, res_high_po corner, cap_mim corner), the temperature ngspice reports it simulated at, the
+# supply the deck applies, the netlist of the view, mismatch on only in Monte Carlo, and the fixed seed; and
+# compares each with spec/corners.tsv and spec/conditions.tsv.
+#   tclsh tests/test_run_inputs.tcl            (after make sim postsim mc)
+# Prints PASS/FAIL per check group; exits 1 on any failure. The cases in tests/cases/run_inputs_* prove it bites.
+set top [file normalize [file join [file dirname [info script]] ..]]
+source [file join $top flow spec.tcl]
+
+proc slurp {path} { set fh [open $path r]; set t [read $fh]; close $fh; return $t }
+
+# Kit file names for one letter of an rc pair (t = nominal).
+proc rc_names {letter} {
+    switch -- $letter {
+        t { return {nom typical} }
+        l { return {low low} }
+        h { return {high high} }
+    }
+    error "rc letter '$letter'"
+}
+
+# The errors of one run folder made for (view, bench, corner id).
+proc run_errors {rundir view bench cid} {
+    set errs {}
+    set c [spec::corner $cid]
+    foreach f [list corner.lib $bench.spice dut.spice ngspice.log] {
+        if {![file exists [file join $rundir $f]]} { return [list "$f missing in $rundir"] }
+    }
+    set lib [slurp [file join $rundir corner.lib]]
+    set includes [lmap l [regexp -all -inline -line {^\.include\s+\S+} $lib] {file tail [lindex $l 1]}]
+    lassign [split [dict get $c rc] ""] r cap
+    lassign [rc_names $r] rpar rres
+    lassign [rc_names $cap] cpar ccap
+    set fet [dict get $c fet]
+    foreach want [list parameters_fet_$fet.spice parameters_res_$rpar.spice parameters_cap_$cpar.spice \
+                      $fet.spice res_${rres}__cap_${ccap}.spice] {
+        if {$want ni $includes} { lappend errs "corner.lib lacks $want (corner $cid: fet $fet, rc [dict get $c rc])" }
+    }
+    foreach got $includes {
+        if {[regexp {^parameters_(fet|res|cap)_} $got] &&
+            $got ni [list parameters_fet_$fet.spice parameters_res_$rpar.spice parameters_cap_$cpar.spice]} {
+            lappend errs "corner.lib includes $got, not of corner $cid"
+        }
+    }
+    set mm_want [expr {$bench eq "tb_lvga_mc" ? 1 : 0}]
+    if {![regexp -line {^\.param\s+MC_MM_SWITCH=(\d)} $lib -> mm] || $mm != $mm_want} {
+        lappend errs "MC_MM_SWITCH is [expr {[info exists mm] ? $mm : {unset}}], want $mm_want"
+    }
+    set deck [slurp [file join $rundir $bench.spice]]
+    if {![regexp -line {^Vsup\s+vdd\s+0\s+(\S+)} $deck -> vdd] || abs($vdd - [dict get $c vdd]) > 1e-9} {
+        lappend errs "supply [expr {[info exists vdd] ? $vdd : {not found}}] V, corner $cid has [dict get $c vdd] V"
+    }
+    if {$bench eq "tb_lvga_mc" && ![regexp -line "^\\s*setseed\\s+[spec::cond mc_seed]\\s*\$" $deck]} {
+        lappend errs "no 'setseed [spec::cond mc_seed]' in the Monte Carlo deck"
+    }
+    # ngspice's own word on the temperature of every analysis it ran
+    set temps [regexp -all -inline {TEMP = (-?[0-9.]+) and TNOM} [slurp [file join $rundir ngspice.log]]]
+    if {[llength $temps] == 0} { lappend errs "ngspice.log names no analysis temperature" }
+    foreach {- t} $temps {
+        if {abs($t - [dict get $c temp]) > 1e-6} {
+            lappend errs "simulated at $t C, corner $cid is [dict get $c temp] C"
+            break
+        }
+    }
+    set want_dut [dict get {sch build/netlist/lvga_n2.spice pex build/pex/lvga_n2.spice} $view]
+    if {![regexp -line {^\.include\s+(\S+)} [slurp [file join $rundir dut.spice]] -> dut] ||
+        ![string match *$want_dut $dut]} {
+        lappend errs "view $view simulated [expr {[info exists dut] ? $dut : {no netlist}}], not $want_dut"
+    }
+    return $errs
+}
+
+# Every result under RESULTS must have a run folder under RUNS that matches the spec; returns {checked errors}.
+proc tree_errors {results runs} {
+    set errs {}
+    set n 0
+    foreach path [lsort [glob -nocomplain -directory $results */*/*.txt]] {
+        lassign [lrange [file split $path] end-2 end] view bench file
+        set cid [file rootname $file]
+        incr n
+        foreach e [run_errors [file join $runs $view $bench $cid] $view $bench $cid] {
+            lappend errs "$view/$bench/$cid: $e"
+        }
+    }
+    return [list $n $errs]
+}
+
+set failed 0
+proc report {name ok detail} {
+    global failed
+    puts "[expr {$ok ? {PASS} : {FAIL}}] run_inputs $name $detail"
+    if {!$ok} { incr failed }
+}
+
+lassign [tree_errors [file join $top build results] [file join $top build runs]] n errs
+report build [expr {$n > 0 && [llength $errs] == 0}] "($n runs checked)"
+foreach e [lrange $errs 0 19] { puts "    $e" }
+
+# The check must bite: a run named ss_hot whose corner.lib took nominal R and C, at 27 C, on 1.8 V.
+set cases [file join $top tests cases]
+lassign [tree_errors [file join $cases run_inputs_wrong results] [file join $cases run_inputs_wrong runs]] n errs
+report case_wrong [expr {$n == 1 && [llength $errs] >= 4}] "([llength $errs] errors found, 4 planted)"
+lassign [tree_errors [file join $cases run_inputs_good results] [file join $cases run_inputs_good runs]] n errs
+report case_good [expr {$n == 1 && [llength $errs] == 0}] "([llength $errs] errors)"
+foreach e $errs { puts "    $e" }
+
+exit [expr {$failed > 0}]

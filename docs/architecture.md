@@ -66,8 +66,8 @@ of every res_high_po is `vss`; body of every pfet is `vdd`. Names of devices are
 ### fs_load: `d1 d2 vbp vdd`
 | dev | type | pins (d g s b) | W | L | nf |
 |---|---|---|---|---|---|
-| XML1 | pfet_01v8 | d1 d1 vdd vdd | 8 | 1 | 2 |
-| XML2 | pfet_01v8 | d2 d1 vdd vdd | 8 | 1 | 2 |
+| XML1 | pfet_01v8 | d1 d1 vdd vdd | 16 | 1 | 4 |
+| XML2 | pfet_01v8 | d2 d1 vdd vdd | 16 | 1 | 4 |
 | XMB  | pfet_01v8 | vbp vbp vdd vdd | 12 | 2 | 2 |
 
 XMB is the bias diode: the bench (later the tile's bias block) sinks Ibias = 10 uA from `vbp`.
@@ -82,7 +82,13 @@ XC0 vc vr0 bn0 bn1 vbp vdd conv_stage ; Vc > VR0 -> current to XP0
 XL  d1 out vbp vdd fs_load
 ```
 For general N: pins `vdd vss vin vcm fb vc vr0 .. vr(N-2) vbp out`; units XU0..XU(N-1), pairs XP0..XP(N-1),
-stages XC0..XC(N-2). (For N > 2 the conveyor stages cascade; the N = 2 form has one stage.)
+stages XC0..XC(N-2). The N = 2 form, signed off here, has one stage.
+
+**N > 2 is provisional.** The tiler already builds N = 6 and 7 clean in DRC and LVS (against its own wiring), with
+bn_k = XC(k).oa + XC(k-1).ob. That wiring is not yet a selecting conveyor: every stage adds its whole current to
+one tap, so at a given Vc several taps conduct. The selecting form cascades the stages (stage k's tail fed by a
+mirror of the current stage k-1 passes upward), which needs the `tail` node as a pin and a mirror per stage; it
+comes with the N = 7 issue together with the wider Vc range of hand-analysis section 4.
 
 ## Files and ownership
 

@@ -38,10 +38,16 @@ strip and Rp four strips (2R || 2R), so sigma(ratio)/ratio = 0.5 * sqrt(0.78^2 +
 
 Node voltages at tt, with vcm = 0.9 V and 35 uA in the active pair (17 uA per side):
 
-- load diode (XML1, W/L = 8): Vsg = 1.24 V, so d1 = out = 0.56 V;
+- load diode (XML1, W/L = 16): Vsg = 1.17 V, so d1 = out = 0.63 V (0.57 V at ss_hot);
 - pair (W/L = 20, moderate inversion): Vgs = 0.61 V, source s = 0.29 V;
 - tail (XMT, W/L = 8, 35 uA): Vds,sat = sqrt(2 Id / (k'n W/L)) = 0.18 V < 0.29 V: saturated;
-- pair drain: 0.56 V >= Vg - Vth = 0.9 - 0.65 = 0.25 V: saturated with 0.3 V to spare.
+- pair drain: 0.63 V >= Vg - Vth = 0.9 - 0.65 = 0.25 V: saturated with 0.38 V to spare.
+
+The load was first sized W/L = 8. The benches then showed out = 0.49 V at ss_hot (1.62 V, 125 C), only 0.28 V
+across the output-side pair transistor XM2, whose gds then set R_out (ten times the load's) and moved with the
+operating point as the current changed pairs: the gain fell 0.5 dB over the last 0.1 V of Vc (lvga_mono failed,
+8 falling steps). Doubling the load's W/L lowers its Vsg by about 70 mV at every corner; the fall is gone
+(smallest step +0.005 dB at ss_hot). A longer pair (L = 1) alone did not cure it and halved the bandwidth.
 
 Reference 000 stacks the conveyor's comparator under the segment pair. Here that would put a third nfet (about
 0.25 V with its own Vds,sat plus the swing of its gate) between s = 0.29 V and ground: it does not fit at 1.62 V.
@@ -107,8 +113,8 @@ lvga_step_sigma <= 0.25 dB**: three sigma (0.75 dB) stay within half of the +-1.
 ## 6. Offset
 
 Input-referred offset of the active pair with its load: pair sigma = sqrt(2) * 3.36 mV / sqrt(10 * 0.5) = 2.1 mV;
-load mirror sigma = sqrt(2) * 5.86 mV / sqrt(8 * 1) = 2.9 mV, referred to the input by gm_p/gm_n = 170/340 = 0.5:
-1.5 mV. **Sigma about 2.6 mV.** What it costs: in the closed-loop VGA (1+R2/R1 about 4, fixed with the core) a 3 sigma
+load mirror sigma = sqrt(2) * 5.86 mV / sqrt(16 * 1) = 2.1 mV, referred to the input by gm_p/gm_n = 200/340 = 0.6:
+1.2 mV. **Sigma about 2.4 mV.** What it costs: in the closed-loop VGA (1+R2/R1 about 4, fixed with the core) a 3 sigma
 offset gives about 31 mV of DC at the half's output; against the 300 mV amplitude the loop holds at the squarer, the
 power error is 10 log10(1 + 2 (31/300)^2) = 0.09 dB. **Limit, lvga_vos sigma <= 4 mV** (about 1.5 x the estimate;
 at 4 mV the error is still only 0.2 dB).
