@@ -8,6 +8,9 @@
 * found by 12 Newton steps Vfb += (vnom_X - v(out)) / a_X, each an open-loop op (robust; a bench servo loop
 * around the DUT instead found false solutions in 2 of 200 samples and took minutes on them). res_X is
 * v(out) - vnom_X of the last step: the driver drops a sample that did not converge, and then fails.
+* Second determination of vos_X (vdc_X), by another analysis: a dc sweep of Vfb over +-1.25 mV about vos_X in
+* 0.5 mV steps, so the Newton value sits mid-interval, and the linear interpolation of where v(out) crosses
+* vnom_X. A Newton value more than 1.25 mV off leaves no crossing in the window: the sample does not measure.
 * Gain step per sample: gain at 10 kHz with fb held at vcm + vos_X, i.e. with out at its nominal level as the
 * closed R2/R1 loop would hold it. With fb held at vcm instead (gain_open_X), ~37 dB of gain turns mV of offset
 * into 100s of mV at out and the step mostly reports that op-point shift: printed too, for comparison.
@@ -15,6 +18,7 @@
 * re-applied at every re-source and repeat one sample). Vectors vanish at each re-source: numbers that must
 * survive live in `set` variables. Plots are destroyed per sample, else every later command slows down.
 * Line per sample: RESULT sample k vos_hi vos_lo gain_hi gain_lo gain_open_hi gain_open_lo res_hi res_lo
+*   vdc_hi vdc_lo
 .lib corner.lib corner
 .include dut.spice
 .temp @temp@
@@ -81,6 +85,11 @@ repeat @runs@
   ac lin 1 10e3 10e3
   let g = vdb(out)
   set g_lo = "$&g"
+  let xa = ($x) - 1.25e-3
+  let xb = ($x) + 1.25e-3
+  dc vfb $&xa $&xb 0.5e-3
+  meas dc xdc when v(out)=$vnom_lo
+  set vdc_lo = "$&xdc"
 
   alter vc @vc_hi@
   alter vfb dc=0
@@ -101,8 +110,13 @@ repeat @runs@
   ac lin 1 10e3 10e3
   let g = vdb(out)
   set g_hi = "$&g"
+  let xa = ($x) - 1.25e-3
+  let xb = ($x) + 1.25e-3
+  dc vfb $&xa $&xb 0.5e-3
+  meas dc xdc when v(out)=$vnom_hi
+  set vdc_hi = "$&xdc"
 
-  echo RESULT sample $k $vos_hi $vos_lo $g_hi $g_lo $go_hi $go_lo $res_hi $res_lo
+  echo RESULT sample $k $vos_hi $vos_lo $g_hi $g_lo $go_hi $go_lo $res_hi $res_lo $vdc_hi $vdc_lo
   let kn = $k + 1
   set k = "$&kn"
   destroy all

@@ -1,8 +1,10 @@
 * tb_lvga_sweep: gain of lvga_n2 (dB at 10 kHz) against Vc from vc_lo to vc_hi in vc_step steps.
 * Run by flow/bench.tcl, which fills the at-sign tokens from spec/conditions.tsv and the corner, and derives
-* n_falling and lindev_db from the printed curve. Same wiring as tb_lvga_ac. Each step is a new op point (alter,
-* then a one-point ac, which solves the op first). The step index k is an integer, so the last point lands on
-* vc_hi exactly instead of drifting by accumulated rounding.
+* n_falling and lindev_db from the printed curve, and end_diff_db: its end points against the gains of the
+* tb_lvga_ac result of the same view and corner (a sweep run backwards or on another state shows there).
+* Same wiring as tb_lvga_ac. Each step is a new op point (alter, then a one-point ac, which solves the op first).
+* The step index k is an integer, so the last point lands on vc_hi exactly instead of drifting by accumulated
+* rounding.
 .lib corner.lib corner
 .include dut.spice
 .temp @temp@

@@ -1,16 +1,20 @@
 # bench.tcl: runs one ngspice bench of lvga_n2 at one spec corner and writes its result file.
-#   tclsh flow/bench.tcl BENCH VIEW CORNER ?-netlist FILE? ?-runs N?
+#   tclsh flow/bench.tcl BENCH VIEW CORNER ?-netlist FILE? ?-runs N? ?-ac FILE?
 #     BENCH   tb_lvga_ac | tb_lvga_sweep | tb_lvga_mc | tb_lvga_tran (template benches/BENCH.spice)
 #     VIEW    sch (build/netlist/lvga_n2.spice) | pex (build/pex/lvga_n2.spice); -netlist overrides the file
 #     CORNER  an id of spec/corners.tsv
 #     -runs   Monte Carlo runs of tb_lvga_mc (default: mc_runs of spec/conditions.tsv)
+#     -ac     the tb_lvga_ac result that tb_lvga_sweep and tb_lvga_tran are checked against (default: the one of the
+#             same view and corner in the same results tree); it must come from the same netlist
 #   -> build/runs/VIEW/BENCH/CORNER/ (run folder), build/results/VIEW/BENCH/CORNER.txt
 # As a library (source it): bench::run BENCH VIEW CORNER ?options? also takes -rundir DIR -result FILE.
 #
 # Templates are plain ngspice decks with @name@ tokens: every name of spec/conditions.tsv, plus vdd and temp (from
-# the corner), seed and runs. The driver writes beside the deck corner.lib (flow/corners.tcl) and dut.spice (the DUT
-# netlist and one instance, XDUT, wired by pin name: bench nets carry the names of the DUT pins). Decks print
-# `RESULT key value...` lines and end with `RESULT done 1`; the figures are derived here from those raw lines.
+# the corner), seed and runs, and for the benches that read the tb_lvga_ac result f_bw (its reported bandwidth, in
+# Hz) and vc_bw (the Vc of the state with the smaller bandwidth). The driver writes beside the deck corner.lib
+# (flow/corners.tcl) and dut.spice (the DUT netlist and one instance, XDUT, wired by pin name: bench nets carry
+# the names of the DUT pins). Decks print `RESULT key value...` lines and end with `RESULT done 1`; the figures are
+# derived here from those raw lines.
 # A figure that is missing or not a number is written as nan and the driver exits 1.
 source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] corners.tcl]
@@ -20,12 +24,16 @@ namespace eval bench {
     variable cell lvga_n2
     variable pins {vdd vss vin vcm fb vc vr0 vbp out}
     variable netlists {sch build/netlist/lvga_n2.spice pex build/pex/lvga_n2.spice}
+    # benches checked against the tb_lvga_ac result of the same view and corner (mk/bench.mk orders the runs by it)
+    variable reads_ac {tb_lvga_sweep tb_lvga_tran}
     # figures each bench writes besides the `measure` names of its spec rows (the datasheet shows them)
     variable extras {
         tb_lvga_ac    {gain_hi_db gain_lo_db bw_hi_mhz bw_lo_mhz idd_hi_ua idd_lo_ua vout_dc vout_dc_lo}
-        tb_lvga_sweep {step_sweep_db vc10 vc90 curve}
-        tb_lvga_mc    {vos_mean_mv vos_hi_sigma_mv vos_lo_sigma_mv step_mean_db step_open_sigma_db step_open_mean_db runs}
-        tb_lvga_tran  {step_tran_db step_ac_db amp_hi_mv amp_lo_mv idd_tran_ua idd_op_ua}
+        tb_lvga_sweep {step_sweep_db sweep_gain_lo_db sweep_gain_hi_db vc10 vc90 curve}
+        tb_lvga_mc    {vos_mean_mv vos_hi_sigma_mv vos_lo_sigma_mv vos_max_abs_mv step_mean_db step_open_sigma_db
+                       step_open_mean_db runs}
+        tb_lvga_tran  {step_tran_db step_ac_db amp_hi_mv amp_lo_mv idd_tran_hi_ua idd_tran_lo_ua idd_op_ua f_bw_mhz
+                       amp_bw_mv amp_ref_mv}
     }
 }
 
@@ -108,8 +116,25 @@ proc bench::mean_sigma {xs} {
     return [list $m [expr {sqrt($ss / ($n - 1))}]]
 }
 
-# Figures from raw values; a missing raw value makes `expr` fail and the figure stays unset (-> nan).
-proc bench::post_tb_lvga_ac {lines} {
+# The tb_lvga_ac result a cross-check reads: made for the same view, corner and netlist, and a number in every
+# figure the checks use. Returns its dict.
+proc bench::read_ac {path view corner netlist} {
+    if {![file exists $path]} { error "bench: no tb_lvga_ac result [rel $path] to check against: run tb_lvga_ac first" }
+    set ac [spec::read_result $path]
+    foreach {k want} [list bench tb_lvga_ac view $view corner $corner netlist [rel $netlist]] {
+        if {![dict exists $ac $k] || [dict get $ac $k] ne $want} {
+            error "bench: [rel $path] is not tb_lvga_ac of $view $corner [rel $netlist] (its $k differs)"
+        }
+    }
+    foreach k {gain_lo_db gain_hi_db bw_mhz bw_lo_mhz bw_hi_mhz idd_ua idd_lo_ua idd_hi_ua} {
+        if {![dict exists $ac $k] || ![is_num [dict get $ac $k]]} { error "bench: [rel $path] has no number '$k'" }
+    }
+    return $ac
+}
+
+# Figures from raw values and, for the benches of reads_ac, the tb_lvga_ac result (ref; else empty). A missing raw
+# value makes `expr` fail and the figure stays unset (-> nan).
+proc bench::post_tb_lvga_ac {lines ref} {
     set r [raw_dict $lines]
     set f {}
     catch { dict set f gain_hi_db [dict get $r gain_hi] }
@@ -141,7 +166,7 @@ proc bench::crossing {xs ys level} {
     error "no crossing of $level"
 }
 
-proc bench::post_tb_lvga_sweep {lines} {
+proc bench::post_tb_lvga_sweep {lines ref} {
     set xs {}
     set ys {}
     foreach l $lines {
@@ -163,6 +188,13 @@ proc bench::post_tb_lvga_sweep {lines} {
     set y0 [lindex $ys 0]
     set step [expr {[lindex $ys end] - $y0}]
     dict set f step_sweep_db $step
+    dict set f sweep_gain_lo_db $y0
+    dict set f sweep_gain_hi_db [lindex $ys end]
+    # the first point is tb_lvga_ac's vc_lo state, the last its vc_hi state: run backwards, both differ by the step
+    catch {
+        dict set f end_diff_db [expr {max(abs($y0 - [dict get $ref gain_lo_db]),
+                                          abs([lindex $ys end] - [dict get $ref gain_hi_db]))}]
+    }
     if {[catch {
         set l10 [expr {$y0 + 0.1 * $step}]
         set l90 [expr {$y0 + 0.9 * $step}]
@@ -184,11 +216,11 @@ proc bench::post_tb_lvga_sweep {lines} {
     return $f
 }
 
-proc bench::post_tb_lvga_mc {lines} {
-    set cols {vos_hi vos_lo g_hi g_lo go_hi go_lo res_hi res_lo}
+proc bench::post_tb_lvga_mc {lines ref} {
+    set cols {vos_hi vos_lo g_hi g_lo go_hi go_lo res_hi res_lo vdc_hi vdc_lo}
     foreach c $cols { set $c {} }
     foreach l $lines {
-        if {[lindex $l 0] ne "sample" || [llength $l] != 10} continue
+        if {[lindex $l 0] ne "sample" || [llength $l] != 12} continue
         set ok 1
         foreach v [lrange $l 2 end] { if {![is_num $v]} { set ok 0 } }
         # a servo that hit its bound leaves out off its nominal level: that sample did not measure
@@ -221,13 +253,22 @@ proc bench::post_tb_lvga_mc {lines} {
     dict set f vos_sigma_mv [expr {max($s_hi, $s_lo) * 1e3}]
     dict set f vos_mean_mv [expr {(abs($m_hi) > abs($m_lo) ? $m_hi : $m_lo) * 1e3}]
     dict set f step_sigma_db $s_st
+    # the dc-sweep offset against the Newton one; and the largest offset, which a sigma must stay well below
+    set diff 0.0
+    set big 0.0
+    foreach a $vos_hi b $vos_lo c $vdc_hi d $vdc_lo {
+        set diff [expr {max($diff, abs($c - $a), abs($d - $b))}]
+        set big [expr {max($big, abs($a), abs($b))}]
+    }
+    dict set f vos_diff_mv [expr {$diff * 1e3}]
+    dict set f vos_max_abs_mv [expr {$big * 1e3}]
     dict set f step_mean_db $m_st
     dict set f step_open_sigma_db $s_op
     dict set f step_open_mean_db $m_op
     return $f
 }
 
-proc bench::post_tb_lvga_tran {lines} {
+proc bench::post_tb_lvga_tran {lines ref} {
     set r [raw_dict $lines]
     set f {}
     catch { dict set f amp_hi_mv [expr {[dict get $r amp_hi] * 1e3}] }
@@ -241,8 +282,28 @@ proc bench::post_tb_lvga_tran {lines} {
         dict set f step_ac_db $ac
     }
     catch { dict set f step_diff_db [expr {$tran - $ac}] }
-    catch { dict set f idd_tran_ua [expr {[dict get $r idd_tran] * 1e6}] }
     catch { dict set f idd_op_ua [expr {[dict get $r idd_op] * 1e6}] }
+    catch { dict set f idd_tran_lo_ua [expr {[dict get $r idd_tran_lo] * 1e6}] }
+    catch { dict set f idd_tran_hi_ua [expr {[dict get $r idd_tran_hi] * 1e6}] }
+    # Each Vc state against tb_lvga_ac's op point of the same state (swapped states differ by 0.6-1.5 %), and the
+    # reported current (the larger state's) against the larger average (min for max): the signed difference of the
+    # largest size, in % of the op value.
+    catch {
+        set lo [dict get $f idd_tran_lo_ua]
+        set hi [dict get $f idd_tran_hi_ua]
+        set worst 0.0
+        foreach tr [list $lo $hi [expr {max($lo, $hi)}]] \
+                op [list [dict get $ref idd_lo_ua] [dict get $ref idd_hi_ua] [dict get $ref idd_ua]] {
+            set d [expr {100.0 * ($tr - $op) / $op}]
+            if {abs($d) > abs($worst)} { set worst $d }
+        }
+        dict set f idd_diff_pct $worst
+    }
+    catch { dict set f f_bw_mhz [dict get $ref bw_mhz] }
+    catch { dict set f amp_bw_mv [expr {[dict get $r amp_bw] * 1e3}] }
+    catch { dict set f amp_ref_mv [expr {[dict get $r amp_ref] * 1e3}] }
+    # the tone at tb_lvga_ac's -3 dB frequency over the tone at its 10 kHz reference, less the -3 dB it should be
+    catch { dict set f bw_dev_db [expr {20 * log10([dict get $r amp_bw] / [dict get $r amp_ref]) + 3}] }
     return $f
 }
 
@@ -255,7 +316,8 @@ proc bench::run {name view corner_id args} {
     variable top
     variable netlists
     variable extras
-    set opt [dict create -netlist "" -runs "" -rundir "" -result ""]
+    variable reads_ac
+    set opt [dict create -netlist "" -runs "" -rundir "" -result "" -ac ""]
     foreach {k v} $args {
         if {![dict exists $opt $k]} { error "bench: unknown option '$k' (known: [dict keys $opt])" }
         dict set opt $k $v
@@ -286,6 +348,15 @@ proc bench::run {name view corner_id args} {
     write_dut [file join $rundir dut.spice] $netlist
     set tokens [dict create vdd [dict get $corner vdd] temp [dict get $corner temp] seed $seed runs $runs]
     foreach c [spec::read_tsv [spec::path conditions.tsv]] { dict set tokens [dict get $c name] [dict get $c value] }
+    set ref {}
+    if {$name in $reads_ac} {
+        set acfile [dict get $opt -ac]
+        if {$acfile eq ""} { set acfile [file join [file dirname [file dirname $result]] tb_lvga_ac $corner_id.txt] }
+        set ref [read_ac $acfile $view $corner_id $netlist]
+        dict set tokens f_bw [expr {[dict get $ref bw_mhz] * 1e6}]
+        set worse [expr {[dict get $ref bw_lo_mhz] <= [dict get $ref bw_hi_mhz] ? "vc_lo" : "vc_hi"}]
+        dict set tokens vc_bw [dict get $tokens $worse]
+    }
     set fh [open [file join $rundir $name.spice] w]
     puts -nonewline $fh [fill_template $template $tokens]
     close $fh
@@ -300,7 +371,7 @@ proc bench::run {name view corner_id args} {
     close $fh
     set lines [raw_lines $log]
     set done [expr {[dict exists [raw_dict $lines] done]}]
-    set figs [post_$name $lines]
+    set figs [post_$name $lines $ref]
 
     set want {}
     foreach r [spec::rows] { if {[dict get $r bench] eq $name} { lappend want [dict get $r measure] } }

@@ -31,6 +31,10 @@ namespace eval netlist {
         file delete -force $out
         file mkdir [file dirname $out]
         cd [file dirname $sch]
+        # xschem makes ~/.xschem on its first start; two first starts at once (make -j on an empty HOME, as in CI)
+        # race and one exits 1. Each run gets a private HOME of its own.
+        set ::env(HOME) [file join [file dirname $out] .home_$cell]
+        file mkdir $::env(HOME)
         set cmd [list xschem -n -s -q -x --rcfile $rc --tcl {set lvs_netlist 1; set top_is_subckt 1} \
                      -o [file dirname $out] -N [file tail $out] [file tail $sch]]
         if {[catch {exec {*}$cmd >& $log} err]} { fail "$cell: xschem failed ($err), see $log" }

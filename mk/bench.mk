@@ -17,6 +17,8 @@ MC_RUNS_STAMP := $(BUILD)/results/.mc_runs
 $(shell mkdir -p $(dir $(MC_RUNS_STAMP)) && { [ -f $(MC_RUNS_STAMP) ] && [ "$$(cat $(MC_RUNS_STAMP))" = "$(RUNS)" ] || echo "$(RUNS)" > $(MC_RUNS_STAMP); })
 LVGA_BENCHES := tb_lvga_ac tb_lvga_sweep tb_lvga_mc tb_lvga_tran
 BENCH_DEPS := $(addprefix $(TOP)/flow/,bench.tcl corners.tcl spec.tcl) $(wildcard $(TOP)/spec/*.tsv)
+# benches checked against the tb_lvga_ac result of the same view and corner (reads_ac of flow/bench.tcl) run after it
+AC_READERS := $(shell echo 'source $(TOP)/flow/bench.tcl; puts $$bench::reads_ac' | tclsh)
 
 # corner ids of the spec rows that name bench $(1) and list view $(2)
 bench_corners = $(shell echo 'source $(TOP)/flow/spec.tcl; set c {}; foreach r [spec::rows] { if {[dict get $$r bench] eq "$(1)" && "$(2)" in [spec::row_views $$r]} { lappend c {*}[spec::row_corners $$r] } }; puts [lsort -unique $$c]' | tclsh)
@@ -24,7 +26,8 @@ bench_corners = $(shell echo 'source $(TOP)/flow/spec.tcl; set c {}; foreach r [
 # view, bench -> rule for its result files, and the list of them in BENCH_RESULTS_<view>
 define bench_rule
 BENCH_RESULTS_$(1) += $(patsubst %,$(BUILD)/results/$(1)/$(2)/%.txt,$(call bench_corners,$(2),$(1)))
-$(BUILD)/results/$(1)/$(2)/%.txt: $(DUT_$(1)) $(TOP)/benches/$(2).spice $(BENCH_DEPS) $(if $(filter tb_lvga_mc,$(2)),$(MC_RUNS_STAMP))
+$(BUILD)/results/$(1)/$(2)/%.txt: $(DUT_$(1)) $(TOP)/benches/$(2).spice $(BENCH_DEPS) $(if $(filter tb_lvga_mc,$(2)),$(MC_RUNS_STAMP)) \
+		$(if $(filter $(AC_READERS),$(2)),$(BUILD)/results/$(1)/tb_lvga_ac/%.txt)
 	cd $(TOP) && tclsh flow/bench.tcl $(2) $(1) $$* -netlist $(DUT_$(1)) $(if $(filter tb_lvga_mc,$(2)),$(if $(RUNS),-runs $(RUNS)))
 endef
 $(foreach v,sch pex,$(foreach b,$(LVGA_BENCHES),$(eval $(call bench_rule,$(v),$(b)))))

@@ -141,3 +141,39 @@ The gain step is measured twice: small-signal AC at 10 kHz (tb_lvga_ac) and the 
 transient tone at the two Vc extremes (tb_lvga_tran). They must agree within **+-0.2 dB**: the tone sits well
 below the pole (0.17 dB droop at 5 MHz, the same in both states), so any larger difference is a bench error, a
 factor of 2 (6 dB), a swapped sense (12 dB) or a min taken for a max.
+
+Every other reported figure has a second determination of its own, by another deck or another analysis; the
+rows `lvga_*_xcheck` of `spec/spec.tsv` judge them. What each limit must catch, and why it is where it is:
+
+**Supply current, lvga_idd_xcheck: +-0.25 %.** The op-point current of tb_lvga_ac against the mean supply current of
+tb_lvga_tran over four whole periods of its 1 MHz tone, for each Vc state separately, and the reported lvga_idd
+(the larger state) against the larger of the two means; the figure is the largest of the three differences, signed,
+in % of the op value. A 1 mV tone moves the mean current only at second order: the two agree to the six digits the
+decks print (< 0.001 %). A factor of 2 is 50-100 %. Taking the minimum for the maximum, or one state for the other,
+is only the difference between the states, 0.64 % (pex, ff_cold) to 1.45 % (sch, ss_hot): the tail's finite output
+resistance of section 5. A tolerance of +-2 % would hide that, so the limit is +-0.25 %, under half the smallest
+state difference and still hundreds of times the agreement of two correct runs.
+
+**Bandwidth, lvga_bw_xcheck: -3 dB +- 0.5 dB.** tb_lvga_tran reads tb_lvga_ac's reported bw_mhz and, in the Vc state
+with the smaller bandwidth, puts a 1 mV tone at that frequency and one at 10 kHz (the frequency the AC gain and its
+-3 dB level refer to); the figure is 20 log10 of their amplitude ratio plus 3. With the single pole of section 7 a
+bandwidth off by a factor of 2 gives -7 dB or -1 dB (10 log10(1 + 2^2), 10 log10(1 + 1/2^2)), 2 to 4 dB outside;
+amplitude by half the peak-to-peak at 200 points per period and the tone's distortion leave < 0.01 dB (measured
++0.004 to +0.008 dB). The limit does not tell the two Vc states apart: their bandwidths differ by 1-3 %, 0.1 dB at
+the pole; the bench picks the worse state from the per-state figures, so the row checks the reported number there.
+
+**Vc sweep, lvga_sweep_xcheck: <= 0.05 dB.** The first and last points of tb_lvga_sweep (a one-point ac at each Vc)
+against tb_lvga_ac's gain_lo_db and gain_hi_db (a decade sweep read at 10 kHz). A sweep run backwards, or both ends
+on one state, is off by the whole step, 6 dB. Two correct runs agree to the 1e-4 dB the result files print; 0.05 dB
+leaves room for the decade sweep's interpolation where the response is flat to far better than that.
+
+**Monte Carlo offset, lvga_vos_xcheck: <= 0.05 mV.** For every sample and Vc state tb_lvga_mc sweeps Vfb (`dc`) over
++-1.25 mV about the Newton value in 0.5 mV steps, so that value sits mid-interval, the worst place for linear
+interpolation, and takes where v(out) crosses its nominal level. Two correct answers differ by that interpolation
+(3.2 uV at most over 30 samples) and the Newton residual (< 1 uV at out, /84 at the input); 0.05 mV is 15 times the
+first and 2 % of the 2.8 mV sigma, so a pass also bounds the offset's own error far below the 4 mV limit. Errors
+the row must catch move a sample by an offset's size: a sign swapped by 2 |vos| (13.9 mV at the largest of 30
+samples), a factor of 2 by |vos| (7.0 mV), one state's value for the other's by |vos_hi - vos_lo| (another pair:
+about 3 mV); a Newton value off by more than 1.25 mV leaves no crossing in the window and the sample, then the run,
+does not measure. The result file carries vos_max_abs_mv, the largest |vos| over samples and states, beside the
+sigma: for 60 normal values it is about 2.5 sigma (6.96 mV against 2.8 mV), so a "sigma" that equals it is a max.

@@ -1,0 +1,47 @@
+# Flow traps met while building lvga (in addition to ../shared/notes/flow-facts.md)
+
+Each was seen on this project's cells with Magic 8.3.629, netgen 1.5.321, ngspice-45, xschem 3.4.7, KLayout 0.30.8;
+the drivers in `flow/` already guard against them.
+
+## Magic
+- `drc check; drc catchup` and then `extract all` in the same process lost every res_high_po device (ladder_unit
+  extracted empty; FETs were kept). Extract in a process of its own.
+- A subcell that cannot be read is taken as empty: DRC then counts 0 and prints only "Failure to read in entire
+  subtree". The DRC driver fails on that message.
+- A .mag locked by another Magic opens read-only and `cellname list self` comes back empty: drivers start with
+  `locking disable`.
+- `box values` takes lambda by default but the kit generators leave `snap internal`; coordinates read back are in
+  internal units (5 nm). Set `snap internal` before drawing.
+- Generator parameters are key value arguments: `magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.5 nf 2`
+  (a single list argument is ignored and the defaults are drawn).
+- Abutting per-device guard rings of different heights give "can't abut or partially overlap between subcells" and
+  KLayout licon.2; drop the contacts on the shared side (`glc 0` / `grc 0`) of the shorter device.
+- metal3 minimum area (0.24 um2) fails on a bare via2/via3 stack: lengthen the metal3 pad.
+- PEX: `flatten -dotoplabels` and `ext2spice subcircuit top on` are needed for a `.subckt` line; ext2spice marks some
+  capacitors `**FLOATING`, which ngspice rejects (flow/pex.tcl removes the mark).
+- Without `extract path`, .ext files land beside the .mag files.
+
+## Extraction figures
+- nfet/pfet with nf fingers extract as nf devices of w = W/nf each; netgen's kit setup adds them in parallel, so a
+  schematic line `W=10 nf=2` matches. res_high_po_0p69 with generator `l 10` extracts as `l=10` with no `w`; a
+  reference line with `W=` then fails on properties.
+
+## netgen
+- In a hierarchical run a size error prints "Netlists match uniquely with property errors." and the last line still
+  says "Circuits match uniquely.": judge by the JSON `properties` and by "property errors".
+- With a net mismatch the JSON's `badnets` can be empty; the sign is "(no matching pin)" in the pin list.
+
+## KLayout
+- A relative `report=` path is resolved against the input GDS's folder: pass an absolute one.
+
+## xschem
+- Two first starts at once on an empty HOME race on creating ~/.xschem and one exits 1 (seen under make -j in CI):
+  flow/netlist.tcl gives each run a private HOME.
+- Relative symbol references (`../seg_pair/seg_pair.sym`) resolve against the working directory: run xschem in the
+  schematic's folder.
+
+## ngspice
+- Vectors of a `meas` vanish when the next analysis makes a new plot: echo each figure right after it is measured.
+- In the open-loop benches the first stage's gain is about 37 dB, so a few mV of mismatch offset moves the output
+  operating point by hundreds of mV: the Monte Carlo gain step is measured with fb at vcm + the sample's own offset
+  (as the closed loop would hold it); with fb at vcm the step's sigma reads 4-5 dB and says nothing about the taps.
