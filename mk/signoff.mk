@@ -3,7 +3,7 @@
 #   make lvs       build/ext/X.spice (Magic) against build/netlist/X.spice (netgen), X in LEAVES TILES
 #   make pex       build/pex/lvga_n2.spice, RC-extracted, pins named as the schematic's
 #   make guard     closed tap ring around every ladder_unit of build/gds/lvga_n2.gds
-#   make faults    plants each fault in build/faults/<fault>/ and checks that its gate catches it
+#   make faults    plants each fault in build/faults/<fault>/ and checks that its gate catches it (with fault-tap-ratio)
 # Each report build/reports/<check>_X.txt starts with its VERDICT line. A report is remade only when its inputs
 # change, so the summary targets print every VERDICT line and fail on any FAIL, also when nothing was rerun.
 # LEAVES and TILES come from mk/layout.mk (which makes build/mag/X.mag and build/gds/X.gds). A tile's layout run
@@ -65,6 +65,7 @@ $(BUILD)/pex/lvga_n2.spice: $(call SO_LAYOUT,lvga_n2) $(BUILD)/netlist/lvga_n2.s
 $(SO_GUARD_REPORTS): $(BUILD)/gds/lvga_n2.gds $(SO_FLOW)/guard.py | $(SO_ALL)
 	@$(call so_report,$(PYTHON_EXE) $(SO_FLOW)/guard.py $< lvga_n2 ladder_unit $@,$@)
 
-# Every fault is planted anew in build/faults/ on each run: the target is the check itself.
-faults: $(SO_ALL) $(BUILD)/netlist/lvga_n2.spice
+# Every fault is planted anew in build/faults/ on each run: the target is the check itself. The ladder-ratio fault
+# is caught by a spec row, not a sign-off gate: its rule lives with the benches (mk/bench.mk).
+faults: $(SO_ALL) $(BUILD)/netlist/lvga_n2.spice fault-tap-ratio
 	tclsh $(SO_FLOW)/faults.tcl

@@ -7,9 +7,10 @@
 
 # The steps, in order. Extend here. name, V (must print a VERDICT line) or -, shell command.
 set steps {
-    spec_consistency  -  {tclsh tests/test_spec_consistency.tcl}
-    spec_gates        -  {tclsh tests/test_spec_gates.tcl}
-    netlist-check     -  {make netlist-check}
+    spec_consistency  V  {tclsh tests/test_spec_consistency.tcl}
+    spec_gates        V  {tclsh tests/test_spec_gates.tcl}
+    netlist-check     V  {make netlist-check}
+    gates_netlist     V  {tclsh tests/test_gates_netlist.tcl}
     layout            -  {make layout}
     drc               V  {make drc}
     lvs               V  {make lvs}
@@ -19,9 +20,8 @@ set steps {
     sim               -  {make sim}
     postsim           -  {make postsim}
     mc                -  {make mc}
-    run_inputs        -  {tclsh tests/test_run_inputs.tcl}
+    run_inputs        V  {tclsh tests/test_run_inputs.tcl}
     faults            V  {make faults}
-    fault-tap-ratio   -  {make fault-tap-ratio}
     verdicts          V  {make verdicts}
 }
 

@@ -5,7 +5,7 @@
 # supply the deck applies, the netlist of the view, mismatch on only in Monte Carlo, and the fixed seed; and
 # compares each with spec/corners.tsv and spec/conditions.tsv.
 #   tclsh tests/test_run_inputs.tcl            (after make sim postsim mc)
-# Prints PASS/FAIL per check group; exits 1 on any failure. The cases in tests/cases/run_inputs_* prove it bites.
+# One VERDICT line per group of checks (tests/lib.tcl); exits 1 on any miss. The cases in tests/cases/run_inputs_* prove it bites.
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top flow spec.tcl]
 
@@ -87,23 +87,18 @@ proc tree_errors {results runs} {
     return [list $n $errs]
 }
 
-set failed 0
-proc report {name ok detail} {
-    global failed
-    puts "[expr {$ok ? {PASS} : {FAIL}}] run_inputs $name $detail"
-    if {!$ok} { incr failed }
-}
+set test_name run_inputs
+source [file join $top tests lib.tcl]
 
 lassign [tree_errors [file join $top build results] [file join $top build runs]] n errs
-report build [expr {$n > 0 && [llength $errs] == 0}] "($n runs checked)"
-foreach e [lrange $errs 0 19] { puts "    $e" }
+puts "run_inputs: $n runs under build/runs"
+group build [expr {$n > 0 ? $errs : [list "no result files under build/results"]}]
 
 # The check must bite: a run named ss_hot whose corner.lib took nominal R and C, at 27 C, on 1.8 V.
 set cases [file join $top tests cases]
 lassign [tree_errors [file join $cases run_inputs_wrong results] [file join $cases run_inputs_wrong runs]] n errs
-report case_wrong [expr {$n == 1 && [llength $errs] >= 4}] "([llength $errs] errors found, 4 planted)"
+group case_wrong [expr {$n == 1 && [llength $errs] >= 4 ? {} : [list "planted errors not all found: $errs"]}]
 lassign [tree_errors [file join $cases run_inputs_good results] [file join $cases run_inputs_good runs]] n errs
-report case_good [expr {$n == 1 && [llength $errs] == 0}] "([llength $errs] errors)"
-foreach e $errs { puts "    $e" }
+group case_good [expr {$n == 1 ? $errs : [list "case missing"]}]
 
-exit [expr {$failed > 0}]
+exit [expr {$misses > 0}]

@@ -19,17 +19,8 @@ set brief {
     area_x          stretch mm2   "" 0.04 tt
 }
 
-set misses 0
-proc group {name errs} {
-    global misses
-    if {[llength $errs]} {
-        puts "VERDICT spec_consistency $name FAIL misses=[llength $errs]"
-        foreach e $errs { puts "  $e" }
-        incr misses [llength $errs]
-    } else {
-        puts "VERDICT spec_consistency $name PASS"
-    }
-}
+set test_name spec_consistency
+source [file join $top tests lib.tcl]
 
 proc same_number {a b} {
     if {$a eq "" || $b eq ""} { return [expr {$a eq $b}] }

@@ -8,17 +8,8 @@ set work [file join $top build test spec_gates]
 file delete -force $work
 file mkdir $work
 
-set misses 0
-proc group {name errs} {
-    global misses
-    if {[llength $errs]} {
-        puts "VERDICT spec_gates $name FAIL misses=[llength $errs]"
-        foreach e $errs { puts "  $e" }
-        incr misses [llength $errs]
-    } else {
-        puts "VERDICT spec_gates $name PASS"
-    }
-}
+set test_name spec_gates
+source [file join $top tests lib.tcl]
 
 # One unit of the last printed digit of a limit as written in spec.tsv: 5.72 -> 0.01, 30 -> 1, 1.5e-3 -> 1e-4.
 proc last_digit {text} {
