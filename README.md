@@ -35,7 +35,10 @@ mc faults fault-tap-ratio`.
 - **Spec**: `spec/spec.tsv` is the one spec table (nothing else restates a limit), `spec/corners.tsv` the corners,
   `spec/conditions.tsv` the bench conditions. A limit is revised once at most, for a written reason, by a factor of 2
   at most (6 dB for dB rows), with the brief's figure kept beside it; `tests/test_spec_consistency.tcl` checks it.
-- **Design**: `docs/architecture.md` (cells, pins, devices, result files), `docs/hand-analysis.md` (why the numbers).
+- **Design**: `docs/architecture.md` (cells, pins, devices, result files), `docs/hand-analysis.md` (why the numbers,
+  and the hand figures against the benches), `docs/flow-traps.md` (tool traps met on the way).
+- **Monte Carlo**: 30 runs with the fixed seed of `spec/conditions.tsv` in `make` and `make test`; `make mc RUNS=200`
+  for more (the seed is written beside the result).
 
 ## Tree
 

@@ -177,3 +177,20 @@ samples), a factor of 2 by |vos| (7.0 mV), one state's value for the other's by 
 about 3 mV); a Newton value off by more than 1.25 mV leaves no crossing in the window and the sample, then the run,
 does not measure. The result file carries vos_max_abs_mv, the largest |vos| over samples and states, beside the
 sigma: for 60 normal values it is about 2.5 sigma (6.96 mV against 2.8 mV), so a "sigma" that equals it is a max.
+
+## 9. Hand figures against the benches
+
+What this note predicted, and what the benches measured (view sch unless said; pex = RC-extracted layout; range over
+the five spec corners; Monte Carlo at tt, 30 runs, seed 20261216). The datasheet carries the full table.
+
+| figure | hand (this note) | measured sch | measured pex | comment |
+|---|---|---|---|---|
+| gain step, Vc extremes | 6.02 dB, error <= 0.15 dB | 5.979 .. 6.016 dB | 5.981 .. 6.026 dB | tail-current inequality and residual steering as predicted, < 0.05 dB |
+| open-loop gain at t0 (tt) | 37.5 dB | 38.5 dB | 38.4 dB | wider load (section 3) raised R_out |
+| out at DC (tt / ss_hot) | 0.63 / 0.57 V | 0.640 / 0.583 V | 0.629 / 0.574 V | pex 10 mV lower: 0.15 mV input-referred, layout IR drop |
+| supply current | 70 uA ideal, 10-15 % less | 63.5 .. 65.4 uA | 63.1 .. 65.4 uA | mirrors' Vds differences |
+| -3 dB bandwidth, 50 fF | about 9 MHz | 8.0 .. 10.0 MHz | 6.1 .. 8.0 MHz | routing on out adds about 25 fF; fs_lh is the slow corner |
+| departure from a line | 0.3-0.5 dB | 0.33 .. 0.42 dB | 0.33 .. 0.42 dB | |
+| falling gain steps | 0 (IC = 0.3 < 0.75) | 0 | 0 | after the load change of section 3 |
+| offset sigma | 2.4 mV | 2.8 mV | (sch only) | the load's share is larger than the gm ratio estimate |
+| step sigma | 0.13 dB | 0.053 dB | (sch only) | estimate took both mirrors' full sigma; their gm/Id is lower |
