@@ -14,11 +14,14 @@
 * Gain step per sample: gain at 10 kHz with fb held at vcm + vos_X, i.e. with out at its nominal level as the
 * closed R2/R1 loop would hold it. With fb held at vcm instead (gain_open_X), ~37 dB of gain turns mV of offset
 * into 100s of mV at out and the step mostly reports that op-point shift: printed too, for comparison.
+* Second determination of the gain per sample and extreme (gdc_X), by another analysis: with fb at the same
+* vcm + vos_X, a dc sweep of vin over vcm -+ 0.1 mV (two points); gain = -dv(out)/dv(vin) over them (the tap
+* path inverts, as in tb_lvga_sweep). The driver forms the step from them as from the ac gains.
 * Seeding (flow-facts): setseed once, then mc_source before each sample draws new mismatch (.option seed would be
 * re-applied at every re-source and repeat one sample). Vectors vanish at each re-source: numbers that must
 * survive live in `set` variables. Plots are destroyed per sample, else every later command slows down.
 * Line per sample: RESULT sample k vos_hi vos_lo gain_hi gain_lo gain_open_hi gain_open_lo res_hi res_lo
-*   vdc_hi vdc_lo
+*   vdc_hi vdc_lo gdc_hi gdc_lo
 .lib corner.lib corner
 .include dut.spice
 .temp @temp@
@@ -62,6 +65,10 @@ echo RESULT anom_lo $anom_lo
 echo RESULT anom_hi $anom_hi
 alterparam mc_mm_switch=1
 
+let vx = @vcm@ + 1e-4
+set vin_p = "$&vx"
+let vx = @vcm@ - 1e-4
+set vin_m = "$&vx"
 setseed @seed@
 set k = 0
 repeat @runs@
@@ -85,6 +92,9 @@ repeat @runs@
   ac lin 1 10e3 10e3
   let g = vdb(out)
   set g_lo = "$&g"
+  dc vin $vin_m $vin_p 2e-4
+  let g = db((v(out)[0] - v(out)[length(v(out)) - 1]) / (v(vin)[length(v(vin)) - 1] - v(vin)[0]))
+  set gdc_lo = "$&g"
   let xa = ($x) - 1.25e-3
   let xb = ($x) + 1.25e-3
   dc vfb $&xa $&xb 0.5e-3
@@ -110,13 +120,16 @@ repeat @runs@
   ac lin 1 10e3 10e3
   let g = vdb(out)
   set g_hi = "$&g"
+  dc vin $vin_m $vin_p 2e-4
+  let g = db((v(out)[0] - v(out)[length(v(out)) - 1]) / (v(vin)[length(v(vin)) - 1] - v(vin)[0]))
+  set gdc_hi = "$&g"
   let xa = ($x) - 1.25e-3
   let xb = ($x) + 1.25e-3
   dc vfb $&xa $&xb 0.5e-3
   meas dc xdc when v(out)=$vnom_hi
   set vdc_hi = "$&xdc"
 
-  echo RESULT sample $k $vos_hi $vos_lo $g_hi $g_lo $go_hi $go_lo $res_hi $res_lo $vdc_hi $vdc_lo
+  echo RESULT sample $k $vos_hi $vos_lo $g_hi $g_lo $go_hi $go_lo $res_hi $res_lo $vdc_hi $vdc_lo $gdc_hi $gdc_lo
   let kn = $k + 1
   set k = "$&kn"
   destroy all

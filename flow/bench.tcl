@@ -29,9 +29,9 @@ namespace eval bench {
     # figures each bench writes besides the `measure` names of its spec rows (the datasheet shows them)
     variable extras {
         tb_lvga_ac    {gain_hi_db gain_lo_db bw_hi_mhz bw_lo_mhz idd_hi_ua idd_lo_ua vout_dc vout_dc_lo}
-        tb_lvga_sweep {step_sweep_db sweep_gain_lo_db sweep_gain_hi_db vc10 vc90 curve}
+        tb_lvga_sweep {step_sweep_db sweep_gain_lo_db sweep_gain_hi_db vc10 vc90 n_falling_dc lindev_dc_db curve}
         tb_lvga_mc    {vos_mean_mv vos_hi_sigma_mv vos_lo_sigma_mv vos_max_abs_mv step_mean_db step_open_sigma_db
-                       step_open_mean_db runs}
+                       step_open_mean_db step_sigma_dc_db runs}
         tb_lvga_tran  {step_tran_db step_ac_db amp_hi_mv amp_lo_mv idd_tran_hi_ua idd_tran_lo_ua idd_op_ua f_bw_mhz
                        amp_bw_mv amp_ref_mv}
     }
@@ -108,6 +108,19 @@ proc bench::raw_dict {lines} {
     return $d
 }
 
+# Sample sigma from the pairwise differences, sum over i < j of (x_i - x_j)^2 / (n (n - 1)): the same number as
+# mean_sigma's by another computation, for the cross-check of a reported sigma.
+proc bench::sigma_pairs {xs} {
+    set n [llength $xs]
+    set ss 0.0
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set ss [expr {$ss + ([lindex $xs $i] - [lindex $xs $j]) ** 2}]
+        }
+    }
+    return [expr {sqrt($ss / ($n * ($n - 1)))}]
+}
+
 proc bench::mean_sigma {xs} {
     set n [llength $xs]
     set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
@@ -166,20 +179,12 @@ proc bench::crossing {xs ys level} {
     error "no crossing of $level"
 }
 
-proc bench::post_tb_lvga_sweep {lines ref} {
-    set xs {}
-    set ys {}
-    foreach l $lines {
-        if {[lindex $l 0] eq "pt" && [llength $l] == 3 && [is_num [lindex $l 1]] && [is_num [lindex $l 2]]} {
-            lappend xs [lindex $l 1]
-            lappend ys [lindex $l 2]
-        }
-    }
+# Figures of one gain-vs-Vc curve (xs in V, ys in dB): n_falling, the end points and the step between them, the
+# 10 % and 90 % crossings and lindev_db, the largest departure from the chord between them inside it. A figure the
+# curve cannot give stays unset.
+proc bench::curve_figures {xs ys} {
+    set n [llength $xs]
     set f {}
-    set vc_lo [spec::cond vc_lo]
-    set vc_hi [spec::cond vc_hi]
-    set n [expr {round(($vc_hi - $vc_lo) / [spec::cond vc_step]) + 1}]
-    if {[llength $xs] != $n} { return $f }
     set falling 0
     for {set k 0} {$k < $n - 1} {incr k} {
         if {[lindex $ys [expr {$k + 1}]] < [lindex $ys $k] - 0.01} { incr falling }
@@ -190,11 +195,6 @@ proc bench::post_tb_lvga_sweep {lines ref} {
     dict set f step_sweep_db $step
     dict set f sweep_gain_lo_db $y0
     dict set f sweep_gain_hi_db [lindex $ys end]
-    # the first point is tb_lvga_ac's vc_lo state, the last its vc_hi state: run backwards, both differ by the step
-    catch {
-        dict set f end_diff_db [expr {max(abs($y0 - [dict get $ref gain_lo_db]),
-                                          abs([lindex $ys end] - [dict get $ref gain_hi_db]))}]
-    }
     if {[catch {
         set l10 [expr {$y0 + 0.1 * $step}]
         set l90 [expr {$y0 + 0.9 * $step}]
@@ -210,17 +210,63 @@ proc bench::post_tb_lvga_sweep {lines ref} {
         set dev [expr {max($dev, abs($y - $line))}]
     }
     dict set f lindev_db $dev
+    return $f
+}
+
+# The points of one curve: RESULT lines `TAG vc gain_db`, in the order printed.
+proc bench::curve_points {lines tag} {
+    set xs {}
+    set ys {}
+    foreach l $lines {
+        if {[lindex $l 0] eq $tag && [llength $l] == 3 && [is_num [lindex $l 1]] && [is_num [lindex $l 2]]} {
+            lappend xs [lindex $l 1]
+            lappend ys [lindex $l 2]
+        }
+    }
+    return [list $xs $ys]
+}
+
+# The AC curve (pt) gives the reported figures; the curve from DC op points (dcpt) goes through the same
+# curve_figures, and the differences judge the AC one (lvga_curve_xcheck, lvga_lindev_xcheck, lvga_mono_xcheck).
+proc bench::post_tb_lvga_sweep {lines ref} {
+    set f {}
+    set n [expr {round(([spec::cond vc_hi] - [spec::cond vc_lo]) / [spec::cond vc_step]) + 1}]
+    lassign [curve_points $lines pt] xs ys
+    if {[llength $xs] != $n} { return $f }
+    set f [curve_figures $xs $ys]
+    set y0 [lindex $ys 0]
+    # the first point is tb_lvga_ac's vc_lo state, the last its vc_hi state: run backwards, both differ by the step
+    catch {
+        dict set f end_diff_db [expr {max(abs($y0 - [dict get $ref gain_lo_db]),
+                                          abs([lindex $ys end] - [dict get $ref gain_hi_db]))}]
+    }
     set pts {}
     foreach x $xs y $ys { lappend pts [format %.3f:%.3f $x $y] }
     dict set f curve [join $pts ,]
+
+    # The DC curve must cover the same Vc points in the same order (a hundredth of a step for the dc sweep's
+    # accumulated rounding); otherwise the differences stay unmeasured.
+    lassign [curve_points $lines dcpt] xd yd
+    if {[llength $xd] != $n} { return $f }
+    set diff 0.0
+    foreach x $xs y $ys a $xd b $yd {
+        if {abs($x - $a) > 0.01 * [spec::cond vc_step]} { return $f }
+        set diff [expr {max($diff, abs($b - $y))}]
+    }
+    dict set f curve_diff_db $diff
+    set fd [curve_figures $xd $yd]
+    dict set f n_falling_dc [dict get $fd n_falling]
+    dict set f mono_diff [expr {[dict get $fd n_falling] - [dict get $f n_falling]}]
+    catch { dict set f lindev_dc_db [dict get $fd lindev_db] }
+    catch { dict set f lindev_diff_db [expr {[dict get $fd lindev_db] - [dict get $f lindev_db]}] }
     return $f
 }
 
 proc bench::post_tb_lvga_mc {lines ref} {
-    set cols {vos_hi vos_lo g_hi g_lo go_hi go_lo res_hi res_lo vdc_hi vdc_lo}
+    set cols {vos_hi vos_lo g_hi g_lo go_hi go_lo res_hi res_lo vdc_hi vdc_lo gdc_hi gdc_lo}
     foreach c $cols { set $c {} }
     foreach l $lines {
-        if {[lindex $l 0] ne "sample" || [llength $l] != 12} continue
+        if {[lindex $l 0] ne "sample" || [llength $l] != 14} continue
         set ok 1
         foreach v [lrange $l 2 end] { if {![is_num $v]} { set ok 0 } }
         # a servo that hit its bound leaves out off its nominal level: that sample did not measure
@@ -265,6 +311,18 @@ proc bench::post_tb_lvga_mc {lines ref} {
     dict set f step_mean_db $m_st
     dict set f step_open_sigma_db $s_op
     dict set f step_open_mean_db $m_op
+    # The step again from the dc-op gains: per sample against the AC step, and its sigma by the pairwise form
+    # (not mean_sigma), against the reported one: a max, a mean or another quantity's sigma reported shows there.
+    set step_dc {}
+    set diff 0.0
+    foreach a $gdc_hi b $gdc_lo s $step {
+        lappend step_dc [expr {$a - $b}]
+        set diff [expr {max($diff, abs($a - $b - $s))}]
+    }
+    dict set f step_mc_diff_db $diff
+    set s_dc [sigma_pairs $step_dc]
+    dict set f step_sigma_dc_db $s_dc
+    dict set f step_sigma_diff_db [expr {$s_dc - [dict get $f step_sigma_db]}]
     return $f
 }
 

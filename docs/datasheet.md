@@ -32,6 +32,11 @@ Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: x
 | lvga_bw_xcheck | derived | transient tone at the AC -3 dB frequency over one at 10 kHz (worse Vc state), less the -3 dB expected | dB | -0.5 .. 0.5 | -0.5 .. 0.5 | - | 0.003503 / 0.005033 / 0.006048 | 0.003529 / 0.00517 / 0.007662 | 0.492 dB | pass (10 of 10) |
 | lvga_sweep_xcheck | derived | Vc sweep end points minus the AC gains at vc_lo and vc_hi, larger \|difference\| | dB | <= 0.05 | <= 0.05 | - | 0 / 0 / 0.0001 | 0 / 0 / 0 | 0.0499 dB | pass (10 of 10) |
 | lvga_vos_xcheck | derived | Monte Carlo offset by a dc sweep minus the Newton value, largest \|difference\| over samples and Vc states | mV | <= 0.05 | <= 0.05 | - | 0.00323 / 0.00323 / 0.00323 | n/a | 0.0468 mV | pass (1 of 1) |
+| lvga_curve_xcheck | derived | gain-vs-Vc curve from dc op points (vin at vcm +-0.1 mV) minus the AC curve, largest \|difference\| over the Vc steps | dB | <= 0.05 | <= 0.05 | - | 0.0003 / 0.0004 / 0.0005 | 0.0003 / 0.0004 / 0.0006 | 0.0494 dB | pass (10 of 10) |
+| lvga_lindev_xcheck | derived | lindev of the dc-op curve minus lindev of the AC curve (same post-processing) | dB | -0.05 .. 0.05 | -0.05 .. 0.05 | - | -0.0001388 / 7.563e-05 / 7.563e-05 | -0.0001478 / 4.58e-05 / 4.58e-05 | 0.0499 dB | pass (10 of 10) |
+| lvga_mono_xcheck | derived | falling steps of the dc-op curve minus those of the AC curve (same post-processing) | count | 0 .. 0 | 0 .. 0 | - | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (10 of 10) |
+| lvga_step_mc_xcheck | derived | Monte Carlo gain step from dc op points (vin at vcm +-0.1 mV) minus the AC step, largest \|difference\| over samples | dB | <= 0.02 | <= 0.02 | - | 0.0004 / 0.0004 / 0.0004 | n/a | 0.0196 dB | pass (1 of 1) |
+| lvga_step_sigma_xcheck | derived | Monte Carlo sigma of the dc-op step minus the reported step sigma | dB | -0.002 .. 0.002 | -0.002 .. 0.002 | - | -3.2e-06 / -3.2e-06 / -3.2e-06 | n/a | 0.002 dB | pass (1 of 1) |
 
 ## Corners
 

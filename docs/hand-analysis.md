@@ -194,3 +194,47 @@ the five spec corners; Monte Carlo at tt, 30 runs, seed 20261216). The datasheet
 | falling gain steps | 0 (IC = 0.3 < 0.75) | 0 | 0 | after the load change of section 3 |
 | offset sigma | 2.4 mV | 2.8 mV | (sch only) | the load's share is larger than the gm ratio estimate |
 | step sigma | 0.13 dB | 0.053 dB | (sch only) | estimate took both mirrors' full sigma; their gm/Id is lower |
+
+**Gain-vs-Vc curve, lvga_curve_xcheck: <= 0.05 dB.** tb_lvga_sweep takes the curve a second time from DC operating
+points: two `dc` sweeps of Vc over the same points, with vin at vcm + 0.1 mV and vcm - 0.1 mV and fb at vcm as in the
+AC loop, gain = -dv(out)/dv(vin) (the tap path inverts; a non-inverting slope makes the dB undefined and the figure
+nan). The figure is the largest |dB_dc - dB_ac| over the 71 points, paired by Vc (points that do not pair leave it
+unmeasured). The AC curve is read at 10 kHz, three decades under the 9 MHz pole: 10 log10(1 + (0.01/9)^2) = 5e-6 dB.
+What is left is the central difference's third-order error (it grows as the square of the step: 0.0053 dB at
++-0.4 mV, 0.0014 dB at +-0.2 mV) and the 6-digit print: 3-6e-4 dB measured at every corner, both views. The errors the
+row must catch change points by decibels: an AC sweep run backwards under forward labels 5.98-6.01 dB, Vc stepping
+the wrong source (VR0, so the curve stays mostly on tap t1) 4.0-4.8 dB, the AC stimulus on fb instead of the tap
+5.9-6.0 dB, a factor of 2 in either gain 6.02 dB. 0.05 dB is 100 times the agreement of two correct curves and under
+1 % of those; a one-sided DC difference (vcm and vcm + 0.1 mV), whose second order does not cancel, lands at
+0.05-0.08 dB, so the limit also holds the DC method to the central form.
+
+**Transition linearity, lvga_lindev_xcheck: +-0.05 dB.** The DC curve goes through the same procedures as the AC one
+(bench::curve_figures); the figure is lindev_dc - lindev_ac. lindev is a point of the curve against a chord through
+two interpolated points of it, so a curve error e moves it by about 2e at most: two correct curves give
+|difference| <= 1.5e-4 dB. The limit matches the curve row and is 7 % of lindev's own 0.75 dB, so a pass bounds the
+reported lindev's error far inside its limit. The row is blind, by construction, to what keeps the shape: a factor of
+2 (a constant 6 dB) and a sweep run backwards (the 10 %-90 % chord is symmetric under reversal); the curve and mono
+rows catch those. It sees a curve of another shape: the AC stimulus on fb gives 0.39-0.41 dB, Vc stepping VR0
+0.05-0.14 dB.
+
+**Monotonicity, lvga_mono_xcheck: 0 .. 0.** n_falling of the DC curve minus that of the AC curve, same procedure. A
+step counts as falling below -0.01 dB; the smallest step of any curve is +0.0011 dB (ff_cold), 0.011 dB from the
+threshold, and the two determinations of a step agree to 1e-4 dB, so the counts of two correct curves are equal and
+any difference is an error. A sweep run backwards gives -60 to -68, Vc stepping VR0 -32 to -48, the stimulus on fb
+-10 to -12.
+
+**Monte Carlo step, lvga_step_mc_xcheck: <= 0.02 dB.** Per sample and Vc state, tb_lvga_mc also takes the gain from a
+two-point `dc` sweep of vin over vcm -+ 0.1 mV with fb at vcm + vos_X, the op point at which the AC gain of that state
+is read; the figure is the largest |step_dc - step_ac| over the samples. Two correct answers agree to 4e-4 dB (30 and
+200 samples): the central difference and the print, as for the curve. The errors to catch are decibels: the states
+swapped 12.2 dB, a factor of 2 in the step 6.1 dB, the AC gains taken with fb at vcm (the open step) 7.6 dB at the
+worst of 30 samples. 0.02 dB is 50 times the agreement and under 40 % of the 0.053 dB step sigma, so a per-sample
+error that could move the reported sigma visibly does not pass.
+
+**Monte Carlo step sigma, lvga_step_sigma_xcheck: +-0.002 dB.** The sample sigma of the DC steps, computed by another
+formula (pairwise differences, sum over i < j of (x_i - x_j)^2 / (n (n - 1)), not bench::mean_sigma), minus the
+reported step_sigma_db. |sigma_dc - sigma_ac| is at most the largest per-sample difference (4e-4 dB); measured 3e-6 dB
+at 30 samples. What a wrong sigma gives at 30 samples: the largest deviation from the mean 0.131 dB (-0.077), the
+mean 6.003 dB, the open step's sigma 3.09 dB, the sigma of gain_hi alone 0.021 dB (-0.032), of gain_lo alone
+0.049 dB (+0.0039, the closest wrong quantity, so the limit sits at half of it, still 5 times the bound for two
+correct answers). Not caught, and harmless: the population sigma (divided by n, not n - 1), 0.9e-3 dB or 1.7 % low.
