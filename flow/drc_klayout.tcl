@@ -9,8 +9,8 @@ namespace eval drc_klayout {}
 
 # Returns {ok count}; the report lists the count per rule. The .lyrdb sits next to the report.
 proc drc_klayout::run {cell gds report} {
-    set lines {}
-    if {[catch {
+    set count -1
+    signoff::checked drc_klayout $cell $report {
         set gds [file normalize $gds]
         if {![file exists $gds] || [file size $gds] == 0} {error "$gds missing or empty"}
         set deck [signoff::pdk_file libs.tech klayout drc sky130A_mr.drc]
@@ -33,13 +33,9 @@ proc drc_klayout::run {cell gds report} {
             if {[regexp {<category>'?([^<']*)'?</category>} $item -> rule]} {dict incr per $rule}
         }
         dict for {rule n} $per {lappend lines "$n $rule"}
-    } err]} {
-        set count -1
-        lappend lines "error: $err"
-        puts stderr "drc_klayout $cell: $err"
+        set ok [expr {$count == 0}]
+        set detail "count=$count"
     }
-    set ok [expr {$count == 0}]
-    signoff::verdict drc_klayout $cell $ok "count=$count" $report $lines
     list $ok $count
 }
 

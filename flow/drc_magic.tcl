@@ -9,8 +9,8 @@ namespace eval drc_magic {}
 # Returns {ok count}; the report lists every rule hit with its boxes in um.
 proc drc_magic::run {cell magdir report} {
     set work [signoff::path build signoff drc_magic $cell]
-    set lines {}
-    if {[catch {
+    set count -1
+    signoff::checked drc_magic $cell $report {
         set mag [file normalize [file join $magdir $cell.mag]]
         if {![file exists $mag]} {error "$mag not found"}
         set log [signoff::magic_run $work drc [string map [list @MAG@ $mag @CELL@ $cell] {
@@ -28,13 +28,9 @@ proc drc_magic::run {cell magdir report} {
         }]]
         if {![regexp -line {^DRC_COUNT (\d+)$} $log -> count]} {error "no DRC count in magic log"}
         foreach {- l} [regexp -all -inline -line {^DRC_WHY (.*)$} $log] {lappend lines $l}
-    } err]} {
-        set count -1
-        lappend lines "error: $err"
-        puts stderr "drc_magic $cell: $err"
+        set ok [expr {$count == 0}]
+        set detail "count=$count"
     }
-    set ok [expr {$count == 0}]
-    signoff::verdict drc_magic $cell $ok "count=$count" $report $lines
     list $ok $count
 }
 

@@ -95,7 +95,7 @@ proc lvs::run {cell magdir ref extdir report} {
 # netgen on an extracted netlist against the reference; returns {ok reason}.
 proc lvs::compare {cell spice ref report} {
     set base [file normalize [file rootname $report]]
-    if {[catch {
+    signoff::checked lvs $cell $report {
         foreach f [list $spice $ref] {if {![file exists $f]} {error "$f not found"}}
         file mkdir [file dirname $base]
         set setup [signoff::pdk_file libs.tech netgen sky130A_setup.tcl]
@@ -103,13 +103,9 @@ proc lvs::compare {cell spice ref report} {
         catch {exec netgen -batch lvs "[file normalize $spice] $cell" "[file normalize $ref] $cell" $setup \
                    $base.out -json > $base.netgen_log 2>@1}
         if {![file exists $base.json] || ![file exists $base.out]} {error "netgen wrote no report (see $base.netgen_log)"}
-        lassign [lvs::judge_files $cell $base.json $base.out $base.netgen_log] ok reason
-    } err]} {
-        lassign [list 0 "error: $err"] ok reason
-        puts stderr "lvs $cell: $err"
+        lassign [lvs::judge_files $cell $base.json $base.out $base.netgen_log] ok detail
     }
-    signoff::verdict lvs $cell $ok $reason $report
-    list $ok $reason
+    list $ok $detail
 }
 
 if {[signoff::is_main [info script]]} {

@@ -68,6 +68,13 @@ proc lay::pin {name index layer x1 y1 x2 y2} {
 #   tall {{xc y1 y2} ...} metal1 of the tall contacts, left to right (fet source/drain strips, resistor heads),
 #   wide {{x1 x2 y1 y2} ...} metal1 of the wide contacts (fet gate pads), left to right.
 # Guard-ring contacts (centred on a bbox edge, only there with viagb/viagt/viagl/viagr) are left out.
+# Start drawing leaf `cell`: create and open it; returns its parameters, `params` merged over the leaf's defaults.
+proc lay::begin {cell defaults params} {
+    cellname create $cell
+    load $cell
+    dict merge $defaults $params
+}
+
 proc lay::gen {gencell args} {
     variable magdir
     variable gencache

@@ -71,7 +71,7 @@ proc pex::count_fingers {body cell} {
 # Returns {ok detail}.
 proc pex::run {cell magdir ref out report} {
     set work [signoff::path build signoff pex $cell]
-    if {[catch {
+    signoff::checked pex $cell $report {
         set mag [file normalize [file join $magdir $cell.mag]]
         if {![file exists $mag]} {error "$mag not found"}
         if {![file exists $ref]} {error "reference $ref not found"}
@@ -123,11 +123,7 @@ proc pex::run {cell magdir ref out report} {
         if {$nr == 0 || $nc == 0} {lappend bad "parasitics R=$nr C=$nc"}
         set ok [expr {[llength $bad] == 0}]
         set detail [expr {$ok ? "devices=[::tcl::mathop::+ {*}[dict values $devs]] R=$nr C=$nc" : [join $bad "; "]}]
-    } err]} {
-        lassign [list 0 "error: $err"] ok detail
-        puts stderr "pex $cell: $err"
     }
-    signoff::verdict pex $cell $ok $detail $report
     list $ok $detail
 }
 

@@ -66,6 +66,20 @@ proc signoff::magic_run {workdir name body} {
     return $text
 }
 
+# Run the body of one check in the caller's scope. The body sets the caller's `ok` and `detail` and may append to
+# `lines` (detail lines of the report); a Tcl error in it is a FAIL whose detail is the error. Then the verdict.
+proc signoff::checked {check cell report body} {
+    upvar 1 ok ok detail detail lines lines
+    if {![info exists lines]} {set lines {}}
+    if {[catch {uplevel 1 $body} err]} {
+        set ok 0
+        set detail "error: $err"
+        lappend lines $detail
+        puts stderr "$check $cell: $err"
+    }
+    signoff::verdict $check $cell $ok $detail $report $lines
+}
+
 # Print the one verdict line and write it (with any detail lines) as the report.
 proc signoff::verdict {check cell ok detail report {lines {}}} {
     variable quiet

@@ -22,9 +22,7 @@ namespace eval conv_stage {
 
 proc conv_stage::draw {{params {}}} {
     variable defaults
-    set p [dict merge $defaults $params]
-    cellname create conv_stage
-    load conv_stage
+    set p [lay::begin conv_stage $defaults $params]
     set pfet sky130_fd_pr__pfet_01v8
     # gate contacts at the bottom only, so sources run straight up to the vdd rail
     set pair [lay::gen $pfet {*}[dict get $p pair] topc 0]

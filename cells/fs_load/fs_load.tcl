@@ -22,9 +22,7 @@ namespace eval fs_load {
 
 proc fs_load::draw {{params {}}} {
     variable defaults
-    set p [dict merge $defaults $params]
-    cellname create fs_load
-    load fs_load
+    set p [lay::begin fs_load $defaults $params]
     set pfet sky130_fd_pr__pfet_01v8
     set bias [lay::gen $pfet {*}[dict get $p bias] topc 0]
     set height [lay::height $bias]

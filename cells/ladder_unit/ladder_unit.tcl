@@ -20,9 +20,7 @@ namespace eval ladder_unit {
 
 proc ladder_unit::draw {{params {}}} {
     variable defaults
-    set p [dict merge $defaults $params]
-    cellname create ladder_unit
-    load ladder_unit
+    set p [lay::begin ladder_unit $defaults $params]
     set strip [lay::gen sky130_fd_pr__res_high_po_0p69 {*}[dict get $p strip]]
     set x 0
     foreach inst {XRp2 XRp1 XRs} {

@@ -23,9 +23,7 @@ namespace eval seg_pair {
 
 proc seg_pair::draw {{params {}}} {
     variable defaults
-    set p [dict merge $defaults $params]
-    cellname create seg_pair
-    load seg_pair
+    set p [lay::begin seg_pair $defaults $params]
     # Gate contacts on top only, so sources run straight down to the vss rail on the bottom guard rows.
     # Where a shorter guard ring abuts a taller one, the shorter drops its contacts on that side: contacts of
     # two cells may only overlap exactly.
