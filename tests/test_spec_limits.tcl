@@ -1,0 +1,160 @@
+# test_spec_limits.tcl: every limit of spec/spec.tsv held against the committed record spec/limits.tsv.
+# Binding and stretch rows are frozen (limits, revision, unit, kind, corners); a derived or xcheck row keeps the
+# limit it was first given (brief_*) and may take one revision (rev_*), which the record then carries; no row
+# leaves the table and none enters it unrecorded. The record's own history (every committed version of
+# spec/limits.tsv) is held to the same rules, so editing the record to loosen a limit is caught too.
+#   tclsh tests/test_spec_limits.tcl        (a step of make test)
+# One VERDICT line per group (tests/lib.tcl); exits 1 on any miss. The made-up cases at the end prove each rule bites.
+set top [file normalize [file join [file dirname [info script]] ..]]
+source [file join $top flow spec.tcl]
+set test_name spec_limits
+source [file join $top tests lib.tcl]
+
+namespace eval limits {
+    variable frozen {binding stretch}
+    variable fields {kind unit brief_min brief_max rev_min rev_max corners}
+}
+
+proc limits::same {a b} {
+    if {$a eq $b} { return 1 }
+    if {[string is double -strict $a] && [string is double -strict $b]} {
+        return [expr {abs($a - $b) <= 1e-12 * max(abs($a), abs($b))}]
+    }
+    return 0
+}
+
+# rows: list of row dicts -> dict id -> row
+proc limits::by_id {rows} {
+    set out [dict create]
+    foreach r $rows { dict set out [dict get $r id] $r }
+    return $out
+}
+
+# The errors of a table (spec rows) against a record (rows of spec/limits.tsv). `what` names the table in messages.
+proc limits::errors {table record {what spec.tsv}} {
+    variable frozen
+    variable fields
+    set t [by_id $table]
+    set rec [by_id $record]
+    set errs {}
+    dict for {id r} $t {
+        if {![dict exists $rec $id]} { lappend errs "$id: in $what but not in the record spec/limits.tsv"; continue }
+        set w [dict get $rec $id]
+        set kind [dict get $w kind]
+        foreach k {kind unit} {
+            if {[dict get $r $k] ne [dict get $w $k]} { lappend errs "$id: $k '[dict get $r $k]', recorded '[dict get $w $k]'" }
+        }
+        if {$kind in $frozen} {
+            foreach k {brief_min brief_max rev_min rev_max corners} {
+                if {![same [dict get $r $k] [dict get $w $k]]} {
+                    lappend errs "$id ($kind): $k '[dict get $r $k]', recorded '[dict get $w $k]': a $kind limit is frozen"
+                }
+            }
+            continue
+        }
+        foreach k {brief_min brief_max} {
+            if {![same [dict get $r $k] [dict get $w $k]]} {
+                lappend errs "$id: $k '[dict get $r $k]', recorded '[dict get $w $k]': the first limit stays; revise it by rev_*"
+            }
+        }
+        set rrev [list [dict get $w rev_min] [dict get $w rev_max]]
+        set trev [list [dict get $r rev_min] [dict get $r rev_max]]
+        if {$rrev ne {{} {}} && !([same [lindex $trev 0] [lindex $rrev 0]] && [same [lindex $trev 1] [lindex $rrev 1]])} {
+            lappend errs "$id: revision {$trev}, recorded {$rrev}: a derived limit is revised once"
+        }
+    }
+    dict for {id w} $rec {
+        if {![dict exists $t $id]} { lappend errs "$id: recorded but gone from $what: a limit may not be dropped" }
+    }
+    return $errs
+}
+
+# Older record against newer one: frozen rows equal, derived brief equal, a revision only from empty, no row dropped.
+proc limits::history_errors {older newer label} {
+    variable frozen
+    set o [by_id $older]
+    set n [by_id $newer]
+    set errs {}
+    dict for {id w} $o {
+        if {![dict exists $n $id]} { lappend errs "$id: recorded in $label, dropped later"; continue }
+        set v [dict get $n $id]
+        set keys [expr {[dict get $w kind] in $frozen ? {kind unit brief_min brief_max rev_min rev_max corners} : {kind unit brief_min brief_max}}]
+        foreach k $keys {
+            if {![same [dict get $w $k] [dict get $v $k]]} {
+                lappend errs "$id: $k '[dict get $w $k]' in $label, '[dict get $v $k]' later"
+            }
+        }
+        if {[dict get $w kind] ni $frozen && ([dict get $w rev_min] ne "" || [dict get $w rev_max] ne "")} {
+            foreach k {rev_min rev_max} {
+                if {![same [dict get $w $k] [dict get $v $k]]} {
+                    lappend errs "$id: revision $k '[dict get $w $k]' in $label, '[dict get $v $k]' later: once only"
+                }
+            }
+        }
+    }
+    return $errs
+}
+
+set table [spec::read_tsv [spec::path spec.tsv]]
+set record_path [spec::path limits.tsv]
+set record [spec::read_tsv $record_path]
+group table_vs_record [limits::errors $table $record]
+
+# The record's committed versions, oldest first, then the working copy.
+set errs {}
+set versions {}
+if {![catch {exec git -C $top log --format=%H -- spec/limits.tsv 2>/dev/null} hashes]} {
+    set tmp [file join $top build test spec_limits]
+    file mkdir $tmp
+    foreach h [lreverse $hashes] {
+        set f [file join $tmp limits.$h.tsv]
+        if {[catch {exec git -C $top show $h:spec/limits.tsv > $f 2>/dev/null}]} continue
+        lappend versions [list [string range $h 0 9] [spec::read_tsv $f]]
+    }
+}
+lappend versions [list "the working copy" $record]
+# every version against every later one: a revision changed and changed back is caught too
+for {set i 0} {$i < [llength $versions] - 1} {incr i} {
+    lassign [lindex $versions $i] label older
+    foreach later [lrange $versions [expr {$i + 1}] end] {
+        lappend errs {*}[limits::history_errors $older [lindex $later 1] "record $label"]
+    }
+}
+group record_history [lsort -unique $errs]
+
+# The rules must bite: made-up rows against a made-up record.
+proc row {id kind args} {
+    dict merge [dict create id $id kind $kind unit dB brief_min "" brief_max 1.5 rev_min "" rev_max "" corners all] $args
+}
+set rec [list [row b binding] [row d derived] [row r derived rev_max 2.0] [row s stretch brief_max 36]]
+set errs {}
+foreach {name tbl want} [list \
+    untouched        [list [row b binding] [row d derived] [row r derived rev_max 2.0] [row s stretch brief_max 36]] 0 \
+    binding_moved    [list [row b binding brief_max 1.6] [row d derived] [row r derived rev_max 2.0] [row s stretch brief_max 36]] 1 \
+    binding_revised  [list [row b binding rev_max 3] [row d derived] [row r derived rev_max 2.0] [row s stretch brief_max 36]] 1 \
+    binding_corners  [list [row b binding corners tt] [row d derived] [row r derived rev_max 2.0] [row s stretch brief_max 36]] 1 \
+    stretch_moved    [list [row b binding] [row d derived] [row r derived rev_max 2.0] [row s stretch brief_max 30]] 1 \
+    derived_loosened [list [row b binding] [row d derived brief_max 1.6] [row r derived rev_max 2.0] [row s stretch brief_max 36]] 1 \
+    derived_revised  [list [row b binding] [row d derived rev_max 3.0] [row r derived rev_max 2.0] [row s stretch brief_max 36]] 0 \
+    revised_twice    [list [row b binding] [row d derived] [row r derived rev_max 2.5] [row s stretch brief_max 36]] 1 \
+    row_dropped      [list [row b binding] [row r derived rev_max 2.0] [row s stretch brief_max 36]] 1 \
+    row_unrecorded   [list [row b binding] [row d derived] [row r derived rev_max 2.0] [row s stretch brief_max 36] [row n derived]] 1 \
+    unit_changed     [list [row b binding] [row d derived unit mV] [row r derived rev_max 2.0] [row s stretch brief_max 36]] 1 \
+] {
+    set got [expr {[llength [limits::errors $tbl $rec made-up]] > 0}]
+    if {$got != $want} { lappend errs "case $name: flagged=$got, want $want" }
+}
+foreach {name newer want} [list \
+    history_same     $rec 0 \
+    history_binding  [list [row b binding brief_max 3] [row d derived] [row r derived rev_max 2.0] [row s stretch brief_max 36]] 1 \
+    history_rev_once [list [row b binding] [row d derived rev_max 3] [row r derived rev_max 2.0] [row s stretch brief_max 36]] 0 \
+    history_rev_two  [list [row b binding] [row d derived] [row r derived rev_max 4.0] [row s stretch brief_max 36]] 1 \
+    history_dropped  [list [row b binding] [row d derived] [row s stretch brief_max 36]] 1 \
+] {
+    set got [expr {[llength [limits::history_errors $rec $newer made-up]] > 0}]
+    if {$got != $want} { lappend errs "case $name: flagged=$got, want $want" }
+}
+group rule_cases $errs
+
+puts "test_spec_limits: [expr {$misses ? "$misses miss(es)" : "all checks pass"}]"
+exit [expr {$misses > 0}]

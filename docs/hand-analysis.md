@@ -1,10 +1,492 @@
-# Hand analysis: lvga, the log-VGA input stage (N = 2 form)
+# Hand analysis: the closed-loop RSSI detector on paper
+
+The designer's note of the whole detector, written before any block beyond `lvga_n2` is sized. Every number in it
+is computed by `hand/hand.tcl` (`make hand` reruns it and rewrites this file from `hand/hand-analysis.md.in`):
+device figures come from ngspice on single kit devices at every spec corner (`hand/devices.spice`, ideal sources
+around one device: the models, not our circuits), the rest from the formulas written beside them, and the loop's
+dynamics from the behavioural model `hand/loop_model.tcl` run on this note's own parameters. The limits are not
+restated here: section 13 reads them from `spec/spec.tsv` and holds every hand figure against them (`make
+hand-check` fails on a miss, or when this file no longer matches a fresh run). Run times marked in the source are
+measured on the machine that ran `make hand` and are left out of that comparison.
+
+The blocks that follow (bias, vga, squarer, loop, trim, mux, detector) take their sizes and levels from here. The
+N = 2 input stage `lvga_n2`, signed off before this note, is kept as Appendix A with its own analysis.
+
+## 0. The decisions in one table
+
+| decision | value | section |
+|---|---|---|
+| ladder taps N (sections N - 1) | 8 (7), 42.1 dB between the extreme taps | 2 |
+| closed-loop gain of a half, 1 + R2/R1 | 16 (24.1 dB) | 3 |
+| amplitude held at the squarer (differential peak) | 0.125 V | 3 |
+| input range inside the log range (differential peak, tt) | -40.0 .. -2.9 dBV (0.0100 .. 0.713 V) | 3 |
+| offset removal | AC coupling 1.0 pF / 995 kOhm (160 kHz) between VGA and squarer | 3 |
+| conveyor | 7 cascaded pfet pairs (W/L 256/0.5, own n-well each), 5.0 uA, shared by the four halves | 4 |
+| conveyor references | VR0 = 0.120 V, step 0.080 V, top 0.600 V | 4 |
+| log slope (nominal, best line at tt) | 13.29 mV/dB from the step, 14.28 mV/dB fitted | 5 |
+| reference behind the step | V_x = Vgs + 1.76 x dVgs (MOS CTAT + PTAT), string current V_x / R | 5 |
+| squarer | Gilbert quad, four cells on I, Q, (I+Q)/sqrt(2), (I-Q)/sqrt(2), load 62 kOhm | 6 |
+| loop | transconductor 18.1 uS, 8 uA, on 10 pF; crossover 0.84 MHz, margin 64 deg | 7 |
+| Vc | 0.080 .. 0.650 V over the range (tt); pre-charge to 0.360 V; clamped near 0.85 V | 4, 7 |
+| trim | 4 bits on Vref, step 0.40 dB of intercept, range 6.0 dB, mid code 8 at reset | 10 |
+| mux | 3 nodes through switches (5 kOhm) into one unity buffer onto an analog pad | 10 |
+
+## 1. Devices
+
+Device figures at every spec corner and at tt -40 / 125 C (`hand/devices.spice`). a = Id/gm of the conveyor pair
+device at balance (2.5 uA in a W/L 256/0.5 pfet) is the parameter of its logistic current split; n = a / Ut.
+The VR window top is vdd - vdsat(tail) - Vsg(pair at the full 5 uA, body at its source): the highest conveyor
+reference for which the stage's tail source stays saturated.
+
+| condition | T (C) | vdd (V) | Vgs ref (V) | a (mV) | n (pfet) | Vsg pair, own well (V) | Vsg pair, well at vdd (V) | vdsat tail (V) | VR window top (V) | gm/Id seg (1/V) | R strip (kOhm) | MiM (fF/um2) | nfet off (pA/um) | pfet off (pA/um) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.80 | 0.665 | 56.2 | 2.17 | 0.870 | 1.042 | 0.177 | 0.753 | 16.6 | 5.24 | 2.06 | 0.27 | 0.21 |
+| ss_hot | 125 | 1.62 | 0.638 | 60.0 | 1.75 | 0.685 | 0.866 | 0.209 | 0.726 | 13.7 | 6.19 | 2.34 | 10 | 0.2 |
+| ff_cold | -40 | 1.98 | 0.683 | 47.8 | 2.38 | 1.002 | 1.174 | 0.152 | 0.826 | 19.4 | 4.42 | 1.80 | 0.2 | 0.3 |
+| sf_hl | 27 | 1.80 | 0.637 | 56.2 | 2.17 | 0.918 | 1.082 | 0.177 | 0.705 | 16.6 | 5.95 | 1.80 | 0.38 | 0.21 |
+| fs_lh | 27 | 1.80 | 0.693 | 56.2 | 2.17 | 0.822 | 1.001 | 0.176 | 0.802 | 16.7 | 4.47 | 2.34 | 0.22 | 0.21 |
+| tt_m40 | -40 | 1.80 | 0.699 | 47.8 | 2.38 | 1.018 | 1.158 | 0.153 | 0.629 | 19.3 | 5.10 | 2.06 | 0.18 | 0.21 |
+| tt_125 | 125 | 1.80 | 0.621 | 59.9 | 1.74 | 0.668 | 0.882 | 0.207 | 0.925 | 13.8 | 5.53 | 2.06 | 15 | 0.25 |
+
+Three facts shape everything below:
+- The pfet's subthreshold slope factor is large: n = 2.17 at tt (a = 0.0562 V), so one pfet pair needs
+  2 a ln 9 = 247 mV of Vc to move its current from 10 % to 90 %, and that width grows with temperature
+  (a = 0.0478 .. 0.0600 V over the spec corners).
+- Its |Vsg| near 1 V leaves a narrow window for the conveyor references: at worst 0.705 V (sf_hl), even with
+  each pair in its own n-well tied to its tail (that own well is worth 172 mV against a well at vdd).
+- res_high_po is 361 Ohm/sq and cap_mim_m3_1 2.06 fF/um2 at tt.
+
+## 2. Gain range and the choice of N
+
+Taps t_k = vin / 2^k (k = 0 .. N - 1) feed N segment pairs of one amplifier with fixed feedback; the gain runs from
+(1 + R2/R1) / 2^(N-1) to (1 + R2/R1), -18.1 dB to 24.1 dB here, 42.1 dB between the extremes, one tap
+= 6.02 dB. What counts is less: the conveyor moves the tail from pair to pair through logistic splits of width
+a, so the gain in dB against Vc is a sum of rounded steps; the range is the stretch of that curve within the band
+of its best straight line, and the rounded ends are lost.
+
+The law used throughout (`hand::gain_db`): stage j passes p_j = 1/(1 + exp(-(Vc - VR_j)/a)) of its tail on to stage
+j + 1 and gives the rest to its tap; the closed-loop gain is the tail-weighted mean of the taps. The range
+(`hand::log_range`) is found as a designer does: a line through the middle 40 % of the gain span, the contiguous
+run around the centre that stays within the band, the line refitted on that run, until the run stops changing.
+
+**N.** The VR window (section 4) holds 0.120 .. 0.600 V whatever N is; more stages mean closer references, a / step
+larger, transitions that overlap more and rounder ends. The range at the narrowest and widest transitions of the
+spec corners, within +-1 dB (the VGA's share of the brief's +-1.5 dB, section 8 keeps the rest for mismatch) and
+within +-1.5 dB:
+
+| taps N | sections | span (dB) | VR step (mV) | range +-1 dB, a min | range +-1.5 dB, a min | range +-1 dB, a max | range +-1.5 dB, a max |
+|---|---|---|---|---|---|---|---|
+| 6 | 5 | 30.1 | 120 | 27.5 | 28.4 | 26.4 | 27.7 |
+| 7 | 6 | 36.1 | 96 | 32.0 | 33.4 | 30.5 | 32.3 |
+| 8 | 7 | 42.1 | 80 | 36.2 | 38.1 | 34.4 | 36.7 |
+| 9 | 8 | 48.2 | 69 | 40.4 | 42.6 | 38.2 | 40.8 |
+
+Six sections (N = 7, the brief's "6 segments") give only 30.5 dB within +-1 dB at the widest
+transition: the brief's 30 dB with nothing left for mismatch, the skewed corners or the layout. **N = 8**
+(7 sections) keeps 34.5 dB at the worst spec corner and makes the 36 dB stretch reachable.
+The alternatives weighed and left: doubling the Vc window for N = 7 by matched nfet source followers in front of the
+upper three stages (their body effect widens those transitions by a third, a follower pair adds 2-3 mV of offset,
+and Vc would have to reach 1.4 V at a 1.62 V supply), or complementary nfet stages for the upper references (their
+window, 0.75-1.13 V, leaves no uniform grid that fits both kinds at every corner). The cost of the eighth tap is
+one ladder unit and one segment pair per half and one conveyor stage.
+
+The law at every spec corner (references scaled by the reference of section 5, transitions by that corner's a, Vc
+limited to 0.02 .. vdd - 0.3 V):
+
+| corner | a (mV) | VR step (mV) | range +-1 dB (dB) | err inside (dB) | range +-1.5 dB (dB) | Vc lo (V) | Vc hi (V) | slope (mV/dB) | slope, refs at tt (mV/dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 56.2 | 80.0 | 34.9 | 0.97 | 37.0 | 0.080 | 0.650 | 14.28 | 14.28 |
+| ss_hot | 60.0 | 82.0 | 34.5 | 0.97 | 36.8 | 0.084 | 0.668 | 14.71 | 14.40 |
+| ff_cold | 47.8 | 78.8 | 36.1 | 0.96 | 38.0 | 0.072 | 0.640 | 13.88 | 14.08 |
+| sf_hl | 56.2 | 77.4 | 34.7 | 0.98 | 36.9 | 0.078 | 0.630 | 13.88 | 14.28 |
+| fs_lh | 56.2 | 82.6 | 35.2 | 0.98 | 37.3 | 0.080 | 0.672 | 14.71 | 14.28 |
+
+## 3. Levels
+
+**Amplitude at the squarer.** The loop holds the squarer's input at A = 0.125 V differential peak
+(0.0625 V per half). Larger would lower the relative weight of the squarer's offsets (section 8) but push the
+Gilbert cells into compression (section 6); smaller the reverse.
+
+**1 + R2/R1 = 16.** With the gain between -18.1 and 24.1 dB the inputs inside the log range (tt) run from
+0.0100 V to 0.713 V differential peak, **-40.0 to -2.9 dBV**;
+0.356 V per half at the top leaves the ladder and the idle pairs' gates (their tails are off) well
+inside the supply around vcm = 0.9 V. The gain extremes would ask for 1.000 V, which the range never
+uses. A larger 1 + R2/R1 lowers the inputs but needs more GBW; a smaller one raises the top input beyond
+0.4 V per half.
+
+**Core amplifier.** Two stages, Miller-compensated; the fixed feedback makes every half a non-inverting amplifier
+with beta = 1/16. The input pair at the full tail (40 uA) has gm1 = 329 uS; with Cc = 0.42 pF, GBW = gm1 /
+(2 pi Cc) = 125 MHz and the closed loop of a half crosses at GBW / 16 = **7.8 MHz** (5.8 MHz at
+the slowest corner with Cc high). The 1 MHz tone is then 0.071 dB down and 7.3 deg late (0.127
+dB at the slowest corner): identical in I and Q and on every tap, so it moves the intercept only.
+
+**Droop against Vc.** In the middle of a transition two pairs share the tail; in moderate inversion 2 gm(I/2) =
+1.15 gm(I), so the band widens and the droop falls to 0.054 dB: a ripple of 0.017 dB
+(0.94 deg) on the law with the period of the references. Negligible against the +-1 dB share.
+
+**Offsets and why the squarer is AC-coupled.** A half's input-referred offset is 2.8 mV sigma (the
+lvga_n2 Monte Carlo), 45 mV at its output after the gain of 16 (3 sigma plus the signal,
+0.197 V, still fits the output swing). Fed to the squarer it would add 2 A V_os cos(wt) to I^2 + Q^2:
+a relative ripple at f of 307 % at 3 sigma, far beyond any loop (section 8 gives the 355 mV
+of Vc it would make). Each half is therefore coupled to the squarer through C_ac = 1.0 pF, the squarer's gate
+held at its common mode through R_b = 995 kOhm (2754 squares of res_high_po, 964 um of a 0.35 um
+strip): a high pass at 160 kHz, 0.11 dB of droop at 1 MHz, the same in every channel. At enable the
+coupling must start charged: R_b is shorted during the pre-charge (its time constant is 0.99 us).
+
+## 4. The conveyor
+
+**Stages and cascade.** 7 stages, each a pfet pair (W/L 256/0.5, its own n-well tied to the pair's common
+source) with a tail of I_s = 5.0 uA, comparing Vc with VR_j. Stage 0 (lowest reference) gives its current to the
+most attenuated tap t(N-1) when Vc < VR0 and passes it on otherwise: the passing side's drain current goes into an
+nfet diode, whose mirror pulls it from a pfet diode, whose mirror is the tail of stage 1, and so on; the last
+stage's pass-on feeds the full tap t0. So at any Vc one pair carries the tail, or two neighbours share it, and the
+cascade draws at most (N - 1) x 2 x I_s = 70 uA (all stages passing at the top of the range). A mirror
+error moves only the current that reaches the following taps, which changes their gm weight in a transition, not
+the closed-loop gain on a tap.
+
+**Shared by the four halves.** Each tap's current goes into the bn diodes (W/L 4/1, one per half, in parallel) of
+that tap in the four halves, and each half's tail mirrors it x 8: 40 uA per half from 5.0 uA
+(32 x in all). I and Q, and the two halves of a channel, then see the same weights in every transition.
+
+**Spacing against the transition width.** References VR_j = VR0 + j x step, VR0 = 0.120 V, step = 0.080 V,
+top 0.600 V. The 10-90 % width is 247 mV at tt, a / step = 0.70: neighbouring transitions
+overlap, which keeps the law smooth (no staircase) and costs the rounded ends already counted in section 2.
+
+**Headroom.** The top: a stage's tail node sits at min(Vc, VR_j) + Vsg, so the top reference must stay below the
+window of section 1 (margin 111 mV at the worst spec corner, the references scaled by V_x; at tt -40 C, not a spec corner, the window
+closes to 0.629 V, still above the top reference). The bottom: the pair's drains sit on the bn diodes; in
+the first transition each side keeps Vsd = VR0 + Vsg(I_s/2) - Vgs(bn) >= 0.12 V (ss_hot, the tightest; 4 Ut
+there is 0.14 V, so the bn diode must not be made narrower than W/L 4/1). At 1.62 V (ss_hot) and 1.98 V (ff_cold):
+
+| corner | vdd (V) | 10-90 % width (mV) | a / step | VR0 (V) | VR top (V) | window top (V) | top margin (mV) | Vsd at Vc = VR0 (V) | Vc for the last tap alone (V; 0: below ground) | Vc for the full tap alone (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.80 | 247 | 0.70 | 0.120 | 0.600 | 0.753 | 153 | 0.28 | 0.00 | 0.77 |
+| ss_hot | 1.62 | 264 | 0.73 | 0.123 | 0.615 | 0.726 | 111 | 0.12 | 0.00 | 0.80 |
+| ff_cold | 1.98 | 210 | 0.61 | 0.118 | 0.591 | 0.826 | 235 | 0.40 | 0.00 | 0.73 |
+| sf_hl | 1.80 | 247 | 0.73 | 0.116 | 0.580 | 0.705 | 124 | 0.35 | 0.00 | 0.75 |
+| fs_lh | 1.80 | 247 | 0.68 | 0.124 | 0.620 | 0.802 | 182 | 0.21 | 0.00 | 0.79 |
+
+**Vc span.** The range uses Vc = 0.080 .. 0.650 V at tt. The loop transconductor must reach 0.02 V at
+the bottom; at the top Vc is clamped near 0.85 V: above VR_top + 3a the gain no longer moves, and the behavioural
+model showed that a Vc left to wander towards the supply takes microseconds to come back.
+
+## 5. The log slope and how it holds over the corners
+
+**What sets it.** In the interior of the law one reference step moves the gain by one tap: slope = step /
+6.02 dB = **13.29 mV/dB**. The best line over the whole range is a little steeper (14.28 mV/dB at
+tt), because the rounded ends pull it. Vc falls as the input rises.
+
+**What moves it.** Supply: nothing directly (the references come from V_x, not from vdd). Temperature and
+process: the step, through the reference; the transition width a, through the end rounding (with references held
+at tt the fitted slope moves 1.4 % over the spec corners, column "refs at tt" of section 2); mismatch
+of the comparators (the least-squares slope over 7 transitions moves 0.24 % sigma).
+
+**How the references are made.** The VR string carries I_R = V_x / R_x, so step = V_x (R_u / R_x): a ratio of
+res_high_po strips, whose sheet and its corners (5235 Ohm per strip at tt, 6195 at ss_hot) cancel, times
+V_x. V_x = Vgs + alpha dVgs: Vgs of one nfet diode (W/L 4/4 at 2 uA, -0.48 mV/K) plus alpha = 1.76
+times the difference to eight in parallel at the same current (dVgs = 114.2 mV, proportional to absolute
+temperature); alpha nulls the drift between -40 and 125 C at tt. A plain Vgs would drift 7 % over that
+span.
+
+| condition | Vgs, 1 diode (V) | dVgs 1 vs 8 (mV) | V_x (V) | V_x vs tt (%) |
+|---|---|---|---|---|
+| tt | 0.6647 | 114.2 | 0.8660 | +0.00 |
+| ss_hot | 0.6377 | 142.0 | 0.8879 | +2.54 |
+| ff_cold | 0.6827 | 96.6 | 0.8529 | -1.51 |
+| sf_hl | 0.6366 | 114.1 | 0.8377 | -3.27 |
+| fs_lh | 0.6928 | 114.4 | 0.8944 | +3.28 |
+| tt_m40 | 0.6992 | 97.0 | 0.8702 | +0.48 |
+| tt_125 | 0.6208 | 141.5 | 0.8702 | +0.48 |
+
+Over the spec corners V_x stays within +-3.3 % of tt (sf_hl and fs_lh, set by the nfet's Vth). With the law
+at each corner:
+
+| corner | tt | ss_hot | ff_cold | sf_hl | fs_lh |
+|---|---|---|---|---|---|
+| slope (mV/dB) | 14.28 | 14.71 | 13.88 | 13.88 | 14.71 |
+
+**Slope variation 3.0 %** over the spec corners (the references' share and the law's), 3.8 %
+with three sigma of the comparators' mismatch: inside the brief's +-10 %. The squarer and the loop do not enter:
+the loop holds the squarer's input amplitude, so Vc follows the VGA's law alone (section 7).
+
+## 6. The squarer
+
+**Law.** A Gilbert cell: the lower pair (tail 2 I_u) turns y into a current difference gm_l y, each upper pair
+(tail I_u) steers it by x: dI_out = gm_l (gm_u / I_u) x y = K x y. With x = y it squares. Sizes for the figures:
+lower pair W/L 2/4 at 5 uA per device, upper quad W/L 1/4 at 2.5 uA per device (strong inversion for a wide linear
+range, long devices for matching); K = 103.4 uA/V^2 at tt.
+
+| corner | K (uA/V2) | linear range, upper (V) | linear range, lower (V) |
+|---|---|---|---|
+| tt | 103.4 | 0.319 | 0.307 |
+| ss_hot | 68.1 | 0.390 | 0.380 |
+| ff_cold | 151.9 | 0.264 | 0.252 |
+| sf_hl | 104.2 | 0.318 | 0.306 |
+| fs_lh | 102.5 | 0.320 | 0.308 |
+
+**Input range and output.** The linear range of a pair is 2 Id/gm: 0.319 V for the upper pairs and 0.307 V for
+the lower one at tt; at the set point u = A / V_L = 0.39 and 0.41, and each factor compresses as
+tanh(u): the law's exponent d ln(v_sq)/d ln(A) = sum of 2u/sinh(2u) is 1.80
+instead of 2 (it sets the loop gain, not the log law, since the loop holds A). The four cells' currents sum to
+2 K A^2 = 3.23 uA into R_L = 62 kOhm, which puts the set point of v_sq 0.20 V below its common
+mode: that deviation is what Vref (section 10) holds.
+
+**What the second product adds.** Mathematically (I+Q)^2 + (I-Q)^2 = 2 (I^2 + Q^2): no new information. Built as
+two more cells on S = (I+Q)/sqrt(2) and D = (I-Q)/sqrt(2) (resistive sums), it does two things:
+- the compression term of I^2 + Q^2 leaves a ripple at 4f of u^2/6 (u^2 the mean of the two factors') = 2.67 % of the mean; the S, D cells see
+  the tone 45 deg later and make the same term at 180 deg, so the quad cancels it to the cells' gain matching
+  (0.053 % left with 2 % mismatch);
+- four cells average their offsets: with each cell's effective offset (ox + oy)/2 = 1.19 mV sigma (upper
+  devices W/L 1/4, lower 2/4, nfet Avt 3.36 mV um), the ripple at f at 3 sigma (Rayleigh 3.03 sigma) is
+  5.8 % of the mean for I^2 + Q^2 alone and 4.1 % for the quad.
+It does nothing for an I/Q gain or phase error (S^2 + D^2 = I^2 + Q^2 keeps the same 2f term).
+
+**Its constant over corners** moves the set point: v_sq = 2 K A^2 R_L held fixed makes A^2 move as 1/(K R_L), an
+intercept shift of at most 1.08 dB over the spec corners (ss_hot +1.08 dB, ff_cold
+-0.94 dB), which the trim covers (section 10).
+
+## 7. The loop
+
+**Loop gain.** v_sq grows as A^2, one dB of gain is ln(10)/20 in ln A and one volt of Vc is 1/slope dB, so
+K = dv_sq/dVc = 2 v_sq ln(10)/20 / slope = 3.47 V/V. The transconductor charges C = 10 pF (MiM,
+70 um square): L = gm K / (s C), crossing at gm K / (2 pi C). For 1 MHz: **gm = 18.1 uS**.
+
+**What the carrier path adds.** The loop acts on the envelope of a carrier at f0 = 1 MHz; a modulation at fm puts
+sidebands at f0 +- fm, and the AC coupling removes the lower one as fm approaches f0. The envelope transfer is
+E(fm) = (H(f0 + fm)/H(f0) + conj(H(f0 - fm)/H(f0)))/2, with H the coupling's high pass and the VGA's closed-loop
+pole; at fm = f0 it is one half. With E and the squarer's output pole (20 MHz) in the loop
+(`hand::loop_gain`): **crossover 0.84 MHz, phase margin 64 deg**; |L| = 0.49 at 1 MHz. The behavioural
+model's probe measures 0.799 MHz and 66.6 deg (0.909 MHz
+and 80.8 deg with the coupling removed).
+
+**Output range and slew.** The transconductor is a degenerated pair whose tail I_max = 8 uA is the slew
+current: 0.80 V/us on 10 pF; its input is linear over +-0.44 V (I_max / gm), i.e. over +-0.127 V of Vc
+error. Output range 0.02 V to the clamp near 0.85 V (section 4).
+
+**Settling from enable to +-1 dB** (+-13.3 mV of Vc). Bias start-up t_start = 0.50 us (the pre-charge of Vc
+to 0.360 V and of the coupling runs during it), then slewing beyond the linear range, then the loop's time
+constant tau = C / (gm K) = 0.159 us:
+
+| level | Vc final (V) | from the pre-charge (V) | hand (us) | behavioural model (us) |
+|---|---|---|---|---|
+| low end of the range (small input) | 0.650 | 0.290 | 1.06 | 1.47 |
+| middle | 0.360 | - | 0.61 | 0.58 |
+| high end (large input) | 0.080 | 0.280 | 1.05 | 3.15 |
+
+(the model names its levels by Vc: its "lo" is the small input.) The hand formula leaves out one thing the model
+shows: when the amplitude at the squarer falls by many dB, the AC coupling turns the step of the envelope into a
+decaying offset (time constant R_b C_ac), which rings the loop at f0 for a microsecond or two. That sets the
+worst settling, **3.15 us**, against the brief's 10 us; the 2 us stretch is not met at the high end. A
+higher coupling corner decays faster but passes more of the envelope transient; shorting R_b for longer, or a
+shorter t_start, are the levers for the loop issue.
+
+## 8. Ripple on Vc
+
+A relative power ripple r at a line fm reaches Vc through the integrator alone, while the loop around it carries
+the envelope factor: Vc ripple (peak-to-peak) = 2 r (10/ln 10) slope |L0 / (1 + L)|, L0 = gm K/(s C) with the
+squarer pole. |L0/(1+L)| = 1.00 at f, 0.50 at 2f, 0.28 at 4f. The sources at 3 sigma of mismatch:
+
+| source | line | r at 3 sigma (%) | abs(L0/(1+L)) at the line | Vc ripple (mV p-p) |
+|---|---|---|---|---|
+| squarer offsets (quad) | 1f | 4.07 | 1.00 | 4.70 |
+| I/Q gain and phase | 2f | 4.39 | 0.50 | 2.52 |
+| squarer compression (quad residual) | 4f | 0.05 | 0.28 | 0.02 |
+| VGA HD3 0.5 % | 4f | 1.00 | 0.28 | 0.32 |
+
+I/Q gain sigma: feedback ratio (R1 one strip against 15, 0.78 % per strip), tap ratio, tail weights in a
+transition, squarer cells: 1.44 % (0.124 dB); I/Q phase sigma from the channels' bandwidth
+mismatch: 0.154 deg. **Total 7.6 mV p-p at 3 sigma**, the lines added in amplitude, against the
+brief's 30 mV. The behavioural model, with 2 mV on every cell, 1 % gain and 0.5 deg phase error, gives
+4.38 mV p-p. Without the AC coupling the VGA offsets alone would give about 355 mV.
+
+## 9. Budgets
+
+**Supply current** (tt; every bias current is V_x / R, so the worst corner is about +26 %):
+
+| block | supply current, tt (uA) | what |
+|---|---|---|
+| bias | 39 | reference 2 x 2 uA, VR string 5 uA, Vref DAC 10 uA, vcm buffer 20 uA |
+| vga | 395 | 4 halves x (tail 40 + second stage 30 + bias 10 uA), conveyor up to 70 uA |
+| squarer | 50 | 4 cells x 10 uA, load and common mode 10 uA |
+| loop | 10 | transconductor 8 uA (its tail is the slew current), bias 2 uA |
+| mux | 20 | unity buffer driving the pad |
+| trim | 0 | static CMOS: leakage only |
+| total | 514 | worst corner x 1.26: 0.65 mA |
+
+0.51 mA at tt, 0.65 mA at the worst corner, against the brief's 2 mA.
+
+**Disabled current.** Enable gates the reference (and with it every mirror), the start-up and the buffers; Vc's
+pre-charge switch opens. What remains is off leakage of the devices across the supply, about 4000 um of
+width at 0.27 pA/um at tt 27 C: 1.08 nA (at ss_hot, 10.4 pA/um: 41.5
+nA, printed, not a gate), and the register's standard cells from the kit's Liberty (tt 25 C): 0.121 nA.
+**1.2 nA** against the brief's 1 uA. The pads' own leakage is on their I/O supply, not on the 1.8 V.
+
+**Area** (core of the tile, pads not counted: they belong to the shuttle frame):
+
+| part | area (um2) |
+|---|---|
+| loop capacitor 10 pF | 5339 |
+| VGA, 4 halves | 15760 |
+| conveyor, 7 stages | 1750 |
+| AC coupling, 4 x (C + R_b) | 6376 |
+| squarer quad with ring | 900 |
+| bias, references, trim DAC | 2500 |
+| loop transconductor, pre-charge | 500 |
+| mux and buffer | 600 |
+| trim register (sky130_fd_sc_hd) | 900 |
+| total x 1.25 (routing, rings) | 43281 |
+
+**0.0433 mm2**, a little above the 0.04 mm2 stretch: the 10 pF is an eighth of it, the four halves more than a
+third. The AC coupling's resistors are the first place to save (a longer, narrower strip or res_high_po_0p35).
+
+## 10. Test infrastructure
+
+**Trim of Vref.** Vref sets the point that v_sq is held at, so it moves the intercept, not the slope: one step
+multiplies it by 9.65 % (10^(0.40/10)), from 0.096 V (code 0) to 0.381 V
+(code 15) for a nominal 0.20 V at code 8, the reset code. 16 codes of 0.40 dB: a range of
+6.0 dB, +-3.0 dB around mid. It corrects the intercept spread of the squarer's constant
+and load (1.08 dB over the spec corners), the coupling's and the VGA's droop and the reference
+behind Vref, with 1.92 dB left over, to +-0.20 dB. A string DAC with geometric segments keeps the
+steps equal in dB. The register (4 trim bits and the mux select) is loaded serially and mapped by Yosys to
+sky130_fd_sc_hd.
+
+**Analog mux.** Vc, Vref and v_sq go through transmission gates (5 kOhm at most) into one unity-gain buffer,
+which drives an analog pad. The buffer is there because the nodes cannot carry a pad: 20 pF of pad and probe
+on Vc would cut the loop's crossover to 0.33 MHz. Behind the buffer the switch sees a gate: tau =
+0.25 ns, and a nA of leakage costs 5.0 uV.
+
+## 11. CI budget
+
+ngspice's speed on our netlists, measured by `hand::calibrate` on <!--v-->lvga_n2<!--/v--> (<!--v-->42<!--/v--> devices), a
+10 us transient with a 1 MHz tone: <!--v-->0.37<!--/v--> s on the schematic view, <!--v-->1.85<!--/v--> s extracted (x
+<!--v-->5.0<!--/v-->); <!--v-->0.879<!--/v--> ms per us of transient and device. The benches the detector will need, at 5 ns steps,
+full form by `make` and short form in CI:
+
+<!--v-->
+| block | bench | devices | tran (us) | runs | views | s per run (sch) | corners full / CI | full (s) | CI (s) | what |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bias | tb_bias_dc | 40 | 0 | 1 | sch,pex | 1 | 5 / 5 | 32 | 32 | op and dc sweeps of vdd, trim codes |
+| bias | tb_bias_start | 40 | 20 | 1 | sch,pex | 2 | 5 / 5 | 51 | 51 | enable step, vdd ramp 0 to vdd in 10 us |
+| bias | tb_bias_mc | 40 | 0 | 30 | sch | 3 | 1 / 1 | 3 | 2 | 30 runs, dc |
+| trim | tb_trim_gl | 0 | 0 | 1 | sch | 1 | 1 / 1 | 1 | 1 | gate-level read-back of 16 codes (iverilog) |
+| trim | tb_trim_cq | 20 | 0 | 1 | sch | 1 | 3 / 3 | 3 | 3 | clock-to-Q of the flop, kit transistor netlist |
+| vga | tb_vga_law | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 49 | 49 | ac at 161 Vc points (5 mV): counted as 2 us each |
+| vga | tb_vga_tran | 360 | 20 | 1 | sch,pex | 7 | 5 / 5 | 220 | 220 | tone at the two ends of the range |
+| vga | tb_vga_stab | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 49 | 49 | loop-break probe, ac |
+| vga | tb_vga_mc | 360 | 4 | 30 | sch | 39 | 1 / 1 | 39 | 14 | 30 runs: ac at ends + I/Q tone |
+| squarer | tb_squarer_law | 40 | 10 | 1 | sch,pex | 1 | 5 / 5 | 41 | 41 | tone sweep of amplitude |
+| loop | tb_loop_tran | 25 | 20 | 1 | sch,pex | 1 | 5 / 5 | 43 | 43 | pre-charge, slew, range |
+| detector | tb_detector_sweep | 480 | 80 | 1 | sch | 35 | 5 / 3 | 174 | 40 | 19 levels x 4 us (2 dB steps); short: 7 levels (6 dB) |
+| detector | tb_detector_enable | 480 | 30 | 1 | sch | 14 | 5 / 3 | 68 | 41 | 3 levels x 10 us |
+| detector | tb_detector_probe | 480 | 40 | 1 | sch | 18 | 5 / 1 | 89 | 18 | 4 injection frequencies x 10 us |
+| detector | tb_detector_mc | 480 | 30 | 30 | sch | 381 | 1 / 1 | 381 | 128 | 30 runs x 3 levels x 10 us; short: 10 runs |
+<!--/v-->
+
+Simulation <!--v-->21<!--/v--> min (full) and <!--v-->12<!--/v--> min (short) on one core; with sign-off growing from about
+<!--v-->4<!--/v--> to about <!--v-->16<!--/v--> min on 2 cores as the blocks arrive, **.ci/run stays near
+<!--v-->25<!--/v--> min on 2 cores**. The short forms: the detector's sweep in 6 dB steps (7 levels), its enable step
+and probe at three corners, Monte Carlo at 10 runs in CI and 30 in `make`; every block's own benches keep all
+five corners on both views. The extracted detector (the next issue after the loop) is the largest single item:
+at x <!--v-->5.0<!--/v--> its sweep alone would take about as long as the whole schematic set, so CI runs it at tt only.
+
+## 12. The behavioural loop model
+
+`hand/loop_model.tcl` (ngspice, B sources, never part of a block) runs on the parameters this script writes
+(`build/hand/model_params.tsv`): the law of section 2 at tt, the VGA's pole, the AC coupling, a squarer quad with
+tanh compression, a transconductor with a current limit on 10 pF, the pre-charge and start-up. Beside the hand:
+
+| figure | hand | model |
+|---|---|---|
+| slope (mV/dB) | 14.28 (fitted), 13.29 (step) | 14 |
+| log range (dB), the model's 2 dB input steps | 37.0 within +-1.5 dB | 34 |
+| conformance inside it (dB) | - | 0.822 |
+| crossover (MHz) | 0.84 | 0.799 |
+| phase margin (deg) | 64 | 66.6 |
+| settling, worst of three levels (us) | 1.06 | 3.15 |
+| ripple, mismatch set (mV p-p) | 7.6 at 3 sigma | 4.38 (2 mV per cell) |
+
+The transistor loop of the loop issue is held against this model.
+
+## 13. Limits
+
+The brief's binding rows are **confirmed**, none revised: the paper design meets each with margin (log range
+34.5 dB within the VGA's +-1 dB share against 30; conformance 1.26 dB against 1.5, the +-1 dB
+of the law plus three sigma of the comparator and tap mismatch, 0.09 dB sigma; settling 3.15
+us against 10; ripple 7.6 mV against 30; 0.65 mA against 2; 1.2 nA against 1 uA; slope
+variation 3.8 % against 10). Every block has its derived rows in `spec/spec.tsv`, with limits set from
+this note (a share of a binding row, or the hand figure with the margin the block's issue will need); the rows
+without a bench stand in the unmet list as "no bench yet". `spec/limits.tsv` records every limit; the spec test
+holds the table to it (a binding or stretch limit can no longer change, a derived one only by its one written
+revision). Each spec row with a hand figure, against its limit in force:
+
+| spec row | kind | limit in force | hand figure | state |
+|---|---|---|---|---|
+| log_range | binding | >= 30 dB | 34.5 dB | pass |
+| log_conformance | binding | <= 1.5 dB | 1.26 dB | pass |
+| settle_en | binding | <= 10 us | 3.15 us | pass |
+| ripple | binding | <= 30 mV | 7.6 mV | pass |
+| idd_on | binding | <= 2 mA | 0.65 mA | pass |
+| idd_off | binding | <= 1 uA | 0.0012 uA | pass |
+| slope_var | binding | <= 10 % | 3.8 % | pass |
+| log_range_x | stretch | >= 36 dB | 36.8 dB | met |
+| settle_en_x | stretch | <= 2 us | 3.15 us | not met |
+| area_x | stretch | <= 0.04 mm2 | 0.0433 mm2 | not met |
+| bias_vr_step | derived | 75.2 .. 84.8 mV | 77.4 / 82.6 mV | pass |
+| bias_vr0 | derived | 0.11 .. 0.13 V | 0.116 / 0.124 V | pass |
+| bias_vmid | derived | 0.34 .. 0.38 V | 0.360 V | pass |
+| bias_trim_range | derived | >= 5 dB | 6.0 dB | pass |
+| bias_trim_step | derived | 0.25 .. 0.55 dB | 0.40 dB | pass |
+| bias_start | derived | <= 0.5 us | 0.50 us | pass |
+| bias_idd | derived | <= 60 uA | 39 uA | pass |
+| bias_vr_step_sigma | derived | <= 1 % | 0.45 % | pass |
+| vga_range | derived | >= 33 dB | 34.5 dB | pass |
+| vga_slope | derived | 13 .. 15.6 mV/dB | 13.88 / 14.71 mV/dB | pass |
+| vga_slope_var | derived | <= 7 % | 3.0 % | pass |
+| vga_gain_max | derived | 23.6 .. 24.6 dB | 24.1 dB | pass |
+| vga_bw | derived | >= 4 MHz | 5.8 MHz | pass |
+| vga_droop_var | derived | <= 0.1 dB | 0.017 dB | pass |
+| vga_iq_gain_sigma | derived | <= 0.2 dB | 0.124 dB | pass |
+| vga_iq_phase_sigma | derived | <= 0.5 deg | 0.154 deg | pass |
+| vga_vos_out_sigma | derived | <= 60 mV | 45 mV | pass |
+| vga_window | derived | >= 50 mV | 111 mV | pass |
+| vga_idd | derived | <= 500 uA | 395 uA | pass |
+| sq_intercept | derived | <= 2.5 dB | 1.08 dB | pass |
+| sq_exponent | derived | 1.6 .. 2.2 1 | 1.80 1 | pass |
+| sq_ripple | derived | <= 0.5 % | 0.053 % | pass |
+| sq_ripple_mc | derived | <= 8 % | 4.1 % | pass |
+| sq_idd | derived | <= 80 uA | 50 uA | pass |
+| loop_gm | derived | 12.7 .. 23.5 uS | 18.1 uS | pass |
+| loop_slew | derived | >= 0.5 V/us | 0.80 V/us | pass |
+| loop_fc | derived | 0.5 .. 2 MHz | 0.84 MHz | pass |
+| loop_pm | derived | >= 50 deg | 64 deg | pass |
+| loop_idd | derived | <= 20 uA | 10 uA | pass |
+| trim_idd_off | derived | <= 50 nA | 0.121 nA | pass |
+| mux_ron | derived | <= 5 kOhm | 5 kOhm | pass |
+| mux_idd | derived | <= 30 uA | 20 uA | pass |
+| det_fc | derived | 0.5 .. 2 MHz | 0.84 MHz | pass |
+| det_pm | derived | >= 45 deg | 64 deg | pass |
+| det_intercept | derived | -3 .. 3 dB | 1.08 dB | pass |
+| det_slope | derived | 12.9 .. 15.7 mV/dB | 13.88 / 14.71 mV/dB | pass |
+
+## 14. What this note does not settle
+
+- The Miller zero and the second stage's size (the VGA issue), the squarer's load and common-mode circuit (the loop
+  issue), the reference's start-up and the Vref DAC's segments (the bias issue): their limits are set, their
+  circuits are not.
+- The 2 us settling stretch at the high end of the range (section 7) and the 0.04 mm2 area stretch (section 9).
+- The window of the conveyor at tt -40 C (section 4) is outside the spec corners and holds with 0.629 V; a
+  colder or slower part than the spec corners would close it first.
+
+## Appendix A. lvga_n2, the N = 2 input stage (signed off before this note)
+
+The analysis below was written for `lvga_n2`, the two-tap form that carried the flow through every gate. Its
+limits and cross-check rows stay in force; the full VGA of section 2 reuses its leaves.
 
 A designer's note written before the benches. Every derived row of `spec/spec.tsv` takes its limit from here; the
 benches then check the numbers. Device figures are read from the kit's models (tt, 27 C) unless said otherwise;
 cells, pins and sizes are in `docs/architecture.md`.
 
-## 1. Devices at 1.8 V
+### A.1 Devices at 1.8 V
 
 | quantity | value | source |
 |---|---|---|
@@ -18,7 +500,7 @@ cells, pins and sizes are in `docs/architecture.md`.
 The pfet's |Vth| near 1 V is the fact that shapes everything below: at 1.8 V (1.62 V at the low corner) a pfet
 diode leaves only 0.5-0.6 V under it.
 
-## 2. The ladder
+### A.2 The ladder
 
 Taps t0 = vin, t1 = vin/2. Every resistor is one unit strip R (0.69 x 10 um); 2R is two strips in series. The
 section feeds t1 through R; t1 has the section's 2R and the terminator's 2R to vcm, that is R, so
@@ -34,7 +516,7 @@ its pair.)
 Mismatch of the tap ratio: sigma(R)/R = 2.06 %/sqrt(0.69 * 10) = 0.78 % per strip. t1/vin = Rp/(Rs+Rp) with Rs one
 strip and Rp four strips (2R || 2R), so sigma(ratio)/ratio = 0.5 * sqrt(0.78^2 + 0.39^2) % = 0.44 % = **0.04 dB**.
 
-## 3. Headroom and the choice of a mirrored conveyor
+### A.3 Headroom and the choice of a mirrored conveyor
 
 Node voltages at tt, with vcm = 0.9 V and 35 uA in the active pair (17 uA per side):
 
@@ -59,7 +541,7 @@ Conveyor headroom: the tail node of the pfet pair sits at min(Vc, VR0) + Vsg (Vs
 = 64); its tail source (W/L = 12, 20 uA) needs Vsd,sat = 0.24 V, so min(Vc, VR0) <= 1.8 - 0.24 - 1.1 = 0.46 V:
 **VR0 = 0.35 V**. Vc above VR0 only turns its own transistor off harder, so Vc may rise to the rail.
 
-## 4. Steering, transition width and interpolation
+### A.4 Steering, transition width and interpolation
 
 In weak inversion the pfet pair splits its current as I_A / I_B = exp((Vc - VR0) / (n Ut)), n = 1.4, Ut = 25.9 mV:
 10-90 % of the current moves over 2 n Ut ln 9 = 0.16 V, 99 % is reached at |Vc - VR0| = n Ut ln 99 = 0.17 V. The
@@ -89,7 +571,7 @@ joining of neighbouring transitions. A logistic transition of 6.02 dB departs fr
 
 **Limit, lvga_mono = 0 falling steps** in a 10 mV sweep (falls smaller than 0.01 dB are numerical noise).
 
-## 5. Gain step between the Vc extremes
+### A.5 Gain step between the Vc extremes
 
 Nominal: exactly the tap ratio, **6.02 dB**, because the same tail current and the same load serve whichever pair is
 on. Errors, worst case over the spec corners:
@@ -110,7 +592,7 @@ pairs 2.4 %; gm goes as I^0.6 in moderate inversion: 1.4 % = 0.12 dB; with the l
 0.13 dB**. In the closed loop the gm part disappears (feedback sets the gain), leaving 0.04 dB. **Limit,
 lvga_step_sigma <= 0.25 dB**: three sigma (0.75 dB) stay within half of the +-1.5 dB conformance band.
 
-## 6. Offset
+### A.6 Offset
 
 Input-referred offset of the active pair with its load: pair sigma = sqrt(2) * 3.36 mV / sqrt(10 * 0.5) = 2.1 mV;
 load mirror sigma = sqrt(2) * 5.86 mV / sqrt(16 * 1) = 2.1 mV, referred to the input by gm_p/gm_n = 200/340 = 0.6:
@@ -119,7 +601,7 @@ offset gives about 31 mV of DC at the half's output; against the 300 mV amplitud
 power error is 10 log10(1 + 2 (31/300)^2) = 0.09 dB. **Limit, lvga_vos sigma <= 4 mV** (about 1.5 x the estimate;
 at 4 mV the error is still only 0.2 dB).
 
-## 7. Bandwidth and current
+### A.7 Bandwidth and current
 
 Bias: Ibias = 10 uA into the pfet diode XMB (W/L = 6); the conveyor tail XMT (W/L = 12) gives 20 uA; each segment
 pair's mirror (XMD W/L = 4, XMT W/L = 8) doubles it to 40 uA. **Supply current 10 + 20 + 40 = 70 uA** ideal; the
@@ -135,7 +617,7 @@ What the VGA needs: the 1 MHz tone must pass with < 0.25 dB of droop, so a singl
 (10 log10(1 + (1/4)^2) = 0.26 dB); the closed loop only widens the band (GBW / (1+R2/R1) > f_3dB open-loop).
 **Limit, lvga_bw >= 5 MHz** with 50 fF, at the worse of the two Vc states.
 
-## 8. Cross-check
+### A.8 Cross-check
 
 The gain step is measured twice: small-signal AC at 10 kHz (tb_lvga_ac) and the amplitude of a 1 MHz, 1 mV
 transient tone at the two Vc extremes (tb_lvga_tran). They must agree within **+-0.2 dB**: the tone sits well
@@ -178,7 +660,7 @@ about 3 mV); a Newton value off by more than 1.25 mV leaves no crossing in the w
 does not measure. The result file carries vos_max_abs_mv, the largest |vos| over samples and states, beside the
 sigma: for 60 normal values it is about 2.5 sigma (6.96 mV against 2.8 mV), so a "sigma" that equals it is a max.
 
-## 9. Hand figures against the benches
+### A.9 Hand figures against the benches
 
 What this note predicted, and what the benches measured (view sch unless said; pex = RC-extracted layout; range over
 the five spec corners; Monte Carlo at tt, 30 runs, seed 20261216). The datasheet carries the full table.
