@@ -1,0 +1,8 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< poly >>
+rect 0 0 100 400
+rect 141 0 241 400
+<< end >>
