@@ -1,0 +1,136 @@
+# test_gates_release.tcl: the release gate (flow/release.tcl) tags on its passing path and refuses on each of its
+# refusals, in scratch trees under build/test/gates_release/: each a fresh `git init` with one commit, a copy of
+# flow/ taken from the working tree now (never a committed copy), a spec/ written here and a results tree written
+# here (its own, not the project's: the project's rows are unmet today).
+#   pass       every row met, one figure at its lower limit and one at its (revised) upper limit: exit 0,
+#              "release: tagged v-test", `git tag` lists v-test
+#   no_tag     the same tree without a tag: refused (no tag), no tag made
+#   past       one figure one unit of its last digit past its revised upper limit at one (view, corner): refused,
+#              that row listed, no tag made
+#   missing    one result file removed: refused, that row listed with "no result file", no tag made
+#   no_bench   one binding row more, with no bench: refused, that row listed with "no bench", no tag made
+# Run:  tclsh tests/test_gates_release.tcl
+# One VERDICT line per case; a script that broke (no refusal line, a Tcl error) is a miss like a wrong outcome.
+# Exit 1 on any miss.
+set top [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $top build test gates_release]
+file delete -force $work
+file mkdir $work
+
+set test_name gates_release
+source [file join $top tests lib.tcl]
+
+# git in the scratch trees reads no user or system configuration (no signing, no hooks of the host).
+set env(GIT_CONFIG_GLOBAL) /dev/null
+set env(GIT_CONFIG_NOSYSTEM) 1
+set tag v-test
+
+# The spec of the scratch trees: a derived row with a lower limit, a binding row with a revised upper limit over two
+# views, a stretch row with no bench (never unmet). Two corners.
+set header [join {id kind block figure unit brief_min brief_max rev_min rev_max reason bench measure corners views} \t]
+set spec_rows [list \
+    [join {gain derived blk {gain of the block} dB 10 {} {} {} {} tb_a gain_db all sch} \t] \
+    [join {idd binding blk {supply current} uA {} 100 {} 150 {revised for the test} tb_b idd_ua all sch,pex} \t] \
+    [join {area_x stretch blk {area (stretch)} mm2 {} 0.04 {} {} {} - - tt pex} \t]]
+set no_bench_row [join {settle binding blk {settling} us {} 10 {} {} {} - - all pex} \t]
+set corners [list [join {id fet rc temp vdd note} \t] [join {tt tt tt 27 1.80 nominal} \t] \
+                 [join {ff_cold ff ll -40 1.98 {fast cold}} \t]]
+set conditions [list [join {name value unit note} \t] [join {vcm 0.90 V {common mode}} \t]]
+
+# Result files: {view bench corner} -> {measure value}; every figure inside, two of them exactly at their limit.
+set results [dict create \
+    {sch tb_a tt} {gain_db 10} {sch tb_a ff_cold} {gain_db 12.5} \
+    {sch tb_b tt} {idd_ua 150} {sch tb_b ff_cold} {idd_ua 120} \
+    {pex tb_b tt} {idd_ua 149.9} {pex tb_b ff_cold} {idd_ua 130}]
+set corner_of {tt {tt tt 27 1.80} ff_cold {ff ll -40 1.98}}
+
+proc write {path lines} {
+    file mkdir [file dirname $path]
+    set fh [open $path w]
+    puts $fh [join $lines \n]
+    close $fh
+}
+
+proc git {dir args} { exec git -C $dir {*}$args 2>@1 }
+
+# A scratch tree NAME with spec rows ROWS and the results dict RES; returns {tree results-dir}.
+proc scratch {name rows res} {
+    global work top header corners conditions corner_of
+    set dir [file join $work $name]
+    file mkdir $dir
+    file copy [file join $top flow] [file join $dir flow]
+    write [file join $dir spec spec.tsv] [concat [list "# scratch spec of tests/test_gates_release.tcl" $header] $rows]
+    write [file join $dir spec corners.tsv] $corners
+    write [file join $dir spec conditions.tsv] $conditions
+    set rdir [file join $dir results]
+    dict for {key figures} $res {
+        lassign $key view bench corner
+        lassign [dict get $corner_of $corner] fet rc temp vdd
+        set lines [list "bench $bench" "view $view" "corner $corner" "fet $fet" "rc $rc" "temp $temp" "vdd $vdd" \
+                       "seed 0"]
+        dict for {k v} $figures {lappend lines "$k $v"}
+        write [file join $rdir $view $bench $corner.txt] $lines
+    }
+    git $dir init -q
+    git $dir add -A
+    git $dir -c user.name=gates -c user.email=gates@example.invalid commit -q -m "scratch tree"
+    list $dir $rdir
+}
+
+# release.tcl of the tree; returns {status output}.
+proc release {dir args} {
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $dir flow release.tcl] {*}$args 2>@1} out opts]} {
+        set code [dict get $opts -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    list $status $out
+}
+
+# The errors of one refusal: exit 1, the refusal line, each wanted line, no tag made.
+proc refused {dir status out want} {
+    set errs {}
+    if {$status != 1} {lappend errs "exit $status, want 1"}
+    foreach pattern $want {
+        if {![regexp -line $pattern $out]} {lappend errs "no line matching {$pattern}"}
+    }
+    if {[regexp -line {^release: tagged} $out]} {lappend errs "says tagged"}
+    set tags [git $dir tag -l]
+    if {$tags ne ""} {lappend errs "tags made: $tags"}
+    if {[llength $errs]} {lappend errs "output: [string map {\n { | }} $out]"}
+    return $errs
+}
+
+# pass: every row met.
+set t0 [clock milliseconds]
+lassign [scratch pass $spec_rows $results] dir rdir
+lassign [release $dir $tag -results $rdir] status out
+set errs {}
+if {$status != 0} {lappend errs "exit $status, want 0"}
+if {![regexp -line "^release: tagged $tag\$" $out]} {lappend errs "no line 'release: tagged $tag'"}
+if {[git $dir tag -l] ne $tag} {lappend errs "git tag lists {[git $dir tag -l]}, want $tag"}
+if {[llength $errs]} {lappend errs "output: [string map {\n { | }} $out]"}
+group pass $errs
+
+# no_tag: the same met tree, no tag given.
+lassign [scratch no_tag $spec_rows $results] dir rdir
+lassign [release $dir -results $rdir] status out
+group no_tag [refused $dir $status $out {{^release: refused: no tag}}]
+
+# past: idd at pex/ff_cold one unit of its last digit past the revised limit 150.
+lassign [scratch past $spec_rows [dict replace $results {pex tb_b ff_cold} {idd_ua 150.1}]] dir rdir
+lassign [release $dir $tag -results $rdir] status out
+group past [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet:$} {^  idd: FAIL: value=150.1 at pex/ff_cold$}}]
+
+# missing: the result file of gain at sch/ff_cold removed.
+lassign [scratch missing $spec_rows [dict remove $results {sch tb_a ff_cold}]] dir rdir
+lassign [release $dir $tag -results $rdir] status out
+group missing [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet:$} {^  gain: FAIL: no result file at sch/ff_cold$}}]
+
+# no_bench: a binding row with no bench, every other row met.
+lassign [scratch no_bench [concat $spec_rows [list $no_bench_row]] $results] dir rdir
+lassign [release $dir $tag -results $rdir] status out
+group no_bench [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet:$} {^  settle: no bench$}}]
+
+puts "test_gates_release: [expr {$misses ? "$misses miss(es)" : "all checks pass"}] ([expr {[clock milliseconds] - $t0}] ms)"
+exit [expr {$misses > 0}]
