@@ -8,4 +8,6 @@ export PDK
 NPROC := $(shell nproc 2>/dev/null || echo 2)
 
 .DEFAULT_GOAL := all
-include $(sort $(wildcard $(TOP)/mk/*.mk))
+# discover.mk first: the other fragments make their rules from the cells and benches it finds
+include $(TOP)/mk/discover.mk
+include $(filter-out $(TOP)/mk/discover.mk,$(sort $(wildcard $(TOP)/mk/*.mk)))

@@ -4,6 +4,7 @@
 # the row's corners for sch and pex side by side, worst margin to the limit, and pass / fail / unmet; then the
 # corners and the Monte Carlo seed and runs. No dates and no host paths: a re-run without change gives the same file.
 source [file join [file dirname [info script]] unmet.tcl]
+source [file join [file dirname [info script]] cells.tcl]
 
 namespace eval datasheet {}
 
@@ -105,7 +106,7 @@ proc datasheet::text {dir} {
     set seen {}
     foreach row $rows {
         set bench [dict get $row bench]
-        if {![string match *_mc* $bench] || $bench in $seen} continue
+        if {[catch {cells::bench $bench} info] || ![dict get $info mc] || $bench in $seen} continue
         lappend seen $bench
         foreach view [spec::row_views $row] {
             foreach corner [spec::row_corners $row] {

@@ -1,16 +1,17 @@
-"""Guard-ring check of the R-2R ladder in a tile GDS (KLayout Python).
+"""Guard-ring check of a unit cell's instances in a cell's GDS (KLayout Python).
 
 What counts as the ring: the P+ substrate tap, i.e. tap (65/44) AND psdm (94/20), flattened over the whole
-hierarchy and merged. The ladder area is the union of the bounding boxes of every instance of the unit cell
-(ladder_unit), at any depth. The ring exists when one merged polygon of the tap has at least one hole and its outer
-outline, holes filled, covers the whole ladder area: then a closed loop of tap runs around the ladder. Abutted
-device guard rings whose outer rows close around the ladder count (their inner walls only add holes). A gap of even
-one grid step (5 nm) in the outer loop opens the hole next to it to the outside, so the outline no longer covers
-the ladder, and the check fails. The metal strap is not judged here (DRC and LVS see it); the report gives the
-licon (66/44) count on the ring as a hint that it is contacted.
+hierarchy and merged. The guarded area is the union of the bounding boxes of every instance of the unit cell, at
+any depth. The ring exists when one merged polygon of the tap has at least one hole and its outer outline, holes
+filled, covers the whole guarded area: then a closed loop of tap runs around it. Abutted device guard rings whose
+outer rows close around the area count (their inner walls only add holes). A gap of even one grid step (5 nm) in
+the outer loop opens the hole next to it to the outside, so the outline no longer covers the area, and the check
+fails. The metal strap is not judged here (DRC and LVS see it); the report gives the licon (66/44) count on the
+ring as a hint that it is contacted. Which unit a block guards is declared in cells/<block>/signoff.tcl.
 
-Run: $PYTHON_EXE flow/guard.py build/gds/lvga_n2.gds [lvga_n2 [ladder_unit [build/reports/guard_lvga_n2.txt]]]
-Prints `VERDICT guard <cell> PASS|FAIL <reason>`, exits 1 on FAIL.
+Run: $PYTHON_EXE flow/guard.py GDS CELL UNIT REPORT   (make guard: build/gds/<cell>.gds, report
+     build/reports/guard_<cell>_<unit>.txt)
+Prints `VERDICT guard <cell> PASS|FAIL <reason>` and writes it as REPORT, exits 1 on FAIL.
 """
 import os
 import sys
@@ -29,7 +30,7 @@ def flat_region(layout, top, layer):
     return db.Region(top.begin_shapes_rec(index))
 
 
-def ladder_area(layout, top, unit):
+def guarded_area(layout, top, unit):
     area = db.Region()
     count = 0
     it = top.begin_instances_rec()
@@ -50,15 +51,15 @@ def check(gds, cell, unit_name):
         return False, f"no cell {cell} in {gds}"
     if unit is None:
         return False, f"no cell {unit_name} in {gds}"
-    ladder, units = ladder_area(layout, top, unit)
-    if ladder.is_empty():
+    area, units = guarded_area(layout, top, unit)
+    if area.is_empty():
         return False, f"no instance of {unit_name} under {cell}"
     ring = (flat_region(layout, top, TAP) & flat_region(layout, top, PSDM)).merged()
     for poly in ring.each():
         if poly.holes() == 0:
             continue
         inside = db.Region(db.Polygon(list(poly.each_point_hull())))
-        if (ladder - inside).is_empty():
+        if (area - inside).is_empty():
             contacts = (flat_region(layout, top, LICON) & db.Region(poly)).count()
             box = poly.bbox()
             um = layout.dbu
@@ -67,20 +68,27 @@ def check(gds, cell, unit_name):
     return False, f"no closed tap*psdm ring around the {unit_name} area (gap or missing)"
 
 
+def write_report(path, text):
+    """Write to a temporary name and rename: a check cut short leaves no report for make to take as made."""
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    tmp = f"{path}.{os.getpid()}.tmp"
+    with open(tmp, "w") as fh:
+        fh.write(text)
+    os.replace(tmp, path)
+
+
 def main(argv):
-    gds = argv[1] if len(argv) > 1 else "build/gds/lvga_n2.gds"
-    cell = argv[2] if len(argv) > 2 else "lvga_n2"
-    unit = argv[3] if len(argv) > 3 else "ladder_unit"
-    report = argv[4] if len(argv) > 4 else os.path.join(os.path.dirname(gds), "..", "reports", f"guard_{cell}.txt")
+    if len(argv) != 5:
+        print("usage: guard.py GDS CELL UNIT REPORT", file=sys.stderr)
+        return 2
+    gds, cell, unit, report = argv[1:]
     try:
         ok, reason = check(gds, cell, unit) if os.path.isfile(gds) else (False, f"{gds} not found")
     except Exception as err:  # a broken GDS is a failed check, not a crash without a verdict
         ok, reason = False, f"error: {err}"
     line = f"VERDICT guard {cell} {'PASS' if ok else 'FAIL'} {reason}"
     print(line)
-    os.makedirs(os.path.dirname(report) or ".", exist_ok=True)
-    with open(report, "w") as fh:
-        fh.write(line + "\n")
+    write_report(report, line + "\n")
     return 0 if ok else 1
 
 

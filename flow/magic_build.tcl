@@ -1,11 +1,11 @@
-# magic_build.tcl: batch driver that draws one lvga layout cell and writes its .mag and .gds.
+# magic_build.tcl: batch driver that draws one layout cell and writes its .mag and .gds.
 #
 # Run (from the repository top):
-#   CELL=seg_pair magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#   CELL=<cell> magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #       flow/magic_build.tcl </dev/null
-# CELL is a leaf (ladder_unit seg_pair conv_stage fs_load) or a tile lvga_n<N> (N >= 2, tiled by
-# cells/lvga/lvga.tcl). Optional BUILD (default: build/ next to flow/) sets where build/mag and build/gds go.
-# Writes $BUILD/mag/<cell>.mag with every subcell beside it, and $BUILD/gds/<cell>.gds.
+# CELL is a layout cell: its generator cells/<cell>/<cell>.tcl defines <cell>::draw, which draws the cell (and the
+# cells it places, with their own generators). Optional BUILD (default: build/ next to flow/) sets where build/mag
+# and build/gds go. Writes $BUILD/mag/<cell>.mag with every subcell beside it, and $BUILD/gds/<cell>.gds.
 # Magic exits 0 on a Tcl error, so every error is caught here and turned into exit 1; the outputs are checked.
 #
 # It also holds the small drawing library `lay` the generators share. Coordinates are Magic internal units
@@ -225,15 +225,12 @@ proc build {cell builddir} {
     drc off
     # box values in internal units whatever the generators leave behind
     snap internal
-    if {[regexp {^lvga_n(\d+)$} $cell -> n]} {
-        source [file join $build_top cells lvga lvga.tcl]
-        lvga::draw [dict create n $n]
-    } elseif {$cell in {ladder_unit seg_pair conv_stage fs_load}} {
-        source [file join $build_top cells $cell $cell.tcl]
-        ${cell}::draw
-    } else {
-        error "unknown cell '$cell' (a leaf or lvga_n<N>)"
-    }
+    set generator [file join $build_top cells $cell $cell.tcl]
+    if {![file exists $generator]} { error "no generator cells/$cell/$cell.tcl" }
+    source $generator
+    ${cell}::draw
+    # a generator that drew under another name would leave `load` an empty new cell to write
+    if {$cell ni [cellname list allcells]} { error "cells/$cell/$cell.tcl drew no cell named $cell" }
     load $cell
     select top cell
     # every cell but Magic's empty startup cell, which has no name to write under

@@ -1,4 +1,4 @@
-# Schematic netlists of the lvga cells: build with xschem in batch, derive the committed view, check the view.
+# Schematic netlists of the cells: build with xschem in batch, derive the committed view, check the view.
 #   tclsh flow/netlist.tcl build CELL.sch OUT.spice      netlist one schematic (hierarchical, LVS form)
 #   tclsh flow/netlist.tcl view OUT.spice VIEW.spice     write the committed view (host-path lines removed)
 #   tclsh flow/netlist.tcl check CELL OUT.spice VIEW.spice   VERDICT netlist CELL PASS|FAIL; exit 1 on FAIL
@@ -20,7 +20,7 @@ namespace eval netlist {
 
     proc slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
 
-    # xschem resolves the ../<cell>/<cell>.sym references of lvga_n2 against the working directory, so it runs in
+    # xschem resolves the ../<cell>/<cell>.sym references of a schematic against the working directory, so it runs in
     # the schematic's folder. It exits 0 even when a symbol is missing: the netlist text is the verdict.
     proc build {sch out} {
         set rc [kit_rc]

@@ -1,4 +1,4 @@
-# RC extraction of one cell (lvga_n2) for the pex view, in its own Magic process (ext2spice settings persist within
+# RC extraction of one cell for the pex view, in its own Magic process (ext2spice settings persist within
 # one): flatten into a copy that keeps only the top labels and ports, extract with resistance, extresist, ext2spice
 # with every R and C kept. The copy's .subckt is renamed back to CELL so benches find it by name and connect by pin
 # name; the "**FLOATING" notes ngspice cannot read are dropped. Checks: the pins are the reference's, each device

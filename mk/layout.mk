@@ -1,20 +1,17 @@
-# Layout views: hand-drawn Magic Tcl generators -> build/mag/<cell>.mag (with every subcell beside it) and
-# build/gds/<cell>.gds.
-#   make layout     every leaf of LEAVES and every tile of TILES
+# Layout views: Magic Tcl generators -> build/mag/<cell>.mag (with every subcell beside it) and build/gds/<cell>.gds.
+#   make layout     every layout cell (mk/discover.mk: a generator cells/<cell>/<cell>.tcl beside its schematic)
 # One Magic run of flow/magic_build.tcl draws a cell and writes both files; its log is build/logs/magic_<cell>.log.
-# A tile lvga_n<N> is drawn by cells/lvga/lvga.tcl from the leaf generators, and rewrites the leaves' .mag files
-# (same content): it runs after the leaves (order only) so that two runs never write one file at once.
-
-LEAVES := ladder_unit seg_pair conv_stage fs_load
-TILES  := lvga_n2
+# A cell is drawn with the generators of the cells it places and the libraries they source (libs.<cell>), and it
+# rewrites its subcells' .mag files (same content): it runs after their own runs (order only) so that two runs
+# never write one file at once.
 
 LAYOUT_DRIVER := $(TOP)/flow/magic_build.tcl
 LAYOUT_RC      = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT_LEAF_TCL := $(foreach c,$(LEAVES),$(TOP)/cells/$(c)/$(c).tcl)
-layout_files = $(BUILD)/mag/$1.mag $(BUILD)/gds/$1.gds
+layout_files   = $(BUILD)/mag/$1.mag $(BUILD)/gds/$1.gds
+layout_subtree = $(filter $(CELLS_LAYOUT),$(subtree.$1))
 
 .PHONY: layout
-layout: $(foreach c,$(LEAVES) $(TILES),$(call layout_files,$(c)))
+layout: $(foreach c,$(CELLS_LAYOUT),$(call layout_files,$(c)))
 
 # Magic exits 0 on a script error: the driver exits 1 itself and checks its outputs; the log shows why.
 $(BUILD)/mag/%.mag $(BUILD)/gds/%.gds: $(LAYOUT_DRIVER)
@@ -25,6 +22,8 @@ $(BUILD)/mag/%.mag $(BUILD)/gds/%.gds: $(LAYOUT_DRIVER)
 		|| { tail -20 $(BUILD)/logs/magic_$*.log; exit 1; }
 	@grep '^magic_build:' $(BUILD)/logs/magic_$*.log
 
-$(foreach c,$(LEAVES),$(eval $(call layout_files,$(c)): $(TOP)/cells/$(c)/$(c).tcl))
-$(foreach t,$(TILES),$(eval $(call layout_files,$(t)): $(TOP)/cells/lvga/lvga.tcl $(LAYOUT_LEAF_TCL) \
-	| $(foreach c,$(LEAVES),$(call layout_files,$(c)))))
+define layout_rule
+$(call layout_files,$1): $(foreach c,$1 $(call layout_subtree,$1) $(libs.$1),$(call cell_dir,$(c))/$(c).tcl) \
+	| $(foreach c,$(call layout_subtree,$1),$(call layout_files,$(c)))
+endef
+$(foreach c,$(CELLS_LAYOUT),$(eval $(call layout_rule,$(c))))

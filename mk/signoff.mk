@@ -1,25 +1,28 @@
-# Sign-off of the layout views: DRC on two decks, LVS, PEX, the ladder guard ring, planted faults.
-#   make drc       Magic full DRC of build/mag/X.mag and KLayout sky130A_mr.drc of build/gds/X.gds, X in LEAVES TILES
-#   make lvs       build/ext/X.spice (Magic) against build/netlist/X.spice (netgen), X in LEAVES TILES
-#   make pex       build/pex/lvga_n2.spice, RC-extracted, pins named as the schematic's
-#   make guard     closed tap ring around every ladder_unit of build/gds/lvga_n2.gds
-#   make faults    plants each fault in build/faults/<fault>/ and checks that its gate catches it (with fault-tap-ratio)
+# Sign-off of the layout views: DRC on two decks, LVS, PEX, guard rings, planted faults. The cells come from
+# mk/discover.mk; what cannot be derived from the views (guard units, faults) from cells/<block>/signoff.tcl.
+#   make drc       Magic full DRC of build/mag/X.mag and KLayout sky130A_mr.drc of build/gds/X.gds, every layout cell
+#   make lvs       build/ext/X.spice (Magic) against build/netlist/X.spice (netgen), every layout cell
+#   make pex       build/pex/X.spice, RC-extracted, pins named as the schematic's, every cell of CELLS_PEX
+#   make guard     a closed tap ring around every instance of each guard unit U of X (build/gds/X.gds), X in
+#                  CELLS_GUARD
+#   make faults    plants every declared fault in build/faults/<fault>/ and checks that its gate catches it
+#                  (FAULTS="a b": those only)
 # Each report build/reports/<check>_X.txt starts with its VERDICT line. A report is remade only when its inputs
-# change, so the summary targets print every VERDICT line and fail on any FAIL, also when nothing was rerun.
-# LEAVES and TILES come from mk/layout.mk (which makes build/mag/X.mag and build/gds/X.gds). A tile's layout run
-# rewrites its leaves' .mag files too, so no check starts before every layout file is made (order-only SO_ALL).
+# change, so the summary targets print every VERDICT line and fail on any that is not PASS, also when nothing was
+# rerun. A cell's layout run rewrites its subcells' .mag files too, so no check starts before every layout file is
+# made (order-only SO_ALL).
 
-SO_CELLS   := $(LEAVES) $(TILES)
+SO_CELLS   := $(CELLS_LAYOUT)
 SO_FLOW    := $(TOP)/flow
 SO_LIB     := $(SO_FLOW)/signoff_lib.tcl
 SO_REPORTS := $(BUILD)/reports
 SO_LAYOUT   = $(BUILD)/gds/$1.gds $(BUILD)/mag/$1.mag
 SO_ALL     := $(foreach c,$(SO_CELLS),$(call SO_LAYOUT,$(c)))
 
-SO_DRC_REPORTS := $(foreach c,$(SO_CELLS),$(SO_REPORTS)/drc_magic_$(c).txt $(SO_REPORTS)/drc_klayout_$(c).txt)
-SO_LVS_REPORTS := $(SO_CELLS:%=$(SO_REPORTS)/lvs_%.txt)
-SO_PEX_REPORTS := $(SO_REPORTS)/pex_lvga_n2.txt
-SO_GUARD_REPORTS := $(SO_REPORTS)/guard_lvga_n2.txt
+SO_DRC_REPORTS   := $(foreach c,$(SO_CELLS),$(SO_REPORTS)/drc_magic_$(c).txt $(SO_REPORTS)/drc_klayout_$(c).txt)
+SO_LVS_REPORTS   := $(SO_CELLS:%=$(SO_REPORTS)/lvs_%.txt)
+SO_PEX_REPORTS   := $(CELLS_PEX:%=$(SO_REPORTS)/pex_%.txt)
+SO_GUARD_REPORTS := $(foreach c,$(CELLS_GUARD),$(foreach u,$(guard.$(c)),$(SO_REPORTS)/guard_$(c)_$(u).txt))
 
 # Print the verdict lines of the reports; fail when one is not PASS or a report is missing.
 so_summary = @rc=0; for f in $1; do if [ -s $$f ]; then grep -h '^VERDICT' $$f; else echo "VERDICT missing $$f FAIL"; rc=1; fi; \
@@ -35,7 +38,7 @@ drc: $(SO_DRC_REPORTS)
 lvs: $(SO_LVS_REPORTS)
 	$(call so_summary,$^)
 
-pex: $(BUILD)/pex/lvga_n2.spice
+pex: $(CELLS_PEX:%=$(BUILD)/pex/%.spice)
 	$(call so_summary,$(SO_PEX_REPORTS))
 
 guard: $(SO_GUARD_REPORTS)
@@ -57,15 +60,22 @@ $(SO_REPORTS)/lvs_$1.txt: $(BUILD)/ext/$1.spice $(BUILD)/netlist/$1.spice $(SO_F
 endef
 $(foreach c,$(SO_CELLS),$(eval $(call so_cell_rules,$(c))))
 
-$(BUILD)/pex/lvga_n2.spice: $(call SO_LAYOUT,lvga_n2) $(BUILD)/netlist/lvga_n2.spice $(SO_FLOW)/pex.tcl $(SO_LIB) \
-		| $(SO_ALL)
-	@$(call so_report,tclsh $(SO_FLOW)/pex.tcl -mag $(BUILD)/mag -ref $(BUILD)/netlist/lvga_n2.spice -out $@ \
-		-report $(SO_PEX_REPORTS) lvga_n2,$(SO_PEX_REPORTS))
+define so_pex_rule
+$(BUILD)/pex/$1.spice: $(call SO_LAYOUT,$1) $(BUILD)/netlist/$1.spice $(SO_FLOW)/pex.tcl $(SO_LIB) | $(SO_ALL)
+	@$$(call so_report,tclsh $(SO_FLOW)/pex.tcl -mag $(BUILD)/mag -ref $(BUILD)/netlist/$1.spice -out $$@ \
+		-report $(SO_REPORTS)/pex_$1.txt $1,$(SO_REPORTS)/pex_$1.txt)
+endef
+$(foreach c,$(CELLS_PEX),$(eval $(call so_pex_rule,$(c))))
 
-$(SO_GUARD_REPORTS): $(BUILD)/gds/lvga_n2.gds $(SO_FLOW)/guard.py | $(SO_ALL)
-	@$(call so_report,$(PYTHON_EXE) $(SO_FLOW)/guard.py $< lvga_n2 ladder_unit $@,$@)
+# cell, unit
+define so_guard_rule
+$(SO_REPORTS)/guard_$1_$2.txt: $(BUILD)/gds/$1.gds $(SO_FLOW)/guard.py $(call cell_dir,$1)/signoff.tcl | $(SO_ALL)
+	@$$(call so_report,$(PYTHON_EXE) $(SO_FLOW)/guard.py $$< $1 $2 $$@,$$@)
+endef
+$(foreach c,$(CELLS_GUARD),$(foreach u,$(guard.$(c)),$(eval $(call so_guard_rule,$(c),$(u)))))
 
-# Every fault is planted anew in build/faults/ on each run: the target is the check itself. The ladder-ratio fault
-# is caught by a spec row, not a sign-off gate: its rule lives with the benches (mk/bench.mk).
-faults: $(SO_ALL) $(BUILD)/netlist/lvga_n2.spice fault-tap-ratio
-	tclsh $(SO_FLOW)/faults.tcl
+# Every fault is planted anew in build/faults/ on each run: the target is the check itself. Faults on a netlist
+# are judged by a spec row's bench, so the netlists are inputs too.
+FAULTS ?=
+faults: $(SO_ALL) $(SCH_NETLISTS)
+	tclsh $(SO_FLOW)/faults.tcl $(FAULTS)

@@ -7,7 +7,7 @@
 #   tclsh tests/test_run_inputs.tcl            (after make sim postsim mc)
 # One VERDICT line per group of checks (tests/lib.tcl); exits 1 on any miss. The cases in tests/cases/run_inputs_* prove it bites.
 set top [file normalize [file join [file dirname [info script]] ..]]
-source [file join $top flow spec.tcl]
+source [file join $top flow cells.tcl]
 
 proc slurp {path} { set fh [open $path r]; set t [read $fh]; close $fh; return $t }
 
@@ -44,7 +44,8 @@ proc run_errors {rundir view bench cid} {
             lappend errs "corner.lib includes $got, not of corner $cid"
         }
     }
-    set mm_want [expr {$bench eq "tb_lvga_mc" ? 1 : 0}]
+    set mc [dict get [cells::bench $bench] mc]
+    set mm_want [expr {$mc ? 1 : 0}]
     if {![regexp -line {^\.param\s+MC_MM_SWITCH=(\d)} $lib -> mm] || $mm != $mm_want} {
         lappend errs "MC_MM_SWITCH is [expr {[info exists mm] ? $mm : {unset}}], want $mm_want"
     }
@@ -52,7 +53,7 @@ proc run_errors {rundir view bench cid} {
     if {![regexp -line {^Vsup\s+vdd\s+0\s+(\S+)} $deck -> vdd] || abs($vdd - [dict get $c vdd]) > 1e-9} {
         lappend errs "supply [expr {[info exists vdd] ? $vdd : {not found}}] V, corner $cid has [dict get $c vdd] V"
     }
-    if {$bench eq "tb_lvga_mc" && ![regexp -line "^\\s*setseed\\s+[spec::cond mc_seed]\\s*\$" $deck]} {
+    if {$mc && ![regexp -line "^\\s*setseed\\s+[spec::cond mc_seed]\\s*\$" $deck]} {
         lappend errs "no 'setseed [spec::cond mc_seed]' in the Monte Carlo deck"
     }
     # ngspice's own word on the temperature of every analysis it ran
@@ -64,7 +65,7 @@ proc run_errors {rundir view bench cid} {
             break
         }
     }
-    set want_dut [dict get {sch build/netlist/lvga_n2.spice pex build/pex/lvga_n2.spice} $view]
+    set want_dut [cells::view_netlist $view [cells::bench_block $bench]]
     if {![regexp -line {^\.include\s+(\S+)} [slurp [file join $rundir dut.spice]] -> dut] ||
         ![string match *$want_dut $dut]} {
         lappend errs "view $view simulated [expr {[info exists dut] ? $dut : {no netlist}}], not $want_dut"

@@ -4,6 +4,7 @@
 # Prints one VERDICT line per check group and the reasons of every miss; exits 1 on any miss.
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top flow verdict.tcl]
+source [file join $top flow cells.tcl]
 
 # The brief's binding and stretch figures: the spec table must hold each with this figure (limits as brief_*).
 set brief {
@@ -151,7 +152,7 @@ set errs {}
 foreach r $rows {
     set bench [dict get $r bench]
     if {$bench in {- ""}} continue
-    if {![file exists [file join $top benches $bench.spice]]} { lappend errs "[dict get $r id]: no benches/$bench.spice" }
+    if {[catch {cells::bench $bench} err]} { lappend errs "[dict get $r id]: $err" }
     if {[dict get $r measure] in {- ""}} { lappend errs "[dict get $r id]: bench $bench but no measure name" }
 }
 group benches $errs

@@ -71,7 +71,7 @@ set errs {}
 set cases [file join $top tests cases]
 set judged 0
 foreach row $rows {
-    if {[dict get $row bench] ne "tb_lvga_ac" || "sch" ni [spec::row_views $row]} continue
+    if {[dict get $row bench] ne "tb_lvga_n2_ac" || "sch" ni [spec::row_views $row]} continue
     incr judged
     set id [dict get $row id]
     set c [verdict::judge_file $row sch tt [file join $cases spec_good]]
@@ -87,7 +87,7 @@ foreach row $rows {
         if {[dict get $c status] ne "FAIL"} { lappend errs "$id: spec_nan sch/tt (step_db nan): [dict get $c status]" }
     }
 }
-if {$judged == 0} { lappend errs "no sch row of tb_lvga_ac: the case files judge nothing" }
+if {$judged == 0} { lappend errs "no sch row of tb_lvga_n2_ac: the case files judge nothing" }
 group result_cases $errs
 
 # A full results tree at every (row, view, corner) with a bench, every figure inside its limits, right headers.

@@ -1,14 +1,15 @@
-* tb_lvga_tran: transient cross-checks of lvga_n2 against the small-signal and op-point figures of tb_lvga_ac.
+* tb_lvga_n2_tran: transient cross-checks of lvga_n2 against the small-signal and op-point figures of tb_lvga_n2_ac.
 * Run by flow/bench.tcl, which fills the at-sign tokens from spec/conditions.tsv and the corner, and f_bw and vc_bw
-* from the tb_lvga_ac result file of the same view and corner (the reported bandwidth and the Vc state it is at).
-* Same wiring as tb_lvga_ac; vin carries a sine of a_tone on vcm. Amplitude of out = half its peak-to-peak over the
+* (tb_lvga_n2_tran.tcl) from the tb_lvga_n2_ac result file of the same view and corner (the reported bandwidth and
+* the Vc state it is at).
+* Same wiring as tb_lvga_n2_ac; vin carries a sine of a_tone on vcm. Amplitude of out = half its peak-to-peak over the
 * last periods of a run (the first ones let the output pole settle); every run steps at most 1/200 of a period.
 * Gain step: at each Vc extreme a tone at f_tone, 12 periods, amplitude over the last 4 (amp_X). The AC gain at f_tone
 * of the same states (gac_X, one-point ac in this deck) gives the AC step it is compared with.
 * Supply current: idd_tran_X is the mean of the supply current over those 4 whole periods, per Vc extreme, to be
-* compared with tb_lvga_ac's op-point idd_X; idd_op is this deck's own op point at vc_hi (shows a deck difference).
+* compared with tb_lvga_n2_ac's op-point idd_X; idd_op is this deck's own op point at vc_hi (shows a deck difference).
 * Bandwidth: at vc_bw a tone at f_bw (8 periods, amplitude over the last 4: the pole's time constant is a sixth of
-* a period) and one at 10 kHz, the frequency tb_lvga_ac refers its gain to (3 periods, amplitude over the last 2):
+* a period) and one at 10 kHz, the frequency tb_lvga_n2_ac refers its gain to (3 periods, amplitude over the last 2):
 * their ratio must be -3 dB.
 .lib corner.lib corner
 .include dut.spice

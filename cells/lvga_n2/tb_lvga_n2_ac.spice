@@ -1,5 +1,6 @@
-* tb_lvga_ac: small-signal gain of lvga_n2 from vin to out at the two Vc extremes.
-* Run by flow/bench.tcl, which fills the at-sign tokens from spec/conditions.tsv and the corner.
+* tb_lvga_n2_ac: small-signal gain of lvga_n2 from vin to out at the two Vc extremes.
+* Run by flow/bench.tcl, which fills the at-sign tokens from spec/conditions.tsv and the corner; tb_lvga_n2_ac.tcl
+* derives the figures from the RESULT lines.
 * fb is held at vcm (open loop: the half sits before its R2/R1 loop is closed). Ibias is sunk from vbp, so it flows
 * out of vdd through the bias diode and is part of i(Vsup). Raw results per state X = lo (Vc = vc_lo), hi (Vc = vc_hi):
 * gain_X in dB at 10 kHz (far below the pole), bw_X the first -3 dB frequency, idd_X and vout_X at the op point.

@@ -1,13 +1,14 @@
-* tb_lvga_mc: device mismatch of lvga_n2 (Monte Carlo, tt corner, MC_MM_SWITCH=1 in corner.lib).
+* tb_lvga_n2_mc: device mismatch of lvga_n2 (Monte Carlo, tt corner, MC_MM_SWITCH=1 in corner.lib).
 * Run by flow/bench.tcl, which fills the at-sign tokens from spec/conditions.tsv (runs = mc_runs unless
-* overridden) and derives sigma and mean from the per-sample lines. Wiring as tb_lvga_ac; fb = vcm + Vfb.
+* overridden); tb_lvga_n2_mc.tcl derives sigma and mean from the per-sample lines. Wiring as tb_lvga_n2_ac;
+* fb = vcm + Vfb.
 * Offset: d1 is internal (and named differently in the pex view), so the reference is the circuit without
 * mismatch. A first pass with MC_MM_SWITCH forced to 0 records, per Vc extreme X, v(out) at fb = vcm (vnom_X) and
 * the slope a_X = dv(out)/dfb there (out rises with fb: fb drives the diode side of the first stage).
 * Per sample and extreme, vos_X = the Vfb at which v(out) = vnom_X: the input-referred offset at the fb gate,
 * found by 12 Newton steps Vfb += (vnom_X - v(out)) / a_X, each an open-loop op (robust; a bench servo loop
 * around the DUT instead found false solutions in 2 of 200 samples and took minutes on them). res_X is
-* v(out) - vnom_X of the last step: the driver drops a sample that did not converge, and then fails.
+* v(out) - vnom_X of the last step: tb_lvga_n2_mc.tcl drops a sample that did not converge, and then fails.
 * Second determination of vos_X (vdc_X), by another analysis: a dc sweep of Vfb over +-1.25 mV about vos_X in
 * 0.5 mV steps, so the Newton value sits mid-interval, and the linear interpolation of where v(out) crosses
 * vnom_X. A Newton value more than 1.25 mV off leaves no crossing in the window: the sample does not measure.
@@ -16,7 +17,7 @@
 * into 100s of mV at out and the step mostly reports that op-point shift: printed too, for comparison.
 * Second determination of the gain per sample and extreme (gdc_X), by another analysis: with fb at the same
 * vcm + vos_X, a dc sweep of vin over vcm -+ 0.1 mV (two points); gain = -dv(out)/dv(vin) over them (the tap
-* path inverts, as in tb_lvga_sweep). The driver forms the step from them as from the ac gains.
+* path inverts, as in tb_lvga_n2_sweep). tb_lvga_n2_mc.tcl forms the step from them as from the ac gains.
 * Seeding (flow-facts): setseed once, then mc_source before each sample draws new mismatch (.option seed would be
 * re-applied at every re-source and repeat one sample). Vectors vanish at each re-source: numbers that must
 * survive live in `set` variables. Plots are destroyed per sample, else every later command slows down.

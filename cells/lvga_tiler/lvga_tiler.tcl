@@ -1,4 +1,4 @@
-# lvga: tiler of one single-ended lvga half with N ladder taps, cell lvga_n<N> (docs/architecture.md):
+# lvga_tiler: tiler of one single-ended lvga half with N ladder taps, cell lvga_n<N> (docs/architecture.md):
 # N ladder_unit (N-1 sections + the terminator), N seg_pair, N-1 conv_stage, one fs_load.
 #
 # Floor plan (N = 2; larger N widens every row):
@@ -14,10 +14,11 @@
 # Every other seg_pair is mirrored so that like guard rings abut.
 # Conveyor outputs for N > 2 (the N = 2 netlist fixes only XC0): bn_k = XC(k).oa + XC(k-1).ob.
 #
-# Build: CELL=lvga_n2 magic ... flow/magic_build.tcl (needs the lay:: helpers there). Parameters of draw: n and
-# one parameter dict per leaf (ladder_unit seg_pair conv_stage fs_load), passed on to the leaf generators.
+# A library, not a cell: a block lvga_n<N> has its own folder whose generator calls lvga_tiler::draw with its n
+# (cells/lvga_n2/lvga_n2.tcl). Needs the lay:: helpers of flow/magic_build.tcl. Parameters of draw: n and one
+# parameter dict per leaf (ladder_unit seg_pair conv_stage fs_load), passed on to the leaf generators.
 
-namespace eval lvga {
+namespace eval lvga_tiler {
     variable here [file dirname [file normalize [info script]]]
     variable defaults {
         n 2
@@ -34,12 +35,12 @@ namespace eval lvga {
 }
 
 foreach leaf {ladder_unit seg_pair conv_stage fs_load} {
-    source [file join $lvga::here .. $leaf $leaf.tcl]
+    source [file join $lvga_tiler::here .. $leaf $leaf.tcl]
 }
 
 # Place leaf `cell` as `inst` with its frame (0 0 width height) at x y; flip: "" or v (upside down) or
-# h (mirrored). Returns the placement {origin-x origin-y flip} for lvga::at.
-proc lvga::put {cell inst x y width height flip} {
+# h (mirrored). Returns the placement {origin-x origin-y flip} for lvga_tiler::at.
+proc lvga_tiler::put {cell inst x y width height flip} {
     set ox $x
     set oy $y
     if {$flip eq "h"} { set ox [expr {$x + $width}] }
@@ -52,7 +53,7 @@ proc lvga::put {cell inst x y width height flip} {
 }
 
 # A point of a placed leaf, in the tile.
-proc lvga::at {place px py} {
+proc lvga_tiler::at {place px py} {
     lassign $place ox oy flip
     set x [expr {$flip eq "h" ? $ox - $px : $ox + $px}]
     set y [expr {$flip eq "v" ? $oy - $py : $oy + $py}]
@@ -61,7 +62,7 @@ proc lvga::at {place px py} {
 
 # Closed substrate ring on the centre line box: tap + psdm + li from the kit, then mcon strips on every side
 # (kept 0.3 um off the corners) under a closed metal1 loop.
-proc lvga::ring {x1 y1 x2 y2} {
+proc lvga_tiler::ring {x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     sky130::subconn_guard_draw
     foreach {a b c vertical} [list $y1 $y2 $x1 1 $y1 $y2 $x2 1 $x1 $x2 $y1 0 $x1 $x2 $y2 0] {
@@ -75,13 +76,13 @@ proc lvga::ring {x1 y1 x2 y2} {
     }
 }
 
-proc lvga::draw {{params {}}} {
+proc lvga_tiler::draw {{params {}}} {
     variable defaults
     variable pitch
     variable ring_gap
     set p [dict merge $defaults $params]
     set n [dict get $p n]
-    if {$n < 2} { error "lvga: n must be at least 2" }
+    if {$n < 2} { error "lvga_tiler: n must be at least 2" }
     set L [ladder_unit::draw [dict get $p ladder_unit]]
     set P [seg_pair::draw [dict get $p seg_pair]]
     set C [conv_stage::draw [dict get $p conv_stage]]
@@ -111,7 +112,7 @@ proc lvga::draw {{params {}}} {
     # ladder verticals run from a head via to their track: tracks stay a via and a space off the other heads
     set keep [expr {36 + 38 + 28}]
     if {$track(t0) - $keep < [lindex [dict get $L pins b] 1] || $track(vcm) + $keep > [lindex [dict get $L pins a] 1]} {
-        error "lvga: channel tracks run into the ladder heads"
+        error "lvga_tiler: channel tracks run into the ladder heads"
     }
 
     # ladder row in its ring, bottom on the vss rail line

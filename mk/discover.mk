@@ -1,0 +1,19 @@
+# discover.mk: what cells/ and spec/spec.tsv hold, as make variables; the rules of the other fragments are made from
+# them, so a new block folder or spec row takes effect without an edit here. flow/cells.tcl states the rules and
+# rewrites $(DISCOVERED) on every make run (it is cheap); the Makefile includes this fragment first.
+#   BENCH_VIEWS     the views a bench runs on (sch: xschem netlist, pex: RC-extracted layout)
+#   CELLS_SCH       schematic cells (cells/<c>/<c>.sch), every cell after the cells it places
+#   CELLS_LAYOUT    layout cells (a generator <c>.tcl beside <c>.sch), same order
+#   CELLS_PEX       blocks with an RC-extracted view (a spec row of one of their benches lists view pex)
+#   CELLS_GUARD     blocks whose signoff.tcl declares a guard unit; guard.<c>: the units
+#   subcells.<c>    the cells <c>'s schematic places; subtree.<c>: and theirs, leaves first
+#   libs.<c>        library folders (a generator without a schematic) <c>'s layout is drawn with
+#   BENCHES         every bench (<bench>.spice with <bench>.tcl in a block folder); BENCHES_MC: the Monte Carlo ones
+#   block.<b>       the block (DUT) of bench <b>; reads.<b>: the bench whose result it reads
+#   corners.<v>.<b> corners of the spec rows that name bench <b> and list view <v>
+DISCOVERED := $(BUILD)/make/cells.mk
+discover_error := $(shell cd $(TOP) && tclsh flow/cells.tcl make $(DISCOVERED) 2>&1)
+$(if $(discover_error),$(error $(discover_error)))
+include $(DISCOVERED)
+
+cell_dir = $(TOP)/cells/$1

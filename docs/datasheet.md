@@ -54,4 +54,4 @@ From spec/corners.tsv (rc: res_high_po letter, then cap_mim letter).
 
 Set in spec/conditions.tsv: seed 20261216, 30 runs in make test.
 
-- tb_lvga_mc, sch, tt: seed 20261216, runs 30
+- tb_lvga_n2_mc, sch, tt: seed 20261216, runs 30
