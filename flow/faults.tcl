@@ -1,30 +1,32 @@
-# Planted faults: each fault is planted in a scratch copy of the built layout (build/mag, build/gds) under
+# Planted faults: every block declares its faults in cells/<block>/signoff.tcl (`fault NAME {dir} BODY`, see
+# flow/cells.tcl). Each is planted in a scratch copy of the built views (build/mag, build/gds, build/netlist) under
 # build/faults/<fault>/, never in the sources, and counts as caught when its gate passes on an untouched copy
 # (build/faults/baseline/) and fails on the planted one; a gate that breaks (tool error) catches nothing.
-#   tclsh flow/faults.tcl [FAULT ...]         (make faults; no FAULT = every fault of faults::list)
-# prints `VERDICT fault <name> CAUGHT|MISSED by <gate> <detail>` per fault and gate (also in
-# build/reports/faults.txt), exits 1 when any is MISSED.
-# To add a fault: name it in faults::list and write faults::plant_<name> {dir}, which edits the copy in $dir and
-# returns a dict {cell C gates {G ...}} (optional key match: a regexp the gate's detail must hold). A new kind of
-# gate is a proc faults::gate_<G> {cell dir} returning {PASS|FAIL|ERROR detail}.
+#   tclsh flow/faults.tcl [FAULT ...]         (make faults ?FAULTS="..."?; no FAULT = every declared fault)
+# prints `VERDICT fault <name> PASS caught by <gate> <detail>` or `VERDICT fault <name> FAIL missed by <gate> ...`
+# per fault and gate (also in build/reports/faults.txt), exits 1 when any is missed.
+# A plant body edits the copy in $dir and returns a dict {cell C gates {G ...}} (optional key match: a regexp the
+# gate's detail must hold). Gates, on cell C of the copy: drc_magic, drc_klayout, lvs, guard (its layout; guard
+# around the units C's signoff.tcl declares) and spec:<row> (the row's bench, view sch, at the row's first corner,
+# on the copy's netlist, judged against the row's limits). A new kind of gate is a proc faults::gate_<G>
+# {cell dir ?arg?} returning {PASS|FAIL|ERROR detail}; `G:arg` passes arg.
 set so_flow [file dirname [info script]]
-foreach f {drc_magic drc_klayout lvs} {source [file join $so_flow $f.tcl]}
+foreach f {drc_magic drc_klayout lvs bench verdict} {source [file join $so_flow $f.tcl]}
 
 namespace eval faults {
-    variable list {drc_spacing lvs_short lvs_open lvs_size guard_open}
     variable root [signoff::path build faults]
     variable flow [file normalize $::so_flow]
     variable baseline {}
 }
 
-# A fresh copy of the built layout for one fault: $dir/mag and $dir/gds.
+# A fresh copy of the built views for one fault: $dir/mag, $dir/gds and $dir/netlist.
 proc faults::copy {name} {
     variable root
     set dir [file join $root $name]
     file delete -force $dir
-    foreach kind {mag gds} {
+    foreach {kind ext} {mag mag gds gds netlist spice} {
         file mkdir [file join $dir $kind]
-        foreach f [glob -nocomplain -directory [signoff::path build $kind] *.$kind] {file copy $f [file join $dir $kind]}
+        foreach f [glob -nocomplain -directory [signoff::path build $kind] *.$ext] {file copy $f [file join $dir $kind]}
     }
     # A subcell named with a path would still be read from build/mag: every cell of the copy comes from the copy.
     foreach f [glob -directory [file join $dir mag] *.mag] {
@@ -91,94 +93,6 @@ proc faults::box {x0 y0 x1 y1} {
     return "box [join [lmap v [list $x0 $y0 $x1 $y1] {format %.3fum [expr {$v * 0.005}]}]]"
 }
 
-# --- faults ---------------------------------------------------------------------------------------------------
-
-# A metal1 bar 0.10 um (met1.2 asks 0.14 um) above the widest metal1 shape of seg_pair.
-proc faults::plant_drc_spacing {dir} {
-    set rects [faults::mag_rects [file join $dir mag seg_pair.mag] metal1]
-    if {![llength $rects]} {error "seg_pair has no metal1 of its own"}
-    lassign [faults::longest $rects 0] x0 y0 x1 y1
-    faults::magic_edit $dir seg_pair "[faults::box $x0 [expr {$y1 + 20}] $x1 [expr {$y1 + 80}]]\npaint metal1"
-    dict create cell seg_pair gates {drc_magic drc_klayout}
-}
-
-# The pins vc and vr0 of lvga_n2 (neighbours on the east edge) joined by their own layer: Vc tied to VR0.
-proc faults::plant_lvs_short {dir} {
-    set labels [faults::mag_labels [file join $dir mag lvga_n2.mag]]
-    lassign [dict get $labels vc] layer ax0 ay0 ax1 ay1
-    lassign [dict get $labels vr0] layer2 bx0 by0 bx1 by1
-    if {$layer ne $layer2} {error "vc and vr0 are on different layers ($layer, $layer2)"}
-    set box [faults::box [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] [expr {max($ax1, $bx1)}] \
-                 [expr {max($ay1, $by1)}]]
-    faults::magic_edit $dir lvga_n2 "$box\npaint $layer"
-    dict create cell lvga_n2 gates lvs
-}
-
-# The pin wire of fb in lvga_n2 cut 0.5 um inside its pin, across the wire on the pin's own layer: the pin is left
-# floating. The pin sits on an edge of the layer's extent; the cut goes on the inner side.
-proc faults::plant_lvs_open {dir} {
-    set mag [file join $dir mag lvga_n2.mag]
-    lassign [dict get [faults::mag_labels $mag] fb] layer x0 y0 x1 y1
-    lassign [faults::extent [faults::mag_rects $mag $layer]] ex0 ey0 ex1 ey1
-    if {$x1 == $ex1 || $x0 == $ex0} {
-        set x [expr {$x1 == $ex1 ? $x0 - 100 : $x1 + 100}]
-        set box [faults::box [expr {$x - 30}] [expr {$y0 - 40}] [expr {$x + 30}] [expr {$y1 + 40}]]
-    } elseif {$y1 == $ey1 || $y0 == $ey0} {
-        set y [expr {$y1 == $ey1 ? $y0 - 100 : $y1 + 100}]
-        set box [faults::box [expr {$x0 - 40}] [expr {$y - 30}] [expr {$x1 + 40}] [expr {$y + 30}]]
-    } else {
-        error "pin fb is not on an edge of its $layer"
-    }
-    faults::magic_edit $dir lvga_n2 "$box\nerase $layer"
-    dict create cell lvga_n2 gates lvs
-}
-
-# The ladder's substrate ring in lvga_n2 cut across its west side (tap and tap contacts, 0.4 um).
-proc faults::plant_guard_open {dir} {
-    set mag [file join $dir mag lvga_n2.mag]
-    set rects [concat [faults::mag_rects $mag psubdiff] [faults::mag_rects $mag psubdiffcont]]
-    if {![llength $rects]} {error "lvga_n2 has no tap of its own"}
-    set west [lindex [faults::extent $rects] 0]
-    lassign [faults::longest [lsearch -all -inline -index 0 $rects $west] 1] x0 y0 x1 y1
-    set y [expr {($y0 + $y1) / 2}]
-    faults::magic_edit $dir lvga_n2 "[faults::box [expr {$x0 - 40}] [expr {$y - 40}] [expr {$x1 + 40}] [expr {$y + 40}]]
-        erase psubdiff
-        erase psubdiffcont"
-    dict create cell lvga_n2 gates guard
-}
-
-# The tap transistor XM2 of seg_pair regenerated with W 10 % short, placed so that its gate contacts stay where
-# they were (the generator centres the device, so a new W moves them): the wiring still fits, only the size is off.
-proc faults::plant_lvs_size {dir} {
-    set mag [file join $dir mag]
-    set text [signoff::read_file [file join $mag seg_pair.mag]]
-    if {![regexp -line {^use (\S+)\s+XM2$\ntimestamp \S+\ntransform (.*)$} $text -> old transform]} {
-        error "no instance XM2 in seg_pair"
-    }
-    set devtext [signoff::read_file [file join $mag $old.mag]]
-    regexp -line {^string library (\S+)$} $devtext -> library
-    regexp -line {^string gencell (\S+)$} $devtext -> gencell
-    regexp -line {^string parameters (.*)$} $devtext -> params
-    dict set params w [expr {[dict get $params w] * 0.9}]
-    set log [signoff::magic_run $dir gencell [string map [list @MAG@ $mag @GEN@ ${library}::$gencell \
-            @PARAMS@ [list $params]] {
-        cd @MAG@
-        set new [magic::gencell_makecell @GEN@ {*}@PARAMS@]
-        writeall force $new
-        puts "NEWCELL $new"
-    }]]
-    regexp -line {^NEWCELL (\S+)$} $log -> new
-    set top_old [lindex [faults::extent [faults::mag_rects [file join $mag $old.mag] polycont]] 3]
-    set top_new [lindex [faults::extent [faults::mag_rects [file join $mag $new.mag] polycont]] 3]
-    set dy [expr {$top_old - $top_new}]
-    lassign $transform a b c d e f
-    set moved [list $a $b [expr {$c + $b * $dy}] $d $e [expr {$f + $e * $dy}]]
-    set text [regsub -line "^use $old\\s+XM2\$\n(timestamp \\S+)\ntransform .*\$" $text \
-                  "use $new  XM2\n\\1\ntransform $moved"]
-    set fh [open [file join $mag seg_pair.mag] w]; puts -nonewline $fh $text; close $fh
-    dict create cell lvga_n2 gates lvs match propert
-}
-
 # --- gates ----------------------------------------------------------------------------------------------------
 
 proc faults::state {ok broken} {
@@ -202,51 +116,86 @@ proc faults::gate_lvs {cell dir} {
     list [faults::state $ok [string match error:* $reason]] $reason
 }
 
+# Every guard unit the cell's signoff.tcl declares; the first that does not pass decides.
 proc faults::gate_guard {cell dir} {
     variable flow
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    set rc [catch {exec $python [file join $flow guard.py] [file join $dir gds $cell.gds] $cell ladder_unit \
-                       [file join $dir reports guard_$cell.txt]} out]
-    if {![regexp {VERDICT guard \S+ (PASS|FAIL) ([^\n]*)} $out -> state detail] || [string match error:* $detail]
-        || ($state eq "PASS") == $rc} {
-        return [list ERROR [string range $out 0 200]]
+    set units [cells::guard_units $cell]
+    if {![llength $units]} { return [list ERROR "cells/$cell/signoff.tcl declares no guard unit"] }
+    foreach unit $units {
+        set rc [catch {exec $python [file join $flow guard.py] [file join $dir gds $cell.gds] $cell $unit \
+                           [file join $dir reports guard_${cell}_$unit.txt]} out]
+        if {![regexp {VERDICT guard \S+ (PASS|FAIL) ([^\n]*)} $out -> state detail] || [string match error:* $detail]
+            || ($state eq "PASS") == $rc} {
+            return [list ERROR [string range $out 0 200]]
+        }
+        if {$state ne "PASS"} break
     }
     list $state $detail
 }
 
+# The spec row's bench on the copy's netlist of the cell (view sch, the row's first corner), its measure judged
+# against the row's limits. Only a measured value decides: a bench that does not measure is an ERROR.
+proc faults::gate_spec {cell dir id} {
+    set row [spec::row $id]
+    set bench [dict get $row bench]
+    if {[catch {cells::bench_block $bench} block] || $block ne $cell} {
+        return [list ERROR "spec row $id is not judged on a bench of $cell"]
+    }
+    set corner [lindex [spec::row_corners $row] 0]
+    set result [file join $dir results sch $bench $corner.txt]
+    if {[catch {bench::run $bench sch $corner -netlist [file join $dir netlist $cell.spice] \
+                    -rundir [file join $dir runs sch $bench $corner] -result $result} msg]} {
+        return [list ERROR "bench did not measure: $msg"]
+    }
+    set measure [dict get $row measure]
+    set value [verdict::field [spec::read_result $result] $measure missing]
+    set detail "$measure=$value limits=\[[dict get $row lo],[dict get $row hi]\]"
+    if {![verdict::is_number $value]} { return [list ERROR $detail] }
+    list [verdict::judge $value $row] $detail
+}
+
 # --- runner ---------------------------------------------------------------------------------------------------
 
+# The gate's verdict on the untouched copy, run once per (gate, cell).
 proc faults::baseline {cell gate} {
     variable baseline
     variable root
     if {![dict exists $baseline $gate,$cell]} {
         set dir [file join $root baseline]
         if {![file isdirectory $dir]} {faults::copy baseline}
-        dict set baseline $gate,$cell [faults::gate_$gate $cell $dir]
+        dict set baseline $gate,$cell [faults::gate $gate $cell $dir]
     }
     dict get $baseline $gate,$cell
 }
 
-# Returns the verdict lines of one fault.
-proc faults::run {name} {
+# A gate by name: G or G:arg.
+proc faults::gate {gate cell dir} {
+    set arg [lassign [split $gate :] kind]
+    faults::gate_$kind $cell $dir {*}$arg
+}
+
+# Returns the verdict lines of one fault of a block.
+proc faults::run {block name} {
     if {[catch {
         set dir [faults::copy $name]
-        set plan [faults::plant_$name $dir]
+        set plan [::block::${block}::plant_$name $dir]
     } err]} {
-        return [list "VERDICT fault $name MISSED by - planting broke: $err"]
+        return [list "VERDICT fault $name FAIL missed by - planting broke: $err"]
     }
     set cell [dict get $plan cell]
     set match [expr {[dict exists $plan match] ? [dict get $plan match] : ""}]
     set lines {}
     foreach gate [dict get $plan gates] {
         lassign [faults::baseline $cell $gate] bstate bdetail
-        lassign [faults::gate_$gate $cell $dir] state detail
+        lassign [faults::gate $gate $cell $dir] state detail
         if {$bstate ne "PASS"} {
-            lappend lines "VERDICT fault $name MISSED by $gate: the untouched $cell does not pass ([string tolower $bstate]: $bdetail)"
+            lappend lines "VERDICT fault $name FAIL missed by $gate: the untouched $cell does not pass\
+                ([string tolower $bstate]: $bdetail)"
         } elseif {$state eq "FAIL" && [regexp -- $match $detail]} {
-            lappend lines "VERDICT fault $name CAUGHT by $gate $detail"
+            lappend lines "VERDICT fault $name PASS caught by $gate $detail"
         } else {
-            lappend lines "VERDICT fault $name MISSED by $gate ([string tolower $state]: $detail)"
+            lappend lines "VERDICT fault $name FAIL missed by $gate ([string tolower $state]: $detail)"
         }
     }
     return $lines
@@ -254,19 +203,23 @@ proc faults::run {name} {
 
 if {[signoff::is_main [info script]]} {
     set signoff::quiet 1
-    set names [expr {[llength $argv] ? $argv : $faults::list}]
+    set declared [cells::faults]
+    set names [lmap f $declared {lindex $f 1}]
+    foreach name $argv {
+        if {$name ni $names} { puts stderr "faults: no fault '$name' (declared: [join $names { }])"; exit 2 }
+    }
     file delete -force [file join $faults::root baseline]
     set all {}
-    foreach name $names {
-        foreach line [faults::run $name] {
+    foreach f $declared {
+        lassign $f block name
+        if {[llength $argv] && $name ni $argv} continue
+        foreach line [faults::run $block $name] {
             puts $line
             flush stdout
             lappend all $line
         }
     }
-    file mkdir [signoff::path build reports]
-    set fh [open [signoff::path build reports faults.txt] w]
-    puts $fh [join $all \n]
-    close $fh
-    exit [expr {[lsearch -glob $all "VERDICT fault * MISSED *"] >= 0}]
+    if {![llength $all]} { lappend all "VERDICT fault - FAIL no fault declared in any cells/*/signoff.tcl" }
+    files::write [signoff::path build reports faults.txt] "[join $all \n]\n"
+    exit [expr {[lsearch -glob $all "VERDICT fault * FAIL *"] >= 0}]
 }
