@@ -8,6 +8,9 @@ export PDK
 NPROC := $(shell nproc 2>/dev/null || echo 2)
 
 .DEFAULT_GOAL := all
+# A recipe that fails must not leave its target behind looking made (the drivers also write under a temporary name
+# and rename on success only).
+.DELETE_ON_ERROR:
 # discover.mk first: the other fragments make their rules from the cells and benches it finds
 include $(TOP)/mk/discover.mk
 include $(filter-out $(TOP)/mk/discover.mk,$(sort $(wildcard $(TOP)/mk/*.mk)))

@@ -22,7 +22,11 @@
 #   variable mc                1 for a Monte Carlo bench: mismatch on, seed mc_seed, `runs` samples
 # Figures are numbers, except `curve_<y>_vs_<x>` (x:y,... pairs, curve_text) and `samples_<name>` (one value per
 # sample, comma-separated, samples_text), which plotting scripts read.
-# A figure that is missing or not a number is written as nan and the driver exits 1.
+# The result starts with a header saying what was run: bench view corner fet rc temp vdd seed, runs (Monte Carlo),
+# netlist (repository-relative) and status ok; flow/verdict.tcl checks it against what the row asks.
+# A figure that is missing or not a number is written as nan and the driver exits 1. A result is written under a
+# temporary name and renamed only when ngspice finished and every figure was measured; otherwise the driver
+# writes CORNER.failed (status failed) instead and exits 1, so make runs the bench again next time.
 source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] corners.tcl]
 source [file join [file dirname [info script]] cells.tcl]
@@ -249,6 +253,11 @@ proc bench::run {name view corner_id args} {
     set result [dict get $opt -result]
     if {$result eq ""} { set result [file join $top build results $view $name $corner_id.txt] }
 
+    # A run that fails leaves no result, but its would-be result (status failed) as CORNER.failed beside it; no
+    # rule reads that name. The old result goes first: after a failed rerun it would stand for inputs it never saw.
+    set failed_file [file rootname $result].failed
+    file delete -force $result $failed_file
+
     set mc [dict get $info mc]
     set seed [expr {$mc ? [spec::cond mc_seed] : 0}]
     set runs [dict get $opt -runs]
@@ -293,25 +302,30 @@ proc bench::run {name view corner_id args} {
     foreach r [spec::rows] { if {[dict get $r bench] eq $name} { lappend want [dict get $r measure] } }
     lappend want {*}[dict get $info extras]
     set missing {}
-    set fh [open $result w]
-    foreach k {bench view corner fet rc temp vdd seed netlist} \
-            v [list $name $view $corner_id [dict get $corner fet] [dict get $corner rc] [dict get $corner temp] \
-                   [dict get $corner vdd] $seed [rel $netlist]] {
-        puts $fh "$k $v"
-    }
-    if {$mc} { puts $fh "runs $runs" }
+    set lines {}
     foreach k $want {
         set v nan
         if {[dict exists $figs $k]} { set v [dict get $figs $k] }
         if {![is_figure $k $v]} { lappend missing $k; set v nan }
-        puts $fh "$k [fmt $v]"
+        lappend lines "$k [fmt $v]"
     }
-    puts $fh "sim_s [format %.1f $secs]"
-    close $fh
+    lappend lines "sim_s [format %.1f $secs]"
+    set why ""
     if {$failed || !$done} {
-        error "bench: ngspice failed in [rel $rundir] (see ngspice.log)"
+        set why "ngspice failed in [rel $rundir] (see ngspice.log)"
+    } elseif {[llength $missing]} {
+        set why "$name $view $corner_id: not measured: $missing"
     }
-    if {[llength $missing]} { error "bench: $name $view $corner_id: not measured: $missing" }
+    set header [list bench $name view $view corner $corner_id fet [dict get $corner fet] rc [dict get $corner rc] \
+                    temp [dict get $corner temp] vdd [dict get $corner vdd] seed $seed]
+    if {$mc} { lappend header runs $runs }
+    lappend header netlist [rel $netlist] status [expr {$why eq "" ? "ok" : "failed"}]
+    set text "[join [concat [lmap {k v} $header {string cat $k " " $v}] $lines] \n]\n"
+    if {$why ne ""} {
+        files::write $failed_file $text
+        error "bench: $why; no result, what was measured is in [rel $failed_file]"
+    }
+    files::write $result $text
     return $result
 }
 

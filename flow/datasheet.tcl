@@ -135,12 +135,7 @@ proc datasheet::main {argv} {
             default  { puts stderr "usage: datasheet.tcl ?-o FILE? ?-results DIR?"; exit 2 }
         }
     }
-    set text [text $dir]
-    file mkdir [file dirname $file]
-    set fh [open $file w]
-    fconfigure $fh -translation lf
-    puts -nonewline $fh $text
-    close $fh
+    files::write $file [text $dir]
     puts "datasheet: wrote [verdict::show_path $file]"
 }
 

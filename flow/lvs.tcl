@@ -58,14 +58,16 @@ proc lvs::judge_files {cell jsonfile args} {
     lvs::judge $cell [signoff::read_file $jsonfile] $texts
 }
 
-# Extraction of CELL from magdir into extdir/CELL.spice (the .ext files in extdir/CELL/).
+# Extraction of CELL from magdir into extdir/CELL.spice (the .ext files in extdir/CELL/). ext2spice writes into
+# the work folder; the netlist is renamed into place once it holds the cell, so a cut-short run leaves none.
 proc lvs::extract {cell magdir extdir} {
     set mag [file normalize [file join $magdir $cell.mag]]
     if {![file exists $mag]} {error "$mag not found"}
     set extdir [file normalize $extdir]
-    set spice [file join $extdir $cell.spice]
+    set final [file join $extdir $cell.spice]
+    set spice [file join $extdir $cell $cell.spice]
     file mkdir [file join $extdir $cell]
-    file delete $spice
+    file delete $final $spice
     signoff::magic_run [file join $extdir $cell] extract [string map [list @MAG@ $mag @CELL@ $cell \
             @EXT@ [file join $extdir $cell] @SPICE@ $spice] {
         load @MAG@
@@ -79,7 +81,8 @@ proc lvs::extract {cell magdir extdir} {
     if {![file exists $spice] || ![regexp -line "^\\.subckt $cell\[ \n\]" [signoff::read_file $spice]]} {
         error "no .subckt $cell in $spice"
     }
-    return $spice
+    file rename -force $spice $final
+    return $final
 }
 
 # Extract, then compare; returns {ok reason}.

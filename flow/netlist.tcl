@@ -4,6 +4,8 @@
 #   tclsh flow/netlist.tcl check CELL OUT.spice VIEW.spice   VERDICT netlist CELL PASS|FAIL; exit 1 on FAIL
 # Needs $PDK_ROOT (sky130A) and xschem on PATH. Run by mk/schematic.mk.
 
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval netlist {
     # xschem writes the absolute schematic and symbol paths: they change with the checkout, so the view drops them.
     variable volatile {^\*\* (sch_path|sym_path): }
@@ -21,19 +23,22 @@ namespace eval netlist {
     proc slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
 
     # xschem resolves the ../<cell>/<cell>.sym references of a schematic against the working directory, so it runs in
-    # the schematic's folder. It exits 0 even when a symbol is missing: the netlist text is the verdict.
+    # the schematic's folder. It exits 0 even when a symbol is missing: the netlist text is the verdict. It writes
+    # into a folder of its own; the netlist is renamed to OUT once judged, so a cut-short run leaves no OUT.
     proc build {sch out} {
         set rc [kit_rc]
         set sch [file normalize $sch]
-        set out [file normalize $out]
+        set final [file normalize $out]
         set cell [file rootname [file tail $sch]]
-        set log [file rootname $out].log
-        file delete -force $out
-        file mkdir [file dirname $out]
+        set log [file rootname $final].log
+        set work [file join [file dirname $final] .work_$cell]
+        set out [file join $work [file tail $final]]
+        file delete -force $final $work
+        file mkdir $work
         cd [file dirname $sch]
         # xschem makes ~/.xschem on its first start; two first starts at once (make -j on an empty HOME, as in CI)
         # race and one exits 1. Each run gets a private HOME of its own.
-        set ::env(HOME) [file join [file dirname $out] .home_$cell]
+        set ::env(HOME) [file join [file dirname $final] .home_$cell]
         file mkdir $::env(HOME)
         set cmd [list xschem -n -s -q -x --rcfile $rc --tcl {set lvs_netlist 1; set top_is_subckt 1} \
                      -o [file dirname $out] -N [file tail $out] [file tail $sch]]
@@ -48,6 +53,7 @@ namespace eval netlist {
             file delete $out
             fail "$cell: no .subckt $cell line in the netlist"
         }
+        file rename $out $final
     }
 
     proc view_text {out} {
@@ -59,11 +65,7 @@ namespace eval netlist {
         return "[join $keep \n]\n"
     }
 
-    proc view {out viewfile} {
-        set f [open $viewfile w]
-        puts -nonewline $f [view_text $out]
-        close $f
-    }
+    proc view {out viewfile} { files::write $viewfile [view_text $out] }
 
     proc check {cell out viewfile} {
         if {![file exists $out]} {

@@ -101,7 +101,7 @@ proc pex::run {cell magdir ref out report} {
         # ext2spice marks capacitors to a floating node with a trailing "**FLOATING", which ngspice reads as a
         # parameter and rejects.
         set text [regsub -all -line { \*\*FLOATING$} $text ""]
-        set fh [open $out w]; puts -nonewline $fh $text; close $fh
+        files::write $out $text
 
         set bad {}
         set reftext [signoff::read_file $ref]

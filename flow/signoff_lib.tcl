@@ -5,6 +5,8 @@
 # nothing), so magic_run wraps the body in catch, ends with a marker line, and treats a missing marker, an error
 # or an incomplete subtree as a failure of the run.
 
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval signoff {
     variable top [file normalize [file join [file dirname [info script]] ..]]
     # Set by callers that judge the judges (faults, gate tests): a FAIL they expect must not read as a FAIL
@@ -80,18 +82,12 @@ proc signoff::checked {check cell report body} {
     signoff::verdict $check $cell $ok $detail $report $lines
 }
 
-# Print the one verdict line and write it (with any detail lines) as the report.
+# Print the one verdict line and write it (with any detail lines) as the report, whole or not at all.
 proc signoff::verdict {check cell ok detail report {lines {}}} {
     variable quiet
     set line "VERDICT $check $cell [expr {$ok ? "PASS" : "FAIL"}] $detail"
     if {!$quiet} {puts $line}
-    if {$report ne ""} {
-        file mkdir [file dirname $report]
-        set fh [open $report w]
-        puts $fh $line
-        foreach l $lines {puts $fh $l}
-        close $fh
-    }
+    if {$report ne ""} {files::write $report "[join [concat [list $line] $lines] \n]\n"}
     return $ok
 }
 

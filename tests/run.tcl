@@ -21,6 +21,7 @@ set steps {
     postsim           -  {make postsim}
     mc                -  {make mc}
     run_inputs        V  {tclsh tests/test_run_inputs.tcl}
+    bench_fail        V  {tclsh tests/test_bench_fail.tcl}
     faults            V  {make faults}
     verdicts          V  {make verdicts}
 }
