@@ -2,9 +2,11 @@
 # Run:  tclsh flow/verdict.tcl ?-views sch,pex? ?-results DIR?        (make verdicts ?VIEWS=sch?)
 # Prints, for every row with a bench, every view of the row (or of -views) and every corner of the row:
 #   VERDICT spec <id> <view> <corner> PASS|FAIL value=<v> lo=<lo> hi=<hi> [why]
-# and exits 1 on any FAIL. Stretch rows are goals, not gates: they print STRETCH lines (met / not met) and never
-# fail the run. Sourced by unmet.tcl, datasheet.tcl, release.tcl and the tests for the procs below.
-source [file join [file dirname [info script]] spec.tcl]
+# and exits 1 on any FAIL. A row also fails where its result's header differs from what was asked (want_header:
+# the corner, the view's netlist of the bench's block, the seed, status ok). Stretch rows are goals, not gates:
+# they print STRETCH lines (met / not met) and never fail the run. Sourced by unmet.tcl, datasheet.tcl,
+# release.tcl and the tests for the procs below.
+source [file join [file dirname [info script]] cells.tcl]
 
 namespace eval verdict {
     variable results [file join $::spec::top build results]
@@ -54,12 +56,24 @@ proc verdict::show_path {path} {
     return $path
 }
 
-# What a run used must be what its file name says: the corner's fet, rc, temp and vdd, the view and the bench.
-# Returns the list of mismatches (empty when the header is right).
-proc verdict::header_errors {res view bench corner} {
-    if {[catch {spec::corner $corner} c]} { return [list "corner '$corner' is not in spec/corners.tsv"] }
+# The header a result made for (view, bench, corner) must carry: the bench, view and corner; the corner's fet, rc,
+# temp and vdd; seed mc_seed for a Monte Carlo bench, else 0; the view's netlist of the bench's block; status ok.
+# Errors when the bench or the corner is unknown.
+proc verdict::want_header {view bench corner} {
+    set c [spec::corner $corner]
+    set info [cells::bench $bench]
     set want [dict create bench $bench view $view corner $corner]
     foreach k {fet rc temp vdd} { dict set want $k [dict get $c $k] }
+    dict set want seed [expr {[dict get $info mc] ? [spec::cond mc_seed] : 0}]
+    dict set want netlist [cells::view_netlist $view [dict get $info block]]
+    dict set want status ok
+    return $want
+}
+
+# What a run used must be what was asked for its file: want_header. Returns the list of mismatches (empty when the
+# header is right).
+proc verdict::header_errors {res view bench corner} {
+    if {[catch {want_header $view $bench $corner} want]} { return [list $want] }
     set errs {}
     dict for {k w} $want {
         if {![dict exists $res $k]} { lappend errs "no '$k' in header"; continue }
@@ -69,7 +83,7 @@ proc verdict::header_errors {res view bench corner} {
         } else {
             set ok [expr {$got eq $w}]
         }
-        if {!$ok} { lappend errs "$k=$got (corner $corner has $w)" }
+        if {!$ok} { lappend errs "$k=$got (asked: $w)" }
     }
     return $errs
 }

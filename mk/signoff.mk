@@ -25,8 +25,7 @@ SO_PEX_REPORTS   := $(CELLS_PEX:%=$(SO_REPORTS)/pex_%.txt)
 SO_GUARD_REPORTS := $(foreach c,$(CELLS_GUARD),$(foreach u,$(guard.$(c)),$(SO_REPORTS)/guard_$(c)_$(u).txt))
 
 # Print the verdict lines of the reports; fail when one is not PASS or a report is missing.
-so_summary = @rc=0; for f in $1; do if [ -s $$f ]; then grep -h '^VERDICT' $$f; else echo "VERDICT missing $$f FAIL"; rc=1; fi; \
-	done; ! grep -q '^VERDICT [^ ]* [^ ]* FAIL' $1 && exit $$rc
+so_summary = @tclsh $(SO_FLOW)/verdict_lines.tcl $1
 
 # A driver's FAIL is a result, not a make error: the rule succeeds once the report holds a verdict.
 so_report = rm -f $2; $1 > /dev/null; grep -q '^VERDICT' $2

@@ -1,14 +1,17 @@
 # run.tcl: the test harness behind make test. Runs the steps below in order, each from the repository root with
-# stdin closed; a step passes when it exits 0 AND prints no VERDICT line whose state is FAIL or MISSED (and, when
-# marked V, prints at least one VERDICT line). Each step's output goes to build/test/<step>.out; a failing step
-# shows its tail. Then the unmet list, then exactly the line "N passed, N failed". Exit 1 when any step failed.
-# Run:  tclsh tests/run.tcl ?STEP ...?        (make test ?STEPS="drc lvs"?; no STEP = all)
+# stdin closed; a step passes when it exits 0 AND every VERDICT line it prints has the state PASS (the first
+# all-uppercase word after VERDICT, flow/verdict_lines.tcl: FAIL, ERROR or no state word at all fail the step) and,
+# when marked V, it prints at least one VERDICT line. Each step's output goes to build/test/<step>.out; a failing
+# step shows its tail. Then the unmet list, then exactly the line "N passed, N failed". Exit 1 when any step failed.
+# Run:  tclsh tests/run.tcl ?-steps FILE? ?STEP ...?   (make test ?STEPS="drc lvs"?; no STEP = all)
+#   -steps FILE   a Tcl file that sets `steps` (same form as below) in place of this list (tests/test_harness.tcl)
 # Without the kit at $PDK_ROOT it prints "nokit: ..." and counts a failure: it never passes by skipping.
 
 # The steps, in order. Extend here. name, V (must print a VERDICT line) or -, shell command.
 set steps {
     spec_consistency  V  {tclsh tests/test_spec_consistency.tcl}
     spec_gates        V  {tclsh tests/test_spec_gates.tcl}
+    harness           V  {tclsh tests/test_harness.tcl}
     netlist-check     V  {make netlist-check}
     gates_netlist     V  {tclsh tests/test_gates_netlist.tcl}
     layout            -  {make layout}
@@ -35,22 +38,7 @@ set outdir [file join $top build test]
 file mkdir $outdir
 cd $top
 
-# The first VERDICT state word of each VERDICT line; returns {count bad-lines}.
-proc scan_verdicts {text} {
-    set count 0
-    set bad {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*VERDICT\s} $line]} continue
-        incr count
-        foreach word [regexp -all -inline {\S+} $line] {
-            if {$word in {PASS FAIL MISSED}} {
-                if {$word ne "PASS"} { lappend bad $line }
-                break
-            }
-        }
-    }
-    return [list $count $bad]
-}
+source [file join $top flow verdict_lines.tcl]
 
 proc tail {text n} {
     set lines [split [string trimright $text \n] \n]
@@ -58,6 +46,10 @@ proc tail {text n} {
 }
 
 set wanted $argv
+if {[lindex $argv 0] eq "-steps"} {
+    source [lindex $argv 1]
+    set wanted [lrange $argv 2 end]
+}
 set names [lmap {name flag cmd} $steps {set name}]
 foreach w $wanted {
     if {$w ni $names} { puts stderr "run.tcl: no step '$w' (steps: [join $names { }])"; exit 2 }
@@ -91,14 +83,14 @@ foreach {name flag cmd} $steps {
     set fh [open $out r]
     set text [read $fh]
     close $fh
-    lassign [scan_verdicts $text] count bad
+    lassign [verdict_lines::judge $text] count bad
     set why {}
     if {$status == 124} {
         lappend why "timed out after $step_timeout s"
     } elseif {$status != 0} {
         lappend why "exit $status"
     }
-    if {[llength $bad]} { lappend why "[llength $bad] VERDICT FAIL/MISSED line(s)" }
+    if {[llength $bad]} { lappend why "[llength $bad] VERDICT line(s) not PASS" }
     if {$flag eq "V" && $count == 0} { lappend why "no VERDICT line" }
     set secs [expr {[clock seconds] - $t0}]
     if {![llength $why]} {

@@ -66,9 +66,26 @@ foreach row $rows {
 if {$cases == 0} { lappend errs "no row with a limit: nothing judged" }
 group "limits ($cases cases)" $errs
 
-# Result files: a right one passes, nan fails, a missing file fails, a file made at another temp than its corner fails.
+# Result files: a right one passes, nan fails, a missing file fails; a file whose header differs from what was asked
+# fails its row: made at another temp than its corner, on another view's netlist, with a status other than ok, or
+# (Monte Carlo) with another seed than mc_seed.
+proc expect_header_fail {row view corner case what} {
+    global cases
+    set c [verdict::judge_file $row $view $corner [file join $cases $case]]
+    if {[dict get $c status] ne "FAIL" || ![string match "*header:*$what=*" [dict get $c why]]} {
+        return [list "[dict get $row id]: $case $view/$corner: [dict get $c status] ([dict get $c why]), want FAIL on $what"]
+    }
+    return {}
+}
 set errs {}
 set cases [file join $top tests cases]
+set judged 0
+foreach row $rows {
+    if {[dict get $row bench] ne "tb_lvga_n2_mc" || "sch" ni [spec::row_views $row]} continue
+    incr judged
+    lappend errs {*}[expect_header_fail $row sch tt spec_wrong_seed seed]
+}
+if {$judged == 0} { lappend errs "no sch row of tb_lvga_n2_mc: the seed case judges nothing" }
 set judged 0
 foreach row $rows {
     if {[dict get $row bench] ne "tb_lvga_n2_ac" || "sch" ni [spec::row_views $row]} continue
@@ -76,10 +93,9 @@ foreach row $rows {
     set id [dict get $row id]
     set c [verdict::judge_file $row sch tt [file join $cases spec_good]]
     if {[dict get $c status] ne "PASS"} { lappend errs "$id: spec_good sch/tt: [dict get $c status] ([dict get $c why])" }
-    set c [verdict::judge_file $row sch ss_hot [file join $cases spec_wrong_temp]]
-    if {[dict get $c status] ne "FAIL" || ![string match *temp=27* [dict get $c why]]} {
-        lappend errs "$id: spec_wrong_temp sch/ss_hot: [dict get $c status] ([dict get $c why]), want FAIL on temp"
-    }
+    lappend errs {*}[expect_header_fail $row sch ss_hot spec_wrong_temp temp]
+    lappend errs {*}[expect_header_fail $row sch tt spec_wrong_netlist netlist]
+    lappend errs {*}[expect_header_fail $row sch tt spec_wrong_status status]
     set c [verdict::judge_file $row sch ff_cold [file join $cases spec_good]]
     if {[dict get $c status] ne "FAIL" || [dict get $c value] ne "missing"} { lappend errs "$id: missing file: [dict get $c status]" }
     if {$id eq "lvga_step"} {
@@ -97,13 +113,10 @@ proc inside {lo hi} {
     return [expr {$hi > 0 ? $hi / 2.0 : ($hi == 0 ? 0 : 2.0 * $hi)}]
 }
 proc write_result {dir view bench corner figures} {
-    set c [spec::corner $corner]
     set path [verdict::result_path $view $bench $corner $dir]
     file mkdir [file dirname $path]
     set fh [open $path w]
-    puts $fh "bench $bench\nview $view\ncorner $corner"
-    foreach k {fet rc temp vdd} { puts $fh "$k [dict get $c $k]" }
-    puts $fh "seed 0"
+    dict for {k v} [verdict::want_header $view $bench $corner] { puts $fh "$k $v" }
     dict for {k v} $figures { puts $fh "$k $v" }
     close $fh
 }
