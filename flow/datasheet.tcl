@@ -1,12 +1,18 @@
 # datasheet.tcl: writes docs/datasheet.md, the committed short report (make datasheet; part of make).
 # Run:  tclsh flow/datasheet.tcl ?-o FILE? ?-results DIR?
-# Every spec row: limit in force, the brief's figure (and the revision with its reason), min / typ (tt) / max over
-# the row's corners for sch and pex side by side, worst margin to the limit, and pass / fail / unmet; then the
-# corners and the Monte Carlo seed and runs. No dates and no host paths: a re-run without change gives the same file.
+# The intro is docs/datasheet_intro.md (what this release is), as written. Every spec row of the circuit's figures
+# (kinds binding, stretch, derived): limit in force, the brief's figure (and the revision with its reason), min /
+# typ (tt) / max over the row's corners for sch and pex side by side, worst margin to the limit, and pass / fail /
+# unmet; then the corners and the Monte Carlo seed and runs. The method cross-checks (kind xcheck) are gates too,
+# with a report of their own (flow/xcheck_report.tcl). No dates and no host paths: a re-run without change gives the
+# same file.
 source [file join [file dirname [info script]] unmet.tcl]
 source [file join [file dirname [info script]] cells.tcl]
 
-namespace eval datasheet {}
+namespace eval datasheet {
+    # the kinds of the circuit's figures; the other kind, xcheck, judges the methods
+    variable kinds {binding stretch derived}
+}
 
 proc datasheet::num {v} {
     if {![verdict::is_number $v]} { return $v }
@@ -15,8 +21,8 @@ proc datasheet::num {v} {
 
 proc datasheet::cell {text} { return [string map {| \\|} $text] }
 
-# "min / typ / max" of one view over the row's corners (typ = tt); '-' where nothing was measured.
-proc datasheet::spread {checks view} {
+# The measured values of one view over the row's corners, sorted, and the one at tt ('-' when not measured).
+proc datasheet::values {checks view} {
     set values {}
     set typ -
     foreach c $checks {
@@ -24,8 +30,13 @@ proc datasheet::spread {checks view} {
         lappend values [dict get $c value]
         if {[dict get $c corner] eq "tt"} { set typ [num [dict get $c value]] }
     }
+    return [list [lsort -real $values] $typ]
+}
+
+# "min / typ / max" of one view over the row's corners (typ = tt); '-' where nothing was measured.
+proc datasheet::spread {checks view} {
+    lassign [values $checks $view] values typ
     if {![llength $values]} { return "-" }
-    set values [lsort -real $values]
     return "[num [lindex $values 0]] / $typ / [num [lindex $values end]]"
 }
 
@@ -63,13 +74,20 @@ proc datasheet::status {row checks} {
     return "fail (unmet): [join $why {, }]"
 }
 
+# The row's checks over its views and corners (none when it has no bench).
+proc datasheet::checks {row dir} {
+    return [expr {[verdict::has_bench $row] ? [verdict::row_checks $row {} $dir] : {}}]
+}
+
 proc datasheet::text {dir} {
-    set rows [spec::rows]
+    variable kinds
+    set rows [lmap r [spec::rows] {if {[dict get $r kind] in $kinds} {set r} else continue}]
     set out {}
     lappend out "# iprssi_tile datasheet" ""
-    lappend out "Closed-loop RSSI power detector tile (SKY130) after reference 000. This release signs off the log-VGA\
-        input stage \`lvga\` at N = 2. Written by \`make datasheet\` (flow/datasheet.tcl) from spec/spec.tsv and the\
-        result files under build/results/; do not edit by hand." ""
+    lappend out [string trim [files::read [file join $::spec::top docs datasheet_intro.md]]] ""
+    lappend out "Written by \`make datasheet\` (flow/datasheet.tcl) from spec/spec.tsv and the result files under\
+        build/results/; do not edit by hand. The method cross-checks (spec rows of kind xcheck) are gates too; their\
+        report is docs/xcheck.md." ""
     lappend out "Unmet figures: [llength [unmet::rows $dir]] (the list with reasons: \`make unmet\`)." ""
     lappend out "## Figures" ""
     lappend out "Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: xschem netlist;\
@@ -80,7 +98,7 @@ proc datasheet::text {dir} {
     lappend out "|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row $rows {
         set unit [dict get $row unit]
-        set checks [expr {[verdict::has_bench $row] ? [verdict::row_checks $row {} $dir] : {}}]
+        set checks [checks $row $dir]
         set revised -
         if {[dict get $row rev_min] ne "" || [dict get $row rev_max] ne ""} {
             set revised "[verdict::limit_text [dict get $row lo] [dict get $row hi] {}]([dict get $row reason])"
@@ -104,7 +122,7 @@ proc datasheet::text {dir} {
     lappend out "" "## Monte Carlo" ""
     lappend out "Set in spec/conditions.tsv: seed [spec::cond mc_seed], [spec::cond mc_runs] runs in make test." ""
     set seen {}
-    foreach row $rows {
+    foreach row [spec::rows] {
         set bench [dict get $row bench]
         if {[catch {cells::bench $bench} info] || ![dict get $info mc] || $bench in $seen} continue
         lappend seen $bench

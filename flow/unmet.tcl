@@ -1,7 +1,7 @@
 # unmet.tcl: THE one list of figures not yet met (make unmet; printed by make test and CI).
 # Run:  tclsh flow/unmet.tcl ?-results DIR?
-# Unmet: every binding row without a bench or failing at any (view, corner), every derived row failing at any
-# (view, corner). Stretch rows are goals: never in the list, printed after it (not measured, or their values).
+# Unmet: every binding row without a bench or failing at any (view, corner), every derived or xcheck row failing
+# at any (view, corner). Stretch rows are goals: never in the list, printed after it (not measured, or their values).
 # Ends with "unmet: N" and exits 0: the list informs; the gates are make verdicts and make release.
 source [file join [file dirname [info script]] verdict.tcl]
 

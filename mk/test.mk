@@ -4,7 +4,8 @@
 #   make verdicts     flow/verdict.tcl: VERDICT spec <id> <view> <corner> ... (VIEWS=sch: the schematic view only)
 #   make unmet        flow/unmet.tcl: the one list of figures not yet met
 #   make release      flow/release.tcl: git tag TAG=... only when the unmet list is empty
-#   make datasheet    flow/datasheet.tcl: docs/datasheet.md from spec/spec.tsv and build/results/
+#   make datasheet    flow/datasheet.tcl: docs/datasheet.md from spec/spec.tsv and build/results/, and
+#                     flow/xcheck_report.tcl: docs/xcheck.md, the report of the method cross-checks
 
 .PHONY: all test verdicts unmet release datasheet
 
@@ -27,3 +28,4 @@ release:
 
 datasheet:
 	@tclsh $(TOP)/flow/datasheet.tcl
+	@tclsh $(TOP)/flow/xcheck_report.tcl

@@ -119,7 +119,7 @@ foreach r $rows {
     set id [dict get $r id]
     if {$id in $ids} { lappend errs "$id: duplicate id" }
     lappend ids $id
-    if {[dict get $r kind] ni {binding stretch derived}} { lappend errs "$id: kind '[dict get $r kind]'" }
+    if {[dict get $r kind] ni {binding stretch derived xcheck}} { lappend errs "$id: kind '[dict get $r kind]'" }
     if {[dict get $r unit] eq ""} { lappend errs "$id: no unit" }
     set views [spec::row_views $r]
     if {![llength $views]} { lappend errs "$id: no view" }

@@ -193,20 +193,26 @@ if {[llength $gated]} {
 }
 group scripts $errs
 
-# The datasheet: the same file from the same results, no host path, no date.
+# The datasheet and the cross-check report: the same file from the same results, no host path, no date; the
+# datasheet holds every row of the circuit's figures and no cross-check, the report every cross-check.
 set errs {}
-set ds [file join $top flow datasheet.tcl]
-foreach n {1 2} { lassign [run $ds -o [file join $work datasheet$n.md] -results $tree] dstat($n) out }
-if {$dstat(1) || $dstat(2)} {
-    lappend errs "datasheet.tcl exit $dstat(1) / $dstat(2): $out"
-} else {
-    set a [read [set fh [open [file join $work datasheet1.md]]]][close $fh]
-    set b [read [set fh [open [file join $work datasheet2.md]]]][close $fh]
-    if {$a ne $b} { lappend errs "two runs differ" }
-    if {[string first $top $a] >= 0 || [string first $work $a] >= 0} { lappend errs "host path in the datasheet" }
-    if {[regexp {\d{4}-\d\d-\d\d|\d\d:\d\d:\d\d} $a]} { lappend errs "a date or time in the datasheet" }
+foreach {script name kinds} {datasheet.tcl datasheet {binding stretch derived} xcheck_report.tcl xcheck xcheck} {
+    set script [file join $top flow $script]
+    foreach n {1 2} { lassign [run $script -o [file join $work $name$n.md] -results $tree] dstat($n) out }
+    if {$dstat(1) || $dstat(2)} {
+        lappend errs "[file tail $script] exit $dstat(1) / $dstat(2): $out"
+        continue
+    }
+    set a [read [set fh [open [file join $work ${name}1.md]]]][close $fh]
+    set b [read [set fh [open [file join $work ${name}2.md]]]][close $fh]
+    if {$a ne $b} { lappend errs "$name: two runs differ" }
+    if {[string first $top $a] >= 0 || [string first $work $a] >= 0} { lappend errs "host path in the $name" }
+    if {[regexp {\d{4}-\d\d-\d\d|\d\d:\d\d:\d\d} $a]} { lappend errs "a date or time in the $name" }
     foreach row $rows {
-        if {[string first "| [dict get $row id] |" $a] < 0} { lappend errs "row [dict get $row id] not in the datasheet" }
+        set listed [expr {[string first "| [dict get $row id] |" $a] >= 0}]
+        if {$listed != ([dict get $row kind] in $kinds)} {
+            lappend errs "$name: row [dict get $row id] ([dict get $row kind]) [expr {$listed ? "listed" : "not listed"}]"
+        }
     }
 }
 group datasheet $errs

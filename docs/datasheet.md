@@ -1,6 +1,9 @@
 # iprssi_tile datasheet
 
-Closed-loop RSSI power detector tile (SKY130) after reference 000. This release signs off the log-VGA input stage `lvga` at N = 2. Written by `make datasheet` (flow/datasheet.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand.
+Closed-loop RSSI power detector tile (SKY130) after reference 000. This release signs off the log-VGA input stage
+`lvga` at N = 2.
+
+Written by `make datasheet` (flow/datasheet.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand. The method cross-checks (spec rows of kind xcheck) are gates too; their report is docs/xcheck.md.
 
 Unmet figures: 7 (the list with reasons: `make unmet`).
 
@@ -27,16 +30,6 @@ Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: x
 | lvga_bw | derived | -3 dB bandwidth at out, worse of the two Vc extremes | MHz | >= 5 | >= 5 | - | 7.99 / 8.875 / 10.04 | 6.074 / 6.874 / 7.96 | 1.07 MHz | pass (10 of 10) |
 | lvga_vos | derived | input-referred offset, Monte Carlo sigma (mismatch) | mV | <= 4 | <= 4 | - | 2.8 / 2.8 / 2.8 | n/a | 1.2 mV | pass (1 of 1) |
 | lvga_step_sigma | derived | gain step, Monte Carlo sigma (mismatch) | dB | <= 0.25 | <= 0.25 | - | 0.05323 / 0.05323 / 0.05323 | n/a | 0.197 dB | pass (1 of 1) |
-| lvga_step_xcheck | derived | gain step by a 1 MHz transient tone minus the AC step | dB | -0.2 .. 0.2 | -0.2 .. 0.2 | - | -0.04284 / -0.02471 / -0.01663 | -0.0494 / -0.02504 / -0.01699 | 0.151 dB | pass (10 of 10) |
-| lvga_idd_xcheck | derived | supply current, mean over a transient tone minus the op point, per Vc state and for the reported (larger) | % | -0.25 .. 0.25 | -0.25 .. 0.25 | - | -0.0001586 / -0.0001561 / 0 | -0.0001597 / 0 / 2.217e-14 | 0.25 % | pass (10 of 10) |
-| lvga_bw_xcheck | derived | transient tone at the AC -3 dB frequency over one at 10 kHz (worse Vc state), less the -3 dB expected | dB | -0.5 .. 0.5 | -0.5 .. 0.5 | - | 0.003503 / 0.005033 / 0.006048 | 0.003529 / 0.00517 / 0.007662 | 0.492 dB | pass (10 of 10) |
-| lvga_sweep_xcheck | derived | Vc sweep end points minus the AC gains at vc_lo and vc_hi, larger \|difference\| | dB | <= 0.05 | <= 0.05 | - | 0 / 0 / 0.0001 | 0 / 0 / 0 | 0.0499 dB | pass (10 of 10) |
-| lvga_vos_xcheck | derived | Monte Carlo offset by a dc sweep minus the Newton value, largest \|difference\| over samples and Vc states | mV | <= 0.05 | <= 0.05 | - | 0.00323 / 0.00323 / 0.00323 | n/a | 0.0468 mV | pass (1 of 1) |
-| lvga_curve_xcheck | derived | gain-vs-Vc curve from dc op points (vin at vcm +-0.1 mV) minus the AC curve, largest \|difference\| over the Vc steps | dB | <= 0.05 | <= 0.05 | - | 0.0003 / 0.0004 / 0.0005 | 0.0003 / 0.0004 / 0.0006 | 0.0494 dB | pass (10 of 10) |
-| lvga_lindev_xcheck | derived | lindev of the dc-op curve minus lindev of the AC curve (same post-processing) | dB | -0.05 .. 0.05 | -0.05 .. 0.05 | - | -0.0001388 / 7.563e-05 / 7.563e-05 | -0.0001478 / 4.58e-05 / 4.58e-05 | 0.0499 dB | pass (10 of 10) |
-| lvga_mono_xcheck | derived | falling steps of the dc-op curve minus those of the AC curve (same post-processing) | count | 0 .. 0 | 0 .. 0 | - | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (10 of 10) |
-| lvga_step_mc_xcheck | derived | Monte Carlo gain step from dc op points (vin at vcm +-0.1 mV) minus the AC step, largest \|difference\| over samples | dB | <= 0.02 | <= 0.02 | - | 0.0004 / 0.0004 / 0.0004 | n/a | 0.0196 dB | pass (1 of 1) |
-| lvga_step_sigma_xcheck | derived | Monte Carlo sigma of the dc-op step minus the reported step sigma | dB | -0.002 .. 0.002 | -0.002 .. 0.002 | - | -3.2e-06 / -3.2e-06 / -3.2e-06 | n/a | 0.002 dB | pass (1 of 1) |
 
 ## Corners
 

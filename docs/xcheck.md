@@ -1,0 +1,18 @@
+# iprssi_tile method cross-checks
+
+Each row measures a figure of the datasheet a second way and bounds the difference (the reasons and limits: docs/hand-analysis.md). Written by `make datasheet` (flow/xcheck_report.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand.
+
+Values over the row's corners as min / max, in the row's unit; n/a: the row is not judged on that view.
+
+| id | cross-check | unit | limit | bench | sch min / max | pex min / max | status |
+|---|---|---|---|---|---|---|---|
+| lvga_step_xcheck | gain step by a 1 MHz transient tone minus the AC step | dB | -0.2 .. 0.2 | tb_lvga_n2_tran | -0.04284 / -0.01663 | -0.0494 / -0.01699 | pass (10 of 10) |
+| lvga_idd_xcheck | supply current, mean over a transient tone minus the op point, per Vc state and for the reported (larger) | % | -0.25 .. 0.25 | tb_lvga_n2_tran | -0.0001586 / 0 | -0.0001597 / 2.217e-14 | pass (10 of 10) |
+| lvga_bw_xcheck | transient tone at the AC -3 dB frequency over one at 10 kHz (worse Vc state), less the -3 dB expected | dB | -0.5 .. 0.5 | tb_lvga_n2_tran | 0.003503 / 0.006048 | 0.003529 / 0.007662 | pass (10 of 10) |
+| lvga_sweep_xcheck | Vc sweep end points minus the AC gains at vc_lo and vc_hi, larger \|difference\| | dB | <= 0.05 | tb_lvga_n2_sweep | 0 / 0.0001 | 0 / 0 | pass (10 of 10) |
+| lvga_vos_xcheck | Monte Carlo offset by a dc sweep minus the Newton value, largest \|difference\| over samples and Vc states | mV | <= 0.05 | tb_lvga_n2_mc | 0.00323 / 0.00323 | n/a | pass (1 of 1) |
+| lvga_curve_xcheck | gain-vs-Vc curve from dc op points (vin at vcm +-0.1 mV) minus the AC curve, largest \|difference\| over the Vc steps | dB | <= 0.05 | tb_lvga_n2_sweep | 0.0003 / 0.0005 | 0.0003 / 0.0006 | pass (10 of 10) |
+| lvga_lindev_xcheck | lindev of the dc-op curve minus lindev of the AC curve (same post-processing) | dB | -0.05 .. 0.05 | tb_lvga_n2_sweep | -0.0001388 / 7.563e-05 | -0.0001478 / 4.58e-05 | pass (10 of 10) |
+| lvga_mono_xcheck | falling steps of the dc-op curve minus those of the AC curve (same post-processing) | count | 0 .. 0 | tb_lvga_n2_sweep | 0 / 0 | 0 / 0 | pass (10 of 10) |
+| lvga_step_mc_xcheck | Monte Carlo gain step from dc op points (vin at vcm +-0.1 mV) minus the AC step, largest \|difference\| over samples | dB | <= 0.02 | tb_lvga_n2_mc | 0.0004 / 0.0004 | n/a | pass (1 of 1) |
+| lvga_step_sigma_xcheck | Monte Carlo sigma of the dc-op step minus the reported step sigma | dB | -0.002 .. 0.002 | tb_lvga_n2_mc | -3.2e-06 / -3.2e-06 | n/a | pass (1 of 1) |
