@@ -1,5 +1,6 @@
 # test_spec_consistency.tcl: the spec tables hold together, keep the brief's figures, revise a limit only by the
-# rule, and every result file was made at the corner its name says.
+# rule, every bench they name and every block folder follows the conventions of flow/cells.tcl, and every result
+# file was made as its name says.
 # Run:  tclsh tests/test_spec_consistency.tcl        (a step of make test)
 # Prints one VERDICT line per check group and the reasons of every miss; exits 1 on any miss.
 set top [file normalize [file join [file dirname [info script]] ..]]
@@ -156,6 +157,36 @@ foreach r $rows {
     if {[dict get $r measure] in {- ""}} { lappend errs "[dict get $r id]: bench $bench but no measure name" }
 }
 group benches $errs
+
+# The block folders keep the conventions discovery relies on (flow/cells.tcl): each is a schematic cell (with its
+# symbol and committed netlist view) or a library; every other .tcl is a bench script or signoff.tcl; benches are
+# named tb_<block>_<analysis>; and make's lists can be written.
+set errs {}
+foreach name [cells::names] {
+    set dir [cells::path $name]
+    if {![cells::is_schematic $name] && $name ni [cells::libraries]} {
+        lappend errs "cells/$name/: neither $name.sch nor $name.tcl: not a cell nor a library"
+        continue
+    }
+    if {[cells::is_schematic $name]} {
+        foreach ext {sym spice} {
+            if {![cells::has $name $ext]} { lappend errs "cells/$name/: no $name.$ext beside $name.sch" }
+        }
+    }
+    foreach f [glob -nocomplain -tails -directory $dir *.tcl] {
+        set base [file rootname $f]
+        if {$base ni [list $name signoff] && ![file exists [file join $dir $base.spice]]} {
+            lappend errs "cells/$name/$f: a bench script without its deck $base.spice"
+        }
+    }
+}
+if {[catch {cells::make_text} err]} { lappend errs $err }
+foreach b [cells::benches] {
+    if {![string match tb_[cells::bench_block $b]_?* $b]} {
+        lappend errs "bench $b in cells/[cells::bench_block $b]/ is not named tb_[cells::bench_block $b]_<analysis>"
+    }
+}
+group cells $errs
 
 set errs {}
 foreach {id kind unit lo hi corners} $brief {
