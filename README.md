@@ -12,7 +12,7 @@ extraction, and simulation of the schematic and of the extracted layout at every
 
 ```
 make          # build the layout, sign it off (DRC, LVS, guard, PEX), simulate sch and pex, Monte Carlo,
-              # write docs/datasheet.md, then judge every spec row (make verdicts)
+              # write docs/datasheet.md and docs/xcheck.md, then judge every spec row (make verdicts)
 make test     # every gate in order (tests/run.tcl), the unmet list, and the closing line "N passed, N failed"
 ```
 
@@ -22,14 +22,17 @@ the machine (Magic and the kit are in no package registry); `.ci/run` installs o
 
 Other targets: `make verdicts` (`VIEWS=sch` judges the schematic view only), `make unmet`, `make datasheet`,
 `make release TAG=...` (refused while the unmet list holds a row), `make test STEPS="drc lvs"` (some steps only),
-`make kit`, `make clean`. Signoff and bench targets: `make netlist netlist-check layout drc lvs guard pex sim postsim
-mc faults fault-tap-ratio`.
+`make kit`, `make clean`. Signoff and bench targets: `make netlist netlist-check netlist-update layout drc lvs guard
+pex sim postsim mc faults` (`make faults FAULTS=tap_ratio`: some faults only).
 
 ## Where to look
 
-- **Datasheet**: `docs/datasheet.md` (committed, rewritten by `make`): every spec row with its limit, the brief's
-  figure (and any revision with its reason), min / typ / max over the corners for schematic and extracted layout side
-  by side, worst margin and pass / fail / unmet; the corners and the Monte Carlo seed and runs.
+- **Datasheet**: `docs/datasheet.md` (committed, rewritten by `make`): every spec row of the circuit's figures
+  (binding, stretch, derived) with its limit, the brief's figure (and any revision with its reason), min / typ / max
+  over the corners for schematic and extracted layout side by side, worst margin and pass / fail / unmet; the corners
+  and the Monte Carlo seed and runs. Its intro is `docs/datasheet_intro.md`.
+- **Cross-checks**: `docs/xcheck.md` (committed, rewritten by `make`): the spec rows of kind `xcheck`, each a figure
+  measured a second way with a bound on the difference; they judge the benches and are gates like any row.
 - **Unmet list**: `make unmet` (also printed by `make test` and CI): the one list of figures not yet met, with the
   limit in force, the brief's figure and why.
 - **Spec**: `spec/spec.tsv` is the one spec table (nothing else restates a limit), `spec/corners.tsv` the corners,
@@ -38,24 +41,54 @@ mc faults fault-tap-ratio`.
 - **Design**: `docs/architecture.md` (cells, pins, devices, result files), `docs/hand-analysis.md` (why the numbers,
   and the hand figures against the benches), `docs/flow-traps.md` (tool traps met on the way).
 - **Monte Carlo**: 30 runs with the fixed seed of `spec/conditions.tsv` in `make` and `make test`; `make mc RUNS=200`
-  for more (the seed is written beside the result).
+  for more (seed and runs are in the result's header).
 
 ## Tree
 
 ```
-Makefile            includes mk/*.mk
-mk/                 make fragments: schematic, layout, signoff, bench, test (gates and reports), infra
+Makefile            includes mk/discover.mk, then the other mk/*.mk
+mk/                 make fragments: discover (the cells and benches found), schematic, layout, signoff, bench,
+                    test (gates and reports), infra; none names a cell or a bench
 spec/               spec.tsv, corners.tsv, conditions.tsv
-cells/<cell>/       one folder per cell: <cell>.sch .sym .spice (and the Magic generator .tcl); cells/lvga/ holds
-                    the tiler lvga.tcl and lvga_n2
-benches/            tb_lvga_<analysis>.spice
-flow/               Tcl library of the flow: spec reading, corners, netlist, Magic build, DRC, LVS, PEX, benches,
-                    verdict.tcl, unmet.tcl, datasheet.tcl, release.tcl
+cells/<block>/      one folder per block, every file under the block's name:
+                      <block>.sch .sym .spice   schematic, symbol, committed netlist view
+                      <block>.tcl               Magic generator (namespace <block>, proc draw)
+                      tb_<block>_<analysis>.spice / .tcl   bench deck / its figures (extras, reads, mc, post)
+                      signoff.tcl               what cannot be derived: guard unit, planted faults
+                    cells/ladder_unit seg_pair conv_stage fs_load: the leaves; cells/lvga_n2: the N = 2 half with
+                    its benches and sign-off declarations; cells/lvga_tiler: the tiler, a library (a generator
+                    without a schematic) that lvga_n2.tcl calls with n 2
+flow/               Tcl library of the flow: discovery (cells.tcl), spec reading, corners, netlist, Magic build,
+                    DRC, LVS, PEX, guard, bench driver, faults, verdict.tcl, unmet.tcl, datasheet.tcl,
+                    xcheck_report.tcl, release.tcl; names no cell or bench
 tests/              run.tcl (the harness), test_*.tcl, cases/ (inputs written here), fixtures/ (taken from elsewhere)
-docs/               architecture, hand analysis, datasheet
+docs/               architecture, hand analysis, datasheet (+ its intro), cross-check report, flow traps
 .ci/run             CI: install what is missing, make test
-build/              everything made (never committed): mag, gds, netlist, ext, pex, runs, results, reports, test
+build/              everything made (never committed): make (discovered lists), mag, gds, netlist, ext, pex, runs,
+                    results, reports, faults, test
 ```
 
-Result files of the benches: `build/results/<view>/<bench>/<corner>.txt` (format in `docs/architecture.md`); the
-output of each test step: `build/test/<step>.out`.
+## How to add a block
+
+Add `cells/<block>/` and its spec rows; nothing else. make finds (flow/cells.tcl states the rules):
+
+- a **schematic cell** from `<block>.sch` (with `<block>.sym` and the committed netlist `<block>.spice`, which
+  `make netlist-update` writes); its subcells from the `C {../<sub>/<sub>.sym} ...` lines, so its netlist and layout
+  are made after theirs;
+- a **layout cell** from a generator `<block>.tcl` beside the schematic (the LVS reference): DRC, LVS; a generator
+  without a schematic is a **library** that other generators source (a cell uses the libraries its generators name);
+- **benches** from every `<bench>.spice` with `<bench>.tcl` beside it, named `tb_<block>_<analysis>`; the DUT is the
+  block, wired by the pin names of its `.subckt` line. A bench runs at the corners and views of the spec rows that
+  name it (column bench); a row listing view `pex` gives the block an RC-extracted view;
+- **sign-off declarations** from `signoff.tcl`: `guard UNIT` (a closed substrate ring around every instance of UNIT)
+  and `fault NAME {dir} BODY` (a planted fault and the gate that must catch it: drc_magic, drc_klayout, lvs, guard,
+  or spec:<row>). `flow/faults.tcl` lists the gates.
+
+A bench script `tb_<block>_<analysis>.tcl` defines in namespace `tb_<block>_<analysis>`: `proc post {lines ref}`
+(the figures from the deck's `RESULT` lines), `variable extras` (figures besides the rows' measures), and where they
+apply `variable reads` / `reads_figures` (the bench whose result of the same view and corner it reads, and the
+figures it needs), `proc tokens {ref tokens}` (deck tokens from that result) and `variable mc 1` (Monte Carlo).
+
+Result files of the benches: `build/results/<view>/<bench>/<corner>.txt` (format in `docs/architecture.md`; a run
+that failed leaves no result, only `<corner>.failed` beside it); the output of each test step:
+`build/test/<step>.out`.

@@ -72,7 +72,7 @@ of every res_high_po is `vss`; body of every pfet is `vdd`. Names of devices are
 
 XMB is the bias diode: the bench (later the tile's bias block) sinks Ibias = 10 uA from `vbp`.
 
-### lvga_n2 (tiled by `cells/lvga/lvga.tcl` with N = 2): `vdd vss vin vcm fb vc vr0 vbp out`
+### lvga_n2 (tiled by `cells/lvga_tiler/lvga_tiler.tcl` with N = 2): `vdd vss vin vcm fb vc vr0 vbp out`
 ```
 XU0 vin t1 vcm vss ladder_unit        ; section: t1 = vin/2
 XU1 t1 t1 vcm vss ladder_unit         ; terminator: 2R at t1, series strip a dummy on t1
@@ -95,29 +95,45 @@ comes with the N = 7 issue together with the wider Vc range of hand-analysis sec
 | what | where |
 |---|---|
 | spec table, corners, bench conditions | `spec/spec.tsv`, `spec/corners.tsv`, `spec/conditions.tsv` |
-| one folder per cell | `cells/<cell>/<cell>.{sch,sym,spice,tcl}`; `cells/lvga/` holds the tiler `lvga.tcl` and `lvga_n2.{sch,sym,spice}` |
-| Tcl library of the flow | `flow/*.tcl` (spec reading, corners, bench driver, verdicts, datasheet) |
+| one folder per block | `cells/<block>/`, every file under the block's name: `<block>.{sch,sym,spice}` (schematic, symbol, committed netlist view), `<block>.tcl` (Magic generator, namespace `<block>`, proc `draw`) |
+| the leaves | `cells/ladder_unit`, `cells/seg_pair`, `cells/conv_stage`, `cells/fs_load` |
+| lvga_n2 | `cells/lvga_n2/`: views, a generator that calls the tiler with n 2, benches, `signoff.tcl` |
+| the tiler | `cells/lvga_tiler/lvga_tiler.tcl`: a library (a generator without a schematic), for every lvga_n<N> |
+| benches | `cells/<block>/tb_<block>_<analysis>.spice` (ngspice deck, @token@ scheme) and `.tcl` beside it (figures from the deck's RESULT lines: `post`, `extras`, `reads`, `mc`); the DUT is the block |
+| sign-off declarations | `cells/<block>/signoff.tcl`: `guard UNIT`, `fault NAME {dir} BODY` |
+| discovery | `flow/cells.tcl`: cells, libraries, subcells, benches, pex cells, declarations; `mk/discover.mk` turns them into make variables |
+| Tcl library of the flow | `flow/*.tcl` (spec reading, corners, bench driver, faults runner, verdicts, datasheet, cross-check report); names no cell or bench |
 | sign-off drivers | `flow/` (magic DRC, KLayout DRC, LVS, PEX, guard check) |
-| benches | `benches/tb_lvga_<analysis>.spice` (+ driver code in `flow/`) |
-| make fragments | `mk/<area>.mk`, included by the top `Makefile` |
-| built things | `build/` (never committed): `build/mag`, `build/gds`, `build/netlist`, `build/ext`, `build/pex`, `build/runs/<view>/<bench>/<corner>/`, `build/results/<view>/<bench>/<corner>.txt`, `build/reports` |
+| make fragments | `mk/<area>.mk`, included by the top `Makefile` (`mk/discover.mk` first) |
+| reports | `docs/datasheet.md` (intro `docs/datasheet_intro.md`), `docs/xcheck.md` (rows of kind xcheck) |
+| built things | `build/` (never committed): `build/make` (discovered lists), `build/mag`, `build/gds`, `build/netlist`, `build/ext`, `build/pex`, `build/runs/<view>/<bench>/<corner>/`, `build/results/<view>/<bench>/<corner>.txt`, `build/reports`, `build/faults` |
 | tests | `tests/run.tcl`, inputs written by us in `tests/cases/`, taken from elsewhere in `tests/fixtures/` |
 
 ## Result files
 
 One small text file per bench run: `build/results/<view>/<bench>/<corner>.txt`, one `key value` pair per line.
-Every file starts with what the run used, so a test can compare it with the spec tables:
+Every file starts with a header of what was run, which `flow/verdict.tcl` checks against what the row asks (any
+mismatch fails the row):
 ```
-bench tb_lvga_ac
+bench tb_lvga_n2_ac
 view sch
 corner tt
-fet tt
+fet tt               (fet, rc, temp, vdd: those of the corner in spec/corners.tsv)
 rc tt
 temp 27
 vdd 1.80
-seed 20261216        (0 when the run has no random part)
-netlist build/netlist/lvga_n2.spice
+seed 0               (mc_seed of spec/conditions.tsv for a Monte Carlo bench, else 0)
+runs 30              (Monte Carlo benches only)
+netlist build/netlist/lvga_n2.spice    (sch: build/netlist/<block>.spice, pex: build/pex/<block>.spice)
+status ok
 ```
 then the measured figures under the `measure` names of `spec/spec.tsv` (plain SI-scaled numbers in the row's unit,
-e.g. `step_db 6.01`, `idd_ua 63.2`), then any extra figures the datasheet shows. A figure that could not be measured
-is written as `nan` and fails its row.
+e.g. `step_db 6.01`, `idd_ua 63.2`), then any extra figures the datasheet shows, then `sim_s` (the run time). A
+figure that could not be measured is written as `nan` and fails its row. Two kinds of figure are lists, for plots:
+`curve_<y>_vs_<x>` (x:y pairs, comma-separated, e.g. `curve_gain_db_vs_vc` of tb_lvga_n2_sweep) and `samples_<name>`
+(one value per Monte Carlo sample, comma-separated, 6 significant digits: `samples_vos_hi_mv`, `samples_vos_lo_mv`,
+`samples_step_db` of tb_lvga_n2_mc).
+
+The driver writes a result under a temporary name and renames it only when ngspice finished and every figure was
+measured. A failed run leaves no result but `<corner>.failed` beside it (the same text with `status failed`), which
+no rule reads: the next `make` runs the bench again.

@@ -137,16 +137,16 @@ What the VGA needs: the 1 MHz tone must pass with < 0.25 dB of droop, so a singl
 
 ## 8. Cross-check
 
-The gain step is measured twice: small-signal AC at 10 kHz (tb_lvga_ac) and the amplitude of a 1 MHz, 1 mV
-transient tone at the two Vc extremes (tb_lvga_tran). They must agree within **+-0.2 dB**: the tone sits well
+The gain step is measured twice: small-signal AC at 10 kHz (tb_lvga_n2_ac) and the amplitude of a 1 MHz, 1 mV
+transient tone at the two Vc extremes (tb_lvga_n2_tran). They must agree within **+-0.2 dB**: the tone sits well
 below the pole (0.17 dB droop at 5 MHz, the same in both states), so any larger difference is a bench error, a
 factor of 2 (6 dB), a swapped sense (12 dB) or a min taken for a max.
 
 Every other reported figure has a second determination of its own, by another deck or another analysis; the
 rows `lvga_*_xcheck` of `spec/spec.tsv` judge them. What each limit must catch, and why it is where it is:
 
-**Supply current, lvga_idd_xcheck: +-0.25 %.** The op-point current of tb_lvga_ac against the mean supply current of
-tb_lvga_tran over four whole periods of its 1 MHz tone, for each Vc state separately, and the reported lvga_idd
+**Supply current, lvga_idd_xcheck: +-0.25 %.** The op-point current of tb_lvga_n2_ac against the mean supply current of
+tb_lvga_n2_tran over four whole periods of its 1 MHz tone, for each Vc state separately, and the reported lvga_idd
 (the larger state) against the larger of the two means; the figure is the largest of the three differences, signed,
 in % of the op value. A 1 mV tone moves the mean current only at second order: the two agree to the six digits the
 decks print (< 0.001 %). A factor of 2 is 50-100 %. Taking the minimum for the maximum, or one state for the other,
@@ -154,7 +154,7 @@ is only the difference between the states, 0.64 % (pex, ff_cold) to 1.45 % (sch,
 resistance of section 5. A tolerance of +-2 % would hide that, so the limit is +-0.25 %, under half the smallest
 state difference and still hundreds of times the agreement of two correct runs.
 
-**Bandwidth, lvga_bw_xcheck: -3 dB +- 0.5 dB.** tb_lvga_tran reads tb_lvga_ac's reported bw_mhz and, in the Vc state
+**Bandwidth, lvga_bw_xcheck: -3 dB +- 0.5 dB.** tb_lvga_n2_tran reads tb_lvga_n2_ac's reported bw_mhz and, in the Vc state
 with the smaller bandwidth, puts a 1 mV tone at that frequency and one at 10 kHz (the frequency the AC gain and its
 -3 dB level refer to); the figure is 20 log10 of their amplitude ratio plus 3. With the single pole of section 7 a
 bandwidth off by a factor of 2 gives -7 dB or -1 dB (10 log10(1 + 2^2), 10 log10(1 + 1/2^2)), 2 to 4 dB outside;
@@ -162,12 +162,12 @@ amplitude by half the peak-to-peak at 200 points per period and the tone's disto
 +0.004 to +0.008 dB). The limit does not tell the two Vc states apart: their bandwidths differ by 1-3 %, 0.1 dB at
 the pole; the bench picks the worse state from the per-state figures, so the row checks the reported number there.
 
-**Vc sweep, lvga_sweep_xcheck: <= 0.05 dB.** The first and last points of tb_lvga_sweep (a one-point ac at each Vc)
-against tb_lvga_ac's gain_lo_db and gain_hi_db (a decade sweep read at 10 kHz). A sweep run backwards, or both ends
+**Vc sweep, lvga_sweep_xcheck: <= 0.05 dB.** The first and last points of tb_lvga_n2_sweep (a one-point ac at each Vc)
+against tb_lvga_n2_ac's gain_lo_db and gain_hi_db (a decade sweep read at 10 kHz). A sweep run backwards, or both ends
 on one state, is off by the whole step, 6 dB. Two correct runs agree to the 1e-4 dB the result files print; 0.05 dB
 leaves room for the decade sweep's interpolation where the response is flat to far better than that.
 
-**Monte Carlo offset, lvga_vos_xcheck: <= 0.05 mV.** For every sample and Vc state tb_lvga_mc sweeps Vfb (`dc`) over
+**Monte Carlo offset, lvga_vos_xcheck: <= 0.05 mV.** For every sample and Vc state tb_lvga_n2_mc sweeps Vfb (`dc`) over
 +-1.25 mV about the Newton value in 0.5 mV steps, so that value sits mid-interval, the worst place for linear
 interpolation, and takes where v(out) crosses its nominal level. Two correct answers differ by that interpolation
 (3.2 uV at most over 30 samples) and the Newton residual (< 1 uV at out, /84 at the input); 0.05 mV is 15 times the
@@ -195,7 +195,7 @@ the five spec corners; Monte Carlo at tt, 30 runs, seed 20261216). The datasheet
 | offset sigma | 2.4 mV | 2.8 mV | (sch only) | the load's share is larger than the gm ratio estimate |
 | step sigma | 0.13 dB | 0.053 dB | (sch only) | estimate took both mirrors' full sigma; their gm/Id is lower |
 
-**Gain-vs-Vc curve, lvga_curve_xcheck: <= 0.05 dB.** tb_lvga_sweep takes the curve a second time from DC operating
+**Gain-vs-Vc curve, lvga_curve_xcheck: <= 0.05 dB.** tb_lvga_n2_sweep takes the curve a second time from DC operating
 points: two `dc` sweeps of Vc over the same points, with vin at vcm + 0.1 mV and vcm - 0.1 mV and fb at vcm as in the
 AC loop, gain = -dv(out)/dv(vin) (the tap path inverts; a non-inverting slope makes the dB undefined and the figure
 nan). The figure is the largest |dB_dc - dB_ac| over the 71 points, paired by Vc (points that do not pair leave it
@@ -223,7 +223,7 @@ threshold, and the two determinations of a step agree to 1e-4 dB, so the counts 
 any difference is an error. A sweep run backwards gives -60 to -68, Vc stepping VR0 -32 to -48, the stimulus on fb
 -10 to -12.
 
-**Monte Carlo step, lvga_step_mc_xcheck: <= 0.02 dB.** Per sample and Vc state, tb_lvga_mc also takes the gain from a
+**Monte Carlo step, lvga_step_mc_xcheck: <= 0.02 dB.** Per sample and Vc state, tb_lvga_n2_mc also takes the gain from a
 two-point `dc` sweep of vin over vcm -+ 0.1 mV with fb at vcm + vos_X, the op point at which the AC gain of that state
 is read; the figure is the largest |step_dc - step_ac| over the samples. Two correct answers agree to 4e-4 dB (30 and
 200 samples): the central difference and the print, as for the curve. The errors to catch are decibels: the states
