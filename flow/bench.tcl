@@ -59,7 +59,7 @@ proc bench::dut_pins {netlist cell} {
 }
 
 # Every pin of the DUT must be a node of the deck (a word of an element line before .control): a pin left open
-# would float the DUT's net silently. Returns the pins in the order of the .subckt line.
+# would float the DUT's net silently.
 proc bench::check_wiring {name deck pins cell} {
     set nodes {}
     foreach line [split [regsub -all {\n\+} $deck " "] \n] {
@@ -200,17 +200,22 @@ proc bench::samples_text {xs} {
     return [join [lmap x $xs {format %.6g $x}] ,]
 }
 
-# A figure's text is valid: a number, or for curve_* and samples_* a non-empty list of them.
+# A figure's text is valid: a number; for curve_<y>_vs_<x> x:y pairs, for samples_<name> numbers, comma-separated.
 proc bench::is_figure {key v} {
     if {[regexp {^curve_.+_vs_.+$} $key]} {
-        set nums [split [string map {: ,} $v] ,]
+        set items [lmap p [split $v ,] {split $p :}]
+        set width 2
     } elseif {[string match samples_* $key]} {
-        set nums [split $v ,]
+        set items [split $v ,]
+        set width 1
     } else {
         return [is_num $v]
     }
-    if {![llength $nums]} { return 0 }
-    foreach x $nums { if {![is_num $x]} { return 0 } }
+    if {$v eq ""} { return 0 }
+    foreach item $items {
+        if {[llength $item] != $width} { return 0 }
+        foreach x $item { if {![is_num $x]} { return 0 } }
+    }
     return 1
 }
 
@@ -219,12 +224,12 @@ proc bench::fmt {v} {
     return $v
 }
 
-# The result a bench reads (of bench `reads`): made for the same view, corner and netlist, and a number in every
-# figure the reader needs. Returns its dict.
+# The result a bench reads (of bench `reads`): made for the same view, corner and netlist, whole, and a number in
+# every figure the reader needs. Returns its dict.
 proc bench::read_ref {path reads figures view corner netlist} {
     if {![file exists $path]} { error "bench: no $reads result [rel $path] to check against: run $reads first" }
     set ref [spec::read_result $path]
-    foreach {k want} [list bench $reads view $view corner $corner netlist [rel $netlist]] {
+    foreach {k want} [list bench $reads view $view corner $corner netlist [rel $netlist] status ok] {
         if {![dict exists $ref $k] || [dict get $ref $k] ne $want} {
             error "bench: [rel $path] is not $reads of $view $corner [rel $netlist] (its $k differs)"
         }

@@ -235,7 +235,10 @@ proc build {cell builddir} {
     select top cell
     # every cell but Magic's empty startup cell, which has no name to write under
     writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
-    gds write [file join $gdsdir $cell.gds]
+    # the GDS goes under a temporary name first: a run cut short leaves no GDS to pass for made
+    set gds [file join $gdsdir $cell.gds]
+    gds write $gds.[pid].tmp
+    file rename -force $gds.[pid].tmp $gds
     foreach f [list [file join $magdir $cell.mag] [file join $gdsdir $cell.gds]] {
         if {![file exists $f] || [file size $f] == 0} { error "$f was not written" }
     }
