@@ -4,7 +4,8 @@
 # when marked V, it prints at least one VERDICT line. Each step's output goes to build/test/<step>.out; a failing
 # step shows its tail. Then the unmet list, then exactly the line "N passed, N failed". Exit 1 when any step failed.
 # Run:  tclsh tests/run.tcl ?-steps FILE? ?STEP ...?   (make test ?STEPS="drc lvs"?; no STEP = all)
-#   -steps FILE   a Tcl file that sets `steps` (same form as below) in place of this list (tests/test_harness.tcl)
+#   -steps FILE   a Tcl file that sets `steps` (same form as below) in place of this list (tests/test_harness.tcl);
+#                 the outputs then go to build/test/<FILE's name>/
 # Without the kit at $PDK_ROOT it prints "nokit: ..." and counts a failure: it never passes by skipping.
 
 # The steps, in order. Extend here. name, V (must print a VERDICT line) or -, shell command.
@@ -49,6 +50,8 @@ set wanted $argv
 if {[lindex $argv 0] eq "-steps"} {
     source [lindex $argv 1]
     set wanted [lrange $argv 2 end]
+    set outdir [file join $outdir [file rootname [file tail [lindex $argv 1]]]]
+    file mkdir $outdir
 }
 set names [lmap {name flag cmd} $steps {set name}]
 foreach w $wanted {
@@ -97,7 +100,7 @@ foreach {name flag cmd} $steps {
         puts "PASS $name ($secs s, $count VERDICT lines)"
         incr passed
     } else {
-        puts "FAIL $name ($secs s): [join $why {, }]; output in build/test/$name.out"
+        puts "FAIL $name ($secs s): [join $why {, }]; output in [string range $out [string length $top/] end]"
         # The failing verdicts say most; the last lines then say how the step ended.
         if {[llength $bad]} {
             foreach line [lrange $bad 0 9] { puts "    > $line" }
