@@ -1,11 +1,19 @@
 # datasheet.tcl: writes docs/datasheet.md, the committed short report (make datasheet; part of make).
 # Run:  tclsh flow/datasheet.tcl ?-o FILE? ?-results DIR?
-# Every spec row: limit in force, the brief's figure (and the revision with its reason), min / typ (tt) / max over
-# the row's corners for sch and pex side by side, worst margin to the limit, and pass / fail / unmet; then the
-# corners and the Monte Carlo seed and runs. No dates and no host paths: a re-run without change gives the same file.
+# The intro is docs/datasheet_intro.md (what this release is), as written. Every spec row of the circuit's figures
+# (kinds binding, stretch, derived): limit in force, the brief's figure (and the revision with its reason), min /
+# typ (tt) / max over the row's corners for sch and pex side by side, worst margin to the limit, and pass / fail /
+# unmet; then the corners and the Monte Carlo seed and runs. The method cross-checks (kind xcheck) are gates too,
+# with a report of their own (flow/xcheck_report.tcl). No dates and no host paths: a re-run without change gives the
+# same file.
 source [file join [file dirname [info script]] unmet.tcl]
+source [file join [file dirname [info script]] cells.tcl]
+source [file join [file dirname [info script]] plot.tcl]
 
-namespace eval datasheet {}
+namespace eval datasheet {
+    # the kinds of the circuit's figures; the other kind, xcheck, judges the methods
+    variable kinds {binding stretch derived}
+}
 
 proc datasheet::num {v} {
     if {![verdict::is_number $v]} { return $v }
@@ -14,8 +22,8 @@ proc datasheet::num {v} {
 
 proc datasheet::cell {text} { return [string map {| \\|} $text] }
 
-# "min / typ / max" of one view over the row's corners (typ = tt); '-' where nothing was measured.
-proc datasheet::spread {checks view} {
+# The measured values of one view over the row's corners, sorted, and the one at tt ('-' when not measured).
+proc datasheet::values {checks view} {
     set values {}
     set typ -
     foreach c $checks {
@@ -23,8 +31,13 @@ proc datasheet::spread {checks view} {
         lappend values [dict get $c value]
         if {[dict get $c corner] eq "tt"} { set typ [num [dict get $c value]] }
     }
+    return [list [lsort -real $values] $typ]
+}
+
+# "min / typ / max" of one view over the row's corners (typ = tt); '-' where nothing was measured.
+proc datasheet::spread {checks view} {
+    lassign [values $checks $view] values typ
     if {![llength $values]} { return "-" }
-    set values [lsort -real $values]
     return "[num [lindex $values 0]] / $typ / [num [lindex $values end]]"
 }
 
@@ -46,7 +59,7 @@ proc datasheet::margin {row checks} {
 
 proc datasheet::status {row checks} {
     set kind [dict get $row kind]
-    if {![verdict::has_bench $row]} { return [expr {$kind eq "stretch" ? "not measured" : "unmet (no bench)"}] }
+    if {![verdict::has_bench $row]} { return [expr {$kind eq "stretch" ? "not measured" : "unmet (no bench yet)"}] }
     set out 0
     set missing 0
     foreach c $checks {
@@ -62,13 +75,56 @@ proc datasheet::status {row checks} {
     return "fail (unmet): [join $why {, }]"
 }
 
+# The row's checks over its views and corners (none when it has no bench).
+proc datasheet::checks {row dir} {
+    return [expr {[verdict::has_bench $row] ? [verdict::row_checks $row {} $dir] : {}}]
+}
+
+# Every row with a bench at every spec corner: "sch / pex" in each cell ('-' where the view was not judged or the
+# corner is not the row's), the schematic beside the extracted layout.
+proc datasheet::per_corner {rows dir} {
+    set corners [lmap c [spec::corners] {dict get $c id}]
+    set out [list "" "## Per corner" "" "Each row with a bench at each spec corner, schematic / extracted, in the row's unit." ""]
+    lappend out "| id | unit | [join $corners { | }] |" "|---|---|[string repeat ---| [llength $corners]]"
+    foreach row $rows {
+        if {![verdict::has_bench $row]} continue
+        set at [dict create]
+        foreach c [checks $row $dir] { dict set at [dict get $c corner],[dict get $c view] [num [dict get $c value]] }
+        set cells {}
+        foreach corner $corners {
+            set pair {}
+            foreach view {sch pex} {
+                lappend pair [expr {[dict exists $at $corner,$view] ? [dict get $at $corner,$view] : "-"}]
+            }
+            lappend cells [join $pair { / }]
+        }
+        lappend out "| [dict get $row id] | [cell [dict get $row unit]] | [join $cells { | }] |"
+    }
+    return $out
+}
+
+# The plots of make plots (docs/plots/index.tsv), linked relative to docs/.
+proc datasheet::plots {} {
+    set dir [file join $::spec::top docs plots]
+    set list [plot::index $dir]
+    set out [list "" "## Plots" ""]
+    if {![llength $list]} { return [concat $out [list "No plots yet (make plots)."]] }
+    foreach item $list {
+        lassign $item png caption
+        lappend out "- [cell $caption]: !\[[file rootname $png]\](plots/$png)"
+    }
+    return $out
+}
+
 proc datasheet::text {dir} {
-    set rows [spec::rows]
+    variable kinds
+    set rows [lmap r [spec::rows] {if {[dict get $r kind] in $kinds} {set r} else continue}]
     set out {}
     lappend out "# iprssi_tile datasheet" ""
-    lappend out "Closed-loop RSSI power detector tile (SKY130) after reference 000. This release signs off the log-VGA\
-        input stage \`lvga\` at N = 2. Written by \`make datasheet\` (flow/datasheet.tcl) from spec/spec.tsv and the\
-        result files under build/results/; do not edit by hand." ""
+    lappend out [string trim [files::read [file join $::spec::top docs datasheet_intro.md]]] ""
+    lappend out "Written by \`make datasheet\` (flow/datasheet.tcl) from spec/spec.tsv and the result files under\
+        build/results/; do not edit by hand. The method cross-checks (spec rows of kind xcheck) are gates too; their\
+        report is docs/xcheck.md." ""
     lappend out "Unmet figures: [llength [unmet::rows $dir]] (the list with reasons: \`make unmet\`)." ""
     lappend out "## Figures" ""
     lappend out "Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: xschem netlist;\
@@ -79,7 +135,7 @@ proc datasheet::text {dir} {
     lappend out "|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row $rows {
         set unit [dict get $row unit]
-        set checks [expr {[verdict::has_bench $row] ? [verdict::row_checks $row {} $dir] : {}}]
+        set checks [checks $row $dir]
         set revised -
         if {[dict get $row rev_min] ne "" || [dict get $row rev_max] ne ""} {
             set revised "[verdict::limit_text [dict get $row lo] [dict get $row hi] {}]([dict get $row reason])"
@@ -95,6 +151,8 @@ proc datasheet::text {dir} {
         foreach c $cols { lappend cells [cell [string trim $c]] }
         lappend out "| [join $cells { | }] |"
     }
+    lappend out {*}[per_corner $rows $dir]
+    lappend out {*}[plots]
     lappend out "" "## Corners" "" "From spec/corners.tsv (rc: res_high_po letter, then cap_mim letter)." ""
     lappend out "| id | fet | rc | temp (C) | vdd (V) | note |" "|---|---|---|---|---|---|"
     foreach c [spec::corners] {
@@ -103,9 +161,9 @@ proc datasheet::text {dir} {
     lappend out "" "## Monte Carlo" ""
     lappend out "Set in spec/conditions.tsv: seed [spec::cond mc_seed], [spec::cond mc_runs] runs in make test." ""
     set seen {}
-    foreach row $rows {
+    foreach row [spec::rows] {
         set bench [dict get $row bench]
-        if {![string match *_mc* $bench] || $bench in $seen} continue
+        if {[catch {cells::bench $bench} info] || ![dict get $info mc] || $bench in $seen} continue
         lappend seen $bench
         foreach view [spec::row_views $row] {
             foreach corner [spec::row_corners $row] {
@@ -134,12 +192,7 @@ proc datasheet::main {argv} {
             default  { puts stderr "usage: datasheet.tcl ?-o FILE? ?-results DIR?"; exit 2 }
         }
     }
-    set text [text $dir]
-    file mkdir [file dirname $file]
-    set fh [open $file w]
-    fconfigure $fh -translation lf
-    puts -nonewline $fh $text
-    close $fh
+    files::write $file [text $dir]
     puts "datasheet: wrote [verdict::show_path $file]"
 }
 

@@ -1,4 +1,4 @@
-# RC extraction of one cell (lvga_n2) for the pex view, in its own Magic process (ext2spice settings persist within
+# RC extraction of one cell for the pex view, in its own Magic process (ext2spice settings persist within
 # one): flatten into a copy that keeps only the top labels and ports, extract with resistance, extresist, ext2spice
 # with every R and C kept. The copy's .subckt is renamed back to CELL so benches find it by name and connect by pin
 # name; the "**FLOATING" notes ngspice cannot read are dropped. Checks: the pins are the reference's, each device
@@ -101,7 +101,7 @@ proc pex::run {cell magdir ref out report} {
         # ext2spice marks capacitors to a floating node with a trailing "**FLOATING", which ngspice reads as a
         # parameter and rejects.
         set text [regsub -all -line { \*\*FLOATING$} $text ""]
-        set fh [open $out w]; puts -nonewline $fh $text; close $fh
+        files::write $out $text
 
         set bad {}
         set reftext [signoff::read_file $ref]

@@ -4,13 +4,14 @@
 #   make verdicts     flow/verdict.tcl: VERDICT spec <id> <view> <corner> ... (VIEWS=sch: the schematic view only)
 #   make unmet        flow/unmet.tcl: the one list of figures not yet met
 #   make release      flow/release.tcl: git tag TAG=... only when the unmet list is empty
-#   make datasheet    flow/datasheet.tcl: docs/datasheet.md from spec/spec.tsv and build/results/
+#   make datasheet    flow/datasheet.tcl: docs/datasheet.md from spec/spec.tsv and build/results/, and
+#                     flow/xcheck_report.tcl: docs/xcheck.md, the report of the method cross-checks
 
 .PHONY: all test verdicts unmet release datasheet
 
 # The others' targets carry their own dependencies; .WAIT keeps the kit check first and the reports after the runs.
 # The datasheet is written before the verdicts so that a failing row still shows in it.
-all: kit .WAIT layout drc lvs guard pex sim postsim mc .WAIT datasheet .WAIT verdicts
+all: kit .WAIT layout drc lvs guard pex sim postsim mc hand .WAIT plots .WAIT datasheet .WAIT verdicts
 
 # '+': the harness calls make for its steps, which then share this make's -j job slots.
 test:
@@ -27,3 +28,4 @@ release:
 
 datasheet:
 	@tclsh $(TOP)/flow/datasheet.tcl
+	@tclsh $(TOP)/flow/xcheck_report.tcl

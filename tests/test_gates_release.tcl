@@ -130,7 +130,7 @@ group missing [refused $dir $status $out {{^release: refused: 1 figure\(s\) unme
 # no_bench: a binding row with no bench, every other row met.
 lassign [scratch no_bench [concat $spec_rows [list $no_bench_row]] $results] dir rdir
 lassign [release $dir $tag -results $rdir] status out
-group no_bench [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet:$} {^  settle: no bench$}}]
+group no_bench [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet:$} {^  settle: no bench yet$}}]
 
 puts "test_gates_release: [expr {$misses ? "$misses miss(es)" : "all checks pass"}] ([expr {[clock milliseconds] - $t0}] ms)"
 exit [expr {$misses > 0}]

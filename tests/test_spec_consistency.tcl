@@ -1,23 +1,12 @@
-# test_spec_consistency.tcl: the spec tables hold together, keep the brief's figures, revise a limit only by the
-# rule, and every result file was made at the corner its name says.
+# test_spec_consistency.tcl: the spec tables hold together, revise a limit only by the rule, every bench they name and
+# every block folder follows the conventions of flow/cells.tcl, and every result file was made as its name says. The
+# brief's figures and every other limit are held to their record (spec/limits.tsv) by tests/test_spec_limits.tcl.
 # Run:  tclsh tests/test_spec_consistency.tcl        (a step of make test)
 # Prints one VERDICT line per check group and the reasons of every miss; exits 1 on any miss.
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top flow verdict.tcl]
+source [file join $top flow cells.tcl]
 
-# The brief's binding and stretch figures: the spec table must hold each with this figure (limits as brief_*).
-set brief {
-    log_range       binding dB    30 ""   all
-    log_conformance binding dB    "" 1.5  all
-    settle_en       binding us    "" 10   all
-    ripple          binding mV    "" 30   all
-    idd_on          binding mA    "" 2    all
-    idd_off         binding uA    "" 1    tt
-    slope_var       binding %     "" 10   all
-    log_range_x     stretch dB    36 ""   all
-    settle_en_x     stretch us    "" 2    all
-    area_x          stretch mm2   "" 0.04 tt
-}
 
 set test_name spec_consistency
 source [file join $top tests lib.tcl]
@@ -118,7 +107,7 @@ foreach r $rows {
     set id [dict get $r id]
     if {$id in $ids} { lappend errs "$id: duplicate id" }
     lappend ids $id
-    if {[dict get $r kind] ni {binding stretch derived}} { lappend errs "$id: kind '[dict get $r kind]'" }
+    if {[dict get $r kind] ni {binding stretch derived xcheck}} { lappend errs "$id: kind '[dict get $r kind]'" }
     if {[dict get $r unit] eq ""} { lappend errs "$id: no unit" }
     set views [spec::row_views $r]
     if {![llength $views]} { lappend errs "$id: no view" }
@@ -151,23 +140,41 @@ set errs {}
 foreach r $rows {
     set bench [dict get $r bench]
     if {$bench in {- ""}} continue
-    if {![file exists [file join $top benches $bench.spice]]} { lappend errs "[dict get $r id]: no benches/$bench.spice" }
+    if {[catch {cells::bench $bench} err]} { lappend errs "[dict get $r id]: $err" }
     if {[dict get $r measure] in {- ""}} { lappend errs "[dict get $r id]: bench $bench but no measure name" }
 }
 group benches $errs
 
+# The block folders keep the conventions discovery relies on (flow/cells.tcl): each is a schematic cell (with its
+# symbol and committed netlist view) or a library; every other .tcl is a bench script or signoff.tcl; benches are
+# named tb_<block>_<analysis>; and make's lists can be written.
 set errs {}
-foreach {id kind unit lo hi corners} $brief {
-    if {[catch {spec::row $id} r]} { lappend errs "$id: the brief's $kind row is missing"; continue }
-    if {[dict get $r kind] ne $kind} { lappend errs "$id: kind [dict get $r kind], the brief's is $kind" }
-    if {[dict get $r unit] ne $unit} { lappend errs "$id: unit [dict get $r unit], the brief's is $unit" }
-    if {![same_number [dict get $r brief_min] $lo] || ![same_number [dict get $r brief_max] $hi]} {
-        lappend errs "$id: brief figure [verdict::limit_text [dict get $r brief_min] [dict get $r brief_max] $unit],\
-            the brief's is [verdict::limit_text $lo $hi $unit]"
+foreach name [cells::names] {
+    set dir [cells::path $name]
+    if {![cells::is_schematic $name] && $name ni [cells::libraries]} {
+        lappend errs "cells/$name/: neither $name.sch nor $name.tcl: not a cell nor a library"
+        continue
     }
-    if {[dict get $r corners] ne $corners} { lappend errs "$id: corners [dict get $r corners], the brief's are $corners" }
+    if {[cells::is_schematic $name]} {
+        foreach ext {sym spice} {
+            if {![cells::has $name $ext]} { lappend errs "cells/$name/: no $name.$ext beside $name.sch" }
+        }
+    }
+    foreach f [glob -nocomplain -tails -directory $dir *.tcl] {
+        set base [file rootname $f]
+        if {$base ni [list $name signoff] && ![file exists [file join $dir $base.spice]]} {
+            lappend errs "cells/$name/$f: a bench script without its deck $base.spice"
+        }
+    }
 }
-group brief_figures $errs
+if {[catch {cells::make_text} err]} { lappend errs $err }
+foreach b [cells::benches] {
+    if {![string match tb_[cells::bench_block $b]_?* $b]} {
+        lappend errs "bench $b in cells/[cells::bench_block $b]/ is not named tb_[cells::bench_block $b]_<analysis>"
+    }
+}
+group cells $errs
+
 
 set errs {}
 foreach r $rows { lappend errs {*}[revision_errors $r] }

@@ -66,20 +66,36 @@ foreach row $rows {
 if {$cases == 0} { lappend errs "no row with a limit: nothing judged" }
 group "limits ($cases cases)" $errs
 
-# Result files: a right one passes, nan fails, a missing file fails, a file made at another temp than its corner fails.
+# Result files: a right one passes, nan fails, a missing file fails; a file whose header differs from what was asked
+# fails its row: made at another temp than its corner, on another view's netlist, with a status other than ok, or
+# (Monte Carlo) with another seed than mc_seed.
+proc expect_header_fail {row view corner case what} {
+    global cases
+    set c [verdict::judge_file $row $view $corner [file join $cases $case]]
+    if {[dict get $c status] ne "FAIL" || ![string match "*header:*$what=*" [dict get $c why]]} {
+        return [list "[dict get $row id]: $case $view/$corner: [dict get $c status] ([dict get $c why]), want FAIL on $what"]
+    }
+    return {}
+}
 set errs {}
 set cases [file join $top tests cases]
 set judged 0
 foreach row $rows {
-    if {[dict get $row bench] ne "tb_lvga_ac" || "sch" ni [spec::row_views $row]} continue
+    if {[dict get $row bench] ne "tb_lvga_n2_mc" || "sch" ni [spec::row_views $row]} continue
+    incr judged
+    lappend errs {*}[expect_header_fail $row sch tt spec_wrong_seed seed]
+}
+if {$judged == 0} { lappend errs "no sch row of tb_lvga_n2_mc: the seed case judges nothing" }
+set judged 0
+foreach row $rows {
+    if {[dict get $row bench] ne "tb_lvga_n2_ac" || "sch" ni [spec::row_views $row]} continue
     incr judged
     set id [dict get $row id]
     set c [verdict::judge_file $row sch tt [file join $cases spec_good]]
     if {[dict get $c status] ne "PASS"} { lappend errs "$id: spec_good sch/tt: [dict get $c status] ([dict get $c why])" }
-    set c [verdict::judge_file $row sch ss_hot [file join $cases spec_wrong_temp]]
-    if {[dict get $c status] ne "FAIL" || ![string match *temp=27* [dict get $c why]]} {
-        lappend errs "$id: spec_wrong_temp sch/ss_hot: [dict get $c status] ([dict get $c why]), want FAIL on temp"
-    }
+    lappend errs {*}[expect_header_fail $row sch ss_hot spec_wrong_temp temp]
+    lappend errs {*}[expect_header_fail $row sch tt spec_wrong_netlist netlist]
+    lappend errs {*}[expect_header_fail $row sch tt spec_wrong_status status]
     set c [verdict::judge_file $row sch ff_cold [file join $cases spec_good]]
     if {[dict get $c status] ne "FAIL" || [dict get $c value] ne "missing"} { lappend errs "$id: missing file: [dict get $c status]" }
     if {$id eq "lvga_step"} {
@@ -87,7 +103,7 @@ foreach row $rows {
         if {[dict get $c status] ne "FAIL"} { lappend errs "$id: spec_nan sch/tt (step_db nan): [dict get $c status]" }
     }
 }
-if {$judged == 0} { lappend errs "no sch row of tb_lvga_ac: the case files judge nothing" }
+if {$judged == 0} { lappend errs "no sch row of tb_lvga_n2_ac: the case files judge nothing" }
 group result_cases $errs
 
 # A full results tree at every (row, view, corner) with a bench, every figure inside its limits, right headers.
@@ -97,13 +113,10 @@ proc inside {lo hi} {
     return [expr {$hi > 0 ? $hi / 2.0 : ($hi == 0 ? 0 : 2.0 * $hi)}]
 }
 proc write_result {dir view bench corner figures} {
-    set c [spec::corner $corner]
     set path [verdict::result_path $view $bench $corner $dir]
     file mkdir [file dirname $path]
     set fh [open $path w]
-    puts $fh "bench $bench\nview $view\ncorner $corner"
-    foreach k {fet rc temp vdd} { puts $fh "$k [dict get $c $k]" }
-    puts $fh "seed 0"
+    dict for {k v} [verdict::want_header $view $bench $corner] { puts $fh "$k $v" }
     dict for {k v} $figures { puts $fh "$k $v" }
     close $fh
 }
@@ -160,10 +173,10 @@ if {[llength $gated]} {
         lappend errs "[dict get $row id] $view/$corner at $past: exit $status, FAIL lines:\
             [regexp -all -inline -line {^VERDICT.* FAIL.*$} $out]"
     }
-    # The unmet list names that row and every binding row without a bench; release refuses; exit 0 and a count.
+    # The unmet list names that row and every non-stretch row without a bench; release refuses; exit 0 and a count.
     set want_unmet [list [dict get $row id]]
     foreach r $rows {
-        if {[dict get $r kind] eq "binding" && ![verdict::has_bench $r]} { lappend want_unmet [dict get $r id] }
+        if {[dict get $r kind] ne "stretch" && ![verdict::has_bench $r]} { lappend want_unmet [dict get $r id] }
     }
     lassign [run [file join $top flow unmet.tcl] -results $tree] status out
     set listed [lmap {- id} [regexp -all -inline -line {^UNMET (\S+) } $out] {set id}]
@@ -180,20 +193,26 @@ if {[llength $gated]} {
 }
 group scripts $errs
 
-# The datasheet: the same file from the same results, no host path, no date.
+# The datasheet and the cross-check report: the same file from the same results, no host path, no date; the
+# datasheet holds every row of the circuit's figures and no cross-check, the report every cross-check.
 set errs {}
-set ds [file join $top flow datasheet.tcl]
-foreach n {1 2} { lassign [run $ds -o [file join $work datasheet$n.md] -results $tree] dstat($n) out }
-if {$dstat(1) || $dstat(2)} {
-    lappend errs "datasheet.tcl exit $dstat(1) / $dstat(2): $out"
-} else {
-    set a [read [set fh [open [file join $work datasheet1.md]]]][close $fh]
-    set b [read [set fh [open [file join $work datasheet2.md]]]][close $fh]
-    if {$a ne $b} { lappend errs "two runs differ" }
-    if {[string first $top $a] >= 0 || [string first $work $a] >= 0} { lappend errs "host path in the datasheet" }
-    if {[regexp {\d{4}-\d\d-\d\d|\d\d:\d\d:\d\d} $a]} { lappend errs "a date or time in the datasheet" }
+foreach {script name kinds} {datasheet.tcl datasheet {binding stretch derived} xcheck_report.tcl xcheck xcheck} {
+    set script [file join $top flow $script]
+    foreach n {1 2} { lassign [run $script -o [file join $work $name$n.md] -results $tree] dstat($n) out }
+    if {$dstat(1) || $dstat(2)} {
+        lappend errs "[file tail $script] exit $dstat(1) / $dstat(2): $out"
+        continue
+    }
+    set a [read [set fh [open [file join $work ${name}1.md]]]][close $fh]
+    set b [read [set fh [open [file join $work ${name}2.md]]]][close $fh]
+    if {$a ne $b} { lappend errs "$name: two runs differ" }
+    if {[string first $top $a] >= 0 || [string first $work $a] >= 0} { lappend errs "host path in the $name" }
+    if {[regexp {\d{4}-\d\d-\d\d|\d\d:\d\d:\d\d} $a]} { lappend errs "a date or time in the $name" }
     foreach row $rows {
-        if {[string first "| [dict get $row id] |" $a] < 0} { lappend errs "row [dict get $row id] not in the datasheet" }
+        set listed [expr {[string first "| [dict get $row id] |" $a] >= 0}]
+        if {$listed != ([dict get $row kind] in $kinds)} {
+            lappend errs "$name: row [dict get $row id] ([dict get $row kind]) [expr {$listed ? "listed" : "not listed"}]"
+        }
     }
 }
 group datasheet $errs

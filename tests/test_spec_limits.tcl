@@ -15,6 +15,9 @@ namespace eval limits {
     variable fields {kind unit brief_min brief_max rev_min rev_max corners}
 }
 
+# derived and xcheck rows follow the same rule (one revision); moving a row between them changes no limit
+proc limits::kind_class {kind} { expr {$kind in {derived xcheck} ? "derived" : $kind} }
+
 proc limits::same {a b} {
     if {$a eq $b} { return 1 }
     if {[string is double -strict $a] && [string is double -strict $b]} {
@@ -78,7 +81,10 @@ proc limits::history_errors {older newer label} {
     dict for {id w} $o {
         if {![dict exists $n $id]} { lappend errs "$id: recorded in $label, dropped later"; continue }
         set v [dict get $n $id]
-        set keys [expr {[dict get $w kind] in $frozen ? {kind unit brief_min brief_max rev_min rev_max corners} : {kind unit brief_min brief_max}}]
+        if {[kind_class [dict get $w kind]] ne [kind_class [dict get $v kind]]} {
+            lappend errs "$id: kind '[dict get $w kind]' in $label, '[dict get $v kind]' later"
+        }
+        set keys [expr {[dict get $w kind] in $frozen ? {unit brief_min brief_max rev_min rev_max corners} : {unit brief_min brief_max}}]
         foreach k $keys {
             if {![same [dict get $w $k] [dict get $v $k]]} {
                 lappend errs "$id: $k '[dict get $w $k]' in $label, '[dict get $v $k]' later"
@@ -150,6 +156,8 @@ foreach {name newer want} [list \
     history_rev_once [list [row b binding] [row d derived rev_max 3] [row r derived rev_max 2.0] [row s stretch brief_max 36]] 0 \
     history_rev_two  [list [row b binding] [row d derived] [row r derived rev_max 4.0] [row s stretch brief_max 36]] 1 \
     history_dropped  [list [row b binding] [row d derived] [row s stretch brief_max 36]] 1 \
+    history_xcheck   [list [row b binding] [row d xcheck] [row r derived rev_max 2.0] [row s stretch brief_max 36]] 0 \
+    history_unfrozen [list [row b derived] [row d derived] [row r derived rev_max 2.0] [row s stretch brief_max 36]] 1 \
 ] {
     set got [expr {[llength [limits::history_errors $rec $newer made-up]] > 0}]
     if {$got != $want} { lappend errs "case $name: flagged=$got, want $want" }
