@@ -5,7 +5,7 @@ Closed-loop RSSI power detector tile (SKY130) after reference 000. This release 
 
 Written by `make datasheet` (flow/datasheet.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand. The method cross-checks (spec rows of kind xcheck) are gates too; their report is docs/xcheck.md.
 
-Unmet figures: 7 (the list with reasons: `make unmet`).
+Unmet figures: 70 (the list with reasons: `make unmet`).
 
 ## Figures
 
@@ -13,13 +13,13 @@ Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: x
 
 | id | kind | figure | unit | limit | brief | revised (reason) | sch min / typ / max | pex min / typ / max | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| log_range | binding | log range within the conformance band, 1 MHz quadrature tone | dB | >= 30 | >= 30 | - | n/a | - | - | unmet (no bench) |
-| log_conformance | binding | log conformance error over the log range | dB | <= 1.5 | <= 1.5 | - | n/a | - | - | unmet (no bench) |
-| settle_en | binding | settling, enable to +-1 dB of final value | us | <= 10 | <= 10 | - | n/a | - | - | unmet (no bench) |
-| ripple | binding | ripple on Vc, 1 MHz quadrature tone | mV | <= 30 | <= 30 | - | n/a | - | - | unmet (no bench) |
-| idd_on | binding | supply current, enabled, from 1.8 V | mA | <= 2 | <= 2 | - | n/a | - | - | unmet (no bench) |
-| idd_off | binding | supply current, disabled (tt, 27 C) | uA | <= 1 | <= 1 | - | n/a | - | - | unmet (no bench) |
-| slope_var | binding | log slope variation across corners | % | <= 10 | <= 10 | - | n/a | - | - | unmet (no bench) |
+| log_range | binding | log range within the conformance band, 1 MHz quadrature tone | dB | >= 30 | >= 30 | - | n/a | - | - | unmet (no bench yet) |
+| log_conformance | binding | log conformance error over the log range | dB | <= 1.5 | <= 1.5 | - | n/a | - | - | unmet (no bench yet) |
+| settle_en | binding | settling, enable to +-1 dB of final value | us | <= 10 | <= 10 | - | n/a | - | - | unmet (no bench yet) |
+| ripple | binding | ripple on Vc, 1 MHz quadrature tone | mV | <= 30 | <= 30 | - | n/a | - | - | unmet (no bench yet) |
+| idd_on | binding | supply current, enabled, from 1.8 V | mA | <= 2 | <= 2 | - | n/a | - | - | unmet (no bench yet) |
+| idd_off | binding | supply current, disabled (tt, 27 C) | uA | <= 1 | <= 1 | - | n/a | - | - | unmet (no bench yet) |
+| slope_var | binding | log slope variation across corners | % | <= 10 | <= 10 | - | n/a | - | - | unmet (no bench yet) |
 | log_range_x | stretch | log range within the conformance band (stretch) | dB | >= 36 | >= 36 | - | n/a | - | - | not measured |
 | settle_en_x | stretch | settling, enable to +-1 dB (stretch) | us | <= 2 | <= 2 | - | n/a | - | - | not measured |
 | area_x | stretch | tile area (stretch) | mm2 | <= 0.04 | <= 0.04 | - | n/a | - | - | not measured |
@@ -30,6 +30,91 @@ Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: x
 | lvga_bw | derived | -3 dB bandwidth at out, worse of the two Vc extremes | MHz | >= 5 | >= 5 | - | 7.99 / 8.875 / 10.04 | 6.074 / 6.874 / 7.96 | 1.07 MHz | pass (10 of 10) |
 | lvga_vos | derived | input-referred offset, Monte Carlo sigma (mismatch) | mV | <= 4 | <= 4 | - | 2.8 / 2.8 / 2.8 | n/a | 1.2 mV | pass (1 of 1) |
 | lvga_step_sigma | derived | gain step, Monte Carlo sigma (mismatch) | dB | <= 0.25 | <= 0.25 | - | 0.05323 / 0.05323 / 0.05323 | n/a | 0.197 dB | pass (1 of 1) |
+| bias_iref | derived | reference current V_x / R_x (the bias of every block) | uA | 1.5 .. 2.5 | 1.5 .. 2.5 | - | - | - | - | unmet (no bench yet) |
+| bias_vr_step | derived | conveyor reference spacing VR(k+1) - VR(k), mean over the string (sets the slope) | mV | 75.2 .. 84.8 | 75.2 .. 84.8 | - | - | - | - | unmet (no bench yet) |
+| bias_vr0 | derived | lowest conveyor reference VR0 | V | 0.11 .. 0.13 | 0.11 .. 0.13 | - | - | - | - | unmet (no bench yet) |
+| bias_vmid | derived | mid-scale voltage for the pre-charge of the loop capacitor | V | 0.34 .. 0.38 | 0.34 .. 0.38 | - | - | - | - | unmet (no bench yet) |
+| bias_vcm | derived | input and ladder common mode vcm | V | 0.87 .. 0.93 | 0.87 .. 0.93 | - | - | - | - | unmet (no bench yet) |
+| bias_trim_range | derived | Vref trim range, codes 0 to 15, as intercept | dB | >= 5 | >= 5 | - | - | - | - | unmet (no bench yet) |
+| bias_trim_step | derived | Vref trim step as intercept, every code | dB | 0.25 .. 0.55 | 0.25 .. 0.55 | - | - | - | - | unmet (no bench yet) |
+| bias_trim_mono | derived | Vref trim steps of the wrong sense | count | <= 0 | <= 0 | - | - | - | - | unmet (no bench yet) |
+| bias_trim_mid | derived | Vref at the reset code 8 against its nominal, as intercept | dB | -0.2 .. 0.2 | -0.2 .. 0.2 | - | - | - | - | unmet (no bench yet) |
+| bias_start | derived | start-up, enable to every reference within 1 % of final | us | <= 0.5 | <= 0.5 | - | - | - | - | unmet (no bench yet) |
+| bias_start_ramp | derived | start-up with vdd ramping from 0 V in 10 us, from vdd at 90 % | us | <= 1 | <= 1 | - | - | - | - | unmet (no bench yet) |
+| bias_vdd_sens | derived | VR spacing change for vdd -10 % .. +10 % | % | <= 1 | <= 1 | - | - | - | - | unmet (no bench yet) |
+| bias_idd | derived | supply current, enabled | uA | <= 60 | <= 60 | - | - | - | - | unmet (no bench yet) |
+| bias_idd_off | derived | supply current, disabled | nA | <= 100 | <= 100 | - | - | - | - | unmet (no bench yet) |
+| bias_vr_step_sigma | derived | VR spacing, Monte Carlo sigma | % | <= 1 | <= 1 | - | - | n/a | - | unmet (no bench yet) |
+| bias_vref_sigma | derived | Vref at the mid code, Monte Carlo sigma, as intercept | dB | <= 0.2 | <= 0.2 | - | - | n/a | - | unmet (no bench yet) |
+| bias_trim_step_sigma | derived | trim step, Monte Carlo sigma | dB | <= 0.05 | <= 0.05 | - | - | n/a | - | unmet (no bench yet) |
+| vga_range | derived | gain range within +-1 dB of the best straight line (the VGA's share of the band) | dB | >= 33 | >= 33 | - | - | - | - | unmet (no bench yet) |
+| vga_conformance | derived | largest departure from the best line over the central 30 dB | dB | <= 0.75 | <= 0.75 | - | - | - | - | unmet (no bench yet) |
+| vga_slope | derived | slope of the best line, Vc per dB of gain | mV/dB | 13 .. 15.6 | 13 .. 15.6 | - | - | - | - | unmet (no bench yet) |
+| vga_slope_var | derived | slope variation across corners, references of bias included | % | <= 7 | <= 7 | - | - | - | - | unmet (no bench yet) |
+| vga_mono | derived | gain steps that fall as Vc rises (fine Vc sweep) | count | <= 0 | <= 0 | - | - | - | - | unmet (no bench yet) |
+| vga_gain_max | derived | gain at the full tap, 1 + R2/R1 | dB | 23.6 .. 24.6 | 23.6 .. 24.6 | - | - | - | - | unmet (no bench yet) |
+| vga_bw | derived | closed-loop -3 dB bandwidth of a half, worst Vc | MHz | >= 4 | >= 4 | - | - | - | - | unmet (no bench yet) |
+| vga_droop_var | derived | change of the 1 MHz gain against the low-frequency law over Vc | dB | <= 0.1 | <= 0.1 | - | - | - | - | unmet (no bench yet) |
+| vga_thd | derived | distortion at the squarer level (a_sq / 2 per half), 1 MHz | % | <= 1 | <= 1 | - | - | - | - | unmet (no bench yet) |
+| vga_pm | derived | phase margin of a closed half (loop-break probe), lowest and highest gain | deg | >= 60 | >= 60 | - | - | - | - | unmet (no bench yet) |
+| vga_iq_gain_sigma | derived | I/Q gain match at 1 MHz, Monte Carlo sigma | dB | <= 0.2 | <= 0.2 | - | - | n/a | - | unmet (no bench yet) |
+| vga_iq_phase_sigma | derived | I/Q phase match at 1 MHz, Monte Carlo sigma | deg | <= 0.5 | <= 0.5 | - | - | n/a | - | unmet (no bench yet) |
+| vga_vos_out_sigma | derived | output offset of a half, Monte Carlo sigma | mV | <= 60 | <= 60 | - | - | n/a | - | unmet (no bench yet) |
+| vga_window | derived | conveyor headroom: window top minus the top reference | mV | >= 50 | >= 50 | - | - | - | - | unmet (no bench yet) |
+| vga_idd | derived | supply current, enabled, largest over Vc | uA | <= 500 | <= 500 | - | - | - | - | unmet (no bench yet) |
+| vga_idd_off | derived | supply current, disabled | nA | <= 200 | <= 200 | - | - | - | - | unmet (no bench yet) |
+| sq_intercept | derived | intercept moved by the squarer's constant and load over corners | dB | <= 2.5 | <= 2.5 | - | - | - | - | unmet (no bench yet) |
+| sq_exponent | derived | law exponent d ln(v_sq) / d ln(A) at the set point | 1 | 1.6 .. 2.2 | 1.6 .. 2.2 | - | - | - | - | unmet (no bench yet) |
+| sq_ripple | derived | relative output ripple with an ideal quadrature tone at the set point | % | <= 0.5 | <= 0.5 | - | - | - | - | unmet (no bench yet) |
+| sq_ripple_mc | derived | relative output ripple at f, Monte Carlo 3 sigma | % | <= 8 | <= 8 | - | - | n/a | - | unmet (no bench yet) |
+| sq_bw | derived | output pole | MHz | >= 10 | >= 10 | - | - | - | - | unmet (no bench yet) |
+| sq_idd | derived | supply current, enabled | uA | <= 80 | <= 80 | - | - | - | - | unmet (no bench yet) |
+| loop_gm | derived | transconductance of the loop transconductor | uS | 12.7 .. 23.5 | 12.7 .. 23.5 | - | - | - | - | unmet (no bench yet) |
+| loop_slew | derived | slew rate of Vc on the loop capacitor | V/us | >= 0.5 | >= 0.5 | - | - | - | - | unmet (no bench yet) |
+| loop_vc_min | derived | lowest Vc the transconductor reaches | V | <= 0.05 | <= 0.05 | - | - | - | - | unmet (no bench yet) |
+| loop_vc_max | derived | Vc clamp, highest Vc | V | 0.75 .. 0.95 | 0.75 .. 0.95 | - | - | - | - | unmet (no bench yet) |
+| loop_cap | derived | loop capacitor | pF | 8.5 .. 11.5 | 8.5 .. 11.5 | - | - | - | - | unmet (no bench yet) |
+| loop_fc | derived | loop crossover (behavioural squarer and VGA), probe | MHz | 0.5 .. 2 | 0.5 .. 2 | - | - | - | - | unmet (no bench yet) |
+| loop_pm | derived | loop phase margin, probe | deg | >= 50 | >= 50 | - | - | - | - | unmet (no bench yet) |
+| loop_precharge | derived | abs(Vc - Vmid) at the end of the pre-charge | mV | <= 10 | <= 10 | - | - | - | - | unmet (no bench yet) |
+| loop_idd | derived | supply current, enabled | uA | <= 20 | <= 20 | - | - | - | - | unmet (no bench yet) |
+| loop_idd_off | derived | supply current, disabled | nA | <= 50 | <= 50 | - | - | - | - | unmet (no bench yet) |
+| trim_readback | derived | trim codes read back wrong on the DAC inputs (16 codes, gate level) | count | <= 0 | <= 0 | - | - | - | - | unmet (no bench yet) |
+| trim_reset | derived | trim code after reset | code | 8 .. 8 | 8 .. 8 | - | - | - | - | unmet (no bench yet) |
+| trim_setup_slack | derived | setup slack of the trim register at the clock of spec/conditions.tsv | ns | >= 0 | >= 0 | - | - | - | - | unmet (no bench yet) |
+| trim_hold_slack | derived | hold slack of the trim register | ns | >= 0 | >= 0 | - | - | - | - | unmet (no bench yet) |
+| trim_idd_off | derived | leakage of the trim register | nA | <= 50 | <= 50 | - | - | - | - | unmet (no bench yet) |
+| mux_ron | derived | on-resistance of a mux switch, 0 .. 1 V | kOhm | <= 5 | <= 5 | - | - | - | - | unmet (no bench yet) |
+| mux_offset | derived | offset of the pad buffer | mV | <= 5 | <= 5 | - | - | - | - | unmet (no bench yet) |
+| mux_settle | derived | pad buffer settling to 1 mV into 20 pF | us | <= 10 | <= 10 | - | - | - | - | unmet (no bench yet) |
+| mux_idd | derived | supply current, enabled | uA | <= 30 | <= 30 | - | - | - | - | unmet (no bench yet) |
+| det_fc | derived | loop crossover, probe at Vc while the tone runs | MHz | 0.5 .. 2 | 0.5 .. 2 | - | - | - | - | unmet (no bench yet) |
+| det_pm | derived | loop phase margin, probe | deg | >= 45 | >= 45 | - | - | - | - | unmet (no bench yet) |
+| det_intercept | derived | input level at Vc = Vmid against nominal, trim at the mid code | dB | -3 .. 3 | -3 .. 3 | - | - | - | - | unmet (no bench yet) |
+| det_slope | derived | slope magnitude of Vc against input level | mV/dB | 12.9 .. 15.7 | 12.9 .. 15.7 | - | - | - | - | unmet (no bench yet) |
+| det_ripple_mc | derived | ripple on Vc, largest of the Monte Carlo runs | mV | <= 30 | <= 30 | - | - | n/a | - | unmet (no bench yet) |
+
+## Per corner
+
+Each row with a bench at each spec corner, schematic / extracted, in the row's unit.
+
+| id | unit | tt | ss_hot | ff_cold | sf_hl | fs_lh |
+|---|---|---|---|---|---|---|
+| lvga_step | dB | 6.001 / 6.007 | 5.979 / 5.981 | 6.015 / 6.026 | 6.016 / 6.019 | 5.992 / 6.002 |
+| lvga_mono | count | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| lvga_lindev | dB | 0.393 / 0.398 | 0.4142 / 0.4151 | 0.329 / 0.3322 | 0.4156 / 0.4233 | 0.3732 / 0.3755 |
+| lvga_idd | uA | 64.69 / 64.46 | 64.52 / 64.11 | 64.59 / 64.61 | 65.39 / 65.37 | 63.53 / 63.08 |
+| lvga_bw | MHz | 8.875 / 6.874 | 9.236 / 7.132 | 9.413 / 7.337 | 10.04 / 7.96 | 7.99 / 6.074 |
+| lvga_vos | mV | 2.8 / - | - / - | - / - | - / - | - / - |
+| lvga_step_sigma | dB | 0.05323 / - | - / - | - / - | - / - | - / - |
+
+## Plots
+
+- tb_lvga_n2_mc sch tt: step_db histogram, n 30, mean 6.003 dB, sigma 0.05323 dB, seed 20261216, runs 30: ![tb_lvga_n2_mc_sch_samples_step_db_tt](plots/tb_lvga_n2_mc_sch_samples_step_db_tt.png)
+- tb_lvga_n2_mc sch tt: vos_hi_mv histogram, n 30, mean -0.6826 mV, sigma 2.8 mV, seed 20261216, runs 30: ![tb_lvga_n2_mc_sch_samples_vos_hi_mv_tt](plots/tb_lvga_n2_mc_sch_samples_vos_hi_mv_tt.png)
+- tb_lvga_n2_mc sch tt: vos_lo_mv histogram, n 30, mean -0.8788 mV, sigma 2.679 mV, seed 20261216, runs 30: ![tb_lvga_n2_mc_sch_samples_vos_lo_mv_tt](plots/tb_lvga_n2_mc_sch_samples_vos_lo_mv_tt.png)
+- tb_lvga_n2_sweep pex: gain_db vs vc, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_lvga_n2_sweep_pex_curve_gain_db_vs_vc](plots/tb_lvga_n2_sweep_pex_curve_gain_db_vs_vc.png)
+- tb_lvga_n2_sweep sch: gain_db vs vc, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_lvga_n2_sweep_sch_curve_gain_db_vs_vc](plots/tb_lvga_n2_sweep_sch_curve_gain_db_vs_vc.png)
 
 ## Corners
 

@@ -358,36 +358,36 @@ on Vc would cut the loop's crossover to 0.33 MHz. Behind the buffer the switch s
 ## 11. CI budget
 
 ngspice's speed on our netlists, measured by `hand::calibrate` on <!--v-->lvga_n2<!--/v--> (<!--v-->42<!--/v--> devices), a
-10 us transient with a 1 MHz tone: <!--v-->0.37<!--/v--> s on the schematic view, <!--v-->1.85<!--/v--> s extracted (x
-<!--v-->5.0<!--/v-->); <!--v-->0.879<!--/v--> ms per us of transient and device. The benches the detector will need, at 5 ns steps,
+10 us transient with a 1 MHz tone: <!--v-->0.31<!--/v--> s on the schematic view, <!--v-->1.90<!--/v--> s extracted (x
+<!--v-->6.2<!--/v-->); <!--v-->0.729<!--/v--> ms per us of transient and device. The benches the detector will need, at 5 ns steps,
 full form by `make` and short form in CI:
 
 <!--v-->
 | block | bench | devices | tran (us) | runs | views | s per run (sch) | corners full / CI | full (s) | CI (s) | what |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bias | tb_bias_dc | 40 | 0 | 1 | sch,pex | 1 | 5 / 5 | 32 | 32 | op and dc sweeps of vdd, trim codes |
-| bias | tb_bias_start | 40 | 20 | 1 | sch,pex | 2 | 5 / 5 | 51 | 51 | enable step, vdd ramp 0 to vdd in 10 us |
+| bias | tb_bias_dc | 40 | 0 | 1 | sch,pex | 1 | 5 / 5 | 38 | 38 | op and dc sweeps of vdd, trim codes |
+| bias | tb_bias_start | 40 | 20 | 1 | sch,pex | 2 | 5 / 5 | 57 | 57 | enable step, vdd ramp 0 to vdd in 10 us |
 | bias | tb_bias_mc | 40 | 0 | 30 | sch | 3 | 1 / 1 | 3 | 2 | 30 runs, dc |
 | trim | tb_trim_gl | 0 | 0 | 1 | sch | 1 | 1 / 1 | 1 | 1 | gate-level read-back of 16 codes (iverilog) |
 | trim | tb_trim_cq | 20 | 0 | 1 | sch | 1 | 3 / 3 | 3 | 3 | clock-to-Q of the flop, kit transistor netlist |
-| vga | tb_vga_law | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 49 | 49 | ac at 161 Vc points (5 mV): counted as 2 us each |
-| vga | tb_vga_tran | 360 | 20 | 1 | sch,pex | 7 | 5 / 5 | 220 | 220 | tone at the two ends of the range |
-| vga | tb_vga_stab | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 49 | 49 | loop-break probe, ac |
-| vga | tb_vga_mc | 360 | 4 | 30 | sch | 39 | 1 / 1 | 39 | 14 | 30 runs: ac at ends + I/Q tone |
-| squarer | tb_squarer_law | 40 | 10 | 1 | sch,pex | 1 | 5 / 5 | 41 | 41 | tone sweep of amplitude |
-| loop | tb_loop_tran | 25 | 20 | 1 | sch,pex | 1 | 5 / 5 | 43 | 43 | pre-charge, slew, range |
-| detector | tb_detector_sweep | 480 | 80 | 1 | sch | 35 | 5 / 3 | 174 | 40 | 19 levels x 4 us (2 dB steps); short: 7 levels (6 dB) |
-| detector | tb_detector_enable | 480 | 30 | 1 | sch | 14 | 5 / 3 | 68 | 41 | 3 levels x 10 us |
-| detector | tb_detector_probe | 480 | 40 | 1 | sch | 18 | 5 / 1 | 89 | 18 | 4 injection frequencies x 10 us |
-| detector | tb_detector_mc | 480 | 30 | 30 | sch | 381 | 1 / 1 | 381 | 128 | 30 runs x 3 levels x 10 us; short: 10 runs |
+| vga | tb_vga_law | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 55 | 55 | ac at 161 Vc points (5 mV): counted as 2 us each |
+| vga | tb_vga_tran | 360 | 20 | 1 | sch,pex | 6 | 5 / 5 | 225 | 225 | tone at the two ends of the range |
+| vga | tb_vga_stab | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 55 | 55 | loop-break probe, ac |
+| vga | tb_vga_mc | 360 | 4 | 30 | sch | 32 | 1 / 1 | 32 | 11 | 30 runs: ac at ends + I/Q tone |
+| squarer | tb_squarer_law | 40 | 10 | 1 | sch,pex | 1 | 5 / 5 | 46 | 46 | tone sweep of amplitude |
+| loop | tb_loop_tran | 25 | 20 | 1 | sch,pex | 1 | 5 / 5 | 49 | 49 | pre-charge, slew, range |
+| detector | tb_detector_sweep | 480 | 80 | 1 | sch | 29 | 5 / 3 | 145 | 34 | 19 levels x 4 us (2 dB steps); short: 7 levels (6 dB) |
+| detector | tb_detector_enable | 480 | 30 | 1 | sch | 11 | 5 / 3 | 57 | 34 | 3 levels x 10 us |
+| detector | tb_detector_probe | 480 | 40 | 1 | sch | 15 | 5 / 1 | 75 | 15 | 4 injection frequencies x 10 us |
+| detector | tb_detector_mc | 480 | 30 | 30 | sch | 316 | 1 / 1 | 316 | 106 | 30 runs x 3 levels x 10 us; short: 10 runs |
 <!--/v-->
 
-Simulation <!--v-->21<!--/v--> min (full) and <!--v-->12<!--/v--> min (short) on one core; with sign-off growing from about
+Simulation <!--v-->19<!--/v--> min (full) and <!--v-->12<!--/v--> min (short) on one core; with sign-off growing from about
 <!--v-->4<!--/v--> to about <!--v-->16<!--/v--> min on 2 cores as the blocks arrive, **.ci/run stays near
 <!--v-->25<!--/v--> min on 2 cores**. The short forms: the detector's sweep in 6 dB steps (7 levels), its enable step
 and probe at three corners, Monte Carlo at 10 runs in CI and 30 in `make`; every block's own benches keep all
 five corners on both views. The extracted detector (the next issue after the loop) is the largest single item:
-at x <!--v-->5.0<!--/v--> its sweep alone would take about as long as the whole schematic set, so CI runs it at tt only.
+at x <!--v-->6.2<!--/v--> its sweep alone would take about as long as the whole schematic set, so CI runs it at tt only.
 
 ## 12. The behavioural loop model
 
