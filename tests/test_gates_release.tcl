@@ -1,14 +1,15 @@
 # test_gates_release.tcl: the release gate (flow/release.tcl) tags on its passing path and refuses on each of its
 # refusals, in scratch trees under build/test/gates_release/: each a fresh `git init` with one commit, a copy of
-# flow/ taken from the working tree now (never a committed copy), a spec/ written here and a results tree written
-# here (its own, not the project's: the project's rows are unmet today).
+# flow/ taken from the working tree now (never a committed copy), a spec/ and a block cells/blk/ (a schematic and
+# two benches that are never run) written here, and a results tree written here (its own, not the project's: the
+# project's rows are unmet today).
 #   pass       every row met, one figure at its lower limit and one at its (revised) upper limit: exit 0,
 #              "release: tagged v-test", `git tag` lists v-test
 #   no_tag     the same tree without a tag: refused (no tag), no tag made
 #   past       one figure one unit of its last digit past its revised upper limit at one (view, corner): refused,
 #              that row listed, no tag made
 #   missing    one result file removed: refused, that row listed with "no result file", no tag made
-#   no_bench   one binding row more, with no bench: refused, that row listed with "no bench", no tag made
+#   no_bench   one binding row more, with no bench: refused, that row listed with "no bench yet", no tag made
 # Run:  tclsh tests/test_gates_release.tcl
 # One VERDICT line per case; a script that broke (no refusal line, a Tcl error) is a miss like a wrong outcome.
 # Exit 1 on any miss.
@@ -62,12 +63,20 @@ proc scratch {name rows res} {
     write [file join $dir spec spec.tsv] [concat [list "# scratch spec of tests/test_gates_release.tcl" $header] $rows]
     write [file join $dir spec corners.tsv] $corners
     write [file join $dir spec conditions.tsv] $conditions
+    # the block behind the benches: a schematic to be their DUT, and each bench a deck with its figure script
+    # (the verdicts ask each result's header for the netlist of the block's view)
+    write [file join $dir cells blk blk.sch] [list "v {xschem version=3.4.7 file_version=1.2}"]
+    foreach b {tb_a tb_b} {
+        write [file join $dir cells blk $b.spice] [list "* $b: a bench of the scratch tree (never run)" ".end"]
+        write [file join $dir cells blk $b.tcl] [list "namespace eval $b {}" "proc ${b}::post {lines ref} { return {} }"]
+    }
     set rdir [file join $dir results]
     dict for {key figures} $res {
         lassign $key view bench corner
         lassign [dict get $corner_of $corner] fet rc temp vdd
+        set netlist [dict get {sch build/netlist/blk.spice pex build/pex/blk.spice} $view]
         set lines [list "bench $bench" "view $view" "corner $corner" "fet $fet" "rc $rc" "temp $temp" "vdd $vdd" \
-                       "seed 0"]
+                       "seed 0" "netlist $netlist" "status ok"]
         dict for {k v} $figures {lappend lines "$k $v"}
         write [file join $rdir $view $bench $corner.txt] $lines
     }
