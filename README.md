@@ -4,15 +4,19 @@ A SKY130 analog test tile: a closed-loop RSSI power detector after reference 000
 ladder whose taps feed segment input pairs of one amplifier, a squarer and a loop that settles Vc so that the output
 power meets a reference; Vc then reads the input power in dB). Signed off with open tools only.
 
-**This release** signs off the log-VGA input stage `lvga` at N = 2 taps (`lvga_n2`): schematic, layout, DRC, LVS,
-extraction, and simulation of the schematic and of the extracted layout at every spec corner. The tile's own figures
-(log range, conformance, settling, ripple, supply current) have no bench yet: they stay on the unmet list.
+**This release** is the milestone: the whole detector sized on paper (`docs/hand-analysis.md`, every number
+computed by `make hand`, with a behavioural model of the loop), every limit frozen in `spec/spec.tsv` and recorded in
+`spec/limits.tsv`, and a flow that takes each new block as a folder. The one block signed off so far is the log-VGA
+input stage at N = 2 taps (`lvga_n2`): schematic, layout, DRC, LVS, extraction, and simulation of the schematic and
+of the extracted layout at every spec corner. Every other block (bias, vga, squarer, loop, trim, mux, detector) has
+its derived rows and stands on the unmet list as "no bench yet", as do the tile's binding rows.
 
 ## Two commands
 
 ```
 make          # build the layout, sign it off (DRC, LVS, guard, PEX), simulate sch and pex, Monte Carlo,
-              # write docs/datasheet.md and docs/xcheck.md, then judge every spec row (make verdicts)
+              # rerun the design note (make hand), plot, write docs/datasheet.md and docs/xcheck.md,
+              # then judge every spec row (make verdicts)
 make test     # every gate in order (tests/run.tcl), the unmet list, and the closing line "N passed, N failed"
 ```
 
@@ -22,7 +26,9 @@ the machine (Magic and the kit are in no package registry); `.ci/run` installs o
 
 Other targets: `make verdicts` (`VIEWS=sch` judges the schematic view only), `make unmet`, `make datasheet`,
 `make release TAG=...` (refused while the unmet list holds a row), `make test STEPS="drc lvs"` (some steps only),
-`make kit`, `make clean`. Signoff and bench targets: `make netlist netlist-check netlist-update layout drc lvs guard
+`make kit`, `make clean`, `make hand` (rewrites docs/hand-analysis.md), `make hand-check` (the note against a fresh
+run, and every hand figure against its spec limit), `make model` (the behavioural loop model alone), `make plots`.
+Signoff and bench targets: `make netlist netlist-check netlist-update layout drc lvs guard
 pex sim postsim mc faults` (`make faults FAULTS=tap_ratio`: some faults only).
 
 ## Where to look
@@ -38,8 +44,14 @@ pex sim postsim mc faults` (`make faults FAULTS=tap_ratio`: some faults only).
 - **Spec**: `spec/spec.tsv` is the one spec table (nothing else restates a limit), `spec/corners.tsv` the corners,
   `spec/conditions.tsv` the bench conditions. A limit is revised once at most, for a written reason, by a factor of 2
   at most (6 dB for dB rows), with the brief's figure kept beside it; `tests/test_spec_consistency.tcl` checks it.
-- **Design**: `docs/architecture.md` (cells, pins, devices, result files), `docs/hand-analysis.md` (why the numbers,
-  and the hand figures against the benches), `docs/flow-traps.md` (tool traps met on the way).
+  `spec/limits.tsv` is the record every limit is held to (`tests/test_spec_limits.tcl`): binding and stretch limits
+  are frozen, a derived one changes only by its one revision, no row leaves the table or enters it unrecorded.
+- **Design**: `docs/hand-analysis.md` is the design note of the whole detector (N, levels, conveyor, slope and its
+  spread, squarer, loop, ripple, budgets, trim, mux, CI time), written by `hand/hand.tcl` from the template
+  `hand/hand-analysis.md.in` (edit the template, then `make hand`); `hand/loop_model.tcl` is the behavioural loop
+  model it runs. `docs/architecture.md` (cells, pins, devices, result files), `docs/flow-traps.md` (tool traps).
+- **Plots**: `docs/plots/` (committed, made by `make plots` with gnuplot): every `curve_*` key of the results (gain
+  against Vc per corner) and every `samples_*` key (Monte Carlo histograms), linked from the datasheet.
 - **Monte Carlo**: 30 runs with the fixed seed of `spec/conditions.tsv` in `make` and `make test`; `make mc RUNS=200`
   for more (seed and runs are in the result's header).
 
@@ -49,7 +61,8 @@ pex sim postsim mc faults` (`make faults FAULTS=tap_ratio`: some faults only).
 Makefile            includes mk/discover.mk, then the other mk/*.mk
 mk/                 make fragments: discover (the cells and benches found), schematic, layout, signoff, bench,
                     test (gates and reports), infra; none names a cell or a bench
-spec/               spec.tsv, corners.tsv, conditions.tsv
+spec/               spec.tsv, corners.tsv, conditions.tsv, limits.tsv (the record of every limit)
+hand/               the design note's script (hand.tcl), its template, the device deck, the behavioural loop model
 cells/<block>/      one folder per block, every file under the block's name:
                       <block>.sch .sym .spice   schematic, symbol, committed netlist view
                       <block>.tcl               Magic generator (namespace <block>, proc draw)
@@ -62,7 +75,8 @@ flow/               Tcl library of the flow: discovery (cells.tcl), spec reading
                     DRC, LVS, PEX, guard, bench driver, faults, verdict.tcl, unmet.tcl, datasheet.tcl,
                     xcheck_report.tcl, release.tcl; names no cell or bench
 tests/              run.tcl (the harness), test_*.tcl, cases/ (inputs written here), fixtures/ (taken from elsewhere)
-docs/               architecture, hand analysis, datasheet (+ its intro), cross-check report, flow traps
+docs/               architecture, hand analysis (written by make hand), datasheet (+ its intro), cross-check report,
+                    plots/ (PNG, by make plots), flow traps
 .ci/run             CI: install what is missing, make test
 build/              everything made (never committed): make (discovered lists), mag, gds, netlist, ext, pex, runs,
                     results, reports, faults, test
@@ -70,7 +84,7 @@ build/              everything made (never committed): make (discovered lists), 
 
 ## How to add a block
 
-Add `cells/<block>/` and its spec rows; nothing else. make finds (flow/cells.tcl states the rules):
+Add `cells/<block>/` and its spec rows (and record the rows in `spec/limits.tsv`); nothing else. make finds (flow/cells.tcl states the rules):
 
 - a **schematic cell** from `<block>.sch` (with `<block>.sym` and the committed netlist `<block>.spice`, which
   `make netlist-update` writes); its subcells from the `C {../<sub>/<sub>.sym} ...` lines, so its netlist and layout

@@ -84,11 +84,12 @@ XL  d1 out vbp vdd fs_load
 For general N: pins `vdd vss vin vcm fb vc vr0 .. vr(N-2) vbp out`; units XU0..XU(N-1), pairs XP0..XP(N-1),
 stages XC0..XC(N-2). The N = 2 form, signed off here, has one stage.
 
-**N > 2 is provisional.** The tiler already builds N = 6 and 7 clean in DRC and LVS (against its own wiring), with
+**N > 2 is provisional.** The tiler already builds larger N clean in DRC and LVS (against its own wiring), with
 bn_k = XC(k).oa + XC(k-1).ob. That wiring is not yet a selecting conveyor: every stage adds its whole current to
-one tap, so at a given Vc several taps conduct. The selecting form cascades the stages (stage k's tail fed by a
-mirror of the current stage k-1 passes upward), which needs the `tail` node as a pin and a mirror per stage; it
-comes with the N = 7 issue together with the wider Vc range of hand-analysis section 4.
+one tap, so at a given Vc several taps conduct. The design note (`docs/hand-analysis.md`, sections 2 and 4) fixes
+the full VGA at **N = 8 taps** (7 sections) with a cascaded conveyor: stage k's tail fed by a mirror of the current
+stage k-1 passes upward, each pfet pair in its own n-well, the conveyor shared by the four halves through the bn
+diodes. The full VGA issue builds that form.
 
 ## Files and ownership
 
