@@ -14,6 +14,7 @@
 # Each result file appears only when the whole run succeeded (written under a temporary name, then renamed).
 source [file join [file dirname [info script]] .. flow spec.tcl]
 source [file join [file dirname [info script]] .. flow corners.tcl]
+source [file join [file dirname [info script]] .. flow files.tcl]
 
 namespace eval hand {
     variable here [file normalize [file dirname [info script]]]
@@ -87,18 +88,21 @@ proc hand::conditions {} {
     return $out
 }
 
+# A fresh run folder for one ngspice run: one thread, the kit's corner pieces of CORNER (a dict fet rc ...).
+proc hand::run_folder {run corner} {
+    file delete -force $run
+    file mkdir $run
+    files::write [file join $run .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    corners::write_lib [file join $run corner.lib] $corner
+}
+
 proc hand::run_devices {outdir} {
     variable here
     variable dev
     set template [read [set fh [open [file join $here devices.spice]]]][close $fh]
     foreach {id c} [conditions] {
         set run [file join $outdir dev $id]
-        file delete -force $run
-        file mkdir $run
-        set fh [open [file join $run .spiceinit] w]
-        puts $fh "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-        close $fh
-        corners::write_lib [file join $run corner.lib] $c
+        run_folder $run $c
         set fh [open [file join $run devices.spice] w]
         puts -nonewline $fh [string map [list @temp@ [dict get $c temp] @vdd@ [dict get $c vdd]] $template]
         close $fh
@@ -236,7 +240,6 @@ proc hand::devices_section {} {
     put mim_density [expr {[d tt c_mim_100um2] / 100e-15}] %.2f fF/um2
     put own_well_gain [expr {([d tt vsg_conv_full_bodyvdd] - [d tt vsg_conv_full]) * 1e3}] %.0f mV
     set tops {}
-    foreach {cid c} [spec::corners] {}
     foreach c [spec::corners] { lappend tops [get top_[dict get $c id]] }
     put top_min [tcl::mathfunc::min {*}$tops] %.3f V
     set as {}
@@ -760,15 +763,9 @@ proc hand::calibrate {outdir} {
     }
     if {![llength $cells]} { error "hand: no cell with both build/netlist and build/pex views to time ngspice on (make netlist pex)" }
     set cell [lindex [lsort -integer -index 0 -decreasing $cells] 0 1]
-    put calib_cell_devices 0 %d
     foreach view {sch pex} file [list [file join $top build netlist $cell.spice] [file join $top build pex $cell.spice]] {
         set run [file join $outdir calib $view]
-        file delete -force $run
-        file mkdir $run
-        set fh [open [file join $run .spiceinit] w]
-        puts $fh "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-        close $fh
-        corners::write_lib [file join $run corner.lib] [spec::corner tt]
+        run_folder $run [spec::corner tt]
         set text [read [set fh [open $file]]][close $fh]
         set text [regsub -all {\n\+} $text " "]
         set pins {}
@@ -832,7 +829,7 @@ proc hand::ci_section {} {
     set full 0.0
     set short 0.0
     foreach {block bench devs us runs views cf cs what} $benches {
-        # an ac or dc bench without transient: count one microsecond-equivalent per 0.5 us of ac/op points
+        # an ac or dc bench without a transient counts as 2 us of transient (its op points and ac sweeps)
         set t_us [expr {$us > 0 ? $us : 2.0}]
         set per [expr {$load + $speed * $devs * $t_us * $runs}]
         set run_short_runs [expr {$runs > 10 ? 10 : $runs}]
@@ -960,16 +957,6 @@ proc hand::extremes {} {
     put iq_gain_sigma_db [expr {20 * log10(1 + [get eps_iq_sigma] / 100)}] %.3f dB
 }
 
-proc hand::write_atomic {path text} {
-    file mkdir [file dirname $path]
-    set tmp $path.tmp
-    set fh [open $tmp w]
-    fconfigure $fh -translation lf
-    puts -nonewline $fh $text
-    close $fh
-    file rename -force $tmp $path
-}
-
 proc hand::read_model {dir} {
     set path [file join $dir figures.tsv]
     if {![file exists $path]} { error "hand: the loop model wrote no $path" }
@@ -1088,7 +1075,7 @@ proc hand::main {argv} {
     # the behavioural model on the note's own parameters
     set p {}
     foreach {name value unit note} [model_params] { lappend p [join [list $name $value $unit $note] \t] }
-    write_atomic [file join $out model_params.tsv] "# written by hand/hand.tcl\nname\tvalue\tunit\tnote\n[join $p \n]\n"
+    files::write [file join $out model_params.tsv] "# written by hand/hand.tcl\nname\tvalue\tunit\tnote\n[join $p \n]\n"
     set mdir [file join $out model]
     if {[catch {exec [info nameofexecutable] [file join $here loop_model.tcl] -params [file join $out model_params.tsv] \
                     -out $mdir 2>@1} mlog]} {
@@ -1103,8 +1090,8 @@ proc hand::main {argv} {
     lassign [limits_check] fails lines
     set rows {}
     dict for {name f} $hand::fig { lappend rows [join [list $name [dict get $f text] [dict get $f unit]] \t] }
-    write_atomic [file join $out figures.tsv] "# written by hand/hand.tcl: every figure of docs/hand-analysis.md\nname\tvalue\tunit\n[join $rows \n]\n"
-    write_atomic [file join $out hand-analysis.md] [fill [file join $here hand-analysis.md.in]]
+    files::write [file join $out figures.tsv] "# written by hand/hand.tcl: every figure of docs/hand-analysis.md\nname\tvalue\tunit\n[join $rows \n]\n"
+    files::write [file join $out hand-analysis.md] [fill [file join $here hand-analysis.md.in]]
     foreach l $lines { puts $l }
     if {$check ne ""} {
         set fresh [read [set fh [open [file join $out hand-analysis.md]]]][close $fh]

@@ -47,16 +47,7 @@ proc revision_errors {row} {
 # distinct revision (rev_min, rev_max), and wherever it is revised the brief figure beside it is the current one.
 proc history_errors {} {
     global top
-    set versions {}
-    if {![catch {exec git -C $top log --format=%H -- spec/spec.tsv 2>/dev/null} hashes]} {
-        set tmp [file join $top build test spec_consistency]
-        file mkdir $tmp
-        foreach h [lreverse $hashes] {
-            set f [file join $tmp spec.$h.tsv]
-            if {[catch {exec git -C $top show $h:spec/spec.tsv > $f 2>/dev/null}]} continue
-            lappend versions $f
-        }
-    }
+    set versions [lmap v [committed_versions $top spec/spec.tsv [file join $top build test spec_consistency]] {lindex $v 1}]
     lappend versions [spec::path spec.tsv]
     set current [dict create]
     foreach r [spec::rows] { dict set current [dict get $r id] $r }

@@ -109,14 +109,8 @@ group table_vs_record [limits::errors $table $record]
 # The record's committed versions, oldest first, then the working copy.
 set errs {}
 set versions {}
-if {![catch {exec git -C $top log --format=%H -- spec/limits.tsv 2>/dev/null} hashes]} {
-    set tmp [file join $top build test spec_limits]
-    file mkdir $tmp
-    foreach h [lreverse $hashes] {
-        set f [file join $tmp limits.$h.tsv]
-        if {[catch {exec git -C $top show $h:spec/limits.tsv > $f 2>/dev/null}]} continue
-        lappend versions [list [string range $h 0 9] [spec::read_tsv $f]]
-    }
+foreach v [committed_versions $top spec/limits.tsv [file join $top build test spec_limits]] {
+    lappend versions [list [lindex $v 0] [spec::read_tsv [lindex $v 1]]]
 }
 lappend versions [list "the working copy" $record]
 # every version against every later one: a revision changed and changed back is caught too
