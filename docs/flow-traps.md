@@ -45,3 +45,16 @@ the drivers in `flow/` already guard against them.
 - In the open-loop benches the first stage's gain is about 37 dB, so a few mV of mismatch offset moves the output
   operating point by hundreds of mV: the Monte Carlo gain step is measured with fb at vcm + the sample's own offset
   (as the closed loop would hold it); with fb at vcm the step's sigma reads 4-5 dB and says nothing about the taps.
+
+## Found while freezing the milestone (detector on paper)
+- netgen measures its 1 % tolerance against the mean of the two values, not against the reference: W = 2.021
+  against 2 reports "delta = 1.04 %". A case 1.05 % past the reference reads as 1.044 % (still outside), one
+  0.95 % inside as 0.946 %: the gate cases in tests/test_gates_signoff.tcl sit on the right side of both readings.
+- KLayout's sky130A_mr deck only checks front-end rules with `-rd feol=1`: a poly gap of 0.205 um (poly.2, 0.21 um)
+  gives 0 items with feol=0. The gate cases include a poly and a diffusion spacing for that reason.
+- Magic flags LU.2 (latch-up) on bare ndiff without a contacted P tap nearby where KLayout's deck says nothing: a
+  DRC gate case on diffusion must carry its own tap, or both of its twins fail in Magic.
+- ngspice with the combined kit library loads in a fraction of a second for a few devices (hand/devices.spice:
+  0.3 s a corner), so sweeping the note's device figures over seven conditions costs seconds, not minutes.
+- A layout cell that places leaves rewrites their .mag files when it is built (same content): two tiles sharing
+  leaves must not be built at once; today one tile exists and make orders it after its leaves.
