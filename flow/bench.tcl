@@ -296,7 +296,7 @@ proc bench::run {name view corner_id args} {
 
     set t0 [clock milliseconds]
     set failed [catch {
-        exec sh -c "cd '$rundir' && exec ngspice -b $name.spice > ngspice.log 2>&1"
+        exec sh -c "cd '$rundir' && exec ngspice -b $name.spice > ngspice.log 2> ngspice.err"
     } msg]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set lines [raw_lines [files::read [file join $rundir ngspice.log]]]
@@ -317,7 +317,7 @@ proc bench::run {name view corner_id args} {
     lappend lines "sim_s [format %.1f $secs]"
     set why ""
     if {$failed || !$done} {
-        set why "ngspice failed in [rel $rundir] (see ngspice.log)"
+        set why "ngspice failed in [rel $rundir] (see ngspice.log and ngspice.err)"
     } elseif {[llength $missing]} {
         set why "$name $view $corner_id: not measured: $missing"
     }

@@ -106,7 +106,7 @@ proc hand::run_devices {outdir} {
         set fh [open [file join $run devices.spice] w]
         puts -nonewline $fh [string map [list @temp@ [dict get $c temp] @vdd@ [dict get $c vdd]] $template]
         close $fh
-        if {[catch {exec sh -c "cd '$run' && exec ngspice -b devices.spice > ngspice.log 2>&1"} msg]} {
+        if {[catch {exec sh -c "cd '$run' && exec ngspice -b devices.spice > ngspice.log 2> ngspice.err"} msg]} {
             error "hand: ngspice failed at $id (see $run/ngspice.log)"
         }
         set d [dict create temp [dict get $c temp] vdd [dict get $c vdd]]
@@ -785,7 +785,7 @@ proc hand::calibrate {outdir} {
         lappend deck ".control" "tran 5n 10u" "echo RESULT done 1" ".endc" ".end"
         set fh [open [file join $run calib.spice] w]; puts $fh [join $deck \n]; close $fh
         set t0 [clock milliseconds]
-        catch {exec sh -c "cd '$run' && exec ngspice -b calib.spice > ngspice.log 2>&1"}
+        catch {exec sh -c "cd '$run' && exec ngspice -b calib.spice > ngspice.log 2> ngspice.err"}
         set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
         set log [read [set fh [open [file join $run ngspice.log]]]][close $fh]
         if {![regexp -line {^RESULT done 1} $log]} { error "hand: calibration run $view did not finish (see $run/ngspice.log)" }

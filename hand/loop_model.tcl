@@ -224,7 +224,7 @@ proc model::run {out name tokens} {
     puts -nonewline $fh [fill $tokens]
     close $fh
     set t0 [clock milliseconds]
-    set failed [catch {exec sh -c "cd '$rundir' && exec ngspice -b loop_model.spice > ngspice.log 2>&1"}]
+    set failed [catch {exec sh -c "cd '$rundir' && exec ngspice -b loop_model.spice > ngspice.log 2> ngspice.err"}]
     set sim_s [expr {$sim_s + ([clock milliseconds] - $t0) / 1000.0}]
     set fh [open [file join $rundir ngspice.log] r]
     set log [read $fh]

@@ -58,3 +58,7 @@ the drivers in `flow/` already guard against them.
   0.3 s a corner), so sweeping the note's device figures over seven conditions costs seconds, not minutes.
 - A layout cell that places leaves rewrites their .mag files when it is built (same content): two tiles sharing
   leaves must not be built at once; today one tile exists and make orders it after its leaves.
+- ngspice's stdout and stderr sent to one file (`> ngspice.log 2>&1`) lost bytes once in CI on 2 busy cores: a line
+  read `LT pt 0.53 ...` where the deck had echoed `RESULT pt 0.53 ...`, after a stderr "Note: ... gmin stepping"
+  line, and the bench rightly failed its count of points. The RESULT and "TEMP =" lines are on stdout, the notes on
+  stderr: every driver now writes them to ngspice.log and ngspice.err apart.
