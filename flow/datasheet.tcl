@@ -182,19 +182,23 @@ proc datasheet::text {dir} {
     return [join $out \n]\n
 }
 
-proc datasheet::main {argv} {
-    set file [file join $::spec::top docs datasheet.md]
+# The command line of a report script: ?-o FILE? ?-results DIR?; writes text_proc's text of DIR to FILE (default
+# docs/<default>). Shared by datasheet.tcl and xcheck_report.tcl.
+proc datasheet::report_main {name default text_proc argv} {
+    set file [file join $::spec::top docs $default]
     set dir ""
     foreach {opt val} $argv {
         switch -- $opt {
             -o       { set file $val }
             -results { set dir $val }
-            default  { puts stderr "usage: datasheet.tcl ?-o FILE? ?-results DIR?"; exit 2 }
+            default  { puts stderr "usage: $name.tcl ?-o FILE? ?-results DIR?"; exit 2 }
         }
     }
-    files::write $file [text $dir]
-    puts "datasheet: wrote [verdict::show_path $file]"
+    files::write $file [$text_proc $dir]
+    puts "$name: wrote [verdict::show_path $file]"
 }
+
+proc datasheet::main {argv} { report_main datasheet datasheet.md datasheet::text $argv }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     datasheet::main $argv

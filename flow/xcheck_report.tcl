@@ -42,19 +42,7 @@ proc xcheck_report::text {dir} {
     return [join $out \n]\n
 }
 
-proc xcheck_report::main {argv} {
-    set file [file join $::spec::top docs xcheck.md]
-    set dir ""
-    foreach {opt val} $argv {
-        switch -- $opt {
-            -o       { set file $val }
-            -results { set dir $val }
-            default  { puts stderr "usage: xcheck_report.tcl ?-o FILE? ?-results DIR?"; exit 2 }
-        }
-    }
-    files::write $file [text $dir]
-    puts "xcheck_report: wrote [verdict::show_path $file]"
-}
+proc xcheck_report::main {argv} { datasheet::report_main xcheck_report xcheck.md xcheck_report::text $argv }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     xcheck_report::main $argv
