@@ -12,7 +12,6 @@ source [file join $top tests lib.tcl]
 
 namespace eval limits {
     variable frozen {binding stretch}
-    variable fields {kind unit brief_min brief_max rev_min rev_max corners}
 }
 
 # derived and xcheck rows follow the same rule (one revision); moving a row between them changes no limit
@@ -34,69 +33,45 @@ proc limits::by_id {rows} {
 }
 
 # The errors of a table (spec rows) against a record (rows of spec/limits.tsv). `what` names the table in messages.
-proc limits::errors {table record {what spec.tsv}} {
+# With allow_new a row the record lacks is no error: that is how a later version of the record is held to an older
+# one (rows are added over time, never changed against the rules or dropped).
+proc limits::errors {table record {what spec.tsv} {allow_new 0}} {
     variable frozen
-    variable fields
     set t [by_id $table]
     set rec [by_id $record]
     set errs {}
     dict for {id r} $t {
-        if {![dict exists $rec $id]} { lappend errs "$id: in $what but not in the record spec/limits.tsv"; continue }
+        if {![dict exists $rec $id]} {
+            if {!$allow_new} { lappend errs "$id: in $what but not in the record spec/limits.tsv" }
+            continue
+        }
         set w [dict get $rec $id]
         set kind [dict get $w kind]
-        foreach k {kind unit} {
-            if {[dict get $r $k] ne [dict get $w $k]} { lappend errs "$id: $k '[dict get $r $k]', recorded '[dict get $w $k]'" }
+        if {[kind_class [dict get $r kind]] ne [kind_class $kind]} {
+            lappend errs "$id: kind '[dict get $r kind]' in $what, recorded '$kind'"
         }
+        if {[dict get $r unit] ne [dict get $w unit]} { lappend errs "$id: unit '[dict get $r unit]' in $what, recorded '[dict get $w unit]'" }
         if {$kind in $frozen} {
             foreach k {brief_min brief_max rev_min rev_max corners} {
                 if {![same [dict get $r $k] [dict get $w $k]]} {
-                    lappend errs "$id ($kind): $k '[dict get $r $k]', recorded '[dict get $w $k]': a $kind limit is frozen"
+                    lappend errs "$id ($kind): $k '[dict get $r $k]' in $what, recorded '[dict get $w $k]': a $kind limit is frozen"
                 }
             }
             continue
         }
         foreach k {brief_min brief_max} {
             if {![same [dict get $r $k] [dict get $w $k]]} {
-                lappend errs "$id: $k '[dict get $r $k]', recorded '[dict get $w $k]': the first limit stays; revise it by rev_*"
+                lappend errs "$id: $k '[dict get $r $k]' in $what, recorded '[dict get $w $k]': the first limit stays; revise it by rev_*"
             }
         }
         set rrev [list [dict get $w rev_min] [dict get $w rev_max]]
         set trev [list [dict get $r rev_min] [dict get $r rev_max]]
         if {$rrev ne {{} {}} && !([same [lindex $trev 0] [lindex $rrev 0]] && [same [lindex $trev 1] [lindex $rrev 1]])} {
-            lappend errs "$id: revision {$trev}, recorded {$rrev}: a derived limit is revised once"
+            lappend errs "$id: revision {$trev} in $what, recorded {$rrev}: a derived limit is revised once"
         }
     }
     dict for {id w} $rec {
         if {![dict exists $t $id]} { lappend errs "$id: recorded but gone from $what: a limit may not be dropped" }
-    }
-    return $errs
-}
-
-# Older record against newer one: frozen rows equal, derived brief equal, a revision only from empty, no row dropped.
-proc limits::history_errors {older newer label} {
-    variable frozen
-    set o [by_id $older]
-    set n [by_id $newer]
-    set errs {}
-    dict for {id w} $o {
-        if {![dict exists $n $id]} { lappend errs "$id: recorded in $label, dropped later"; continue }
-        set v [dict get $n $id]
-        if {[kind_class [dict get $w kind]] ne [kind_class [dict get $v kind]]} {
-            lappend errs "$id: kind '[dict get $w kind]' in $label, '[dict get $v kind]' later"
-        }
-        set keys [expr {[dict get $w kind] in $frozen ? {unit brief_min brief_max rev_min rev_max corners} : {unit brief_min brief_max}}]
-        foreach k $keys {
-            if {![same [dict get $w $k] [dict get $v $k]]} {
-                lappend errs "$id: $k '[dict get $w $k]' in $label, '[dict get $v $k]' later"
-            }
-        }
-        if {[dict get $w kind] ni $frozen && ([dict get $w rev_min] ne "" || [dict get $w rev_max] ne "")} {
-            foreach k {rev_min rev_max} {
-                if {![same [dict get $w $k] [dict get $v $k]]} {
-                    lappend errs "$id: revision $k '[dict get $w $k]' in $label, '[dict get $v $k]' later: once only"
-                }
-            }
-        }
     }
     return $errs
 }
@@ -117,7 +92,7 @@ lappend versions [list "the working copy" $record]
 for {set i 0} {$i < [llength $versions] - 1} {incr i} {
     lassign [lindex $versions $i] label older
     foreach later [lrange $versions [expr {$i + 1}] end] {
-        lappend errs {*}[limits::history_errors $older [lindex $later 1] "record $label"]
+        lappend errs {*}[limits::errors [lindex $later 1] $older "a later record than $label" 1]
     }
 }
 group record_history [lsort -unique $errs]
@@ -150,10 +125,11 @@ foreach {name newer want} [list \
     history_rev_once [list [row b binding] [row d derived rev_max 3] [row r derived rev_max 2.0] [row s stretch brief_max 36]] 0 \
     history_rev_two  [list [row b binding] [row d derived] [row r derived rev_max 4.0] [row s stretch brief_max 36]] 1 \
     history_dropped  [list [row b binding] [row d derived] [row s stretch brief_max 36]] 1 \
+    history_added    [list [row b binding] [row d derived] [row r derived rev_max 2.0] [row s stretch brief_max 36] [row n derived]] 0 \
     history_xcheck   [list [row b binding] [row d xcheck] [row r derived rev_max 2.0] [row s stretch brief_max 36]] 0 \
     history_unfrozen [list [row b derived] [row d derived] [row r derived rev_max 2.0] [row s stretch brief_max 36]] 1 \
 ] {
-    set got [expr {[llength [limits::history_errors $rec $newer made-up]] > 0}]
+    set got [expr {[llength [limits::errors $newer $rec made-up 1]] > 0}]
     if {$got != $want} { lappend errs "case $name: flagged=$got, want $want" }
 }
 group rule_cases $errs
