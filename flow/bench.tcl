@@ -1,7 +1,10 @@
-# bench.tcl: runs one ngspice bench at one spec corner and writes its result file.
+# bench.tcl: runs one bench (ngspice deck, or Verilog bench of a digital block) at one spec corner and writes its
+# result file.
 #   tclsh flow/bench.tcl BENCH VIEW CORNER ?-netlist FILE? ?-runs N? ?-ref FILE?
-#     BENCH   a bench of a block: deck cells/<block>/BENCH.spice, figures cells/<block>/BENCH.tcl; the DUT is <block>
-#     VIEW    sch (build/netlist/<block>.spice) | pex (build/pex/<block>.spice); -netlist overrides the file
+#     BENCH   a bench of a block: deck cells/<block>/BENCH.spice or .v, figures cells/<block>/BENCH.tcl; the DUT is
+#             <block>
+#     VIEW    sch (build/netlist/<block>.spice) | pex (build/pex/<block>.spice); a digital block's: its synthesized
+#             and its routed netlist (flow/cells.tcl, view_netlist); -netlist overrides the file
 #     CORNER  an id of spec/corners.tsv
 #     -runs   runs of a Monte Carlo bench (default: mc_runs of spec/conditions.tsv)
 #     -ref    the result of the bench this one reads (its `reads`; default: the one of the same view and corner in
@@ -9,13 +12,19 @@
 #   -> build/runs/VIEW/BENCH/CORNER/ (run folder), build/results/VIEW/BENCH/CORNER.txt
 # As a library (source it): bench::run BENCH VIEW CORNER ?options? also takes -rundir DIR -result FILE.
 #
+# A Verilog bench <bench>.v (of a digital block) is compiled with iverilog together with the kit's functional cell
+# models, the view's Verilog netlist of the block and the block's RTL renamed <block>_rtl, and run with vvp; its
+# $display lines `RESULT key value...` are read as a deck's are. The corner then only names the result: the run is
+# the same at every corner.
 # Decks are plain ngspice decks with @name@ tokens: every name of spec/conditions.tsv, plus vdd and temp (from the
 # corner), seed and runs, and those the bench's `tokens` proc derives from the result it reads. The driver writes
 # beside the deck corner.lib (flow/corners.tcl) and dut.spice (the DUT netlist and one instance, XDUT, wired by pin
 # name: the deck's nets carry the names of the pins on the DUT's .subckt line). Decks print `RESULT key value...`
 # lines and end with `RESULT done 1`. The bench's script BENCH.tcl, namespace BENCH, turns them into figures:
 #   proc post {lines ref}      -> dict of figures (ref: the dict of the result it reads, else empty)
-#   proc tokens {ref tokens}   -> (optional) dict of deck tokens derived from that result
+#   proc tokens {ref tokens}   -> (optional) dict of deck tokens derived from that result (or, with no `reads`,
+#                                 from the DUT: bench::context is set before tokens and post are called, a dict
+#                                 view corner netlist rundir block)
 #   variable extras            figures written besides the `measure` names of its spec rows (the datasheet shows them)
 #   variable reads             the bench whose result of the same view and corner it reads (empty: none), and
 #   variable reads_figures     the figures of that result it needs as numbers
@@ -72,11 +81,31 @@ proc bench::check_wiring {name deck pins cell} {
     if {[llength $open]} { error "bench: $name wires no net for pin(s) $open of $cell" }
 }
 
+# The run folder of a Verilog bench: the bench as <bench>.v, the block's RTL as module <block>_rtl (a bench may
+# run it beside the netlist as its reference) and sim.f, iverilog's command file: the kit's primitives and cell
+# models in their functional form (no timing; flops switch one unit after their clock), the netlist, the RTL, the
+# bench. The kit's models are read where the kit has them.
+proc bench::write_verilog_run {rundir name deck netlist cell} {
+    set models [file join [file dirname [file dirname [corners::kit_dir]]] libs.ref sky130_fd_sc_hd verilog]
+    foreach f {primitives.v sky130_fd_sc_hd.v} {
+        if {![file exists [file join $models $f]]} { error "bench: no kit model $f (nokit)" }
+    }
+    set rtl [file join $::spec::top cells $cell $cell.v]
+    set text [files::read $rtl]
+    if {![regexp "\\mmodule\\s+$cell\\M" $text]} { error "bench: cells/$cell/$cell.v has no module $cell" }
+    files::write [file join $rundir ${cell}_rtl.v] [regsub "\\mmodule(\\s+)$cell\\M" $text "module\\1${cell}_rtl"]
+    file copy -force $deck [file join $rundir $name.v]
+    set f [list "+define+FUNCTIONAL" "+define+UNIT_DELAY=#1" \
+               [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v] [file normalize $netlist] \
+               ${cell}_rtl.v $name.v]
+    files::write [file join $rundir sim.f] "[join $f \n]\n"
+}
+
 proc bench::write_dut {path netlist cell pins} {
     set fh [open $path w]
     puts $fh "* DUT [rel $netlist], wired by pin name"
     puts $fh ".include [file normalize $netlist]"
-    puts $fh "XDUT $pins $cell"
+    puts $fh "XDUT [join $pins] $cell"
     close $fh
 }
 
@@ -249,7 +278,8 @@ proc bench::run {name view corner_id args} {
     }
     set info [cells::bench $name]
     set cell [dict get $info block]
-    set netlist [file join $top [cells::view_netlist $view $cell]]
+    set lang [dict get $info lang]
+    set netlist [file join $top [cells::bench_netlist $view $name]]
     if {[dict get $opt -netlist] ne ""} { set netlist [dict get $opt -netlist] }
     if {![file exists $netlist]} { error "bench: no DUT netlist $netlist for view $view" }
     set corner [spec::corner $corner_id]
@@ -270,6 +300,14 @@ proc bench::run {name view corner_id args} {
 
     file delete -force $rundir
     file mkdir $rundir [file dirname $result]
+    set ref {}
+    if {$lang eq "verilog"} {
+        if {[dict get $info reads] ne ""} { error "bench: $name: a Verilog bench reads no other result" }
+        write_verilog_run $rundir $name [dict get $info deck] $netlist $cell
+        set tool iverilog/vvp
+        set log sim.log
+        set command "iverilog -g2005 -s $name -c sim.f -o sim.vvp > iverilog.log 2> iverilog.err && exec vvp -n sim.vvp > sim.log 2> sim.err"
+    } else {
     set fh [open [file join $rundir .spiceinit] w]
     puts $fh "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $fh
@@ -278,29 +316,32 @@ proc bench::run {name view corner_id args} {
     write_dut [file join $rundir dut.spice] $netlist $cell $pins
     set tokens [dict create vdd [dict get $corner vdd] temp [dict get $corner temp] seed $seed runs $runs]
     foreach c [spec::read_tsv [spec::path conditions.tsv]] { dict set tokens [dict get $c name] [dict get $c value] }
-    set ref {}
     set reads [dict get $info reads]
     if {$reads ne ""} {
         set reffile [dict get $opt -ref]
         if {$reffile eq ""} { set reffile [file join [file dirname [file dirname $result]] $reads $corner_id.txt] }
         set ref [read_ref $reffile $reads [dict get $info reads_figures] $view $corner_id $netlist]
-        if {[info commands ::${name}::tokens] ne ""} {
-            set tokens [dict merge $tokens [::${name}::tokens $ref $tokens]]
-        }
+    }
+    variable context [dict create view $view corner $corner_id netlist $netlist rundir $rundir block $cell]
+    if {[info commands ::${name}::tokens] ne ""} {
+        set tokens [dict merge $tokens [::${name}::tokens $ref $tokens]]
     }
     set deck [fill_template [dict get $info deck] $tokens]
     check_wiring $name $deck $pins $cell
     set fh [open [file join $rundir $name.spice] w]
     puts -nonewline $fh $deck
     close $fh
+    set tool ngspice
+    set log ngspice.log
+    set command "exec ngspice -b $name.spice > ngspice.log 2> ngspice.err"
+    }
 
     set t0 [clock milliseconds]
-    set failed [catch {
-        exec sh -c "cd '$rundir' && exec ngspice -b $name.spice > ngspice.log 2> ngspice.err"
-    } msg]
+    set failed [catch { exec sh -c "cd '$rundir' && $command" } msg]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set lines [raw_lines [files::read [file join $rundir ngspice.log]]]
+    set lines [expr {[file exists [file join $rundir $log]] ? [raw_lines [files::read [file join $rundir $log]]] : {}}]
     set done [expr {[dict exists [raw_dict $lines] done]}]
+    variable context [dict create view $view corner $corner_id netlist $netlist rundir $rundir block $cell]
     set figs [::${name}::post $lines $ref]
 
     set want {}
@@ -317,7 +358,7 @@ proc bench::run {name view corner_id args} {
     lappend lines "sim_s [format %.1f $secs]"
     set why ""
     if {$failed || !$done} {
-        set why "ngspice failed in [rel $rundir] (see ngspice.log and ngspice.err)"
+        set why "$tool failed in [rel $rundir] (see [file rootname $log].log and .err)"
     } elseif {[llength $missing]} {
         set why "$name $view $corner_id: not measured: $missing"
     }

@@ -7,22 +7,30 @@
 #                   needs its schematic as LVS reference, so a generator alone is not a cell but a
 #   library         <name>.tcl without <name>.sch: drawing code generators source. A cell uses the libraries whose
 #                   name its generator, a generator of its subtree or a library it uses holds as a word.
+#   digital block   <name>.v without <name>.sch: RTL (module <name>) that flow/digital.tcl synthesizes to the kit's
+#                   standard cells, places and routes; its layout is made from the routed DEF, its views are netlists
+#                   under build/digital/<name>/ (sch: synthesized, pex: routed), as Verilog and as SPICE
 #   subcells        the cells its schematic places, from the `C {../<sub>/<sub>.sym} ...` lines of <name>.sch
-#   benches         each <bench>.spice (ngspice deck) with <bench>.tcl beside it (its figures: flow/bench.tcl);
-#                   the DUT of a bench is the block whose folder holds it
+#   benches         each <bench>.spice (ngspice deck) or <bench>.v (Verilog bench, of a digital block) with
+#                   <bench>.tcl beside it (its figures: flow/bench.tcl); the DUT is the block whose folder holds it
 #   signoff.tcl     the sign-off declarations the views cannot give (cells::decl below)
 #   pex             a block gets an RC-extracted view when a spec row of one of its benches lists view pex
 # Procs:
 #   cells::names                     every block folder
 #   cells::schematic / layout        schematic / layout cells, every cell after the cells it places
+#   cells::digital                   digital blocks
 #   cells::libraries                 library folders
 #   cells::subcells C / subtree C    the cells C places / and theirs, leaves first
 #   cells::libraries_of C            libraries C's layout is drawn with
 #   cells::benches                   every bench; bench_block B: its block; bench_corners B VIEW: spec corners
-#   cells::bench B                   dict block deck mc extras reads reads_figures (from B.tcl)
+#   cells::bench B                   dict block deck lang mc extras reads reads_figures (from B.tcl; lang: spice
+#                                    or verilog, from the deck's extension)
 #   cells::pex                       blocks with an RC-extracted view
 #   cells::guard_units C / faults    declarations of signoff.tcl (faults: list of {block name})
-#   cells::view_netlist VIEW C       repository-relative netlist of C in a view (sch: xschem, pex: RC-extracted)
+#   cells::view_netlist VIEW C ?L?   repository-relative netlist of C in a view (sch: xschem, pex: RC-extracted;
+#                                    a digital block: synthesized, routed) in language L (spice, or verilog)
+#   cells::bench_netlist VIEW B      the netlist bench B simulates in a view (its block's, in its deck's language)
+#   cells::lvs_reference C           the netlist C's layout is compared with (schematic, or routed netlist)
 #   tclsh flow/cells.tcl make FILE   writes these as make variables into FILE (included by mk/discover.mk)
 source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] files.tcl]
@@ -31,6 +39,8 @@ namespace eval cells {
     variable root [file join $::spec::top cells]
     # view -> folder of its netlists, relative to the repository
     variable views {sch build/netlist pex build/pex}
+    # a digital block's netlists: view -> build/digital/<block>/<block>.<stage>.<spice|v>
+    variable digital_stages {sch syn pex route}
 }
 
 proc cells::path {name args} {
@@ -47,6 +57,8 @@ proc cells::names {} {
 }
 
 proc cells::is_schematic {name} { return [has $name sch] }
+proc cells::is_digital {name} { return [expr {[has $name v] && ![has $name sch]}] }
+proc cells::digital {} { return [lmap n [names] {if {[is_digital $n]} {set n} else continue}] }
 proc cells::is_layout {name} { return [expr {[has $name sch] && [has $name tcl]}] }
 
 proc cells::libraries {} {
@@ -109,19 +121,25 @@ proc cells::libraries_of {name} {
 proc cells::bench_index {} {
     variable bench_index
     if {[info exists bench_index]} { return $bench_index }
+    variable deck_index
     set index {}
+    set deck_index {}
     foreach block [names] {
-        foreach deck [lsort [glob -nocomplain -directory [path $block] *.spice]] {
+        foreach deck [lsort [glob -nocomplain -directory [path $block] *.spice *.v]] {
             set b [file rootname [file tail $deck]]
             if {$b eq $block} continue
             if {![file exists [path $block $b.tcl]]} {
-                error "cells: deck cells/$block/$b.spice has no $b.tcl beside it"
+                error "cells: deck cells/$block/[file tail $deck] has no $b.tcl beside it"
             }
-            if {![is_schematic $block]} {
-                error "cells: bench $b in cells/$block/, which has no schematic to be its DUT"
+            if {![is_schematic $block] && ![is_digital $block]} {
+                error "cells: bench $b in cells/$block/, which has no schematic or RTL to be its DUT"
             }
-            if {[dict exists $index $b]} { error "cells: bench $b in cells/[dict get $index $b]/ and cells/$block/" }
+            if {[file extension $deck] eq ".v" && ![is_digital $block]} {
+                error "cells: Verilog bench $b in cells/$block/, which is not a digital block"
+            }
+            if {[dict exists $index $b]} { error "cells: bench $b twice (cells/[dict get $index $b]/, cells/$block/)" }
             dict set index $b $block
+            dict set deck_index $b $deck
         }
     }
     return [set bench_index $index]
@@ -142,7 +160,11 @@ proc cells::bench {name} {
     set block [bench_block $name]
     uplevel #0 [list source [path $block $name.tcl]]
     if {[info commands ::${name}::post] eq ""} { error "cells: cells/$block/$name.tcl defines no ${name}::post" }
-    set info [dict create block $block deck [path $block $name.spice]]
+    bench_index
+    variable deck_index
+    set deck [dict get $deck_index $name]
+    set lang [dict get {.spice spice .v verilog} [file extension $deck]]
+    set info [dict create block $block deck $deck lang $lang]
     foreach {key default} {mc 0 extras {} reads {} reads_figures {}} {
         dict set info $key [expr {[info exists ::${name}::$key] ? [set ::${name}::$key] : $default}]
     }
@@ -166,6 +188,8 @@ proc cells::pex {} {
     foreach r [spec::rows] {
         set b [dict get $r bench]
         if {"pex" ni [spec::row_views $r] || [catch {bench_block $b} block] || $block in $out} continue
+        # a digital block's pex view is its routed netlist, made by place and route
+        if {[is_digital $block]} continue
         if {![is_layout $block]} {
             error "cells: spec row [dict get $r id] asks view pex of $block, which has no layout"
         }
@@ -174,10 +198,24 @@ proc cells::pex {} {
     return [lsort $out]
 }
 
-proc cells::view_netlist {view cell} {
+proc cells::view_netlist {view cell {lang spice}} {
     variable views
+    variable digital_stages
     if {![dict exists $views $view]} { error "cells: unknown view '$view' ([join [dict keys $views] {, }])" }
+    set ext [dict get {spice spice verilog v} $lang]
+    if {[is_digital $cell]} { return build/digital/$cell/$cell.[dict get $digital_stages $view].$ext }
+    if {$lang ne "spice"} { error "cells: $cell has no $lang netlist" }
     return [dict get $views $view]/$cell.spice
+}
+
+proc cells::bench_netlist {view bench} {
+    set info [bench $bench]
+    return [view_netlist $view [dict get $info block] [dict get $info lang]]
+}
+
+proc cells::lvs_reference {cell} {
+    if {[is_digital $cell]} { return [view_netlist pex $cell] }
+    return [view_netlist sch $cell]
 }
 
 # Sign-off declarations: cells/<block>/signoff.tcl is sourced in namespace ::block::<block>, where these commands
@@ -246,7 +284,8 @@ proc cells::make_text {} {
         lappend guarded $c
     }
     lappend out "BENCH_VIEWS := [dict keys $views]" "CELLS_SCH := [schematic]" "CELLS_LAYOUT := [layout]" \
-        "CELLS_PEX := [pex]" "CELLS_GUARD := $guarded"
+        "CELLS_PEX := [pex]" "CELLS_GUARD := $guarded" "CELLS_DIGITAL := [digital]"
+    foreach c [concat [layout] [digital]] { lappend out "lvs_ref.$c := [lvs_reference $c]" }
     foreach c [schematic] {
         lappend out "subcells.$c := [subcells $c]" "subtree.$c := [subtree $c]"
         if {[is_layout $c]} { lappend out "libs.$c := [libraries_of $c]" }
@@ -256,10 +295,11 @@ proc cells::make_text {} {
     foreach b [benches] {
         set info [bench $b]
         if {[dict get $info mc]} { lappend mc $b }
-        lappend out "block.$b := [dict get $info block]" "reads.$b := [dict get $info reads]"
+        lappend out "block.$b := [dict get $info block]" "reads.$b := [dict get $info reads]" \
+            "deck.$b := [file tail [dict get $info deck]]"
         foreach view [dict keys $views] {
             set corners [bench_corners $b $view]
-            lappend out "corners.$view.$b := $corners"
+            lappend out "corners.$view.$b := $corners" "dut.$view.$b := [bench_netlist $view $b]"
             # make runs a bench after the result it reads, of the same view and corner: that one must be asked for
             foreach r [dict get $info reads] {
                 foreach c $corners {

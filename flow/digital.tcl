@@ -185,9 +185,11 @@ proc digital::spice_text {netlist block source} {
     set pins [cell_pins]
     set rail {}
     dict for {net cellpins} $supplies { foreach p $cellpins { dict set rail $p $net } }
+    # a netlist written with its supply pins has them as ports already: signals first, then the supplies
+    set signals [lmap p [dict get $netlist ports] {if {[dict exists $supplies $p]} continue else {set p}}]
     set lines [list "* $block: $source as SPICE, instances of the kit's cell netlists (written by flow/digital.tcl)" \
                    ".include [libref spice $lib.spice]" \
-                   ".subckt $block [join [dict get $netlist ports]] [join [dict keys $supplies]]"]
+                   ".subckt $block [join $signals] [join [dict keys $supplies]]"]
     foreach i [dict get $netlist insts] {
         lassign $i inst cell conns
         set nets {}
@@ -209,8 +211,10 @@ proc digital::spice_text {netlist block source} {
     return "[join $lines \n]\n"
 }
 
-proc digital::write_spice {netlist_v out block} {
-    files::write $out [spice_text [read_netlist $netlist_v] $block [rel $netlist_v]]
+# SOURCE: the name the SPICE text gives as its source (default: the netlist's path)
+proc digital::write_spice {netlist_v out block {source ""}} {
+    if {$source eq ""} { set source [rel $netlist_v] }
+    files::write $out [spice_text [read_netlist $netlist_v] $block $source]
 }
 
 # The cell check of a netlist: every instance a kit cell, at least one instance. Writes REPORT (VERDICT line first,
@@ -273,7 +277,7 @@ proc digital::synth {block} {
     regexp {Chip area for module[^:]*:\s*([0-9.]+)} [signoff::read_file [file join $work stat.txt]] -> area
     if {$area eq ""} { error "no cell area in the Yosys statistics" }
     files::write [file join $work area.txt] "$area\n"
-    write_spice $out [file join $work $block.syn.spice] $block
+    write_spice $out [file join $work $block.syn.spice] $block [rel [file_of $block syn.v]]
     file rename -force [file join $work $block.syn.spice] [file_of $block syn.spice]
     file rename -force $out [file_of $block syn.v]
     files::write [file_of $block syn.area] "$area\n"
@@ -348,7 +352,8 @@ proc digital::pnr {block} {
         set detail "route_violations=$drc placement=[expr {$placed ? "legal" : "illegal"}]"
     }
     if {!$ok} { return 0 }
-    write_spice [file join $work $block.route.pg.v] [file join $work $block.route.spice] $block
+    write_spice [file join $work $block.route.pg.v] [file join $work $block.route.spice] $block \
+        [rel [file_of $block route.pg.v]]
     foreach f [concat [lrange $outs 0 2] [list $block.route.spice] [lrange $outs 5 end]] {
         file rename -force [file join $work $f] [file join [dir $block] $f]
     }

@@ -65,7 +65,7 @@ proc verdict::want_header {view bench corner} {
     set want [dict create bench $bench view $view corner $corner]
     foreach k {fet rc temp vdd} { dict set want $k [dict get $c $k] }
     dict set want seed [expr {[dict get $info mc] ? [spec::cond mc_seed] : 0}]
-    dict set want netlist [cells::view_netlist $view [dict get $info block]]
+    dict set want netlist [cells::bench_netlist $view $bench]
     dict set want status ok
     return $want
 }

@@ -137,13 +137,13 @@ foreach r $rows {
 group benches $errs
 
 # The block folders keep the conventions discovery relies on (flow/cells.tcl): each is a schematic cell (with its
-# symbol and committed netlist view) or a library; every other .tcl is a bench script or signoff.tcl; benches are
-# named tb_<block>_<analysis>; and make's lists can be written.
+# symbol and committed netlist view), a digital block (its RTL) or a library; every other .tcl is a bench script
+# or signoff.tcl; benches are named tb_<block>_<analysis>; and make's lists can be written.
 set errs {}
 foreach name [cells::names] {
     set dir [cells::path $name]
-    if {![cells::is_schematic $name] && $name ni [cells::libraries]} {
-        lappend errs "cells/$name/: neither $name.sch nor $name.tcl: not a cell nor a library"
+    if {![cells::is_schematic $name] && ![cells::is_digital $name] && $name ni [cells::libraries]} {
+        lappend errs "cells/$name/: neither $name.sch, $name.v nor $name.tcl: not a cell, a digital block nor a library"
         continue
     }
     if {[cells::is_schematic $name]} {
@@ -153,8 +153,9 @@ foreach name [cells::names] {
     }
     foreach f [glob -nocomplain -tails -directory $dir *.tcl] {
         set base [file rootname $f]
-        if {$base ni [list $name signoff] && ![file exists [file join $dir $base.spice]]} {
-            lappend errs "cells/$name/$f: a bench script without its deck $base.spice"
+        if {$base ni [list $name signoff] && ![file exists [file join $dir $base.spice]] &&
+            !([cells::is_digital $name] && [file exists [file join $dir $base.v]])} {
+            lappend errs "cells/$name/$f: a bench script without its deck $base.spice (or, in a digital block, $base.v)"
         }
     }
 }
