@@ -1,5 +1,6 @@
 # Planted faults: every block declares its faults in cells/<block>/signoff.tcl (`fault NAME {dir} BODY`, see
-# flow/cells.tcl). Each is planted in a scratch copy of the built views (build/mag, build/gds, build/netlist) under
+# flow/cells.tcl). Each is planted in a scratch copy of the built views (build/mag, build/gds, build/netlist, and
+# the digital blocks' netlists build/digital/<block>/) under
 # build/faults/<fault>/, never in the sources, and counts as caught when its gate passes on an untouched copy
 # (build/faults/baseline/) and fails on the planted one; a gate that breaks (tool error) catches nothing.
 #   tclsh flow/faults.tcl [FAULT ...]         (make faults ?FAULTS="..."?; no FAULT = every declared fault)
@@ -8,7 +9,7 @@
 # A plant body edits the copy in $dir and returns a dict {cell C gates {G ...}} (optional key match: a regexp the
 # gate's detail must hold). Gates, on cell C of the copy: drc_magic, drc_klayout, lvs, guard (its layout; guard
 # around the units C's signoff.tcl declares) and spec:<row> (the row's bench, view sch, at the row's first corner,
-# on the copy's netlist, judged against the row's limits). A new kind of gate is a proc faults::gate_<G>
+# on the copy's netlist of the bench's language, judged against the row's limits). A new kind of gate is a proc faults::gate_<G>
 # {cell dir ?arg?} returning {PASS|FAIL|ERROR detail}; `G:arg` passes arg.
 set so_flow [file dirname [info script]]
 foreach f {drc_magic drc_klayout lvs bench verdict} {source [file join $so_flow $f.tcl]}
@@ -19,7 +20,7 @@ namespace eval faults {
     variable baseline {}
 }
 
-# A fresh copy of the built views for one fault: $dir/mag, $dir/gds and $dir/netlist.
+# A fresh copy of the built views for one fault: $dir/mag, $dir/gds, $dir/netlist and $dir/digital/<block>/.
 proc faults::copy {name} {
     variable root
     set dir [file join $root $name]
@@ -28,9 +29,16 @@ proc faults::copy {name} {
         file mkdir [file join $dir $kind]
         foreach f [glob -nocomplain -directory [signoff::path build $kind] *.$ext] {file copy $f [file join $dir $kind]}
     }
-    # A subcell named with a path would still be read from build/mag: every cell of the copy comes from the copy.
+    foreach block [cells::digital] {
+        file mkdir [file join $dir digital $block]
+        foreach f [glob -nocomplain -types f -directory [signoff::path build digital $block] *] {
+            file copy $f [file join $dir digital $block]
+        }
+    }
+    # A subcell named with a path would still be read from build/mag: every cell of the copy comes from the copy,
+    # but for the kit's own cells (a path that starts with a variable of the kit, $PDKPATH).
     foreach f [glob -directory [file join $dir mag] *.mag] {
-        set text [regsub -all -line {^(use \S+ +\S+) +\S+$} [signoff::read_file $f] {\1}]
+        set text [regsub -all -line {^(use \S+ +\S+) +[^$\s]\S*$} [signoff::read_file $f] {\1}]
         set fh [open $f w]; puts -nonewline $fh $text; close $fh
     }
     return $dir
@@ -111,7 +119,7 @@ proc faults::gate_drc_klayout {cell dir} {
 }
 
 proc faults::gate_lvs {cell dir} {
-    lassign [lvs::run $cell [file join $dir mag] [signoff::path build netlist $cell.spice] [file join $dir ext] \
+    lassign [lvs::run $cell [file join $dir mag] [signoff::path {*}[file split [cells::lvs_reference $cell]]] [file join $dir ext] \
                  [file join $dir reports lvs_$cell.txt]] ok reason
     list [faults::state $ok [string match error:* $reason]] $reason
 }
@@ -144,7 +152,9 @@ proc faults::gate_spec {cell dir id} {
     }
     set corner [lindex [spec::row_corners $row] 0]
     set result [file join $dir results sch $bench $corner.txt]
-    if {[catch {bench::run $bench sch $corner -netlist [file join $dir netlist $cell.spice] \
+    # the copy holds the view's netlist at its place under build/
+    set netlist [file join $dir [file join {*}[lrange [file split [cells::bench_netlist sch $bench]] 1 end]]]
+    if {[catch {bench::run $bench sch $corner -netlist $netlist \
                     -rundir [file join $dir runs sch $bench $corner] -result $result} msg]} {
         return [list ERROR "bench did not measure: $msg"]
     }

@@ -1,7 +1,9 @@
 # bench.mk: ngspice benches. One result file per (view, bench, corner), so `make -j` runs them in parallel:
-#   build/results/<view>/<bench>/<corner>.txt  <- the DUT netlist of the view (sch: build/netlist/<block>.spice,
-#       pex: build/pex/<block>.spice), the bench's deck and script (cells/<block>/<bench>.spice, .tcl), the driver,
-#       the spec tables, and the result the bench reads (reads.<bench>) of the same view and corner
+#   build/results/<view>/<bench>/<corner>.txt  <- the DUT netlist of the view (dut.<view>.<bench>; sch:
+#       build/netlist/<block>.spice, pex: build/pex/<block>.spice; a digital block's synthesized and routed netlist),
+#       the bench's deck and script (cells/<block>/<bench>.spice or .v, .tcl), the driver, the spec tables, the
+#       result the bench reads (reads.<bench>) of the same view and corner; a digital block's benches also its RTL
+#       and the flow files its scripts read (DIG_BENCH_DEPS)
 # Benches, their blocks and their corners per view come from mk/discover.mk (the spec rows that name a bench):
 # nothing is restated here.
 #   make sim                 every bench of view sch at its corners
@@ -15,16 +17,16 @@ MC_RUNS_STAMP := $(BUILD)/results/.mc_runs
 $(shell mkdir -p $(dir $(MC_RUNS_STAMP)) && { [ -f $(MC_RUNS_STAMP) ] && [ "$$(cat $(MC_RUNS_STAMP))" = "$(RUNS)" ] || echo "$(RUNS)" > $(MC_RUNS_STAMP); })
 BENCH_DEPS := $(addprefix $(TOP)/flow/,bench.tcl corners.tcl spec.tcl cells.tcl files.tcl) \
 	$(wildcard $(TOP)/spec/*.tsv)
-bench_dut   = $(BUILD)/$(if $(filter pex,$1),pex,netlist)/$2.spice
 bench_is_mc = $(filter $1,$(BENCHES_MC))
+bench_digital = $(if $(filter $(block.$1),$(CELLS_DIGITAL)),$(call cell_dir,$(block.$1))/$(block.$1).v $(DIG_BENCH_DEPS))
 # view, bench -> its result files
 bench_results = $(patsubst %,$(BUILD)/results/$1/$2/%.txt,$(corners.$1.$2))
 
 # view, bench -> rule for its result files, and the list of them in BENCH_RESULTS_<view>
 define bench_rule
 BENCH_RESULTS_$1 += $(call bench_results,$1,$2)
-$(BUILD)/results/$1/$2/%.txt: $(call bench_dut,$1,$(block.$2)) \
-		$(addprefix $(call cell_dir,$(block.$2))/$2,.spice .tcl) $(BENCH_DEPS) $(if $(call bench_is_mc,$2),$(MC_RUNS_STAMP)) $(foreach r,$(reads.$2),$(BUILD)/results/$1/$(r)/%.txt)
+$(BUILD)/results/$1/$2/%.txt: $(TOP)/$(dut.$1.$2) $(call bench_digital,$2) \
+		$(call cell_dir,$(block.$2))/$(deck.$2) $(call cell_dir,$(block.$2))/$2.tcl $(BENCH_DEPS) $(if $(call bench_is_mc,$2),$(MC_RUNS_STAMP)) $(foreach r,$(reads.$2),$(BUILD)/results/$1/$(r)/%.txt)
 	cd $(TOP) && tclsh flow/bench.tcl $2 $1 $$* $(if $(call bench_is_mc,$2),$(if $(RUNS),-runs $(RUNS)))
 endef
 $(foreach v,$(BENCH_VIEWS),$(foreach b,$(BENCHES),$(eval $(call bench_rule,$(v),$(b)))))

@@ -1,7 +1,10 @@
 # Sign-off of the layout views: DRC on two decks, LVS, PEX, guard rings, planted faults. The cells come from
 # mk/discover.mk; what cannot be derived from the views (guard units, faults) from cells/<block>/signoff.tcl.
 #   make drc       Magic full DRC of build/mag/X.mag and KLayout sky130A_mr.drc of build/gds/X.gds, every layout cell
-#   make lvs       build/ext/X.spice (Magic) against build/netlist/X.spice (netgen), every layout cell
+#                  and digital block (Magic checks a digital block flat: its well taps are tap cells beside the
+#                  logic cells, which Magic would otherwise judge one by one)
+#   make lvs       build/ext/X.spice (Magic) against build/netlist/X.spice (netgen), every layout cell; a digital
+#                  block against its routed netlist (lvs_ref.X)
 #   make pex       build/pex/X.spice, RC-extracted, pins named as the schematic's, every cell of CELLS_PEX
 #   make guard     a closed tap ring around every instance of each guard unit U of X (build/gds/X.gds), X in
 #                  CELLS_GUARD
@@ -12,7 +15,7 @@
 # rerun. A cell's layout run rewrites its subcells' .mag files too, so no check starts before every layout file is
 # made (order-only SO_ALL).
 
-SO_CELLS   := $(CELLS_LAYOUT)
+SO_CELLS   := $(CELLS_LAYOUT) $(CELLS_DIGITAL)
 SO_FLOW    := $(TOP)/flow
 SO_LIB     := $(SO_FLOW)/signoff_lib.tcl
 SO_REPORTS := $(BUILD)/reports
@@ -45,7 +48,8 @@ guard: $(SO_GUARD_REPORTS)
 
 define so_cell_rules
 $(SO_REPORTS)/drc_magic_$1.txt: $(call SO_LAYOUT,$1) $(SO_FLOW)/drc_magic.tcl $(SO_LIB) | $(SO_ALL)
-	@$$(call so_report,tclsh $(SO_FLOW)/drc_magic.tcl -mag $(BUILD)/mag -report $$@ $1,$$@)
+	@$$(call so_report,tclsh $(SO_FLOW)/drc_magic.tcl -mag $(BUILD)/mag -report $$@ \
+		$(if $(filter $1,$(CELLS_DIGITAL)),-flat 1) $1,$$@)
 
 $(SO_REPORTS)/drc_klayout_$1.txt: $(BUILD)/gds/$1.gds $(SO_FLOW)/drc_klayout.tcl $(SO_LIB) | $(SO_ALL)
 	@$$(call so_report,tclsh $(SO_FLOW)/drc_klayout.tcl -gds $$< -report $$@ $1,$$@)
@@ -53,8 +57,8 @@ $(SO_REPORTS)/drc_klayout_$1.txt: $(BUILD)/gds/$1.gds $(SO_FLOW)/drc_klayout.tcl
 $(BUILD)/ext/$1.spice: $(call SO_LAYOUT,$1) $(SO_FLOW)/lvs.tcl $(SO_LIB) | $(SO_ALL)
 	@tclsh $(SO_FLOW)/lvs.tcl -step extract -mag $(BUILD)/mag -ext $(BUILD)/ext $1
 
-$(SO_REPORTS)/lvs_$1.txt: $(BUILD)/ext/$1.spice $(BUILD)/netlist/$1.spice $(SO_FLOW)/lvs.tcl $(SO_LIB)
-	@$$(call so_report,tclsh $(SO_FLOW)/lvs.tcl -step compare -ext $(BUILD)/ext -ref $(BUILD)/netlist/$1.spice \
+$(SO_REPORTS)/lvs_$1.txt: $(BUILD)/ext/$1.spice $(TOP)/$(lvs_ref.$1) $(SO_FLOW)/lvs.tcl $(SO_LIB)
+	@$$(call so_report,tclsh $(SO_FLOW)/lvs.tcl -step compare -ext $(BUILD)/ext -ref $(TOP)/$(lvs_ref.$1) \
 		-report $$@ $1,$$@)
 endef
 $(foreach c,$(SO_CELLS),$(eval $(call so_cell_rules,$(c))))
@@ -76,5 +80,5 @@ $(foreach c,$(CELLS_GUARD),$(foreach u,$(guard.$(c)),$(eval $(call so_guard_rule
 # Every fault is planted anew in build/faults/ on each run: the target is the check itself. Faults on a netlist
 # are judged by a spec row's bench, so the netlists are inputs too.
 FAULTS ?=
-faults: $(SO_ALL) $(SCH_NETLISTS)
+faults: $(SO_ALL) $(SCH_NETLISTS) $(DIG_NETLISTS)
 	tclsh $(SO_FLOW)/faults.tcl $(FAULTS)
