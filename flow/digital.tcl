@@ -242,6 +242,24 @@ proc digital::check_cells {netlist_v block report} {
     return $ok
 }
 
+# The place and route check: the figures openroad_pnr.tcl wrote (placement_ok 1) and the detailed router's
+# violation report (one `violation type` line per violation). Writes REPORT (VERDICT line first, the figures after
+# it); returns 1 when it passes.
+proc digital::check_pnr {block figures_file drc_file report} {
+    set ok 0
+    set lines {}
+    signoff::checked pnr $block $report {
+        set figures [signoff::read_file $figures_file]
+        set lines [split [string trim $figures] \n]
+        set drc [regexp -all -line {^\s*violation type} [signoff::read_file $drc_file]]
+        set placed [regexp -line {^placement_ok 1$} $figures]
+        lappend lines "route_violations $drc"
+        set ok [expr {$drc == 0 && $placed}]
+        set detail "route_violations=$drc placement=[expr {$placed ? "legal" : "illegal"}]"
+    }
+    return $ok
+}
+
 # --- steps ----------------------------------------------------------------------------------------------------
 
 proc digital::synth {block} {
@@ -340,17 +358,8 @@ proc digital::pnr {block} {
     foreach f $outs {
         if {![file exists [file join $work $f]]} { error "openroad wrote no $f (see [rel $work]/pnr.log)" }
     }
-    set report [signoff::path build reports pnr_$block.txt]
-    set ok 0
-    signoff::checked pnr $block $report {
-        set figures [signoff::read_file [file join $work pnr_report.txt]]
-        set lines [split [string trim $figures] \n]
-        set drc [regexp -all -line {^\s*violation type} [signoff::read_file [file join $work route_drc.rpt]]]
-        set placed [regexp -line {^placement_ok 1$} $figures]
-        lappend lines "route_violations $drc"
-        set ok [expr {$drc == 0 && $placed}]
-        set detail "route_violations=$drc placement=[expr {$placed ? "legal" : "illegal"}]"
-    }
+    set ok [check_pnr $block [file join $work pnr_report.txt] [file join $work route_drc.rpt] \
+                [signoff::path build reports pnr_$block.txt]]
     if {!$ok} { return 0 }
     write_spice [file join $work $block.route.pg.v] [file join $work $block.route.spice] $block \
         [rel [file_of $block route.pg.v]]

@@ -18,12 +18,15 @@ set steps {
     harness           V  {tclsh tests/test_harness.tcl}
     netlist-check     V  {make netlist-check}
     gates_netlist     V  {tclsh tests/test_gates_netlist.tcl}
+    synth             V  {make synth}
+    pnr               V  {make pnr}
     layout            -  {make layout}
     drc               V  {make drc}
     lvs               V  {make lvs}
     guard             V  {make guard}
     pex               V  {make pex}
     gates_signoff     V  {tclsh tests/test_gates_signoff.tcl}
+    gates_digital     V  {tclsh tests/test_gates_digital.tcl}
     gates_release     V  {tclsh tests/test_gates_release.tcl}
     hand              V  {make hand-check}
     sim               -  {make sim}

@@ -3,9 +3,12 @@
 # trust the driver. This test reads the run folder behind every result instead: the kit pieces the corner library
 # includes (FET corner, res_high_po corner, cap_mim corner), the temperature ngspice reports it simulated at, the
 # supply the deck applies, the netlist of the view, mismatch on only in Monte Carlo, and the fixed seed; and
-# compares each with spec/corners.tsv and spec/conditions.tsv.
+# compares each with spec/corners.tsv and spec/conditions.tsv. A Verilog bench (of a digital block) has no corner to
+# check: its command file sim.f must name the kit's cell models in their functional form, the view's netlist and
+# the block's RTL, and the simulation must have ended.
 #   tclsh tests/test_run_inputs.tcl            (after make sim postsim mc)
-# One VERDICT line per group of checks (tests/lib.tcl); exits 1 on any miss. The cases in tests/cases/run_inputs_* prove it bites.
+# One VERDICT line per group of checks (tests/lib.tcl); exits 1 on any miss. The cases in tests/cases/run_inputs_* prove it bites,
+# and for the Verilog runs a copy of a real one (build/test/run_inputs/), once as it is and once planted wrong.
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top flow cells.tcl]
 
@@ -21,8 +24,34 @@ proc rc_names {letter} {
     error "rc letter '$letter'"
 }
 
+# The errors of the run folder of a Verilog bench made for (view, bench).
+proc verilog_run_errors {rundir view bench} {
+    set errs {}
+    foreach f [list sim.f $bench.v sim.log] {
+        if {![file exists [file join $rundir $f]]} { return [list "$f missing in $rundir"] }
+    }
+    set block [cells::bench_block $bench]
+    set lines [split [string trim [slurp [file join $rundir sim.f]]] \n]
+    if {"+define+FUNCTIONAL" ni $lines} { lappend errs "sim.f does not select the functional cell models" }
+    set kit [expr {[info exists ::env(PDK_ROOT)] ? [file join $::env(PDK_ROOT) sky130A] : ""}]
+    foreach m {primitives.v sky130_fd_sc_hd.v} {
+        set want [file join $kit libs.ref sky130_fd_sc_hd verilog $m]
+        if {$kit eq "" || $want ni $lines} { lappend errs "sim.f lacks the kit's $m (\$PDK_ROOT/sky130A/...)" }
+    }
+    set want_dut [cells::bench_netlist $view $bench]
+    if {![llength [lsearch -all -glob $lines "*/$want_dut"]]} { lappend errs "view $view did not compile $want_dut" }
+    set other [cells::bench_netlist [expr {$view eq "sch" ? "pex" : "sch"}] $bench]
+    if {[llength [lsearch -all -glob $lines "*/$other"]]} { lappend errs "view $view compiled $other too" }
+    if {"${block}_rtl.v" ni $lines || ![file exists [file join $rundir ${block}_rtl.v]]} {
+        lappend errs "no ${block}_rtl.v (the RTL beside the netlist)"
+    }
+    if {![regexp -line {^RESULT done 1$} [slurp [file join $rundir sim.log]]]} { lappend errs "the simulation did not end" }
+    return $errs
+}
+
 # The errors of one run folder made for (view, bench, corner id).
 proc run_errors {rundir view bench cid} {
+    if {[dict get [cells::bench $bench] lang] eq "verilog"} { return [verilog_run_errors $rundir $view $bench] }
     set errs {}
     set c [spec::corner $cid]
     foreach f [list corner.lib $bench.spice dut.spice ngspice.log] {
@@ -65,7 +94,7 @@ proc run_errors {rundir view bench cid} {
             break
         }
     }
-    set want_dut [cells::view_netlist $view [cells::bench_block $bench]]
+    set want_dut [cells::bench_netlist $view $bench]
     if {![regexp -line {^\.include\s+(\S+)} [slurp [file join $rundir dut.spice]] -> dut] ||
         ![string match *$want_dut $dut]} {
         lappend errs "view $view simulated [expr {[info exists dut] ? $dut : {no netlist}}], not $want_dut"
@@ -101,5 +130,34 @@ lassign [tree_errors [file join $cases run_inputs_wrong results] [file join $cas
 group case_wrong [expr {$n == 1 && [llength $errs] >= 4 ? {} : [list "planted errors not all found: $errs"]}]
 lassign [tree_errors [file join $cases run_inputs_good results] [file join $cases run_inputs_good runs]] n errs
 group case_good [expr {$n == 1 ? $errs : [list "case missing"]}]
+
+# The Verilog checks must bite: a copy of a real run of each Verilog bench passes; the same copy with the
+# functional models dropped, the other view's netlist compiled and the simulation cut short fails on each.
+set work [file join $top build test run_inputs]
+file delete -force $work
+set vbenches [lmap b [cells::benches] {if {[dict get [cells::bench $b] lang] eq "verilog"} {set b} else continue}]
+set errs {}
+foreach b $vbenches {
+    set src [lindex [glob -nocomplain -directory [file join $top build runs sch $b] *] 0]
+    if {$src eq ""} { lappend errs "$b: no sch run under build/runs to copy"; continue }
+    foreach case {good wrong} {
+        set dir [file join $work $case $b]
+        file mkdir [file dirname $dir]
+        file copy $src $dir
+    }
+    set good [verilog_run_errors [file join $work good $b] sch $b]
+    if {[llength $good]} { lappend errs "$b: the untouched copy flagged: [join $good {; }]" }
+    set dir [file join $work wrong $b]
+    set f [slurp [file join $dir sim.f]]
+    set f [string map [list +define+FUNCTIONAL\n "" [cells::bench_netlist sch $b] [cells::bench_netlist pex $b]] $f]
+    set fh [open [file join $dir sim.f] w]; puts -nonewline $fh $f; close $fh
+    set log [regsub -line {^RESULT done 1$} [slurp [file join $dir sim.log]] ""]
+    set fh [open [file join $dir sim.log] w]; puts -nonewline $fh $log; close $fh
+    set wrong [verilog_run_errors $dir sch $b]
+    foreach want {functional "did not compile" "did not end"} {
+        if {![string match *$want* [join $wrong]]} { lappend errs "$b: planted '$want' not found ([join $wrong {; }])" }
+    }
+}
+group verilog_cases [expr {[llength $vbenches] ? $errs : [list "no Verilog bench"]}]
 
 exit [expr {$misses > 0}]
