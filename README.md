@@ -21,15 +21,16 @@ make test     # every gate in order (tests/run.tcl), the unmet list, and the clo
 ```
 
 Both need the sky130A kit at `$PDK_ROOT` (`$PDK_ROOT/sky130A/libs.tech`); without it `make test` prints
-`nokit: no sky130A kit at $PDK_ROOT` and counts a failure. Magic, netgen, ngspice, xschem, KLayout and Yosys come with
-the machine (Magic and the kit are in no package registry); `.ci/run` installs only what is missing.
+`nokit: no sky130A kit at $PDK_ROOT` and counts a failure. Magic, OpenROAD, netgen, ngspice, xschem, KLayout, Yosys
+and Icarus Verilog come with the machine (Magic, OpenROAD and the kit are in no package registry); `.ci/run`
+installs only what is missing.
 
 Other targets: `make verdicts` (`VIEWS=sch` judges the schematic view only), `make unmet`, `make datasheet`,
 `make release TAG=...` (refused while the unmet list holds a row), `make test STEPS="drc lvs"` (some steps only),
 `make kit`, `make clean`, `make hand` (rewrites docs/hand-analysis.md), `make hand-check` (the note against a fresh
 run, and every hand figure against its spec limit), `make model` (the behavioural loop model alone), `make plots`.
-Signoff and bench targets: `make netlist netlist-check netlist-update layout drc lvs guard
-pex sim postsim mc faults` (`make faults FAULTS=tap_ratio`: some faults only).
+Signoff and bench targets: `make netlist netlist-check netlist-update synth pnr layout drc lvs guard
+pex sim postsim mc faults` (`make faults FAULTS=tap_ratio`: some faults only; `synth pnr`: the digital blocks).
 
 ## Where to look
 
@@ -91,6 +92,11 @@ Add `cells/<block>/` and its spec rows (and record the rows in `spec/limits.tsv`
   are made after theirs;
 - a **layout cell** from a generator `<block>.tcl` beside the schematic (the LVS reference): DRC, LVS; a generator
   without a schematic is a **library** that other generators source (a cell uses the libraries its generators name);
+- a **digital block** from its RTL `<block>.v` (module `<block>`, no schematic): Yosys synthesis to the kit's
+  sky130_fd_sc_hd cells, OpenROAD place and route, the layout by Magic from the DEF over the kit's cell layouts,
+  then DRC and LVS (against the routed netlist) like any layout cell; its views are the synthesized (sch) and
+  routed (pex) netlists, and its benches may be Verilog (`tb_<block>_<analysis>.v`, iverilog on the kit's
+  functional cell models, `docs/architecture.md`);
 - **benches** from every `<bench>.spice` with `<bench>.tcl` beside it, named `tb_<block>_<analysis>`; the DUT is the
   block, wired by the pin names of its `.subckt` line. A bench runs at the corners and views of the spec rows that
   name it (column bench); a row listing view `pex` gives the block an RC-extracted view;

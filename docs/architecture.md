@@ -91,6 +91,53 @@ the full VGA at **N = 8 taps** (7 sections) with a cascaded conveyor: stage k's 
 stage k-1 passes upward, each pfet pair in its own n-well, the conveyor shared by the four halves through the bn
 diodes. The full VGA issue builds that form.
 
+## Digital blocks: the trim register
+
+A block folder with its RTL `cells/<block>/<block>.v` (module `<block>`) and no schematic is a **digital block**
+(`flow/cells.tcl`, `cells::digital`). `flow/digital.tcl` makes its views from the RTL, each step from the one
+before (`mk/digital.mk`); nothing of the kit is copied, every kit file is read under `$PDK_ROOT/sky130A`:
+
+| step | tool | made from | writes |
+|---|---|---|---|
+| synthesis | Yosys: `synth -flatten`, `dfflibmap` and `abc` on the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`, constants from the tie cell, port-to-port nets buffered | `cells/<b>/<b>.v` | `build/digital/<b>/<b>.syn.v`, `<b>.syn.spice`; `build/reports/synth_<b>.txt` (VERDICT synth: every instance a kit cell) |
+| place and route | OpenROAD (`flow/openroad_pnr.tcl`): square core at 40 % utilisation, tap cells every 14 um, met1 rails and met4 straps (the supply pins `vdd`, `vss`), pins on met2/met3 at the edge, fillers (decaps first), routing on met1..met3, OpenRCX per RC corner | `<b>.syn.v` | `<b>.def`, `<b>.route.v` (no supply pins), `<b>.route.pg.v` (with them), `<b>.route.spice`, `<b>.min.spef`, `<b>.nom.spef`, `<b>.max.spef`; `build/reports/pnr_<b>.txt` (VERDICT pnr: placement legal, no routing violation; die, core and cell figures) |
+| layout | Magic: the tech LEF's vias, the DEF, the kit's own cell layouts (`libs.ref/sky130_fd_sc_hd/mag`, whose GDS is copied as it stands) | `<b>.def` | `build/mag/<b>.mag`, `build/gds/<b>.gds` |
+
+Then the block is signed off like every layout cell: DRC on both decks (Magic checks it **flat**: the library is
+tapless, its well taps are the tap cells beside the logic cells, and Magic judges a subcell on its own, where
+every logic cell fails nwell.4, LU.2 and LU.3), LVS of the Magic extraction against `<b>.route.spice` (the routed
+netlist as instances of the kit's cell netlists, `$PDK_ROOT/.../spice/sky130_fd_sc_hd.spice`; netgen compares each
+kit cell down to its transistors).
+
+Its **views** for the benches are netlists: `sch` the synthesized netlist, `pex` the routed one (with its taps and
+decaps), each in Verilog (`.syn.v`, `.route.v`) for the Verilog benches and in SPICE (`.syn.spice`,
+`.route.spice`) for ngspice. A Verilog bench `tb_<b>_<analysis>.v` (with its `.tcl`) is run by `flow/bench.tcl`
+with iverilog: the kit's functional cell models (`libs.ref/sky130_fd_sc_hd/verilog`, `FUNCTIONAL`, flops one time
+unit after their clock), the view's netlist, and the block's RTL renamed `<b>_rtl` as a reference model; its
+`$display` lines `RESULT ...` are read as a deck's. It is functional: every corner gives the same figures and the
+result's corner only names it; the timing of the corners is the business of the timing rows.
+
+**Paths for the timing work** (static timing, clock-to-Q): the synthesized netlist
+`build/digital/<b>/<b>.syn.v`, the routed netlist `build/digital/<b>/<b>.route.v` (no supply pins, module `<b>`,
+buses `trim[3:0]`, `msel[1:0]`), the routed DEF `build/digital/<b>/<b>.def`, and a SPEF per RC corner
+`build/digital/<b>/<b>.<rc>.spef`, rc = min nom max (OpenROAD `extract_parasitics` with
+`$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.<rc>.calibre`). `make pnr` makes them all.
+
+### trim: `clk rst_n sdi ld sdo trim[3:0] msel[1:0]`, supplies `vdd vss`
+
+A 6-bit shift chain takes `sdi` on every rising `clk`, MSB first (`{trim, msel}`), `sdo` is its last stage; with
+`ld` high at a rising `clk` the output register takes the chain (the chain shifts on that edge too). Only the
+output register drives the Vref DAC (`trim`) and the analog mux (`msel`), so they hold still while a code is
+shifted in. `rst_n` (asynchronous, low) clears the chain and sets the outputs to trim 8 (the mid code), msel 0.
+Synthesized: 11 `dfrtp_1`, one `dfstp_1` (trim[3], reset to 1), 6 `mux2_1`.
+
+Benches: `tb_trim_load.v` (reset, then 16 loads covering the 16 trim codes and each msel value 4 times, read back
+on the outputs; the codes read back again on `sdo`; the RTL run beside it) for trim_readback, trim_reset,
+trim_sdo_xcheck, trim_rtl_xcheck; `tb_trim_leak.spice` (ngspice, the register at rest after reset, and the same
+cells each alone in the state the kit Liberty's logic gives them; the kit Liberty's own leakage figure beside it)
+for trim_idd_off, trim_leak_xcheck, trim_leak_lib_xcheck. Fault `clk_tied` (`cells/trim/signoff.tcl`): the clock of
+the flop driving trim[3] tied low in the synthesized netlist; trim_readback catches it.
+
 ## Files and ownership
 
 | what | where |
@@ -107,7 +154,8 @@ diodes. The full VGA issue builds that form.
 | sign-off drivers | `flow/` (magic DRC, KLayout DRC, LVS, PEX, guard check) |
 | make fragments | `mk/<area>.mk`, included by the top `Makefile` (`mk/discover.mk` first) |
 | reports | `docs/datasheet.md` (intro `docs/datasheet_intro.md`), `docs/xcheck.md` (rows of kind xcheck) |
-| built things | `build/` (never committed): `build/make` (discovered lists), `build/mag`, `build/gds`, `build/netlist`, `build/ext`, `build/pex`, `build/runs/<view>/<bench>/<corner>/`, `build/results/<view>/<bench>/<corner>.txt`, `build/reports`, `build/faults` |
+| digital blocks | `cells/<block>/<block>.v` (RTL), Verilog benches `tb_<block>_<analysis>.v` with `.tcl`; views by `flow/digital.tcl` (+ `flow/openroad_pnr.tcl`, `flow/liberty.tcl`) under `build/digital/<block>/`, `make synth pnr` (`mk/digital.mk`) |
+| built things | `build/` (never committed): `build/make` (discovered lists), `build/mag`, `build/gds`, `build/netlist`, `build/digital`, `build/ext`, `build/pex`, `build/runs/<view>/<bench>/<corner>/`, `build/results/<view>/<bench>/<corner>.txt`, `build/reports`, `build/faults` |
 | tests | `tests/run.tcl`, inputs written by us in `tests/cases/`, taken from elsewhere in `tests/fixtures/` |
 
 ## Result files
@@ -125,7 +173,8 @@ temp 27
 vdd 1.80
 seed 0               (mc_seed of spec/conditions.tsv for a Monte Carlo bench, else 0)
 runs 30              (Monte Carlo benches only)
-netlist build/netlist/lvga_n2.spice    (sch: build/netlist/<block>.spice, pex: build/pex/<block>.spice)
+netlist build/netlist/lvga_n2.spice    (sch: build/netlist/<block>.spice, pex: build/pex/<block>.spice; a digital
+                                        block: build/digital/<block>/<block>.syn|route.spice|v, cells::bench_netlist)
 status ok
 ```
 then the measured figures under the `measure` names of `spec/spec.tsv` (plain SI-scaled numbers in the row's unit,

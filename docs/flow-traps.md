@@ -62,3 +62,34 @@ the drivers in `flow/` already guard against them.
   read `LT pt 0.53 ...` where the deck had echoed `RESULT pt 0.53 ...`, after a stderr "Note: ... gmin stepping"
   line, and the bench rightly failed its count of points. The RESULT and "TEMP =" lines are on stdout, the notes on
   stderr: every driver now writes them to ngspice.log and ngspice.err apart.
+
+## Found while adding the digital block (trim)
+Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the drivers guard against each.
+- Yosys without `read_liberty -lib` of the kit first knows no pin directions of the mapped cells: `check -assert`
+  then reports every flop output as undriven.
+- `splitnets -ports` turns the buses into escaped one-bit ports (`\trim[0] `): a bench can no longer connect
+  `.trim(x)`. Plain `splitnets` keeps the ports as buses.
+- OpenROAD 26Q2 refuses `detailed_route -bottom_routing_layer` (deprecated): the layers come from
+  `set_routing_layers`. `filler_placement` after `global_connect`: the fillers' supply pins join no net (and the
+  netlist written with `-include_pwr_gnd` leaves them open) unless `global_connect` runs again.
+- Magic `def read` without the tech LEF read first knows none of the DEF's vias (`L1M1_PR_MR`, ...): every via of
+  the routing is dropped with an error line, and Magic still exits 0. With `addpath` of the kit's
+  `libs.ref/sky130_fd_sc_hd/mag` the components are the kit's full cell layouts; their .mag views point at the kit
+  GDS, which `gds write` copies as it stands. The use lines carry `$PDKPATH/...`, no host path.
+- The sky130_fd_sc_hd cells are tapless. Magic's `drc listall count total` judges each subcell on its own: every
+  logic cell then counts nwell.4, LU.2 and LU.3 errors (75 for the trim register) that `drc listall why` on the top
+  cell does not even list ("No errors found"). Flattened, with the tap cells every 14 um, the count is 0; without
+  the tap cells (fill cells in their place) it is 441, all LU.2, LU.3 and nwell.4. KLayout's deck gives 0 on the
+  hierarchical GDS.
+- netgen reads `.include` in a reference netlist: the kit's cell netlist is included, not copied, and netgen
+  compares every kit cell down to its transistors; its setup ignores the fill, tap and decap cells.
+- A Tcl list of pin names holding `trim[3]` is written as `{trim[3]}` when the list is put into text: ngspice then
+  wires a node named with braces (the bench driver joins the list).
+- ngspice echo of an indexed vector (`$&v[3]`) or of a vector whose name holds brackets fails: `let` a plain
+  vector first.
+- A flop's state at rest is not an operating point ngspice can find by itself (a latch has two): a dc sweep of the
+  reset input from asserted to released keeps the state, each point starting from the one before.
+- The kit's Liberty `sky130_fd_sc_hd__tt_025C_1v80.lib` gives far less leakage than the kit's own transistor
+  models at tt: an off nfet of inv_1 (W 0.65 um) 0.11 pA in the Liberty against 1.3 pA in ngspice, the off hvt pfet
+  5.8 pA against 3.3 pA; the trim register's logic 0.11 nA (Liberty, in its state) against 0.46 nA (ngspice).
+
