@@ -5,7 +5,7 @@ Closed-loop RSSI power detector tile (SKY130) after reference 000. This release 
 
 Written by `make datasheet` (flow/datasheet.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand. The method cross-checks (spec rows of kind xcheck) are gates too; their report is docs/xcheck.md.
 
-Unmet figures: 70 (the list with reasons: `make unmet`).
+Unmet figures: 67 (the list with reasons: `make unmet`).
 
 ## Figures
 
@@ -79,11 +79,11 @@ Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: x
 | loop_precharge | derived | abs(Vc - Vmid) at the end of the pre-charge | mV | <= 10 | <= 10 | - | - | - | - | unmet (no bench yet) |
 | loop_idd | derived | supply current, enabled | uA | <= 20 | <= 20 | - | - | - | - | unmet (no bench yet) |
 | loop_idd_off | derived | supply current, disabled | nA | <= 50 | <= 50 | - | - | - | - | unmet (no bench yet) |
-| trim_readback | derived | trim codes read back wrong on the DAC inputs (16 codes, gate level) | count | <= 0 | <= 0 | - | - | - | - | unmet (no bench yet) |
-| trim_reset | derived | trim code after reset | code | 8 .. 8 | 8 .. 8 | - | - | - | - | unmet (no bench yet) |
+| trim_readback | derived | trim codes (16) and msel values (4) not read back right on the DAC and mux inputs after a serial load; gate-level functional simulation (sch: synthesized netlist, pex: routed netlist; the same at every corner, timing is trim_setup_slack and trim_hold_slack) | count | <= 0 | <= 0 | - | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (6 of 6) |
+| trim_reset | derived | code after reset as 16 msel + trim (8: trim 8 with msel 0); gate-level functional simulation (sch: synthesized netlist, pex: routed netlist; the same at every corner) | code | 8 .. 8 | 8 .. 8 | - | 8 / 8 / 8 | 8 / 8 / 8 | 0 code | pass (6 of 6) |
 | trim_setup_slack | derived | setup slack of the trim register at the clock of spec/conditions.tsv | ns | >= 0 | >= 0 | - | - | - | - | unmet (no bench yet) |
 | trim_hold_slack | derived | hold slack of the trim register | ns | >= 0 | >= 0 | - | - | - | - | unmet (no bench yet) |
-| trim_idd_off | derived | leakage of the trim register | nA | <= 50 | <= 50 | - | - | - | - | unmet (no bench yet) |
+| trim_idd_off | derived | leakage of the trim register from vdd at rest after reset, ngspice on the kit cells' transistors (sch: synthesized netlist, pex: routed netlist with its taps and decaps) | nA | <= 50 | <= 50 | - | 0.4573 / 0.4573 / 0.4573 | 0.4577 / 0.4577 / 0.4577 | 49.5 nA | pass (2 of 2) |
 | mux_ron | derived | on-resistance of a mux switch, 0 .. 1 V | kOhm | <= 5 | <= 5 | - | - | - | - | unmet (no bench yet) |
 | mux_offset | derived | offset of the pad buffer | mV | <= 5 | <= 5 | - | - | - | - | unmet (no bench yet) |
 | mux_settle | derived | pad buffer settling to 1 mV into 20 pF | us | <= 10 | <= 10 | - | - | - | - | unmet (no bench yet) |
@@ -107,6 +107,9 @@ Each row with a bench at each spec corner, schematic / extracted, in the row's u
 | lvga_bw | MHz | 8.875 / 6.874 | 9.236 / 7.132 | 9.413 / 7.337 | 10.04 / 7.96 | 7.99 / 6.074 |
 | lvga_vos | mV | 2.8 / - | - / - | - / - | - / - | - / - |
 | lvga_step_sigma | dB | 0.05323 / - | - / - | - / - | - / - | - / - |
+| trim_readback | count | 0 / 0 | 0 / 0 | 0 / 0 | - / - | - / - |
+| trim_reset | code | 8 / 8 | 8 / 8 | 8 / 8 | - / - | - / - |
+| trim_idd_off | nA | 0.4573 / 0.4577 | - / - | - / - | - / - | - / - |
 
 ## Plots
 

@@ -16,3 +16,7 @@ Values over the row's corners as min / max, in the row's unit; n/a: the row is n
 | lvga_mono_xcheck | falling steps of the dc-op curve minus those of the AC curve (same post-processing) | count | 0 .. 0 | tb_lvga_n2_sweep | 0 / 0 | 0 / 0 | pass (10 of 10) |
 | lvga_step_mc_xcheck | Monte Carlo gain step from dc op points (vin at vcm +-0.1 mV) minus the AC step, largest \|difference\| over samples | dB | <= 0.02 | tb_lvga_n2_mc | 0.0004 / 0.0004 | n/a | pass (1 of 1) |
 | lvga_step_sigma_xcheck | Monte Carlo sigma of the dc-op step minus the reported step sigma | dB | -0.002 .. 0.002 | tb_lvga_n2_mc | -3.2e-06 / -3.2e-06 | n/a | pass (1 of 1) |
+| trim_sdo_xcheck | loads of tb_trim_load whose code read back bit by bit on sdo differs from the outputs held meanwhile, plus loads missing from the 16 (a second reading of trim_readback) | count | 0 .. 0 | tb_trim_load | 0 / 0 | 0 / 0 | pass (6 of 6) |
+| trim_rtl_xcheck | clock periods of tb_trim_load at which the gate-level trim, msel or sdo differ from the RTL simulated beside it | count | 0 .. 0 | tb_trim_load | 0 / 0 | 0 / 0 | pass (6 of 6) |
+| trim_leak_xcheck | leakage of tb_trim_leak over the same cells each simulated alone in the state the kit Liberty's logic gives them after reset (the whole over the sum of its parts) | ratio | 0.95 .. 1.05 | tb_trim_leak | 1 / 1 | 1.001 / 1.001 | pass (2 of 2) |
+| trim_leak_lib_xcheck | leakage of tb_trim_leak over the kit Liberty leakage (tt_025C_1v80) of the same instances in that state: the Liberty sits 2 to 4 times below the kit's transistor models, so this bounds gross errors only; trim_leak_xcheck is the tight one | ratio | 0.2 .. 5 | tb_trim_leak | 4.145 / 4.145 | 2.187 / 2.187 | pass (2 of 2) |
