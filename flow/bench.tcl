@@ -10,7 +10,8 @@
 # As a library (source it): bench::run BENCH VIEW CORNER ?options? also takes -rundir DIR -result FILE.
 #
 # Decks are plain ngspice decks with @name@ tokens: every name of spec/conditions.tsv, plus vdd and temp (from the
-# corner), seed and runs, and those the bench's `tokens` proc derives from the result it reads. The driver writes
+# corner, or from the bench's conditions proc), seed and runs, every further key of those conditions, and those the
+# bench's `tokens` proc derives (from the result it reads, where it reads one). The driver writes
 # beside the deck corner.lib (flow/corners.tcl) and dut.spice (the DUT netlist and one instance, XDUT, wired by pin
 # name: the deck's nets carry the names of the pins on the DUT's .subckt line). Decks print `RESULT key value...`
 # lines and end with `RESULT done 1`. The bench's script BENCH.tcl, namespace BENCH, turns them into figures:
@@ -20,6 +21,10 @@
 #   variable reads             the bench whose result of the same view and corner it reads (empty: none), and
 #   variable reads_figures     the figures of that result it needs as numbers
 #   variable mc                1 for a Monte Carlo bench: mismatch on, seed mc_seed, `runs` samples
+#   variable kit_cell          a kit standard cell as the DUT in place of the block (its .subckt from the kit's
+#                              spice library, which dut.spice includes; the header names that library by $PDK_ROOT)
+#   proc conditions {view corner}  -> (optional) dict temp vdd ... the bench runs at instead of the spec corner's
+#                              (a Liberty's conditions: flow/timing.tcl); the header carries them, every key
 # Figures are numbers, except `curve_<y>_vs_<x>` (x:y,... pairs, curve_text) and `samples_<name>` (one value per
 # sample, comma-separated, samples_text), which plotting scripts read.
 # The result starts with a header saying what was run: bench view corner fet rc temp vdd seed, runs (Monte Carlo),
@@ -46,6 +51,8 @@ proc bench::rel {path} {
 proc bench::dut_pins {netlist cell} {
     set text [regsub -all {\n\+} [files::read $netlist] " "]
     foreach line [split $text \n] {
+        # words, not a Tcl list: a kit library's comments hold quotes that are no list syntax
+        set line [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $cell} {
             set out {}
             foreach p [lrange $line 2 end] {
@@ -248,11 +255,20 @@ proc bench::run {name view corner_id args} {
         dict set opt $k $v
     }
     set info [cells::bench $name]
+    if {[dict get $info kind] ne "spice"} { error "bench: $name is not an ngspice bench" }
     set cell [dict get $info block]
     set netlist [file join $top [cells::view_netlist $view $cell]]
-    if {[dict get $opt -netlist] ne ""} { set netlist [dict get $opt -netlist] }
+    set netlist_text ""
+    if {[dict get $info kit_cell] ne ""} {
+        set cell [dict get $info kit_cell]
+        set netlist [timing::kit_spice $cell]
+        set netlist_text [timing::kit_spice_text $cell]
+    }
+    if {[dict get $opt -netlist] ne ""} { set netlist [dict get $opt -netlist]; set netlist_text "" }
+    if {$netlist_text eq ""} { set netlist_text [rel $netlist] }
     if {![file exists $netlist]} { error "bench: no DUT netlist $netlist for view $view" }
     set corner [spec::corner $corner_id]
+    set cond [cells::conditions $name $view $corner_id]
     set rundir [dict get $opt -rundir]
     if {$rundir eq ""} { set rundir [file join $top build runs $view $name $corner_id] }
     set result [dict get $opt -result]
@@ -276,7 +292,7 @@ proc bench::run {name view corner_id args} {
     corners::write_lib [file join $rundir corner.lib] $corner $mc
     set pins [dut_pins $netlist $cell]
     write_dut [file join $rundir dut.spice] $netlist $cell $pins
-    set tokens [dict create vdd [dict get $corner vdd] temp [dict get $corner temp] seed $seed runs $runs]
+    set tokens [dict merge $cond [dict create seed $seed runs $runs]]
     foreach c [spec::read_tsv [spec::path conditions.tsv]] { dict set tokens [dict get $c name] [dict get $c value] }
     set ref {}
     set reads [dict get $info reads]
@@ -284,9 +300,9 @@ proc bench::run {name view corner_id args} {
         set reffile [dict get $opt -ref]
         if {$reffile eq ""} { set reffile [file join [file dirname [file dirname $result]] $reads $corner_id.txt] }
         set ref [read_ref $reffile $reads [dict get $info reads_figures] $view $corner_id $netlist]
-        if {[info commands ::${name}::tokens] ne ""} {
-            set tokens [dict merge $tokens [::${name}::tokens $ref $tokens]]
-        }
+    }
+    if {[info commands ::${name}::tokens] ne ""} {
+        set tokens [dict merge $tokens [::${name}::tokens $ref $tokens]]
     }
     set deck [fill_template [dict get $info deck] $tokens]
     check_wiring $name $deck $pins $cell
@@ -321,10 +337,11 @@ proc bench::run {name view corner_id args} {
     } elseif {[llength $missing]} {
         set why "$name $view $corner_id: not measured: $missing"
     }
-    set header [list bench $name view $view corner $corner_id fet [dict get $corner fet] rc [dict get $corner rc] \
-                    temp [dict get $corner temp] vdd [dict get $corner vdd] seed $seed]
+    set header [list bench $name view $view corner $corner_id]
+    dict for {k v} $cond { lappend header $k $v }
+    lappend header seed $seed
     if {$mc} { lappend header runs $runs }
-    lappend header netlist [rel $netlist] status [expr {$why eq "" ? "ok" : "failed"}]
+    lappend header netlist $netlist_text status [expr {$why eq "" ? "ok" : "failed"}]
     set text "[join [concat [lmap {k v} $header {string cat $k " " $v}] $lines] \n]\n"
     if {$why ne ""} {
         files::write $failed_file $text

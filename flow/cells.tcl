@@ -9,7 +9,10 @@
 #                   name its generator, a generator of its subtree or a library it uses holds as a word.
 #   subcells        the cells its schematic places, from the `C {../<sub>/<sub>.sym} ...` lines of <name>.sch
 #   benches         each <bench>.spice (ngspice deck) with <bench>.tcl beside it (its figures: flow/bench.tcl);
-#                   the DUT of a bench is the block whose folder holds it
+#                   the DUT of a bench is the block whose folder holds it, or the kit standard cell its script names
+#                   (variable kit_cell: a bench of a kit cell needs no schematic in its folder)
+#   sta benches     sta_<block>, named by a spec row, for a block folder: static timing of the block's netlist
+#                   (flow/sta.tcl; netlists and conditions from flow/timing.tcl and spec/timing.tsv)
 #   signoff.tcl     the sign-off declarations the views cannot give (cells::decl below)
 #   pex             a block gets an RC-extracted view when a spec row of one of its benches lists view pex
 # Procs:
@@ -19,13 +22,20 @@
 #   cells::subcells C / subtree C    the cells C places / and theirs, leaves first
 #   cells::libraries_of C            libraries C's layout is drawn with
 #   cells::benches                   every bench; bench_block B: its block; bench_corners B VIEW: spec corners
-#   cells::bench B                   dict block deck mc extras reads reads_figures (from B.tcl)
+#   cells::bench B                   dict block kind deck mc extras reads reads_figures kit_cell conditions
+#                                    (kind spice: from B.tcl; kind sta: a timing run, no deck)
+#   cells::sta_benches               every sta_<block> a spec row names
+#   cells::conditions B VIEW CORNER  dict fet rc temp vdd (+ the bench's own keys): what a run of B at a spec corner
+#                                    uses; a bench that runs at other conditions (a Liberty's) says so by its
+#                                    conditions proc, and its result header carries them
+#   cells::bench_netlist VIEW B      the DUT netlist of B in a view, as its result header names it
 #   cells::pex                       blocks with an RC-extracted view
 #   cells::guard_units C / faults    declarations of signoff.tcl (faults: list of {block name})
 #   cells::view_netlist VIEW C       repository-relative netlist of C in a view (sch: xschem, pex: RC-extracted)
 #   tclsh flow/cells.tcl make FILE   writes these as make variables into FILE (included by mk/discover.mk)
 source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] files.tcl]
+source [file join [file dirname [info script]] timing.tcl]
 
 namespace eval cells {
     variable root [file join $::spec::top cells]
@@ -117,9 +127,6 @@ proc cells::bench_index {} {
             if {![file exists [path $block $b.tcl]]} {
                 error "cells: deck cells/$block/$b.spice has no $b.tcl beside it"
             }
-            if {![is_schematic $block]} {
-                error "cells: bench $b in cells/$block/, which has no schematic to be its DUT"
-            }
             if {[dict exists $index $b]} { error "cells: bench $b in cells/[dict get $index $b]/ and cells/$block/" }
             dict set index $b $block
         }
@@ -129,7 +136,18 @@ proc cells::bench_index {} {
 
 proc cells::benches {} { return [dict keys [bench_index]] }
 
+# sta_<block> for every spec row that names it, where cells/<block>/ exists.
+proc cells::sta_benches {} {
+    set out {}
+    foreach r [spec::rows] {
+        set b [dict get $r bench]
+        if {[regexp {^sta_(.+)$} $b - block] && [file isdirectory [path $block]] && $b ni $out} { lappend out $b }
+    }
+    return $out
+}
+
 proc cells::bench_block {bench} {
+    if {$bench in [sta_benches]} { return [string range $bench 4 end] }
     set index [bench_index]
     if {![dict exists $index $bench]} { error "cells: no bench $bench (no cells/<block>/$bench.spice)" }
     return [dict get $index $bench]
@@ -140,15 +158,42 @@ proc cells::bench {name} {
     variable bench_info
     if {[info exists bench_info] && [dict exists $bench_info $name]} { return [dict get $bench_info $name] }
     set block [bench_block $name]
+    if {$name in [sta_benches]} {
+        set info [dict create block $block kind sta deck "" mc 0 reads {} reads_figures {} kit_cell "" \
+            extras {setup_endpoints hold_endpoints sta_cq_rise_ns sta_cq_fall_ns lib_cq_rise_ns lib_cq_fall_ns cq_cell_count} \
+            conditions [list timing::sta_conditions $block]]
+        dict set bench_info $name $info
+        return $info
+    }
     uplevel #0 [list source [path $block $name.tcl]]
     if {[info commands ::${name}::post] eq ""} { error "cells: cells/$block/$name.tcl defines no ${name}::post" }
-    set info [dict create block $block deck [path $block $name.spice]]
-    foreach {key default} {mc 0 extras {} reads {} reads_figures {}} {
+    set info [dict create block $block kind spice deck [path $block $name.spice]]
+    foreach {key default} {mc 0 extras {} reads {} reads_figures {} kit_cell ""} {
         dict set info $key [expr {[info exists ::${name}::$key] ? [set ::${name}::$key] : $default}]
+    }
+    dict set info conditions [expr {[info commands ::${name}::conditions] ne "" ? "::${name}::conditions" : ""}]
+    if {[dict get $info kit_cell] eq "" && ![is_schematic $block]} {
+        error "cells: bench $name in cells/$block/, which has no schematic to be its DUT (and names no kit_cell)"
     }
     foreach r [dict get $info reads] { bench_block $r }
     dict set bench_info $name $info
     return $info
+}
+
+proc cells::conditions {bench view corner_id} {
+    set c [spec::corner $corner_id]
+    set out [dict create]
+    foreach k {fet rc temp vdd} { dict set out $k [dict get $c $k] }
+    set cmd [dict get [bench $bench] conditions]
+    if {$cmd ne ""} { set out [dict merge $out [uplevel #0 [list {*}$cmd $view $corner_id]]] }
+    return $out
+}
+
+proc cells::bench_netlist {view bench} {
+    set info [bench $bench]
+    if {[dict get $info kind] eq "sta"} { return [timing::netlist $view [dict get $info block]] }
+    if {[dict get $info kit_cell] ne ""} { return [timing::kit_spice_text [dict get $info kit_cell]] }
+    return [view_netlist $view [dict get $info block]]
 }
 
 proc cells::bench_corners {bench view} {
@@ -165,7 +210,8 @@ proc cells::pex {} {
     set out {}
     foreach r [spec::rows] {
         set b [dict get $r bench]
-        if {"pex" ni [spec::row_views $r] || [catch {bench_block $b} block] || $block in $out} continue
+        # an STA bench's pex view is the digital flow's routed netlist and SPEF, not a Magic extraction
+        if {"pex" ni [spec::row_views $r] || $b in [sta_benches] || [catch {bench_block $b} block] || $block in $out} continue
         if {![is_layout $block]} {
             error "cells: spec row [dict get $r id] asks view pex of $block, which has no layout"
         }
@@ -260,6 +306,9 @@ proc cells::make_text {} {
         foreach view [dict keys $views] {
             set corners [bench_corners $b $view]
             lappend out "corners.$view.$b := $corners"
+            # the file a result depends on as its DUT: the view's netlist, or the kit's library of a kit cell
+            set dut [bench_netlist $view $b]
+            lappend out "dut.$view.$b := [expr {[string match {$PDK_ROOT/*} $dut] ? "\$(PDK_ROOT)[string range $dut 9 end]" : "\$(TOP)/$dut"}]"
             # make runs a bench after the result it reads, of the same view and corner: that one must be asked for
             foreach r [dict get $info reads] {
                 foreach c $corners {
@@ -271,6 +320,24 @@ proc cells::make_text {} {
         }
     }
     lappend out "BENCHES := [benches]" "BENCHES_MC := $mc"
+    # static timing: the benches sta_<block> whose block has its netlist source (<block>.v); the views and corners
+    # of their rows, the netlist and the SPEF of each corner (mk/timing.mk)
+    set sta {}
+    foreach b [sta_benches] {
+        set block [bench_block $b]
+        if {![has $block v]} continue
+        lappend sta $b
+        lappend out "block.$b := $block"
+        foreach view [dict keys $views] {
+            set corners [bench_corners $b $view]
+            lappend out "corners.$view.$b := $corners" "netlist.$view.$b := \$(TOP)/[timing::netlist $view $block]"
+            foreach c $corners {
+                set spef [dict get [conditions $b $view $c] spef]
+                if {$spef ne "-"} { lappend out "spef.$view.$b.$c := \$(TOP)/$spef" }
+            }
+        }
+    }
+    lappend out "STA_BENCHES := $sta"
     return [join $out \n]
 }
 

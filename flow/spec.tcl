@@ -88,7 +88,9 @@ proc spec::read_result {path} {
     foreach line [split [read $fh] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        dict set d [lindex $line 0] [lrange $line 1 end]
+        # the rest of the line as written: a value such as \$PDK_ROOT/... is text, not a Tcl list
+        regexp {^(\S+)\s*(.*)$} $line - key value
+        dict set d $key $value
     }
     close $fh
     return $d

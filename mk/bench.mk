@@ -1,6 +1,7 @@
 # bench.mk: ngspice benches. One result file per (view, bench, corner), so `make -j` runs them in parallel:
-#   build/results/<view>/<bench>/<corner>.txt  <- the DUT netlist of the view (sch: build/netlist/<block>.spice,
-#       pex: build/pex/<block>.spice), the bench's deck and script (cells/<block>/<bench>.spice, .tcl), the driver,
+#   build/results/<view>/<bench>/<corner>.txt  <- the DUT netlist of the view (dut.<view>.<bench>: sch
+#       build/netlist/<block>.spice, pex build/pex/<block>.spice, or the kit's library of a kit cell), the bench's
+#       deck and script (cells/<block>/<bench>.spice, .tcl), the driver,
 #       the spec tables, and the result the bench reads (reads.<bench>) of the same view and corner
 # Benches, their blocks and their corners per view come from mk/discover.mk (the spec rows that name a bench):
 # nothing is restated here.
@@ -13,9 +14,8 @@ RUNS ?=
 # count asked for differs from the one it was made with (empty = mc_runs of spec/conditions.tsv)
 MC_RUNS_STAMP := $(BUILD)/results/.mc_runs
 $(shell mkdir -p $(dir $(MC_RUNS_STAMP)) && { [ -f $(MC_RUNS_STAMP) ] && [ "$$(cat $(MC_RUNS_STAMP))" = "$(RUNS)" ] || echo "$(RUNS)" > $(MC_RUNS_STAMP); })
-BENCH_DEPS := $(addprefix $(TOP)/flow/,bench.tcl corners.tcl spec.tcl cells.tcl files.tcl) \
+BENCH_DEPS := $(addprefix $(TOP)/flow/,bench.tcl corners.tcl spec.tcl cells.tcl files.tcl timing.tcl liberty.tcl) \
 	$(wildcard $(TOP)/spec/*.tsv)
-bench_dut   = $(BUILD)/$(if $(filter pex,$1),pex,netlist)/$2.spice
 bench_is_mc = $(filter $1,$(BENCHES_MC))
 # view, bench -> its result files
 bench_results = $(patsubst %,$(BUILD)/results/$1/$2/%.txt,$(corners.$1.$2))
@@ -23,7 +23,7 @@ bench_results = $(patsubst %,$(BUILD)/results/$1/$2/%.txt,$(corners.$1.$2))
 # view, bench -> rule for its result files, and the list of them in BENCH_RESULTS_<view>
 define bench_rule
 BENCH_RESULTS_$1 += $(call bench_results,$1,$2)
-$(BUILD)/results/$1/$2/%.txt: $(call bench_dut,$1,$(block.$2)) \
+$(BUILD)/results/$1/$2/%.txt: $(dut.$1.$2) \
 		$(addprefix $(call cell_dir,$(block.$2))/$2,.spice .tcl) $(BENCH_DEPS) $(if $(call bench_is_mc,$2),$(MC_RUNS_STAMP)) $(foreach r,$(reads.$2),$(BUILD)/results/$1/$(r)/%.txt)
 	cd $(TOP) && tclsh flow/bench.tcl $2 $1 $$* $(if $(call bench_is_mc,$2),$(if $(RUNS),-runs $(RUNS)))
 endef

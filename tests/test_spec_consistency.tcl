@@ -142,8 +142,14 @@ group benches $errs
 set errs {}
 foreach name [cells::names] {
     set dir [cells::path $name]
-    if {![cells::is_schematic $name] && $name ni [cells::libraries]} {
-        lappend errs "cells/$name/: neither $name.sch nor $name.tcl: not a cell nor a library"
+    # a folder of benches whose DUT is a kit cell needs no view of its own (flow/cells.tcl)
+    set kit_only [expr {[llength [glob -nocomplain -directory $dir *.spice]] > 0}]
+    foreach deck [glob -nocomplain -directory $dir *.spice] {
+        set b [file rootname [file tail $deck]]
+        if {[catch {cells::bench $b} info] || [dict get $info kit_cell] eq ""} { set kit_only 0 }
+    }
+    if {![cells::is_schematic $name] && $name ni [cells::libraries] && ![cells::has $name v] && !$kit_only} {
+        lappend errs "cells/$name/: neither $name.sch, $name.tcl nor $name.v: not a cell, a library or a digital block"
         continue
     }
     if {[cells::is_schematic $name]} {
