@@ -7,6 +7,8 @@
 #                                        input_transition output_load (sets of values) derate_early derate_late
 #                                        propagated clock_port
 #               sdc::errors FILE      -> how the SDC in FILE differs from the table (empty when it matches)
+#               sdc::coverage_errors FILE INPUTS OUTPUTS   -> the ports an SDC written back port by port (write_sdc)
+#                                        leaves without a delay, transition or load
 # The clock is propagated, so the extracted view's clock net counts; with no wires (sch) that adds nothing.
 source [file join [file dirname [info script]] timing.tcl]
 source [file join [file dirname [info script]] files.tcl]
@@ -60,6 +62,8 @@ proc sdc::read {path} {
         # brackets and braces become plain words: `[get_ports {clk}]` -> get_ports clk
         set words [regexp -all -inline {[^\s\[\]\{\}]+} $line]
         set cmd [lindex $words 0]
+        set at [lsearch -exact $words get_ports]
+        set ports [expr {$at < 0 ? {} : [lrange $words [expr {$at + 1}] end]}]
         switch -- $cmd {
             create_clock {
                 dict lappend d period [flag $words -period]
@@ -77,10 +81,19 @@ proc sdc::read {path} {
                 set v [first_number $words]
                 set sides [lmap s {min max} {if {"-$s" in $words} {set s} else continue}]
                 if {![llength $sides]} { set sides {min max} }
-                foreach s $sides { dict lappend d ${kind}_delay_$s $v }
+                foreach s $sides {
+                    dict lappend d ${kind}_delay_$s $v
+                    foreach p $ports { dict lappend d ports.${kind}_delay_$s $p }
+                }
             }
-            set_input_transition { dict lappend d input_transition [first_number $words] }
-            set_load { dict lappend d output_load [first_number $words] }
+            set_input_transition {
+                dict lappend d input_transition [first_number $words]
+                foreach p $ports { dict lappend d ports.input_transition $p }
+            }
+            set_load {
+                dict lappend d output_load [first_number $words]
+                foreach p $ports { dict lappend d ports.output_load $p }
+            }
             set_timing_derate {
                 set v [first_number $words]
                 set sides [lmap s {early late} {if {"-$s" in $words} {set s} else continue}]
@@ -114,6 +127,19 @@ proc sdc::errors {path} {
     set clk [timing::value clock_port]
     if {[dict exists $got clock_port] && [lsort -unique [dict get $got clock_port]] ne [list $clk]} {
         lappend errs "clock on [lsort -unique [dict get $got clock_port]] (table: $clk)"
+    }
+    return $errs
+}
+
+proc sdc::coverage_errors {path inputs outputs} {
+    set got [read $path]
+    set clk [timing::value clock_port]
+    set errs {}
+    foreach {key ports} [list input_delay_min [lsearch -all -inline -not -exact $inputs $clk] \
+            input_delay_max [lsearch -all -inline -not -exact $inputs $clk] input_transition $inputs \
+            output_delay_min $outputs output_delay_max $outputs output_load $outputs] {
+        set have [expr {[dict exists $got ports.$key] ? [dict get $got ports.$key] : {}}]
+        foreach p $ports { if {$p ni $have} { lappend errs "$key: none on port $p" } }
     }
     return $errs
 }

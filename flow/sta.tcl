@@ -57,6 +57,7 @@ proc sta::script {lib netlist top spef sdc back probe clk out cq_slew cq_load} {
         {foreach l [get_libs *] { puts "LIBRARY [get_name $l]" }} \
         "report_units" \
         {foreach c [get_cells *] { puts "CELL [get_property $c ref_name]" }} \
+        {foreach p [get_ports *] { puts "PORT [get_full_name $p] [get_property $p direction]" }} \
         {foreach k {max min} {
             foreach e [find_timing_paths -path_delay $k -group_path_count 3 -endpoint_path_count 1 -sort_by_slack] {
                 puts "PATH $k [get_full_name [$e pin]] [expr {[$e slack] * 1e9}] [$e check_role]"
@@ -81,7 +82,7 @@ proc sta::script {lib netlist top spef sdc back probe clk out cq_slew cq_load} {
 # {kind pin slack role}) path_types (dict max/min -> the Path Type words of that report) and dcalc (dict rise/fall
 # -> delay, pvt -> {P V T}, library).
 proc sta::parse_log {log} {
-    set d [dict create libraries {} units {} cells {} paths {} path_types {max {} min {}} dcalc {}]
+    set d [dict create libraries {} units {} cells {} ports {} paths {} path_types {max {} min {}} dcalc {}]
     set section ""
     set arc ""
     foreach line [split $log \n] {
@@ -89,6 +90,7 @@ proc sta::parse_log {log} {
         switch -glob -- $line {
             "LIBRARY *" { dict lappend d libraries [lindex $w 1] }
             "CELL *"    { dict lappend d cells [lindex $w 1] }
+            "PORT *"    { dict lappend d ports [lindex $w 1] [lindex $w 2] }
             "PATH *"    { dict lappend d paths [lrange $w 1 end] }
             "REPORT *"  { set section [lindex $w 1] }
             "DCALC"     { set section dcalc }
@@ -198,6 +200,8 @@ proc sta::run {bench view corner_id args} {
     if {$rundir eq ""} { set rundir [file join $top build runs $view $bench $corner_id] }
     set result [dict get $opt -result]
     if {$result eq ""} { set result [file join $top build results $view $bench $corner_id.txt] }
+    set rundir [file normalize $rundir]
+    set result [file normalize $result]
     set failed_file [file rootname $result].failed
     file delete -force $result $failed_file $rundir
     file mkdir $rundir [file dirname $result]
@@ -235,6 +239,13 @@ proc sta::run {bench view corner_id args} {
     lappend errs {*}[run_errors $parsed $libname [dict get $cond temp] [dict get $cond vdd] $cq_cell]
     if {[file exists $back]} {
         foreach e [sdc::errors $back] { lappend errs "SDC read back: $e" }
+        set ins {}
+        set outs {}
+        dict for {p dir} [dict get $parsed ports] {
+            if {$dir eq "input"} { lappend ins $p } elseif {$dir eq "output"} { lappend outs $p }
+        }
+        if {![llength $ins] || ![llength $outs]} { lappend errs "no ports reported" }
+        foreach e [sdc::coverage_errors $back $ins $outs] { lappend errs "SDC read back: $e" }
     } else {
         lappend errs "no SDC written back"
     }
@@ -254,7 +265,7 @@ proc sta::run {bench view corner_id args} {
     set c [spec::corner $corner_id]
     lassign [expr {[dict exists $parsed dcalc pvt] ? [dict get $parsed dcalc pvt] : {- nan nan}}] - v t
     set header [list bench $bench view $view corner $corner_id fet [dict get $c fet] rc [dict get $c rc] \
-        temp [format %g $t] vdd [format %g $v] seed 0 netlist [rel $netlist] \
+        temp $t vdd $v seed 0 netlist [rel $netlist] \
         liberty [join [dict get $parsed libraries] ,] rc_corner [dict get $cond rc_corner] \
         spef [expr {$spef eq "" ? "-" : [rel $spef]}]]
     lappend header status [expr {[llength $errs] ? "failed" : "ok"}]

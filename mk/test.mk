@@ -11,7 +11,7 @@
 
 # The others' targets carry their own dependencies; .WAIT keeps the kit check first and the reports after the runs.
 # The datasheet is written before the verdicts so that a failing row still shows in it.
-all: kit .WAIT layout drc lvs guard pex sim postsim mc hand .WAIT plots .WAIT datasheet .WAIT verdicts
+all: kit .WAIT layout drc lvs guard pex sim postsim sta poststa mc hand .WAIT plots .WAIT datasheet .WAIT verdicts
 
 # '+': the harness calls make for its steps, which then share this make's -j job slots.
 test:

@@ -25,6 +25,8 @@ proc rc_names {letter} {
 proc run_errors {rundir view bench cid} {
     set errs {}
     set c [spec::corner $cid]
+    # temperature and supply: the corner's, or those the bench runs at instead (cells::conditions)
+    set cond [cells::conditions $bench $view $cid]
     foreach f [list corner.lib $bench.spice dut.spice ngspice.log] {
         if {![file exists [file join $rundir $f]]} { return [list "$f missing in $rundir"] }
     }
@@ -50,8 +52,8 @@ proc run_errors {rundir view bench cid} {
         lappend errs "MC_MM_SWITCH is [expr {[info exists mm] ? $mm : {unset}}], want $mm_want"
     }
     set deck [slurp [file join $rundir $bench.spice]]
-    if {![regexp -line {^Vsup\s+vdd\s+0\s+(\S+)} $deck -> vdd] || abs($vdd - [dict get $c vdd]) > 1e-9} {
-        lappend errs "supply [expr {[info exists vdd] ? $vdd : {not found}}] V, corner $cid has [dict get $c vdd] V"
+    if {![regexp -line {^Vsup\s+vdd\s+0\s+(\S+)} $deck -> vdd] || abs($vdd - [dict get $cond vdd]) > 1e-9} {
+        lappend errs "supply [expr {[info exists vdd] ? $vdd : {not found}}] V, corner $cid has [dict get $cond vdd] V"
     }
     if {$mc && ![regexp -line "^\\s*setseed\\s+[spec::cond mc_seed]\\s*\$" $deck]} {
         lappend errs "no 'setseed [spec::cond mc_seed]' in the Monte Carlo deck"
@@ -60,12 +62,15 @@ proc run_errors {rundir view bench cid} {
     set temps [regexp -all -inline {TEMP = (-?[0-9.]+) and TNOM} [slurp [file join $rundir ngspice.log]]]
     if {[llength $temps] == 0} { lappend errs "ngspice.log names no analysis temperature" }
     foreach {- t} $temps {
-        if {abs($t - [dict get $c temp]) > 1e-6} {
-            lappend errs "simulated at $t C, corner $cid is [dict get $c temp] C"
+        if {abs($t - [dict get $cond temp]) > 1e-6} {
+            lappend errs "simulated at $t C, corner $cid is [dict get $cond temp] C"
             break
         }
     }
-    set want_dut [cells::view_netlist $view [cells::bench_block $bench]]
+    set want_dut [cells::bench_netlist $view $bench]
+    if {[string match {$PDK_ROOT/*} $want_dut] && [info exists ::env(PDK_ROOT)]} {
+        set want_dut $::env(PDK_ROOT)[string range $want_dut 9 end]
+    }
     if {![regexp -line {^\.include\s+(\S+)} [slurp [file join $rundir dut.spice]] -> dut] ||
         ![string match *$want_dut $dut]} {
         lappend errs "view $view simulated [expr {[info exists dut] ? $dut : {no netlist}}], not $want_dut"
@@ -80,6 +85,8 @@ proc tree_errors {results runs} {
     foreach path [lsort [glob -nocomplain -directory $results */*/*.txt]] {
         lassign [lrange [file split $path] end-2 end] view bench file
         set cid [file rootname $file]
+        # a timing run has no simulator inputs: flow/sta.tcl checks what OpenSTA read back, tests/test_sdc.tcl bites
+        if {![catch {cells::bench $bench} info] && [dict get $info kind] eq "sta"} continue
         incr n
         foreach e [run_errors [file join $runs $view $bench $cid] $view $bench $cid] {
             lappend errs "$view/$bench/$cid: $e"
