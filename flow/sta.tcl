@@ -236,7 +236,8 @@ proc sta::run {bench view corner_id args} {
     if {[regexp -line {^(Error|Warning): .*} [files::read [file join $rundir sta.err]]$log m]} {
         lappend errs "sta said: $m"
     }
-    lappend errs {*}[run_errors $parsed $libname [dict get $cond temp] [dict get $cond vdd] $cq_cell]
+    # held to the table's pair, whatever library the run was given
+    lappend errs {*}[run_errors $parsed [dict get $cond liberty] [dict get $cond temp] [dict get $cond vdd] $cq_cell]
     if {[file exists $back]} {
         foreach e [sdc::errors $back] { lappend errs "SDC read back: $e" }
         set ins {}

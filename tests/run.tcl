@@ -28,9 +28,11 @@ set steps {
     hand              V  {make hand-check}
     sim               -  {make sim}
     postsim           -  {make postsim}
+    sta               -  {make sta poststa}
     mc                -  {make mc}
     run_inputs        V  {tclsh tests/test_run_inputs.tcl}
     bench_fail        V  {tclsh tests/test_bench_fail.tcl}
+    sdc               V  {tclsh tests/test_sdc.tcl}
     faults            V  {make faults}
     verdicts          V  {make verdicts}
 }

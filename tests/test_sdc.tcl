@@ -1,0 +1,349 @@
+# test_sdc.tcl: the timing of the digital blocks against spec/timing.tsv and the spec rows, and the cases that prove
+# each of its gates bites.
+#   tclsh tests/test_sdc.tcl        (a step of make test; needs the kit, OpenSTA and ngspice; about half a minute)
+# What the flow really used is read back, not taken from its inputs: the SDC OpenSTA writes back, the library it
+# reports loading, the temperature and supply it reports timing at, and the path type of its setup and hold reports;
+# the clock-to-Q bench's header and Liberty. Runs on tests/cases/sta_tiny (a netlist synthesized by Yosys: two
+# dfrtp_1, one dfstp_1 and a mux, and a SPEF by hand) with the bench sta_trim's conditions, so it needs no block's
+# netlist. One VERDICT line per group (tests/lib.tcl); exits 1 on any miss.
+set top [file normalize [file join [file dirname [info script]] ..]]
+set test_name sdc
+source [file join $top tests lib.tcl]
+
+if {![info exists env(PDK_ROOT)] || ![file isdirectory [file join $env(PDK_ROOT) sky130A libs.ref]]} {
+    puts "nokit: no sky130A kit at \$PDK_ROOT ([expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : {unset}}])"
+    group kit [list "nokit: no sky130A kit at \$PDK_ROOT"]
+    exit 1
+}
+source [file join $top flow sta.tcl]
+source [file join $top flow bench.tcl]
+source [file join $top flow verdict.tcl]
+
+set work [file join $top build test sdc]
+file delete -force $work
+file mkdir $work
+set case_dir [file join $top tests cases sta_tiny]
+set case_netlist [file join $case_dir sta_tiny.v]
+set case_spef [file join $case_dir sta_tiny.spef]
+set bench sta_trim
+set cq_bench tb_trim_cq
+
+proc write_file {path text} { files::write $path $text; return $path }
+proc near {a b {tol 1e-6}} { expr {[string is double -strict $a] && [string is double -strict $b] && abs($a - $b) <= $tol * max(1.0, abs($b))} }
+
+# One STA run of the case; returns {ok result-dict error}: the result of a failed run is its .failed file.
+proc sta_case {name view corner args} {
+    global work bench case_netlist case_spef
+    set result [file join $work results $name $view $bench $corner.txt]
+    set ok [expr {![catch {sta::run $bench $view $corner -netlist $case_netlist -top sta_tiny -spef $case_spef \
+        -rundir [file join $work runs $name $view $corner] -result $result {*}$args} err]}]
+    set file [expr {$ok ? $result : "[file rootname $result].failed"}]
+    set res [expr {[file exists $file] ? [spec::read_result $file] : {}}]
+    return [list $ok $res [expr {$ok ? "" : $err}]]
+}
+
+# --- the table: each corner the timed rows use has its Liberty and RC corner, and the Liberty is what it says ----
+# rows: rows of spec/timing.tsv; returns the misses.
+proc table_errors {rows corners} {
+    set errs {}
+    set get [dict create]
+    foreach r $rows { dict set get [dict get $r name],[dict get $r corner] [dict get $r value] }
+    # slow FETs with the largest RC, fast with the smallest: a swap would time setup or hold on the wrong side
+    set rc_of {tt nom ss max ff min}
+    foreach c $corners {
+        set fet [dict get [spec::corner $c] fet]
+        foreach k {liberty lib_temp lib_vdd rc} {
+            if {![dict exists $get $k,$c]} { lappend errs "corner $c: no $k in spec/timing.tsv"; continue }
+        }
+        if {![dict exists $get liberty,$c] || ![dict exists $get rc,$c]} continue
+        set name [dict get $get liberty,$c]
+        if {[catch {timing::liberty_file $name} lib]} { lappend errs "corner $c: $lib"; continue }
+        if {![string match *__${fet}_* $name]} { lappend errs "corner $c (fet $fet): Liberty $name is of another process corner" }
+        foreach {attr key} {nom_temperature lib_temp nom_voltage lib_vdd} {
+            set v [liberty::attr $lib $attr]
+            if {![dict exists $get $key,$c] || ![near $v [dict get $get $key,$c]]} {
+                lappend errs "corner $c: $name has $attr $v, the table [expr {[dict exists $get $key,$c] ? [dict get $get $key,$c] : {none}}]"
+            }
+        }
+        if {[liberty::attr $lib default_operating_conditions] ne [string range $name [string first __ $name]+2 end]} {
+            lappend errs "corner $c: $name operates at [liberty::attr $lib default_operating_conditions]"
+        }
+        foreach {attr want} {time_unit 1ns} {
+            if {[liberty::attr $lib $attr] ne $want} { lappend errs "corner $c: $name has $attr [liberty::attr $lib $attr], figures assume $want" }
+        }
+        set rc [dict get $get rc,$c]
+        if {$rc ne [dict get $rc_of $fet]} { lappend errs "corner $c (fet $fet): RC corner $rc, not [dict get $rc_of $fet]" }
+        set rules [file join $::env(PDK_ROOT) sky130A libs.tech openlane rules.openrcx.sky130A.$rc.calibre]
+        if {![file exists $rules]} { lappend errs "corner $c: no openrcx rules for RC corner $rc" }
+    }
+    return $errs
+}
+
+set timed_corners {}
+foreach r [spec::rows] {
+    if {[dict get $r bench] in [list $bench $cq_bench]} { lappend timed_corners {*}[spec::row_corners $r] }
+}
+set timed_corners [lsort -unique $timed_corners]
+set trows [timing::rows]
+group table [expr {[llength $timed_corners] ? [table_errors $trows $timed_corners] : [list "no spec row names $bench or $cq_bench"]}]
+
+# the table check bites: an RC corner swapped between ss_hot and ff_cold, a Liberty of another corner, a wrong
+# temperature
+set errs {}
+foreach {what from to} {
+    rc_swap         {rc ss_hot max}         {rc ss_hot min}
+    liberty_corner  {liberty ss_hot sky130_fd_sc_hd__ss_100C_1v60} {liberty ss_hot sky130_fd_sc_hd__ff_n40C_1v95}
+    temperature     {lib_temp tt 25}        {lib_temp tt 27}
+    supply          {lib_vdd ff_cold 1.95}  {lib_vdd ff_cold 1.98}
+} {
+    lassign $from n c v
+    lassign $to - - w
+    set made [lmap r $trows {
+        if {[dict get $r name] eq $n && [dict get $r corner] eq $c} { dict set r value $w }
+        set r
+    }]
+    if {![llength [table_errors $made $timed_corners]]} { lappend errs "case $what: $n $c = $w not flagged" }
+}
+group table_cases $errs
+
+# --- the SDC as written from the table --------------------------------------------------------------------------
+set sdc_file [write_file [file join $work block.sdc] [sdc::text]]
+group sdc_written [sdc::errors $sdc_file]
+
+# --- STA of the case at every corner and view: what it read back ------------------------------------------------
+set runs [dict create]
+set errs {}
+foreach view {sch pex} {
+    foreach corner $timed_corners {
+        lassign [sta_case good $view $corner] ok res err
+        if {!$ok} { lappend errs "$view $corner: $err"; continue }
+        dict set runs $view,$corner $res
+        # the header against what the bench asks at this corner (the netlist is the case's)
+        foreach e [verdict::header_errors $res $view $bench $corner] {
+            if {![string match netlist=* $e] && ![string match spef=* $e]} { lappend errs "$view $corner header: $e" }
+        }
+        set rundir [file join $work runs good $view $corner]
+        foreach e [sdc::errors [file join $rundir back.sdc]] { lappend errs "$view $corner SDC read back: $e" }
+        set parsed [sta::parse_log [files::read [file join $rundir sta.log]]]
+        if {[dict get $parsed libraries] ne [list [timing::value liberty $corner]]} {
+            lappend errs "$view $corner: OpenSTA loaded [dict get $parsed libraries], the table pairs [timing::value liberty $corner]"
+        }
+        if {[lsort -unique [dict get $parsed path_types max]] ne "max" || [lsort -unique [dict get $parsed path_types min]] ne "min"} {
+            lappend errs "$view $corner: path types of the setup / hold reports: [dict get $parsed path_types]"
+        }
+        if {$view eq "pex" && ![regexp -line {^read_spef } [files::read [file join $rundir sta.tcl]]]} {
+            lappend errs "pex $corner: no SPEF read"
+        }
+        foreach k {setup_slack_ns hold_slack_ns} {
+            if {![verdict::is_number [verdict::field $res $k nan]]} { lappend errs "$view $corner: $k not a number" }
+        }
+        set row [spec::row trim_cq_sta_xcheck]
+        if {[verdict::judge [verdict::field $res [dict get $row measure] nan] $row] ne "PASS"} {
+            lappend errs "$view $corner: OpenSTA's clock-to-Q differs from flow/liberty.tcl's by [dict get $res cq_sta_diff_pct] %"
+        }
+    }
+}
+group sta_runs $errs
+puts "  slacks of the case (ns): [join [lmap k [lsort [dict keys $runs]] {format "%s setup %.4g hold %.4g" $k [dict get $runs $k setup_slack_ns] [dict get $runs $k hold_slack_ns]}] {; }]"
+
+# The wires of the extracted view must count: each slack differs from the schematic view's at the same corner.
+set errs {}
+foreach corner $timed_corners {
+    if {![dict exists $runs sch,$corner] || ![dict exists $runs pex,$corner]} continue
+    if {[dict get $runs sch,$corner hold_slack_ns] == [dict get $runs pex,$corner hold_slack_ns]} {
+        lappend errs "$corner: the SPEF changed no hold slack"
+    }
+}
+group sta_spef $errs
+
+# --- gates of the slack rows: a slack of -0.001 ns fails, +0.001 ns passes (setup and hold) --------------------
+# The case SDC moves the clock period (setup) or the hold uncertainty (hold) by exactly the slack found plus or
+# minus 1 ps: a slack moves one for one with either. The run itself must fail too (its SDC is not the table's).
+proc sdc_with {changes} {
+    set text [sdc::text]
+    foreach {pattern replacement} $changes { set text [regsub -line -- $pattern $text $replacement] }
+    return $text
+}
+set errs {}
+set corner ss_hot
+if {[dict exists $runs sch,$corner]} {
+    set s [dict get $runs sch,$corner setup_slack_ns]
+    set h [dict get $runs sch,$corner hold_slack_ns]
+    set period [timing::ns clock_period]
+    set unc [timing::ns uncertainty_hold]
+    foreach {kind row past figure} [list \
+        setup trim_setup_slack -0.001 [list {-period \S+} "-period [expr {$period - $s - 0.001}]"] \
+        setup trim_setup_slack  0.001 [list {-period \S+} "-period [expr {$period - $s + 0.001}]"] \
+        hold  trim_hold_slack  -0.001 [list {-hold \S+} "-hold [expr {$unc + $h + 0.001}]"] \
+        hold  trim_hold_slack   0.001 [list {-hold \S+} "-hold [expr {$unc + $h - 0.001}]"]] {
+        set f [write_file [file join $work cases ${kind}_$past.sdc] [sdc_with $figure]]
+        lassign [sta_case ${kind}_$past sch $corner -sdc $f] ok res err
+        set v [verdict::field $res ${kind}_slack_ns nan]
+        set want [expr {$past < 0 ? "FAIL" : "PASS"}]
+        if {![near $v $past 1e-3]} { lappend errs "$kind case: slack $v ns, made to be $past ns" }
+        set got [verdict::judge $v [spec::row $row]]
+        if {$got ne $want} { lappend errs "$kind slack $v ns judged $got by $row, want $want" }
+        if {$ok} { lappend errs "$kind case: a run with an SDC off the table passed" }
+    }
+} else {
+    lappend errs "no run at $corner to make the cases from"
+}
+group slack_cases $errs
+
+# --- gates of the SDC: a derate, period, uncertainty, delay or load off the table fails, early and late swapped
+# fails, a port left unconstrained fails --------------------------------------------------------------------------
+set errs {}
+foreach {what changes} [list \
+    period_past      [list {-period \S+} "-period [expr {[timing::ns clock_period] + 0.001}]"] \
+    derate_late      [list {-late \S+} "-late [expr {[timing::value derate_late] + 0.001}]"] \
+    derate_early     [list {-early \S+} "-early [expr {[timing::value derate_early] - 0.001}]"] \
+    derate_swapped   [list {-early \S+} "-early [timing::value derate_late]" {-late \S+} "-late [timing::value derate_early]"] \
+    uncertainty      [list {-setup \S+} "-setup [expr {[timing::ns uncertainty_setup] - 0.001}]"] \
+    input_delay_max  [list {-max \S+ -clock (\S+) \[all_inputs} "-max [expr {[timing::ns input_delay_max] - 0.001}] -clock \\1 \[all_inputs"] \
+    output_delay_min [list {-min \S+ -clock (\S+) \[all_outputs} "-min [expr {[timing::ns output_delay_min] + 0.001}] -clock \\1 \[all_outputs"] \
+    load             [list {-pin_load \S+} "-pin_load [expr {[timing::value output_load] * 1.01}]"] \
+    transition       [list {^set_input_transition \S+} "set_input_transition [expr {[timing::ns input_transition] * 1.01}]"] \
+    ideal_clock      [list {^set_propagated_clock.*$} ""] \
+] {
+    set f [write_file [file join $work cases sdc_$what.sdc] [sdc_with $changes]]
+    if {[sdc::text] eq [files::read $f]} { lappend errs "case $what: the SDC was not changed"; continue }
+    if {![llength [sdc::errors $f]]} { lappend errs "case $what: not flagged" }
+}
+# the derate swap through a whole run: OpenSTA's own write-back must show it and the run must fail
+set f [write_file [file join $work cases run_derate_swapped.sdc] \
+    [sdc_with [list {-early \S+} "-early [timing::value derate_late]" {-late \S+} "-late [timing::value derate_early]"]]]
+lassign [sta_case derate_swapped sch tt -sdc $f] ok res err
+if {$ok || ![string match *derate* $err]} { lappend errs "a run with early and late derates swapped: ok=$ok ($err)" }
+# a port without its input delay in what OpenSTA wrote back
+set back [files::read [file join $work runs good sch tt back.sdc]]
+set cut [regsub -all -line {^set_input_delay .*get_ports \{sdi\}\]$} $back ""]
+set f [write_file [file join $work cases back_no_sdi.sdc] $cut]
+if {$cut eq $back || ![llength [sdc::coverage_errors $f {clk rst_n sdi ld} {sdo q}]]} { lappend errs "case no input delay on sdi: not flagged" }
+if {[llength [sdc::coverage_errors [file join $work runs good sch tt back.sdc] {clk rst_n sdi ld} {sdo q}]]} {
+    lappend errs "the good run's SDC flagged as uncovered"
+}
+group sdc_cases $errs
+
+# --- gates of the corner pairing: the wrong Liberty for a corner fails (setup judged with the early, fast library;
+# hold with the late, slow one); a report of the wrong path type fails; a block without the cq cell fails ---------
+set errs {}
+foreach {corner wrong} {ss_hot sky130_fd_sc_hd__ff_n40C_1v95 ff_cold sky130_fd_sc_hd__ss_100C_1v60 tt sky130_fd_sc_hd__ss_100C_1v60} {
+    lassign [sta_case wrong_lib_$corner sch $corner -liberty $wrong] ok res err
+    if {$ok || ![string match "*libraries loaded*" $err]} { lappend errs "$corner timed with $wrong: ok=$ok ($err)" }
+    set herrs [verdict::header_errors $res sch $bench $corner]
+    if {![string match *liberty=* [join $herrs]]} { lappend errs "$corner timed with $wrong: the header check missed it ($herrs)" }
+}
+set log [files::read [file join $work runs good sch ss_hot sta.log]]
+set swapped [string map {"Path Type: max" "Path Type: min" "Path Type: min" "Path Type: max"} $log]
+set cond [timing::liberty_conditions ss_hot]
+set good_errs [sta::run_errors [sta::parse_log $log] [dict get $cond liberty] [dict get $cond temp] [dict get $cond vdd] [timing::value cq_cell]]
+if {[llength $good_errs]} { lappend errs "the good log flagged: $good_errs" }
+set swap_errs [sta::run_errors [sta::parse_log $swapped] [dict get $cond liberty] [dict get $cond temp] [dict get $cond vdd] [timing::value cq_cell]]
+if {![string match "*path type*" [join $swap_errs]]} { lappend errs "setup and hold reports of swapped path types not flagged" }
+set hot [string map {"T = 100.000000" "T = 125.000000"} $log]
+if {![string match "*timed at*" [join [sta::run_errors [sta::parse_log $hot] [dict get $cond liberty] [dict get $cond temp] [dict get $cond vdd] [timing::value cq_cell]]]]} {
+    lappend errs "a run reported at 125 C against a 100 C Liberty not flagged"
+}
+# the case with every cq_cell swapped for another drive strength of the same flop
+set cq_cell [timing::value cq_cell]
+set other [write_file [file join $work cases no_cq_cell.v] [regsub -all "$cq_cell\\M" [files::read $case_netlist] [regsub {_1$} $cq_cell _2]]]
+set saved $case_netlist
+set case_netlist $other
+lassign [sta_case no_cq_cell sch tt] ok res err
+set case_netlist $saved
+if {$ok || ![string match "*uses no*" $err]} { lappend errs "a block without [timing::value cq_cell]: ok=$ok ($err)" }
+group corner_cases $errs
+
+# --- clock-to-Q: ngspice on the kit netlist against the Liberty, at each corner's Liberty -------------------------
+set cq_rows [lmap r [spec::rows] {if {[dict get $r bench] eq $cq_bench} {set r} else continue}]
+set cq [dict create]
+set errs {}
+foreach corner $timed_corners {
+    set result [file join $work cq results sch $cq_bench $corner.txt]
+    if {[catch {bench::run $cq_bench sch $corner -rundir [file join $work cq runs $corner] -result $result} err]} {
+        lappend errs "$corner: $err"
+        continue
+    }
+    dict set cq $corner [spec::read_result $result]
+    foreach row $cq_rows {
+        if {$corner ni [spec::row_corners $row]} continue
+        set c [verdict::judge_file $row sch $corner [file join $work cq results]]
+        if {[dict get $c status] ne "PASS"} { lappend errs "[dict get $row id] $corner: [dict get $c value] [dict get $c why]" }
+    }
+    set lines [bench::raw_lines [files::read [file join $work cq runs $corner ngspice.log]]]
+    dict set cq $corner lines $lines
+    # ngspice's own word on what it simulated at
+    set log [files::read [file join $work cq runs $corner ngspice.log]]
+    set cond [timing::liberty_conditions $corner]
+    if {![regexp {TEMP = (-?[0-9.]+)} $log - t] || abs($t - [dict get $cond temp]) > 1e-6} {
+        lappend errs "$corner: ngspice ran at [expr {[info exists t] ? $t : {?}}] C, the Liberty is at [dict get $cond temp] C"
+    }
+    # the reported clock-to-Q (OpenSTA at the same point, same corner) held against the independent one
+    if {[dict exists $runs sch,$corner]} {
+        foreach e {rise fall} {
+            set row [spec::row trim_cq_${e}_xcheck]
+            set sim [dict get $cq $corner cq_${e}_ns]
+            set rep [dict get $runs sch,$corner sta_cq_${e}_ns]
+            set d [expr {100.0 * ($sim - $rep) / $rep}]
+            if {[verdict::judge $d $row] ne "PASS"} { lappend errs "$corner: ngspice $e $sim ns against OpenSTA's $rep ns: $d %" }
+        }
+    }
+}
+group cq_bench $errs
+foreach corner [dict keys $cq] {
+    set r [dict get $cq $corner]
+    puts [format "  %s (%s C, %s V): clk->Q rise %.4f ns (Liberty %.4f, %+.1f %%), fall %.4f ns (Liberty %.4f, %+.1f %%)" \
+        $corner [dict get $r temp] [dict get $r vdd] [dict get $r cq_rise_ns] [dict get $r lib_cq_rise_ns] \
+        [dict get $r cq_rise_diff_pct] [dict get $r cq_fall_ns] [dict get $r lib_cq_fall_ns] [dict get $r cq_fall_diff_pct]]
+}
+
+# The cross-check bites, with the real RESULT lines of each corner: a factor of 2 either way on either edge, a rise
+# read for a fall, and the Liberty of any other corner (min for max and the rest) each fail at least one row.
+proc cq_rows_fail {figs} {
+    global cq_rows
+    foreach row $cq_rows {
+        set v [verdict::field $figs [dict get $row measure] nan]
+        if {[verdict::judge $v $row] ne "PASS"} { return 1 }
+    }
+    return 0
+}
+proc with_raw {lines key value} {
+    return [lmap l $lines {expr {[lindex $l 0] eq $key ? [list $key $value] : $l}}]
+}
+set errs {}
+foreach corner [dict keys $cq] {
+    set lines [dict get $cq $corner lines]
+    set raw [bench::raw_dict $lines]
+    if {[cq_rows_fail [tb_trim_cq::post $lines {}]]} { lappend errs "$corner: the real lines fail" }
+    foreach {what key factor} {rise_x2 cq_rise 2 rise_half cq_rise 0.5 fall_x2 cq_fall 2 fall_half cq_fall 0.5} {
+        set made [with_raw $lines $key [expr {[dict get $raw $key] * $factor}]]
+        if {![cq_rows_fail [tb_trim_cq::post $made {}]]} { lappend errs "$corner: $what passes" }
+    }
+    set made [with_raw [with_raw $lines cq_rise [dict get $raw cq_fall]] cq_fall [dict get $raw cq_rise]]
+    if {![cq_rows_fail [tb_trim_cq::post $made {}]]} { lappend errs "$corner: rise and fall swapped passes" }
+    foreach other [dict keys $cq] {
+        if {$other eq $corner} continue
+        set made [with_raw $lines liberty [timing::value liberty $other]]
+        if {![cq_rows_fail [tb_trim_cq::post $made {}]]} { lappend errs "$corner against the $other Liberty passes" }
+    }
+    # and the header: a result made at this corner but naming another Liberty
+    set res [dict merge [dict get $cq $corner] [dict create liberty [timing::value liberty [lindex [lsearch -all -inline -not -exact [dict keys $cq] $corner] 0]]]]
+    if {![string match *liberty=* [join [verdict::header_errors $res sch $cq_bench $corner]]]} {
+        lappend errs "$corner: a result naming another Liberty passes the header check"
+    }
+}
+# the bounds of the rows themselves: just past each side fails, just inside passes
+foreach row [concat $cq_rows [list [spec::row trim_cq_sta_xcheck]]] {
+    foreach side {lo hi} sign {-1 1} {
+        set b [dict get $row $side]
+        if {$b eq ""} continue
+        if {[verdict::judge [expr {$b + $sign * 0.001}] $row] ne "FAIL"} { lappend errs "[dict get $row id]: just past $side passes" }
+        if {[verdict::judge [expr {$b - $sign * 0.001}] $row] ne "PASS" && [dict get $row lo] != [dict get $row hi]} {
+            lappend errs "[dict get $row id]: just inside $side fails"
+        }
+    }
+}
+group cq_cases $errs
+
+puts "test_sdc: [expr {$misses ? "$misses miss(es)" : "all checks pass"}]"
+exit [expr {$misses > 0}]
