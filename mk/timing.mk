@@ -20,3 +20,11 @@ $(foreach v,$(BENCH_VIEWS),$(foreach b,$(STA_BENCHES),$(foreach c,$(corners.$v.$
 .PHONY: sta poststa
 sta: $(STA_RESULTS_sch)
 poststa: $(STA_RESULTS_pex)
+
+# The SDC a digital block is placed, routed and timed with, for the digital flow's fragment to use as a prerequisite:
+#   build/digital/<block>/<block>.sdc  <- spec/timing.tsv (flow/sta.tcl writes its own copy into each run folder)
+define sdc_rule
+$(BUILD)/digital/$1/$1.sdc: $(TOP)/spec/timing.tsv $(addprefix $(TOP)/flow/,sdc.tcl timing.tcl spec.tcl files.tcl)
+	cd $(TOP) && tclsh flow/sdc.tcl $$@
+endef
+$(foreach b,$(STA_BENCHES),$(eval $(call sdc_rule,$(block.$(b)))))

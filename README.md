@@ -29,7 +29,8 @@ Other targets: `make verdicts` (`VIEWS=sch` judges the schematic view only), `ma
 `make kit`, `make clean`, `make hand` (rewrites docs/hand-analysis.md), `make hand-check` (the note against a fresh
 run, and every hand figure against its spec limit), `make model` (the behavioural loop model alone), `make plots`.
 Signoff and bench targets: `make netlist netlist-check netlist-update layout drc lvs guard
-pex sim postsim mc faults` (`make faults FAULTS=tap_ratio`: some faults only).
+pex sim postsim mc faults` (`make faults FAULTS=tap_ratio`: some faults only). Static timing of the digital blocks:
+`make sta` (synthesized netlist) and `make poststa` (routed netlist with the SPEF of each corner's RC corner).
 
 ## Where to look
 
@@ -42,7 +43,8 @@ pex sim postsim mc faults` (`make faults FAULTS=tap_ratio`: some faults only).
 - **Unmet list**: `make unmet` (also printed by `make test` and CI): the one list of figures not yet met, with the
   limit in force, the brief's figure and why.
 - **Spec**: `spec/spec.tsv` is the one spec table (nothing else restates a limit), `spec/corners.tsv` the corners,
-  `spec/conditions.tsv` the bench conditions. A limit is revised once at most, for a written reason, by a factor of 2
+  `spec/conditions.tsv` the bench conditions, `spec/timing.tsv` the timing conditions of the digital blocks (clock,
+  input and output delays, transition, load, derates, uncertainty, and each corner's kit Liberty and RC corner). A limit is revised once at most, for a written reason, by a factor of 2
   at most (6 dB for dB rows), with the brief's figure kept beside it; `tests/test_spec_consistency.tcl` checks it.
   `spec/limits.tsv` is the record every limit is held to (`tests/test_spec_limits.tcl`): binding and stretch limits
   are frozen, a derived one changes only by its one revision, no row leaves the table or enters it unrecorded.
@@ -61,7 +63,7 @@ pex sim postsim mc faults` (`make faults FAULTS=tap_ratio`: some faults only).
 Makefile            includes mk/discover.mk, then the other mk/*.mk
 mk/                 make fragments: discover (the cells and benches found), schematic, layout, signoff, bench,
                     test (gates and reports), infra; none names a cell or a bench
-spec/               spec.tsv, corners.tsv, conditions.tsv, limits.tsv (the record of every limit)
+spec/               spec.tsv, corners.tsv, conditions.tsv, timing.tsv, limits.tsv (the record of every limit)
 hand/               the design note's script (hand.tcl), its template, the device deck, the behavioural loop model
 cells/<block>/      one folder per block, every file under the block's name:
                       <block>.sch .sym .spice   schematic, symbol, committed netlist view
@@ -73,7 +75,8 @@ cells/<block>/      one folder per block, every file under the block's name:
                     without a schematic) that lvga_n2.tcl calls with n 2
 flow/               Tcl library of the flow: discovery (cells.tcl), spec reading, corners, netlist, Magic build,
                     DRC, LVS, PEX, guard, bench driver, faults, verdict.tcl, unmet.tcl, datasheet.tcl,
-                    xcheck_report.tcl, release.tcl; names no cell or bench
+                    xcheck_report.tcl, release.tcl; timing: sdc.tcl (SDC from spec/timing.tsv), sta.tcl (OpenSTA),
+                    liberty.tcl (a Tcl reader of the kit Liberty), timing.tcl; names no cell or bench
 tests/              run.tcl (the harness), test_*.tcl, cases/ (inputs written here), fixtures/ (taken from elsewhere)
 docs/               architecture, hand analysis (written by make hand), datasheet (+ its intro), cross-check report,
                     plots/ (PNG, by make plots), flow traps
@@ -94,6 +97,13 @@ Add `cells/<block>/` and its spec rows (and record the rows in `spec/limits.tsv`
 - **benches** from every `<bench>.spice` with `<bench>.tcl` beside it, named `tb_<block>_<analysis>`; the DUT is the
   block, wired by the pin names of its `.subckt` line. A bench runs at the corners and views of the spec rows that
   name it (column bench); a row listing view `pex` gives the block an RC-extracted view;
+- **benches of a kit cell**: a bench script that sets `variable kit_cell` simulates that kit standard cell (its
+  `.subckt` from the kit's spice library) instead of the block, and needs no schematic in its folder; with a
+  `proc conditions {view corner}` it runs at other conditions than the spec corner's (a Liberty's temperature and
+  supply) and its result header says so (`cells/trim/tb_trim_cq`: clock-to-Q of the register's flop);
+- **static timing** `sta_<block>`: a spec row naming it times the block's netlist (`build/digital/<block>/<block>.syn.v`
+  for sch, `.route.v` with `<block>.<rc>.spef` for pex, made by the digital flow) with OpenSTA at each corner's Liberty
+  (`flow/sta.tcl`, `mk/timing.mk`); make runs it once `<block>.v` is there;
 - **sign-off declarations** from `signoff.tcl`: `guard UNIT` (a closed substrate ring around every instance of UNIT)
   and `fault NAME {dir} BODY` (a planted fault and the gate that must catch it: drc_magic, drc_klayout, lvs, guard,
   or spec:<row>). `flow/faults.tcl` lists the gates.

@@ -62,3 +62,18 @@ the drivers in `flow/` already guard against them.
   read `LT pt 0.53 ...` where the deck had echoed `RESULT pt 0.53 ...`, after a stderr "Note: ... gmin stepping"
   line, and the bench rightly failed its count of points. The RESULT and "TEMP =" lines are on stdout, the notes on
   stderr: every driver now writes them to ngspice.log and ngspice.err apart.
+
+## Timing of the digital blocks (OpenSTA 3.1.0, Yosys 0.69, the kit's sky130_fd_sc_hd)
+- `report_dcalc` on an ideal clock looks the table up at input transition 0 (extrapolated below the first index):
+  the clock must be propagated for `set_input_transition` on the clock port to reach the flop's CLK pin.
+- `find_timing_paths ... $path_end slack` is in seconds (SI), whatever `report_units` says for reports.
+- `write_sdc` writes every constraint port by port (`[get_ports {sdi}]`): the check of what OpenSTA used reads that,
+  so a port left without a delay shows even where our SDC says `[all_inputs -no_clocks]`.
+- Yosys keeps an internal net name and adds `assign q = o;` for a flop driving a port; `opt_clean -purge` names the net
+  after the port, which a SPEF needs.
+- The kit's spice library of the hd cells carries no layout parasitics, and its Liberty disagrees with ngspice on
+  this model set: dfrtp_1 clock-to-Q at light load (3.5 fF) is 36-47 % shorter by ngspice than the Liberty at all three
+  Liberty corners; at 175 fF the rise is -7..+31 % and the fall -15..-36 % off. The libs.tech/ngspice models gave the
+  same (within a few %). So the cross-check bounds are wide on a difference and the rise/fall order is checked apart.
+- The kit's spice library has comments with quotes: read its lines as words, never as Tcl lists.
+- Every Liberty has its own table indices (tt, ss, ff differ): a point chosen on the tt grid is interpolated at ss/ff.
