@@ -17,44 +17,46 @@
 # $display lines `RESULT key value...` are read as a deck's are. The corner then only names the result: the run is
 # the same at every corner.
 # Decks are plain ngspice decks with @name@ tokens: every name of spec/conditions.tsv, plus vdd and temp (from the
-# corner), seed and runs, and those the bench's `tokens` proc derives from the result it reads. The driver writes
+# corner, or from the bench's conditions proc), seed and runs, every further key of those conditions, and those the
+# bench's `tokens` proc derives (from the result it reads, where it reads one). The driver writes
 # beside the deck corner.lib (flow/corners.tcl) and dut.spice (the DUT netlist and one instance, XDUT, wired by pin
 # name: the deck's nets carry the names of the pins on the DUT's .subckt line). Decks print `RESULT key value...`
 # lines and end with `RESULT done 1`. The bench's script BENCH.tcl, namespace BENCH, turns them into figures:
 #   proc post {lines ref}      -> dict of figures (ref: the dict of the result it reads, else empty)
-#   proc tokens {ref tokens}   -> (optional) dict of deck tokens derived from that result (or, with no `reads`,
-#                                 from the DUT: bench::context is set before tokens and post are called, a dict
-#                                 view corner netlist rundir block)
+#   proc tokens {ref tokens}   -> (optional, decks only) dict of deck tokens derived from the result it reads, or
+#                                 from anything else (tokens then holds every other token): bench::context is
+#                                 set before tokens and post are called, a dict view corner netlist rundir block
 #   variable extras            figures written besides the `measure` names of its spec rows (the datasheet shows them)
 #   variable reads             the bench whose result of the same view and corner it reads (empty: none), and
 #   variable reads_figures     the figures of that result it needs as numbers
 #   variable mc                1 for a Monte Carlo bench: mismatch on, seed mc_seed, `runs` samples
+#   variable kit_cell          a kit standard cell as the DUT in place of the block (its .subckt from the kit's
+#                              spice library, which dut.spice includes; the header names that library by $PDK_ROOT)
+#   proc conditions {view corner}  -> (optional) dict temp vdd ... the bench runs at instead of the spec corner's
+#                              (a Liberty's conditions: flow/timing.tcl); the header carries them, every key
 # Figures are numbers, except `curve_<y>_vs_<x>` (x:y,... pairs, curve_text) and `samples_<name>` (one value per
 # sample, comma-separated, samples_text), which plotting scripts read.
-# The result starts with a header saying what was run: bench view corner fet rc temp vdd seed, runs (Monte Carlo),
-# netlist (repository-relative) and status ok; flow/verdict.tcl checks it against what the row asks.
+# The result starts with a header saying what was run: bench view corner fet rc temp vdd (and any further key of the
+# bench's conditions), seed, runs (Monte Carlo), netlist (repository-relative, or $PDK_ROOT/... for a kit cell) and
+# status ok; flow/verdict.tcl checks it against what the row asks.
 # A figure that is missing or not a number is written as nan and the driver exits 1. A result is written under a
-# temporary name and renamed only when ngspice finished and every figure was measured; otherwise the driver
+# temporary name and renamed only when the simulator finished and every figure was measured; otherwise the driver
 # writes CORNER.failed (status failed) instead and exits 1, so make runs the bench again next time.
 source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] corners.tcl]
 source [file join [file dirname [info script]] cells.tcl]
 
 namespace eval bench {
+    namespace import ::files::rel
     variable top [file normalize [file join [file dirname [info script]] ..]]
-}
-
-proc bench::rel {path} {
-    variable top
-    set path [file normalize $path]
-    if {[string first $top/ $path] == 0} { return [string range $path [string length $top/] end] }
-    return $path
 }
 
 # The pin order of `.subckt CELL ...` in the DUT file (continuation lines included).
 proc bench::dut_pins {netlist cell} {
     set text [regsub -all {\n\+} [files::read $netlist] " "]
     foreach line [split $text \n] {
+        # words, not a Tcl list: a kit library's comments hold quotes that are no list syntax
+        set line [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $cell} {
             set out {}
             foreach p [lrange $line 2 end] {
@@ -86,7 +88,7 @@ proc bench::check_wiring {name deck pins cell} {
 # models in their functional form (no timing; flops switch one unit after their clock), the netlist, the RTL, the
 # bench. The kit's models are read where the kit has them.
 proc bench::write_verilog_run {rundir name deck netlist cell} {
-    set models [file join [file dirname [file dirname [corners::kit_dir]]] libs.ref sky130_fd_sc_hd verilog]
+    set models [file join [timing::kit_root] libs.ref sky130_fd_sc_hd verilog]
     foreach f {primitives.v sky130_fd_sc_hd.v} {
         if {![file exists [file join $models $f]]} { error "bench: no kit model $f (nokit)" }
     }
@@ -269,6 +271,26 @@ proc bench::read_ref {path reads figures view corner netlist} {
     return $ref
 }
 
+# The inputs of an ngspice run in RUNDIR: .spiceinit, corner.lib, dut.spice and the filled deck. Returns the dict
+# of the deck's tokens.
+proc bench::write_spice_run {rundir name info view corner_id netlist cell cond ref seed runs} {
+    set fh [open [file join $rundir .spiceinit] w]
+    puts $fh "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $fh
+    corners::write_lib [file join $rundir corner.lib] [spec::corner $corner_id] [dict get $info mc]
+    set pins [dut_pins $netlist $cell]
+    write_dut [file join $rundir dut.spice] $netlist $cell $pins
+    set tokens [dict merge $cond [dict create seed $seed runs $runs]]
+    foreach c [spec::read_tsv [spec::path conditions.tsv]] { dict set tokens [dict get $c name] [dict get $c value] }
+    if {[info commands ::${name}::tokens] ne ""} {
+        set tokens [dict merge $tokens [::${name}::tokens $ref $tokens]]
+    }
+    set deck [fill_template [dict get $info deck] $tokens]
+    check_wiring $name $deck $pins $cell
+    files::write [file join $rundir $name.spice] $deck
+    return $tokens
+}
+
 proc bench::run {name view corner_id args} {
     variable top
     set opt [dict create -netlist "" -runs "" -rundir "" -result "" -ref ""]
@@ -277,12 +299,23 @@ proc bench::run {name view corner_id args} {
         dict set opt $k $v
     }
     set info [cells::bench $name]
+    set kind [dict get $info kind]
+    if {$kind ni {spice verilog}} { error "bench: $name is not a simulation bench (kind $kind)" }
     set cell [dict get $info block]
-    set lang [dict get $info lang]
-    set netlist [file join $top [cells::bench_netlist $view $name]]
-    if {[dict get $opt -netlist] ne ""} { set netlist [dict get $opt -netlist] }
+    # the DUT: the view's netlist of the block, or a kit cell from the kit's library; the header names it as
+    # cells::bench_netlist does, or by its path when -netlist gives another
+    set netlist_text [cells::bench_netlist $view $name]
+    set netlist [file join $top $netlist_text]
+    if {[dict get $info kit_cell] ne ""} {
+        set cell [dict get $info kit_cell]
+        set netlist [timing::kit_spice $cell]
+    }
+    if {[dict get $opt -netlist] ne ""} {
+        set netlist [dict get $opt -netlist]
+        set netlist_text [rel $netlist]
+    }
     if {![file exists $netlist]} { error "bench: no DUT netlist $netlist for view $view" }
-    set corner [spec::corner $corner_id]
+    set cond [cells::conditions $name $view $corner_id]
     set rundir [dict get $opt -rundir]
     if {$rundir eq ""} { set rundir [file join $top build runs $view $name $corner_id] }
     set result [dict get $opt -result]
@@ -301,39 +334,25 @@ proc bench::run {name view corner_id args} {
     file delete -force $rundir
     file mkdir $rundir [file dirname $result]
     set ref {}
-    if {$lang eq "verilog"} {
-        if {[dict get $info reads] ne ""} { error "bench: $name: a Verilog bench reads no other result" }
+    set reads [dict get $info reads]
+    if {$reads ne ""} {
+        if {$kind ne "spice"} { error "bench: $name: a Verilog bench reads no other result" }
+        set reffile [dict get $opt -ref]
+        if {$reffile eq ""} { set reffile [file join [file dirname [file dirname $result]] $reads $corner_id.txt] }
+        set ref [read_ref $reffile $reads [dict get $info reads_figures] $view $corner_id $netlist_text]
+    }
+    # what the bench's tokens and post procs may ask of the run
+    variable context [dict create view $view corner $corner_id netlist $netlist rundir $rundir block [dict get $info block]]
+    if {$kind eq "verilog"} {
         write_verilog_run $rundir $name [dict get $info deck] $netlist $cell
         set tool iverilog/vvp
         set log sim.log
         set command "iverilog -g2005 -s $name -c sim.f -o sim.vvp > iverilog.log 2> iverilog.err && exec vvp -n sim.vvp > sim.log 2> sim.err"
     } else {
-    set fh [open [file join $rundir .spiceinit] w]
-    puts $fh "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $fh
-    corners::write_lib [file join $rundir corner.lib] $corner $mc
-    set pins [dut_pins $netlist $cell]
-    write_dut [file join $rundir dut.spice] $netlist $cell $pins
-    set tokens [dict create vdd [dict get $corner vdd] temp [dict get $corner temp] seed $seed runs $runs]
-    foreach c [spec::read_tsv [spec::path conditions.tsv]] { dict set tokens [dict get $c name] [dict get $c value] }
-    set reads [dict get $info reads]
-    if {$reads ne ""} {
-        set reffile [dict get $opt -ref]
-        if {$reffile eq ""} { set reffile [file join [file dirname [file dirname $result]] $reads $corner_id.txt] }
-        set ref [read_ref $reffile $reads [dict get $info reads_figures] $view $corner_id $netlist]
-    }
-    variable context [dict create view $view corner $corner_id netlist $netlist rundir $rundir block $cell]
-    if {[info commands ::${name}::tokens] ne ""} {
-        set tokens [dict merge $tokens [::${name}::tokens $ref $tokens]]
-    }
-    set deck [fill_template [dict get $info deck] $tokens]
-    check_wiring $name $deck $pins $cell
-    set fh [open [file join $rundir $name.spice] w]
-    puts -nonewline $fh $deck
-    close $fh
-    set tool ngspice
-    set log ngspice.log
-    set command "exec ngspice -b $name.spice > ngspice.log 2> ngspice.err"
+        write_spice_run $rundir $name $info $view $corner_id $netlist $cell $cond $ref $seed $runs
+        set tool ngspice
+        set log ngspice.log
+        set command "exec ngspice -b $name.spice > ngspice.log 2> ngspice.err"
     }
 
     set t0 [clock milliseconds]
@@ -341,7 +360,6 @@ proc bench::run {name view corner_id args} {
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set lines [expr {[file exists [file join $rundir $log]] ? [raw_lines [files::read [file join $rundir $log]]] : {}}]
     set done [expr {[dict exists [raw_dict $lines] done]}]
-    variable context [dict create view $view corner $corner_id netlist $netlist rundir $rundir block $cell]
     set figs [::${name}::post $lines $ref]
 
     set want {}
@@ -362,10 +380,11 @@ proc bench::run {name view corner_id args} {
     } elseif {[llength $missing]} {
         set why "$name $view $corner_id: not measured: $missing"
     }
-    set header [list bench $name view $view corner $corner_id fet [dict get $corner fet] rc [dict get $corner rc] \
-                    temp [dict get $corner temp] vdd [dict get $corner vdd] seed $seed]
+    set header [list bench $name view $view corner $corner_id]
+    dict for {k v} $cond { lappend header $k $v }
+    lappend header seed $seed
     if {$mc} { lappend header runs $runs }
-    lappend header netlist [rel $netlist] status [expr {$why eq "" ? "ok" : "failed"}]
+    lappend header netlist $netlist_text status [expr {$why eq "" ? "ok" : "failed"}]
     set text "[join [concat [lmap {k v} $header {string cat $k " " $v}] $lines] \n]\n"
     if {$why ne ""} {
         files::write $failed_file $text
@@ -375,15 +394,4 @@ proc bench::run {name view corner_id args} {
     return $result
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 3} {
-        puts stderr "usage: tclsh flow/bench.tcl BENCH VIEW CORNER ?-netlist FILE? ?-runs N? ?-ref FILE?"
-        exit 2
-    }
-    lassign $argv name view corner
-    if {[catch { bench::run $name $view $corner {*}[lrange $argv 3 end] } msg]} {
-        puts stderr $msg
-        exit 1
-    }
-    puts "[bench::rel $msg]: written"
-}
+files::main [info script] "tclsh flow/bench.tcl BENCH VIEW CORNER ?-netlist FILE? ?-runs N? ?-ref FILE?" 3 bench::run

@@ -12,7 +12,11 @@
 #                   under build/digital/<name>/ (sch: synthesized, pex: routed), as Verilog and as SPICE
 #   subcells        the cells its schematic places, from the `C {../<sub>/<sub>.sym} ...` lines of <name>.sch
 #   benches         each <bench>.spice (ngspice deck) or <bench>.v (Verilog bench, of a digital block) with
-#                   <bench>.tcl beside it (its figures: flow/bench.tcl); the DUT is the block whose folder holds it
+#                   <bench>.tcl beside it (its figures: flow/bench.tcl); the DUT is the block whose folder holds it,
+#                   or the kit standard cell its script names (variable kit_cell: a bench of a kit cell needs no
+#                   schematic or RTL in its folder)
+#   sta benches     sta_<block>, named by a spec row, for a digital block: static timing of the block's Verilog
+#                   netlists (flow/sta.tcl; conditions from flow/timing.tcl and spec/timing.tsv)
 #   signoff.tcl     the sign-off declarations the views cannot give (cells::decl below)
 #   pex             a block gets an RC-extracted view when a spec row of one of its benches lists view pex
 # Procs:
@@ -23,17 +27,25 @@
 #   cells::subcells C / subtree C    the cells C places / and theirs, leaves first
 #   cells::libraries_of C            libraries C's layout is drawn with
 #   cells::benches                   every bench; bench_block B: its block; bench_corners B VIEW: spec corners
-#   cells::bench B                   dict block deck lang mc extras reads reads_figures (from B.tcl; lang: spice
-#                                    or verilog, from the deck's extension)
+#   cells::bench B                   dict block kind deck mc extras reads reads_figures kit_cell conditions (kind
+#                                    spice or verilog: from B.tcl and its deck's extension; kind sta: a timing
+#                                    run, no deck)
+#   cells::sta_benches               every sta_<block> a spec row names
+#   cells::conditions B VIEW CORNER  dict fet rc temp vdd (+ the bench's own keys): what a run of B at a spec corner
+#                                    uses; a bench that runs at other conditions (a Liberty's) says so by its
+#                                    conditions proc, and its result header carries them
 #   cells::pex                       blocks with an RC-extracted view
 #   cells::guard_units C / faults    declarations of signoff.tcl (faults: list of {block name})
 #   cells::view_netlist VIEW C ?L?   repository-relative netlist of C in a view (sch: xschem, pex: RC-extracted;
 #                                    a digital block: synthesized, routed) in language L (spice, or verilog)
-#   cells::bench_netlist VIEW B      the netlist bench B simulates in a view (its block's, in its deck's language)
+#   cells::digital_file C WHAT       repository-relative file of digital block C's flow (build/digital/C/C.WHAT)
+#   cells::bench_netlist VIEW B      the DUT netlist of B in a view, as its result header names it: its block's, in
+#                                    its deck's language (Verilog for static timing), or the kit library of its kit_cell
 #   cells::lvs_reference C           the netlist C's layout is compared with (schematic, or routed netlist)
 #   tclsh flow/cells.tcl make FILE   writes these as make variables into FILE (included by mk/discover.mk)
 source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] files.tcl]
+source [file join [file dirname [info script]] timing.tcl]
 
 namespace eval cells {
     variable root [file join $::spec::top cells]
@@ -131,9 +143,6 @@ proc cells::bench_index {} {
             if {![file exists [path $block $b.tcl]]} {
                 error "cells: deck cells/$block/[file tail $deck] has no $b.tcl beside it"
             }
-            if {![is_schematic $block] && ![is_digital $block]} {
-                error "cells: bench $b in cells/$block/, which has no schematic or RTL to be its DUT"
-            }
             if {[file extension $deck] eq ".v" && ![is_digital $block]} {
                 error "cells: Verilog bench $b in cells/$block/, which is not a digital block"
             }
@@ -147,9 +156,20 @@ proc cells::bench_index {} {
 
 proc cells::benches {} { return [dict keys [bench_index]] }
 
+# sta_<block> for every spec row that names it, where cells/<block>/ exists.
+proc cells::sta_benches {} {
+    set out {}
+    foreach r [spec::rows] {
+        set b [dict get $r bench]
+        if {[regexp {^sta_(.+)$} $b - block] && [file isdirectory [path $block]] && $b ni $out} { lappend out $b }
+    }
+    return $out
+}
+
 proc cells::bench_block {bench} {
+    if {$bench in [sta_benches]} { return [string range $bench 4 end] }
     set index [bench_index]
-    if {![dict exists $index $bench]} { error "cells: no bench $bench (no cells/<block>/$bench.spice)" }
+    if {![dict exists $index $bench]} { error "cells: no bench $bench (no cells/<block>/$bench.spice or .v, and no sta_<block> of a spec row)" }
     return [dict get $index $bench]
 }
 
@@ -158,19 +178,42 @@ proc cells::bench {name} {
     variable bench_info
     if {[info exists bench_info] && [dict exists $bench_info $name]} { return [dict get $bench_info $name] }
     set block [bench_block $name]
+    if {$name in [sta_benches]} {
+        if {![is_digital $block]} { error "cells: $name times cells/$block/, which is not a digital block (no $block.v)" }
+        set info [dict create block $block kind sta deck "" mc 0 reads {} reads_figures {} kit_cell "" \
+            extras {setup_endpoints hold_endpoints cq_cells sta_cq_ns lib_cq_ns} \
+            conditions [list timing::sta_conditions $block]]
+        dict set bench_info $name $info
+        return $info
+    }
     uplevel #0 [list source [path $block $name.tcl]]
     if {[info commands ::${name}::post] eq ""} { error "cells: cells/$block/$name.tcl defines no ${name}::post" }
     bench_index
     variable deck_index
     set deck [dict get $deck_index $name]
-    set lang [dict get {.spice spice .v verilog} [file extension $deck]]
-    set info [dict create block $block deck $deck lang $lang]
-    foreach {key default} {mc 0 extras {} reads {} reads_figures {}} {
+    set info [dict create block $block kind [dict get {.spice spice .v verilog} [file extension $deck]] deck $deck]
+    foreach {key default} {mc 0 extras {} reads {} reads_figures {} kit_cell ""} {
         dict set info $key [expr {[info exists ::${name}::$key] ? [set ::${name}::$key] : $default}]
+    }
+    dict set info conditions [expr {[info commands ::${name}::conditions] ne "" ? "::${name}::conditions" : ""}]
+    if {[dict get $info kit_cell] eq "" && ![is_schematic $block] && ![is_digital $block]} {
+        error "cells: bench $name in cells/$block/, which has no schematic or RTL to be its DUT (and names no kit_cell)"
+    }
+    if {[dict get $info kit_cell] ne "" && [dict get $info kind] ne "spice"} {
+        error "cells: bench $name names a kit_cell, but a kit cell is simulated by an ngspice deck only"
     }
     foreach r [dict get $info reads] { bench_block $r }
     dict set bench_info $name $info
     return $info
+}
+
+proc cells::conditions {bench view corner_id} {
+    set c [spec::corner $corner_id]
+    set out [dict create]
+    foreach k {fet rc temp vdd} { dict set out $k [dict get $c $k] }
+    set cmd [dict get [bench $bench] conditions]
+    if {$cmd ne ""} { set out [dict merge $out [uplevel #0 [list {*}$cmd $view $corner_id]]] }
+    return $out
 }
 
 proc cells::bench_corners {bench view} {
@@ -188,7 +231,7 @@ proc cells::pex {} {
     foreach r [spec::rows] {
         set b [dict get $r bench]
         if {"pex" ni [spec::row_views $r] || [catch {bench_block $b} block] || $block in $out} continue
-        # a digital block's pex view is its routed netlist, made by place and route
+        # a digital block's pex view is its routed netlist (and, for static timing, its SPEF), made by place and route
         if {[is_digital $block]} continue
         if {![is_layout $block]} {
             error "cells: spec row [dict get $r id] asks view pex of $block, which has no layout"
@@ -203,14 +246,27 @@ proc cells::view_netlist {view cell {lang spice}} {
     variable digital_stages
     if {![dict exists $views $view]} { error "cells: unknown view '$view' ([join [dict keys $views] {, }])" }
     set ext [dict get {spice spice verilog v} $lang]
-    if {[is_digital $cell]} { return build/digital/$cell/$cell.[dict get $digital_stages $view].$ext }
+    if {[is_digital $cell]} { return [digital_file $cell [dict get $digital_stages $view].$ext] }
     if {$lang ne "spice"} { error "cells: $cell has no $lang netlist" }
     return [dict get $views $view]/$cell.spice
 }
 
+# A file of a digital block's flow, repository-relative: build/digital/<block>/<block>.<what> (netlists, SPEF).
+proc cells::digital_file {block what} { return build/digital/$block/$block.$what }
+
+# A kit cell's library is named by $PDK_ROOT (no host path); a Verilog bench and static timing read the block's
+# Verilog netlist, an ngspice deck its SPICE one.
 proc cells::bench_netlist {view bench} {
     set info [bench $bench]
-    return [view_netlist $view [dict get $info block] [dict get $info lang]]
+    if {[dict get $info kit_cell] ne ""} { return [timing::kit_spice_text [dict get $info kit_cell]] }
+    return [view_netlist $view [dict get $info block] [expr {[dict get $info kind] eq "spice" ? "spice" : "verilog"}]]
+}
+
+# A file as make names it: under $(PDK_ROOT) for the kit's ($PDK_ROOT/... as bench_netlist writes it), else under
+# $(TOP) (a repository-relative path).
+proc cells::make_path {path} {
+    if {[string match {$PDK_ROOT/*} $path]} { return "\$(PDK_ROOT)[string range $path 9 end]" }
+    return "\$(TOP)/$path"
 }
 
 proc cells::lvs_reference {cell} {
@@ -299,7 +355,7 @@ proc cells::make_text {} {
             "deck.$b := [file tail [dict get $info deck]]"
         foreach view [dict keys $views] {
             set corners [bench_corners $b $view]
-            lappend out "corners.$view.$b := $corners" "dut.$view.$b := [bench_netlist $view $b]"
+            lappend out "corners.$view.$b := $corners" "dut.$view.$b := [make_path [bench_netlist $view $b]]"
             # make runs a bench after the result it reads, of the same view and corner: that one must be asked for
             foreach r [dict get $info reads] {
                 foreach c $corners {
@@ -311,6 +367,20 @@ proc cells::make_text {} {
         }
     }
     lappend out "BENCHES := [benches]" "BENCHES_MC := $mc"
+    # static timing: the benches sta_<block> (of digital blocks); the views and corners of their rows, the netlist
+    # and the SPEF of each corner (mk/timing.mk)
+    foreach b [sta_benches] {
+        lappend out "block.$b := [dict get [bench $b] block]"
+        foreach view [dict keys $views] {
+            set corners [bench_corners $b $view]
+            lappend out "corners.$view.$b := $corners" "dut.$view.$b := [make_path [bench_netlist $view $b]]"
+            foreach c $corners {
+                set spef [dict get [conditions $b $view $c] spef]
+                if {$spef ne "-"} { lappend out "spef.$view.$b.$c := [make_path $spef]" }
+            }
+        }
+    }
+    lappend out "STA_BENCHES := [sta_benches]"
     return [join $out \n]
 }
 

@@ -17,6 +17,7 @@
 source [file join [file dirname [info script]] signoff_lib.tcl]
 
 namespace eval digital {
+    namespace import ::files::rel
     variable flow [file normalize [file dirname [info script]]]
     # The kit library the blocks are mapped to, and what place and route takes from it. The leakage and timing
     # views are those of the tt Liberty; the other corners' files sit beside it.
@@ -76,13 +77,6 @@ proc digital::fresh {block step} {
     file delete -force $work
     file mkdir $work
     return $work
-}
-
-proc digital::rel {path} {
-    set top $::signoff::top/
-    set path [file normalize $path]
-    if {[string first $top $path] == 0} { return [string range $path [string length $top] end] }
-    return $path
 }
 
 # --- netlists -------------------------------------------------------------------------------------------------

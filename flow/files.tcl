@@ -1,11 +1,19 @@
 # files.tcl: whole-file writes for every report and result the flow makes. Sourced, never run.
 #   files::write PATH TEXT    writes TEXT (as is, LF line ends) to PATH
 #   files::read PATH          -> the text of PATH
+#   files::rel PATH           -> PATH relative to the repository when inside it (so no host path reaches a report),
+#                                else PATH normalized; a namespace may `namespace import ::files::rel`
+#   files::main SCRIPT USAGE N CMD   when SCRIPT was started directly (tclsh SCRIPT ARGS...): runs CMD ARGS... (at
+#                                least N arguments, else USAGE and exit 2), prints `<result, relative>: written`;
+#                                an error goes to stderr and exits 1. Sourced, it does nothing.
 # make judges a target by its existence and time: a file written in place and cut short (a crash, a kill, a full
 # disk) would stand as made. So the text goes to a temporary name beside PATH, renamed over PATH once complete:
 # a reader sees the old file or the new one, never a part. The temporary name ends in .tmp, so no result glob
 # (*.txt, *.spice) picks it up.
-namespace eval files {}
+namespace eval files {
+    variable top [file normalize [file join [file dirname [info script]] ..]]
+    namespace export rel
+}
 
 proc files::write {path text} {
     file mkdir [file dirname $path]
@@ -22,4 +30,24 @@ proc files::read {path} {
     set text [::read $fh]
     close $fh
     return $text
+}
+
+proc files::rel {path} {
+    variable top
+    set path [file normalize $path]
+    if {[string first $top/ $path] == 0} { return [string range $path [string length $top/] end] }
+    return $path
+}
+
+proc files::main {script usage n cmd} {
+    if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize $script]} return
+    if {[llength $::argv] < $n} {
+        puts stderr "usage: $usage"
+        exit 2
+    }
+    if {[catch { {*}$cmd {*}$::argv } msg]} {
+        puts stderr $msg
+        exit 1
+    }
+    puts "[rel $msg]: written"
 }

@@ -16,8 +16,6 @@ dig_spefs    = $(foreach rc,min nom max,$(call dig_file,$1,$(rc).spef))
 DIG_LAYOUT  := $(foreach b,$(CELLS_DIGITAL),$(BUILD)/mag/$(b).mag $(BUILD)/gds/$(b).gds)
 # what the planted faults and the benches read of the digital blocks
 DIG_NETLISTS := $(foreach b,$(CELLS_DIGITAL),$(foreach v,syn.v route.v syn.spice route.spice,$(call dig_file,$(b),$(v))))
-# a digital block's bench scripts also read its netlists and the kit Liberty through these
-DIG_BENCH_DEPS := $(DIG_FLOW) $(TOP)/flow/liberty.tcl
 
 .PHONY: synth pnr layout
 synth: $(CELLS_DIGITAL:%=$(DIG_REPORTS)/synth_%.txt)

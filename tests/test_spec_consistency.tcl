@@ -137,12 +137,18 @@ foreach r $rows {
 group benches $errs
 
 # The block folders keep the conventions discovery relies on (flow/cells.tcl): each is a schematic cell (with its
-# symbol and committed netlist view), a digital block (its RTL) or a library; every other .tcl is a bench script
+# symbol and committed netlist view), a digital block (its RTL), a library or a folder of kit-cell benches only; every other .tcl is a bench script
 # or signoff.tcl; benches are named tb_<block>_<analysis>; and make's lists can be written.
 set errs {}
 foreach name [cells::names] {
     set dir [cells::path $name]
-    if {![cells::is_schematic $name] && ![cells::is_digital $name] && $name ni [cells::libraries]} {
+    # a folder of benches whose DUT is a kit cell needs no view of its own (flow/cells.tcl)
+    set kit_only [expr {[llength [glob -nocomplain -directory $dir *.spice]] > 0}]
+    foreach deck [glob -nocomplain -directory $dir *.spice] {
+        set b [file rootname [file tail $deck]]
+        if {[catch {cells::bench $b} info] || [dict get $info kit_cell] eq ""} { set kit_only 0 }
+    }
+    if {![cells::is_schematic $name] && ![cells::is_digital $name] && $name ni [cells::libraries] && !$kit_only} {
         lappend errs "cells/$name/: neither $name.sch, $name.v nor $name.tcl: not a cell, a digital block nor a library"
         continue
     }

@@ -1,5 +1,6 @@
 # tb_trim_leak: figures of the deck tb_trim_leak.spice (flow/bench.tcl runs it; tokens writes its isolated cells,
-# post derives the figures). Leakage is read at tt only: the kit's Liberty, the second reading, is tt_025C_1v80.
+# post derives the figures). Leakage is read at tt only: the kit's Liberty, the second reading, is the tt Liberty of
+# spec/timing.tsv (flow/liberty.tcl reads it).
 #   idd_off_na        ngspice: supply current of the register at rest after reset, nA
 #   leak_cells_ratio  idd_off_na over the same cells each simulated alone in the state the kit Liberty's logic
 #                     gives them after reset (idd_cells_na): the whole and the sum of its parts
@@ -10,25 +11,22 @@ namespace eval tb_trim_leak {
     # the deck's static inputs, and the reset input it sweeps from asserted (first phase) to released
     variable phases {{clk 0 ld 0 sdi 0 rst_n 0} {clk 0 ld 0 sdi 0 rst_n 1}}
     variable reset_net rst_n
-    variable liberty sky130_fd_sc_hd__tt_025C_1v80.lib
     variable lib_figures {}
 }
 
 source [file join $::spec::top flow digital.tcl]
-source [file join $::spec::top flow liberty.tcl]
 
 # The isolated cells (token isolated) and the Liberty figures, from the Verilog netlist of the bench's view.
 proc tb_trim_leak::tokens {ref tokens} {
     variable phases
     variable reset_net
-    variable liberty
     variable lib_figures
     set ctx $::bench::context
     if {[dict get $ctx corner] ne "tt"} { error "tb_trim_leak: the Liberty reading exists at tt only" }
     set block [dict get $ctx block]
     set verilog [file join $::spec::top [cells::view_netlist [dict get $ctx view] $block verilog]]
     set netlist [digital::read_netlist $verilog]
-    set libfile [digital::libref lib $liberty]
+    set libfile [timing::liberty_file [timing::value liberty tt]]
     set cells [liberty::cells $libfile [lmap i [dict get $netlist insts] {lindex $i 1}]]
     set nets [liberty::settle $netlist $cells $phases]
     lassign [liberty::state_leakage $netlist $cells $nets] state avg unmatched

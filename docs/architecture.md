@@ -117,11 +117,17 @@ unit after their clock), the view's netlist, and the block's RTL renamed `<b>_rt
 `$display` lines `RESULT ...` are read as a deck's. It is functional: every corner gives the same figures and the
 result's corner only names it; the timing of the corners is the business of the timing rows.
 
-**Paths for the timing work** (static timing, clock-to-Q): the synthesized netlist
-`build/digital/<b>/<b>.syn.v`, the routed netlist `build/digital/<b>/<b>.route.v` (no supply pins, module `<b>`,
-buses `trim[3:0]`, `msel[1:0]`), the routed DEF `build/digital/<b>/<b>.def`, and a SPEF per RC corner
-`build/digital/<b>/<b>.<rc>.spef`, rc = min nom max (OpenROAD `extract_parasitics` with
-`$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.<rc>.calibre`). `make pnr` makes them all.
+**Static timing** (`sta_<b>`, `flow/sta.tcl`, `mk/timing.mk`: `make sta poststa`) times the synthesized netlist
+`build/digital/<b>/<b>.syn.v` (sch, no wires) and the routed one `build/digital/<b>/<b>.route.v` with the SPEF of the
+corner's RC corner `build/digital/<b>/<b>.<rc>.spef` (pex; rc = min nom max, OpenROAD `extract_parasitics` with
+`$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.<rc>.calibre`), with OpenSTA at the kit Liberty that
+`spec/timing.tsv` pairs with each spec corner and the SDC `flow/sdc.tcl` writes from that table. The routed netlist
+holds the tap and fill cells, which have no Liberty view: OpenSTA links each as a black box and says so (Warning
+198), and that warning, for those cells only, is the one `flow/sta.tcl` allows (`allowed_warnings`); any other
+warning fails the run. Every flop the block uses must be the DUT of a **clock-to-Q bench** of the block (a bench
+whose `kit_cell` is that flop: ngspice on the kit's transistor netlist against the Liberty, at the Liberty's
+temperature and supply), so the Liberty tables STA times the block with are held to the transistors for every
+flop it uses; STA also reports the clock-to-Q of each of those flops at the same point, against `flow/liberty.tcl`.
 
 ### trim: `clk rst_n sdi ld sdo trim[3:0] msel[1:0]`, supplies `vdd vss`
 
@@ -135,7 +141,9 @@ Benches: `tb_trim_load.v` (reset, then 16 loads covering the 16 trim codes and e
 on the outputs; the codes read back again on `sdo`; the RTL run beside it) for trim_readback, trim_reset,
 trim_sdo_xcheck, trim_rtl_xcheck; `tb_trim_leak.spice` (ngspice, the register at rest after reset, and the same
 cells each alone in the state the kit Liberty's logic gives them; the kit Liberty's own leakage figure beside it)
-for trim_idd_off, trim_leak_xcheck, trim_leak_lib_xcheck. Fault `clk_tied` (`cells/trim/signoff.tcl`): the clock of
+for trim_idd_off, trim_leak_xcheck, trim_leak_lib_xcheck; `tb_trim_cq` (`dfrtp_1`) and `tb_trim_cq_set` (`dfstp_1`),
+the clock-to-Q of its two flops, for trim_cq_* and trim_cq_set_*; `sta_trim` (static timing) for trim_setup_slack,
+trim_hold_slack and trim_cq_sta_xcheck. Fault `clk_tied` (`cells/trim/signoff.tcl`): the clock of
 the flop driving trim[3] tied low in the synthesized netlist; trim_readback catches it.
 
 ## Files and ownership
@@ -147,14 +155,14 @@ the flop driving trim[3] tied low in the synthesized netlist; trim_readback catc
 | the leaves | `cells/ladder_unit`, `cells/seg_pair`, `cells/conv_stage`, `cells/fs_load` |
 | lvga_n2 | `cells/lvga_n2/`: views, a generator that calls the tiler with n 2, benches, `signoff.tcl` |
 | the tiler | `cells/lvga_tiler/lvga_tiler.tcl`: a library (a generator without a schematic), for every lvga_n<N> |
-| benches | `cells/<block>/tb_<block>_<analysis>.spice` (ngspice deck, @token@ scheme) and `.tcl` beside it (figures from the deck's RESULT lines: `post`, `extras`, `reads`, `mc`); the DUT is the block |
+| benches | `cells/<block>/tb_<block>_<analysis>.spice` (ngspice deck, @token@ scheme) and `.tcl` beside it (figures from the deck's RESULT lines: `post`, `extras`, `reads`, `mc`, `tokens`, `conditions`); the DUT is the block, or the kit standard cell the script names (`kit_cell`) |
 | sign-off declarations | `cells/<block>/signoff.tcl`: `guard UNIT`, `fault NAME {dir} BODY` |
 | discovery | `flow/cells.tcl`: cells, libraries, subcells, benches, pex cells, declarations; `mk/discover.mk` turns them into make variables |
 | Tcl library of the flow | `flow/*.tcl` (spec reading, corners, bench driver, faults runner, verdicts, datasheet, cross-check report); names no cell or bench |
 | sign-off drivers | `flow/` (magic DRC, KLayout DRC, LVS, PEX, guard check) |
 | make fragments | `mk/<area>.mk`, included by the top `Makefile` (`mk/discover.mk` first) |
 | reports | `docs/datasheet.md` (intro `docs/datasheet_intro.md`), `docs/xcheck.md` (rows of kind xcheck) |
-| digital blocks | `cells/<block>/<block>.v` (RTL), Verilog benches `tb_<block>_<analysis>.v` with `.tcl`; views by `flow/digital.tcl` (+ `flow/openroad_pnr.tcl`, `flow/liberty.tcl`) under `build/digital/<block>/`, `make synth pnr` (`mk/digital.mk`) |
+| digital blocks | `cells/<block>/<block>.v` (RTL), Verilog benches `tb_<block>_<analysis>.v` with `.tcl`; views by `flow/digital.tcl` (+ `flow/openroad_pnr.tcl`) under `build/digital/<block>/`, `make synth pnr` (`mk/digital.mk`); static timing `sta_<block>` by `flow/sta.tcl` (+ `flow/sdc.tcl`, `flow/timing.tcl`, `spec/timing.tsv`), `make sta poststa` (`mk/timing.mk`); the kit Liberty read by `flow/liberty.tcl` (timing tables, cell logic and leakage) |
 | built things | `build/` (never committed): `build/make` (discovered lists), `build/mag`, `build/gds`, `build/netlist`, `build/digital`, `build/ext`, `build/pex`, `build/runs/<view>/<bench>/<corner>/`, `build/results/<view>/<bench>/<corner>.txt`, `build/reports`, `build/faults` |
 | tests | `tests/run.tcl`, inputs written by us in `tests/cases/`, taken from elsewhere in `tests/fixtures/` |
 
@@ -167,14 +175,16 @@ mismatch fails the row):
 bench tb_lvga_n2_ac
 view sch
 corner tt
-fet tt               (fet, rc, temp, vdd: those of the corner in spec/corners.tsv)
+fet tt               (fet, rc, temp, vdd: those of the corner in spec/corners.tsv, or those the bench's conditions
+                      proc gives, with any further key, e.g. liberty, for a run at a Liberty's conditions)
 rc tt
 temp 27
 vdd 1.80
 seed 0               (mc_seed of spec/conditions.tsv for a Monte Carlo bench, else 0)
 runs 30              (Monte Carlo benches only)
 netlist build/netlist/lvga_n2.spice    (sch: build/netlist/<block>.spice, pex: build/pex/<block>.spice; a digital
-                                        block: build/digital/<block>/<block>.syn|route.spice|v, cells::bench_netlist)
+                                        block: build/digital/<block>/<block>.syn|route.spice|v; a kit cell: the
+                                        kit's library as $PDK_ROOT/...; cells::bench_netlist)
 status ok
 ```
 then the measured figures under the `measure` names of `spec/spec.tsv` (plain SI-scaled numbers in the row's unit,

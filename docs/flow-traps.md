@@ -93,3 +93,31 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
   models at tt: an off nfet of inv_1 (W 0.65 um) 0.11 pA in the Liberty against 1.3 pA in ngspice, the off hvt pfet
   5.8 pA against 3.3 pA; the trim register's logic 0.11 nA (Liberty, in its state) against 0.46 nA (ngspice).
 
+## Timing of the digital blocks (OpenSTA 3.1.0, Yosys 0.69, the kit's sky130_fd_sc_hd)
+- `report_dcalc` on an ideal clock looks the table up at input transition 0 (extrapolated below the first index):
+  the clock must be propagated for `set_input_transition` on the clock port to reach the flop's CLK pin.
+- `find_timing_paths ... $path_end slack` is in seconds (SI), whatever `report_units` says for reports.
+- `write_sdc` writes every constraint port by port (`[get_ports {sdi}]`): the check of what OpenSTA used reads that,
+  so a port left without a delay shows even where our SDC says `[all_inputs -no_clocks]`.
+- Yosys keeps an internal net name and adds `assign q = o;` for a flop driving a port; `opt_clean -purge` names the net
+  after the port, which a SPEF needs.
+- The kit's spice library of the hd cells carries no layout parasitics, and its Liberty disagrees with ngspice on
+  this model set: dfrtp_1 clock-to-Q at light load (3.5 fF) is 36-47 % shorter by ngspice than the Liberty at all three
+  Liberty corners; at 175 fF the rise is -7..+31 % and the fall -15..-36 % off. The libs.tech/ngspice models gave the
+  same (within a few %). So the cross-check bounds are wide on a difference and the rise/fall order is checked apart.
+- The kit's spice library has comments with quotes: read its lines as words, never as Tcl lists.
+- Every Liberty has its own table indices (tt, ss, ff differ): a point chosen on the tt grid is interpolated at ss/ff.
+
+## Found while joining the two (the timing on the trim register's real netlists)
+- OpenSTA 3.1.0 numbers its messages: `Warning 198: ...`, not `Warning: ...`. A check for `^Warning:` lets every one
+  of them through; flow/sta.tcl matches `^(Error|Warning)( \d+)?: ` and allows by name only what `allowed_warnings`
+  lists.
+- The routed netlist `<b>.route.v` holds the tap and fill cells (decaps too, which have a Liberty view). The hd
+  Liberty files do not describe `tapvpwrvgnd_1`, `fill_1`, `fill_2`: `read_verilog` links each as a black box with
+  Warning 198, one line per cell type. They carry no signal, so timing is not changed; the allow-list names exactly
+  that warning for exactly those cells.
+- `write_sdc` writes a bus bit as `[get_ports {trim[3]}]`: a reader that turns brackets and braces into blanks reads
+  the port `trim` and a number `3`. The tiny case had one-bit ports only, so only the real block showed it.
+- dfstp_1 (the set flop of trim[3]) is not dfrtp_1: at 175 fF its clock-to-Q by ngspice is -17..+23 % (rise) and
+  -14..-34 % (fall) off its Liberty, and its ff_cold fall read against the tt Liberty is -42 %, where dfrtp_1's
+  bound (-42 %) no longer tells the two apart: its own rows carry their own fall bound.
