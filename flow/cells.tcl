@@ -173,7 +173,8 @@ proc cells::bench_block {bench} {
     return [dict get $index $bench]
 }
 
-# What a bench's script declares (namespace <bench>: variables mc, extras, reads, reads_figures, proc post).
+# What a bench's script declares (namespace <bench>: variables mc, extras, reads, reads_figures, kit_cell, procs
+# post and conditions; flow/bench.tcl says what each means); an STA bench has no script, its record is fixed here.
 proc cells::bench {name} {
     variable bench_info
     if {[info exists bench_info] && [dict exists $bench_info $name]} { return [dict get $bench_info $name] }

@@ -59,7 +59,7 @@ proc sdc::read {path} {
     foreach line [split $text \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        # the ports of `[get_ports {p ...}]` or `[get_ports p]` as written (a bus bit keeps its index: `{trim[3]}`),
+        # the ports of `[get_ports {p ...}]` or `[get_ports p]` as written (a bus bit keeps its index: `{q[3]}`),
         # then the rest with brackets and braces as plain words
         set ports {}
         if {[regexp {\[get_ports\s+\{([^\}]*)\}\s*\]} $line - names] || [regexp {\[get_ports\s+([^\s\]]+)\s*\]} $line - names]} {

@@ -3,6 +3,7 @@
 # misses counts the errors over all groups; a script ends with `exit [expr {$misses > 0}]`.
 # committed_versions TOP FILE WORK: every committed version of the repository file FILE, oldest first, as a list of
 # {short-hash path} with each version written under WORK (empty outside a git checkout).
+# descends TOP A B: 1 when commit B is A or descends from it (git merge-base --is-ancestor), else 0.
 set misses 0
 proc group {name errs} {
     global misses test_name
@@ -25,4 +26,8 @@ proc committed_versions {top file work} {
         lappend out [list [string range $h 0 9] $f]
     }
     return $out
+}
+
+proc descends {top a b} {
+    return [expr {![catch {exec git -C $top merge-base --is-ancestor $a $b 2>/dev/null}]}]
 }

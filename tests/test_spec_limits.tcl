@@ -88,11 +88,16 @@ foreach v [committed_versions $top spec/limits.tsv [file join $top build test sp
     lappend versions [list [lindex $v 0] [spec::read_tsv [lindex $v 1]]]
 }
 lappend versions [list "the working copy" $record]
-# every version against every later one: a revision changed and changed back is caught too
+# every version against every later one: a revision changed and changed back is caught too. Later means descended
+# from it: branches merged since hold versions side by side (one branch's record lacks the other's new rows until
+# the merge), and a version of one is no later record of the other; every version is held to the merge and to the
+# working copy.
 for {set i 0} {$i < [llength $versions] - 1} {incr i} {
     lassign [lindex $versions $i] label older
     foreach later [lrange $versions [expr {$i + 1}] end] {
-        lappend errs {*}[limits::errors [lindex $later 1] $older "a later record than $label" 1]
+        lassign $later later_label newer
+        if {$later_label ne "the working copy" && ![descends $top $label $later_label]} continue
+        lappend errs {*}[limits::errors $newer $older "a later record than $label" 1]
     }
 }
 group record_history [lsort -unique $errs]
@@ -131,6 +136,13 @@ foreach {name newer want} [list \
 ] {
     set got [expr {[llength [limits::errors $newer $rec made-up 1]] > 0}]
     if {$got != $want} { lappend errs "case $name: flagged=$got, want $want" }
+}
+# and the order of the history: the first committed record is an ancestor of the last, not the other way round
+if {[llength $versions] > 2} {
+    set first [lindex $versions 0 0]
+    set last [lindex $versions end-1 0]
+    if {![descends $top $first $last]} { lappend errs "case history order: $last does not descend from $first" }
+    if {$first ne $last && [descends $top $last $first]} { lappend errs "case history order: $first descends from $last" }
 }
 group rule_cases $errs
 
