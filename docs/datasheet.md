@@ -5,7 +5,7 @@ Closed-loop RSSI power detector tile (SKY130) after reference 000. This release 
 
 Written by `make datasheet` (flow/datasheet.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand. The method cross-checks (spec rows of kind xcheck) are gates too; their report is docs/xcheck.md.
 
-Unmet figures: 67 (the list with reasons: `make unmet`).
+Unmet figures: 65 (the list with reasons: `make unmet`).
 
 ## Figures
 
@@ -81,8 +81,8 @@ Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: x
 | loop_idd_off | derived | supply current, disabled | nA | <= 50 | <= 50 | - | - | - | - | unmet (no bench yet) |
 | trim_readback | derived | trim codes (16) and msel values (4) not read back right on the DAC and mux inputs after a serial load; gate-level functional simulation (sch: synthesized netlist, pex: routed netlist; the same at every corner, timing is trim_setup_slack and trim_hold_slack) | count | <= 0 | <= 0 | - | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (6 of 6) |
 | trim_reset | derived | code after reset as 16 msel + trim (8: trim 8 with msel 0); gate-level functional simulation (sch: synthesized netlist, pex: routed netlist; the same at every corner) | code | 8 .. 8 | 8 .. 8 | - | 8 / 8 / 8 | 8 / 8 / 8 | 0 code | pass (6 of 6) |
-| trim_setup_slack | derived | setup slack of the trim register at the clock of spec/conditions.tsv | ns | >= 0 | >= 0 | - | - | - | - | unmet (no bench yet) |
-| trim_hold_slack | derived | hold slack of the trim register | ns | >= 0 | >= 0 | - | - | - | - | unmet (no bench yet) |
+| trim_setup_slack | derived | setup slack of the trim register (worst of setup and recovery; clock, delays, derates and the corner's Liberty and RC from spec/timing.tsv; timed at the Liberty's temperature and supply) | ns | >= 0 | >= 0 | - | 38.44 / 39 / 39.14 | 38.41 / 38.99 / 39.13 | 38.4 ns | pass (6 of 6) |
+| trim_hold_slack | derived | hold slack of the trim register (worst of hold and removal; as trim_setup_slack) | ns | >= 0 | >= 0 | - | 0.1524 / 0.294 / 0.7043 | 0.1571 / 0.3021 / 0.7242 | 0.152 ns | pass (6 of 6) |
 | trim_idd_off | derived | leakage of the trim register from vdd at rest after reset, ngspice on the kit cells' transistors (sch: synthesized netlist, pex: routed netlist with its taps and decaps) | nA | <= 50 | <= 50 | - | 0.4573 / 0.4573 / 0.4573 | 0.4577 / 0.4577 / 0.4577 | 49.5 nA | pass (2 of 2) |
 | mux_ron | derived | on-resistance of a mux switch, 0 .. 1 V | kOhm | <= 5 | <= 5 | - | - | - | - | unmet (no bench yet) |
 | mux_offset | derived | offset of the pad buffer | mV | <= 5 | <= 5 | - | - | - | - | unmet (no bench yet) |
@@ -109,6 +109,8 @@ Each row with a bench at each spec corner, schematic / extracted, in the row's u
 | lvga_step_sigma | dB | 0.05323 / - | - / - | - / - | - / - | - / - |
 | trim_readback | count | 0 / 0 | 0 / 0 | 0 / 0 | - / - | - / - |
 | trim_reset | code | 8 / 8 | 8 / 8 | 8 / 8 | - / - | - / - |
+| trim_setup_slack | ns | 39 / 38.99 | 38.44 / 38.41 | 39.14 / 39.13 | - / - | - / - |
+| trim_hold_slack | ns | 0.294 / 0.3021 | 0.7043 / 0.7242 | 0.1524 / 0.1571 | - / - | - / - |
 | trim_idd_off | nA | 0.4573 / 0.4577 | - / - | - / - | - / - | - / - |
 
 ## Plots

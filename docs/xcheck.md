@@ -19,4 +19,11 @@ Values over the row's corners as min / max, in the row's unit; n/a: the row is n
 | trim_sdo_xcheck | loads of tb_trim_load whose code read back bit by bit on sdo differs from the outputs held meanwhile, plus loads missing from the 16 (a second reading of trim_readback) | count | 0 .. 0 | tb_trim_load | 0 / 0 | 0 / 0 | pass (6 of 6) |
 | trim_rtl_xcheck | clock periods of tb_trim_load at which the gate-level trim, msel or sdo differ from the RTL simulated beside it | count | 0 .. 0 | tb_trim_load | 0 / 0 | 0 / 0 | pass (6 of 6) |
 | trim_leak_xcheck | leakage of tb_trim_leak over the same cells each simulated alone in the state the kit Liberty's logic gives them after reset (the whole over the sum of its parts) | ratio | 0.95 .. 1.05 | tb_trim_leak | 1 / 1 | 1.001 / 1.001 | pass (2 of 2) |
-| trim_leak_lib_xcheck | leakage of tb_trim_leak over the kit Liberty leakage (tt_025C_1v80) of the same instances in that state: the Liberty sits 2 to 4 times below the kit's transistor models, so this bounds gross errors only; trim_leak_xcheck is the tight one | ratio | 0.2 .. 5 | tb_trim_leak | 4.145 / 4.145 | 2.187 / 2.187 | pass (2 of 2) |
+| trim_leak_lib_xcheck | leakage of tb_trim_leak over the kit Liberty leakage (the tt Liberty of spec/timing.tsv) of the same instances in that state. The bound 0.2 to 5 is loose on purpose: the kit's Liberty and its own transistor models disagree 2 to 4 times on leakage (docs/flow-traps.md; the ratio is about 4 on the synthesized netlist, about 2 on the routed one, whose decaps leak in the Liberty only), so this row catches gross errors only (a wrong Liberty, power unit or supply, an order of magnitude off); the tight check of the leakage is trim_leak_xcheck (ngspice against ngspice, 0.95 to 1.05) | ratio | 0.2 .. 5 | tb_trim_leak | 4.145 / 4.145 | 2.187 / 2.187 | pass (2 of 2) |
+| trim_cq_rise_xcheck | clock-to-Q rise of the register's reset flop (the bits that reset to 0; tb_trim_cq's kit_cell), ngspice on the kit transistor netlist minus the kit Liberty, % of the Liberty; at the Liberty's temperature and supply (not the spec corner's) and the point cq_slew, cq_load of spec/timing.tsv | % | -20 .. 40 | tb_trim_cq | -7.478 / 31.19 | n/a | pass (3 of 3) |
+| trim_cq_fall_xcheck | clock-to-Q fall of the register's reset flop, ngspice minus the kit Liberty, % of the Liberty (as trim_cq_rise_xcheck) | % | -42 .. 5 | tb_trim_cq | -36.01 / -15.16 | n/a | pass (3 of 3) |
+| trim_cq_order_xcheck | clock-to-Q: the slower edge by ngspice is not the Liberty's slower edge (as trim_cq_rise_xcheck) | count | 0 .. 0 | tb_trim_cq | 0 / 0 | n/a | pass (3 of 3) |
+| trim_cq_set_rise_xcheck | clock-to-Q rise of the register's set flop (trim[3]; tb_trim_cq_set's kit_cell), ngspice on the kit transistor netlist minus the kit Liberty, % of the Liberty (as trim_cq_rise_xcheck, the same bounds) | % | -20 .. 40 | tb_trim_cq_set | -17.01 / 22.47 | n/a | pass (3 of 3) |
+| trim_cq_set_fall_xcheck | clock-to-Q fall of the register's set flop, ngspice minus the kit Liberty, % of the Liberty (as trim_cq_set_rise_xcheck; -34 % at ss_hot, and -42 % against the tt Liberty at ff_cold, which the bound must catch) | % | -38 .. 5 | tb_trim_cq_set | -34.02 / -13.76 | n/a | pass (3 of 3) |
+| trim_cq_set_order_xcheck | clock-to-Q of the set flop: the slower edge by ngspice is not the Liberty's slower edge (as trim_cq_set_rise_xcheck) | count | 0 .. 0 | tb_trim_cq_set | 0 / 0 | n/a | pass (3 of 3) |
+| trim_cq_sta_xcheck | clock-to-Q of every flop of the register (each checked by its clock-to-Q bench) as OpenSTA reports it at the point of trim_cq_rise_xcheck minus flow/liberty.tcl's reading of the same Liberty, largest over flops and edges, % of the Liberty | % | -0.5 .. 0.5 | sta_trim | 2.43e-05 / 5.288e-05 | n/a | pass (3 of 3) |
