@@ -4,7 +4,7 @@
 # What the flow really used is read back, not taken from its inputs: the SDC OpenSTA writes back, the library it
 # reports loading, the temperature and supply it reports timing at, and the path type of its setup and hold reports;
 # the clock-to-Q benches' headers and Liberty. Runs on tests/cases/sta_tiny (a netlist synthesized by Yosys: two
-# dfrtp_1, one dfstp_1 and a mux, and a SPEF by hand) with the bench sta_trim's conditions; only the check of
+# dfrtp_1, one dfstp_1 and a mux, and a SPEF of a star per net written here) with the bench sta_trim's conditions; only the check of
 # OpenSTA's messages also reads the block's own routed runs (make poststa, run before it by tests/run.tcl), whose
 # physical-only cells give the warnings the allow-list of flow/sta.tcl names. One VERDICT line per group
 # (tests/lib.tcl); exits 1 on any miss.
@@ -26,7 +26,7 @@ file delete -force $work
 file mkdir $work
 set case_dir [file join $top tests cases sta_tiny]
 set case_netlist [file join $case_dir sta_tiny.v]
-set case_spef [file join $case_dir sta_tiny.spef]
+set case_spef [file join $work sta_tiny.spef]
 set bench sta_trim
 # the clock-to-Q benches of the block: every bench of cells/trim/ whose DUT is a kit cell
 set cq_benches [lmap b [cells::benches] {
@@ -35,6 +35,49 @@ set cq_benches [lmap b [cells::benches] {
 }]
 
 proc write_file {path text} { files::write $path $text; return $path }
+# The case's SPEF, written here (no SPEF is committed): a star of wire per net of the netlist, its centre node
+# <net>:1 of 1 fF reached from the driver (an input port or a cell output) through 20 Ohm, each load (a cell input,
+# an output port) of 2 fF beyond 40 Ohm. Pin directions from the Liberty.
+proc star_spef {netlist_v libfile path} {
+    set n [digital::read_netlist $netlist_v]
+    set lib [liberty::cells $libfile [lmap i [dict get $n insts] {lindex $i 1}]]
+    set drivers [dict create]
+    set loads [dict create]
+    foreach p [dict get $n ports] {
+        if {[dict get $n dirs $p] eq "input"} { dict set drivers $p [list "*P $p I" $p] }
+    }
+    foreach i [dict get $n insts] {
+        lassign $i inst cell conns
+        dict for {pin net} $conns {
+            set dir [dict get $lib $cell pins $pin dir]
+            set conn [list "*I $inst:$pin [expr {$dir eq "output" ? "O" : "I"}] *D $cell" $inst:$pin]
+            if {$dir eq "output"} { dict set drivers $net $conn } else { dict lappend loads $net $conn }
+        }
+    }
+    foreach p [dict get $n ports] {
+        if {[dict get $n dirs $p] eq "output"} { dict lappend loads $p [list "*P $p O" $p] }
+    }
+    set out [list {*SPEF "IEEE 1481-1998"} "*DESIGN \"[dict get $n module]\"" {*DATE "written by tests/test_sdc.tcl"} \
+        {*VENDOR "iprssi_tile"} {*PROGRAM "star_spef"} {*VERSION "1"} {*DESIGN_FLOW "PIN_CAP NONE"} \
+        {*DIVIDER /} {*DELIMITER :} {*BUS_DELIMITER [ ]} {*T_UNIT 1 NS} {*C_UNIT 1 PF} {*R_UNIT 1 OHM} \
+        {*L_UNIT 1 HENRY} "" {*PORTS}]
+    foreach p [dict get $n ports] { lappend out "$p [expr {[dict get $n dirs $p] eq "input" ? "I" : "O"}]" }
+    dict for {net drv} $drivers {
+        set ld [expr {[dict exists $loads $net] ? [dict get $loads $net] : {}}]
+        lappend out "" "*D_NET $net [format %.4f [expr {0.001 + 0.002 * [llength $ld]}]]" "*CONN" [lindex $drv 0]
+        foreach l $ld { lappend out [lindex $l 0] }
+        lappend out "*CAP" "1 $net:1 0.001"
+        set k 1
+        foreach l $ld { lappend out "[incr k] [lindex $l 1] 0.002" }
+        lappend out "*RES" "1 [lindex $drv 1] $net:1 20"
+        set k 1
+        foreach l $ld { lappend out "[incr k] $net:1 [lindex $l 1] 40" }
+        lappend out "*END"
+    }
+    files::write $path "[join $out \n]\n"
+    return $path
+}
+
 proc near {a b {tol 1e-6}} { expr {[string is double -strict $a] && [string is double -strict $b] && abs($a - $b) <= $tol * max(1.0, abs($b))} }
 
 # One STA run of the case; returns {ok result-dict error}: the result of a failed run is its .failed file.
@@ -47,6 +90,8 @@ proc sta_case {name view corner args} {
     set res [expr {[file exists $file] ? [spec::read_result $file] : {}}]
     return [list $ok $res [expr {$ok ? "" : $err}]]
 }
+
+star_spef $case_netlist [timing::liberty_file [timing::value liberty tt]] $case_spef
 
 # --- the table: each corner the timed rows use has its Liberty and RC corner, and the Liberty is what it says ----
 # rows: rows of spec/timing.tsv; returns the misses.
