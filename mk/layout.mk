@@ -22,8 +22,10 @@ $(BUILD)/mag/%.mag $(BUILD)/gds/%.gds: $(LAYOUT_DRIVER)
 		|| { tail -20 $(BUILD)/logs/magic_$*.log; exit 1; }
 	@grep '^magic_build:' $(BUILD)/logs/magic_$*.log
 
+# A generator may read its cell's committed netlist view (devices and sizes from the schematic): that is an input too.
 define layout_rule
 $(call layout_files,$1): $(foreach c,$1 $(call layout_subtree,$1) $(libs.$1),$(call cell_dir,$(c))/$(c).tcl) \
+	$(call cell_dir,$1)/$1.spice \
 	| $(foreach c,$(call layout_subtree,$1),$(call layout_files,$(c)))
 endef
 $(foreach c,$(CELLS_LAYOUT),$(eval $(call layout_rule,$(c))))

@@ -81,7 +81,11 @@ proc run_errors {rundir view bench cid} {
         lappend errs "MC_MM_SWITCH is [expr {[info exists mm] ? $mm : {unset}}], want $mm_want"
     }
     set deck [slurp [file join $rundir $bench.spice]]
-    if {![regexp -line {^Vsup\s+vdd\s+0\s+(\S+)} $deck -> vdd] || abs($vdd - [dict get $cond vdd]) > 1e-9} {
+    # the supply a run settles at: its dc value, or the last point of a ramp (pwl) that brings it up
+    if {[regexp -line {^Vsup\s+vdd\s+0\s+pwl\(([^)]*)\)} $deck -> pts]} { set vdd [lindex $pts end] } else {
+        regexp -line {^Vsup\s+vdd\s+0\s+(\S+)} $deck -> vdd
+    }
+    if {![info exists vdd] || ![string is double -strict $vdd] || abs($vdd - [dict get $cond vdd]) > 1e-9} {
         lappend errs "supply [expr {[info exists vdd] ? $vdd : {not found}}] V, corner $cid has [dict get $cond vdd] V"
     }
     if {$mc && ![regexp -line "^\\s*setseed\\s+[spec::cond mc_seed]\\s*\$" $deck]} {

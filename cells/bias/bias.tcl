@@ -1,0 +1,878 @@
+# bias: reference V_x, VR string, Vref DAC with its switch tree, vcm buffer, start-up and enable
+# (cells/bias/bias.sch). Drawn flat: every device is a kit gencell placed here, so LVS compares one level.
+#
+# Floor plan (bottom up; rows are full-width bands of abutted devices, channels between them):
+#   C0  vdd
+#   RP  digital pfets: inverters t0..t3 / en, enable pull-ups, start-up XMS2      gates up, vdd rail below
+#   C1  t0..t3 t0b..t3b en enb su ...                                              (pins en t0..t3 left)
+#   RN  DAC switch tree (pairs XS*_ka/kb share one nf=2 diffusion, in tree order), inverter nfets, XME2 XME4
+#       XMS1; gates down, vss rail above, switch nodes up
+#   C2  d0..d15, s*_*, vref (pin right), vss
+#   +-- P+ substrate ring (vss) ------------------------------------------------------------------+
+#   RD  res_high_po_0p35: XRD17_3..0 XRD16 .. XRD1 XRD0 | XR1 XR3 XRZ2 XRZ, heads shared in a serpentine;
+#       resistors longer than seg um are one folded (snake) device each
+#   C3  DAC top heads, VR bottom heads
+#   RV  res_high_po_0p69 VR string XRV0..XRV22, identical strips abutted (no dummies: a dummy strip would
+#       extract as a device the schematic does not have)
+#   +---------------------------------------------------------------------------------------------+
+#   C4  vr0..vr6 (pins right), ng vx ns ...
+#   RA  analog nfets: XMB7 XMB1 | XMB2/3 ABBA | XMN2a XMN1 XMN2b (1:8 common centroid) | XMS3 |
+#       XMA1/2 ABBA | XMT1; gates up, vss rail below
+#   C5
+#   RQ  analog pfets: XMB4 XMB5 XMB6 | XML1 XML2 | XMPA/B ABBA | XMP(3) XMO0..3 XMP(3); gates up, vdd rail below
+#   C6  ib0..ib3 (pins right), pp top b2 cz bz
+#   RC  MiM caps XCB XCC; both plates reach down on metal4; nothing is drawn under them
+#
+# Routing: every terminal leaves its device on a metal2 riser (via1 on the strip, gate bar or resistor head) into
+# the channel above or below its row, where each net has a metal3 track (nets with disjoint spans share a track;
+# a riser from below lands lower than a riser from above at the same x). A net in several channels joins its
+# tracks with one metal4 trunk. Pins are their net's track carried to the left (supplies, digital) or right
+# (analog outputs) edge on metal3.
+# A schematic nf=2 pair is drawn as two nf=1 cells where the layout interleaves it (netgen adds parallel
+# fingers). Devices, nets and sizes are read from the netlist view bias.spice.
+# Needs the lay:: helpers of flow/magic_build.tcl; build with `CELL=bias magic ... flow/magic_build.tcl`.
+
+namespace eval bias {
+    variable here [file dirname [file normalize [info script]]]
+    variable defaults {
+        seg      24.0
+        pitch    130
+        ring_gap 120
+        chan_min 300
+        tap_step 3000
+    }
+    # pins: left edge (supplies, digital inputs) and right edge (analog outputs), in the symbol's port order
+    variable pins_left  {vdd vss en t0 t1 t2 t3}
+    variable pins_right {vr0 vr1 vr2 vr3 vr4 vr5 vr6 vmid vref vcm ib0 ib1 ib2 ib3}
+}
+
+# ---- row contents -------------------------------------------------------------------------------------------
+# Devices, nets and sizes come from the netlist view cells/bias/bias.spice, so the layout follows the schematic;
+# the rows below only say where each instance goes. Every instance of the netlist must be drawn exactly once.
+#   {fet INST ?part P? ?fingers K? ?flip 1? ?sdir up|down?}: K of the instance's fingers in one cell (two cells
+#        of one instance carry parts a and b); strips alternate source, drain from the left (drain first with
+#        flip); sdir: where the non-rail strips leave (default: the gate side).
+#   {res INST}: split into equal strips of at most seg um in series, oriented so that neighbours share a head.
+#   {cap INST}
+
+proc bias::netlist {} {
+    variable here
+    set f [open [file join $here bias.spice]]
+    set text [regsub -all {\n\+} [read $f] " "]
+    close $f
+    set devs [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^[Xx]} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set i [lsearch -glob $words sky130_fd_pr__*]
+        set par [dict create]
+        foreach w [lrange $words [expr {$i + 1}] end] {
+            if {[regexp {^(\w+)=(\S+)$} $w -> k v]} { dict set par [string tolower $k] $v }
+        }
+        dict set devs [lindex $words 0] [dict create model [lindex $words $i] \
+            nets [lrange $words 1 [expr {$i - 1}]] par $par]
+    }
+    return $devs
+}
+
+proc bias::rows {} {
+    variable N
+    set N [netlist]
+    set rp {}
+    foreach inst {XT0p XT1p XT2p XT3p XI1p XME1 XME3 XME5 XMS2} { lappend rp [list fet $inst] }
+
+    # switch tree in order, each node between its two children (position p: level = trailing zeros of p);
+    # the a and b switches of a node side by side, their common node in the middle
+    set rn {}
+    for {set pos 1} {$pos < 16} {incr pos} {
+        set level 0
+        while {!(($pos >> $level) & 1)} { incr level }
+        set k [expr {$pos >> ($level + 1)}]
+        lappend rn [list fet XS${level}_${k}a sdir up] [list fet XS${level}_${k}b flip 1 sdir up]
+    }
+    foreach inst {XT0n XT1n XT2n XT3n XI1n} { lappend rn [list fet $inst sdir down] }
+    lappend rn {fet XME2 sdir up} {fet XME4 sdir down} {fet XMS1 sdir up}
+
+    # DAC string from its top down, then the other high-po resistors
+    set rd {}
+    foreach inst {XRD17_3 XRD17_2 XRD17_1 XRD17_0 XRD16 XRD15} { lappend rd [list res $inst] }
+    for {set k 14} {$k >= 0} {incr k -1} { lappend rd [list res XRD$k] }
+    foreach inst {XR1 XR3 XRZ2 XRZ} { lappend rd [list res $inst] }
+    set rv {}
+    for {set k 0} {$k <= 22} {incr k} { lappend rv [list res XRV$k] }
+
+    set ra {{fet XMB7} {fet XMB1}
+        {fet XMB2 part a fingers 1} {fet XMB3 part a fingers 1} {fet XMB3 part b fingers 1 flip 1}
+        {fet XMB2 part b fingers 1 flip 1}
+        {fet XMN2 part a fingers 4} {fet XMN1} {fet XMN2 part b fingers 4} {fet XMS3}
+        {fet XMA1 part a fingers 1} {fet XMA2 part a fingers 1} {fet XMA2 part b fingers 1 flip 1}
+        {fet XMA1 part b fingers 1 flip 1} {fet XMT1}}
+    set rq {{fet XMB4} {fet XMB5} {fet XMB6} {fet XML1} {fet XML2}
+        {fet XMPA part a fingers 1} {fet XMPB part a fingers 1} {fet XMPB part b fingers 1 flip 1}
+        {fet XMPA part b fingers 1 flip 1}
+        {fet XMP part a fingers 3} {fet XMO0} {fet XMO1} {fet XMO2} {fet XMO3} {fet XMP part b fingers 3 flip 1}}
+    set rc {{cap XCB} {cap XCC}}
+
+    # name orient rail ring items
+    return [list \
+        [list RP up vdd 0 $rp] [list RN down vss 0 $rn] \
+        [list RD up vss 1 $rd] [list RV up vss 2 $rv] \
+        [list RA up vss 0 $ra] [list RQ up vdd 0 $rq] [list RC up {} 0 $rc]]
+}
+
+# ---- one row, in row coordinates (x from 0, y from the row's bottom) ------------------------------------------
+# Collects drawing ops {place inst dev x y} {rect layer x1 y1 x2 y2} {via1 x y m1 m2} and terminals
+# {net x y dir kind}: kind m2 (a via1 is drawn, the riser starts at x y) or m4 (a metal4 stub starts there).
+
+proc bias::row_build {name orient rail items} {
+    variable P
+    set seg [dict get $P seg]
+    # expand: resistors into strips, gates/strips per fet; gencell parameters without side contacts first
+    set devs {}
+    variable N
+    variable used
+    set prevb ""
+    set prevt ""
+    foreach it $items {
+        set kind [lindex $it 0]
+        set inst [lindex $it 1]
+        set opt [dict merge {part "" fingers 0 flip 0 sdir ""} [lrange $it 2 end]]
+        if {![dict exists $N $inst]} { error "bias: $inst is not in the netlist" }
+        set nd [dict get $N $inst]
+        set nets [dict get $nd nets]
+        set np [dict get $nd par]
+        switch -- $kind {
+            fet {
+                lassign $nets dn gn sn
+                set nf [dict get $np nf]
+                set k [expr {[dict get $opt fingers] ? [dict get $opt fingers] : $nf}]
+                set w [expr {[dict get $np w] / double($nf)}]
+                dict lappend used $inst $k
+                set strips {}
+                for {set i 0} {$i <= $k} {incr i} {
+                    lappend strips [expr {($i + [dict get $opt flip]) % 2 ? $dn : $sn}]
+                }
+                set gside [expr {$orient eq "up" ? "up" : "down"}]
+                set sdir [dict get $opt sdir]
+                if {$sdir eq ""} { set sdir $gside }
+                set par [list w [format %g $w] l [dict get $np l] nf $k]
+                set par [dict merge $par [expr {$gside eq "up" ? {topc 1 botc 0} : {topc 0 botc 1}}]]
+                lappend devs [dict create kind fet inst $inst[dict get $opt part] gen [dict get $nd model] \
+                                  par $par strips $strips gates $gn sdir $sdir gside $gside]
+            }
+            res {
+                lassign $nets a z
+                dict lappend used $inst 1
+                set len [dict get $np l]
+                set n [expr {int(ceil($len / $seg - 1e-9))}]
+                if {$n == 1} {
+                    # a plain strip: the head shared with the left neighbour on the same side as the neighbour's
+                    if {$a eq $prevt || $z eq $prevb} { set pair [list $z $a] } else { set pair [list $a $z] }
+                    set par [list l [format %g $len]]
+                    lassign $pair prevb prevt
+                } else {
+                    # one device folded into n segments (kit snake geometry), so that it stays one device for
+                    # LVS and for the PEX device count; the bends make it extract 4.29 - 0.13 n um shorter than
+                    # n times the segment (measured on res_high_po_0p35, n = 2..4)
+                    set lseg [expr {round(($len + 4.29 - 0.13 * $n) / $n * 200) / 200.0}]
+                    set par [list l [format %g $lseg] nx $n snake 1]
+                    if {$z eq $prevt || $z eq $prevb} { set pair [list $z $a] } else { set pair [list $a $z] }
+                    # the right head is at the bottom for an even n
+                    if {$n % 2} { set prevb [lindex $pair 0]; set prevt [lindex $pair 1] } else {
+                        set prevb [lindex $pair 1]; set prevt [lindex $pair 0] }
+                }
+                lappend devs [dict create kind res inst $inst gen [dict get $nd model] par $par nets $pair \
+                                  snake [expr {$n > 1}]]
+            }
+            cap {
+                dict lappend used $inst 1
+                lappend devs [dict create kind cap inst $inst w [dict get $np w] l [dict get $np l] nets $nets]
+            }
+        }
+    }
+    # heights, then side contacts dropped where a taller neighbour abuts (their guard columns would only
+    # partly overlap)
+    set hs {}
+    foreach d $devs {
+        if {[dict get $d kind] eq "cap"} { lappend hs -1; continue }
+        lappend hs [lay::height [gen_dev $d {}]]
+    }
+    set ops {}
+    set terms {}
+    set x 0
+    set H [tcl::mathfunc::max {*}$hs]
+    set geo {}
+    for {set i 0} {$i < [llength $devs]} {incr i} {
+        set d [lindex $devs $i]
+        set h [lindex $hs $i]
+        if {[dict get $d kind] eq "cap"} {
+            lassign [cap_dev $d] dev capinfo
+            set bw [lay::width $dev]
+            # a cap's metal3 reaches 1.46 um past its bbox on the right: 1.34 um from the next capm (capm.11)
+            if {$i > 0} { incr x 600 }
+            lappend ops [list place [dict get $d inst] $dev $x 0]
+            lassign [dict get $dev bbox] bx1 by1
+            set ox [expr {$x - $bx1}]
+            set oy [expr {0 - $by1}]
+            foreach {xc yb} $capinfo net [dict get $d nets] {
+                lappend terms [list $net [expr {$xc + $ox}] [expr {$yb + $oy}] down m4]
+            }
+            set H [expr {max($H, [lay::height $dev])}]
+            incr x $bw
+            lappend geo {}
+            continue
+        }
+        set extra {}
+        set hl [expr {$i > 0 ? [lindex $hs [expr {$i - 1}]] : -1}]
+        set hr [expr {$i < [llength $devs] - 1 ? [lindex $hs [expr {$i + 1}]] : -1}]
+        if {$hl > $h} { lappend extra glc 0 }
+        if {$hr > $h} { lappend extra grc 0 }
+        set dev [gen_dev $d $extra]
+        set y [expr {$orient eq "up" ? 0 : $H - $h}]
+        lassign [dict get $dev bbox] bx1 by1
+        set g [lay::shift_geometry $dev [expr {$x - $bx1}] [expr {$y - $by1}]]
+        lappend ops [list place [dict get $d inst] $dev $x $y]
+        lappend geo $g
+        incr x [lay::width $dev]
+    }
+    set width $x
+
+    # rail: metal1 on the guard rows of the rail side, mcon over the li of the abutted devices
+    set railY [expr {$orient eq "up" ? 0 : $H}]
+    set busy {}
+    for {set i 0} {$i < [llength $devs]} {incr i} {
+        set d [lindex $devs $i]
+        set g [lindex $geo $i]
+        switch -- [dict get $d kind] {
+            fet { lassign [fet_wire $d $g $rail $railY] o t }
+            res { lassign [res_heads $d $g] o t }
+            default { set o {}; set t {} }
+        }
+        lappend ops {*}$o
+        lappend terms {*}$t
+    }
+    # resistor heads of one net side by side at one height: joined on metal1, one terminal left
+    lassign [join_heads $terms] o terms
+    lappend ops {*}$o
+    if {$rail ne ""} {
+        set x1 [lindex [dict get [lindex $geo 0] bbox] 0]
+        set x2 [lindex [dict get [lindex $geo end] bbox] 2]
+        lappend ops [list rect mcon [expr {$x1 + 40}] [expr {$railY - 17}] [expr {$x2 - 40}] [expr {$railY + 17}]]
+        lappend ops [list rect metal1 $x1 [expr {$railY - 23}] $x2 [expr {$railY + 23}]]
+        # rail taps at device boundaries clear of the risers leaving on the same side
+        set tdir [expr {$orient eq "up" ? "down" : "up"}]
+        set cands {}
+        foreach g $geo { lappend cands [lindex [dict get $g bbox] 0] [lindex [dict get $g bbox] 2] }
+        set last -100000
+        foreach cx [lsort -integer -unique $cands] {
+            if {$cx - $last < [dict get $P tap_step] && $cx != $x2} continue
+            set ok 1
+            foreach t $terms {
+                if {[lindex $t 3] eq $tdir && abs([lindex $t 1] - $cx) < 90} { set ok 0 }
+            }
+            if {!$ok} continue
+            lappend ops [list via1 $cx $railY h v]
+            lappend terms [list $rail $cx $railY $tdir m2]
+            set last $cx
+        }
+    }
+    if {[string match RQ $name] || [string match RP $name]} {
+        # one well under the whole pfet row
+        lappend ops [list rect nwell 0 0 $width $H]
+    }
+    return [dict create ops $ops terms $terms width $width height $H]
+}
+
+# Generate a device (fet or resistor strip) with the extra gencell parameters.
+# The generated cells get short names of their own: the build driver writes every cell in one Magic command,
+# which is limited to 2048 characters, and some fifty kit names do not fit.
+proc bias::gen_dev {d extra} {
+    variable short
+    if {[dict exists $d snake] && [dict get $d snake]} { return [snake_dev $d $extra] }
+    set dev [lay::gen [dict get $d gen] {*}[dict get $d par] {*}$extra]
+    return [rename_dev $dev [string map {sky130_fd_pr__ "" nfet_01v8 n pfet_01v8 p res_high_po_ r} [dict get $d gen]]]
+}
+
+proc bias::rename_dev {dev tag} {
+    variable short
+    set old [dict get $dev name]
+    if {![info exists short($old)]} {
+        # named after the parameters, so a cell keeps its name from build to build (guard units, reports)
+        set params ""
+        set f [open [file join $lay::magdir $old.mag]]
+        regexp -line {^string parameters (.*)$} [read $f] -> params
+        close $f
+        set short($old) bias_${tag}_[format %06x [expr {[zlib crc32 "$tag $params"] & 0xffffff}]]
+        # `save` under the new name renames the cell and writes it where the other cells are
+        set parent [cellname list self]
+        load $old
+        # gate pads of short fets are below the metal1 minimum area (met1.6, 0.083 um2) in the cell itself,
+        # and the DRC count takes every cell alone: lengthen them away from the channel, inside the cell
+        if {[dict exists $dev wide]} {
+            lassign [dict get $dev bbox] - by1 - by2
+            foreach p [dict get $dev wide] {
+                lassign $p x1 x2 y1 y2
+                set need [expr {int(ceil(3400.0 / ($x2 - $x1)))}]
+                if {$y2 - $y1 >= $need} continue
+                if {$y1 + $y2 > $by1 + $by2} {
+                    box values $x1 $y1 $x2 [expr {$y1 + $need}]
+                } else {
+                    box values $x1 [expr {$y2 - $need}] $x2 $y2
+                }
+                paint metal1
+            }
+        }
+        save $short($old)
+        load $parent
+    }
+    dict set dev name $short($old)
+    return $dev
+}
+
+# A folded high-po resistor. The kit draws its heads as bare poly contacts (no mcon, no metal1): their metal1
+# comes from res_heads; "tall" gives each head's metal1 strip as for the plain strips.
+proc bias::snake_dev {d extra} {
+    variable snakecache
+    set key [list [dict get $d gen] [dict get $d par] $extra]
+    if {[info exists snakecache($key)]} { return $snakecache($key) }
+    set parent [cellname list self]
+    set name [magic::gencell_makecell sky130::[dict get $d gen] {*}[dict get $d par] {*}$extra]
+    writeall force $name
+    load $parent
+    set f [open [file join $lay::magdir $name.mag]]
+    set text [read $f]
+    close $f
+    set layer ""
+    set tall {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {$layer eq "xpolycontact" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
+            lappend tall [list [expr {($a + $c) / 2}] [expr {$b + 28}] [expr {$e - 28}]]
+        }
+        regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> bx1 by1 bx2 by2
+    }
+    if {[llength $tall] != 2} { error "bias: folded resistor $name has [llength $tall] heads" }
+    set dev [dict create name $name bbox [list $bx1 $by1 $bx2 $by2] tall [lsort -integer -index 0 $tall] wide {}]
+    set snakecache($key) [rename_dev $dev r]
+    return $snakecache($key)
+}
+
+# A MiM cap; returns the cell geometry and {x y} where the top plate and the bottom plate's metal4 strap end
+# at the bottom (cell coordinates).
+proc bias::cap_dev {d} {
+    variable capcache
+    set key [list [dict get $d w] [dict get $d l]]
+    if {[info exists capcache($key)]} { return $capcache($key) }
+    set parent [cellname list self]
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w [dict get $d w] l [dict get $d l]]
+    writeall force $name
+    load $parent
+    set f [open [file join $lay::magdir $name.mag]]
+    set text [read $f]
+    close $f
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
+            if {$layer eq "mimcapcontact"} { set top [list $a $b $c $e] }
+            if {$layer eq "via3"} { set bot [list $a $b $c $e] }
+        }
+        regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> bx1 by1 bx2 by2
+    }
+    lassign $top a b c e
+    lassign $bot f g h k
+    # the bottom plate's metal4 strap ends 16 below its via3
+    set info [list [expr {($a + $c) / 2}] $b [expr {($f + $h) / 2}] [expr {$g - 16}]]
+    set dev [rename_dev [dict create name $name bbox [list $bx1 $by1 $bx2 $by2] tall {} wide {}] cap]
+    set capcache($key) [list $dev $info]
+    return $capcache($key)
+}
+
+# Wire one fet: rail strips onto the rail on metal1, the others and the gates to via1 + riser terminals.
+proc bias::fet_wire {d g rail railY} {
+    set ops {}
+    set terms {}
+    set strips [dict get $d strips]
+    set tall [dict get $g tall]
+    if {[llength $tall] != [llength $strips]} { error "bias: [dict get $d inst] has [llength $tall] strips" }
+    set sdir [dict get $d sdir]
+    set gside [dict get $d gside]
+    set risers {}
+    foreach s $tall net $strips {
+        lassign $s xc y1 y2
+        if {$net eq $rail} {
+            if {$railY < $y1} { lappend ops [list rect metal1 [expr {$xc - 23}] $railY [expr {$xc + 23}] $y1] }
+            if {$railY > $y2} { lappend ops [list rect metal1 [expr {$xc - 23}] $y2 [expr {$xc + 23}] $railY] }
+            continue
+        }
+        set yv [expr {$sdir eq "up" ? $y2 - 36 : $y1 + 36}]
+        lappend ops [list via1 $xc $yv v v]
+        lappend terms [list $net $xc $yv $sdir m2]
+        if {$sdir eq $gside} { lappend risers $xc }
+    }
+    lassign [dict get $g bbox] - gy1 - gy2
+    set pads {}
+    foreach p [dict get $g wide] {
+        set above [expr {[lindex $p 2] + [lindex $p 3] > $gy1 + $gy2}]
+        if {$above == ($gside eq "up")} { lappend pads $p }
+    }
+    if {[llength $pads] != [llength $tall] - 1} {
+        error "bias: [dict get $d inst] has gate contacts on both sides (short nf > 1 fingers alternate them)"
+    }
+    set gates [dict get $d gates]
+    set xs0 [lindex $tall 0 0]
+    set xs1 [lindex $tall end 0]
+    if {[llength $gates] == 1} {
+        # one bar over the pads; its via where no riser of a strip passes
+        lassign [lindex $pads 0] px1 - py1 py2
+        set px2 [lindex $pads end 1]
+        set yc [expr {($py1 + $py2) / 2}]
+        set best {}
+        foreach p $pads {
+            set c [expr {([lindex $p 0] + [lindex $p 1]) / 2}]
+            for {set dx 0} {$dx < 400} {incr dx 2} {
+                foreach xg [list [expr {$c - $dx}] [expr {$c + $dx}]] {
+                    if {$xg < $xs0 || $xg > $xs1} continue
+                    set ok 1
+                    # the via2 landing of one riser (0.28 um wide) next to the other: 0.14 um apart
+                    foreach r $risers { if {abs($xg - $r) < 84} { set ok 0 } }
+                    if {$ok && ($best eq "" || $dx < [lindex $best 1])} { set best [list $xg $dx] }
+                }
+                if {$best ne "" && [lindex $best 1] <= $dx} break
+            }
+        }
+        if {$best eq ""} { error "bias: no room for the gate via of [dict get $d inst]" }
+        set xg [lindex $best 0]
+        lappend ops [list rect metal1 [expr {min($px1, $xg - 36)}] $py1 [expr {max($px2, $xg + 36)}] $py2]
+        lappend ops [list via1 $xg $yc h v]
+        lappend terms [list $gates $xg $yc $gside m2]
+    } else {
+        # one via per finger, moved 0.05 um off the strips so its metal1 keeps clear of them
+        if {[llength $gates] != [llength $pads]} { error "bias: [dict get $d inst] gates vs pads" }
+        foreach p $pads net $gates {
+            lassign $p a b c e
+            set xc [expr {($a + $b) / 2}]
+            set yc [expr {($c + $e) / 2 + ($gside eq "up" ? 10 : -10)}]
+            lappend ops [list via1 $xc $yc v v]
+            lappend terms [list $net $xc $yc $gside m2]
+        }
+    }
+    return [list $ops $terms]
+}
+
+# Resistor strip heads: the bottom head's net leaves downwards, the top head's upwards.
+proc bias::res_heads {d g} {
+    set terms {}
+    lassign [dict get $g bbox] - by1 - by2
+    if {[dict get $d snake]} {
+        # folded: nets on the heads left to right
+        set heads [lsort -integer -index 0 [dict get $g tall]]
+    } else {
+        set heads [lsort -integer -index 1 [dict get $g tall]]
+    }
+    set ops {}
+    foreach h $heads net [dict get $d nets] {
+        lassign $h xc y1 y2
+        set yc [expr {($y1 + $y2) / 2}]
+        if {[dict get $d snake]} {
+            # mcon strip inside the poly contact, metal1 over it
+            lappend ops [list rect mcon [expr {$xc - 17}] [expr {$y1 + 12}] [expr {$xc + 17}] [expr {$y2 - 12}]]
+            lappend ops [list rect metal1 [expr {$xc - 23}] $y1 [expr {$xc + 23}] $y2]
+        }
+        set dir [expr {2 * $yc > $by1 + $by2 ? "up" : "down"}]
+        lappend terms [list $net $xc $yc $dir head [list $y1 $y2]]
+    }
+    return [list $ops $terms]
+}
+
+# Heads of one net next to each other at one height: a metal1 bar; the group keeps one terminal.
+proc bias::join_heads {terms} {
+    set ops {}
+    set out {}
+    set heads {}
+    foreach t $terms {
+        if {[lindex $t 4] eq "head"} { lappend heads $t } else { lappend out $t }
+    }
+    set heads [lsort -integer -index 1 $heads]
+    for {set i 0} {$i < [llength $heads]} {incr i} {
+        lassign [lindex $heads $i] net xc yc dir - yr
+        # the next head to the right on the same side
+        set u {}
+        for {set j [expr {$i + 1}]} {$j < [llength $heads]} {incr j} {
+            if {[lindex $heads $j 3] eq $dir} { set u [lindex $heads $j]; break }
+        }
+        if {$u ne "" && [lindex $u 0] eq $net && [lindex $u 5] eq $yr} {
+            # joined: the right head carries the group's terminal
+            lappend ops [list rect metal1 $xc [lindex $yr 0] [lindex $u 1] [lindex $yr 1]]
+            continue
+        }
+        lappend ops [list via1 $xc $yc v v]
+        lappend out [list $net $xc $yc $dir m2]
+    }
+    return [list $ops $out]
+}
+
+# ---- channels -------------------------------------------------------------------------------------------------
+# Constrained left-edge assignment. nets: dict net -> {x1 x2}; below/above: {net x} risers entering from the row
+# below / above. Returns dict net -> track index.
+proc bias::assign_tracks {nets below above} {
+    set pred [dict create]
+    dict for {n -} $nets { dict set pred $n {} }
+    foreach b $below {
+        foreach a $above {
+            if {[lindex $a 0] ne [lindex $b 0] && abs([lindex $a 1] - [lindex $b 1]) < 90} {
+                dict lappend pred [lindex $a 0] [lindex $b 0]
+            }
+        }
+    }
+    set track [dict create]
+    set k 0
+    while {[dict size $track] < [dict size $nets]} {
+        set elig {}
+        dict for {n iv} $nets {
+            if {[dict exists $track $n]} continue
+            set ok 1
+            foreach q [dict get $pred $n] { if {![dict exists $track $q]} { set ok 0; break } }
+            if {$ok} { lappend elig [list $n {*}$iv] }
+        }
+        if {![llength $elig]} { error "bias: cyclic riser constraints among [dict keys $nets]" }
+        set right -1000000
+        foreach e [lsort -integer -index 1 $elig] {
+            lassign $e n x1 x2
+            if {$x1 >= $right + 60} {
+                dict set track $n $k
+                set right $x2
+            }
+        }
+        incr k
+    }
+    return $track
+}
+
+# ---- the cell ---------------------------------------------------------------------------------------------------
+
+proc bias::draw {{params {}}} {
+    variable defaults
+    variable P
+    variable pins_left
+    variable pins_right
+    set P [lay::begin bias $defaults $params]
+    set pitch [dict get $P pitch]
+    set rg [dict get $P ring_gap]
+
+    variable N
+    variable used [dict create]
+    set rows {}
+    foreach r [rows] {
+        lassign $r name orient rail ring items
+        set b [row_build $name $orient $rail $items]
+        dict set b name $name
+        dict set b ring $ring
+        lappend rows $b
+    }
+    # every instance drawn once, split fets with all their fingers
+    dict for {inst nd} $N {
+        if {![dict exists $used $inst]} { error "bias: $inst of the netlist is not placed" }
+        set k [tcl::mathop::+ {*}[dict get $used $inst]]
+        set want [expr {[dict exists $nd par nf] ? [dict get $nd par nf] : 1}]
+        if {$k != $want} { error "bias: $inst drawn with $k fingers/parts, netlist has $want" }
+    }
+    load bias
+    set nr [llength $rows]
+    # rows centred on the widest; ring rows leave room for the ring and its margins
+    set wmax 0
+    foreach b $rows { set wmax [expr {max($wmax, [dict get $b width])}] }
+    set xl [expr {-$rg - 300}]
+    set xr [expr {$wmax + $rg + 300}]
+    for {set i 0} {$i < $nr} {incr i} {
+        set b [lindex $rows $i]
+        dict set b x0 [expr {(($wmax - [dict get $b width]) / 2) / 2 * 2}]
+        lset rows $i $b
+    }
+
+    # the ring around the resistor rows (ring 1: first row inside, 2: last): its vss tap leaves downwards
+    set r1 -1
+    set r2 -1
+    for {set i 0} {$i < $nr} {incr i} {
+        set k [dict get [lindex $rows $i] ring]
+        if {$k == 1} { set r1 $i }
+        if {$k == 2} { set r2 $i }
+    }
+    # net -> channels; risers per channel
+    set pin_side [dict create]
+    foreach n $pins_left { dict set pin_side $n left }
+    foreach n $pins_right { dict set pin_side $n right }
+    set count [dict create]
+    for {set i 0} {$i < $nr} {incr i} {
+        foreach t [dict get [lindex $rows $i] terms] { dict incr count [lindex $t 0] }
+    }
+    set risers [dict create]
+    for {set c 0} {$c <= $nr} {incr c} { dict set risers $c {below {} above {}} }
+    # the ring around the resistor rows: a vss terminal on its bottom side
+    for {set i 0} {$i < $nr} {incr i} {
+        set b [lindex $rows $i]
+        set x0 [dict get $b x0]
+        foreach t [dict get $b terms] {
+            lassign $t net x y dir kind
+            if {[dict get $count $net] < 2 && ![dict exists $pin_side $net]} continue
+            set c [expr {$dir eq "up" ? $i + 1 : $i}]
+            set side [expr {$dir eq "up" ? "below" : "above"}]
+            dict with risers $c { lappend $side [list $net [expr {$x + $x0}] $y $kind $i] }
+        }
+    }
+    # channels of each net
+    set chans [dict create]
+    dict for {c rs} $risers {
+        foreach side {below above} {
+            foreach r [dict get $rs $side] { dict lappend chans [lindex $r 0] $c }
+        }
+    }
+    dict for {n cs} $chans { dict set chans $n [lsort -integer -unique $cs] }
+
+    # trunks on metal4: one column per net that uses more than one channel, off the cap stubs
+    set reserved {}
+    dict for {c rs} $risers {
+        foreach r [dict get $rs above] { if {[lindex $r 3] eq "m4"} { lappend reserved [lindex $r 1] } }
+    }
+    set trunk [dict create]
+    set colbusy [dict create]
+    set order {}
+    dict for {n cs} $chans {
+        if {[llength $cs] > 1} { lappend order [list $n [expr {[lindex $cs end] - [lindex $cs 0]}]] }
+    }
+    foreach e [lsort -integer -decreasing -index 1 $order] {
+        set n [lindex $e 0]
+        set cs [dict get $chans $n]
+        set xs {}
+        dict for {c rs} $risers {
+            foreach side {below above} { foreach r [dict get $rs $side] { if {[lindex $r 0] eq $n} { lappend xs [lindex $r 1] } } }
+        }
+        set xs [lsort -integer $xs]
+        set target [lindex $xs [expr {[llength $xs] / 2}]]
+        set best {}
+        for {set k 0} {$k < 2000} {incr k} {
+            foreach s {1 -1} {
+                set col [expr {int(round(($target - $xl) / double($pitch))) + $s * $k}]
+                set xc [expr {$xl + 200 + $col * $pitch}]
+                if {$xc < $xl + 200 || $xc > $xr - 200} continue
+                set ok 1
+                foreach rx $reserved { if {abs($xc - $rx) < 200} { set ok 0 } }
+                if {$ok && [dict exists $colbusy $col]} {
+                    foreach iv [dict get $colbusy $col] {
+                        if {!([lindex $cs end] < [lindex $iv 0] || [lindex $cs 0] > [lindex $iv 1])} { set ok 0 }
+                    }
+                }
+                if {$ok} { set best [list $col $xc]; break }
+            }
+            if {$best ne ""} break
+        }
+        if {$best eq ""} { error "bias: no trunk column for $n" }
+        lassign $best col xc
+        dict lappend colbusy $col [list [lindex $cs 0] [lindex $cs end]]
+        dict set trunk $n $xc
+    }
+
+    # pins: in the lowest channel of their net
+    set pinchan [dict create]
+    dict for {n side} $pin_side {
+        if {![dict exists $chans $n]} { error "bias: pin $n has no terminal" }
+        dict set pinchan $n [lindex [dict get $chans $n] 0]
+    }
+
+    # tracks per channel
+    set tracks [dict create]
+    set ntr [dict create]
+    dict for {c rs} $risers {
+        set iv [dict create]
+        foreach side {below above} {
+            foreach r [dict get $rs $side] {
+                lassign $r n x
+                if {![dict exists $iv $n]} { dict set iv $n [list $x $x] }
+                lassign [dict get $iv $n] a b
+                dict set iv $n [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+            }
+        }
+        dict for {n ab} $iv {
+            lassign $ab a b
+            if {[dict exists $trunk $n]} {
+                set a [expr {min($a, [dict get $trunk $n])}]
+                set b [expr {max($b, [dict get $trunk $n])}]
+            }
+            if {[dict exists $pinchan $n] && [dict get $pinchan $n] == $c} {
+                if {[dict get $pin_side $n] eq "left"} { set a $xl } else { set b $xr }
+            }
+            set a [expr {$a - 45}]
+            set b [expr {max($b + 45, $a + 160)}]
+            if {$a < $xl} { set a $xl }
+            if {$b > $xr} { set b $xr; set a [expr {min($a, $b - 160)}] }
+            dict set iv $n [list $a $b]
+        }
+        set below {}
+        set above {}
+        foreach r [dict get $rs below] { if {[lindex $r 3] eq "m2"} { lappend below [lrange $r 0 1] } }
+        foreach r [dict get $rs above] { if {[lindex $r 3] eq "m2"} { lappend above [lrange $r 0 1] } }
+        set tk [assign_tracks $iv $below $above]
+        set n 0
+        dict for {net k} $tk { set n [expr {max($n, $k + 1)}] }
+        dict set tracks $c [dict create iv $iv tk $tk]
+        dict set ntr $c $n
+    }
+
+    # vertical placement
+    set y 0
+    set ybase [dict create]
+    set rowy {}
+    set ringbox {}
+    for {set c 0} {$c <= $nr} {incr c} {
+        set n [dict get $ntr $c]
+        set inner [expr {$c > 0 && $c < $nr}]
+        set h [expr {$n ? 240 + ($n - 1) * $pitch : 0}]
+        if {$inner && $h < [dict get $P chan_min]} { set h [dict get $P chan_min] }
+        # ring sides sit in the channel: keep them clear of the tracks
+        set below_ring [expr {$c > 0 && [dict get [lindex $rows [expr {$c - 1}]] ring] == 2}]
+        set above_ring [expr {$c < $nr && [dict get [lindex $rows $c] ring] == 1}]
+        if {$below_ring} { incr y [expr {$rg + 200}] }
+        dict set ybase $c [expr {$y + 120}]
+        incr y $h
+        if {$above_ring} { incr y [expr {$rg + 200}] }
+        if {$c < $nr} {
+            # MiM caps keep 1.34 um from metal3 of other nets (capm.11)
+            if {[dict get [lindex $rows $c] name] eq "RC"} { incr y 300 }
+            lappend rowy $y
+            incr y [dict get [lindex $rows $c] height]
+        }
+    }
+
+    for {set i 0} {$i < $nr} {incr i} {
+        set b [lindex $rows $i]
+        puts [format "bias: row %s x %.2f y %.2f..%.2f, channel below %d tracks" [dict get $b name] \
+                  [expr {[dict get $b x0] / 200.0}] [expr {[lindex $rowy $i] / 200.0}] \
+                  [expr {([lindex $rowy $i] + [dict get $b height]) / 200.0}] [dict get $ntr $i]]
+    }
+    # draw rows
+    for {set i 0} {$i < $nr} {incr i} {
+        set b [lindex $rows $i]
+        set dx [dict get $b x0]
+        set dy [lindex $rowy $i]
+        foreach op [dict get $b ops] {
+            switch -- [lindex $op 0] {
+                place {
+                    lassign $op - inst dev x yy
+                    set geom [lay::place $inst $dev [expr {$x + $dx}] [expr {$yy + $dy}]]
+                }
+                rect {
+                    lassign $op - layer x1 y1 x2 y2
+                    lay::rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+                }
+                via1 {
+                    lassign $op - x yy m1 m2
+                    lay::via1 [expr {$x + $dx}] [expr {$yy + $dy}] $m1 $m2
+                }
+            }
+        }
+    }
+    # ring around the resistor rows (ring 1: first row inside, 2: last)
+    set r1 -1
+    set r2 -1
+    for {set i 0} {$i < $nr} {incr i} {
+        set k [dict get [lindex $rows $i] ring]
+        if {$k == 1} { set r1 $i }
+        if {$k == 2} { set r2 $i }
+    }
+    if {$r1 >= 0} {
+        set bx1 1000000
+        set bx2 -1000000
+        foreach i [list $r1 $r2] {
+            set b [lindex $rows $i]
+            set bx1 [expr {min($bx1, [dict get $b x0])}]
+            set bx2 [expr {max($bx2, [dict get $b x0] + [dict get $b width])}]
+        }
+        set rx1 [expr {$bx1 - $rg}]
+        set rx2 [expr {$bx2 + $rg}]
+        set ry1 [expr {[lindex $rowy $r1] - $rg}]
+        set ry2 [expr {[lindex $rowy $r2] + [dict get [lindex $rows $r2] height] + $rg}]
+        ring $rx1 $ry1 $rx2 $ry2
+        # the rails of the rows inside run out onto the ring's left side
+        foreach i [list $r1 $r2] {
+            set yr [lindex $rowy $i]
+            lay::rect metal1 $rx1 [expr {$yr - 23}] [expr {[dict get [lindex $rows $i] x0] + 40}] [expr {$yr + 23}]
+        }
+    }
+
+    # risers and tracks; the via2 landings of one track that come close are painted as one via area
+    dict for {c rs} $risers {
+        set tk [dict get $tracks $c tk]
+        set iv [dict get $tracks $c iv]
+        set land [dict create]
+        foreach side {below above} {
+            foreach r [dict get $rs $side] {
+                lassign $r n x yrel kind i
+                set yt [expr {[dict get $ybase $c] + [dict get $tk $n] * $pitch}]
+                set y0 [expr {$yrel + [lindex $rowy $i]}]
+                if {$kind eq "m4"} {
+                    lay::rect metal4 [expr {$x - 33}] [expr {min($yt, $y0 + 50)}] [expr {$x + 33}] [expr {max($yt, $y0 + 50)}]
+                    lay::via3 $x $yt
+                } else {
+                    lay::rect metal2 [expr {$x - 26}] [expr {min($yt, $y0)}] [expr {$x + 26}] [expr {max($yt, $y0)}]
+                    dict lappend land $n $x
+                }
+            }
+        }
+        dict for {n xs} $land {
+            set yt [expr {[dict get $ybase $c] + [dict get $tk $n] * $pitch}]
+            set xs [lsort -integer -unique $xs]
+            set a [lindex $xs 0]
+            set b $a
+            foreach x [concat [lrange $xs 1 end] 100000000] {
+                if {$x - $b < 120} { set b $x; continue }
+                lay::rect via2 [expr {$a - 28}] [expr {$yt - 28}] [expr {$b + 28}] [expr {$yt + 28}]
+                lay::rect metal2 [expr {$a - 28}] [expr {$yt - 38}] [expr {$b + 28}] [expr {$yt + 38}]
+                lay::rect metal3 [expr {$a - 38}] [expr {$yt - 33}] [expr {$b + 38}] [expr {$yt + 33}]
+                set a $x
+                set b $x
+            }
+        }
+        dict for {n k} $tk {
+            lassign [dict get $iv $n] a b
+            set yt [expr {[dict get $ybase $c] + $k * $pitch}]
+            lay::rect metal3 $a [expr {$yt - 33}] $b [expr {$yt + 33}]
+        }
+    }
+    dict for {n xc} $trunk {
+        set ys {}
+        foreach c [dict get $chans $n] {
+            set yt [expr {[dict get $ybase $c] + [dict get $tracks $c tk $n] * $pitch}]
+            lay::via3 $xc $yt
+            lappend ys $yt
+        }
+        lay::rect metal4 [expr {$xc - 33}] [expr {[tcl::mathfunc::min {*}$ys] - 33}] [expr {$xc + 33}] \
+            [expr {[tcl::mathfunc::max {*}$ys] + 33}]
+    }
+
+    set index 0
+    foreach n [concat $pins_left $pins_right] {
+        set c [dict get $pinchan $n]
+        set yt [expr {[dict get $ybase $c] + [dict get $tracks $c tk $n] * $pitch}]
+        if {[dict get $pin_side $n] eq "left"} {
+            lay::pin $n [incr index] metal3 $xl [expr {$yt - 33}] [expr {$xl + 84}] [expr {$yt + 33}]
+        } else {
+            lay::pin $n [incr index] metal3 [expr {$xr - 84}] [expr {$yt - 33}] $xr [expr {$yt + 33}]
+        }
+    }
+}
+
+# Closed P+ substrate ring on the centre line box: tap + psdm + li from the kit, mcon strips on every side kept
+# off the corners, one metal1 loop.
+proc bias::ring {x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    sky130::subconn_guard_draw
+    foreach {a b c vertical} [list $y1 $y2 $x1 1 $y1 $y2 $x2 1 $x1 $x2 $y1 0 $x1 $x2 $y2 0] {
+        if {$vertical} {
+            lay::rect mcon [expr {$c - 17}] [expr {$a + 60}] [expr {$c + 17}] [expr {$b - 60}]
+            lay::rect metal1 [expr {$c - 23}] [expr {$a - 23}] [expr {$c + 23}] [expr {$b + 23}]
+        } else {
+            lay::rect mcon [expr {$a + 60}] [expr {$c - 17}] [expr {$b - 60}] [expr {$c + 17}]
+            lay::rect metal1 [expr {$a - 23}] [expr {$c - 23}] [expr {$b + 23}] [expr {$c + 23}]
+        }
+    }
+}

@@ -1,0 +1,72 @@
+# signoff.tcl of bias: the sign-off declarations its views cannot give (flow/cells.tcl reads them; the commands are
+# described there). Each fault is planted by flow/faults.tcl in a copy of the built views under $dir and returns
+# what must catch it: {cell C gates {G ...}}. The three below edit the copy's schematic netlist of bias, each
+# device line by its instance name, and fail loudly when the line they expect is not there.
+
+# Rewrite the device lines of bias in the copy's netlist: edits is a list of {instance script}, where script maps
+# the line's words (name nodes... model params...) to the new words.
+proc edit_devices {dir edits} {
+    set path [file join $dir netlist bias.spice]
+    set lines [split [regsub -all {\n\+} [signoff::read_file $path] " "] \n]
+    set in 0
+    set done {}
+    set out {}
+    foreach line $lines {
+        set w0 [string tolower [lindex $line 0]]
+        if {$w0 eq ".subckt" && [lindex $line 1] eq "bias"} { set in 1 }
+        if {$w0 eq ".ends"} { set in 0 }
+        if {$in} {
+            foreach e $edits {
+                lassign $e inst script
+                if {[string equal -nocase [lindex $line 0] $inst]} {
+                    set words $line
+                    set line [join [apply [list words $script] $words] " "]
+                    lappend done $inst
+                }
+            }
+        }
+        lappend out $line
+    }
+    foreach e $edits {
+        if {[lindex $e 0] ni $done} { error "fault: no device [lindex $e 0] in bias of [file tail $path]" }
+    }
+    set fh [open $path w]
+    puts -nonewline $fh [join $out \n]
+    close $fh
+}
+
+# The start-up path cut: MS1 (the nfet that pulls the core's pfet gates low while the core has no current) has its
+# drain on a net of its own. From the disabled state the core then stays at zero current: bias_start must fail.
+fault startup_cut {dir} {
+    edit_devices $dir {{XMS1 {lreplace $words 1 1 startup_cut_open}}}
+    dict create cell bias gates spec:bias_start
+}
+
+# Enable stuck on: every gate on en (the enable inverter, the pull-ups ME1, ME3, ME5) tied to vdd inside the block,
+# so the disabled state never comes: bias_idd_off must fail.
+fault enable_stuck {dir} {
+    set edits {}
+    foreach inst {XI1p XI1n XME1 XME3 XME5} {
+        lappend edits [list $inst {lreplace $words 2 2 vdd}]
+    }
+    edit_devices $dir $edits
+    dict create cell bias gates {spec:bias_idd_off}
+}
+
+# One trim bit's weight doubled: the LSB's "1" switches of the tree (XS0_<i>b) take tap 2i+2 instead of 2i+1, so
+# t0 moves Vref by two steps where it should move it by one (the last pair keeps its tap: there is no tap 16).
+# Odd codes then equal the even code above them: bias_trim_mono and bias_trim_step must fail.
+fault trim_weight {dir} {
+    set edits {}
+    for {set i 0} {$i < 7} {incr i} {
+        lappend edits [list XS0_${i}b [list lreplace \$words 3 3 d[expr {2 * $i + 2}]]]
+    }
+    edit_devices $dir $edits
+    dict create cell bias gates {spec:bias_trim_mono spec:bias_trim_step}
+}
+
+# The VR string's strips (res_high_po_0p69, the cell the generator makes for XRV0..21) set the spacing by their
+# ratio: they stand in one closed P+ substrate ring, which flow/guard.py checks around every one of them. The name
+# is the kit generator's cell for that strip's parameters: a new strip length renames it (and fails here until
+# this line follows).
+guard bias_r0p69_bb398b

@@ -121,3 +121,32 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
 - dfstp_1 (the set flop of trim[3]) is not dfrtp_1: at 175 fF its clock-to-Q by ngspice is -17..+23 % (rise) and
   -14..-34 % (fall) off its Liberty, and its ff_cold fall read against the tt Liberty is -42 %, where dfrtp_1's
   bound (-42 %) no longer tells the two apart: its own rows carry their own fall bound.
+
+## Found while drawing bias (119 devices, flat)
+- flow/magic_build.tcl writes every cell in one `writeall force {*}[cellname list allcells]`; with some fifty kit
+  gencells (names like `sky130_fd_pr__res_high_po_0p35_6X45MQ`) Magic refuses it: "Error: command length exceeds
+  2048 characters!" and the build fails. cells/bias/bias.tcl renames its generated cells to short names
+  (`bias_<type>_<crc of the parameters>`, stable from build to build); a driver that writes the cells one by one
+  would lift the limit for everyone.
+- `save /abs/dir/name` renames the cell to the whole path; `save name` (Magic stands in the mag folder) renames it
+  to `name` and writes name.mag there. `cellname rename` alone leaves the cell tied to its old file: the .mag of
+  the new name is never written and DRC then reads "Failure to read in entire subtree".
+- `drc listall count total` counts each subcell checked on its own: the gate pad of an L = 0.15 fet (0.06 um2) is
+  below met1.6 (0.083 um2) inside its gencell even when the parent's via metal covers it, so the count reads 3 per
+  such cell while `drc listall why` on the top lists nothing. bias lengthens those pads inside the device cell.
+- nfet/pfet gencell with nf > 1 and a short L (below the kit's min_allc): gate contacts alternate top and bottom
+  whatever topc/botc say. bias draws such pairs as two nf = 1 cells.
+- res_high_po `nx N snake 1` draws one folded device (one device for LVS and for flow/pex.tcl's device count); it
+  extracts shorter than N times the segment: l = N*l_seg - 4.29 + 0.13*N um (0p35, N = 2..4). Its heads are bare
+  poly contacts, no mcon or metal1: draw them. Long resistors split into strips in series pass LVS (netgen adds
+  series l) but fail flow/pex.tcl, which counts devices per type.
+- cap_mim_m3_1: the metal3 (bottom plate with its metal4 strap) reaches 1.46 um beyond FIXED_BBOX on the right;
+  the next cap's capm must be 1.34 um from it (capm.11): leave 3 um between the bboxes.
+- Two via2 of one net landing on one track from both sides of a channel 0.38 um apart: via2.2 in both tools; paint
+  one via area over close landings.
+- The extracted bias (3100 R, 970 C) took 18 s per operating point with ngspice's default solver (dynamic gmin
+  stepping every time) and 1.9 s with `.option klu`; the dc bench fell from 640 s to 73 s a corner. The bias decks set it.
+- A one-point dc sweep leaves scalars: `v(x)[0]` is "indexing a scalar" and `$&v(x)[0]` prints the value with "[0]"
+  glued to it. Read it as `let a = v(x)` and echo `$&a`.
+- A source current in a transient carries the integrator's step-to-step noise (+-1 % on idd at 5 ns steps) where the
+  node voltages are steady: cross-checks of a current against its op value use the mean over an interval.
