@@ -4,12 +4,18 @@ A SKY130 analog test tile: a closed-loop RSSI power detector after reference 000
 ladder whose taps feed segment input pairs of one amplifier, a squarer and a loop that settles Vc so that the output
 power meets a reference; Vc then reads the input power in dB). Signed off with open tools only.
 
-**This release** is the milestone: the whole detector sized on paper (`docs/hand-analysis.md`, every number
-computed by `make hand`, with a behavioural model of the loop), every limit frozen in `spec/spec.tsv` and recorded in
-`spec/limits.tsv`, and a flow that takes each new block as a folder. The one block signed off so far is the log-VGA
-input stage at N = 2 taps (`lvga_n2`): schematic, layout, DRC, LVS, extraction, and simulation of the schematic and
-of the extracted layout at every spec corner. Every other block (bias, vga, squarer, loop, trim, mux, detector) has
-its derived rows and stands on the unmet list as "no bench yet", as do the tile's binding rows.
+**This release** adds the bias block and the trim register to the milestone (the whole detector sized on paper in
+`docs/hand-analysis.md`, every limit frozen in `spec/spec.tsv` and recorded in `spec/limits.tsv`, a flow that takes
+each new block as a folder). Signed off so far, each with schematic (or RTL), layout, DRC on both decks, LVS,
+extraction and simulation of both views at every spec corner of its rows:
+- `lvga_n2`, the log-VGA input stage at N = 2 taps;
+- `bias` (`docs/bias.md`): the reference current, the conveyor references VR0..VR6 whose spacing sets the log slope,
+  the Vref trim DAC (16 geometric codes of 0.4 dB), vmid, the vcm buffer, start-up and enable;
+- `trim`, the serial trim and mux-select register (Verilog, Yosys to sky130_fd_sc_hd, placed and routed by OpenROAD),
+  with gate-level read-back, leakage, and static timing with OpenSTA at the kit's slow, typical and fast Liberty
+  (`spec/timing.tsv`).
+The remaining blocks (vga, squarer, loop, mux, detector) have their derived rows and stand on the unmet list as
+"no bench yet", as do the tile's binding rows.
 
 ## Two commands
 
@@ -74,7 +80,9 @@ cells/<block>/      one folder per block, every file under the block's name:
                       signoff.tcl               what cannot be derived: guard unit, planted faults
                     cells/ladder_unit seg_pair conv_stage fs_load: the leaves; cells/lvga_n2: the N = 2 half with
                     its benches and sign-off declarations; cells/lvga_tiler: the tiler, a library (a generator
-                    without a schematic) that lvga_n2.tcl calls with n 2
+                    without a schematic) that lvga_n2.tcl calls with n 2; cells/bias: the bias block, flat, its
+                    generator reading devices and sizes from bias.spice; cells/trim: a digital block (<block>.v,
+                    Verilog benches tb_*.v, clock-to-Q benches of its flops against the kit's transistor netlists)
 flow/               Tcl library of the flow: discovery (cells.tcl), spec reading, corners, netlist, Magic build,
                     DRC, LVS, PEX, guard, bench driver, faults, verdict.tcl, unmet.tcl, datasheet.tcl,
                     xcheck_report.tcl, release.tcl; timing: sdc.tcl (SDC from spec/timing.tsv), sta.tcl (OpenSTA),

@@ -52,11 +52,14 @@ The spacing follows V_x alone, and V_x moves -4.9 % (sf_hl) / +5.3 % (fs_lh) bet
 threshold moves Vgs by -28 / +28 mV, and the spec pairs the fast nfet with high R (less current, Vgs lower still)
 and the slow nfet with low R. The note had assumed +-3.3 % from Vgs at a fixed current. The slope's share is
 therefore +-5 % (within the +-10 % of the brief with the law's 1.4 %), the VR spacing 75.8 .. 84.0 mV stays inside
-75.2 .. 84.8 mV, and four derived limits were revised once, each with its reason in `spec/spec.tsv`:
+75.2 .. 84.8 mV, and five derived limits were revised once, each with its reason in `spec/spec.tsv`:
 - `bias_vmid` 0.34 .. 0.38 -> 0.33 .. 0.39 V and `bias_vcm` 0.87 .. 0.93 -> 0.84 .. 0.96 V: both follow V_x;
 - `bias_trim_mid` +-0.2 -> +-0.4 dB: Vref at code 8 follows V_x (+-0.22 dB), and the trim's +-3 dB takes it out;
 - `bias_start` 0.5 -> 1 us: each VR tap carries a conveyor gate (1 pF); within the 60 uA budget the string and the
-  vcm buffer settle to 1 % in 0.54 us at ss_hot. The loop has the room (3.15 us against the brief's 10 us).
+  vcm buffer settle to 1 % in 0.62 us at ss_hot (0.68 us extracted). The loop has the room (3.15 us against the
+  brief's 10 us);
+- `bias_start_ramp` 1 -> 2 us: with a 10 us supply ramp, 90 % comes 1 us before the ramp ends, and vcm follows the
+  ramp's slope (its buffer's Miller capacitor carries C dV/dt): +1 % at sf_hl extracted until the ramp stops.
 
 A reference whose nfet and pfet thresholds cancel at the skewed corners (sf moves them in opposite directions) would
 take the spread to about +-1.5 %; it needs a second, pfet-based CTAT term summed into the string current. Left for a
@@ -67,8 +70,8 @@ later revision of this block; the limits above hold without it.
 | bench | what | cross-check (another analysis) |
 |---|---|---|
 | tb_bias_dc | op at code 8: VR0..VR6, vmid, vcm, ib0..3, idd; op at every code: Vref, range, step, wrong-sense steps, code 8 against 0.2 V; op at vdd -+10 %; op with en low | a transient holding each code 1.5 us (Vref per code, the range computed by ngspice, all references and currents at code 8); a dc sweep of vdd (spacing change); a dc point with en low |
-| tb_bias_start | enable edge: the last time any reference leaves 1 % of its final value | the same transient by gear integration at a quarter of the step |
-| tb_bias_ramp | vdd 0 -> vdd in 10 us with en tied to vdd: the same time, from vdd at 90 % | gear at half the step |
+| tb_bias_start | enable edge: the last time any reference leaves 1 % of its final value | the same transient by gear integration (steps of at most 5 ns) |
+| tb_bias_ramp | vdd 0 -> vdd in 10 us with en tied to vdd: the same time, from vdd at 90 % | gear (steps of at most 5 ns) |
 | tb_bias_mc | 30 runs, fixed seed: sigma of the spacing, of Vref at code 8 (as intercept), of each trim step (the largest) | the same samples by a dc sweep, sigma by the pairwise formula |
 
 ## Planted faults
