@@ -20,6 +20,19 @@ Values over the row's corners as min / max, in the row's unit; n/a: the row is n
 | trim_rtl_xcheck | clock periods of tb_trim_load at which the gate-level trim, msel or sdo differ from the RTL simulated beside it | count | 0 .. 0 | tb_trim_load | 0 / 0 | 0 / 0 | pass (6 of 6) |
 | trim_leak_xcheck | leakage of tb_trim_leak over the same cells each simulated alone in the state the kit Liberty's logic gives them after reset (the whole over the sum of its parts) | ratio | 0.95 .. 1.05 | tb_trim_leak | 1 / 1 | 1.001 / 1.001 | pass (2 of 2) |
 | trim_leak_lib_xcheck | leakage of tb_trim_leak over the kit Liberty leakage (the tt Liberty of spec/timing.tsv) of the same instances in that state. The bound 0.2 to 5 is loose on purpose: the kit's Liberty and its own transistor models disagree 2 to 4 times on leakage (docs/flow-traps.md; the ratio is about 4 on the synthesized netlist, about 2 on the routed one, whose decaps leak in the Liberty only), so this row catches gross errors only (a wrong Liberty, power unit or supply, an order of magnitude off); the tight check of the leakage is trim_leak_xcheck (ngspice against ngspice, 0.95 to 1.05) | ratio | 0.2 .. 5 | tb_trim_leak | 4.145 / 4.145 | 2.187 / 2.187 | pass (2 of 2) |
+| bias_vref_xcheck | Vref of every trim code held in a transient minus its op value, largest difference | mV | <= 0.5 | tb_bias_dc | 0.011 / 0.014 | 0.007 / 0.028 | pass (10 of 10) |
+| bias_trim_range_xcheck | trim range computed by ngspice from the transient samples minus the reported one | dB | -0.01 .. 0.01 | tb_bias_dc | -6.713e-05 / 4.804e-05 | -2.717e-06 / 6.071e-05 | pass (10 of 10) |
+| bias_refs_xcheck | VR0..VR6, vmid and vcm at the end of the transient code-8 slot minus their op values, largest difference | mV | <= 0.5 | tb_bias_dc | 0.001 / 0.012 | 0.004 / 0.027 | pass (10 of 10) |
+| bias_vr_step_xcheck | VR spacing from the transient minus the reported one | mV | -0.05 .. 0.05 | tb_bias_dc | 0 / 0.0001667 | 0 / 0 | pass (10 of 10) |
+| bias_iref_xcheck | reference current from the transient (same output rule) over the reported one, less 1 | % | -0.5 .. 0.5 | tb_bias_dc | -0.0006097 / 0 | -0.0006228 / 0 | pass (10 of 10) |
+| bias_idd_xcheck | supply current from the transient over the op one, less 1 | % | -0.5 .. 0.5 | tb_bias_dc | -0.0002599 / 0.0001794 | -0.0002579 / 0 | pass (10 of 10) |
+| bias_vdd_sens_xcheck | VR spacing change over vdd from the ends of a dc sweep minus the one from op points | % | -0.01 .. 0.01 | tb_bias_dc | 0 / 0 | 0 / 0 | pass (10 of 10) |
+| bias_idd_off_xcheck | disabled current at a dc sweep point minus the op one | nA | -0.01 .. 0.01 | tb_bias_dc | 0 / 0 | 0 / 0 | pass (2 of 2) |
+| bias_start_xcheck | start-up time by gear integration (steps of at most 5 ns) over the reported (trapezoidal, 2 ns), less 1 | % | -20 .. 20 | tb_bias_start | -3.179 / -0.7257 | -0.4788 / -0.2643 | pass (10 of 10) |
+| bias_start_ramp_xcheck | start-up with the supply ramp by gear integration (steps of at most 5 ns) minus the reported (trapezoidal, 2 ns) | us | -0.1 .. 0.1 | tb_bias_ramp | -0.00044 / 2e-05 | -0.00016 / 0.00122 | pass (10 of 10) |
+| bias_vr_step_sigma_xcheck | VR spacing sigma from dc-sweep samples by the pairwise formula minus the reported one | % | -0.02 .. 0.02 | tb_bias_mc | -1.11e-16 / -1.11e-16 | n/a | pass (1 of 1) |
+| bias_vref_sigma_xcheck | Vref sigma from dc-sweep samples by the pairwise formula minus the reported one | dB | -0.002 .. 0.002 | tb_bias_mc | 1.735e-17 / 1.735e-17 | n/a | pass (1 of 1) |
+| bias_trim_step_sigma_xcheck | largest trim step sigma from dc-sweep samples by the pairwise formula minus the reported one | dB | -0.002 .. 0.002 | tb_bias_mc | 0 / 0 | n/a | pass (1 of 1) |
 | trim_cq_rise_xcheck | clock-to-Q rise of the register's reset flop (the bits that reset to 0; tb_trim_cq's kit_cell), ngspice on the kit transistor netlist minus the kit Liberty, % of the Liberty; at the Liberty's temperature and supply (not the spec corner's) and the point cq_slew, cq_load of spec/timing.tsv | % | -20 .. 40 | tb_trim_cq | -7.478 / 31.19 | n/a | pass (3 of 3) |
 | trim_cq_fall_xcheck | clock-to-Q fall of the register's reset flop, ngspice minus the kit Liberty, % of the Liberty (as trim_cq_rise_xcheck) | % | -42 .. 5 | tb_trim_cq | -36.01 / -15.16 | n/a | pass (3 of 3) |
 | trim_cq_order_xcheck | clock-to-Q: the slower edge by ngspice is not the Liberty's slower edge (as trim_cq_rise_xcheck) | count | 0 .. 0 | tb_trim_cq | 0 / 0 | n/a | pass (3 of 3) |
