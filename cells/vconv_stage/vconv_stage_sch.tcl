@@ -4,9 +4,9 @@
 # it to the stage's tap when vc < vr.
 #   tclsh cells/vconv_stage/vconv_stage_sch.tcl ?DIR?
 source [file join [file dirname [info script]] .. .. flow schgen.tcl]
-schgen::begin vconv_stage {vconv_stage: tail XT (8/2) from pb, pair XA (vr -> oa) XB (vc -> ob), W/L 128/0.5 x16 fingers, body on the tail}
+schgen::begin vconv_stage {vconv_stage: tail MT (8/2) from pb, pair MA (vr -> oa) MB (vc -> ob), W/L 128/0.5 x16 fingers, body on the tail}
 foreach {p d} {vc in vr in pb in oa out ob out vdd inout} { schgen::pin $p $d }
-schgen::mos XT pfet_01v8 {tail pb vdd vdd} {W 8 L 2 nf 1}
-schgen::mos XA pfet_01v8 {oa vr tail tail} {W 128 L 0.5 nf 16}
-schgen::mos XB pfet_01v8 {ob vc tail tail} {W 128 L 0.5 nf 16}
+schgen::mos MT pfet_01v8 {tail pb vdd vdd} {W 8 L 2 nf 1}
+schgen::mos MA pfet_01v8 {oa vr tail tail} {W 128 L 0.5 nf 16}
+schgen::mos MB pfet_01v8 {ob vc tail tail} {W 128 L 0.5 nf 16}
 schgen::write [expr {$argc ? [lindex $argv 0] : [file dirname [info script]]}]

@@ -39,8 +39,8 @@ XU4 t4 t5 vcm vss ladder_unit
 XU5 t5 t6 vcm vss ladder_unit
 XU6 t6 t7 vcm vss ladder_unit
 XU7 t7 t7 vcm vss ladder_unit
-XXDL vcm vcm vss sky130_fd_pr__res_high_po_0p69 L=10 mult=1 m=1
-XXDR vcm vcm vss sky130_fd_pr__res_high_po_0p69 L=10 mult=1 m=1
+XDL vcm vcm vss sky130_fd_pr__res_high_po_0p69 L=10 mult=1 m=1
+XDR vcm vcm vss sky130_fd_pr__res_high_po_0p69 L=10 mult=1 m=1
 XP0 vin fb vss d1 d2 bn0 vga_seg
 XP1 t1 fb vss d1 d2 bn1 vga_seg
 XP2 t2 fb vss d1 d2 bn2 vga_seg
@@ -67,9 +67,9 @@ XNB nb2 nb2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=1
 * expanding   symbol:  ../vconv_stage/vconv_stage.sym # of pins=6
 .subckt vconv_stage vc vr pb vdd oa ob
 *.PININFO vc:I vr:I pb:I oa:O ob:O vdd:B
-XXT tail pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 m=1
-XXA oa vr tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=128 nf=16 m=1
-XXB ob vc tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=128 nf=16 m=1
+XMT tail pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 m=1
+XMA oa vr tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=128 nf=16 m=1
+XMB ob vc tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=128 nf=16 m=1
 .ends
 
 

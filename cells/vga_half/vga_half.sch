@@ -92,7 +92,7 @@ N 2000 20 1960 20 {lab=vcm}
 C {devices/lab_pin.sym} 1960 20 0 0 {name=l_31 sig_type=std_logic lab=vcm}
 N 2200 20 2240 20 {lab=vss}
 C {devices/lab_pin.sym} 2240 20 0 1 {name=l_32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2400 0 0 0 {name=XDL
+C {sky130_fd_pr/res_high_po_0p69.sym} 2400 0 0 0 {name=DL
 L=10
 model=res_high_po_0p69
 spiceprefix=X
@@ -103,7 +103,7 @@ N 2400 30 2400 60 {lab=vcm}
 C {devices/lab_pin.sym} 2400 60 0 1 {name=l_34 sig_type=std_logic lab=vcm}
 N 2380 0 2340 0 {lab=vss}
 C {devices/lab_pin.sym} 2340 0 0 0 {name=l_35 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2700 0 0 0 {name=XDR
+C {sky130_fd_pr/res_high_po_0p69.sym} 2700 0 0 0 {name=DR
 L=10
 model=res_high_po_0p69
 spiceprefix=X

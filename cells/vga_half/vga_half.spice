@@ -8,8 +8,8 @@ XU4 t4 t5 vcm vss ladder_unit
 XU5 t5 t6 vcm vss ladder_unit
 XU6 t6 t7 vcm vss ladder_unit
 XU7 t7 t7 vcm vss ladder_unit
-XXDL vcm vcm vss sky130_fd_pr__res_high_po_0p69 L=10 mult=1 m=1
-XXDR vcm vcm vss sky130_fd_pr__res_high_po_0p69 L=10 mult=1 m=1
+XDL vcm vcm vss sky130_fd_pr__res_high_po_0p69 L=10 mult=1 m=1
+XDR vcm vcm vss sky130_fd_pr__res_high_po_0p69 L=10 mult=1 m=1
 XP0 vin fb vss d1 d2 bn0 vga_seg
 XP1 t1 fb vss d1 d2 bn1 vga_seg
 XP2 t2 fb vss d1 d2 bn2 vga_seg

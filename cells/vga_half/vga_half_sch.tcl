@@ -17,8 +17,8 @@ set last [lindex $taps end]
 schgen::inst XU[expr {$n - 1}] ladder_unit [dict create a $last b $last vcm vcm vss vss]
 # a dummy strip at each end of the ladder, so every unit's strips see the same neighbours (drawn: the layout's
 # ladder row starts and ends with one); both ends on vcm, where the ladder returns
-schgen::res XDL res_high_po_0p69 {vcm vcm vss} 10
-schgen::res XDR res_high_po_0p69 {vcm vcm vss} 10
+schgen::res DL res_high_po_0p69 {vcm vcm vss} 10
+schgen::res DR res_high_po_0p69 {vcm vcm vss} 10
 for {set k 0} {$k < $n} {incr k} {
     schgen::inst XP$k vga_seg [dict create tap [lindex $taps $k] fb fb d1 d1 d2 d2 bn bn$k vss vss]
 }
