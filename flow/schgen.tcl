@@ -12,6 +12,10 @@
 #   schgen::inst NAME CELL NETS         an instance of cells/CELL (its .sym); NETS: dict pin -> net
 #   schgen::write DIR                   writes DIR/CELL.sch and DIR/CELL.sym; returns the two paths
 # Layout on the sheet: the elements in rows of `per_row`, in the order given.
+# As a command:
+#   tclsh flow/schgen.tcl check GENERATOR ?DIR?   runs cells/<cell>/<cell>_sch.tcl into a scratch folder and compares
+#                                            its .sch and .sym with the committed ones (or those in DIR): VERDICT schgen
+#                                            <cell> PASS|FAIL (FAIL: the schematic is not what its generator writes)
 source [file join [file dirname [info script]] files.tcl]
 
 namespace eval schgen {
@@ -124,7 +128,7 @@ proc schgen::write {dir} {
             }
             inst {
                 lappend out "C {../$type/$type.sym} $x $y 0 0 {name=$name}"
-                set pins [sym_pins [file join $dir .. $type $type.sym]]
+                set pins [sym_pins [file join $files::top cells $type $type.sym]]
                 set order [lmap p $pins {lindex $p 0}]
                 foreach pn $order {
                     if {![dict exists $nets $pn]} { error "schgen: $name ($type) leaves pin $pn unwired" }
@@ -181,4 +185,36 @@ proc schgen::symbol {pins} {
     }
     lappend out "T {@symname} -60 -40 0 0 0.3 0.3 {}" "T {@name} 85 -40 0 0 0.2 0.2 {}"
     return "[join $out \n]\n"
+}
+
+proc schgen::check {generator {dir ""}} {
+    set cell [regsub {_sch$} [file rootname [file tail $generator]] ""]
+    if {$dir eq ""} { set dir [file join $files::top cells $cell] }
+    set scratch [file join $files::top build schgen $cell]
+    file delete -force $scratch
+    file mkdir $scratch
+    if {[catch {exec tclsh $generator $scratch} err]} {
+        puts "VERDICT schgen $cell ERROR generator failed: $err"
+        return 1
+    }
+    set bad {}
+    foreach ext {sch sym} {
+        set a [file join $dir $cell.$ext]
+        set b [file join $scratch $cell.$ext]
+        if {![file exists $a] || [files::read $a] ne [files::read $b]} { lappend bad $cell.$ext }
+    }
+    if {[llength $bad]} {
+        puts "VERDICT schgen $cell FAIL stale: [join $bad {, }] differ from the generator's output (rerun [files::rel $generator])"
+        return 1
+    }
+    puts "VERDICT schgen $cell PASS"
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] ni {2 3} || [lindex $argv 0] ne "check"} {
+        puts stderr "usage: tclsh flow/schgen.tcl check GENERATOR ?DIR?"
+        exit 2
+    }
+    exit [schgen::check [file normalize [lindex $argv 1]] [lindex $argv 2]]
 }
