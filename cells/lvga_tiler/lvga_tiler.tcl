@@ -212,3 +212,198 @@ proc lvga_tiler::draw {{params {}}} {
         lay::pin $net [incr index] metal3 [expr {$xr - 84}] [expr {$y - 33}] $xr [expr {$y + 33}]
     }
 }
+
+# ---- the VGA at N taps: vga_half and vga_conv ----------------------------------------------------------------
+# vga_half (cells/vga_half/vga_half.tcl calls half with the n of its netlist view), conv side at the bottom:
+#   +-- P+ ring (vss) --------------------------------+
+#   | XDL | XU0 | XU1 | ... | XU(n-1) | XDR |  ring  |   [ vga_fb: R1, R2 strips ]      top row: pins dropped
+#   +-------------------------------------------------+                                  on metal4 to the channel
+#   channel: one metal3 track per net: d1 d2 fb out vdd vcm t0..t(n-1)     (vin = t0, vcm, vdd, out: pins, west)
+#   [ XP0 ][ XP1 ] ... [ XP(n-1) ][ XL (vga_load) ]    seg row: pins raised on metal2 to the channel
+#   bn0 .. bn(n-1), nb2: metal2 pins at the bottom edge;  ===== vss rail (metal1, pin) =====
+# The ladder is lvga_n2's: every other unit upside down so that XU(k).b and XU(k+1).a face each other, the chain
+# on metal2, units and the two dummy strips (both ends on vcm) abutted inside one closed P+ substrate ring. Drops
+# from the top row on metal4 and risers from the seg row on metal2 never meet: the channel needs no ordering.
+# A metal1 strap down the west edge joins the ring to the seg row's vss rail.
+
+# The VGA leaves are sourced by the procs that place them, so that lvga_n<N> does not read them.
+proc lvga_tiler::need {args} {
+    variable here
+    foreach leaf $args {
+        if {![namespace exists ::$leaf]} { uplevel #0 [list source [file join $here .. $leaf $leaf.tcl]] }
+    }
+}
+
+namespace eval lvga_tiler {
+    variable half_defaults {
+        seg_gap  150
+        west     400
+        ch_gap   200
+    }
+}
+
+# A pin of the top row dropped onto its channel track on metal4: via2 and via3 on its metal2 pad (the stack's
+# metal3 lengthened upwards to the 0.24 um2 minimum area), metal4 down, via3 on the track.
+proc lvga_tiler::drop {x ys yt} {
+    lay::via2 $x $ys
+    lay::via3 $x $ys
+    lay::rect metal3 [expr {$x - 42}] [expr {$ys - 33}] [expr {$x + 42}] [expr {$ys + 90}]
+    lay::rect metal4 [expr {$x - 33}] $yt [expr {$x + 33}] $ys
+    lay::via3 $x $yt
+}
+
+# A seg-row pin raised on metal2 from the pin's top y to its track.
+proc lvga_tiler::raise {x y yt} {
+    lay::riser $x [expr {$y - 52}] $yt
+    lay::via2 $x $yt
+}
+
+proc lvga_tiler::half {n {params {}}} {
+    variable half_defaults
+    variable pitch
+    variable ring_gap
+    set p [dict merge $half_defaults $params]
+    if {$n < 2} { error "lvga_tiler: a half needs at least 2 taps" }
+    need vga_seg vga_load vga_fb
+    set L [ladder_unit::draw [dict get $p ladder_unit]]
+    set S [vga_seg::draw [dict get $p vga_seg]]
+    set D [vga_load::draw [dict get $p vga_load]]
+    set F [vga_fb::draw [dict get $p vga_fb]]
+    set strip [lay::gen sky130_fd_pr__res_high_po_0p69 l 10]
+    set cell vga_half
+    cellname create $cell
+    load $cell
+    set LW [dict get $L width]
+    set LH [dict get $L height]
+    set SW [lay::width $strip]
+    if {[lay::height $strip] != $LH} { error "lvga_tiler: the dummy strip is not the ladder's strip" }
+
+    # ---- seg row, y = 0 on the vss rail
+    set spitch [expr {[dict get $S width] - [dict get $S left] + [dict get $p seg_gap]}]
+    set x0 [expr {-[dict get $S left]}]
+    set risers {}
+    for {set k 0} {$k < $n} {incr k} {
+        set sx [expr {$x0 + $k * $spitch}]
+        box values $sx 0 $sx 0
+        getcell vga_seg child 0 0
+        identify XP$k
+        select clear
+        foreach {pin net} [list tap t$k fb fb d1 d1 d2 d2] {
+            lappend risers $net [expr {$sx + [dict get $S pins $pin]}] [dict get $S top]
+        }
+        set bn($k) [expr {$sx + [dict get $S pins bn]}]
+    }
+    set lx [expr {$x0 + $n * $spitch - [dict get $D left]}]
+    box values $lx 0 $lx 0
+    getcell vga_load child 0 0
+    identify XL
+    select clear
+    foreach net {d1 d2 out vdd} {
+        lappend risers $net [expr {$lx + [dict get $D pins $net]}] [dict get $D top]
+    }
+    set xnb2 [expr {$lx + [dict get $D pins nb2]}]
+    set xend [expr {$lx + [dict get $D width]}]
+    set west [expr {-[dict get $p west]}]
+    lay::rect metal1 $west -23 $xend 23
+
+    # ---- channel
+    set nets {d1 d2 fb out vdd vcm}
+    for {set k 0} {$k < $n} {incr k} { lappend nets t$k }
+    set y [expr {max([dict get $S top], [dict get $D top]) + [dict get $p ch_gap]}]
+    foreach net $nets {
+        set track($net) $y
+        set xs($net) {}
+        incr y $pitch
+    }
+    set ylast [expr {$y - $pitch}]
+    foreach {net x ytop} $risers {
+        raise $x $ytop $track($net)
+        lappend xs($net) $x
+    }
+
+    # ---- top row: ladder in its ring, then the feedback strips
+    set yr [expr {$ylast + [dict get $p ch_gap] + $ring_gap + 60}]
+    set rx1 [expr {$west + 100}]
+    set ux0 [expr {$rx1 + $ring_gap + $SW}]
+    box values [expr {$ux0 - $SW}] $yr [expr {$ux0 - $SW}] $yr
+    set dl [lay::place XDL $strip [expr {$ux0 - $SW}] $yr]
+    for {set k 0} {$k < $n} {incr k} {
+        set flip [expr {$k % 2 ? "v" : ""}]
+        set u($k) [put ladder_unit XU$k [expr {$ux0 + $k * $LW}] $yr $LW $LH $flip]
+        foreach net {a b vcm} { set lp($k,$net) [at $u($k) {*}[dict get $L pins $net]] }
+        lassign [at $u($k) 0 [dict get $L vss]] - yv
+        set yring [expr {$flip eq "v" ? $yr + $LH + $ring_gap : $yr - $ring_gap}]
+        lay::rect metal1 [expr {$ux0 + $k * $LW + 60}] $yv [expr {$ux0 + ($k + 1) * $LW - 60}] $yring
+    }
+    set dr [lay::place XDR $strip [expr {$ux0 + $n * $LW}] $yr]
+    set rx2 [expr {$ux0 + $n * $LW + $SW + $ring_gap}]
+    set ry1 [expr {$yr - $ring_gap}]
+    set ry2 [expr {$yr + $LH + $ring_gap}]
+    ring $rx1 $ry1 $rx2 $ry2
+    # chain on metal2; the last unit's a-b short over its series strip
+    for {set k 1} {$k < $n} {incr k} {
+        lassign $lp([expr {$k - 1}],b) xb yb
+        lassign $lp($k,a) xa
+        lay::rect metal2 [expr {$xb - 26}] [expr {$yb - 26}] [expr {$xa + 26}] [expr {$yb + 26}]
+    }
+    set last [expr {$n - 1}]
+    lassign $lp($last,a) xa ya
+    lay::riser $xa $ya [lindex $lp($last,b) 1]
+    set drops {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend drops t$k {*}$lp($k,a) vcm {*}$lp($k,vcm)
+    }
+    # dummies: both heads on one metal2 riser over the strip, the bottom head dropped to vcm
+    foreach dm [list $dl $dr] {
+        lassign [lsort -integer -index 1 [dict get $dm tall]] hb ht
+        set xh [lindex $hb 0]
+        set yb [expr {([lindex $hb 1] + [lindex $hb 2]) / 2}]
+        set yt [expr {([lindex $ht 1] + [lindex $ht 2]) / 2}]
+        lay::via1 $xh $yb v v
+        lay::via1 $xh $yt v v
+        lay::riser $xh $yb $yt
+        lappend drops vcm $xh $yb
+    }
+    # feedback strips right of the ring, their vss rail on the ring's south side
+    set fx [expr {$rx2 + $ring_gap + 60}]
+    box values $fx $yr $fx $yr
+    getcell vga_fb child 0 0
+    identify XF
+    select clear
+    lay::rect metal1 [expr {$rx2 - 23}] [expr {$ry1 - 23}] [expr {$fx + 200}] [expr {$yr + 23}]
+    foreach net {vcm fb out} {
+        lassign [dict get $F pins $net] px py
+        lappend drops $net [expr {$fx + $px}] [expr {$yr + $py}]
+    }
+    foreach {net x yp} $drops {
+        drop $x $yp $track($net)
+        lappend xs($net) $x
+    }
+    # the ring to the seg row's vss rail, down the west edge
+    lay::rect metal1 $west -23 [expr {$west + 46}] $ry1
+    lay::rect metal1 $west [expr {$ry1 - 23}] $rx1 [expr {$ry1 + 23}]
+
+    # ---- tracks, pins
+    set xwest [expr {$west + 60}]
+    foreach net {t0 vcm vdd out} { lappend xs($net) $xwest }
+    foreach net $nets {
+        set y $track($net)
+        lay::rect metal3 [expr {[tcl::mathfunc::min {*}$xs($net)] - 42}] [expr {$y - 33}] \
+            [expr {[tcl::mathfunc::max {*}$xs($net)] + 42}] [expr {$y + 33}]
+    }
+    set index 0
+    foreach {name net} {vin t0 vcm vcm vdd vdd out out} {
+        set y $track($net)
+        lay::pin $name [incr index] metal3 [expr {$xwest - 42}] [expr {$y - 33}] [expr {$xwest + 42}] [expr {$y + 33}]
+    }
+    set bottom [dict get $S bottom]
+    lay::pin nb2 [incr index] metal2 [expr {$xnb2 - 26}] $bottom [expr {$xnb2 + 26}] [expr {$bottom + 52}]
+    lay::pin vss [incr index] metal1 $west -23 [expr {$west + 400}] 23
+    for {set k 0} {$k < $n} {incr k} {
+        lay::pin bn$k [incr index] metal2 [expr {$bn($k) - 26}] $bottom [expr {$bn($k) + 26}] [expr {$bottom + 52}]
+    }
+    set xr [expr {max($xend, $fx + [dict get $F width])}]
+    return [dict create west [expr {$west - 60}] east $xr bottom $bottom top [expr {$ry2 + 60}] \
+                pins [dict create nb2 $xnb2 {*}[lmap k [lsort -integer [array names bn]] {list bn$k $bn($k)}]] \
+                tracks [array get track]]
+}

@@ -73,7 +73,8 @@ proc vga_fb::draw {{params {}}} {
         lassign $head([expr {$j - 1}],$side) x1 y1 y2
         lay::rect metal1 $x1 $y1 [lindex $head($j,$side) 0] $y2
     }
-    set ends [list [list 0 top] [list 0 bot] [list [expr {$n - 1}] [expr {($n - 1) % 2 ? "top" : "bot"}]]]
+    # fb on the second strip: the vcm pin above the first strip drops past the first one's bottom head
+    set ends [list [list 0 top] [list 1 bot] [list [expr {$n - 1}] [expr {($n - 1) % 2 ? "top" : "bot"}]]]
     set index 0
     foreach e $ends {
         lassign $e j side
