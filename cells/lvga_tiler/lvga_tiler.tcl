@@ -407,3 +407,181 @@ proc lvga_tiler::half {n {params {}}} {
                 pins [dict create nb2 $xnb2 {*}[lmap k [lsort -integer [array names bn]] {list bn$k $bn($k)}]] \
                 tracks [array get track]]
 }
+
+# vga_conv (cells/vga_conv/vga_conv.tcl calls conv with the n of its netlist view), one row:
+#   top channel: one metal3 track per net of the top pins (vr<k>, ps<k>); nets whose spans do not overlap share one
+#   [XI][XS0][XM0][XS1][XM1] ... [XS(n-2)]    cells 2 um apart (separate n-wells: vdd, and each stage's tail)
+#   ===== vss rail (metal1) under the row =====
+#   bottom channel: tracks of the bottom pins (vc vdd ib nb2 bn<k> pb<k>)
+# Nets come from the instance lines of vga_conv.spice and the leaves' pin orders, so the wiring follows the
+# netlist. A top pin on a net of the bottom channel (the last stage's oa is bn0) drops to it on metal4 over its cell.
+# Nets that are pins of vga_conv run their track to the west edge, where the pin is.
+
+namespace eval lvga_tiler {
+    variable conv_defaults {
+        cell_gap 400
+        ch_gap   250
+        west     600
+    }
+}
+
+# Instances of a subckt in a netlist file: {inst cell {pin net ...}} in file order, with each cell's pin order
+# taken from its own .subckt line in the same file; and the pins of the subckt.
+proc lvga_tiler::instances {file cell} {
+    set f [open $file]
+    set text [regsub -all {\n\+} [read $f] " "]
+    close $f
+    set pins [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $line -> c rest]} { dict set pins $c [regexp -all -inline {\S+} $rest] }
+    }
+    set in 0
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> c]} { set in [expr {$c eq $cell}]; continue }
+        if {[regexp {^\.ends} $line]} { set in 0 }
+        if {!$in || ![regexp {^X} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set sub [lindex $words end]
+        if {![dict exists $pins $sub]} { error "lvga_tiler: $sub has no .subckt in [file tail $file]" }
+        set map {}
+        foreach pin [dict get $pins $sub] net [lrange $words 1 end-1] { lappend map $pin $net }
+        lappend out [list [lindex $words 0] $sub $map]
+    }
+    return [list $out [dict get $pins $cell]]
+}
+
+# Tracks for nets with x spans {net {x1 x2}}: a net shares a track with others whose spans keep 0.6 um clear.
+# Returns net -> track index.
+proc lvga_tiler::pack {spans} {
+    set order [lsort -integer -index 1 [lmap {n s} $spans {list $n [lindex $s 0] [lindex $s 1]}]]
+    set ends {}
+    set out [dict create]
+    foreach e $order {
+        lassign $e n x1 x2
+        set t -1
+        for {set i 0} {$i < [llength $ends]} {incr i} {
+            if {$x1 > [lindex $ends $i] + 120} { set t $i; break }
+        }
+        if {$t < 0} { set t [llength $ends]; lappend ends $x2 } else { lset ends $t $x2 }
+        dict set out $n $t
+    }
+    return $out
+}
+
+proc lvga_tiler::conv {file {params {}}} {
+    variable conv_defaults
+    variable pitch
+    set p [dict merge $conv_defaults $params]
+    lassign [instances $file vga_conv] insts cpins
+    need vconv_in vconv_stage vconv_mirror
+    foreach c {vconv_in vconv_stage vconv_mirror} { set G($c) [${c}::draw [dict get $p $c]] }
+    set cell vga_conv
+    cellname create $cell
+    load $cell
+
+    # row, placed in netlist order; pin positions by net
+    set x 0
+    set top {}
+    set bot {}
+    foreach i $insts {
+        lassign $i inst sub map
+        set g $G($sub)
+        set ox [expr {$x - [dict get $g left]}]
+        box values $ox 0 $ox 0
+        getcell $sub child 0 0
+        identify $inst
+        select clear
+        dict for {pin px} [dict get $g pins] {
+            set net [dict get $map $pin]
+            if {$pin in {vr oa ps}} {
+                lappend top $net [expr {$ox + $px}] [dict get $g top]
+            } else {
+                lappend bot $net [expr {$ox + $px}] [dict get $g bottom]
+            }
+        }
+        set ytop [expr {max([dict get $g top], [info exists ytop] ? $ytop : 0)}]
+        set x [expr {$ox + [dict get $g width] + [dict get $p cell_gap]}]
+    }
+    set xend [expr {$x - [dict get $p cell_gap]}]
+    set west [expr {-[dict get $p west]}]
+    lay::rect metal1 $west -23 $xend 23
+
+    # a top pin on a net of the bottom pins goes down to the bottom channel
+    set botnets [lsort -unique [lmap {n x y} $bot {set n}]]
+    set jumps {}
+    set top2 {}
+    foreach {n x y} $top {
+        if {$n in $botnets} { lappend jumps $n $x $y } else { lappend top2 $n $x $y }
+    }
+    foreach {n x y} $jumps { lappend bot $n $x -100000 }
+    set top $top2
+
+    # channels: spans per net (pins of the cell reach the west edge), packed into tracks
+    foreach side {top bot} {
+        set span [dict create]
+        foreach {n x y} [set $side] {
+            if {[dict exists $span $n]} {
+                lassign [dict get $span $n] a b
+                dict set span $n [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+            } else {
+                dict set span $n [list $x $x]
+            }
+        }
+        foreach n [dict keys $span] {
+            if {$n in $cpins} { dict set span $n [list [expr {$west + 60}] [lindex [dict get $span $n] 1]] }
+        }
+        set spans($side) $span
+        set tr($side) [pack $span]
+    }
+    set ybot [tcl::mathfunc::min {*}[lmap {n x y} $bot {expr {$y == -100000 ? 0 : $y}}]]
+    set yb0 [expr {$ybot - [dict get $p ch_gap]}]
+    set yt0 [expr {$ytop + [dict get $p ch_gap]}]
+    foreach {n x y} $top {
+        set yt [expr {$yt0 + [dict get $tr(top) $n] * $pitch}]
+        lay::riser $x [expr {$y - 52}] $yt
+        lay::via2 $x $yt
+        set ytrack(top,$n) $yt
+    }
+    foreach {n x y} $bot {
+        set yt [expr {$yb0 - [dict get $tr(bot) $n] * $pitch}]
+        set ytrack(bot,$n) $yt
+        if {$y == -100000} continue
+        lay::riser $x $yt [expr {$y + 52}]
+        lay::via2 $x $yt
+    }
+    foreach {n x y} $jumps {
+        set yp [expr {$y - 26}]
+        lay::via2 $x $yp
+        lay::via3 $x $yp
+        lay::rect metal3 [expr {$x - 42}] [expr {$yp - 90}] [expr {$x + 42}] [expr {$yp + 33}]
+        lay::rect metal4 [expr {$x - 33}] $ytrack(bot,$n) [expr {$x + 33}] $yp
+        lay::via3 $x $ytrack(bot,$n)
+    }
+    set tracks {}
+    foreach side {top bot} {
+        dict for {n s} $spans($side) {
+            lassign $s a b
+            set y $ytrack($side,$n)
+            lay::rect metal3 [expr {$a - 42}] [expr {$y - 33}] [expr {$b + 42}] [expr {$y + 33}]
+            dict set tracks $n [list $y $a $b]
+        }
+    }
+    # pins: the tracks' west ends; vss on the rail
+    set index 0
+    set xw [expr {$west + 60}]
+    foreach n $cpins {
+        if {$n eq "vss"} {
+            lay::pin vss [incr index] metal1 $west -23 [expr {$west + 200}] 23
+            continue
+        }
+        if {![dict exists $tracks $n]} { error "lvga_tiler: pin $n of vga_conv is on no track" }
+        set y [lindex [dict get $tracks $n] 0]
+        lay::pin $n [incr index] metal3 [expr {$xw - 42}] [expr {$y - 33}] [expr {$xw + 42}] [expr {$y + 33}]
+    }
+    set ntop [expr {[llength [lsort -unique [dict values $tr(top)]]]}]
+    set nbot [expr {[llength [lsort -unique [dict values $tr(bot)]]]}]
+    return [dict create west [expr {$west - 60}] east [expr {$xend + 60}] \
+                bottom [expr {$yb0 - ($nbot - 1) * $pitch - 60}] top [expr {$yt0 + ($ntop - 1) * $pitch + 60}] \
+                tracks $tracks jumps $jumps]
+}
