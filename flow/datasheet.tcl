@@ -103,6 +103,36 @@ proc datasheet::per_corner {rows dir} {
     return $out
 }
 
+# The blocks' figures that feed the binding rows (spec/feeds.tsv), over the fed row's corners, each view: what the
+# signed-off blocks already give the tile's binding figures.
+proc datasheet::feeds {dir} {
+    set path [spec::path feeds.tsv]
+    if {![file exists $path]} { return {} }
+    set out [list "" "## What the blocks give the binding rows" "" "From spec/feeds.tsv: a block's figure beside the\
+        binding row it feeds, min / typ (tt) / max over that row's corners (sch, pex)." ""]
+    lappend out "| binding | limit | row | figure | what | sch min / typ / max | pex min / typ / max |" \
+        "|---|---|---|---|---|---|---|"
+    foreach f [spec::read_tsv $path] {
+        set b [spec::row [dict get $f binding]]
+        set row [spec::row [dict get $f row]]
+        set cells [list [dict get $b id] [verdict::limit_text [dict get $b lo] [dict get $b hi] [dict get $b unit]] \
+                       [dict get $row id] [dict get $f figure] [dict get $f what]]
+        foreach view {sch pex} {
+            if {$view ni [spec::row_views $row]} { lappend cells n/a; continue }
+            set checks {}
+            foreach corner [spec::row_corners $row] {
+                set res [verdict::result_path $view [dict get $row bench] $corner $dir]
+                set v -
+                if {[file exists $res]} { set v [verdict::field [spec::read_result $res] [dict get $f figure] -] }
+                lappend checks [dict create view $view corner $corner value $v]
+            }
+            lappend cells [spread $checks $view]
+        }
+        lappend out "| [join [lmap c $cells {cell $c}] { | }] |"
+    }
+    return $out
+}
+
 # The plots of make plots (docs/plots/index.tsv), linked relative to docs/.
 proc datasheet::plots {} {
     set dir [file join $::spec::top docs plots]
@@ -151,6 +181,7 @@ proc datasheet::text {dir} {
         foreach c $cols { lappend cells [cell [string trim $c]] }
         lappend out "| [join $cells { | }] |"
     }
+    lappend out {*}[feeds $dir]
     lappend out {*}[per_corner $rows $dir]
     lappend out {*}[plots]
     lappend out "" "## Corners" "" "From spec/corners.tsv (rc: res_high_po letter, then cap_mim letter)." ""

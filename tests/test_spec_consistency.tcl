@@ -136,6 +136,25 @@ foreach r $rows {
 }
 group benches $errs
 
+# spec/feeds.tsv: each line names a binding row, a row with a bench, and a figure that bench writes (a measure of
+# one of its rows or one of its extras)
+set errs {}
+if {[file exists [spec::path feeds.tsv]]} {
+    foreach f [spec::read_tsv [spec::path feeds.tsv]] {
+        set b [lsearch -inline -index 1 [lmap r $rows {list x [dict get $r id] [dict get $r kind]}] [dict get $f binding]]
+        if {[lindex $b 2] ne "binding"} { lappend errs "feeds: [dict get $f binding] is not a binding row" }
+        if {[catch {spec::row [dict get $f row]} row]} { lappend errs "feeds: no row [dict get $f row]"; continue }
+        set bench [dict get $row bench]
+        if {[catch {cells::bench $bench} info]} { lappend errs "feeds: row [dict get $f row] has no bench"; continue }
+        set written [concat [dict get $info extras] [lmap r $rows {
+            if {[dict get $r bench] eq $bench} {dict get $r measure} else continue}]]
+        if {[dict get $f figure] ni $written} {
+            lappend errs "feeds: $bench writes no figure [dict get $f figure] (row [dict get $f row])"
+        }
+    }
+}
+group feeds $errs
+
 # The block folders keep the conventions discovery relies on (flow/cells.tcl): each is a schematic cell (with its
 # symbol and committed netlist view), a digital block (its RTL), a library or a folder of kit-cell benches only; every other .tcl is a bench script
 # or signoff.tcl; benches are named tb_<block>_<analysis>; and make's lists can be written.
@@ -159,7 +178,8 @@ foreach name [cells::names] {
     }
     foreach f [glob -nocomplain -tails -directory $dir *.tcl] {
         set base [file rootname $f]
-        if {$base ni [list $name signoff] && ![file exists [file join $dir $base.spice]] &&
+        # <name>_sch.tcl: the generator of a generated schematic (flow/schgen.tcl), checked by netlist-check
+        if {$base ni [list $name signoff ${name}_sch] && ![file exists [file join $dir $base.spice]] &&
             !([cells::is_digital $name] && [file exists [file join $dir $base.v]])} {
             lappend errs "cells/$name/$f: a bench script without its deck $base.spice (or, in a digital block, $base.v)"
         }
