@@ -6,7 +6,7 @@ and the trim register (digital, sky130_fd_sc_hd).
 
 Written by `make datasheet` (flow/datasheet.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand. The method cross-checks (spec rows of kind xcheck) are gates too; their report is docs/xcheck.md.
 
-Unmet figures: 94 (the list with reasons: `make unmet`).
+Unmet figures: 48 (the list with reasons: `make unmet`).
 
 ## Figures
 
@@ -31,23 +31,23 @@ Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: x
 | lvga_bw | derived | -3 dB bandwidth at out, worse of the two Vc extremes | MHz | >= 5 | >= 5 | - | 7.99 / 8.875 / 10.04 | 6.074 / 6.874 / 7.96 | 1.07 MHz | pass (10 of 10) |
 | lvga_vos | derived | input-referred offset, Monte Carlo sigma (mismatch) | mV | <= 4 | <= 4 | - | 2.8 / 2.8 / 2.8 | n/a | 1.2 mV | pass (1 of 1) |
 | lvga_step_sigma | derived | gain step, Monte Carlo sigma (mismatch) | dB | <= 0.25 | <= 0.25 | - | 0.05323 / 0.05323 / 0.05323 | n/a | 0.197 dB | pass (1 of 1) |
-| bias_iref | derived | reference current V_x / R_x (the bias of every block) | uA | 1.5 .. 2.5 | 1.5 .. 2.5 | - | - | - | - | fail (unmet): 10 of 10 not measured |
-| bias_vr_step | derived | conveyor reference spacing VR(k+1) - VR(k), mean over the string (sets the slope) | mV | 75.2 .. 84.8 | 75.2 .. 84.8 | - | - | - | - | fail (unmet): 10 of 10 not measured |
-| bias_vr0 | derived | lowest conveyor reference VR0 | V | 0.11 .. 0.13 | 0.11 .. 0.13 | - | - | - | - | fail (unmet): 10 of 10 not measured |
-| bias_vmid | derived | mid-scale voltage for the pre-charge of the loop capacitor | V | 0.33 .. 0.39 | 0.34 .. 0.38 | 0.33 .. 0.39 (follows V_x, a MOS Vgs + PTAT reference: the circuit moves it -4.9/+5.3 % between sf_hl and fs_lh (the R corner moves its current the same way as the skewed nfet threshold), not the note's +-3.3 % at a fixed current) | - | - | - | fail (unmet): 10 of 10 not measured |
-| bias_vcm | derived | input and ladder common mode vcm | V | 0.84 .. 0.96 | 0.87 .. 0.93 | 0.84 .. 0.96 (follows V_x, a MOS Vgs + PTAT reference: the circuit moves it -4.9/+5.3 % between sf_hl and fs_lh (the R corner moves its current the same way as the skewed nfet threshold), not the note's +-3.3 % at a fixed current) | - | - | - | fail (unmet): 10 of 10 not measured |
-| bias_trim_range | derived | Vref trim range, codes 0 to 15, as intercept | dB | >= 5 | >= 5 | - | - | - | - | fail (unmet): 10 of 10 not measured |
-| bias_trim_step | derived | Vref trim step as intercept, every code | dB | 0.25 .. 0.55 | 0.25 .. 0.55 | - | - | - | - | fail (unmet): 10 of 10 not measured |
-| bias_trim_mono | derived | Vref trim steps of the wrong sense | count | <= 0 | <= 0 | - | - | - | - | fail (unmet): 10 of 10 not measured |
-| bias_trim_mid | derived | Vref at the reset code 8 against its nominal, as intercept | dB | -0.4 .. 0.4 | -0.2 .. 0.2 | -0.4 .. 0.4 (Vref follows V_x, a MOS Vgs + PTAT reference: the circuit moves it -4.9/+5.3 % between sf_hl and fs_lh (the R corner moves its current the same way as the skewed nfet threshold), not the note's +-3.3 % at a fixed current (+-0.22 dB); the trim's +-3 dB takes it out) | - | - | - | fail (unmet): 10 of 10 not measured |
-| bias_start | derived | start-up, enable to every reference within 1 % of final | us | <= 1 | <= 0.5 | <= 1 (the VR taps carry one conveyor gate each (c_vr, 1 pF): inside the 60 uA budget the string and the vcm buffer reach 1 % in 0.62 us at ss_hot (0.76 us extracted); the loop's settling has the room (3.15 us against 10 us)) | - | - | - | fail (unmet): 10 of 10 not measured |
-| bias_start_ramp | derived | start-up with vdd ramping from 0 V in 10 us, from vdd at 90 % | us | <= 2 | <= 1 | <= 2 (with vdd ramping over 10 us, 90 % is reached 1 us before the ramp ends, and a reference that follows the ramp's slope settles only when it stops: the vcm buffer's Miller capacitor carries C dV/dt (0.2 uA), +1 % on vcm at sf_hl extracted until the ramp's end; 2 us leaves 1 us after it, as for the enable step (bias_start)) | - | - | - | fail (unmet): 10 of 10 not measured |
-| bias_vdd_sens | derived | VR spacing change for vdd -10 % .. +10 % | % | <= 1 | <= 1 | - | - | - | - | fail (unmet): 10 of 10 not measured |
-| bias_idd | derived | supply current, enabled | uA | <= 60 | <= 60 | - | - | - | - | fail (unmet): 10 of 10 not measured |
-| bias_idd_off | derived | supply current, disabled | nA | <= 100 | <= 100 | - | - | - | - | fail (unmet): 2 of 2 not measured |
-| bias_vr_step_sigma | derived | VR spacing, Monte Carlo sigma | % | <= 1 | <= 1 | - | - | n/a | - | fail (unmet): 1 of 1 not measured |
-| bias_vref_sigma | derived | Vref at the mid code, Monte Carlo sigma, as intercept | dB | <= 0.2 | <= 0.2 | - | - | n/a | - | fail (unmet): 1 of 1 not measured |
-| bias_trim_step_sigma | derived | trim step, Monte Carlo sigma | dB | <= 0.05 | <= 0.05 | - | - | n/a | - | fail (unmet): 1 of 1 not measured |
+| bias_iref | derived | reference current V_x / R_x (the bias of every block) | uA | 1.5 .. 2.5 | 1.5 .. 2.5 | - | 1.582 / 1.932 / 2.422 | 1.606 / 1.917 / 2.354 | 0.0778 uA | pass (10 of 10) |
+| bias_vr_step | derived | conveyor reference spacing VR(k+1) - VR(k), mean over the string (sets the slope) | mV | 75.2 .. 84.8 | 75.2 .. 84.8 | - | 75.77 / 79.75 / 83.99 | 76.06 / 79.85 / 83.9 | 0.572 mV | pass (10 of 10) |
+| bias_vr0 | derived | lowest conveyor reference VR0 | V | 0.11 .. 0.13 | 0.11 .. 0.13 | - | 0.1137 / 0.1196 / 0.126 | 0.1145 / 0.1203 / 0.1264 | 0.00356 V | pass (10 of 10) |
+| bias_vmid | derived | mid-scale voltage for the pre-charge of the loop capacitor | V | 0.33 .. 0.39 | 0.34 .. 0.38 | 0.33 .. 0.39 (follows V_x, a MOS Vgs + PTAT reference: the circuit moves it -4.9/+5.3 % between sf_hl and fs_lh (the R corner moves its current the same way as the skewed nfet threshold), not the note's +-3.3 % at a fixed current) | 0.3417 / 0.3598 / 0.3793 | 0.344 / 0.3614 / 0.3803 | 0.00968 V | pass (10 of 10) |
+| bias_vcm | derived | input and ladder common mode vcm | V | 0.84 .. 0.96 | 0.87 .. 0.93 | 0.84 .. 0.96 (follows V_x, a MOS Vgs + PTAT reference: the circuit moves it -4.9/+5.3 % between sf_hl and fs_lh (the R corner moves its current the same way as the skewed nfet threshold), not the note's +-3.3 % at a fixed current) | 0.8552 / 0.9001 / 0.9481 | 0.8588 / 0.9017 / 0.9476 | 0.0119 V | pass (10 of 10) |
+| bias_trim_range | derived | Vref trim range, codes 0 to 15, as intercept | dB | >= 5 | >= 5 | - | 5.987 / 6 / 6.009 | 5.992 / 6.008 / 6.021 | 0.987 dB | pass (10 of 10) |
+| bias_trim_step | derived | Vref trim step as intercept, every code | dB | 0.25 .. 0.55 | 0.25 .. 0.55 | - | 0.3966 / 0.3997 / 0.4022 | 0.4023 / 0.4067 / 0.4106 | 0.139 dB | pass (10 of 10) |
+| bias_trim_mono | derived | Vref trim steps of the wrong sense | count | <= 0 | <= 0 | - | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (10 of 10) |
+| bias_trim_mid | derived | Vref at the reset code 8 against its nominal, as intercept | dB | -0.4 .. 0.4 | -0.2 .. 0.2 | -0.4 .. 0.4 (Vref follows V_x, a MOS Vgs + PTAT reference: the circuit moves it -4.9/+5.3 % between sf_hl and fs_lh (the R corner moves its current the same way as the skewed nfet threshold), not the note's +-3.3 % at a fixed current (+-0.22 dB); the trim's +-3 dB takes it out) | -0.2259 / -0.001781 / 0.227 | -0.1924 / 0.02274 / 0.2447 | 0.155 dB | pass (10 of 10) |
+| bias_start | derived | start-up, enable to every reference within 1 % of final | us | <= 1 | <= 0.5 | <= 1 (the VR taps carry one conveyor gate each (c_vr, 1 pF): inside the 60 uA budget the string and the vcm buffer reach 1 % in 0.62 us at ss_hot (0.76 us extracted); the loop's settling has the room (3.15 us against 10 us)) | 0.4479 / 0.5116 / 0.6228 | 0.5334 / 0.6028 / 0.7558 | 0.244 us | pass (10 of 10) |
+| bias_start_ramp | derived | start-up with vdd ramping from 0 V in 10 us, from vdd at 90 % | us | <= 2 | <= 1 | <= 2 (with vdd ramping over 10 us, 90 % is reached 1 us before the ramp ends, and a reference that follows the ramp's slope settles only when it stops: the vcm buffer's Miller capacitor carries C dV/dt (0.2 uA), +1 % on vcm at sf_hl extracted until the ramp's end; 2 us leaves 1 us after it, as for the enable step (bias_start)) | -1.438 / -0.6493 / -0.1168 | -1.303 / -0.5937 / 1.002 | 0.998 us | pass (10 of 10) |
+| bias_vdd_sens | derived | VR spacing change for vdd -10 % .. +10 % | % | <= 1 | <= 1 | - | 0.2735 / 0.4846 / 0.5179 | 0.2742 / 0.4866 / 0.5197 | 0.48 % | pass (10 of 10) |
+| bias_idd | derived | supply current, enabled | uA | <= 60 | <= 60 | - | 38.48 / 45.6 / 55.73 | 38.77 / 45.35 / 54.75 | 4.27 uA | pass (10 of 10) |
+| bias_idd_off | derived | supply current, disabled | nA | <= 100 | <= 100 | - | 0.362 / 0.362 / 0.362 | 0.3942 / 0.3942 / 0.3942 | 99.6 nA | pass (2 of 2) |
+| bias_vr_step_sigma | derived | VR spacing, Monte Carlo sigma | % | <= 1 | <= 1 | - | 0.5951 / 0.5951 / 0.5951 | n/a | 0.405 % | pass (1 of 1) |
+| bias_vref_sigma | derived | Vref at the mid code, Monte Carlo sigma, as intercept | dB | <= 0.2 | <= 0.2 | - | 0.02614 / 0.02614 / 0.02614 | n/a | 0.174 dB | pass (1 of 1) |
+| bias_trim_step_sigma | derived | trim step, Monte Carlo sigma | dB | <= 0.05 | <= 0.05 | - | 0.008873 / 0.008873 / 0.008873 | n/a | 0.0411 dB | pass (1 of 1) |
 | vga_range | derived | gain range within +-1 dB of the best straight line (the VGA's share of the band) | dB | >= 33 | >= 33 | - | - | - | - | unmet (no bench yet) |
 | vga_conformance | derived | largest departure from the best line over the central 30 dB | dB | <= 0.75 | <= 0.75 | - | - | - | - | unmet (no bench yet) |
 | vga_slope | derived | slope of the best line, Vc per dB of gain | mV/dB | 13 .. 15.6 | 13 .. 15.6 | - | - | - | - | unmet (no bench yet) |
@@ -80,11 +80,11 @@ Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: x
 | loop_precharge | derived | abs(Vc - Vmid) at the end of the pre-charge | mV | <= 10 | <= 10 | - | - | - | - | unmet (no bench yet) |
 | loop_idd | derived | supply current, enabled | uA | <= 20 | <= 20 | - | - | - | - | unmet (no bench yet) |
 | loop_idd_off | derived | supply current, disabled | nA | <= 50 | <= 50 | - | - | - | - | unmet (no bench yet) |
-| trim_readback | derived | trim codes (16) and msel values (4) not read back right on the DAC and mux inputs after a serial load; gate-level functional simulation (sch: synthesized netlist, pex: routed netlist; the same at every corner, timing is trim_setup_slack and trim_hold_slack) | count | <= 0 | <= 0 | - | - | - | - | fail (unmet): 6 of 6 not measured |
-| trim_reset | derived | code after reset as 16 msel + trim (8: trim 8 with msel 0); gate-level functional simulation (sch: synthesized netlist, pex: routed netlist; the same at every corner) | code | 8 .. 8 | 8 .. 8 | - | - | - | - | fail (unmet): 6 of 6 not measured |
-| trim_setup_slack | derived | setup slack of the trim register (worst of setup and recovery; clock, delays, derates and the corner's Liberty and RC from spec/timing.tsv; timed at the Liberty's temperature and supply) | ns | >= 0 | >= 0 | - | - | - | - | fail (unmet): 6 of 6 not measured |
-| trim_hold_slack | derived | hold slack of the trim register (worst of hold and removal; as trim_setup_slack) | ns | >= 0 | >= 0 | - | - | - | - | fail (unmet): 6 of 6 not measured |
-| trim_idd_off | derived | leakage of the trim register from vdd at rest after reset, ngspice on the kit cells' transistors (sch: synthesized netlist, pex: routed netlist with its taps and decaps) | nA | <= 50 | <= 50 | - | - | - | - | fail (unmet): 2 of 2 not measured |
+| trim_readback | derived | trim codes (16) and msel values (4) not read back right on the DAC and mux inputs after a serial load; gate-level functional simulation (sch: synthesized netlist, pex: routed netlist; the same at every corner, timing is trim_setup_slack and trim_hold_slack) | count | <= 0 | <= 0 | - | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (6 of 6) |
+| trim_reset | derived | code after reset as 16 msel + trim (8: trim 8 with msel 0); gate-level functional simulation (sch: synthesized netlist, pex: routed netlist; the same at every corner) | code | 8 .. 8 | 8 .. 8 | - | 8 / 8 / 8 | 8 / 8 / 8 | 0 code | pass (6 of 6) |
+| trim_setup_slack | derived | setup slack of the trim register (worst of setup and recovery; clock, delays, derates and the corner's Liberty and RC from spec/timing.tsv; timed at the Liberty's temperature and supply) | ns | >= 0 | >= 0 | - | 38.44 / 39 / 39.14 | 38.41 / 38.99 / 39.13 | 38.4 ns | pass (6 of 6) |
+| trim_hold_slack | derived | hold slack of the trim register (worst of hold and removal; as trim_setup_slack) | ns | >= 0 | >= 0 | - | 0.1524 / 0.294 / 0.7043 | 0.1571 / 0.3021 / 0.7242 | 0.152 ns | pass (6 of 6) |
+| trim_idd_off | derived | leakage of the trim register from vdd at rest after reset, ngspice on the kit cells' transistors (sch: synthesized netlist, pex: routed netlist with its taps and decaps) | nA | <= 50 | <= 50 | - | 0.4573 / 0.4573 / 0.4573 | 0.4577 / 0.4577 / 0.4577 | 49.5 nA | pass (2 of 2) |
 | mux_ron | derived | on-resistance of a mux switch, 0 .. 1 V | kOhm | <= 5 | <= 5 | - | - | - | - | unmet (no bench yet) |
 | mux_offset | derived | offset of the pad buffer | mV | <= 5 | <= 5 | - | - | - | - | unmet (no bench yet) |
 | mux_settle | derived | pad buffer settling to 1 mV into 20 pF | us | <= 10 | <= 10 | - | - | - | - | unmet (no bench yet) |
@@ -108,28 +108,28 @@ Each row with a bench at each spec corner, schematic / extracted, in the row's u
 | lvga_bw | MHz | 8.875 / 6.874 | 9.236 / 7.132 | 9.413 / 7.337 | 10.04 / 7.96 | 7.99 / 6.074 |
 | lvga_vos | mV | 2.8 / - | - / - | - / - | - / - | - / - |
 | lvga_step_sigma | dB | 0.05323 / - | - / - | - / - | - / - | - / - |
-| bias_iref | uA | missing / missing | missing / missing | missing / missing | missing / missing | missing / missing |
-| bias_vr_step | mV | missing / missing | missing / missing | missing / missing | missing / missing | missing / missing |
-| bias_vr0 | V | missing / missing | missing / missing | missing / missing | missing / missing | missing / missing |
-| bias_vmid | V | missing / missing | missing / missing | missing / missing | missing / missing | missing / missing |
-| bias_vcm | V | missing / missing | missing / missing | missing / missing | missing / missing | missing / missing |
-| bias_trim_range | dB | missing / missing | missing / missing | missing / missing | missing / missing | missing / missing |
-| bias_trim_step | dB | missing / missing | missing / missing | missing / missing | missing / missing | missing / missing |
-| bias_trim_mono | count | missing / missing | missing / missing | missing / missing | missing / missing | missing / missing |
-| bias_trim_mid | dB | missing / missing | missing / missing | missing / missing | missing / missing | missing / missing |
-| bias_start | us | missing / missing | missing / missing | missing / missing | missing / missing | missing / missing |
-| bias_start_ramp | us | missing / missing | missing / missing | missing / missing | missing / missing | missing / missing |
-| bias_vdd_sens | % | missing / missing | missing / missing | missing / missing | missing / missing | missing / missing |
-| bias_idd | uA | missing / missing | missing / missing | missing / missing | missing / missing | missing / missing |
-| bias_idd_off | nA | missing / missing | - / - | - / - | - / - | - / - |
-| bias_vr_step_sigma | % | missing / - | - / - | - / - | - / - | - / - |
-| bias_vref_sigma | dB | missing / - | - / - | - / - | - / - | - / - |
-| bias_trim_step_sigma | dB | missing / - | - / - | - / - | - / - | - / - |
-| trim_readback | count | missing / missing | missing / missing | missing / missing | - / - | - / - |
-| trim_reset | code | missing / missing | missing / missing | missing / missing | - / - | - / - |
-| trim_setup_slack | ns | missing / missing | missing / missing | missing / missing | - / - | - / - |
-| trim_hold_slack | ns | missing / missing | missing / missing | missing / missing | - / - | - / - |
-| trim_idd_off | nA | missing / missing | - / - | - / - | - / - | - / - |
+| bias_iref | uA | 1.932 / 1.917 | 1.64 / 1.634 | 2.294 / 2.264 | 1.582 / 1.606 | 2.422 / 2.354 |
+| bias_vr_step | mV | 79.75 / 79.85 | 80.32 / 80.29 | 79.85 / 80.08 | 75.77 / 76.06 | 83.99 / 83.9 |
+| bias_vr0 | V | 0.1196 / 0.1203 | 0.1205 / 0.121 | 0.1198 / 0.1206 | 0.1137 / 0.1145 | 0.126 / 0.1264 |
+| bias_vmid | V | 0.3598 / 0.3614 | 0.3617 / 0.3625 | 0.3608 / 0.3632 | 0.3417 / 0.344 | 0.3793 / 0.3803 |
+| bias_vcm | V | 0.9001 / 0.9017 | 0.9068 / 0.907 | 0.9011 / 0.9043 | 0.8552 / 0.8588 | 0.9481 / 0.9476 |
+| bias_trim_range | dB | 6 / 6.008 | 5.987 / 5.992 | 6.009 / 6.021 | 5.997 / 6.003 | 6.005 / 6.017 |
+| bias_trim_step | dB | 0.3997 / 0.4067 | 0.3966 / 0.4023 | 0.4022 / 0.4106 | 0.3991 / 0.4051 | 0.4012 / 0.4096 |
+| bias_trim_mono | count | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| bias_trim_mid | dB | -0.001781 / 0.02274 | 0.02054 / 0.0354 | 0.009761 / 0.04446 | -0.2259 / -0.1924 | 0.227 / 0.2447 |
+| bias_start | us | 0.5116 / 0.6028 | 0.6228 / 0.7558 | 0.507 / 0.6161 | 0.576 / 0.6726 | 0.4479 / 0.5334 |
+| bias_start_ramp | us | -0.6493 / -0.5937 | -0.1168 / 0.0276 | -1.438 / -1.303 | -0.4354 / 1.002 | -0.9288 / -0.8744 |
+| bias_vdd_sens | % | 0.4846 / 0.4866 | 0.2735 / 0.2742 | 0.5179 / 0.5197 | 0.5125 / 0.5121 | 0.4522 / 0.4563 |
+| bias_idd | uA | 45.6 / 45.35 | 45.05 / 44.67 | 48.63 / 48.56 | 38.48 / 38.77 | 55.73 / 54.75 |
+| bias_idd_off | nA | 0.362 / 0.3942 | - / - | - / - | - / - | - / - |
+| bias_vr_step_sigma | % | 0.5951 / - | - / - | - / - | - / - | - / - |
+| bias_vref_sigma | dB | 0.02614 / - | - / - | - / - | - / - | - / - |
+| bias_trim_step_sigma | dB | 0.008873 / - | - / - | - / - | - / - | - / - |
+| trim_readback | count | 0 / 0 | 0 / 0 | 0 / 0 | - / - | - / - |
+| trim_reset | code | 8 / 8 | 8 / 8 | 8 / 8 | - / - | - / - |
+| trim_setup_slack | ns | 39 / 38.99 | 38.44 / 38.41 | 39.14 / 39.13 | - / - | - / - |
+| trim_hold_slack | ns | 0.294 / 0.3021 | 0.7043 / 0.7242 | 0.1524 / 0.1571 | - / - | - / - |
+| trim_idd_off | nA | 0.4573 / 0.4577 | - / - | - / - | - / - | - / - |
 
 ## Plots
 
@@ -160,4 +160,4 @@ From spec/corners.tsv (rc: res_high_po letter, then cap_mim letter).
 Set in spec/conditions.tsv: seed 20261216, 30 runs in make test.
 
 - tb_lvga_n2_mc, sch, tt: seed 20261216, runs 30
-- tb_bias_mc, sch, tt: no result file
+- tb_bias_mc, sch, tt: seed 20261216, runs 30
