@@ -1,7 +1,8 @@
 # iprssi_tile datasheet
 
-Closed-loop RSSI power detector tile (SKY130) after reference 000. This release signs off the log-VGA input stage
-`lvga` at N = 2.
+Closed-loop RSSI power detector tile (SKY130) after reference 000. Signed off so far: the log-VGA input stage `lvga`
+at N = 2, the bias block (reference current, conveyor references, Vref trim DAC, vcm, start-up, enable; docs/bias.md)
+and the trim register (digital, sky130_fd_sc_hd).
 
 Written by `make datasheet` (flow/datasheet.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand. The method cross-checks (spec rows of kind xcheck) are gates too; their report is docs/xcheck.md.
 
