@@ -97,6 +97,73 @@ proc faults::magic_edit {dir cell body} {
 
 # Box command text for a rectangle given in the internal units of the .mag files (5 nm; `box values` would read
 # its arguments as lambda, twice that).
+# Netlist faults. A netlist's lines (continuations joined) inside `.subckt CELL` .. `.ends`, each edit {INSTANCE
+# SCRIPT} applied to the line of that instance: SCRIPT is a body of `apply {words ...}` returning the new words.
+proc faults::edit_lines {lines cell edits} {
+    set in 0
+    set done {}
+    set out {}
+    foreach line $lines {
+        set w0 [string tolower [lindex $line 0]]
+        if {$w0 eq ".subckt" && [lindex $line 1] eq $cell} { set in 1 }
+        if {$w0 eq ".ends"} { set in 0 }
+        if {$in} {
+            foreach e $edits {
+                lassign $e inst script
+                if {[string equal -nocase [lindex $line 0] $inst]} {
+                    set line [join [apply [list words $script] $line] " "]
+                    lappend done $inst
+                }
+            }
+        }
+        lappend out $line
+    }
+    foreach e $edits {
+        if {[lindex $e 0] ni $done} { error "fault: no instance [lindex $e 0] in $cell" }
+    }
+    return $out
+}
+
+proc faults::netlist_lines {path} { split [regsub -all {\n\+} [signoff::read_file $path] " "] \n }
+
+proc faults::write_lines {path head lines} {
+    set fh [open $path w]
+    puts $fh $head
+    puts -nonewline $fh [join $lines \n]
+    close $fh
+}
+
+# Edit instances of CELL in the netlist file PATH in place (see edit_lines).
+proc faults::netlist_edit {path cell edits} {
+    write_lines $path "* fault: instances of $cell edited" [edit_lines [netlist_lines $path] $cell $edits]
+}
+
+# Instance INST of PARENT moved onto VARIANT, a copy of CELL with EDITS applied (the other instances of CELL keep
+# the good one): a fault in one instance of a shared subcell.
+proc faults::netlist_variant {path parent inst cell variant edits} {
+    set lines [netlist_lines $path]
+    set copy {}
+    set in 0
+    foreach line $lines {
+        set w0 [string tolower [lindex $line 0]]
+        if {$w0 eq ".subckt" && [lindex $line 1] eq $cell} { set in 1; set line [lreplace $line 1 1 $variant] }
+        if {$in} { lappend copy $line }
+        if {$w0 eq ".ends"} { set in 0 }
+    }
+    if {![llength $copy]} { error "fault: no .subckt $cell" }
+    set copy [edit_lines $copy $variant $edits]
+    set lines [edit_lines $lines $parent [list [list $inst "lreplace \$words end end $variant"]]]
+    write_lines $path "* fault: $inst of $parent on $variant" [concat $copy $lines]
+}
+
+# The words of a device line with parameter KEY (L=, W=) scaled by FACTOR.
+proc faults::scale_param {words key factor} {
+    set k [lsearch -nocase -glob $words $key=*]
+    if {$k < 0} { error "fault: no $key= in '$words'" }
+    set v [lindex [split [lindex $words $k] =] 1]
+    lreplace $words $k $k "$key=[expr {$v * $factor}]"
+}
+
 proc faults::box {x0 y0 x1 y1} {
     return "box [join [lmap v [list $x0 $y0 $x1 $y1] {format %.3fum [expr {$v * 0.005}]}]]"
 }
@@ -154,7 +221,11 @@ proc faults::gate_spec {cell dir id} {
     set result [file join $dir results sch $bench $corner.txt]
     # the copy holds the view's netlist at its place under build/
     set netlist [file join $dir [file join {*}[lrange [file split [cells::bench_netlist sch $bench]] 1 end]]]
-    if {[catch {bench::run $bench sch $corner -netlist $netlist \
+    # a bench that reads another bench's result reads the build's own one (that block is not the planted one)
+    set ref {}
+    set reads [dict get [cells::bench $bench] reads]
+    if {$reads ne ""} { set ref [list -ref [verdict::result_path sch $reads $corner]] }
+    if {[catch {bench::run $bench sch $corner -netlist $netlist {*}$ref \
                     -rundir [file join $dir runs sch $bench $corner] -result $result} msg]} {
         return [list ERROR "bench did not measure: $msg"]
     }

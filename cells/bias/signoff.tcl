@@ -3,37 +3,9 @@
 # what must catch it: {cell C gates {G ...}}. The three below edit the copy's schematic netlist of bias, each
 # device line by its instance name, and fail loudly when the line they expect is not there.
 
-# Rewrite the device lines of bias in the copy's netlist: edits is a list of {instance script}, where script maps
-# the line's words (name nodes... model params...) to the new words.
-proc edit_devices {dir edits} {
-    set path [file join $dir netlist bias.spice]
-    set lines [split [regsub -all {\n\+} [signoff::read_file $path] " "] \n]
-    set in 0
-    set done {}
-    set out {}
-    foreach line $lines {
-        set w0 [string tolower [lindex $line 0]]
-        if {$w0 eq ".subckt" && [lindex $line 1] eq "bias"} { set in 1 }
-        if {$w0 eq ".ends"} { set in 0 }
-        if {$in} {
-            foreach e $edits {
-                lassign $e inst script
-                if {[string equal -nocase [lindex $line 0] $inst]} {
-                    set words $line
-                    set line [join [apply [list words $script] $words] " "]
-                    lappend done $inst
-                }
-            }
-        }
-        lappend out $line
-    }
-    foreach e $edits {
-        if {[lindex $e 0] ni $done} { error "fault: no device [lindex $e 0] in bias of [file tail $path]" }
-    }
-    set fh [open $path w]
-    puts -nonewline $fh [join $out \n]
-    close $fh
-}
+# The netlist faults edit device lines of bias in the copy's netlist (faults::netlist_edit: each {instance script},
+# the script mapping the line's words to new ones).
+proc edit_devices {dir edits} { faults::netlist_edit [file join $dir netlist bias.spice] bias $edits }
 
 # The start-up path cut: MS1 (the nfet that pulls the core's pfet gates low while the core has no current) has its
 # drain on a net of its own. From the disabled state the core then stays at zero current: bias_start must fail.

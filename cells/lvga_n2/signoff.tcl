@@ -98,48 +98,7 @@ fault guard_open {dir} {
 variable tap_ratio_scale 1.3
 fault tap_ratio {dir} {
     variable tap_ratio_scale
-    set path [file join $dir netlist lvga_n2.spice]
-    set text [tap_ratio_inject [signoff::read_file $path] $tap_ratio_scale]
-    set fh [open $path w]
-    puts $fh "* fault tap_ratio: XU0 on ladder_unit_tap_ratio (XRs L x $tap_ratio_scale)"
-    puts $fh $text
-    close $fh
+    faults::netlist_variant [file join $dir netlist lvga_n2.spice] lvga_n2 XU0 ladder_unit ladder_unit_tap_ratio \
+        [list [list XRs "faults::scale_param \$words L $tap_ratio_scale"]]
     dict create cell lvga_n2 gates spec:lvga_step
-}
-
-# The netlist text with XU0 of lvga_n2 on a copy of ladder_unit, ladder_unit_tap_ratio, whose XRs has L x scale.
-proc tap_ratio_inject {text scale} {
-    set cell ladder_unit
-    set bad_cell ladder_unit_tap_ratio
-    set lines [split [regsub -all {\n\+} $text " "] \n]
-    set out {}
-    set copy {}
-    set in_cell 0
-    set in_top 0
-    set hits 0
-    foreach line $lines {
-        set w0 [string tolower [lindex $line 0]]
-        if {$w0 eq ".subckt" && [lindex $line 1] eq $cell} { set in_cell 1 }
-        if {$w0 eq ".subckt" && [lindex $line 1] eq "lvga_n2"} { set in_top 1 }
-        if {$in_cell} {
-            set c $line
-            if {$w0 eq ".subckt"} { set c [lreplace $line 1 1 $bad_cell] }
-            if {$w0 eq "xrs"} {
-                if {![regexp -nocase {(^|\s)l\s*=\s*([0-9.eE+-]+)} $line - - l]} { error "XRs of $cell has no L: $line" }
-                set c [regsub -nocase {(^|\s)l\s*=\s*[0-9.eE+-]+} $line "\\1L=[expr {$l * $scale}]"]
-                incr hits
-            }
-            lappend copy $c
-        }
-        if {$in_top && $w0 eq "xu0"} {
-            set k [lsearch -exact $line $cell]
-            if {$k < 0} { error "XU0 is not an instance of $cell: $line" }
-            set line [lreplace $line $k $k $bad_cell]
-            incr hits
-        }
-        if {$w0 eq ".ends"} { set in_cell 0; set in_top 0 }
-        lappend out $line
-    }
-    if {$hits != 2} { error "fault not injected: expected XRs in $cell and XU0 in lvga_n2" }
-    return [join [concat $copy $out] \n]
 }
