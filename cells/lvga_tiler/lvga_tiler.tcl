@@ -404,7 +404,7 @@ proc lvga_tiler::half {n {params {}}} {
     }
     set xr [expr {max($xend, $fx + [dict get $F width])}]
     return [dict create west [expr {$west - 60}] east $xr bottom $bottom top [expr {$ry2 + 60}] \
-                pins [dict create nb2 $xnb2 {*}[lmap k [lsort -integer [array names bn]] {list bn$k $bn($k)}]] \
+                pins [dict create nb2 $xnb2 {*}[concat {*}[lmap k [lsort -integer [array names bn]] {list bn$k $bn($k)}]]] \
                 tracks [array get track]]
 }
 
@@ -415,7 +415,7 @@ proc lvga_tiler::half {n {params {}}} {
 #   bottom channel: tracks of the bottom pins (vc vdd ib nb2 bn<k> pb<k>)
 # Nets come from the instance lines of vga_conv.spice and the leaves' pin orders, so the wiring follows the
 # netlist. A top pin on a net of the bottom channel (the last stage's oa is bn0) drops to it on metal4 over its cell.
-# Nets that are pins of vga_conv run their track to the west edge, where the pin is.
+# Nets that are pins of vga_conv run their track from the west edge, where the pin is, to the east edge.
 
 namespace eval lvga_tiler {
     variable conv_defaults {
@@ -528,8 +528,9 @@ proc lvga_tiler::conv {file {params {}}} {
                 dict set span $n [list $x $x]
             }
         }
+        # a pin's track runs the whole width: the tile above lands on it anywhere
         foreach n [dict keys $span] {
-            if {$n in $cpins} { dict set span $n [list [expr {$west + 60}] [lindex [dict get $span $n] 1]] }
+            if {$n in $cpins} { dict set span $n [list [expr {$west + 60}] $xend] }
         }
         set spans($side) $span
         set tr($side) [pack $span]
@@ -583,5 +584,5 @@ proc lvga_tiler::conv {file {params {}}} {
     set nbot [expr {[llength [lsort -unique [dict values $tr(bot)]]]}]
     return [dict create west [expr {$west - 60}] east [expr {$xend + 60}] \
                 bottom [expr {$yb0 - ($nbot - 1) * $pitch - 60}] top [expr {$yt0 + ($ntop - 1) * $pitch + 60}] \
-                tracks $tracks jumps $jumps]
+                tracks $tracks jumps $jumps risers [lmap {n x y} $bot {set x}]]
 }
