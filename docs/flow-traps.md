@@ -150,3 +150,26 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
   glued to it. Read it as `let a = v(x)` and echo `$&a`.
 - A source current in a transient carries the integrator's step-to-step noise (+-1 % on idd at 5 ns steps) where the
   node voltages are steady: cross-checks of a current against its op value use the mean over an interval.
+
+## Found while drawing the VGA (vga_half, vga_conv, vga at N = 8)
+- A fet gencell with nf = 1 and L >= 1 ends its gate pad 0.05 um short of the drain strip's metal1 (pfet 8/2:
+  pad to x = 0.98 um, strip metal1 from 1.03 um from the centre). A diode drawn by running the drain strip onto
+  the pad then gives met1.2 in both decks and LVS sees the drain open from the gate: the gate bar must be drawn on
+  under the drain strip (lay::gate_bar with its x2).
+- capm.11 (Magic "MiM cap spacing to unrelated metal3 < 1.34um", KLayout capm.2b_a) also hits a via2/via3 stack of
+  another net next to a MiM: the stack's metal3 pad must stay 1.34 um from the capm, not from the cap's bbox, on
+  every side (vga_load: the d2 stack above the cap, the cz stack below it).
+- The pfet gencell's n-well reaches 0.265 um past its FIXED_BBOX on every side: two wells on different nets (a
+  conveyor pair's well on its tail, a tail fet's on vdd) need 1.27 + 2 x 0.265 = 1.8 um between the bboxes; the
+  generators keep 2 um.
+- A metal4 drop from a head at the top of a strip runs over every via stack lower on the same x: vga_fb's vcm
+  drop over the fb pin's stack on the same strip shorted fb to vcm (LVS: one net less, vcm "no matching pin").
+  Pins dropped from one row must not share an x; vga_fb puts fb on the second strip.
+- faults::mag_rects returns Magic's tiles, not the drawn rectangles: the topmost metal1 tile of vga_seg was a
+  via1 pad's 15 nm sliver above the fb bar, not the bar. A fault that aims at "the top bar" picks the longest tile
+  near the top.
+- flow/guard.py asks for one ring polygon whose outline covers every instance of the unit in the top cell: on vga
+  (four halves, four rings) `guard ladder_unit` fails although every ladder is ringed. The ring is checked on
+  vga_half, which vga places four times unchanged.
+- make pex runs only the cells of CELLS_PEX (a spec row of one of their benches lists view pex): vga gets no pex
+  target until such a row exists; flow/pex.tcl run by hand on build/mag takes 4 s for vga (1165 devices).
