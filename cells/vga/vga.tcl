@@ -114,8 +114,10 @@ proc vga::draw {{params {}}} {
             dict for {cp cn} $cmap { if {$cn eq $net} { set cpin $cp } }
             if {$cpin eq ""} { error "vga: $net of the halves is no pin of the conveyor" }
             lassign [dict get $tracks $cpin] ytr a b
+            # a pin's track is the net's own over the whole conveyor: carried on past its end where a half is wider
             if {$x < $oxc + $a || $x > $oxc + $b} {
-                error "vga: $top.$pin (x $x) is beyond the conveyor's track $cpin"
+                set ya [expr {$ytr}]
+                lay::rect metal3 [expr {min($x, $oxc + $a) - 42}] [expr {$ya - 33}] [expr {max($x, $oxc + $b) + 42}] [expr {$ya + 33}]
             }
             foreach yy [list $yt $yb] dir {up down} {
                 lay::via2 $x $yy v
