@@ -2,8 +2,9 @@
 
 What counts as the ring: the P+ substrate tap, i.e. tap (65/44) AND psdm (94/20), flattened over the whole
 hierarchy and merged. The guarded area is the union of the bounding boxes of every instance of the unit cell, at
-any depth. The ring exists when one merged polygon of the tap has at least one hole and its outer outline, holes
-filled, covers the whole guarded area: then a closed loop of tap runs around it. Abutted device guard rings whose
+any depth; where it falls apart into separate groups (the four ladders of a VGA), each group is a guarded area of
+its own and each must have its ring. The ring exists when one merged polygon of the tap has at least one hole and
+its outer outline, holes filled, covers the group: then a closed loop of tap runs around it. Abutted device guard rings whose
 outer rows close around the area count (their inner walls only add holes). A gap of even one grid step (5 nm) in
 the outer loop opens the hole next to it to the outside, so the outline no longer covers the area, and the check
 fails. The metal strap is not judged here (DRC and LVS see it); the report gives the licon (66/44) count on the
@@ -55,17 +56,27 @@ def check(gds, cell, unit_name):
     if area.is_empty():
         return False, f"no instance of {unit_name} under {cell}"
     ring = (flat_region(layout, top, TAP) & flat_region(layout, top, PSDM)).merged()
-    for poly in ring.each():
-        if poly.holes() == 0:
-            continue
-        inside = db.Region(db.Polygon(list(poly.each_point_hull())))
-        if (area - inside).is_empty():
-            contacts = (flat_region(layout, top, LICON) & db.Region(poly)).count()
-            box = poly.bbox()
-            um = layout.dbu
-            return True, (f"closed ring around {units} {unit_name}, outline {box.width() * um:.2f}x"
-                          f"{box.height() * um:.2f} um, {poly.holes()} hole(s), licon on ring {contacts}")
-    return False, f"no closed tap*psdm ring around the {unit_name} area (gap or missing)"
+    um = layout.dbu
+    found = []
+    for group in area.each():
+        group_region = db.Region(group)
+        hit = None
+        for poly in ring.each():
+            if poly.holes() == 0:
+                continue
+            inside = db.Region(db.Polygon(list(poly.each_point_hull())))
+            if (group_region - inside).is_empty():
+                hit = poly
+                break
+        if hit is None:
+            box = group.bbox()
+            return False, (f"no closed tap*psdm ring around the {unit_name} group at ({box.left * um:.2f}, "
+                           f"{box.bottom * um:.2f}) (gap or missing)")
+        found.append(hit)
+    contacts = sum((flat_region(layout, top, LICON) & db.Region(p)).count() for p in found)
+    outlines = ", ".join(f"{p.bbox().width() * um:.2f}x{p.bbox().height() * um:.2f}" for p in found)
+    return True, (f"closed ring around each of {len(found)} group(s) of {units} {unit_name}, outline(s) {outlines}"
+                  f" um, licon on rings {contacts}")
 
 
 def write_report(path, text):
