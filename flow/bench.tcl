@@ -8,7 +8,8 @@
 #     CORNER  an id of spec/corners.tsv
 #     -runs   runs of a Monte Carlo bench (default: mc_runs of spec/conditions.tsv)
 #     -ref    the result of the bench this one reads (its `reads`; default: the one of the same view and corner in
-#             the same results tree); it must come from the same netlist
+#             the same results tree); it must come from the same netlist, or from the view's netlist of its own
+#             block when it is a bench of another block
 #   -> build/runs/VIEW/BENCH/CORNER/ (run folder), build/results/VIEW/BENCH/CORNER.txt
 # As a library (source it): bench::run BENCH VIEW CORNER ?options? also takes -rundir DIR -result FILE.
 #
@@ -255,8 +256,10 @@ proc bench::fmt {v} {
     return $v
 }
 
-# The result a bench reads (of bench `reads`): made for the same view, corner and netlist, whole, and a number in
-# every figure the reader needs. Returns its dict.
+# The result a bench reads (of bench `reads`): made for the same view and corner, whole, and a number in every
+# figure the reader needs; made from netlist, the DUT's own when `reads` is a bench of the same block, else the
+# view's netlist of the block `reads` simulates (a bench may take another block's figures: its references, say).
+# Returns its dict.
 proc bench::read_ref {path reads figures view corner netlist} {
     if {![file exists $path]} { error "bench: no $reads result [rel $path] to check against: run $reads first" }
     set ref [spec::read_result $path]
@@ -339,7 +342,9 @@ proc bench::run {name view corner_id args} {
         if {$kind ne "spice"} { error "bench: $name: a Verilog bench reads no other result" }
         set reffile [dict get $opt -ref]
         if {$reffile eq ""} { set reffile [file join [file dirname [file dirname $result]] $reads $corner_id.txt] }
-        set ref [read_ref $reffile $reads [dict get $info reads_figures] $view $corner_id $netlist_text]
+        set ref_netlist [expr {[cells::bench_block $reads] eq [dict get $info block] ? $netlist_text
+                               : [cells::bench_netlist $view $reads]}]
+        set ref [read_ref $reffile $reads [dict get $info reads_figures] $view $corner_id $ref_netlist]
     }
     # what the bench's tokens and post procs may ask of the run
     variable context [dict create view $view corner $corner_id netlist $netlist rundir $rundir block [dict get $info block]]

@@ -15,8 +15,11 @@
 source [file join [file dirname [info script]] .. flow spec.tcl]
 source [file join [file dirname [info script]] .. flow corners.tcl]
 source [file join [file dirname [info script]] .. flow files.tcl]
+# fit and log_range: the range-finding of section 2, shared with the VGA benches
+source [file join [file dirname [info script]] .. flow loglaw.tcl]
 
 namespace eval hand {
+    namespace import ::loglaw::fit ::loglaw::log_range
     variable here [file normalize [file dirname [info script]]]
     variable top [file normalize [file join [file dirname [info script]] ..]]
     variable fig [dict create]
@@ -151,57 +154,6 @@ proc hand::vr_list {vr0 step n_taps} {
     set out {}
     for {set k 0} {$k < $n_taps - 1} {incr k} { lappend out [expr {$vr0 + $k * $step}] }
     return $out
-}
-
-# Least-squares line through points (xs, ys): {slope intercept}.
-proc hand::fit {xs ys} {
-    set n [llength $xs]
-    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-    foreach x $xs y $ys {
-        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
-    }
-    set den [expr {$n * $sxx - $sx * $sx}]
-    set m [expr {($n * $sxy - $sx * $sy) / $den}]
-    return [list $m [expr {($sy - $m * $sx) / $n}]]
-}
-
-# The log range of a curve (xs Vc in V, ys gain in dB) within +-band dB of its best straight line: start from a
-# line through the central third, take the contiguous run of points around the centre that stays within the
-# band, refit the line on that run, repeat until the run no longer changes. Returns a dict: range_db (the gain
-# span of the run), slope (dB/V), lo hi (Vc ends), err (largest |error| inside).
-proc hand::log_range {xs ys band} {
-    set n [llength $xs]
-    # the first line goes through the middle 40 % of the gain span (the curve is monotonic in Vc)
-    set ymin [tcl::mathfunc::min {*}$ys]
-    set span [expr {[tcl::mathfunc::max {*}$ys] - $ymin}]
-    set i0 -1
-    set i1 -1
-    for {set i 0} {$i < $n} {incr i} {
-        set y [expr {[lindex $ys $i] - $ymin}]
-        if {$i0 < 0 && $y >= 0.3 * $span} { set i0 $i }
-        if {$y <= 0.7 * $span} { set i1 $i }
-    }
-    if {$i1 - $i0 < 2} { error "hand: log_range: no middle part in the curve" }
-    set run {}
-    for {set iter 0} {$iter < 20} {incr iter} {
-        lassign [fit [lrange $xs $i0 $i1] [lrange $ys $i0 $i1]] m b
-        set c [expr {($i0 + $i1) / 2}]
-        set lo $c
-        while {$lo > 0 && abs([lindex $ys [expr {$lo - 1}]] - ($m * [lindex $xs [expr {$lo - 1}]] + $b)) <= $band} { incr lo -1 }
-        set hi $c
-        while {$hi < $n - 1 && abs([lindex $ys [expr {$hi + 1}]] - ($m * [lindex $xs [expr {$hi + 1}]] + $b)) <= $band} { incr hi }
-        if {[list $lo $hi] eq $run || $hi - $lo < 2} break
-        set run [list $lo $hi]
-        set i0 $lo
-        set i1 $hi
-    }
-    set err 0.0
-    for {set i $lo} {$i <= $hi} {incr i} {
-        set err [expr {max($err, abs([lindex $ys $i] - ($m * [lindex $xs $i] + $b)))}]
-    }
-    return [dict create range_db [expr {abs([lindex $ys $hi] - [lindex $ys $lo])}] slope $m \
-                lo [lindex $xs $lo] hi [lindex $xs $hi] err $err]
 }
 
 proc hand::law {vrs a g0 vc_min vc_max {step 0.002}} {
