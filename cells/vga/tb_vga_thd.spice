@@ -1,4 +1,6 @@
-* tb_vga_thd: distortion of each half at the squarer level, a 1 MHz tone with a_sq / 2 peak at every output.
+* tb_vga_thd: distortion at the squarer level, a 1 MHz tone with a_sq / 2 peak at every output: of each channel's
+* differential output (oip - oim, oqp - oqm: what the Gilbert quad takes, a_sq peak), the reported figure, and of
+* each half alone (its even harmonics cancel in the channel), printed.
 * Run by flow/bench.tcl, which fills the at-sign tokens from spec/conditions.tsv and the corner, and vc_list
 * (tb_vga_thd.tcl: the ends of the log range at tt, VR0 - step / 2 and VR6 + step / 2, the middle of a transition,
 * VR3, and the tap centre above it). Wiring as tb_vga_loop; the tone as in use: I+ and I- in antiphase, Q+ and Q-
@@ -7,7 +9,8 @@
 * periods from the op point (the closed loop settles in a fraction of one), at most 1/500 period per step; the
 * last period is analysed twice:
 *   ngspice's fourier (its own interpolation grid of 200 points, 9 harmonics), its THD line read from ngspice.log
-*   after the marker line `RESULT four vc half` that precedes it (fourier prints, it leaves no vector to echo)
+*   after the marker line `RESULT four vc X` that precedes it (X: a half, or chi / chq for a channel; fourier
+*   prints, it leaves no vector to echo)
 *   the run linearized to the step (1/500 period) and written to thd_<vc>.txt, whose last period tb_vga_thd.tcl
 *   transforms by a DFT of its own.
 * Raw: RESULT amp vc a_in g_ac
@@ -58,6 +61,12 @@ foreach vcv @vc_list@
     echo RESULT four $vcv $h
     fourier @f_tone@ v(o$h)
   end
+  let chi = v(oip) - v(oim)
+  let chq = v(oqp) - v(oqm)
+  echo RESULT four $vcv chi
+  fourier @f_tone@ chi
+  echo RESULT four $vcv chq
+  fourier @f_tone@ chq
   linearize v(oip) v(oim) v(oqp) v(oqm)
   wrdata thd_{$vcv}.txt v(oip) v(oim) v(oqp) v(oqm)
   destroy all

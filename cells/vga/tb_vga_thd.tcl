@@ -1,8 +1,9 @@
-# tb_vga_thd: figures of the deck tb_vga_thd.spice: total harmonic distortion of each half at the squarer level,
-# by ngspice's fourier and by a DFT of the same run's samples here.
+# tb_vga_thd: figures of the deck tb_vga_thd.spice: total harmonic distortion at the squarer level of each channel's
+# differential output (the figure: what the squarer takes) and of each half (printed), by ngspice's fourier and by
+# a DFT of the same run's samples here.
 namespace eval tb_vga_thd {
     variable extras {thd_fourier_max_pct thd_dft_max_pct vc_thd hd2_max_pct hd3_max_pct a_in_max_v
-                     curve_thd_pct_vs_vc}
+                     thd_half_max_pct hd2_half_max_pct curve_thd_pct_vs_vc}
 }
 
 # Vc points: the ends of the log range at tt (VR0 - step / 2 and VR6 + step / 2: a tap centre beyond the first and
@@ -65,6 +66,8 @@ proc tb_vga_thd::post {lines ref} {
     set worst_diff 0.0
     set hd2 0.0
     set hd3 0.0
+    set worst_half 0.0
+    set hd2_half 0.0
     set vcs {}
     set curve {}
     foreach a $amps {
@@ -80,7 +83,10 @@ proc tb_vga_thd::post {lines ref} {
             for {set i 0} {$i < 4} {incr i} { lset cols $i [concat [lindex $cols $i] [lindex $w [expr {$i + 1}]]] }
         }
         set here 0.0
-        foreach h {ip im qp qm} ys $cols {
+        # the channels' differential outputs after the four halves
+        lassign $cols yip yim yqp yqm
+        lappend cols [lmap a $yip b $yim {expr {$a - $b}}] [lmap a $yqp b $yqm {expr {$a - $b}}]
+        foreach h {ip im qp qm chi chq} ys $cols {
             if {[llength $ys] < 100 || ![dict exists $four [list $vc $h]]} { return {} }
             set m [dft $ys 9]
             set a1 [lindex $m 0]
@@ -88,9 +94,14 @@ proc tb_vga_thd::post {lines ref} {
             foreach x [lrange $m 1 end] { set ss [expr {$ss + $x * $x}] }
             set thd_d [expr {100 * sqrt($ss) / $a1}]
             set thd_f [dict get $four [list $vc $h]]
+            if {abs($thd_d - $thd_f) > abs($worst_diff)} { set worst_diff [expr {$thd_d - $thd_f}] }
+            if {$h in {ip im qp qm}} {
+                set worst_half [expr {max($worst_half, $thd_f)}]
+                set hd2_half [expr {max($hd2_half, 100 * [lindex $m 1] / $a1)}]
+                continue
+            }
             set hd2 [expr {max($hd2, 100 * [lindex $m 1] / $a1)}]
             set hd3 [expr {max($hd3, 100 * [lindex $m 2] / $a1)}]
-            if {abs($thd_d - $thd_f) > abs($worst_diff)} { set worst_diff [expr {$thd_d - $thd_f}] }
             if {$thd_f > $worst_f} { set worst_f $thd_f; dict set f vc_thd $vc }
             set worst_d [expr {max($worst_d, $thd_d)}]
             set here [expr {max($here, $thd_f)}]
@@ -106,6 +117,8 @@ proc tb_vga_thd::post {lines ref} {
     dict set f thd_diff_pct $worst_diff
     dict set f hd2_max_pct $hd2
     dict set f hd3_max_pct $hd3
+    dict set f thd_half_max_pct $worst_half
+    dict set f hd2_half_max_pct $hd2_half
     dict set f a_in_max_v [tcl::mathfunc::max {*}[lmap a $amps {lindex $a 1}]]
     dict set f curve_thd_pct_vs_vc [bench::curve_text $vcs $curve %.4g]
     return $f
