@@ -220,7 +220,7 @@ proc cells::conditions {bench view corner_id} {
 proc cells::bench_corners {bench view} {
     set out {}
     foreach r [spec::rows] {
-        if {[dict get $r bench] eq $bench && $view in [spec::row_views $r]} { lappend out {*}[spec::row_corners $r] }
+        if {[dict get $r bench] eq $bench && $view in [spec::row_views $r]} { lappend out {*}[spec::view_corners $r $view] }
     }
     return [lsort -unique $out]
 }

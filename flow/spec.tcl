@@ -7,6 +7,7 @@
 #   spec::corner ID           -> one corner dict
 #   spec::cond NAME           -> value of a bench condition
 #   spec::row_corners ROW     -> corner ids a row applies to ('all' expanded)
+#   spec::view_corners ROW VIEW -> those a view runs and judges (CI: the extracted view at ci_pex_corners only)
 #   spec::read_result FILE    -> dict of key value pairs of a result file
 namespace eval spec {
     variable top [file normalize [file join [file dirname [info script]] ..]]
@@ -81,6 +82,18 @@ proc spec::row_corners {row} {
 }
 
 proc spec::row_views {row} { return [split [dict get $row views] ,] }
+
+# The corners a row is run and judged at in one view. make runs every corner of the row (the full form); CI (the
+# environment variable CI set, as .ci/run sets it) runs the extracted view at the corners of ci_pex_corners of
+# spec/conditions.tsv only (the short form: an extracted netlist costs 10 to 50 times its schematic).
+proc spec::view_corners {row view} {
+    set cs [row_corners $row]
+    if {$view ne "pex" || ![short_form]} { return $cs }
+    set ci [split [cond ci_pex_corners] ,]
+    return [lmap c $cs {if {$c in $ci} {set c} else continue}]
+}
+
+proc spec::short_form {} { return [expr {[info exists ::env(CI)] && $::env(CI) ni {"" 0 false}}] }
 
 proc spec::read_result {path} {
     set fh [open $path r]

@@ -117,7 +117,7 @@ proc verdict::row_checks {row {views {}} {dir ""}} {
     set out {}
     foreach view [spec::row_views $row] {
         if {[llength $views] && $view ni $views} continue
-        foreach corner [spec::row_corners $row] {
+        foreach corner [spec::view_corners $row $view] {
             lappend out [dict merge [dict create view $view corner $corner] [judge_file $row $view $corner $dir]]
         }
     }

@@ -1,5 +1,5 @@
-* tb_vga_law: the log law of vga, gain of the half I+ (vip to oip) against Vc from 0 to vga_vc_max in vga_vc_step
-* steps, with the supply current, the conveyor's headroom at the top reference and the current with the bias off.
+* tb_vga_law: the log law of vga, gain of the half I+ (vip to oip) against Vc from 0 to vga_vc_max in steps of
+* vc_step (vga_vc_step; on the extracted view vga_vc_step_pex, where an operating point costs 7 s), with the supply current, the conveyor's headroom at the top reference and the current with the bias off.
 * Run by flow/bench.tcl, which fills the at-sign tokens from spec/conditions.tsv, the corner, and (tb_vga_law.tcl's
 * tokens) from the tb_bias_dc result of the same view and corner: vcm and the references VR0..VR6 are those bias
 * makes there, so the slope and its spread include the references' share.
@@ -10,7 +10,8 @@
 * frequencies; lin 2 gives one point only):
 * `pt vc g_lo g_1m` in dB. g_1m is the law the figures are taken from (the brief's 1 MHz); g_lo the low-frequency law
 * the droop is measured against.
-* Second determination of the low-frequency law (`dcpt vc g`): two dc sweeps of Vc over the same points with vip at
+* Second determination of the low-frequency law (`dcpt vc g`, schematic view only): two dc sweeps of Vc over the
+* same points with vip at
 * vcm +- 0.1 mV, gain = the difference of v(oip) over that of v(vip) (a secant of the same transfer, another analysis;
 * the half does not invert, so a path that did would make db() fail).
 * Supply current over Vc (`iddpt vc idd`): from the first of those sweeps (0.1 mV at vip moves no current).
@@ -22,6 +23,8 @@
 .lib corner.lib corner
 .include dut.spice
 .temp @temp@
+* no first plain Newton attempt: every operating point of vga ends in dynamic gmin stepping anyway (source
+* stepping is faster but landed on other solutions at some Vc points, 0.5 dB off)
 .option klu
 Vsup vdd 0 @vdd@
 Vbsup vbsup 0 @vdd@
@@ -50,10 +53,10 @@ Coqm oqm 0 @c_vga_out@
 * 600 iterations a point even 10 mV from the last (tt: 0.45 s a point): skipping the attempt saves a quarter.
 option noopiter
 * The step index k is an integer, so the last point lands on vga_vc_max exactly.
-let nstep = floor(@vga_vc_max@ / @vga_vc_step@ + 0.5)
+let nstep = floor(@vga_vc_max@ / @vc_step@ + 0.5)
 let k = 0
 while k <= nstep
-  let vcv = k * @vga_vc_step@
+  let vcv = k * @vc_step@
   alter vc $&vcv
   ac lin 3 @f_lo@ @f_tone@
   let g = vdb(oip)
@@ -67,7 +70,7 @@ end
 let vp = @vcm_b@ + 1e-4
 let vm = @vcm_b@ - 1e-4
 alter vip dc=$&vp
-dc vc 0 @vga_vc_max@ @vga_vc_step@
+dc vc 0 @vga_vc_max@ @vc_step@
 set plot_p = $curplot
 let idd = -i(vsup)
 let k = 0
@@ -77,16 +80,7 @@ while k < length(idd)
   echo RESULT iddpt $&x $&y
   let k = k + 1
 end
-alter vip dc=$&vm
-dc vc 0 @vga_vc_max@ @vga_vc_step@
-let gdc = db((v(oip) - {$plot_p}.v(oip)) / (v(vip) - {$plot_p}.v(vip)))
-let k = 0
-while k < length(gdc)
-  let x = v(vc)[k]
-  let y = gdc[k]
-  echo RESULT dcpt $&x $&y
-  let k = k + 1
-end
+@dc_law_m@
 destroy all
 alter vip dc=@vcm_b@
 

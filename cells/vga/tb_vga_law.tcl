@@ -19,8 +19,27 @@ proc tb_vga_law::tokens {ref tokens} {
     set vdd [dict get $tokens vdd]
     dict set out vc_win [expr {$vdd - [dict get $tokens vga_win_vc]}]
     dict set out vr6_win_end [expr {[dict get $ref vr6_v] + [dict get $tokens vga_win_span]}]
-    dict set out win_step [dict get $tokens vga_win_step]
+    # The extracted vga costs 12 ms a Newton iteration, 7 s an operating point (the schematic 0.3 s): on the pex
+    # view the law is sampled at vga_vc_step_pex and the window at vga_win_step_pex, and the second dc sweep of the
+    # law (the cross-check of the method, judged on the schematic) is left out.
+    set pex [expr {[dict get $bench::context view] eq "pex"}]
+    set step [dict get $tokens [expr {$pex ? "vga_vc_step_pex" : "vga_vc_step"}]]
+    dict set out vc_step $step
+    dict set out win_step [dict get $tokens [expr {$pex ? "vga_win_step_pex" : "vga_win_step"}]]
+    set m {}
+    if {!$pex} {
+        set m [join [list {alter vip dc=$&vm} "dc vc 0 [dict get $tokens vga_vc_max] $step" \
+            {let gdc = db((v(oip) - {$plot_p}.v(oip)) / (v(vip) - {$plot_p}.v(vip)))} {let k = 0} \
+            {while k < length(gdc)} {  let x = v(vc)[k]} {  let y = gdc[k]} {  echo RESULT dcpt $&x $&y} \
+            {  let k = k + 1} end] \n]
+    }
+    dict set out dc_law_m $m
     return $out
+}
+
+# The Vc step of the law in a view (see tokens).
+proc tb_vga_law::vc_step {view} {
+    return [spec::cond [expr {$view eq "pex" ? "vga_vc_step_pex" : "vga_vc_step"}]]
 }
 
 # The figures of one sampled law (xs Vc, ys gain in dB): the +-1 dB range (to the band crossings interpolated
@@ -96,7 +115,7 @@ proc tb_vga_law::post {lines ref} {
     lassign [bench::curve_points $lines iddpt] ixs idds
     lassign [bench::curve_points $lines winpt] wxs wids
     foreach k {vr0_v vr1_v vr2_v vr3_v vr4_v vr5_v vr6_v vr_step_mv vcm_v} { catch { dict set f $k [dict get $ref $k] } }
-    set nstep [expr {round([spec::cond vga_vc_max] / [spec::cond vga_vc_step])}]
+    set nstep [expr {round([spec::cond vga_vc_max] / [vc_step [dict get $bench::context view]])}]
     catch {
         if {[llength $xs] != $nstep + 1} { error "law: [llength $xs] points" }
         set lf [law_figures $xs $g1m]

@@ -38,7 +38,8 @@ Co1 oip 0 @c_vga_out@
 Co2 oim 0 @c_vga_out@
 Co3 oqp 0 @c_vga_out@
 Co4 oqm 0 @c_vga_out@
-.option klu
+* no first plain Newton attempt: every operating point of vga ends in dynamic gmin stepping anyway
+.option klu noopiter
 .control
 set k = 0
 foreach vcv @vc_list@

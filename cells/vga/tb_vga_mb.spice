@@ -48,7 +48,8 @@ Cb3 oqp_b 0 @c_vga_out@
 Cb4 oqm_b 0 @c_vga_out@
 Vinj fbg fbd dc 0 ac 0
 Iinj 0 fbg dc 0 ac 0
-.option klu
+* no first plain Newton attempt: every operating point of vga ends in dynamic gmin stepping anyway
+.option klu noopiter
 .control
 foreach vcv @vga_vc_min@ @vga_vc_max@
   alter vc dc=$vcv

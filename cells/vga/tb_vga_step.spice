@@ -32,7 +32,9 @@ Co1 oip 0 @c_vga_out@
 Co2 oim 0 @c_vga_out@
 Co3 oqp 0 @c_vga_out@
 Co4 oqm 0 @c_vga_out@
-.option klu reltol=1e-4
+* no first plain Newton attempt: every operating point of vga ends in dynamic gmin stepping anyway (source
+* stepping is faster but landed on other solutions at some Vc points, 0.5 dB off)
+.option klu reltol=1e-4 noopiter
 .control
 set wr_singlescale
 set wr_vecnames

@@ -13,6 +13,8 @@
 .lib corner.lib corner
 .include dut.spice
 .temp @temp@
+* no first plain Newton attempt: every operating point of vga ends in dynamic gmin stepping anyway (source
+* stepping is faster but landed on other solutions at some Vc points, 0.5 dB off)
 .option klu
 Vsup vdd 0 @vdd@
 Vbsup vbsup 0 @vdd@
