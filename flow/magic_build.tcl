@@ -62,12 +62,6 @@ proc lay::pin {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
-# Generate a kit device (gencell args as key value pairs, e.g. w 5 l 0.5 nf 2) and return it as a dict:
-#   name: the generated cell; and read back from that cell, in its own coordinates:
-#   bbox {x1 y1 x2 y2} (FIXED_BBOX, where neighbouring guard rings overlap exactly),
-#   tall {{xc y1 y2} ...} metal1 of the tall contacts, left to right (fet source/drain strips, resistor heads),
-#   wide {{x1 x2 y1 y2} ...} metal1 of the wide contacts (fet gate pads), left to right.
-# Guard-ring contacts (centred on a bbox edge, only there with viagb/viagt/viagl/viagr) are left out.
 # Start drawing leaf `cell`: create and open it; returns its parameters, `params` merged over the leaf's defaults.
 proc lay::begin {cell defaults params} {
     cellname create $cell
@@ -75,20 +69,58 @@ proc lay::begin {cell defaults params} {
     dict merge $defaults $params
 }
 
+# Generate a kit device (gencell args as key value pairs, e.g. w 5 l 0.5 nf 2) and return it as a dict:
+#   name: the generated cell; and read back from that cell, in its own coordinates:
+#   bbox {x1 y1 x2 y2} (FIXED_BBOX, where neighbouring guard rings overlap exactly),
+#   tall {{xc y1 y2} ...} metal1 of the tall contacts, left to right (fet source/drain strips, resistor heads),
+#   wide {{x1 x2 y1 y2} ...} metal1 of the wide contacts (fet gate pads), left to right.
+# Guard-ring contacts (centred on a bbox edge, only there with viagb/viagt/viagl/viagr) are left out.
 proc lay::gen {gencell args} {
-    variable magdir
     variable gencache
     set key [list $gencell $args]
     if {![dict exists $gencache $key]} {
-        set parent [cellname list self]
-        set gname [magic::gencell_makecell sky130::$gencell {*}$args]
-        if {[cellname list exists $gname] == 0} { error "device $gencell $args was not generated" }
-        writeall force $gname
-        load $parent
-        dict set gencache $key [dict merge [dict create name $gname] \
-                                     [read_contacts [file join $magdir $gname.mag]]]
+        set gname [make $gencell {*}$args]
+        dict set gencache $key [dict merge [dict create name $gname] [read_contacts $gname]]
     }
     return [dict get $gencache $key]
+}
+
+# Generate kit device `gencell` (args: its gencell parameters) uncached and write its .mag; returns the generated
+# cell's name. The cell being drawn is open again on return.
+proc lay::make {gencell args} {
+    set parent [cellname list self]
+    set gname [magic::gencell_makecell sky130::$gencell {*}$args]
+    if {[cellname list exists $gname] == 0} { error "device $gencell $args was not generated" }
+    writeall force $gname
+    load $parent
+    return $gname
+}
+
+# The shapes of written cell `name` as read back from its .mag: a dict bbox {x1 y1 x2 y2} (FIXED_BBOX) and
+# rects {layer {{x1 y1 x2 y2} ...}}, each layer's rects in file order.
+proc lay::mag_shapes {name} {
+    variable magdir
+    set magfile [file join $magdir $name.mag]
+    set f [open $magfile]
+    set text [read $f]
+    close $f
+    set layer ""
+    set rects [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend rects $layer [list $a $b $c $d]
+        }
+        regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> bx1 by1 bx2 by2
+    }
+    if {![info exists bx1]} { error "$magfile has no FIXED_BBOX" }
+    return [dict create bbox [list $bx1 $by1 $bx2 $by2] rects $rects]
+}
+
+# The rects of one layer of lay::mag_shapes' result (none: empty).
+proc lay::layer_rects {shapes layer} {
+    set rects [dict get $shapes rects]
+    expr {[dict exists $rects $layer] ? [dict get $rects $layer] : {}}
 }
 
 # Place a generated device as instance `inst` with the lower left corner of its bbox at x y; return its
@@ -104,23 +136,32 @@ proc lay::place {inst dev x y} {
     return [shift_geometry $dev $ox $oy]
 }
 
+# Place cell `cell` as instance `inst` with its origin at ox oy, turned by orient (empty, or getcell's h v 180);
+# returns the placement {ox oy orient} for lay::at.
+proc lay::put {cell inst ox oy orient} {
+    box values $ox $oy $ox $oy
+    getcell $cell {*}$orient child 0 0
+    identify $inst
+    select clear
+    return [list $ox $oy $orient]
+}
+
+# Point px py of a cell placed by lay::put, in the parent.
+proc lay::at {pl px py} {
+    lassign $pl ox oy o
+    set x [expr {$o in {h 180} ? $ox - $px : $ox + $px}]
+    set y [expr {$o in {v 180} ? $oy - $py : $oy + $py}]
+    return [list $x $y]
+}
+
 proc lay::width {dev} { lassign [dict get $dev bbox] x1 y1 x2 y2; return [expr {$x2 - $x1}] }
 proc lay::height {dev} { lassign [dict get $dev bbox] x1 y1 x2 y2; return [expr {$y2 - $y1}] }
 
-proc lay::read_contacts {magfile} {
-    set f [open $magfile]
-    set text [read $f]
-    close $f
-    set layer ""
-    set vias {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {$layer eq "viali" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            lappend vias [list $a $b $c $d]
-        }
-        regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> bx1 by1 bx2 by2
-    }
-    if {![info exists bx1]} { error "$magfile has no FIXED_BBOX" }
+# The bbox, tall and wide contacts of lay::gen, read from written cell `name`.
+proc lay::read_contacts {name} {
+    set shapes [mag_shapes $name]
+    lassign [dict get $shapes bbox] bx1 by1 bx2 by2
+    set vias [layer_rects $shapes viali]
     set tall {}
     set wide {}
     foreach v $vias {
@@ -135,7 +176,7 @@ proc lay::read_contacts {magfile} {
             lappend wide [list [expr {$x1 - 12}] [expr {$x2 + 12}] [expr {$y1 - 6}] [expr {$y2 + 6}]]
         }
     }
-    if {[llength $tall] < 2} { error "$magfile: no terminal contacts found" }
+    if {[llength $tall] < 2} { error "$name.mag: no terminal contacts found" }
     return [dict create bbox [list $bx1 $by1 $bx2 $by2] tall [lsort -integer -index 0 $tall] \
                 wide [lsort -integer -index 0 $wide]]
 }
@@ -210,6 +251,96 @@ proc lay::fingers {dev parity} {
     set idx {}
     for {set i $parity} {$i < [llength [dict get $dev tall]]} {incr i 2} { lappend idx $i }
     return $idx
+}
+
+# Kit devices of the netlist view cells/<cell>/<cell>.spice (continuation lines joined): instance -> dict model nets
+# par, par its key=value parameters with the keys in lower case. A netlist lacking an instance of `need` is an error.
+proc lay::netlist_devices {cell {need {}}} {
+    global build_top
+    set file [file join $build_top cells $cell $cell.spice]
+    set f [open $file]
+    set text [regsub -all {\n\+} [read $f] " "]
+    close $f
+    set devs [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set i [lsearch -glob $words sky130_fd_pr__*]
+        if {![string match -nocase X* [lindex $words 0]] || $i < 0} continue
+        set par [dict create]
+        foreach w [lrange $words [expr {$i + 1}] end] {
+            if {[regexp {^(\w+)=(\S+)$} $w -> k v]} { dict set par [string tolower $k] $v }
+        }
+        dict set devs [lindex $words 0] [dict create model [lindex $words $i] \
+            nets [lrange $words 1 [expr {$i - 1}]] par $par]
+    }
+    foreach inst $need {
+        if {![dict exists $devs $inst]} { error "$cell: no $inst in $cell.spice" }
+    }
+    return $devs
+}
+
+# A fet of lay::netlist_devices as the kit generator takes it: {model w l nf}, w per finger (nf 1 when not given).
+proc lay::fet_size {devs inst} {
+    set d [dict get $devs $inst]
+    set par [dict get $d par]
+    set nf [expr {[dict exists $par nf] ? [dict get $par nf] : 1}]
+    return [list [dict get $d model] [format %g [expr {[dict get $par w] / double($nf)}]] [dict get $par l] $nf]
+}
+
+# Generate (lay::gen) fet `inst` of lay::netlist_devices at its size; args: further gencell parameters.
+proc lay::netlist_fet {devs inst args} {
+    lassign [fet_size $devs $inst] model w l nf
+    return [gen $model w $w l $l nf $nf {*}$args]
+}
+
+# Place devices side by side from x y, bboxes abutting; args: inst dev pairs. Returns inst -> placed geometry.
+proc lay::row {x y args} {
+    set out [dict create]
+    foreach {inst dev} $args {
+        dict set out $inst [place $inst $dev $x $y]
+        incr x [width $dev]
+    }
+    return $out
+}
+
+# Run the source strips of placed fets (args) on to y (their rail).
+proc lay::sources_to {y args} {
+    foreach dev $args { foreach i [fingers $dev 0] { strip_to $dev $i $y } }
+}
+
+# A fet wired as a diode: one gate bar stretched to x1 (when given) and on under its last strip (the generator's
+# pad stops short of it), the drain strips run into the bar; returns the bar {x1 x2 y1 y2}.
+proc lay::diode_bar {dev {x1 {}}} {
+    set bar [gate_bar $dev $x1 [expr {[lindex [strip $dev end] 0] + 23}]]
+    foreach i [fingers $dev 1] { strip_to $dev $i [lindex $bar 3] }
+    return $bar
+}
+
+# A fet wired as a diode (lay::diode_bar) with its gate via on its first strip's line, clear of the drain strips;
+# returns the via's {x y}.
+proc lay::diode_via {dev} {
+    set x [lindex [strip $dev 0] 0]
+    lassign [diode_bar $dev [expr {$x - 36}]] - - y1 y2
+    set y [expr {($y1 + $y2) / 2}]
+    via1 $x $y h v
+    return [list $x $y]
+}
+
+# via1 at x y (metal1 east-west, metal2 north-south) and a metal2 riser from there to y2.
+proc lay::via_riser {x y y2} {
+    via1 $x $y h v
+    riser $x $y $y2
+}
+
+# The first drain strip of a fet on metal2, 0.525 um above the strip's lower end, over to x and down a riser to y;
+# returns the metal2's y.
+proc lay::drain_over {dev x y} {
+    lassign [strip $dev 1] xs ys
+    set ym [expr {$ys + 105}]
+    via1 $xs $ym v h
+    rect metal2 [expr {$xs - 26}] [expr {$ym - 26}] [expr {$x + 26}] [expr {$ym + 26}]
+    riser $x $y $ym
+    return $ym
 }
 
 # ---- driver -------------------------------------------------------------------------------------------------

@@ -33,7 +33,6 @@
 # Needs the lay:: helpers of flow/magic_build.tcl; build with `CELL=bias magic ... flow/magic_build.tcl`.
 
 namespace eval bias {
-    variable here [file dirname [file normalize [info script]]]
     variable defaults {
         seg      24.0
         pitch    130
@@ -56,23 +55,7 @@ namespace eval bias {
 #   {cap INST}
 
 proc bias::netlist {} {
-    variable here
-    set f [open [file join $here bias.spice]]
-    set text [regsub -all {\n\+} [read $f] " "]
-    close $f
-    set devs [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^[Xx]} $line]} continue
-        set words [regexp -all -inline {\S+} $line]
-        set i [lsearch -glob $words sky130_fd_pr__*]
-        set par [dict create]
-        foreach w [lrange $words [expr {$i + 1}] end] {
-            if {[regexp {^(\w+)=(\S+)$} $w -> k v]} { dict set par [string tolower $k] $v }
-        }
-        dict set devs [lindex $words 0] [dict create model [lindex $words $i] \
-            nets [lrange $words 1 [expr {$i - 1}]] par $par]
-    }
-    return $devs
+    return [lay::netlist_devices bias]
 }
 
 proc bias::rows {} {
@@ -335,24 +318,14 @@ proc bias::snake_dev {d extra} {
     variable snakecache
     set key [list [dict get $d gen] [dict get $d par] $extra]
     if {[info exists snakecache($key)]} { return $snakecache($key) }
-    set parent [cellname list self]
-    set name [magic::gencell_makecell sky130::[dict get $d gen] {*}[dict get $d par] {*}$extra]
-    writeall force $name
-    load $parent
-    set f [open [file join $lay::magdir $name.mag]]
-    set text [read $f]
-    close $f
-    set layer ""
-    set tall {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {$layer eq "xpolycontact" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
-            lappend tall [list [expr {($a + $c) / 2}] [expr {$b + 28}] [expr {$e - 28}]]
-        }
-        regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> bx1 by1 bx2 by2
-    }
+    set name [lay::make [dict get $d gen] {*}[dict get $d par] {*}$extra]
+    set shapes [lay::mag_shapes $name]
+    set tall [lmap r [lay::layer_rects $shapes xpolycontact] {
+        lassign $r a b c e
+        list [expr {($a + $c) / 2}] [expr {$b + 28}] [expr {$e - 28}]
+    }]
     if {[llength $tall] != 2} { error "bias: folded resistor $name has [llength $tall] heads" }
-    set dev [dict create name $name bbox [list $bx1 $by1 $bx2 $by2] tall [lsort -integer -index 0 $tall] wide {}]
+    set dev [dict create name $name bbox [dict get $shapes bbox] tall [lsort -integer -index 0 $tall] wide {}]
     set snakecache($key) [rename_dev $dev r]
     return $snakecache($key)
 }
@@ -363,27 +336,13 @@ proc bias::cap_dev {d} {
     variable capcache
     set key [list [dict get $d w] [dict get $d l]]
     if {[info exists capcache($key)]} { return $capcache($key) }
-    set parent [cellname list self]
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w [dict get $d w] l [dict get $d l]]
-    writeall force $name
-    load $parent
-    set f [open [file join $lay::magdir $name.mag]]
-    set text [read $f]
-    close $f
-    set layer ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
-            if {$layer eq "mimcapcontact"} { set top [list $a $b $c $e] }
-            if {$layer eq "via3"} { set bot [list $a $b $c $e] }
-        }
-        regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> bx1 by1 bx2 by2
-    }
-    lassign $top a b c e
-    lassign $bot f g h k
+    set name [lay::make sky130_fd_pr__cap_mim_m3_1 w [dict get $d w] l [dict get $d l]]
+    set shapes [lay::mag_shapes $name]
+    lassign [lindex [lay::layer_rects $shapes mimcapcontact] end] a b c e
+    lassign [lindex [lay::layer_rects $shapes via3] end] f g h k
     # the bottom plate's metal4 strap ends 16 below its via3
     set info [list [expr {($a + $c) / 2}] $b [expr {($f + $h) / 2}] [expr {$g - 16}]]
-    set dev [rename_dev [dict create name $name bbox [list $bx1 $by1 $bx2 $by2] tall {} wide {}] cap]
+    set dev [rename_dev [dict create name $name bbox [dict get $shapes bbox] tall {} wide {}] cap]
     set capcache($key) [list $dev $info]
     return $capcache($key)
 }

@@ -39,25 +39,27 @@ foreach leaf {ladder_unit seg_pair conv_stage fs_load} {
 }
 
 # Place leaf `cell` as `inst` with its frame (0 0 width height) at x y; flip: "" or v (upside down) or
-# h (mirrored). Returns the placement {origin-x origin-y flip} for lvga_tiler::at.
+# h (mirrored). Returns the placement for lay::at.
 proc lvga_tiler::put {cell inst x y width height flip} {
     set ox $x
     set oy $y
     if {$flip eq "h"} { set ox [expr {$x + $width}] }
     if {$flip eq "v"} { set oy [expr {$y + $height}] }
-    box values $ox $oy $ox $oy
-    getcell $cell {*}$flip child 0 0
-    identify $inst
-    select clear
-    return [list $ox $oy $flip]
+    return [lay::put $cell $inst $ox $oy $flip]
 }
 
-# A point of a placed leaf, in the tile.
-proc lvga_tiler::at {place px py} {
-    lassign $place ox oy flip
-    set x [expr {$flip eq "h" ? $ox - $px : $ox + $px}]
-    set y [expr {$flip eq "v" ? $oy - $py : $oy + $py}]
-    return [list $x $y]
+# The ladder's series chain on metal2 (unit k-1's b to unit k's a) and the last unit's a-b short; lp: the units'
+# pins in the tile, (k,net) -> {x y}.
+proc lvga_tiler::chain {lpairs n} {
+    array set lp $lpairs
+    for {set k 1} {$k < $n} {incr k} {
+        lassign $lp([expr {$k - 1}],b) xb yb
+        lassign $lp($k,a) xa
+        lay::rect metal2 [expr {$xb - 26}] [expr {$yb - 26}] [expr {$xa + 26}] [expr {$yb + 26}]
+    }
+    set last [expr {$n - 1}]
+    lassign $lp($last,a) xa ya
+    lay::riser $xa $ya [lindex $lp($last,b) 1]
 }
 
 # Closed substrate ring on the centre line box: tap + psdm + li from the kit, then mcon strips on every side
@@ -121,21 +123,14 @@ proc lvga_tiler::draw {{params {}}} {
     for {set k 0} {$k < $n} {incr k} {
         set flip [expr {$k % 2 ? "v" : ""}]
         set u($k) [put ladder_unit XU$k [expr {$k * $Lwidth}] 0 $Lwidth $Lheight $flip]
-        foreach net {a b vcm} { set lp($k,$net) [at $u($k) {*}[dict get $L pins $net]] }
+        foreach net {a b vcm} { set lp($k,$net) [lay::at $u($k) {*}[dict get $L pins $net]] }
         # vss rail of the unit (bottom, or top when flipped) onto the ring side next to it
-        lassign [at $u($k) 0 [dict get $L vss]] - yr
+        lassign [lay::at $u($k) 0 [dict get $L vss]] - yr
         set yring [expr {$flip eq "v" ? $ry2 : -$ring_gap}]
         lay::rect metal1 [expr {$k * $Lwidth + 60}] $yr [expr {($k + 1) * $Lwidth - 60}] $yring
     }
     ring -$ring_gap -$ring_gap $rx2 $ry2
-    for {set k 1} {$k < $n} {incr k} {
-        lassign $lp([expr {$k - 1}],b) xb yb
-        lassign $lp($k,a) xa
-        lay::rect metal2 [expr {$xb - 26}] [expr {$yb - 26}] [expr {$xa + 26}] [expr {$yb + 26}]
-    }
-    set last [expr {$n - 1}]
-    lassign $lp($last,a) xa ya
-    lay::riser $xa $ya [lindex $lp($last,b) 1]
+    chain [array get lp] $n
     for {set k 0} {$k < $n} {incr k} {
         foreach {net pin} [list t$k a vcm vcm] {
             lassign $lp($k,$pin) x yp
@@ -151,7 +146,7 @@ proc lvga_tiler::draw {{params {}}} {
     for {set k 0} {$k < $n} {incr k} {
         set pl [put seg_pair XP$k [expr {$px0 + $k * $PW}] 0 $PW $ptop [expr {$k % 2 ? "h" : ""}]]
         foreach {pin net} [list tap t$k fb fb d1 d1 d2 out bn bn$k] {
-            lassign [at $pl [dict get $P pins $pin] $ptop] x
+            lassign [lay::at $pl [dict get $P pins $pin] $ptop] x
             lay::riser $x [expr {$ptop - 52}] $track($net)
             lay::via2 $x $track($net)
             lappend xs($net) $x
@@ -173,7 +168,7 @@ proc lvga_tiler::draw {{params {}}} {
     set cend [expr {$fx0 + $FW + ($n - 1) * $CW}]
     foreach {pl leaf map} $drops {
         foreach {pin net} $map {
-            lassign [at $pl [dict get $leaf pins $pin] [dict get $leaf bottom]] x yb
+            lassign [lay::at $pl [dict get $leaf pins $pin] [dict get $leaf bottom]] x yb
             set ys [expr {$yb + 26}]
             lay::via2 $x $ys
             lay::via3 $x $ys
@@ -330,8 +325,8 @@ proc lvga_tiler::half {n {params {}}} {
     for {set k 0} {$k < $n} {incr k} {
         set flip [expr {$k % 2 ? "v" : ""}]
         set u($k) [put ladder_unit XU$k [expr {$ux0 + $k * $LW}] $yr $LW $LH $flip]
-        foreach net {a b vcm} { set lp($k,$net) [at $u($k) {*}[dict get $L pins $net]] }
-        lassign [at $u($k) 0 [dict get $L vss]] - yv
+        foreach net {a b vcm} { set lp($k,$net) [lay::at $u($k) {*}[dict get $L pins $net]] }
+        lassign [lay::at $u($k) 0 [dict get $L vss]] - yv
         set yring [expr {$flip eq "v" ? $yr + $LH + $ring_gap : $yr - $ring_gap}]
         lay::rect metal1 [expr {$ux0 + $k * $LW + 60}] $yv [expr {$ux0 + ($k + 1) * $LW - 60}] $yring
     }
@@ -341,14 +336,7 @@ proc lvga_tiler::half {n {params {}}} {
     set ry2 [expr {$yr + $LH + $ring_gap}]
     ring $rx1 $ry1 $rx2 $ry2
     # chain on metal2; the last unit's a-b short over its series strip
-    for {set k 1} {$k < $n} {incr k} {
-        lassign $lp([expr {$k - 1}],b) xb yb
-        lassign $lp($k,a) xa
-        lay::rect metal2 [expr {$xb - 26}] [expr {$yb - 26}] [expr {$xa + 26}] [expr {$yb + 26}]
-    }
-    set last [expr {$n - 1}]
-    lassign $lp($last,a) xa ya
-    lay::riser $xa $ya [lindex $lp($last,b) 1]
+    chain [array get lp] $n
     set drops {}
     for {set k 0} {$k < $n} {incr k} {
         lappend drops t$k {*}$lp($k,a) vcm {*}$lp($k,vcm)

@@ -14,63 +14,37 @@
 # draw returns the frame (left, width, bottom, top) and the x of each pin, for the tiler.
 
 namespace eval vconv_in {
-    variable here [file dirname [file normalize [info script]]]
     variable defaults {
         well_gap 300
     }
 }
 
-# Kit fets of a netlist view: instance -> {model w l nf}, w per finger.
-proc vconv_in::fets {file} {
-    set f [open $file]
-    set text [regsub -all {\n\+} [read $f] " "]
-    close $f
-    set out [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^(X\S+)\s.*\s(sky130_fd_pr__[np]fet_01v8)\s+(.*)$} $line -> inst model par]} continue
-        set kv [dict create nf 1]
-        foreach {- k v} [regexp -all -inline {(\w+)=(\S+)} $par] { dict set kv [string tolower $k] $v }
-        set nf [dict get $kv nf]
-        dict set out $inst [list $model [format %g [expr {[dict get $kv w] / double($nf)}]] [dict get $kv l] $nf]
-    }
-    return $out
-}
-
 proc vconv_in::draw {{params {}}} {
     variable defaults
-    variable here
     set p [lay::begin vconv_in $defaults $params]
-    set f [vconv_in::fets [file join $here vconv_in.spice]]
+    set f [lay::netlist_devices vconv_in {XNB XNI XNI0 XPD0}]
     foreach inst {XNB XNI XNI0 XPD0} opt {{botc 0} {botc 0 grc 0} {botc 0} {topc 0}} {
-        if {![dict exists $f $inst]} { error "vconv_in: no $inst in vconv_in.spice" }
-        lassign [dict get $f $inst] model w l nf
-        set dev($inst) [lay::gen $model w $w l $l nf $nf {*}$opt]
+        set dev($inst) [lay::netlist_fet $f $inst {*}$opt]
     }
     if {[lay::height $dev(XNB)] != [lay::height $dev(XNI)] || [lay::height $dev(XNI0)] < [lay::height $dev(XNI)]} {
         error "vconv_in: XNB and XNI must be alike and XNI0 not shorter"
     }
-    set x 0
-    foreach inst {XNB XNI XNI0} {
-        set d($inst) [lay::place $inst $dev($inst) $x 0]
-        incr x [lay::width $dev($inst)]
-    }
-    set nw $x
+    array set d [lay::row 0 0 XNB $dev(XNB) XNI $dev(XNI) XNI0 $dev(XNI0)]
+    set nw [lindex [dict get $d(XNI0) bbox] 2]
     set xq [expr {$nw + [dict get $p well_gap]}]
     set d(XPD0) [lay::place XPD0 $dev(XPD0) $xq 0]
     set width [expr {$xq + [lay::width $dev(XPD0)]}]
     set PH [lay::height $dev(XPD0)]
     lay::tap_rail 0 $nw 0
     lay::tap_rail $xq $width $PH
-    foreach inst {XNB XNI XNI0} { foreach i [lay::fingers $d($inst) 0] { lay::strip_to $d($inst) $i 0 } }
-    foreach i [lay::fingers $d(XPD0) 0] { lay::strip_to $d(XPD0) $i $PH }
+    lay::sources_to 0 $d(XNB) $d(XNI) $d(XNI0)
+    lay::sources_to $PH $d(XPD0)
     set bottom -100
     set top [expr {max($PH, [lay::height $dev(XNI0)]) + 100}]
 
     # diodes XNB (nb2) and XNI (ib): drain strips up into the gate bar, the via and the pin on the drain line
     foreach inst {XNB XNI} net {nb2 ib} {
-        # the bar reaches under the drain strip (the generator's pad stops short of it)
-        lassign [lay::gate_bar $d($inst) {} [expr {[lindex [lay::strip $d($inst) end] 0] + 23}]] - - y1 y2
-        foreach i [lay::fingers $d($inst) 1] { lay::strip_to $d($inst) $i $y2 }
+        lassign [lay::diode_bar $d($inst)] - - y1 y2
         set xpin($net) [lindex [lay::strip $d($inst) 1] 0]
         set yg($net) [expr {($y1 + $y2) / 2}]
         lay::via1 $xpin($net) $yg($net) h v
@@ -85,20 +59,11 @@ proc vconv_in::draw {{params {}}} {
     lay::riser $xpin(nb2) $bottom $yg(nb2)
 
     # pb0: XPD0's drain down into its gate bar; XNI0's drain on metal2 over to the gate via, the pin below it
-    set xg [lindex [lay::strip $d(XPD0) 0] 0]
-    lassign [lay::gate_bar $d(XPD0) [expr {$xg - 36}] [expr {[lindex [lay::strip $d(XPD0) end] 0] + 23}]] - - gy1 gy2
-    foreach i [lay::fingers $d(XPD0) 1] { lay::strip_to $d(XPD0) $i $gy2 }
-    lay::via1 $xg [expr {($gy1 + $gy2) / 2}] h v
-    set s1 [lay::strip $d(XNI0) 1]
-    set ym [expr {[lindex $s1 1] + 105}]
-    lay::via1 [lindex $s1 0] $ym v h
-    lay::rect metal2 [expr {[lindex $s1 0] - 26}] [expr {$ym - 26}] [expr {$xg + 26}] [expr {$ym + 26}]
-    lay::riser $xg $bottom $ym
-    set xpin(pb0) $xg
+    set xpin(pb0) [lindex [lay::diode_via $d(XPD0)] 0]
+    lay::drain_over $d(XNI0) $xpin(pb0) $bottom
 
     set xpin(vdd) $width
-    lay::via1 $width $PH h v
-    lay::riser $width $bottom $PH
+    lay::via_riser $width $PH $bottom
 
     set index 0
     foreach net {ib nb2 pb0 vdd} {

@@ -16,40 +16,18 @@
 # draw returns the frame (left 0, width, bottom, top) and the x of each pin, for the tiler.
 
 namespace eval vconv_stage {
-    variable here [file dirname [file normalize [info script]]]
     variable defaults {
         well_gap 400
     }
 }
 
-# Kit fets of a netlist view: instance -> {model w l nf}, w per finger.
-proc vconv_stage::fets {file} {
-    set f [open $file]
-    set text [regsub -all {\n\+} [read $f] " "]
-    close $f
-    set out [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^(X\S+)\s.*\s(sky130_fd_pr__[np]fet_01v8)\s+(.*)$} $line -> inst model par]} continue
-        set kv [dict create nf 1]
-        foreach {- k v} [regexp -all -inline {(\w+)=(\S+)} $par] { dict set kv [string tolower $k] $v }
-        set nf [dict get $kv nf]
-        dict set out $inst [list $model [format %g [expr {[dict get $kv w] / double($nf)}]] [dict get $kv l] $nf]
-    }
-    return $out
-}
-
 proc vconv_stage::draw {{params {}}} {
     variable defaults
-    variable here
     set p [lay::begin vconv_stage $defaults $params]
-    set f [fets [file join $here vconv_stage.spice]]
-    foreach inst {XMT XMA XMB} {
-        if {![dict exists $f $inst]} { error "vconv_stage: no $inst in vconv_stage.spice" }
-        lassign [dict get $f $inst] model($inst) w($inst) l($inst) nf($inst)
-    }
-    set tail [lay::gen $model(XMT) w $w(XMT) l $l(XMT) nf $nf(XMT) topc 0]
-    set devb [lay::gen $model(XMB) w $w(XMB) l $l(XMB) nf $nf(XMB) topc 0]
-    set deva [lay::gen $model(XMA) w $w(XMA) l $l(XMA) nf $nf(XMA) botc 0]
+    set f [lay::netlist_devices vconv_stage {XMT XMA XMB}]
+    set tail [lay::netlist_fet $f XMT topc 0]
+    set devb [lay::netlist_fet $f XMB topc 0]
+    set deva [lay::netlist_fet $f XMA botc 0]
     set PH [lay::height $devb]
     if {[lay::height $deva] != $PH || [lay::width $deva] != [lay::width $devb]} {
         error "vconv_stage: XMA and XMB must be drawn alike"
@@ -67,8 +45,8 @@ proc vconv_stage::draw {{params {}}} {
     # rails: vdd on the tail fet's top guard row, the pair's tail on their shared guard row
     lay::tap_rail 0 $TW $TH
     lay::tap_rail $xp $width $PH
-    foreach i [lay::fingers $d(XMT) 0] { lay::strip_to $d(XMT) $i $TH }
-    foreach inst {XMA XMB} { foreach i [lay::fingers $d($inst) 0] { lay::strip_to $d($inst) $i $PH } }
+    lay::sources_to $TH $d(XMT)
+    lay::sources_to $PH $d(XMA) $d(XMB)
     # tail fet drain on metal2 over to the tail rail
     set s1 [lay::strip $d(XMT) 1]
     set yt [expr {[lindex $s1 2] - 36}]
@@ -96,14 +74,12 @@ proc vconv_stage::draw {{params {}}} {
         set x [lindex [lay::strip $d($inst) 0] 0]
         lassign [lay::gate_bar $d($inst) [expr {$x - 36}]] - - y1 y2
         set yg [expr {($y1 + $y2) / 2}]
-        lay::via1 $x $yg h v
-        if {$dir eq "down"} { lay::riser $x $bottom $yg } else { lay::riser $x $yg $top }
+        lay::via_riser $x $yg [expr {$dir eq "down" ? $bottom : $top}]
         set xpin($net) $x
     }
     # vdd: down the tail fet's left guard column
     set xpin(vdd) 0
-    lay::via1 0 $TH h v
-    lay::riser 0 $bottom $TH
+    lay::via_riser 0 $TH $bottom
 
     set index 0
     foreach net {vr oa} {

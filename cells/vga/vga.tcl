@@ -31,22 +31,6 @@ namespace eval vga {
     variable spots {XHIP {h -1 1} XHIM {{} 1 1} XHQP {180 -1 -1} XHQM {v 1 -1}}
 }
 
-# A point of a placed cell: placement {ox oy orient}, cell point px py.
-proc vga::at {pl px py} {
-    lassign $pl ox oy o
-    set x [expr {$o in {h 180} ? $ox - $px : $ox + $px}]
-    set y [expr {$o in {v 180} ? $oy - $py : $oy + $py}]
-    return [list $x $y]
-}
-
-proc vga::put {cell inst ox oy orient} {
-    box values $ox $oy $ox $oy
-    getcell $cell {*}$orient child 0 0
-    identify $inst
-    select clear
-    return [list $ox $oy $orient]
-}
-
 # via1 + via2 + via3 stack at x y (metal1 up to metal4), the metal3 pad lengthened along dir (up or down) to the
 # 0.24 um2 minimum area.
 proc vga::stack {x y dir} {
@@ -74,7 +58,7 @@ proc vga::draw {{params {}}} {
 
     # conveyor centred on the axis at y = 0, halves above and below
     set oxc [expr {-([dict get $C west] + [dict get $C east]) / 2}]
-    set pc [put vga_conv XC $oxc 0 {}]
+    set pc [lay::put vga_conv XC $oxc 0 {}]
     set yI [expr {[dict get $C top] + [dict get $p vgap] - $hb}]
     set yQ [expr {[dict get $C bottom] - [dict get $p vgap] + $hb}]
     set halves {}
@@ -87,7 +71,7 @@ proc vga::draw {{params {}}} {
         if {$sub ne "vga_half" || ![dict exists $spots $inst]} { error "vga: unexpected instance $inst ($sub)" }
         lassign [dict get $spots $inst] o side row
         set ox [expr {$side > 0 ? $G - $hw : $hw - $G}]
-        set pl($inst) [put vga_half $inst $ox [expr {$row > 0 ? $yI : $yQ}] $o]
+        set pl($inst) [lay::put vga_half $inst $ox [expr {$row > 0 ? $yI : $yQ}] $o]
         set hmap($inst) $map
         lappend halves $inst
     }
@@ -105,8 +89,8 @@ proc vga::draw {{params {}}} {
     foreach {n x y} [dict get $C jumps] { lappend jx [expr {$oxc + $x}] }
     foreach {top bot} {XHIP XHQP XHIM XHQM} {
         dict for {pin px} [dict get $H pins] {
-            lassign [at $pl($top) $px [expr {$hb + 26}]] x yt
-            lassign [at $pl($bot) $px [expr {$hb + 26}]] xb yb
+            lassign [lay::at $pl($top) $px [expr {$hb + 26}]] x yt
+            lassign [lay::at $pl($bot) $px [expr {$hb + 26}]] xb yb
             if {$x != $xb} { error "vga: $top.$pin and $bot.$pin are not aligned" }
             foreach j $jx { if {abs($x - $j) < 120} { error "vga: $top.$pin runs into the conveyor's metal4 at $j" } }
             set net [dict get $hmap($top) $pin]
@@ -138,8 +122,8 @@ proc vga::draw {{params {}}} {
     foreach net {vcm vdd} {
         set ys {}
         foreach {w e} {XHIP XHIM XHQP XHQM} {
-            lassign [at $pl($w) $xpin [dict get $htr $net]] x1 y
-            lassign [at $pl($e) $xpin [dict get $htr $net]] x2
+            lassign [lay::at $pl($w) $xpin [dict get $htr $net]] x1 y
+            lassign [lay::at $pl($e) $xpin [dict get $htr $net]] x2
             lay::rect metal3 [expr {$x1 - 42}] [expr {$y - 33}] [expr {$x2 + 42}] [expr {$y + 33}]
             lay::via3 $gx($net) $y
             lappend ys $y
@@ -162,8 +146,8 @@ proc vga::draw {{params {}}} {
     if {$gx(vss) eq ""} { error "vga: no room for the vss stack on the conveyor's rail" }
     set ys {}
     foreach {w e} {XHIP XHIM XHQP XHQM} {
-        lassign [at $pl($w) [expr {$hw + 60}] 0] x1 y
-        lassign [at $pl($e) [expr {$hw + 60}] 0] x2
+        lassign [lay::at $pl($w) [expr {$hw + 60}] 0] x1 y
+        lassign [lay::at $pl($e) [expr {$hw + 60}] 0] x2
         lay::rect metal1 $x1 [expr {$y - 23}] $x2 [expr {$y + 23}]
         lappend ys $y
     }
@@ -179,7 +163,7 @@ proc vga::draw {{params {}}} {
         foreach inst $halves {
             foreach pin {vin out} {
                 if {[dict get $hmap($inst) $pin] ne $net} continue
-                lassign [at $pl($inst) $xpin [dict get $htr [expr {$pin eq "vin" ? "t0" : "out"}]]] x y
+                lassign [lay::at $pl($inst) $xpin [dict get $htr [expr {$pin eq "vin" ? "t0" : "out"}]]] x y
                 lay::pin $net [incr index] metal3 [expr {$x - 42}] [expr {$y - 33}] [expr {$x + 42}] [expr {$y + 33}]
                 set done 1
             }
@@ -199,7 +183,7 @@ proc vga::draw {{params {}}} {
                 dict for {cp cn} $cmap { if {$cn eq $net} { set cpin $cp } }
                 if {$cpin eq "" || ![dict exists $tracks $cpin]} { error "vga: pin $net is on no track of the conveyor" }
                 lassign [dict get $tracks $cpin] y a
-                lassign [at $pc $a $y] x y
+                lassign [lay::at $pc $a $y] x y
                 lay::pin $net [incr index] metal3 [expr {$x - 42}] [expr {$y - 33}] [expr {$x + 42}] [expr {$y + 33}]
             }
         }

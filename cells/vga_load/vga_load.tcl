@@ -24,7 +24,6 @@
 # out) and of the bottom pin nb2.
 
 namespace eval vga_load {
-    variable here [file dirname [file normalize [info script]]]
     variable defaults {
         ring_gap 200
         cap_gap  300
@@ -33,45 +32,13 @@ namespace eval vga_load {
     }
 }
 
-# Kit devices of the netlist view: instance -> dict model nets par (parameters in lower case).
-proc vga_load::devices {} {
-    variable here
-    set f [open [file join $here vga_load.spice]]
-    set text [regsub -all {\n\+} [read $f] " "]
-    close $f
-    set out [dict create]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set i [lsearch -glob $words sky130_fd_pr__*]
-        if {![string match -nocase X* [lindex $words 0]] || $i < 0} continue
-        set par [dict create nf 1]
-        foreach w [lrange $words [expr {$i + 1}] end] {
-            if {[regexp {^(\w+)=(\S+)$} $w -> k v]} { dict set par [string tolower $k] $v }
-        }
-        dict set out [lindex $words 0] [dict create model [lindex $words $i] par $par]
-    }
-    return $out
-}
-
-# gencell parameters of a fet of the netlist (w per finger)
-proc vga_load::fet {devs inst args} {
-    set d [dict get $devs $inst]
-    set par [dict get $d par]
-    set nf [dict get $par nf]
-    return [lay::gen [dict get $d model] w [format %g [expr {[dict get $par w] / double($nf)}]] \
-                l [dict get $par l] nf $nf {*}$args]
-}
-
 proc vga_load::draw {{params {}}} {
     variable defaults
     set p [lay::begin vga_load $defaults $params]
-    set devs [devices]
-    foreach inst {XML1 XML2 XM2P XM2N XCC XRZ} {
-        if {![dict exists $devs $inst]} { error "vga_load: no $inst in vga_load.spice" }
-    }
+    set devs [lay::netlist_devices vga_load {XML1 XML2 XM2P XM2N XCC XRZ}]
 
     # ---- bottom row: XM2N, XRZ, XCC
-    set nsink [fet $devs XM2N topc 0]
+    set nsink [lay::netlist_fet $devs XM2N topc 0]
     set d(XM2N) [lay::place XM2N $nsink 0 0]
     set NW [lay::width $nsink]
     set NH [lay::height $nsink]
@@ -100,9 +67,9 @@ proc vga_load::draw {{params {}}} {
 
     # ---- pfet row above, tops aligned; the shorter mirror fets drop their side contacts next to XM2P
     set yrow [expr {max($NH, $captop) + [dict get $p row_gap]}]
-    set m1 [fet $devs XML1 topc 0]
-    set m2 [fet $devs XML2 topc 0 grc 0]
-    set sp [fet $devs XM2P topc 0]
+    set m1 [lay::netlist_fet $devs XML1 topc 0]
+    set m2 [lay::netlist_fet $devs XML2 topc 0 grc 0]
+    set sp [lay::netlist_fet $devs XM2P topc 0]
     set PH [lay::height $sp]
     if {[lay::height $m1] > $PH} { error "vga_load: XM2P must be the tallest pfet" }
     set x 0
@@ -208,24 +175,12 @@ proc vga_load::draw {{params {}}} {
 # The MiM cap of the netlist (W, L) as a dict: name bbox (FIXED_BBOX), m3right (its metal3 reaches past the bbox
 # on the right), top {x1 x2} (top plate's metal4), strap (x of the bottom plate's metal4 strap), in cell coordinates.
 proc vga_load::cap {par} {
-    set parent [cellname list self]
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w [dict get $par w] l [dict get $par l]]
-    writeall force $name
-    load $parent
-    set f [open [file join $lay::magdir $name.mag]]
-    set text [read $f]
-    close $f
-    set layer ""
-    set m3 {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
-            if {$layer eq "mimcapcontact"} { set top [list $a $c] }
-            if {$layer eq "via3"} { set strap [expr {($a + $c) / 2}] }
-            if {$layer eq "metal3"} { lappend m3 $c }
-        }
-        regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> bx1 by1 bx2 by2
-    }
-    return [dict create name $name bbox [list $bx1 $by1 $bx2 $by2] m3right [tcl::mathfunc::max {*}$m3] \
-                top $top strap $strap]
+    set name [lay::make sky130_fd_pr__cap_mim_m3_1 w [dict get $par w] l [dict get $par l]]
+    set shapes [lay::mag_shapes $name]
+    lassign [lindex [lay::layer_rects $shapes mimcapcontact] end] a - c
+    set top [list $a $c]
+    lassign [lindex [lay::layer_rects $shapes via3] end] a - c
+    set m3 [lmap r [lay::layer_rects $shapes metal3] { lindex $r 2 }]
+    return [dict create name $name bbox [dict get $shapes bbox] m3right [tcl::mathfunc::max {*}$m3] \
+                top $top strap [expr {($a + $c) / 2}]]
 }

@@ -22,37 +22,18 @@
 # top pin (tap fb d1 d2) and of the bottom pin bn.
 
 namespace eval vga_seg {
-    variable here [file dirname [file normalize [info script]]]
     variable defaults {
         row_gap 200
         side    170
     }
 }
 
-# Kit devices of the netlist view: instance -> {model w l nf} with w per finger.
-proc vga_seg::devices {} {
-    variable here
-    set f [open [file join $here vga_seg.spice]]
-    set text [regsub -all {\n\+} [read $f] " "]
-    close $f
-    set out [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^X(\S+)\s.*\s(sky130_fd_pr__\S+)\s+(.*)$} $line -> inst model par]} continue
-        set kv [dict create]
-        foreach {- k v} [regexp -all -inline {(\w+)=(\S+)} $par] { dict set kv [string tolower $k] $v }
-        set nf [expr {[dict exists $kv nf] ? [dict get $kv nf] : 1}]
-        dict set out X$inst [list $model [format %g [expr {[dict get $kv w] / double($nf)}]] [dict get $kv l] $nf]
-    }
-    return $out
-}
-
 proc vga_seg::draw {{params {}}} {
     variable defaults
     set p [lay::begin vga_seg $defaults $params]
-    set devs [devices]
+    set devs [lay::netlist_devices vga_seg {XM1 XM2 XMT XMD}]
     foreach inst {XM1 XM2 XMT XMD} {
-        if {![dict exists $devs $inst]} { error "vga_seg: no $inst in vga_seg.spice" }
-        lassign [dict get $devs $inst] model($inst) w($inst) l($inst) nf($inst)
+        lassign [lay::fet_size $devs $inst] model($inst) w($inst) l($inst) nf($inst)
     }
     if {$nf(XM1) % 2 || $nf(XMT) % 2} { error "vga_seg: XM1 and XMT are drawn in halves: nf must be even" }
     foreach a {XM1 XM2} { if {$w($a) != $w(XM1) || $l($a) != $l(XM1) || $nf($a) != $nf(XM1)} {
