@@ -80,6 +80,38 @@ proc faults::mag_labels {file} {
     return $labels
 }
 
+# Pins a and b of `cell` (on one layer) joined by a box of that layer over both: a short LVS must see. Returns
+# what must catch it.
+proc faults::pin_short {dir cell a b} {
+    set labels [mag_labels [file join $dir mag $cell.mag]]
+    lassign [dict get $labels $a] layer ax0 ay0 ax1 ay1
+    lassign [dict get $labels $b] layer2 bx0 by0 bx1 by1
+    if {$layer ne $layer2} {error "$a and $b are on different layers ($layer, $layer2)"}
+    set box [box [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]]
+    magic_edit $dir $cell "$box\npaint $layer"
+    dict create cell $cell gates lvs
+}
+
+# The wire of pin `pin` of `cell` cut 0.5 um inside the pin, across the wire on the pin's own layer: the pin is
+# left floating, an open LVS must see. The pin sits on an edge of the layer's extent in the cell; the cut goes on
+# the inner side. Returns what must catch it.
+proc faults::pin_open {dir cell pin} {
+    set mag [file join $dir mag $cell.mag]
+    lassign [dict get [mag_labels $mag] $pin] layer x0 y0 x1 y1
+    lassign [extent [mag_rects $mag $layer]] ex0 ey0 ex1 ey1
+    if {$x1 == $ex1 || $x0 == $ex0} {
+        set x [expr {$x1 == $ex1 ? $x0 - 100 : $x1 + 100}]
+        set box [box [expr {$x - 30}] [expr {$y0 - 40}] [expr {$x + 30}] [expr {$y1 + 40}]]
+    } elseif {$y1 == $ey1 || $y0 == $ey0} {
+        set y [expr {$y1 == $ey1 ? $y0 - 100 : $y1 + 100}]
+        set box [box [expr {$x0 - 40}] [expr {$y - 30}] [expr {$x1 + 40}] [expr {$y + 30}]]
+    } else {
+        error "pin $pin is not on an edge of its $layer"
+    }
+    magic_edit $dir $cell "$box\nerase $layer"
+    dict create cell $cell gates lvs
+}
+
 # Magic edit of one cell of the copy (body runs with the cell loaded and $dir/mag as working folder), then a new
 # GDS of that cell so both DRC decks and the guard check see the same edit.
 proc faults::magic_edit {dir cell body} {

@@ -16,35 +16,11 @@ fault drc_spacing {dir} {
 }
 
 # The pins vc and vr0 of lvga_n2 (neighbours on the east edge) joined by their own layer: Vc tied to VR0.
-fault lvs_short {dir} {
-    set labels [faults::mag_labels [file join $dir mag lvga_n2.mag]]
-    lassign [dict get $labels vc] layer ax0 ay0 ax1 ay1
-    lassign [dict get $labels vr0] layer2 bx0 by0 bx1 by1
-    if {$layer ne $layer2} {error "vc and vr0 are on different layers ($layer, $layer2)"}
-    set box [faults::box [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] [expr {max($ax1, $bx1)}] \
-                 [expr {max($ay1, $by1)}]]
-    faults::magic_edit $dir lvga_n2 "$box\npaint $layer"
-    dict create cell lvga_n2 gates lvs
-}
+fault lvs_short {dir} { faults::pin_short $dir lvga_n2 vc vr0 }
 
 # The pin wire of fb in lvga_n2 cut 0.5 um inside its pin, across the wire on the pin's own layer: the pin is left
-# floating. The pin sits on an edge of the layer's extent; the cut goes on the inner side.
-fault lvs_open {dir} {
-    set mag [file join $dir mag lvga_n2.mag]
-    lassign [dict get [faults::mag_labels $mag] fb] layer x0 y0 x1 y1
-    lassign [faults::extent [faults::mag_rects $mag $layer]] ex0 ey0 ex1 ey1
-    if {$x1 == $ex1 || $x0 == $ex0} {
-        set x [expr {$x1 == $ex1 ? $x0 - 100 : $x1 + 100}]
-        set box [faults::box [expr {$x - 30}] [expr {$y0 - 40}] [expr {$x + 30}] [expr {$y1 + 40}]]
-    } elseif {$y1 == $ey1 || $y0 == $ey0} {
-        set y [expr {$y1 == $ey1 ? $y0 - 100 : $y1 + 100}]
-        set box [faults::box [expr {$x0 - 40}] [expr {$y - 30}] [expr {$x1 + 40}] [expr {$y + 30}]]
-    } else {
-        error "pin fb is not on an edge of its $layer"
-    }
-    faults::magic_edit $dir lvga_n2 "$box\nerase $layer"
-    dict create cell lvga_n2 gates lvs
-}
+# floating.
+fault lvs_open {dir} { faults::pin_open $dir lvga_n2 fb }
 
 # The tap transistor XM2 of seg_pair regenerated with W 10 % short, placed so that its gate contacts stay where
 # they were (the generator centres the device, so a new W moves them): the wiring still fits, only the size is off.
