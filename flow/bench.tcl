@@ -222,6 +222,34 @@ proc bench::curve_points {lines tag} {
     return [list $xs $ys]
 }
 
+# Columns 1..ncols of a table a deck wrote (`wrdata`; its first line is skipped, column 0 is the time) over the rows
+# with t0 <= t <= t1: a list of ncols sample lists.
+proc bench::table_window {file t0 t1 ncols} {
+    for {set i 1} {$i <= $ncols} {incr i} { set col($i) {} }
+    foreach line [lrange [split [string trim [files::read $file]] \n] 1 end] {
+        set w [regexp -all -inline {\S+} $line]
+        set t [lindex $w 0]
+        if {$t < $t0 || $t > $t1} continue
+        for {set i 1} {$i <= $ncols} {incr i} { lappend col($i) [lindex $w $i] }
+    }
+    return [lmap i [lsort -integer [array names col]] { set col($i) }]
+}
+
+# The first harmonic of one period of samples (a DFT's bin 1) as {re im}.
+proc bench::first_harmonic {ys} {
+    set n [llength $ys]
+    set re 0.0
+    set im 0.0
+    set k 0
+    foreach y $ys {
+        set w [expr {2 * acos(-1) * $k / $n}]
+        set re [expr {$re + $y * cos($w)}]
+        set im [expr {$im - $y * sin($w)}]
+        incr k
+    }
+    return [list $re $im]
+}
+
 # The text of a figure curve_<y>_vs_<x>: x:y pairs, comma-separated, each number in format fmt.
 proc bench::curve_text {xs ys fmt} {
     return [join [lmap x $xs y $ys {format $fmt:$fmt $x $y}] ,]

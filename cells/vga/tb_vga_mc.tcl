@@ -19,33 +19,6 @@ proc tb_vga_mc::tokens {ref tokens} {
                 vc_list [join [list [dict get $tokens vga_vc_min] [format %.4g $vr3] [dict get $tokens vga_vc_max]]]]
 }
 
-# One period (the last of 4) of each output from a tone file: {oip oim oqp oqm} sample lists.
-proc tb_vga_mc::last_period {file per} {
-    set cols {{} {} {} {}}
-    foreach line [lrange [split [string trim [files::read $file]] \n] 1 end] {
-        set w [regexp -all -inline {\S+} $line]
-        set t [lindex $w 0]
-        if {$t < 3 * $per - 1e-13 || $t > 4 * $per - 1e-13} continue
-        for {set i 0} {$i < 4} {incr i} { lset cols $i [concat [lindex $cols $i] [lindex $w [expr {$i + 1}]]] }
-    }
-    return $cols
-}
-
-# The first harmonic of one period of samples as {re im}.
-proc tb_vga_mc::first {ys} {
-    set n [llength $ys]
-    set re 0.0
-    set im 0.0
-    set k 0
-    foreach y $ys {
-        set w [expr {2 * acos(-1) * $k / $n}]
-        set re [expr {$re + $y * cos($w)}]
-        set im [expr {$im - $y * sin($w)}]
-        incr k
-    }
-    return [list $re $im]
-}
-
 proc tb_vga_mc::post {lines ref} {
     variable n_sub
     variable t_1f
@@ -120,10 +93,11 @@ proc tb_vga_mc::post {lines ref} {
     for {set k 0} {$k < min($n_sub, $runs)} {incr k} {
         set file [file join $rundir tone_$k.txt]
         if {![file exists $file]} { return {} }
-        lassign [last_period $file $per] a b c d
+        # one period (the last of 4) of each output
+        lassign [bench::table_window $file [expr {3 * $per - 1e-13}] [expr {4 * $per - 1e-13}] 4] a b c d
         if {[llength $a] < 100} { return {} }
-        lassign [first [lmap x $a y $b {expr {$x - $y}}]] ir ii
-        lassign [first [lmap x $c y $d {expr {$x - $y}}]] qr qi
+        lassign [bench::first_harmonic [lmap x $a y $b {expr {$x - $y}}]] ir ii
+        lassign [bench::first_harmonic [lmap x $c y $d {expr {$x - $y}}]] qr qi
         set g [expr {20 * log10(hypot($ir, $ii) / hypot($qr, $qi))}]
         set p [expr {180 / acos(-1) * (atan2($ii, $ir) - atan2($qi, $qr))}]
         if {$p > 180} { set p [expr {$p - 360}] }

@@ -47,31 +47,10 @@ proc tb_vga_step::tokens {ref tokens} {
 proc tb_vga_step::harmonic {file f np} {
     set per [expr {1.0 / $f}]
     set t0 [expr {($np - 1) * $per}]
-    set xs {}
-    set ys {}
-    foreach line [lrange [split [string trim [files::read $file]] \n] 1 end] {
-        set w [regexp -all -inline {\S+} $line]
-        set t [lindex $w 0]
-        if {$t < $t0 - $per * 1e-6 || $t > $np * $per - $per * 1e-6} continue
-        lappend xs [lindex $w 1]
-        lappend ys [lindex $w 2]
-    }
+    lassign [bench::table_window $file [expr {$t0 - $per * 1e-6}] [expr {$np * $per - $per * 1e-6}] 2] xs ys
     set n [llength $xs]
     if {$n < 100} { error "tb_vga_step: $n samples in [file tail $file]" }
-    set out {}
-    foreach v [list $xs $ys] {
-        set re 0.0
-        set im 0.0
-        set k 0
-        foreach y $v {
-            set w [expr {2 * acos(-1) * $k / $n}]
-            set re [expr {$re + $y * cos($w)}]
-            set im [expr {$im - $y * sin($w)}]
-            incr k
-        }
-        lappend out [list $re $im]
-    }
-    return $out
+    return [list [bench::first_harmonic $xs] [bench::first_harmonic $ys]]
 }
 
 # complex G = out / in of a tone

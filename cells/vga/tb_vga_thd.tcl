@@ -75,13 +75,7 @@ proc tb_vga_thd::post {lines ref} {
         set file [file join $rundir thd_$vc.txt]
         if {![file exists $file]} { return {} }
         # columns: time and the four outputs; the last whole period [3, 4) periods
-        set cols {{} {} {} {}}
-        foreach line [lrange [split [string trim [files::read $file]] \n] 1 end] {
-            set w [regexp -all -inline {\S+} $line]
-            set t [lindex $w 0]
-            if {$t < 3 * $per - 1e-13 || $t > 4 * $per - 1e-13} continue
-            for {set i 0} {$i < 4} {incr i} { lset cols $i [concat [lindex $cols $i] [lindex $w [expr {$i + 1}]]] }
-        }
+        set cols [bench::table_window $file [expr {3 * $per - 1e-13}] [expr {4 * $per - 1e-13}] 4]
         set here 0.0
         # the channels' differential outputs after the four halves
         lassign $cols yip yim yqp yqm
