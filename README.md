@@ -11,10 +11,13 @@ extraction and simulation of both views at every spec corner of its rows:
 - `lvga_n2`, the log-VGA input stage at N = 2 taps;
 - `bias` (`docs/bias.md`): the reference current, the conveyor references VR0..VR6 whose spacing sets the log slope,
   the Vref trim DAC (16 geometric codes of 0.4 dB), vmid, the vcm buffer, start-up and enable;
+- `vga` (`docs/vga.md`), the log VGA at its final N = 8: two channels of two pseudo-differential halves on one
+  conveyor, schematics generated from N (`cells/<cell>/<cell>_sch.tcl`, `flow/schgen.tcl`), leaves tiled by the
+  lvga tiler, the log law held at every corner on both views;
 - `trim`, the serial trim and mux-select register (Verilog, Yosys to sky130_fd_sc_hd, placed and routed by OpenROAD),
   with gate-level read-back, leakage, and static timing with OpenSTA at the kit's slow, typical and fast Liberty
   (`spec/timing.tsv`).
-The remaining blocks (vga, squarer, loop, mux, detector) have their derived rows and stand on the unmet list as
+The remaining blocks (squarer, loop, mux, detector) have their derived rows and stand on the unmet list as
 "no bench yet", as do the tile's binding rows.
 
 ## Two commands
@@ -25,6 +28,10 @@ make          # build the layout, sign it off (DRC, LVS, guard, PEX), simulate s
               # then judge every spec row (make verdicts)
 make test     # every gate in order (tests/run.tcl), the unmet list, and the closing line "N passed, N failed"
 ```
+
+`make` is the full form: every row at every corner of both views. With `CI` set (as `.ci/run` sets it) the extracted
+view runs at the corners of `ci_pex_corners` (spec/conditions.tsv: tt) only, the short form that keeps CI within an
+hour on two cores; `make release` refuses it.
 
 Both need the sky130A kit at `$PDK_ROOT` (`$PDK_ROOT/sky130A/libs.tech`); without it `make test` prints
 `nokit: no sky130A kit at $PDK_ROOT` and counts a failure. Magic, OpenROAD, netgen, ngspice, xschem, KLayout, Yosys
@@ -82,7 +89,9 @@ cells/<block>/      one folder per block, every file under the block's name:
                     its benches and sign-off declarations; cells/lvga_tiler: the tiler, a library (a generator
                     without a schematic) that lvga_n2.tcl calls with n 2; cells/bias: the bias block, flat, its
                     generator reading devices and sizes from bias.spice; cells/trim: a digital block (<block>.v,
-                    Verilog benches tb_*.v, clock-to-Q benches of its flops against the kit's transistor netlists)
+                    Verilog benches tb_*.v, clock-to-Q benches of its flops against the kit's transistor netlists);
+                    cells/vga: the VGA, with vga_half, vga_conv and the leaves vga_seg vga_load vga_fb vconv_stage
+                    vconv_mirror vconv_in; a cell whose schematic a generator writes keeps it as <cell>_sch.tcl
 flow/               Tcl library of the flow: discovery (cells.tcl), spec reading, corners, netlist, Magic build,
                     DRC, LVS, PEX, guard, bench driver, faults, verdict.tcl, unmet.tcl, datasheet.tcl,
                     xcheck_report.tcl, release.tcl; timing: sdc.tcl (SDC from spec/timing.tsv), sta.tcl (OpenSTA),
