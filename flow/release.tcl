@@ -19,7 +19,7 @@ proc release::main {argv} {
     # a release stands on the full form: every row at every corner of both views (CI runs a short form)
     if {[spec::short_form]} {
         puts "release: refused: CI is set, so the extracted view was judged at [spec::cond ci_pex_corners] only"
-        return 1
+        exit 1
     }
     set list [unmet::rows $dir]
     if {[llength $list]} {

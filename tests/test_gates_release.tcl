@@ -36,7 +36,7 @@ set spec_rows [list \
 set no_bench_row [join {settle binding blk {settling} us {} 10 {} {} {} - - all pex} \t]
 set corners [list [join {id fet rc temp vdd note} \t] [join {tt tt tt 27 1.80 nominal} \t] \
                  [join {ff_cold ff ll -40 1.98 {fast cold}} \t]]
-set conditions [list [join {name value unit note} \t] [join {vcm 0.90 V {common mode}} \t]]
+set conditions [list [join {name value unit note} \t] [join {vcm 0.90 V {common mode}} \t] [join {ci_pex_corners tt list {CI short form}} \t]]
 
 # Result files: {view bench corner} -> {measure value}; every figure inside, two of them exactly at their limit.
 set results [dict create \
@@ -86,10 +86,20 @@ proc scratch {name rows res} {
     list $dir $rdir
 }
 
-# release.tcl of the tree; returns {status output}.
+# release.tcl of the tree; returns {status output}. It runs without CI in its environment (a release stands on the
+# full form; CI, which runs this test, sets CI) unless `-ci` comes first.
 proc release {dir args} {
     set status 0
-    if {[catch {exec [info nameofexecutable] [file join $dir flow release.tcl] {*}$args 2>@1} out opts]} {
+    set saved [expr {[info exists ::env(CI)] ? $::env(CI) : ""}]
+    if {[lindex $args 0] eq "-ci"} {
+        set args [lrange $args 1 end]
+        set ::env(CI) true
+    } else {
+        unset -nocomplain ::env(CI)
+    }
+    set failed [catch {exec [info nameofexecutable] [file join $dir flow release.tcl] {*}$args 2>@1} out opts]
+    if {$saved ne ""} { set ::env(CI) $saved } else { unset -nocomplain ::env(CI) }
+    if {$failed} {
         set code [dict get $opts -errorcode]
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
     }
@@ -120,6 +130,11 @@ if {![regexp -line "^release: tagged $tag\$" $out]} {lappend errs "no line 'rele
 if {[git $dir tag -l] ne $tag} {lappend errs "git tag lists {[git $dir tag -l]}, want $tag"}
 if {[llength $errs]} {lappend errs "output: [string map {\n { | }} $out]"}
 group pass $errs
+
+# short_form: the same met tree with CI set (the extracted view judged at ci_pex_corners only).
+lassign [scratch short_form $spec_rows $results] dir rdir
+lassign [release $dir -ci $tag -results $rdir] status out
+group short_form [refused $dir $status $out {{^release: refused: CI is set}}]
 
 # no_tag: the same met tree, no tag given.
 lassign [scratch no_tag $spec_rows $results] dir rdir
