@@ -19,13 +19,13 @@ proc tb_vga_law::tokens {ref tokens} {
     set vdd [dict get $tokens vdd]
     dict set out vc_win [expr {$vdd - [dict get $tokens vga_win_vc]}]
     dict set out vr6_win_end [expr {[dict get $ref vr6_v] + [dict get $tokens vga_win_span]}]
-    # The extracted vga costs 12 ms a Newton iteration, 7 s an operating point (the schematic 0.3 s): on the pex
-    # view the law is sampled at vga_vc_step_pex and the window at vga_win_step_pex, and the second dc sweep of the
-    # law (the cross-check of the method, judged on the schematic) is left out.
+    # The extracted vga costs 12 ms a Newton iteration, 15 s an operating point (the schematic 0.3 s): on the pex
+    # view the law is sampled at vga_vc_step_pex and the window at vga_win_step_pex (in CI's short form at the _ci
+    # steps), and the second dc sweep of the law (the method's cross-check, judged on the schematic) is left out.
     set pex [expr {[dict get $bench::context view] eq "pex"}]
-    set step [dict get $tokens [expr {$pex ? "vga_vc_step_pex" : "vga_vc_step"}]]
+    set step [vc_step [dict get $bench::context view]]
     dict set out vc_step $step
-    dict set out win_step [dict get $tokens [expr {$pex ? "vga_win_step_pex" : "vga_win_step"}]]
+    dict set out win_step [spec::cond [step_name win [dict get $bench::context view]]]
     set m {}
     if {!$pex} {
         set m [join [list {alter vip dc=$&vm} "dc vc 0 [dict get $tokens vga_vc_max] $step" \
@@ -38,8 +38,13 @@ proc tb_vga_law::tokens {ref tokens} {
 }
 
 # The Vc step of the law in a view (see tokens).
-proc tb_vga_law::vc_step {view} {
-    return [spec::cond [expr {$view eq "pex" ? "vga_vc_step_pex" : "vga_vc_step"}]]
+proc tb_vga_law::vc_step {view} { return [spec::cond [step_name vc $view]] }
+
+# The condition naming a step of the law (vc) or of the window sweep (win) in a view: the schematic's, the extracted
+# view's, or in CI's short form (spec::short_form) the extracted view's coarser one.
+proc tb_vga_law::step_name {what view} {
+    if {$view ne "pex"} { return vga_${what}_step }
+    return [expr {[spec::short_form] ? "vga_${what}_step_ci" : "vga_${what}_step_pex"}]
 }
 
 # The figures of one sampled law (xs Vc, ys gain in dB): the +-1 dB range (to the band crossings interpolated
