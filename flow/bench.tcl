@@ -396,7 +396,10 @@ proc bench::run {name view corner_id args} {
     set figs [::${name}::post $lines $ref]
 
     set want {}
-    foreach r [spec::rows] { if {[dict get $r bench] eq $name} { lappend want [dict get $r measure] } }
+    # the measures of the rows judged on this view (a method's cross-check may be judged on the schematic alone)
+    foreach r [spec::rows] {
+        if {[dict get $r bench] eq $name && $view in [spec::row_views $r]} { lappend want [dict get $r measure] }
+    }
     lappend want {*}[dict get $info extras]
     set missing {}
     set lines {}

@@ -7,7 +7,7 @@ namespace eval tb_vga_law {
                      g1m_range_lo_db g1m_range_hi_db g1m_top_db vc_top slope_mv_db_1db vr0_v vr_step_mv vcm_v
                      vr1_v vr2_v vr3_v vr4_v vr5_v vr6_v idd_vc_v idd_lo_ua idd_range_lo_ua idd_range_hi_ua
                      idd_top_ua idd_zero_ua idd_vr6_ua window_top_v droop_min_db droop_max_db
-                     range_dc_db conformance_dc_db slope_dc_mv_db curve_gain_db_vs_vc}
+                     curve_gain_db_vs_vc}
     # the references and vcm bias makes at this view and corner
     variable reads tb_bias_dc
     variable reads_figures {vr0_v vr1_v vr2_v vr3_v vr4_v vr5_v vr6_v vr_step_mv vcm_v}
@@ -152,9 +152,6 @@ proc tb_vga_law::post {lines ref} {
         foreach a $glo b $gdc { set d [expr {max($d, abs($a - $b))}] }
         dict set f curve_diff_db $d
         set lf [law_figures $dxs $gdc]
-        dict set f range_dc_db [dict get $lf range_db]
-        dict set f conformance_dc_db [dict get $lf conformance_db]
-        dict set f slope_dc_mv_db [dict get $lf slope_mv_db]
         dict set f range_diff_db [expr {[dict get $lf range_db] - [dict get $f range_db]}]
         dict set f conformance_diff_db [expr {[dict get $lf conformance_db] - [dict get $f conformance_db]}]
         dict set f slope_diff_pct [expr {([dict get $lf slope_mv_db] / [dict get $f slope_mv_db] - 1) * 100}]
