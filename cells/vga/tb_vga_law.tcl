@@ -49,7 +49,7 @@ proc tb_vga_law::step_name {what view} {
 
 # The figures of one sampled law (xs Vc, ys gain in dB): the +-1 dB range (to the band crossings interpolated
 # beyond the run's ends: a 20 mV grid would otherwise cut up to 1.4 dB a side) and its line, the conformance over the
-# central 30 dB of that range (the points whose gain is within 15 dB of the range's middle, against its line), the
+# central 30 dB of the law (the points whose gain is within 15 dB of the middle of its span, against that line), the
 # +-1.5 dB range and the slope of its line (the note's fit, section 2), falling steps. Used on the reported 1 MHz law
 # and on the dc law alike, so their differences compare like with like.
 proc tb_vga_law::law_figures {xs ys} {
@@ -62,7 +62,8 @@ proc tb_vga_law::law_figures {xs ys} {
     dict set f r1 $r1
     set m [dict get $r1 slope]
     set b [dict get $r1 intercept]
-    set mid [expr {([lindex $ys [dict get $r1 i_lo]] + [lindex $ys [dict get $r1 i_hi]]) / 2}]
+    # the central 30 dB of the law's whole span (not of the range, which a kink would shrink around itself)
+    set mid [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
     set conf 0.0
     foreach x $xs y $ys {
         if {abs($y - $mid) <= 15.0} { set conf [expr {max($conf, abs($y - ($m * $x + $b)))}] }

@@ -44,7 +44,7 @@ with pins and sizes, no black box of our own cells.
 
 | bench | figures | second method |
 |---|---|---|
-| tb_vga_law | the law at 1 MHz over Vc (20 mV steps; 40 mV on the extracted view), references and vcm from bias's tb_bias_dc of the same view and corner: range within +-1 dB and +-1.5 dB (band crossings interpolated), conformance over the central 30 dB, slope and its variation, falling steps, gain at the full tap, droop against 10 kHz, the conveyor's window, supply current, current with bias off | the low-frequency law from two dc sweeps of Vc with vip at vcm -+ 0.1 mV, every figure recomputed (schematic) |
+| tb_vga_law | the law at 1 MHz over Vc (20 mV steps; 40 mV on the extracted view), references and vcm from bias's tb_bias_dc of the same view and corner: range within +-1 dB and +-1.5 dB (band crossings interpolated), conformance against the +-1 dB line over the central 30 dB of the law's span, slope and its variation, falling steps, gain at the full tap, droop against 10 kHz, the conveyor's window, supply current, current with bias off | the low-frequency law from two dc sweeps of Vc with vip at vcm -+ 0.1 mV, every figure recomputed (schematic) |
 | tb_vga_tran | - | tones at both range ends and the top against AC; the mean supply current; the window by a staircase of vr6 |
 | tb_vga_loop | closed-loop bandwidth and phase margin per half over 15 Vc points (from the pins: T = x / (1 - x), x the response over its low-frequency value) | tb_vga_mb: Middlebrook's double injection at a cut of fb (schematic); tb_vga_step: transient tones |
 | tb_vga_thd | distortion at the squarer level of each channel's differential output (what the Gilbert quad takes; each half's even harmonics cancel there), worst of four Vc points; each half's printed | a DFT of the samples against ngspice's fourier |
@@ -61,7 +61,7 @@ are judged on the schematic, and CI runs the extracted view at tt only (`ci_pex_
 
 | fault | what | caught by |
 |---|---|---|
-| vga_tap_ratio | XU0 of every half on a ladder unit whose series strip is 30 % long | vga_conformance |
-| vga_ref_swap | vr2 and vr3 swapped at conveyor stages 2 and 3 | vga_conformance |
+| vga_tap_ratio | XU3 of every half on a ladder unit whose series strip is twice as long (t4 = t3 / 3) | vga_slope (12.8 mV/dB), vga_slope_var (10.6 %): the best line takes the extra 3.5 dB up as slope, the conformance moves 0.31 -> 0.63 dB only |
+| vga_ref_swap | vr2 and vr3 swapped at conveyor stages 2 and 3 | vga_range (29.8 dB), vga_conformance (1.77 dB) |
 | vga_seg_spacing | a metal1 bar 0.10 um above the pair's fb bar in vga_seg | DRC, Magic and KLayout |
 | vga_half_short / vga_half_open | vin shorted to vcm; the out track cut beside its pin | LVS |
