@@ -3,6 +3,9 @@
 # Run:  tclsh tests/test_spec_gates.tcl        (a step of make test; writes build/test/spec_gates/)
 # Calls the real verdict::judge and the real scripts, never a copy. One VERDICT line per group; exit 1 on a miss.
 set top [file normalize [file join [file dirname [info script]] ..]]
+# The judge is tested in its full form (every corner of both views): CI, which runs this test with CI set, would
+# otherwise judge the extracted view at ci_pex_corners only (spec::view_corners), here and in the scripts it calls.
+unset -nocomplain env(CI)
 source [file join $top flow verdict.tcl]
 set work [file join $top build test spec_gates]
 file delete -force $work
