@@ -357,37 +357,37 @@ on Vc would cut the loop's crossover to 0.33 MHz. Behind the buffer the switch s
 
 ## 11. CI budget
 
-ngspice's speed on our netlists, measured by `hand::calibrate` on <!--v-->bias<!--/v--> (<!--v-->143<!--/v--> devices), a
-10 us transient with a 1 MHz tone: <!--v-->0.99<!--/v--> s on the schematic view, <!--v-->77.73<!--/v--> s extracted (x
-<!--v-->78.3<!--/v-->); <!--v-->0.694<!--/v--> ms per us of transient and device. The benches the detector will need, at 5 ns steps,
+ngspice's speed on our netlists, measured by `hand::calibrate` on <!--v-->lvga_n2<!--/v--> (<!--v-->42<!--/v--> devices), a
+10 us transient with a 1 MHz tone: <!--v-->0.42<!--/v--> s on the schematic view, <!--v-->2.74<!--/v--> s extracted (x
+<!--v-->6.5<!--/v-->); <!--v-->0.998<!--/v--> ms per us of transient and device. The benches the detector will need, at 5 ns steps,
 full form by `make` and short form in CI:
 
 <!--v-->
 | block | bench | devices | tran (us) | runs | views | s per run (sch) | corners full / CI | full (s) | CI (s) | what |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bias | tb_bias_dc | 40 | 0 | 1 | sch,pex | 1 | 5 / 5 | 418 | 418 | op and dc sweeps of vdd, trim codes |
-| bias | tb_bias_start | 40 | 20 | 1 | sch,pex | 2 | 5 / 5 | 617 | 617 | enable step, vdd ramp 0 to vdd in 10 us |
+| bias | tb_bias_dc | 40 | 0 | 1 | sch,pex | 1 | 5 / 5 | 41 | 41 | op and dc sweeps of vdd, trim codes |
+| bias | tb_bias_start | 40 | 20 | 1 | sch,pex | 2 | 5 / 5 | 68 | 68 | enable step, vdd ramp 0 to vdd in 10 us |
 | bias | tb_bias_mc | 40 | 0 | 30 | sch | 3 | 1 / 1 | 3 | 2 | 30 runs, dc |
 | trim | tb_trim_gl | 0 | 0 | 1 | sch | 1 | 1 / 1 | 1 | 1 | gate-level read-back of 16 codes (iverilog) |
 | trim | tb_trim_cq | 20 | 0 | 1 | sch | 1 | 3 / 3 | 3 | 3 | clock-to-Q of the flop, kit transistor netlist |
-| vga | tb_vga_law | 360 | 0 | 1 | sch,pex | 1 | 5 / 5 | 595 | 595 | ac at 161 Vc points (5 mV): counted as 2 us each |
-| vga | tb_vga_tran | 360 | 20 | 1 | sch,pex | 6 | 5 / 5 | 2378 | 2378 | tone at the two ends of the range |
-| vga | tb_vga_stab | 360 | 0 | 1 | sch,pex | 1 | 5 / 5 | 595 | 595 | loop-break probe, ac |
-| vga | tb_vga_mc | 360 | 4 | 30 | sch | 31 | 1 / 1 | 31 | 11 | 30 runs: ac at ends + I/Q tone |
-| squarer | tb_squarer_law | 40 | 10 | 1 | sch,pex | 1 | 5 / 5 | 506 | 506 | tone sweep of amplitude |
-| loop | tb_loop_tran | 25 | 20 | 1 | sch,pex | 1 | 5 / 5 | 534 | 534 | pre-charge, slew, range |
-| detector | tb_detector_sweep | 480 | 80 | 1 | sch | 28 | 5 / 3 | 138 | 32 | 19 levels x 4 us (2 dB steps); short: 7 levels (6 dB) |
-| detector | tb_detector_enable | 480 | 30 | 1 | sch | 11 | 5 / 3 | 55 | 33 | 3 levels x 10 us |
-| detector | tb_detector_probe | 480 | 40 | 1 | sch | 14 | 5 / 1 | 72 | 14 | 4 injection frequencies x 10 us |
-| detector | tb_detector_mc | 480 | 30 | 30 | sch | 301 | 1 / 1 | 301 | 101 | 30 runs x 3 levels x 10 us; short: 10 runs |
+| vga | tb_vga_law | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 65 | 65 | ac at 161 Vc points (5 mV): counted as 2 us each |
+| vga | tb_vga_tran | 360 | 20 | 1 | sch,pex | 8 | 5 / 5 | 308 | 308 | tone at the two ends of the range |
+| vga | tb_vga_stab | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 65 | 65 | loop-break probe, ac |
+| vga | tb_vga_mc | 360 | 4 | 30 | sch | 44 | 1 / 1 | 44 | 15 | 30 runs: ac at ends + I/Q tone |
+| squarer | tb_squarer_law | 40 | 10 | 1 | sch,pex | 1 | 5 / 5 | 53 | 53 | tone sweep of amplitude |
+| loop | tb_loop_tran | 25 | 20 | 1 | sch,pex | 1 | 5 / 5 | 56 | 56 | pre-charge, slew, range |
+| detector | tb_detector_sweep | 480 | 80 | 1 | sch | 39 | 5 / 3 | 197 | 45 | 19 levels x 4 us (2 dB steps); short: 7 levels (6 dB) |
+| detector | tb_detector_enable | 480 | 30 | 1 | sch | 15 | 5 / 3 | 77 | 46 | 3 levels x 10 us |
+| detector | tb_detector_probe | 480 | 40 | 1 | sch | 20 | 5 / 1 | 101 | 20 | 4 injection frequencies x 10 us |
+| detector | tb_detector_mc | 480 | 30 | 30 | sch | 432 | 1 / 1 | 432 | 145 | 30 runs x 3 levels x 10 us; short: 10 runs |
 <!--/v-->
 
-Simulation <!--v-->104<!--/v--> min (full) and <!--v-->97<!--/v--> min (short) on one core; with sign-off growing from about
+Simulation <!--v-->25<!--/v--> min (full) and <!--v-->16<!--/v--> min (short) on one core; with sign-off growing from about
 <!--v-->4<!--/v--> to about <!--v-->16<!--/v--> min on 2 cores as the blocks arrive, **.ci/run stays near
-<!--v-->68<!--/v--> min on 2 cores**. The short forms: the detector's sweep in 6 dB steps (7 levels), its enable step
+<!--v-->27<!--/v--> min on 2 cores**. The short forms: the detector's sweep in 6 dB steps (7 levels), its enable step
 and probe at three corners, Monte Carlo at 10 runs in CI and 30 in `make`; every block's own benches keep all
 five corners on both views. The extracted detector (the next issue after the loop) is the largest single item:
-at x <!--v-->78.3<!--/v--> its sweep alone would take about as long as the whole schematic set, so CI runs it at tt only.
+at x <!--v-->6.5<!--/v--> its sweep alone would take about as long as the whole schematic set, so CI runs it at tt only.
 
 ## 12. The behavioural loop model
 
@@ -439,7 +439,7 @@ revision). Each spec row with a hand figure, against its limit in force:
 | bias_start | derived | <= 1 us | 0.50 us | pass |
 | bias_idd | derived | <= 60 uA | 39 uA | pass |
 | bias_vr_step_sigma | derived | <= 1 % | 0.45 % | pass |
-| vga_range | derived | >= 33 dB | 34.5 dB | pass |
+| vga_range | derived | >= 32 dB | 34.5 dB | pass |
 | vga_slope | derived | 13 .. 15.6 mV/dB | 13.88 / 14.71 mV/dB | pass |
 | vga_slope_var | derived | <= 7 % | 3.0 % | pass |
 | vga_gain_max | derived | 23.6 .. 24.6 dB | 24.1 dB | pass |
