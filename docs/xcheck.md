@@ -33,6 +33,25 @@ Values over the row's corners as min / max, in the row's unit; n/a: the row is n
 | bias_vr_step_sigma_xcheck | VR spacing sigma from dc-sweep samples by the pairwise formula minus the reported one | % | -0.02 .. 0.02 | tb_bias_mc | -1.11e-16 / -1.11e-16 | n/a | pass (1 of 1) |
 | bias_vref_sigma_xcheck | Vref sigma from dc-sweep samples by the pairwise formula minus the reported one | dB | -0.002 .. 0.002 | tb_bias_mc | 1.735e-17 / 1.735e-17 | n/a | pass (1 of 1) |
 | bias_trim_step_sigma_xcheck | largest trim step sigma from dc-sweep samples by the pairwise formula minus the reported one | dB | -0.002 .. 0.002 | tb_bias_mc | 0 / 0 | n/a | pass (1 of 1) |
+| vga_curve_xcheck | low-frequency law from dc sweeps (vip at vcm +-0.1 mV) minus the AC law at f_lo, largest \|difference\| over the Vc steps | dB | <= 0.05 | tb_vga_law | 0.0001 / 0.0001 | n/a | pass (5 of 5) |
+| vga_range_xcheck | +-1 dB range of the dc-sweep law minus the reported one (same procedure) | dB | -1 .. 1 | tb_vga_law | 0.001042 / 0.007358 | n/a | pass (5 of 5) |
+| vga_conformance_xcheck | conformance of the dc-sweep law minus the reported one (same procedure) | dB | -0.1 .. 0.1 | tb_vga_law | -0.0004985 / 0.004254 | n/a | pass (5 of 5) |
+| vga_slope_xcheck | slope of the dc-sweep law over the reported one, less 1 | % | -1 .. 1 | tb_vga_law | -0.01596 / -0.004255 | n/a | pass (5 of 5) |
+| vga_slope_var_xcheck | slope variation of the dc-sweep law minus the reported one | % | -1 .. 1 | tb_vga_law | -0.01613 / 0.01589 | n/a | pass (5 of 5) |
+| vga_mono_xcheck | falling steps of the dc-sweep law minus those of the reported law | count | 0 .. 0 | tb_vga_law | 0 / 0 | n/a | pass (5 of 5) |
+| vga_gain_max_xcheck | dc-sweep law at the top of the sweep minus the reported full-tap gain | dB | -0.05 .. 0.05 | tb_vga_law | 0 / 0 | n/a | pass (5 of 5) |
+| vga_droop_xcheck | droop variation with the dc-sweep law as the low-frequency law minus the reported one | dB | -0.02 .. 0.02 | tb_vga_law | -1e-05 / 1e-05 | n/a | pass (5 of 5) |
+| vga_idd_off_xcheck | disabled current at a dc sweep point minus the op one | nA | -0.01 .. 0.01 | tb_vga_law | 0 / 0 | 0 / 0 | pass (2 of 2) |
+| vga_tone_xcheck | gain by a 1 MHz transient tone minus the AC gain, at both ends of the +-1 dB range and at the top of the sweep, largest \|difference\| | dB | -0.2 .. 0.2 | tb_vga_tran | -0.00362 / 0.01678 | n/a | pass (5 of 5) |
+| vga_idd_xcheck | supply current, mean over each transient tone over the dc-sweep value at its Vc, and the reported (largest) over the largest mean, less 1, largest \|difference\| | % | -0.5 .. 0.5 | tb_vga_tran | -0.06787 / -0.00569 | n/a | pass (5 of 5) |
+| vga_window_xcheck | window from a transient staircase of vr6 (levels 5 mV either side of the reported window top, interpolated) minus the reported one | mV | -5 .. 5 | tb_vga_tran | -0.1107 / 0.4338 | n/a | pass (5 of 5) |
+| vga_bw_xcheck | transient tone at the ac -3 dB frequency over one at 1 kHz (worst Vc, half ip), less the -3 dB expected | dB | -0.5 .. 0.5 | tb_vga_step | -0.06638 / -0.01617 | n/a | pass (5 of 5) |
+| vga_thd_xcheck | THD by a DFT (tb_vga_thd.tcl) of the run's samples minus ngspice's fourier of the same run, largest difference over Vc points, halves and channels | % | -0.05 .. 0.05 | tb_vga_thd | -1.648e-05 / -4.689e-06 | n/a | pass (5 of 5) |
+| vga_pm_mb_xcheck | phase margin of half ip from its pins (tb_vga_loop's method) minus Middlebrook's double injection at a cut of its fb node (schematic copy), larger difference of the two Vc extremes | deg | -5 .. 2 | tb_vga_mb | -4.879 / -2.625 | n/a | pass (5 of 5) |
+| vga_pm_tran_xcheck | phase margin by tb_vga_loop's relation from transient tones (DFT) at its crossing and at 1 kHz minus the ac margin, larger difference of the two Vc extremes | deg | -2 .. 2 | tb_vga_step | -1.116 / 0.0315 | n/a | pass (5 of 5) |
+| vga_vos_xcheck | Monte Carlo output offset of half ip from a dc sweep of its input (crossing of vcm times the sweep's slope) minus the op value, largest \|difference\| over the samples of the subset | mV | <= 0.05 | tb_vga_mc | 0.0002 / 0.0002 | n/a | pass (1 of 1) |
+| vga_iq_gain_xcheck | Monte Carlo I/Q gain match at VR3 from a transient tone (DFT) minus the ac value of the same sample, largest \|difference\| over the subset | dB | <= 0.005 | tb_vga_mc | 5.097e-07 / 5.097e-07 | n/a | pass (1 of 1) |
+| vga_iq_phase_xcheck | Monte Carlo I/Q phase match at VR3 from a transient tone (DFT) minus the ac value of the same sample, largest \|difference\| over the subset | deg | <= 0.02 | tb_vga_mc | 2.313e-06 / 2.313e-06 | n/a | pass (1 of 1) |
 | trim_cq_rise_xcheck | clock-to-Q rise of the register's reset flop (the bits that reset to 0; tb_trim_cq's kit_cell), ngspice on the kit transistor netlist minus the kit Liberty, % of the Liberty; at the Liberty's temperature and supply (not the spec corner's) and the point cq_slew, cq_load of spec/timing.tsv | % | -20 .. 40 | tb_trim_cq | -7.478 / 31.19 | n/a | pass (3 of 3) |
 | trim_cq_fall_xcheck | clock-to-Q fall of the register's reset flop, ngspice minus the kit Liberty, % of the Liberty (as trim_cq_rise_xcheck) | % | -42 .. 5 | tb_trim_cq | -36.01 / -15.16 | n/a | pass (3 of 3) |
 | trim_cq_order_xcheck | clock-to-Q: the slower edge by ngspice is not the Liberty's slower edge (as trim_cq_rise_xcheck) | count | 0 .. 0 | tb_trim_cq | 0 / 0 | n/a | pass (3 of 3) |
