@@ -714,7 +714,9 @@ proc hand::calibrate {outdir} {
         if {[file exists [file join $top build netlist $cell.spice]]} { lappend cells [list [file size $f] $cell] }
     }
     if {![llength $cells]} { error "hand: no cell with both build/netlist and build/pex views to time ngspice on (make netlist pex)" }
-    set cell [lindex [lsort -integer -index 0 -decreasing $cells] 0 1]
+    # the smallest such cell: the figure is per device and microsecond, and the largest (the extracted VGA) would
+    # spend minutes of every make hand-check on the timing run alone
+    set cell [lindex [lsort -integer -index 0 $cells] 0 1]
     foreach view {sch pex} file [list [file join $top build netlist $cell.spice] [file join $top build pex $cell.spice]] {
         set run [file join $outdir calib $view]
         run_folder $run [spec::corner tt]
