@@ -702,7 +702,7 @@ proc hand::mux_section {} {
     put mux_leak_err [expr {1e-9 * [c mux_ron] * 1e6}] %.1f uV
 }
 
-# CI time. The speed of ngspice on our netlists is measured: a 10 us transient of the largest signed-off cell (a
+# CI time. The speed of ngspice on our netlists is measured: a 10 us transient of the smallest signed-off cell (a
 # 1 MHz tone, 5 ns steps) on its schematic and extracted views; seconds per (step x device) scales to the benches
 # the detector will need. A run that cannot be measured (no netlist built yet) stops the script: make hand builds
 # the views first.
