@@ -1,40 +1,23 @@
 # tb_bias_ramp: figures of the deck tb_bias_ramp.spice (flow/bench.tcl runs it and calls post). Times count from
-# vdd at 90 % (t90 of the deck); a reference settled before it gives a negative time.
+# vdd at 90 % (t90 of the deck); a reference settled before it gives a negative time. The settling is found as in
+# tb_bias_start.
+source [file join [file dirname [info script]] tb_bias_start.tcl]
 namespace eval tb_bias_ramp {
     variable extras {ramp_gear_us}
-    variable refs {vr0 vr1 vr2 vr3 vr4 vr5 vr6 vmid vref vcm}
 }
 
 proc tb_bias_ramp::tokens {ref tokens} {
     return [dict create t_end [expr {[dict get $tokens t_ramp] + 3e-6}]]
 }
 
-# the settling times of one integration: {ref t ...}; empty unless every reference measured
-proc tb_bias_ramp::times {lines tag} {
-    variable refs
-    set t {}
-    foreach l $lines {
-        if {[lindex $l 0] eq $tag && [llength $l] == 3 && [bench::is_num [lindex $l 2]]} { dict set t [lindex $l 1] [lindex $l 2] }
-    }
-    foreach n $refs { if {![dict exists $t $n]} { return {} } }
-    return $t
-}
-
 proc tb_bias_ramp::post {lines ref} {
-    set r [bench::raw_dict $lines]
     set f {}
-    set st [times $lines st]
-    set sg [times $lines sg]
-    if {![llength $st] || ![dict exists $r t90]} { return $f }
-    set t0 [dict get $r t90]
-    # the slowest reference sets the start-up
-    set last [lindex [lsort -stride 2 -index 1 -real $st] end-1]
-    dict set f start_ramp_us [expr {([dict get $st $last] - $t0) * 1e6}]
-    if {[llength $sg]} {
-        # gear run: its own slowest reference, found by sorting the other way
-        set g [lindex [lsort -stride 2 -index 1 -real -decreasing $sg] 1]
-        dict set f ramp_gear_us [expr {($g - $t0) * 1e6}]
-        dict set f ramp_diff_us [expr {($g - [dict get $st $last]) * 1e6}]
+    set s [tb_bias_start::settling $lines t90]
+    if {![dict exists $s start]} { return $f }
+    dict set f start_ramp_us [expr {[dict get $s start] * 1e6}]
+    if {[dict exists $s gear]} {
+        dict set f ramp_gear_us [expr {[dict get $s gear] * 1e6}]
+        dict set f ramp_diff_us [expr {([dict get $s gear] - [dict get $s start]) * 1e6}]
     }
     return $f
 }

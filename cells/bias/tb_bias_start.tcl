@@ -1,4 +1,5 @@
-# tb_bias_start: figures of the deck tb_bias_start.spice (flow/bench.tcl runs it and calls post).
+# tb_bias_start: figures of the deck tb_bias_start.spice (flow/bench.tcl runs it and calls post). Its settling
+# procs also serve tb_bias_ramp.tcl.
 namespace eval tb_bias_start {
     variable extras {start_gear_us}
     variable refs {vr0 vr1 vr2 vr3 vr4 vr5 vr6 vmid vref vcm}
@@ -19,21 +20,28 @@ proc tb_bias_start::times {lines tag} {
     return $t
 }
 
-proc tb_bias_start::post {lines ref} {
+# The settling of both integrations counted from the time the raw key t0 gives: dict start (trapezoidal, its
+# slowest reference) and, where the gear run measured, gear (its own slowest reference, found by sorting the other
+# way); empty when the trapezoidal run did not measure.
+proc tb_bias_start::settling {lines t0key} {
     set r [bench::raw_dict $lines]
-    set f {}
     set st [times $lines st]
     set sg [times $lines sg]
-    if {![llength $st] || ![dict exists $r t_en]} { return $f }
-    set t0 [dict get $r t_en]
-    # the slowest reference sets the start-up
-    set last [lindex [lsort -stride 2 -index 1 -real $st] end-1]
-    dict set f start_us [expr {([dict get $st $last] - $t0) * 1e6}]
-    if {[llength $sg]} {
-        # gear run: its own slowest reference, found by sorting the other way
-        set g [lindex [lsort -stride 2 -index 1 -real -decreasing $sg] 1]
-        dict set f start_gear_us [expr {($g - $t0) * 1e6}]
-        dict set f start_diff_pct [expr {(($g - $t0) / ([dict get $st $last] - $t0) - 1) * 100}]
+    if {![llength $st] || ![dict exists $r $t0key]} { return {} }
+    set t0 [dict get $r $t0key]
+    set out [dict create start [expr {[lindex [lsort -stride 2 -index 1 -real $st] end] - $t0}]]
+    if {[llength $sg]} { dict set out gear [expr {[lindex [lsort -stride 2 -index 1 -real -decreasing $sg] 1] - $t0}] }
+    return $out
+}
+
+proc tb_bias_start::post {lines ref} {
+    set f {}
+    set s [settling $lines t_en]
+    if {![dict exists $s start]} { return $f }
+    dict set f start_us [expr {[dict get $s start] * 1e6}]
+    if {[dict exists $s gear]} {
+        dict set f start_gear_us [expr {[dict get $s gear] * 1e6}]
+        dict set f start_diff_pct [expr {([dict get $s gear] / [dict get $s start] - 1) * 100}]
     }
     return $f
 }
