@@ -338,7 +338,12 @@ foreach {line want} [list \
 # the block's routed runs (make poststa, a step before this one): their warnings are all of the allowed kind, and
 # there are some (the allow-list is not dead)
 set routed [file join $top build runs pex $bench]
-foreach corner $timed_corners {
+# the corners the routed view runs at (in CI's short form, ci_pex_corners only: spec::view_corners)
+set routed_corners {}
+foreach r [spec::rows] {
+    if {[dict get $r bench] eq $bench && "pex" in [spec::row_views $r]} { lappend routed_corners {*}[spec::view_corners $r pex] }
+}
+foreach corner [lsort -unique $routed_corners] {
     set plog [file join $routed $corner sta.log]
     if {![file exists $plog]} { lappend errs "no routed run build/runs/pex/$bench/$corner (make poststa)"; continue }
     set lines [regexp -all -inline -line {^Warning \d+: .*$} [files::read $plog]]
