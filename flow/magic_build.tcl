@@ -235,6 +235,22 @@ proc lay::strap {y args} {
     rect metal2 $x1 [expr {$y - 26}] $x2 [expr {$y + 26}]
 }
 
+# Closed P+ substrate ring on the centre line box (internal units): tap + psdm + li from the kit's guard drawing,
+# then mcon strips on every side, kept 0.3 um off the corners, under a closed metal1 loop.
+proc lay::ring {x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    sky130::subconn_guard_draw
+    foreach {a b c vertical} [list $y1 $y2 $x1 1 $y1 $y2 $x2 1 $x1 $x2 $y1 0 $x1 $x2 $y2 0] {
+        if {$vertical} {
+            rect mcon [expr {$c - 17}] [expr {$a + 60}] [expr {$c + 17}] [expr {$b - 60}]
+            rect metal1 [expr {$c - 23}] [expr {$a - 23}] [expr {$c + 23}] [expr {$b + 23}]
+        } else {
+            rect mcon [expr {$a + 60}] [expr {$c - 17}] [expr {$b - 60}] [expr {$c + 17}]
+            rect metal1 [expr {$a - 23}] [expr {$c - 23}] [expr {$b + 23}] [expr {$c + 23}]
+        }
+    }
+}
+
 # Strap a straight guard-ring row (li, centre line y from x1 to x2) with one mcon strip under a metal1 rail.
 # One strip over rows that neighbouring devices share gives one regular cut array (per-device rows would put
 # cuts of two cells too close); it stops 0.2 um short of the ends so cells abutting in a tile keep mcon.2.

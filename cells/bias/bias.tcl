@@ -550,13 +550,7 @@ proc bias::draw {{params {}}} {
     }
 
     # the ring around the resistor rows (ring 1: first row inside, 2: last): its vss tap leaves downwards
-    set r1 -1
-    set r2 -1
-    for {set i 0} {$i < $nr} {incr i} {
-        set k [dict get [lindex $rows $i] ring]
-        if {$k == 1} { set r1 $i }
-        if {$k == 2} { set r2 $i }
-    }
+    lassign [ring_rows $rows] r1 r2
     # net -> channels; risers per channel
     set pin_side [dict create]
     foreach n $pins_left { dict set pin_side $n left }
@@ -731,13 +725,7 @@ proc bias::draw {{params {}}} {
         }
     }
     # ring around the resistor rows (ring 1: first row inside, 2: last)
-    set r1 -1
-    set r2 -1
-    for {set i 0} {$i < $nr} {incr i} {
-        set k [dict get [lindex $rows $i] ring]
-        if {$k == 1} { set r1 $i }
-        if {$k == 2} { set r2 $i }
-    }
+    lassign [ring_rows $rows] r1 r2
     if {$r1 >= 0} {
         set bx1 1000000
         set bx2 -1000000
@@ -750,7 +738,7 @@ proc bias::draw {{params {}}} {
         set rx2 [expr {$bx2 + $rg}]
         set ry1 [expr {[lindex $rowy $r1] - $rg}]
         set ry2 [expr {[lindex $rowy $r2] + [dict get [lindex $rows $r2] height] + $rg}]
-        ring $rx1 $ry1 $rx2 $ry2
+        lay::ring $rx1 $ry1 $rx2 $ry2
         # the rails of the rows inside run out onto the ring's left side
         foreach i [list $r1 $r2] {
             set yr [lindex $rowy $i]
@@ -820,18 +808,16 @@ proc bias::draw {{params {}}} {
     }
 }
 
-# Closed P+ substrate ring on the centre line box: tap + psdm + li from the kit, mcon strips on every side kept
-# off the corners, one metal1 loop.
-proc bias::ring {x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    sky130::subconn_guard_draw
-    foreach {a b c vertical} [list $y1 $y2 $x1 1 $y1 $y2 $x2 1 $x1 $x2 $y1 0 $x1 $x2 $y2 0] {
-        if {$vertical} {
-            lay::rect mcon [expr {$c - 17}] [expr {$a + 60}] [expr {$c + 17}] [expr {$b - 60}]
-            lay::rect metal1 [expr {$c - 23}] [expr {$a - 23}] [expr {$c + 23}] [expr {$b + 23}]
-        } else {
-            lay::rect mcon [expr {$a + 60}] [expr {$c - 17}] [expr {$b - 60}] [expr {$c + 17}]
-            lay::rect metal1 [expr {$a - 23}] [expr {$c - 23}] [expr {$b + 23}] [expr {$c + 23}]
-        }
+# The rows the resistor ring encloses: {first last} (the rows marked ring 1 and ring 2), -1 where none is marked.
+proc bias::ring_rows {rows} {
+    set r1 -1
+    set r2 -1
+    set i 0
+    foreach row $rows {
+        set k [dict get $row ring]
+        if {$k == 1} { set r1 $i }
+        if {$k == 2} { set r2 $i }
+        incr i
     }
+    return [list $r1 $r2]
 }

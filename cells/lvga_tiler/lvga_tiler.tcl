@@ -62,21 +62,6 @@ proc lvga_tiler::chain {lpairs n} {
     lay::riser $xa $ya [lindex $lp($last,b) 1]
 }
 
-# Closed substrate ring on the centre line box: tap + psdm + li from the kit, then mcon strips on every side
-# (kept 0.3 um off the corners) under a closed metal1 loop.
-proc lvga_tiler::ring {x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    sky130::subconn_guard_draw
-    foreach {a b c vertical} [list $y1 $y2 $x1 1 $y1 $y2 $x2 1 $x1 $x2 $y1 0 $x1 $x2 $y2 0] {
-        if {$vertical} {
-            lay::rect mcon [expr {$c - 17}] [expr {$a + 60}] [expr {$c + 17}] [expr {$b - 60}]
-            lay::rect metal1 [expr {$c - 23}] [expr {$a - 23}] [expr {$c + 23}] [expr {$b + 23}]
-        } else {
-            lay::rect mcon [expr {$a + 60}] [expr {$c - 17}] [expr {$b - 60}] [expr {$c + 17}]
-            lay::rect metal1 [expr {$a - 23}] [expr {$c - 23}] [expr {$b + 23}] [expr {$c + 23}]
-        }
-    }
-}
 
 proc lvga_tiler::draw {{params {}}} {
     variable defaults
@@ -129,7 +114,7 @@ proc lvga_tiler::draw {{params {}}} {
         set yring [expr {$flip eq "v" ? $ry2 : -$ring_gap}]
         lay::rect metal1 [expr {$k * $Lwidth + 60}] $yr [expr {($k + 1) * $Lwidth - 60}] $yring
     }
-    ring -$ring_gap -$ring_gap $rx2 $ry2
+    lay::ring -$ring_gap -$ring_gap $rx2 $ry2
     chain [array get lp] $n
     for {set k 0} {$k < $n} {incr k} {
         foreach {net pin} [list t$k a vcm vcm] {
@@ -334,7 +319,7 @@ proc lvga_tiler::half {n {params {}}} {
     set rx2 [expr {$ux0 + $n * $LW + $SW + $ring_gap}]
     set ry1 [expr {$yr - $ring_gap}]
     set ry2 [expr {$yr + $LH + $ring_gap}]
-    ring $rx1 $ry1 $rx2 $ry2
+    lay::ring $rx1 $ry1 $rx2 $ry2
     # chain on metal2; the last unit's a-b short over its series strip
     chain [array get lp] $n
     set drops {}
