@@ -75,9 +75,11 @@ proc bench::dut_pins {netlist cell} {
 proc bench::check_wiring {name deck pins cell} {
     set nodes {}
     foreach line [split [regsub -all {\n\+} $deck " "] \n] {
-        if {[string tolower [lindex $line 0]] eq ".control"} break
+        # words, not a Tcl list: an expression in braces followed by a parenthesis is no list syntax
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] eq ".control"} break
         if {[string index [string trim $line] 0] in {* .} || [string trim $line] eq ""} continue
-        lappend nodes {*}[string tolower [lrange $line 1 end]]
+        lappend nodes {*}[string tolower [lrange $w 1 end]]
     }
     set open {}
     foreach p $pins { if {[string tolower $p] ni $nodes} { lappend open $p } }
@@ -122,10 +124,13 @@ proc bench::fill_template {template tokens} {
     return [string map $map $text]
 }
 
+# The RESULT lines of a log, each as its words after RESULT (words, not a Tcl list: ngspice echoes deck lines that
+# hold braces, which are no list syntax).
 proc bench::raw_lines {log} {
     set out {}
     foreach line [split $log \n] {
-        if {[lindex $line 0] eq "RESULT"} { lappend out [lrange $line 1 end] }
+        set w [regexp -all -inline {\S+} $line]
+        if {[lindex $w 0] eq "RESULT"} { lappend out [lrange $w 1 end] }
     }
     return $out
 }

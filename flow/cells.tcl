@@ -220,9 +220,22 @@ proc cells::conditions {bench view corner_id} {
 proc cells::bench_corners {bench view} {
     set out {}
     foreach r [spec::rows] {
-        if {[dict get $r bench] eq $bench && $view in [spec::row_views $r]} { lappend out {*}[spec::view_corners $r $view] }
+        if {[dict get $r bench] eq $bench && $view in [live_views $r]} { lappend out {*}[spec::view_corners $r $view] }
     }
     return [lsort -unique $out]
+}
+
+# A view of a row is pending while its block cannot have it yet: view pex of a schematic block without a layout
+# (a block whose layout is the next issue's, the detector's). Nothing is built or run for a pending view and
+# make verdicts does not judge it; flow/unmet.tcl keeps the row on the unmet list until the view exists.
+proc cells::view_pending {row view} {
+    if {$view ne "pex" || [catch {bench_block [dict get $row bench]} block]} { return 0 }
+    return [expr {![is_digital $block] && ![is_layout $block]}]
+}
+
+# The views of a row that are built, run and judged: spec::row_views less the pending ones.
+proc cells::live_views {row} {
+    return [lmap v [spec::row_views $row] {if {[view_pending $row $v]} continue else {set v}}]
 }
 
 # A spec row naming a bench that is not there yet builds nothing: its verdict fails on the missing result and
@@ -231,12 +244,9 @@ proc cells::pex {} {
     set out {}
     foreach r [spec::rows] {
         set b [dict get $r bench]
-        if {"pex" ni [spec::row_views $r] || [catch {bench_block $b} block] || $block in $out} continue
+        if {"pex" ni [live_views $r] || [catch {bench_block $b} block] || $block in $out} continue
         # a digital block's pex view is its routed netlist (and, for static timing, its SPEF), made by place and route
         if {[is_digital $block]} continue
-        if {![is_layout $block]} {
-            error "cells: spec row [dict get $r id] asks view pex of $block, which has no layout"
-        }
         lappend out $block
     }
     return [lsort $out]

@@ -67,7 +67,11 @@ proc datasheet::status {row checks} {
         if {[verdict::is_number [dict get $c value]]} { incr out } else { incr missing }
     }
     set ok [expr {$out + $missing == 0}]
-    if {$kind eq "stretch"} { return [expr {$ok ? "met" : "not met"}] }
+    # a view the block cannot have yet (cells::view_pending) keeps the row unmet however the others fare
+    set pending [lmap v [spec::row_views $row] {if {[cells::view_pending $row $v]} {set v} else continue}]
+    set later [expr {[llength $pending] ? "; [join $pending ,] not built yet" : ""}]
+    if {$kind eq "stretch"} { return "[expr {$ok ? "met" : "not met"}]$later" }
+    if {$ok && $later ne ""} { return "unmet: [llength $checks] of [llength $checks] pass$later" }
     if {$ok} { return "pass ([llength $checks] of [llength $checks])" }
     set why {}
     if {$out} { lappend why "$out of [llength $checks] failing" }
@@ -159,7 +163,8 @@ proc datasheet::text {dir} {
     lappend out "## Figures" ""
     lappend out "Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: xschem netlist;\
         pex: RC-extracted layout; n/a: the row is not judged on that view. Margin: worst distance to the limit in\
-        force over every measured view and corner (negative: outside). Stretch rows are goals, not gates." ""
+        force over every measured view and corner (negative: outside). Stretch rows are goals, not gates. 'not built\
+        yet': the block has no layout yet, so no extracted view (the row stays unmet until it has)." ""
     lappend out "| id | kind | figure | unit | limit | brief | revised (reason) | sch min / typ / max |\
         pex min / typ / max | margin | status |"
     lappend out "|---|---|---|---|---|---|---|---|---|---|---|"
@@ -174,7 +179,13 @@ proc datasheet::text {dir} {
             [verdict::limit_text [dict get $row lo] [dict get $row hi] {}] \
             [verdict::limit_text [dict get $row brief_min] [dict get $row brief_max] {}] $revised]
         foreach view {sch pex} {
-            lappend cols [expr {$view in [spec::row_views $row] ? [spread $checks $view] : "n/a"}]
+            if {$view ni [spec::row_views $row]} {
+                lappend cols n/a
+            } elseif {[cells::view_pending $row $view]} {
+                lappend cols "not built yet"
+            } else {
+                lappend cols [spread $checks $view]
+            }
         }
         lappend cols [margin $row $checks] [status $row $checks]
         set cells {}

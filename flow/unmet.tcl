@@ -1,7 +1,8 @@
 # unmet.tcl: THE one list of figures not yet met (make unmet; printed by make test and CI).
 # Run:  tclsh flow/unmet.tcl ?-results DIR?
 # Unmet: every binding, derived or xcheck row without a bench yet ("no bench yet": its block is still to come) or
-# failing at any (view, corner). Stretch rows are goals: never in the list, printed after it (not measured, or their
+# failing at any (view, corner), or with a view not built yet (cells::view_pending: the extracted view of a block
+# without a layout). Stretch rows are goals: never in the list, printed after it (not measured, or their
 # values).
 # Ends with "unmet: N" and exits 0: the list informs; the gates are make verdicts and make release.
 source [file join [file dirname [info script]] verdict.tcl]
@@ -53,6 +54,12 @@ proc unmet::rows {{dir ""}} {
                 if {[dict get $c status] ne "PASS"} { lappend fails $c }
             }
             if {[llength $fails]} { set why [fail_text $fails] }
+            set pending [lmap v [spec::row_views $row] {if {[cells::view_pending $row $v]} {set v} else continue}]
+            if {[llength $pending]} {
+                set block [cells::bench_block [dict get $row bench]]
+                set text "view [join $pending ,] not built yet ($block has no layout)"
+                set why [expr {$why eq "" ? $text : "$why; $text"}]
+            }
         }
         if {$why eq ""} continue
         lappend out [dict create id [dict get $row id] kind $kind figure [dict get $row figure] \

@@ -111,11 +111,12 @@ proc verdict::judge_file {row view corner {dir ""}} {
     return [dict create status $status value $value why $why]
 }
 
-# Every (view, corner) of a row, restricted to the given views (empty = all of the row's views).
+# Every (view, corner) of a row, restricted to the given views (empty = all of the row's live views).
 # Returns a list of dicts: view corner status value why.
+# A pending view (cells::view_pending: no extracted view of a block without layout yet) is not judged here.
 proc verdict::row_checks {row {views {}} {dir ""}} {
     set out {}
-    foreach view [spec::row_views $row] {
+    foreach view [cells::live_views $row] {
         if {[llength $views] && $view ni $views} continue
         foreach corner [spec::view_corners $row $view] {
             lappend out [dict merge [dict create view $view corner $corner] [judge_file $row $view $corner $dir]]

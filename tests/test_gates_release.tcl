@@ -1,7 +1,7 @@
 # test_gates_release.tcl: the release gate (flow/release.tcl) tags on its passing path and refuses on each of its
 # refusals, in scratch trees under build/test/gates_release/: each a fresh `git init` with one commit, a copy of
-# flow/ taken from the working tree now (never a committed copy), a spec/ and a block cells/blk/ (a schematic and
-# two benches that are never run) written here, and a results tree written here (its own, not the project's: the
+# flow/ taken from the working tree now (never a committed copy), a spec/ and a block cells/blk/ (a schematic, a
+# layout generator and two benches, never run) written here, and a results tree written here (its own, not the project's: the
 # project's rows are unmet today).
 #   pass       every row met, one figure at its lower limit and one at its (revised) upper limit: exit 0,
 #              "release: tagged v-test", `git tag` lists v-test
@@ -10,6 +10,7 @@
 #              that row listed, no tag made
 #   missing    one result file removed: refused, that row listed with "no result file", no tag made
 #   no_bench   one binding row more, with no bench: refused, that row listed with "no bench yet", no tag made
+#   pending    the block without its layout generator: refused, the row listing pex "view pex not built yet"
 # Run:  tclsh tests/test_gates_release.tcl
 # One VERDICT line per case; a script that broke (no refusal line, a Tcl error) is a miss like a wrong outcome.
 # Exit 1 on any miss.
@@ -55,7 +56,7 @@ proc write {path lines} {
 proc git {dir args} { exec git -C $dir {*}$args 2>@1 }
 
 # A scratch tree NAME with spec rows ROWS and the results dict RES; returns {tree results-dir}.
-proc scratch {name rows res} {
+proc scratch {name rows res {layout 1}} {
     global work top header corners conditions corner_of
     set dir [file join $work $name]
     file mkdir $dir
@@ -66,6 +67,9 @@ proc scratch {name rows res} {
     # the block behind the benches: a schematic to be their DUT, and each bench a deck with its figure script
     # (the verdicts ask each result's header for the netlist of the block's view)
     write [file join $dir cells blk blk.sch] [list "v {xschem version=3.4.7 file_version=1.2}"]
+    # and its layout generator (never run): without one the block's extracted view is not built yet
+    # (cells::view_pending) and every row listing pex is unmet (case pending)
+    if {$layout} { write [file join $dir cells blk blk.tcl] [list "namespace eval blk {}" "proc blk::draw {{params {}}} {}"] }
     foreach b {tb_a tb_b} {
         write [file join $dir cells blk $b.spice] [list "* $b: a bench of the scratch tree (never run)" ".end"]
         write [file join $dir cells blk $b.tcl] [list "namespace eval $b {}" "proc ${b}::post {lines ref} { return {} }"]
@@ -155,6 +159,12 @@ group missing [refused $dir $status $out {{^release: refused: 1 figure\(s\) unme
 lassign [scratch no_bench [concat $spec_rows [list $no_bench_row]] $results] dir rdir
 lassign [release $dir $tag -results $rdir] status out
 group no_bench [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet:$} {^  settle: no bench yet$}}]
+
+# pending: the met tree whose block has no layout: its extracted view is not built yet, so the row listing pex is
+# unmet however its schematic figures fare
+lassign [scratch pending $spec_rows $results 0] dir rdir
+lassign [release $dir $tag -results $rdir] status out
+group pending [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet:$} {^  idd: view pex not built yet \(blk has no layout\)$}}]
 
 puts "test_gates_release: [expr {$misses ? "$misses miss(es)" : "all checks pass"}] ([expr {[clock milliseconds] - $t0}] ms)"
 exit [expr {$misses > 0}]

@@ -133,7 +133,8 @@ foreach row $rows {
         foreach corner [spec::row_corners $row] {
             dict set files [list $view [dict get $row bench] $corner] [dict get $row measure] \
                 [inside [dict get $row lo] [dict get $row hi]]
-            if {[dict get $row kind] ne "stretch"} { incr expected; lappend gated $row }
+            # a pending view (cells::view_pending: the extracted view of a block without a layout) is not judged
+            if {[dict get $row kind] ne "stretch" && $view in [cells::live_views $row]} { incr expected; lappend gated $row }
         }
     }
 }
@@ -164,7 +165,7 @@ if {$status != 0 || [count {^VERDICT spec \S+ pex } $out] || ![count {^VERDICT s
 if {[llength $gated]} {
     set row [lindex $gated 0]
     set corner [lindex [spec::row_corners $row] end]
-    set view [lindex [spec::row_views $row] end]
+    set view [lindex [cells::live_views $row] end]
     set lo [dict get $row lo]
     set hi [dict get $row hi]
     set past [expr {$hi ne "" ? $hi + [lindex [eps_list $hi] 0] : $lo - [lindex [eps_list $lo] 0]}]
@@ -176,10 +177,14 @@ if {[llength $gated]} {
         lappend errs "[dict get $row id] $view/$corner at $past: exit $status, FAIL lines:\
             [regexp -all -inline -line {^VERDICT.* FAIL.*$} $out]"
     }
-    # The unmet list names that row and every non-stretch row without a bench; release refuses; exit 0 and a count.
+    # The unmet list names that row, every non-stretch row without a bench and every one with a pending view;
+    # release refuses; exit 0 and a count.
     set want_unmet [list [dict get $row id]]
     foreach r $rows {
-        if {[dict get $r kind] ne "stretch" && ![verdict::has_bench $r]} { lappend want_unmet [dict get $r id] }
+        if {[dict get $r kind] eq "stretch"} continue
+        if {![verdict::has_bench $r] || [llength [spec::row_views $r]] != [llength [cells::live_views $r]]} {
+            lappend want_unmet [dict get $r id]
+        }
     }
     lassign [run [file join $top flow unmet.tcl] -results $tree] status out
     set listed [lmap {- id} [regexp -all -inline -line {^UNMET (\S+) } $out] {set id}]

@@ -194,28 +194,16 @@ proc bias::row_build {name orient rail items} {
             # a cap's metal3 reaches 1.46 um past its bbox on the right: 1.34 um from the next capm (capm.11)
             if {$i > 0} { incr x 600 }
             lappend ops [list place [dict get $d inst] $dev $x 0]
-            lassign [dict get $dev bbox] bx1 by1
-            set ox [expr {$x - $bx1}]
-            set oy [expr {0 - $by1}]
-            foreach {xc yb} $capinfo net [dict get $d nets] {
-                lappend terms [list $net [expr {$xc + $ox}] [expr {$yb + $oy}] down m4]
-            }
+            lappend terms {*}[lay::cap_terms $dev $capinfo [dict get $d nets] $x 0]
             set H [expr {max($H, [lay::height $dev])}]
             incr x $bw
             lappend geo {}
             continue
         }
-        set extra {}
-        set hl [expr {$i > 0 ? [lindex $hs [expr {$i - 1}]] : -1}]
-        set hr [expr {$i < [llength $devs] - 1 ? [lindex $hs [expr {$i + 1}]] : -1}]
-        if {$hl > $h} { lappend extra glc 0 }
-        if {$hr > $h} { lappend extra grc 0 }
-        set dev [gen_dev $d $extra]
+        set dev [gen_dev $d [lay::side_contacts $hs $i]]
         set y [expr {$orient eq "up" ? 0 : $H - $h}]
-        lassign [dict get $dev bbox] bx1 by1
-        set g [lay::shift_geometry $dev [expr {$x - $bx1}] [expr {$y - $by1}]]
         lappend ops [list place [dict get $d inst] $dev $x $y]
-        lappend geo $g
+        lappend geo [lay::placed $dev $x $y]
         incr x [lay::width $dev]
     }
     set width $x
@@ -244,20 +232,9 @@ proc bias::row_build {name orient rail items} {
         lappend ops [list rect metal1 $x1 [expr {$railY - 23}] $x2 [expr {$railY + 23}]]
         # rail taps at device boundaries clear of the risers leaving on the same side
         set tdir [expr {$orient eq "up" ? "down" : "up"}]
-        set cands {}
-        foreach g $geo { lappend cands [lindex [dict get $g bbox] 0] [lindex [dict get $g bbox] 2] }
-        set last -100000
-        foreach cx [lsort -integer -unique $cands] {
-            if {$cx - $last < [dict get $P tap_step] && $cx != $x2} continue
-            set ok 1
-            foreach t $terms {
-                if {[lindex $t 3] eq $tdir && abs([lindex $t 1] - $cx) < 90} { set ok 0 }
-            }
-            if {!$ok} continue
-            lappend ops [list via1 $cx $railY h v]
-            lappend terms [list $rail $cx $railY $tdir m2]
-            set last $cx
-        }
+        lassign [lay::rail_taps $geo $terms $rail $railY $tdir [dict get $P tap_step] $x2] o t
+        lappend ops {*}$o
+        lappend terms {*}$t
     }
     if {[string match RQ $name] || [string match RP $name]} {
         # one well under the whole pfet row
@@ -267,49 +244,16 @@ proc bias::row_build {name orient rail items} {
 }
 
 # Generate a device (fet or resistor strip) with the extra gencell parameters.
-# The generated cells get short names of their own: the build driver writes every cell in one Magic command,
-# which is limited to 2048 characters, and some fifty kit names do not fit.
+# The generated cells get short names of their own (rename_dev).
 proc bias::gen_dev {d extra} {
-    variable short
     if {[dict exists $d snake] && [dict get $d snake]} { return [snake_dev $d $extra] }
     set dev [lay::gen [dict get $d gen] {*}[dict get $d par] {*}$extra]
     return [rename_dev $dev [string map {sky130_fd_pr__ "" nfet_01v8 n pfet_01v8 p res_high_po_ r} [dict get $d gen]]]
 }
 
+# A generated cell under its short name bias_<tag>_<crc> (lay::short_dev).
 proc bias::rename_dev {dev tag} {
-    variable short
-    set old [dict get $dev name]
-    if {![info exists short($old)]} {
-        # named after the parameters, so a cell keeps its name from build to build (guard units, reports)
-        set params ""
-        set f [open [file join $lay::magdir $old.mag]]
-        regexp -line {^string parameters (.*)$} [read $f] -> params
-        close $f
-        set short($old) bias_${tag}_[format %06x [expr {[zlib crc32 "$tag $params"] & 0xffffff}]]
-        # `save` under the new name renames the cell and writes it where the other cells are
-        set parent [cellname list self]
-        load $old
-        # gate pads of short fets are below the metal1 minimum area (met1.6, 0.083 um2) in the cell itself,
-        # and the DRC count takes every cell alone: lengthen them away from the channel, inside the cell
-        if {[dict exists $dev wide]} {
-            lassign [dict get $dev bbox] - by1 - by2
-            foreach p [dict get $dev wide] {
-                lassign $p x1 x2 y1 y2
-                set need [expr {int(ceil(3400.0 / ($x2 - $x1)))}]
-                if {$y2 - $y1 >= $need} continue
-                if {$y1 + $y2 > $by1 + $by2} {
-                    box values $x1 $y1 $x2 [expr {$y1 + $need}]
-                } else {
-                    box values $x1 [expr {$y2 - $need}] $x2 $y2
-                }
-                paint metal1
-            }
-        }
-        save $short($old)
-        load $parent
-    }
-    dict set dev name $short($old)
-    return $dev
+    return [lay::short_dev $dev bias $tag]
 }
 
 # A folded high-po resistor. The kit draws its heads as bare poly contacts (no mcon, no metal1): their metal1
@@ -318,14 +262,7 @@ proc bias::snake_dev {d extra} {
     variable snakecache
     set key [list [dict get $d gen] [dict get $d par] $extra]
     if {[info exists snakecache($key)]} { return $snakecache($key) }
-    set name [lay::make [dict get $d gen] {*}[dict get $d par] {*}$extra]
-    set shapes [lay::mag_shapes $name]
-    set tall [lmap r [lay::layer_rects $shapes xpolycontact] {
-        lassign $r a b c e
-        list [expr {($a + $c) / 2}] [expr {$b + 28}] [expr {$e - 28}]
-    }]
-    if {[llength $tall] != 2} { error "bias: folded resistor $name has [llength $tall] heads" }
-    set dev [dict create name $name bbox [dict get $shapes bbox] tall [lsort -integer -index 0 $tall] wide {}]
+    set dev [lay::snake_res bias [dict get $d gen] {*}[dict get $d par] {*}$extra]
     set snakecache($key) [rename_dev $dev r]
     return $snakecache($key)
 }
@@ -349,61 +286,18 @@ proc bias::cap_dev {d} {
 
 # Wire one fet: rail strips onto the rail on metal1, the others and the gates to via1 + riser terminals.
 proc bias::fet_wire {d g rail railY} {
-    set ops {}
-    set terms {}
-    set strips [dict get $d strips]
     set tall [dict get $g tall]
-    if {[llength $tall] != [llength $strips]} { error "bias: [dict get $d inst] has [llength $tall] strips" }
-    set sdir [dict get $d sdir]
     set gside [dict get $d gside]
-    set risers {}
-    foreach s $tall net $strips {
-        lassign $s xc y1 y2
-        if {$net eq $rail} {
-            if {$railY < $y1} { lappend ops [list rect metal1 [expr {$xc - 23}] $railY [expr {$xc + 23}] $y1] }
-            if {$railY > $y2} { lappend ops [list rect metal1 [expr {$xc - 23}] $y2 [expr {$xc + 23}] $railY] }
-            continue
-        }
-        set yv [expr {$sdir eq "up" ? $y2 - 36 : $y1 + 36}]
-        lappend ops [list via1 $xc $yv v v]
-        lappend terms [list $net $xc $yv $sdir m2]
-        if {$sdir eq $gside} { lappend risers $xc }
-    }
-    lassign [dict get $g bbox] - gy1 - gy2
-    set pads {}
-    foreach p [dict get $g wide] {
-        set above [expr {[lindex $p 2] + [lindex $p 3] > $gy1 + $gy2}]
-        if {$above == ($gside eq "up")} { lappend pads $p }
-    }
-    if {[llength $pads] != [llength $tall] - 1} {
-        error "bias: [dict get $d inst] has gate contacts on both sides (short nf > 1 fingers alternate them)"
-    }
+    lassign [lay::strip_terms bias [dict get $d inst] $g [dict get $d strips] $rail $railY [dict get $d sdir] $gside] \
+        ops terms risers
+    set pads [lay::gate_pads bias [dict get $d inst] $g $gside]
     set gates [dict get $d gates]
     set xs0 [lindex $tall 0 0]
     set xs1 [lindex $tall end 0]
     if {[llength $gates] == 1} {
         # one bar over the pads; its via where no riser of a strip passes
-        lassign [lindex $pads 0] px1 - py1 py2
-        set px2 [lindex $pads end 1]
-        set yc [expr {($py1 + $py2) / 2}]
-        set best {}
-        foreach p $pads {
-            set c [expr {([lindex $p 0] + [lindex $p 1]) / 2}]
-            for {set dx 0} {$dx < 400} {incr dx 2} {
-                foreach xg [list [expr {$c - $dx}] [expr {$c + $dx}]] {
-                    if {$xg < $xs0 || $xg > $xs1} continue
-                    set ok 1
-                    # the via2 landing of one riser (0.28 um wide) next to the other: 0.14 um apart
-                    foreach r $risers { if {abs($xg - $r) < 84} { set ok 0 } }
-                    if {$ok && ($best eq "" || $dx < [lindex $best 1])} { set best [list $xg $dx] }
-                }
-                if {$best ne "" && [lindex $best 1] <= $dx} break
-            }
-        }
-        if {$best eq ""} { error "bias: no room for the gate via of [dict get $d inst]" }
-        set xg [lindex $best 0]
-        lappend ops [list rect metal1 [expr {min($px1, $xg - 36)}] $py1 [expr {max($px2, $xg + 36)}] $py2]
-        lappend ops [list via1 $xg $yc h v]
+        lassign [lay::gate_via bias [dict get $d inst] $pads $xs0 $xs1 $risers] o xg yc
+        lappend ops {*}$o
         lappend terms [list $gates $xg $yc $gside m2]
     } else {
         # one via per finger, moved 0.05 um off the strips so its metal1 keeps clear of them
@@ -471,43 +365,6 @@ proc bias::join_heads {terms} {
     return [list $ops $out]
 }
 
-# ---- channels -------------------------------------------------------------------------------------------------
-# Constrained left-edge assignment. nets: dict net -> {x1 x2}; below/above: {net x} risers entering from the row
-# below / above. Returns dict net -> track index.
-proc bias::assign_tracks {nets below above} {
-    set pred [dict create]
-    dict for {n -} $nets { dict set pred $n {} }
-    foreach b $below {
-        foreach a $above {
-            if {[lindex $a 0] ne [lindex $b 0] && abs([lindex $a 1] - [lindex $b 1]) < 90} {
-                dict lappend pred [lindex $a 0] [lindex $b 0]
-            }
-        }
-    }
-    set track [dict create]
-    set k 0
-    while {[dict size $track] < [dict size $nets]} {
-        set elig {}
-        dict for {n iv} $nets {
-            if {[dict exists $track $n]} continue
-            set ok 1
-            foreach q [dict get $pred $n] { if {![dict exists $track $q]} { set ok 0; break } }
-            if {$ok} { lappend elig [list $n {*}$iv] }
-        }
-        if {![llength $elig]} { error "bias: cyclic riser constraints among [dict keys $nets]" }
-        set right -1000000
-        foreach e [lsort -integer -index 1 $elig] {
-            lassign $e n x1 x2
-            if {$x1 >= $right + 60} {
-                dict set track $n $k
-                set right $x2
-            }
-        }
-        incr k
-    }
-    return $track
-}
-
 # ---- the cell ---------------------------------------------------------------------------------------------------
 
 proc bias::draw {{params {}}} {
@@ -555,75 +412,12 @@ proc bias::draw {{params {}}} {
     set pin_side [dict create]
     foreach n $pins_left { dict set pin_side $n left }
     foreach n $pins_right { dict set pin_side $n right }
-    set count [dict create]
-    for {set i 0} {$i < $nr} {incr i} {
-        foreach t [dict get [lindex $rows $i] terms] { dict incr count [lindex $t 0] }
-    }
-    set risers [dict create]
-    for {set c 0} {$c <= $nr} {incr c} { dict set risers $c {below {} above {}} }
-    # the ring around the resistor rows: a vss terminal on its bottom side
-    for {set i 0} {$i < $nr} {incr i} {
-        set b [lindex $rows $i]
-        set x0 [dict get $b x0]
-        foreach t [dict get $b terms] {
-            lassign $t net x y dir kind
-            if {[dict get $count $net] < 2 && ![dict exists $pin_side $net]} continue
-            set c [expr {$dir eq "up" ? $i + 1 : $i}]
-            set side [expr {$dir eq "up" ? "below" : "above"}]
-            dict with risers $c { lappend $side [list $net [expr {$x + $x0}] $y $kind $i] }
-        }
-    }
+    set risers [lay::channel_risers $rows [dict keys $pin_side]]
     # channels of each net
-    set chans [dict create]
-    dict for {c rs} $risers {
-        foreach side {below above} {
-            foreach r [dict get $rs $side] { dict lappend chans [lindex $r 0] $c }
-        }
-    }
-    dict for {n cs} $chans { dict set chans $n [lsort -integer -unique $cs] }
+    set chans [lay::net_channels $risers]
 
     # trunks on metal4: one column per net that uses more than one channel, off the cap stubs
-    set reserved {}
-    dict for {c rs} $risers {
-        foreach r [dict get $rs above] { if {[lindex $r 3] eq "m4"} { lappend reserved [lindex $r 1] } }
-    }
-    set trunk [dict create]
-    set colbusy [dict create]
-    set order {}
-    dict for {n cs} $chans {
-        if {[llength $cs] > 1} { lappend order [list $n [expr {[lindex $cs end] - [lindex $cs 0]}]] }
-    }
-    foreach e [lsort -integer -decreasing -index 1 $order] {
-        set n [lindex $e 0]
-        set cs [dict get $chans $n]
-        set xs {}
-        dict for {c rs} $risers {
-            foreach side {below above} { foreach r [dict get $rs $side] { if {[lindex $r 0] eq $n} { lappend xs [lindex $r 1] } } }
-        }
-        set xs [lsort -integer $xs]
-        set target [lindex $xs [expr {[llength $xs] / 2}]]
-        set best {}
-        for {set k 0} {$k < 2000} {incr k} {
-            foreach s {1 -1} {
-                set col [expr {int(round(($target - $xl) / double($pitch))) + $s * $k}]
-                set xc [expr {$xl + 200 + $col * $pitch}]
-                if {$xc < $xl + 200 || $xc > $xr - 200} continue
-                set ok 1
-                foreach rx $reserved { if {abs($xc - $rx) < 200} { set ok 0 } }
-                if {$ok && [dict exists $colbusy $col]} {
-                    foreach iv [dict get $colbusy $col] {
-                        if {!([lindex $cs end] < [lindex $iv 0] || [lindex $cs 0] > [lindex $iv 1])} { set ok 0 }
-                    }
-                }
-                if {$ok} { set best [list $col $xc]; break }
-            }
-            if {$best ne ""} break
-        }
-        if {$best eq ""} { error "bias: no trunk column for $n" }
-        lassign $best col xc
-        dict lappend colbusy $col [list [lindex $cs 0] [lindex $cs end]]
-        dict set trunk $n $xc
-    }
+    set trunk [lay::trunk_columns bias $risers $chans $xl $xr $pitch]
 
     # pins: in the lowest channel of their net
     set pinchan [dict create]
@@ -636,15 +430,7 @@ proc bias::draw {{params {}}} {
     set tracks [dict create]
     set ntr [dict create]
     dict for {c rs} $risers {
-        set iv [dict create]
-        foreach side {below above} {
-            foreach r [dict get $rs $side] {
-                lassign $r n x
-                if {![dict exists $iv $n]} { dict set iv $n [list $x $x] }
-                lassign [dict get $iv $n] a b
-                dict set iv $n [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-            }
-        }
+        set iv [lay::riser_spans $rs]
         dict for {n ab} $iv {
             lassign $ab a b
             if {[dict exists $trunk $n]} {
@@ -660,15 +446,9 @@ proc bias::draw {{params {}}} {
             if {$b > $xr} { set b $xr; set a [expr {min($a, $b - 160)}] }
             dict set iv $n [list $a $b]
         }
-        set below {}
-        set above {}
-        foreach r [dict get $rs below] { if {[lindex $r 3] eq "m2"} { lappend below [lrange $r 0 1] } }
-        foreach r [dict get $rs above] { if {[lindex $r 3] eq "m2"} { lappend above [lrange $r 0 1] } }
-        set tk [assign_tracks $iv $below $above]
-        set n 0
-        dict for {net k} $tk { set n [expr {max($n, $k + 1)}] }
+        set tk [lay::channel_tracks bias $iv $rs]
         dict set tracks $c [dict create iv $iv tk $tk]
-        dict set ntr $c $n
+        dict set ntr $c [lay::track_count $tk]
     }
 
     # vertical placement
@@ -696,33 +476,11 @@ proc bias::draw {{params {}}} {
         }
     }
 
-    for {set i 0} {$i < $nr} {incr i} {
-        set b [lindex $rows $i]
-        puts [format "bias: row %s x %.2f y %.2f..%.2f, channel below %d tracks" [dict get $b name] \
-                  [expr {[dict get $b x0] / 200.0}] [expr {[lindex $rowy $i] / 200.0}] \
-                  [expr {([lindex $rowy $i] + [dict get $b height]) / 200.0}] [dict get $ntr $i]]
-    }
+    lay::report_rows bias $rows $rowy $ntr
     # draw rows
     for {set i 0} {$i < $nr} {incr i} {
         set b [lindex $rows $i]
-        set dx [dict get $b x0]
-        set dy [lindex $rowy $i]
-        foreach op [dict get $b ops] {
-            switch -- [lindex $op 0] {
-                place {
-                    lassign $op - inst dev x yy
-                    set geom [lay::place $inst $dev [expr {$x + $dx}] [expr {$yy + $dy}]]
-                }
-                rect {
-                    lassign $op - layer x1 y1 x2 y2
-                    lay::rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
-                }
-                via1 {
-                    lassign $op - x yy m1 m2
-                    lay::via1 [expr {$x + $dx}] [expr {$yy + $dy}] $m1 $m2
-                }
-            }
-        }
+        lay::emit [dict get $b ops] [dict get $b x0] [lindex $rowy $i]
     }
     # ring around the resistor rows (ring 1: first row inside, 2: last)
     lassign [ring_rows $rows] r1 r2
@@ -746,55 +504,10 @@ proc bias::draw {{params {}}} {
         }
     }
 
-    # risers and tracks; the via2 landings of one track that come close are painted as one via area
-    dict for {c rs} $risers {
-        set tk [dict get $tracks $c tk]
-        set iv [dict get $tracks $c iv]
-        set land [dict create]
-        foreach side {below above} {
-            foreach r [dict get $rs $side] {
-                lassign $r n x yrel kind i
-                set yt [expr {[dict get $ybase $c] + [dict get $tk $n] * $pitch}]
-                set y0 [expr {$yrel + [lindex $rowy $i]}]
-                if {$kind eq "m4"} {
-                    lay::rect metal4 [expr {$x - 33}] [expr {min($yt, $y0 + 50)}] [expr {$x + 33}] [expr {max($yt, $y0 + 50)}]
-                    lay::via3 $x $yt
-                } else {
-                    lay::rect metal2 [expr {$x - 26}] [expr {min($yt, $y0)}] [expr {$x + 26}] [expr {max($yt, $y0)}]
-                    dict lappend land $n $x
-                }
-            }
-        }
-        dict for {n xs} $land {
-            set yt [expr {[dict get $ybase $c] + [dict get $tk $n] * $pitch}]
-            set xs [lsort -integer -unique $xs]
-            set a [lindex $xs 0]
-            set b $a
-            foreach x [concat [lrange $xs 1 end] 100000000] {
-                if {$x - $b < 120} { set b $x; continue }
-                lay::rect via2 [expr {$a - 28}] [expr {$yt - 28}] [expr {$b + 28}] [expr {$yt + 28}]
-                lay::rect metal2 [expr {$a - 28}] [expr {$yt - 38}] [expr {$b + 28}] [expr {$yt + 38}]
-                lay::rect metal3 [expr {$a - 38}] [expr {$yt - 33}] [expr {$b + 38}] [expr {$yt + 33}]
-                set a $x
-                set b $x
-            }
-        }
-        dict for {n k} $tk {
-            lassign [dict get $iv $n] a b
-            set yt [expr {[dict get $ybase $c] + $k * $pitch}]
-            lay::rect metal3 $a [expr {$yt - 33}] $b [expr {$yt + 33}]
-        }
-    }
-    dict for {n xc} $trunk {
-        set ys {}
-        foreach c [dict get $chans $n] {
-            set yt [expr {[dict get $ybase $c] + [dict get $tracks $c tk $n] * $pitch}]
-            lay::via3 $xc $yt
-            lappend ys $yt
-        }
-        lay::rect metal4 [expr {$xc - 33}] [expr {[tcl::mathfunc::min {*}$ys] - 33}] [expr {$xc + 33}] \
-            [expr {[tcl::mathfunc::max {*}$ys] + 33}]
-    }
+    # risers and tracks; the via2 landings of one track that come close are painted as one via area; trunks
+    set rowat [dict create]
+    for {set i 0} {$i < $nr} {incr i} { dict set rowat $i [lindex $rowy $i] }
+    lay::draw_channels $risers $tracks $trunk $chans $ybase $rowat $pitch
 
     set index 0
     foreach n [concat $pins_left $pins_right] {

@@ -4,10 +4,10 @@ A SKY130 analog test tile: a closed-loop RSSI power detector after reference 000
 ladder whose taps feed segment input pairs of one amplifier, a squarer and a loop that settles Vc so that the output
 power meets a reference; Vc then reads the input power in dB). Signed off with open tools only.
 
-**This release** adds the bias block and the trim register to the milestone (the whole detector sized on paper in
-`docs/hand-analysis.md`, every limit frozen in `spec/spec.tsv` and recorded in `spec/limits.tsv`, a flow that takes
-each new block as a folder). Signed off so far, each with schematic (or RTL), layout, DRC on both decks, LVS,
-extraction and simulation of both views at every spec corner of its rows:
+**This release** closes the loop (issue 8): the quadrature squarer and the loop filter are drawn and signed off,
+and the whole detector, bias + VGA + squarer + loop at transistor level, measures the brief's binding rows for the
+first time, on its schematic at every spec corner and under mismatch. Signed off so far, each with schematic (or
+RTL), layout, DRC on both decks, LVS, extraction and simulation of both views at every spec corner of its rows:
 - `lvga_n2`, the log-VGA input stage at N = 2 taps;
 - `bias` (`docs/bias.md`): the reference current, the conveyor references VR0..VR6 whose spacing sets the log slope,
   the Vref trim DAC (16 geometric codes of 0.4 dB), vmid, the vcm buffer, start-up and enable;
@@ -16,9 +16,15 @@ extraction and simulation of both views at every spec corner of its rows:
   lvga tiler, the log law held at every corner on both views;
 - `trim`, the serial trim and mux-select register (Verilog, Yosys to sky130_fd_sc_hd, placed and routed by OpenROAD),
   with gate-level read-back, leakage, and static timing with OpenSTA at the kit's slow, typical and fast Liberty
-  (`spec/timing.tsv`).
-The remaining blocks (squarer, loop, mux, detector) have their derived rows and stand on the unmet list as
-"no bench yet", as do the tile's binding rows.
+  (`spec/timing.tsv`);
+- `squarer_quad` (`docs/squarer.md`): four Gilbert cells on I, Q, I + Q and I - Q (six leaves `sq_cell`, common
+  centroid inside one closed guard ring), each VGA output coupled to two levels through MiM caps, the output
+  vsq = R_L (i(op) - i(om)) referred to ground;
+- `loop` (`docs/loop.md`): the transconductor that compares vsq with Vref and charges the 10 pF loop capacitor (with
+  a zero: the VGA's gain-control port lags), the clamp, the pre-charge to mid-scale at enable, the timer.
+The detector (`docs/detector.md`) is a schematic this release: its layout is the next issue's, so every row that
+lists its extracted view stays on the unmet list ("not built yet"), the binding rows among them, with their
+schematic figures beside the brief's in the datasheet. The mux, the pads and the tile still have "no bench yet".
 
 ## Two commands
 
@@ -91,14 +97,16 @@ cells/<block>/      one folder per block, every file under the block's name:
                     generator reading devices and sizes from bias.spice; cells/trim: a digital block (<block>.v,
                     Verilog benches tb_*.v, clock-to-Q benches of its flops against the kit's transistor netlists);
                     cells/vga: the VGA, with vga_half, vga_conv and the leaves vga_seg vga_load vga_fb vconv_stage
-                    vconv_mirror vconv_in; a cell whose schematic a generator writes keeps it as <cell>_sch.tcl
+                    vconv_mirror vconv_in; cells/squarer_quad with its leaf sq_cell; cells/loop; cells/detector:
+                    bias + vga + squarer_quad + loop, a schematic with the binding rows' benches (no layout yet);
+                    a cell whose schematic a generator writes keeps it as <cell>_sch.tcl
 flow/               Tcl library of the flow: discovery (cells.tcl), spec reading, corners, netlist, Magic build,
                     DRC, LVS, PEX, guard, bench driver, faults, verdict.tcl, unmet.tcl, datasheet.tcl,
                     xcheck_report.tcl, release.tcl; timing: sdc.tcl (SDC from spec/timing.tsv), sta.tcl (OpenSTA),
                     liberty.tcl (a Tcl reader of the kit Liberty), timing.tcl; names no cell or bench
 tests/              run.tcl (the harness), test_*.tcl, cases/ (inputs written here), fixtures/ (taken from elsewhere)
 docs/               architecture, hand analysis (written by make hand), datasheet (+ its intro), cross-check report,
-                    plots/ (PNG, by make plots), flow traps
+                    plots/ (PNG, by make plots), flow traps; a note per block: bias, vga, squarer, loop, detector
 .ci/run             CI: install what is missing, make test
 build/              everything made (never committed): make (discovered lists), mag, gds, netlist, ext, pex, runs,
                     results, reports, faults, test
@@ -120,7 +128,9 @@ Add `cells/<block>/` and its spec rows (and record the rows in `spec/limits.tsv`
   functional cell models, `docs/architecture.md`);
 - **benches** from every `<bench>.spice` with `<bench>.tcl` beside it, named `tb_<block>_<analysis>`; the DUT is the
   block, wired by the pin names of its `.subckt` line. A bench runs at the corners and views of the spec rows that
-  name it (column bench); a row listing view `pex` gives the block an RC-extracted view;
+  name it (column bench); a row listing view `pex` gives the block an RC-extracted view, once the block has a layout:
+  until then that view is "not built yet" (`cells::view_pending`), nothing runs for it, `make verdicts` judges the
+  other view and the row stays on the unmet list;
 - **benches of a kit cell**: a bench script that sets `variable kit_cell` simulates that kit standard cell (its
   `.subckt` from the kit's spice library) instead of the block, and needs no schematic in its folder; with a
   `proc conditions {view corner}` it runs at other conditions than the spec corner's (a Liberty's temperature and

@@ -91,6 +91,17 @@ the full VGA at **N = 8 taps** (7 sections) with a cascaded conveyor: stage k's 
 stage k-1 passes upward, each pfet pair in its own n-well, the conveyor shared by the four halves through the bn
 diodes. The full VGA issue builds that form.
 
+## The closed loop: squarer_quad, loop, detector
+
+Issue 8 adds the blocks that close the detector's loop; each has a note of its own:
+- `squarer_quad` (docs/squarer.md): pins `oip oim oqp oqm vcm ib pre preb vdd vss vsq`; six `sq_cell` leaves
+  (`xp xm yp ym nb op om vss`), eight coupling caps and resistors, the output mirror and R_L.
+- `loop` (docs/loop.md): pins `en ib vsq vref vmid vcm vdd vss vc pre preb`; the transconductor, the clamp, the
+  10 pF filter with its zero, the pre-charge and its timer.
+- `detector` (docs/detector.md): pins `en t0 t1 t2 t3 vip vim vqp vqm vdd vss vcm vc vref vsq`; bias + vga +
+  squarer_quad + loop (bias's ib0..ib3 to the vga's ib and nb2, the squarer and the loop). A schematic only: its
+  layout is the next issue's, and its rows' extracted view is "not built yet" until then (`cells::view_pending`).
+
 ## Digital blocks: the trim register
 
 A block folder with its RTL `cells/<block>/<block>.v` (module `<block>`) and no schematic is a **digital block**

@@ -173,3 +173,65 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
   vga_half, which vga places four times unchanged.
 - make pex runs only the cells of CELLS_PEX (a spec row of one of their benches lists view pex): vga gets no pex
   target until such a row exists; flow/pex.tcl run by hand on build/mag takes 4 s for vga (1165 devices).
+
+## Found while drawing loop (41 devices, flat, a MiM array)
+- res_high_po_0p35 folded (`nx N snake 1`): a segment length off the 0.01 um grid extracts longer than the
+  bias formula says. N = 2: l 27.51 -> 50.99 um, 27.52 -> 51.01, but 27.515 -> 51.175; N = 4: 25.94 -> 99.99,
+  25.945 -> 100.36 (standalone, the same in the cell). On the 0.01 um grid the formula holds exactly (N = 2..6 at
+  20 um: 20.13 N - 4.29): round the segment to 0.01 um, not 0.005.
+- cap_mim_m3_1 with `nx` / `ny` draws one array cell of nx x ny units (DRC clean in both decks: 1.2 um between
+  the columns' metal3, 1.4 um from a column's metal3 to the next capm) and extracts nx x ny devices; it joins the
+  top plates and the bottom plates along each column only, every column with a metal4 stub of either plate above
+  and below the array (join the columns yourself). Its FIXED_BBOX is the last unit's alone: take the extent from
+  its metal3.
+
+## Found while drawing the squarer (sq_cell, squarer_quad)
+- res_high_po `nx N snake 1` with a segment length on an odd 5 nm (71.605 um) extracts about 0.09 um per segment
+  longer than N * l - 4.29 + 0.13 N: nx 14 gave l = 1001.22 against 1000.00, nx 2 at 40.015 gave 76.175 against
+  76.00. On a 0.01 um grid the formula holds (71.60 -> 999.93, 71.65 -> 1000.63, 40.10 -> 76.17, 54.69 -> 214.99).
+  LVS's 1 % hides it; squarer_quad rounds its segments to 0.01 um (bias rounds to 5 nm and may carry it).
+- lay::netlist_devices reads every kit device line of the netlist view, and a view whose schematic places a leaf
+  holds the leaf's `.subckt` too (squarer_quad.spice expands sq_cell): the leaf's XL1 .. XT came back as devices of
+  the block ("XL1 of the netlist is not placed"). squarer_quad drops the lines of the other subcircuits.
+
+## Found while benching the squarer and the loop (squarer_quad, loop)
+- KLU on the extracted loop closed around a B-source (tb_loop_probe): the injections' transients took ten times the
+  steps and fifty iterations a step (over 13 min for what the default solver did in 38 s); without the feedback
+  (tb_loop_tran) KLU was as fast as ever. The probe deck uses the default solver.
+- An op of the extracted loop at the default reltol (1e-3) stopped with the timer node (charged by a 0.25 uA pfet in
+  triode, nothing else on it at dc) 30 mV below vdd, 0.1 uA of that pfet's current going nowhere: the supply current
+  read 0.7 % above the transient's settled value. With reltol 1e-5 the op lands on the transient's state (0.001 %).
+- nutmeg: `>` and `<` in a control line are redirections (`let y = (x > 0)` writes a file named `0)`): compare with
+  `gt` and `lt`; there is no sgn().
+- ngspice echoes a round value as an integer (`778112`): Tcl's expr then divides as integers (a reciprocal read 0).
+  Take double() of every number read back before dividing.
+- The driver fills @name@ tokens in comments too: a deck comment naming the token of a block pasted the whole block
+  into the comment (and the next line was read as an element).
+- A sine source's op takes its value at t = 0: a tone started at its peak charges an AC coupling to the peak, an offset
+  of the whole amplitude that decays with the coupling's R C (1.1 us at tt, 1.4 us at ss_hot for the squarer); its
+  line at f stays above 1e-4 of the signal for 13 time constants. The squarer benches wait sq_t_settle (15 us).
+
+## Found while fixing the loop's pre-charge, slew and probe (loop)
+- A kick of a few ns read at a level crossing is a reading of the time step: Vc at pre's 50 % crossing (the
+  pre-charge switches opening, about 10 mV for some ns) read 12.8 mV off vmid at 5 ns steps, 21 mV at 1 ns and 11 mV
+  at reltol 1e-5, where Vc 100 ns before agreed within 0.01 mV in all three. tb_loop_tran reads the pre-charge as
+  preb starts to rise, before a switch moves.
+- A bench that drives a block's input below ground turns on the off nfet switches tied to it: vsq = -0.6 V turned
+  on the loop's pre-charge switch XSA2 (gate at 0, source at -0.6 V), 8 uA from vc that held Vc near vmid. The
+  slew's step up raises vref instead.
+- A quasi-static prediction of a swing times the ramp, not the switching: with the step's I R_Z jump (0.17 V) near
+  the swing's 20 % level, the extracted loop crossed that level 45-70 ns after the step against 0-14 ns predicted,
+  while on the ramp past it the transient ran the prediction's course a constant 21-25 ns later; the 20-80 %
+  cross-check read 0.949 at pex sf_hl until it compared the two past the jump.
+
+## Found while closing the loop (the detector at transistor level)
+- ngspice with `.option klu` lost its step ("Timestep too small", 0.18 us after the enable edge) on the schematic
+  detector's sweep at fs_lh, with 5 ns and 4 ns steps, a slower enable edge, gear, other trtol/chgtol; the default
+  solver passes and is faster on the schematic (7.7 s against 9.8 s for 12 us). The detector decks use the default
+  solver; the extracted detector (next issue) must be tried again with both.
+- A stimulus source written as `v(vcm) + ...` on the detector's own vcm closes an algebraic loop through the VGA's
+  ladders (they return to vcm): the decks see vcm through 10 kOhm and 0.1 pF (1 ns).
+- ngspice reads `$k.txt` as the variable `k.txt`: `wrdata en_$k` without an extension.
+- `meas ... from=X to=$&v` is refused ("bad syntax ... right hand side of to="): give meas numbers (tokens).
+- A bench's deck line with an expression in braces followed by a parenthesis (`pwl(0 {10 ^ (-32 / 20)})`) is no Tcl
+  list: flow/bench.tcl reads deck and log lines as words.

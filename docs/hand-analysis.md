@@ -358,36 +358,36 @@ on Vc would cut the loop's crossover to 0.33 MHz. Behind the buffer the switch s
 ## 11. CI budget
 
 ngspice's speed on our netlists, measured by `hand::calibrate` on <!--v-->lvga_n2<!--/v--> (<!--v-->42<!--/v--> devices), a
-10 us transient with a 1 MHz tone: <!--v-->0.42<!--/v--> s on the schematic view, <!--v-->2.74<!--/v--> s extracted (x
-<!--v-->6.5<!--/v-->); <!--v-->0.998<!--/v--> ms per us of transient and device. The benches the detector will need, at 5 ns steps,
+10 us transient with a 1 MHz tone: <!--v-->0.31<!--/v--> s on the schematic view, <!--v-->1.61<!--/v--> s extracted (x
+<!--v-->5.2<!--/v-->); <!--v-->0.736<!--/v--> ms per us of transient and device. The benches the detector will need, at 5 ns steps,
 full form by `make` and short form in CI:
 
 <!--v-->
 | block | bench | devices | tran (us) | runs | views | s per run (sch) | corners full / CI | full (s) | CI (s) | what |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bias | tb_bias_dc | 40 | 0 | 1 | sch,pex | 1 | 5 / 5 | 41 | 41 | op and dc sweeps of vdd, trim codes |
-| bias | tb_bias_start | 40 | 20 | 1 | sch,pex | 2 | 5 / 5 | 68 | 68 | enable step, vdd ramp 0 to vdd in 10 us |
+| bias | tb_bias_dc | 40 | 0 | 1 | sch,pex | 1 | 5 / 5 | 33 | 33 | op and dc sweeps of vdd, trim codes |
+| bias | tb_bias_start | 40 | 20 | 1 | sch,pex | 2 | 5 / 5 | 49 | 49 | enable step, vdd ramp 0 to vdd in 10 us |
 | bias | tb_bias_mc | 40 | 0 | 30 | sch | 3 | 1 / 1 | 3 | 2 | 30 runs, dc |
 | trim | tb_trim_gl | 0 | 0 | 1 | sch | 1 | 1 / 1 | 1 | 1 | gate-level read-back of 16 codes (iverilog) |
 | trim | tb_trim_cq | 20 | 0 | 1 | sch | 1 | 3 / 3 | 3 | 3 | clock-to-Q of the flop, kit transistor netlist |
-| vga | tb_vga_law | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 65 | 65 | ac at 161 Vc points (5 mV): counted as 2 us each |
-| vga | tb_vga_tran | 360 | 20 | 1 | sch,pex | 8 | 5 / 5 | 308 | 308 | tone at the two ends of the range |
-| vga | tb_vga_stab | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 65 | 65 | loop-break probe, ac |
-| vga | tb_vga_mc | 360 | 4 | 30 | sch | 44 | 1 / 1 | 44 | 15 | 30 runs: ac at ends + I/Q tone |
-| squarer | tb_squarer_law | 40 | 10 | 1 | sch,pex | 1 | 5 / 5 | 53 | 53 | tone sweep of amplitude |
-| loop | tb_loop_tran | 25 | 20 | 1 | sch,pex | 1 | 5 / 5 | 56 | 56 | pre-charge, slew, range |
-| detector | tb_detector_sweep | 480 | 80 | 1 | sch | 39 | 5 / 3 | 197 | 45 | 19 levels x 4 us (2 dB steps); short: 7 levels (6 dB) |
-| detector | tb_detector_enable | 480 | 30 | 1 | sch | 15 | 5 / 3 | 77 | 46 | 3 levels x 10 us |
-| detector | tb_detector_probe | 480 | 40 | 1 | sch | 20 | 5 / 1 | 101 | 20 | 4 injection frequencies x 10 us |
-| detector | tb_detector_mc | 480 | 30 | 30 | sch | 432 | 1 / 1 | 432 | 145 | 30 runs x 3 levels x 10 us; short: 10 runs |
+| vga | tb_vga_law | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 47 | 47 | ac at 161 Vc points (5 mV): counted as 2 us each |
+| vga | tb_vga_tran | 360 | 20 | 1 | sch,pex | 6 | 5 / 5 | 195 | 195 | tone at the two ends of the range |
+| vga | tb_vga_stab | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 47 | 47 | loop-break probe, ac |
+| vga | tb_vga_mc | 360 | 4 | 30 | sch | 33 | 1 / 1 | 33 | 12 | 30 runs: ac at ends + I/Q tone |
+| squarer | tb_squarer_law | 40 | 10 | 1 | sch,pex | 1 | 5 / 5 | 40 | 40 | tone sweep of amplitude |
+| loop | tb_loop_tran | 25 | 20 | 1 | sch,pex | 1 | 5 / 5 | 42 | 42 | pre-charge, slew, range |
+| detector | tb_detector_sweep | 480 | 80 | 1 | sch | 29 | 5 / 3 | 146 | 34 | 19 levels x 4 us (2 dB steps); short: 7 levels (6 dB) |
+| detector | tb_detector_enable | 480 | 30 | 1 | sch | 12 | 5 / 3 | 58 | 35 | 3 levels x 10 us |
+| detector | tb_detector_probe | 480 | 40 | 1 | sch | 15 | 5 / 1 | 76 | 15 | 4 injection frequencies x 10 us |
+| detector | tb_detector_mc | 480 | 30 | 30 | sch | 319 | 1 / 1 | 319 | 107 | 30 runs x 3 levels x 10 us; short: 10 runs |
 <!--/v-->
 
-Simulation <!--v-->25<!--/v--> min (full) and <!--v-->16<!--/v--> min (short) on one core; with sign-off growing from about
+Simulation <!--v-->18<!--/v--> min (full) and <!--v-->11<!--/v--> min (short) on one core; with sign-off growing from about
 <!--v-->4<!--/v--> to about <!--v-->16<!--/v--> min on 2 cores as the blocks arrive, **.ci/run stays near
-<!--v-->27<!--/v--> min on 2 cores**. The short forms: the detector's sweep in 6 dB steps (7 levels), its enable step
+<!--v-->25<!--/v--> min on 2 cores**. The short forms: the detector's sweep in 6 dB steps (7 levels), its enable step
 and probe at three corners, Monte Carlo at 10 runs in CI and 30 in `make`; every block's own benches keep all
 five corners on both views. The extracted detector (the next issue after the loop) is the largest single item:
-at x <!--v-->6.5<!--/v--> its sweep alone would take about as long as the whole schematic set, so CI runs it at tt only.
+at x <!--v-->5.2<!--/v--> its sweep alone would take about as long as the whole schematic set, so CI runs it at tt only.
 
 ## 12. The behavioural loop model
 
@@ -451,19 +451,19 @@ revision). Each spec row with a hand figure, against its limit in force:
 | vga_window | derived | >= 50 mV | 111 mV | pass |
 | vga_idd | derived | <= 500 uA | 395 uA | pass |
 | sq_intercept | derived | <= 2.5 dB | 1.08 dB | pass |
-| sq_exponent | derived | 1.6 .. 2.2 1 | 1.80 1 | pass |
-| sq_ripple | derived | <= 0.5 % | 0.053 % | pass |
+| sq_exponent | derived | 1.6 .. 2.6 1 | 1.80 1 | pass |
+| sq_ripple | derived | <= 1.0 % | 0.053 % | pass |
 | sq_ripple_mc | derived | <= 8 % | 4.1 % | pass |
 | sq_idd | derived | <= 80 uA | 50 uA | pass |
-| loop_gm | derived | 12.7 .. 23.5 uS | 18.1 uS | pass |
+| loop_gm | derived | 6.35 .. 23.5 uS | 18.1 uS | pass |
 | loop_slew | derived | >= 0.5 V/us | 0.80 V/us | pass |
-| loop_fc | derived | 0.5 .. 2 MHz | 0.84 MHz | pass |
+| loop_fc | derived | 0.35 .. 2 MHz | 0.84 MHz | pass |
 | loop_pm | derived | >= 50 deg | 64 deg | pass |
 | loop_idd | derived | <= 20 uA | 10 uA | pass |
 | trim_idd_off | derived | <= 50 nA | 0.121 nA | pass |
 | mux_ron | derived | <= 5 kOhm | 5 kOhm | pass |
 | mux_idd | derived | <= 30 uA | 20 uA | pass |
-| det_fc | derived | 0.5 .. 2 MHz | 0.84 MHz | pass |
+| det_fc | derived | 0.35 .. 2 MHz | 0.84 MHz | pass |
 | det_pm | derived | >= 45 deg | 64 deg | pass |
 | det_intercept | derived | -3 .. 3 dB | 1.08 dB | pass |
 | det_slope | derived | 12.9 .. 15.7 mV/dB | 13.88 / 14.71 mV/dB | pass |

@@ -59,3 +59,24 @@ Values over the row's corners as min / max, in the row's unit; n/a: the row is n
 | trim_cq_set_fall_xcheck | clock-to-Q fall of the register's set flop, ngspice minus the kit Liberty, % of the Liberty (as trim_cq_set_rise_xcheck; -34 % at ss_hot, and -42 % against the tt Liberty at ff_cold, which the bound must catch) | % | -38 .. 5 | tb_trim_cq_set | -34.02 / -13.76 | n/a | pass (3 of 3) |
 | trim_cq_set_order_xcheck | clock-to-Q of the set flop: the slower edge by ngspice is not the Liberty's slower edge (as trim_cq_set_rise_xcheck) | count | 0 .. 0 | tb_trim_cq_set | 0 / 0 | n/a | pass (3 of 3) |
 | trim_cq_sta_xcheck | clock-to-Q of every flop of the register (each checked by its clock-to-Q bench) as OpenSTA reports it at the point of trim_cq_rise_xcheck minus flow/liberty.tcl's reading of the same Liberty, largest over flops and edges, % of the Liberty | % | -0.5 .. 0.5 | sta_trim | 2.43e-05 / 5.288e-05 | n/a | pass (3 of 3) |
+| det_sweep_xcheck | Vc of the stepped sweep at the enable bench's three levels minus the enable bench's settled Vc, largest \|difference\| in dB of input | dB | <= 0.3 | tb_detector_sweep | 0.04436 / 0.1462 | n/a | pass (5 of 5) |
+| det_ripple_xcheck | ripple as twice the sum of the Vc spectrum's lines at the tone's harmonics over the peak-to-peak ripple, worst level | 1 | 0.9 .. 1.9 | tb_detector_enable | 0.9643 / 1.143 | n/a | pass (5 of 5) |
+| det_settle_xcheck | settling read on vsq (within +-26 % of its final value, 1 dB of amplitude) over settling read on Vc, worst level | 1 | 0.6 .. 1.6 | tb_detector_enable | 0.8994 / 1.065 | n/a | pass (5 of 5) |
+| det_idd_xcheck | supply current of the enable bench's middle level minus the sweep's at the same level | % | -3 .. 3 | tb_detector_sweep | -0.005982 / 0.02612 | n/a | pass (5 of 5) |
+| det_fc_xcheck | crossover from the path product gm(tb_loop_ac) K(vsq/Vc) Z(loop filter) over the crossover from the injection | 1 | 0.8 .. 1.25 | tb_detector_probe | 0.9495 / 1.022 | n/a | pass (5 of 5) |
+| det_pm_xcheck | phase margin from the path product minus the margin from the injection | deg | -10 .. 10 | tb_detector_probe | -6.922 / -0.7099 | n/a | pass (5 of 5) |
+| det_mc_xcheck | intercept sigma by the pairwise formula over the reported sigma | 1 | 0.99 .. 1.01 | tb_detector_mc | 1 / 1 | n/a | pass (1 of 1) |
+| det_idd_off_xcheck | disabled supply current by a one-point dc sweep over the operating point, minus 1 | % | -2 .. 2 | tb_detector_off | 0 / 0 | n/a | pass (2 of 2) |
+| sq_ripple_xcheck | ripple of vsq at A_set again from its DFT lines: the waveform rebuilt from the harmonics f to 8f (amplitudes and phases) on the same samples, its (max - min) / (2 mean), over the reported (max - min) / (2 mean) of the two periods | 1 | 0.97 .. 1.03 | tb_squarer_quad_law | 0.9873 / 1.019 | 0.9929 / 1 | pass (10 of 10) |
+| sq_intercept_xcheck | A_set by log-log interpolation between the runs at A_set -1 dB and +1 dB minus the reported (interpolated between the closest bracketing runs) | dB | -0.1 .. 0.1 | tb_squarer_quad_law | -0.002718 / 0.01627 | -0.002616 / 0.01623 | pass (10 of 10) |
+| sq_exponent_xcheck | law exponent of the bracketing pair of runs (vga_a_sq and its first step towards vref_nom) minus the reported (A_set -+ 1 dB) | 1 | -0.1 .. 0.1 | tb_squarer_quad_law | -0.009647 / 0.009265 | -0.01949 / 0.0008219 | pass (10 of 10) |
+| sq_idd_xcheck | supply current by an op without signal over the transient mean at A_set, less 1 (the op's is higher by 0.5 to 0.7 %: without signal the output node z sits lower and the copy XPMP carries more) | % | -1.5 .. 1.5 | tb_squarer_quad_law | 0.1041 / 0.2962 | 0.1419 / 0.3237 | pass (10 of 10) |
+| sq_bw_xcheck | output pole from the tone pair f_tone and sq_bw_f_x over the reported (f_tone and sq_bw_f_hi) | 1 | 0.85 .. 1.15 | tb_squarer_quad_bw | 1.002 / 1.061 | 1.019 / 1.115 | pass (10 of 10) |
+| sq_mc_xcheck | Monte Carlo sigma of the line at f by the pairwise formula over the reported sigma | 1 | 0.99 .. 1.01 | tb_squarer_quad_mc | 1 / 1 | n/a | pass (1 of 1) |
+| loop_gm_xcheck | transconductance by the slope of a dc sweep of vsq at vref_nom over the AC value, signed (a swapped sense reads -1) | 1 | 0.98 .. 1.02 | tb_loop_ac | 1 / 1 | 1 / 1 | pass (10 of 10) |
+| loop_cap_xcheck | loop capacitor from Z at loop_f_cap_x over the reported (loop_f_cap) (1.0001 to 1.0002 on the schematic, about 1.01 on a trial extraction: the node's parasitic capacitance) | 1 | 0.97 .. 1.03 | tb_loop_ac | 1 / 1 | 1.002 / 1.004 | pass (10 of 10) |
+| loop_slew_xcheck | smaller slope of the large differential step's two swings (down and up) predicted quasi-statically from the dc output current against Vc (tb_loop_tran's sweeps) with tb_loop_ac's C and R_Z, over the smaller of the transient's, each between the reported's 20 % and 80 % levels (the lower one at least 10 % of the swing past the step's I R_Z jump, whose end the transconductor's switching rounds off and no quasi-static model times) | 1 | 0.95 .. 1.05 | tb_loop_tran | 0.9972 / 1.001 | 0.9961 / 1 | pass (10 of 10) |
+| loop_vcmax_xcheck | Vc at the end of the rise in use (vsq = 0, vref_nom) minus the dc clamp (Vc held by a swept source, vsq = 0, where the output current crosses zero) | mV | -1 .. 1 | tb_loop_tran | -0.02374 / 0.005394 | -0.03458 / 0.001022 | pass (10 of 10) |
+| loop_idd_xcheck | enabled supply current by an op (vsq = vref_nom, Vc free) over the mean of the transient's quiet interval, less 1 | % | -0.5 .. 0.5 | tb_loop_tran | 0.002073 / 0.03768 | 0.01827 / 0.03009 | pass (10 of 10) |
+| loop_probe_xcheck | loop crossover by transient injections at fc / 1.25, fc and 1.25 fc (DFT, interpolated in log f) over the AC crossover | 1 | 0.98 .. 1.02 | tb_loop_probe | 0.999 / 0.9998 | 0.9991 / 0.9998 | pass (10 of 10) |
+| loop_probe_pm_xcheck | phase margin by the same transient injections minus the AC margin | deg | -1 .. 1 | tb_loop_probe | -0.001824 / 0.0004285 | 0.000871 / 0.004899 | pass (10 of 10) |
