@@ -240,20 +240,24 @@ proc bench::table_window {file t0 t1 ncols} {
     return [lmap i [lsort -integer [array names col]] { set col($i) }]
 }
 
-# The first harmonic of one period of samples (a DFT's bin 1) as {re im}.
-proc bench::first_harmonic {ys} {
+# Bin k of a DFT of equally spaced samples ys spanning whole periods (k periods of the line in the window), as
+# {re im} (sums, not scaled: the peak amplitude of the line is 2 hypot(re, im) / n).
+proc bench::dft_bin {ys k} {
     set n [llength $ys]
     set re 0.0
     set im 0.0
-    set k 0
+    set i 0
     foreach y $ys {
-        set w [expr {2 * acos(-1) * $k / $n}]
+        set w [expr {2 * acos(-1) * $k * $i / $n}]
         set re [expr {$re + $y * cos($w)}]
         set im [expr {$im - $y * sin($w)}]
-        incr k
+        incr i
     }
     return [list $re $im]
 }
+
+# The first harmonic of one period of samples (a DFT's bin 1) as {re im}.
+proc bench::first_harmonic {ys} { return [dft_bin $ys 1] }
 
 # The text of a figure curve_<y>_vs_<x>: x:y pairs, comma-separated, each number in format fmt.
 proc bench::curve_text {xs ys fmt} {

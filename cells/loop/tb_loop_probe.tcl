@@ -19,20 +19,6 @@ proc tb_loop_probe::tokens {ref tokens} {
                 c_pole [expr {1 / (2 * acos(-1) * [dict get $tokens vga_ctl_pole] * $r_pole)}]]
 }
 
-# the line of bin k of samples ys: {re im}
-proc tb_loop_probe::dft {ys k} {
-    set n [llength $ys]
-    set re 0.0
-    set im 0.0
-    set i 0
-    set w0 [expr {2 * acos(-1) * $k / $n}]
-    foreach y $ys {
-        set re [expr {$re + $y * cos($w0 * $i)}]
-        set im [expr {$im - $y * sin($w0 * $i)}]
-        incr i
-    }
-    return [list $re $im]
-}
 
 # T = -V(vc) / V(vcp) at f from the last nper periods of inj_<k>.txt: {|T| phase_deg}
 proc tb_loop_probe::t_of {file f nper} {
@@ -49,8 +35,8 @@ proc tb_loop_probe::t_of {file f nper} {
         # whole periods ending at the last sample: (t0, tend]
         if {[lindex $w 0] > $t0 + 0.5 * $dt} { lappend a [lindex $w 1]; lappend b [lindex $w 2] }
     }
-    lassign [dft $a $nper] ar ai
-    lassign [dft $b $nper] br bi
+    lassign [bench::dft_bin $a $nper] ar ai
+    lassign [bench::dft_bin $b $nper] br bi
     # -a / b
     set d [expr {$br * $br + $bi * $bi}]
     set tr [expr {-($ar * $br + $ai * $bi) / $d}]

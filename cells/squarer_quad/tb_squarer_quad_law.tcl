@@ -81,17 +81,8 @@ proc tb_squarer_quad_law::runs_of {lines} {
 # One DFT line of equally spaced samples ys spanning whole periods: bin k (k periods of the line in the window);
 # returns {amplitude phase_rad} (amplitude as the peak of the line).
 proc tb_squarer_quad_law::line {ys k} {
-    set n [llength $ys]
-    set re 0.0
-    set im 0.0
-    set i 0
-    set w0 [expr {2 * acos(-1) * $k / $n}]
-    foreach y $ys {
-        set re [expr {$re + $y * cos($w0 * $i)}]
-        set im [expr {$im - $y * sin($w0 * $i)}]
-        incr i
-    }
-    return [list [expr {2 * hypot($re, $im) / $n}] [expr {atan2($im, $re)}]]
+    lassign [bench::dft_bin $ys $k] re im
+    return [list [expr {2 * hypot($re, $im) / [llength $ys]}] [expr {atan2($im, $re)}]]
 }
 
 # The samples of the first column of a linearized wrdata file over [t0, t0 + nper / f): whole periods, each sample
