@@ -214,15 +214,26 @@ proc bench::curve_figures {xs ys} {
     return $f
 }
 
+# The RESULT lines `TAG f1 .. fn` with exactly n fields whose fields from the from-th on (1: all) are numbers, as
+# {f1 .. fn}, in the order printed: a line that did not measure is left out, so a bench counts what it got.
+proc bench::rows {lines tag n {from 1}} {
+    set out {}
+    foreach l $lines {
+        if {[lindex $l 0] ne $tag || [llength $l] != $n + 1} continue
+        set ok 1
+        foreach v [lrange $l $from end] { if {![is_num $v]} { set ok 0; break } }
+        if {$ok} { lappend out [lrange $l 1 end] }
+    }
+    return $out
+}
+
 # The points of one curve: RESULT lines `TAG x y`, in the order printed.
 proc bench::curve_points {lines tag} {
     set xs {}
     set ys {}
-    foreach l $lines {
-        if {[lindex $l 0] eq $tag && [llength $l] == 3 && [is_num [lindex $l 1]] && [is_num [lindex $l 2]]} {
-            lappend xs [lindex $l 1]
-            lappend ys [lindex $l 2]
-        }
+    foreach r [rows $lines $tag 2] {
+        lappend xs [lindex $r 0]
+        lappend ys [lindex $r 1]
     }
     return [list $xs $ys]
 }

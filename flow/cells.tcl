@@ -35,6 +35,8 @@
 #                                    uses; a bench that runs at other conditions (a Liberty's) says so by its
 #                                    conditions proc, and its result header carries them
 #   cells::pex                       blocks with an RC-extracted view
+#   cells::view_pending R V          1 when row R's view V cannot exist yet (pex of a block without layout);
+#                                    live_views R / pending_views R: R's views split by it
 #   cells::guard_units C / faults    declarations of signoff.tcl (faults: list of {block name})
 #   cells::view_netlist VIEW C ?L?   repository-relative netlist of C in a view (sch: xschem, pex: RC-extracted;
 #                                    a digital block: synthesized, routed) in language L (spice, or verilog)
@@ -233,9 +235,12 @@ proc cells::view_pending {row view} {
     return [expr {![is_digital $block] && ![is_layout $block]}]
 }
 
-# The views of a row that are built, run and judged: spec::row_views less the pending ones.
+# The views of a row that are built, run and judged (live), and those pending: spec::row_views split in two.
 proc cells::live_views {row} {
     return [lmap v [spec::row_views $row] {if {[view_pending $row $v]} continue else {set v}}]
+}
+proc cells::pending_views {row} {
+    return [lmap v [spec::row_views $row] {if {[view_pending $row $v]} {set v} else continue}]
 }
 
 # A spec row naming a bench that is not there yet builds nothing: its verdict fails on the missing result and

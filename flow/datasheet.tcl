@@ -68,7 +68,7 @@ proc datasheet::status {row checks} {
     }
     set ok [expr {$out + $missing == 0}]
     # a view the block cannot have yet (cells::view_pending) keeps the row unmet however the others fare
-    set pending [lmap v [spec::row_views $row] {if {[cells::view_pending $row $v]} {set v} else continue}]
+    set pending [cells::pending_views $row]
     set later [expr {[llength $pending] ? "; [join $pending ,] not built yet" : ""}]
     if {$kind eq "stretch"} { return "[expr {$ok ? "met" : "not met"}]$later" }
     if {$ok && $later ne ""} { return "unmet: [llength $checks] of [llength $checks] pass$later" }

@@ -54,7 +54,7 @@ proc unmet::rows {{dir ""}} {
                 if {[dict get $c status] ne "PASS"} { lappend fails $c }
             }
             if {[llength $fails]} { set why [fail_text $fails] }
-            set pending [lmap v [spec::row_views $row] {if {[cells::view_pending $row $v]} {set v} else continue}]
+            set pending [cells::pending_views $row]
             if {[llength $pending]} {
                 set block [cells::bench_block [dict get $row bench]]
                 set text "view [join $pending ,] not built yet ($block has no layout)"

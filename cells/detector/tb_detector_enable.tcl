@@ -47,21 +47,13 @@ proc tb_detector_enable::last_outside {ts ys lo hi t0} {
     return $last
 }
 
-# Amplitude of the line at frequency f in evenly sampled ys (a DFT bin over the window: whole periods of f, the
-# last sample left out so the window does not count its end twice; the mean taken off first).
+# Amplitude of the line at frequency f in evenly sampled ys over a window of whole periods of f (ts its times, the
+# last sample left out so the window does not count its end twice): bench::dft_bin's bin f x window.
 proc tb_detector_enable::line {ts ys f} {
-    set ts [lrange $ts 0 end-1]
+    set k [expr {round($f * ([lindex $ts end] - [lindex $ts 0]))}]
     set ys [lrange $ys 0 end-1]
-    set n [llength $ys]
-    set m [mean $ys]
-    set re 0.0
-    set im 0.0
-    set w [expr {2 * acos(-1) * $f}]
-    foreach t $ts y $ys {
-        set re [expr {$re + ($y - $m) * cos($w * $t)}]
-        set im [expr {$im + ($y - $m) * sin($w * $t)}]
-    }
-    return [expr {2 * hypot($re, $im) / $n}]
+    lassign [bench::dft_bin $ys $k] re im
+    return [expr {2 * hypot($re, $im) / [llength $ys]}]
 }
 
 proc tb_detector_enable::post {lines ref} {

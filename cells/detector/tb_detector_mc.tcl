@@ -27,13 +27,7 @@ proc tb_detector_mc::tokens {ref tokens} {
 proc tb_detector_mc::post {lines ref} {
     set f {}
     set r [bench::raw_dict $lines]
-    set samples {}
-    foreach l $lines {
-        if {[lindex $l 0] ne "run" || [llength $l] != 8} continue
-        set ok 1
-        foreach v [lrange $l 2 end] { if {![bench::is_num $v]} { set ok 0 } }
-        if {$ok} { lappend samples [lrange $l 2 end] }
-    }
+    set samples [lmap row [bench::rows $lines run 7 2] {lrange $row 1 end}]
     if {![dict exists $r runs] || [llength $samples] != [dict get $r runs] || [llength $samples] < 3} { return $f }
     set lo [spec::cond det_lvl_lo]
     set mi [spec::cond det_lvl_mid]

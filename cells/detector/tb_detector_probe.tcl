@@ -61,13 +61,7 @@ proc tb_detector_probe::post {lines ref} {
     set gm [expr {[dict get $ref gm_us] * 1e-6}]
     set c [expr {[dict get $ref cap_pf] * 1e-12}]
     set rz [expr {[dict get $ref r_z_kohm] * 1e3}]
-    set pts {}
-    foreach l $lines {
-        if {[lindex $l 0] ne "pf" || [llength $l] != 6} continue
-        set ok 1
-        foreach v [lrange $l 1 end] { if {![bench::is_num $v]} { set ok 0 } }
-        if {$ok} { lappend pts [lrange $l 1 end] }
-    }
+    set pts [bench::rows $lines pf 5]
     if {[llength $pts] != [llength [spec::cond det_probe_f]]} { return $f }
     set pts [lsort -real -index 0 $pts]
     set iinj [list 0.0 [expr {-$i0}]]

@@ -69,11 +69,8 @@ proc tb_squarer_quad_law::tokens {ref tokens} {
 # The runs: dict tag -> {A mean max min isup}, only lines of numbers.
 proc tb_squarer_quad_law::runs_of {lines} {
     set out {}
-    foreach l $lines {
-        if {[lindex $l 0] ne "run" || [llength $l] != 7} continue
-        set ok 1
-        foreach v [lrange $l 2 end] { if {![bench::is_num $v]} { set ok 0 } }
-        if {$ok} { dict set out [lindex $l 1] [list [expr {2 * [lindex $l 2]}] {*}[lrange $l 3 end]] }
+    foreach r [bench::rows $lines run 6 2] {
+        dict set out [lindex $r 0] [list [expr {2 * [lindex $r 1]}] {*}[lrange $r 2 end]]
     }
     return $out
 }

@@ -86,13 +86,7 @@ proc tb_vga_mb::tokens {ref tokens} {
 
 proc tb_vga_mb::post {lines ref} {
     set f {}
-    set pts {}
-    foreach l $lines {
-        if {[lindex $l 0] ne "pt" || [llength $l] != 7} continue
-        set ok 1
-        foreach v [lrange $l 1 end] { if {![bench::is_num $v]} { set ok 0 } }
-        if {$ok} { lappend pts [lrange $l 1 end] }
-    }
+    set pts [bench::rows $lines pt 6]
     if {[llength $pts] != 2} { return $f }
     set worst 0.0
     foreach p [lsort -real -index 0 $pts] key {lo hi} {
