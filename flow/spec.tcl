@@ -1,7 +1,7 @@
 # spec.tcl: readers of the spec tables (spec/spec.tsv, spec/corners.tsv, spec/conditions.tsv) and of result files.
 # Every bench, verdict, datasheet and test reads limits, corners and conditions through these procs only.
 #   source [file join $top flow spec.tcl]
-#   spec::rows                -> list of row dicts (keys: the header of spec.tsv, plus lo / hi = limits in force)
+#   spec::rows                -> list of row dicts (keys: the header of spec.tsv, plus lo / hi = its min / max)
 #   spec::row ID              -> one row dict
 #   spec::corners             -> list of corner dicts (id fet rc temp vdd note)
 #   spec::corner ID           -> one corner dict
@@ -41,12 +41,12 @@ proc spec::path {name} {
     return [file join $top spec $name]
 }
 
-# Limits in force: the revised value where one is given, else the brief's (or hand analysis') value.
+# The rows with their one limit as lo / hi (the min / max columns: a limit never changes once set).
 proc spec::rows {} {
     set out {}
     foreach r [read_tsv [path spec.tsv]] {
-        dict set r lo [expr {[dict get $r rev_min] ne "" ? [dict get $r rev_min] : [dict get $r brief_min]}]
-        dict set r hi [expr {[dict get $r rev_max] ne "" ? [dict get $r rev_max] : [dict get $r brief_max]}]
+        dict set r lo [dict get $r min]
+        dict set r hi [dict get $r max]
         lappend out $r
     }
     return $out

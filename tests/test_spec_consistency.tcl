@@ -1,6 +1,7 @@
-# test_spec_consistency.tcl: the spec tables hold together, revise a limit only by the rule, every bench they name and
-# every block folder follows the conventions of flow/cells.tcl, and every result file was made as its name says. The
-# brief's figures and every other limit are held to their record (spec/limits.tsv) by tests/test_spec_limits.tcl.
+# test_spec_consistency.tcl: the spec tables hold together, every bench they name and every block folder follows the
+# conventions of flow/cells.tcl, and every result file was made as its name says. Every limit is held to the one first
+# recorded for it (spec/limits.tsv) by tests/test_spec_limits.tcl; the records of known misses and of what is not
+# built yet are checked by tests/test_records.tcl.
 # Run:  tclsh tests/test_spec_consistency.tcl        (a step of make test)
 # Prints one VERDICT line per check group and the reasons of every miss; exits 1 on any miss.
 set top [file normalize [file join [file dirname [info script]] ..]]
@@ -10,71 +11,6 @@ source [file join $top flow cells.tcl]
 
 set test_name spec_consistency
 source [file join $top tests lib.tcl]
-
-proc same_number {a b} {
-    if {$a eq "" || $b eq ""} { return [expr {$a eq $b}] }
-    return [expr {[verdict::is_number $a] && [verdict::is_number $b] && abs($a - $b) <= 1e-12 * max(abs($a), abs($b))}]
-}
-
-# The revision rule on one row: a revised limit (rev_*) needs a written reason and an existing brief limit beside
-# it, and moves by a factor of 2 at most (6 dB on dB rows, 10 degrees on phase rows).
-proc revision_errors {row} {
-    set id [dict get $row id]
-    set unit [dict get $row unit]
-    set revised 0
-    set errs {}
-    foreach side {min max} {
-        set b [dict get $row brief_$side]
-        set r [dict get $row rev_$side]
-        if {$r eq ""} continue
-        set revised 1
-        if {![verdict::is_number $r]} { lappend errs "$id: rev_$side '$r' is not a number"; continue }
-        if {$b eq ""} { lappend errs "$id: rev_$side given but no brief_$side: a revision must keep the brief's figure"; continue }
-        if {$unit eq "dB"} {
-            if {abs($r - $b) > 6} { lappend errs "$id: rev_$side $r moves $b by more than 6 dB" }
-        } elseif {$unit in {deg degree degrees}} {
-            if {abs($r - $b) > 10} { lappend errs "$id: rev_$side $r moves $b by more than 10 degrees" }
-        } elseif {$b == 0 || $r / double($b) < 0.5 || $r / double($b) > 2} {
-            lappend errs "$id: rev_$side $r is more than a factor of 2 from $b"
-        }
-    }
-    if {$revised && [string trim [dict get $row reason]] eq ""} { lappend errs "$id: revised without a written reason" }
-    if {!$revised && [string trim [dict get $row reason]] ne ""} { lappend errs "$id: a reason but no revised limit" }
-    return $errs
-}
-
-# A limit changes once: over the committed versions of spec/spec.tsv and the working copy, each row has at most one
-# distinct revision (rev_min, rev_max), and wherever it is revised the brief figure beside it is the current one.
-proc history_errors {} {
-    global top
-    set versions [lmap v [committed_versions $top spec/spec.tsv [file join $top build test spec_consistency]] {lindex $v 1}]
-    lappend versions [spec::path spec.tsv]
-    set current [dict create]
-    foreach r [spec::rows] { dict set current [dict get $r id] $r }
-    set revs [dict create]
-    set errs {}
-    foreach f $versions {
-        foreach r [spec::read_tsv $f] {
-            set id [dict get $r id]
-            foreach k {rev_min rev_max brief_min brief_max} { if {![dict exists $r $k]} { dict set r $k "" } }
-            set rev [list [dict get $r rev_min] [dict get $r rev_max]]
-            if {$rev eq {{} {}}} continue
-            if {![dict exists $revs $id] || $rev ni [dict get $revs $id]} { dict lappend revs $id $rev }
-            if {[dict exists $current $id]} {
-                foreach k {brief_min brief_max} {
-                    if {![same_number [dict get $r $k] [dict get $current $id $k]]} {
-                        lappend errs "$id: $k was '[dict get $r $k]' beside a revision in [file tail $f], now\
-                            '[dict get $current $id $k]': the brief's figure must be kept"
-                    }
-                }
-            }
-        }
-    }
-    dict for {id list} $revs {
-        if {[llength $list] > 1} { lappend errs "$id: limit revised [llength $list] times ([join [lmap x $list {verdict::limit_text {*}$x {}}] {; }]): once only" }
-    }
-    return $errs
-}
 
 # Every result file under DIR/<view>/<bench>/<corner>.txt against the corner table; returns the misses.
 proc result_header_errors {dir} {
@@ -104,7 +40,7 @@ foreach r $rows {
     if {![llength $views]} { lappend errs "$id: no view" }
     foreach v $views { if {$v ni {sch pex}} { lappend errs "$id: view '$v' (sch, pex)" } }
     if {[dict get $r lo] eq "" && [dict get $r hi] eq ""} { lappend errs "$id: no limit" }
-    foreach k {brief_min brief_max rev_min rev_max} {
+    foreach k {min max} {
         set v [dict get $r $k]
         if {$v ne "" && ![verdict::is_number $v]} { lappend errs "$id: $k '$v' is not a number" }
     }
@@ -193,33 +129,6 @@ foreach b [cells::benches] {
 }
 group cells $errs
 
-
-set errs {}
-foreach r $rows { lappend errs {*}[revision_errors $r] }
-lappend errs {*}[history_errors]
-group revisions $errs
-
-# The rule must bite: made-up rows that break it are flagged, rows that keep it are not.
-set base [dict create id case unit uA brief_min "" brief_max 10 rev_min "" rev_max "" reason ""]
-set errs {}
-foreach {unit bmax rmax reason want} {
-    uA  10  20   "why"  0
-    uA  10  21   "why"  1
-    uA  10  4.9  "why"  1
-    uA  10  15   ""     1
-    uA  ""  ""   "why"  1
-    dB  1.5 7.5  "why"  0
-    dB  1.5 7.6  "why"  1
-    deg 45  55   "why"  0
-    deg 45  56   "why"  1
-    uA  0   1    "why"  1
-} {
-    set r [dict merge $base [dict create unit $unit brief_max $bmax rev_max $rmax reason $reason]]
-    if {$bmax eq ""} { dict set r rev_max "" }
-    set got [expr {[llength [revision_errors $r]] > 0}]
-    if {$got != $want} { lappend errs "revision rule: $unit brief $bmax -> $rmax reason '$reason' flagged=$got, want $want" }
-}
-group revision_rule_cases $errs
 
 group result_headers [result_header_errors [file join $top build results]]
 
