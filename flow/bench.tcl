@@ -38,8 +38,9 @@
 # Figures are numbers, except `curve_<y>_vs_<x>` (x:y,... pairs, curve_text) and `samples_<name>` (one value per
 # sample, comma-separated, samples_text), which plotting scripts read.
 # The result starts with a header saying what was run: bench view corner fet rc temp vdd (and any further key of the
-# bench's conditions), seed, runs (Monte Carlo), netlist (repository-relative, or $PDK_ROOT/... for a kit cell) and
-# status ok; flow/verdict.tcl checks it against what the row asks.
+# bench's conditions), seed, runs (Monte Carlo), netlist (repository-relative, or $PDK_ROOT/... for a kit cell),
+# commit (of the sources it ran on, files::commit) and status ok; flow/verdict.tcl checks it against what the row
+# asks, and the reports name the run by its commit.
 # A figure that is missing or not a number is written as nan and the driver exits 1. A result is written under a
 # temporary name and renamed only when the simulator finished and every figure was measured; otherwise the driver
 # writes CORNER.failed (status failed) instead and exits 1, so make runs the bench again next time.
@@ -440,7 +441,7 @@ proc bench::run {name view corner_id args} {
     dict for {k v} $cond { lappend header $k $v }
     lappend header seed $seed
     if {$mc} { lappend header runs $runs }
-    lappend header netlist $netlist_text status [expr {$why eq "" ? "ok" : "failed"}]
+    lappend header netlist $netlist_text commit [files::commit] status [expr {$why eq "" ? "ok" : "failed"}]
     set text "[join [concat [lmap {k v} $header {string cat $k " " $v}] $lines] \n]\n"
     if {$why ne ""} {
         files::write $failed_file $text

@@ -35,8 +35,10 @@
 #                                    uses; a bench that runs at other conditions (a Liberty's) says so by its
 #                                    conditions proc, and its result header carries them
 #   cells::pex                       blocks with an RC-extracted view
-#   cells::view_pending R V          1 when row R's view V cannot exist yet (pex of a block without layout);
-#                                    live_views R / pending_views R: R's views split by it
+#   cells::view_state R V            live, pending or missing: row R's view V (pex of a block without layout is
+#                                    pending by a committed entry of spec/unbuilt.tsv, else missing);
+#                                    live_views R / pending_views R / missing_views R: R's views split by it;
+#                                    view_pending R V: 1 when pending
 #   cells::guard_units C / faults    declarations of signoff.tcl (faults: list of {block name})
 #   cells::view_netlist VIEW C ?L?   repository-relative netlist of C in a view (sch: xschem, pex: RC-extracted;
 #                                    a digital block: synthesized, routed) in language L (spice, or verilog)
@@ -55,6 +57,8 @@ namespace eval cells {
     variable views {sch build/netlist pex build/pex}
     # a digital block's netlists: view -> build/digital/<block>/<block>.<stage>.<spice|v>
     variable digital_stages {sch syn pex route}
+    # the record of what is not built yet (flow/record.tcl reads it whole; here: the views it holds)
+    variable unbuilt_file [spec::path unbuilt.tsv]
 }
 
 proc cells::path {name args} {
@@ -227,21 +231,39 @@ proc cells::bench_corners {bench view} {
     return [lsort -unique $out]
 }
 
-# A view of a row is pending while its block cannot have it yet: view pex of a schematic block without a layout
-# (a block whose layout is the next issue's, the detector's). Nothing is built or run for a pending view and
-# make verdicts does not judge it; flow/unmet.tcl keeps the row on the unmet list until the view exists.
-proc cells::view_pending {row view} {
-    if {$view ne "pex" || [catch {bench_block [dict get $row bench]} block]} { return 0 }
-    return [expr {![is_digital $block] && ![is_layout $block]}]
+# A view of a row is live (built, run and judged), pending or missing. The extracted view of a schematic block
+# without a layout generator cannot be built: it is pending ("not built yet") only by a committed entry of
+# spec/unbuilt.tsv (kind view, item <block>.<view>, with its reason); without one it is missing, and the verdicts
+# fail it (verdict::row_checks). Nothing is built or run for a pending or missing view; flow/unmet.tcl keeps the row
+# on the unmet list until the view exists.
+proc cells::view_state {row view} {
+    if {$view ne "pex" || [catch {bench_block [dict get $row bench]} block]} { return live }
+    if {[is_digital $block] || [is_layout $block]} { return live }
+    return [expr {"$block.$view" in [unbuilt_views] ? "pending" : "missing"}]
 }
 
-# The views of a row that are built, run and judged (live), and those pending: spec::row_views split in two.
-proc cells::live_views {row} {
-    return [lmap v [spec::row_views $row] {if {[view_pending $row $v]} continue else {set v}}]
+# The items of kind view in spec/unbuilt.tsv (<block>.<view>): the views that stand "not built yet" by record.
+proc cells::unbuilt_views {} {
+    variable unbuilt_file
+    variable unbuilt_read
+    if {![file exists $unbuilt_file]} { return {} }
+    # read once per file and modification (the verdicts ask for every row and view)
+    set key [list $unbuilt_file [file mtime $unbuilt_file]]
+    if {![info exists unbuilt_read] || [lindex $unbuilt_read 0] ne $key} {
+        set unbuilt_read [list $key [lmap e [spec::read_tsv $unbuilt_file] {
+            if {[dict get $e kind] eq "view"} {dict get $e item} else continue}]]
+    }
+    return [lindex $unbuilt_read 1]
 }
-proc cells::pending_views {row} {
-    return [lmap v [spec::row_views $row] {if {[view_pending $row $v]} {set v} else continue}]
+
+# The views of a row in each state: spec::row_views split by view_state.
+proc cells::live_views {row} { return [views_in $row live] }
+proc cells::pending_views {row} { return [views_in $row pending] }
+proc cells::missing_views {row} { return [views_in $row missing] }
+proc cells::views_in {row state} {
+    return [lmap v [spec::row_views $row] {if {[view_state $row $v] eq $state} {set v} else continue}]
 }
+proc cells::view_pending {row view} { return [expr {[view_state $row $view] eq "pending"}] }
 
 # A spec row naming a bench that is not there yet builds nothing: its verdict fails on the missing result and
 # tests/test_spec_consistency.tcl names it.

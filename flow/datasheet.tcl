@@ -1,11 +1,12 @@
 # datasheet.tcl: writes docs/datasheet.md, the committed short report (make datasheet; part of make).
 # Run:  tclsh flow/datasheet.tcl ?-o FILE? ?-results DIR?
-# The intro is docs/datasheet_intro.md (what this release is), as written. Every spec row of the circuit's figures
-# (kinds binding, stretch, derived): limit in force, the brief's figure (and the revision with its reason), min /
-# typ (tt) / max over the row's corners for sch and pex side by side, worst margin to the limit, and pass / fail /
-# unmet; then the corners and the Monte Carlo seed and runs. The method cross-checks (kind xcheck) are gates too,
-# with a report of their own (flow/xcheck_report.tcl). No dates and no host paths: a re-run without change gives the
-# same file.
+# The intro is docs/datasheet_intro.md (what this release is), as written; then the run line (run_line: the command,
+# the form, the commit of the sources the results were made on, the corners and the Monte Carlo seed, all read from
+# the result files' headers). Every spec row of the circuit's figures (kinds binding, stretch, derived): its limit,
+# min / typ (tt) / max over the row's corners for sch and pex side by side, worst margin to the limit, and pass /
+# fail (listed in the record of known misses, spec/misses.tsv, or not) / unmet; then the corners and the Monte Carlo
+# seed and runs. The method cross-checks (kind xcheck) are gates too, with a report of their own
+# (flow/xcheck_report.tcl). No dates and no host paths: a re-run without change gives the same file.
 source [file join [file dirname [info script]] unmet.tcl]
 source [file join [file dirname [info script]] cells.tcl]
 source [file join [file dirname [info script]] plot.tcl]
@@ -61,22 +62,68 @@ proc datasheet::status {row checks} {
     set kind [dict get $row kind]
     if {![verdict::has_bench $row]} { return [expr {$kind eq "stretch" ? "not measured" : "unmet (no bench yet)"}] }
     set out 0
+    set listed 0
     set missing 0
     foreach c $checks {
-        if {[dict get $c status] eq "PASS"} continue
-        if {[verdict::is_number [dict get $c value]]} { incr out } else { incr missing }
+        switch -- [verdict::state $c] {
+            PASS    {}
+            LISTED  { incr listed }
+            default { if {[verdict::is_number [dict get $c value]]} { incr out } else { incr missing } }
+        }
     }
-    set ok [expr {$out + $missing == 0}]
+    set n [llength $checks]
+    set ok [expr {$out + $listed + $missing == 0}]
     # a view the block cannot have yet (cells::view_pending) keeps the row unmet however the others fare
     set pending [cells::pending_views $row]
     set later [expr {[llength $pending] ? "; [join $pending ,] not built yet" : ""}]
     if {$kind eq "stretch"} { return "[expr {$ok ? "met" : "not met"}]$later" }
-    if {$ok && $later ne ""} { return "unmet: [llength $checks] of [llength $checks] pass$later" }
-    if {$ok} { return "pass ([llength $checks] of [llength $checks])" }
+    if {$ok && $later ne ""} { return "unmet: $n of $n pass$later" }
+    if {$ok} { return "pass ($n of $n)" }
     set why {}
-    if {$out} { lappend why "$out of [llength $checks] failing" }
-    if {$missing} { lappend why "$missing of [llength $checks] not measured" }
-    return "fail (unmet): [join $why {, }]"
+    if {$out} { lappend why "$out of $n failing, not in spec/misses.tsv" }
+    if {$listed} { lappend why "$listed of $n listed misses (spec/misses.tsv)" }
+    if {$missing} { lappend why "$missing of $n not measured" }
+    return "fail (unmet): [join $why {, }]$later"
+}
+
+# The line that names the run behind a report's figures: the command and form (make's full form, or CI's short
+# form), the commit(s) of the sources the result files were made on (their headers' commit), the corners judged
+# per view, and the Monte Carlo seed and runs. Read from the result files of the given rows' checks.
+proc datasheet::run_line {rows dir} {
+    set commits [dict create]
+    set corners [dict create sch {} pex {}]
+    set seeds {}
+    foreach row $rows {
+        if {![verdict::has_bench $row]} continue
+        foreach c [checks $row $dir] {
+            set path [verdict::result_path [dict get $c view] [dict get $row bench] [dict get $c corner] $dir]
+            if {![file exists $path] || [catch {spec::read_result $path} res]} continue
+            dict incr commits [verdict::field $res commit unknown]
+            dict lappend corners [dict get $c view] [dict get $c corner]
+            if {![catch {cells::bench [dict get $row bench]} info] && [dict get $info mc]} {
+                set runs [expr {[dict exists $res runs] ? " ([dict get $res runs] runs)" : ""}]
+                lappend seeds "seed [verdict::field $res seed ?]$runs"
+            }
+        }
+    }
+    set ids [lmap c [spec::corners] {dict get $c id}]
+    set where {}
+    foreach view {sch pex} {
+        set cs [lmap id $ids {if {$id in [dict get $corners $view]} {set id} else continue}]
+        lappend where "$view [expr {[llength $cs] ? [join $cs { }] : "none"}]"
+    }
+    if {![dict size $commits]} {
+        set src "no result file"
+    } elseif {[dict size $commits] == 1} {
+        set src "sources at commit [lindex [dict keys $commits] 0]"
+    } else {
+        set src "sources at commits [join [lmap {k n} $commits {string cat $k " (" $n " results)"}] {, }]"
+    }
+    set seeds [lsort -unique $seeds]
+    set mc [expr {[llength $seeds] ? "Monte Carlo [join $seeds {, }]" : "seed none (no Monte Carlo result)"}]
+    set form [expr {[spec::short_form] ? "`CI=true make` (CI's short form: the extracted view at\
+        [spec::cond ci_pex_corners] only)" : "`make` (full form: every spec corner of both views)"}]
+    return "Run: $form, $src, corners [join $where {; }], $mc."
 }
 
 # The row's checks over its views and corners (none when it has no bench).
@@ -159,30 +206,30 @@ proc datasheet::text {dir} {
     lappend out "Written by \`make datasheet\` (flow/datasheet.tcl) from spec/spec.tsv and the result files under\
         build/results/; do not edit by hand. The method cross-checks (spec rows of kind xcheck) are gates too; their\
         report is docs/xcheck.md." ""
-    lappend out "Unmet figures: [llength [unmet::rows $dir]] (the list with reasons: \`make unmet\`)." ""
+    lappend out [run_line $rows $dir] ""
+    lappend out "Unmet rows: [llength [unmet::rows $dir]]; not built yet: [llength [record::open_items [record::unbuilt]]]\
+        (the list with reasons: \`make unmet\`)." ""
     lappend out "## Figures" ""
     lappend out "Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: xschem netlist;\
-        pex: RC-extracted layout; n/a: the row is not judged on that view. Margin: worst distance to the limit in\
-        force over every measured view and corner (negative: outside). Stretch rows are goals, not gates. 'not built\
-        yet': the block has no layout yet, so no extracted view (the row stays unmet until it has)." ""
-    lappend out "| id | kind | figure | unit | limit | brief | revised (reason) | sch min / typ / max |\
-        pex min / typ / max | margin | status |"
-    lappend out "|---|---|---|---|---|---|---|---|---|---|---|"
+        pex: RC-extracted layout; n/a: the row is not judged on that view. Limit: the row's one limit (spec/spec.tsv;\
+        a limit never changes once set). Margin: worst distance to the limit over every measured view and corner\
+        (negative: outside). A miss listed in spec/misses.tsv is a known one (its reason there); any other fails\
+        make verdicts. Stretch rows are goals, not gates. 'not built yet': the block has no layout yet, so no\
+        extracted view (spec/unbuilt.tsv; the row stays unmet until it has)." ""
+    lappend out "| id | kind | figure | unit | limit | sch min / typ / max | pex min / typ / max | margin | status |"
+    lappend out "|---|---|---|---|---|---|---|---|---|"
     foreach row $rows {
         set unit [dict get $row unit]
         set checks [checks $row $dir]
-        set revised -
-        if {[dict get $row rev_min] ne "" || [dict get $row rev_max] ne ""} {
-            set revised "[verdict::limit_text [dict get $row lo] [dict get $row hi] {}]([dict get $row reason])"
-        }
         set cols [list [dict get $row id] [dict get $row kind] [dict get $row figure] $unit \
-            [verdict::limit_text [dict get $row lo] [dict get $row hi] {}] \
-            [verdict::limit_text [dict get $row brief_min] [dict get $row brief_max] {}] $revised]
+            [verdict::limit_text [dict get $row lo] [dict get $row hi] {}]]
         foreach view {sch pex} {
             if {$view ni [spec::row_views $row]} {
                 lappend cols n/a
-            } elseif {[cells::view_pending $row $view]} {
+            } elseif {[cells::view_state $row $view] eq "pending"} {
                 lappend cols "not built yet"
+            } elseif {[cells::view_state $row $view] eq "missing"} {
+                lappend cols "missing (no layout generator, no entry in spec/unbuilt.tsv)"
             } else {
                 lappend cols [spread $checks $view]
             }

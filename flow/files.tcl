@@ -3,6 +3,10 @@
 #   files::read PATH          -> the text of PATH
 #   files::rel PATH           -> PATH relative to the repository when inside it (so no host path reaches a report),
 #                                else PATH normalized; a namespace may `namespace import ::files::rel`
+#   files::commit             -> the commit of the sources (git rev-parse --short=10 HEAD), with -dirty appended when
+#                                a tracked file outside docs/ differs from it (docs/ holds what make writes: the
+#                                datasheet, the note, the plots); "none" outside a git checkout. Result headers
+#                                carry it, and the reports name the run by it.
 #   files::main SCRIPT USAGE N CMD   when SCRIPT was started directly (tclsh SCRIPT ARGS...): runs CMD ARGS... (at
 #                                least N arguments, else USAGE and exit 2), prints `<result, relative>: written`;
 #                                an error goes to stderr and exits 1. Sourced, it does nothing.
@@ -30,6 +34,15 @@ proc files::read {path} {
     set text [::read $fh]
     close $fh
     return $text
+}
+
+proc files::commit {} {
+    variable top
+    variable commit
+    if {[info exists commit]} { return $commit }
+    if {[catch {exec git -C $top rev-parse --short=10 HEAD 2>/dev/null} hash]} { return [set commit none] }
+    if {[catch {exec git -C $top status --porcelain --untracked-files=no -- . :!docs 2>/dev/null} changed]} { set changed ? }
+    return [set commit [expr {$changed eq "" ? $hash : "$hash-dirty"}]]
 }
 
 proc files::rel {path} {

@@ -6,8 +6,9 @@
 #   samples_<name>    v,v,...       one histogram per (bench, view, corner, key): <bench>_<view>_<key>_<corner>.png
 # then OUTDIR/index.tsv (file, caption), read back by plot::index for the datasheet. One line "plot: wrote FILE" per
 # PNG. Exits 1 when gnuplot is missing, a curve or samples value is malformed, or gnuplot fails.
-# The value `nan` alone is what a bench writes for a figure it could not measure: that corner is left out with a
-# note (the verdicts fail the figure), it is not a malformed value.
+# The value `nan` alone is what a bench writes for a figure it could not measure: never skipped in silence. Each one
+# prints "plot: MISS <bench> <view> <key> at <corner>: not measured (nan)", the other corners and keys are still
+# drawn, and the run exits 1 naming every one.
 # Same input, same bytes: no date, host path or run-dependent text reaches a PNG (cairo writes no tEXt chunk).
 source [file join [file dirname [info script]] verdict.tcl]
 
@@ -245,12 +246,14 @@ proc plot::run {dir outdir} {
     file mkdir $outdir
     set old [lmap e [index $outdir] {lindex $e 0}]
     set wrote {}
+    set misses {}
     foreach id [lsort [dict keys $found]] {
         lassign $id bench view key
         set corners [dict get $found $id]
         foreach corner [dict keys $corners] {
             if {[dict get $corners $corner value] eq "nan"} {
-                puts "plot: skip $bench $view $key at $corner: not measured (nan)"
+                puts "plot: MISS $bench $view $key at $corner: not measured (nan)"
+                lappend misses "$bench $view $key at $corner"
                 dict unset corners $corner
             }
         }
@@ -287,6 +290,7 @@ proc plot::run {dir outdir} {
     if {![llength $wrote]} {
         puts "plot: no PNG written: no measured curve_ or samples_ value under [verdict::show_path $dir]"
     }
+    if {[llength $misses]} { error "[llength $misses] value(s) not measured (nan): [join $misses {; }]" }
     return $wrote
 }
 

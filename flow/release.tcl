@@ -1,6 +1,8 @@
 # release.tcl: tags a release (make release TAG=v1) only when the unmet list is empty.
 # Run:  tclsh flow/release.tcl TAG ?-results DIR?
-# Refuses (exit 1, says why) without a tag or while any binding or derived row is unmet (flow/unmet.tcl).
+# Refuses (exit 1, says why) without a tag, while anything of the specification is not built yet (spec/unbuilt.tsv),
+# or while the unmet list (flow/unmet.tcl) holds a row other than one whose every miss is a listed one judged out of
+# reach (spec/misses.tsv: state out-of-reach, three recorded attempts).
 source [file join [file dirname [info script]] unmet.tcl]
 
 namespace eval release {}
@@ -21,10 +23,13 @@ proc release::main {argv} {
         puts "release: refused: CI is set, so the extracted view was judged at [spec::cond ci_pex_corners] only"
         exit 1
     }
-    set list [unmet::rows $dir]
-    if {[llength $list]} {
-        puts "release: refused: [llength $list] figure(s) unmet:"
+    if {[catch {unmet::check_records} err]} { puts "release: refused: $err"; exit 1 }
+    set list [lmap u [unmet::rows $dir] {if {[dict get $u out_of_reach]} continue else {set u}}]
+    set items [record::open_items [record::unbuilt]]
+    if {[llength $list] || [llength $items]} {
+        puts "release: refused: [llength $list] figure(s) unmet, [llength $items] item(s) not built:"
         foreach u $list { puts "  [dict get $u id]: [dict get $u why]" }
+        foreach e $items { puts "  [dict get $e item] ([dict get $e kind]): not built yet: [dict get $e reason]" }
         puts "release: see make unmet"
         exit 1
     }

@@ -361,7 +361,7 @@ proc sta::run {bench view corner_id args} {
     set header [list bench $bench view $view corner $corner_id fet [dict get $c fet] rc [dict get $c rc] \
         temp $t vdd $v seed 0 netlist [rel $netlist] \
         liberty [join [dict get $parsed libraries] ,] rc_corner [dict get $cond rc_corner] \
-        spef [expr {$spef eq "" ? "-" : [rel $spef]}]]
+        spef [expr {$spef eq "" ? "-" : [rel $spef]}] commit [files::commit]]
     lappend header status [expr {[llength $errs] ? "failed" : "ok"}]
     set text "[join [concat [lmap {k v} $header {string cat $k " " $v}] $lines] \n]\n"
     if {[llength $errs]} {

@@ -1,12 +1,18 @@
 # verdict.tcl: judges the result files of the benches against the spec rows (limits in force, spec/spec.tsv).
-# Run:  tclsh flow/verdict.tcl ?-views sch,pex? ?-results DIR?        (make verdicts ?VIEWS=sch?)
+# Run:  tclsh flow/verdict.tcl ?-views sch,pex? ?-results DIR? ?-misses FILE?     (make verdicts ?VIEWS=sch?)
 # Prints, for every row with a bench, every view of the row (or of -views) and every corner of the row:
 #   VERDICT spec <id> <view> <corner> PASS|FAIL value=<v> lo=<lo> hi=<hi> [why]
 # and exits 1 on any FAIL. A row also fails where its result's header differs from what was asked (want_header:
-# the corner, the view's netlist of the bench's block, the seed, status ok). Stretch rows are goals, not gates:
+# the corner, the view's netlist of the bench's block, the seed, status ok), and where its view is missing (the
+# extracted view of a block without layout generator and without an entry of spec/unbuilt.tsv). A figure past its
+# limit that the record of known misses (spec/misses.tsv, -misses FILE) lists at that (row, view, corner) prints
+#   LISTED spec <id> <view> <corner> MISS value=<v> lo=<lo> hi=<hi> (a known miss, recorded at <figure> ...)
+# and does not fail the run, unless it misses by more than its recorded figure (then it is a FAIL); a listed miss
+# that now meets its limit prints its PASS line and a LISTED ... PASSES line (take it out of the record). A record
+# that names an unknown row, view or corner, or is malformed, fails the run. Stretch rows are goals, not gates:
 # they print STRETCH lines (met / not met) and never fail the run. Sourced by unmet.tcl, datasheet.tcl,
 # release.tcl and the tests for the procs below.
-source [file join [file dirname [info script]] cells.tcl]
+source [file join [file dirname [info script]] record.tcl]
 
 namespace eval verdict {
     variable results [file join $::spec::top build results]
@@ -111,18 +117,45 @@ proc verdict::judge_file {row view corner {dir ""}} {
     return [dict create status $status value $value why $why]
 }
 
-# Every (view, corner) of a row, restricted to the given views (empty = all of the row's live views).
-# Returns a list of dicts: view corner status value why.
-# A pending view (cells::view_pending: no extracted view of a block without layout yet) is not judged here.
-proc verdict::row_checks {row {views {}} {dir ""}} {
+# Every (view, corner) of a row, restricted to the given views (empty = all of the row's views but the pending).
+# Returns a list of dicts: view corner status value why listed (listed: the entry of the record of known misses at
+# that (row, view, corner), or {}). A pending view (cells::view_state: the extracted view of a block without layout,
+# "not built yet" by its entry in spec/unbuilt.tsv) is not judged here; a missing one (no layout generator, no entry)
+# fails at each of its corners. A listed FAIL that misses by more than its record says so in its why.
+proc verdict::row_checks {row {views {}} {dir ""} {record ""}} {
+    if {$record eq ""} { set record [record::misses] }
+    set id [dict get $row id]
     set out {}
-    foreach view [cells::live_views $row] {
+    foreach view [spec::row_views $row] {
         if {[llength $views] && $view ni $views} continue
+        set state [cells::view_state $row $view]
+        if {$state eq "pending"} continue
         foreach corner [spec::view_corners $row $view] {
-            lappend out [dict merge [dict create view $view corner $corner] [judge_file $row $view $corner $dir]]
+            if {$state eq "missing"} {
+                set block [cells::bench_block [dict get $row bench]]
+                set c [dict create status FAIL value missing why "view $view of $block cannot be built: no layout\
+                    generator cells/$block/$block.tcl, and no entry $block.$view in spec/unbuilt.tsv says it is not built yet"]
+            } else {
+                set c [judge_file $row $view $corner $dir]
+            }
+            set listed [record::lookup $record $id $view $corner]
+            if {[llength $listed] && [dict get $c status] eq "FAIL" && [is_number [dict get $c value]] &&
+                [dict get $c why] eq "" && [record::worse $row $listed [dict get $c value]]} {
+                dict set c why "misses by more than its record in spec/misses.tsv ([dict get $listed figure])"
+            }
+            dict set c listed $listed
+            lappend out [dict merge [dict create view $view corner $corner] $c]
         }
     }
     return $out
+}
+
+# A check's state: PASS, LISTED (a FAIL of a figure past its limit that the record of known misses lists, no worse
+# than recorded) or FAIL.
+proc verdict::state {c} {
+    if {[dict get $c status] eq "PASS"} { return PASS }
+    if {[llength [dict get $c listed]] && [is_number [dict get $c value]] && [dict get $c why] eq ""} { return LISTED }
+    return FAIL
 }
 
 proc verdict::has_bench {row} { return [expr {[dict get $row bench] ni {- ""}}] }
@@ -134,7 +167,8 @@ proc verdict::main {argv} {
         switch -- $opt {
             -views   { set views [split $val ,] }
             -results { set dir $val }
-            default  { puts stderr "usage: verdict.tcl ?-views sch,pex? ?-results DIR?"; exit 2 }
+            -misses  { set record::misses_file $val }
+            default  { puts stderr "usage: verdict.tcl ?-views sch,pex? ?-results DIR? ?-misses FILE?"; exit 2 }
         }
     }
     foreach v $views {
@@ -142,31 +176,49 @@ proc verdict::main {argv} {
     }
     set fails 0
     set lines 0
+    set listed 0
+    if {[catch {record::misses} record]} {
+        puts "VERDICT spec misses-record FAIL ($record)"
+        exit 1
+    }
+    foreach e [record::misses_errors $record] {
+        puts "VERDICT spec misses-record FAIL ($e)"
+        incr fails
+    }
     foreach row [spec::rows] {
         if {![has_bench $row]} continue
         set id [dict get $row id]
         set lo [field $row lo -]
         set hi [field $row hi -]
         set stretch [expr {[dict get $row kind] eq "stretch"}]
-        foreach c [row_checks $row $views $dir] {
-            set status [dict get $c status]
-            set tag VERDICT
+        foreach c [row_checks $row $views $dir $record] {
+            set where "spec $id [dict get $c view] [dict get $c corner]"
+            set state [state $c]
+            set tail "value=[dict get $c value] lo=$lo hi=$hi"
+            set entry [dict get $c listed]
+            incr lines
             if {$stretch} {
-                set tag STRETCH
-                set status [expr {$status eq "PASS" ? "met" : "not-met"}]
+                set line "STRETCH $where [expr {$state eq "PASS" ? "met" : "not-met"}] $tail"
+            } elseif {$state eq "LISTED"} {
+                set line "LISTED $where MISS $tail (a known miss, recorded at [dict get $entry figure] in spec/misses.tsv)"
+                incr listed
+            } else {
+                set line "VERDICT $where $state $tail"
+                if {$state eq "FAIL"} { incr fails }
             }
-            set line "$tag spec $id [dict get $c view] [dict get $c corner] $status value=[dict get $c value] lo=$lo hi=$hi"
             if {[dict get $c why] ne ""} { append line " ([dict get $c why])" }
             puts $line
-            incr lines
-            if {!$stretch && $status eq "FAIL"} { incr fails }
+            if {$state eq "PASS" && [llength $entry]} {
+                puts "LISTED $where PASSES $tail (listed in spec/misses.tsv as a miss of [dict get $entry figure]:\
+                    take it out of the record)"
+            }
         }
     }
     if {$lines == 0} {
         puts "VERDICT spec - - - FAIL (no row with a bench in views '[join $views ,]': nothing judged)"
         exit 1
     }
-    puts "verdicts: $lines judged, $fails failed"
+    puts "verdicts: $lines judged, $fails failed, $listed listed misses (spec/misses.tsv)"
     exit [expr {$fails > 0}]
 }
 

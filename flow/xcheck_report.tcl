@@ -3,7 +3,8 @@
 # judges the benches, not the circuit. It is a gate like any row (make verdicts judges it, the unmet list lists it
 # when failing); the datasheet leaves it out so that it shows the circuit's figures only.
 # Run:  tclsh flow/xcheck_report.tcl ?-o FILE? ?-results DIR?
-# Each xcheck row: its limit, min / max per view over its corners, pass / fail. No dates and no host paths.
+# The run line (datasheet::run_line), then each xcheck row: its limit, min / max per view over its corners, pass /
+# fail. No dates and no host paths.
 source [file join [file dirname [info script]] datasheet.tcl]
 
 namespace eval xcheck_report {}
@@ -21,8 +22,10 @@ proc xcheck_report::text {dir} {
     lappend out "Each row measures a figure of the datasheet a second way and bounds the difference (the reasons and\
         limits: docs/hand-analysis.md). Written by \`make datasheet\` (flow/xcheck_report.tcl) from spec/spec.tsv and\
         the result files under build/results/; do not edit by hand." ""
+    set xrows [lmap r [spec::rows] {if {[dict get $r kind] eq "xcheck"} {set r} else continue}]
+    lappend out [datasheet::run_line $xrows $dir] ""
     lappend out "Values over the row's corners as min / max, in the row's unit; n/a: the row is not judged on that\
-        view." ""
+        view. A miss listed in spec/misses.tsv is a known one (its reason there); any other fails make verdicts." ""
     lappend out "| id | cross-check | unit | limit | bench | sch min / max | pex min / max | status |"
     lappend out "|---|---|---|---|---|---|---|---|"
     set n 0

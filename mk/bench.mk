@@ -16,7 +16,7 @@ RUNS ?=
 MC_RUNS_STAMP := $(BUILD)/results/.mc_runs
 $(shell mkdir -p $(dir $(MC_RUNS_STAMP)) && { [ -f $(MC_RUNS_STAMP) ] && [ "$$(cat $(MC_RUNS_STAMP))" = "$(RUNS)" ] || echo "$(RUNS)" > $(MC_RUNS_STAMP); })
 BENCH_DEPS := $(addprefix $(TOP)/flow/,bench.tcl corners.tcl spec.tcl cells.tcl files.tcl timing.tcl liberty.tcl loglaw.tcl) \
-	$(wildcard $(TOP)/spec/*.tsv)
+	$(SPEC_READ)
 bench_is_mc = $(filter $1,$(BENCHES_MC))
 # view, bench -> what a bench of a digital block's netlist (not of a kit cell) also reads: the RTL (a Verilog bench
 # runs it beside the netlist) and the flow files its scripts read (named here: this fragment's rules are made

@@ -17,3 +17,7 @@ $(if $(discover_error),$(error $(discover_error)))
 include $(DISCOVERED)
 
 cell_dir = $(TOP)/cells/$1
+# The spec tables a run reads (its measures, corners, conditions, timing): its results depend on these, not on the
+# records beside them (spec/limits.tsv, spec/misses.tsv, spec/unbuilt.tsv, spec/feeds.tsv), which only the
+# verdicts, the unmet list and the reports read.
+SPEC_READ := $(addprefix $(TOP)/spec/,spec.tsv corners.tsv conditions.tsv timing.tsv)

@@ -7,7 +7,7 @@
 #   make sta        every STA bench of view sch at its corners
 #   make poststa    every STA bench of view pex at its corners
 STA_DEPS := $(addprefix $(TOP)/flow/,sta.tcl sdc.tcl timing.tcl liberty.tcl cells.tcl spec.tcl files.tcl) \
-	$(wildcard $(TOP)/spec/*.tsv)
+	$(SPEC_READ)
 
 # view, bench, corner -> the rule of one result, listed in STA_RESULTS_<view>
 define sta_rule

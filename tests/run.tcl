@@ -13,6 +13,8 @@ set steps {
     spec_consistency  V  {tclsh tests/test_spec_consistency.tcl}
     spec_limits       V  {tclsh tests/test_spec_limits.tcl}
     spec_gates        V  {tclsh tests/test_spec_gates.tcl}
+    records           V  {tclsh tests/test_records.tcl}
+    words             V  {tclsh tests/test_words.tcl}
     hand_gates        V  {tclsh tests/test_hand_gates.tcl}
     plots_gates       V  {tclsh tests/test_plots.tcl}
     harness           V  {tclsh tests/test_harness.tcl}
@@ -125,8 +127,15 @@ foreach {name flag cmd} $steps {
 }
 
 puts ""
-if {[catch {exec [info nameofexecutable] [file join $top flow unmet.tcl] 2>@1} list]} { set list "unmet list failed: $list" }
-puts $list
+# The unmet list is part of the run: one that cannot be made (a malformed record, a crash) is a failure, never a
+# silent gap.
+if {[catch {exec [info nameofexecutable] [file join $top flow unmet.tcl] 2>@1} list]} {
+    puts $list
+    puts "FAIL unmet: the unmet list could not be made"
+    incr failed
+} else {
+    puts $list
+}
 puts ""
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

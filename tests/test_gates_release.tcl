@@ -1,16 +1,24 @@
 # test_gates_release.tcl: the release gate (flow/release.tcl) tags on its passing path and refuses on each of its
 # refusals, in scratch trees under build/test/gates_release/: each a fresh `git init` with one commit, a copy of
-# flow/ taken from the working tree now (never a committed copy), a spec/ and a block cells/blk/ (a schematic, a
-# layout generator and two benches, never run) written here, and a results tree written here (its own, not the project's: the
-# project's rows are unmet today).
-#   pass       every row met, one figure at its lower limit and one at its (revised) upper limit: exit 0,
-#              "release: tagged v-test", `git tag` lists v-test
-#   no_tag     the same tree without a tag: refused (no tag), no tag made
-#   past       one figure one unit of its last digit past its revised upper limit at one (view, corner): refused,
-#              that row listed, no tag made
-#   missing    one result file removed: refused, that row listed with "no result file", no tag made
-#   no_bench   one binding row more, with no bench: refused, that row listed with "no bench yet", no tag made
-#   pending    the block without its layout generator: refused, the row listing pex "view pex not built yet"
+# flow/ taken from the working tree now (never a committed copy), a spec/ (with its records of known misses and of
+# what is not built) and a block cells/blk/ (a schematic, a layout generator and two benches, never run) written
+# here, and a results tree written here (its own, not the project's: the project's rows are unmet today).
+#   pass          every row met, one figure at its lower limit and one at its upper limit: exit 0,
+#                 "release: tagged v-test", `git tag` lists v-test
+#   short_form    the same with CI set: refused (the short form)
+#   no_tag        the same tree without a tag: refused (no tag), no tag made
+#   past          one figure one unit of its last digit past its upper limit at one (view, corner), not in the
+#                 record of known misses: refused, that row listed, no tag made
+#   listed        the same miss listed in spec/misses.tsv as a miss: refused all the same
+#   out_of_reach  the same miss listed as out of reach with its three attempts: tagged (the one miss a release
+#                 may carry)
+#   missing       one result file removed: refused, that row listed with "no result file", no tag made
+#   no_bench      one binding row more, with no bench: refused, that row listed with "no bench yet", no tag made
+#   pending       the block without its layout generator, its extracted view "not built yet" by its entry in
+#                 spec/unbuilt.tsv: refused, the row listing pex and the entry listed
+#   no_generator  the block without its layout generator and without that entry: refused, the row's pex view
+#                 fails ("cannot be built")
+#   unbuilt       every row met, one document of spec/unbuilt.tsv not written: refused, the entry listed
 # Run:  tclsh tests/test_gates_release.tcl
 # One VERDICT line per case; a script that broke (no refusal line, a Tcl error) is a miss like a wrong outcome.
 # Exit 1 on any miss.
@@ -27,14 +35,21 @@ set env(GIT_CONFIG_GLOBAL) /dev/null
 set env(GIT_CONFIG_NOSYSTEM) 1
 set tag v-test
 
-# The spec of the scratch trees: a derived row with a lower limit, a binding row with a revised upper limit over two
-# views, a stretch row with no bench (never unmet). Two corners.
-set header [join {id kind block figure unit brief_min brief_max rev_min rev_max reason bench measure corners views} \t]
+# The spec of the scratch trees: a derived row with a lower limit, a binding row with an upper limit over two views, a
+# stretch row with no bench (never unmet). Two corners.
+set header [join {id kind block figure unit min max bench measure corners views} \t]
 set spec_rows [list \
-    [join {gain derived blk {gain of the block} dB 10 {} {} {} {} tb_a gain_db all sch} \t] \
-    [join {idd binding blk {supply current} uA {} 100 {} 150 {revised for the test} tb_b idd_ua all sch,pex} \t] \
-    [join {area_x stretch blk {area (stretch)} mm2 {} 0.04 {} {} {} - - tt pex} \t]]
-set no_bench_row [join {settle binding blk {settling} us {} 10 {} {} {} - - all pex} \t]
+    [join {gain derived blk {gain of the block} dB 10 {} tb_a gain_db all sch} \t] \
+    [join {idd binding blk {supply current} uA {} 150 tb_b idd_ua all sch,pex} \t] \
+    [join {area_x stretch blk {area (stretch)} mm2 {} 0.04 - - tt pex} \t]]
+set no_bench_row [join {settle binding blk {settling} us {} 10 - - all pex} \t]
+set misses_header [join {id view corner seed figure state reason run attempts} \t]
+set unbuilt_header [join {item kind block what built_when reason} \t]
+set miss_idd [join {idd pex ff_cold - 150.1 miss {a miss for the test} {tests/test_gates_release.tcl} {}} \t]
+set reach_idd [join {idd pex ff_cold - 150.1 out-of-reach {out of reach for the test} {tests/test_gates_release.tcl}
+    {tried a: 150.3 | tried b: 150.2 | tried c: 150.1}} \t]
+set view_entry [join {blk.pex view blk {the extracted view of blk} layout:blk {no layout yet}} \t]
+set plan_entry [join {plan document blk {a plan} file:docs/plan.md {not written yet}} \t]
 set corners [list [join {id fet rc temp vdd note} \t] [join {tt tt tt 27 1.80 nominal} \t] \
                  [join {ff_cold ff ll -40 1.98 {fast cold}} \t]]
 set conditions [list [join {name value unit note} \t] [join {vcm 0.90 V {common mode}} \t] [join {ci_pex_corners tt list {CI short form}} \t]]
@@ -46,29 +61,25 @@ set results [dict create \
     {pex tb_b tt} {idd_ua 149.9} {pex tb_b ff_cold} {idd_ua 130}]
 set corner_of {tt {tt tt 27 1.80} ff_cold {ff ll -40 1.98}}
 
-proc write {path lines} {
-    file mkdir [file dirname $path]
-    set fh [open $path w]
-    puts $fh [join $lines \n]
-    close $fh
-}
 
 proc git {dir args} { exec git -C $dir {*}$args 2>@1 }
 
 # A scratch tree NAME with spec rows ROWS and the results dict RES; returns {tree results-dir}.
-proc scratch {name rows res {layout 1}} {
-    global work top header corners conditions corner_of
+proc scratch {name rows res {layout 1} {misses {}} {unbuilt {}}} {
+    global work top header corners conditions corner_of misses_header unbuilt_header
     set dir [file join $work $name]
     file mkdir $dir
     file copy [file join $top flow] [file join $dir flow]
     write [file join $dir spec spec.tsv] [concat [list "# scratch spec of tests/test_gates_release.tcl" $header] $rows]
     write [file join $dir spec corners.tsv] $corners
     write [file join $dir spec conditions.tsv] $conditions
+    write [file join $dir spec misses.tsv] [concat [list $misses_header] $misses]
+    write [file join $dir spec unbuilt.tsv] [concat [list $unbuilt_header] $unbuilt]
     # the block behind the benches: a schematic to be their DUT, and each bench a deck with its figure script
     # (the verdicts ask each result's header for the netlist of the block's view)
     write [file join $dir cells blk blk.sch] [list "v {xschem version=3.4.7 file_version=1.2}"]
-    # and its layout generator (never run): without one the block's extracted view is not built yet
-    # (cells::view_pending) and every row listing pex is unmet (case pending)
+    # and its layout generator (never run): without one the block's extracted view is pending by its entry of
+    # spec/unbuilt.tsv (case pending), or missing without it (case no_generator)
     if {$layout} { write [file join $dir cells blk blk.tcl] [list "namespace eval blk {}" "proc blk::draw {{params {}}} {}"] }
     foreach b {tb_a tb_b} {
         write [file join $dir cells blk $b.spice] [list "* $b: a bench of the scratch tree (never run)" ".end"]
@@ -145,26 +156,58 @@ lassign [scratch no_tag $spec_rows $results] dir rdir
 lassign [release $dir -results $rdir] status out
 group no_tag [refused $dir $status $out {{^release: refused: no tag}}]
 
-# past: idd at pex/ff_cold one unit of its last digit past the revised limit 150.
-lassign [scratch past $spec_rows [dict replace $results {pex tb_b ff_cold} {idd_ua 150.1}]] dir rdir
+# past: idd at pex/ff_cold one unit of its last digit past its upper limit 150, not in the record.
+set past_res [dict replace $results {pex tb_b ff_cold} {idd_ua 150.1}]
+lassign [scratch past $spec_rows $past_res] dir rdir
 lassign [release $dir $tag -results $rdir] status out
-group past [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet:$} {^  idd: FAIL: value=150.1 at pex/ff_cold$}}]
+group past [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet, 0 item\(s\) not built:$}
+    {^  idd: FAIL, not in the record: value=150.1: pex/ff_cold$}}]
+
+# listed: the same miss in the record of known misses: a known miss is still a miss.
+lassign [scratch listed $spec_rows $past_res 1 [list $miss_idd]] dir rdir
+lassign [release $dir $tag -results $rdir] status out
+group listed [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet, 0 item\(s\) not built:$}
+    {^  idd: listed miss \(spec/misses.tsv\): 150.1 at pex/ff_cold$}}]
+
+# out_of_reach: the same miss judged out of reach with its three attempts: the release may carry it.
+lassign [scratch out_of_reach $spec_rows $past_res 1 [list $reach_idd]] dir rdir
+lassign [release $dir $tag -results $rdir] status out
+set errs {}
+if {$status != 0 || ![regexp -line "^release: tagged $tag\$" $out] || [git $dir tag -l] ne $tag} {
+    lappend errs "exit $status, tags {[git $dir tag -l]}; output: [string map {\n { | }} $out]"
+}
+group out_of_reach $errs
 
 # missing: the result file of gain at sch/ff_cold removed.
 lassign [scratch missing $spec_rows [dict remove $results {sch tb_a ff_cold}]] dir rdir
 lassign [release $dir $tag -results $rdir] status out
-group missing [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet:$} {^  gain: FAIL: no result file at sch/ff_cold$}}]
+group missing [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet, 0 item\(s\) not built:$}
+    {^  gain: FAIL, not in the record: no result file: sch/ff_cold$}}]
 
 # no_bench: a binding row with no bench, every other row met.
 lassign [scratch no_bench [concat $spec_rows [list $no_bench_row]] $results] dir rdir
 lassign [release $dir $tag -results $rdir] status out
-group no_bench [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet:$} {^  settle: no bench yet$}}]
+group no_bench [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet, 0 item\(s\) not built:$}
+    {^  settle: no bench yet$}}]
 
-# pending: the met tree whose block has no layout: its extracted view is not built yet, so the row listing pex is
-# unmet however its schematic figures fare
-lassign [scratch pending $spec_rows $results 0] dir rdir
+# pending: the met tree whose block has no layout, its extracted view not built yet by its entry: the row listing pex
+# is unmet however its schematic figures fare, and the entry stands on the list
+lassign [scratch pending $spec_rows $results 0 {} [list $view_entry]] dir rdir
 lassign [release $dir $tag -results $rdir] status out
-group pending [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet:$} {^  idd: view pex not built yet \(blk has no layout\)$}}]
+group pending [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet, 1 item\(s\) not built:$}
+    {^  idd: view pex not built yet \(blk has no layout: spec/unbuilt.tsv\)$} {^  blk.pex \(view\): not built yet: no layout yet$}}]
+
+# no_generator: the same block without its layout generator and without the entry: the pex view fails
+lassign [scratch no_generator $spec_rows $results 0] dir rdir
+lassign [release $dir $tag -results $rdir] status out
+group no_generator [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet, 0 item\(s\) not built:$}
+    {^  idd: FAIL, not in the record: view pex of blk cannot be built: .*pex/tt, pex/ff_cold$}}]
+
+# unbuilt: every row met, a document of the specification not written
+lassign [scratch unbuilt $spec_rows $results 1 {} [list $plan_entry]] dir rdir
+lassign [release $dir $tag -results $rdir] status out
+group unbuilt [refused $dir $status $out {{^release: refused: 0 figure\(s\) unmet, 1 item\(s\) not built:$}
+    {^  plan \(document\): not built yet: not written yet$}}]
 
 puts "test_gates_release: [expr {$misses ? "$misses miss(es)" : "all checks pass"}] ([expr {[clock milliseconds] - $t0}] ms)"
 exit [expr {$misses > 0}]

@@ -1,7 +1,8 @@
 # test_plots.tcl: flow/plot.tcl on the small results tree of tests/cases/plots_results/ (a curve key at two corners,
 # a samples key of 30 values): one PNG per curve key and per samples key and corner, each a real PNG of the set size
 # with no text chunk, byte-identical on a second run, listed by plot::index with n / mean / sigma in the caption,
-# stale plots removed; and a malformed curve value (tests/cases/plots_bad_curve/) or no gnuplot fails the run.
+# stale plots removed; and a malformed curve value (tests/cases/plots_bad_curve/), a value not measured (nan at one
+# corner: tests/cases/plots_nan/, named as a miss, the other corner still drawn) or no gnuplot fails the run.
 # Run:  tclsh tests/test_plots.tcl        (writes build/test/plots/)
 # Calls the real plot.tcl, never a copy. One VERDICT line per group (tests/lib.tcl); exit 1 on a miss.
 set top [file normalize [file join [file dirname [info script]] ..]]
@@ -130,6 +131,20 @@ if {[llength [glob -nocomplain -directory [file join $work bad] *.png]]} {
     lappend errs "malformed curve: a PNG was written"
 }
 group malformed $errs
+
+# A curve not measured (nan) at one corner: that corner is named as a miss, the other corner is still drawn, and the
+# run exits 1 (never a silent skip).
+set errs {}
+set nan [file join $top tests cases plots_nan]
+lassign [plot_run $nan [file join $work nan]] status text
+if {$status == 0} { lappend errs "nan at ss_hot: exit 0" }
+if {![string match "*plot: MISS tb_case_sweep sch curve_gain_db_vs_vc at ss_hot: not measured (nan)*" $text]} {
+    lappend errs "no MISS line for the nan at ss_hot: $text"
+}
+if {![file exists [file join $work nan tb_case_sweep_sch_curve_gain_db_vs_vc.png]]} {
+    lappend errs "the corner measured (tt) was not drawn"
+}
+group nan $errs
 
 # Without gnuplot on PATH: a non-zero exit and the package to install.
 set errs {}

@@ -110,45 +110,18 @@ if {$judged == 0} { lappend errs "no sch row of tb_lvga_n2_ac: the case files ju
 group result_cases $errs
 
 # A full results tree at every (row, view, corner) with a bench, every figure inside its limits, right headers.
-proc inside {lo hi} {
-    if {$lo ne "" && $hi ne ""} { return [expr {($lo + $hi) / 2.0}] }
-    if {$lo ne ""} { return [expr {$lo > 0 ? 2.0 * $lo : ($lo == 0 ? 1.0 : $lo / 2.0)}] }
-    return [expr {$hi > 0 ? $hi / 2.0 : ($hi == 0 ? 0 : 2.0 * $hi)}]
-}
-proc write_result {dir view bench corner figures} {
-    set path [verdict::result_path $view $bench $corner $dir]
-    file mkdir [file dirname $path]
-    set fh [open $path w]
-    dict for {k v} [verdict::want_header $view $bench $corner] { puts $fh "$k $v" }
-    dict for {k v} $figures { puts $fh "$k $v" }
-    close $fh
-}
 set tree [file join $work results]
-set files [dict create]
+set files [inside_tree $tree {commit 0123456789}]
 set expected 0
 set gated {}
 foreach row $rows {
-    if {![verdict::has_bench $row]} continue
-    foreach view [spec::row_views $row] {
-        foreach corner [spec::row_corners $row] {
-            dict set files [list $view [dict get $row bench] $corner] [dict get $row measure] \
-                [inside [dict get $row lo] [dict get $row hi]]
-            # a pending view (cells::view_pending: the extracted view of a block without a layout) is not judged
-            if {[dict get $row kind] ne "stretch" && $view in [cells::live_views $row]} { incr expected; lappend gated $row }
-        }
+    if {![verdict::has_bench $row] || [dict get $row kind] eq "stretch"} continue
+    # a pending view (cells::view_state: the extracted view of a block without a layout) is not judged
+    foreach view [cells::live_views $row] {
+        foreach corner [spec::row_corners $row] { incr expected; lappend gated $row }
     }
 }
-dict for {key figures} $files { write_result $tree {*}$key $figures }
 
-proc run {args} {
-    set status 0
-    if {[catch {exec [info nameofexecutable] {*}$args 2>@1} out opts]} {
-        set status 1
-        if {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS"} { set status [lindex [dict get $opts -errorcode] 2] }
-    }
-    return [list $status $out]
-}
-proc count {pattern text} { return [llength [regexp -all -inline -line $pattern $text]] }
 
 set errs {}
 set verdict [file join $top flow verdict.tcl]
@@ -162,6 +135,13 @@ if {$status != 0 || [count {^VERDICT spec \S+ pex } $out] || ![count {^VERDICT s
     lappend errs "-views sch: exit $status, judged pex or no sch"
 }
 # One figure pushed past its limit: exactly that (row, view, corner) fails, and the script exits non-zero.
+# (the first gated row whose last live view and corner the record of known misses does not list: a listed one is a
+# known miss, which tests/test_records.tcl tries)
+set record [record::misses]
+set gated [lmap r $gated {
+    if {[llength [record::lookup $record [dict get $r id] [lindex [cells::live_views $r] end] [lindex [spec::row_corners $r] end]]]} continue
+    set r
+}]
 if {[llength $gated]} {
     set row [lindex $gated 0]
     set corner [lindex [spec::row_corners $row] end]
@@ -170,15 +150,16 @@ if {[llength $gated]} {
     set hi [dict get $row hi]
     set past [expr {$hi ne "" ? $hi + [lindex [eps_list $hi] 0] : $lo - [lindex [eps_list $lo] 0]}]
     set key [list $view [dict get $row bench] $corner]
-    write_result $tree {*}$key [dict replace [dict get $files $key] [dict get $row measure] $past]
+    write_result $tree {*}$key [dict replace [dict get $files $key] [dict get $row measure] $past] {commit 0123456789}
     lassign [run $verdict -results $tree] status out
     set want "^VERDICT spec [dict get $row id] $view $corner FAIL value=$past "
     if {$status == 0 || [count {^VERDICT.* FAIL} $out] != 1 || ![count $want $out]} {
         lappend errs "[dict get $row id] $view/$corner at $past: exit $status, FAIL lines:\
             [regexp -all -inline -line {^VERDICT.* FAIL.*$} $out]"
     }
-    # The unmet list names that row, every non-stretch row without a bench and every one with a pending view;
-    # release refuses; exit 0 and a count.
+    # The unmet list names that row, every non-stretch row without a bench, every one with a pending view and every
+    # one the record of known misses holds at another Monte Carlo seed, then every entry of spec/unbuilt.tsv not
+    # built; release refuses; exit 0 and a count.
     set want_unmet [list [dict get $row id]]
     foreach r $rows {
         if {[dict get $r kind] eq "stretch"} continue
@@ -186,10 +167,15 @@ if {[llength $gated]} {
             lappend want_unmet [dict get $r id]
         }
     }
+    foreach e $record { if {[dict get $e seed] ne "-"} { lappend want_unmet [dict get $e id] } }
+    set want_items [lmap e [record::open_items [record::unbuilt]] {dict get $e item}]
     lassign [run [file join $top flow unmet.tcl] -results $tree] status out
     set listed [lmap {- id} [regexp -all -inline -line {^UNMET (\S+) } $out] {set id}]
-    if {$status != 0 || [lsort $listed] ne [lsort -unique $want_unmet] || ![count "^unmet: [llength $listed]\$" $out]} {
-        lappend errs "unmet: exit $status, listed [lsort $listed], want [lsort -unique $want_unmet]"
+    set items [lmap {- id} [regexp -all -inline -line {^UNBUILT (\S+) } $out] {set id}]
+    set n [expr {[llength $listed] + [llength $items]}]
+    if {$status != 0 || [lsort $listed] ne [lsort -unique $want_unmet] || [lsort $items] ne [lsort $want_items] ||
+        ![count "^unmet: $n \\([llength $listed] rows, [llength $items] not built\\)\$" $out]} {
+        lappend errs "unmet: exit $status, listed [lsort $listed] + [lsort $items], want [lsort -unique $want_unmet] + [lsort $want_items]"
     }
     foreach r $rows {
         if {[dict get $r kind] eq "stretch" && ![verdict::has_bench $r] && ![count "^stretch [dict get $r id]: .*not measured\$" $out]} {
@@ -216,6 +202,11 @@ foreach {script name kinds} {datasheet.tcl datasheet {binding stretch derived} x
     if {$a ne $b} { lappend errs "$name: two runs differ" }
     if {[string first $top $a] >= 0 || [string first $work $a] >= 0} { lappend errs "host path in the $name" }
     if {[regexp {\d{4}-\d\d-\d\d|\d\d:\d\d:\d\d} $a]} { lappend errs "a date or time in the $name" }
+    # the run line: the command and form, the commit the results name, the corners, the Monte Carlo seed
+    set want "^Run: `make` \\(full form: every spec corner of both views\\), sources at commit 0123456789, corners sch tt\
+        ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed [spec::cond mc_seed]( \\(\[0-9\]+ runs\\))?\\.\$"
+    if {$name eq "xcheck"} { set want "^Run: `make` \\(full form: every spec corner of both views\\), sources at commit 0123456789, " }
+    if {![regexp -line $want $a]} { lappend errs "$name: no run line matching {$want}: [regexp -inline -line {^Run: .*$} $a]" }
     foreach row $rows {
         set listed [expr {[string first "| [dict get $row id] |" $a] >= 0}]
         if {$listed != ([dict get $row kind] in $kinds)} {

@@ -37,6 +37,20 @@ fault trim_weight {dir} {
     dict create cell bias gates {spec:bias_trim_mono spec:bias_trim_step}
 }
 
+# Deliberate test bug: the VR string's strip directly above sx shorted, which lowers vcm, vmid and Vref.
+# XRV19 (sx to u12) gets both ends on sx and XRV20 takes sx for u12. The reference loop holds sx at V_x, so the
+# string's current stays and top, 22.5 strips above vss, comes down to 21.5 (-4.4 %): vcm follows top (-40 mV at
+# tt, schematic), and vmid (-16 mV) and Vref (-0.2 dB at code 8), taps of the divider from top, fall with it;
+# VR0..VR6, below sx, do not move. At tt only bias_vcm (0.87 .. 0.93 V: 0.860 V) sees it; bias_vmid (0.344 V) and
+# bias_trim_mid (-0.199 dB) stay just inside their limits.
+fault vr_strip_short {dir} {
+    edit_devices $dir {
+        {XRV19 {if {[lrange $words 1 2] ne {u12 sx}} {error "XRV19 is not the strip sx..u12"}; lreplace $words 1 1 sx}}
+        {XRV20 {if {[lindex $words 2] ne "u12"} {error "XRV20 does not start at u12"}; lreplace $words 2 2 sx}}
+    }
+    dict create cell bias gates spec:bias_vcm
+}
+
 # The VR string's strips (res_high_po_0p69, the cell the generator makes for XRV0..21) set the spacing by their
 # ratio: they stand in one closed P+ substrate ring, which flow/guard.py checks around every one of them. The name
 # is the kit generator's cell for that strip's parameters: a new strip length renames it (and fails here until

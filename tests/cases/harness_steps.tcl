@@ -7,6 +7,7 @@ set steps {
     case_caught      V  {echo 'VERDICT fault f CAUGHT by g'}
     case_fail_late   V  {echo 'VERDICT x y PASS'; echo 'VERDICT x z FAIL'}
     case_stretch     -  {echo 'STRETCH spec x sch tt not-met value=1'}
+    case_listed      V  {echo 'VERDICT spec x sch tt PASS value=1'; echo 'LISTED spec x sch ss MISS value=2'}
     case_no_verdict  V  {echo 'no verdict line'}
     case_exit        V  {echo 'VERDICT x y PASS'; exit 3}
 }
@@ -17,6 +18,7 @@ set want {
     case_caught      FAIL
     case_fail_late   FAIL
     case_stretch     PASS
+    case_listed      PASS
     case_no_verdict  FAIL
     case_exit        FAIL
 }

@@ -1,0 +1,207 @@
+# test_records.tcl: the two records beside the spec table (flow/record.tcl) and the gates that read them.
+#   spec/misses.tsv   the known misses: the committed record is well formed, and its rules bite (made-up entries: an
+#                     unknown row, view or corner, a figure that meets its limit, no reason or run, out of reach with
+#                     fewer than three attempts, a seed where none belongs, a duplicate); make verdicts on a results
+#                     tree written here fails an unlisted miss, passes a listed one (LISTED line), fails a listed one
+#                     that misses by more than its record and one listed at another corner, fails on a record that
+#                     names an unknown row, is malformed or missing, and prints a listed miss that now passes; the
+#                     unmet list tells listed from unlisted and cannot be made from a malformed record.
+#   spec/unbuilt.tsv  what is not built yet: the committed record is well formed, its built_when tests answer right
+#                     on what exists and what does not, its rules bite; a row's extracted view of a block without
+#                     layout is pending only by its entry, and without it is missing and fails the verdicts.
+# Run:  tclsh tests/test_records.tcl        (a step of make test; writes build/test/records/)
+# Calls the real flow procs and scripts, never a copy. One VERDICT line per group; exit 1 on a miss.
+set top [file normalize [file join [file dirname [info script]] ..]]
+# judged in the full form (every corner of both views), as tests/test_spec_gates.tcl does
+unset -nocomplain env(CI)
+source [file join $top flow verdict.tcl]
+set work [file join $top build test records]
+file delete -force $work
+file mkdir $work
+
+set test_name records
+source [file join $top tests lib.tcl]
+
+
+# The committed records
+set errs {}
+if {[catch {record::misses_errors [record::misses]} e]} { set e [list $e] }
+group misses_record $e
+if {[catch {record::unbuilt_errors [record::unbuilt]} e]} { set e [list $e] }
+group unbuilt_record $e
+
+# Made-up entries of the misses record against the real rows.
+set header $record::misses_columns
+proc entry {args} {
+    dict merge [dict create id bias_vmid view sch corner sf_hl seed - figure 0.335 state miss reason why run {make}\
+        attempts ""] $args
+}
+set mc_row ""
+foreach r [spec::rows] {
+    if {[dict get $r kind] ne "stretch" && ![catch {cells::bench [dict get $r bench]} info] && [dict get $info mc] &&
+        [dict get $r hi] ne ""} { set mc_row $r; break }
+}
+set errs {}
+if {$mc_row eq ""} { lappend errs "no Monte Carlo row with an upper limit: the seed cases judge nothing" }
+set mc_id [dict get $mc_row id]
+set mc_past [expr {[dict get $mc_row hi] * 2 + 1}]
+set three "tried a: 1 | tried b: 2 | tried c: 3"
+foreach {name entries want} [list \
+    good            [list [entry]] 0 \
+    unknown_row     [list [entry id no_such_row]] 1 \
+    unknown_view    [list [entry view lay]] 1 \
+    unknown_corner  [list [entry corner tt_hot]] 1 \
+    meets_limit     [list [entry figure 0.36]] 1 \
+    at_the_limit    [list [entry figure 0.34]] 1 \
+    just_past_lo    [list [entry figure 0.3399]] 0 \
+    just_past_hi    [list [entry figure 0.3801]] 0 \
+    not_a_number    [list [entry figure nan]] 1 \
+    no_reason       [list [entry reason ""]] 1 \
+    no_run          [list [entry run ""]] 1 \
+    bad_state       [list [entry state waived]] 1 \
+    reach_two       [list [entry state out-of-reach attempts "tried a: 1 | tried b: 2"]] 1 \
+    reach_three     [list [entry state out-of-reach attempts $three]] 0 \
+    seed_not_mc     [list [entry seed 7031]] 1 \
+    seed_mc         [list [entry id $mc_id corner tt seed 7031 figure $mc_past]] 0 \
+    seed_fixed      [list [entry id $mc_id corner tt seed [spec::cond mc_seed] figure $mc_past]] 1 \
+    seed_text       [list [entry id $mc_id corner tt seed abc figure $mc_past]] 1 \
+    stretch_row     [list [entry id log_range_x corner tt figure 30]] 1 \
+    duplicate       [list [entry] [entry]] 1 \
+] {
+    set got [expr {[llength [record::misses_errors $entries]] > 0}]
+    if {$got != $want} { lappend errs "case $name: flagged=$got, want $want ([record::misses_errors $entries])" }
+}
+group misses_rules $errs
+
+# The verdicts, the unmet list and the release gate on a results tree written here: every figure inside its limits
+# (as tests/test_spec_gates.tcl writes it), then one pushed just past its limit at one (view, corner).
+set tree [file join $work results]
+set files [inside_tree $tree]
+# the row pushed past: bias_vmid on sch at sf_hl, one unit of the last digit below its min
+set row [spec::row bias_vmid]
+set past [expr {[dict get $row lo] - 0.001}]
+set key {sch tb_bias_dc sf_hl}
+write_result $tree {*}$key [dict replace [dict get $files $key] vmid_v $past]
+
+proc record_file {name entries} {
+    global work header
+    set path [file join $work $name.tsv]
+    set lines [list [join $header \t]]
+    foreach e $entries { lappend lines [join [lmap k $header {dict get $e $k}] \t] }
+    write $path $lines
+    return $path
+}
+set verdict [file join $top flow verdict.tcl]
+set unmet [file join $top flow unmet.tcl]
+set item "spec bias_vmid sch sf_hl"
+set errs {}
+# unlisted: that one item fails, nothing else, exit 1
+lassign [run $verdict -results $tree -misses [record_file empty {}]] status out
+if {$status == 0 || [count {^VERDICT.* FAIL} $out] != 1 || ![count "^VERDICT $item FAIL value=$past " $out]} {
+    lappend errs "unlisted miss: exit $status, FAIL lines [regexp -all -inline -line {^VERDICT.* FAIL.*$} $out]"
+}
+# listed at its figure: a LISTED line, no FAIL, exit 0
+lassign [run $verdict -results $tree -misses [record_file listed [list [entry figure $past]]]] status out
+if {$status != 0 || [count {^VERDICT.* FAIL} $out] || ![count "^LISTED $item MISS value=$past " $out]} {
+    lappend errs "listed miss: exit $status, [count {^VERDICT.* FAIL} $out] FAIL, LISTED lines [regexp -all -inline -line {^LISTED.*$} $out]"
+}
+# listed, but the figure now misses by more than recorded (recorded 0.3395, now 0.339): FAIL
+lassign [run $verdict -results $tree -misses [record_file worse [list [entry figure 0.3395]]]] status out
+if {$status == 0 || ![count "^VERDICT $item FAIL .*misses by more than its record" $out]} {
+    lappend errs "listed miss grown worse: exit $status, [regexp -all -inline -line {^(VERDICT.* FAIL|LISTED).*$} $out]"
+}
+# listed at another corner only: the miss at sf_hl still fails
+lassign [run $verdict -results $tree -misses [record_file other_corner [list [entry corner fs_lh figure $past]]]] status out
+if {$status == 0 || ![count "^VERDICT $item FAIL " $out]} { lappend errs "listed at another corner: exit $status" }
+# a record naming an unknown row fails the verdicts, however the results fare
+lassign [run $verdict -results $tree -misses [record_file unknown [list [entry figure $past] [entry id no_such_row]]]] status out
+if {$status == 0 || ![count {^VERDICT spec misses-record FAIL .*no_such_row} $out]} { lappend errs "record with an unknown row: exit $status" }
+# a malformed record (a column missing) and no record at all fail
+set bad [file join $work malformed.tsv]
+write $bad [list [join [lrange $header 0 end-1] \t] [join {bias_vmid sch sf_hl - 0.339 miss why make} \t]]
+foreach {name file} [list malformed $bad missing [file join $work no_such_record.tsv]] {
+    lassign [run $verdict -results $tree -misses $file] status out
+    if {$status == 0 || ![count {^VERDICT spec misses-record FAIL} $out]} { lappend errs "$name record: exit $status" }
+    lassign [run $unmet -results $tree -misses $file] status out
+    if {$status == 0 || ![string match "*cannot make the list*" $out]} { lappend errs "unmet with a $name record: exit $status" }
+}
+# listed, passing now: its PASS line and a LISTED ... PASSES line, exit 0
+lassign [run $verdict -results $tree -misses [record_file passes [list [entry figure $past] [entry corner tt figure 0.3]]]] status out
+if {$status != 0 || ![count {^VERDICT spec bias_vmid sch tt PASS } $out] || ![count {^LISTED spec bias_vmid sch tt PASSES } $out]} {
+    lappend errs "listed miss passing now: exit $status, [regexp -all -inline -line {^LISTED.*$} $out]"
+}
+# the unmet list: the listed miss says so; the unlisted one says it is not in the record; the passing one is named
+lassign [run $unmet -results $tree -misses [file join $work passes.tsv]] status out
+if {$status != 0 || ![count "^UNMET bias_vmid .*listed miss \\(spec/misses.tsv\\): $past at sch/sf_hl" $out] ||
+    ![count {^listed in spec/misses.tsv but met now.*bias_vmid sch/tt} $out]} {
+    lappend errs "unmet with a listed miss: exit $status, [regexp -all -inline -line {^(UNMET bias_vmid|listed).*$} $out]"
+}
+lassign [run $unmet -results $tree -misses [file join $work empty.tsv]] status out
+if {$status != 0 || ![count {^UNMET bias_vmid .*FAIL, not in the record: value=} $out]} { lappend errs "unmet with an unlisted miss: exit $status" }
+# a Monte Carlo miss at another seed stands on the list from the record alone
+lassign [run $unmet -results $tree -misses [record_file seed [list [entry figure $past] \
+    [entry id $mc_id corner tt seed 7031 figure $mc_past]]]] status out
+if {$status != 0 || ![count "^UNMET $mc_id .*at seed 7031.*$mc_past at sch/tt" $out]} { lappend errs "unmet with a miss at another seed: exit $status" }
+# the release gate refuses a listed miss that is not out of reach
+lassign [run [file join $top flow release.tcl] v0-test -results $tree] status out
+if {$status == 0 || ![string match "*refused*" $out]} { lappend errs "release with a listed miss: exit $status" }
+group verdict_cases $errs
+
+# Made-up entries of the unbuilt record and its built_when tests on what this tree holds.
+proc item {args} {
+    dict merge [dict create item x kind cell block x what "a thing" built_when cell:no_such_cell reason why] $args
+}
+set errs {}
+foreach {test want} {
+    layout:lvga_n2 1  layout:detector 0  cell:bias 1  cell:trim 1  cell:no_such_cell 0  file:README.md 1
+    file:docs/no_such_file.md 0  guard:bias 1  guard:no_such_cell 0  fault:bias/startup_cut 1  fault:bias/no_such 0
+    step:drc 1  step:no_such_step 0  harmless 1
+} {
+    if {[catch {record::built [item built_when $test]} got]} { set got "error: $got" }
+    if {$got ne $want} { lappend errs "built_when $test: $got, want $want" }
+}
+foreach {name entries want} [list \
+    good           [list [item]] 0 \
+    bad_test       [list [item built_when exists:x]] 1 \
+    bad_kind       [list [item kind widget]] 1 \
+    no_reason      [list [item reason ""]] 1 \
+    no_what        [list [item what ""]] 1 \
+    harmless_cell  [list [item built_when harmless]] 1 \
+    harmless_surv  [list [item kind survivor built_when harmless]] 0 \
+    view_name      [list [item kind view item detector]] 1 \
+    duplicate      [list [item] [item]] 1 \
+] {
+    set got [expr {[llength [record::unbuilt_errors $entries]] > 0}]
+    if {$got != $want} { lappend errs "case $name: flagged=$got, want $want" }
+}
+if {[lmap e [record::open_items [list [item] [item item y built_when file:README.md]]] {dict get $e item}] ne "x"} {
+    lappend errs "open_items: a built entry listed, or an unbuilt one dropped"
+}
+group unbuilt_rules $errs
+
+# A row's extracted view of a block without layout: pending by its entry, missing (and failing) without it.
+set errs {}
+set rows {}
+foreach r [spec::rows] {
+    if {"pex" in [spec::row_views $r] && ![catch {cells::bench_block [dict get $r bench]} b] && ![cells::is_layout $b] &&
+        ![cells::is_digital $b]} { lappend rows $r }
+}
+if {![llength $rows]} { lappend errs "no row with the extracted view of a block without layout: nothing to judge" }
+foreach r [lrange $rows 0 0] {
+    set block [cells::bench_block [dict get $r bench]]
+    if {[cells::view_state $r pex] ne "pending"} { lappend errs "[dict get $r id]: pex is [cells::view_state $r pex] with the entry $block.pex" }
+    set saved $cells::unbuilt_file
+    set cells::unbuilt_file [file join $work unbuilt_without_view.tsv]
+    write $cells::unbuilt_file [list [join $record::unbuilt_columns \t]]
+    if {[cells::view_state $r pex] ne "missing"} { lappend errs "[dict get $r id]: pex is [cells::view_state $r pex] without an entry" }
+    set checks [lmap c [verdict::row_checks $r {} $tree] {if {[dict get $c view] eq "pex"} {set c} else continue}]
+    if {![llength $checks] || [llength [lmap c $checks {if {[dict get $c status] eq "FAIL" &&
+            [string match "*cannot be built*" [dict get $c why]]} {set c} else continue}]] != [llength $checks]} {
+        lappend errs "[dict get $r id]: without an entry the pex view does not fail at every corner"
+    }
+    set cells::unbuilt_file $saved
+}
+group pending_views $errs
+
+puts "test_records: [expr {$misses ? "$misses miss(es)" : "all checks pass"}]"
+exit [expr {$misses > 0}]
