@@ -7,11 +7,13 @@
 # the script mapping the line's words to new ones).
 proc edit_devices {dir edits} { faults::netlist_edit [file join $dir netlist bias.spice] bias $edits }
 
-# The start-up path cut: MS1 (the nfet that pulls the core's pfet gates low while the core has no current) has its
-# drain on a net of its own. From the disabled state the core then stays at zero current: bias_start must fail.
+# Deliberate test bug: the start-up path cut. MS1 (the nfet that pulls the core's pfet gates low while the core has
+# no current) has its drain on a net of its own. From zero the core then stays at zero current: the start-up with
+# the supply ramping from 0 V (bias_start_ramp) must fail. (bias_start, the start-up from enable, misses its limit on
+# the untouched bias at tt, a known miss of spec/misses.tsv, so it cannot tell this fault from the circuit.)
 fault startup_cut {dir} {
     edit_devices $dir {{XMS1 {lreplace $words 1 1 startup_cut_open}}}
-    dict create cell bias gates spec:bias_start
+    dict create cell bias gates spec:bias_start_ramp
 }
 
 # Enable stuck on: every gate on en (the enable inverter, the pull-ups ME1, ME3, ME5) tied to vdd inside the block,
