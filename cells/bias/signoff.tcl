@@ -16,8 +16,8 @@ fault startup_cut {dir} {
     dict create cell bias gates spec:bias_start_ramp
 }
 
-# Enable stuck on: every gate on en (the enable inverter, the pull-ups ME1, ME3, ME5) tied to vdd inside the block,
-# so the disabled state never comes: bias_idd_off must fail.
+# Deliberate test bug: enable stuck on. Every gate on en (the enable inverter, the pull-ups ME1, ME3, ME5) tied to
+# vdd inside the block, so the disabled state never comes: bias_idd_off must fail.
 fault enable_stuck {dir} {
     set edits {}
     foreach inst {XI1p XI1n XME1 XME3 XME5} {
@@ -27,8 +27,9 @@ fault enable_stuck {dir} {
     dict create cell bias gates {spec:bias_idd_off}
 }
 
-# One trim bit's weight doubled: the LSB's "1" switches of the tree (XS0_<i>b) take tap 2i+2 instead of 2i+1, so
-# t0 moves Vref by two steps where it should move it by one (the last pair keeps its tap: there is no tap 16).
+# Deliberate test bug: one trim bit's weight doubled. The LSB's "1" switches of the tree (XS0_<i>b) take tap 2i+2
+# instead of 2i+1, so t0 moves Vref by two steps where it should move it by one (the last pair keeps its tap: there
+# is no tap 16).
 # Odd codes then equal the even code above them: bias_trim_mono and bias_trim_step must fail.
 fault trim_weight {dir} {
     set edits {}
