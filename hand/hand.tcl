@@ -8,7 +8,8 @@
 # 3. Writes DIR/figures.tsv (every figure: name, value, unit), DIR/model_params.tsv (the behavioural loop model's
 #    parameters, hand/loop_model.tcl reads it) and, from the template hand/hand-analysis.md.in, DIR/hand-analysis.md
 #    (make hand copies it to docs/). Tokens @name@ in the template are figures; @table:name@ are tables built here.
-#    A token the script does not know stops it: the note cannot show a number nobody computed.
+#    A token the script does not know stops it: the note cannot show a number nobody computed. @run_line@ is the
+#    note's Run line (hand::run_line): the command, the commit of the sources, the form, the corners and the seed.
 # 4. Prints `VERDICT hand <spec id> PASS|FAIL hand=<v> limit=<..>` for every spec row that has a hand figure
 #    (hand::limits_map): the paper design must meet every limit it sets; exits 1 on a miss.
 # Each result file appears only when the whole run succeeded (written under a temporary name, then renamed).
@@ -838,7 +839,7 @@ proc hand::model_params {} {
     return $out
 }
 
-# Spec rows held against the hand figures: id -> figure names (each must meet the row's limit in force). Rows
+# Spec rows held against the hand figures: id -> figure names (each must meet the row's limit). Rows
 # without a hand figure (a count of falling steps, a cross-check) are not listed.
 variable hand::limits_map {
     log_range       range_vga_min
@@ -922,8 +923,17 @@ proc hand::read_model {dir} {
     }
 }
 
+# The note's Run line: what made it, on which sources (files::commit: the commit, -dirty when a tracked file outside
+# docs/ differs from it); the corners are those of spec/corners.tsv; the note draws no Monte Carlo sample (its
+# mismatch figures are formulas and the model's fixed set), hence seed none.
+proc hand::run_line {} {
+    set corners [lmap c [spec::corners] {dict get $c id}]
+    return "Run: `make hand` (full form), sources at commit [files::commit], corners [join $corners { }], seed none."
+}
+
 # Figures that are run times (ngspice on this machine) change from run to run: the note marks them, and the check
-# of the committed note against a fresh one (hand::compare) leaves the marked spans out.
+# of the committed note against a fresh one (hand::compare) leaves the marked spans out, and the note's Run line
+# (its commit changes with every commit) with them.
 proc hand::volatile {name} {
     return [regexp {^(calib_|speed|ci_|ci$|model_sim_s|model_run_s)} $name]
 }
@@ -931,8 +941,9 @@ proc hand::volatile {name} {
 # The committed note against a fresh one, run-time spans left out; returns the first differing line or "".
 proc hand::compare {a b} {
     set strip {<!--v-->.*?<!--/v-->}
-    set la [split [regsub -all $strip $a ~] \n]
-    set lb [split [regsub -all $strip $b ~] \n]
+    set run {(?n)^Run: `make hand`.*$}
+    set la [split [regsub -all $run [regsub -all $strip $a ~] ~] \n]
+    set lb [split [regsub -all $run [regsub -all $strip $b ~] ~] \n]
     foreach x $la y $lb {
         if {$x ne $y} { return "committed: '$x' / fresh: '$y'" }
     }
@@ -947,7 +958,9 @@ proc hand::fill {template} {
     set map {}
     foreach tok [lsort -unique [regexp -all -inline {@[A-Za-z0-9_:]+@} $text]] {
         set name [string trim $tok @]
-        if {[string match table:* $name]} {
+        if {$name eq "run_line"} {
+            lappend map $tok [run_line]
+        } elseif {[string match table:* $name]} {
             set t [string range $name 6 end]
             if {![dict exists $tables $t]} { error "hand: the note asks for table '$t', which nobody computed" }
             set value [dict get $tables $t]
@@ -963,7 +976,7 @@ proc hand::fill {template} {
     return [string map $map $text]
 }
 
-# Every spec row with a hand figure: the paper design against the limit in force. Stretch rows print STRETCH.
+# Every spec row with a hand figure: the paper design against the row's limit. Stretch rows print STRETCH.
 proc hand::limits_check {} {
     variable limits_map
     set rows {}
@@ -994,7 +1007,7 @@ proc hand::limits_check {} {
         lappend rows [list $id [dict get $row kind] "$lim [dict get $row unit]" "[join $vals { / }] [dict get $row unit]" \
             [expr {[dict get $row kind] eq "stretch" ? ($state eq "PASS" ? "met" : "not met") : [string tolower $state]}]]
     }
-    table limits {"spec row" kind "limit in force" "hand figure" state} $rows
+    table limits {"spec row" kind limit "hand figure" state} $rows
     return [list $fails $lines]
 }
 

@@ -1,4 +1,5 @@
-* loop_model.spice: behavioural model of the closed-loop RSSI power detector (reference 000, Fig. 3), the design
+* loop_model.spice: behavioural model of the closed-loop RSSI power detector (the wide range power detector of Lee,
+* Song and Nam, "A Fast RSSI using Novel Logarithmic Gain Amplifiers" (2009), section III.1, Fig. 3), the design
 * note's model: B sources, RC poles and ideal parts only; it is no part of any signed-off block.
 * Template: hand/loop_model.tcl fills every at-sign token from the parameter file and from the run it makes.
 * Run tokens: ain_wave (source of the input amplitude), gain_expr (G(Vc) built from n_taps), vm fm (probe tone in

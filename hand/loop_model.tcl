@@ -522,8 +522,8 @@ proc model::l_at {pts f} {
 # ---------------------------------------------------------------------------------------------------------------
 
 # Relative power ripple at f from the cell offsets: the cross terms 2 os_x x(t) of the cells at 0, -90, -45 and
-# +45 deg of the tone, over the mean power 2 A^2: r = |sum os_x e^(j phi_x)| / A. That is the brief's 2 |o| / A
-# with o the offset phasor of one pair, averaged over the two pairs.
+# +45 deg of the tone, over the mean power 2 A^2: r = |sum os_x e^(j phi_x)| / A. That is the single pair's
+# 2 |o| / A with o the offset phasor of one pair, averaged over the two pairs.
 proc model::r_offsets {pm a} {
     set c [expr {sqrt(0.5)}]
     set re [expr {[dict get $pm os_i] + $c * [dict get $pm os_s] + $c * [dict get $pm os_d]}]
@@ -540,8 +540,8 @@ proc model::r_iq {pm} {
 # Vc ripple pk-pk from a relative power ripple r at a line where the loop gain is L (the probe's):
 # Vc = -(gm / (j w c_loop)) d / (1 + L) with d = r vref. The disturbance reaches Vc through the integrator alone,
 # L passes the AC coupling, which at fm = f_tone loses the lower sideband (at DC) and so half of K. Hence
-# 2 r (10/ln10) slope |L0| / |1 + L| with L0 = gm K / (j w c_loop) = -j f_x,hand / f. The brief's |L/(1+L)| with
-# the probe's L counts that halving twice: it is printed beside, not judged.
+# 2 r (10/ln10) slope |L0| / |1 + L| with L0 = gm K / (j w c_loop) = -j f_x,hand / f. The closed-loop form
+# |L/(1+L)| with the probe's L counts that halving twice: it is printed beside, not judged.
 proc model::vc_pp {r slope l0 l} {
     return [expr {2 * $r * 10 / log(10) * $slope * $l0 / [cabs [list [expr {1 + [lindex $l 0]}] [lindex $l 1]]]}]
 }
@@ -672,7 +672,7 @@ proc model::stage_hand {p pm slope_v lvl fx fxn pts mmlist} {
     set l_f [l_at $pts $f]
     set rip_f [vc_pp $r_f $slope_v [expr {$fx_hand / $f}] $l_f]
     set rip_2f [vc_pp $r_2f $slope_v [expr {$fx_hand / (2 * $f)}] [l_at $pts [expr {2 * $f}]]]
-    set rip_brief [expr {2 * $r_f * 10 / log(10) * $slope_v * [cabs [cdiv $l_f [list [expr {1 + [lindex $l_f 0]}] [lindex $l_f 1]]]]}]
+    set rip_cl [expr {2 * $r_f * 10 / log(10) * $slope_v * [cabs [cdiv $l_f [list [expr {1 + [lindex $l_f 0]}] [lindex $l_f 1]]]]}]
     set mod_f [expr {2 * [cabs [dict get $mm(mid) l1]]}]
     set mod_2f [expr {2 * [cabs [dict get $mm(mid) l2]]}]
     fig slope_hand_mv_db [expr {1e3 * $slope_hand}] mV/dB "vr_step / 6.02 dB"
@@ -683,14 +683,14 @@ proc model::stage_hand {p pm slope_v lvl fx fxn pts mmlist} {
     fig ripple_r_f $r_f - "relative power ripple at f from the offsets, |sum os e^(j phi)| / A"
     fig ripple_r_2f $r_2f - "relative power ripple at 2f from eps_iq and phi_iq"
     fig ripple_mm_f_pp_hand_mv [expr {1e3 * $rip_f}] mV "2 r (10/ln10) slope |L0| / |1+L| at f"
-    fig ripple_mm_f_pp_brief_mv [expr {1e3 * $rip_brief}] mV "2 r (10/ln10) slope |L/(1+L)| at f: the brief's form"
+    fig ripple_mm_f_pp_cl_mv [expr {1e3 * $rip_cl}] mV "2 r (10/ln10) slope |L/(1+L)| at f: the closed-loop form"
     fig ripple_mm_f_pp_mv [expr {1e3 * $mod_f}] mV "model: 2 x the line at f, mismatch set, middle level"
     fig ripple_mm_2f_pp_hand_mv [expr {1e3 * $rip_2f}] mV "2 r (10/ln10) slope |L0| / |1+L| at 2f"
     fig ripple_mm_2f_pp_mv [expr {1e3 * $mod_2f}] mV "model: 2 x the line at 2f, mismatch set, middle level"
 
     puts "HAND slope        model [fmt [expr {1e3 * $slope_v}]] mV/dB   hand [fmt [expr {1e3 * $slope_hand}]] mV/dB"
     puts "HAND crossover    model [fmt [expr {$fx / 1e6}]] MHz (no AC coupling [fmt [expr {$fxn / 1e6}]])   hand [fmt [expr {$fx_hand / 1e6}]] MHz (law K [fmt [expr {$fx_law / 1e6}]])"
-    puts "HAND ripple at f  model [fmt [expr {1e3 * $mod_f}]] mV pk-pk   hand [fmt [expr {1e3 * $rip_f}]] mV pk-pk (brief's |L/(1+L)|: [fmt [expr {1e3 * $rip_brief}]] mV, model/brief [format %.2f [expr {$mod_f / $rip_brief}]])"
+    puts "HAND ripple at f  model [fmt [expr {1e3 * $mod_f}]] mV pk-pk   hand [fmt [expr {1e3 * $rip_f}]] mV pk-pk (closed-loop form |L/(1+L)|: [fmt [expr {1e3 * $rip_cl}]] mV, model/closed-loop form [format %.2f [expr {$mod_f / $rip_cl}]])"
     puts "HAND ripple at 2f model [fmt [expr {1e3 * $mod_2f}]] mV pk-pk   hand [fmt [expr {1e3 * $rip_2f}]] mV pk-pk"
     agree slope [expr {1e3 * $slope_v}] [expr {1e3 * $slope_hand}] mV/dB
     agree crossover [expr {$fx / 1e6}] [expr {$fx_hand / 1e6}] MHz

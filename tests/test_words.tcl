@@ -2,8 +2,9 @@
 # every figure table of docs/.
 #   terms      no tracked file uses the word that calls a limit somebody's (a limit is the specification's,
 #              spec/spec.tsv); the word is built here from two halves so that this file does not hold it
-#   citations  no tracked file cites a paper by a number ("reference 000", "ref. 3", "paper 2") or by its file name
-#              (the files of ../shared/refs/): a paper is cited by its title and section
+#   citations  no tracked file cites a paper by a number (the word reference, ref. or paper followed by a number) or
+#              by its file name (the files of ../shared/refs/): a paper is cited by its title and section (the cases
+#              below build their citations from pieces, so that this file holds none)
 #   run_lines  every figure table of docs/*.md (a markdown table with a number in its body, but for tables of device
 #              sizes: a W or L column) has a run line above it in the same file: `Run: ` with a backquoted command,
 #              the form (full form, or CI's short form), the commit of the sources (hex, not dirty or unknown), the
@@ -46,7 +47,7 @@ proc words::citation_lines {text names} {
     set n 0
     foreach line [split $text \n] {
         incr n
-        # "reference 000", "ref. 3", "paper 2" (not "reference 2 x 2 uA": a reference current)
+        # the word reference, ref. or paper and a number (not "reference 2 x 2 uA": a reference current)
         set hit [regexp -nocase {\mreferences? +(no\.? *)?[0-9]+\M(?! *x\M)|\mref\.? *[0-9]+\M|\mrefs?/[0-9]|\mpaper +[0-9]+\M|\mdocument +[0-9]{2,}\M} $line]
         foreach name $names { if {[string first $name $line] >= 0} { set hit 1 } }
         if {$hit} { lappend out "$n: [string range $line 0 119]" }
@@ -165,8 +166,8 @@ foreach {name got want} [list \
     term_caps        [llength [words::term_lines "The [string toupper $t] says"]] 1 \
     term_ident       [llength [words::term_lines "set x_${t}_mv 1"]] 1 \
     term_none        [llength [words::term_lines "the specification's limit; briefly; a briefing"]] 0 \
-    cite_number      [llength [words::citation_lines "after reference 000 (Fig. 3)" {}]] 1 \
-    cite_ref         [llength [words::citation_lines "as in ref. 3" {}]] 1 \
+    cite_number      [llength [words::citation_lines "after refer[string cat ence] 000 (Fig. 3)" {}]] 1 \
+    cite_ref         [llength [words::citation_lines "as in re[string cat f]. 3" {}]] 1 \
     cite_file        [llength [words::citation_lines "see lee-song-nam-2009-x.txt" {lee-song-nam-2009-x.txt}]] 1 \
     cite_title       [llength [words::citation_lines "Lee, Song and Nam, A Fast RSSI ..., section III.2" {}]] 0 \
     table_no_run     [llength [words::table_errors "# x\n\n$table\n"]] 1 \

@@ -1,5 +1,6 @@
-# detector_sch.tcl: writes the schematic of detector, the closed-loop RSSI power detector of reference 000 at
-# transistor level: bias (references, currents, trim DAC, enable), the log VGA at N taps (I and Q), the quadrature
+# detector_sch.tcl: writes the schematic of detector, the closed-loop RSSI power detector (the wide range power
+# detector of Lee, Song and Nam, "A Fast RSSI using Novel Logarithmic Gain Amplifiers" (2009), section III.1, Fig. 3)
+# at transistor level: bias (references, currents, trim DAC, enable), the log VGA at N taps (I and Q), the quadrature
 # squarer and the loop (transconductor, 10 pF, clamp, pre-charge). No ideal element: the benches bring the stimulus.
 # Vc falls 14.3 mV per dB of input (docs/hand-analysis.md section 5); vref and vsq are brought out for the mux.
 #   bias ib0 -> vga ib (conveyor), ib1 -> vga nb2 (second stages), ib2 -> squarer, ib3 -> loop.

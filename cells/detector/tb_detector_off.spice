@@ -1,4 +1,4 @@
-* tb_detector_off: the detector disabled (en low): its supply current at the corner (the brief's row at tt, 27 C;
+* tb_detector_off: the detector disabled (en low): its supply current at the corner (the spec's idd_off at tt, 27 C;
 * det_idd_off_hot at ss_hot, where the junctions leak most). A dc point with en low, then a one-point dc sweep of en
 * at 0 V (another analysis of the same point, for the cross-check of the current). Inputs at vcm (0.9 V, that of an
 * enabled detector: the disabled detector's own vcm floats).

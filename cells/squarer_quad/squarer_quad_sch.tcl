@@ -1,6 +1,8 @@
-# squarer_quad_sch.tcl: writes the schematic of squarer_quad, the detector's quadrature squarer (reference 000's
-# "peak detector"): four Gilbert cells on I, Q, S = I + Q and D = I - Q whose output currents add, so that
-# i(op) - i(om) = K (I^2 + Q^2) + K' (S^2 + D^2), a constant for a quadrature tone (docs/squarer.md).
+# squarer_quad_sch.tcl: writes the schematic of squarer_quad, the detector's quadrature squarer (the "peak
+# detector" of Lee, Song and Nam, "A Fast RSSI using Novel Logarithmic Gain Amplifiers" (2009), section III.3:
+# I^2 + Q^2 and (I + Q)^2 + (I - Q)^2 from Gilbert multipliers): four Gilbert cells on I, Q, S = I + Q and
+# D = I - Q whose output currents add, so that i(op) - i(om) = K (I^2 + Q^2) + K' (S^2 + D^2), a constant for a
+# quadrature tone (docs/squarer.md).
 # - AC coupling: each VGA half output (oip oim oqp oqm) reaches the cells through two caps, one to the upper level hu
 #   (the quads' gates) and one to the lower level hl (the lower pairs' gates), each node held at its level by R_b:
 #   the VGA's output offsets never reach the cells (docs/hand-analysis.md section 3).

@@ -8,7 +8,7 @@
 * coupling capacitor); the other three inputs sit at vcm.
 * Law: one op and one three-point AC per Vc step (ac lin 3 f_lo f_tone: the first and last points are those two
 * frequencies; lin 2 gives one point only):
-* `pt vc g_lo g_1m` in dB. g_1m is the law the figures are taken from (the brief's 1 MHz); g_lo the low-frequency law
+* `pt vc g_lo g_1m` in dB. g_1m is the law the figures are taken from (the spec's 1 MHz); g_lo the low-frequency law
 * the droop is measured against.
 * Second determination of the low-frequency law (`dcpt vc g`, schematic view only): two dc sweeps of Vc over the
 * same points with vip at

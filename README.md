@@ -1,13 +1,23 @@
 # iprssi_tile
 
-A SKY130 analog test tile: a closed-loop RSSI power detector after reference 000 (a log VGA built from an R-2R
-ladder whose taps feed segment input pairs of one amplifier, a squarer and a loop that settles Vc so that the output
-power meets a reference; Vc then reads the input power in dB). Signed off with open tools only.
+A SKY130 analog test tile: a closed-loop RSSI power detector after the wide range power detector of Lee, Song and
+Nam, "A Fast RSSI using Novel Logarithmic Gain Amplifiers" (2009), section III.1 (Fig. 3): a log VGA built from an
+R-2R ladder whose taps feed segment input pairs of one amplifier (section III.2), a quadrature squarer (section
+III.3) and a loop that settles Vc so that the output power meets a reference; Vc then reads the input power in dB.
+Signed off with open tools only.
 
-**This release** closes the loop (issue 8): the quadrature squarer and the loop filter are drawn and signed off,
-and the whole detector, bias + VGA + squarer + loop at transistor level, measures the brief's binding rows for the
-first time, on its schematic at every spec corner and under mismatch. Signed off so far, each with schematic (or
-RTL), layout, DRC on both decks, LVS, extraction and simulation of both views at every spec corner of its rows:
+**This release** (issue 13) puts every limit back where it was first set and keeps one list of what is not met.
+Fifteen limits that earlier issues had eased are at their first values again (bias_vmid, bias_vcm, bias_trim_mid,
+bias_start, bias_start_ramp, vga_range, vga_pm_tran_xcheck, sq_exponent, sq_ripple, sq_bw, loop_gm, loop_cap,
+loop_fc, det_fc, det_intercept_sigma), and a limit no longer changes once set. Where a figure misses, the miss stands
+in the committed record `spec/misses.tsv` with its figure, reason and run; `make verdicts` (and so CI) fails on any
+miss that is not listed there. What the specification asks for and is not built yet (the detector's layout and
+extracted view, the mux, the pads, the tile, its density and abstract checks, the measurement plan, the
+detector-level faults) stands in `spec/unbuilt.tsv`. The unmet list prints both. The loop issue before it (issue 8)
+closed the loop: the whole detector, bias + VGA + squarer + loop at transistor level, measures the binding rows on
+its schematic at every spec corner and under mismatch. Signed off so far, each with schematic (or RTL), layout, DRC
+on both decks, LVS, extraction and simulation of both views at every spec corner of its rows (the figures that miss
+a limit are listed in `spec/misses.tsv`):
 - `lvga_n2`, the log-VGA input stage at N = 2 taps;
 - `bias` (`docs/bias.md`): the reference current, the conveyor references VR0..VR6 whose spacing sets the log slope,
   the Vref trim DAC (16 geometric codes of 0.4 dB), vmid, the vcm buffer, start-up and enable;
@@ -23,8 +33,9 @@ RTL), layout, DRC on both decks, LVS, extraction and simulation of both views at
 - `loop` (`docs/loop.md`): the transconductor that compares vsq with Vref and charges the 10 pF loop capacitor (with
   a zero: the VGA's gain-control port lags), the clamp, the pre-charge to mid-scale at enable, the timer.
 The detector (`docs/detector.md`) is a schematic this release: its layout is the next issue's, so every row that
-lists its extracted view stays on the unmet list ("not built yet"), the binding rows among them, with their
-schematic figures beside the brief's in the datasheet. The mux, the pads and the tile still have "no bench yet".
+lists its extracted view stays on the unmet list ("not built yet", by its entry in `spec/unbuilt.tsv`), the binding
+rows among them, with their schematic figures beside their limits in the datasheet. The mux rows have "no bench
+yet"; the mux, the pads and the tile stand in `spec/unbuilt.tsv`.
 
 ## Two commands
 
@@ -45,7 +56,7 @@ and Icarus Verilog come with the machine (Magic, OpenROAD and the kit are in no 
 installs only what is missing.
 
 Other targets: `make verdicts` (`VIEWS=sch` judges the schematic view only), `make unmet`, `make datasheet`,
-`make release TAG=...` (refused while the unmet list holds a row), `make test STEPS="drc lvs"` (some steps only),
+`make release TAG=...` (refused while the unmet list holds anything but a row judged out of reach), `make test STEPS="drc lvs"` (some steps only),
 `make kit`, `make clean`, `make hand` (rewrites docs/hand-analysis.md), `make hand-check` (the note against a fresh
 run, and every hand figure against its spec limit), `make model` (the behavioural loop model alone), `make plots`.
 Signoff and bench targets: `make netlist netlist-check netlist-update synth pnr layout drc lvs guard
@@ -55,24 +66,42 @@ SPEF of each corner's RC corner).
 
 ## Where to look
 
-- **Datasheet**: `docs/datasheet.md` (committed, rewritten by `make`): every spec row of the circuit's figures
-  (binding, stretch, derived) with its limit, the brief's figure (and any revision with its reason), min / typ / max
-  over the corners for schematic and extracted layout side by side, worst margin and pass / fail / unmet; the corners
-  and the Monte Carlo seed and runs. Its intro is `docs/datasheet_intro.md`.
+- **Datasheet**: `docs/datasheet.md` (committed, rewritten by `make`): its run line (the command and form, the
+  commit of the sources the results were made on, read from their headers, the corners and the Monte Carlo seed),
+  then every spec row of the circuit's figures (binding, stretch, derived) with its limit, min / typ / max over the
+  corners for schematic and extracted layout side by side, worst margin and pass / fail (a listed miss or not) /
+  unmet; the corners and the Monte Carlo seed and runs. Its intro is `docs/datasheet_intro.md`.
 - **Cross-checks**: `docs/xcheck.md` (committed, rewritten by `make`): the spec rows of kind `xcheck`, each a figure
   measured a second way with a bound on the difference; they judge the benches and are gates like any row.
-- **Unmet list**: `make unmet` (also printed by `make test` and CI): the one list of figures not yet met, with the
-  limit in force, the brief's figure and why.
+- **Unmet list**: `make unmet` (also printed by `make test` and CI): the one list of what is not met or not built,
+  empty only when all is built and met. `UNMET` lines: each row without a bench, failing (a miss listed in
+  `spec/misses.tsv` says so with its recorded figure; one not listed says "not in the record"), or with a view not
+  built yet, and each listed miss of a run outside make (a Monte Carlo seed other than the fixed one); `UNBUILT`
+  lines: each entry of `spec/unbuilt.tsv` not built yet. Then the listed misses that now pass (to take out of the
+  record), the surviving mutations judged harmless, and the stretch rows. `make release` refuses while the list
+  holds anything but a row whose every miss is listed as out of reach (three recorded attempts).
+- **Records**: `spec/misses.tsv`, the known misses (row, view, corner, seed, figure, state, reason, the run that
+  measured it, and for a row judged out of reach its three attempts): `make verdicts` prints a listed miss as a
+  `LISTED` line and fails on any other miss, on a listed one grown worse than its figure, and on a record naming an
+  unknown row, view or corner (`tests/test_records.tcl`). `spec/unbuilt.tsv`, what the specification asks for and is
+  not built, each with the test that it exists (built_when) and its reason; a block's extracted view stands "not
+  built yet" only by its entry there (without one, the view of a block with no layout generator fails).
 - **Spec**: `spec/spec.tsv` is the one spec table (nothing else restates a limit), `spec/corners.tsv` the corners,
   `spec/conditions.tsv` the bench conditions, `spec/timing.tsv` the timing conditions of the digital blocks (clock,
-  input and output delays, transition, load, derates, uncertainty, and each corner's kit Liberty and RC corner). A limit is revised once at most, for a written reason, by a factor of 2
-  at most (6 dB for dB rows), with the brief's figure kept beside it; `tests/test_spec_consistency.tcl` checks it.
-  `spec/limits.tsv` is the record every limit is held to (`tests/test_spec_limits.tcl`): binding and stretch limits
-  are frozen, a derived one changes only by its one revision, no row leaves the table or enters it unrecorded.
+  input and output delays, transition, load, derates, uncertainty, and each corner's kit Liberty and RC corner).
+  Each row holds one limit (columns min / max), and a limit never changes once set: `spec/limits.tsv` records the
+  limit first set for every row, `tests/test_spec_limits.tcl` holds every limit of `spec/spec.tsv` to it, and no row
+  leaves the table or enters it unrecorded. A figure that misses its limit stays a miss, in the committed record of
+  known misses `spec/misses.tsv` and on the unmet list, until the circuit meets it, or until analysis and three
+  recorded attempts show it out of reach.
 - **Design**: `docs/hand-analysis.md` is the design note of the whole detector (N, levels, conveyor, slope and its
   spread, squarer, loop, ripple, budgets, trim, mux, CI time), written by `hand/hand.tcl` from the template
   `hand/hand-analysis.md.in` (edit the template, then `make hand`); `hand/loop_model.tcl` is the behavioural loop
   model it runs. `docs/architecture.md` (cells, pins, devices, result files), `docs/flow-traps.md` (tool traps).
+  The block notes (`docs/bias.md`, `docs/vga.md`, `docs/squarer.md`, `docs/loop.md`, `docs/detector.md`) quote
+  measured figures from one named run: a line `Run: ...` above their figures gives the command, the commit of the
+  sources, the form, the corners and the Monte Carlo seed (the design note's own `Run:` line is written by
+  `make hand`).
 - **Plots**: `docs/plots/` (committed, made by `make plots` with gnuplot): every `curve_*` key of the results (gain
   against Vc per corner) and every `samples_*` key (Monte Carlo histograms), linked from the datasheet.
 - **Monte Carlo**: 30 runs with the fixed seed of `spec/conditions.tsv` in `make` and `make test`; `make mc RUNS=200`
@@ -84,7 +113,8 @@ SPEF of each corner's RC corner).
 Makefile            includes mk/discover.mk, then the other mk/*.mk
 mk/                 make fragments: discover (the cells and benches found), schematic, layout, signoff, bench,
                     test (gates and reports), infra; none names a cell or a bench
-spec/               spec.tsv, corners.tsv, conditions.tsv, timing.tsv, limits.tsv (the record of every limit)
+spec/               spec.tsv, corners.tsv, conditions.tsv, timing.tsv, feeds.tsv, limits.tsv (the record of every
+                    limit), misses.tsv (the known misses), unbuilt.tsv (what is not built yet)
 hand/               the design note's script (hand.tcl), its template, the device deck, the behavioural loop model
 cells/<block>/      one folder per block, every file under the block's name:
                       <block>.sch .sym .spice   schematic, symbol, committed netlist view
@@ -104,12 +134,12 @@ flow/               Tcl library of the flow: discovery (cells.tcl), spec reading
                     DRC, LVS, PEX, guard, bench driver, faults, verdict.tcl, unmet.tcl, datasheet.tcl,
                     xcheck_report.tcl, release.tcl; timing: sdc.tcl (SDC from spec/timing.tsv), sta.tcl (OpenSTA),
                     liberty.tcl (a Tcl reader of the kit Liberty), timing.tcl; names no cell or bench
-tests/              run.tcl (the harness), test_*.tcl, cases/ (inputs written here), fixtures/ (taken from elsewhere)
+tests/              run.tcl (the harness), lib.tcl, test_*.tcl, cases/ (the gates' inputs, written here)
 docs/               architecture, hand analysis (written by make hand), datasheet (+ its intro), cross-check report,
                     plots/ (PNG, by make plots), flow traps; a note per block: bias, vga, squarer, loop, detector
 .ci/run             CI: install what is missing, make test
-build/              everything made (never committed): make (discovered lists), mag, gds, netlist, ext, pex, runs,
-                    results, reports, faults, test
+build/              everything made (never committed): make (discovered lists), mag, gds, netlist, digital, ext,
+                    pex, runs, results, reports, faults, hand, test
 ```
 
 ## How to add a block

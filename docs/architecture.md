@@ -3,10 +3,12 @@
 This note fixes what every view of the `lvga` block shares: the cells, their pins and devices, where files live and
 how results travel. The reasons behind the numbers are in `docs/hand-analysis.md`; the limits are in `spec/spec.tsv`.
 
-## How reference 000 maps onto our cells
+## How the paper's log VGA maps onto our cells
 
-Reference 000 builds the log VGA from an R-2R ladder whose taps feed segment input pairs of one two-stage amplifier
-with fixed feedback (1+R2/R1); a current conveyor gives the tail current to the pair whose tap is selected by Vc.
+Lee, Song and Nam, "A Fast RSSI using Novel Logarithmic Gain Amplifiers" (2009), section III.2 (Fig. 4), build the
+log VGA from an R-2R ladder whose taps feed segment input pairs of one two-stage amplifier with fixed feedback
+(1+R2/R1); a current conveyor (section III.2, Fig. 6) gives the tail current to the pair whose tap is selected by
+Vc.
 
 - **One amplifier, many input pairs.** Every segment pair is the same nfet differential pair: the *tap* gate is the
   amplifier's non-inverting input, the *fb* gate the inverting one. All pairs share the first-stage pfet mirror load
@@ -20,7 +22,7 @@ with fixed feedback (1+R2/R1); a current conveyor gives the tail current to the 
   flow into nfet diodes inside the segment pairs (`bn` pins), which mirror them x2 into the pairs' tails. The
   mirror decouples the headroom of the signal pairs from the comparator (at 1.8 V, with pfet |Vth| about 1 V, a
   three-high nfet stack under the pfet load does not fit: see the hand analysis). Vc high selects the full tap t0
-  (highest gain), Vc low the attenuated taps, as in reference 000.
+  (highest gain), Vc low the attenuated taps, as in Lee, Song and Nam, section III.2.
 
 ## The R-2R ladder and its return
 
@@ -162,6 +164,7 @@ the flop driving trim[3] tied low in the synthesized netlist; trim_readback catc
 | what | where |
 |---|---|
 | spec table, corners, bench conditions | `spec/spec.tsv`, `spec/corners.tsv`, `spec/conditions.tsv` |
+| records beside the spec table | `spec/limits.tsv` (the first limit of every row, `tests/test_spec_limits.tcl`), `spec/misses.tsv` (the known misses), `spec/unbuilt.tsv` (what is not built yet): `flow/record.tcl` reads the last two for the verdicts, the unmet list and the release gate (`tests/test_records.tcl`) |
 | one folder per block | `cells/<block>/`, every file under the block's name: `<block>.{sch,sym,spice}` (schematic, symbol, committed netlist view), `<block>.tcl` (Magic generator, namespace `<block>`, proc `draw`) |
 | the leaves | `cells/ladder_unit`, `cells/seg_pair`, `cells/conv_stage`, `cells/fs_load` |
 | lvga_n2 | `cells/lvga_n2/`: views, a generator that calls the tiler with n 2, benches, `signoff.tcl` |
@@ -175,7 +178,7 @@ the flop driving trim[3] tied low in the synthesized netlist; trim_readback catc
 | reports | `docs/datasheet.md` (intro `docs/datasheet_intro.md`), `docs/xcheck.md` (rows of kind xcheck) |
 | digital blocks | `cells/<block>/<block>.v` (RTL), Verilog benches `tb_<block>_<analysis>.v` with `.tcl`; views by `flow/digital.tcl` (+ `flow/openroad_pnr.tcl`) under `build/digital/<block>/`, `make synth pnr` (`mk/digital.mk`); static timing `sta_<block>` by `flow/sta.tcl` (+ `flow/sdc.tcl`, `flow/timing.tcl`, `spec/timing.tsv`), `make sta poststa` (`mk/timing.mk`); the kit Liberty read by `flow/liberty.tcl` (timing tables, cell logic and leakage) |
 | built things | `build/` (never committed): `build/make` (discovered lists), `build/mag`, `build/gds`, `build/netlist`, `build/digital`, `build/ext`, `build/pex`, `build/runs/<view>/<bench>/<corner>/`, `build/results/<view>/<bench>/<corner>.txt`, `build/reports`, `build/faults` |
-| tests | `tests/run.tcl`, inputs written by us in `tests/cases/`, taken from elsewhere in `tests/fixtures/` |
+| tests | `tests/run.tcl` (the harness), `tests/lib.tcl`, `tests/test_*.tcl`, the gates' inputs (written by us) in `tests/cases/` |
 
 ## Result files
 
@@ -196,6 +199,8 @@ runs 30              (Monte Carlo benches only)
 netlist build/netlist/lvga_n2.spice    (sch: build/netlist/<block>.spice, pex: build/pex/<block>.spice; a digital
                                         block: build/digital/<block>/<block>.syn|route.spice|v; a kit cell: the
                                         kit's library as $PDK_ROOT/...; cells::bench_netlist)
+commit 7db63fcd2e    (the commit of the sources it ran on, files::commit; -dirty when a tracked file outside
+                      docs/ differed from it: the datasheet's run line names the run by it)
 status ok
 ```
 then the measured figures under the `measure` names of `spec/spec.tsv` (plain SI-scaled numbers in the row's unit,

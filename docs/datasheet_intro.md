@@ -1,6 +1,7 @@
-Closed-loop RSSI power detector tile (SKY130) after reference 000. Signed off so far: the log-VGA input stage `lvga`
+Closed-loop RSSI power detector tile (SKY130) after the wide range power detector of Lee, Song and Nam, "A Fast RSSI
+using Novel Logarithmic Gain Amplifiers" (2009), section III.1. Signed off so far: the log-VGA input stage `lvga`
 at N = 2, the bias block (reference current, conveyor references, Vref trim DAC, vcm, start-up, enable;
 docs/bias.md), the trim register (digital, sky130_fd_sc_hd), the log VGA at N = 8 (docs/vga.md), the quadrature
 squarer (docs/squarer.md) and the loop filter (docs/loop.md). The detector (bias + VGA + squarer + loop,
-docs/detector.md) is measured on its schematic: the brief's binding rows have their schematic figures at every
-spec corner below, beside the brief's limits, and stay unmet until the extracted detector (the next issue) meets them.
+docs/detector.md) is measured on its schematic: the spec's binding rows have their schematic figures at every
+spec corner below, beside their limits, and stay unmet until the extracted detector (the next issue) meets them.

@@ -4,7 +4,10 @@ Issue 8: bias + vga + squarer_quad + loop, at transistor level with no ideal ele
 stimulus: the tone, the enable step, a probe current). Its schematic (`cells/detector/detector_sch.tcl`) is the
 hand-sized reference for the layout of the next issue; until that layout exists its rows' extracted view is "not
 built yet" (`cells::view_pending`): nothing runs for it, `make verdicts` judges the schematic view, and every row that
-lists pex stays on the unmet list. The binding rows are measured here for the first time.
+lists pex stays on the unmet list. The binding rows are measured here for the first time. The measured figures in
+this note (the detector's benches on its schematic, the blocks' benches it quotes) are those of this run:
+
+Run: `make -j8` (full form), sources at commit 744b3aa, corners tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed 20261216.
 
 ## Connections
 
@@ -42,35 +45,44 @@ mux (next issue) and for the benches, which centre the input tone on the detecto
 | loop_cap_open | the six loop caps on a node of their own: no integrator | settle_en, ripple |
 | gm_swap | the transconductor's inputs swapped: the loop runs the wrong way | settle_en |
 
-## What the schematic gives (every row and both views in docs/datasheet.md)
+## What the schematic gives (every row, its limit and verdict in docs/datasheet.md)
 
-| figure (schematic) | tt | ss_hot | ff_cold | sf_hl | fs_lh |
+From the run named at the top of this note (the detector's schematic view; its extracted view is not built yet):
+
+| spec row (schematic) | tt | ss_hot | ff_cold | sf_hl | fs_lh |
 |---|---|---|---|---|---|
-| log_range (dB, >= 30; stretch 36) | 35.3 | 35.8 | 37.3 | 35.3 | 35.9 |
-| log_conformance (dB, <= 1.5) | 0.50 | 0.61 | 0.37 | 0.56 | 0.53 |
-| slope (mV/dB) | 13.62 | 13.92 | 13.81 | 12.98 | 14.44 |
-| slope_var (%, <= 10) | 4.6 | 2.5 | 3.3 | 9.1 | 1.1 |
-| intercept (dB, +-3) | 0.00 | +1.40 | -0.95 | -1.72 | +2.01 |
-| settle_en (us, <= 10; stretch 2) | 5.17 | 5.70 | 4.27 | 5.18 | 5.12 |
-| ripple (mV p-p, <= 30) | 0.42 | 0.69 | 0.63 | 0.45 | 0.54 |
-| idd_on (mA, <= 2) | 0.456 | 0.412 | 0.525 | 0.363 | 0.588 |
-| det_fc (MHz, 0.35 .. 2) | 0.57 | 0.41 | 0.72 | 0.55 | 0.61 |
-| det_pm (deg, >= 45) | 68 | 72 | 67 | 61 | 76 |
-| idd_off (nA; <= 1000 at tt) | 3.2 | 78 | | | |
+| log_range (dB) | 35.3 | 35.8 | 37.3 | 35.3 | 35.9 |
+| log_conformance (dB) | 0.50 | 0.61 | 0.37 | 0.56 | 0.53 |
+| det_slope (mV/dB) | 13.62 | 13.92 | 13.81 | 12.98 | 14.44 |
+| slope_var (%) | 4.6 | 2.5 | 3.3 | 9.1 | 1.1 |
+| det_intercept (dB) | 0.00 | +1.40 | -0.95 | -1.72 | +2.01 |
+| settle_en (us) | 5.17 | 5.70 | 4.27 | 5.18 | 5.12 |
+| ripple (mV p-p) | 0.42 | 0.69 | 0.63 | 0.45 | 0.54 |
+| idd_on (mA) | 0.456 | 0.412 | 0.525 | 0.363 | 0.588 |
+| det_fc (MHz) | 0.57 | 0.41 | 0.72 | 0.55 | 0.61 |
+| det_pm (deg) | 68 | 72 | 67 | 61 | 76 |
+| idd_off at tt, det_idd_off_hot at ss_hot (nA) | 3.2 | 78 | | | |
 
-Monte Carlo (30 runs, seed 20261216, tt): the largest ripple 26.7 mV p-p (mean 14.6: the squarer's offsets times the
-signal make a line at the tone's frequency, which the loop filter's zero passes), intercept sigma 0.64 dB (the
-squarer's output mirror), the middle level at most 1.03 dB off the line through the ends.
+Monte Carlo (tb_detector_mc, 30 runs, seed 20261216, tt): the largest ripple 26.7 mV p-p (mean 14.6: the squarer's
+offsets times the signal make a line at the tone's frequency, which the loop filter's zero passes), intercept sigma
+0.64 dB (the squarer's output mirror), the middle level at most 1.03 dB off the line through the ends. The intercept
+sigma is above det_intercept_sigma's 0.5 dB: that row stays a miss (`spec/misses.tsv`, `make unmet`) until the
+detector meets it. Two more runs of 40 samples at seeds 7031 and 9157 (`make build/results/sch/tb_detector_mc/tt.txt
+RUNS=40` with that mc_seed in a copy of spec/conditions.tsv, sources at commit 744b3aa; their figures are recorded in
+`spec/misses.tsv`) each had one sample over det_ripple_mc's 30 mV (34.9 and 44.7 mV p-p) and intercept sigmas of
+0.51 and 0.72 dB: det_ripple_mc is a miss too.
 
 What the figures show beyond the limits:
 - The slope is lower than the VGA's own law (13.6 against 14.2 mV/dB at tt, 13.0 against 13.5 at sf_hl): at high
   input levels the idle taps' pairs see large swings, the gain sags a little, and Vc sits higher than the law says.
   sf_hl (the references' -5 % and this) is the tightest row: 9.1 % against 10.
-- Stepping the input up leaves the VGA's higher-gain taps turning off over tens of us (a few nA in their mirrors):
-  Vc crept 4 mV in 20 us at -8 dBV coming from below, 0.1 mV coming from above. The sweep therefore steps down; its
-  law and the enable bench's settled Vc agree within 0.15 dB.
-- Settling from enable (4.3 .. 5.7 us) is the bias start-up (0.5 .. 0.8 us), the pre-charge (about 1.5 us after bias's
-  current flows, Vc to vmid within 7 mV) and the loop's own settling with the couplings' recovery; the 2 us stretch
-  is not met (the note's model gave 3.15 us).
+- Stepping the input up leaves the VGA's higher-gain taps turning off over tens of us (a few nA in their mirrors), so
+  Vc creeps after a step up far longer than after a step down. The sweep therefore steps down; its law and the
+  enable bench's settled Vc agree within 0.15 dB (det_sweep_xcheck: 0.04 .. 0.15 dB).
+- Settling from enable (4.3 .. 5.7 us) is the bias start-up (0.45 .. 0.62 us, tb_bias_start on the schematic), the
+  pre-charge (1.2 .. 1.7 us after bias's current flows, Vc to vmid within 7.1 mV: tb_loop_tran) and the loop's own
+  settling with the couplings' recovery; the 2 us stretch is not met (the note's model gave 3.15 us).
 - The hand note's loop (docs/hand-analysis.md section 7: crossover 0.84 MHz, 64 deg; model 0.80 MHz, 67 deg) did not
-  know the VGA's gain-control lag: the detector crosses at 0.41 .. 0.72 MHz with 61 .. 76 deg (docs/loop.md).
+  know the VGA's gain-control lag: the detector crosses at 0.41 .. 0.72 MHz with 61 .. 76 deg (docs/loop.md). At
+  ss_hot the crossing (0.41 MHz) is below det_fc's 0.5 MHz: that row misses there and stays a miss
+  (`spec/misses.tsv`, `make unmet`) until the loop meets it.

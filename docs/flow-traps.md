@@ -54,8 +54,8 @@ the drivers in `flow/` already guard against them.
   gives 0 items with feol=0. The gate cases include a poly and a diffusion spacing for that reason.
 - Magic flags LU.2 (latch-up) on bare ndiff without a contacted P tap nearby where KLayout's deck says nothing: a
   DRC gate case on diffusion must carry its own tap, or both of its twins fail in Magic.
-- ngspice with the combined kit library loads in a fraction of a second for a few devices (hand/devices.spice:
-  0.3 s a corner), so sweeping the note's device figures over seven conditions costs seconds, not minutes.
+- ngspice with the combined kit library loads quickly for a few devices: the note's device figures
+  (hand/devices.spice) are simulated afresh at seven conditions by every `make hand` instead of being typed in.
 - A layout cell that places leaves rewrites their .mag files when it is built (same content): two tiles sharing
   leaves must not be built at once; today one tile exists and make orders it after its leaves.
 - ngspice's stdout and stderr sent to one file (`> ngspice.log 2>&1`) lost bytes once in CI on 2 busy cores: a line
@@ -144,8 +144,10 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
   the next cap's capm must be 1.34 um from it (capm.11): leave 3 um between the bboxes.
 - Two via2 of one net landing on one track from both sides of a channel 0.38 um apart: via2.2 in both tools; paint
   one via area over close landings.
-- The extracted bias (3100 R, 970 C) took 18 s per operating point with ngspice's default solver (dynamic gmin
-  stepping every time) and 1.9 s with `.option klu`; the dc bench fell from 640 s to 73 s a corner. The bias decks set it.
+- The extracted bias (3141 R, 968 C: build/reports/pex_bias.txt) took far longer per operating point with
+  ngspice's default solver (dynamic gmin stepping every time) than with `.option klu`. The bias decks set it; what a
+  corner costs with it is the sim_s line of each result (tb_bias_dc extracted: 87 .. 119 s a corner in the run of
+  commit 744b3aa, `make -j8`, full form).
 - A one-point dc sweep leaves scalars: `v(x)[0]` is "indexing a scalar" and `$&v(x)[0]` prints the value with "[0]"
   glued to it. Read it as `let a = v(x)` and echo `$&a`.
 - A source current in a transient carries the integrator's step-to-step noise (+-1 % on idd at 5 ns steps) where the
@@ -172,7 +174,7 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
   (four halves, four rings) `guard ladder_unit` fails although every ladder is ringed. The ring is checked on
   vga_half, which vga places four times unchanged.
 - make pex runs only the cells of CELLS_PEX (a spec row of one of their benches lists view pex): vga gets no pex
-  target until such a row exists; flow/pex.tcl run by hand on build/mag takes 4 s for vga (1165 devices).
+  target until such a row exists, and `tclsh flow/pex.tcl vga` is then the only way to its extracted view.
 
 ## Found while drawing loop (41 devices, flat, a MiM array)
 - res_high_po_0p35 folded (`nx N snake 1`): a segment length off the 0.01 um grid extracts longer than the
@@ -195,9 +197,9 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
   the block ("XL1 of the netlist is not placed"). squarer_quad drops the lines of the other subcircuits.
 
 ## Found while benching the squarer and the loop (squarer_quad, loop)
-- KLU on the extracted loop closed around a B-source (tb_loop_probe): the injections' transients took ten times the
-  steps and fifty iterations a step (over 13 min for what the default solver did in 38 s); without the feedback
-  (tb_loop_tran) KLU was as fast as ever. The probe deck uses the default solver.
+- KLU on the extracted loop closed around a B-source (tb_loop_probe): the injections' transients took many times the
+  steps and iterations a step of the default solver; without the feedback (tb_loop_tran) KLU was as fast as ever.
+  The probe deck uses the default solver.
 - An op of the extracted loop at the default reltol (1e-3) stopped with the timer node (charged by a 0.25 uA pfet in
   triode, nothing else on it at dc) 30 mV below vdd, 0.1 uA of that pfet's current going nowhere: the supply current
   read 0.7 % above the transient's settled value. With reltol 1e-5 the op lands on the transient's state (0.001 %).
@@ -227,8 +229,8 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
 ## Found while closing the loop (the detector at transistor level)
 - ngspice with `.option klu` lost its step ("Timestep too small", 0.18 us after the enable edge) on the schematic
   detector's sweep at fs_lh, with 5 ns and 4 ns steps, a slower enable edge, gear, other trtol/chgtol; the default
-  solver passes and is faster on the schematic (7.7 s against 9.8 s for 12 us). The detector decks use the default
-  solver; the extracted detector (next issue) must be tried again with both.
+  solver passes. The detector decks use the default solver; the extracted detector (next issue) must be tried again
+  with both.
 - A stimulus source written as `v(vcm) + ...` on the detector's own vcm closes an algebraic loop through the VGA's
   ladders (they return to vcm): the decks see vcm through 10 kOhm and 0.1 pF (1 ns).
 - ngspice reads `$k.txt` as the variable `k.txt`: `wrdata en_$k` without an extension.

@@ -3,19 +3,23 @@
 The block that closes the detector (issue 8): a transconductor compares the squarer's output vsq with Vref from
 bias and charges the loop capacitor; its voltage Vc sets the VGA's gain and is the detector's output. The schematic
 is written by `cells/loop/loop_sch.tcl` (its comments say what every device does), the layout by `cells/loop/loop.tcl`.
-Limits: the `loop_*` rows of `spec/spec.tsv`; figures per corner: `docs/datasheet.md`.
+Limits: the `loop_*` rows of `spec/spec.tsv`; figures per corner: `docs/datasheet.md`. The measured figures in this
+note (tb_loop_ac, tb_loop_tran, tb_loop_probe on both views, the detector's benches on its schematic) are those of
+this run:
+
+Run: `make -j8` (full form), sources at commit 744b3aa, corners tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed 20261216.
 
 ## Circuit
 
 | part | devices | what |
 |---|---|---|
 | bias | XNB XNP XPB | bias's 2 uA (ib3) into an nfet diode, mirrored onto the pfet line pb |
-| transconductor | XT1 XT2 (pfet 7/2, 3.5 uA each), XPA XPB2 (pfet 8/0.5), XRS (100 um, ~100 kOhm) | a pfet pair with its gates near ground (vsq and Vref sit at 0..0.4 V), each side on its own tail, degenerated between the sources: gm = 1 / (R_S + 2 / gm_device), about 8 uS |
+| transconductor | XT1 XT2 (pfet 7/2, 3.5 uA each), XPA XPB2 (pfet 8/0.5), XRS (100 um, ~100 kOhm) | a pfet pair with its gates near ground (vsq and Vref sit at 0..0.4 V), each side on its own tail, degenerated between the sources by R_S: gm 12.1 uS at tt, 10.2 .. 14.4 uS over the corners (tb_loop_ac, both views) |
 | output | XNA XNBD (nfet diodes), XM2 (pull-down, i(B)), XM1 / XP1 / XP2 (pull-up, i(A) halved and doubled back) | i(A) - i(B) into Vc: vsq below Vref (too little amplitude) raises Vc and the gain |
-| clamp | XC1 (vcm) / XC2 (Vc, 4x wider) | the pull-up current is taken away from XP1 as Vc nears vcm: Vc stops about 45 mV below vcm (the note's clamp near 0.85 V: above the top reference the gain no longer moves) |
-| filter | XCL0..XCL5 (MiM 29 x 29 um, 10.2 pF) in series with XRZ (25 um, ~25 kOhm) | integrator with a zero at 0.62 MHz |
+| clamp | XC1 (vcm) / XC2 (Vc, 4x wider) | the pull-up current is taken away from XP1 as Vc nears vcm: Vc stops at 0.79 .. 0.84 V over the corners, vcm being 0.9 V (tb_loop_tran's vc_max_v; the note's clamp near 0.85 V: above the top reference the gain no longer moves) |
+| filter | XCL0..XCL5 (MiM 29 x 29 um) in series with XRZ (25 um) | integrator with a zero: C 10.2 pF and R_Z 25.6 kOhm at tt on the schematic (10.7 pF, 23.3 kOhm extracted; tb_loop_ac), a zero at 0.61 MHz |
 | pre-charge | XSA1/XSA2, XSB1/XSB2 (input switches), XSRS (pfet 1/0.15, gate preb), XSRZ (nfet 1/0.15, gate pre) | while pre is high the transconductor's inputs are (Vc, vmid) instead of (vsq, Vref): it is a follower and drives Vc to vmid itself; XSRS shorts R_S (sa, sb near 1.2 V) and XSRZ shorts R_Z (cz to vss), so that the follower has the pair's own gm and no zero |
-| timer | XPT (0.25 uA from pb), XCT (MiM 20 x 20), XRT, XI1 XI2 XI3, NAND XNDP1/2 XNDN1/2 | pre = en and (vt below XI2's threshold); vt is held at 0 while disabled and charged once bias's current flows: the pre-charge lasts the bias start-up plus about 1.5 us |
+| timer | XPT (0.25 uA from pb), XCT (MiM 20 x 20), XRT, XI1 XI2 XI3, NAND XNDP1/2 XNDN1/2 | pre = en and (vt below XI2's threshold); vt is held at 0 while disabled and charged once bias's current flows: the pre-charge lasts the bias start-up plus 1.2 .. 1.7 us (tb_loop_tran) |
 | disabled | XDV | Vc held at 0; every branch is off with bias's current; the logic is static CMOS |
 
 pre and preb are pins: the squarer's coupling switches take them too.
@@ -24,55 +28,59 @@ pre and preb are pins: the squarer's coupling switches take them too.
 
 The note (docs/hand-analysis.md section 7) planned a pure integrator, gm = 18.1 uS on 10 pF, crossing at 0.84 MHz
 with 64 deg of margin, the VGA taken as a fixed gain with a pole at 7.8 MHz. The detector's probe
-(tb_detector_probe: a current injected into Vc while the tone runs, the lines of Vc and vsq demodulated) showed what
-the note could not know: the VGA's gain-control port lags. Demodulating the envelope of the VGA's outputs against
-Vc gave -25 deg at 0.2 MHz, -37 deg at 0.4 MHz and -50 deg at 0.6 MHz: the conveyor steers its 5 uA through mirror
-nodes that carry the bn diodes and the 32 segment tails (about 4 pF each), slow when a tap carries little current.
-With the integrator alone the loop crossed at 0.7 MHz with about 20 deg of margin and rang for microseconds.
+(tb_detector_probe: a current injected into Vc while the tone runs, the lines of Vc and vsq demodulated) shows what
+the note could not know: the VGA's gain-control port lags. The probe's loop phase at 0.2 MHz (l_ph_02) reads -99 deg
+at tt and -85 .. -111 deg over the corners, where the integrator with the zero below would give about -72 deg; its
+curve over frequency is curve_lph_deg_vs_f_mhz of the same result. The conveyor steers its 5 uA through mirror nodes
+that carry the bn diodes and the 32 segment tails (about 4 pF each), slow when a tap carries little current. With
+the integrator alone that lag leaves the loop little margin, and it rings.
 
-The filter therefore has a zero, R_Z in series with the capacitor, and half the transconductance (loop_gm revised
-from 12.7 to 6.35 uS minimum, the reason in spec/spec.tsv). R_Z is a trade:
-- 51 kOhm (zero at 0.3 MHz): crossover about 1 MHz with 80 deg, but R_Z passes the squarer's ripple at the tone's
-  frequency straight to Vc (gm R_Z of it, against gm / (w C) for the capacitor alone): with mismatch 15-35 mV p-p;
-- 25 kOhm (zero at 0.62 MHz, chosen): crossover near 0.7 MHz with about 60 deg at the middle level, 80 deg at the
-  top of the range (where the VGA's slope in dB/V is lower), and the ripple with mismatch about half.
+The filter therefore has a zero, R_Z in series with the capacitor, and less transconductance than the note planned:
+10.2 .. 14.4 uS over the corners against its 18.1 uS. That is below loop_gm's 12.7 uS at tt, ss_hot and sf_hl on
+both views, and loop_gm stays a miss there (`spec/misses.tsv`, `make unmet`) until the loop meets it. R_Z is a
+trade: a larger R_Z (a lower zero) buys phase margin, but R_Z passes the squarer's ripple at the tone's frequency
+straight to Vc (gm R_Z of it, against gm / (w C) for the capacitor alone). At 25 kOhm (the zero at 0.61 MHz) the
+detector crosses at 0.41 .. 0.72 MHz with 61 .. 76 deg at the middle level (tb_detector_probe, schematic) and its
+ripple with mismatch at most 26.7 mV p-p over 30 samples at tt (tb_detector_mc, docs/detector.md).
 
 ## Pre-charge
 
-As the loop's transconductor (gm 12 uS, R_Z in series with C) the follower of the pre-charge settles with
-C (1 + gm R_Z) / gm, about 1.1 us, and pre ends about 1.4 us after bias's current starts: Vc stood 76-104 mV short
-of vmid (tb_loop_tran, schematic). During pre XSRS shorts R_S, so the pair's gm is the devices' own (about 56 uS
-each at 3.5 uA, XSRS's 4.8 kOhm in series: about 50 uS), and XSRZ shorts R_Z, so no zero slows the follower and the
-capacitor alone holds Vc - vss = vmid when the switches open. Vc first slews (7 uA into 10 pF), then settles with
-C / gm, 0.16 us (ff_cold) to 0.32 us (ss_hot); what is left at the end of pre is 2.6-6.9 mV (schematic, every
-corner), of which 0.1-3.7 mV is the transconductor's own imbalance (its mirrors) and does not settle away.
-tb_loop_tran reads the level as preb, the first of the pair, starts to rise: when the switches open they kick Vc by
-about 10 mV for some ns (charge into Vc's own capacitance, taken away through R_Z), and a reading at pre's 50 %
-crossing would measure that kick and the simulator's time step instead of the level. 50 ns later Vc sits at the
-capacitor's level plus R_Z times the imbalance current (vc_post_pre_v).
+As the loop's transconductor (gm 12 uS, R_Z in series with C) the follower of the pre-charge would settle with C (1 +
+gm R_Z) / gm, about 1.1 us, too slow: pre ends 1.2 .. 1.7 us after bias's current starts (tb_loop_tran's t_pre_us
+counts from the enable, 0.5 us before the bench's current starts). During pre XSRS shorts R_S, so the pair's gm is
+the devices' own (about 56 uS each at 3.5 uA, XSRS's 4.8 kOhm in series: about 50 uS), and XSRZ shorts R_Z, so no
+zero slows the follower and the capacitor alone holds Vc - vss = vmid when the switches open. Vc first slews (7 uA
+into 10 pF), then settles with C / gm, 0.16 us (ff_cold) to 0.32 us (ss_hot); what is left at the end of pre is 2.6
+.. 6.9 mV on the schematic and 2.9 .. 7.1 mV extracted (precharge_mv, every corner), part of it the transconductor's
+own imbalance (its mirrors), which does not settle away. tb_loop_tran reads the level as preb, the first of the pair,
+starts to rise: when the switches open they kick Vc by about 10 mV for some ns (charge into Vc's own capacitance,
+taken away through R_Z), and a reading at pre's 50 % crossing would measure that kick and the simulator's time step
+instead of the level. 50 ns later Vc sits at the capacitor's level plus R_Z times the imbalance current
+(vc_post_pre_v).
 
 ## Slew and the rate in use
 
 loop_slew is measured as an OTA's: a differential step of 0.8 V at the input, beyond the transconductor's +-0.6 V
-input range, both ways (tb_loop_tran: vsq to vref + 0.8 V; then vsq = 0 with vref raised to 0.8 V, because vsq
-below ground turns on the off pre-charge switch XSA2 from Vc to the pair's input, 8 uA at -0.6 V), the smaller of
-the two rates between 20 % and 80 % of the swing from the clamp to Vc's lowest: about 7 uA, both tails, on the
-capacitor, 0.55-0.73 V/us over the corners. In the detector vsq is never below ground, so the loop never pulls up
-that hard: its pull-up is at most gm x Vref (about 2.4 uA at tt) and **Vc rises at gm x Vref / C at most** (about
-0.24 V/us at tt; rise_in_use_v_us, 0.14-0.28 V/us over the corners, reads that swing from Vc at rest to the clamp);
-its fall, with vsq far above Vref, can use the full current. The step moves Vc at once by I R_Z (about 0.17 V at
-7 uA, near the 20 % level of the swing): the figure counts it as the swing's, as loop_slew_xcheck's quasi-static
-prediction does; the cross-check compares the two past the jump, whose end the transconductor's switching rounds off.
+input range, both ways (tb_loop_tran: vsq to vref + 0.8 V; then vsq = 0 with vref raised to 0.8 V, because vsq below
+ground turns on the off pre-charge switch XSA2 from Vc to the pair's input, 8 uA at -0.6 V), the smaller of the two
+rates between 20 % and 80 % of the swing from the clamp to Vc's lowest: about 7 uA, both tails, on the capacitor,
+0.55 .. 0.73 V/us over the corners on the schematic, 0.53 .. 0.70 V/us extracted. In the detector vsq is never below
+ground, so the loop never pulls up that hard: its pull-up is at most gm x Vref (about 2.4 uA at tt) and **Vc rises at
+gm x Vref / C at most** (0.20 V/us at tt; rise_in_use_v_us, 0.14 .. 0.28 V/us over the corners and both views, reads
+that swing from Vc at rest to the clamp); its fall, with vsq far above Vref, can use the full current. The step moves
+Vc at once by I R_Z (about 0.17 V at 7 uA, near the 20 % level of the swing): the figure counts it as the swing's, as
+loop_slew_xcheck's quasi-static prediction does; the cross-check compares the two past the jump, whose end the
+transconductor's switching rounds off.
 
 ## The probe's VGA
 
-tb_loop_probe closes the loop around a behavioural VGA and squarer. With the VGA as a pure exponential gain,
-gm K R_Z is about 1 (K = dvsq/dVc), so |T| stays near 1 from 1 to 30 MHz and the crossing (1.2 to 5.2 MHz) was
-ill-conditioned. The real VGA's gain-control port lags (above): the probe's VGA follows Vc through one pole at
-vga_ctl_pole (0.4 MHz, spec/conditions.tsv), a B-source copy of Vc into an R C, so that fc and pm describe the loop
-the detector has. A single pole at 0.4 MHz lags a little more than the detector's probe measured near the crossover
-(-45 against -37 deg at 0.4 MHz); the best single pole on the three phases is near 0.5 MHz, which raises fc by about
-11 %. The crossing then reads 0.40-0.55 MHz (schematic) with 70-86 deg of margin.
+tb_loop_probe closes the loop around a behavioural VGA and squarer. With the VGA as a pure exponential gain, gm K R_Z
+is about 1 (K = dvsq/dVc), so |T| stays near 1 over a wide band above 1 MHz and the crossing is ill-conditioned. The
+real VGA's gain-control port lags (above): the probe's VGA follows Vc through one pole at vga_ctl_pole (0.5 MHz,
+spec/conditions.tsv), a B-source copy of Vc into an R C, so that fc and pm describe the loop the detector has; a
+single pole is a rough fit of that lag. The crossing then reads 0.45 .. 0.62 MHz on the schematic (0.44 .. 0.59 MHz
+extracted) with 76 .. 92 deg of margin (73 .. 88 deg extracted). At ss_hot (0.45 MHz, 0.44 MHz extracted) it is below
+loop_fc's 0.5 MHz, and loop_fc stays a miss there.
 
 ## Layout
 
@@ -81,7 +89,9 @@ logic nfets and switches with XSRZ, analog nfets, pfet mirrors, the transconduct
 tails' halves with XSRS at the end, the resistors and the timer's cap), the loop capacitor as one 2 x 3 array of the
 kit's MiM generator on the right (top plates on vc, bottom plates on cz). Every resistor is one device folded into two
 segments at least (both heads at the top, where the row's routing takes them). DRC 0 on both decks, LVS with sizes,
-PEX 55 devices.
+PEX 55 devices (1203 R, 527 C). The extracted capacitor reads about 0.5 pF above the schematic's (tb_loop_ac: 9.1 ..
+11.5 pF on the schematic, 9.5 .. 12.0 pF extracted), past loop_cap's 11.5 pF at ss_hot (11.96 pF) and fs_lh
+(11.97 pF), where the row stays a miss.
 
 ## Planted faults
 

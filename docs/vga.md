@@ -6,7 +6,10 @@ written by their generators `cells/<cell>/<cell>_sch.tcl` through `flow/schgen.t
 `make netlist-check` holds each committed schematic equal to its generator's output (`make sch-update` reruns them).
 The layout generators read devices, sizes and N from the netlist views; the halves and the conveyor are drawn by the
 same tiler as `lvga_n2` (`cells/lvga_tiler/lvga_tiler.tcl`, procs `half` and `conv`). Limits: the `vga_*` rows of
-`spec/spec.tsv`; figures per corner: `docs/datasheet.md`.
+`spec/spec.tsv`; figures per corner: `docs/datasheet.md`. The measured figures below (the layout's size as `make`
+printed it, the extraction's device, R and C counts in build/reports, the benches' figures) are those of this run:
+
+Run: `make -j8` (full form), sources at commit 744b3aa, corners tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed 20261216.
 
 ## Cells
 
@@ -50,18 +53,27 @@ with pins and sizes, no black box of our own cells.
 | tb_vga_thd | distortion at the squarer level of each channel's differential output (what the Gilbert quad takes; each half's even harmonics cancel there), worst of four Vc points; each half's printed | a DFT of the samples against ngspice's fourier |
 | tb_vga_mc | 30 runs, seed 20261216: I/Q gain and phase match at 1 MHz, output offset of each half | dc-sweep offset and transient tones on a subset |
 
-**Cost of the extracted view.** vga extracts to 1165 devices (one per finger), 15.5k R and 5.6k C: 17k equations, 12 ms
-a Newton iteration, and every operating point ends in dynamic gmin stepping (1500 iterations; the schematic needs
-800 too, at 0.3 ms). Source stepping took a third of the iterations but landed on other solutions at some Vc points
-(0.5 dB off), so it is not used. The law is therefore sampled at 40 mV on the extracted view, the method cross-checks
-are judged on the schematic, and CI runs the extracted view at tt only (`ci_pex_corners`: the issue's short form);
-`make` runs every corner of both views.
+**Cost of the extracted view.** vga extracts to 1165 devices (one per finger), 15548 R and 5610 C
+(build/reports/pex_vga.txt), and every operating point ends in dynamic gmin stepping, on the schematic as well
+(ngspice's notes in each run's ngspice.err); each result's sim_s line says what its corner cost. Source stepping
+landed on other solutions at some Vc points, so it is not used. The law is therefore sampled at 40 mV on the
+extracted view, the method cross-checks are judged on the schematic, and CI runs the extracted view at tt only
+(`ci_pex_corners`: the issue's short form); `make` runs every corner of both views.
+
+## Rows it misses
+
+vga_range asks for 33 dB within +-1 dB of the best line: the schematic gives 33.1 .. 35.0 dB over the corners, the
+extracted view 32.5 .. 34.9 dB, short of it at ss_hot and sf_hl (32.5 dB). vga_pm_tran_xcheck holds the phase margin
+from transient tones to within +-1 deg of the AC margin: at ss_hot it reads -1.12 deg (schematic, tb_vga_step).
+Both rows stay misses (`spec/misses.tsv`, `make unmet`) until the VGA meets them.
 
 ## Planted faults
 
+`make faults` plants each and prints the figure its gate read (build/reports/faults.txt); `make` does not run them.
+
 | fault | what | caught by |
 |---|---|---|
-| vga_tap_ratio | XU3 of every half on a ladder unit whose series strip is twice as long (t4 = t3 / 3) | vga_slope (12.8 mV/dB), vga_slope_var (10.6 %): the best line takes the extra 3.5 dB up as slope, the conformance moves 0.31 -> 0.63 dB only |
-| vga_ref_swap | vr2 and vr3 swapped at conveyor stages 2 and 3 | vga_range (29.8 dB), vga_conformance (1.77 dB) |
+| vga_tap_ratio | XU3 of every half on a ladder unit whose series strip is twice as long (t4 = t3 / 3) | vga_slope, vga_slope_var: the best line takes the extra 3.5 dB (a third instead of a half) up as slope, while the conformance moves too little to catch it |
+| vga_ref_swap | vr2 and vr3 swapped at conveyor stages 2 and 3 | vga_range, vga_conformance |
 | vga_seg_spacing | a metal1 bar 0.10 um above the pair's fb bar in vga_seg | DRC, Magic and KLayout |
 | vga_half_short / vga_half_open | vin shorted to vcm; the out track cut beside its pin | LVS |
