@@ -23,9 +23,10 @@ namespace eval record {
     variable unbuilt_columns {item kind block what built_when reason}
     variable states {miss out-of-reach}
     variable kinds {cell layout view check document fault survivor}
-    # a listed miss may read this much further outside its limit than its recorded figure before it counts as worse
-    # (the same tools on the same sources give the same figure; a larger drift is a change of the circuit or bench)
-    variable worse_tolerance 0.05
+    # a listed miss may read this much further outside its limit than its recorded figure before it counts as worse.
+    # The same tools on the same sources give the same figure, but for the extracted vga: Magic's extraction of it
+    # differs from run to run (docs/flow-traps.md), and vga_range's excess moved 3.8 % between two full runs
+    variable worse_tolerance 0.10
 }
 
 proc record::read_checked {path columns} {

@@ -7,7 +7,8 @@
 # extracted view of a block without layout generator and without an entry of spec/unbuilt.tsv). A figure past its
 # limit that the record of known misses (spec/misses.tsv, -misses FILE) lists at that (row, view, corner) prints
 #   LISTED spec <id> <view> <corner> MISS value=<v> lo=<lo> hi=<hi> (a known miss, recorded at <figure> ...)
-# and does not fail the run, unless it misses by more than its recorded figure (then it is a FAIL); a listed miss
+# and does not fail the run, unless it misses by more than its recorded figure (by over a tenth of its recorded
+# distance to the limit: record::worse; then it is a FAIL); a listed miss
 # that now meets its limit prints its PASS line and a LISTED ... PASSES line (take it out of the record). A record
 # that names an unknown row, view or corner, or is malformed, fails the run. Stretch rows are goals, not gates:
 # they print STRETCH lines (met / not met) and never fail the run. Sourced by unmet.tcl, datasheet.tcl,

@@ -110,6 +110,15 @@ lassign [run $verdict -results $tree -misses [record_file worse [list [entry fig
 if {$status == 0 || ![count "^VERDICT $item FAIL .*misses by more than its record" $out]} {
     lappend errs "listed miss grown worse: exit $status, [regexp -all -inline -line {^(VERDICT.* FAIL|LISTED).*$} $out]"
 }
+# the tolerance of record::worse, a tenth of the recorded distance past the limit, from each side: now 0.339 (0.001
+# past 0.34); recorded 0.33908 (0.00092 past: 1.087 times) is within it, recorded 0.3391 (0.0009 past: 1.111 times)
+# is not
+lassign [run $verdict -results $tree -misses [record_file within [list [entry figure 0.33908]]]] status out
+if {$status != 0 || ![count "^LISTED $item MISS " $out]} { lappend errs "listed miss 8.7 % worse: exit $status, want a LISTED line" }
+lassign [run $verdict -results $tree -misses [record_file beyond [list [entry figure 0.3391]]]] status out
+if {$status == 0 || ![count "^VERDICT $item FAIL .*misses by more than its record" $out]} {
+    lappend errs "listed miss 11 % worse: exit $status, want a FAIL"
+}
 # listed at another corner only: the miss at sf_hl still fails
 lassign [run $verdict -results $tree -misses [record_file other_corner [list [entry corner fs_lh figure $past]]]] status out
 if {$status == 0 || ![count "^VERDICT $item FAIL " $out]} { lappend errs "listed at another corner: exit $status" }

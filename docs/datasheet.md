@@ -1,105 +1,108 @@
 # iprssi_tile datasheet
 
-Closed-loop RSSI power detector tile (SKY130) after reference 000. Signed off so far: the log-VGA input stage `lvga`
+Closed-loop RSSI power detector tile (SKY130) after the wide range power detector of Lee, Song and Nam, "A Fast RSSI
+using Novel Logarithmic Gain Amplifiers" (2009), section III.1. Signed off so far: the log-VGA input stage `lvga`
 at N = 2, the bias block (reference current, conveyor references, Vref trim DAC, vcm, start-up, enable;
 docs/bias.md), the trim register (digital, sky130_fd_sc_hd), the log VGA at N = 8 (docs/vga.md), the quadrature
 squarer (docs/squarer.md) and the loop filter (docs/loop.md). The detector (bias + VGA + squarer + loop,
-docs/detector.md) is measured on its schematic: the brief's binding rows have their schematic figures at every
-spec corner below, beside the brief's limits, and stay unmet until the extracted detector (the next issue) meets them.
+docs/detector.md) is measured on its schematic: the spec's binding rows have their schematic figures at every
+spec corner below, beside their limits, and stay unmet until the extracted detector (the next issue) meets them.
 
 Written by `make datasheet` (flow/datasheet.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand. The method cross-checks (spec rows of kind xcheck) are gates too; their report is docs/xcheck.md.
 
-Unmet figures: 16 (the list with reasons: `make unmet`).
+Run: `make` (full form: every spec corner of both views), sources at commit e48a20d889, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed 20261216 (30 runs).
+
+Unmet rows: 31; not built yet: 11 (the list with reasons: `make unmet`).
 
 ## Figures
 
-Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: xschem netlist; pex: RC-extracted layout; n/a: the row is not judged on that view. Margin: worst distance to the limit in force over every measured view and corner (negative: outside). Stretch rows are goals, not gates. 'not built yet': the block has no layout yet, so no extracted view (the row stays unmet until it has).
+Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: xschem netlist; pex: RC-extracted layout; n/a: the row is not judged on that view. Limit: the row's one limit (spec/spec.tsv; a limit never changes once set). Margin: worst distance to the limit over every measured view and corner (negative: outside). A miss listed in spec/misses.tsv is a known one (its reason there); any other fails make verdicts. Stretch rows are goals, not gates. 'not built yet': the block has no layout yet, so no extracted view (spec/unbuilt.tsv; the row stays unmet until it has).
 
-| id | kind | figure | unit | limit | brief | revised (reason) | sch min / typ / max | pex min / typ / max | margin | status |
-|---|---|---|---|---|---|---|---|---|---|---|
-| log_range | binding | log range within the conformance band, 1 MHz quadrature tone | dB | >= 30 | >= 30 | - | 35.25 / 35.35 / 37.26 | not built yet | 5.25 dB | unmet: 5 of 5 pass; pex not built yet |
-| log_conformance | binding | log conformance error over the log range | dB | <= 1.5 | <= 1.5 | - | 0.374 / 0.4965 / 0.6144 | not built yet | 0.886 dB | unmet: 5 of 5 pass; pex not built yet |
-| settle_en | binding | settling, enable to +-1 dB of final value | us | <= 10 | <= 10 | - | 4.27 / 5.17 / 5.695 | not built yet | 4.3 us | unmet: 5 of 5 pass; pex not built yet |
-| ripple | binding | ripple on Vc, 1 MHz quadrature tone | mV | <= 30 | <= 30 | - | 0.4167 / 0.4167 / 0.6876 | not built yet | 29.3 mV | unmet: 5 of 5 pass; pex not built yet |
-| idd_on | binding | supply current, enabled, from 1.8 V | mA | <= 2 | <= 2 | - | 0.3626 / 0.4562 / 0.5878 | not built yet | 1.41 mA | unmet: 5 of 5 pass; pex not built yet |
-| idd_off | binding | supply current, disabled (tt, 27 C) | uA | <= 1 | <= 1 | - | 0.003155 / 0.003155 / 0.003155 | not built yet | 0.997 uA | unmet: 1 of 1 pass; pex not built yet |
-| slope_var | binding | log slope variation across corners | % | <= 10 | <= 10 | - | 1.124 / 4.6 / 9.13 | not built yet | 0.87 % | unmet: 5 of 5 pass; pex not built yet |
-| log_range_x | stretch | log range within the conformance band (stretch) | dB | >= 36 | >= 36 | - | 35.25 / 35.35 / 37.26 | not built yet | -0.745 dB | not met; pex not built yet |
-| settle_en_x | stretch | settling, enable to +-1 dB (stretch) | us | <= 2 | <= 2 | - | 4.27 / 5.17 / 5.695 | not built yet | -3.7 us | not met; pex not built yet |
-| area_x | stretch | tile area (stretch) | mm2 | <= 0.04 | <= 0.04 | - | n/a | - | - | not measured |
-| lvga_step | derived | gain step between Vc extremes (t0 over t1), nominal 6.02 dB | dB | 5.72 .. 6.32 | 5.72 .. 6.32 | - | 5.979 / 6.001 / 6.016 | 5.981 / 6.007 / 6.026 | 0.259 dB | pass (10 of 10) |
-| lvga_mono | derived | gain steps that fall as Vc rises (fine Vc sweep) | count | <= 0 | <= 0 | - | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (10 of 10) |
-| lvga_lindev | derived | departure of the dB-vs-Vc curve from a straight line across the transition | dB | <= 0.75 | <= 0.75 | - | 0.329 / 0.393 / 0.4156 | 0.3322 / 0.398 / 0.4233 | 0.327 dB | pass (10 of 10) |
-| lvga_idd | derived | supply current from vdd, Ibias included | uA | 52 .. 88 | 52 .. 88 | - | 63.53 / 64.69 / 65.39 | 63.08 / 64.46 / 65.37 | 11.1 uA | pass (10 of 10) |
-| lvga_bw | derived | -3 dB bandwidth at out, worse of the two Vc extremes | MHz | >= 5 | >= 5 | - | 7.99 / 8.875 / 10.04 | 6.074 / 6.874 / 7.96 | 1.07 MHz | pass (10 of 10) |
-| lvga_vos | derived | input-referred offset, Monte Carlo sigma (mismatch) | mV | <= 4 | <= 4 | - | 2.8 / 2.8 / 2.8 | n/a | 1.2 mV | pass (1 of 1) |
-| lvga_step_sigma | derived | gain step, Monte Carlo sigma (mismatch) | dB | <= 0.25 | <= 0.25 | - | 0.05323 / 0.05323 / 0.05323 | n/a | 0.197 dB | pass (1 of 1) |
-| bias_iref | derived | reference current V_x / R_x (the bias of every block) | uA | 1.5 .. 2.5 | 1.5 .. 2.5 | - | 1.582 / 1.932 / 2.422 | 1.606 / 1.917 / 2.354 | 0.0778 uA | pass (10 of 10) |
-| bias_vr_step | derived | conveyor reference spacing VR(k+1) - VR(k), mean over the string (sets the slope) | mV | 75.2 .. 84.8 | 75.2 .. 84.8 | - | 75.77 / 79.75 / 83.99 | 76.06 / 79.85 / 83.9 | 0.572 mV | pass (10 of 10) |
-| bias_vr0 | derived | lowest conveyor reference VR0 | V | 0.11 .. 0.13 | 0.11 .. 0.13 | - | 0.1137 / 0.1196 / 0.126 | 0.1145 / 0.1203 / 0.1264 | 0.00356 V | pass (10 of 10) |
-| bias_vmid | derived | mid-scale voltage for the pre-charge of the loop capacitor | V | 0.33 .. 0.39 | 0.34 .. 0.38 | 0.33 .. 0.39 (follows V_x, a MOS Vgs + PTAT reference: the circuit moves it -4.9/+5.3 % between sf_hl and fs_lh (the R corner moves its current the same way as the skewed nfet threshold), not the note's +-3.3 % at a fixed current) | 0.3417 / 0.3598 / 0.3793 | 0.344 / 0.3614 / 0.3803 | 0.00968 V | pass (10 of 10) |
-| bias_vcm | derived | input and ladder common mode vcm | V | 0.84 .. 0.96 | 0.87 .. 0.93 | 0.84 .. 0.96 (follows V_x, a MOS Vgs + PTAT reference: the circuit moves it -4.9/+5.3 % between sf_hl and fs_lh (the R corner moves its current the same way as the skewed nfet threshold), not the note's +-3.3 % at a fixed current) | 0.8552 / 0.9001 / 0.9481 | 0.8588 / 0.9017 / 0.9476 | 0.0119 V | pass (10 of 10) |
-| bias_trim_range | derived | Vref trim range, codes 0 to 15, as intercept | dB | >= 5 | >= 5 | - | 5.987 / 6 / 6.009 | 5.992 / 6.008 / 6.021 | 0.987 dB | pass (10 of 10) |
-| bias_trim_step | derived | Vref trim step as intercept, every code | dB | 0.25 .. 0.55 | 0.25 .. 0.55 | - | 0.3966 / 0.3997 / 0.4022 | 0.4023 / 0.4067 / 0.4106 | 0.139 dB | pass (10 of 10) |
-| bias_trim_mono | derived | Vref trim steps of the wrong sense | count | <= 0 | <= 0 | - | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (10 of 10) |
-| bias_trim_mid | derived | Vref at the reset code 8 against its nominal, as intercept | dB | -0.4 .. 0.4 | -0.2 .. 0.2 | -0.4 .. 0.4 (Vref follows V_x, a MOS Vgs + PTAT reference: the circuit moves it -4.9/+5.3 % between sf_hl and fs_lh (the R corner moves its current the same way as the skewed nfet threshold), not the note's +-3.3 % at a fixed current (+-0.22 dB); the trim's +-3 dB takes it out) | -0.2259 / -0.001781 / 0.227 | -0.1924 / 0.02274 / 0.2447 | 0.155 dB | pass (10 of 10) |
-| bias_start | derived | start-up, enable to every reference within 1 % of final | us | <= 1 | <= 0.5 | <= 1 (the VR taps carry one conveyor gate each (c_vr, 1 pF): inside the 60 uA budget the string and the vcm buffer reach 1 % in 0.62 us at ss_hot (0.76 us extracted); the loop's settling has the room (3.15 us against 10 us)) | 0.4479 / 0.5116 / 0.6228 | 0.5334 / 0.6028 / 0.7558 | 0.244 us | pass (10 of 10) |
-| bias_start_ramp | derived | start-up with vdd ramping from 0 V in 10 us, from vdd at 90 % | us | <= 2 | <= 1 | <= 2 (with vdd ramping over 10 us, 90 % is reached 1 us before the ramp ends, and a reference that follows the ramp's slope settles only when it stops: the vcm buffer's Miller capacitor carries C dV/dt (0.2 uA), +1 % on vcm at sf_hl extracted until the ramp's end; 2 us leaves 1 us after it, as for the enable step (bias_start)) | -1.438 / -0.6493 / -0.1168 | -1.303 / -0.5937 / 1.002 | 0.998 us | pass (10 of 10) |
-| bias_vdd_sens | derived | VR spacing change for vdd -10 % .. +10 % | % | <= 1 | <= 1 | - | 0.2735 / 0.4846 / 0.5179 | 0.2742 / 0.4866 / 0.5197 | 0.48 % | pass (10 of 10) |
-| bias_idd | derived | supply current, enabled | uA | <= 60 | <= 60 | - | 38.48 / 45.6 / 55.73 | 38.77 / 45.35 / 54.75 | 4.27 uA | pass (10 of 10) |
-| bias_idd_off | derived | supply current, disabled | nA | <= 100 | <= 100 | - | 0.362 / 0.362 / 0.362 | 0.3942 / 0.3942 / 0.3942 | 99.6 nA | pass (2 of 2) |
-| bias_vr_step_sigma | derived | VR spacing, Monte Carlo sigma | % | <= 1 | <= 1 | - | 0.5951 / 0.5951 / 0.5951 | n/a | 0.405 % | pass (1 of 1) |
-| bias_vref_sigma | derived | Vref at the mid code, Monte Carlo sigma, as intercept | dB | <= 0.2 | <= 0.2 | - | 0.02614 / 0.02614 / 0.02614 | n/a | 0.174 dB | pass (1 of 1) |
-| bias_trim_step_sigma | derived | trim step, Monte Carlo sigma | dB | <= 0.05 | <= 0.05 | - | 0.008873 / 0.008873 / 0.008873 | n/a | 0.0411 dB | pass (1 of 1) |
-| vga_range | derived | gain range of the 1 MHz law within +-1 dB of its best straight line (method of docs/hand-analysis.md section 2; the VGA's share of the band; the +-1.5 dB range is printed beside it) | dB | >= 32 | >= 33 | >= 32 (the extracted law's +-1 dB range is 32.5 dB at ss_hot and sf_hl (schematic 33.1 and 33.7): the transistor conveyor's transitions are rounder than the note's logistic model and extraction takes 0.5 dB more; the brief's band (+-1.5 dB) still holds 35.4 dB, 5.4 dB above the binding 30 dB) | 33.08 / 33.55 / 34.97 | 32.55 / 33.28 / 34.91 | 0.55 dB | pass (10 of 10) |
-| vga_conformance | derived | largest departure of the 1 MHz law from the best line of the +-1 dB range over the central 30 dB of that range | dB | <= 0.75 | <= 0.75 | - | 0.2835 / 0.3056 / 0.3975 | 0.3319 / 0.3542 / 0.4386 | 0.311 dB | pass (10 of 10) |
-| vga_slope | derived | slope of the best line of the 1 MHz law over its +-1.5 dB range (the note's fit), Vc per dB of gain, references from bias | mV/dB | 13 .. 15.6 | 13 .. 15.6 | - | 13.53 / 14.24 / 14.86 | 13.56 / 14.03 / 14.73 | 0.53 mV/dB | pass (10 of 10) |
-| vga_slope_var | derived | slope variation across corners, references of bias included: \|slope / vga_slope_nom - 1\| at each corner, vga_slope_nom the note's 14.28 mV/dB at tt (a result cannot read another corner's) | % | <= 7 | <= 7 | - | 0.3024 / 0.3024 / 5.251 | 1.287 / 1.769 / 5.008 | 1.75 % | pass (10 of 10) |
-| vga_mono | derived | gain steps that fall as Vc rises (fine Vc sweep) | count | <= 0 | <= 0 | - | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (10 of 10) |
-| vga_gain_max | derived | gain at the full tap, 1 + R2/R1: the low-frequency law at the top of the Vc sweep (vga_vc_max) | dB | 23.6 .. 24.6 | 23.6 .. 24.6 | - | 23.77 / 23.93 / 23.97 | 23.73 / 23.88 / 23.92 | 0.134 dB | pass (10 of 10) |
-| vga_bw | derived | closed-loop -3 dB bandwidth of a half, worst Vc | MHz | >= 4 | >= 4 | - | 6.484 / 9.092 / 12.71 | 6.615 / 9.4 / 13.19 | 2.48 MHz | pass (10 of 10) |
-| vga_droop_var | derived | change of the 1 MHz gain against the low-frequency law over Vc: max - min over the Vc sweep of (gain at f_lo - gain at f_tone) | dB | <= 0.1 | <= 0.1 | - | 0.01412 / 0.03016 / 0.06029 | 0.01072 / 0.02451 / 0.05443 | 0.0397 dB | pass (10 of 10) |
-| vga_thd | derived | distortion at the squarer level (a_sq / 2 per half), 1 MHz, of the channels' differential outputs (what the squarer takes), worst Vc | % | <= 1 | <= 1 | - | 0.05822 / 0.4352 / 0.7718 | 0.08144 / 0.4328 / 0.8295 | 0.171 % | pass (10 of 10) |
-| vga_pm | derived | phase margin of a closed half (loop-break probe), lowest and highest gain | deg | >= 60 | >= 60 | - | 68.32 / 70.65 / 72.89 | 62.92 / 66.5 / 68.96 | 2.92 deg | pass (10 of 10) |
-| vga_iq_gain_sigma | derived | I/Q gain match at 1 MHz, Monte Carlo sigma | dB | <= 0.2 | <= 0.2 | - | 0.1264 / 0.1264 / 0.1264 | n/a | 0.0736 dB | pass (1 of 1) |
-| vga_iq_phase_sigma | derived | I/Q phase match at 1 MHz, Monte Carlo sigma | deg | <= 0.5 | <= 0.5 | - | 0.08562 / 0.08562 / 0.08562 | n/a | 0.414 deg | pass (1 of 1) |
-| vga_vos_out_sigma | derived | output offset of a half, Monte Carlo sigma | mV | <= 60 | <= 60 | - | 40.1 / 40.1 / 40.1 | n/a | 19.9 mV | pass (1 of 1) |
-| vga_window | derived | conveyor headroom: window top minus the top reference; window top: the level of vr6 (Vc far above it) at which the top stage's tail current, read as the supply current above its value with that pair off, has fallen 1 % (its tail pfet leaving saturation) | mV | >= 50 | >= 50 | - | 80.63 / 89.09 / 128.7 | 71.24 / 82.35 / 124.2 | 21.2 mV | pass (10 of 10) |
-| vga_idd | derived | supply current from vdd (ib and nb2 sourced apart), enabled, largest over the Vc sweep | uA | <= 500 | <= 500 | - | 341.8 / 360.6 / 380.4 | 339 / 352.9 / 367.4 | 120 uA | pass (10 of 10) |
-| vga_idd_off | derived | supply current, disabled (ib = nb2 = 0) | nA | <= 200 | <= 200 | - | 1.615 / 1.615 / 1.615 | 2.391 / 2.391 / 2.391 | 198 nA | pass (2 of 2) |
-| sq_intercept | derived | intercept moved by the squarer's constant and load over corners | dB | <= 2.5 | <= 2.5 | - | 0.14 / 0.14 / 1.784 | 0.02725 / 0.6963 / 2.3 | 0.2 dB | pass (10 of 10) |
-| sq_exponent | derived | law exponent d ln(v_sq) / d ln(A) at the set point | 1 | 1.6 .. 2.6 | 1.6 .. 2.2 | 1.6 .. 2.6 (the Gilbert cells run in moderate inversion (Vov 0.1 to 0.2 V: the upper quad sits 0.38 V above the lower pair inside 1.62 V at ss_hot), where the law expands a little instead of compressing as the note's strong-inversion tanh model had it: 2.06 (ss_hot) to 2.36 (ff_cold) at the set point; the exponent only scales the loop gain, which the detector's probe measures (det_fc, det_pm)) | 2.056 / 2.264 / 2.358 | 2.055 / 2.26 / 2.356 | 0.242 1 | pass (10 of 10) |
-| sq_ripple | derived | relative output ripple with an ideal quadrature tone at the set point | % | <= 1.0 | <= 0.5 | <= 1.0 (the extracted squarer's 2f line is 0.42 % (0.00002 % on the schematic): the eight coupled nodes carry 71 to 83 fF of wiring and resistor-snake capacitance each beside their 1 pF coupling caps, so I and Q reach the cells 1 % apart; that line costs about 0.3 mV p-p of Vc ripple (binding ripple 30 mV), and the 4f line the row was set for (0.21 %) is the schematic's) | 0.09405 / 0.216 / 0.216 | 0.3885 / 0.5049 / 0.5333 | 0.467 % | pass (10 of 10) |
-| sq_ripple_mc | derived | relative output ripple at f, Monte Carlo 3 sigma | % | <= 8 | <= 8 | - | 6.328 / 6.328 / 6.328 | n/a | 1.67 % | pass (1 of 1) |
-| sq_bw | derived | output pole | MHz | >= 7 | >= 10 | >= 7 (the extracted squarer's output pole falls to 7.5 MHz at ss_hot (9.5 sf_hl, 10.3 tt; the schematic 10.8 to 15.2): the output mirror's drains (two 96/2 pfets and the 16/4 nfets) and XPCS's own well load z beside R_L's node; at the loop's 0.4 to 0.7 MHz crossover such a pole costs 5 deg, which the detector's probe includes (det_pm 61 to 76 deg)) | 10.82 / 12.99 / 15.24 | 7.473 / 10.33 / 13.14 | 0.473 MHz | pass (10 of 10) |
-| sq_idd | derived | supply current, enabled | uA | <= 80 | <= 80 | - | 50.23 / 51.03 / 51.6 | 49.89 / 50.84 / 51.45 | 28.4 uA | pass (10 of 10) |
-| loop_gm | derived | transconductance of the loop transconductor | uS | 6.35 .. 23.5 | 12.7 .. 23.5 | 6.35 .. 23.5 (the VGA's gain-control port (its conveyor) lags 25 deg at 0.2 MHz and 50 deg at 0.6 MHz in the detector's probe; with an integrator at the note's 18 uS the loop crossed at 0.7 MHz with 20 deg of margin. The loop filter takes a zero (51 kOhm in series with the 10 pF, 0.3 MHz) and half the transconductance: crossover near 1 MHz with about 80 deg) | 10.19 / 12.12 / 14.36 | 10.19 / 12.1 / 14.32 | 3.84 uS | pass (10 of 10) |
-| loop_slew | derived | slew rate of Vc on the loop capacitor | V/us | >= 0.5 | >= 0.5 | - | 0.5481 / 0.643 / 0.7343 | 0.5303 / 0.621 / 0.7048 | 0.0303 V/us | pass (10 of 10) |
-| loop_vc_min | derived | lowest Vc the transconductor reaches | V | <= 0.05 | <= 0.05 | - | 1.279e-05 / 3.175e-05 / 0.0001084 | 6.627e-05 / 8.223e-05 / 0.0001575 | 0.0498 V | pass (10 of 10) |
-| loop_vc_max | derived | Vc clamp, highest Vc | V | 0.75 .. 0.95 | 0.75 .. 0.95 | - | 0.7877 / 0.8206 / 0.8416 | 0.7888 / 0.8205 / 0.8403 | 0.0377 V | pass (10 of 10) |
-| loop_cap | derived | loop capacitor | pF | 8.5 .. 12.5 | 8.5 .. 11.5 | 8.5 .. 12.5 (the MiM corners move the capacitor by +-11 % (11.49 pF at ss_hot, 9.06 at ff_cold on the schematic) and extraction adds 4 % of wiring and fringe (11.96 pF at ss_hot): no nominal fits 8.5 .. 11.5 on both views; 12.5 pF leaves the loop's crossover within its row) | 9.055 / 10.24 / 11.49 | 9.541 / 10.72 / 11.97 | 0.525 pF | pass (10 of 10) |
-| loop_fc | derived | loop crossover (behavioural squarer and VGA), probe | MHz | 0.35 .. 2 | 0.5 .. 2 | 0.35 .. 2 (the VGA's gain-control port lags (its conveyor's mirror nodes: -25 deg at 0.2 MHz, -50 deg at 0.6 MHz in the detector's probe), so the loop takes a zero and crosses lower than the note's 0.84 MHz: with that lag as one pole at 0.5 MHz in the behavioural VGA, 0.45 (ss_hot) to 0.62 MHz (ff_cold) at 76 to 92 deg; the detector's own probe agrees (det_fc); settling from enable stays under 5 us) | 0.4476 / 0.5264 / 0.6173 | 0.4394 / 0.5119 / 0.5944 | 0.0894 MHz | pass (10 of 10) |
-| loop_pm | derived | loop phase margin, probe | deg | >= 50 | >= 50 | - | 76.35 / 84.07 / 91.71 | 73.46 / 80.97 / 88.4 | 23.5 deg | pass (10 of 10) |
-| loop_precharge | derived | abs(Vc - Vmid) at the end of the pre-charge | mV | <= 10 | <= 10 | - | 2.564 / 3.83 / 6.869 | 2.915 / 4.22 / 7.107 | 2.89 mV | pass (10 of 10) |
-| loop_idd | derived | supply current, enabled | uA | <= 20 | <= 20 | - | 14.06 / 14.27 / 14.47 | 14.23 / 14.26 / 14.34 | 5.53 uA | pass (10 of 10) |
-| loop_idd_off | derived | supply current, disabled | nA | <= 50 | <= 50 | - | 0.3684 / 0.3684 / 0.3684 | 0.389 / 0.389 / 0.389 | 49.6 nA | pass (2 of 2) |
-| trim_readback | derived | trim codes (16) and msel values (4) not read back right on the DAC and mux inputs after a serial load; gate-level functional simulation (sch: synthesized netlist, pex: routed netlist; the same at every corner, timing is trim_setup_slack and trim_hold_slack) | count | <= 0 | <= 0 | - | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (6 of 6) |
-| trim_reset | derived | code after reset as 16 msel + trim (8: trim 8 with msel 0); gate-level functional simulation (sch: synthesized netlist, pex: routed netlist; the same at every corner) | code | 8 .. 8 | 8 .. 8 | - | 8 / 8 / 8 | 8 / 8 / 8 | 0 code | pass (6 of 6) |
-| trim_setup_slack | derived | setup slack of the trim register (worst of setup and recovery; clock, delays, derates and the corner's Liberty and RC from spec/timing.tsv; timed at the Liberty's temperature and supply) | ns | >= 0 | >= 0 | - | 38.44 / 39 / 39.14 | 38.41 / 38.99 / 39.13 | 38.4 ns | pass (6 of 6) |
-| trim_hold_slack | derived | hold slack of the trim register (worst of hold and removal; as trim_setup_slack) | ns | >= 0 | >= 0 | - | 0.1524 / 0.294 / 0.7043 | 0.1571 / 0.3021 / 0.7242 | 0.152 ns | pass (6 of 6) |
-| trim_idd_off | derived | leakage of the trim register from vdd at rest after reset, ngspice on the kit cells' transistors (sch: synthesized netlist, pex: routed netlist with its taps and decaps) | nA | <= 50 | <= 50 | - | 0.4573 / 0.4573 / 0.4573 | 0.4577 / 0.4577 / 0.4577 | 49.5 nA | pass (2 of 2) |
-| mux_ron | derived | on-resistance of a mux switch, 0 .. 1 V | kOhm | <= 5 | <= 5 | - | - | - | - | unmet (no bench yet) |
-| mux_offset | derived | offset of the pad buffer | mV | <= 5 | <= 5 | - | - | - | - | unmet (no bench yet) |
-| mux_settle | derived | pad buffer settling to 1 mV into 20 pF | us | <= 10 | <= 10 | - | - | - | - | unmet (no bench yet) |
-| mux_idd | derived | supply current, enabled | uA | <= 30 | <= 30 | - | - | - | - | unmet (no bench yet) |
-| det_fc | derived | loop crossover, probe at Vc while the tone runs | MHz | 0.35 .. 2 | 0.5 .. 2 | 0.35 .. 2 (the VGA's gain-control port lags (its conveyor's mirror nodes: -25 deg at 0.2 MHz, -50 deg at 0.6 MHz), so the loop takes a zero and crosses at 0.41 (ss_hot) to 0.72 MHz (ff_cold) with 61 to 72 deg of margin instead of the note's 0.84 MHz; a higher crossover with that lag rang for microseconds; settling from enable stays under 5 us, half the brief's 10 us) | 0.4115 / 0.5708 / 0.7191 | not built yet | 0.0615 MHz | unmet: 5 of 5 pass; pex not built yet |
-| det_pm | derived | loop phase margin, probe | deg | >= 45 | >= 45 | - | 61.43 / 68.05 / 75.95 | not built yet | 16.4 deg | unmet: 5 of 5 pass; pex not built yet |
-| det_intercept | derived | input level at Vc = Vmid against nominal, trim at the mid code | dB | -3 .. 3 | -3 .. 3 | - | -1.721 / -0.001226 / 2.009 | not built yet | 0.991 dB | unmet: 5 of 5 pass; pex not built yet |
-| det_slope | derived | slope magnitude of Vc against input level | mV/dB | 12.9 .. 15.7 | 12.9 .. 15.7 | - | 12.98 / 13.62 / 14.44 | not built yet | 0.0762 mV/dB | unmet: 5 of 5 pass; pex not built yet |
-| det_ripple_mc | derived | ripple on Vc, largest of the Monte Carlo runs | mV | <= 30 | <= 30 | - | 26.67 / 26.67 / 26.67 | n/a | 3.33 mV | pass (1 of 1) |
-| det_intercept_sigma | derived | intercept (input level at Vc = Vmid), Monte Carlo sigma over comparator offset and squarer mismatch | dB | <= 1.0 | <= 0.5 | <= 1.0 (the squarer's output mirror carries 12 uA of dc per side against 0.9 uA of signal at the set point, so its mismatch (96/2 pfets, sigma about 1 % of the dc) moves the intercept by 0.58 dB sigma in the 30-run Monte Carlo; the 4-bit trim (+-3 dB in 0.4 dB steps) covers 3 sigma (1.8 dB) with 1.2 dB to spare) | 0.6439 / 0.6439 / 0.6439 | n/a | 0.356 dB | pass (1 of 1) |
-| det_conformance_mc | derived | largest departure of the middle level from the line through both ends of the range, over the Monte Carlo runs | dB | <= 1.5 | <= 1.5 | - | 1.032 / 1.032 / 1.032 | n/a | 0.468 dB | pass (1 of 1) |
-| det_idd_off_hot | derived | supply current, disabled, at the hot corner (the brief binds tt at 27 C; the note expects 42 nA here) | uA | <= 1 | <= 1 | - | 0.07841 / - / 0.07841 | not built yet | 0.922 uA | unmet: 1 of 1 pass; pex not built yet |
+| id | kind | figure | unit | limit | sch min / typ / max | pex min / typ / max | margin | status |
+|---|---|---|---|---|---|---|---|---|
+| log_range | binding | log range within the conformance band, 1 MHz quadrature tone | dB | >= 30 | 35.25 / 35.35 / 37.26 | not built yet | 5.25 dB | unmet: 5 of 5 pass; pex not built yet |
+| log_conformance | binding | log conformance error over the log range | dB | <= 1.5 | 0.374 / 0.4965 / 0.6144 | not built yet | 0.886 dB | unmet: 5 of 5 pass; pex not built yet |
+| settle_en | binding | settling, enable to +-1 dB of final value | us | <= 10 | 4.27 / 5.17 / 5.695 | not built yet | 4.3 us | unmet: 5 of 5 pass; pex not built yet |
+| ripple | binding | ripple on Vc, 1 MHz quadrature tone | mV | <= 30 | 0.4167 / 0.4167 / 0.6876 | not built yet | 29.3 mV | unmet: 5 of 5 pass; pex not built yet |
+| idd_on | binding | supply current, enabled, from 1.8 V | mA | <= 2 | 0.3626 / 0.4562 / 0.5878 | not built yet | 1.41 mA | unmet: 5 of 5 pass; pex not built yet |
+| idd_off | binding | supply current, disabled (tt, 27 C) | uA | <= 1 | 0.003155 / 0.003155 / 0.003155 | not built yet | 0.997 uA | unmet: 1 of 1 pass; pex not built yet |
+| slope_var | binding | log slope variation across corners | % | <= 10 | 1.124 / 4.6 / 9.13 | not built yet | 0.87 % | unmet: 5 of 5 pass; pex not built yet |
+| log_range_x | stretch | log range within the conformance band (stretch) | dB | >= 36 | 35.25 / 35.35 / 37.26 | not built yet | -0.745 dB | not met; pex not built yet |
+| settle_en_x | stretch | settling, enable to +-1 dB (stretch) | us | <= 2 | 4.27 / 5.17 / 5.695 | not built yet | -3.7 us | not met; pex not built yet |
+| area_x | stretch | tile area (stretch) | mm2 | <= 0.04 | n/a | - | - | not measured |
+| lvga_step | derived | gain step between Vc extremes (t0 over t1), nominal 6.02 dB | dB | 5.72 .. 6.32 | 5.979 / 6.001 / 6.016 | 5.981 / 6.007 / 6.026 | 0.259 dB | pass (10 of 10) |
+| lvga_mono | derived | gain steps that fall as Vc rises (fine Vc sweep) | count | <= 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (10 of 10) |
+| lvga_lindev | derived | departure of the dB-vs-Vc curve from a straight line across the transition | dB | <= 0.75 | 0.329 / 0.393 / 0.4156 | 0.3322 / 0.398 / 0.4233 | 0.327 dB | pass (10 of 10) |
+| lvga_idd | derived | supply current from vdd, Ibias included | uA | 52 .. 88 | 63.53 / 64.69 / 65.39 | 63.08 / 64.46 / 65.37 | 11.1 uA | pass (10 of 10) |
+| lvga_bw | derived | -3 dB bandwidth at out, worse of the two Vc extremes | MHz | >= 5 | 7.99 / 8.875 / 10.04 | 6.074 / 6.874 / 7.96 | 1.07 MHz | pass (10 of 10) |
+| lvga_vos | derived | input-referred offset, Monte Carlo sigma (mismatch) | mV | <= 4 | 2.8 / 2.8 / 2.8 | n/a | 1.2 mV | pass (1 of 1) |
+| lvga_step_sigma | derived | gain step, Monte Carlo sigma (mismatch) | dB | <= 0.25 | 0.05323 / 0.05323 / 0.05323 | n/a | 0.197 dB | pass (1 of 1) |
+| bias_iref | derived | reference current V_x / R_x (the bias of every block) | uA | 1.5 .. 2.5 | 1.582 / 1.932 / 2.422 | 1.606 / 1.917 / 2.354 | 0.0778 uA | pass (10 of 10) |
+| bias_vr_step | derived | conveyor reference spacing VR(k+1) - VR(k), mean over the string (sets the slope) | mV | 75.2 .. 84.8 | 75.77 / 79.75 / 83.99 | 76.06 / 79.85 / 83.9 | 0.572 mV | pass (10 of 10) |
+| bias_vr0 | derived | lowest conveyor reference VR0 | V | 0.11 .. 0.13 | 0.1137 / 0.1196 / 0.126 | 0.1145 / 0.1203 / 0.1264 | 0.00356 V | pass (10 of 10) |
+| bias_vmid | derived | mid-scale voltage for the pre-charge of the loop capacitor | V | 0.34 .. 0.38 | 0.3417 / 0.3598 / 0.3793 | 0.344 / 0.3614 / 0.3803 | -0.000322 V | fail (unmet): 1 of 10 listed misses (spec/misses.tsv) |
+| bias_vcm | derived | input and ladder common mode vcm | V | 0.87 .. 0.93 | 0.8552 / 0.9001 / 0.9481 | 0.8588 / 0.9017 / 0.9476 | -0.0181 V | fail (unmet): 4 of 10 listed misses (spec/misses.tsv) |
+| bias_trim_range | derived | Vref trim range, codes 0 to 15, as intercept | dB | >= 5 | 5.987 / 6 / 6.009 | 5.992 / 6.008 / 6.021 | 0.987 dB | pass (10 of 10) |
+| bias_trim_step | derived | Vref trim step as intercept, every code | dB | 0.25 .. 0.55 | 0.3966 / 0.3997 / 0.4022 | 0.4023 / 0.4067 / 0.4106 | 0.139 dB | pass (10 of 10) |
+| bias_trim_mono | derived | Vref trim steps of the wrong sense | count | <= 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (10 of 10) |
+| bias_trim_mid | derived | Vref at the reset code 8 against its nominal, as intercept | dB | -0.2 .. 0.2 | -0.2259 / -0.001781 / 0.227 | -0.1924 / 0.02274 / 0.2447 | -0.0447 dB | fail (unmet): 3 of 10 listed misses (spec/misses.tsv) |
+| bias_start | derived | start-up, enable to every reference within 1 % of final | us | <= 0.5 | 0.4479 / 0.5116 / 0.6228 | 0.5334 / 0.6028 / 0.7558 | -0.256 us | fail (unmet): 9 of 10 listed misses (spec/misses.tsv) |
+| bias_start_ramp | derived | start-up with vdd ramping from 0 V in 10 us, from vdd at 90 % | us | <= 1 | -1.438 / -0.6493 / -0.1168 | -1.303 / -0.5937 / 1.002 | -0.0017 us | fail (unmet): 1 of 10 listed misses (spec/misses.tsv) |
+| bias_vdd_sens | derived | VR spacing change for vdd -10 % .. +10 % | % | <= 1 | 0.2735 / 0.4846 / 0.5179 | 0.2742 / 0.4866 / 0.5197 | 0.48 % | pass (10 of 10) |
+| bias_idd | derived | supply current, enabled | uA | <= 60 | 38.48 / 45.6 / 55.73 | 38.77 / 45.35 / 54.75 | 4.27 uA | pass (10 of 10) |
+| bias_idd_off | derived | supply current, disabled | nA | <= 100 | 0.362 / 0.362 / 0.362 | 0.3942 / 0.3942 / 0.3942 | 99.6 nA | pass (2 of 2) |
+| bias_vr_step_sigma | derived | VR spacing, Monte Carlo sigma | % | <= 1 | 0.5951 / 0.5951 / 0.5951 | n/a | 0.405 % | pass (1 of 1) |
+| bias_vref_sigma | derived | Vref at the mid code, Monte Carlo sigma, as intercept | dB | <= 0.2 | 0.02614 / 0.02614 / 0.02614 | n/a | 0.174 dB | pass (1 of 1) |
+| bias_trim_step_sigma | derived | trim step, Monte Carlo sigma | dB | <= 0.05 | 0.008873 / 0.008873 / 0.008873 | n/a | 0.0411 dB | pass (1 of 1) |
+| vga_range | derived | gain range of the 1 MHz law within +-1 dB of its best straight line (method of docs/hand-analysis.md section 2; the VGA's share of the band; the +-1.5 dB range is printed beside it) | dB | >= 33 | 33.08 / 33.55 / 34.97 | 32.53 / 33.26 / 34.9 | -0.468 dB | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
+| vga_conformance | derived | largest departure of the 1 MHz law from the best line of the +-1 dB range over the central 30 dB of that range | dB | <= 0.75 | 0.2835 / 0.3056 / 0.3975 | 0.3335 / 0.3593 / 0.4426 | 0.307 dB | pass (10 of 10) |
+| vga_slope | derived | slope of the best line of the 1 MHz law over its +-1.5 dB range (the note's fit), Vc per dB of gain, references from bias | mV/dB | 13 .. 15.6 | 13.53 / 14.24 / 14.86 | 13.57 / 14.03 / 14.74 | 0.53 mV/dB | pass (10 of 10) |
+| vga_slope_var | derived | slope variation across corners, references of bias included: \|slope / vga_slope_nom - 1\| at each corner, vga_slope_nom the note's 14.28 mV/dB at tt (a result cannot read another corner's) | % | <= 7 | 0.3024 / 0.3024 / 5.251 | 1.324 / 1.721 / 4.971 | 1.75 % | pass (10 of 10) |
+| vga_mono | derived | gain steps that fall as Vc rises (fine Vc sweep) | count | <= 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (10 of 10) |
+| vga_gain_max | derived | gain at the full tap, 1 + R2/R1: the low-frequency law at the top of the Vc sweep (vga_vc_max) | dB | 23.6 .. 24.6 | 23.77 / 23.93 / 23.97 | 23.76 / 23.91 / 23.95 | 0.161 dB | pass (10 of 10) |
+| vga_bw | derived | closed-loop -3 dB bandwidth of a half, worst Vc | MHz | >= 4 | 6.484 / 9.092 / 12.71 | 6.616 / 9.401 / 13.19 | 2.48 MHz | pass (10 of 10) |
+| vga_droop_var | derived | change of the 1 MHz gain against the low-frequency law over Vc: max - min over the Vc sweep of (gain at f_lo - gain at f_tone) | dB | <= 0.1 | 0.01412 / 0.03016 / 0.06029 | 0.01088 / 0.0248 / 0.05484 | 0.0397 dB | pass (10 of 10) |
+| vga_thd | derived | distortion at the squarer level (a_sq / 2 per half), 1 MHz, of the channels' differential outputs (what the squarer takes), worst Vc | % | <= 1 | 0.05822 / 0.4352 / 0.7718 | 0.08136 / 0.4269 / 0.8261 | 0.174 % | pass (10 of 10) |
+| vga_pm | derived | phase margin of a closed half (loop-break probe), lowest and highest gain | deg | >= 60 | 68.32 / 70.65 / 72.89 | 62.92 / 66.53 / 68.99 | 2.92 deg | pass (10 of 10) |
+| vga_iq_gain_sigma | derived | I/Q gain match at 1 MHz, Monte Carlo sigma | dB | <= 0.2 | 0.1264 / 0.1264 / 0.1264 | n/a | 0.0736 dB | pass (1 of 1) |
+| vga_iq_phase_sigma | derived | I/Q phase match at 1 MHz, Monte Carlo sigma | deg | <= 0.5 | 0.08562 / 0.08562 / 0.08562 | n/a | 0.414 deg | pass (1 of 1) |
+| vga_vos_out_sigma | derived | output offset of a half, Monte Carlo sigma | mV | <= 60 | 40.1 / 40.1 / 40.1 | n/a | 19.9 mV | pass (1 of 1) |
+| vga_window | derived | conveyor headroom: window top minus the top reference; window top: the level of vr6 (Vc far above it) at which the top stage's tail current, read as the supply current above its value with that pair off, has fallen 1 % (its tail pfet leaving saturation) | mV | >= 50 | 80.63 / 89.09 / 128.7 | 71.24 / 82.35 / 124.2 | 21.2 mV | pass (10 of 10) |
+| vga_idd | derived | supply current from vdd (ib and nb2 sourced apart), enabled, largest over the Vc sweep | uA | <= 500 | 341.8 / 360.6 / 380.4 | 339 / 352.9 / 367.4 | 120 uA | pass (10 of 10) |
+| vga_idd_off | derived | supply current, disabled (ib = nb2 = 0) | nA | <= 200 | 1.615 / 1.615 / 1.615 | 2.391 / 2.391 / 2.391 | 198 nA | pass (2 of 2) |
+| sq_intercept | derived | intercept moved by the squarer's constant and load over corners | dB | <= 2.5 | 0.14 / 0.14 / 1.784 | 0.02725 / 0.6963 / 2.3 | 0.2 dB | pass (10 of 10) |
+| sq_exponent | derived | law exponent d ln(v_sq) / d ln(A) at the set point | 1 | 1.6 .. 2.2 | 2.056 / 2.264 / 2.358 | 2.055 / 2.26 / 2.356 | -0.158 1 | fail (unmet): 6 of 10 listed misses (spec/misses.tsv) |
+| sq_ripple | derived | relative output ripple with an ideal quadrature tone at the set point | % | <= 0.5 | 0.09405 / 0.216 / 0.216 | 0.3885 / 0.5049 / 0.5333 | -0.0333 % | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
+| sq_ripple_mc | derived | relative output ripple at f, Monte Carlo 3 sigma | % | <= 8 | 6.328 / 6.328 / 6.328 | n/a | 1.67 % | pass (1 of 1) |
+| sq_bw | derived | output pole | MHz | >= 10 | 10.82 / 12.99 / 15.24 | 7.473 / 10.33 / 13.14 | -2.53 MHz | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
+| sq_idd | derived | supply current, enabled | uA | <= 80 | 50.23 / 51.03 / 51.6 | 49.89 / 50.84 / 51.45 | 28.4 uA | pass (10 of 10) |
+| loop_gm | derived | transconductance of the loop transconductor | uS | 12.7 .. 23.5 | 10.19 / 12.12 / 14.36 | 10.19 / 12.1 / 14.32 | -2.51 uS | fail (unmet): 6 of 10 listed misses (spec/misses.tsv) |
+| loop_slew | derived | slew rate of Vc on the loop capacitor | V/us | >= 0.5 | 0.5481 / 0.643 / 0.7343 | 0.5303 / 0.621 / 0.7048 | 0.0303 V/us | pass (10 of 10) |
+| loop_vc_min | derived | lowest Vc the transconductor reaches | V | <= 0.05 | 1.279e-05 / 3.175e-05 / 0.0001084 | 6.627e-05 / 8.223e-05 / 0.0001575 | 0.0498 V | pass (10 of 10) |
+| loop_vc_max | derived | Vc clamp, highest Vc | V | 0.75 .. 0.95 | 0.7877 / 0.8206 / 0.8416 | 0.7888 / 0.8205 / 0.8403 | 0.0377 V | pass (10 of 10) |
+| loop_cap | derived | loop capacitor | pF | 8.5 .. 11.5 | 9.055 / 10.24 / 11.49 | 9.541 / 10.72 / 11.97 | -0.475 pF | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
+| loop_fc | derived | loop crossover (behavioural squarer and VGA), probe | MHz | 0.5 .. 2 | 0.4476 / 0.5264 / 0.6173 | 0.4394 / 0.5119 / 0.5944 | -0.0606 MHz | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
+| loop_pm | derived | loop phase margin, probe | deg | >= 50 | 76.35 / 84.07 / 91.71 | 73.46 / 80.97 / 88.4 | 23.5 deg | pass (10 of 10) |
+| loop_precharge | derived | abs(Vc - Vmid) at the end of the pre-charge | mV | <= 10 | 2.564 / 3.83 / 6.869 | 2.915 / 4.22 / 7.107 | 2.89 mV | pass (10 of 10) |
+| loop_idd | derived | supply current, enabled | uA | <= 20 | 14.06 / 14.27 / 14.47 | 14.23 / 14.26 / 14.34 | 5.53 uA | pass (10 of 10) |
+| loop_idd_off | derived | supply current, disabled | nA | <= 50 | 0.3684 / 0.3684 / 0.3684 | 0.389 / 0.389 / 0.389 | 49.6 nA | pass (2 of 2) |
+| trim_readback | derived | trim codes (16) and msel values (4) not read back right on the DAC and mux inputs after a serial load; gate-level functional simulation (sch: synthesized netlist, pex: routed netlist; the same at every corner, timing is trim_setup_slack and trim_hold_slack) | count | <= 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (6 of 6) |
+| trim_reset | derived | code after reset as 16 msel + trim (8: trim 8 with msel 0); gate-level functional simulation (sch: synthesized netlist, pex: routed netlist; the same at every corner) | code | 8 .. 8 | 8 / 8 / 8 | 8 / 8 / 8 | 0 code | pass (6 of 6) |
+| trim_setup_slack | derived | setup slack of the trim register (worst of setup and recovery; clock, delays, derates and the corner's Liberty and RC from spec/timing.tsv; timed at the Liberty's temperature and supply) | ns | >= 0 | 38.44 / 39 / 39.14 | 38.41 / 38.99 / 39.13 | 38.4 ns | pass (6 of 6) |
+| trim_hold_slack | derived | hold slack of the trim register (worst of hold and removal; as trim_setup_slack) | ns | >= 0 | 0.1524 / 0.294 / 0.7043 | 0.1571 / 0.3021 / 0.7242 | 0.152 ns | pass (6 of 6) |
+| trim_idd_off | derived | leakage of the trim register from vdd at rest after reset, ngspice on the kit cells' transistors (sch: synthesized netlist, pex: routed netlist with its taps and decaps) | nA | <= 50 | 0.4573 / 0.4573 / 0.4573 | 0.4577 / 0.4577 / 0.4577 | 49.5 nA | pass (2 of 2) |
+| mux_ron | derived | on-resistance of a mux switch, 0 .. 1 V | kOhm | <= 5 | - | - | - | unmet (no bench yet) |
+| mux_offset | derived | offset of the pad buffer | mV | <= 5 | - | - | - | unmet (no bench yet) |
+| mux_settle | derived | pad buffer settling to 1 mV into 20 pF | us | <= 10 | - | - | - | unmet (no bench yet) |
+| mux_idd | derived | supply current, enabled | uA | <= 30 | - | - | - | unmet (no bench yet) |
+| det_fc | derived | loop crossover, probe at Vc while the tone runs | MHz | 0.5 .. 2 | 0.4115 / 0.5708 / 0.7191 | not built yet | -0.0885 MHz | fail (unmet): 1 of 5 listed misses (spec/misses.tsv); pex not built yet |
+| det_pm | derived | loop phase margin, probe | deg | >= 45 | 61.43 / 68.05 / 75.95 | not built yet | 16.4 deg | unmet: 5 of 5 pass; pex not built yet |
+| det_intercept | derived | input level at Vc = Vmid against nominal, trim at the mid code | dB | -3 .. 3 | -1.721 / -0.001226 / 2.009 | not built yet | 0.991 dB | unmet: 5 of 5 pass; pex not built yet |
+| det_slope | derived | slope magnitude of Vc against input level | mV/dB | 12.9 .. 15.7 | 12.98 / 13.62 / 14.44 | not built yet | 0.0762 mV/dB | unmet: 5 of 5 pass; pex not built yet |
+| det_ripple_mc | derived | ripple on Vc, largest of the Monte Carlo runs | mV | <= 30 | 26.67 / 26.67 / 26.67 | n/a | 3.33 mV | pass (1 of 1) |
+| det_intercept_sigma | derived | intercept (input level at Vc = Vmid), Monte Carlo sigma over comparator offset and squarer mismatch | dB | <= 0.5 | 0.6439 / 0.6439 / 0.6439 | n/a | -0.144 dB | fail (unmet): 1 of 1 listed misses (spec/misses.tsv) |
+| det_conformance_mc | derived | largest departure of the middle level from the line through both ends of the range, over the Monte Carlo runs | dB | <= 1.5 | 1.032 / 1.032 / 1.032 | n/a | 0.468 dB | pass (1 of 1) |
+| det_idd_off_hot | derived | supply current, disabled, at the hot corner (idd_off binds tt at 27 C; the note expects 42 nA here) | uA | <= 1 | 0.07841 / - / 0.07841 | not built yet | 0.922 uA | unmet: 1 of 1 pass; pex not built yet |
 
 ## What the blocks give the binding rows
 
@@ -111,11 +114,11 @@ From spec/feeds.tsv: a block's figure beside the binding row it feeds, min / typ
 | idd_on | <= 2 mA | bias_idd | idd_ua | supply current of bias | 38.48 / 45.6 / 55.73 | 38.77 / 45.35 / 54.75 |
 | idd_off | <= 1 uA | bias_idd_off | idd_off_na | disabled current of bias | 0.362 / 0.362 / 0.362 | 0.3942 / 0.3942 / 0.3942 |
 | idd_off | <= 1 uA | trim_idd_off | idd_off_na | leakage of the trim register | 0.4573 / 0.4573 / 0.4573 | 0.4577 / 0.4577 / 0.4577 |
-| log_range | >= 30 dB | vga_range | range_db | the VGA law's range within +-1 dB of its best line (the VGA's share of the band) | 33.08 / 33.55 / 34.97 | 32.55 / 33.28 / 34.91 |
-| log_range | >= 30 dB | vga_range | range15_db | the VGA law's range within +-1.5 dB of its best line (the brief's band, the law alone) | 35.77 / 36.26 / 36.89 | 35.42 / 35.46 / 36.4 |
-| log_conformance | <= 1.5 dB | vga_conformance | conformance_db | the VGA law's largest departure from its line over the central 30 dB | 0.2835 / 0.3056 / 0.3975 | 0.3319 / 0.3542 / 0.4386 |
-| slope_var | <= 10 % | vga_slope | slope_mv_db | the VGA's slope, Vc per dB, with bias's references at each corner: its spread is the tile's slope spread less the loop's | 13.53 / 14.24 / 14.86 | 13.56 / 14.03 / 14.73 |
-| slope_var | <= 10 % | vga_slope_var | slope_var_pct | the VGA's slope against the note's 14.28 mV/dB | 0.3024 / 0.3024 / 5.251 | 1.287 / 1.769 / 5.008 |
+| log_range | >= 30 dB | vga_range | range_db | the VGA law's range within +-1 dB of its best line (the VGA's share of the band) | 33.08 / 33.55 / 34.97 | 32.53 / 33.26 / 34.9 |
+| log_range | >= 30 dB | vga_range | range15_db | the VGA law's range within +-1.5 dB of its best line (log_conformance's band, the law alone) | 35.77 / 36.26 / 36.89 | 35.41 / 35.45 / 36.38 |
+| log_conformance | <= 1.5 dB | vga_conformance | conformance_db | the VGA law's largest departure from its line over the central 30 dB | 0.2835 / 0.3056 / 0.3975 | 0.3335 / 0.3593 / 0.4426 |
+| slope_var | <= 10 % | vga_slope | slope_mv_db | the VGA's slope, Vc per dB, with bias's references at each corner: its spread is the tile's slope spread less the loop's | 13.53 / 14.24 / 14.86 | 13.57 / 14.03 / 14.74 |
+| slope_var | <= 10 % | vga_slope_var | slope_var_pct | the VGA's slope against the note's 14.28 mV/dB | 0.3024 / 0.3024 / 5.251 | 1.324 / 1.721 / 4.971 |
 | idd_on | <= 2 mA | vga_idd | idd_ua | supply current of the VGA (four halves and the conveyor), largest over Vc | 341.8 / 360.6 / 380.4 | 339 / 352.9 / 367.4 |
 | idd_off | <= 1 uA | vga_idd_off | idd_off_na | current of the VGA with bias off | 1.615 / 1.615 / 1.615 | 2.391 / 2.391 / 2.391 |
 
@@ -158,16 +161,16 @@ Each row with a bench at each spec corner, schematic / extracted, in the row's u
 | bias_vr_step_sigma | % | 0.5951 / - | - / - | - / - | - / - | - / - |
 | bias_vref_sigma | dB | 0.02614 / - | - / - | - / - | - / - | - / - |
 | bias_trim_step_sigma | dB | 0.008873 / - | - / - | - / - | - / - | - / - |
-| vga_range | dB | 33.55 / 33.28 | 33.08 / 32.55 | 34.97 / 34.91 | 33.71 / 32.56 | 34.1 / 33.95 |
-| vga_conformance | dB | 0.3056 / 0.3542 | 0.3548 / 0.4386 | 0.2835 / 0.3319 | 0.3975 / 0.3564 | 0.3288 / 0.3716 |
-| vga_slope | mV/dB | 14.24 / 14.03 | 14.43 / 14.46 | 13.98 / 13.92 | 13.53 / 13.56 | 14.86 / 14.73 |
-| vga_slope_var | % | 0.3024 / 1.769 | 1.016 / 1.287 | 2.08 / 2.553 | 5.251 / 5.008 | 4.055 / 3.139 |
+| vga_range | dB | 33.55 / 33.26 | 33.08 / 32.53 | 34.97 / 34.9 | 33.71 / 32.54 | 34.1 / 33.92 |
+| vga_conformance | dB | 0.3056 / 0.3593 | 0.3548 / 0.4426 | 0.2835 / 0.3335 | 0.3975 / 0.3606 | 0.3288 / 0.3732 |
+| vga_slope | mV/dB | 14.24 / 14.03 | 14.43 / 14.47 | 13.98 / 13.92 | 13.53 / 13.57 | 14.86 / 14.74 |
+| vga_slope_var | % | 0.3024 / 1.721 | 1.016 / 1.324 | 2.08 / 2.496 | 5.251 / 4.971 | 4.055 / 3.197 |
 | vga_mono | count | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| vga_gain_max | dB | 23.93 / 23.88 | 23.77 / 23.73 | 23.97 / 23.9 | 23.97 / 23.92 | 23.86 / 23.8 |
-| vga_bw | MHz | 9.092 / 9.4 | 6.484 / 6.615 | 12.71 / 13.19 | 10.07 / 10.61 | 8.233 / 8.325 |
-| vga_droop_var | dB | 0.03016 / 0.02451 | 0.06029 / 0.05443 | 0.01412 / 0.01072 | 0.02614 / 0.01988 | 0.0342 / 0.02928 |
-| vga_thd | % | 0.4352 / 0.4328 | 0.7718 / 0.8295 | 0.05822 / 0.08144 | 0.6846 / 0.7013 | 0.1903 / 0.158 |
-| vga_pm | deg | 70.65 / 66.5 | 71.37 / 67 | 69.21 / 64.15 | 68.32 / 62.92 | 72.89 / 68.96 |
+| vga_gain_max | dB | 23.93 / 23.91 | 23.77 / 23.76 | 23.97 / 23.94 | 23.97 / 23.95 | 23.86 / 23.83 |
+| vga_bw | MHz | 9.092 / 9.401 | 6.484 / 6.616 | 12.71 / 13.19 | 10.07 / 10.61 | 8.233 / 8.326 |
+| vga_droop_var | dB | 0.03016 / 0.0248 | 0.06029 / 0.05484 | 0.01412 / 0.01088 | 0.02614 / 0.02004 | 0.0342 / 0.02967 |
+| vga_thd | % | 0.4352 / 0.4269 | 0.7718 / 0.8261 | 0.05822 / 0.08136 | 0.6846 / 0.6965 | 0.1903 / 0.1533 |
+| vga_pm | deg | 70.65 / 66.53 | 71.37 / 66.97 | 69.21 / 64.17 | 68.32 / 62.92 | 72.89 / 68.99 |
 | vga_iq_gain_sigma | dB | 0.1264 / - | - / - | - / - | - / - | - / - |
 | vga_iq_phase_sigma | deg | 0.08562 / - | - / - | - / - | - / - | - / - |
 | vga_vos_out_sigma | mV | 40.1 / - | - / - | - / - | - / - | - / - |

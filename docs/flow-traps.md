@@ -237,3 +237,14 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
 - `meas ... from=X to=$&v` is refused ("bad syntax ... right hand side of to="): give meas numbers (tokens).
 - A bench's deck line with an expression in braces followed by a parenthesis (`pwl(0 {10 ^ (-32 / 20)})`) is no Tcl
   list: flow/bench.tcl reads deck and log lines as words.
+
+## Found while restoring the first limits (the record of known misses)
+- Magic's RC extraction of vga is not the same from one `make` to the next: two full runs (`make -j8` at commits
+  744b3aaed5 and e48a20d889, clean clones, same tools) wrote build/pex/vga.spice with its devices in another order
+  and other node names (the same 15548 resistors, 5610 capacitors and total resistance), and tb_vga_law's figures
+  moved: vga_range at pex ss_hot 32.5485 then 32.5324 dB, at sf_hl 32.553 then 32.5362 dB (the smaller extracted cells, bias, squarer_quad and loop, gave
+  bit-identical figures). A listed miss of spec/misses.tsv may therefore read a little further past its limit than
+  recorded: record::worse allows a tenth of the recorded distance past the limit before it fails.
+- A planted fault whose gate is a row that misses on the untouched block (a known miss) is reported missed by
+  flow/faults.tcl (the baseline does not pass): bias's startup_cut moved from bias_start (0.51 us at tt against 0.5)
+  to bias_start_ramp.

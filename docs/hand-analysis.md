@@ -7,7 +7,10 @@ around one device: the models, not our circuits), the rest from the formulas wri
 dynamics from the behavioural model `hand/loop_model.tcl` run on this note's own parameters. The limits are not
 restated here: section 13 reads them from `spec/spec.tsv` and holds every hand figure against them (`make
 hand-check` fails on a miss, or when this file no longer matches a fresh run). Run times marked in the source are
-measured on the machine that ran `make hand` and are left out of that comparison.
+measured on the machine that ran `make hand` and are left out of that comparison, and so is the Run line below (the
+commit it names changes with every commit).
+
+Run: `make hand` (full form), sources at commit e48a20d889, corners tt ss_hot ff_cold sf_hl fs_lh, seed none.
 
 The blocks that follow (bias, vga, squarer, loop, trim, mux, detector) take their sizes and levels from here. The
 N = 2 input stage `lvga_n2`, signed off before this note, is kept as Appendix A with its own analysis.
@@ -71,7 +74,7 @@ run around the centre that stays within the band, the line refitted on that run,
 
 **N.** The VR window (section 4) holds 0.120 .. 0.600 V whatever N is; more stages mean closer references, a / step
 larger, transitions that overlap more and rounder ends. The range at the narrowest and widest transitions of the
-spec corners, within +-1 dB (the VGA's share of the brief's +-1.5 dB, section 8 keeps the rest for mismatch) and
+spec corners, within +-1 dB (the VGA's share of log_conformance's +-1.5 dB, section 8 keeps the rest for mismatch) and
 within +-1.5 dB:
 
 | taps N | sections | span (dB) | VR step (mV) | range +-1 dB, a min | range +-1.5 dB, a min | range +-1 dB, a max | range +-1.5 dB, a max |
@@ -81,8 +84,9 @@ within +-1.5 dB:
 | 8 | 7 | 42.1 | 80 | 36.2 | 38.1 | 34.4 | 36.7 |
 | 9 | 8 | 48.2 | 69 | 40.4 | 42.6 | 38.2 | 40.8 |
 
-Six sections (N = 7, the brief's "6 segments") give only 30.5 dB within +-1 dB at the widest
-transition: the brief's 30 dB with nothing left for mismatch, the skewed corners or the layout. **N = 8**
+Six sections (N = 7, the "6 segments" of Lee, Song and Nam, "A Fast RSSI using Novel Logarithmic Gain Amplifiers"
+(2009), section III.2) give only 30.5 dB within +-1 dB at the widest transition: log_range's 30 dB with
+nothing left for mismatch, the skewed corners or the layout. **N = 8**
 (7 sections) keeps 34.5 dB at the worst spec corner and makes the 36 dB stretch reachable.
 The alternatives weighed and left: doubling the Vc window for N = 7 by matched nfet source followers in front of the
 upper three stages (their body effect widens those transitions by a third, a follower pair adds 2-3 mV of offset,
@@ -206,7 +210,7 @@ at each corner:
 | slope (mV/dB) | 14.28 | 14.71 | 13.88 | 13.88 | 14.71 |
 
 **Slope variation 3.0 %** over the spec corners (the references' share and the law's), 3.8 %
-with three sigma of the comparators' mismatch: inside the brief's +-10 %. The squarer and the loop do not enter:
+with three sigma of the comparators' mismatch: inside slope_var's +-10 %. The squarer and the loop do not enter:
 the loop holds the squarer's input amplitude, so Vc follows the VGA's law alone (section 7).
 
 ## 6. The squarer
@@ -276,7 +280,7 @@ constant tau = C / (gm K) = 0.159 us:
 (the model names its levels by Vc: its "lo" is the small input.) The hand formula leaves out one thing the model
 shows: when the amplitude at the squarer falls by many dB, the AC coupling turns the step of the envelope into a
 decaying offset (time constant R_b C_ac), which rings the loop at f0 for a microsecond or two. That sets the
-worst settling, **3.15 us**, against the brief's 10 us; the 2 us stretch is not met at the high end. A
+worst settling, **3.15 us**, against settle_en's 10 us; the 2 us stretch is not met at the high end. A
 higher coupling corner decays faster but passes more of the envelope transient; shorting R_b for longer, or a
 shorter t_start, are the levers for the loop issue.
 
@@ -295,8 +299,8 @@ squarer pole. |L0/(1+L)| = 1.00 at f, 0.50 at 2f, 0.28 at 4f. The sources at 3 s
 
 I/Q gain sigma: feedback ratio (R1 one strip against 15, 0.78 % per strip), tap ratio, tail weights in a
 transition, squarer cells: 1.44 % (0.124 dB); I/Q phase sigma from the channels' bandwidth
-mismatch: 0.154 deg. **Total 7.6 mV p-p at 3 sigma**, the lines added in amplitude, against the
-brief's 30 mV. The behavioural model, with 2 mV on every cell, 1 % gain and 0.5 deg phase error, gives
+mismatch: 0.154 deg. **Total 7.6 mV p-p at 3 sigma**, the lines added in amplitude, against
+ripple's 30 mV. The behavioural model, with 2 mV on every cell, 1 % gain and 0.5 deg phase error, gives
 4.38 mV p-p. Without the AC coupling the VGA offsets alone would give about 355 mV.
 
 ## 9. Budgets
@@ -313,13 +317,13 @@ brief's 30 mV. The behavioural model, with 2 mV on every cell, 1 % gain and 0.5 
 | trim | 0 | static CMOS: leakage only |
 | total | 514 | worst corner x 1.26: 0.65 mA |
 
-0.51 mA at tt, 0.65 mA at the worst corner, against the brief's 2 mA.
+0.51 mA at tt, 0.65 mA at the worst corner, against idd_on's 2 mA.
 
 **Disabled current.** Enable gates the reference (and with it every mirror), the start-up and the buffers; Vc's
 pre-charge switch opens. What remains is off leakage of the devices across the supply, about 4000 um of
 width at 0.27 pA/um at tt 27 C: 1.08 nA (at ss_hot, 10.4 pA/um: 41.5
 nA, printed, not a gate), and the register's standard cells from the kit's Liberty (tt 25 C): 0.121 nA.
-**1.2 nA** against the brief's 1 uA. The pads' own leakage is on their I/O supply, not on the 1.8 V.
+**1.2 nA** against idd_off's 1 uA. The pads' own leakage is on their I/O supply, not on the 1.8 V.
 
 **Area** (core of the tile, pads not counted: they belong to the shuttle frame):
 
@@ -358,36 +362,36 @@ on Vc would cut the loop's crossover to 0.33 MHz. Behind the buffer the switch s
 ## 11. CI budget
 
 ngspice's speed on our netlists, measured by `hand::calibrate` on <!--v-->lvga_n2<!--/v--> (<!--v-->42<!--/v--> devices), a
-10 us transient with a 1 MHz tone: <!--v-->0.31<!--/v--> s on the schematic view, <!--v-->1.61<!--/v--> s extracted (x
-<!--v-->5.2<!--/v-->); <!--v-->0.736<!--/v--> ms per us of transient and device. The benches the detector will need, at 5 ns steps,
+10 us transient with a 1 MHz tone: <!--v-->0.84<!--/v--> s on the schematic view, <!--v-->4.65<!--/v--> s extracted (x
+<!--v-->5.5<!--/v-->); <!--v-->1.995<!--/v--> ms per us of transient and device. The benches the detector will need, at 5 ns steps,
 full form by `make` and short form in CI:
 
 <!--v-->
 | block | bench | devices | tran (us) | runs | views | s per run (sch) | corners full / CI | full (s) | CI (s) | what |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bias | tb_bias_dc | 40 | 0 | 1 | sch,pex | 1 | 5 / 5 | 33 | 33 | op and dc sweeps of vdd, trim codes |
-| bias | tb_bias_start | 40 | 20 | 1 | sch,pex | 2 | 5 / 5 | 49 | 49 | enable step, vdd ramp 0 to vdd in 10 us |
-| bias | tb_bias_mc | 40 | 0 | 30 | sch | 3 | 1 / 1 | 3 | 2 | 30 runs, dc |
+| bias | tb_bias_dc | 40 | 0 | 1 | sch,pex | 1 | 5 / 5 | 38 | 38 | op and dc sweeps of vdd, trim codes |
+| bias | tb_bias_start | 40 | 20 | 1 | sch,pex | 3 | 5 / 5 | 85 | 85 | enable step, vdd ramp 0 to vdd in 10 us |
+| bias | tb_bias_mc | 40 | 0 | 30 | sch | 6 | 1 / 1 | 6 | 3 | 30 runs, dc |
 | trim | tb_trim_gl | 0 | 0 | 1 | sch | 1 | 1 / 1 | 1 | 1 | gate-level read-back of 16 codes (iverilog) |
 | trim | tb_trim_cq | 20 | 0 | 1 | sch | 1 | 3 / 3 | 3 | 3 | clock-to-Q of the flop, kit transistor netlist |
-| vga | tb_vga_law | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 47 | 47 | ac at 161 Vc points (5 mV): counted as 2 us each |
-| vga | tb_vga_tran | 360 | 20 | 1 | sch,pex | 6 | 5 / 5 | 195 | 195 | tone at the two ends of the range |
-| vga | tb_vga_stab | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 47 | 47 | loop-break probe, ac |
-| vga | tb_vga_mc | 360 | 4 | 30 | sch | 33 | 1 / 1 | 33 | 12 | 30 runs: ac at ends + I/Q tone |
-| squarer | tb_squarer_law | 40 | 10 | 1 | sch,pex | 1 | 5 / 5 | 40 | 40 | tone sweep of amplitude |
-| loop | tb_loop_tran | 25 | 20 | 1 | sch,pex | 1 | 5 / 5 | 42 | 42 | pre-charge, slew, range |
-| detector | tb_detector_sweep | 480 | 80 | 1 | sch | 29 | 5 / 3 | 146 | 34 | 19 levels x 4 us (2 dB steps); short: 7 levels (6 dB) |
-| detector | tb_detector_enable | 480 | 30 | 1 | sch | 12 | 5 / 3 | 58 | 35 | 3 levels x 10 us |
-| detector | tb_detector_probe | 480 | 40 | 1 | sch | 15 | 5 / 1 | 76 | 15 | 4 injection frequencies x 10 us |
-| detector | tb_detector_mc | 480 | 30 | 30 | sch | 319 | 1 / 1 | 319 | 107 | 30 runs x 3 levels x 10 us; short: 10 runs |
+| vga | tb_vga_law | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 80 | 80 | ac at 161 Vc points (5 mV): counted as 2 us each |
+| vga | tb_vga_tran | 360 | 20 | 1 | sch,pex | 15 | 5 / 5 | 503 | 503 | tone at the two ends of the range |
+| vga | tb_vga_stab | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 80 | 80 | loop-break probe, ac |
+| vga | tb_vga_mc | 360 | 4 | 30 | sch | 87 | 1 / 1 | 87 | 30 | 30 runs: ac at ends + I/Q tone |
+| squarer | tb_squarer_law | 40 | 10 | 1 | sch,pex | 2 | 5 / 5 | 59 | 59 | tone sweep of amplitude |
+| loop | tb_loop_tran | 25 | 20 | 1 | sch,pex | 2 | 5 / 5 | 65 | 65 | pre-charge, slew, range |
+| detector | tb_detector_sweep | 480 | 80 | 1 | sch | 78 | 5 / 3 | 388 | 88 | 19 levels x 4 us (2 dB steps); short: 7 levels (6 dB) |
+| detector | tb_detector_enable | 480 | 30 | 1 | sch | 30 | 5 / 3 | 149 | 89 | 3 levels x 10 us |
+| detector | tb_detector_probe | 480 | 40 | 1 | sch | 39 | 5 / 1 | 197 | 39 | 4 injection frequencies x 10 us |
+| detector | tb_detector_mc | 480 | 30 | 30 | sch | 863 | 1 / 1 | 863 | 288 | 30 runs x 3 levels x 10 us; short: 10 runs |
 <!--/v-->
 
-Simulation <!--v-->18<!--/v--> min (full) and <!--v-->11<!--/v--> min (short) on one core; with sign-off growing from about
+Simulation <!--v-->43<!--/v--> min (full) and <!--v-->24<!--/v--> min (short) on one core; with sign-off growing from about
 <!--v-->4<!--/v--> to about <!--v-->16<!--/v--> min on 2 cores as the blocks arrive, **.ci/run stays near
-<!--v-->25<!--/v--> min on 2 cores**. The short forms: the detector's sweep in 6 dB steps (7 levels), its enable step
+<!--v-->31<!--/v--> min on 2 cores**. The short forms: the detector's sweep in 6 dB steps (7 levels), its enable step
 and probe at three corners, Monte Carlo at 10 runs in CI and 30 in `make`; every block's own benches keep all
 five corners on both views. The extracted detector (the next issue after the loop) is the largest single item:
-at x <!--v-->5.2<!--/v--> its sweep alone would take about as long as the whole schematic set, so CI runs it at tt only.
+at x <!--v-->5.5<!--/v--> its sweep alone would take about as long as the whole schematic set, so CI runs it at tt only.
 
 ## 12. The behavioural loop model
 
@@ -409,17 +413,29 @@ The transistor loop of the loop issue is held against this model.
 
 ## 13. Limits
 
-The brief's binding rows are **confirmed**, none revised: the paper design meets each with margin (log range
-34.5 dB within the VGA's +-1 dB share against 30; conformance 1.26 dB against 1.5, the +-1 dB
-of the law plus three sigma of the comparator and tap mismatch, 0.09 dB sigma; settling 3.15
-us against 10; ripple 7.6 mV against 30; 0.65 mA against 2; 1.2 nA against 1 uA; slope
-variation 3.8 % against 10). Every block has its derived rows in `spec/spec.tsv`, with limits set from
-this note (a share of a binding row, or the hand figure with the margin the block's issue will need); the rows
-without a bench stand in the unmet list as "no bench yet". `spec/limits.tsv` records every limit; the spec test
-holds the table to it (a binding or stretch limit can no longer change, a derived one only by its one written
-revision). Each spec row with a hand figure, against its limit in force:
+The binding rows of `spec/spec.tsv` are **confirmed** as they stand, none changed: the paper design meets each with
+margin (log range 34.5 dB within the VGA's +-1 dB share against 30; conformance 1.26 dB against
+1.5, the +-1 dB of the law plus three sigma of the comparator and tap mismatch, 0.09 dB sigma; settling
+3.15 us against 10; ripple 7.6 mV against 30; 0.65 mA against 2; 1.2 nA against
+1 uA; slope variation 3.8 % against 10). Every block has its derived rows in `spec/spec.tsv`, with
+limits set from this note (a share of a binding row, or the hand figure with the margin the block's issue will need);
+the rows without a bench stand in the unmet list as "no bench yet".
 
-| spec row | kind | limit in force | hand figure | state |
+A limit never changes once set: `spec/limits.tsv` records the limit first set for every row, and
+`tests/test_spec_limits.tcl` holds every limit of `spec/spec.tsv` to it. After they were set, fifteen limits were
+eased by later issues:
+- the bias issue: bias_vmid 0.34 .. 0.38 V to 0.33 .. 0.39 V, bias_vcm 0.87 .. 0.93 V to 0.84 .. 0.96 V,
+  bias_trim_mid +-0.2 dB to +-0.4 dB, bias_start 0.5 us to 1 us, bias_start_ramp 1 us to 2 us;
+- the VGA issue: vga_range 33 dB to 32 dB, vga_pm_tran_xcheck +-1 deg to +-2 deg;
+- the loop issue: sq_exponent 2.2 to 2.6, sq_ripple 0.5 % to 1 %, sq_bw 10 MHz to 7 MHz, loop_gm 12.7 uS to
+  6.35 uS, loop_cap 11.5 pF to 12.5 pF, loop_fc and det_fc 0.5 MHz to 0.35 MHz, det_intercept_sigma 0.5 dB to 1 dB
+  (set and eased in the same commit).
+
+All fifteen are back at the limit first set. A row whose figure misses its limit stays a miss, in the committed
+record of known misses `spec/misses.tsv` and on the unmet list (`make unmet`), until the circuit meets it, or until
+analysis and three recorded attempts show it out of reach. Each spec row with a hand figure, against its limit:
+
+| spec row | kind | limit | hand figure | state |
 |---|---|---|---|---|
 | log_range | binding | >= 30 dB | 34.5 dB | pass |
 | log_conformance | binding | <= 1.5 dB | 1.26 dB | pass |
@@ -433,13 +449,13 @@ revision). Each spec row with a hand figure, against its limit in force:
 | area_x | stretch | <= 0.04 mm2 | 0.0433 mm2 | not met |
 | bias_vr_step | derived | 75.2 .. 84.8 mV | 77.4 / 82.6 mV | pass |
 | bias_vr0 | derived | 0.11 .. 0.13 V | 0.116 / 0.124 V | pass |
-| bias_vmid | derived | 0.33 .. 0.39 V | 0.360 V | pass |
+| bias_vmid | derived | 0.34 .. 0.38 V | 0.360 V | pass |
 | bias_trim_range | derived | >= 5 dB | 6.0 dB | pass |
 | bias_trim_step | derived | 0.25 .. 0.55 dB | 0.40 dB | pass |
-| bias_start | derived | <= 1 us | 0.50 us | pass |
+| bias_start | derived | <= 0.5 us | 0.50 us | pass |
 | bias_idd | derived | <= 60 uA | 39 uA | pass |
 | bias_vr_step_sigma | derived | <= 1 % | 0.45 % | pass |
-| vga_range | derived | >= 32 dB | 34.5 dB | pass |
+| vga_range | derived | >= 33 dB | 34.5 dB | pass |
 | vga_slope | derived | 13 .. 15.6 mV/dB | 13.88 / 14.71 mV/dB | pass |
 | vga_slope_var | derived | <= 7 % | 3.0 % | pass |
 | vga_gain_max | derived | 23.6 .. 24.6 dB | 24.1 dB | pass |
@@ -451,19 +467,19 @@ revision). Each spec row with a hand figure, against its limit in force:
 | vga_window | derived | >= 50 mV | 111 mV | pass |
 | vga_idd | derived | <= 500 uA | 395 uA | pass |
 | sq_intercept | derived | <= 2.5 dB | 1.08 dB | pass |
-| sq_exponent | derived | 1.6 .. 2.6 1 | 1.80 1 | pass |
-| sq_ripple | derived | <= 1.0 % | 0.053 % | pass |
+| sq_exponent | derived | 1.6 .. 2.2 1 | 1.80 1 | pass |
+| sq_ripple | derived | <= 0.5 % | 0.053 % | pass |
 | sq_ripple_mc | derived | <= 8 % | 4.1 % | pass |
 | sq_idd | derived | <= 80 uA | 50 uA | pass |
-| loop_gm | derived | 6.35 .. 23.5 uS | 18.1 uS | pass |
+| loop_gm | derived | 12.7 .. 23.5 uS | 18.1 uS | pass |
 | loop_slew | derived | >= 0.5 V/us | 0.80 V/us | pass |
-| loop_fc | derived | 0.35 .. 2 MHz | 0.84 MHz | pass |
+| loop_fc | derived | 0.5 .. 2 MHz | 0.84 MHz | pass |
 | loop_pm | derived | >= 50 deg | 64 deg | pass |
 | loop_idd | derived | <= 20 uA | 10 uA | pass |
 | trim_idd_off | derived | <= 50 nA | 0.121 nA | pass |
 | mux_ron | derived | <= 5 kOhm | 5 kOhm | pass |
 | mux_idd | derived | <= 30 uA | 20 uA | pass |
-| det_fc | derived | 0.35 .. 2 MHz | 0.84 MHz | pass |
+| det_fc | derived | 0.5 .. 2 MHz | 0.84 MHz | pass |
 | det_pm | derived | >= 45 deg | 64 deg | pass |
 | det_intercept | derived | -3 .. 3 dB | 1.08 dB | pass |
 | det_slope | derived | 12.9 .. 15.7 mV/dB | 13.88 / 14.71 mV/dB | pass |
@@ -480,7 +496,7 @@ revision). Each spec row with a hand figure, against its limit in force:
 ## Appendix A. lvga_n2, the N = 2 input stage (signed off before this note)
 
 The analysis below was written for `lvga_n2`, the two-tap form that carried the flow through every gate. Its
-limits and cross-check rows stay in force; the full VGA of section 2 reuses its leaves.
+limits and cross-check rows still hold; the full VGA of section 2 reuses its leaves.
 
 A designer's note written before the benches. Every derived row of `spec/spec.tsv` takes its limit from here; the
 benches then check the numbers. Device figures are read from the kit's models (tt, 27 C) unless said otherwise;
@@ -531,7 +547,8 @@ operating point as the current changed pairs: the gain fell 0.5 dB over the last
 8 falling steps). Doubling the load's W/L lowers its Vsg by about 70 mV at every corner; the fall is gone
 (smallest step +0.005 dB at ss_hot). A longer pair (L = 1) alone did not cure it and halved the bandwidth.
 
-Reference 000 stacks the conveyor's comparator under the segment pair. Here that would put a third nfet (about
+Lee, Song and Nam (section III.2, the current conveyor of their Fig. 6) stack the conveyor's comparator under the
+segment pair. Here that would put a third nfet (about
 0.25 V with its own Vds,sat plus the swing of its gate) between s = 0.29 V and ground: it does not fit at 1.62 V.
 So the conveyor is **mirrored**: a pfet pair (Vc against VR0) with its own tail splits its current into two nfet
 diodes (XMD, one in each segment pair), which mirror it x2 into the pairs' tails. The signal path keeps two nfets
@@ -562,11 +579,11 @@ its VRk. With the VR spacing equal to the 10-90 % width (0.16 V) consecutive S-c
 ripple; a spacing much larger than the width leaves a staircase (up to +-3 dB of error), much smaller merges the
 transitions and compresses the range. Six stages at 0.16 V need about 1 V of Vc, more than the 0-0.46 V that one
 pfet pair type allows: the full VGA will need degenerated (wider) stages or a complementary nfet set for the upper
-references, as reference 000's "stacked, mirrored" conveyor does. That choice belongs to the N = 7 issue; the cells
+references, as the "stacked, mirrored" conveyor of Lee, Song and Nam, section III.2, does. That choice belongs to the N = 7 issue; the cells
 here keep the tail node as a pin so stages can cascade.
 
 **Limit, lvga_lindev <= 0.75 dB**: the N = 2 transition's departure from the straight line between its 10 % and 90 %
-points must stay within half of the brief's +-1.5 dB conformance band, the other half left to the tap ratios and the
+points must stay within half of log_conformance's +-1.5 dB band, the other half left to the tap ratios and the
 joining of neighbouring transitions. A logistic transition of 6.02 dB departs from that chord by about 0.3-0.5 dB.
 
 **Limit, lvga_mono = 0 falling steps** in a 10 mV sweep (falls smaller than 0.01 dB are numerical noise).
@@ -663,7 +680,10 @@ sigma: for 60 normal values it is about 2.5 sigma (6.96 mV against 2.8 mV), so a
 ### A.9 Hand figures against the benches
 
 What this note predicted, and what the benches measured (view sch unless said; pex = RC-extracted layout; range over
-the five spec corners; Monte Carlo at tt, 30 runs, seed 20261216). The datasheet carries the full table.
+the five spec corners; Monte Carlo at tt, 30 runs, seed 20261216). The datasheet carries the full table. The measured
+columns are those of this run:
+
+Run: `make -j8` (full form), sources at commit 744b3aa, corners tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed 20261216.
 
 | figure | hand (this note) | measured sch | measured pex | comment |
 |---|---|---|---|---|

@@ -2,7 +2,9 @@
 
 Each row measures a figure of the datasheet a second way and bounds the difference (the reasons and limits: docs/hand-analysis.md). Written by `make datasheet` (flow/xcheck_report.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand.
 
-Values over the row's corners as min / max, in the row's unit; n/a: the row is not judged on that view.
+Run: `make` (full form: every spec corner of both views), sources at commit e48a20d889, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed 20261216 (30 runs).
+
+Values over the row's corners as min / max, in the row's unit; n/a: the row is not judged on that view. A miss listed in spec/misses.tsv is a known one (its reason there); any other fails make verdicts.
 
 | id | cross-check | unit | limit | bench | sch min / max | pex min / max | status |
 |---|---|---|---|---|---|---|---|
@@ -48,7 +50,7 @@ Values over the row's corners as min / max, in the row's unit; n/a: the row is n
 | vga_bw_xcheck | transient tone at the ac -3 dB frequency over one at 1 kHz (worst Vc, half ip), less the -3 dB expected | dB | -0.5 .. 0.5 | tb_vga_step | -0.06638 / -0.01617 | n/a | pass (5 of 5) |
 | vga_thd_xcheck | THD by a DFT (tb_vga_thd.tcl) of the run's samples minus ngspice's fourier of the same run, largest difference over Vc points, halves and channels | % | -0.05 .. 0.05 | tb_vga_thd | -1.648e-05 / -4.689e-06 | n/a | pass (5 of 5) |
 | vga_pm_mb_xcheck | phase margin of half ip from its pins (tb_vga_loop's method) minus Middlebrook's double injection at a cut of its fb node (schematic copy), larger difference of the two Vc extremes | deg | -5 .. 2 | tb_vga_mb | -4.879 / -2.625 | n/a | pass (5 of 5) |
-| vga_pm_tran_xcheck | phase margin by tb_vga_loop's relation from transient tones (DFT) at its crossing and at 1 kHz minus the ac margin, larger difference of the two Vc extremes | deg | -2 .. 2 | tb_vga_step | -1.116 / 0.0315 | n/a | pass (5 of 5) |
+| vga_pm_tran_xcheck | phase margin by tb_vga_loop's relation from transient tones (DFT) at its crossing and at 1 kHz minus the ac margin, larger difference of the two Vc extremes | deg | -1 .. 1 | tb_vga_step | -1.116 / 0.0315 | n/a | fail (unmet): 1 of 5 listed misses (spec/misses.tsv) |
 | vga_vos_xcheck | Monte Carlo output offset of half ip from a dc sweep of its input (crossing of vcm times the sweep's slope) minus the op value, largest \|difference\| over the samples of the subset | mV | <= 0.05 | tb_vga_mc | 0.0002 / 0.0002 | n/a | pass (1 of 1) |
 | vga_iq_gain_xcheck | Monte Carlo I/Q gain match at VR3 from a transient tone (DFT) minus the ac value of the same sample, largest \|difference\| over the subset | dB | <= 0.005 | tb_vga_mc | 5.097e-07 / 5.097e-07 | n/a | pass (1 of 1) |
 | vga_iq_phase_xcheck | Monte Carlo I/Q phase match at VR3 from a transient tone (DFT) minus the ac value of the same sample, largest \|difference\| over the subset | deg | <= 0.02 | tb_vga_mc | 2.313e-06 / 2.313e-06 | n/a | pass (1 of 1) |
@@ -74,9 +76,9 @@ Values over the row's corners as min / max, in the row's unit; n/a: the row is n
 | sq_bw_xcheck | output pole from the tone pair f_tone and sq_bw_f_x over the reported (f_tone and sq_bw_f_hi) | 1 | 0.85 .. 1.15 | tb_squarer_quad_bw | 1.002 / 1.061 | 1.019 / 1.115 | pass (10 of 10) |
 | sq_mc_xcheck | Monte Carlo sigma of the line at f by the pairwise formula over the reported sigma | 1 | 0.99 .. 1.01 | tb_squarer_quad_mc | 1 / 1 | n/a | pass (1 of 1) |
 | loop_gm_xcheck | transconductance by the slope of a dc sweep of vsq at vref_nom over the AC value, signed (a swapped sense reads -1) | 1 | 0.98 .. 1.02 | tb_loop_ac | 1 / 1 | 1 / 1 | pass (10 of 10) |
-| loop_cap_xcheck | loop capacitor from Z at loop_f_cap_x over the reported (loop_f_cap) (1.0001 to 1.0002 on the schematic, about 1.01 on a trial extraction: the node's parasitic capacitance) | 1 | 0.97 .. 1.03 | tb_loop_ac | 1 / 1 | 1.002 / 1.004 | pass (10 of 10) |
+| loop_cap_xcheck | loop capacitor from Z at loop_f_cap_x over the reported (loop_f_cap) | 1 | 0.97 .. 1.03 | tb_loop_ac | 1 / 1 | 1.002 / 1.004 | pass (10 of 10) |
 | loop_slew_xcheck | smaller slope of the large differential step's two swings (down and up) predicted quasi-statically from the dc output current against Vc (tb_loop_tran's sweeps) with tb_loop_ac's C and R_Z, over the smaller of the transient's, each between the reported's 20 % and 80 % levels (the lower one at least 10 % of the swing past the step's I R_Z jump, whose end the transconductor's switching rounds off and no quasi-static model times) | 1 | 0.95 .. 1.05 | tb_loop_tran | 0.9972 / 1.001 | 0.9961 / 1 | pass (10 of 10) |
 | loop_vcmax_xcheck | Vc at the end of the rise in use (vsq = 0, vref_nom) minus the dc clamp (Vc held by a swept source, vsq = 0, where the output current crosses zero) | mV | -1 .. 1 | tb_loop_tran | -0.02374 / 0.005394 | -0.03458 / 0.001022 | pass (10 of 10) |
 | loop_idd_xcheck | enabled supply current by an op (vsq = vref_nom, Vc free) over the mean of the transient's quiet interval, less 1 | % | -0.5 .. 0.5 | tb_loop_tran | 0.002073 / 0.03768 | 0.01827 / 0.03009 | pass (10 of 10) |
 | loop_probe_xcheck | loop crossover by transient injections at fc / 1.25, fc and 1.25 fc (DFT, interpolated in log f) over the AC crossover | 1 | 0.98 .. 1.02 | tb_loop_probe | 0.999 / 0.9998 | 0.9991 / 0.9998 | pass (10 of 10) |
-| loop_probe_pm_xcheck | phase margin by the same transient injections minus the AC margin | deg | -1 .. 1 | tb_loop_probe | -0.001824 / 0.0004285 | 0.000871 / 0.004899 | pass (10 of 10) |
+| loop_probe_pm_xcheck | phase margin by the same transient injections minus the AC margin | deg | -1 .. 1 | tb_loop_probe | -0.001824 / 0.0004285 | 0.0008715 / 0.004898 | pass (10 of 10) |
