@@ -37,8 +37,7 @@
 #   cells::pex                       blocks with an RC-extracted view
 #   cells::view_state R V            live, pending or missing: row R's view V (pex of a block without layout is
 #                                    pending by a committed entry of spec/unbuilt.tsv, else missing);
-#                                    live_views R / pending_views R / missing_views R: R's views split by it;
-#                                    view_pending R V: 1 when pending
+#                                    live_views R / pending_views R: R's views in those states
 #   cells::guard_units C / faults    declarations of signoff.tcl (faults: list of {block name})
 #   cells::view_netlist VIEW C ?L?   repository-relative netlist of C in a view (sch: xschem, pex: RC-extracted;
 #                                    a digital block: synthesized, routed) in language L (spice, or verilog)
@@ -259,11 +258,9 @@ proc cells::unbuilt_views {} {
 # The views of a row in each state: spec::row_views split by view_state.
 proc cells::live_views {row} { return [views_in $row live] }
 proc cells::pending_views {row} { return [views_in $row pending] }
-proc cells::missing_views {row} { return [views_in $row missing] }
 proc cells::views_in {row state} {
     return [lmap v [spec::row_views $row] {if {[view_state $row $v] eq $state} {set v} else continue}]
 }
-proc cells::view_pending {row view} { return [expr {[view_state $row $view] eq "pending"}] }
 
 # A spec row naming a bench that is not there yet builds nothing: its verdict fails on the missing result and
 # tests/test_spec_consistency.tcl names it.

@@ -73,7 +73,7 @@ proc datasheet::status {row checks} {
     }
     set n [llength $checks]
     set ok [expr {$out + $listed + $missing == 0}]
-    # a view the block cannot have yet (cells::view_pending) keeps the row unmet however the others fare
+    # a view the block cannot have yet (pending: cells::view_state) keeps the row unmet however the others fare
     set pending [cells::pending_views $row]
     set later [expr {[llength $pending] ? "; [join $pending ,] not built yet" : ""}]
     if {$kind eq "stretch"} { return "[expr {$ok ? "met" : "not met"}]$later" }
