@@ -172,7 +172,8 @@ proc cells::sta_benches {} {
 }
 
 proc cells::bench_block {bench} {
-    if {$bench in [sta_benches]} { return [string range $bench 4 end] }
+    # (the prefix first: sta_benches reads the spec table, and the verdicts ask for every row and view)
+    if {[string match sta_* $bench] && $bench in [sta_benches]} { return [string range $bench 4 end] }
     set index [bench_index]
     if {![dict exists $index $bench]} { error "cells: no bench $bench (no cells/<block>/$bench.spice or .v, and no sta_<block> of a spec row)" }
     return [dict get $index $bench]
