@@ -35,6 +35,10 @@
 #                              spice library, which dut.spice includes; the header names that library by $PDK_ROOT)
 #   proc conditions {view corner}  -> (optional) dict temp vdd ... the bench runs at instead of the spec corner's
 #                              (a Liberty's conditions: flow/timing.tcl); the header carries them, every key
+#   variable beside            a view (sch): the deck also simulates its block's netlist of that view, beside the
+#                              DUT in the same run (a cross-check of one view against the other): the driver writes
+#                              it as beside.spice in the run folder, its .subckt renamed <block>_<view> so that it
+#                              does not meet the DUT's; tokens beside_netlist and beside_cell; the header names it
 # Figures are numbers, except `curve_<y>_vs_<x>` (x:y,... pairs, curve_text) and `samples_<name>` (one value per
 # sample, comma-separated, samples_text), which plotting scripts read.
 # The result starts with a header saying what was run: bench view corner fet rc temp vdd (and any further key of the
@@ -325,7 +329,7 @@ proc bench::read_ref {path reads figures view corner netlist} {
 
 # The inputs of an ngspice run in RUNDIR: .spiceinit, corner.lib, dut.spice and the filled deck. Returns the dict
 # of the deck's tokens.
-proc bench::write_spice_run {rundir name info view corner_id netlist cell cond ref seed runs} {
+proc bench::write_spice_run {rundir name info view corner_id netlist cell cond ref seed runs {beside ""}} {
     set fh [open [file join $rundir .spiceinit] w]
     puts $fh "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $fh
@@ -333,6 +337,15 @@ proc bench::write_spice_run {rundir name info view corner_id netlist cell cond r
     set pins [dut_pins $netlist $cell]
     write_dut [file join $rundir dut.spice] $netlist $cell $pins
     set tokens [dict merge $cond [dict create seed $seed runs $runs]]
+    if {$beside ne ""} {
+        set bcell ${cell}_[dict get $info beside]
+        set text [files::read $beside]
+        set n [regsub -line -all "^(\\.subckt) ${cell}( |\$)" $text "\\1 $bcell\\2" text]
+        if {$n != 1} { error "bench: [rel $beside] has no one .subckt $cell" }
+        files::write [file join $rundir beside.spice] $text
+        dict set tokens beside_netlist beside.spice
+        dict set tokens beside_cell $bcell
+    }
     foreach c [spec::read_tsv [spec::path conditions.tsv]] { dict set tokens [dict get $c name] [dict get $c value] }
     if {[info commands ::${name}::tokens] ne ""} {
         set tokens [dict merge $tokens [::${name}::tokens $ref $tokens]]
@@ -395,6 +408,13 @@ proc bench::run {name view corner_id args} {
                                : [cells::bench_netlist $view $reads]}]
         set ref [read_ref $reffile $reads [dict get $info reads_figures] $view $corner_id $ref_netlist]
     }
+    set beside {}
+    if {[dict get $info beside] ne ""} {
+        if {$kind ne "spice"} { error "bench: $name: only an ngspice deck runs a netlist beside its DUT" }
+        set beside_text [cells::view_netlist [dict get $info beside] [dict get $info block]]
+        set beside [file join $top $beside_text]
+        if {![file exists $beside]} { error "bench: no [dict get $info beside] netlist $beside_text to run beside the DUT" }
+    }
     # what the bench's tokens and post procs may ask of the run
     variable context [dict create view $view corner $corner_id netlist $netlist rundir $rundir block [dict get $info block]]
     if {$kind eq "verilog"} {
@@ -403,7 +423,7 @@ proc bench::run {name view corner_id args} {
         set log sim.log
         set command "iverilog -g2005 -s $name -c sim.f -o sim.vvp > iverilog.log 2> iverilog.err && exec vvp -n sim.vvp > sim.log 2> sim.err"
     } else {
-        write_spice_run $rundir $name $info $view $corner_id $netlist $cell $cond $ref $seed $runs
+        write_spice_run $rundir $name $info $view $corner_id $netlist $cell $cond $ref $seed $runs $beside
         set tool ngspice
         set log ngspice.log
         set command "exec ngspice -b $name.spice > ngspice.log 2> ngspice.err"
@@ -441,7 +461,9 @@ proc bench::run {name view corner_id args} {
     dict for {k v} $cond { lappend header $k $v }
     lappend header seed $seed
     if {$mc} { lappend header runs $runs }
-    lappend header netlist $netlist_text commit [files::commit] status [expr {$why eq "" ? "ok" : "failed"}]
+    lappend header netlist $netlist_text
+    if {$beside ne ""} { lappend header beside $beside_text }
+    lappend header commit [files::commit] status [expr {$why eq "" ? "ok" : "failed"}]
     set text "[join [concat [lmap {k v} $header {string cat $k " " $v}] $lines] \n]\n"
     if {$why ne ""} {
         files::write $failed_file $text

@@ -27,7 +27,7 @@
 #   cells::subcells C / subtree C    the cells C places / and theirs, leaves first
 #   cells::libraries_of C            libraries C's layout is drawn with
 #   cells::benches                   every bench; bench_block B: its block; bench_corners B VIEW: spec corners
-#   cells::bench B                   dict block kind deck mc extras reads reads_figures kit_cell conditions (kind
+#   cells::bench B                   dict block kind deck mc extras reads reads_figures kit_cell beside conditions (kind
 #                                    spice or verilog: from B.tcl and its deck's extension; kind sta: a timing
 #                                    run, no deck)
 #   cells::sta_benches               every sta_<block> a spec row names
@@ -35,9 +35,10 @@
 #                                    uses; a bench that runs at other conditions (a Liberty's) says so by its
 #                                    conditions proc, and its result header carries them
 #   cells::pex                       blocks with an RC-extracted view
-#   cells::view_state R V            live, pending or missing: row R's view V (pex of a block without layout is
-#                                    pending by a committed entry of spec/unbuilt.tsv, else missing);
-#                                    live_views R / pending_views R: R's views in those states
+#   cells::view_state R V            live, pending or missing: row R's view V (pex is pending while an entry of
+#                                    spec/unbuilt.tsv for its bench or block is not built; else live with a
+#                                    layout, missing without); live_views R / pending_views R: R's views in those
+#                                    states; built_when TEST: an unbuilt entry's test
 #   cells::guard_units C / faults    declarations of signoff.tcl (faults: list of {block name})
 #   cells::view_netlist VIEW C ?L?   repository-relative netlist of C in a view (sch: xschem, pex: RC-extracted;
 #                                    a digital block: synthesized, routed) in language L (spice, or verilog)
@@ -199,7 +200,7 @@ proc cells::bench {name} {
     variable deck_index
     set deck [dict get $deck_index $name]
     set info [dict create block $block kind [dict get {.spice spice .v verilog} [file extension $deck]] deck $deck]
-    foreach {key default} {mc 0 extras {} reads {} reads_figures {} kit_cell ""} {
+    foreach {key default} {mc 0 extras {} reads {} reads_figures {} kit_cell "" beside ""} {
         dict set info $key [expr {[info exists ::${name}::$key] ? [set ::${name}::$key] : $default}]
     }
     dict set info conditions [expr {[info commands ::${name}::conditions] ne "" ? "::${name}::conditions" : ""}]
@@ -233,16 +234,21 @@ proc cells::bench_corners {bench view} {
 
 # A view of a row is live (built, run and judged), pending or missing. The extracted view of a schematic block
 # without a layout generator cannot be built: it is pending ("not built yet") only by a committed entry of
-# spec/unbuilt.tsv (kind view, item <block>.<view>, with its reason); without one it is missing, and the verdicts
-# fail it (verdict::row_checks). Nothing is built or run for a pending or missing view; flow/unmet.tcl keeps the row
-# on the unmet list until the view exists.
+# spec/unbuilt.tsv (kind view, item <block>.<view> or <bench>.<view>, with its reason); without one it is missing,
+# and the verdicts fail it (verdict::row_checks). Nothing is run for a pending or missing view; flow/unmet.tcl keeps
+# the row on the unmet list until the view is live.
+# A view entry may name the block (<block>.<view>: every bench of it) or one bench (<bench>.<view>): a block with a
+# layout has its extracted view, yet the benches its entries name stand pending until their entries are built.
 proc cells::view_state {row view} {
     if {$view ne "pex" || [catch {bench_block [dict get $row bench]} block]} { return live }
+    set open [unbuilt_views]
+    if {"[dict get $row bench].$view" in $open || "$block.$view" in $open} { return pending }
     if {[is_digital $block] || [is_layout $block]} { return live }
-    return [expr {"$block.$view" in [unbuilt_views] ? "pending" : "missing"}]
+    return missing
 }
 
-# The items of kind view in spec/unbuilt.tsv (<block>.<view>): the views that stand "not built yet" by record.
+# The items of kind view in spec/unbuilt.tsv (<block>.<view> or <bench>.<view>) whose built_when test does not hold
+# yet: the views that stand "not built yet" by record.
 proc cells::unbuilt_views {} {
     variable unbuilt_file
     variable unbuilt_read
@@ -251,9 +257,33 @@ proc cells::unbuilt_views {} {
     set key [list $unbuilt_file [file mtime $unbuilt_file]]
     if {![info exists unbuilt_read] || [lindex $unbuilt_read 0] ne $key} {
         set unbuilt_read [list $key [lmap e [spec::read_tsv $unbuilt_file] {
-            if {[dict get $e kind] eq "view"} {dict get $e item} else continue}]]
+            if {[dict get $e kind] eq "view" && ![built_when [dict get $e built_when]]} {dict get $e item} else continue}]]
     }
     return [lindex $unbuilt_read 1]
+}
+
+# The test of an unbuilt entry's built_when (spec/unbuilt.tsv; flow/record.tcl checks the record): layout:<cell>,
+# cell:<cell>, file:<path>, guard:<block>, fault:<block>/<name>, step:<name> (a step of tests/run.tcl), harmless.
+proc cells::built_when {test} {
+    if {$test eq "harmless"} { return 1 }
+    if {![regexp {^(layout|cell|file|guard|fault|step):(\S+)$} $test -> what arg]} {
+        error "built_when '$test' (layout:, cell:, file:, guard:, fault:, step:, harmless)"
+    }
+    switch -- $what {
+        layout { return [is_layout $arg] }
+        cell   { return [expr {[is_schematic $arg] || [is_digital $arg]}] }
+        file   { return [file exists [file join $::spec::top $arg]] }
+        guard  { return [expr {[file isdirectory [path $arg]] && [llength [guard_units $arg]] > 0}] }
+        fault  { return [expr {[split $arg /] in [faults]}] }
+        step   { return [expr {$arg in [steps]}] }
+    }
+}
+
+# The steps of tests/run.tcl (its `set steps` list).
+proc cells::steps {} {
+    set text [files::read [file join $::spec::top tests run.tcl]]
+    if {![regexp {\nset steps \{(.*?)\n\}} $text -> body]} { error "tests/run.tcl: no 'set steps' list" }
+    return [lmap {name flag cmd} $body {set name}]
 }
 
 # The views of a row in each state: spec::row_views split by view_state.
@@ -389,6 +419,10 @@ proc cells::make_text {} {
         if {[dict get $info mc]} { lappend mc $b }
         lappend out "block.$b := [dict get $info block]" "reads.$b := [dict get $info reads]" \
             "deck.$b := [file tail [dict get $info deck]]"
+        # a deck that simulates its block's netlist of another view beside the DUT reads that netlist too
+        if {[dict get $info beside] ne ""} {
+            lappend out "beside.$b := [make_path [view_netlist [dict get $info beside] [dict get $info block]]]"
+        }
         foreach view [dict keys $views] {
             set corners [bench_corners $b $view]
             lappend out "corners.$view.$b := $corners" "dut.$view.$b := [make_path [bench_netlist $view $b]]"

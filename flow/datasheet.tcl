@@ -184,6 +184,51 @@ proc datasheet::feeds {dir} {
     return $out
 }
 
+# The size of a layout cell as its build printed it (build/logs/magic_<cell>.log, "magic_build: <cell> W x H um",
+# written only when the build succeeded): {W H} in um, or {} when there is none.
+proc datasheet::layout_size {cell} {
+    set log [file join $::spec::top build logs magic_$cell.log]
+    if {![file exists $log] || ![regexp -line "^magic_build: $cell (\\S+) x (\\S+) um\$" [files::read $log] -> w h]} {
+        return {}
+    }
+    return [list $w $h]
+}
+
+# The layouts of the blocks the spec rows measure, each with its area, a block that places others beside the sum of
+# theirs; then each area row of the spec (unit mm2), with its limit: the tile's (area_x) is judged on the tile, which
+# is not built while spec/unbuilt.tsv says so.
+proc datasheet::areas {} {
+    set blocks {}
+    foreach r [spec::rows] {
+        if {[catch {cells::bench_block [dict get $r bench]} b] || ![cells::is_layout $b] || $b in $blocks} continue
+        lappend blocks $b
+    }
+    set out [list "" "## Area" "" "The layouts of the blocks the spec rows measure, as \`make layout\` drew them\
+        (build/logs/magic_<cell>.log); a block that places others beside the sum of their areas." ""]
+    lappend out "| layout | width (um) | height (um) | area (mm2) | places | sum of their areas (mm2) |" "|---|---|---|---|---|---|"
+    foreach b [lsort $blocks] {
+        set size [layout_size $b]
+        if {![llength $size]} { lappend out "| $b | no layout built | | | | |"; continue }
+        lassign $size w h
+        set placed [lmap c [cells::subcells $b] {if {$c in $blocks} {set c} else continue}]
+        set sum 0.0
+        foreach c $placed {
+            set sz [layout_size $c]
+            if {![llength $sz]} { set sum ""; break }
+            set sum [expr {$sum + [lindex $sz 0] * [lindex $sz 1] * 1e-6}]
+        }
+        set sumtext [expr {![llength $placed] ? "" : ($sum eq "" ? "not all built" : [format %.4f $sum])}]
+        lappend out "| $b | $w | $h | [format %.4f [expr {$w * $h * 1e-6}]] | [join $placed {, }] | $sumtext |"
+    }
+    foreach r [spec::rows] {
+        if {[dict get $r unit] ne "mm2"} continue
+        lappend out "" "[dict get $r id] ([dict get $r kind], [dict get $r block]): [dict get $r figure],\
+            limit [verdict::limit_text [dict get $r lo] [dict get $r hi] mm2];\
+            [expr {[verdict::has_bench $r] ? "judged in the table above" : "not measured: no [dict get $r block] layout yet (spec/unbuilt.tsv)"}]."
+    }
+    return $out
+}
+
 # The plots of make plots (docs/plots/index.tsv), linked relative to docs/.
 proc datasheet::plots {} {
     set dir [file join $::spec::top docs plots]
@@ -214,8 +259,9 @@ proc datasheet::text {dir} {
         pex: RC-extracted layout; n/a: the row is not judged on that view. Limit: the row's one limit (spec/spec.tsv;\
         a limit never changes once set). Margin: worst distance to the limit over every measured view and corner\
         (negative: outside). A miss listed in spec/misses.tsv is a known one (its reason there); any other fails\
-        make verdicts. Stretch rows are goals, not gates. 'not built yet': the block has no layout yet, so no\
-        extracted view (spec/unbuilt.tsv; the row stays unmet until it has)." ""
+        make verdicts. Stretch rows are goals, not gates. 'not built yet': nothing runs the row's bench on that\
+        view yet, by its entry in spec/unbuilt.tsv (the block has no layout, or its benches on the extracted view\
+        are not built); the row stays unmet until they run." ""
     lappend out "| id | kind | figure | unit | limit | sch min / typ / max | pex min / typ / max | margin | status |"
     lappend out "|---|---|---|---|---|---|---|---|---|"
     foreach row $rows {
@@ -240,6 +286,7 @@ proc datasheet::text {dir} {
         lappend out "| [join $cells { | }] |"
     }
     lappend out {*}[feeds $dir]
+    lappend out {*}[areas]
     lappend out {*}[per_corner $rows $dir]
     lappend out {*}[plots]
     lappend out "" "## Corners" "" "From spec/corners.tsv (rc: res_high_po letter, then cap_mim letter)." ""

@@ -113,18 +113,54 @@ proc faults::pin_open {dir cell pin} {
 }
 
 # Magic edit of one cell of the copy (body runs with the cell loaded and $dir/mag as working folder), then a new
-# GDS of that cell so both DRC decks and the guard check see the same edit.
-proc faults::magic_edit {dir cell body} {
+# GDS of that cell so both DRC decks and the guard check see the same edit; and of each cell of `parents` (cells
+# that place it, whose own checks must see the edit too).
+proc faults::magic_edit {dir cell body {parents {}}} {
     set mag [file join $dir mag]
+    set more ""
+    foreach p $parents { append more "\nload $p\ngds write [file join $dir gds $p.gds]" }
     signoff::magic_run $dir edit_$cell [string map [list @MAG@ $mag @CELL@ $cell @BODY@ $body \
-            @GDS@ [file join $dir gds $cell.gds]] {
+            @GDS@ [file join $dir gds $cell.gds] @MORE@ $more] {
         cd @MAG@
         load @CELL@
         select top cell
         @BODY@
         save @CELL@
         gds write @GDS@
+        @MORE@
     }]
+}
+
+# A new GDS of each cell of `cells` from the copy's .mag files (after edits of the files themselves).
+proc faults::gds_rewrite {dir cells} {
+    set body "cd [file join $dir mag]"
+    foreach c $cells { append body "\nload $c\ngds write [file join $dir gds $c.gds]" }
+    signoff::magic_run $dir gds_[join $cells _] $body
+}
+
+# Instance `inst` of `parent` (a .mag of the copy) moved onto `variant`, a copy of its cell's .mag under a new name:
+# a fault planted in the variant then sits in that one instance only. Returns the variant's file.
+proc faults::mag_variant {dir parent inst variant} {
+    set pfile [file join $dir mag $parent.mag]
+    set text [signoff::read_file $pfile]
+    if {![regexp -line "^use (\\S+) +$inst\$" $text -> cell]} { error "fault: no instance $inst in $parent.mag" }
+    file copy -force [file join $dir mag $cell.mag] [file join $dir mag $variant.mag]
+    set text [regsub -line "^use $cell +$inst\$" $text "use $variant $inst"]
+    set fh [open $pfile w]; puts -nonewline $fh $text; close $fh
+    return [file join $dir mag $variant.mag]
+}
+
+# The Magic body that paints a metal1 bar 0.10 um (met1.2 asks 0.14 um) above the topmost metal1 bar of `cell`
+# (its own metal1, in the copy): the longest tile at the top, or a via pad's 15 nm above it.
+proc faults::bar_above_top {dir cell} {
+    set rects [mag_rects [file join $dir mag $cell.mag] metal1]
+    if {![llength $rects]} {error "$cell has no metal1 of its own"}
+    set ytop [lindex [extent $rects] 3]
+    set near [lmap r $rects {if {[lindex $r 3] >= $ytop - 10} {set r} else continue}]
+    lassign [longest $near 0] x0 y0 x1 y1
+    set y1 $ytop
+    if {$x1 - $x0 < 400} {error "$cell: the top metal1 is no bar ([expr {($x1 - $x0) * 0.005}] um)"}
+    return "[box $x0 [expr {$y1 + 20}] $x1 [expr {$y1 + 80}]]\npaint metal1"
 }
 
 # Box command text for a rectangle given in the internal units of the .mag files (5 nm; `box values` would read
@@ -217,9 +253,10 @@ proc faults::gate_drc_klayout {cell dir} {
     list [faults::state $ok [expr {$count < 0}]] count=$count
 }
 
+# The layout of the copy against the copy's reference netlist (a fault may damage either).
 proc faults::gate_lvs {cell dir} {
-    lassign [lvs::run $cell [file join $dir mag] [signoff::path {*}[file split [cells::lvs_reference $cell]]] [file join $dir ext] \
-                 [file join $dir reports lvs_$cell.txt]] ok reason
+    set ref [file join $dir {*}[lrange [file split [cells::lvs_reference $cell]] 1 end]]
+    lassign [lvs::run $cell [file join $dir mag] $ref [file join $dir ext] [file join $dir reports lvs_$cell.txt]] ok reason
     list [faults::state $ok [string match error:* $reason]] $reason
 }
 

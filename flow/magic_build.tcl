@@ -148,12 +148,14 @@ proc lay::put {cell inst ox oy orient} {
     return [list $ox $oy $orient]
 }
 
-# Point px py of a cell placed by lay::put, in the parent.
+# Point px py of a cell placed by lay::put, in the parent. The orientations are getcell's: h and v mirror, 180,
+# 90 (clockwise), 270, and 90h / 90v (turned and mirrored: 90h takes x to -y and y to -x).
 proc lay::at {pl px py} {
     lassign $pl ox oy o
-    set x [expr {$o in {h 180} ? $ox - $px : $ox + $px}]
-    set y [expr {$o in {v 180} ? $oy - $py : $oy + $py}]
-    return [list $x $y]
+    set m [dict get {{} {1 0 0 1} h {-1 0 0 1} v {1 0 0 -1} 180 {-1 0 0 -1} 90 {0 1 -1 0} 270 {0 -1 1 0}
+                     90h {0 -1 -1 0} 90v {0 1 1 0}} $o]
+    lassign $m a b c d
+    return [list [expr {$ox + $a * $px + $b * $py}] [expr {$oy + $c * $px + $d * $py}]]
 }
 
 proc lay::width {dev} { lassign [dict get $dev bbox] x1 y1 x2 y2; return [expr {$x2 - $x1}] }
@@ -850,8 +852,17 @@ proc build {cell builddir} {
     if {$cell ni [cellname list allcells]} { error "cells/$cell/$cell.tcl drew no cell named $cell" }
     load $cell
     select top cell
-    # every cell but Magic's empty startup cell, which has no name to write under
-    writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
+    # every cell but Magic's empty startup cell, which has no name to write under; in groups, because Magic refuses a
+    # command longer than 2048 characters (the detector holds some 270 cells)
+    set group {}
+    foreach c [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"] {
+        if {[string length [join [concat $group $c]]] > 1500} {
+            writeall force {*}$group
+            set group {}
+        }
+        lappend group $c
+    }
+    if {[llength $group]} { writeall force {*}$group }
     # the GDS goes under a temporary name first: a run cut short leaves no GDS to pass for made
     set gds [file join $gdsdir $cell.gds]
     gds write $gds.[pid].tmp

@@ -137,26 +137,11 @@ proc record::misses_errors {entries} {
 }
 
 # The step names of tests/run.tcl (its `set steps {...}` list: name, flag, command).
-proc record::steps {} {
-    set text [files::read [file join $::spec::top tests run.tcl]]
-    if {![regexp {\nset steps \{(.*?)\n\}} $text -> body]} { error "tests/run.tcl: no 'set steps' list" }
-    return [lmap {name flag cmd} $body {set name}]
-}
+proc record::steps {} { cells::steps }
 
 proc record::built {entry} {
-    set test [dict get $entry built_when]
-    if {$test eq "harmless"} { return 1 }
-    if {![regexp {^(layout|cell|file|guard|fault|step):(\S+)$} $test -> what arg]} {
-        error "unbuilt: [dict get $entry item]: built_when '$test' (layout:, cell:, file:, guard:, fault:, step:, harmless)"
-    }
-    switch -- $what {
-        layout { return [cells::is_layout $arg] }
-        cell   { return [expr {[cells::is_schematic $arg] || [cells::is_digital $arg]}] }
-        file   { return [file exists [file join $::spec::top $arg]] }
-        guard  { return [expr {[file isdirectory [cells::path $arg]] && [llength [cells::guard_units $arg]] > 0}] }
-        fault  { return [expr {[split $arg /] in [cells::faults]}] }
-        step   { return [expr {$arg in [steps]}] }
-    }
+    if {[catch {cells::built_when [dict get $entry built_when]} built]} { error "unbuilt: [dict get $entry item]: $built" }
+    return $built
 }
 
 proc record::unbuilt_errors {entries} {
@@ -174,8 +159,12 @@ proc record::unbuilt_errors {entries} {
         if {[dict get $e built_when] eq "harmless" && [dict get $e kind] ne "survivor"} {
             lappend errs "unbuilt: $item: only a surviving mutation may be judged harmless"
         }
-        if {[dict get $e kind] eq "view" && ![regexp {^[^.]+\.[^.]+$} $item]} {
-            lappend errs "unbuilt: $item: a view's item is <block>.<view>"
+        if {[dict get $e kind] eq "view"} {
+            if {![regexp {^([^.]+)\.([^.]+)$} $item -> who view]} {
+                lappend errs "unbuilt: $item: a view's item is <block>.<view> or <bench>.<view>"
+            } elseif {$view eq "pex" && $who ni [cells::names] && $who ni [cells::benches]} {
+                lappend errs "unbuilt: $item: $who is no block and no bench"
+            }
         }
         if {[catch {built $e} err]} { lappend errs $err }
     }

@@ -71,8 +71,7 @@ proc unmet::rows {{dir ""}} {
             if {[llength $fails]} { lappend why [fail_text $fails] }
             set pending [cells::pending_views $row]
             if {[llength $pending]} {
-                set block [cells::bench_block [dict get $row bench]]
-                lappend why "view [join $pending ,] not built yet ($block has no layout: spec/unbuilt.tsv)"
+                lappend why "view [join $pending ,] not built yet (spec/unbuilt.tsv)"
                 set reach 0
             }
         }

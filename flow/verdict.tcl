@@ -66,13 +66,15 @@ proc verdict::show_path {path} {
 # The header a result made for (view, bench, corner) must carry: the bench, view and corner; the conditions of the
 # bench at that corner (cells::conditions: the corner's fet, rc, temp and vdd, or those the bench runs at instead,
 # with every further key such as the Liberty it must use); seed mc_seed for a Monte Carlo bench, else 0; the DUT
-# netlist of the view (cells::bench_netlist); status ok. Errors when the bench or the corner is unknown.
+# netlist of the view (cells::bench_netlist); the netlist run beside it (a bench with `beside`); status ok. Errors
+# when the bench or the corner is unknown.
 proc verdict::want_header {view bench corner} {
     set info [cells::bench $bench]
     set want [dict create bench $bench view $view corner $corner]
     set want [dict merge $want [cells::conditions $bench $view $corner]]
     dict set want seed [expr {[dict get $info mc] ? [spec::cond mc_seed] : 0}]
     dict set want netlist [cells::bench_netlist $view $bench]
+    if {[dict exists $info beside] && [dict get $info beside] ne ""} { dict set want beside [cells::view_netlist [dict get $info beside] [dict get $info block]] }
     dict set want status ok
     return $want
 }

@@ -16,6 +16,8 @@
 #   no_bench      one binding row more, with no bench: refused, that row listed with "no bench yet", no tag made
 #   pending       the block without its layout generator, its extracted view "not built yet" by its entry in
 #                 spec/unbuilt.tsv: refused, the row listing pex and the entry listed
+#   pending_bench the block with its layout, one bench's extracted view "not built yet" by its entry (tb_b.pex):
+#                 refused, that bench's row listing pex and the entry listed
 #   no_generator  the block without its layout generator and without that entry: refused, the row's pex view
 #                 fails ("cannot be built")
 #   unbuilt       every row met, one document of spec/unbuilt.tsv not written: refused, the entry listed
@@ -50,6 +52,7 @@ set reach_idd [join {idd pex ff_cold - 150.1 out-of-reach {out of reach for the 
     {tried a: 150.3 | tried b: 150.2 | tried c: 150.1}} \t]
 set view_entry [join {blk.pex view blk {the extracted view of blk} layout:blk {no layout yet}} \t]
 set plan_entry [join {plan document blk {a plan} file:docs/plan.md {not written yet}} \t]
+set bench_entry [join {tb_b.pex view blk {tb_b on the extracted view of blk} file:docs/blk_pex.md {its benches come later}} \t]
 set corners [list [join {id fet rc temp vdd note} \t] [join {tt tt tt 27 1.80 nominal} \t] \
                  [join {ff_cold ff ll -40 1.98 {fast cold}} \t]]
 set conditions [list [join {name value unit note} \t] [join {vcm 0.90 V {common mode}} \t] [join {ci_pex_corners tt list {CI short form}} \t]]
@@ -195,7 +198,14 @@ group no_bench [refused $dir $status $out {{^release: refused: 1 figure\(s\) unm
 lassign [scratch pending $spec_rows $results 0 {} [list $view_entry]] dir rdir
 lassign [release $dir $tag -results $rdir] status out
 group pending [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet, 1 item\(s\) not built:$}
-    {^  idd: view pex not built yet \(blk has no layout: spec/unbuilt.tsv\)$} {^  blk.pex \(view\): not built yet: no layout yet$}}]
+    {^  idd: view pex not built yet \(spec/unbuilt.tsv\)$} {^  blk.pex \(view\): not built yet: no layout yet$}}]
+
+# pending_bench: the met tree whose block has its layout, but the entry of one bench's extracted view (tb_b.pex) is
+# not built yet: the row of that bench listing pex stays unmet, and the entry stands on the list
+lassign [scratch pending_bench $spec_rows $results 1 {} [list $bench_entry]] dir rdir
+lassign [release $dir $tag -results $rdir] status out
+group pending_bench [refused $dir $status $out {{^release: refused: 1 figure\(s\) unmet, 1 item\(s\) not built:$}
+    {^  idd: view pex not built yet \(spec/unbuilt.tsv\)$} {^  tb_b.pex \(view\): not built yet: its benches come later$}}]
 
 # no_generator: the same block without its layout generator and without the entry: the pex view fails
 lassign [scratch no_generator $spec_rows $results 0] dir rdir

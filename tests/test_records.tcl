@@ -7,8 +7,9 @@
 #                     names an unknown row, is malformed or missing, and prints a listed miss that now passes; the
 #                     unmet list tells listed from unlisted and cannot be made from a malformed record.
 #   spec/unbuilt.tsv  what is not built yet: the committed record is well formed, its built_when tests answer right
-#                     on what exists and what does not, its rules bite; a row's extracted view of a block without
-#                     layout is pending only by its entry, and without it is missing and fails the verdicts.
+#                     on what exists and what does not, its rules bite; a row's extracted view is pending while the
+#                     entry of its bench or block is not built, live otherwise where the block has its layout
+#                     (the missing view of a block without layout: tests/test_gates_release.tcl, no_generator).
 # Run:  tclsh tests/test_records.tcl        (a step of make test; writes build/test/records/)
 # Calls the real flow procs and scripts, never a copy. One VERDICT line per group; exit 1 on a miss.
 set top [file normalize [file join [file dirname [info script]] ..]]
@@ -162,7 +163,7 @@ proc item {args} {
 }
 set errs {}
 foreach {test want} {
-    layout:lvga_n2 1  layout:detector 0  cell:bias 1  cell:trim 1  cell:no_such_cell 0  file:README.md 1
+    layout:lvga_n2 1  layout:detector 1  layout:no_such_cell 0  cell:bias 1  cell:trim 1  cell:no_such_cell 0  file:README.md 1
     file:docs/no_such_file.md 0  guard:bias 1  guard:no_such_cell 0  fault:bias/startup_cut 1  fault:bias/no_such 0
     step:drc 1  step:no_such_step 0  harmless 1
 } {
@@ -188,27 +189,45 @@ if {[lmap e [record::open_items [list [item] [item item y built_when file:README
 }
 group unbuilt_rules $errs
 
-# A row's extracted view of a block without layout: pending by its entry, missing (and failing) without it.
+# A row's extracted view stands pending while an entry of the unbuilt record for its bench (<bench>.pex) or its block
+# (<block>.pex) is not built; a block with a layout is live without one. On the committed tree: the detector has its
+# layout, its benches' entries hold its sweep's rows pending, and its operating point's row (no entry) is live. With
+# made-up records: no entry (every detector row live), a block entry not built (every one pending, the operating
+# point's too), a block entry built (live), a bench entry of another bench (the sweep's rows live).
 set errs {}
-set rows {}
+set sweep {}
+set op {}
 foreach r [spec::rows] {
-    if {"pex" in [spec::row_views $r] && ![catch {cells::bench_block [dict get $r bench]} b] && ![cells::is_layout $b] &&
-        ![cells::is_digital $b]} { lappend rows $r }
+    if {"pex" ni [spec::row_views $r]} continue
+    if {[dict get $r bench] eq "tb_detector_sweep" && ![llength $sweep]} { set sweep $r }
+    if {[dict get $r bench] eq "tb_detector_op" && ![llength $op]} { set op $r }
 }
-if {![llength $rows]} { lappend errs "no row with the extracted view of a block without layout: nothing to judge" }
-foreach r [lrange $rows 0 0] {
-    set block [cells::bench_block [dict get $r bench]]
-    if {[cells::view_state $r pex] ne "pending"} { lappend errs "[dict get $r id]: pex is [cells::view_state $r pex] with the entry $block.pex" }
+if {![llength $sweep] || ![llength $op]} { lappend errs "no pex row of tb_detector_sweep and of tb_detector_op to judge" }
+proc state_with {entries row} {
     set saved $cells::unbuilt_file
-    set cells::unbuilt_file [file join $work unbuilt_without_view.tsv]
-    write $cells::unbuilt_file [list [join $record::unbuilt_columns \t]]
-    if {[cells::view_state $r pex] ne "missing"} { lappend errs "[dict get $r id]: pex is [cells::view_state $r pex] without an entry" }
-    set checks [lmap c [verdict::row_checks $r {} $tree] {if {[dict get $c view] eq "pex"} {set c} else continue}]
-    if {![llength $checks] || [llength [lmap c $checks {if {[dict get $c status] eq "FAIL" &&
-            [string match "*cannot be built*" [dict get $c why]]} {set c} else continue}]] != [llength $checks]} {
-        lappend errs "[dict get $r id]: without an entry the pex view does not fail at every corner"
-    }
+    set cells::unbuilt_file [file join $::work unbuilt_views_[clock microseconds].tsv]
+    write $cells::unbuilt_file [concat [list [join $record::unbuilt_columns \t]] [lmap e $entries {join $e \t}]]
+    set got [cells::view_state $row pex]
     set cells::unbuilt_file $saved
+    return $got
+}
+if {[llength $sweep] && [llength $op]} {
+    foreach {what row want} [list committed_sweep $sweep pending committed_op $op live] {
+        if {[cells::view_state $row pex] ne $want} { lappend errs "$what: pex is [cells::view_state $row pex], want $want" }
+    }
+    set block_open  {detector.pex view detector {x} file:docs/no_such_file.md {why}}
+    set block_built {detector.pex view detector {x} layout:detector {why}}
+    set other_bench {tb_detector_probe.pex view detector {x} file:docs/no_such_file.md {why}}
+    foreach {what entries row want} [list \
+        no_entry       {}                      $sweep live \
+        block_open     [list $block_open]      $sweep pending \
+        block_open_op  [list $block_open]      $op    pending \
+        block_built    [list $block_built]     $sweep live \
+        other_bench    [list $other_bench]     $sweep live \
+    ] {
+        set got [state_with $entries $row]
+        if {$got ne $want} { lappend errs "$what: pex is $got, want $want" }
+    }
 }
 group pending_views $errs
 

@@ -1,9 +1,86 @@
-# signoff.tcl of detector: the planted faults its benches must catch (flow/cells.tcl reads them; the commands are
-# described there). Each edits the copy's schematic netlist of the detector (build/netlist/detector.spice, which holds
-# every subcircuit) by instance name and fails loudly when the line it expects is not there; the gate is the spec row's
-# bench at the row's first corner (tt) on that netlist.
+# signoff.tcl of detector: its guard units and the planted faults its checks must catch (flow/cells.tcl reads them;
+# the commands are described there). Each fault is planted by flow/faults.tcl in a copy of the built views under
+# $dir and returns what must catch it. The netlist faults edit the copy's schematic netlist of the detector
+# (build/netlist/detector.spice, which holds every subcircuit) by instance name and fail loudly when the line they
+# expect is not there; a bench gate is the spec row's bench at the row's first corner (tt) on that netlist.
+
+# In the flattened detector: the squarer's six Gilbert leaves in their closed P+ ring, each of the four ladders of
+# the VGA in its own, and the bias's VR string in its own.
+guard {sq_cell ladder_unit bias_r0p69_bb398b}
 
 proc edit {dir cell edits} { faults::netlist_edit [file join $dir netlist detector.spice] $cell $edits }
+
+# ---- layout faults: the detector's layout in the copy (both DRC decks, LVS, guard) ----------------------------
+
+# Deliberate test bug: a spacing cut in one segment pair of the detector. The first segment pair (XP0) of the VGA's
+# I half XHIP is moved onto a copy of vga_seg whose top metal1 bar has a bar of metal1 0.10 um above it (met1.2
+# asks 0.14 um); the other 63 pairs keep the good cell. Both decks must flag it in the detector.
+fault det_seg_spacing {dir} {
+    faults::mag_variant $dir vga XHIP det_half
+    faults::mag_variant $dir det_half XP0 det_seg
+    faults::magic_edit $dir det_seg [faults::bar_above_top $dir det_seg] detector
+    dict create cell detector gates {drc_magic drc_klayout}
+}
+
+# The longest metal3 rectangle of the detector's own routing whose middle lies within 0.1 um of y.
+proc track_at {dir y} {
+    set best {}
+    foreach r [faults::mag_rects [file join $dir mag detector.mag] metal3] {
+        lassign $r x0 y0 x1 y1
+        if {abs(($y0 + $y1) / 2 - $y) > 20} continue
+        if {![llength $best] || $x1 - $x0 > [lindex $best 2] - [lindex $best 0]} { set best $r }
+    }
+    if {![llength $best]} { error "detector: no metal3 track at y = [expr {$y * 0.005}] um" }
+    return $best
+}
+
+# Deliberate test bug: vref and vmid shorted in the DC bundle. vref's track (its pin at the east edge) and the track
+# one pitch (0.8 um) below it, vmid's, joined by a metal3 box 0.5 um wide in the middle of the span they share.
+# LVS must see the loop's two references as one net.
+fault det_route_short {dir} {
+    lassign [dict get [faults::mag_labels [file join $dir mag detector.mag]] vref] layer x0 y0 x1 y1
+    set y [expr {($y0 + $y1) / 2}]
+    lassign [track_at $dir $y] ax0 ay0 ax1 ay1
+    lassign [track_at $dir [expr {$y - 160}]] bx0 by0 bx1 by1
+    set x [expr {(max($ax0, $bx0) + min($ax1, $bx1)) / 2}]
+    faults::magic_edit $dir detector "[faults::box [expr {$x - 50}] $by0 [expr {$x + 50}] $ay1]\npaint metal3"
+    dict create cell detector gates lvs
+}
+
+# Deliberate test bug: Vc opened on its way back to the conveyor. The longest piece of vc's track in the DC bundle
+# (its pin at the east edge) cut across in its middle: the loop still drives the pin, the conveyor no longer sees
+# Vc. LVS must see the open.
+fault det_route_open {dir} {
+    lassign [dict get [faults::mag_labels [file join $dir mag detector.mag]] vc] layer x0 y0 x1 y1
+    lassign [track_at $dir [expr {($y0 + $y1) / 2}]] ax0 ay0 ax1 ay1
+    set x [expr {($ax0 + $ax1) / 2}]
+    faults::magic_edit $dir detector "[faults::box [expr {$x - 30}] [expr {$ay0 - 40}] [expr {$x + 30}] [expr {$ay1 + 40}]]
+erase metal3"
+    dict create cell detector gates lvs
+}
+
+# Deliberate test bug: the loop's tail fet XT1 drawn 1.05 % wider than the reference netlist says (netgen allows
+# 1 % of the two values' mean: it reads 1.04 %). The layout is untouched, so only LVS can see it.
+fault det_lvs_width {dir} {
+    edit $dir loop {{XT1 {faults::scale_param $words W 1.0105}}}
+    dict create cell detector gates lvs match {propert}
+}
+
+# Deliberate test bug: two ports of the squarer's subcircuit line in the detector's reference netlist swapped (vcm
+# and ib2: the squarer's bias current on its common-mode input and back). The layout is untouched; LVS must fail.
+fault det_lvs_ports {dir} {
+    edit $dir detector {{XS {lreplace $words 5 6 [lindex $words 6] [lindex $words 5]}}}
+    dict create cell detector gates lvs
+}
+
+# Deliberate test bug: the squarer's guard ring cut inside the detector: squarer_quad's own fault
+# (squarer_guard_open) planted in the copy, and the detector's GDS written anew from it. The guard check of the
+# flattened detector must find the sq_cell ring open.
+fault det_squarer_guard_open {dir} {
+    ::block::squarer_quad::plant_squarer_guard_open $dir
+    faults::gds_rewrite $dir detector
+    dict create cell detector gates guard match {sq_cell|open|no closed}
+}
 
 # I and Q shorted at the squarer: its Q inputs take the I channel's outputs. I^2 + I^2 is no constant for a
 # quadrature tone: vsq carries a 2f line as large as its mean, and Vc ripples far beyond the ripple row.

@@ -5,14 +5,6 @@
 # A metal1 bar 0.10 um (met1.2 asks 0.14 um) above the pair's fb bar and its via pad, the topmost metal1 of vga_seg (nothing else
 # of the cell's metal1 is near it): both decks must flag the spacing in the segment pair cell.
 fault vga_seg_spacing {dir} {
-    set rects [faults::mag_rects [file join $dir mag vga_seg.mag] metal1]
-    if {![llength $rects]} {error "vga_seg has no metal1 of its own"}
-    set ytop [lindex [faults::extent $rects] 3]
-    # the bar's top, or a via pad's 15 nm above it
-    set near [lmap r $rects {if {[lindex $r 3] >= $ytop - 10} {set r} else continue}]
-    lassign [faults::longest $near 0] x0 y0 x1 y1
-    set y1 $ytop
-    if {$x1 - $x0 < 400} {error "vga_seg: the top metal1 is no bar ([expr {($x1 - $x0) * 0.005}] um)"}
-    faults::magic_edit $dir vga_seg "[faults::box $x0 [expr {$y1 + 20}] $x1 [expr {$y1 + 80}]]\npaint metal1"
+    faults::magic_edit $dir vga_seg [faults::bar_above_top $dir vga_seg]
     dict create cell vga_seg gates {drc_magic drc_klayout}
 }
