@@ -3,7 +3,8 @@
 # the digital blocks' netlists build/digital/<block>/) under
 # build/faults/<fault>/, never in the sources, and counts as caught when its gate passes on an untouched copy
 # (build/faults/baseline/) and fails on the planted one; a gate that breaks (tool error) catches nothing.
-#   tclsh flow/faults.tcl [FAULT ...]         (make faults ?FAULTS="..."?; no FAULT = every declared fault)
+#   tclsh flow/faults.tcl [-j N] [FAULT ...]  (make faults ?FAULTS="..."?; no FAULT = every declared fault; -j: in N
+#                                             worker processes, each with its own untouched copy)
 # prints `VERDICT fault <name> PASS caught by <gate> <detail>` or `VERDICT fault <name> FAIL missed by <gate> ...`
 # per fault and gate (also in build/reports/faults.txt), exits 1 when any is missed.
 # A plant body edits the copy in $dir and returns a dict {cell C gates {G ...}} (optional key match: a regexp the
@@ -18,6 +19,8 @@ namespace eval faults {
     variable root [signoff::path build faults]
     variable flow [file normalize $::so_flow]
     variable baseline {}
+    # the untouched copy this process judges its baselines on (a worker of a parallel run has its own)
+    variable baseline_name baseline
 }
 
 # A fresh copy of the built views for one fault: $dir/mag, $dir/gds, $dir/netlist and $dir/digital/<block>/.
@@ -311,9 +314,10 @@ proc faults::gate_spec {cell dir id} {
 proc faults::baseline {cell gate} {
     variable baseline
     variable root
+    variable baseline_name
     if {![dict exists $baseline $gate,$cell]} {
-        set dir [file join $root baseline]
-        if {![file isdirectory $dir]} {faults::copy baseline}
+        set dir [file join $root $baseline_name]
+        if {![file isdirectory $dir]} {faults::copy $baseline_name}
         dict set baseline $gate,$cell [faults::gate $gate $cell $dir]
     }
     dict get $baseline $gate,$cell
@@ -351,22 +355,80 @@ proc faults::run {block name} {
     return $lines
 }
 
+# The faults of `names` in groups of one worker process each (tclsh faults.tcl -worker K NAME ...), each with its
+# own untouched copy (baseline_K); returns their verdict lines in the order of `names`. A worker that dies or prints
+# no verdict for one of its faults gives that fault a FAIL line.
+proc faults::parallel {names jobs} {
+    set groups {}
+    for {set k 0} {$k < $jobs} {incr k} { lappend groups {} }
+    set k 0
+    foreach n $names {
+        lset groups [expr {$k % $jobs}] [concat [lindex $groups [expr {$k % $jobs}]] [list $n]]
+        incr k
+    }
+    set chans {}
+    set k 0
+    foreach g $groups {
+        if {![llength $g]} continue
+        lappend chans [open |[list [info nameofexecutable] [info script] -worker $k {*}$g 2>@1] r] $g
+        incr k
+    }
+    set out [dict create]
+    foreach {ch g} $chans {
+        set text [read $ch]
+        set broken [catch {close $ch} err]
+        foreach n $g {
+            set lines [regexp -all -inline -line "^VERDICT fault $n .*\$" $text]
+            if {![llength $lines]} {
+                set lines [list "VERDICT fault $n FAIL missed by - its worker gave no verdict\
+                    ([expr {$broken ? [string range $err 0 200] : "exit 0"}])"]
+            }
+            dict set out $n $lines
+        }
+    }
+    return [concat {*}[lmap n $names {dict get $out $n}]]
+}
+
 if {[signoff::is_main [info script]]} {
     set signoff::quiet 1
     set declared [cells::faults]
     set names [lmap f $declared {lindex $f 1}]
+    # -j N: N worker processes (make test runs this step alone); -worker K: one of them
+    set jobs 1
+    set worker ""
+    while {[string match -* [lindex $argv 0]]} {
+        switch -- [lindex $argv 0] {
+            -j      { set jobs [lindex $argv 1] }
+            -worker { set worker [lindex $argv 1] }
+            default { puts stderr "faults: unknown option [lindex $argv 0]"; exit 2 }
+        }
+        set argv [lrange $argv 2 end]
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} { puts stderr "faults: -j takes a count"; exit 2 }
     foreach name $argv {
         if {$name ni $names} { puts stderr "faults: no fault '$name' (declared: [join $names { }])"; exit 2 }
     }
-    file delete -force [file join $faults::root baseline]
+    set todo [lmap f $declared {if {[llength $argv] && [lindex $f 1] ni $argv} continue else {set f}}]
+    if {$worker ne ""} {
+        set faults::baseline_name baseline_$worker
+        file delete -force [file join $faults::root $faults::baseline_name]
+        foreach f $todo {
+            foreach line [faults::run {*}$f] { puts $line; flush stdout }
+        }
+        exit 0
+    }
+    foreach d [glob -nocomplain -directory $faults::root baseline*] { file delete -force $d }
     set all {}
-    foreach f $declared {
-        lassign $f block name
-        if {[llength $argv] && $name ni $argv} continue
-        foreach line [faults::run $block $name] {
-            puts $line
-            flush stdout
-            lappend all $line
+    if {$jobs > 1 && [llength $todo] > 1} {
+        set all [faults::parallel [lmap f $todo {lindex $f 1}] [expr {min($jobs, [llength $todo])}]]
+        foreach line $all { puts $line }
+    } else {
+        foreach f $todo {
+            foreach line [faults::run {*}$f] {
+                puts $line
+                flush stdout
+                lappend all $line
+            }
         }
     }
     if {![llength $all]} { lappend all "VERDICT fault - FAIL no fault declared in any cells/*/signoff.tcl" }

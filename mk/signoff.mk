@@ -80,5 +80,7 @@ $(foreach c,$(CELLS_GUARD),$(foreach u,$(guard.$(c)),$(eval $(call so_guard_rule
 # Every fault is planted anew in build/faults/ on each run: the target is the check itself. Faults on a netlist
 # are judged by a spec row's bench, so the netlists are inputs too.
 FAULTS ?=
+# worker processes of make faults (flow/faults.tcl -j): make test runs the step alone, so it may take every core
+FAULT_JOBS ?= $(NPROC)
 faults: $(SO_ALL) $(SCH_NETLISTS) $(DIG_NETLISTS)
-	tclsh $(SO_FLOW)/faults.tcl $(FAULTS)
+	tclsh $(SO_FLOW)/faults.tcl -j $(FAULT_JOBS) $(FAULTS)

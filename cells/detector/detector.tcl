@@ -324,7 +324,6 @@ proc detector::draw {{params {}}} {
     set dmin_n [expr {[lindex [dict get $rails_n vss] 1] + 60 + $hw + $pitch - $yax}]
     set dmin_s [expr {$yax - [lindex [dict get $rails_s vss] 0] + 60 + $hw + $pitch}]
     # length at depth D: c + 2 D
-    set cs {}
     set Lmax 0
     foreach {net d} $lines {
         lassign [dict get $d vp] - - px1 py1 px2 py2
@@ -354,6 +353,11 @@ proc detector::draw {{params {}}} {
         set py [mid $py1 $py2]; set sy [mid $sy1 $sy2]
         set xr [dict get $d xr]; set xd [dict get $d xd]; set yt [dict get $d y]
         set px [expr {$xr < 0 ? $px2 : $px1}]
+        # centreline lengths per layer (the report's)
+        set dl [lindex [dict get $d dip] 1]
+        dict set lines $net layers [list metal2 [expr {$dl - 76}] \
+            metal3 [expr {abs($xr - ($px1 + $px2) / 2) + abs($xd - $xr) - ($dl - 76)}] \
+            metal4 [expr {abs($yt - $py) + abs($yt - $sy) + abs($sx1 - $xd)}]]
         hw $net metal3 $py $px $xr
         v3 $net $xr $py
         vw $net metal4 $xr $py $yt
@@ -609,9 +613,9 @@ proc detector::draw {{params {}}} {
         if {![dict exists $edge_pins $net]} { error "detector: pin $net has no place at the edge" }
         lay::pin $net [incr index] {*}[dict get $edge_pins $net]
     }
-    variable report [dict create lines $lines width [expr {$x_de - $x_dw}] height [expr {$y_n - $y_s}]]
     foreach {net d} $lines {
-        puts [format "detector: %s length %.3f um, track at %.3f um" $net [expr {[dict get $d length] / 200.0}] \
+        puts [format "detector: %s length %.3f um (metal2 %.3f, metal3 %.3f, metal4 %.3f), track at %.3f um" $net \
+            [expr {[dict get $d length] / 200.0}] {*}[lmap {l v} [dict get $d layers] {expr {$v / 200.0}}] \
             [expr {[dict get $d y] / 200.0}]]
     }
     puts [format "detector: %.2f x %.2f um" [expr {($x_de - $x_dw) / 200.0}] [expr {($y_n - $y_s) / 200.0}]]

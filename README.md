@@ -6,18 +6,26 @@ R-2R ladder whose taps feed segment input pairs of one amplifier (section III.2)
 III.3) and a loop that settles Vc so that the output power meets a reference; Vc then reads the input power in dB.
 Signed off with open tools only.
 
-**This release** (issue 13) puts every limit back where it was first set and keeps one list of what is not met.
-Fifteen limits that earlier issues had eased are at their first values again (bias_vmid, bias_vcm, bias_trim_mid,
-bias_start, bias_start_ramp, vga_range, vga_pm_tran_xcheck, sq_exponent, sq_ripple, sq_bw, loop_gm, loop_cap,
-loop_fc, det_fc, det_intercept_sigma), and a limit no longer changes once set. Where a figure misses, the miss stands
-in the committed record `spec/misses.tsv` with its figure, reason and run; `make verdicts` (and so CI) fails on any
-miss that is not listed there. What the specification asks for and is not built yet (the detector's layout and
-extracted view, the mux, the pads, the tile, its density and abstract checks, the measurement plan, the
-detector-level faults) stands in `spec/unbuilt.tsv`. The unmet list prints both. The loop issue before it (issue 8)
-closed the loop: the whole detector, bias + VGA + squarer + loop at transistor level, measures the binding rows on
-its schematic at every spec corner and under mismatch. Signed off so far, each with schematic (or RTL), layout, DRC
-on both decks, LVS, extraction and simulation of both views at every spec corner of its rows (the figures that miss
-a limit are listed in `spec/misses.tsv`):
+**This release** (issue 14) lays the detector out whole: `cells/detector/detector.tcl` places bias, vga,
+squarer_quad (turned to face the VGA) and loop, each drawn by its own generator, in one row 216 um high, and joins
+them: the VGA's four outputs to the squarer on lines of equal length, layers and shields, I and Q mirrored; Vc back
+to the conveyor in a bundle of its own, crossed only by the Q inputs over a grounded plate; the references on their
+own tracks; supply rails on metal3 with a strap per block (`docs/detector.md`). The detector is DRC-clean on both
+decks, LVS-clean with sizes, its guard rings found in the flattened layout, extracted, and one operating point of the
+extracted detector is held against the schematic's (det_pex_op). Planted faults of the detector's layout (a spacing
+cut in one segment pair, a short and an open in its routing, a width just past netgen's tolerance and two swapped
+ports in its reference netlist, the squarer's ring cut) each fail their check. The detector's benches on the
+extracted view are the next issue: until then their rows stand "not built yet" by one entry per bench in
+`spec/unbuilt.tsv`, so the binding rows stay on the unmet list.
+
+Issue 13 put every limit back where it was first set: a limit never changes once set (`spec/limits.tsv`,
+`tests/test_spec_limits.tcl`); where a figure misses, the miss stands in the committed record `spec/misses.tsv`
+with its figure, reason and run, and `make verdicts` (and so CI) fails on any miss that is not listed there. What
+the specification asks for and is not built yet (the detector's benches on its extracted view, the mux, the pads,
+the tile, its density and abstract checks, the measurement plan, the detector's tap-ratio fault) stands in
+`spec/unbuilt.tsv`. The unmet list prints both. Signed off so far, each with schematic (or RTL), layout, DRC on both
+decks, LVS, extraction and simulation of both views at every spec corner of its rows (the figures that miss a limit
+are listed in `spec/misses.tsv`):
 - `lvga_n2`, the log-VGA input stage at N = 2 taps;
 - `bias` (`docs/bias.md`): the reference current, the conveyor references VR0..VR6 whose spacing sets the log slope,
   the Vref trim DAC (16 geometric codes of 0.4 dB), vmid, the vcm buffer, start-up and enable;
@@ -32,10 +40,9 @@ a limit are listed in `spec/misses.tsv`):
   vsq = R_L (i(op) - i(om)) referred to ground;
 - `loop` (`docs/loop.md`): the transconductor that compares vsq with Vref and charges the 10 pF loop capacitor (with
   a zero: the VGA's gain-control port lags), the clamp, the pre-charge to mid-scale at enable, the timer.
-The detector (`docs/detector.md`) is a schematic this release: its layout is the next issue's, so every row that
-lists its extracted view stays on the unmet list ("not built yet", by its entry in `spec/unbuilt.tsv`), the binding
-rows among them, with their schematic figures beside their limits in the datasheet. The mux rows have "no bench
-yet"; the mux, the pads and the tile stand in `spec/unbuilt.tsv`.
+The detector (`docs/detector.md`) measures the binding rows on its schematic at every spec corner and under
+mismatch (issue 8); on its extracted view only its operating point so far. The mux rows have "no bench yet"; the
+mux, the pads and the tile stand in `spec/unbuilt.tsv`.
 
 ## Two commands
 
@@ -84,8 +91,9 @@ SPEF of each corner's RC corner).
   measured it, and for a row judged out of reach its three attempts): `make verdicts` prints a listed miss as a
   `LISTED` line and fails on any other miss, on a listed one grown worse than its figure, and on a record naming an
   unknown row, view or corner (`tests/test_records.tcl`). `spec/unbuilt.tsv`, what the specification asks for and is
-  not built, each with the test that it exists (built_when) and its reason; a block's extracted view stands "not
-  built yet" only by its entry there (without one, the view of a block with no layout generator fails).
+  not built, each with the test that it exists (built_when) and its reason; an extracted view stands "not built
+  yet" only by an entry there, for the block (`<block>.pex`) or for one bench (`<bench>.pex`), while that entry is
+  not built (without one, the view of a block with no layout generator fails).
 - **Spec**: `spec/spec.tsv` is the one spec table (nothing else restates a limit), `spec/corners.tsv` the corners,
   `spec/conditions.tsv` the bench conditions, `spec/timing.tsv` the timing conditions of the digital blocks (clock,
   input and output delays, transition, load, derates, uncertainty, and each corner's kit Liberty and RC corner).
@@ -128,7 +136,7 @@ cells/<block>/      one folder per block, every file under the block's name:
                     Verilog benches tb_*.v, clock-to-Q benches of its flops against the kit's transistor netlists);
                     cells/vga: the VGA, with vga_half, vga_conv and the leaves vga_seg vga_load vga_fb vconv_stage
                     vconv_mirror vconv_in; cells/squarer_quad with its leaf sq_cell; cells/loop; cells/detector:
-                    bias + vga + squarer_quad + loop, a schematic with the binding rows' benches (no layout yet);
+                    bias + vga + squarer_quad + loop laid out whole, with the binding rows' benches;
                     a cell whose schematic a generator writes keeps it as <cell>_sch.tcl
 flow/               Tcl library of the flow: discovery (cells.tcl), spec reading, corners, netlist, Magic build,
                     DRC, LVS, PEX, guard, bench driver, faults, verdict.tcl, unmet.tcl, datasheet.tcl,
@@ -159,8 +167,9 @@ Add `cells/<block>/` and its spec rows (and record the rows in `spec/limits.tsv`
 - **benches** from every `<bench>.spice` with `<bench>.tcl` beside it, named `tb_<block>_<analysis>`; the DUT is the
   block, wired by the pin names of its `.subckt` line. A bench runs at the corners and views of the spec rows that
   name it (column bench); a row listing view `pex` gives the block an RC-extracted view, once the block has a layout:
-  until then that view is "not built yet" (`cells::view_pending`), nothing runs for it, `make verdicts` judges the
-  other view and the row stays on the unmet list;
+  until then, or while an entry `<bench>.pex` of `spec/unbuilt.tsv` is not built, that view is "not built yet"
+  (`cells::view_state`), nothing runs for it, `make verdicts` judges the other view and the row stays on the unmet
+  list;
 - **benches of a kit cell**: a bench script that sets `variable kit_cell` simulates that kit standard cell (its
   `.subckt` from the kit's spice library) instead of the block, and needs no schematic in its folder; with a
   `proc conditions {view corner}` it runs at other conditions than the spec corner's (a Liberty's temperature and
@@ -178,7 +187,9 @@ A bench script `tb_<block>_<analysis>.tcl` defines in namespace `tb_<block>_<ana
 (the figures from the deck's `RESULT` lines), `variable extras` (figures besides the rows' measures), and where they
 apply `variable reads` / `reads_figures` (the bench whose result of the same view and corner it reads, and the
 figures it needs), `proc tokens {ref tokens}` (deck tokens from that result, or from anything else),
-`variable mc 1` (Monte Carlo), `variable kit_cell` and `proc conditions {view corner}` (above).
+`variable mc 1` (Monte Carlo), `variable kit_cell` and `proc conditions {view corner}` (above), `variable beside
+<view>` (the deck also simulates the block's netlist of that view in the same run, as a second circuit: the driver
+writes it as `beside.spice` with the subcircuit renamed `<block>_<view>`; `cells/detector/tb_detector_op`).
 
 Result files of the benches: `build/results/<view>/<bench>/<corner>.txt` (format in `docs/architecture.md`; a run
 that failed leaves no result, only `<corner>.failed` beside it); the output of each test step:

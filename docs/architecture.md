@@ -101,8 +101,14 @@ Issue 8 adds the blocks that close the detector's loop; each has a note of its o
 - `loop` (docs/loop.md): pins `en ib vsq vref vmid vcm vdd vss vc pre preb`; the transconductor, the clamp, the
   10 pF filter with its zero, the pre-charge and its timer.
 - `detector` (docs/detector.md): pins `en t0 t1 t2 t3 vip vim vqp vqm vdd vss vcm vc vref vsq`; bias + vga +
-  squarer_quad + loop (bias's ib0..ib3 to the vga's ib and nb2, the squarer and the loop). A schematic only: its
-  layout is the next issue's, and its rows' extracted view is "not built yet" until then (`cells::view_pending`).
+  squarer_quad + loop (bias's ib0..ib3 to the vga's ib and nb2, the squarer and the loop). Laid out whole by
+  `cells/detector/detector.tcl` (issue 14): the four blocks from their own generators in one row, the squarer turned
+  (`getcell ... 90h`; `lay::at` knows all eight orientations), joined by its own routing, signed off like every
+  layout cell (DRC, LVS, guard, PEX). Its benches on the extracted view stand "not built yet" by one entry per
+  bench in `spec/unbuilt.tsv` (`<bench>.pex`, `cells::view_state`) until the next issue runs them; its operating
+  point on the extracted view runs now (`tb_detector_op`, row det_pex_op), with the schematic beside it in the
+  same run (a bench's `variable beside sch`: the driver writes the block's schematic netlist into the run folder
+  under the subcircuit name `detector_sch`, and the deck simulates it as a second circuit, `circbyline`).
 
 ## Digital blocks: the trim register
 

@@ -248,3 +248,24 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
 - A planted fault whose gate is a row that misses on the untouched block (a known miss) is reported missed by
   flow/faults.tcl (the baseline does not pass): bias's startup_cut moved from bias_start (0.51 us at tt against 0.5)
   to bias_start_ramp.
+
+## Found while laying out the detector whole (bias + vga + squarer_quad + loop)
+- One Magic run draws the detector with some 270 cells: `writeall force` with every name overflows Magic's 2048
+  characters a command. flow/magic_build.tcl now writes the cells in groups of at most 1500 characters.
+- `getcell CELL 90 child 0 0` turns clockwise ((x, y) -> (y, -x)), `270` the other way, and `90h` takes (x, y) to
+  (-y, -x): the squarer's top edge (its inputs) faces west with its x order kept top to bottom. `lay::at` takes all
+  eight orientations.
+- A sign-off declaration takes one list: `guard {sq_cell ladder_unit}`; `guard sq_cell ladder_unit` stops make at
+  discovery ("wrong # args").
+- The enabled detector's operating point on its extracted view (1482 devices, 21666 R, 7578 C): the default solver
+  was still in dynamic gmin stepping after 10 minutes; with `.option klu` it converged in about 60 s (the schematic:
+  11 s). Both netlists in one circuit (the extracted and the schematic detector side by side, each with its own
+  supply) did not converge in 10 minutes even with KLU, while each alone does: tb_detector_op simulates the schematic
+  as a second circuit of the same run (`circbyline` after the first `op`).
+- The extracted detector's transient: from the disabled state to 8 us (enable at 1 us, one tone level) KLU took
+  221 s where the default solver had reached 1.2 us after 400 s. The schematic took 29 s (default) and 19 s (KLU)
+  for the same deck (all with `make -j8` running beside).
+- A block's ground shared with another block's return current moves its references: with the bias's vss strap on
+  the column that also joined the north vss rail to the south one, the extracted detector's vref and vcm read 2.7 and
+  3.1 mV above the schematic's (the bias extracted alone: 1.1 and 1.6 mV); with the bias on straps of its own, apart
+  from the join columns, 1.9 and 2.2 mV.
