@@ -208,6 +208,38 @@ proc detector::pin {b pin} {
 
 proc detector::mid {a b} { expr {($a + $b) / 2} }
 
+# Columns of a channel from x0 on, one per net at the track pitch: net -> x.
+proc detector::column_x {x0 nets} {
+    variable P
+    set p [dict get $P pitch]
+    set out [dict create]
+    set k 0
+    foreach n $nets { dict set out $n [expr {$x0 + $k * $p + $p / 2}]; incr k }
+    return $out
+}
+
+# Each pin of placed block b on a metal3 stub from the block's edge to its net's column (cols: net -> x); the stub's
+# y is added to the net's list in the dict named ysvar (the column's landings).
+proc detector::stubs {b pins cols ysvar} {
+    upvar $ysvar ys
+    foreach p $pins {
+        lassign [pin $b $p] net layer x1 y1 x2 y2
+        set y [mid $y1 $y2]
+        set x [dict get $cols $net]
+        hw $net metal3 $y [expr {$x < $x1 ? $x1 : $x2}] $x
+        dict lappend ys $net $y
+    }
+}
+
+# A metal4 column per net at its x (cols) from its lowest to its highest landing (ys: net -> {y ...}), a via3 on each.
+proc detector::columns {cols ys {w {}}} {
+    dict for {net yl} $ys {
+        set x [dict get $cols $net]
+        foreach y $yl { v3 $net $x $y }
+        vw $net metal4 $x [tcl::mathfunc::min {*}$yl] [tcl::mathfunc::max {*}$yl] $w
+    }
+}
+
 # ---- the drawing ----------------------------------------------------------------------------------------------
 
 proc detector::draw {{params {}}} {
@@ -269,16 +301,16 @@ proc detector::draw {{params {}}} {
     # the loop east of the squarer, its bottom on the VGA's (above the south rails)
     set L [dict get $B loop]
     lassign [dict get $L info bbox] lx1 ly1 lx2 ly2
-    set ncol_e 12
-    set x_lw [expr {$qx2 + 2 * $chan_margin + $ncol_e * $pitch}]
+    set east_nets {vdd vss vc en vref vmid ib3 vsq pre preb vcm ib2}
+    set x_lw [expr {$qx2 + 2 * $chan_margin + [llength $east_nets] * $pitch}]
     dict set B loop pl [lay::put loop [dict get $L inst] [expr {$x_lw - $lx1}] [expr {$vy1 - $ly1}] {}]
     set L [dict get $B loop]
 
     # the bias west of the VGA, its top 1 um under the VGA's (its references then sit between the conveyor's)
     set Bb [dict get $B bias]
     lassign [dict get $Bb info bbox] bx1 by1 bx2 by2
-    set ncol_w 15
-    set x_be [expr {$vx1 - 2 * $chan_margin - $ncol_w * $pitch}]
+    set west_nets {vmid vref ib3 ib2 vcm vc ib0 ib1 vr6 vr5 vr4 vr3 vr2 vr1 vr0}
+    set x_be [expr {$vx1 - 2 * $chan_margin - [llength $west_nets] * $pitch}]
     dict set B bias pl [lay::put bias [dict get $Bb inst] [expr {$x_be - $bx2}] [expr {$vy2 - 200 - $by2}] {}]
     set Bb [dict get $B bias]
     lassign [rect_at [dict get $Bb pl] [dict get $Bb info bbox]] ax1 ay1 ax2 ay2
@@ -469,69 +501,35 @@ proc detector::draw {{params {}}} {
         }
         if {[dict exists $colm $net]} { dict lappend colm_y $net $y }
     }
+    set join_y [dict create]
     foreach net {vdd vss} {
         dict lappend colm_y $net [mid {*}[dict get $rails_s $net]]
-        set ys [list [mid {*}[dict get $rails_s $net]] [mid {*}[dict get $rails_n $net]]]
-        if {$net eq "vss"} { lappend ys [lindex $dc_shields 0] [lindex $dc_shields end] }
-        set x [dict get $join $net]
-        foreach y $ys { v3 $net $x $y }
-        vw $net metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $rail_col
+        dict set join_y $net [list [mid {*}[dict get $rails_s $net]] [mid {*}[dict get $rails_n $net]]]
     }
+    dict lappend join_y vss [lindex $dc_shields 0] [lindex $dc_shields end]
+    columns $join $join_y $rail_col
     dict lappend colm_y en [dict get $dc_y en]
     dict set dc_x en [dict get $colm en]
     dict lappend dc_x vss [dict get $join vss]
-    dict for {net ys} $colm_y {
-        set x [dict get $colm $net]
-        foreach y $ys { v3 $net $x $y }
-        vw $net metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-    }
+    columns $colm $colm_y
 
     # ---- west channel: bias (east pins) <-> conveyor (west end) and the DC bundle
-    set colw [dict create]
-    set k 0
-    foreach net {vmid vref ib3 ib2 vcm vc ib0 ib1 vr6 vr5 vr4 vr3 vr2 vr1 vr0} {
-        dict set colw $net [expr {$x_be + $chan_margin + $k * $pitch + $pitch / 2}]
-        incr k
-    }
+    set colw [column_x [expr {$x_be + $chan_margin}] $west_nets]
     set colw_y [dict create]
-    foreach p {vr0 vr1 vr2 vr3 vr4 vr5 vr6 vmid vref vcm ib0 ib1 ib2 ib3} {
-        lassign [pin $Bb $p] net layer x1 y1 x2 y2
-        set y [mid $y1 $y2]
-        hw $net metal3 $y $x2 [dict get $colw $net]
-        dict lappend colw_y $net $y
-    }
-    foreach p {vc ib nb2 vr0 vr1 vr2 vr3 vr4 vr5 vr6} {
-        lassign [pin $V $p] net layer x1 y1 x2 y2
-        set y [mid $y1 $y2]
-        hw $net metal3 $y [dict get $colw $net] $x1
-        dict lappend colw_y $net $y
-    }
+    stubs $Bb {vr0 vr1 vr2 vr3 vr4 vr5 vr6 vmid vref vcm ib0 ib1 ib2 ib3} $colw colw_y
+    stubs $V {vc ib nb2 vr0 vr1 vr2 vr3 vr4 vr5 vr6} $colw colw_y
     foreach net {vmid vref ib3 ib2 vcm vc} {
         dict lappend colw_y $net [dict get $dc_y $net]
         dict lappend dc_x $net [dict get $colw $net]
     }
     dict lappend colw_y vcm $vcm_n
     hw vcm metal3 $vcm_n [dict get $colw vcm] $xvcm
-    dict for {net ys} $colw_y {
-        set x [dict get $colw $net]
-        foreach y $ys { v3 $net $x $y }
-        vw $net metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-    }
+    columns $colw $colw_y
 
     # ---- east channel: loop (west pins) <-> squarer (north and south pins) and the DC bundle
-    set cole [dict create]
-    set k 0
-    foreach net {vdd vss vc en vref vmid ib3 vsq pre preb vcm ib2} {
-        dict set cole $net [expr {$qx2 + $chan_margin + $k * $pitch + $pitch / 2}]
-        incr k
-    }
+    set cole [column_x [expr {$qx2 + $chan_margin}] $east_nets]
     set cole_y [dict create]
-    foreach p {vdd vss vc en vref vmid ib vsq pre preb vcm} {
-        lassign [pin $L $p] net layer x1 y1 x2 y2
-        set y [mid $y1 $y2]
-        hw $net metal3 $y [dict get $cole $net] $x1
-        dict lappend cole_y $net $y
-    }
+    stubs $L {vdd vss vc en vref vmid ib vsq pre preb vcm} $cole cole_y
     dict lappend cole_y vdd [mid {*}[dict get $rails_s vdd]]
     dict lappend cole_y vss [mid {*}[dict get $rails_s vss]] [lindex $dc_shields 0] [lindex $dc_shields end]
     dict lappend dc_x vss [dict get $cole vss]
@@ -558,11 +556,7 @@ proc detector::draw {{params {}}} {
         dict lappend cole_y $net $yh
         incr k
     }
-    dict for {net ys} $cole_y {
-        set x [dict get $cole $net]
-        foreach y $ys { v3 $net $x $y }
-        vw $net metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-    }
+    columns $cole $cole_y
     # the squarer's south pins: metal4 straight down to the rail or the DC track
     foreach p {vdd vss vsq} {
         lassign [pin $S $p] net layer x1 y1 x2 y2
