@@ -279,9 +279,12 @@ proc cells::built_when {test} {
     }
 }
 
-# The steps of tests/run.tcl (its `set steps` list).
+# The steps of tests/run.tcl (its `set steps` list); none in a tree without the harness (the scratch copies of the
+# flow that the tests make), where every step: entry stands not built.
 proc cells::steps {} {
-    set text [files::read [file join $::spec::top tests run.tcl]]
+    set path [file join $::spec::top tests run.tcl]
+    if {![file exists $path]} { return {} }
+    set text [files::read $path]
     if {![regexp {\nset steps \{(.*?)\n\}} $text -> body]} { error "tests/run.tcl: no 'set steps' list" }
     return [lmap {name flag cmd} $body {set name}]
 }
