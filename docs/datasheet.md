@@ -10,13 +10,13 @@ spec corner below, beside their limits, and stay unmet until the extracted detec
 
 Written by `make datasheet` (flow/datasheet.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand. The method cross-checks (spec rows of kind xcheck) are gates too; their report is docs/xcheck.md.
 
-Run: `make` (full form: every spec corner of both views), sources at commit e48a20d889, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed 20261216 (30 runs).
+Run: `make` (full form: every spec corner of both views), sources at commit f1495fdd9f, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed 20261216 (30 runs).
 
 Unmet rows: 31; not built yet: 11 (the list with reasons: `make unmet`).
 
 ## Figures
 
-Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: xschem netlist; pex: RC-extracted layout; n/a: the row is not judged on that view. Limit: the row's one limit (spec/spec.tsv; a limit never changes once set). Margin: worst distance to the limit over every measured view and corner (negative: outside). A miss listed in spec/misses.tsv is a known one (its reason there); any other fails make verdicts. Stretch rows are goals, not gates. 'not built yet': the block has no layout yet, so no extracted view (spec/unbuilt.tsv; the row stays unmet until it has).
+Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: xschem netlist; pex: RC-extracted layout; n/a: the row is not judged on that view. Limit: the row's one limit (spec/spec.tsv; a limit never changes once set). Margin: worst distance to the limit over every measured view and corner (negative: outside). A miss listed in spec/misses.tsv is a known one (its reason there); any other fails make verdicts. Stretch rows are goals, not gates. 'not built yet': nothing runs the row's bench on that view yet, by its entry in spec/unbuilt.tsv (the block has no layout, or its benches on the extracted view are not built); the row stays unmet until they run.
 
 | id | kind | figure | unit | limit | sch min / typ / max | pex min / typ / max | margin | status |
 |---|---|---|---|---|---|---|---|---|
@@ -54,16 +54,16 @@ Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: x
 | bias_vr_step_sigma | derived | VR spacing, Monte Carlo sigma | % | <= 1 | 0.5951 / 0.5951 / 0.5951 | n/a | 0.405 % | pass (1 of 1) |
 | bias_vref_sigma | derived | Vref at the mid code, Monte Carlo sigma, as intercept | dB | <= 0.2 | 0.02614 / 0.02614 / 0.02614 | n/a | 0.174 dB | pass (1 of 1) |
 | bias_trim_step_sigma | derived | trim step, Monte Carlo sigma | dB | <= 0.05 | 0.008873 / 0.008873 / 0.008873 | n/a | 0.0411 dB | pass (1 of 1) |
-| vga_range | derived | gain range of the 1 MHz law within +-1 dB of its best straight line (method of docs/hand-analysis.md section 2; the VGA's share of the band; the +-1.5 dB range is printed beside it) | dB | >= 33 | 33.08 / 33.55 / 34.97 | 32.53 / 33.26 / 34.9 | -0.468 dB | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
-| vga_conformance | derived | largest departure of the 1 MHz law from the best line of the +-1 dB range over the central 30 dB of that range | dB | <= 0.75 | 0.2835 / 0.3056 / 0.3975 | 0.3335 / 0.3593 / 0.4426 | 0.307 dB | pass (10 of 10) |
-| vga_slope | derived | slope of the best line of the 1 MHz law over its +-1.5 dB range (the note's fit), Vc per dB of gain, references from bias | mV/dB | 13 .. 15.6 | 13.53 / 14.24 / 14.86 | 13.57 / 14.03 / 14.74 | 0.53 mV/dB | pass (10 of 10) |
-| vga_slope_var | derived | slope variation across corners, references of bias included: \|slope / vga_slope_nom - 1\| at each corner, vga_slope_nom the note's 14.28 mV/dB at tt (a result cannot read another corner's) | % | <= 7 | 0.3024 / 0.3024 / 5.251 | 1.324 / 1.721 / 4.971 | 1.75 % | pass (10 of 10) |
+| vga_range | derived | gain range of the 1 MHz law within +-1 dB of its best straight line (method of docs/hand-analysis.md section 2; the VGA's share of the band; the +-1.5 dB range is printed beside it) | dB | >= 33 | 33.08 / 33.55 / 34.97 | 32.54 / 33.27 / 34.91 | -0.455 dB | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
+| vga_conformance | derived | largest departure of the 1 MHz law from the best line of the +-1 dB range over the central 30 dB of that range | dB | <= 0.75 | 0.2835 / 0.3056 / 0.3975 | 0.3309 / 0.3573 / 0.4411 | 0.309 dB | pass (10 of 10) |
+| vga_slope | derived | slope of the best line of the 1 MHz law over its +-1.5 dB range (the note's fit), Vc per dB of gain, references from bias | mV/dB | 13 .. 15.6 | 13.53 / 14.24 / 14.86 | 13.56 / 14.03 / 14.73 | 0.53 mV/dB | pass (10 of 10) |
+| vga_slope_var | derived | slope variation across corners, references of bias included: \|slope / vga_slope_nom - 1\| at each corner, vga_slope_nom the note's 14.28 mV/dB at tt (a result cannot read another corner's) | % | <= 7 | 0.3024 / 0.3024 / 5.251 | 1.271 / 1.784 / 5.024 | 1.75 % | pass (10 of 10) |
 | vga_mono | derived | gain steps that fall as Vc rises (fine Vc sweep) | count | <= 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (10 of 10) |
-| vga_gain_max | derived | gain at the full tap, 1 + R2/R1: the low-frequency law at the top of the Vc sweep (vga_vc_max) | dB | 23.6 .. 24.6 | 23.77 / 23.93 / 23.97 | 23.76 / 23.91 / 23.95 | 0.161 dB | pass (10 of 10) |
-| vga_bw | derived | closed-loop -3 dB bandwidth of a half, worst Vc | MHz | >= 4 | 6.484 / 9.092 / 12.71 | 6.616 / 9.401 / 13.19 | 2.48 MHz | pass (10 of 10) |
-| vga_droop_var | derived | change of the 1 MHz gain against the low-frequency law over Vc: max - min over the Vc sweep of (gain at f_lo - gain at f_tone) | dB | <= 0.1 | 0.01412 / 0.03016 / 0.06029 | 0.01088 / 0.0248 / 0.05484 | 0.0397 dB | pass (10 of 10) |
-| vga_thd | derived | distortion at the squarer level (a_sq / 2 per half), 1 MHz, of the channels' differential outputs (what the squarer takes), worst Vc | % | <= 1 | 0.05822 / 0.4352 / 0.7718 | 0.08136 / 0.4269 / 0.8261 | 0.174 % | pass (10 of 10) |
-| vga_pm | derived | phase margin of a closed half (loop-break probe), lowest and highest gain | deg | >= 60 | 68.32 / 70.65 / 72.89 | 62.92 / 66.53 / 68.99 | 2.92 deg | pass (10 of 10) |
+| vga_gain_max | derived | gain at the full tap, 1 + R2/R1: the low-frequency law at the top of the Vc sweep (vga_vc_max) | dB | 23.6 .. 24.6 | 23.77 / 23.93 / 23.97 | 23.73 / 23.88 / 23.92 | 0.133 dB | pass (10 of 10) |
+| vga_bw | derived | closed-loop -3 dB bandwidth of a half, worst Vc | MHz | >= 4 | 6.484 / 9.092 / 12.71 | 6.615 / 9.4 / 13.19 | 2.48 MHz | pass (10 of 10) |
+| vga_droop_var | derived | change of the 1 MHz gain against the low-frequency law over Vc: max - min over the Vc sweep of (gain at f_lo - gain at f_tone) | dB | <= 0.1 | 0.01412 / 0.03016 / 0.06029 | 0.01071 / 0.02451 / 0.05433 | 0.0397 dB | pass (10 of 10) |
+| vga_thd | derived | distortion at the squarer level (a_sq / 2 per half), 1 MHz, of the channels' differential outputs (what the squarer takes), worst Vc | % | <= 1 | 0.05822 / 0.4352 / 0.7718 | 0.08115 / 0.433 / 0.8292 | 0.171 % | pass (10 of 10) |
+| vga_pm | derived | phase margin of a closed half (loop-break probe), lowest and highest gain | deg | >= 60 | 68.32 / 70.65 / 72.89 | 62.92 / 66.5 / 68.96 | 2.92 deg | pass (10 of 10) |
 | vga_iq_gain_sigma | derived | I/Q gain match at 1 MHz, Monte Carlo sigma | dB | <= 0.2 | 0.1264 / 0.1264 / 0.1264 | n/a | 0.0736 dB | pass (1 of 1) |
 | vga_iq_phase_sigma | derived | I/Q phase match at 1 MHz, Monte Carlo sigma | deg | <= 0.5 | 0.08562 / 0.08562 / 0.08562 | n/a | 0.414 deg | pass (1 of 1) |
 | vga_vos_out_sigma | derived | output offset of a half, Monte Carlo sigma | mV | <= 60 | 40.1 / 40.1 / 40.1 | n/a | 19.9 mV | pass (1 of 1) |
@@ -114,13 +114,28 @@ From spec/feeds.tsv: a block's figure beside the binding row it feeds, min / typ
 | idd_on | <= 2 mA | bias_idd | idd_ua | supply current of bias | 38.48 / 45.6 / 55.73 | 38.77 / 45.35 / 54.75 |
 | idd_off | <= 1 uA | bias_idd_off | idd_off_na | disabled current of bias | 0.362 / 0.362 / 0.362 | 0.3942 / 0.3942 / 0.3942 |
 | idd_off | <= 1 uA | trim_idd_off | idd_off_na | leakage of the trim register | 0.4573 / 0.4573 / 0.4573 | 0.4577 / 0.4577 / 0.4577 |
-| log_range | >= 30 dB | vga_range | range_db | the VGA law's range within +-1 dB of its best line (the VGA's share of the band) | 33.08 / 33.55 / 34.97 | 32.53 / 33.26 / 34.9 |
-| log_range | >= 30 dB | vga_range | range15_db | the VGA law's range within +-1.5 dB of its best line (log_conformance's band, the law alone) | 35.77 / 36.26 / 36.89 | 35.41 / 35.45 / 36.38 |
-| log_conformance | <= 1.5 dB | vga_conformance | conformance_db | the VGA law's largest departure from its line over the central 30 dB | 0.2835 / 0.3056 / 0.3975 | 0.3335 / 0.3593 / 0.4426 |
-| slope_var | <= 10 % | vga_slope | slope_mv_db | the VGA's slope, Vc per dB, with bias's references at each corner: its spread is the tile's slope spread less the loop's | 13.53 / 14.24 / 14.86 | 13.57 / 14.03 / 14.74 |
-| slope_var | <= 10 % | vga_slope_var | slope_var_pct | the VGA's slope against the note's 14.28 mV/dB | 0.3024 / 0.3024 / 5.251 | 1.324 / 1.721 / 4.971 |
+| log_range | >= 30 dB | vga_range | range_db | the VGA law's range within +-1 dB of its best line (the VGA's share of the band) | 33.08 / 33.55 / 34.97 | 32.54 / 33.27 / 34.91 |
+| log_range | >= 30 dB | vga_range | range15_db | the VGA law's range within +-1.5 dB of its best line (log_conformance's band, the law alone) | 35.77 / 36.26 / 36.89 | 35.42 / 35.46 / 36.39 |
+| log_conformance | <= 1.5 dB | vga_conformance | conformance_db | the VGA law's largest departure from its line over the central 30 dB | 0.2835 / 0.3056 / 0.3975 | 0.3309 / 0.3573 / 0.4411 |
+| slope_var | <= 10 % | vga_slope | slope_mv_db | the VGA's slope, Vc per dB, with bias's references at each corner: its spread is the tile's slope spread less the loop's | 13.53 / 14.24 / 14.86 | 13.56 / 14.03 / 14.73 |
+| slope_var | <= 10 % | vga_slope_var | slope_var_pct | the VGA's slope against the note's 14.28 mV/dB | 0.3024 / 0.3024 / 5.251 | 1.271 / 1.784 / 5.024 |
 | idd_on | <= 2 mA | vga_idd | idd_ua | supply current of the VGA (four halves and the conveyor), largest over Vc | 341.8 / 360.6 / 380.4 | 339 / 352.9 / 367.4 |
 | idd_off | <= 1 uA | vga_idd_off | idd_off_na | current of the VGA with bias off | 1.615 / 1.615 / 1.615 | 2.391 / 2.391 / 2.391 |
+
+## Area
+
+The layouts of the blocks the spec rows measure, as `make layout` drew them (build/logs/magic_<cell>.log); a block that places others beside the sum of their areas.
+
+| layout | width (um) | height (um) | area (mm2) | places | sum of their areas (mm2) |
+|---|---|---|---|---|---|
+| bias | 72.68 | 145.59 | 0.0106 |  |  |
+| detector | 635.16 | 216.72 | 0.1377 | bias, vga, squarer_quad, loop | 0.0777 |
+| loop | 99.08 | 93.70 | 0.0093 |  |  |
+| lvga_n2 | 37.78 | 24.95 | 0.0009 |  |  |
+| squarer_quad | 105.87 | 131.46 | 0.0139 |  |  |
+| vga | 284.52 | 154.20 | 0.0439 |  |  |
+
+area_x (stretch, tile): tile area (stretch), limit <= 0.04 mm2; not measured: no tile layout yet (spec/unbuilt.tsv).
 
 ## Per corner
 
@@ -161,16 +176,16 @@ Each row with a bench at each spec corner, schematic / extracted, in the row's u
 | bias_vr_step_sigma | % | 0.5951 / - | - / - | - / - | - / - | - / - |
 | bias_vref_sigma | dB | 0.02614 / - | - / - | - / - | - / - | - / - |
 | bias_trim_step_sigma | dB | 0.008873 / - | - / - | - / - | - / - | - / - |
-| vga_range | dB | 33.55 / 33.26 | 33.08 / 32.53 | 34.97 / 34.9 | 33.71 / 32.54 | 34.1 / 33.92 |
-| vga_conformance | dB | 0.3056 / 0.3593 | 0.3548 / 0.4426 | 0.2835 / 0.3335 | 0.3975 / 0.3606 | 0.3288 / 0.3732 |
-| vga_slope | mV/dB | 14.24 / 14.03 | 14.43 / 14.47 | 13.98 / 13.92 | 13.53 / 13.57 | 14.86 / 14.74 |
-| vga_slope_var | % | 0.3024 / 1.721 | 1.016 / 1.324 | 2.08 / 2.496 | 5.251 / 4.971 | 4.055 / 3.197 |
+| vga_range | dB | 33.55 / 33.27 | 33.08 / 32.54 | 34.97 / 34.91 | 33.71 / 32.55 | 34.1 / 33.94 |
+| vga_conformance | dB | 0.3056 / 0.3573 | 0.3548 / 0.4411 | 0.2835 / 0.3309 | 0.3975 / 0.3585 | 0.3288 / 0.3696 |
+| vga_slope | mV/dB | 14.24 / 14.03 | 14.43 / 14.46 | 13.98 / 13.91 | 13.53 / 13.56 | 14.86 / 14.73 |
+| vga_slope_var | % | 0.3024 / 1.784 | 1.016 / 1.271 | 2.08 / 2.569 | 5.251 / 5.024 | 4.055 / 3.121 |
 | vga_mono | count | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| vga_gain_max | dB | 23.93 / 23.91 | 23.77 / 23.76 | 23.97 / 23.94 | 23.97 / 23.95 | 23.86 / 23.83 |
-| vga_bw | MHz | 9.092 / 9.401 | 6.484 / 6.616 | 12.71 / 13.19 | 10.07 / 10.61 | 8.233 / 8.326 |
-| vga_droop_var | dB | 0.03016 / 0.0248 | 0.06029 / 0.05484 | 0.01412 / 0.01088 | 0.02614 / 0.02004 | 0.0342 / 0.02967 |
-| vga_thd | % | 0.4352 / 0.4269 | 0.7718 / 0.8261 | 0.05822 / 0.08136 | 0.6846 / 0.6965 | 0.1903 / 0.1533 |
-| vga_pm | deg | 70.65 / 66.53 | 71.37 / 66.97 | 69.21 / 64.17 | 68.32 / 62.92 | 72.89 / 68.99 |
+| vga_gain_max | dB | 23.93 / 23.88 | 23.77 / 23.73 | 23.97 / 23.9 | 23.97 / 23.92 | 23.86 / 23.8 |
+| vga_bw | MHz | 9.092 / 9.4 | 6.484 / 6.615 | 12.71 / 13.19 | 10.07 / 10.61 | 8.233 / 8.325 |
+| vga_droop_var | dB | 0.03016 / 0.02451 | 0.06029 / 0.05433 | 0.01412 / 0.01071 | 0.02614 / 0.01978 | 0.0342 / 0.02928 |
+| vga_thd | % | 0.4352 / 0.433 | 0.7718 / 0.8292 | 0.05822 / 0.08115 | 0.6846 / 0.7012 | 0.1903 / 0.1585 |
+| vga_pm | deg | 70.65 / 66.5 | 71.37 / 67 | 69.21 / 64.15 | 68.32 / 62.92 | 72.89 / 68.96 |
 | vga_iq_gain_sigma | dB | 0.1264 / - | - / - | - / - | - / - | - / - |
 | vga_iq_phase_sigma | deg | 0.08562 / - | - / - | - / - | - / - | - / - |
 | vga_vos_out_sigma | mV | 40.1 / - | - / - | - / - | - / - | - / - |

@@ -1,15 +1,225 @@
-# detector: the closed loop at transistor level
+# detector: the closed loop, laid out whole
 
-Issue 8: bias + vga + squarer_quad + loop, at transistor level with no ideal element inside (the benches bring the
-stimulus: the tone, the enable step, a probe current). Its schematic (`cells/detector/detector_sch.tcl`) is the
-hand-sized reference for the layout of the next issue; until that layout exists its rows' extracted view is "not
-built yet" (`cells::view_pending`): nothing runs for it, `make verdicts` judges the schematic view, and every row that
-lists pex stays on the unmet list. The binding rows are measured here for the first time. The measured figures in
-this note (the detector's benches on its schematic, the blocks' benches it quotes) are those of this run:
+Issue 8 built the detector (bias + vga + squarer_quad + loop) at transistor level and measured its binding rows on
+the schematic; issue 14 lays it out whole (`cells/detector/detector.tcl`) and signs the layout off: DRC on both
+decks, LVS with sizes, the guard rings in the flattened detector, the extraction and one operating point of the
+extracted detector beside the schematic's. The detector's benches on the extracted view are the next issue's: until
+then their rows' extracted view stands "not built yet" by one entry per bench in `spec/unbuilt.tsv`
+(`tb_detector_sweep.pex`, `tb_detector_enable.pex`, `tb_detector_probe.pex`, `tb_detector_off.pex`), so every
+binding row stays on the unmet list. The figures of the layout sections below are those of this run:
+
+Run: `make -j8` (full form: every spec corner of both views), sources at commit f1495fd, corners tt (the extracted detector's one bench, tb_detector_op; the layout, its checks and its extraction have no corner), Monte Carlo seed none.
+
+## Floor plan
+
+One row of blocks, 216.7 um high (the floor plan's aim: 225 um or less, so that the detector can sit in a
+multi-tile analog frame), the VGA's I/Q axis as the row's axis:
+
+```
+   vip vim                                                                        (north edge: the I inputs)
+   ------ I bundle: oip, oim, each between two vss shield tracks --------------------------------------------
+   ====== vss rail ==========================================================================================
+   ====== vdd rail ==========================================================================================
+   vcm track (west channel to the VGA's axis gap)
+ m +------+ w +---------------------------------+ d +--------------+ e +--------+
+ a | bias | e |  vga: I halves                  | r | squarer_quad | a |  loop  |
+ r |      | s |  ---- conveyor ---------------- | o |  turned 90h: | s |        |
+ g |      | t |  Q halves                       | p |  inputs west | t |        |
+ i +------+   +---------------------------------+ s +--------------+   +--------+
+ n ====== vdd rail, vss rail =================================================================================
+   ------ Q bundle: oqp, oqm, each between two vss shield tracks --------------------------------------------
+   ------ DC bundle: vss vc vss vref vmid vcm ib2 ib3 en vsq vss ------------------------------------------
+   vqp vqm                                                                        (south edge: the Q inputs)
+```
+
+Why this plan (also in the generator's header): the VGA's outputs leave its halves at the axis gap, I at the top and
+Q at the bottom, and the squarer takes all four inputs on one edge (oip oim oqp oqm); turned to face the VGA, with
+the middle of its inputs on the VGA's axis, it lets the four lines be each other's mirror image about the axis. The
+bias sits west, where its references meet the conveyor's west end across the west channel; the loop sits east of
+the squarer, next to where vsq, pre and preb leave the squarer. Every block is drawn by its own generator and placed
+unchanged.
+
+| layout | width (um) | height (um) | area (mm2) |
+|---|---|---|---|
+| bias | 72.68 | 145.59 | 0.0106 |
+| vga | 284.52 | 154.20 | 0.0439 |
+| squarer_quad (turned) | 131.46 | 105.87 | 0.0139 |
+| loop | 99.08 | 93.70 | 0.0093 |
+| sum of the four blocks | | | 0.0777 |
+| detector | 635.16 | 216.72 | 0.1377 |
+
+The blocks fill 56 % of the detector; the rest is the channels (west channel 15 columns, east channel 12, the bundles and
+the rails). area_x (the tile's area, a stretch row of 0.04 mm2) is judged on the tile, which is not built: the
+datasheet prints the detector's area beside it. The blocks alone already take 0.0777 mm2, so area_x is out of reach
+for this detector as drawn (it stays on the unmet list as a stretch row with no tile yet).
+
+## Routing (how each kind of net is drawn)
+
+Every net but the tone lines: horizontal on metal3, vertical on metal4, a via3 at each turn, each net on its own
+track and column (0.8 um pitch). The generator checks its own wiring for shorts and for metal spacing between nets
+before it draws the pins, and stops with an error naming the two nets.
+
+**The eight coupled nodes.** The four VGA outputs each drive two coupling caps of the squarer (its u and l
+levels): eight coupled nodes on four lines. Each line runs: a metal3 stub from the half's pin into the axis gap, a
+metal4 riser up (I) or down (Q) the gap, a metal3 track in its bundle, a metal2 dip under a vss plate where an input
+line crosses, the metal3 track on, a metal4 drop beside the squarer and a metal4 stub onto the squarer's pin. The
+same layers in the same order on all four, one dip each of the same length (3.7 um), a vss shield track 0.8 um on
+either side of each track, tied to the vss rail at both ends (the west-rising lines' shields at the east end and
+through the plate). A line's length grows by twice its track's distance from the axis, so the generator chooses the
+tracks to make the four lengths equal:
+
+| line | length (um) | metal2 (um) | metal3 (um) | metal4 (um) | track from the axis (um) |
+|---|---|---|---|---|---|
+| oip | 265.325 | 3.310 | 151.550 | 110.465 | 99.33 north |
+| oim | 265.325 | 3.310 | 140.750 | 121.265 | 90.23 north |
+| oqp | 265.325 | 3.310 | 147.550 | 114.465 | 86.83 south |
+| oqm | 265.325 | 3.310 | 144.750 | 117.265 | 102.73 south |
+
+Lengths are centreline lengths from pin to pin as the generator draws them (it prints them in
+build/logs/magic_detector.log); metal2 is each dip between its via2 centres.
+
+I and Q are mirrored: oip and oqp rise on the west side of the gap (3.4 um from its middle), oim and oqm on the
+east, the I bundle north of the VGA and the Q bundle south of it, each beyond the same pair of rails, which every
+riser crosses. Two things keep it from being an exact mirror, both from the squarer's pin order (oip oim
+oqp oqm along one edge, I above Q): the Q pair crosses once (oqp's dip passes under oqm's riser as well as under the
+input line vqm: the plate shields the crossing), and the tracks' depths differ (I 90.23 and 99.33 um, Q 86.83 and
+102.73 um from the axis) so that each line, with its own drop, comes out at the same length. The metal3 and metal4
+shares differ by up to 10.8 um a line (the table); both layers have the same sheet resistance in this kit and
+nearly the same capacitance per length over the field, so the four lines' R and C differ far less than the
+2 x 22 x 22 um2 of MiM each line drives.
+
+**Vc** leaves the loop at its west edge, goes down the east channel into the DC bundle, the bundle farthest from
+the VGA (below the Q bundle: no tone line runs beside it), west along it to the west channel and up to the
+conveyor's west end. The Q inputs (vqp, vqm) run to the south edge and must cross the DC bundle: there every DC
+track (Vc among them) dips to metal2 under a grounded metal3 plate joined to the bundle's vss shields, and the input
+passes over on metal4. Vc crosses no other signal.
+
+**The references.** vr0..vr6 and the conveyor's currents ib0, ib1 go from the bias's east edge to the conveyor's
+west end across the west channel, each on its own stub and column; vcm, vref, vmid, ib2 and ib3 leave the bias the
+same way into the DC bundle, each on its own track: vcm to the squarer's level shift (its north edge) and the loop,
+vref and vmid to the loop, ib2 to the squarer, ib3 to the loop. The VGA's vcm (its ladders' return) comes from a
+track of its own next to the VGA's north edge, down the axis gap onto the VGA's vcm bridge.
+
+**Power** on metal3 and metal4 only (no metal5): a vdd and a vss rail, 2.5 um wide, north and south of the VGA
+across the whole detector, joined at the west margin by 1 um metal4 columns. Each block has its own strap to the
+rails: the bias from its west pins down its own columns (apart from the join columns, so that no other block's
+current flows through the bias's ground), the VGA through its axis gap (its own vdd and vss metal4 lines carried on
+to the rails on both sides), the squarer straight down from its south edge, the loop down the east channel.
+
+**Pins** at the detector's edge with their names as labels: en, t0..t3, vdd and vss (the south rails) on the west
+edge, vip and vim on the north edge (metal4), vqp and vqm on the south edge (metal4), vcm, vc, vref, vsq on the east
+edge (their DC tracks carried on past the loop).
+
+## Sign-off of the whole detector
+
+Run times: each step run alone on the detector, one after the other on an idle machine (8 cores, 2.0 GHz), on
+the layout of the run named above (a later build of the same generator: the KLayout XOR of every layer is empty).
+
+| check | result | run time (s) |
+|---|---|---|
+| layout: `make layout` (the detector's Magic run draws the four blocks with their own generators and joins them) | 635.16 x 216.72 um | 10.6 |
+| DRC, Magic full deck (`drc(full)`, every cell of the hierarchy) | 0 | 6.2 |
+| DRC, KLayout sky130A_mr.drc (feol, beol, offgrid on) | 0 | 28.8 |
+| LVS: Magic extraction, then netgen with pins and sizes | match, no property error | 13.7 + 0.6 |
+| guard (flow/guard.py, each unit) | closed rings: sq_cell 2 groups, ladder_unit 4, bias_r0p69_bb398b 1 | 1.6 each |
+| extraction (flow/pex.tcl) | 1482 devices, 21666 R, 7578 C | 10.1 |
+| operating point (tb_detector_op: the extracted and the schematic detector, KLU) | det_pex_op -2.73 % | 58.0 (the extracted point 51.4, the schematic's 3.7) |
+
+LVS compares the Magic extraction with the detector's schematic netlist (`build/netlist/detector.spice`) with pins
+and device sizes (netgen, the kit's 1 % tolerance), hierarchically: bias, vga (down to its leaves), squarer_quad and
+loop are matched as the cells they are, none a black box. The guard check (`flow/guard.py` on the flattened
+detector's GDS) finds a closed P+ ring around each group of instances of the units the detector declares
+(`cells/detector/signoff.tcl`): the squarer's six Gilbert leaves (two groups of three in one ring), each of the four
+ladders of the VGA, and the bias's VR string.
+
+## Extraction and the operating point
+
+`make pex` (flow/pex.tcl: Magic's RC extraction of the flattened detector, every R and C kept) gives 1482 devices
+(one per finger: the check of flow/pex.tcl counts the schematic's fingers), 21666 resistors and 7578 capacitors
+(build/reports/pex_detector.txt). One operating point of the enabled detector with no tone (inputs at vcm, trim at
+code 8), at tt, on the extracted view and on the schematic in the same run (tb_detector_op, with KLU; row
+det_pex_op, limit -5 .. +5 %):
+
+| figure | extracted | schematic | difference |
+|---|---|---|---|
+| supply current (uA) | 445.57 | 458.07 | -2.73 % |
+| Vc (V) | 0.8246 | 0.8225 | +2.1 mV |
+| Vref (V) | 0.20178 | 0.19992 | +1.86 mV |
+| vcm (V) | 0.90225 | 0.90008 | +2.17 mV |
+
+Without a tone the loop drives Vc to its clamp: the point is a static one. The current is 12.5 uA lower on the
+extracted view. The bias, the squarer and the loop each differ by at most 0.25 uA between their own extracted and
+schematic benches at tt in the same run (tb_bias_dc 45.35 against 45.60 uA, tb_squarer_quad_law 50.84 against
+51.03, tb_loop_tran 14.26 against 14.27), so the difference lies in the VGA (about 347 uA of the 458), whose own
+benches report no supply current; the next issue measures it (idd_on on the extracted view). Vref and vcm stand 1.9
+and 2.2 mV above the schematic's: the bias extracted alone gives 1.1 and 1.6 mV (tb_bias_dc), the rest is the
+detector's ground between the pin vss and the bias (with the bias strapped on the columns that also join the rails,
+it was 2.7 and 3.1 mV: docs/flow-traps.md). Vref 0.93 % high moves the intercept by 10 log10(1.0093) = 0.04 dB,
+against det_intercept's +-3 dB. Power on metal4 or below: the detector's GDS holds no metal5 or via4 shape (KLayout,
+every layer of the flattened layout listed).
+
+**Estimate of the detector's benches on the extracted view** (for the next issue's CI short form). The operating
+point alone is 14 times the schematic's (51.4 against 3.7 s, both with KLU). A transient measures the real cost: the
+enable bench's circuit at det_lvl_mid, from the disabled state to 8 us (enable at 1 us), at tt, on both views, once
+with ngspice's default solver (the detector decks' choice) and once with KLU:
+
+Run: `ngspice -b run.spice` (not make: the enable bench's deck as `make` writes it for its full form at tt, cut to the level det_lvl_mid and to 8 us, with `.option klu` or without; `make -j8` ran beside it), sources at commit f1495fd, corners tt, seed none.
+
+| view | solver | wall time for 8 us (s) | Vc at 8 us (V) |
+|---|---|---|---|
+| extracted | KLU | 221 | 0.3593 |
+| extracted | default | stopped after 400 s at 1.2 us | |
+| schematic | default | 29.0 | 0.3486 |
+| schematic | KLU | 19.1 | 0.3486 |
+
+(Vc at 8 us is no settled figure: the enable bench reads its levels at 16 us. The two views' 10.8 mV there, about
+0.8 dB of input, is for the next issue to measure and explain.)
+
+The extracted detector with KLU took 221 / 29.0 = 7.6 times the schematic's run with the default solver (the
+solver of the schematic benches). The schematic benches' run times (sim_s of the run named at the top of this note)
+times 7.6 give the estimate per corner:
+
+Run: `make -j8` (full form: every spec corner of both views) for the schematic's times, sources at commit f1495fd, corners tt ss_hot ff_cold sf_hl fs_lh, seed none; times 7.6 from the run above.
+
+| bench | schematic per corner (s) | extracted, estimated per corner (s) | CI's short form at tt (s) |
+|---|---|---|---|
+| tb_detector_sweep (2 dB steps, 26 levels; 6 dB in CI's short form, 9 levels) | 246 .. 338 | 1870 .. 2570 | 850 |
+| tb_detector_enable (3 levels of 16 us) | 69 .. 92 | 530 .. 700 | 590 |
+| tb_detector_probe (six probe frequencies) | 136 .. 169 | 1030 .. 1280 | 1130 |
+| tb_detector_off (tt, ss_hot) | 3.9 .. 4.4 | 136 at tt, measured (default solver) | 136 |
+| tb_detector_op (tt) | | 58, measured | 58 |
+
+The full form then adds about 5.5 h of CPU to `make` (five corners; the sweep's 43 min the longest single run). CI's
+short form at tt adds about 46 min of CPU, the probe the longest run (19 min): the next issue sizes it (fewer probe
+frequencies, fewer sweep levels) so that .ci/run stays within its hour. The default solver is no option on the
+extracted view (it reached 1.2 us where KLU reached 8); KLU lost its step on the schematic sweep at fs_lh
+(docs/flow-traps.md), which the next issue tries again on the extracted view.
+
+## Planted faults (`cells/detector/signoff.tcl`, each a deliberate test bug applied to a copy)
+
+| fault | what | must fail |
+|---|---|---|
+| iq_short | the squarer's Q inputs on the I channel's outputs: I^2 + I^2 has a 2f line as large as its mean | ripple |
+| loop_cap_open | the six loop caps on a node of their own: no integrator | settle_en, ripple |
+| gm_swap | the transconductor's inputs swapped: the loop runs the wrong way | settle_en |
+| det_seg_spacing | one segment pair of the detector (XP0 of the half XHIP, moved onto a copy of vga_seg) with a metal1 bar 0.10 um above its top bar (met1.2: 0.14 um); the other 63 pairs untouched | drc_magic, drc_klayout |
+| det_route_short | vref's track and vmid's, one pitch apart in the DC bundle, joined by a metal3 box | lvs |
+| det_route_open | Vc's track in the DC bundle cut in the middle: the conveyor no longer sees Vc | lvs |
+| det_lvs_width | the loop's tail XT1 1.05 % wider in the copy's reference netlist (netgen reads 1.04 % against its 1 %); the layout untouched | lvs (property) |
+| det_lvs_ports | the squarer's vcm and ib2 swapped on its subcircuit line in the copy's reference netlist; the layout untouched | lvs |
+| det_squarer_guard_open | squarer_quad's own guard fault (the leaves' ring cut on its west side) planted in the copy, the detector's GDS written anew | guard |
+
+Not built yet (`spec/unbuilt.tsv`): det_tap_ratio, a ladder rung at the wrong ratio, which needs the sweep bench on
+the extracted view.
+
+## The schematic (issue 8)
+
+The detector at transistor level, the hand-sized reference of the layout: its benches and what it gives on the
+schematic view. The figures of this part are those of this run:
 
 Run: `make -j8` (full form), sources at commit 744b3aa, corners tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed 20261216.
 
-## Connections
+### Connections
 
 | from | to | what |
 |---|---|---|
@@ -27,7 +237,7 @@ Run: `make -j8` (full form), sources at commit 744b3aa, corners tt ss_hot ff_col
 Pins: `en t0 t1 t2 t3 vip vim vqp vqm vdd vss vcm vc vref vsq`. vcm, vref and vsq are brought out for the analog
 mux (next issue) and for the benches, which centre the input tone on the detector's own vcm.
 
-## Benches
+### Benches
 
 | bench | what | figures | second method (cross-check rows) |
 |---|---|---|---|
@@ -37,17 +247,9 @@ mux (next issue) and for the benches, which centre the input tone on the detecto
 | tb_detector_probe | a 0.5 uA sinusoid into Vc at six frequencies while the tone runs (det_lvl_mid); lines of Vc and vsq over a 5 us window | det_fc, det_pm from L = -i_ota / (i_inj + i_ota), i_ota = -gm vsq (gm of tb_loop_ac) | det_fc_xcheck, det_pm_xcheck: L from the node's own impedance (the loop filter of tb_loop_ac and the node capacitance read at 5.2 MHz) |
 | tb_detector_mc | 30 samples (seed 20261216) with mismatch of every device; per sample the three levels (8 us, then 6 us each) | det_ripple_mc (largest p-p), det_intercept_sigma, det_conformance_mc (the middle level against the line through the ends) | det_mc_xcheck: the pairwise sigma |
 
-## Planted faults (`cells/detector/signoff.tcl`)
+### What the schematic gives (every row, its limit and verdict in docs/datasheet.md)
 
-| fault | what | must fail |
-|---|---|---|
-| iq_short | the squarer's Q inputs on the I channel's outputs: I^2 + I^2 has a 2f line as large as its mean | ripple |
-| loop_cap_open | the six loop caps on a node of their own: no integrator | settle_en, ripple |
-| gm_swap | the transconductor's inputs swapped: the loop runs the wrong way | settle_en |
-
-## What the schematic gives (every row, its limit and verdict in docs/datasheet.md)
-
-From the run named at the top of this note (the detector's schematic view; its extracted view is not built yet):
+From the run named at the top of this part (the detector's schematic view):
 
 | spec row (schematic) | tt | ss_hot | ff_cold | sf_hl | fs_lh |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 Each row measures a figure of the datasheet a second way and bounds the difference (the reasons and limits: docs/hand-analysis.md). Written by `make datasheet` (flow/xcheck_report.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand.
 
-Run: `make` (full form: every spec corner of both views), sources at commit e48a20d889, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed 20261216 (30 runs).
+Run: `make` (full form: every spec corner of both views), sources at commit f1495fdd9f, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed 20261216 (30 runs).
 
 Values over the row's corners as min / max, in the row's unit; n/a: the row is not judged on that view. A miss listed in spec/misses.tsv is a known one (its reason there); any other fails make verdicts.
 
@@ -69,6 +69,7 @@ Values over the row's corners as min / max, in the row's unit; n/a: the row is n
 | det_pm_xcheck | phase margin from the path product minus the margin from the injection | deg | -10 .. 10 | tb_detector_probe | -6.922 / -0.7099 | n/a | pass (5 of 5) |
 | det_mc_xcheck | intercept sigma by the pairwise formula over the reported sigma | 1 | 0.99 .. 1.01 | tb_detector_mc | 1 / 1 | n/a | pass (1 of 1) |
 | det_idd_off_xcheck | disabled supply current by a one-point dc sweep over the operating point, minus 1 | % | -2 .. 2 | tb_detector_off | 0 / 0 | n/a | pass (2 of 2) |
+| det_pex_op | supply current of one operating point of the enabled detector (no tone, trim at the mid code) on the extracted view over the schematic's, from one run holding both, minus 1: the smoke test of the extracted detector | % | -5 .. 5 | tb_detector_op | n/a | -2.728 / -2.728 | pass (1 of 1) |
 | sq_ripple_xcheck | ripple of vsq at A_set again from its DFT lines: the waveform rebuilt from the harmonics f to 8f (amplitudes and phases) on the same samples, its (max - min) / (2 mean), over the reported (max - min) / (2 mean) of the two periods | 1 | 0.97 .. 1.03 | tb_squarer_quad_law | 0.9873 / 1.019 | 0.9929 / 1 | pass (10 of 10) |
 | sq_intercept_xcheck | A_set by log-log interpolation between the runs at A_set -1 dB and +1 dB minus the reported (interpolated between the closest bracketing runs) | dB | -0.1 .. 0.1 | tb_squarer_quad_law | -0.002718 / 0.01627 | -0.002616 / 0.01623 | pass (10 of 10) |
 | sq_exponent_xcheck | law exponent of the bracketing pair of runs (vga_a_sq and its first step towards vref_nom) minus the reported (A_set -+ 1 dB) | 1 | -0.1 .. 0.1 | tb_squarer_quad_law | -0.009647 / 0.009265 | -0.01949 / 0.0008219 | pass (10 of 10) |
