@@ -54,8 +54,10 @@ make test     # every gate in order (tests/run.tcl), the unmet list, and the clo
 ```
 
 `make` is the full form: every row at every corner of both views. With `CI` set (as `.ci/run` sets it) the extracted
-view runs at the corners of `ci_pex_corners` (spec/conditions.tsv: tt) only, the short form that keeps CI within an
-hour on two cores; `make release` refuses it.
+view runs at the corners of `ci_pex_corners` (spec/conditions.tsv: tt) only: CI's short form, which `make release`
+refuses. On this project's 8-core machine `.ci/run` on a clean clone took 36 min (commit e569a0a, 30 passed); on two
+cores it does not yet fit the hour CI is allowed (docs/hand-analysis.md's CI budget of 27 min is a model that the
+runs have outgrown), and the next issue, which sizes the extracted detector's short form, must bring it there.
 
 Both need the sky130A kit at `$PDK_ROOT` (`$PDK_ROOT/sky130A/libs.tech`); without it `make test` prints
 `nokit: no sky130A kit at $PDK_ROOT` and counts a failure. Magic, OpenROAD, netgen, ngspice, xschem, KLayout, Yosys
@@ -67,7 +69,8 @@ Other targets: `make verdicts` (`VIEWS=sch` judges the schematic view only), `ma
 `make kit`, `make clean`, `make hand` (rewrites docs/hand-analysis.md), `make hand-check` (the note against a fresh
 run, and every hand figure against its spec limit), `make model` (the behavioural loop model alone), `make plots`.
 Signoff and bench targets: `make netlist netlist-check netlist-update synth pnr layout drc lvs guard
-pex sim postsim mc faults` (`make faults FAULTS=tap_ratio`: some faults only; `synth pnr`: the digital blocks).
+pex sim postsim mc faults` (`make faults FAULTS=tap_ratio`: some faults only, `FAULT_JOBS=N`: in N worker
+processes, by default one a core; `synth pnr`: the digital blocks).
 Static timing of the digital blocks: `make sta` (synthesized netlist) and `make poststa` (routed netlist with the
 SPEF of each corner's RC corner).
 
