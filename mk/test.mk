@@ -10,8 +10,9 @@
 .PHONY: all test verdicts unmet release datasheet
 
 # The others' targets carry their own dependencies; .WAIT keeps the kit check first and the reports after the runs.
+# postsim before sim: make starts jobs in the order of its goals, and the extracted view's benches are the longest.
 # The datasheet is written before the verdicts so that a failing row still shows in it.
-all: kit .WAIT synth pnr layout drc lvs guard pex sim postsim sta poststa mc hand .WAIT plots .WAIT datasheet .WAIT verdicts
+all: kit .WAIT synth pnr layout drc lvs guard pex postsim sim sta poststa mc hand .WAIT plots .WAIT datasheet .WAIT verdicts
 
 # '+': the harness calls make for its steps, which then share this make's -j job slots.
 test:

@@ -31,7 +31,7 @@ set steps {
     gates_digital     V  {tclsh tests/test_gates_digital.tcl}
     gates_release     V  {tclsh tests/test_gates_release.tcl}
     hand              V  {make hand-check}
-    sim               -  {make sim postsim}
+    sim               -  {make postsim sim}
     sta               -  {make sta poststa}
     mc                -  {make mc}
     run_inputs        V  {tclsh tests/test_run_inputs.tcl}
@@ -41,9 +41,12 @@ set steps {
     verdicts          V  {make verdicts}
 }
 
-# The step sim runs the benches of both views in one make (sim postsim): the extracted view's longest bench
+# The step sim runs the benches of both views in one make (postsim sim): the extracted view's longest bench
 # (tb_vga_law at pex, about 16 min on this machine) then runs beside the schematic's (tb_detector_mc and the
 # detector sweeps) instead of after them; one after the other they took 953 s and 1168 s of a CI run on 8 cores.
+# The extracted view's benches come first: make starts its jobs in the order of its goals, and with sim first
+# tb_vga_law at pex started only after most schematic benches (a CI run on 6 cores was cut at this step's limit
+# with it still running).
 # A hung tool (Magic waiting on a prompt) must not eat the CI budget: every step is cut at this many seconds.
 set step_timeout 1800
 set tail_lines 15
