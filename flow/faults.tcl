@@ -120,10 +120,8 @@ proc faults::pin_open {dir cell pin} {
 # that place it, whose own checks must see the edit too).
 proc faults::magic_edit {dir cell body {parents {}}} {
     set mag [file join $dir mag]
-    set more ""
-    foreach p $parents { append more "\nload $p\ngds write [file join $dir gds $p.gds]" }
     signoff::magic_run $dir edit_$cell [string map [list @MAG@ $mag @CELL@ $cell @BODY@ $body \
-            @GDS@ [file join $dir gds $cell.gds] @MORE@ $more] {
+            @GDS@ [file join $dir gds $cell.gds] @MORE@ [gds_lines $dir $parents]] {
         cd @MAG@
         load @CELL@
         select top cell
@@ -134,11 +132,14 @@ proc faults::magic_edit {dir cell body {parents {}}} {
     }]
 }
 
+# Magic lines that write a new GDS of each cell of `cells` from the copy's .mag files.
+proc faults::gds_lines {dir cells} {
+    join [lmap c $cells {string cat "load $c\ngds write " [file join $dir gds $c.gds]}] \n
+}
+
 # A new GDS of each cell of `cells` from the copy's .mag files (after edits of the files themselves).
 proc faults::gds_rewrite {dir cells} {
-    set body "cd [file join $dir mag]"
-    foreach c $cells { append body "\nload $c\ngds write [file join $dir gds $c.gds]" }
-    signoff::magic_run $dir gds_[join $cells _] $body
+    signoff::magic_run $dir gds_[join $cells _] "cd [file join $dir mag]\n[gds_lines $dir $cells]"
 }
 
 # Instance `inst` of `parent` (a .mag of the copy) moved onto `variant`, a copy of its cell's .mag under a new name:
@@ -355,17 +356,24 @@ proc faults::run {block name} {
     return $lines
 }
 
-# The faults of `names` in groups of one worker process each (tclsh faults.tcl -worker K NAME ...), each with its
-# own untouched copy (baseline_K); returns their verdict lines in the order of `names`. A worker that dies or prints
-# no verdict for one of its faults gives that fault a FAIL line.
-proc faults::parallel {names jobs} {
-    set groups {}
-    for {set k 0} {$k < $jobs} {incr k} { lappend groups {} }
-    set k 0
-    foreach n $names {
-        lset groups [expr {$k % $jobs}] [concat [lindex $groups [expr {$k % $jobs}]] [list $n]]
-        incr k
+# The faults of `todo` ({block name} each) in groups of one worker process each (tclsh faults.tcl -worker K NAME
+# ...), each with its own untouched copy (baseline_K); returns their verdict lines in the order of `todo`. A
+# block's faults go to one worker, so that the baselines they share (the block's gates on its untouched views, a
+# bench run among them) are made once; the blocks are dealt out largest first, each to the worker with the fewest
+# faults. A worker that dies or prints no verdict for one of its faults gives that fault a FAIL line.
+proc faults::parallel {todo jobs} {
+    set by_block [dict create]
+    foreach f $todo { dict lappend by_block [lindex $f 0] [lindex $f 1] }
+    set groups [lrepeat $jobs {}]
+    foreach nb [lsort -integer -decreasing -index 0 [lmap {b fs} $by_block {list [llength $fs] $b}]] {
+        set block [lindex $nb 1]
+        set least 0
+        for {set k 1} {$k < $jobs} {incr k} {
+            if {[llength [lindex $groups $k]] < [llength [lindex $groups $least]]} { set least $k }
+        }
+        lset groups $least [concat [lindex $groups $least] [dict get $by_block $block]]
     }
+    set names [lmap f $todo {lindex $f 1}]
     set chans {}
     set k 0
     foreach g $groups {
@@ -420,7 +428,7 @@ if {[signoff::is_main [info script]]} {
     foreach d [glob -nocomplain -directory $faults::root baseline*] { file delete -force $d }
     set all {}
     if {$jobs > 1 && [llength $todo] > 1} {
-        set all [faults::parallel [lmap f $todo {lindex $f 1}] [expr {min($jobs, [llength $todo])}]]
+        set all [faults::parallel $todo $jobs]
         foreach line $all { puts $line }
     } else {
         foreach f $todo {

@@ -99,8 +99,9 @@ proc lay::make {gencell args} {
 }
 
 # The shapes of written cell `name` as read back from its .mag: a dict bbox {x1 y1 x2 y2} (FIXED_BBOX) and
-# rects {layer {{x1 y1 x2 y2} ...}}, each layer's rects in file order.
-proc lay::mag_shapes {name} {
+# rects {layer {{x1 y1 x2 y2} ...}}, each layer's rects in file order (the cell's own paint). A cell placed by a
+# generator (no FIXED_BBOX of a kit device) is read with need_bbox 0: its bbox is then empty.
+proc lay::mag_shapes {name {need_bbox 1}} {
     variable magdir
     set magfile [file join $magdir $name.mag]
     set f [open $magfile]
@@ -115,7 +116,10 @@ proc lay::mag_shapes {name} {
         }
         regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> bx1 by1 bx2 by2
     }
-    if {![info exists bx1]} { error "$magfile has no FIXED_BBOX" }
+    if {![info exists bx1]} {
+        if {$need_bbox} { error "$magfile has no FIXED_BBOX" }
+        return [dict create bbox {} rects $rects]
+    }
     return [dict create bbox [list $bx1 $by1 $bx2 $by2] rects $rects]
 }
 

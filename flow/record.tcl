@@ -136,9 +136,6 @@ proc record::misses_errors {entries} {
     return $errs
 }
 
-# The step names of tests/run.tcl (its `set steps {...}` list: name, flag, command).
-proc record::steps {} { cells::steps }
-
 proc record::built {entry} {
     if {[catch {cells::built_when [dict get $entry built_when]} built]} { error "unbuilt: [dict get $entry item]: $built" }
     return $built

@@ -618,18 +618,7 @@ proc detector::draw {{params {}}} {
 # The VGA's own metal4 lines in its axis gap (vga.tcl): vdd and vcm from bridge to bridge, vss from rail to rail;
 # net -> {x y1 y2}, read from its .mag: the longest metal4 rectangle near each pin's x.
 proc detector::gap_lines {V} {
-    set f [open [file join $lay::magdir vga.mag]]
-    set text [read $f]
-    close $f
-    set m4 {}
-    set layer ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[string match "use *" $line]} { set layer "" }
-        if {$layer eq "metal4" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            lappend m4 [list $a $b $c $d]
-        }
-    }
+    set m4 [lay::layer_rects [lay::mag_shapes vga 0] metal4]
     set out [dict create]
     foreach net {vdd vcm vss} {
         lassign [dict get $V info pins $net] layer px1 py1 px2 py2
