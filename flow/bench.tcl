@@ -35,7 +35,9 @@
 #                              spice library, which dut.spice includes; the header names that library by $PDK_ROOT)
 #   proc conditions {view corner}  -> (optional) dict temp vdd ... the bench runs at instead of the spec corner's
 #                              (a Liberty's conditions: flow/timing.tcl); the header carries them, every key
-#   variable beside            a view (sch): the deck also simulates its block's netlist of that view, beside the
+#   variable beside            a view (sch), or full (the block's extraction with every net's resistance, where its
+#                              pex view is the reduced one: cells::beside_netlist): the deck also simulates its
+#                              block's netlist of that kind, beside the
 #                              DUT in the same run (a cross-check of one view against the other): the driver writes
 #                              it as beside.spice in the run folder, its .subckt renamed <block>_<view> so that it
 #                              does not meet the DUT's; tokens beside_netlist and beside_cell; the header names it
@@ -333,7 +335,10 @@ proc bench::write_spice_run {rundir name info view corner_id netlist cell cond r
     set fh [open [file join $rundir .spiceinit] w]
     puts $fh "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $fh
-    corners::write_lib [file join $rundir corner.lib] [spec::corner $corner_id] [dict get $info mc]
+    # the model set: the reference one, or the one the bench's conditions name (key models)
+    set corner [spec::corner $corner_id]
+    if {[dict exists $cond models]} { dict set corner models [dict get $cond models] }
+    corners::write_lib [file join $rundir corner.lib] $corner [dict get $info mc]
     set pins [dut_pins $netlist $cell]
     write_dut [file join $rundir dut.spice] $netlist $cell $pins
     set tokens [dict merge $cond [dict create seed $seed runs $runs]]
@@ -411,7 +416,7 @@ proc bench::run {name view corner_id args} {
     set beside {}
     if {[dict get $info beside] ne ""} {
         if {$kind ne "spice"} { error "bench: $name: only an ngspice deck runs a netlist beside its DUT" }
-        set beside_text [cells::view_netlist [dict get $info beside] [dict get $info block]]
+        set beside_text [cells::beside_netlist [dict get $info beside] [dict get $info block]]
         set beside [file join $top $beside_text]
         if {![file exists $beside]} { error "bench: no [dict get $info beside] netlist $beside_text to run beside the DUT" }
     }

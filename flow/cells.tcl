@@ -263,11 +263,12 @@ proc cells::unbuilt_views {} {
 }
 
 # The test of an unbuilt entry's built_when (spec/unbuilt.tsv; flow/record.tcl checks the record): layout:<cell>,
-# cell:<cell>, file:<path>, guard:<block>, fault:<block>/<name>, step:<name> (a step of tests/run.tcl), harmless.
+# cell:<cell>, file:<path>, guard:<block>, fault:<block>/<name>, step:<name> (a step of tests/run.tcl),
+# caught:<fault>/<gate> (make faults' last report has the fault caught by that gate), harmless.
 proc cells::built_when {test} {
     if {$test eq "harmless"} { return 1 }
-    if {![regexp {^(layout|cell|file|guard|fault|step):(\S+)$} $test -> what arg]} {
-        error "built_when '$test' (layout:, cell:, file:, guard:, fault:, step:, harmless)"
+    if {![regexp {^(layout|cell|file|guard|fault|step|caught):(\S+)$} $test -> what arg]} {
+        error "built_when '$test' (layout:, cell:, file:, guard:, fault:, step:, caught:, harmless)"
     }
     switch -- $what {
         layout { return [is_layout $arg] }
@@ -276,7 +277,28 @@ proc cells::built_when {test} {
         guard  { return [expr {[file isdirectory [path $arg]] && [llength [guard_units $arg]] > 0}] }
         fault  { return [expr {[split $arg /] in [faults]}] }
         step   { return [expr {$arg in [steps]}] }
+        caught { return [caught {*}[split_caught $arg]] }
     }
+}
+
+# caught:<fault>/<gate>: the planted fault <fault> is declared and caught by <gate> in the last run of make faults
+# (its report build/reports/faults.txt); before that run, or when the gate missed it, it stands not built.
+proc cells::split_caught {arg} {
+    set i [string first / $arg]
+    if {$i < 1 || $i == [string length $arg] - 1} { error "caught:$arg is not <fault>/<gate>" }
+    return [list [string range $arg 0 [expr {$i - 1}]] [string range $arg [expr {$i + 1}] end]]
+}
+
+proc cells::caught {fault gate} {
+    variable faults_report
+    if {$fault ni [lmap f [faults] {lindex $f 1}]} { return 0 }
+    set report [expr {[info exists faults_report] ? $faults_report : [file join $::spec::top build reports faults.txt]}]
+    if {![file exists $report]} { return 0 }
+    set prefix "VERDICT fault $fault PASS caught by $gate "
+    foreach line [split [files::read $report] \n] {
+        if {[string equal -length [string length $prefix] $prefix $line]} { return 1 }
+    }
+    return 0
 }
 
 # The steps of tests/run.tcl (its `set steps` list); none in a tree without the harness (the scratch copies of the
@@ -347,7 +369,15 @@ proc cells::lvs_reference {cell} {
 # are found. A fault's plant proc is defined in that namespace, so it may call helpers the same file defines.
 #   guard UNITS               flow/guard.py checks one closed substrate ring around every instance of each unit
 #   fault NAME PARAMS BODY    a fault flow/faults.tcl plants: proc ::block::<block>::plant_NAME PARAMS BODY
+#   pex_lumped NETS           the nets (wide supply nets) whose resistor network the pex view leaves out, their
+#                             capacitance kept (flow/pex.tcl); the full extraction stays beside it as the netlist
+#                             kind `full` (beside_netlist), for a bench that holds the one against the other
 namespace eval cells::decl {}
+
+proc cells::decl::pex_lumped {nets} {
+    upvar #0 ::cells::lumped lumped ::cells::loading block
+    dict lappend lumped $block {*}$nets
+}
 
 proc cells::decl::guard {units} {
     upvar #0 ::cells::guards guards ::cells::loading block
@@ -378,6 +408,24 @@ proc cells::guard_units {block} {
     signoff $block
     if {![info exists guards] || ![dict exists $guards $block]} { return {} }
     return [dict get $guards $block]
+}
+
+proc cells::pex_lumped {block} {
+    variable lumped
+    signoff $block
+    if {![info exists lumped] || ![dict exists $lumped $block]} { return {} }
+    return [dict get $lumped $block]
+}
+
+# The netlist a bench's `beside` names, repository-relative: a view's (sch, pex), or `full`, the block's extraction
+# with every net's resistance when its pex view is the reduced one (pex_lumped).
+proc cells::beside_netlist {kind block} {
+    variable views
+    if {$kind eq "full"} {
+        if {![llength [pex_lumped $block]]} { error "cells: $block declares no pex_lumped, so it has no full extraction" }
+        return [dict get $views pex]/$block.full.spice
+    }
+    return [view_netlist $kind $block]
 }
 
 proc cells::faults {} {
@@ -416,6 +464,7 @@ proc cells::make_text {} {
         if {[is_layout $c]} { lappend out "libs.$c := [libraries_of $c]" }
     }
     foreach c $guarded { lappend out "guard.$c := [guard_units $c]" }
+    foreach c [pex] { lappend out "pex_lumped.$c := [pex_lumped $c]" }
     set mc {}
     foreach b [benches] {
         set info [bench $b]
@@ -424,7 +473,7 @@ proc cells::make_text {} {
             "deck.$b := [file tail [dict get $info deck]]"
         # a deck that simulates its block's netlist of another view beside the DUT reads that netlist too
         if {[dict get $info beside] ne ""} {
-            lappend out "beside.$b := [make_path [view_netlist [dict get $info beside] [dict get $info block]]]"
+            lappend out "beside.$b := [make_path [beside_netlist [dict get $info beside] [dict get $info block]]]"
         }
         foreach view [dict keys $views] {
             set corners [bench_corners $b $view]

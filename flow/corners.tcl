@@ -5,6 +5,10 @@
 #   source [file join $top flow corners.tcl]
 #   corners::write_lib FILE CORNER ?MM?   -> writes FILE with `.lib corner ... .endl corner`, returns the section name
 # CORNER is a dict with keys fet rc (as spec::corner returns). MM = 1 turns device mismatch on (as the kit's *_mm).
+# The reference model set is the kit's libs.tech/combined (continuous models: no bins in W and L, and R/C corners
+# apart from the FET corners). A corner with the key `models ngspice` (a bench's conditions: the cross-check of the
+# model sets) takes the kit's other set, libs.tech/ngspice (binned FET models), through its own section of the kit's
+# sky130.lib.spice: tt only (that set ties its R/C corners to its FET sections), no mismatch.
 # The absolute kit path is written only into FILE (under build/), never into a committed file.
 namespace eval corners {
     variable section corner
@@ -27,6 +31,9 @@ proc corners::write_lib {path corner {mm 0}} {
     variable rescap_name
     set fet [dict get $corner fet]
     set rc [dict get $corner rc]
+    if {[dict exists $corner models] && [dict get $corner models] ne "combined"} {
+        return [write_kit_lib $path $corner $mm]
+    }
     if {$fet ni {tt ss ff sf fs}} { error "corners: unknown FET corner '$fet'" }
     if {![regexp {^[tlh]{2}$} $rc]} { error "corners: rc '$rc' is not two letters of t, l, h" }
     set r [string index $rc 0]
@@ -60,6 +67,27 @@ proc corners::write_lib {path corner {mm 0}} {
     puts $fh ".param process_mc_factor=1"
     puts $fh ".param mismatch_factor=1"
     foreach f $files { puts $fh ".include [file join $kit $f]" }
+    puts $fh ".endl $section"
+    close $fh
+    return $section
+}
+
+# The kit's other model set, libs.tech/ngspice, section tt of its sky130.lib.spice (binned FET models, typical R
+# and C), called from inside the section `corner` the decks read.
+proc corners::write_kit_lib {path corner mm} {
+    variable section
+    set models [dict get $corner models]
+    if {$models ne "ngspice"} { error "corners: unknown model set '$models' (combined, ngspice)" }
+    if {[dict get $corner fet] ne "tt" || [dict get $corner rc] ne "tt"} {
+        error "corners: the ngspice model set is written for tt only, not fet=[dict get $corner fet] rc=[dict get $corner rc]"
+    }
+    if {$mm} { error "corners: no mismatch with the ngspice model set" }
+    set lib [file join [file dirname [kit_dir]] ngspice sky130.lib.spice]
+    if {![file exists $lib]} { error "corners: no kit model set at $lib (nokit)" }
+    set fh [open $path w]
+    puts $fh "* corner library: the kit's libs.tech/ngspice model set, section tt (written by flow/corners.tcl)"
+    puts $fh ".lib $section"
+    puts $fh ".lib $lib tt"
     puts $fh ".endl $section"
     close $fh
     return $section

@@ -93,6 +93,7 @@ proc datasheet::run_line {rows dir} {
     set commits [dict create]
     set corners [dict create sch {} pex {}]
     set seeds {}
+    set levels [dict create]
     foreach row $rows {
         if {![verdict::has_bench $row]} continue
         foreach c [checks $row $dir] {
@@ -100,6 +101,11 @@ proc datasheet::run_line {rows dir} {
             if {![file exists $path] || [catch {spec::read_result $path} res]} continue
             dict incr commits [verdict::field $res commit unknown]
             dict lappend corners [dict get $c view] [dict get $c corner]
+            # a stepped bench's levels (levels_n of level_step_db), which the short form thins
+            if {[dict exists $res levels_n] && [dict exists $res level_step_db]} {
+                dict set levels "[dict get $row bench] [dict get $c view]: [verdict::field $res levels_n ?] levels of\
+                    [num [verdict::field $res level_step_db ?]] dB" 1
+            }
             if {![catch {cells::bench [dict get $row bench]} info] && [dict get $info mc]} {
                 set runs [expr {[dict exists $res runs] ? " ([dict get $res runs] runs)" : ""}]
                 lappend seeds "seed [verdict::field $res seed ?]$runs"
@@ -123,7 +129,8 @@ proc datasheet::run_line {rows dir} {
     set mc [expr {[llength $seeds] ? "Monte Carlo [join $seeds {, }]" : "seed none (no Monte Carlo result)"}]
     set form [expr {[spec::short_form] ? "`CI=true make` (CI's short form: the extracted view at\
         [spec::cond ci_pex_corners] only)" : "`make` (full form: every spec corner of both views)"}]
-    return "Run: $form, $src, corners [join $where {; }], $mc."
+    set lv [expr {[dict size $levels] ? ", levels [join [lsort [dict keys $levels]] {; }]" : ""}]
+    return "Run: $form, $src, corners [join $where {; }]$lv, $mc."
 }
 
 # The row's checks over its views and corners (none when it has no bench).

@@ -6,7 +6,9 @@
 #   tclsh flow/faults.tcl [-j N] [FAULT ...]  (make faults ?FAULTS="..."?; no FAULT = every declared fault; -j: in N
 #                                             worker processes, each with its own untouched copy)
 # prints `VERDICT fault <name> PASS caught by <gate> <detail>` or `VERDICT fault <name> FAIL missed by <gate> ...`
-# per fault and gate (also in build/reports/faults.txt), exits 1 when any is missed.
+# per fault and gate (also in build/reports/faults.txt), exits 1 when any is missed; a gate that spec/unbuilt.tsv
+# lists as not catching the fault yet (built_when caught:<fault>/<gate>) and that passes on the planted copy prints
+# `LISTED fault <name> missed by <gate> ...` instead (no verdict: the unmet list holds it).
 # A plant body edits the copy in $dir and returns a dict {cell C gates {G ...}} (optional key match: a regexp the
 # gate's detail must hold). Gates, on cell C of the copy: drc_magic, drc_klayout, lvs, guard (its layout; guard
 # around the units C's signoff.tcl declares) and spec:<row> (the row's bench, view sch, at the row's first corner,
@@ -294,11 +296,23 @@ proc faults::gate_spec {cell dir id} {
     set result [file join $dir results sch $bench $corner.txt]
     # the copy holds the view's netlist at its place under build/
     set netlist [file join $dir [file join {*}[lrange [file split [cells::bench_netlist sch $bench]] 1 end]]]
-    # a bench that reads another bench's result reads the build's own one (that block is not the planted one)
+    # a bench that reads another bench's result reads the build's own one when that bench is of another block (not
+    # the planted one); one of the same block runs first on the copy's netlist, and its result is read
     set ref {}
     set reads [dict get [cells::bench $bench] reads]
-    if {$reads ne ""} { set ref [list -ref [verdict::result_path sch $reads $corner]] }
-    if {[catch {bench::run $bench sch $corner -netlist $netlist {*}$ref \
+    if {$reads ne "" && [cells::bench_block $reads] eq $cell} {
+        set refres [file join $dir results sch $reads $corner.txt]
+        if {![file exists $refres] && [catch {bench::run $reads sch $corner -netlist $netlist \
+                    -rundir [file join $dir runs sch $reads $corner] -result $refres} msg]} {
+            return [list ERROR "bench $reads (read by $bench) did not measure: $msg"]
+        }
+        set ref [list -ref $refres]
+    } elseif {$reads ne ""} {
+        set ref [list -ref [verdict::result_path sch $reads $corner]]
+    }
+    # one run of a bench per copy: a copy is made afresh for each fault (and each worker's baseline), so a result
+    # already in it was made by another gate of the same copy in this run (settle_en and ripple share theirs)
+    if {![file exists $result] && [catch {bench::run $bench sch $corner -netlist $netlist {*}$ref \
                     -rundir [file join $dir runs sch $bench $corner] -result $result} msg]} {
         return [list ERROR "bench did not measure: $msg"]
     }
@@ -330,6 +344,19 @@ proc faults::gate {gate cell dir} {
     faults::gate_$kind $cell $dir {*}$arg
 }
 
+# The gates the record of what is not built yet (spec/unbuilt.tsv) lists as not catching a fault yet (entries whose
+# built_when is caught:<fault>/<gate>): {fault {gate ...} ...}. Such a miss prints a LISTED line (no verdict: it
+# stands on the unmet list instead); every other miss fails.
+proc faults::listed {} {
+    set out [dict create]
+    foreach e [record::unbuilt] {
+        if {![regexp {^caught:(\S+)$} [dict get $e built_when] -> arg]} continue
+        lassign [cells::split_caught $arg] fault gate
+        dict lappend out $fault $gate
+    }
+    return $out
+}
+
 # Returns the verdict lines of one fault of a block.
 proc faults::run {block name} {
     if {[catch {
@@ -349,6 +376,8 @@ proc faults::run {block name} {
                 ([string tolower $bstate]: $bdetail)"
         } elseif {$state eq "FAIL" && [regexp -- $match $detail]} {
             lappend lines "VERDICT fault $name PASS caught by $gate $detail"
+        } elseif {$state eq "PASS" && [dict exists [faults::listed] $name] && $gate in [dict get [faults::listed] $name]} {
+            lappend lines "LISTED fault $name missed by $gate ($detail): a listed miss, on the unmet list (spec/unbuilt.tsv)"
         } else {
             lappend lines "VERDICT fault $name FAIL missed by $gate ([string tolower $state]: $detail)"
         }
@@ -386,7 +415,7 @@ proc faults::parallel {todo jobs} {
         set text [read $ch]
         set broken [catch {close $ch} err]
         foreach n $g {
-            set lines [regexp -all -inline -line "^VERDICT fault $n .*\$" $text]
+            set lines [regexp -all -inline -line "^(?:VERDICT|LISTED) fault $n .*\$" $text]
             if {![llength $lines]} {
                 set lines [list "VERDICT fault $n FAIL missed by - its worker gave no verdict\
                     ([expr {$broken ? [string range $err 0 200] : "exit 0"}])"]

@@ -4,8 +4,12 @@
 # name; the "**FLOATING" notes ngspice cannot read are dropped. Checks: the pins are the reference's, each device
 # type appears as often as the reference has fingers (Magic extracts one device per finger), and there are R and C
 # parasitics.
+# A cell whose signoff.tcl declares `pex_lumped NETS` (flow/cells.tcl) is extracted twice: with every net's
+# resistance into -full (build/pex/CELL.full.spice), and without the resistor network of NETS (wide supply nets:
+# each stays one node, its capacitance kept) into -out, the pex view its benches run on; a bench holds the one
+# against the other (the field's reduction of an extracted netlist too slow to simulate whole).
 #   tclsh flow/pex.tcl [-mag build/mag] [-ref build/netlist/CELL.spice] [-out build/pex/CELL.spice]
-#         [-report build/reports/pex_CELL.txt] CELL
+#         [-report build/reports/pex_CELL.txt] [-lumped NETS -full FILE] CELL
 # prints `VERDICT pex CELL PASS|FAIL <counts or reason>`, exits 1 on FAIL.
 source [file join [file dirname [info script]] signoff_lib.tcl]
 
@@ -68,73 +72,121 @@ proc pex::count_fingers {body cell} {
     return $count
 }
 
-# Returns {ok detail}.
-proc pex::run {cell magdir ref out report} {
+# One extraction of the flattened cell into $out (work folder $work); the nets of `lumped` get no resistor network
+# (Magic's extresist leaves them one node each, their capacitance kept). Returns the netlist's text.
+proc pex::extract {cell mag work out lumped} {
+    file delete -force $work $out
+    set raw [file join $work ${cell}_flat.spice]
+    # extresist ignore takes one net a call: with several names it ignores only the last (Magic 8.3.629)
+    set ignore [join [lmap n $lumped {string cat "extresist ignore " $n}] \n]
+    signoff::magic_run $work pex [string map [list @MAG@ $mag @CELL@ $cell @RAW@ $raw @IGNORE@ $ignore] {
+        load @MAG@
+        if {[cellname list self] ne "@CELL@"} {error "loaded [cellname list self], not @CELL@"}
+        flatten -dotoplabels @CELL@_flat
+        load @CELL@_flat
+        select top cell
+        extract do resistance
+        extract all
+        ext2sim labels on
+        ext2sim
+        extresist tolerance 10
+        @IGNORE@
+        extresist all
+        ext2spice extresist on
+        ext2spice subcircuit top on
+        ext2spice cthresh 0 rthresh 0
+        ext2spice -o @RAW@
+    }]
+    if {![file exists $raw]} {error "magic wrote no $raw"}
+    set text [regsub -line "^\\.subckt ${cell}_flat " [signoff::read_file $raw] ".subckt $cell "]
+    # ext2spice marks capacitors to a floating node with a trailing "**FLOATING", which ngspice reads as a
+    # parameter and rejects.
+    set text [regsub -all -line { \*\*FLOATING$} $text ""]
+    files::write $out $text
+    return $text
+}
+
+# The resistors of a netlist on each of the nets named: {net count ...} (Magic names a net's nodes net.nK, net.tK).
+proc pex::net_resistors {text nets} {
+    set count [dict create]
+    foreach n $nets { dict set count $n 0 }
+    foreach l [pex::spice_lines $text] {
+        if {[string toupper [string index $l 0]] ne "R"} continue
+        foreach node [lrange $l 1 2] {
+            set net [regsub {\.[nt][0-9]+$} $node ""]
+            if {[dict exists $count $net]} { dict incr count $net; break }
+        }
+    }
+    return $count
+}
+
+# Returns {ok detail}. With lumped nets, the netlist $out is the reduced one (those nets without resistance) and
+# $full the cell extracted with every net's resistance, for the cross-check of the one against the other.
+proc pex::run {cell magdir ref out report {lumped {}} {full ""}} {
     set work [signoff::path build signoff pex $cell]
     signoff::checked pex $cell $report {
         set mag [file normalize [file join $magdir $cell.mag]]
         if {![file exists $mag]} {error "$mag not found"}
         if {![file exists $ref]} {error "reference $ref not found"}
+        if {[llength $lumped] && $full eq ""} {error "lumped nets {$lumped} but no file for the full netlist"}
         set out [file normalize $out]
         file mkdir [file dirname $out]
-        file delete -force $work $out
-        set raw [file join $work ${cell}_flat.spice]
-        signoff::magic_run $work pex [string map [list @MAG@ $mag @CELL@ $cell @RAW@ $raw] {
-            load @MAG@
-            if {[cellname list self] ne "@CELL@"} {error "loaded [cellname list self], not @CELL@"}
-            flatten -dotoplabels @CELL@_flat
-            load @CELL@_flat
-            select top cell
-            extract do resistance
-            extract all
-            ext2sim labels on
-            ext2sim
-            extresist tolerance 10
-            extresist all
-            ext2spice extresist on
-            ext2spice subcircuit top on
-            ext2spice cthresh 0 rthresh 0
-            ext2spice -o @RAW@
-        }]
-        if {![file exists $raw]} {error "magic wrote no $raw"}
-        set text [regsub -line "^\\.subckt ${cell}_flat " [signoff::read_file $raw] ".subckt $cell "]
-        # ext2spice marks capacitors to a floating node with a trailing "**FLOATING", which ngspice reads as a
-        # parameter and rejects.
-        set text [regsub -all -line { \*\*FLOATING$} $text ""]
-        files::write $out $text
+        set texts {}
+        if {[llength $lumped]} {
+            set full [file normalize $full]
+            file mkdir [file dirname $full]
+            lappend texts full [pex::extract $cell $mag $work.full $full {}]
+        }
+        lappend texts out [pex::extract $cell $mag $work $out $lumped]
 
         set bad {}
-        set reftext [signoff::read_file $ref]
-        set got [pex::pins $text $cell]
-        set want [pex::pins $reftext $cell]
-        if {[lsort $got] ne [lsort $want]} {lappend bad "pins {$got} vs {$want}"}
-        set devs {}
-        set nr 0
-        set nc 0
-        foreach l [pex::spice_lines $text] {
-            switch -glob -- [string toupper [string index $l 0]] {
-                X {dict incr devs [lindex [lsearch -all -inline -not -glob $l *=*] end]}
-                R {incr nr}
-                C {incr nc}
+        set details {}
+        foreach {which text} $texts {
+            # a reason names the netlist only where there are two
+            set tag [expr {![llength $lumped] ? "" : $which eq "full" ? "full: " : "reduced: "}]
+            set reftext [signoff::read_file $ref]
+            set got [pex::pins $text $cell]
+            set want [pex::pins $reftext $cell]
+            if {[lsort $got] ne [lsort $want]} {lappend bad "${tag}pins {$got} vs {$want}"}
+            set devs {}
+            set nr 0
+            set nc 0
+            foreach l [pex::spice_lines $text] {
+                switch -glob -- [string toupper [string index $l 0]] {
+                    X {dict incr devs [lindex [lsearch -all -inline -not -glob $l *=*] end]}
+                    R {incr nr}
+                    C {incr nc}
+                }
             }
+            set fingers [pex::ref_fingers $reftext $cell]
+            if {[lsort -stride 2 $devs] ne [lsort -stride 2 $fingers]} {lappend bad "${tag}devices {$devs} vs fingers {$fingers}"}
+            if {$nr == 0 || $nc == 0} {lappend bad "${tag}parasitics R=$nr C=$nc"}
+            # the reduction must have happened, and only where asked: a lumped net keeps no resistor in the reduced
+            # netlist and has some in the full one
+            if {[llength $lumped]} {
+                dict for {net n} [pex::net_resistors $text $lumped] {
+                    if {$which eq "out" && $n > 0} {lappend bad "reduced: $n resistors on lumped net $net"}
+                    if {$which eq "full" && $n == 0} {lappend bad "full: no resistor on net $net"}
+                }
+            }
+            set d "devices=[::tcl::mathop::+ {*}[dict values $devs]] R=$nr C=$nc"
+            lappend details [expr {$which eq "full" ? "full: $d" : [expr {[llength $lumped] ? "reduced (no R on [join $lumped ,]): $d" : $d}]}]
         }
-        set fingers [pex::ref_fingers $reftext $cell]
-        if {[lsort -stride 2 $devs] ne [lsort -stride 2 $fingers]} {lappend bad "devices {$devs} vs fingers {$fingers}"}
-        if {$nr == 0 || $nc == 0} {lappend bad "parasitics R=$nr C=$nc"}
         set ok [expr {[llength $bad] == 0}]
-        set detail [expr {$ok ? "devices=[::tcl::mathop::+ {*}[dict values $devs]] R=$nr C=$nc" : [join $bad "; "]}]
+        set detail [expr {$ok ? [join [lreverse $details] "; "] : [join $bad "; "]}]
     }
     list $ok $detail
 }
 
 if {[signoff::is_main [info script]]} {
-    set opts [signoff::parse_args $argv [dict create mag [signoff::path build mag] ref "" out "" report ""] \
-        {pex.tcl [-mag DIR] [-ref NETLIST] [-out FILE] [-report FILE] CELL}]
+    set opts [signoff::parse_args $argv [dict create mag [signoff::path build mag] ref "" out "" report "" lumped "" full ""] \
+        {pex.tcl [-mag DIR] [-ref NETLIST] [-out FILE] [-report FILE] [-lumped NETS -full FILE] CELL}]
     set cell [dict get $opts cell]
     foreach {key default} [list ref [signoff::path build netlist $cell.spice] out [signoff::path build pex $cell.spice] \
             report [signoff::path build reports pex_$cell.txt]] {
         if {[dict get $opts $key] eq ""} {dict set opts $key $default}
     }
-    lassign [pex::run $cell [dict get $opts mag] [dict get $opts ref] [dict get $opts out] [dict get $opts report]] ok
+    lassign [pex::run $cell [dict get $opts mag] [dict get $opts ref] [dict get $opts out] [dict get $opts report] \
+        [dict get $opts lumped] [dict get $opts full]] ok
     exit [expr {!$ok}]
 }

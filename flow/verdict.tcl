@@ -74,7 +74,7 @@ proc verdict::want_header {view bench corner} {
     set want [dict merge $want [cells::conditions $bench $view $corner]]
     dict set want seed [expr {[dict get $info mc] ? [spec::cond mc_seed] : 0}]
     dict set want netlist [cells::bench_netlist $view $bench]
-    if {[dict exists $info beside] && [dict get $info beside] ne ""} { dict set want beside [cells::view_netlist [dict get $info beside] [dict get $info block]] }
+    if {[dict exists $info beside] && [dict get $info beside] ne ""} { dict set want beside [cells::beside_netlist [dict get $info beside] [dict get $info block]] }
     dict set want status ok
     return $want
 }

@@ -63,10 +63,14 @@ $(SO_REPORTS)/lvs_$1.txt: $(BUILD)/ext/$1.spice $(TOP)/$(lvs_ref.$1) $(SO_FLOW)/
 endef
 $(foreach c,$(SO_CELLS),$(eval $(call so_cell_rules,$(c))))
 
+# a cell with pex_lumped nets (its signoff.tcl) gets the reduced netlist as its pex view and the full one beside it
 define so_pex_rule
-$(BUILD)/pex/$1.spice: $(call SO_LAYOUT,$1) $(BUILD)/netlist/$1.spice $(SO_FLOW)/pex.tcl $(SO_LIB) | $(SO_ALL)
+$(BUILD)/pex/$1.spice: $(call SO_LAYOUT,$1) $(BUILD)/netlist/$1.spice $(SO_FLOW)/pex.tcl $(SO_LIB) \
+		$(if $(pex_lumped.$1),$(call cell_dir,$1)/signoff.tcl) | $(SO_ALL)
 	@$$(call so_report,tclsh $(SO_FLOW)/pex.tcl -mag $(BUILD)/mag -ref $(BUILD)/netlist/$1.spice -out $$@ \
-		-report $(SO_REPORTS)/pex_$1.txt $1,$(SO_REPORTS)/pex_$1.txt)
+		-report $(SO_REPORTS)/pex_$1.txt $(if $(pex_lumped.$1),-lumped "$(pex_lumped.$1)" -full $(BUILD)/pex/$1.full.spice) \
+		$1,$(SO_REPORTS)/pex_$1.txt)
+$(if $(pex_lumped.$1),$(BUILD)/pex/$1.full.spice: $(BUILD)/pex/$1.spice)
 endef
 $(foreach c,$(CELLS_PEX),$(eval $(call so_pex_rule,$(c))))
 

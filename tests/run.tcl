@@ -47,8 +47,10 @@ set steps {
 # The extracted view's benches come first: make starts its jobs in the order of its goals, and with sim first
 # tb_vga_law at pex started only after most schematic benches (a CI run on 6 cores was cut at this step's limit
 # with it still running).
-# A hung tool (Magic waiting on a prompt) must not eat the CI budget: every step is cut at this many seconds.
-set step_timeout 1800
+# A hung tool (Magic waiting on a prompt) must not eat the CI budget: every step is cut at this many seconds. The
+# step sim is the longest: on two cores it runs every bench of CI's short form, the extracted detector's among them,
+# about half of .ci/run's hour (docs/detector.md gives the run times); 1800 s cut it there.
+set step_timeout 2700
 set tail_lines 15
 
 set top [file normalize [file join [file dirname [info script]] ..]]

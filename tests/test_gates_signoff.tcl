@@ -15,6 +15,8 @@
 #   PEX   gate_lvs_cell.mag against gate_lvs_ref_clean.spice must PASS; against gate_pex_ref_pins.spice (one pin
 #         more) and gate_pex_ref_fingers.spice (nf=2, the layout has one finger) must FAIL; gate_pex_bare.mag (two
 #         metal1 pads, no device, so no parasitic R) against gate_pex_ref_bare.spice must FAIL on parasitics.
+#         With lumped nets (a block's pex_lumped): gate_lvs_cell with vss lumped must PASS with vss's resistors gone
+#         from the reduced netlist only; a lumped net the cell does not have must FAIL.
 # GDS for KLayout and the guard are written by Magic from the .mag cases (the .gitignore hides *.gds). The judges'
 # own verdict lines go to their reports only (build/test/signoff/): an expected FAIL is not a design FAIL.
 #   tclsh tests/test_gates_signoff.tcl
@@ -125,16 +127,25 @@ foreach {c want} $guard_cases {
     expect guard_$c $want [outcome [expr {!$rc}] $broken $why] [lindex $line 2]
 }
 
-# PEX cases: name, layout, reference, want, the pattern a FAIL's detail must match.
+# PEX cases: name, layout, reference, lumped nets (pex_lumped), want, the pattern a FAIL's detail must match. With
+# lumped nets the reduced netlist must hold none of their resistors and the full one some: vss (the substrate mesh
+# between the taps, 36 of the cell's 40 resistors) PASSes with 4 left; a lumped net the layout does not have
+# (nosuch: its input garbled) FAILs, since the full extraction shows no resistance on it.
 set pex_cases {
-    clean   gate_lvs_cell gate_lvs_ref_clean    PASS {}
-    pins    gate_lvs_cell gate_pex_ref_pins     FAIL {pins {*} vs {*}}
-    fingers gate_lvs_cell gate_pex_ref_fingers  FAIL {devices {*} vs fingers {*}}
-    bare    gate_pex_bare gate_pex_ref_bare     FAIL {parasitics R=0 C=*}
+    clean   gate_lvs_cell gate_lvs_ref_clean    {}     PASS {}
+    pins    gate_lvs_cell gate_pex_ref_pins     {}     FAIL {pins {*} vs {*}}
+    fingers gate_lvs_cell gate_pex_ref_fingers  {}     FAIL {devices {*} vs fingers {*}}
+    bare    gate_pex_bare gate_pex_ref_bare     {}     FAIL {parasitics R=0 C=*}
+    lumped  gate_lvs_cell gate_lvs_ref_clean    vss    PASS {}
+    lumped_nosuch gate_lvs_cell gate_lvs_ref_clean nosuch FAIL {full: no resistor on net nosuch}
 }
-foreach {name c ref want pattern} $pex_cases {
+foreach {name c ref lumped want pattern} $pex_cases {
     lassign [pex::run $c $cases [file join $cases $ref.spice] [file join $work pex_$name.spice] \
-                 [file join $work pex_$name.txt]] ok detail
+                 [file join $work pex_$name.txt] $lumped [file join $work pex_${name}_full.spice]] ok detail
+    if {$name eq "lumped" && $ok && ![string match "reduced (no R on vss): devices=2 R=4 *; full: devices=2 R=40 *" $detail]} {
+        set ok 0
+        set detail "not the reduction expected (vss: 40 -> 4 resistors): $detail"
+    }
     expect pex_$name $want [outcome $ok [string match error:* $detail] [string match $pattern $detail]] $detail
 }
 

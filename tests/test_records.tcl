@@ -170,6 +170,26 @@ foreach {test want} {
     if {[catch {record::built [item built_when $test]} got]} { set got "error: $got" }
     if {$got ne $want} { lappend errs "built_when $test: $got, want $want" }
 }
+# caught:<fault>/<gate> on made-up reports of make faults: built only when the report holds that fault's PASS line for
+# that very gate (not another gate's, not a FAIL, not a prefix of the gate's name); no report, an undeclared fault or
+# a test without a gate is not built
+set cells::faults_report [file join $work faults_report.txt]
+foreach {case report test want} {
+    pass    {VERDICT fault iq_short PASS caught by spec:ripple ripple_mv=80 limits=[,30]}  caught:iq_short/spec:ripple 1
+    other   {VERDICT fault iq_short PASS caught by spec:settle_en settle_us=16}           caught:iq_short/spec:ripple 0
+    fail    {VERDICT fault iq_short FAIL missed by spec:ripple (pass: ripple_mv=0.4)}      caught:iq_short/spec:ripple 0
+    prefix  {VERDICT fault iq_short PASS caught by spec:ripple ripple_mv=80 limits=[,30]}  caught:iq_short/spec:rip 0
+    listed  {LISTED fault iq_short missed by spec:ripple (ripple_mv=0.4)}                  caught:iq_short/spec:ripple 0
+    undecl  {VERDICT fault no_such PASS caught by spec:ripple ripple_mv=80 limits=[,30]}   caught:no_such/spec:ripple 0
+    none    {}                                                                              caught:iq_short/spec:ripple 0
+    no_gate {VERDICT fault iq_short PASS caught by spec:ripple ripple_mv=80 limits=[,30]}  caught:iq_short error
+} {
+    file delete $cells::faults_report
+    if {$case ne "none"} { write $cells::faults_report [list $report] }
+    if {[catch {record::built [item built_when $test]} got]} { set got error }
+    if {$got ne $want} { lappend errs "built_when $test ($case report): $got, want $want" }
+}
+unset cells::faults_report
 foreach {name entries want} [list \
     good           [list [item]] 0 \
     bad_test       [list [item built_when exists:x]] 1 \
@@ -191,9 +211,10 @@ group unbuilt_rules $errs
 
 # A row's extracted view stands pending while an entry of the unbuilt record for its bench (<bench>.pex) or its block
 # (<block>.pex) is not built; a block with a layout is live without one. On the committed tree: the detector has its
-# layout, its benches' entries hold its sweep's rows pending, and its operating point's row (no entry) is live. With
+# layout and its benches on the extracted view, so its sweep's rows and its operating point's row are live. With
 # made-up records: no entry (every detector row live), a block entry not built (every one pending, the operating
-# point's too), a block entry built (live), a bench entry of another bench (the sweep's rows live).
+# point's too), a block entry built (live), a bench entry of the sweep not built (its rows pending, the operating
+# point's live), a bench entry of another bench (the sweep's rows live).
 set errs {}
 set sweep {}
 set op {}
@@ -212,17 +233,20 @@ proc state_with {entries row} {
     return $got
 }
 if {[llength $sweep] && [llength $op]} {
-    foreach {what row want} [list committed_sweep $sweep pending committed_op $op live] {
+    foreach {what row want} [list committed_sweep $sweep live committed_op $op live] {
         if {[cells::view_state $row pex] ne $want} { lappend errs "$what: pex is [cells::view_state $row pex], want $want" }
     }
     set block_open  {detector.pex view detector {x} file:docs/no_such_file.md {why}}
     set block_built {detector.pex view detector {x} layout:detector {why}}
     set other_bench {tb_detector_probe.pex view detector {x} file:docs/no_such_file.md {why}}
+    set bench_open  {tb_detector_sweep.pex view detector {x} file:docs/no_such_file.md {why}}
     foreach {what entries row want} [list \
         no_entry       {}                      $sweep live \
         block_open     [list $block_open]      $sweep pending \
         block_open_op  [list $block_open]      $op    pending \
         block_built    [list $block_built]     $sweep live \
+        bench_open     [list $bench_open]      $sweep pending \
+        bench_open_op  [list $bench_open]      $op    live \
         other_bench    [list $other_bench]     $sweep live \
     ] {
         set got [state_with $entries $row]
@@ -230,6 +254,47 @@ if {[llength $sweep] && [llength $op]} {
     }
 }
 group pending_views $errs
+
+# A gate that the unbuilt record lists as not catching a fault yet (caught:<fault>/<gate>) prints a LISTED line when
+# it misses (no verdict: the unmet list holds it); the same miss unlisted, a listed gate whose untouched copy does not
+# pass, and a listed gate that breaks each give a FAIL verdict; a gate that catches gives PASS either way. Made-up
+# fault and gates (faults::run on a stub copy): the gate fake:<state> returns <state> on the planted copy and PASS on
+# the untouched one, fake_base:<state> returns <state> on the untouched copy.
+source [file join $top flow faults.tcl]
+source [file join $top flow verdict_lines.tcl]
+set errs {}
+proc faults::copy {name} { set d [file join $::work faultcopy $name]; file mkdir $d; return $d }
+proc faults::gate_fake {cell dir state} {
+    return [list [expr {[string match *baseline* $dir] ? "PASS" : $state}] "fake=$state"]
+}
+proc faults::gate_fake_base {cell dir state} {
+    return [list [expr {[string match *baseline* $dir] ? $state : "FAIL"}] "fake_base=$state"]
+}
+namespace eval ::block::testblk {}
+proc ::block::testblk::plant_tf {dir} { return [dict create cell testblk gates [list $::tf_gate]] }
+set saved $cells::unbuilt_file
+set cells::unbuilt_file [file join $work unbuilt_faults.tsv]
+# case, the gate, whether the record lists that gate for tf, the line wanted (its first word and state)
+foreach {case gate listed want} {
+    listed_miss      fake:PASS       1 LISTED
+    unlisted_miss    fake:PASS       0 {VERDICT FAIL}
+    listed_caught    fake:FAIL       1 {VERDICT PASS}
+    unlisted_caught  fake:FAIL       0 {VERDICT PASS}
+    listed_bad_base  fake_base:FAIL  1 {VERDICT FAIL}
+    listed_broken    fake:ERROR      1 {VERDICT FAIL}
+} {
+    set rows [list [join $record::unbuilt_columns \t]]
+    if {$listed} { lappend rows [join [list testblk.tf fault testblk {a listed miss} caught:tf/$gate why] \t] }
+    write $cells::unbuilt_file $rows
+    set faults::baseline {}
+    set ::tf_gate $gate
+    set lines [faults::run testblk tf]
+    set got [lindex [split [lindex $lines 0]] 0]
+    if {$got eq "VERDICT"} { lappend got [verdict_lines::state [lindex $lines 0]] }
+    if {[llength $lines] != 1 || $got ne $want} { lappend errs "$case: got {$got} ($lines), want {$want}" }
+}
+set cells::unbuilt_file $saved
+group fault_listed $errs
 
 puts "test_records: [expr {$misses ? "$misses miss(es)" : "all checks pass"}]"
 exit [expr {$misses > 0}]

@@ -8,6 +8,13 @@
 # the VGA in its own, and the bias's VR string in its own.
 guard {sq_cell ladder_unit bias_r0p69_bb398b}
 
+# The pex view of the detector leaves out the resistor networks of its supply nets (their capacitance kept): with
+# them (13725 resistors on vss, most of them Magic's mesh of the p-substrate and the wells between the taps, 1877 on
+# vdd, of 21666) a transient of the extracted detector took about five times as long as without. The full extraction
+# stays beside it (build/pex/detector.full.spice), and tb_detector_reduce holds the one against the other
+# (det_reduce_*_xcheck, docs/detector.md).
+pex_lumped {vdd vss}
+
 proc edit {dir cell edits} { faults::netlist_edit [file join $dir netlist detector.spice] $cell $edits }
 
 # ---- layout faults: the detector's layout in the copy (both DRC decks, LVS, guard) ----------------------------
@@ -103,4 +110,18 @@ fault loop_cap_open {dir} {
 fault gm_swap {dir} {
     edit $dir loop {{XPA {lreplace $words 2 2 gb}} {XPB2 {lreplace $words 2 2 ga}}}
     dict create cell detector gates {spec:settle_en}
+}
+
+# Deliberate test bug: a ladder rung at the wrong ratio. The shunt rung of the fourth section (XU3) of every VGA half,
+# drawn as two unit strips in series (2R), reduced to one (R): XRp1 ends on vcm, XRp2 hangs from it alone. Node t4
+# then sees R || 2R = 2R/3 instead of R, so t4 = 0.4 t3 instead of 0.5 t3 (1.9 dB) and every later tap with it: a
+# step in the log law where the conveyor hands the tail from t3 to t4. All four halves share vga_half, so I and Q
+# stay alike and only the law moves. The best line of the +-1.5 dB range takes the step up as slope: at tt on the
+# schematic (make faults, 2 dB steps) conformance 0.50 -> 0.48 dB (log_conformance 1.5 dB does not see it: a listed
+# miss in spec/unbuilt.tsv), slope 13.62 -> 12.41 mV/dB (det_slope, 12.9 .. 15.7) and its variation 4.6 -> 13.1 %
+# (slope_var, 10 %): the slope rows catch it.
+fault det_tap_ratio {dir} {
+    faults::netlist_variant [file join $dir netlist detector.spice] vga_half XU3 ladder_unit ladder_unit_det_tap_ratio \
+        {{XRp1 {lreplace $words 2 2 vcm}}}
+    dict create cell detector gates {spec:log_conformance spec:slope_var spec:det_slope}
 }

@@ -1,8 +1,9 @@
 * tb_detector_mc: Monte Carlo of the closed detector (mismatch of every device: the transconductor's offset, the
 * squarer's cells and couplings, the VGA and bias too), runs samples from seed mc_seed. Each sample: enabled at
 * t_det_en with the tone at det_lvl_lo, held to det_t_first, then det_lvl_mid and det_lvl_hi each det_mc_t_lvl.
-* Raw per sample: RESULT run k vc_lo vc_mid vc_hi pp_lo pp_mid pp_hi: the mean and the peak-to-peak of Vc over the
-* last det_t_win of each level (whole tone periods).
+* Raw per sample: RESULT run k vc_lo vc_mid vc_hi pp_lo pp_mid pp_hi: the mean of Vc and the peak-to-peak of its
+* tone's part (Vc less the straight line through its values at the window's ends, its drift) over the last det_t_win
+* of each level (one whole tone period).
 .lib corner.lib corner
 .include dut.spice
 .temp @temp@
@@ -35,11 +36,21 @@ repeat @runs@
   mc_source
   tran 5n @t3@ 0 5n
   meas tran vlo avg v(vc) from=@w1@ to=@t1@
-  meas tran plo pp v(vc) from=@w1@ to=@t1@
   meas tran vmi avg v(vc) from=@w2@ to=@t2@
-  meas tran pmi pp v(vc) from=@w2@ to=@t2@
   meas tran vhi avg v(vc) from=@w3@ to=@t3@
-  meas tran phi pp v(vc) from=@w3@ to=@t3@
+  * the ripple on the tone's part: Vc less the straight line through its ends (one tone period apart)
+  meas tran a0 find v(vc) at=@w1@
+  meas tran a1 find v(vc) at=@t1@
+  let rl = v(vc) - (a1 - a0) * (time - @w1@) / (@t1@ - @w1@)
+  meas tran plo pp rl from=@w1@ to=@t1@
+  meas tran a0 find v(vc) at=@w2@
+  meas tran a1 find v(vc) at=@t2@
+  let rl = v(vc) - (a1 - a0) * (time - @w2@) / (@t2@ - @w2@)
+  meas tran pmi pp rl from=@w2@ to=@t2@
+  meas tran a0 find v(vc) at=@w3@
+  meas tran a1 find v(vc) at=@t3@
+  let rl = v(vc) - (a1 - a0) * (time - @w3@) / (@t3@ - @w3@)
+  meas tran phi pp rl from=@w3@ to=@t3@
   echo RESULT run $k $&vlo $&vmi $&vhi $&plo $&pmi $&phi
   let kn = $k + 1
   set k = "$&kn"

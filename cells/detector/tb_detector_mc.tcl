@@ -1,5 +1,6 @@
 # tb_detector_mc: figures of the deck tb_detector_mc.spice (Monte Carlo of the detector, three levels per sample).
-#   ripple_max_mv       the largest peak-to-peak ripple on Vc over the samples and levels
+#   ripple_max_mv       the largest peak-to-peak ripple on Vc (its tone's part, drift taken out) over the samples
+#                       and levels
 #   intercept_sigma_db  sigma over the samples of the input level at Vc = Vmid (0.36 V), read on the sample's own
 #                       law between its two levels around it (linear in dB), in dB
 #   conformance_max_db  the largest departure of the middle level from the line through the sample's two ends, in

@@ -7,8 +7,10 @@
 .lib corner.lib corner
 .include dut.spice
 .temp @temp@
-* ngspice's default solver: KLU lost its step at the enable edge of the schematic detector (tb_detector_sweep,
-* fs_lh) where the default solver does not, and it is faster on the schematic (7.7 s against 9.8 s for 12 us)
+* The solver by view (tb_detector_enable::solver): KLU on the extracted view, where the default solver reached 1.2 us
+* of a transient in the time KLU took for 8 us (docs/detector.md); the default one on the schematic, where KLU lost
+* its step at the enable edge of tb_detector_sweep at fs_lh and is slower (9.8 s against 7.7 s for 12 us)
+@solver@
 .param fm = 1e6
 .param amp = {10 ^ (@det_lvl_mid@ / 20)}
 Vsup vdd 0 @vdd@

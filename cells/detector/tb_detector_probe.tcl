@@ -10,6 +10,9 @@
 #             gain is small (C_node = Im(i_inj / v(vc) - Y_filter) / w there): the node's own impedance, not gm.
 # fc_mhz: where |L| = 1 (log-log interpolation between the frequencies around it); pm_deg: 180 + the phase of L
 # there (interpolated in log f). fc_ratio and pm_diff_deg: the second way against the first.
+# the detector benches' library (the solver line by view)
+source [file join [file dirname [info script]] tb_detector_enable.tcl]
+
 namespace eval tb_detector_probe {
     variable extras {c_node_pf fc2_mhz pm2_deg l_mag_02 l_ph_02 curve_lmag_vs_f_mhz curve_lph_deg_vs_f_mhz}
     variable reads tb_loop_ac
@@ -18,7 +21,8 @@ namespace eval tb_detector_probe {
 
 # the end of the window (meas takes numbers, not vectors, in its from/to)
 proc tb_detector_probe::tokens {ref tokens} {
-    return [dict create t_probe_end [format %.9g [expr {[spec::cond det_probe_t0] + [spec::cond det_probe_win]}]]]
+    return [dict create t_probe_end [format %.9g [expr {[spec::cond det_probe_t0] + [spec::cond det_probe_win]}]] \
+        solver [tb_detector_enable::solver]]
 }
 
 proc tb_detector_probe::cmul {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}] }

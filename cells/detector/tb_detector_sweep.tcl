@@ -1,6 +1,7 @@
 # tb_detector_sweep: figures of the deck tb_detector_sweep.spice (Vc against the input level by a stepped tone) from
 # the waveform it writes (sweep.txt in the run folder). At each level: the mean of Vc, of vsq and of the supply
-# current, and the peak-to-peak of Vc, over the last det_t_win of the level (whole tone periods).
+# current, and the peak-to-peak of the tone's part of Vc (tb_detector_enable::tone_part: its drift taken out), over
+# the last det_t_win of the level (whole tone periods).
 # The law is read as the input level (dB) against Vc, as the note reads the VGA's gain against Vc (flow/loglaw.tcl):
 #   range_db        the input span within +-1.5 dB of the law's best straight line, to the band crossings
 #                   interpolated beyond the run's ends (log_range and log_range_x; +-1 dB printed beside it)
@@ -19,14 +20,16 @@ source [file join [file dirname [info script]] tb_detector_enable.tcl]
 
 namespace eval tb_detector_sweep {
     variable extras {range1_db err15_db lvl_range_lo_dbv lvl_range_hi_dbv vc_range_lo_v vc_range_hi_v ripple_max_mv
-                     idd_max_ma curve_vc_v_vs_level_dbv}
+                     idd_max_ma levels_n level_step_db curve_vc_v_vs_level_dbv}
     variable reads tb_detector_enable
     variable reads_figures {vc_lo_v vc_mid_v vc_hi_v idd_mid_ma}
 }
 
-# The levels (dBV) of a run: det_lvl_min to det_lvl_max in det_lvl_step, or det_lvl_step_ci in CI's short form.
-proc tb_detector_sweep::levels {} {
-    set step [spec::cond [expr {[spec::short_form] ? "det_lvl_step_ci" : "det_lvl_step"}]]
+# The levels (dBV) of a run: det_lvl_min to det_lvl_max in det_lvl_step, or det_lvl_step_ci in CI's short form
+# (short: 1 or 0 forces one grid; empty: the form's).
+proc tb_detector_sweep::levels {{short ""}} {
+    if {$short eq ""} { set short [spec::short_form] }
+    set step [spec::cond [expr {$short ? "det_lvl_step_ci" : "det_lvl_step"}]]
     set out {}
     for {set l [spec::cond det_lvl_min]} {$l <= [spec::cond det_lvl_max] + 1e-9} {set l [expr {$l + $step}]} {
         lappend out $l
@@ -39,8 +42,8 @@ proc tb_detector_sweep::t_end {k} {
     return [expr {[spec::cond det_t_first] + $k * [spec::cond det_t_level]}]
 }
 
-proc tb_detector_sweep::tokens {ref tokens} {
-    set lv [lreverse [levels]]
+proc tb_detector_sweep::tokens {ref tokens {short ""}} {
+    set lv [lreverse [levels $short]]
     # no tone until det_t_quiet after enable (see the condition's note)
     set tq [expr {[spec::cond t_det_en] + [spec::cond det_t_quiet]}]
     set pwl [list 0 0 [format %.9g $tq] 0]
@@ -52,7 +55,8 @@ proc tb_detector_sweep::tokens {ref tokens} {
         lappend pwl [format %.9g [t_end $k]] $a
         incr k
     }
-    return [dict create amp_pwl [join $pwl] t_stop [format %.9g [t_end [expr {[llength $lv] - 1}]]] n_levels [llength $lv]]
+    return [dict create amp_of_t "pwl(time, [join $pwl {, }])" t_stop [format %.9g [t_end [expr {[llength $lv] - 1}]]] \
+        n_levels [llength $lv] solver [tb_detector_enable::solver]]
 }
 
 # Linear interpolation of ys at x over a curve whose xs rise.
@@ -68,12 +72,12 @@ proc tb_detector_sweep::interp {xs ys x} {
     error "interp: $x outside the curve"
 }
 
-proc tb_detector_sweep::post {lines ref} {
+proc tb_detector_sweep::post {lines ref {short ""}} {
     set f {}
     set file [file join [dict get $bench::context rundir] sweep.txt]
     if {![file exists $file]} { return $f }
     lassign [tb_detector_enable::read_wave $file] ts vc vsq id
-    set lv [levels]
+    set lv [levels $short]
     set win [spec::cond det_t_win]
     # the run steps down from the highest level (time index k holds level end-k); the figures take them rising
     set vcs {}
@@ -85,11 +89,15 @@ proc tb_detector_sweep::post {lines ref} {
         set w [tb_detector_enable::window $ts $vc [expr {$t1 - $win}] $t1]
         if {[llength $w] < 10} { return $f }
         lappend vcs [tb_detector_enable::mean $w]
-        lappend rip [tb_detector_enable::pp $w]
+        set wt [tb_detector_enable::window $ts $ts [expr {$t1 - $win}] $t1]
+        lappend rip [lindex [tb_detector_enable::tone_part $wt $w [spec::cond f_tone]] 0]
         lappend idds [tb_detector_enable::mean [tb_detector_enable::window $ts $id [expr {$t1 - $win}] $t1]]
         incr k -1
     }
     dict set f curve_vc_v_vs_level_dbv [bench::curve_text $lv $vcs %.5g]
+    # the form's levels (the datasheet's run line names them)
+    dict set f levels_n [llength $lv]
+    dict set f level_step_db [expr {[lindex $lv 1] - [lindex $lv 0]}]
     dict set f ripple_max_mv [expr {[tcl::mathfunc::max {*}$rip] * 1e3}]
     dict set f idd_max_ma [expr {[tcl::mathfunc::max {*}$idds] * 1e3}]
     if {[catch {
