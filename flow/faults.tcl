@@ -325,17 +325,67 @@ proc faults::gate_spec {cell dir id} {
 
 # --- runner ---------------------------------------------------------------------------------------------------
 
-# The gate's verdict on the untouched copy, run once per (gate, cell).
+# The gate's verdict on the untouched copy, run once per (gate, cell); where make holds the same check of the build's
+# own views up to date (faults::built_baseline), that one is read instead.
 proc faults::baseline {cell gate} {
     variable baseline
     variable root
     variable baseline_name
     if {![dict exists $baseline $gate,$cell]} {
-        set dir [file join $root $baseline_name]
-        if {![file isdirectory $dir]} {faults::copy $baseline_name}
-        dict set baseline $gate,$cell [faults::gate $gate $cell $dir]
+        set built [faults::built_baseline $gate $cell]
+        if {[llength $built]} {
+            dict set baseline $gate,$cell $built
+        } else {
+            set dir [file join $root $baseline_name]
+            if {![file isdirectory $dir]} {faults::copy $baseline_name}
+            dict set baseline $gate,$cell [faults::gate $gate $cell $dir]
+        }
     }
     dict get $baseline $gate,$cell
+}
+
+# The gate's verdict on the build's own views, read from what make made of them: the DRC, LVS and guard reports of
+# the cell, or the bench result a spec gate judges. The untouched copy is a copy of those views and runs the same
+# check, so make's product gives the same verdict without running it again, provided make holds it up to date
+# (`make -q` on each file: its sources, deck, flow and spec tables no newer). {} when it does not: the copy is run.
+proc faults::built_baseline {gate cell} {
+    set arg [lassign [split $gate :] kind]
+    set top $::spec::top
+    switch -- $kind {
+        drc_magic - drc_klayout - lvs { set files [list [file join $top build reports ${kind}_$cell.txt]] }
+        guard {
+            set units [cells::guard_units $cell]
+            if {![llength $units]} { return {} }
+            set files [lmap u $units {file join $top build reports guard_${cell}_$u.txt}]
+        }
+        spec {
+            if {[catch {spec::row $arg} row]} { return {} }
+            set files [list [verdict::result_path sch [dict get $row bench] [lindex [spec::row_corners $row] 0]]]
+        }
+        default { return {} }
+    }
+    foreach f $files {
+        if {![file exists $f]} { return {} }
+        # make in the build runs on its own, not as a part of the make that runs faults (no jobserver, no variables)
+        if {[catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -q -C $top [file normalize $f] 2>/dev/null}]} {
+            return {}
+        }
+    }
+    if {$kind eq "spec"} {
+        set measure [dict get $row measure]
+        set value [verdict::field [spec::read_result [lindex $files 0]] $measure missing]
+        if {![verdict::is_number $value]} { return {} }
+        return [list [verdict::judge $value $row] "$measure=$value limits=\[[dict get $row lo],[dict get $row hi]\]\
+            (make's own result [files::rel [lindex $files 0]])"]
+    }
+    set state PASS
+    set details {}
+    foreach f $files {
+        if {![regexp -line {^VERDICT \S+ \S+ (PASS|FAIL) ?(.*)$} [files::read $f] -> st detail]} { return {} }
+        lappend details "[file tail $f]: $detail"
+        if {$st ne "PASS"} { set state FAIL }
+    }
+    return [list $state "[join $details {; }] (make's own report)"]
 }
 
 # A gate by name: G or G:arg.

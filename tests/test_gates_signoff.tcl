@@ -17,6 +17,8 @@
 #         metal1 pads, no device, so no parasitic R) against gate_pex_ref_bare.spice must FAIL on parasitics.
 #         With lumped nets (a block's pex_lumped): gate_lvs_cell with vss lumped must PASS with vss's resistors gone
 #         from the reduced netlist only; a lumped net the cell does not have must FAIL.
+#   Baselines of make faults read from make's own reports: an up-to-date LVS report gives its PASS; no report or an
+#         unknown gate kind give none.
 # GDS for KLayout and the guard are written by Magic from the .mag cases (the .gitignore hides *.gds). The judges'
 # own verdict lines go to their reports only (build/test/signoff/): an expected FAIL is not a design FAIL.
 #   tclsh tests/test_gates_signoff.tcl
@@ -147,6 +149,18 @@ foreach {name c ref lumped want pattern} $pex_cases {
         set detail "not the reduction expected (vss: 40 -> 4 resistors): $detail"
     }
     expect pex_$name $want [outcome $ok [string match error:* $detail] [string match $pattern $detail]] $detail
+}
+
+# The faults' baselines read from make's own products (faults::built_baseline): an up-to-date LVS report of a built
+# cell gives its verdict; a cell without a report and a gate of no known kind give none (the untouched copy is then
+# run).
+source [file join $here .. flow faults.tcl]
+set cell [lindex [cells::layout] end]
+set got [faults::built_baseline lvs $cell]
+expect baseline_built PASS [expr {[lindex $got 0] eq "PASS" && [string match "*make's own report*" [lindex $got 1]] ? "PASS" : "FAIL"}] "lvs $cell: $got"
+foreach {name gate c} [list no_report lvs no_such_cell no_kind fake:x $cell] {
+    set got [faults::built_baseline $gate $c]
+    expect baseline_$name FAIL [expr {[llength $got] ? "PASS" : "FAIL"}] "$gate $c: {$got}"
 }
 
 puts "VERDICT gates_signoff all [expr {$failures ? "FAIL" : "PASS"}] [expr {$total - $failures}]/$total cases"

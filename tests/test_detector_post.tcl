@@ -1,0 +1,148 @@
+# test_detector_post.tcl: the waveform arithmetic of the detector's benches on made-up waveforms (no simulator), so
+# that a figure it reports cannot quietly take the wrong sample, sense or extreme.
+#   tone_part      a sine of peak a on a straight drift d over a window of whole periods: the tone's peak-to-peak
+#                  2a and the drift d T come back within 0.1 % (one period and two); without drift, the drift is 0;
+#                  a window that is no whole number of periods is refused; the sine's phase does not move either.
+#   enable post    three made-up levels (en_0 .. en_2) whose ripple, drift, settling and current differ: the bench
+#                  reports the largest ripple, |drift|, settling and current, with the levels in both orders, so a
+#                  min taken for the max fails; the drift row reads |drift| (a falling drift as large as a rising).
+#   reduce post    the reduced and the full netlist's columns swapped: every difference changes its sign.
+# Run:  tclsh tests/test_detector_post.tcl     (a step of make test; writes build/test/detector_post/)
+# One VERDICT line per group (tests/lib.tcl); exits 1 on any miss.
+set top [file normalize [file join [file dirname [info script]] ..]]
+set test_name detector_post
+source [file join $top tests lib.tcl]
+source [file join $top flow bench.tcl]
+source [file join $top cells detector tb_detector_enable.tcl]
+source [file join $top cells detector tb_detector_reduce.tcl]
+set work [file join $top build test detector_post]
+file delete -force $work
+file mkdir $work
+
+set pi [expr {acos(-1)}]
+set f [spec::cond f_tone]
+set dt 5e-9
+
+# A sine of peak a and phase ph on a drift d (V/s) from t0 over n samples after the first.
+proc wave {t0 n a d ph} {
+    global pi f dt
+    set ts {}
+    set ys {}
+    for {set i 0} {$i <= $n} {incr i} {
+        set t [expr {$t0 + $i * $dt}]
+        lappend ts $t
+        lappend ys [expr {0.3 + $a * sin(2 * $pi * $f * $t + $ph) + $d * ($t - $t0)}]
+    }
+    return [list $ts $ys]
+}
+proc near {x want tol} { expr {abs($x - $want) <= $tol * max(abs($want), 1e-12)} }
+
+set errs {}
+set per [expr {round(1.0 / ($f * $dt))}]
+foreach {case periods a d ph} {
+    one_drift    1 1e-3  2e2  0.0
+    two_drift    2 1e-3  2e2  0.0
+    two_phase    2 1e-3  2e2  1.1
+    two_falling  2 1e-3 -2e2  0.4
+    two_flat     2 1e-3  0    0.0
+    two_big      2 2e-2  5e2  2.0
+} {
+    lassign [wave 14e-6 [expr {$periods * $per}] $a $d $ph] ts ys
+    lassign [tb_detector_enable::tone_part $ts $ys $f] pp drift rest
+    set T [expr {$periods * $per * $dt}]
+    if {![near $pp [expr {2 * $a}] 1e-3]} { lappend errs "$case: pp [format %.6g $pp], want [expr {2 * $a}]" }
+    if {$d == 0} {
+        if {abs($drift) > 1e-3 * $a} { lappend errs "$case: drift [format %.3g $drift], want 0" }
+    } elseif {![near $drift [expr {$d * $T}] 1e-3]} {
+        lappend errs "$case: drift [format %.6g $drift], want [expr {$d * $T}]"
+    }
+}
+lassign [wave 14e-6 [expr {$per + $per / 2}] 1e-3 0 0] ts ys
+if {![catch {tb_detector_enable::tone_part $ts $ys $f}]} { lappend errs "one and a half periods: not refused" }
+group tone_part $errs
+
+# Made-up enable runs: each level from enable at t_det_en settles (an exponential) to its final value and rides a
+# sine of its ripple, with its drift across the final window only; vsq regulated at vref; its supply current a
+# constant.
+proc level_file {path fin tau ripple drift idd} {
+    global pi f
+    set t_en [spec::cond t_det_en]
+    set t_end [spec::cond det_t_end]
+    set t0 [expr {$t_end - [spec::cond det_t_final]}]
+    set lines [list "time v(vc) v(vsq) idd v(vref)"]
+    for {set i 0} {$i * 5e-9 <= $t_end + 1e-12} {incr i} {
+        set t [expr {$i * 5e-9}]
+        set v [expr {$t < $t_en ? 0.0 : $fin + (0.36 - $fin) * exp(-($t - $t_en) / $tau)}]
+        set v [expr {$v + ($ripple / 2.0) * sin(2 * $pi * $f * $t) + ($t > $t0 ? $drift / ($t_end - $t0) * ($t - $t0) : 0)}]
+        lappend lines [format "%.9e %.9e %.9e %.9e %.9e" $t $v 0.2 $idd 0.2]
+    }
+    write $path $lines
+}
+set errs {}
+# level: final Vc, settling time constant, ripple pp, drift over the final window, current (A)
+set levels {
+    lo  {0.50 0.2e-6 0.4e-3  0.2e-3 4.4e-4}
+    mid {0.35 0.8e-6 1.6e-3 -0.9e-3 4.6e-4}
+    hi  {0.18 0.4e-6 0.8e-3  0.5e-3 4.5e-4}
+}
+set band [expr {[spec::cond vga_slope_nom] * 1e-3}]
+foreach order {forward reversed} {
+    set dir [file join $work enable_$order]
+    file mkdir $dir
+    set names [expr {$order eq "forward" ? {lo mid hi} : {hi mid lo}}]
+    set k 0
+    foreach name $names {
+        lassign [dict get $levels $name] fin tau rip dr idd
+        level_file [file join $dir en_$k] $fin $tau $rip $dr $idd
+        incr k
+    }
+    set bench::context [dict create view sch corner tt rundir $dir netlist x block detector]
+    set g [tb_detector_enable::post {} {}]
+    if {![dict exists $g ripple_mv]} { lappend errs "$order: no figures ($g)"; continue }
+    if {![near [dict get $g ripple_mv] 1.6 2e-3]} { lappend errs "$order: ripple_mv [dict get $g ripple_mv], want the largest, 1.6" }
+    if {![near [dict get $g drift_db] [expr {0.9e-3 / $band}] 2e-3]} {
+        lappend errs "$order: drift_db [dict get $g drift_db], want the largest |drift|, [expr {0.9e-3 / $band}]"
+    }
+    if {![near [dict get $g idd_ma] 0.46 1e-6]} { lappend errs "$order: idd_ma [dict get $g idd_ma], want the largest, 0.46" }
+    # the slowest level: Vc within 1 dB (band) of its final value after tau ln(|0.36 - fin| / band) from enable
+    set want 0
+    foreach name {lo mid hi} {
+        lassign [dict get $levels $name] fin tau
+        set want [expr {max($want, $tau * log(abs(0.36 - $fin) / $band) * 1e6)}]
+    }
+    if {abs([dict get $g settle_us] - $want) > 0.02} { lappend errs "$order: settle_us [dict get $g settle_us], want the slowest, [format %.3f $want]" }
+}
+group enable_extremes $errs
+
+# The reduce bench's differences take the reduced netlist less the full one: with the columns swapped, each changes
+# its sign (and the current's ratio inverts).
+set errs {}
+set fig {}
+foreach {order cols} {straight {a b} swapped {b a}} {
+    set dir [file join $work reduce_$order]
+    file mkdir $dir
+    foreach which {a b} fin {0.19 0.20} rip {1.0e-3 2.0e-3} idd {4.2e-4 4.1e-4} {
+        level_file [file join $dir $which] $fin 0.5e-6 $rip 0 $idd
+    }
+    lassign [lmap w $cols {tb_detector_enable::read_wave [file join $dir $w]}] wr wf
+    set lines [list "time vc vsq idd vref vcf vsqf iddf vreff"]
+    foreach t [lindex $wr 0] a [lindex $wr 1] b [lindex $wr 2] c [lindex $wr 3] d [lindex $wr 4] \
+            e [lindex $wf 1] g [lindex $wf 2] h [lindex $wf 3] i [lindex $wf 4] {
+        lappend lines "$t $a $b $c $d $e $g $h $i"
+    }
+    write [file join $dir red.txt] $lines
+    set bench::context [dict create view pex corner tt rundir $dir netlist x block detector]
+    dict set fig $order [tb_detector_reduce::post {} {}]
+}
+foreach key {reduce_vc_diff_db reduce_ripple_diff_mv} {
+    set a [dict get $fig straight $key]
+    set b [dict get $fig swapped $key]
+    if {$a == 0 || abs($a + $b) > 1e-6 * abs($a)} { lappend errs "$key: $a straight, $b swapped: want opposite signs" }
+}
+if {[dict get $fig straight reduce_vc_diff_db] >= 0} { lappend errs "reduce_vc_diff_db: the reduced Vc is the lower, want < 0" }
+set a [expr {1 + [dict get $fig straight reduce_idd_diff_pct] / 100}]
+set b [expr {1 + [dict get $fig swapped reduce_idd_diff_pct] / 100}]
+if {abs($a * $b - 1) > 1e-9 || $a <= 1} { lappend errs "reduce_idd_diff_pct: ratios $a and $b, want inverse, the first above 1" }
+group reduce_sense $errs
+
+exit [expr {$misses > 0}]

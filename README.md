@@ -6,24 +6,33 @@ R-2R ladder whose taps feed segment input pairs of one amplifier (section III.2)
 III.3) and a loop that settles Vc so that the output power meets a reference; Vc then reads the input power in dB.
 Signed off with open tools only.
 
-**This release** (issue 14) lays the detector out whole: `cells/detector/detector.tcl` places bias, vga,
-squarer_quad (turned to face the VGA) and loop, each drawn by its own generator, in one row 216 um high, and joins
-them: the VGA's four outputs to the squarer on lines of equal length, layers and shields, I and Q mirrored; Vc back
-to the conveyor in a bundle of its own, crossed only by the Q inputs over a grounded plate; the references on their
-own tracks; supply rails on metal3 with a strap per block (`docs/detector.md`). The detector is DRC-clean on both
-decks, LVS-clean with sizes, its guard rings found in the flattened layout, extracted, and one operating point of the
-extracted detector is held against the schematic's (det_pex_op). Planted faults of the detector's layout (a spacing
-cut in one segment pair, a short and an open in its routing, a width just past netgen's tolerance and two swapped
-ports in its reference netlist, the squarer's ring cut) each fail their check. The detector's benches on the
-extracted view are the next issue: until then their rows stand "not built yet" by one entry per bench in
-`spec/unbuilt.tsv`, so the binding rows stay on the unmet list.
+**This release** (issue 15) runs every bench of the detector on its extracted layout at every spec corner, beside
+the schematic's (`docs/detector.md`, "The detector after extraction"). The extracted view the benches run is a
+reduced extraction: the detector's `signoff.tcl` declares `pex_lumped {vdd vss}`, so `make pex` leaves out the
+resistor networks of its two supply nets (most of them Magic's mesh of the substrate between the taps: 15602 of
+21666 resistors), which makes a transient about five times as fast, and keeps the full extraction beside it;
+`tb_detector_reduce` holds the one against the other at tt (rows det_reduce_*_xcheck). The ripple is read on the
+tone's lines, with the drift of Vc taken out, and the drift across the final window is a row of its own
+(det_drift_xcheck): the final value is taken where the creep has ended. The binding rows are also held at tt on
+the kit's other model set, libs.tech/ngspice (`tb_detector_models`, rows det_models_*_xcheck; the reference set is
+libs.tech/combined, and docs/detector.md says why). The detector's faults add det_tap_ratio (a ladder rung at R where
+2R belongs): log_conformance does not catch it, which stands on the unmet list as a listed miss of make faults
+(`spec/unbuilt.tsv`, built_when `caught:det_tap_ratio/spec:log_conformance`); slope_var and det_slope catch it.
+
+Issue 14 laid the detector out whole: `cells/detector/detector.tcl` places bias, vga, squarer_quad (turned to face
+the VGA) and loop, each drawn by its own generator, in one row 216 um high, and joins them: the VGA's four outputs to
+the squarer on lines of equal length, layers and shields, I and Q mirrored; Vc back to the conveyor in a bundle of
+its own, crossed only by the Q inputs over a grounded plate; the references on their own tracks; supply rails on
+metal3 with a strap per block. The detector is DRC-clean on both decks, LVS-clean with sizes, its guard rings found
+in the flattened layout, and extracted. Planted faults of the detector's layout (a spacing cut in one segment pair,
+a short and an open in its routing, a width just past netgen's tolerance and two swapped ports in its reference
+netlist, the squarer's ring cut) each fail their check.
 
 Issue 13 put every limit back where it was first set: a limit never changes once set (`spec/limits.tsv`,
 `tests/test_spec_limits.tcl`); where a figure misses, the miss stands in the committed record `spec/misses.tsv`
 with its figure, reason and run, and `make verdicts` (and so CI) fails on any miss that is not listed there. What
-the specification asks for and is not built yet (the detector's benches on its extracted view, the mux, the pads,
-the tile, its density and abstract checks, the measurement plan, the detector's tap-ratio fault) stands in
-`spec/unbuilt.tsv`. The unmet list prints both. Signed off so far, each with schematic (or RTL), layout, DRC on both
+the specification asks for and is not built yet (the mux, the pads, the tile, its density and abstract checks, the
+measurement plan, a fault a gate does not catch yet) stands in `spec/unbuilt.tsv`. The unmet list prints both. Signed off so far, each with schematic (or RTL), layout, DRC on both
 decks, LVS, extraction and simulation of both views at every spec corner of its rows (the figures that miss a limit
 are listed in `spec/misses.tsv`):
 - `lvga_n2`, the log-VGA input stage at N = 2 taps;
@@ -40,9 +49,9 @@ are listed in `spec/misses.tsv`):
   vsq = R_L (i(op) - i(om)) referred to ground;
 - `loop` (`docs/loop.md`): the transconductor that compares vsq with Vref and charges the 10 pF loop capacitor (with
   a zero: the VGA's gain-control port lags), the clamp, the pre-charge to mid-scale at enable, the timer.
-The detector (`docs/detector.md`) measures the binding rows on its schematic at every spec corner and under
-mismatch (issue 8); on its extracted view only its operating point so far. The mux rows have "no bench yet"; the
-mux, the pads and the tile stand in `spec/unbuilt.tsv`.
+The detector (`docs/detector.md`) measures the binding rows at every spec corner on its schematic and on its
+extracted layout, and under mismatch on its schematic. The mux rows have "no bench yet"; the mux, the pads and the
+tile stand in `spec/unbuilt.tsv`.
 
 ## Two commands
 

@@ -104,11 +104,21 @@ Issue 8 adds the blocks that close the detector's loop; each has a note of its o
   squarer_quad + loop (bias's ib0..ib3 to the vga's ib and nb2, the squarer and the loop). Laid out whole by
   `cells/detector/detector.tcl` (issue 14): the four blocks from their own generators in one row, the squarer turned
   (`getcell ... 90h`; `lay::at` knows all eight orientations), joined by its own routing, signed off like every
-  layout cell (DRC, LVS, guard, PEX). Its benches on the extracted view stand "not built yet" by one entry per
-  bench in `spec/unbuilt.tsv` (`<bench>.pex`, `cells::view_state`) until the next issue runs them; its operating
-  point on the extracted view runs now (`tb_detector_op`, row det_pex_op), with the schematic beside it in the
-  same run (a bench's `variable beside sch`: the driver writes the block's schematic netlist into the run folder
-  under the subcircuit name `detector_sch`, and the deck simulates it as a second circuit, `circbyline`).
+  layout cell (DRC, LVS, guard, PEX). Its operating point on the extracted view (`tb_detector_op`, row
+  det_pex_op) runs with the schematic beside it in the same run (a bench's `variable beside sch`: the driver writes
+  the block's schematic netlist into the run folder under the subcircuit name `detector_sch`, and the deck simulates
+  it as a second circuit, `circbyline`). Issue 15 runs every bench of the detector on its extracted view at every
+  spec corner (docs/detector.md, "The detector after extraction"):
+  - The detector's pex view is a reduced extraction: its `signoff.tcl` declares `pex_lumped {vdd vss}` (flow/cells.tcl),
+    so flow/pex.tcl extracts it twice, with every net's resistance into `build/pex/detector.full.spice` and without
+    the resistor networks of vdd and vss (Magic's `extresist ignore`, their capacitance kept) into
+    `build/pex/detector.spice`. `tb_detector_reduce` holds the one against the other in one run (`variable beside
+    full`: `cells::beside_netlist` names the full extraction; rows det_reduce_*_xcheck).
+  - The extracted detector's decks run KLU, the schematic's the default solver: a deck's `@solver@` token
+    (`tb_detector_enable::solver`, by the run's view).
+  - `tb_detector_models` runs the detector's binding rows at tt on the kit's other model set, libs.tech/ngspice: its
+    conditions proc adds `models ngspice`, which the driver passes to flow/corners.tcl (the result's header carries
+    it); the reference set stays libs.tech/combined (rows det_models_*_xcheck).
 
 ## Digital blocks: the trim register
 
@@ -205,6 +215,7 @@ runs 30              (Monte Carlo benches only)
 netlist build/netlist/lvga_n2.spice    (sch: build/netlist/<block>.spice, pex: build/pex/<block>.spice; a digital
                                         block: build/digital/<block>/<block>.syn|route.spice|v; a kit cell: the
                                         kit's library as $PDK_ROOT/...; cells::bench_netlist)
+beside build/pex/detector.full.spice   (a bench with `beside` only: the netlist it simulates beside the DUT)
 commit 7db63fcd2e    (the commit of the sources it ran on, files::commit; -dirty when a tracked file outside
                       docs/ differed from it: the datasheet's run line names the run by it)
 status ok

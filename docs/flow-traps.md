@@ -269,3 +269,24 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
   the column that also joined the north vss rail to the south one, the extracted detector's vref and vcm read 2.7 and
   3.1 mV above the schematic's (the bias extracted alone: 1.1 and 1.6 mV); with the bias on straps of its own, apart
   from the join columns, 1.9 and 2.2 mV.
+## Found while running the detector's benches on its extracted view
+- Magic 8.3.629's `extresist ignore` takes one net a call: `extresist ignore vdd vss` printed "Adding vss" twice
+  and ignored vdd alone (vss kept its 13725 resistors). flow/pex.tcl writes one `extresist ignore NET` per net.
+- Most of the extracted detector's resistors are on its ground: 13725 of 21666 on vss, most of them Magic's
+  resistance mesh of the p-substrate and the wells between the taps (values up to 533 kOhm), 1877 on vdd. Even the
+  gate case gate_lvs_cell (one nfet, one resistor) gets 36 of its 40 resistors there. Without the resistor networks
+  of vdd and vss (6064 R left) a transient of the extracted detector ran about five times as fast (4 us from the
+  disabled state at det_lvl_hi: 22.6 s against 108 s, one thread).
+- The stepped sweep's amplitude as a node (a pwl voltage source the inputs' B sources read as `v(amp)`): the
+  extracted detector's disabled point at t = 0 needed source stepping (gmin stepping failed) and KLU then lost its
+  step at 3 ps (tt); the enable bench, whose amplitude is a parameter, converged in dynamic gmin stepping. As a
+  function of time inside each B source (`pwl(time, ...)`) the sweep's circuit at t = 0 is the enable bench's, and
+  its point converged without stepping.
+- The kit's libs.tech/ngspice model set (binned FET models) on the schematic detector: reading the models and the
+  first operating point took 28 s (0.5 us of transient included) where libs.tech/combined takes under 2 s, and each
+  us of transient about 3.5 times as long; its first point needed source stepping (gmin stepping failed).
+- The tone's part of Vc: a straight line fitted to a window by least squares is no way to take out a drift, since
+  over whole periods a sine correlates with time (the integral of t sin(2 pi t / T) over a period is -T^2 / (2 pi)):
+  the fit tilts with the ripple's phase. The line through the means of the first and the last period is free of it
+  (a periodic part adds the same to every period's mean).
+
