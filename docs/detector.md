@@ -1,12 +1,11 @@
 # detector: the closed loop, laid out whole
 
 Issue 8 built the detector (bias + vga + squarer_quad + loop) at transistor level and measured its binding rows on
-the schematic; issue 14 lays it out whole (`cells/detector/detector.tcl`) and signs the layout off: DRC on both
+the schematic; issue 14 laid it out whole (`cells/detector/detector.tcl`) and signed the layout off: DRC on both
 decks, LVS with sizes, the guard rings in the flattened detector, the extraction and one operating point of the
-extracted detector beside the schematic's. The detector's benches on the extracted view are the next issue's: until
-then their rows' extracted view stands "not built yet" by one entry per bench in `spec/unbuilt.tsv`
-(`tb_detector_sweep.pex`, `tb_detector_enable.pex`, `tb_detector_probe.pex`, `tb_detector_off.pex`), so every
-binding row stays on the unmet list. The figures of the layout sections below are those of this run:
+extracted detector beside the schematic's. Issue 15 runs every bench of the detector on its extracted view at every
+spec corner (section "The detector after extraction"). The figures of the layout sections below are those of this
+run (issue 14's):
 
 Run: `make -j8` (full form: every spec corner of both views), sources at commit f1495fd, corners tt (the extracted detector's one bench, tb_detector_op; the layout, its checks and its extraction have no corner), Monte Carlo seed none.
 
@@ -151,14 +150,16 @@ Without a tone the loop drives Vc to its clamp: the point is a static one. The c
 extracted view. The bias, the squarer and the loop each differ by at most 0.25 uA between their own extracted and
 schematic benches at tt in the same run (tb_bias_dc 45.35 against 45.60 uA, tb_squarer_quad_law 50.84 against
 51.03, tb_loop_tran 14.26 against 14.27), so the difference lies in the VGA (about 347 uA of the 458), whose own
-benches report no supply current; the next issue measures it (idd_on on the extracted view). Vref and vcm stand 1.9
+benches report no supply current; issue 15 measures it (idd_on on the extracted view, "The detector after
+extraction"). Vref and vcm stand 1.9
 and 2.2 mV above the schematic's: the bias extracted alone gives 1.1 and 1.6 mV (tb_bias_dc), the rest is the
 detector's ground between the pin vss and the bias (with the bias strapped on the columns that also join the rails,
 it was 2.7 and 3.1 mV: docs/flow-traps.md). Vref 0.93 % high moves the intercept by 10 log10(1.0093) = 0.04 dB,
 against det_intercept's +-3 dB. Power on metal4 or below: the detector's GDS holds no metal5 or via4 shape (KLayout,
 every layer of the flattened layout listed).
 
-**Estimate of the detector's benches on the extracted view** (for the next issue's CI short form). The operating
+**Estimate of the detector's benches on the extracted view** (made for issue 15's CI short form, before the
+reduced extraction; the measured run times are in "The detector after extraction"). The operating
 point alone is 14 times the schematic's (51.4 against 3.7 s, both with KLU). A transient measures the real cost: the
 enable bench's circuit at det_lvl_mid, from the disabled state to 8 us (enable at 1 us), at tt, on both views, once
 with ngspice's default solver (the detector decks' choice) and once with KLU:
@@ -172,8 +173,8 @@ Run: `ngspice -b run.spice` (not make: the enable bench's deck as `make` writes 
 | schematic | default | 29.0 | 0.3486 |
 | schematic | KLU | 19.1 | 0.3486 |
 
-(Vc at 8 us is no settled figure: the enable bench reads its levels at 16 us. The two views' 10.8 mV there, about
-0.8 dB of input, is for the next issue to measure and explain.)
+(Vc at 8 us is no settled figure: the enable bench reads its levels at 16 us; the settled figures of both views are
+in "The detector after extraction".)
 
 The extracted detector with KLU took 221 / 29.0 = 7.6 times the schematic's run with the default solver (the
 solver of the schematic benches). The schematic benches' run times (sim_s of the run named at the top of this note)
@@ -190,10 +191,101 @@ Run: `make -j8` (full form: every spec corner of both views) for the schematic's
 | tb_detector_op (tt) | | 58, measured | 58 |
 
 The full form then adds about 5.5 h of CPU to `make` (five corners; the sweep's 43 min the longest single run). CI's
-short form at tt adds about 46 min of CPU, the probe the longest run (19 min): the next issue sizes it (fewer probe
-frequencies, fewer sweep levels) so that .ci/run stays within its hour. The default solver is no option on the
+short form at tt adds about 46 min of CPU, the probe the longest run (19 min): issue 15 sized it, with the reduced
+extraction ("The detector after extraction"), so that .ci/run stays within its hour. The default solver is no option on the
 extracted view (it reached 1.2 us where KLU reached 8); KLU lost its step on the schematic sweep at fs_lh
-(docs/flow-traps.md), which the next issue tries again on the extracted view.
+(docs/flow-traps.md).
+
+## The detector after extraction (issue 15)
+
+Every bench of the detector runs on its extracted layout at every spec corner of its rows (`make`), beside the
+schematic's; CI's short form runs the extracted view at tt only (`ci_pex_corners`) and the sweep in 6 dB steps
+(`det_lvl_step_ci`: nine levels from -50 to 0 dBV, both ends of the range and five to six levels inside it) where
+`make` takes 2 dB (26 levels). The figures of this section are those of this run:
+
+@RUN_FULL@
+
+### The reduced extraction
+
+The full extraction (1482 devices, 21666 R, 7578 C) holds 13725 resistors on vss and 1877 on vdd. Most of those on
+vss are Magic's resistance mesh of the p-substrate and the wells between the taps (values up to 533 kOhm): a body
+the field's extraction leaves to a substrate model, not a sheet of resistors. The detector's `signoff.tcl` declares
+`pex_lumped {vdd vss}`: flow/pex.tcl extracts the detector twice, with every net's resistance into
+`build/pex/detector.full.spice` and without the resistor networks of vdd and vss (Magic's `extresist ignore`, one
+net a call: docs/flow-traps.md) into `build/pex/detector.spice`, the pex view every bench runs: @REDUCED_COUNTS@.
+Each supply net is then one node with all its capacitance; every signal net keeps its resistor network. The check
+of flow/pex.tcl holds both: pins, devices against the schematic's fingers, and no resistor left on a lumped net of
+the reduced netlist while the full one has some (tests/test_gates_signoff.tcl, cases pex_lumped and
+pex_lumped_nosuch).
+
+`tb_detector_reduce` holds the reduced netlist against the full one: both in one circuit, each with its own supply
+source, tone and loads, from enable at det_lvl_hi (where Vc creeps longest and the ripple is largest) to det_t_end,
+each read as tb_detector_enable reads a level:
+
+@REDUCE_TABLE@
+
+@REDUCE_TEXT@
+
+### Solver and the sweep's amplitude
+
+The extracted detector's decks run KLU (`@solver@`, by the run's view: `tb_detector_enable::solver`); the default
+solver does not get through the extracted detector's transient in any useful time (it reached 1.2 us where KLU
+reached 8, section "Extraction and the operating point"). The schematic's decks keep the default solver (KLU lost
+its step on the schematic sweep at fs_lh). The stepped sweep's amplitude is a pwl of time inside each input's B
+source: as a node read by the B sources (a voltage source), the extracted detector's disabled point at t = 0 needed
+source stepping and KLU lost its step at 3 ps (docs/flow-traps.md).
+
+### The binding rows, schematic beside extracted
+
+Each binding row (and the detector's derived rows) per corner, schematic and extracted, with the margin to the
+row's limit; the last column marks a difference larger than a tenth of the schematic's margin, each explained
+below the table. The datasheet shows the same figures per corner (min / typ / max and the worst margin per view).
+
+@ROWS_TABLE@
+
+@ROWS_TEXT@
+
+### Ripple and the creep of Vc
+
+At the top of the range Vc creeps after the loop has settled: the VGA's high-gain taps turned off at the step keep
+a tail current of a few nA that decays over tens of us. The ripple is read on the tone's lines: over the final window
+(det_t_final, two tone periods) the drift is the straight line through the means of the first and the last period
+(a periodic part adds the same to each), Vc less that line is folded onto one tone period and averaged, and the
+ripple is the peak-to-peak of what is left: the lines at f_tone and its harmonics (`tb_detector_enable::tone_part`;
+a least-squares line would tilt with the ripple's phase, docs/flow-traps.md). Its cross-check (det_ripple_xcheck) sums
+the same lines by a DFT of Vc less its drift. The final value is the mean over the same window, and the drift across
+it is a row of its own, det_drift_xcheck (at most 0.1 dB of input: a tenth of the settling band): the final value
+is taken where the creep has ended. The sweep (ripple_max_mv, an extra) and the Monte Carlo bench (one period
+windows: the line through the window's ends) take the drift out the same way.
+
+@DRIFT_TEXT@
+
+### Model sets: libs.tech/combined is the reference
+
+The kit ships two ngspice model sets. libs.tech/ngspice holds the original micro-binned FET models: its README in
+libs.tech/combined says they are accurate at the widths and lengths that were characterized and "can diverge
+considerably for other device sizes". libs.tech/combined holds the continuous models, recharacterized so that their
+parameters are continuous across width and length, and keeps the FET corners apart from the resistor and capacitor
+corners (parameter files per corner), which the spec corners need: ss_hot crosses slow FETs with high R and C,
+sf_hl and fs_lh cross skewed FETs with skewed R/C (spec/corners.tsv), pairs no section of libs.tech/ngspice holds.
+Our devices are sized freely (no characterized bin in mind), so the continuous set is the reference: every bench
+runs it (flow/corners.tcl).
+
+`tb_detector_models` holds the binding rows at tt on the other set: the sweep (on CI's 6 dB grid in both forms),
+the enable step at its three levels and the disabled point, read with the same procs, on the schematic (the
+binned set's corner at tt only, no mismatch); its conditions name the set (`models ngspice` in the result's header).
+Rows: det_models_xcheck (binding rows missed on the other set: none allowed), det_models_idd_xcheck (the enabled
+current, +-10 %) and det_models_settle_xcheck (the settling, +-2 us).
+
+@MODELS_TABLE@
+
+@MODELS_TEXT@
+
+### Run times and CI's short form
+
+@TIMES_TABLE@
+
+@CI_TEXT@
 
 ## Planted faults (`cells/detector/signoff.tcl`, each a deliberate test bug applied to a copy)
 
@@ -208,9 +300,32 @@ extracted view (it reached 1.2 us where KLU reached 8); KLU lost its step on the
 | det_lvs_width | the loop's tail XT1 1.05 % wider in the copy's reference netlist (netgen reads 1.04 % against its 1 %); the layout untouched | lvs (property) |
 | det_lvs_ports | the squarer's vcm and ib2 swapped on its subcircuit line in the copy's reference netlist; the layout untouched | lvs |
 | det_squarer_guard_open | squarer_quad's own guard fault (the leaves' ring cut on its west side) planted in the copy, the detector's GDS written anew | guard |
+| det_tap_ratio | the shunt rung of the fourth ladder section (XU3) of every VGA half drawn at R where 2R belongs (issue 15) | slope_var, det_slope; log_conformance misses it (a listed miss) |
 
-Not built yet (`spec/unbuilt.tsv`): det_tap_ratio, a ladder rung at the wrong ratio, which needs the sweep bench on
-the extracted view.
+The bench gates (spec:<row>) run the row's bench at tt on the copy's schematic netlist, in the form of the run
+(`make faults`: 2 dB sweep steps; CI: 6 dB). They are not run on the extracted view: each would need the planted
+layout drawn, extracted and its extracted benches run (about 5 min of CPU for the sweep alone at tt, on top of the
+untouched copy's), beyond what CI's hour on two cores holds; the faults of the layout itself (det_seg_spacing to
+det_squarer_guard_open) are judged on the layout by DRC, LVS and the guard check.
+
+det_tap_ratio: node t4 sees R in parallel with the 2R of the rest of the ladder, 2R/3 instead of R, so t4 sits at
+0.4 t3 instead of 0.5 t3 (1.9 dB) and every later tap with it, one step in the law where the conveyor hands the tail
+from t3 to t4. The best line of the +-1.5 dB range takes the step up as slope, so the law's departure from its line
+does not grow:
+
+Run: `make faults` (full form: 2 dB sweep steps), sources at commit @FAULTS_COMMIT@, corners tt, seed none.
+
+| figure at tt, schematic | untouched | det_tap_ratio | row, limit | caught |
+|---|---|---|---|---|
+| conformance | 0.50 dB | 0.48 dB | log_conformance, <= 1.5 dB | no (listed) |
+| slope | 13.62 mV/dB | 12.41 mV/dB | det_slope, 12.9 .. 15.7 mV/dB | yes |
+| slope variation | 4.6 % | 13.1 % | slope_var, <= 10 % | yes |
+
+The issue asks log_conformance to catch it; it does not, so the fault stands on the unmet list as "not caught by
+log_conformance" (`spec/unbuilt.tsv`, entry detector.det_tap_ratio.conformance, built when make faults' report shows
+`caught by spec:log_conformance`): make faults prints that gate's miss as a `LISTED` line, no verdict, and fails on
+any miss the record does not list. A conformance that saw this fault would have to judge the law against its
+nominal slope, which slope_var already does.
 
 ## The schematic (issue 8)
 
