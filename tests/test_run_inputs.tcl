@@ -61,12 +61,30 @@ proc run_errors {rundir view bench cid} {
     }
     set lib [slurp [file join $rundir corner.lib]]
     set includes [lmap l [regexp -all -inline -line {^\.include\s+\S+} $lib] {file tail [lindex $l 1]}]
+    # a bench on the kit's other model set (conditions: models ngspice): the kit's libs.tech/<set>/sky130.lib.spice at
+    # the section of the corner's FETs, nothing of the reference set, no mismatch
+    if {[dict exists $cond models] && [dict get $cond models] ne "combined"} {
+        set set [dict get $cond models]
+        set kit [expr {[info exists ::env(PDK_ROOT)] ? [file join $::env(PDK_ROOT) sky130A] : "no PDK_ROOT"}]
+        set calls [regexp -all -inline -line {^\.lib\s+\S+\s+\S+\s*$} $lib]
+        if {[llength $calls] != 1 || [lindex $calls 0 1] ne [file join $kit libs.tech $set sky130.lib.spice]
+            || [lindex $calls 0 2] ne [dict get $c fet]} {
+            lappend errs "corner.lib does not call the kit's $set set at section [dict get $c fet] ([join $calls {; }])"
+        }
+        if {[llength $includes] || [regexp -line {^\.param\s+MC_MM_SWITCH=1} $lib]} {
+            lappend errs "corner.lib of the $set set also includes the reference set's pieces or mismatch"
+        }
+        if {[dict get [cells::bench $bench] mc]} { lappend errs "a Monte Carlo bench on the $set set" }
+        set includes {}
+        set skip_reference 1
+    }
     lassign [split [dict get $c rc] ""] r cap
     lassign [rc_names $r] rpar rres
     lassign [rc_names $cap] cpar ccap
     set fet [dict get $c fet]
     foreach want [list parameters_fet_$fet.spice parameters_res_$rpar.spice parameters_cap_$cpar.spice \
                       $fet.spice res_${rres}__cap_${ccap}.spice] {
+        if {[info exists skip_reference]} break
         if {$want ni $includes} { lappend errs "corner.lib lacks $want (corner $cid: fet $fet, rc [dict get $c rc])" }
     }
     foreach got $includes {
@@ -77,7 +95,7 @@ proc run_errors {rundir view bench cid} {
     }
     set mc [dict get [cells::bench $bench] mc]
     set mm_want [expr {$mc ? 1 : 0}]
-    if {![regexp -line {^\.param\s+MC_MM_SWITCH=(\d)} $lib -> mm] || $mm != $mm_want} {
+    if {![info exists skip_reference] && (![regexp -line {^\.param\s+MC_MM_SWITCH=(\d)} $lib -> mm] || $mm != $mm_want)} {
         lappend errs "MC_MM_SWITCH is [expr {[info exists mm] ? $mm : {unset}}], want $mm_want"
     }
     set deck [slurp [file join $rundir $bench.spice]]
@@ -141,6 +159,26 @@ lassign [tree_errors [file join $cases run_inputs_wrong results] [file join $cas
 group case_wrong [expr {$n == 1 && [llength $errs] >= 4 ? {} : [list "planted errors not all found: $errs"]}]
 lassign [tree_errors [file join $cases run_inputs_good results] [file join $cases run_inputs_good runs]] n errs
 group case_good [expr {$n == 1 ? $errs : [list "case missing"]}]
+
+# The model set must bite too: tb_detector_models (conditions: models ngspice) run on the reference set's tt
+# library (run_inputs_models_wrong) fails; on the kit's ngspice set at tt (run_inputs_models_good, the kit path
+# written at run time from $PDK_ROOT: a case holds no host path) it passes.
+set errs {}
+set mwork [file join $top build test run_inputs_models]
+file delete -force $mwork
+file copy [file join $cases run_inputs_models_wrong] $mwork
+lassign [tree_errors [file join $mwork results] [file join $mwork runs]] n wrong
+if {$n != 1 || ![string match "*does not call the kit's ngspice set*" [join $wrong]]} {
+    lappend errs "reference set under the ngspice set's bench not found: $wrong"
+}
+set lib [file join $mwork runs sch tb_detector_models tt corner.lib]
+set kit [expr {[info exists ::env(PDK_ROOT)] ? [file join $::env(PDK_ROOT) sky130A] : "no PDK_ROOT"}]
+set fh [open $lib w]
+puts $fh ".lib corner\n.lib [file join $kit libs.tech ngspice sky130.lib.spice] tt\n.endl corner"
+close $fh
+lassign [tree_errors [file join $mwork results] [file join $mwork runs]] n good
+if {$n != 1 || [llength $good]} { lappend errs "the ngspice set's library flagged: $good" }
+group case_models $errs
 
 # The Verilog checks must bite: a copy of a real run of each Verilog bench passes; the same copy with the
 # functional models dropped, the other view's netlist compiled and the simulation cut short fails on each.

@@ -105,7 +105,10 @@ SPEF of each corner's RC corner).
   unknown row, view or corner (`tests/test_records.tcl`). `spec/unbuilt.tsv`, what the specification asks for and is
   not built, each with the test that it exists (built_when) and its reason; an extracted view stands "not built
   yet" only by an entry there, for the block (`<block>.pex`) or for one bench (`<bench>.pex`), while that entry is
-  not built (without one, the view of a block with no layout generator fails).
+  not built (without one, the view of a block with no layout generator fails). A planted fault that a gate the
+  specification names does not catch stands there too, built when `caught:<fault>/<gate>` (make faults' report
+  shows that gate catching it): make faults prints that gate's miss as a `LISTED` line, no verdict, and fails on any
+  miss not listed.
 - **Spec**: `spec/spec.tsv` is the one spec table (nothing else restates a limit), `spec/corners.tsv` the corners,
   `spec/conditions.tsv` the bench conditions, `spec/timing.tsv` the timing conditions of the digital blocks (clock,
   input and output delays, transition, load, derates, uncertainty, and each corner's kit Liberty and RC corner).
