@@ -63,10 +63,11 @@ make test     # every gate in order (tests/run.tcl), the unmet list, and the clo
 ```
 
 `make` is the full form: every row at every corner of both views. With `CI` set (as `.ci/run` sets it) the extracted
-view runs at the corners of `ci_pex_corners` (spec/conditions.tsv: tt) only: CI's short form, which `make release`
-refuses. On this project's 8-core machine `.ci/run` on a clean clone took 36 min (commit e569a0a, 30 passed); on two
-cores it does not yet fit the hour CI is allowed (docs/hand-analysis.md's CI budget of 27 min is a model that the
-runs have outgrown), and the next issue, which sizes the extracted detector's short form, must bring it there.
+view runs at the corners of `ci_pex_corners` (spec/conditions.tsv: tt) only and the detector's sweep in 6 dB steps
+(`det_lvl_step_ci`, where `make` takes 2 dB): CI's short form, which `make release` refuses. The datasheet's run line
+names the form, the commit, the corners of each view and the sweep's levels. `make` on a clean clone took 47.6 min on
+six cores (commit 3a9eb67a40, docs/detector.md); `.ci/run` on two cores (`taskset -c 0,1`) took 50 min at commit
+b77032b (docs/detector.md, "Run times and CI's short form", says what each step took and what was cut since).
 
 Both need the sky130A kit at `$PDK_ROOT` (`$PDK_ROOT/sky130A/libs.tech`); without it `make test` prints
 `nokit: no sky130A kit at $PDK_ROOT` and counts a failure. Magic, OpenROAD, netgen, ngspice, xschem, KLayout, Yosys

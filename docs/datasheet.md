@@ -10,9 +10,9 @@ spec corner below, beside their limits, and stay unmet until the extracted detec
 
 Written by `make datasheet` (flow/datasheet.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand. The method cross-checks (spec rows of kind xcheck) are gates too; their report is docs/xcheck.md.
 
-Run: `make` (full form: every spec corner of both views), sources at commit f1495fdd9f, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed 20261216 (30 runs).
+Run: `make` (full form: every spec corner of both views), sources at commit 3a9eb67a40, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, levels tb_detector_sweep pex: 26 levels of 2 dB; tb_detector_sweep sch: 26 levels of 2 dB, Monte Carlo seed 20261216 (30 runs).
 
-Unmet rows: 31; not built yet: 11 (the list with reasons: `make unmet`).
+Unmet rows: 21; not built yet: 7 (the list with reasons: `make unmet`).
 
 ## Figures
 
@@ -20,15 +20,15 @@ Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: x
 
 | id | kind | figure | unit | limit | sch min / typ / max | pex min / typ / max | margin | status |
 |---|---|---|---|---|---|---|---|---|
-| log_range | binding | log range within the conformance band, 1 MHz quadrature tone | dB | >= 30 | 35.25 / 35.35 / 37.26 | not built yet | 5.25 dB | unmet: 5 of 5 pass; pex not built yet |
-| log_conformance | binding | log conformance error over the log range | dB | <= 1.5 | 0.374 / 0.4965 / 0.6144 | not built yet | 0.886 dB | unmet: 5 of 5 pass; pex not built yet |
-| settle_en | binding | settling, enable to +-1 dB of final value | us | <= 10 | 4.27 / 5.17 / 5.695 | not built yet | 4.3 us | unmet: 5 of 5 pass; pex not built yet |
-| ripple | binding | ripple on Vc, 1 MHz quadrature tone | mV | <= 30 | 0.4167 / 0.4167 / 0.6876 | not built yet | 29.3 mV | unmet: 5 of 5 pass; pex not built yet |
-| idd_on | binding | supply current, enabled, from 1.8 V | mA | <= 2 | 0.3626 / 0.4562 / 0.5878 | not built yet | 1.41 mA | unmet: 5 of 5 pass; pex not built yet |
-| idd_off | binding | supply current, disabled (tt, 27 C) | uA | <= 1 | 0.003155 / 0.003155 / 0.003155 | not built yet | 0.997 uA | unmet: 1 of 1 pass; pex not built yet |
-| slope_var | binding | log slope variation across corners | % | <= 10 | 1.124 / 4.6 / 9.13 | not built yet | 0.87 % | unmet: 5 of 5 pass; pex not built yet |
-| log_range_x | stretch | log range within the conformance band (stretch) | dB | >= 36 | 35.25 / 35.35 / 37.26 | not built yet | -0.745 dB | not met; pex not built yet |
-| settle_en_x | stretch | settling, enable to +-1 dB (stretch) | us | <= 2 | 4.27 / 5.17 / 5.695 | not built yet | -3.7 us | not met; pex not built yet |
+| log_range | binding | log range within the conformance band, 1 MHz quadrature tone | dB | >= 30 | 35.25 / 35.35 / 37.26 | 35.01 / 35.72 / 36.73 | 5.01 dB | pass (10 of 10) |
+| log_conformance | binding | log conformance error over the log range | dB | <= 1.5 | 0.3742 / 0.4969 / 0.6144 | 0.4619 / 0.5866 / 0.6054 | 0.886 dB | pass (10 of 10) |
+| settle_en | binding | settling, enable to +-1 dB of final value | us | <= 10 | 4.27 / 5.17 / 5.695 | 4.35 / 5.335 / 5.835 | 4.17 us | pass (10 of 10) |
+| ripple | binding | ripple on Vc, 1 MHz quadrature tone | mV | <= 30 | 0.2479 / 0.316 / 0.6435 | 0.906 / 1.4 / 1.518 | 28.5 mV | pass (10 of 10) |
+| idd_on | binding | supply current, enabled, from 1.8 V | mA | <= 2 | 0.3626 / 0.4562 / 0.5878 | 0.3723 / 0.4537 / 0.5676 | 1.41 mA | pass (10 of 10) |
+| idd_off | binding | supply current, disabled (tt, 27 C) | uA | <= 1 | 0.003155 / 0.003155 / 0.003155 | 0.003853 / 0.003853 / 0.003853 | 0.996 uA | pass (2 of 2) |
+| slope_var | binding | log slope variation across corners | % | <= 10 | 1.124 / 4.598 / 9.13 | 1.098 / 3.518 / 8.881 | 0.87 % | pass (10 of 10) |
+| log_range_x | stretch | log range within the conformance band (stretch) | dB | >= 36 | 35.25 / 35.35 / 37.26 | 35.01 / 35.72 / 36.73 | -0.994 dB | not met |
+| settle_en_x | stretch | settling, enable to +-1 dB (stretch) | us | <= 2 | 4.27 / 5.17 / 5.695 | 4.35 / 5.335 / 5.835 | -3.83 us | not met |
 | area_x | stretch | tile area (stretch) | mm2 | <= 0.04 | n/a | - | - | not measured |
 | lvga_step | derived | gain step between Vc extremes (t0 over t1), nominal 6.02 dB | dB | 5.72 .. 6.32 | 5.979 / 6.001 / 6.016 | 5.981 / 6.007 / 6.026 | 0.259 dB | pass (10 of 10) |
 | lvga_mono | derived | gain steps that fall as Vc rises (fine Vc sweep) | count | <= 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (10 of 10) |
@@ -54,20 +54,20 @@ Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: x
 | bias_vr_step_sigma | derived | VR spacing, Monte Carlo sigma | % | <= 1 | 0.5951 / 0.5951 / 0.5951 | n/a | 0.405 % | pass (1 of 1) |
 | bias_vref_sigma | derived | Vref at the mid code, Monte Carlo sigma, as intercept | dB | <= 0.2 | 0.02614 / 0.02614 / 0.02614 | n/a | 0.174 dB | pass (1 of 1) |
 | bias_trim_step_sigma | derived | trim step, Monte Carlo sigma | dB | <= 0.05 | 0.008873 / 0.008873 / 0.008873 | n/a | 0.0411 dB | pass (1 of 1) |
-| vga_range | derived | gain range of the 1 MHz law within +-1 dB of its best straight line (method of docs/hand-analysis.md section 2; the VGA's share of the band; the +-1.5 dB range is printed beside it) | dB | >= 33 | 33.08 / 33.55 / 34.97 | 32.54 / 33.27 / 34.91 | -0.455 dB | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
-| vga_conformance | derived | largest departure of the 1 MHz law from the best line of the +-1 dB range over the central 30 dB of that range | dB | <= 0.75 | 0.2835 / 0.3056 / 0.3975 | 0.3309 / 0.3573 / 0.4411 | 0.309 dB | pass (10 of 10) |
+| vga_range | derived | gain range of the 1 MHz law within +-1 dB of its best straight line (method of docs/hand-analysis.md section 2; the VGA's share of the band; the +-1.5 dB range is printed beside it) | dB | >= 33 | 33.08 / 33.55 / 34.97 | 32.55 / 33.28 / 34.91 | -0.45 dB | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
+| vga_conformance | derived | largest departure of the 1 MHz law from the best line of the +-1 dB range over the central 30 dB of that range | dB | <= 0.75 | 0.2835 / 0.3056 / 0.3975 | 0.3319 / 0.3542 / 0.4386 | 0.311 dB | pass (10 of 10) |
 | vga_slope | derived | slope of the best line of the 1 MHz law over its +-1.5 dB range (the note's fit), Vc per dB of gain, references from bias | mV/dB | 13 .. 15.6 | 13.53 / 14.24 / 14.86 | 13.56 / 14.03 / 14.73 | 0.53 mV/dB | pass (10 of 10) |
-| vga_slope_var | derived | slope variation across corners, references of bias included: \|slope / vga_slope_nom - 1\| at each corner, vga_slope_nom the note's 14.28 mV/dB at tt (a result cannot read another corner's) | % | <= 7 | 0.3024 / 0.3024 / 5.251 | 1.271 / 1.784 / 5.024 | 1.75 % | pass (10 of 10) |
+| vga_slope_var | derived | slope variation across corners, references of bias included: \|slope / vga_slope_nom - 1\| at each corner, vga_slope_nom the note's 14.28 mV/dB at tt (a result cannot read another corner's) | % | <= 7 | 0.3024 / 0.3024 / 5.251 | 1.287 / 1.769 / 5.008 | 1.75 % | pass (10 of 10) |
 | vga_mono | derived | gain steps that fall as Vc rises (fine Vc sweep) | count | <= 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (10 of 10) |
-| vga_gain_max | derived | gain at the full tap, 1 + R2/R1: the low-frequency law at the top of the Vc sweep (vga_vc_max) | dB | 23.6 .. 24.6 | 23.77 / 23.93 / 23.97 | 23.73 / 23.88 / 23.92 | 0.133 dB | pass (10 of 10) |
-| vga_bw | derived | closed-loop -3 dB bandwidth of a half, worst Vc | MHz | >= 4 | 6.484 / 9.092 / 12.71 | 6.615 / 9.4 / 13.19 | 2.48 MHz | pass (10 of 10) |
-| vga_droop_var | derived | change of the 1 MHz gain against the low-frequency law over Vc: max - min over the Vc sweep of (gain at f_lo - gain at f_tone) | dB | <= 0.1 | 0.01412 / 0.03016 / 0.06029 | 0.01071 / 0.02451 / 0.05433 | 0.0397 dB | pass (10 of 10) |
-| vga_thd | derived | distortion at the squarer level (a_sq / 2 per half), 1 MHz, of the channels' differential outputs (what the squarer takes), worst Vc | % | <= 1 | 0.05822 / 0.4352 / 0.7718 | 0.08115 / 0.433 / 0.8292 | 0.171 % | pass (10 of 10) |
-| vga_pm | derived | phase margin of a closed half (loop-break probe), lowest and highest gain | deg | >= 60 | 68.32 / 70.65 / 72.89 | 62.92 / 66.5 / 68.96 | 2.92 deg | pass (10 of 10) |
+| vga_gain_max | derived | gain at the full tap, 1 + R2/R1: the low-frequency law at the top of the Vc sweep (vga_vc_max) | dB | 23.6 .. 24.6 | 23.77 / 23.93 / 23.97 | 23.73 / 23.88 / 23.92 | 0.134 dB | pass (10 of 10) |
+| vga_bw | derived | closed-loop -3 dB bandwidth of a half, worst Vc | MHz | >= 4 | 6.484 / 9.092 / 12.71 | 6.616 / 9.4 / 13.19 | 2.48 MHz | pass (10 of 10) |
+| vga_droop_var | derived | change of the 1 MHz gain against the low-frequency law over Vc: max - min over the Vc sweep of (gain at f_lo - gain at f_tone) | dB | <= 0.1 | 0.01412 / 0.03016 / 0.06029 | 0.01072 / 0.02451 / 0.05443 | 0.0397 dB | pass (10 of 10) |
+| vga_thd | derived | distortion at the squarer level (a_sq / 2 per half), 1 MHz, of the channels' differential outputs (what the squarer takes), worst Vc | % | <= 1 | 0.05822 / 0.4352 / 0.7718 | 0.08112 / 0.4315 / 0.8276 | 0.172 % | pass (10 of 10) |
+| vga_pm | derived | phase margin of a closed half (loop-break probe), lowest and highest gain | deg | >= 60 | 68.32 / 70.65 / 72.89 | 62.93 / 66.51 / 68.97 | 2.93 deg | pass (10 of 10) |
 | vga_iq_gain_sigma | derived | I/Q gain match at 1 MHz, Monte Carlo sigma | dB | <= 0.2 | 0.1264 / 0.1264 / 0.1264 | n/a | 0.0736 dB | pass (1 of 1) |
 | vga_iq_phase_sigma | derived | I/Q phase match at 1 MHz, Monte Carlo sigma | deg | <= 0.5 | 0.08562 / 0.08562 / 0.08562 | n/a | 0.414 deg | pass (1 of 1) |
 | vga_vos_out_sigma | derived | output offset of a half, Monte Carlo sigma | mV | <= 60 | 40.1 / 40.1 / 40.1 | n/a | 19.9 mV | pass (1 of 1) |
-| vga_window | derived | conveyor headroom: window top minus the top reference; window top: the level of vr6 (Vc far above it) at which the top stage's tail current, read as the supply current above its value with that pair off, has fallen 1 % (its tail pfet leaving saturation) | mV | >= 50 | 80.63 / 89.09 / 128.7 | 71.24 / 82.35 / 124.2 | 21.2 mV | pass (10 of 10) |
+| vga_window | derived | conveyor headroom: window top minus the top reference; window top: the level of vr6 (Vc far above it) at which the top stage's tail current, read as the supply current above its value with that pair off, has fallen 1 % (its tail pfet leaving saturation) | mV | >= 50 | 80.63 / 89.09 / 128.7 | 71.24 / 82.34 / 124.2 | 21.2 mV | pass (10 of 10) |
 | vga_idd | derived | supply current from vdd (ib and nb2 sourced apart), enabled, largest over the Vc sweep | uA | <= 500 | 341.8 / 360.6 / 380.4 | 339 / 352.9 / 367.4 | 120 uA | pass (10 of 10) |
 | vga_idd_off | derived | supply current, disabled (ib = nb2 = 0) | nA | <= 200 | 1.615 / 1.615 / 1.615 | 2.391 / 2.391 / 2.391 | 198 nA | pass (2 of 2) |
 | sq_intercept | derived | intercept moved by the squarer's constant and load over corners | dB | <= 2.5 | 0.14 / 0.14 / 1.784 | 0.02725 / 0.6963 / 2.3 | 0.2 dB | pass (10 of 10) |
@@ -95,14 +95,14 @@ Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: x
 | mux_offset | derived | offset of the pad buffer | mV | <= 5 | - | - | - | unmet (no bench yet) |
 | mux_settle | derived | pad buffer settling to 1 mV into 20 pF | us | <= 10 | - | - | - | unmet (no bench yet) |
 | mux_idd | derived | supply current, enabled | uA | <= 30 | - | - | - | unmet (no bench yet) |
-| det_fc | derived | loop crossover, probe at Vc while the tone runs | MHz | 0.5 .. 2 | 0.4115 / 0.5708 / 0.7191 | not built yet | -0.0885 MHz | fail (unmet): 1 of 5 listed misses (spec/misses.tsv); pex not built yet |
-| det_pm | derived | loop phase margin, probe | deg | >= 45 | 61.43 / 68.05 / 75.95 | not built yet | 16.4 deg | unmet: 5 of 5 pass; pex not built yet |
-| det_intercept | derived | input level at Vc = Vmid against nominal, trim at the mid code | dB | -3 .. 3 | -1.721 / -0.001226 / 2.009 | not built yet | 0.991 dB | unmet: 5 of 5 pass; pex not built yet |
-| det_slope | derived | slope magnitude of Vc against input level | mV/dB | 12.9 .. 15.7 | 12.98 / 13.62 / 14.44 | not built yet | 0.0762 mV/dB | unmet: 5 of 5 pass; pex not built yet |
-| det_ripple_mc | derived | ripple on Vc, largest of the Monte Carlo runs | mV | <= 30 | 26.67 / 26.67 / 26.67 | n/a | 3.33 mV | pass (1 of 1) |
+| det_fc | derived | loop crossover, probe at Vc while the tone runs | MHz | 0.5 .. 2 | 0.4115 / 0.5708 / 0.7191 | 0.3845 / 0.553 / 0.6857 | -0.115 MHz | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
+| det_pm | derived | loop phase margin, probe | deg | >= 45 | 61.43 / 68.05 / 75.95 | 52.79 / 59.65 / 69.12 | 7.79 deg | pass (10 of 10) |
+| det_intercept | derived | input level at Vc = Vmid against nominal, trim at the mid code | dB | -3 .. 3 | -1.721 / -0.001242 / 2.009 | -1.057 / 0.5984 / 2.561 | 0.439 dB | pass (10 of 10) |
+| det_slope | derived | slope magnitude of Vc against input level | mV/dB | 12.9 .. 15.7 | 12.98 / 13.62 / 14.44 | 13.01 / 13.78 / 14.44 | 0.0762 mV/dB | pass (10 of 10) |
+| det_ripple_mc | derived | ripple on Vc, largest of the Monte Carlo runs | mV | <= 30 | 28.21 / 28.21 / 28.21 | n/a | 1.79 mV | pass (1 of 1) |
 | det_intercept_sigma | derived | intercept (input level at Vc = Vmid), Monte Carlo sigma over comparator offset and squarer mismatch | dB | <= 0.5 | 0.6439 / 0.6439 / 0.6439 | n/a | -0.144 dB | fail (unmet): 1 of 1 listed misses (spec/misses.tsv) |
 | det_conformance_mc | derived | largest departure of the middle level from the line through both ends of the range, over the Monte Carlo runs | dB | <= 1.5 | 1.032 / 1.032 / 1.032 | n/a | 0.468 dB | pass (1 of 1) |
-| det_idd_off_hot | derived | supply current, disabled, at the hot corner (idd_off binds tt at 27 C; the note expects 42 nA here) | uA | <= 1 | 0.07841 / - / 0.07841 | not built yet | 0.922 uA | unmet: 1 of 1 pass; pex not built yet |
+| det_idd_off_hot | derived | supply current, disabled, at the hot corner (idd_off binds tt at 27 C; the note expects 42 nA here) | uA | <= 1 | 0.07841 / - / 0.07841 | 0.1249 / - / 0.1249 | 0.875 uA | pass (2 of 2) |
 
 ## What the blocks give the binding rows
 
@@ -114,11 +114,11 @@ From spec/feeds.tsv: a block's figure beside the binding row it feeds, min / typ
 | idd_on | <= 2 mA | bias_idd | idd_ua | supply current of bias | 38.48 / 45.6 / 55.73 | 38.77 / 45.35 / 54.75 |
 | idd_off | <= 1 uA | bias_idd_off | idd_off_na | disabled current of bias | 0.362 / 0.362 / 0.362 | 0.3942 / 0.3942 / 0.3942 |
 | idd_off | <= 1 uA | trim_idd_off | idd_off_na | leakage of the trim register | 0.4573 / 0.4573 / 0.4573 | 0.4577 / 0.4577 / 0.4577 |
-| log_range | >= 30 dB | vga_range | range_db | the VGA law's range within +-1 dB of its best line (the VGA's share of the band) | 33.08 / 33.55 / 34.97 | 32.54 / 33.27 / 34.91 |
-| log_range | >= 30 dB | vga_range | range15_db | the VGA law's range within +-1.5 dB of its best line (log_conformance's band, the law alone) | 35.77 / 36.26 / 36.89 | 35.42 / 35.46 / 36.39 |
-| log_conformance | <= 1.5 dB | vga_conformance | conformance_db | the VGA law's largest departure from its line over the central 30 dB | 0.2835 / 0.3056 / 0.3975 | 0.3309 / 0.3573 / 0.4411 |
+| log_range | >= 30 dB | vga_range | range_db | the VGA law's range within +-1 dB of its best line (the VGA's share of the band) | 33.08 / 33.55 / 34.97 | 32.55 / 33.28 / 34.91 |
+| log_range | >= 30 dB | vga_range | range15_db | the VGA law's range within +-1.5 dB of its best line (log_conformance's band, the law alone) | 35.77 / 36.26 / 36.89 | 35.42 / 35.46 / 36.4 |
+| log_conformance | <= 1.5 dB | vga_conformance | conformance_db | the VGA law's largest departure from its line over the central 30 dB | 0.2835 / 0.3056 / 0.3975 | 0.3319 / 0.3542 / 0.4386 |
 | slope_var | <= 10 % | vga_slope | slope_mv_db | the VGA's slope, Vc per dB, with bias's references at each corner: its spread is the tile's slope spread less the loop's | 13.53 / 14.24 / 14.86 | 13.56 / 14.03 / 14.73 |
-| slope_var | <= 10 % | vga_slope_var | slope_var_pct | the VGA's slope against the note's 14.28 mV/dB | 0.3024 / 0.3024 / 5.251 | 1.271 / 1.784 / 5.024 |
+| slope_var | <= 10 % | vga_slope_var | slope_var_pct | the VGA's slope against the note's 14.28 mV/dB | 0.3024 / 0.3024 / 5.251 | 1.287 / 1.769 / 5.008 |
 | idd_on | <= 2 mA | vga_idd | idd_ua | supply current of the VGA (four halves and the conveyor), largest over Vc | 341.8 / 360.6 / 380.4 | 339 / 352.9 / 367.4 |
 | idd_off | <= 1 uA | vga_idd_off | idd_off_na | current of the VGA with bias off | 1.615 / 1.615 / 1.615 | 2.391 / 2.391 / 2.391 |
 
@@ -143,15 +143,15 @@ Each row with a bench at each spec corner, schematic / extracted, in the row's u
 
 | id | unit | tt | ss_hot | ff_cold | sf_hl | fs_lh |
 |---|---|---|---|---|---|---|
-| log_range | dB | 35.35 / - | 35.82 / - | 37.26 / - | 35.25 / - | 35.86 / - |
-| log_conformance | dB | 0.4965 / - | 0.6144 / - | 0.374 / - | 0.555 / - | 0.5271 / - |
-| settle_en | us | 5.17 / - | 5.695 / - | 4.27 / - | 5.18 / - | 5.12 / - |
-| ripple | mV | 0.4167 / - | 0.6876 / - | 0.6317 / - | 0.4462 / - | 0.5366 / - |
-| idd_on | mA | 0.4562 / - | 0.4117 / - | 0.5252 / - | 0.3626 / - | 0.5878 / - |
-| idd_off | uA | 0.003155 / - | - / - | - / - | - / - | - / - |
-| slope_var | % | 4.6 / - | 2.531 / - | 3.302 / - | 9.13 / - | 1.124 / - |
-| log_range_x | dB | 35.35 / - | 35.82 / - | 37.26 / - | 35.25 / - | 35.86 / - |
-| settle_en_x | us | 5.17 / - | 5.695 / - | 4.27 / - | 5.18 / - | 5.12 / - |
+| log_range | dB | 35.35 / 35.72 | 35.82 / 35.71 | 37.26 / 36.73 | 35.25 / 35.01 | 35.86 / 35.9 |
+| log_conformance | dB | 0.4969 / 0.5866 | 0.6144 / 0.5507 | 0.3742 / 0.4772 | 0.5552 / 0.6054 | 0.5271 / 0.4619 |
+| settle_en | us | 5.17 / 5.335 | 5.695 / 5.835 | 4.27 / 4.35 | 5.18 / 5.285 | 5.12 / 5.295 |
+| ripple | mV | 0.316 / 1.4 | 0.6435 / 0.906 | 0.4951 / 1.518 | 0.2479 / 1.064 | 0.5337 / 1.3 |
+| idd_on | mA | 0.4562 / 0.4537 | 0.4117 / 0.4083 | 0.5252 / 0.5246 | 0.3626 / 0.3723 | 0.5878 / 0.5676 |
+| idd_off | uA | 0.003155 / 0.003853 | - / - | - / - | - / - | - / - |
+| slope_var | % | 4.598 / 3.518 | 2.531 / 2.524 | 3.305 / 4.2 | 9.13 / 8.881 | 1.124 / 1.098 |
+| log_range_x | dB | 35.35 / 35.72 | 35.82 / 35.71 | 37.26 / 36.73 | 35.25 / 35.01 | 35.86 / 35.9 |
+| settle_en_x | us | 5.17 / 5.335 | 5.695 / 5.835 | 4.27 / 4.35 | 5.18 / 5.285 | 5.12 / 5.295 |
 | lvga_step | dB | 6.001 / 6.007 | 5.979 / 5.981 | 6.015 / 6.026 | 6.016 / 6.019 | 5.992 / 6.002 |
 | lvga_mono | count | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | lvga_lindev | dB | 0.393 / 0.398 | 0.4142 / 0.4151 | 0.329 / 0.3322 | 0.4156 / 0.4233 | 0.3732 / 0.3755 |
@@ -176,20 +176,20 @@ Each row with a bench at each spec corner, schematic / extracted, in the row's u
 | bias_vr_step_sigma | % | 0.5951 / - | - / - | - / - | - / - | - / - |
 | bias_vref_sigma | dB | 0.02614 / - | - / - | - / - | - / - | - / - |
 | bias_trim_step_sigma | dB | 0.008873 / - | - / - | - / - | - / - | - / - |
-| vga_range | dB | 33.55 / 33.27 | 33.08 / 32.54 | 34.97 / 34.91 | 33.71 / 32.55 | 34.1 / 33.94 |
-| vga_conformance | dB | 0.3056 / 0.3573 | 0.3548 / 0.4411 | 0.2835 / 0.3309 | 0.3975 / 0.3585 | 0.3288 / 0.3696 |
-| vga_slope | mV/dB | 14.24 / 14.03 | 14.43 / 14.46 | 13.98 / 13.91 | 13.53 / 13.56 | 14.86 / 14.73 |
-| vga_slope_var | % | 0.3024 / 1.784 | 1.016 / 1.271 | 2.08 / 2.569 | 5.251 / 5.024 | 4.055 / 3.121 |
+| vga_range | dB | 33.55 / 33.28 | 33.08 / 32.55 | 34.97 / 34.91 | 33.71 / 32.56 | 34.1 / 33.95 |
+| vga_conformance | dB | 0.3056 / 0.3542 | 0.3548 / 0.4386 | 0.2835 / 0.3319 | 0.3975 / 0.3564 | 0.3288 / 0.3716 |
+| vga_slope | mV/dB | 14.24 / 14.03 | 14.43 / 14.46 | 13.98 / 13.92 | 13.53 / 13.56 | 14.86 / 14.73 |
+| vga_slope_var | % | 0.3024 / 1.769 | 1.016 / 1.287 | 2.08 / 2.553 | 5.251 / 5.008 | 4.055 / 3.139 |
 | vga_mono | count | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | vga_gain_max | dB | 23.93 / 23.88 | 23.77 / 23.73 | 23.97 / 23.9 | 23.97 / 23.92 | 23.86 / 23.8 |
-| vga_bw | MHz | 9.092 / 9.4 | 6.484 / 6.615 | 12.71 / 13.19 | 10.07 / 10.61 | 8.233 / 8.325 |
-| vga_droop_var | dB | 0.03016 / 0.02451 | 0.06029 / 0.05433 | 0.01412 / 0.01071 | 0.02614 / 0.01978 | 0.0342 / 0.02928 |
-| vga_thd | % | 0.4352 / 0.433 | 0.7718 / 0.8292 | 0.05822 / 0.08115 | 0.6846 / 0.7012 | 0.1903 / 0.1585 |
-| vga_pm | deg | 70.65 / 66.5 | 71.37 / 67 | 69.21 / 64.15 | 68.32 / 62.92 | 72.89 / 68.96 |
+| vga_bw | MHz | 9.092 / 9.4 | 6.484 / 6.616 | 12.71 / 13.19 | 10.07 / 10.61 | 8.233 / 8.325 |
+| vga_droop_var | dB | 0.03016 / 0.02451 | 0.06029 / 0.05443 | 0.01412 / 0.01072 | 0.02614 / 0.01988 | 0.0342 / 0.02928 |
+| vga_thd | % | 0.4352 / 0.4315 | 0.7718 / 0.8276 | 0.05822 / 0.08112 | 0.6846 / 0.6993 | 0.1903 / 0.1575 |
+| vga_pm | deg | 70.65 / 66.51 | 71.37 / 66.98 | 69.21 / 64.16 | 68.32 / 62.93 | 72.89 / 68.97 |
 | vga_iq_gain_sigma | dB | 0.1264 / - | - / - | - / - | - / - | - / - |
 | vga_iq_phase_sigma | deg | 0.08562 / - | - / - | - / - | - / - | - / - |
 | vga_vos_out_sigma | mV | 40.1 / - | - / - | - / - | - / - | - / - |
-| vga_window | mV | 89.09 / 82.35 | 82.55 / 74.74 | 128.7 / 124.2 | 80.63 / 71.24 | 96.68 / 92.83 |
+| vga_window | mV | 89.09 / 82.34 | 82.55 / 74.75 | 128.7 / 124.2 | 80.63 / 71.24 | 96.68 / 92.85 |
 | vga_idd | uA | 360.6 / 352.9 | 373.5 / 364.4 | 361.4 / 355.9 | 341.8 / 339 | 380.4 / 367.4 |
 | vga_idd_off | nA | 1.615 / 2.391 | - / - | - / - | - / - | - / - |
 | sq_intercept | dB | 0.14 / 0.6963 | 1.784 / 2.3 | 0.5875 / 0.02725 | 0.4947 / 1.137 | 0.6239 / 1.089 |
@@ -213,14 +213,14 @@ Each row with a bench at each spec corner, schematic / extracted, in the row's u
 | trim_setup_slack | ns | 39 / 38.99 | 38.44 / 38.41 | 39.14 / 39.13 | - / - | - / - |
 | trim_hold_slack | ns | 0.294 / 0.3021 | 0.7043 / 0.7242 | 0.1524 / 0.1571 | - / - | - / - |
 | trim_idd_off | nA | 0.4573 / 0.4577 | - / - | - / - | - / - | - / - |
-| det_fc | MHz | 0.5708 / - | 0.4115 / - | 0.7191 / - | 0.5458 / - | 0.6101 / - |
-| det_pm | deg | 68.05 / - | 72.4 / - | 67.01 / - | 61.43 / - | 75.95 / - |
-| det_intercept | dB | -0.001226 / - | 1.4 / - | -0.9463 / - | -1.721 / - | 2.009 / - |
-| det_slope | mV/dB | 13.62 / - | 13.92 / - | 13.81 / - | 12.98 / - | 14.44 / - |
-| det_ripple_mc | mV | 26.67 / - | - / - | - / - | - / - | - / - |
+| det_fc | MHz | 0.5708 / 0.553 | 0.4115 / 0.3845 | 0.7191 / 0.6857 | 0.5458 / 0.5078 | 0.6101 / 0.6067 |
+| det_pm | deg | 68.05 / 59.65 | 72.4 / 67.35 | 67.01 / 56.68 | 61.43 / 52.79 | 75.95 / 69.12 |
+| det_intercept | dB | -0.001242 / 0.5984 | 1.4 / 1.911 | -0.9463 / -0.2201 | -1.721 / -1.057 | 2.009 / 2.561 |
+| det_slope | mV/dB | 13.62 / 13.78 | 13.92 / 13.92 | 13.81 / 13.68 | 12.98 / 13.01 | 14.44 / 14.44 |
+| det_ripple_mc | mV | 28.21 / - | - / - | - / - | - / - | - / - |
 | det_intercept_sigma | dB | 0.6439 / - | - / - | - / - | - / - | - / - |
 | det_conformance_mc | dB | 1.032 / - | - / - | - / - | - / - | - / - |
-| det_idd_off_hot | uA | - / - | 0.07841 / - | - / - | - / - | - / - |
+| det_idd_off_hot | uA | - / - | 0.07841 / 0.1249 | - / - | - / - | - / - |
 
 ## Plots
 
@@ -228,11 +228,15 @@ Each row with a bench at each spec corner, schematic / extracted, in the row's u
 - tb_bias_dc sch: vref_v vs code, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_bias_dc_sch_curve_vref_v_vs_code](plots/tb_bias_dc_sch_curve_vref_v_vs_code.png)
 - tb_bias_mc sch tt: vr_step_mv histogram, n 30, mean 79.79 mV, sigma 0.4748 mV, seed 20261216, runs 30: ![tb_bias_mc_sch_samples_vr_step_mv_tt](plots/tb_bias_mc_sch_samples_vr_step_mv_tt.png)
 - tb_bias_mc sch tt: vref_v histogram, n 30, mean 0.2 V, sigma 0.001204 V, seed 20261216, runs 30: ![tb_bias_mc_sch_samples_vref_v_tt](plots/tb_bias_mc_sch_samples_vref_v_tt.png)
+- tb_detector_enable pex: vc_v vs t_us, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_detector_enable_pex_curve_vc_v_vs_t_us](plots/tb_detector_enable_pex_curve_vc_v_vs_t_us.png)
 - tb_detector_enable sch: vc_v vs t_us, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_detector_enable_sch_curve_vc_v_vs_t_us](plots/tb_detector_enable_sch_curve_vc_v_vs_t_us.png)
 - tb_detector_mc sch tt: intercept_db histogram, n 30, mean -0.6545 dB, sigma 0.6439 dB, seed 20261216, runs 30: ![tb_detector_mc_sch_samples_intercept_db_tt](plots/tb_detector_mc_sch_samples_intercept_db_tt.png)
-- tb_detector_mc sch tt: ripple_mv histogram, n 30, mean 14.62 mV, sigma 4.357 mV, seed 20261216, runs 30: ![tb_detector_mc_sch_samples_ripple_mv_tt](plots/tb_detector_mc_sch_samples_ripple_mv_tt.png)
+- tb_detector_mc sch tt: ripple_mv histogram, n 30, mean 13.83 mV, sigma 4.532 mV, seed 20261216, runs 30: ![tb_detector_mc_sch_samples_ripple_mv_tt](plots/tb_detector_mc_sch_samples_ripple_mv_tt.png)
+- tb_detector_probe pex: lmag vs f_mhz, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_detector_probe_pex_curve_lmag_vs_f_mhz](plots/tb_detector_probe_pex_curve_lmag_vs_f_mhz.png)
+- tb_detector_probe pex: lph_deg vs f_mhz, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_detector_probe_pex_curve_lph_deg_vs_f_mhz](plots/tb_detector_probe_pex_curve_lph_deg_vs_f_mhz.png)
 - tb_detector_probe sch: lmag vs f_mhz, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_detector_probe_sch_curve_lmag_vs_f_mhz](plots/tb_detector_probe_sch_curve_lmag_vs_f_mhz.png)
 - tb_detector_probe sch: lph_deg vs f_mhz, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_detector_probe_sch_curve_lph_deg_vs_f_mhz](plots/tb_detector_probe_sch_curve_lph_deg_vs_f_mhz.png)
+- tb_detector_sweep pex: vc_v vs level_dbv, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_detector_sweep_pex_curve_vc_v_vs_level_dbv](plots/tb_detector_sweep_pex_curve_vc_v_vs_level_dbv.png)
 - tb_detector_sweep sch: vc_v vs level_dbv, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_detector_sweep_sch_curve_vc_v_vs_level_dbv](plots/tb_detector_sweep_sch_curve_vc_v_vs_level_dbv.png)
 - tb_lvga_n2_mc sch tt: step_db histogram, n 30, mean 6.003 dB, sigma 0.05323 dB, seed 20261216, runs 30: ![tb_lvga_n2_mc_sch_samples_step_db_tt](plots/tb_lvga_n2_mc_sch_samples_step_db_tt.png)
 - tb_lvga_n2_mc sch tt: vos_hi_mv histogram, n 30, mean -0.6826 mV, sigma 2.8 mV, seed 20261216, runs 30: ![tb_lvga_n2_mc_sch_samples_vos_hi_mv_tt](plots/tb_lvga_n2_mc_sch_samples_vos_hi_mv_tt.png)

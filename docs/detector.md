@@ -203,7 +203,7 @@ schematic's; CI's short form runs the extracted view at tt only (`ci_pex_corners
 (`det_lvl_step_ci`: nine levels from -50 to 0 dBV, both ends of the range and five to six levels inside it) where
 `make` takes 2 dB (26 levels). The figures of this section are those of this run:
 
-@RUN_FULL@
+Run: `make -j6` (full form: every spec corner of both views; sweep in 2 dB steps, 26 levels), sources at commit 3a9eb67a40, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed 20261216 (30 runs).
 
 ### The reduced extraction
 
@@ -212,7 +212,7 @@ vss are Magic's resistance mesh of the p-substrate and the wells between the tap
 the field's extraction leaves to a substrate model, not a sheet of resistors. The detector's `signoff.tcl` declares
 `pex_lumped {vdd vss}`: flow/pex.tcl extracts the detector twice, with every net's resistance into
 `build/pex/detector.full.spice` and without the resistor networks of vdd and vss (Magic's `extresist ignore`, one
-net a call: docs/flow-traps.md) into `build/pex/detector.spice`, the pex view every bench runs: @REDUCED_COUNTS@.
+net a call: docs/flow-traps.md) into `build/pex/detector.spice`, the pex view every bench runs: 6064 resistors and 6328 capacitors where the full one has 21666 and 7578 (build/reports/pex_detector.txt).
 Each supply net is then one node with all its capacitance; every signal net keeps its resistor network. The check
 of flow/pex.tcl holds both: pins, devices against the schematic's fingers, and no resistor left on a lumped net of
 the reduced netlist while the full one has some (tests/test_gates_signoff.tcl, cases pex_lumped and
@@ -222,9 +222,26 @@ pex_lumped_nosuch).
 source, tone and loads, from enable at det_lvl_hi (where Vc creeps longest and the ripple is largest) to det_t_end,
 each read as tb_detector_enable reads a level:
 
-@REDUCE_TABLE@
+| at tt, det_lvl_hi | reduced (pex view) | full extraction | reduced - full | row, bound |
+|---|---|---|---|---|
+| final Vc | 0.1914 V | 0.1924 V | -0.068 dB of input | det_reduce_vc_xcheck, +-0.2 dB |
+| settling to +-1 dB | 5.335 us | 5.325 us | +0.01 us | det_reduce_settle_xcheck, +-0.5 us |
+| ripple (tone's part) | 1.399 mV | 1.338 mV | +0.061 mV | det_reduce_ripple_xcheck, +-3 mV |
+| supply current | 0.4256 mA | 0.4143 mA | +2.73 % | det_reduce_idd_xcheck, +-5 % |
+| Vref | 0.2005 V | 0.2018 V | -1.27 mV | (printed) |
 
-@REDUCE_TEXT@
+The reduction takes out the drops along the supply nets: the full extraction's devices sit on a vdd up to some mV
+below the pin and a vss above it, so it draws 2.7 % less current, and its Vref (a tap of the bias under its own
+ground) reads 1.3 mV higher; Vc moves by 0.07 dB of input, the settling by 10 ns, the ripple by 0.06 mV. Each
+bound is a tenth or less of the room its binding row leaves (idd_on 1.55 mA of margin: 5 % of 0.43 mA is 21 uA;
+ripple 28.6 mV: 3 mV; settle_en 4.7 us: 0.5 us), and the final Vc's 0.2 dB is a fifteenth of det_intercept's
++-3 dB. The bench runs the full extraction at tt only: it took 298 s of this run (the full netlist about 80 % of it),
+where the reduced netlist alone ran the same 16 us in 70 s outside make. A trial extraction of the same layout made
+earlier in this issue (tb_detector_reduce in a working tree of commit 2954f28; Magic's extraction of the detector is
+not bit-for-bit repeatable) gave the same currents and Vc to 0.1 dB, and a ripple of 1.90 against 0.73 mV, the 2f
+line 0.87 against 0.28 mV: the tone's 2f line on Vc,
+which comes from the difference between the I and Q paths, moves by fractions of a mV with the extraction's
+details; all of it stays under a twentieth of the ripple row's limit.
 
 ### Solver and the sweep's amplitude
 
@@ -241,9 +258,86 @@ Each binding row (and the detector's derived rows) per corner, schematic and ext
 row's limit; the last column marks a difference larger than a tenth of the schematic's margin, each explained
 below the table. The datasheet shows the same figures per corner (min / typ / max and the worst margin per view).
 
-@ROWS_TABLE@
+| row | limit | corner | schematic | extracted | margin sch / pex | pex - sch | > margin/10 |
+|---|---|---|---|---|---|---|---|
+| log_range | >= 30 dB | tt | 35.35 | 35.72 | 5.348 / 5.723 | 0.3747 |  |
+| log_range | >= 30 dB | ss_hot | 35.82 | 35.71 | 5.816 / 5.708 | -0.1082 |  |
+| log_range | >= 30 dB | ff_cold | 37.26 | 36.73 | 7.26 / 6.731 | -0.5291 |  |
+| log_range | >= 30 dB | sf_hl | 35.25 | 35.01 | 5.255 / 5.006 | -0.2482 |  |
+| log_range | >= 30 dB | fs_lh | 35.86 | 35.9 | 5.864 / 5.897 | 0.0331 |  |
+| log_conformance | <= 1.5 dB | tt | 0.4969 | 0.5866 | 1.003 / 0.9134 | 0.08978 |  |
+| log_conformance | <= 1.5 dB | ss_hot | 0.6144 | 0.5507 | 0.8856 / 0.9493 | -0.0637 |  |
+| log_conformance | <= 1.5 dB | ff_cold | 0.3742 | 0.4772 | 1.126 / 1.023 | 0.103 |  |
+| log_conformance | <= 1.5 dB | sf_hl | 0.5552 | 0.6054 | 0.9448 / 0.8946 | 0.05024 |  |
+| log_conformance | <= 1.5 dB | fs_lh | 0.5271 | 0.4619 | 0.9729 / 1.038 | -0.06516 |  |
+| settle_en | <= 10 us | tt | 5.17 | 5.335 | 4.83 / 4.665 | 0.165 |  |
+| settle_en | <= 10 us | ss_hot | 5.695 | 5.835 | 4.305 / 4.165 | 0.14 |  |
+| settle_en | <= 10 us | ff_cold | 4.27 | 4.35 | 5.73 / 5.65 | 0.08 |  |
+| settle_en | <= 10 us | sf_hl | 5.18 | 5.285 | 4.82 / 4.715 | 0.105 |  |
+| settle_en | <= 10 us | fs_lh | 5.12 | 5.295 | 4.88 / 4.705 | 0.175 |  |
+| ripple | <= 30 mV | tt | 0.316 | 1.4 | 29.68 / 28.6 | 1.084 |  |
+| ripple | <= 30 mV | ss_hot | 0.6435 | 0.906 | 29.36 / 29.09 | 0.2624 |  |
+| ripple | <= 30 mV | ff_cold | 0.4951 | 1.518 | 29.5 / 28.48 | 1.023 |  |
+| ripple | <= 30 mV | sf_hl | 0.2479 | 1.064 | 29.75 / 28.94 | 0.8157 |  |
+| ripple | <= 30 mV | fs_lh | 0.5337 | 1.3 | 29.47 / 28.7 | 0.7662 |  |
+| idd_on | <= 2 mA | tt | 0.4562 | 0.4537 | 1.544 / 1.546 | -0.002538 |  |
+| idd_on | <= 2 mA | ss_hot | 0.4117 | 0.4083 | 1.588 / 1.592 | -0.003434 |  |
+| idd_on | <= 2 mA | ff_cold | 0.5252 | 0.5246 | 1.475 / 1.475 | -0.000628 |  |
+| idd_on | <= 2 mA | sf_hl | 0.3626 | 0.3723 | 1.637 / 1.628 | 0.009694 |  |
+| idd_on | <= 2 mA | fs_lh | 0.5878 | 0.5676 | 1.412 / 1.432 | -0.0202 |  |
+| idd_off | <= 1 uA | tt | 0.003155 | 0.003853 | 0.9968 / 0.9961 | 0.0006981 |  |
+| slope_var | <= 10 % | tt | 4.598 | 3.518 | 5.402 / 6.482 | -1.08 | yes |
+| slope_var | <= 10 % | ss_hot | 2.531 | 2.524 | 7.469 / 7.476 | -0.00714 |  |
+| slope_var | <= 10 % | ff_cold | 3.305 | 4.2 | 6.695 / 5.8 | 0.8952 | yes |
+| slope_var | <= 10 % | sf_hl | 9.13 | 8.881 | 0.8697 / 1.119 | -0.2489 | yes |
+| slope_var | <= 10 % | fs_lh | 1.124 | 1.098 | 8.876 / 8.902 | -0.02547 |  |
+| det_fc | 0.5 .. 2 MHz | tt | 0.5708 | 0.553 | 0.07077 / 0.05302 | -0.01774 | yes |
+| det_fc | 0.5 .. 2 MHz | ss_hot | 0.4115 | 0.3845 | -0.08853 / -0.1155 | -0.02696 | yes |
+| det_fc | 0.5 .. 2 MHz | ff_cold | 0.7191 | 0.6857 | 0.2191 / 0.1857 | -0.03331 | yes |
+| det_fc | 0.5 .. 2 MHz | sf_hl | 0.5458 | 0.5078 | 0.04579 / 0.007764 | -0.03802 | yes |
+| det_fc | 0.5 .. 2 MHz | fs_lh | 0.6101 | 0.6067 | 0.1101 / 0.1067 | -0.003421 |  |
+| det_pm | >= 45 deg | tt | 68.05 | 59.65 | 23.05 / 14.65 | -8.406 | yes |
+| det_pm | >= 45 deg | ss_hot | 72.4 | 67.35 | 27.4 / 22.35 | -5.058 | yes |
+| det_pm | >= 45 deg | ff_cold | 67.01 | 56.68 | 22.01 / 11.68 | -10.33 | yes |
+| det_pm | >= 45 deg | sf_hl | 61.43 | 52.79 | 16.43 / 7.792 | -8.637 | yes |
+| det_pm | >= 45 deg | fs_lh | 75.95 | 69.12 | 30.95 / 24.12 | -6.827 | yes |
+| det_intercept | -3 .. 3 dB | tt | -0.001242 | 0.5984 | 2.999 / 2.402 | 0.5997 | yes |
+| det_intercept | -3 .. 3 dB | ss_hot | 1.4 | 1.911 | 1.6 / 1.089 | 0.5103 | yes |
+| det_intercept | -3 .. 3 dB | ff_cold | -0.9463 | -0.2201 | 2.054 / 2.78 | 0.7262 | yes |
+| det_intercept | -3 .. 3 dB | sf_hl | -1.721 | -1.057 | 1.279 / 1.943 | 0.6641 | yes |
+| det_intercept | -3 .. 3 dB | fs_lh | 2.009 | 2.561 | 0.9909 / 0.4388 | 0.5521 | yes |
+| det_slope | 12.9 .. 15.7 mV/dB | tt | 13.62 | 13.78 | 0.7233 / 0.8776 | 0.1543 | yes |
+| det_slope | 12.9 .. 15.7 mV/dB | ss_hot | 13.92 | 13.92 | 1.018 / 1.02 | 0.0011 |  |
+| det_slope | 12.9 .. 15.7 mV/dB | ff_cold | 13.81 | 13.68 | 0.9081 / 0.7802 | -0.1279 | yes |
+| det_slope | 12.9 .. 15.7 mV/dB | sf_hl | 12.98 | 13.01 | 0.0762 / 0.1117 | 0.0355 | yes |
+| det_slope | 12.9 .. 15.7 mV/dB | fs_lh | 14.44 | 14.44 | 1.259 / 1.263 | -0.0037 |  |
+| det_idd_off_hot | <= 1 uA | ss_hot | 0.07841 | 0.1249 | 0.9216 / 0.8751 | 0.04651 |  |
 
-@ROWS_TEXT@
+Every binding row holds on the extracted detector at every spec corner. The differences larger than a tenth of the
+schematic's margin:
+- **det_intercept** (+0.51 to +0.73 dB at every corner): the extracted squarer needs more input for the same
+  output: its own benches put its intercept 0.56 dB higher extracted than on the schematic at tt (tb_squarer_quad_law
+  0.70 against 0.14 dB), and the extracted VGA gives 0.09 dB less gain at Vc = Vmid (tb_vga_law's curve at 0.36 V:
+  2.76 against 2.85 dB): +0.65 dB, against the +0.60 dB measured at tt. The loop holds the squarer's output at Vref,
+  so the whole law moves by that much; det_intercept's +-3 dB keeps 0.44 dB at fs_lh, its worst corner on both
+  views (2.01 dB on the schematic, 2.56 extracted).
+- **det_pm** (-5 to -10 deg) and **det_fc** (-0.5 to -6 %): the Vc node of the extracted detector carries its
+  route across the detector to the conveyor: the probe reads 1.9 to 2.1 pF on it where the schematic's node has 0.54
+  to 0.77 pF (c_node_pf). With the loop filter's R_Z (23.3 kOhm extracted at tt, tb_loop_ac) that capacitance puts a
+  pole at 3.4 MHz instead of about 9 MHz, which at a crossover near 0.55 MHz costs about 6 deg more; the filter's
+  own extracted zero (R_Z 23.3 kOhm and 10.7 pF against 25.6 kOhm and 10.2 pF) moves it too. det_pm keeps 7.8 deg at
+  sf_hl, its worst corner; det_fc misses at ss_hot on both views (0.411 MHz on the schematic, 0.385 extracted,
+  listed in spec/misses.tsv).
+- **slope_var** (tt, ff_cold, sf_hl) and **det_slope** (tt, ff_cold, sf_hl): the slope of the law's best line moves
+  by 1.2 % at tt (13.62 to 13.78 mV/dB), 0.9 % at ff_cold and 0.3 % at sf_hl. Each view's line is fitted over its own
+  +-1.5 dB range, whose ends move with the intercept by a part of a tap, and the extracted VGA's own slope is 1.5 %
+  lower (tb_vga_law at tt: 14.03 against 14.24 mV/dB). slope_var is |slope / 14.28 - 1|: a 1 % move of the slope is
+  a point of slope_var, more than a tenth of its margin wherever that margin is under ten points, and at sf_hl the
+  margin is 0.87 points on the schematic and 1.12 extracted (slope_var 9.13 and 8.88 %), det_slope's 0.08 and
+  0.11 mV/dB: sf_hl is the corner to watch on both views.
+- The ripple grows from 0.25 to 0.64 mV on the schematic to 0.91 to 1.52 mV extracted, less than a tenth of its
+  29.4 mV margin at every corner (not marked): the extracted I and Q paths are not equal to the last fF, and the 2f
+  line on Vc follows (see the reduction above).
 
 ### Ripple and the creep of Vc
 
@@ -258,7 +352,10 @@ it is a row of its own, det_drift_xcheck (at most 0.1 dB of input: a tenth of th
 is taken where the creep has ended. The sweep (ripple_max_mv, an extra) and the Monte Carlo bench (one period
 windows: the line through the window's ends) take the drift out the same way.
 
-@DRIFT_TEXT@
+Across the final window (14 to 16 us) Vc drifts by at most 0.27 mV at the top level (sf_hl, schematic), 0.019 dB of
+input; every level at every corner on both views stays under 0.019 dB against det_drift_xcheck's 0.1 dB. From 8 to
+14 us Vc rose 4.6 mV at det_lvl_hi at tt on the schematic, and 0.5 mV more from 16 to 30 us (a 30 us run of the enable
+deck outside make, at commit 2954f28): what is left at 16 us moves the final value by about 0.03 dB.
 
 ### Model sets: libs.tech/combined is the reference
 
@@ -277,15 +374,57 @@ binned set's corner at tt only, no mismatch); its conditions name the set (`mode
 Rows: det_models_xcheck (binding rows missed on the other set: none allowed), det_models_idd_xcheck (the enabled
 current, +-10 %) and det_models_settle_xcheck (the settling, +-2 us).
 
-@MODELS_TABLE@
+| at tt, schematic | libs.tech/combined (reference) | libs.tech/ngspice | row |
+|---|---|---|---|
+| log range | 35.35 dB (2 dB steps) | 33.79 dB (6 dB steps) | log_range >= 30 dB |
+| conformance | 0.497 dB | 0.413 dB | log_conformance <= 1.5 dB |
+| slope variation | 4.60 % | 4.64 % | slope_var <= 10 % |
+| settling | 5.17 us | 5.72 us (+0.55 us) | settle_en <= 10 us; det_models_settle_xcheck +-2 us |
+| ripple | 0.316 mV | 0.269 mV | ripple <= 30 mV |
+| supply current, enabled | 0.456 mA | 0.486 mA (+6.5 %, +30 uA) | idd_on <= 2 mA; det_models_idd_xcheck +-10 % |
+| supply current, disabled | 3.16 nA | 3.26 nA | idd_off <= 1 uA |
+| binding rows missed | | 0 | det_models_xcheck = 0 |
 
-@MODELS_TEXT@
+The two sets agree on the law (the range differs mostly by the grid: CI's 6 dB steps read the range's ends
+coarser; tb_detector_sweep at tt on CI's grid gave 33.78 dB on the schematic in a .ci/run at commit b77032b) and
+differ by 30 uA of supply
+current and 0.55 us of settling at the top level, as the issue's own deck found (about 30 uA and 1 us). The
+binned set is the slower one to simulate: reading its models and the first operating point take 28 s on the
+schematic detector (under 2 s with the reference set) and each us of transient about 3.5 times as long; this bench
+took 348 s.
 
 ### Run times and CI's short form
 
-@TIMES_TABLE@
+Run time of each bench per view and corner (sim_s, s; one thread each, six at a time on six cores, of the run named
+at the top of this section):
 
-@CI_TEXT@
+| bench | view | tt | ss_hot | ff_cold | sf_hl | fs_lh |
+|---|---|---|---|---|---|---|
+| tb_detector_sweep | sch | 74.6 | 79.2 | 80.1 | 70.5 | 68.9 |
+| tb_detector_sweep | pex | 563.8 | 554.9 | 613.4 | 552.4 | 550.6 |
+| tb_detector_enable | sch | 26.3 | 26 | 33.5 | 25.8 | 24.4 |
+| tb_detector_enable | pex | 177.8 | 181.8 | 199.1 | 210.1 | 187.1 |
+| tb_detector_probe | sch | 38.5 | 37.5 | 50.2 | 41 | 40.7 |
+| tb_detector_probe | pex | 232.6 | 238.2 | 296 | 239 | 244.5 |
+| tb_detector_off | sch | 1.8 | 1.6 | - | - | - |
+| tb_detector_off | pex | 10.5 | 12.2 | - | - | - |
+| tb_detector_op | pex | 13.6 | - | - | - | - |
+| tb_detector_reduce | pex | 297.6 | - | - | - | - |
+| tb_detector_models | sch | 347.7 | - | - | - | - |
+| tb_detector_mc | sch | 300.6 | - | - | - | - |
+
+The full form adds to `make` about 1.5 h of CPU for the extracted detector (5375 s; the sweep's 26 levels 551 to 613 s a
+corner, the longest single runs), and the whole `make -j6` above took 47.6 min on six cores. CI's short form runs the
+extracted detector at tt with the sweep's nine levels of 6 dB, the enable bench's three levels and the probe's six
+frequencies as they are (det_fc and det_pm are read at 0.38 to 0.69 MHz, interpolated between the probe's
+frequencies there: fewer would read them worse), the disabled point, the operating point, the reduction's cross-check and the model sets' (on the
+schematic): 1504 s of CPU in the run below, the reduction's cross-check (its full netlist) the longest. On two cores
+(`taskset -c 0,1`, an empty HOME, CI set) a clean clone's .ci/run took 50 min at commit b77032b, a working commit of
+this issue: the prelude to the hand step 4.9 min, the step sim (both views' benches, 4617 s of CPU) 2345 s, the
+faults 268 s, the rest under a minute. Since then the model sets' sweep runs on CI's grid in both forms (its bench
+took 428 s of that run, 348 s in the run above) and make faults reads the baselines make already holds (the untouched
+views' DRC, LVS and guard reports, and the bench results at tt, where `make -q` finds them up to date); the step sim
+may take up to 2700 s (tests/run.tcl) where 1800 s cut it on two cores.
 
 ## Planted faults (`cells/detector/signoff.tcl`, each a deliberate test bug applied to a copy)
 
@@ -313,7 +452,7 @@ det_tap_ratio: node t4 sees R in parallel with the 2R of the rest of the ladder,
 from t3 to t4. The best line of the +-1.5 dB range takes the step up as slope, so the law's departure from its line
 does not grow:
 
-Run: `make faults` (full form: 2 dB sweep steps), sources at commit @FAULTS_COMMIT@, corners tt, seed none.
+Run: `make faults` (full form: 2 dB sweep steps), sources at commit 3a9eb67a40, corners tt, seed none.
 
 | figure at tt, schematic | untouched | det_tap_ratio | row, limit | caught |
 |---|---|---|---|---|
