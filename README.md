@@ -67,7 +67,8 @@ view runs at the corners of `ci_pex_corners` (spec/conditions.tsv: tt) only and 
 (`det_lvl_step_ci`, where `make` takes 2 dB): CI's short form, which `make release` refuses. The datasheet's run line
 names the form, the commit, the corners of each view and the sweep's levels. `make` on a clean clone took 47.6 min on
 six cores (commit 3a9eb67a40, docs/detector.md); `.ci/run` on two cores (`taskset -c 0,1`) took 50 min at commit
-b77032b (docs/detector.md, "Run times and CI's short form", says what each step took and what was cut since).
+b77032b (docs/detector.md, "Run times and CI's short form", says what each step took and what was cut since), and
+19.8 min on six cores (`taskset -c 2-7`) at commit 0fe08fe (the step sim 847 s, the faults 169 s).
 
 Both need the sky130A kit at `$PDK_ROOT` (`$PDK_ROOT/sky130A/libs.tech`); without it `make test` prints
 `nokit: no sky130A kit at $PDK_ROOT` and counts a failure. Magic, OpenROAD, netgen, ngspice, xschem, KLayout, Yosys

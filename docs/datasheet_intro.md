@@ -3,5 +3,6 @@ using Novel Logarithmic Gain Amplifiers" (2009), section III.1. Signed off so fa
 at N = 2, the bias block (reference current, conveyor references, Vref trim DAC, vcm, start-up, enable;
 docs/bias.md), the trim register (digital, sky130_fd_sc_hd), the log VGA at N = 8 (docs/vga.md), the quadrature
 squarer (docs/squarer.md) and the loop filter (docs/loop.md). The detector (bias + VGA + squarer + loop,
-docs/detector.md) is measured on its schematic: the spec's binding rows have their schematic figures at every
-spec corner below, beside their limits, and stay unmet until the extracted detector (the next issue) meets them.
+docs/detector.md) is laid out whole and measured on its schematic and on its extracted layout (the reduced
+extraction, held against the full one by det_reduce_*_xcheck): the spec's binding rows have both figures at every
+spec corner below, beside their limits. The tile (the mux, the pads, the tile top) is not built yet.

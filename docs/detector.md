@@ -212,8 +212,9 @@ vss are Magic's resistance mesh of the p-substrate and the wells between the tap
 the field's extraction leaves to a substrate model, not a sheet of resistors. The detector's `signoff.tcl` declares
 `pex_lumped {vdd vss}`: flow/pex.tcl extracts the detector twice, with every net's resistance into
 `build/pex/detector.full.spice` and without the resistor networks of vdd and vss (Magic's `extresist ignore`, one
-net a call: docs/flow-traps.md) into `build/pex/detector.spice`, the pex view every bench runs: 6064 resistors and 6328 capacitors where the full one has 21666 and 7578 (build/reports/pex_detector.txt).
-Each supply net is then one node with all its capacitance; every signal net keeps its resistor network. The check
+net a call: docs/flow-traps.md) into `build/pex/detector.spice`, the pex view every bench runs: 6064 resistors and
+6328 capacitors where the full one has 21666 and 7578 (build/reports/pex_detector.txt). Each supply net is then one
+node with all its capacitance; every signal net keeps its resistor network. The check
 of flow/pex.tcl holds both: pins, devices against the schematic's fingers, and no resistor left on a lumped net of
 the reduced netlist while the full one has some (tests/test_gates_signoff.tcl, cases pex_lumped and
 pex_lumped_nosuch).
@@ -239,9 +240,9 @@ ripple 28.6 mV: 3 mV; settle_en 4.7 us: 0.5 us), and the final Vc's 0.2 dB is a 
 where the reduced netlist alone ran the same 16 us in 70 s outside make. A trial extraction of the same layout made
 earlier in this issue (tb_detector_reduce in a working tree of commit 2954f28; Magic's extraction of the detector is
 not bit-for-bit repeatable) gave the same currents and Vc to 0.1 dB, and a ripple of 1.90 against 0.73 mV, the 2f
-line 0.87 against 0.28 mV: the tone's 2f line on Vc,
-which comes from the difference between the I and Q paths, moves by fractions of a mV with the extraction's
-details; all of it stays under a twentieth of the ripple row's limit.
+line 0.87 against 0.28 mV: the tone's 2f line on Vc, which comes from the difference between the I and Q paths,
+moves by fractions of a mV with the extraction's details; all of it stays under a twentieth of the ripple row's
+limit.
 
 ### Solver and the sweep's amplitude
 
@@ -387,8 +388,8 @@ current, +-10 %) and det_models_settle_xcheck (the settling, +-2 us).
 
 The two sets agree on the law (the range differs mostly by the grid: CI's 6 dB steps read the range's ends
 coarser; tb_detector_sweep at tt on CI's grid gave 33.78 dB on the schematic in a .ci/run at commit b77032b) and
-differ by 30 uA of supply
-current and 0.55 us of settling at the top level, as the issue's own deck found (about 30 uA and 1 us). The
+differ by 30 uA of supply current and 0.55 us of settling at the top level, as the issue's own deck found (about
+30 uA and 1 us). The
 binned set is the slower one to simulate: reading its models and the first operating point take 28 s on the
 schematic detector (under 2 s with the reference set) and each us of transient about 3.5 times as long; this bench
 took 348 s.

@@ -229,8 +229,9 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
 ## Found while closing the loop (the detector at transistor level)
 - ngspice with `.option klu` lost its step ("Timestep too small", 0.18 us after the enable edge) on the schematic
   detector's sweep at fs_lh, with 5 ns and 4 ns steps, a slower enable edge, gear, other trtol/chgtol; the default
-  solver passes. The detector decks use the default solver; the extracted detector (next issue) must be tried again
-  with both.
+  solver passes. The detector decks use the default solver on the schematic; on the extracted view KLU (issue 15:
+  the default solver does not get through its transient), where it held at every corner once the sweep's amplitude
+  was a function of time (see below, "Found while running the detector's benches on its extracted view").
 - A stimulus source written as `v(vcm) + ...` on the detector's own vcm closes an algebraic loop through the VGA's
   ladders (they return to vcm): the decks see vcm through 10 kOhm and 0.1 pF (1 ns).
 - ngspice reads `$k.txt` as the variable `k.txt`: `wrdata en_$k` without an extension.
