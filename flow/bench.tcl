@@ -53,6 +53,8 @@
 source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] corners.tcl]
 source [file join [file dirname [info script]] cells.tcl]
+# the one judge of a figure against a row's limits (verdict::judge), for a bench whose figures judge other rows
+source [file join [file dirname [info script]] verdict.tcl]
 
 namespace eval bench {
     namespace import ::files::rel

@@ -417,13 +417,21 @@ proc cells::pex_lumped {block} {
     return [dict get $lumped $block]
 }
 
-# The netlist a bench's `beside` names, repository-relative: a view's (sch, pex), or `full`, the block's extraction
-# with every net's resistance when its pex view is the reduced one (pex_lumped).
-proc cells::beside_netlist {kind block} {
+# The full extraction of a block whose pex view is the reduced one (pex_lumped), repository-relative: every net's
+# resistance kept; "" for a block without lumped nets (its pex view is the full extraction).
+proc cells::pex_full {block} {
     variable views
+    if {![llength [pex_lumped $block]]} { return "" }
+    return [dict get $views pex]/$block.full.spice
+}
+
+# The netlist a bench's `beside` names, repository-relative: a view's (sch, pex), or `full`, the block's full
+# extraction (pex_full).
+proc cells::beside_netlist {kind block} {
     if {$kind eq "full"} {
-        if {![llength [pex_lumped $block]]} { error "cells: $block declares no pex_lumped, so it has no full extraction" }
-        return [dict get $views pex]/$block.full.spice
+        set full [pex_full $block]
+        if {$full eq ""} { error "cells: $block declares no pex_lumped, so it has no full extraction" }
+        return $full
     }
     return [view_netlist $kind $block]
 }
@@ -464,7 +472,10 @@ proc cells::make_text {} {
         if {[is_layout $c]} { lappend out "libs.$c := [libraries_of $c]" }
     }
     foreach c $guarded { lappend out "guard.$c := [guard_units $c]" }
-    foreach c [pex] { lappend out "pex_lumped.$c := [pex_lumped $c]" }
+    foreach c [pex] {
+        if {![llength [pex_lumped $c]]} continue
+        lappend out "pex_lumped.$c := [pex_lumped $c]" "pex_full.$c := [make_path [pex_full $c]]"
+    }
     set mc {}
     foreach b [benches] {
         set info [bench $b]

@@ -293,7 +293,6 @@ proc faults::gate_spec {cell dir id} {
         return [list ERROR "spec row $id is not judged on a bench of $cell"]
     }
     set corner [lindex [spec::row_corners $row] 0]
-    set result [file join $dir results sch $bench $corner.txt]
     # the copy holds the view's netlist at its place under build/
     set netlist [file join $dir [file join {*}[lrange [file split [cells::bench_netlist sch $bench]] 1 end]]]
     # a bench that reads another bench's result reads the build's own one when that bench is of another block (not
@@ -301,21 +300,34 @@ proc faults::gate_spec {cell dir id} {
     set ref {}
     set reads [dict get [cells::bench $bench] reads]
     if {$reads ne "" && [cells::bench_block $reads] eq $cell} {
-        set refres [file join $dir results sch $reads $corner.txt]
-        if {![file exists $refres] && [catch {bench::run $reads sch $corner -netlist $netlist \
-                    -rundir [file join $dir runs sch $reads $corner] -result $refres} msg]} {
-            return [list ERROR "bench $reads (read by $bench) did not measure: $msg"]
+        if {[catch {faults::bench_once $reads $corner $netlist $dir {}} refres]} {
+            return [list ERROR "bench $reads (read by $bench) did not measure: $refres"]
         }
         set ref [list -ref $refres]
     } elseif {$reads ne ""} {
         set ref [list -ref [verdict::result_path sch $reads $corner]]
     }
-    # one run of a bench per copy: a copy is made afresh for each fault (and each worker's baseline), so a result
-    # already in it was made by another gate of the same copy in this run (settle_en and ripple share theirs)
-    if {![file exists $result] && [catch {bench::run $bench sch $corner -netlist $netlist {*}$ref \
-                    -rundir [file join $dir runs sch $bench $corner] -result $result} msg]} {
-        return [list ERROR "bench did not measure: $msg"]
+    if {[catch {faults::bench_once $bench $corner $netlist $dir $ref} result]} {
+        return [list ERROR "bench did not measure: $result"]
     }
+    faults::judge_result $row $result
+}
+
+# A bench at a corner on the copy's netlist, into the copy's results/sch/<bench>/<corner>.txt, once: a copy is made
+# afresh for each fault (and each worker's baseline), so a result already in it was made by another gate of the same
+# copy in this run (settle_en and ripple share theirs; a sweep and the enable bench it reads). Returns the result.
+proc faults::bench_once {bench corner netlist dir ref} {
+    set result [file join $dir results sch $bench $corner.txt]
+    if {![file exists $result]} {
+        bench::run $bench sch $corner -netlist $netlist {*}$ref -rundir [file join $dir runs sch $bench $corner] \
+            -result $result
+    }
+    return $result
+}
+
+# A spec row's measure in a result file judged against the row's limits: {state detail}; a figure that is no number
+# is an ERROR (only a measured value decides).
+proc faults::judge_result {row result} {
     set measure [dict get $row measure]
     set value [verdict::field [spec::read_result $result] $measure missing]
     set detail "$measure=$value limits=\[[dict get $row lo],[dict get $row hi]\]"
@@ -372,11 +384,9 @@ proc faults::built_baseline {gate cell} {
         }
     }
     if {$kind eq "spec"} {
-        set measure [dict get $row measure]
-        set value [verdict::field [spec::read_result [lindex $files 0]] $measure missing]
-        if {![verdict::is_number $value]} { return {} }
-        return [list [verdict::judge $value $row] "$measure=$value limits=\[[dict get $row lo],[dict get $row hi]\]\
-            (make's own result [files::rel [lindex $files 0]])"]
+        lassign [faults::judge_result $row [lindex $files 0]] state detail
+        if {$state eq "ERROR"} { return {} }
+        return [list $state "$detail (make's own result [files::rel [lindex $files 0]])"]
     }
     set state PASS
     set details {}
@@ -417,6 +427,7 @@ proc faults::run {block name} {
     }
     set cell [dict get $plan cell]
     set match [expr {[dict exists $plan match] ? [dict get $plan match] : ""}]
+    set listed [expr {[dict exists [faults::listed] $name] ? [dict get [faults::listed] $name] : {}}]
     set lines {}
     foreach gate [dict get $plan gates] {
         lassign [faults::baseline $cell $gate] bstate bdetail
@@ -426,7 +437,7 @@ proc faults::run {block name} {
                 ([string tolower $bstate]: $bdetail)"
         } elseif {$state eq "FAIL" && [regexp -- $match $detail]} {
             lappend lines "VERDICT fault $name PASS caught by $gate $detail"
-        } elseif {$state eq "PASS" && [dict exists [faults::listed] $name] && $gate in [dict get [faults::listed] $name]} {
+        } elseif {$state eq "PASS" && $gate in $listed} {
             lappend lines "LISTED fault $name missed by $gate ($detail): a listed miss, on the unmet list (spec/unbuilt.tsv)"
         } else {
             lappend lines "VERDICT fault $name FAIL missed by $gate ([string tolower $state]: $detail)"

@@ -4,8 +4,8 @@
 # name; the "**FLOATING" notes ngspice cannot read are dropped. Checks: the pins are the reference's, each device
 # type appears as often as the reference has fingers (Magic extracts one device per finger), and there are R and C
 # parasitics.
-# A cell whose signoff.tcl declares `pex_lumped NETS` (flow/cells.tcl) is extracted twice: with every net's
-# resistance into -full (build/pex/CELL.full.spice), and without the resistor network of NETS (wide supply nets:
+# A cell whose signoff.tcl declares `pex_lumped NETS` (flow/cells.tcl) gets two netlists of one extraction: with every
+# net's resistance into -full (build/pex/CELL.full.spice), and without the resistor network of NETS (wide supply nets:
 # each stays one node, its capacitance kept) into -out, the pex view its benches run on; a bench holds the one
 # against the other (the field's reduction of an extracted netlist too slow to simulate whole).
 #   tclsh flow/pex.tcl [-mag build/mag] [-ref build/netlist/CELL.spice] [-out build/pex/CELL.spice]
@@ -72,14 +72,24 @@ proc pex::count_fingers {body cell} {
     return $count
 }
 
-# One extraction of the flattened cell into $out (work folder $work); the nets of `lumped` get no resistor network
-# (Magic's extresist leaves them one node each, their capacitance kept). Returns the netlist's text.
-proc pex::extract {cell mag work out lumped} {
-    file delete -force $work $out
-    set raw [file join $work ${cell}_flat.spice]
-    # extresist ignore takes one net a call: with several names it ignores only the last (Magic 8.3.629)
-    set ignore [join [lmap n $lumped {string cat "extresist ignore " $n}] \n]
-    signoff::magic_run $work pex [string map [list @MAG@ $mag @CELL@ $cell @RAW@ $raw @IGNORE@ $ignore] {
+# The flattened cell extracted once, in one Magic run, into each netlist of `outs` ({file lumped-nets ...}):
+# extresist and ext2spice run once per netlist over the same extraction, the nets of its list without a resistor
+# network (Magic's extresist leaves them one node each, their capacitance kept). Returns the netlists' texts.
+proc pex::extract {cell mag work outs} {
+    file delete -force $work
+    set body {}
+    set raws {}
+    set k 0
+    foreach {out lumped} $outs {
+        file delete -force $out
+        set raw [file join $work ${cell}_flat_$k.spice]
+        lappend raws $raw
+        # extresist ignore takes one net a call: with several names it ignores only the last (Magic 8.3.629)
+        foreach n $lumped { append body "extresist ignore $n\n" }
+        append body "extresist all\next2spice -o $raw\n"
+        incr k
+    }
+    signoff::magic_run $work pex [string map [list @MAG@ $mag @CELL@ $cell @BODY@ $body] {
         load @MAG@
         if {[cellname list self] ne "@CELL@"} {error "loaded [cellname list self], not @CELL@"}
         flatten -dotoplabels @CELL@_flat
@@ -90,20 +100,22 @@ proc pex::extract {cell mag work out lumped} {
         ext2sim labels on
         ext2sim
         extresist tolerance 10
-        @IGNORE@
-        extresist all
         ext2spice extresist on
         ext2spice subcircuit top on
         ext2spice cthresh 0 rthresh 0
-        ext2spice -o @RAW@
+        @BODY@
     }]
-    if {![file exists $raw]} {error "magic wrote no $raw"}
-    set text [regsub -line "^\\.subckt ${cell}_flat " [signoff::read_file $raw] ".subckt $cell "]
-    # ext2spice marks capacitors to a floating node with a trailing "**FLOATING", which ngspice reads as a
-    # parameter and rejects.
-    set text [regsub -all -line { \*\*FLOATING$} $text ""]
-    files::write $out $text
-    return $text
+    set texts {}
+    foreach {out lumped} $outs raw $raws {
+        if {![file exists $raw]} {error "magic wrote no $raw"}
+        set text [regsub -line "^\\.subckt ${cell}_flat " [signoff::read_file $raw] ".subckt $cell "]
+        # ext2spice marks capacitors to a floating node with a trailing "**FLOATING", which ngspice reads as a
+        # parameter and rejects.
+        set text [regsub -all -line { \*\*FLOATING$} $text ""]
+        files::write $out $text
+        lappend texts $text
+    }
+    return $texts
 }
 
 # The resistors of a netlist on each of the nets named: {net count ...} (Magic names a net's nodes net.nK, net.tK).
@@ -131,22 +143,28 @@ proc pex::run {cell magdir ref out report {lumped {}} {full ""}} {
         if {[llength $lumped] && $full eq ""} {error "lumped nets {$lumped} but no file for the full netlist"}
         set out [file normalize $out]
         file mkdir [file dirname $out]
-        set texts {}
+        # the full netlist first: the ignored nets would stay ignored for a later extresist of the same run
+        set outs {}
+        set names {}
         if {[llength $lumped]} {
             set full [file normalize $full]
             file mkdir [file dirname $full]
-            lappend texts full [pex::extract $cell $mag $work.full $full {}]
+            lappend outs $full {}
+            lappend names full
         }
-        lappend texts out [pex::extract $cell $mag $work $out $lumped]
+        lappend outs $out $lumped
+        lappend names out
+        set texts [pex::extract $cell $mag $work $outs]
 
         set bad {}
         set details {}
-        foreach {which text} $texts {
+        set reftext [signoff::read_file $ref]
+        set want [pex::pins $reftext $cell]
+        set fingers [pex::ref_fingers $reftext $cell]
+        foreach which $names text $texts {
             # a reason names the netlist only where there are two
             set tag [expr {![llength $lumped] ? "" : $which eq "full" ? "full: " : "reduced: "}]
-            set reftext [signoff::read_file $ref]
             set got [pex::pins $text $cell]
-            set want [pex::pins $reftext $cell]
             if {[lsort $got] ne [lsort $want]} {lappend bad "${tag}pins {$got} vs {$want}"}
             set devs {}
             set nr 0
@@ -158,7 +176,6 @@ proc pex::run {cell magdir ref out report {lumped {}} {full ""}} {
                     C {incr nc}
                 }
             }
-            set fingers [pex::ref_fingers $reftext $cell]
             if {[lsort -stride 2 $devs] ne [lsort -stride 2 $fingers]} {lappend bad "${tag}devices {$devs} vs fingers {$fingers}"}
             if {$nr == 0 || $nc == 0} {lappend bad "${tag}parasitics R=$nr C=$nc"}
             # the reduction must have happened, and only where asked: a lumped net keeps no resistor in the reduced
@@ -169,8 +186,8 @@ proc pex::run {cell magdir ref out report {lumped {}} {full ""}} {
                     if {$which eq "full" && $n == 0} {lappend bad "full: no resistor on net $net"}
                 }
             }
-            set d "devices=[::tcl::mathop::+ {*}[dict values $devs]] R=$nr C=$nc"
-            lappend details [expr {$which eq "full" ? "full: $d" : [expr {[llength $lumped] ? "reduced (no R on [join $lumped ,]): $d" : $d}]}]
+            if {$tag eq "reduced: "} { set tag "reduced (no R on [join $lumped ,]): " }
+            lappend details "${tag}devices=[::tcl::mathop::+ {*}[dict values $devs]] R=$nr C=$nc"
         }
         set ok [expr {[llength $bad] == 0}]
         set detail [expr {$ok ? [join [lreverse $details] "; "] : [join $bad "; "]}]

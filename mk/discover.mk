@@ -6,6 +6,8 @@
 #   CELLS_LAYOUT    layout cells (a generator <c>.tcl beside <c>.sch), same order
 #   CELLS_PEX       blocks with an RC-extracted view (a spec row of one of their benches lists view pex)
 #   CELLS_GUARD     blocks whose signoff.tcl declares a guard unit; guard.<c>: the units
+#   pex_lumped.<c>  nets the pex view of <c> leaves without resistance (its signoff.tcl); pex_full.<c>: the full
+#                   extraction beside it (only for a block that declares some)
 #   subcells.<c>    the cells <c>'s schematic places; subtree.<c>: and theirs, leaves first
 #   libs.<c>        library folders (a generator without a schematic) <c>'s layout is drawn with
 #   BENCHES         every bench (<bench>.spice with <bench>.tcl in a block folder); BENCHES_MC: the Monte Carlo ones

@@ -68,9 +68,9 @@ define so_pex_rule
 $(BUILD)/pex/$1.spice: $(call SO_LAYOUT,$1) $(BUILD)/netlist/$1.spice $(SO_FLOW)/pex.tcl $(SO_LIB) \
 		$(if $(pex_lumped.$1),$(call cell_dir,$1)/signoff.tcl) | $(SO_ALL)
 	@$$(call so_report,tclsh $(SO_FLOW)/pex.tcl -mag $(BUILD)/mag -ref $(BUILD)/netlist/$1.spice -out $$@ \
-		-report $(SO_REPORTS)/pex_$1.txt $(if $(pex_lumped.$1),-lumped "$(pex_lumped.$1)" -full $(BUILD)/pex/$1.full.spice) \
+		-report $(SO_REPORTS)/pex_$1.txt $(if $(pex_lumped.$1),-lumped "$(pex_lumped.$1)" -full $(pex_full.$1)) \
 		$1,$(SO_REPORTS)/pex_$1.txt)
-$(if $(pex_lumped.$1),$(BUILD)/pex/$1.full.spice: $(BUILD)/pex/$1.spice)
+$(if $(pex_lumped.$1),$(pex_full.$1): $(BUILD)/pex/$1.spice)
 endef
 $(foreach c,$(CELLS_PEX),$(eval $(call so_pex_rule,$(c))))
 

@@ -5,7 +5,7 @@
 # reference set's run of tb_detector_enable (same view and corner):
 #   models_miss             binding rows of the detector (rows of kind binding whose bench is tb_detector_sweep,
 #                           tb_detector_enable or tb_detector_off) whose figure on the other set misses the row's
-#                           limit (spec/spec.tsv), or that it cannot measure
+#                           limit (spec/spec.tsv; verdict::judge), or that it cannot measure
 #   models_idd_diff_pct     supply current enabled (the largest of the three levels) on the other set over the
 #                           reference set's, less 1
 #   models_settle_diff_us   settling to +-1 dB (the slowest level) on the other set less the reference set's
@@ -17,7 +17,7 @@ namespace eval tb_detector_models {
     variable reads tb_detector_enable
     variable reads_figures {settle_us idd_ma ripple_mv vc_lo_v vc_mid_v vc_hi_v idd_mid_ma}
     variable extras {models_range_db models_conformance_db models_slope_var_pct models_settle_us models_ripple_mv
-                     models_idd_ma models_idd_off_ua models_idd_off_na}
+                     models_idd_ma models_idd_off_ua}
     # the benches whose binding rows this one measures on the other set
     variable judged {tb_detector_sweep tb_detector_enable tb_detector_off}
 }
@@ -44,18 +44,12 @@ proc tb_detector_models::post {lines ref} {
     set missed {}
     foreach r [spec::rows] {
         if {[dict get $r kind] ne "binding" || [dict get $r bench] ni $judged} continue
-        set m [dict get $r measure]
-        set ok 0
-        if {[dict exists $all $m] && [string is double -strict [dict get $all $m]]} {
-            set v [dict get $all $m]
-            set ok [expr {([dict get $r lo] eq "" || $v >= [dict get $r lo]) && ([dict get $r hi] eq "" || $v <= [dict get $r hi])}]
-            dict set f models_$m $v
-        }
-        if {!$ok} { incr miss; lappend missed [dict get $r id] }
+        set v [verdict::field $all [dict get $r measure] nan]
+        dict set f models_[dict get $r measure] $v
+        if {[verdict::judge $v $r] ne "PASS"} { incr miss; lappend missed [dict get $r id] }
     }
     files::write [file join [dict get $bench::context rundir] models.txt] "missed: $missed\n"
     dict set f models_miss $miss
-    dict set f models_idd_off_na [expr {[dict get $raw idd_off] * 1e9}]
     dict set f models_idd_diff_pct [expr {([dict get $en idd_ma] / [dict get $ref idd_ma] - 1) * 100}]
     dict set f models_settle_diff_us [expr {[dict get $en settle_us] - [dict get $ref settle_us]}]
     return $f

@@ -110,7 +110,8 @@ Issue 8 adds the blocks that close the detector's loop; each has a note of its o
   it as a second circuit, `circbyline`). Issue 15 runs every bench of the detector on its extracted view at every
   spec corner (docs/detector.md, "The detector after extraction"):
   - The detector's pex view is a reduced extraction: its `signoff.tcl` declares `pex_lumped {vdd vss}` (flow/cells.tcl),
-    so flow/pex.tcl extracts it twice, with every net's resistance into `build/pex/detector.full.spice` and without
+    so flow/pex.tcl writes two netlists of one extraction (one Magic run: extresist and ext2spice once each), with
+    every net's resistance into `build/pex/detector.full.spice` and without
     the resistor networks of vdd and vss (Magic's `extresist ignore`, their capacitance kept) into
     `build/pex/detector.spice`. `tb_detector_reduce` holds the one against the other in one run (`variable beside
     full`: `cells::beside_netlist` names the full extraction; rows det_reduce_*_xcheck).

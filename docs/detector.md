@@ -210,11 +210,11 @@ Run: `make -j6` (full form: every spec corner of both views; sweep in 2 dB steps
 The full extraction (1482 devices, 21666 R, 7578 C) holds 13725 resistors on vss and 1877 on vdd. Most of those on
 vss are Magic's resistance mesh of the p-substrate and the wells between the taps (values up to 533 kOhm): a body
 the field's extraction leaves to a substrate model, not a sheet of resistors. The detector's `signoff.tcl` declares
-`pex_lumped {vdd vss}`: flow/pex.tcl extracts the detector twice, with every net's resistance into
-`build/pex/detector.full.spice` and without the resistor networks of vdd and vss (Magic's `extresist ignore`, one
-net a call: docs/flow-traps.md) into `build/pex/detector.spice`, the pex view every bench runs: 6064 resistors and
-6328 capacitors where the full one has 21666 and 7578 (build/reports/pex_detector.txt). Each supply net is then one
-node with all its capacitance; every signal net keeps its resistor network. The check
+`pex_lumped {vdd vss}`: flow/pex.tcl writes two netlists of one extraction (one Magic run), with every net's
+resistance into `build/pex/detector.full.spice` and without the resistor networks of vdd and vss (Magic's
+`extresist ignore`, one net a call: docs/flow-traps.md) into `build/pex/detector.spice`, the pex view every bench
+runs: 6064 resistors and 6328 capacitors where the full one has 21666 and 7578 (build/reports/pex_detector.txt).
+Each supply net is then one node with all its capacitance; every signal net keeps its resistor network. The check
 of flow/pex.tcl holds both: pins, devices against the schematic's fingers, and no resistor left on a lumped net of
 the reduced netlist while the full one has some (tests/test_gates_signoff.tcl, cases pex_lumped and
 pex_lumped_nosuch).
