@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {loop: transconductor XPA/XPB2 with R_S, clamp XC1/XC2, Vc on XCL0..5 (10.2 pF) and XRZ, pre-charge by the transconductor as a follower (R_S and R_Z shorted by XSRS, XSRZ), and its timer} -600 -700 0 0 0.3 0.3 {}
+T {loop: transconductor XPA/XPB2 with R_S, clamp XC1/XC2, Vc on XCL0..5 (9.7 pF) and XRZ, pre-charge by the transconductor as a follower (R_S and R_Z shorted by XSRS, XSRZ), and its timer} -600 -700 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -560 -600 0 0 {name=p1 lab=en}
 C {devices/ipin.sym} -560 -570 0 0 {name=p2 lab=ib}
 C {devices/ipin.sym} -560 -540 0 0 {name=p3 lab=vsq}
@@ -349,8 +349,8 @@ C {devices/lab_pin.sym} 60 570 0 1 {name=l_82 sig_type=std_logic lab=vdd}
 N 20 600 60 600 {lab=vdd}
 C {devices/lab_pin.sym} 60 600 0 1 {name=l_83 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=CL0
-W=29
-L=29
+W=28.27
+L=28.27
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -359,8 +359,8 @@ C {devices/lab_pin.sym} 300 540 0 1 {name=l_84 sig_type=std_logic lab=vc}
 N 300 630 300 660 {lab=cz}
 C {devices/lab_pin.sym} 300 660 0 1 {name=l_85 sig_type=std_logic lab=cz}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=CL1
-W=29
-L=29
+W=28.27
+L=28.27
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -369,8 +369,8 @@ C {devices/lab_pin.sym} 600 540 0 1 {name=l_86 sig_type=std_logic lab=vc}
 N 600 630 600 660 {lab=cz}
 C {devices/lab_pin.sym} 600 660 0 1 {name=l_87 sig_type=std_logic lab=cz}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CL2
-W=29
-L=29
+W=28.27
+L=28.27
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -379,8 +379,8 @@ C {devices/lab_pin.sym} 900 540 0 1 {name=l_88 sig_type=std_logic lab=vc}
 N 900 630 900 660 {lab=cz}
 C {devices/lab_pin.sym} 900 660 0 1 {name=l_89 sig_type=std_logic lab=cz}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CL3
-W=29
-L=29
+W=28.27
+L=28.27
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -389,8 +389,8 @@ C {devices/lab_pin.sym} 1200 540 0 1 {name=l_90 sig_type=std_logic lab=vc}
 N 1200 630 1200 660 {lab=cz}
 C {devices/lab_pin.sym} 1200 660 0 1 {name=l_91 sig_type=std_logic lab=cz}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=CL4
-W=29
-L=29
+W=28.27
+L=28.27
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -399,8 +399,8 @@ C {devices/lab_pin.sym} 1500 540 0 1 {name=l_92 sig_type=std_logic lab=vc}
 N 1500 630 1500 660 {lab=cz}
 C {devices/lab_pin.sym} 1500 660 0 1 {name=l_93 sig_type=std_logic lab=cz}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=CL5
-W=29
-L=29
+W=28.27
+L=28.27
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}

@@ -21,12 +21,12 @@ XC1 p1 vcm cs vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
 XC2 vdd vc cs vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 m=1
 XP1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 m=1
 XP2 vc p1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=4 m=1
-XCL0 vc cz sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=1
-XCL1 vc cz sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=1
-XCL2 vc cz sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=1
-XCL3 vc cz sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=1
-XCL4 vc cz sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=1
-XCL5 vc cz sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=1
+XCL0 vc cz sky130_fd_pr__cap_mim_m3_1 W=28.27 L=28.27 m=1
+XCL1 vc cz sky130_fd_pr__cap_mim_m3_1 W=28.27 L=28.27 m=1
+XCL2 vc cz sky130_fd_pr__cap_mim_m3_1 W=28.27 L=28.27 m=1
+XCL3 vc cz sky130_fd_pr__cap_mim_m3_1 W=28.27 L=28.27 m=1
+XCL4 vc cz sky130_fd_pr__cap_mim_m3_1 W=28.27 L=28.27 m=1
+XCL5 vc cz sky130_fd_pr__cap_mim_m3_1 W=28.27 L=28.27 m=1
 XRZ vss cz vss sky130_fd_pr__res_high_po_0p35 L=25 mult=1 m=1
 XSRZ cz pre vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 XDV vc enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
