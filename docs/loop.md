@@ -3,11 +3,15 @@
 The block that closes the detector (issue 8): a transconductor compares the squarer's output vsq with Vref from
 bias and charges the loop capacitor; its voltage Vc sets the VGA's gain and is the detector's output. The schematic
 is written by `cells/loop/loop_sch.tcl` (its comments say what every device does), the layout by `cells/loop/loop.tcl`.
-Limits: the `loop_*` rows of `spec/spec.tsv`; figures per corner: `docs/datasheet.md`. The measured figures in this
-note (tb_loop_ac, tb_loop_tran, tb_loop_probe on both views, the detector's benches on its schematic) are those of
-this run:
+Limits: the `loop_*` rows of `spec/spec.tsv`; figures per corner: `docs/datasheet.md`. The figures this note quotes
+from the detector's benches on its schematic (tb_detector_probe, tb_detector_mc) are those of this run, made while
+the loop capacitor's units were 29 x 29 um (10.2 pF at tt, 5 % more than now):
 
 Run: `make -j8` (full form), sources at commit 744b3aa, corners tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed 20261216.
+
+Those of tb_loop_ac, tb_loop_tran and tb_loop_probe on both views are of this run, with the units at 28.27 x 28.27 um:
+
+Run: `make -j3` of the results of tb_loop_ac, tb_loop_tran and tb_loop_probe (full form: every spec corner of both views), sources at commit 0da0535bb2, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, seed none.
 
 ## Circuit
 
@@ -17,7 +21,7 @@ Run: `make -j8` (full form), sources at commit 744b3aa, corners tt ss_hot ff_col
 | transconductor | XT1 XT2 (pfet 7/2, 3.5 uA each), XPA XPB2 (pfet 8/0.5), XRS (100 um, ~100 kOhm) | a pfet pair with its gates near ground (vsq and Vref sit at 0..0.4 V), each side on its own tail, degenerated between the sources by R_S: gm 12.1 uS at tt, 10.2 .. 14.4 uS over the corners (tb_loop_ac, both views) |
 | output | XNA XNBD (nfet diodes), XM2 (pull-down, i(B)), XM1 / XP1 / XP2 (pull-up, i(A) halved and doubled back) | i(A) - i(B) into Vc: vsq below Vref (too little amplitude) raises Vc and the gain |
 | clamp | XC1 (vcm) / XC2 (Vc, 4x wider) | the pull-up current is taken away from XP1 as Vc nears vcm: Vc stops at 0.79 .. 0.84 V over the corners, vcm being 0.9 V (tb_loop_tran's vc_max_v; the note's clamp near 0.85 V: above the top reference the gain no longer moves) |
-| filter | XCL0..XCL5 (MiM 29 x 29 um) in series with XRZ (25 um) | integrator with a zero: C 10.2 pF and R_Z 25.6 kOhm at tt on the schematic (10.7 pF, 23.3 kOhm extracted; tb_loop_ac), a zero at 0.61 MHz |
+| filter | XCL0..XCL5 (MiM 28.27 x 28.27 um) in series with XRZ (25 um) | integrator with a zero: C 9.73 pF and R_Z 25.6 kOhm at tt on the schematic (10.2 pF, 23.3 kOhm extracted; tb_loop_ac), a zero at 0.64 MHz; C 8.61 .. 10.92 pF over the corners on the schematic, 9.08 .. 11.39 pF extracted (section Layout) |
 | pre-charge | XSA1/XSA2, XSB1/XSB2 (input switches), XSRS (pfet 1/0.15, gate preb), XSRZ (nfet 1/0.15, gate pre) | while pre is high the transconductor's inputs are (Vc, vmid) instead of (vsq, Vref): it is a follower and drives Vc to vmid itself; XSRS shorts R_S (sa, sb near 1.2 V) and XSRZ shorts R_Z (cz to vss), so that the follower has the pair's own gm and no zero |
 | timer | XPT (0.25 uA from pb), XCT (MiM 20 x 20), XRT, XI1 XI2 XI3, NAND XNDP1/2 XNDN1/2 | pre = en and (vt below XI2's threshold); vt is held at 0 while disabled and charged once bias's current flows: the pre-charge lasts the bias start-up plus 1.2 .. 1.7 us (tb_loop_tran) |
 | disabled | XDV | Vc held at 0; every branch is off with bias's current; the logic is static CMOS |
@@ -39,9 +43,10 @@ The filter therefore has a zero, R_Z in series with the capacitor, and less tran
 10.2 .. 14.4 uS over the corners against its 18.1 uS. That is below loop_gm's 12.7 uS at tt, ss_hot and sf_hl on
 both views, and loop_gm stays a miss there (`spec/misses.tsv`, `make unmet`) until the loop meets it. R_Z is a
 trade: a larger R_Z (a lower zero) buys phase margin, but R_Z passes the squarer's ripple at the tone's frequency
-straight to Vc (gm R_Z of it, against gm / (w C) for the capacitor alone). At 25 kOhm (the zero at 0.61 MHz) the
-detector crosses at 0.41 .. 0.72 MHz with 61 .. 76 deg at the middle level (tb_detector_probe, schematic) and its
-ripple with mismatch at most 26.7 mV p-p over 30 samples at tt (tb_detector_mc, docs/detector.md).
+straight to Vc (gm R_Z of it, against gm / (w C) for the capacitor alone). At 25 kOhm (the zero at 0.61 MHz with
+the former 10.2 pF, 0.64 MHz now) the detector crossed at 0.41 .. 0.72 MHz with 61 .. 76 deg at the middle level
+(tb_detector_probe, schematic) and its ripple with mismatch was at most 26.7 mV p-p over 30 samples at tt
+(tb_detector_mc, docs/detector.md), both in the run of commit 744b3aa with the 29 x 29 um units.
 
 ## Pre-charge
 
@@ -50,13 +55,13 @@ gm R_Z) / gm, about 1.1 us, too slow: pre ends 1.2 .. 1.7 us after bias's curren
 counts from the enable, 0.5 us before the bench's current starts). During pre XSRS shorts R_S, so the pair's gm is
 the devices' own (about 56 uS each at 3.5 uA, XSRS's 4.8 kOhm in series: about 50 uS), and XSRZ shorts R_Z, so no
 zero slows the follower and the capacitor alone holds Vc - vss = vmid when the switches open. Vc first slews (7 uA
-into 10 pF), then settles with C / gm, 0.16 us (ff_cold) to 0.32 us (ss_hot); what is left at the end of pre is 2.6
-.. 6.9 mV on the schematic and 2.9 .. 7.1 mV extracted (precharge_mv, every corner), part of it the transconductor's
-own imbalance (its mirrors), which does not settle away. tb_loop_tran reads the level as preb, the first of the pair,
-starts to rise: when the switches open they kick Vc by about 10 mV for some ns (charge into Vc's own capacitance,
-taken away through R_Z), and a reading at pre's 50 % crossing would measure that kick and the simulator's time step
-instead of the level. 50 ns later Vc sits at the capacitor's level plus R_Z times the imbalance current
-(vc_post_pre_v).
+into the loop capacitor), then settles with C / gm, 0.15 us (ff_cold) to 0.30 us (ss_hot); what is left at the end
+of pre is 2.3 .. 5.8 mV on the schematic and 2.6 .. 5.9 mV extracted (precharge_mv, every corner), part of it the
+transconductor's own imbalance (its mirrors), which does not settle away. tb_loop_tran reads the level as preb, the
+first of the pair, starts to rise: when the switches open they kick Vc by about 10 mV for some ns (charge into Vc's
+own capacitance, taken away through R_Z), and a reading at pre's 50 % crossing would measure that kick and the
+simulator's time step instead of the level. 50 ns later Vc sits at the capacitor's level plus R_Z times the
+imbalance current (vc_post_pre_v).
 
 ## Slew and the rate in use
 
@@ -64,9 +69,9 @@ loop_slew is measured as an OTA's: a differential step of 0.8 V at the input, be
 input range, both ways (tb_loop_tran: vsq to vref + 0.8 V; then vsq = 0 with vref raised to 0.8 V, because vsq below
 ground turns on the off pre-charge switch XSA2 from Vc to the pair's input, 8 uA at -0.6 V), the smaller of the two
 rates between 20 % and 80 % of the swing from the clamp to Vc's lowest: about 7 uA, both tails, on the capacitor,
-0.55 .. 0.73 V/us over the corners on the schematic, 0.53 .. 0.70 V/us extracted. In the detector vsq is never below
+0.58 .. 0.77 V/us over the corners on the schematic, 0.56 .. 0.74 V/us extracted. In the detector vsq is never below
 ground, so the loop never pulls up that hard: its pull-up is at most gm x Vref (about 2.4 uA at tt) and **Vc rises at
-gm x Vref / C at most** (0.20 V/us at tt; rise_in_use_v_us, 0.14 .. 0.28 V/us over the corners and both views, reads
+gm x Vref / C at most** (0.21 V/us at tt; rise_in_use_v_us, 0.14 .. 0.29 V/us over the corners and both views, reads
 that swing from Vc at rest to the clamp); its fall, with vsq far above Vref, can use the full current. The step moves
 Vc at once by I R_Z (about 0.17 V at 7 uA, near the 20 % level of the swing): the figure counts it as the swing's, as
 loop_slew_xcheck's quasi-static prediction does; the cross-check compares the two past the jump, whose end the
@@ -78,20 +83,23 @@ tb_loop_probe closes the loop around a behavioural VGA and squarer. With the VGA
 is about 1 (K = dvsq/dVc), so |T| stays near 1 over a wide band above 1 MHz and the crossing is ill-conditioned. The
 real VGA's gain-control port lags (above): the probe's VGA follows Vc through one pole at vga_ctl_pole (0.5 MHz,
 spec/conditions.tsv), a B-source copy of Vc into an R C, so that fc and pm describe the loop the detector has; a
-single pole is a rough fit of that lag. The crossing then reads 0.45 .. 0.62 MHz on the schematic (0.44 .. 0.59 MHz
-extracted) with 76 .. 92 deg of margin (73 .. 88 deg extracted). At ss_hot (0.45 MHz, 0.44 MHz extracted) it is below
+single pole is a rough fit of that lag. The crossing then reads 0.46 .. 0.63 MHz on the schematic (0.45 .. 0.61 MHz
+extracted) with 75 .. 90 deg of margin (72 .. 87 deg extracted). At ss_hot (0.46 MHz, 0.45 MHz extracted) it is below
 loop_fc's 0.5 MHz, and loop_fc stays a miss there.
 
 ## Layout
 
-Flat, 99.1 x 93.7 um (0.0093 mm2): six rows of devices with routing channels between them on the left (logic pfets,
+Flat, 97.6 x 91.5 um (0.0089 mm2): six rows of devices with routing channels between them on the left (logic pfets,
 logic nfets and switches with XSRZ, analog nfets, pfet mirrors, the transconductor's pair and tails ABBA between the
 tails' halves with XSRS at the end, the resistors and the timer's cap), the loop capacitor as one 2 x 3 array of the
 kit's MiM generator on the right (top plates on vc, bottom plates on cz). Every resistor is one device folded into two
 segments at least (both heads at the top, where the row's routing takes them). DRC 0 on both decks, LVS with sizes,
-PEX 55 devices (1203 R, 527 C). The extracted capacitor reads about 0.5 pF above the schematic's (tb_loop_ac: 9.1 ..
-11.5 pF on the schematic, 9.5 .. 12.0 pF extracted), past loop_cap's 11.5 pF at ss_hot (11.96 pF) and fs_lh
-(11.97 pF), where the row stays a miss.
+PEX 55 devices (1203 R, 527 C). The extracted capacitor reads about 0.47 pF above the schematic's, the wiring of vc
+(tb_loop_ac: 8.61 .. 10.92 pF on the schematic, 9.08 .. 11.39 pF extracted). The MiM corners move the units by
+about +-12 %, so loop_cap's 8.5 .. 11.5 pF leaves a unit of about 28.1 .. 28.4 um: the schematic at the C-low corners
+(ff_cold, sf_hl) sets the lower end, the extraction at the C-high corners (ss_hot, fs_lh) the upper. 28.27 um leaves
+0.11 pF at both: 8.608 pF at ff_cold on the schematic, 11.392 pF at fs_lh extracted. With 29 x 29 um units the
+extracted capacitor read 11.96 pF at ss_hot and 11.97 pF at fs_lh, past the limit.
 
 ## Planted faults
 
