@@ -291,3 +291,17 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
   the fit tilts with the ripple's phase. The line through the means of the first and the last period is free of it
   (a periodic part adds the same to every period's mean).
 
+
+## Found while splitting the detector's ripple by mismatch group (hand/ripple_split.tcl)
+- ngspice looks for a relative `.include` in the folders of the files included before it as well as in the including
+  file's own: the kit's corners/tt.spice includes "all.spice", and a netlist named all.spice, included from a folder
+  of the run before the corner library was expanded, was read in place of the kit's file. Every subckt of the netlist
+  was then defined twice ("Warning: redefinition of .subckt ..., ignored", on stderr only: the first kept), so each
+  group's netlist ran as the full-mismatch one and the figures looked plausible. Generated files take names the kit
+  does not use (detector_rs_<group>.spice), and hand/ripple_split.tcl fails a run whose stderr holds a redefinition.
+- A kit model copied with MC_MM_SWITCH replaced by 0 still draws its AGAUSS numbers (the factor 0 does not skip the
+  call): the devices left on keep the numbers they get with every device on, sample by sample.
+- Batch ngspice whose control section runs no analysis (only `print` of instance parameters) ends with "no
+  simulations run" and exit status 1: end such a control section with `quit 0`.
+- Instance parameters carrying the mismatch (a fet's `delvto`, the high-po resistor's `x0.rbody` and `x0.rhead`
+  resistance, the MiM's `c1` capacitance) print after `mc_source` without any analysis.
