@@ -31,6 +31,12 @@
 #   variable reads             the bench whose result of the same view and corner it reads (empty: none), and
 #   variable reads_figures     the figures of that result it needs as numbers
 #   variable mc                1 for a Monte Carlo bench: mismatch on, seed mc_seed, `runs` samples
+#   variable seeds             (a Monte Carlo bench) the name of a key of spec/conditions.tsv listing further seeds
+#                              (comma-separated) that make's full form also runs (CI's short form runs mc_seed
+#                              alone), each in an ngspice of its own, all at once, mc_runs_full samples at every
+#                              seed (-runs: that many); the run folder holds seed_<seed>/ per seed, post gets each
+#                              seed's RESULT lines after a line `seed <seed>`, and the header carries seeds and
+#                              seed_runs (comma-separated, in the same order) besides seed mc_seed and runs (its)
 #   variable kit_cell          a kit standard cell as the DUT in place of the block (its .subckt from the kit's
 #                              spice library, which dut.spice includes; the header names that library by $PDK_ROOT)
 #   proc conditions {view corner}  -> (optional) dict temp vdd ... the bench runs at instead of the spec corner's
@@ -333,6 +339,24 @@ proc bench::read_ref {path reads figures view corner netlist} {
 
 # The inputs of an ngspice run in RUNDIR: .spiceinit, corner.lib, dut.spice and the filled deck. Returns the dict
 # of the deck's tokens.
+# The seeds a Monte Carlo bench runs and the samples at each, in order (mc_seed first): a list seed runs ...
+# runs_opt: the -runs option ("" when not given). mc_seed alone, at mc_runs, for a bench without `seeds` and in CI's
+# short form; a bench with `seeds` runs in make's full form mc_seed and each further seed, mc_runs_full at every one.
+proc bench::seed_plan {info runs_opt} {
+    set fixed [spec::cond mc_seed]
+    set others [expr {[dict get $info seeds] eq "" || [spec::short_form] ? {} : [split [spec::cond [dict get $info seeds]] ,]}]
+    if {![llength $others]} {
+        return [list $fixed [expr {$runs_opt ne "" ? $runs_opt : [spec::cond mc_runs]}]]
+    }
+    set r [expr {$runs_opt ne "" ? $runs_opt : [spec::cond mc_runs_full]}]
+    set plan [list $fixed $r]
+    foreach o $others {
+        if {![string is integer -strict $o] || [dict exists $plan $o]} { error "bench: seed '$o' of [dict get $info seeds] is no further seed" }
+        lappend plan $o $r
+    }
+    return $plan
+}
+
 proc bench::write_spice_run {rundir name info view corner_id netlist cell cond ref seed runs {beside ""}} {
     set fh [open [file join $rundir .spiceinit] w]
     puts $fh "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
@@ -400,8 +424,8 @@ proc bench::run {name view corner_id args} {
 
     set mc [dict get $info mc]
     set seed [expr {$mc ? [spec::cond mc_seed] : 0}]
-    set runs [dict get $opt -runs]
-    if {$runs eq ""} { set runs [spec::cond mc_runs] }
+    set plan [expr {$mc ? [seed_plan $info [dict get $opt -runs]] : [list 0 [spec::cond mc_runs]]}]
+    set runs [lindex $plan 1]
 
     file delete -force $rundir
     file mkdir $rundir [file dirname $result]
@@ -429,18 +453,44 @@ proc bench::run {name view corner_id args} {
         set tool iverilog/vvp
         set log sim.log
         set command "iverilog -g2005 -s $name -c sim.f -o sim.vvp > iverilog.log 2> iverilog.err && exec vvp -n sim.vvp > sim.log 2> sim.err"
-    } else {
+    } elseif {[llength $plan] == 2} {
         write_spice_run $rundir $name $info $view $corner_id $netlist $cell $cond $ref $seed $runs $beside
         set tool ngspice
         set log ngspice.log
         set command "exec ngspice -b $name.spice > ngspice.log 2> ngspice.err"
+    } else {
+        # one ngspice per seed, all at once; each leaves its exit code beside its log
+        set tool ngspice
+        set log ngspice.log
+        set parts {}
+        foreach {s r} $plan {
+            set sub [file join $rundir seed_$s]
+            file mkdir $sub
+            write_spice_run $sub $name $info $view $corner_id $netlist $cell $cond $ref $s $r $beside
+            lappend parts "(cd '$sub' && ngspice -b $name.spice > ngspice.log 2> ngspice.err; echo \$? > rc) &"
+        }
+        set command "{ [join $parts { }] wait; }"
     }
 
     set t0 [clock milliseconds]
     set failed [catch { exec sh -c "cd '$rundir' && $command" } msg]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set lines [expr {[file exists [file join $rundir $log]] ? [raw_lines [files::read [file join $rundir $log]]] : {}}]
-    set done [expr {[dict exists [raw_dict $lines] done]}]
+    if {$kind ne "verilog" && [llength $plan] > 2} {
+        # every seed's run must have ended well and printed its done line; its lines follow `seed <seed>`
+        set lines {}
+        set done 1
+        foreach {s r} $plan {
+            set sub [file join $rundir seed_$s]
+            set rc [expr {[file exists [file join $sub rc]] ? [string trim [files::read [file join $sub rc]]] : "none"}]
+            set sl [expr {[file exists [file join $sub $log]] ? [raw_lines [files::read [file join $sub $log]]] : {}}]
+            if {$rc ne "0" || ![dict exists [raw_dict $sl] done]} { set done 0; set failed 1 }
+            lappend lines [list seed $s] {*}$sl
+        }
+        set log seed_*/ngspice.log
+    } else {
+        set lines [expr {[file exists [file join $rundir $log]] ? [raw_lines [files::read [file join $rundir $log]]] : {}}]
+        set done [expr {[dict exists [raw_dict $lines] done]}]
+    }
     set figs [::${name}::post $lines $ref]
 
     set want {}
@@ -468,6 +518,9 @@ proc bench::run {name view corner_id args} {
     dict for {k v} $cond { lappend header $k $v }
     lappend header seed $seed
     if {$mc} { lappend header runs $runs }
+    if {$mc && [llength $plan] > 2} {
+        lappend header seeds [join [dict keys $plan] ,] seed_runs [join [dict values $plan] ,]
+    }
     lappend header netlist $netlist_text
     if {$beside ne ""} { lappend header beside $beside_text }
     lappend header commit [files::commit] status [expr {$why eq "" ? "ok" : "failed"}]

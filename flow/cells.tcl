@@ -27,7 +27,7 @@
 #   cells::subcells C / subtree C    the cells C places / and theirs, leaves first
 #   cells::libraries_of C            libraries C's layout is drawn with
 #   cells::benches                   every bench; bench_block B: its block; bench_corners B VIEW: spec corners
-#   cells::bench B                   dict block kind deck mc extras reads reads_figures kit_cell beside conditions (kind
+#   cells::bench B                   dict block kind deck mc seeds extras reads reads_figures kit_cell beside conditions (kind
 #                                    spice or verilog: from B.tcl and its deck's extension; kind sta: a timing
 #                                    run, no deck)
 #   cells::sta_benches               every sta_<block> a spec row names
@@ -180,7 +180,7 @@ proc cells::bench_block {bench} {
     return [dict get $index $bench]
 }
 
-# What a bench's script declares (namespace <bench>: variables mc, extras, reads, reads_figures, kit_cell, procs
+# What a bench's script declares (namespace <bench>: variables mc, seeds, extras, reads, reads_figures, kit_cell, procs
 # post and conditions; flow/bench.tcl says what each means); an STA bench has no script, its record is fixed here.
 proc cells::bench {name} {
     variable bench_info
@@ -188,7 +188,7 @@ proc cells::bench {name} {
     set block [bench_block $name]
     if {$name in [sta_benches]} {
         if {![is_digital $block]} { error "cells: $name times cells/$block/, which is not a digital block (no $block.v)" }
-        set info [dict create block $block kind sta deck "" mc 0 reads {} reads_figures {} kit_cell "" \
+        set info [dict create block $block kind sta deck "" mc 0 seeds "" reads {} reads_figures {} kit_cell "" \
             extras {setup_endpoints hold_endpoints cq_cells sta_cq_ns lib_cq_ns} \
             conditions [list timing::sta_conditions $block]]
         dict set bench_info $name $info
@@ -200,7 +200,7 @@ proc cells::bench {name} {
     variable deck_index
     set deck [dict get $deck_index $name]
     set info [dict create block $block kind [dict get {.spice spice .v verilog} [file extension $deck]] deck $deck]
-    foreach {key default} {mc 0 extras {} reads {} reads_figures {} kit_cell "" beside ""} {
+    foreach {key default} {mc 0 seeds "" extras {} reads {} reads_figures {} kit_cell "" beside ""} {
         dict set info $key [expr {[info exists ::${name}::$key] ? [set ::${name}::$key] : $default}]
     }
     dict set info conditions [expr {[info commands ::${name}::conditions] ne "" ? "::${name}::conditions" : ""}]

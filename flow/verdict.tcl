@@ -65,7 +65,8 @@ proc verdict::show_path {path} {
 
 # The header a result made for (view, bench, corner) must carry: the bench, view and corner; the conditions of the
 # bench at that corner (cells::conditions: the corner's fet, rc, temp and vdd, or those the bench runs at instead,
-# with every further key such as the Liberty it must use); seed mc_seed for a Monte Carlo bench, else 0; the DUT
+# with every further key such as the Liberty it must use); seed mc_seed for a Monte Carlo bench, else 0 (and seeds,
+# mc_seed and the further seeds, for a bench that runs them); the DUT
 # netlist of the view (cells::bench_netlist); the netlist run beside it (a bench with `beside`); status ok. Errors
 # when the bench or the corner is unknown.
 proc verdict::want_header {view bench corner} {
@@ -73,6 +74,10 @@ proc verdict::want_header {view bench corner} {
     set want [dict create bench $bench view $view corner $corner]
     set want [dict merge $want [cells::conditions $bench $view $corner]]
     dict set want seed [expr {[dict get $info mc] ? [spec::cond mc_seed] : 0}]
+    # a bench that also runs further seeds in make's full form (its `seeds`, flow/bench.tcl) must have run them all
+    if {[dict get $info mc] && [dict exists $info seeds] && [dict get $info seeds] ne "" && ![spec::short_form]} {
+        dict set want seeds [join [concat [spec::cond mc_seed] [split [spec::cond [dict get $info seeds]] ,]] ,]
+    }
     dict set want netlist [cells::bench_netlist $view $bench]
     if {[dict exists $info beside] && [dict get $info beside] ne ""} { dict set want beside [cells::beside_netlist [dict get $info beside] [dict get $info block]] }
     dict set want status ok

@@ -7,6 +7,12 @@
 #                  reports the largest ripple, |drift|, settling and current, with the levels in both orders, so a
 #                  min taken for the max fails; the drift row reads |drift| (a falling drift as large as a rising).
 #   reduce post    the reduced and the full netlist's columns swapped: every difference changes its sign.
+#   mc seeds       made-up Monte Carlo lines of two seeds, one with the wider intercept spread, the other with the
+#                  largest ripple and conformance, in both orders: the bench reports each row's worst over the seeds
+#                  and each seed's own figures; a seed whose samples fall short of its run count makes no figure;
+#                  lines without a seed line (CI's one seed) are mc_seed's.
+#   mc header      the verdicts ask the full form's result for every seed (seeds mc_seed and mc_seeds_other), CI's
+#                  short form's for none; a result that left one seed out, or ran them in another order, is refused.
 # Run:  tclsh tests/test_detector_post.tcl     (a step of make test; writes build/test/detector_post/)
 # One VERDICT line per group (tests/lib.tcl); exits 1 on any miss.
 set top [file normalize [file join [file dirname [info script]] ..]]
@@ -15,6 +21,7 @@ source [file join $top tests lib.tcl]
 source [file join $top flow bench.tcl]
 source [file join $top cells detector tb_detector_enable.tcl]
 source [file join $top cells detector tb_detector_reduce.tcl]
+source [file join $top cells detector tb_detector_mc.tcl]
 set work [file join $top build test detector_post]
 file delete -force $work
 file mkdir $work
@@ -144,5 +151,96 @@ set a [expr {1 + [dict get $fig straight reduce_idd_diff_pct] / 100}]
 set b [expr {1 + [dict get $fig swapped reduce_idd_diff_pct] / 100}]
 if {abs($a * $b - 1) > 1e-9 || $a <= 1} { lappend errs "reduce_idd_diff_pct: ratios $a and $b, want inverse, the first above 1" }
 group reduce_sense $errs
+
+# Monte Carlo lines of one seed: samples {vlo vmi vhi ripple_pp}, the ripple at the middle level (V).
+proc mc_lines {seed samples {runs ""}} {
+    set out [list [list seed $seed]]
+    set k 0
+    foreach s $samples {
+        lassign $s vlo vmi vhi pp
+        lappend out [list run $k $vlo $vmi $vhi 1e-4 $pp 1e-4]
+        incr k
+    }
+    lappend out [list runs [expr {$runs eq "" ? $k : $runs}]] {done 1}
+    return $out
+}
+# the input level at Vc = Vmid of one sample, from the bench's definition (linear in dB between the two levels
+# around Vmid), and the sample sigma of a list
+proc level_at_vmid {vlo vmi vhi} {
+    set lo [spec::cond det_lvl_lo]; set mi [spec::cond det_lvl_mid]; set hi [spec::cond det_lvl_hi]
+    set vmid [expr {[spec::cond vga_vr0] + 3 * [spec::cond vga_vr_step]}]
+    if {$vmi <= $vmid} { return [expr {$lo + ($mi - $lo) * ($vlo - $vmid) / ($vlo - $vmi)}] }
+    return [expr {$mi + ($hi - $mi) * ($vmi - $vmid) / ($vmi - $vhi)}]
+}
+proc sample_sigma {xs} {
+    set n [llength $xs]
+    set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set ss 0.0
+    foreach x $xs { set ss [expr {$ss + ($x - $m) ** 2}] }
+    return [expr {sqrt($ss / ($n - 1))}]
+}
+set errs {}
+set seed0 [spec::cond mc_seed]
+# seed A: the whole law moved by -12 .. +12 mV (a wide intercept spread, the middle always on the ends' line),
+# ripple at most 3 mV; seed B: a narrow spread, the largest ripple (9 mV) and one middle 9 mV off the ends' line
+set sa {{0.488 0.338 0.188 2e-3} {0.512 0.362 0.212 3e-3} {0.50 0.35 0.20 1e-3} {0.494 0.344 0.194 2.5e-3}}
+set sb {{0.50 0.351 0.20 9e-3} {0.50 0.349 0.20 4e-3} {0.50 0.350 0.20 5e-3} {0.506 0.362 0.20 6e-3}}
+set want_sigma [sample_sigma [lmap s $sa {expr {[level_at_vmid {*}[lrange $s 0 2]] - [spec::cond det_lvl_nom]}}]]
+set other_sigma [sample_sigma [lmap s $sb {expr {[level_at_vmid {*}[lrange $s 0 2]] - [spec::cond det_lvl_nom]}}]]
+if {$other_sigma >= $want_sigma} { lappend errs "made-up seeds: seed B's spread is not the narrower" }
+set slope_b [expr {(0.506 - 0.20) / ([spec::cond det_lvl_hi] - [spec::cond det_lvl_lo])}]
+set want_conf [expr {abs(0.362 - (0.506 + 0.20) / 2) / $slope_b}]
+foreach {order a b} [list ab $seed0 7 ba 7 $seed0] {
+    set lines [expr {$order eq "ab" ? [concat [mc_lines $a $sa] [mc_lines $b $sb]] : [concat [mc_lines $a $sb] [mc_lines $b $sa]]}]
+    set g [tb_detector_mc::post $lines {}]
+    if {![dict exists $g ripple_max_mv]} { lappend errs "$order: no figures"; continue }
+    if {![near [dict get $g ripple_max_mv] 9.0 1e-9]} { lappend errs "$order: ripple_max_mv [dict get $g ripple_max_mv], want the largest over the seeds, 9" }
+    if {![near [dict get $g intercept_sigma_db] $want_sigma 1e-9]} {
+        lappend errs "$order: intercept_sigma_db [dict get $g intercept_sigma_db], want the wider seed's [format %.6g $want_sigma]"
+    }
+    if {![near [dict get $g conformance_max_db] $want_conf 1e-9]} {
+        lappend errs "$order: conformance_max_db [dict get $g conformance_max_db], want [format %.6g $want_conf]"
+    }
+    set sa_seed [expr {$order eq "ab" ? $a : $b}]
+    set sb_seed [expr {$order eq "ab" ? $b : $a}]
+    if {![near [dict get $g ripple_max_mv_s$sa_seed] 3.0 1e-9] || ![near [dict get $g ripple_max_mv_s$sb_seed] 9.0 1e-9]} {
+        lappend errs "$order: each seed's ripple_max_mv_s<seed> is not its own"
+    }
+    if {![near [dict get $g intercept_sigma_db_s$sb_seed] $other_sigma 1e-9]} { lappend errs "$order: seed B's own sigma is not its own" }
+    if {abs([dict get $g sigma_ratio] - 1) > 1e-9} { lappend errs "$order: sigma_ratio [dict get $g sigma_ratio], want 1" }
+}
+# a seed short of its run count: no figure at all
+if {[dict size [tb_detector_mc::post [concat [mc_lines $seed0 $sa] [mc_lines 7 $sb 5]] {}]]} {
+    lappend errs "a seed with 4 samples of 5 runs still made figures"
+}
+# CI's one seed: no seed line, the lines are mc_seed's
+set g [tb_detector_mc::post [lrange [mc_lines $seed0 $sb] 1 end] {}]
+if {![dict exists $g ripple_max_mv_s$seed0] || ![near [dict get $g ripple_max_mv] 9.0 1e-9]} {
+    lappend errs "lines without a seed line are not mc_seed's ($g)"
+}
+group mc_seeds $errs
+
+set errs {}
+set had_ci [info exists ::env(CI)]
+if {$had_ci} { set ci_was $::env(CI) }
+set ::env(CI) false
+set full [verdict::want_header sch tb_detector_mc tt]
+set ::env(CI) true
+set short [verdict::want_header sch tb_detector_mc tt]
+# the headers below are judged as the full form judges them
+set ::env(CI) false
+set all_seeds [join [concat [spec::cond mc_seed] [split [spec::cond mc_seeds_other] ,]] ,]
+if {![dict exists $full seeds] || [dict get $full seeds] ne $all_seeds} { lappend errs "full form: want seeds $all_seeds, asked [expr {[dict exists $full seeds] ? [dict get $full seeds] : {none}}]" }
+if {[dict exists $short seeds]} { lappend errs "short form: asks for seeds [dict get $short seeds]" }
+set others [split [spec::cond mc_seeds_other] ,]
+foreach {case got} [list one_left_out [join [lrange [split $all_seeds ,] 0 end-1] ,] \
+                        reordered [join [concat [lindex $others 0] [spec::cond mc_seed] [lrange $others 1 end]] ,]] {
+    if {![llength [verdict::header_errors [dict replace $full seeds $got] sch tb_detector_mc tt]]} {
+        lappend errs "$case: a header with seeds $got was taken"
+    }
+}
+if {[llength [verdict::header_errors $full sch tb_detector_mc tt]]} { lappend errs "the asked header itself is refused" }
+if {$had_ci} { set ::env(CI) $ci_was } else { unset ::env(CI) }
+group mc_header $errs
 
 exit [expr {$misses > 0}]

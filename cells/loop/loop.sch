@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 2460 30 0 1 {name=l_35 sig_type=std_logic lab=vmid}
 N 2420 0 2460 0 {lab=vss}
 C {devices/lab_pin.sym} 2460 0 0 1 {name=l_36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2700 0 0 0 {name=RS
-L=100
+L=80
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -409,7 +409,7 @@ C {devices/lab_pin.sym} 1800 540 0 1 {name=l_94 sig_type=std_logic lab=vc}
 N 1800 630 1800 660 {lab=cz}
 C {devices/lab_pin.sym} 1800 660 0 1 {name=l_95 sig_type=std_logic lab=cz}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 600 0 0 {name=RZ
-L=25
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

@@ -9,7 +9,7 @@ XSA1 ga preb vsq vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 XSA2 ga pre vc vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 XSB1 gb preb vref vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 XSB2 gb pre vmid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
-XRS sb sa vss sky130_fd_pr__res_high_po_0p35 L=100 mult=1 m=1
+XRS sb sa vss sky130_fd_pr__res_high_po_0p35 L=80 mult=1 m=1
 XSRS sa preb sb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
 XPA na ga sa vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 m=1
 XPB2 nbb gb sb vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 m=1
@@ -27,7 +27,7 @@ XCL2 vc cz sky130_fd_pr__cap_mim_m3_1 W=28.27 L=28.27 m=1
 XCL3 vc cz sky130_fd_pr__cap_mim_m3_1 W=28.27 L=28.27 m=1
 XCL4 vc cz sky130_fd_pr__cap_mim_m3_1 W=28.27 L=28.27 m=1
 XCL5 vc cz sky130_fd_pr__cap_mim_m3_1 W=28.27 L=28.27 m=1
-XRZ vss cz vss sky130_fd_pr__res_high_po_0p35 L=25 mult=1 m=1
+XRZ vss cz vss sky130_fd_pr__res_high_po_0p35 L=30 mult=1 m=1
 XSRZ cz pre vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 XDV vc enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 XI1P enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1

@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 1800 -60 0 1 {name=l_24 sig_type=std_logic lab=oip}
 N 1800 30 1800 60 {lab=ipu}
 C {devices/lab_pin.sym} 1800 60 0 1 {name=l_25 sig_type=std_logic lab=ipu}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=RIPU
-L=1000
+L=400
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 2400 -60 0 1 {name=l_29 sig_type=std_logic lab=oip}
 N 2400 30 2400 60 {lab=ipl}
 C {devices/lab_pin.sym} 2400 60 0 1 {name=l_30 sig_type=std_logic lab=ipl}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2700 0 0 0 {name=RIPL
-L=1000
+L=400
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 600 240 0 1 {name=l_42 sig_type=std_logic lab=oim}
 N 600 330 600 360 {lab=imu}
 C {devices/lab_pin.sym} 600 360 0 1 {name=l_43 sig_type=std_logic lab=imu}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 300 0 0 {name=RIMU
-L=1000
+L=400
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 1200 240 0 1 {name=l_47 sig_type=std_logic lab=oim}
 N 1200 330 1200 360 {lab=iml}
 C {devices/lab_pin.sym} 1200 360 0 1 {name=l_48 sig_type=std_logic lab=iml}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 300 0 0 {name=RIML
-L=1000
+L=400
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -267,7 +267,7 @@ C {devices/lab_pin.sym} 2400 240 0 1 {name=l_60 sig_type=std_logic lab=oqp}
 N 2400 330 2400 360 {lab=qpu}
 C {devices/lab_pin.sym} 2400 360 0 1 {name=l_61 sig_type=std_logic lab=qpu}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2700 300 0 0 {name=RQPU
-L=1000
+L=400
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 0 540 0 1 {name=l_65 sig_type=std_logic lab=oqp}
 N 0 630 0 660 {lab=qpl}
 C {devices/lab_pin.sym} 0 660 0 1 {name=l_66 sig_type=std_logic lab=qpl}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 600 0 0 {name=RQPL
-L=1000
+L=400
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -341,7 +341,7 @@ C {devices/lab_pin.sym} 1200 540 0 1 {name=l_78 sig_type=std_logic lab=oqm}
 N 1200 630 1200 660 {lab=qmu}
 C {devices/lab_pin.sym} 1200 660 0 1 {name=l_79 sig_type=std_logic lab=qmu}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 600 0 0 {name=RQMU
-L=1000
+L=400
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -362,7 +362,7 @@ C {devices/lab_pin.sym} 1800 540 0 1 {name=l_83 sig_type=std_logic lab=oqm}
 N 1800 630 1800 660 {lab=qml}
 C {devices/lab_pin.sym} 1800 660 0 1 {name=l_84 sig_type=std_logic lab=qml}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 600 0 0 {name=RQML
-L=1000
+L=400
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -603,9 +603,9 @@ C {devices/lab_pin.sym} 360 1230 0 1 {name=l_166 sig_type=std_logic lab=vss}
 N 320 1200 360 1200 {lab=vss}
 C {devices/lab_pin.sym} 360 1200 0 1 {name=l_167 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=PCS
-L=0.5
-W=8
-nf=2
+L=0.15
+W=3
+nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X

@@ -32,11 +32,16 @@ schgen::res R2 res_high_po_0p35 {hu vcm vss} 76
 # the same 5 uA taken back out of vcm: bias's vcm buffer sees no DC load (sinking the shift current, it rang at
 # ff_cold with the detector around it)
 schgen::mos NC nfet_01v8 {vcm ib vss vss} {W 16 L 2 nf 2}
-# AC coupling: C_ac and R_b per half output and level
+# AC coupling: C_ac and R_b per half output and level. R_b (400 um, about 0.4 MOhm: a 400 kHz high pass, 0.6 dB
+# below the tone at 1 MHz) sets how long a change of the VGA's output offset takes to leave the coupled nodes: the
+# offset of a VGA half moves with its gain (Vc steers the tail from one segment pair to the next, each with its own
+# offset), the coupling passes the move as an offset that decays with R_b C_ac, and the offset times the tone is a
+# line at f on vsq and so on Vc. With 1000 um (1 us) the Monte Carlo detector still carried that line 6 us after a
+# 12 dB step (hand/ripple_split.tcl; docs/squarer.md, "Ripple under mismatch").
 foreach {src u l} {oip ipu ipl oim imu iml oqp qpu qpl oqm qmu qml} {
     foreach {node lvl} [list $u hu $l vcm] {
         schgen::cap C[string toupper $node] [list $src $node] 22 22
-        schgen::res R[string toupper $node] res_high_po_0p35 [list $node $lvl vss] 1000
+        schgen::res R[string toupper $node] res_high_po_0p35 [list $node $lvl vss] 400
     }
     schgen::mos S[string toupper $u] pfet_01v8 [list $u preb hu vdd] {W 1 L 0.15}
     schgen::mos S[string toupper $l] nfet_01v8 [list $l pre vcm vss] {W 1 L 0.15}
@@ -53,9 +58,13 @@ schgen::mos PMP pfet_01v8 {z op vdd vdd} {W 96 L 2 nf 8}
 schgen::mos PMM pfet_01v8 {nm om vdd vdd} {W 96 L 2 nf 8}
 schgen::mos NMD nfet_01v8 {nm nm vss vss} {W 16 L 4 nf 2}
 schgen::mos NMM nfet_01v8 {z nm vss vss} {W 16 L 4 nf 2}
-# XPCS in an n-well of its own tied to z: no body effect, so z sits near op and nm (0.66 against 0.72 and 0.68 V at
-# tt) where the mirrors balance; with its well at vdd z had to climb to 1.08 V before any current flowed, the
-# mirrors' output conductance over those 0.4 V ate 0.3 uA, and the law had a dead zone (exponent 2.5 .. 3)
-schgen::mos PCS pfet_01v8 {vsq vss z z} {W 8 L 0.5 nf 2}
+# XPCS in an n-well of its own tied to z (no body effect), at the least length, whose lower threshold holds z near
+# op and nm (0.72 and 0.69 V at tt), where the mirrors balance, across the loop's range of vsq: z is XPCS's own
+# Vsg (its gate is at vss), and the mirrors' output conductance times z's distance from their balance point is a
+# current lost from i(op) - i(om). With XPCS at 8/0.5 z stood at 0.94 V at the set point, 0.24 V above the
+# balance: a loss of about 0.1 uA of the 1.3 uA that made the law expand (exponent 2.26 at tt, 2.36 at ff_cold,
+# where the cells alone with ideal loads give 2.06); with its well at vdd z had to climb to 1.08 V before any
+# current flowed and the law had a dead zone (exponent 2.5 .. 3). docs/squarer.md, "Output".
+schgen::mos PCS pfet_01v8 {vsq vss z z} {W 3 L 0.15}
 schgen::res RL res_high_po_0p35 {vsq vss vss} 165
 schgen::write [expr {$argc ? [lindex $argv 0] : [file dirname [info script]]}]

@@ -305,3 +305,14 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
   simulations run" and exit status 1: end such a control section with `quit 0`.
 - Instance parameters carrying the mismatch (a fet's `delvto`, the high-po resistor's `x0.rbody` and `x0.rhead`
   resistance, the MiM's `c1` capacitance) print after `mc_source` without any analysis.
+
+## Found while reworking the squarer's output and couplings (issue 16)
+- The kit names a generated device cell by a 30-bit hash of its parameters (magic::get_gencell_hash), which keeps
+  only the last few characters' worth of each value: pfet_01v8 `w 1 ... grc 0` and `w 2 ... grc 1` both came out
+  as `sky130_fd_pr__pfet_01v8_RAM2QQ`. Every cell's .mag lands in the one build/mag, so the second generation
+  overwrote the first's file, and the instance of the first (the pre-charge switch XSQMU, 1 um) silently became a
+  2 um device: DRC counted overlapping guard rings and LVS found two nets merged. lay::make now reads the .mag it is
+  about to overwrite and stops when its `parameters` differ; a harmless change of one parameter (XPCS at 3 um, not
+  2 um) gives another name.
+- A `sh -c "cd DIR && (a) & (b) & wait"` runs only `(a)` in DIR: `&&` binds tighter than `&`, so `(b)` starts in
+  the caller's folder. flow/bench.tcl gives each seed's subshell its own absolute `cd` and groups them in `{ ...; }`.
