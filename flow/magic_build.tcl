@@ -90,9 +90,23 @@ proc lay::gen {gencell args} {
 # Generate kit device `gencell` (args: its gencell parameters) uncached and write its .mag; returns the generated
 # cell's name. The cell being drawn is open again on return.
 proc lay::make {gencell args} {
+    variable magdir
     set parent [cellname list self]
     set gname [magic::gencell_makecell sky130::$gencell {*}$args]
     if {[cellname list exists $gname] == 0} { error "device $gencell $args was not generated" }
+    # The kit names a device cell by a 30-bit hash of its parameters, and two parameter sets can share a name
+    # (pfet w 1 grc 0 and w 2 grc 1 both gave pfet_01v8_RAM2QQ): the second would overwrite the first's .mag,
+    # which every cell of build/mag shares, and each instance of the first would silently become the second.
+    set params [magic::gencell_defaults $gencell sky130 [dict create {*}$args]]
+    set magfile [file join $magdir $gname.mag]
+    if {[file exists $magfile]} {
+        set f [open $magfile]
+        set text [read $f]
+        close $f
+        if {[regexp -line {^string parameters (.*)$} $text -> old] && $old ne $params} {
+            error "device cell name $gname is already taken by other parameters (the kit's name hash collided):\n  have: $old\n  new:  $params"
+        }
+    }
     writeall force $gname
     load $parent
     return $gname

@@ -189,7 +189,7 @@ XPMP z op vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=96 nf=8 m=1
 XPMM nm om vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=96 nf=8 m=1
 XNMD nm nm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=2 m=1
 XNMM z nm vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=2 m=1
-XPCS vsq vss z z sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 m=1
+XPCS vsq vss z z sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 m=1
 XRL vss vsq vss sky130_fd_pr__res_high_po_0p35 L=165 mult=1 m=1
 .ends
 

@@ -603,9 +603,9 @@ C {devices/lab_pin.sym} 360 1230 0 1 {name=l_166 sig_type=std_logic lab=vss}
 N 320 1200 360 1200 {lab=vss}
 C {devices/lab_pin.sym} 360 1200 0 1 {name=l_167 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=PCS
-L=0.5
-W=8
-nf=2
+L=0.15
+W=3
+nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X

@@ -846,7 +846,7 @@ proc squarer_quad::draw {{params {}}} {
         [list at [expr {$kx - $rx}]] \
         [diffusion XNM {{XNMD 0} {XNMM 1} {XNMM 0} {XNMD 1}}] \
         [list gap [dict get $P well_gap]] \
-        [diffusion XPCS {{XPCS 1} {XPCS 0}}]]
+        [diffusion XPCS {{XPCS 1}}]]
     # XPCS's well is on z (its source; no body effect): alone at the row's east end, well_gap from the mirror's
     # nfets, far from the vdd wells west of them, and under the mirror's vdd well by channel B (over 2.6 um); row
     # fails on two wells of different bodies closer than the rules allow

@@ -53,9 +53,13 @@ schgen::mos PMP pfet_01v8 {z op vdd vdd} {W 96 L 2 nf 8}
 schgen::mos PMM pfet_01v8 {nm om vdd vdd} {W 96 L 2 nf 8}
 schgen::mos NMD nfet_01v8 {nm nm vss vss} {W 16 L 4 nf 2}
 schgen::mos NMM nfet_01v8 {z nm vss vss} {W 16 L 4 nf 2}
-# XPCS in an n-well of its own tied to z: no body effect, so z sits near op and nm (0.66 against 0.72 and 0.68 V at
-# tt) where the mirrors balance; with its well at vdd z had to climb to 1.08 V before any current flowed, the
-# mirrors' output conductance over those 0.4 V ate 0.3 uA, and the law had a dead zone (exponent 2.5 .. 3)
-schgen::mos PCS pfet_01v8 {vsq vss z z} {W 8 L 0.5 nf 2}
+# XPCS in an n-well of its own tied to z (no body effect), at the least length, whose lower threshold holds z near
+# op and nm (0.72 and 0.69 V at tt), where the mirrors balance, across the loop's range of vsq: z is XPCS's own
+# Vsg (its gate is at vss), and the mirrors' output conductance times z's distance from their balance point is a
+# current lost from i(op) - i(om). With XPCS at 8/0.5 z stood at 0.94 V at the set point, 0.24 V above the
+# balance: a loss of about 0.1 uA of the 1.3 uA that made the law expand (exponent 2.26 at tt, 2.36 at ff_cold,
+# where the cells alone with ideal loads give 2.06); with its well at vdd z had to climb to 1.08 V before any
+# current flowed and the law had a dead zone (exponent 2.5 .. 3). docs/squarer.md, "Output".
+schgen::mos PCS pfet_01v8 {vsq vss z z} {W 3 L 0.15}
 schgen::res RL res_high_po_0p35 {vsq vss vss} 165
 schgen::write [expr {$argc ? [lindex $argv 0] : [file dirname [info script]]}]
