@@ -1,40 +1,52 @@
 # squarer_quad: the quadrature squarer (cells/squarer_quad/squarer_quad.sch): six Gilbert leaves (sq_cell) in a
 # common-centroid array, the AC coupling of the four VGA outputs (MiM caps and res_high_po bias resistors), the
 # pre-charge switches, the hu bias, the output mirror and R_L. Devices, nets and sizes from the netlist view
-# squarer_quad.spice; the instance lists below only say where each device goes.
+# squarer_quad.spice; the code below only says where each device goes.
 #
 # Floor plan (top down):
 #          oip         oim         oqp         oqm                <- metal4 pins at the top edge (top plates)
 #   +-- P+ ring (vss) ------------------------------------------------------------+
-#   |    [CIPU]      [CIMU]      [CQPU]      [CQMU]    MiM caps (metal3/metal4)   |
-#   |    [CIPL]      [CIML]      [CQPL]      [CQML]    over the resistors          |
-#   | R2 RIPU RIPL | RIMU RIML | RQPU RQPL | RQMU RQML | RL                         |
-#   |   res_high_po_0p35, one folded (snake) device each, heads at the bottom; cap column k (VGA output k, its  |
-#   |   u cap above its l cap) stands over its own two resistors                  |
+#   | g    [CIPU]      [CIMU]      [CQPU]      [CQMU]    g   MiM caps (metal3/metal4) over the resistors;
+#   | g    [CIPL]      [CIML]      [CQPL]      [CQML]    g   g: ghosts of the neighbour columns (vdd)
+#   | R2 | RIPL RIPU | RIML RIMU | RQPL RQPU | RQML RQMU |
+#   |   column k (VGA output k): its l cap's R_b and its u cap's R_b, heads at the bottom; the four columns are  |
+#   |   one drawing moved by the column pitch                                                                    |
 #   +-----------------------------------------------------------------------------+
-#   channel A: heads, the caps' bottom plates (metal2 runs down over the field), trunks; pin vcm (west)
-#   +-- P+ ring --------------------------------+      +-----------------------+
-#   | T:  y inputs of the top row                |      | XPO: XPOP/XPMP, op z  |  output mirror: two nf = 16
-#   | [XCS1][XCI ][XCD1]   turned 180 degrees    |      |====== vdd ============|  diffusions on one vdd rail,
-#   | M:  x inputs of both rows (op/om rails)    |      | XPM: XPOM/XPMM, om nm |  drains ABBA twice, gate bars
-#   | [XCD2][XCQ ][XCS2]                         |      +-----------------------+  outside; all risers down
-#   | Bm: y inputs of the bottom row             |
-#   +--------------------------------------------+
-#   channel B: the switches' nets, z nm op om ib pb hu vcm vsq vdd vss; pins ib pre preb (west), vdd vss vsq (east)
-#   [XNB/XNP][XNC] [SN x4]  [SP x4][XPB][XPC] . . . [XNMD/XNMM]  [XPCS]   row S: each device on the rail of its body
-#                 (sw_at: under the leaves' trunks)    (under the mirror)  z well at the bottom, gates up; two n-wells:
-#                                                                              vdd (SP..XPC) and z (XPCS alone, its
-#                                                                              tap ring on z, 2 um east of XNMD/XNMM)
+#   channel A: hu vcm pre preb vdd vss; pins vcm pre preb (west)
+#   row W: the eight pre-charge switches, each with its drain under its node's line
+#   band N: the eight coupled nodes, in pairs of one column (same signal) between vss shields
+#   +-- P+ ring -----------------------------------+     +- nm bar ---------------------+
+#   | T:  y inputs of the top row (lower level)    |     | XPM: om diode, nm copy (top) |
+#   | [XCS1][XCI ][XCD1]   turned 180 degrees      |     |========= vdd ================|
+#   | M:  x inputs of both rows (upper level)      |     | XPO: op diode, z copy        |
+#   | [XCD2][XCQ ][XCS2]   (band of trunks over)   |     |   z bar                      |
+#   | Bm: y inputs of the bottom row (lower level) |     | [XNM]  [XPCS] [XRL]   vsq pin |
+#   +----------------------------------------------+     +------------------------------+
+#   channel B: op om ib pb hu vcm vdd vss; pins ib (west), vdd vss (east)
+#   [XNB/XNP][XNC]  [XPB][XPC]                        row S: each device on the rail of its body
 #
-# Routing: every device terminal leaves on a metal2 riser (via1 on its strip, gate bar or resistor head) into the
-# channel next to its row, where each net has a metal3 track; the cells' pins reach the array's own channels T, M, Bm
-# the same way. A net in several channels (and the cells' op, om, nb rails) is joined by one metal4 trunk with a via3
-# on each of its tracks. Nothing of the block's own is drawn on metal3/metal4 under the caps but their plates.
+# The eight coupled nodes (cap bottom plates ipu imu qpu qmu, ipl iml qpl qml) are drawn alike, so that each
+# carries the same wiring capacitance: an unequal one sets I and Q apart and leaves a line at 2f on vsq. Each node
+# is one metal2 line from its cap down through the field (its R_b head and switch drain on it), channel A, row W
+# to band N; there it lands on a metal3 track as long as every other node's, between a same-signal neighbour (the
+# other level of its column) and a vss shield; a metal4 trunk in a band of trunks over the array (pairs between
+# vss shields) takes it down to the array's channels, where each node of a level has a track the whole width of
+# the array (T and Bm the lower level, M the upper), pairs of one VGA channel between vss shields, and every leaf
+# input's riser crosses its whole channel. Generic metal that crosses band N keeps west of the nodes' lines.
+# The output nodes z and vsq are kept small: the mirror's z drains (lower diffusion) drop onto a short bar that
+# XNMM's drain and XPCS's source reach from just below, XRL stands beside XPCS, the vsq pin beside XRL.
+#
+# Routing of every other net: each device terminal leaves on a metal2 riser (via1 on its strip, gate bar or
+# resistor head) into the channel next to its row, where each net has a metal3 track; a net in both channels, or
+# on the leaves' rails (op, om, nb), is joined by one metal4 trunk with a via3 on each of its tracks. Nothing of the
+# block's own is drawn on metal3/metal4 under the caps but their plates.
 # The sq_cell array has its closed P+ ring (flow/guard.py, `guard sq_cell`); the resistors have theirs.
 # Needs the lay:: helpers of flow/magic_build.tcl; build with `CELL=squarer_quad magic ... flow/magic_build.tcl`.
 
 namespace eval squarer_quad {
     variable here [file dirname [file normalize [info script]]]
+    # halo: Magic's reach of coupling capacitance (fringeshieldhalo, 8 um): unequal metal of other nets nearer a
+    # coupled node's line than this shows in its capacitance
     variable defaults {
         rb_nx     14
         ring_gap  120
@@ -46,7 +58,8 @@ namespace eval squarer_quad {
         chan_margin 100
         array_margin 60
         trunk_pitch 160
-        sw_at     7500
+        halo      1600
+        ghost_w   600
     }
     # metal3 track pitch (0.65 um: 0.33 um tracks as tall as a via2 landing, 0.3 um apart)
     variable pitch 130
@@ -187,12 +200,13 @@ proc squarer_quad::fix_pads {dev} {
     return $dev
 }
 
-# ---- row S: the small devices in one row, rails at the bottom, gates up ------------------------------------
+# ---- a row of small devices, rails at the bottom, gates up ---------------------------------------------------
 # items: diffusions (squarer_quad::diffusion), {gap G} and {at X} (a gap up to x = X); each device's rail is its
 # body net (the netlist's fourth): the gencell's own tap ring sits on it, so the rail ties the body (vss for the
-# nfets, vdd for the pfets but XPCS, whose well is on z). Returns dict ops width height (terminals are recorded).
+# nfets, vdd for the pfets). A strip on a net of `quiet` gets its via1 but no terminal: a line of the caller's
+# passes over it. Returns dict ops width height (terminals are recorded).
 
-proc squarer_quad::row {items} {
+proc squarer_quad::row {items {quiet {}}} {
     variable ops {}
     # {at X}: a gap up to x = X (row coordinates)
     set x 0
@@ -300,7 +314,7 @@ proc squarer_quad::row {items} {
                 set px2 [expr {max($px2, $xc + 23)}]
             } else {
                 rec via1 $xc [expr {$y2 - 36}] v v
-                term $net $xc [expr {$y2 - 36}] up
+                if {$net ni $quiet} { term $net $xc [expr {$y2 - 36}] up }
                 lappend risers $xc
             }
         }
@@ -360,87 +374,227 @@ proc squarer_quad::row {items} {
     return [dict create ops $ops width $width height $H]
 }
 
-# ---- the output mirror: two nf = 16 diffusions sharing the vdd rail -----------------------------------------
-# drains of the upper diffusion op z z op op z z op (ABBA twice), of the lower one nm om om nm nm om om nm: the
-# upper z risers go down over the lower om strips (which run into their gate bar and carry no via).
-
+# ---- the output: mirror, z and nm bars, XNM XPCS XRL ------------------------------------------------------
+# The mirror: two nf = 16 diffusions on one vdd rail, fingers AABBBBAA so that the copies' drains (z below, nm
+# above) stand together: the lower diffusion op op z z z z op op (XPOP's diode, XPMP's copy of i(op) onto z),
+# the upper nm nm om om om om nm nm (XPOM's diode, XPMM's copy onto nm). Under the mirror: the z bar (metal2)
+# just below the lower diffusion, then XNM (XNMD XNMM XNMM XNMD, z in the middle, under the z bar), XPCS (z in its
+# own well, drain on vsq) and XRL (vsq head on the left): z is the bar and six short risers, vsq a few um to XRL's
+# head and on metal3 to the east edge. nm goes up from the upper diffusion onto a bar over the mirror and comes
+# down once, over the lower diffusion's west diode strip (which runs into its gate bar and carries no via), to
+# XNM's gate, away from z. op, om and vdd leave the mirror to the west, into the gap to the array, and go down to
+# channel B there.
+# Local: x 0 at the mirror's left, y 0 on the cluster's vss rail. hband: the height of the array's band (XRL is
+# folded to use it); ov: a folded resistor's height above its segment. Returns ops, x1 x2 (extent), height, vsq
+# (the pin's anchor {x y}).
 proc squarer_quad::mirror_fingers {pattern} {
     set f {}
     foreach inst $pattern { lappend f [list $inst 1] [list $inst 0] }
     return $f
 }
 
-proc squarer_quad::stack {} {
+proc squarer_quad::output {P hband ov} {
+    variable N
+    variable used
     variable ops {}
-    set up [diffusion XPO [mirror_fingers {XPOP XPMP XPMP XPOP XPOP XPMP XPMP XPOP}]]
-    set lo [diffusion XPM [mirror_fingers {XPMM XPOM XPOM XPMM XPMM XPOM XPOM XPMM}]]
-    set dup [gen_diff $up {topc 1 botc 0}]
+    set lo [diffusion XPO [mirror_fingers {XPOP XPOP XPMP XPMP XPMP XPMP XPOP XPOP}]]
+    set up [diffusion XPM [mirror_fingers {XPMM XPMM XPOM XPOM XPOM XPOM XPMM XPMM}]]
     set dlo [gen_diff $lo {topc 0 botc 1}]
+    set dup [gen_diff $up {topc 1 botc 0}]
     if {[lay::height $dup] != [lay::height $dlo] || [lay::width $dup] != [lay::width $dlo]} {
         error "squarer_quad: the two mirror diffusions differ in size"
     }
-    # the shared rail ties both wells (the gencells' tap rings) and carries the sources: all of them vdd
     foreach d [list $up $lo] {
         if {[dict get $d body] ne "vdd"} { error "squarer_quad: [dict get $d name]'s body is [dict get $d body], the mirror's rail is vdd" }
     }
-    set H [lay::height $dlo]
-    set g(lo) [at XPM $dlo 0 0]
-    set g(up) [at XPO $dup 0 $H]
-    set W [lay::width $dlo]
-    rec tap_rail 0 $W $H
-    set risers {}
+    set Hm [lay::height $dlo]
+    set Wm [lay::width $dlo]
+    # the copies' nets: the strips that are neither the rail nor the gate
+    foreach k {lo up} d [list $lo $up] {
+        set cn [lsort -unique [lmap s [dict get $d strips] {if {$s in [list vdd [dict get $d gate]]} continue; set s}]]
+        if {[llength $cn] != 1} { error "squarer_quad: [dict get $d name] copies onto [llength $cn] nets" }
+        set copy($k) [lindex $cn 0]
+    }
+    set z $copy(lo)
+    set nm $copy(up)
+
+    set dn [diffusion XNM {{XNMD 0} {XNMM 1} {XNMM 0} {XNMD 1}}]
+    set dp [diffusion XPCS {{XPCS 1}}]
+    set gn [gen_diff $dn {topc 1 botc 0}]
+    set gp [gen_diff $dp {topc 1 botc 0}]
+    if {[dict get $dn gate] ne $nm || [lsearch -exact [dict get $dn strips] $z] < 0} { error "squarer_quad: XNM is not on $nm and $z" }
+    if {[lindex [dict get $dp strips] 0] ne $z || [dict get $dp body] ne $z} { error "squarer_quad: XPCS's source and well are not on $z" }
+    set vsq [lindex [dict get $dp strips] 1]
+    set gpcs [dict get $dp gate]
+    # XRL folded to the height left under the mirror (at least XNM's): the fewest even segments that fit
+    set drl [dict get $N XRL]
+    if {$vsq ni [lrange [dict get $drl nets] 0 1]} { error "squarer_quad: XRL is not on XPCS's drain $vsq" }
+    set rend [lsearch -inline -not -exact [lrange [dict get $drl nets] 0 1] $vsq]
+    set zone 1400
+    set hlim [expr {max([lay::height $gn], $hband - 2 * $Hm - $zone)}]
+    set L [dict get $drl par l]
+    for {set n 2} {1} {incr n 2} {
+        set lseg [expr {round(($L + 4.29 - 0.13 * $n) / $n * 100) / 100.0}]
+        if {round($lseg * 200) + $ov <= $hlim} break
+        if {$n > 60} { error "squarer_quad: XRL does not fold into [expr {$hlim * 0.005}] um" }
+    }
+    set rl [snake [dict get $drl model] $L $n {}]
+    lassign [dict get $rl bbox] rx1 ry1 rx2 ry2
+    dict incr used XRL
+
+    # x: XNM's z strip under the middle of the mirror's z strips unless XPCS and XRL would then pass its east end
+    set g0 [lay::placed $dlo 0 0]
+    set zs {}
+    foreach s [dict get $g0 tall] net [dict get $lo strips] { if {$net eq $z} { lappend zs [lindex $s 0] } }
+    set zmid [expr {([tcl::mathfunc::min {*}$zs] + [tcl::mathfunc::max {*}$zs]) / 2}]
+    set iz [lsearch -exact [dict get $dn strips] $z]
+    set sN [expr {[lindex [dict get $gn tall] $iz 0] - [lindex [dict get $gn bbox] 0]}]
+    set wN [lay::width $gn]
+    set wP [lay::width $gp]
+    set wR [expr {$rx2 - $rx1}]
+    set g1 [dict get $P well_gap]
+    set g2 240
+    set xN [expr {$zmid - $sN}]
+    set over [expr {$xN + $wN + $g1 + $wP + $g2 + $wR - $Wm}]
+    if {$over > 0} { set xN [expr {max(0, $xN - $over)}] }
+    set xP [expr {$xN + $wN + $g1}]
+    set xR [expr {$xP + $wP + $g2}]
+
+    # y: XNM and XRL on the rail, XPCS raised clear of it (its ring is on z), the bars, the mirror
+    set yP 300
+    set Hc [expr {max([lay::height $gn], $ry2 - $ry1, $yP + [lay::height $gp])}]
+    set yzb [expr {$Hc + 260}]
+    # the mirror's wells (vdd) 1.27 um from XPCS's (z)
+    set yo [expr {max($yzb + 300, $yP + [lay::height $gp] + 400)}]
+    # the nm bar over the mirror
+    set ynb [expr {$yo + 2 * $Hm + 200}]
+
+    # ---- cluster
+    set gN [at XNM [gen_diff $dn {topc 1 botc 0}] $xN 0]
+    set gP [at XPCS [gen_diff $dp {topc 1 botc 0}] $xP $yP]
+    rec place XRL $rl $xR 0
+    rec tap_rail $xN [expr {$xN + $wN}] 0
+    rec tap_rail $xR [expr {$xR + $wR}] 0
+    rec rect metal1 $xN -23 [expr {$xR + $wR}] 23
+    rec tap_rail $xP [expr {$xP + $wP}] $yP
+    # XNM: sources to the rail, diodes into the gate bar, z up to the bar
+    set pads [dict get $gN wide]
+    lassign [lindex $pads 0] px1 - py1 py2
+    set px2 [lindex $pads end 1]
+    foreach s [dict get $gN tall] net [dict get $dn strips] {
+        lassign $s xc y1 y2
+        if {$net eq [dict get $dn body]} {
+            rec rect metal1 [expr {$xc - 23}] 0 [expr {$xc + 23}] $y1
+        } elseif {$net eq $nm} {
+            rec rect metal1 [expr {$xc - 23}] $y2 [expr {$xc + 23}] $py2
+            set px1 [expr {min($px1, $xc - 23)}]
+            set px2 [expr {max($px2, $xc + 23)}]
+        } else {
+            rec via1 $xc [expr {$y2 - 36}] v v
+            lappend zup [list $xc [expr {$y2 - 36}]]
+        }
+    }
+    rec rect metal1 $px1 $py1 $px2 $py2
+    set ygN [expr {($py1 + $py2) / 2}]
+    # XPCS: source to its rail (its well's ring), z up to the bar, drain down to XRL's head, gate bar west to vss
+    lassign [dict get $gP tall] sS sD
+    lassign $sS xs ys1 ys2
+    lassign $sD xd yd1 yd2
+    rec rect metal1 [expr {$xs - 23}] $yP [expr {$xs + 23}] $ys1
+    rec via1 $xs [expr {$ys2 - 36}] v v
+    lappend zup [list $xs [expr {$ys2 - 36}]]
+    set pp [dict get $gP wide]
+    lassign [lindex $pp 0] qx1 - qy1 qy2
+    set qx2 [lindex $pp end 1]
+    if {$gpcs ne [dict get $dn body]} { error "squarer_quad: XPCS's gate $gpcs is not the rail's [dict get $dn body]" }
+    set xg [expr {$xP - $g1 / 2}]
+    rec rect metal1 [expr {$xg - 23}] $qy1 $qx2 $qy2
+    rec rect metal1 [expr {$xg - 23}] 0 [expr {$xg + 23}] $qy2
+    # XRL: heads at the bottom, the left one on vsq, the other down to the rail
+    set hh [lmap h [dict get $rl heads] {
+        lassign $h xc y1 y2
+        list [expr {$xc - $rx1 + $xR}] [expr {$y1 - $ry1}] [expr {$y2 - $ry1}]
+    }]
+    lassign $hh hv hs
+    set yhv [head {*}$hv]
+    lassign $hs xhs y1s y2s
+    rec rect mcon [expr {$xhs - 17}] [expr {$y1s + 40}] [expr {$xhs + 17}] [expr {$y2s - 40}]
+    rec rect metal1 [expr {$xhs - 23}] 0 [expr {$xhs + 23}] [expr {$y2s - 28}]
+    if {$rend ne [dict get $dn body]} { error "squarer_quad: XRL's other end $rend is not the rail's" }
+    set xhv [lindex $hv 0]
+    rec via1 $xd [expr {$yd1 + 36}] v v
+    rec rect metal2 [expr {$xd - 26}] [expr {$yhv - 26}] [expr {$xd + 26}] [expr {$yd1 + 36}]
+    rec rect metal2 [expr {$xd - 26}] [expr {$yhv - 26}] [expr {$xhv + 146}] [expr {$yhv + 26}]
+    rec via2 [expr {$xhv + 120}] $yhv h
+    set vsqpin [list [expr {$xhv + 120}] $yhv]
+    # the rail's way down to channel B
+    rec via1 [expr {$xN + 60}] 0 h v
+    term [dict get $dn body] [expr {$xN + 60}] 0 down
+
+    # ---- mirror
+    set g(lo) [at XPO $dlo 0 $yo]
+    set g(up) [at XPM $dup 0 [expr {$yo + $Hm}]]
+    set yr [expr {$yo + $Hm}]
+    rec tap_rail 0 $Wm $yr
+    set nmdown {}
     foreach k {up lo} d [list $up $lo] {
         set gate [dict get $d gate]
         set pads [dict get $g($k) wide]
         lassign [lindex $pads 0] px1 - py1 py2
         set px2 [lindex $pads end 1]
-        rec rect metal1 $px1 $py1 $px2 $py2
         foreach s [dict get $g($k) tall] net [dict get $d strips] {
             lassign $s xc y1 y2
             if {$net eq "vdd"} {
-                if {$k eq "up"} { rec rect metal1 [expr {$xc - 23}] $H [expr {$xc + 23}] $y1 } else {
-                    rec rect metal1 [expr {$xc - 23}] $y2 [expr {$xc + 23}] $H }
+                if {$k eq "lo"} { rec rect metal1 [expr {$xc - 23}] $y2 [expr {$xc + 23}] $yr } else {
+                    rec rect metal1 [expr {$xc - 23}] $yr [expr {$xc + 23}] $y1 }
             } elseif {$net eq $gate} {
                 if {$k eq "up"} { rec rect metal1 [expr {$xc - 23}] $y2 [expr {$xc + 23}] $py2 } else {
                     rec rect metal1 [expr {$xc - 23}] $py1 [expr {$xc + 23}] $y1 }
-            } else {
+            } elseif {$k eq "lo"} {
                 rec via1 $xc [expr {$y1 + 36}] v v
-                term $net $xc [expr {$y1 + 36}] down
-                lappend risers $xc
+                rec rect metal2 [expr {$xc - 26}] [expr {$yzb - 26}] [expr {$xc + 26}] [expr {$y1 + 36}]
+            } else {
+                rec via1 $xc [expr {$y2 - 36}] v v
+                rec rect metal2 [expr {$xc - 26}] [expr {$y2 - 36}] [expr {$xc + 26}] [expr {$ynb + 26}]
+                lappend nmdown $xc
             }
         }
-        set bar($k) [list $gate [expr {($py1 + $py2) / 2}]]
+        # the gate bar, run west into the gap, where its riser goes down to channel B
+        set xw [expr {$k eq "lo" ? -200 : -520}]
+        rec rect metal1 [expr {$xw - 36}] $py1 $px2 $py2
+        rec via1 $xw [expr {($py1 + $py2) / 2}] h v
+        term $gate $xw [expr {($py1 + $py2) / 2}] down
     }
-    # the z risers pass the lower diffusion where it has its gate-net (diode) strips
-    foreach s [dict get $g(lo) tall] net [dict get $lo strips] {
-        if {$net ne [dict get $lo gate]} { dict set busy [lindex $s 0] $net }
+    rec rect metal1 -396 [expr {$yr - 23}] 0 [expr {$yr + 23}]
+    rec via1 -360 $yr h v
+    term vdd -360 $yr down
+
+    # ---- z bar: the mirror's z drains, XNMM's drain and XPCS's source
+    set zx [concat [lmap s [dict get $g(lo) tall] net [dict get $lo strips] {if {$net ne $z} continue; lindex $s 0}] \
+                [lmap u $zup {lindex $u 0}]]
+    set zx1 [tcl::mathfunc::min {*}$zx]
+    set zx2 [tcl::mathfunc::max {*}$zx]
+    rec rect metal2 [expr {$zx1 - 26}] [expr {$yzb - 26}] [expr {$zx2 + 26}] [expr {$yzb + 26}]
+    foreach u $zup {
+        lassign $u x y
+        rec rect metal2 [expr {$x - 26}] $y [expr {$x + 26}] [expr {$yzb + 26}]
     }
-    foreach s [dict get $g(up) tall] net [dict get $up strips] {
-        set xc [lindex $s 0]
-        if {$net ne "vdd" && $net ne [dict get $up gate] && [dict exists $busy $xc]} {
-            error "squarer_quad: the $net riser of the upper mirror meets a [dict get $busy $xc] via below"
-        }
+    # ---- nm: the upper mirror's nm drains up onto a bar over the mirror, one drop down its west drain strip (over
+    # the lower diffusion's diode strip there, which carries no via) and XNM's gate bar run west to meet it
+    set xnd [tcl::mathfunc::min {*}$nmdown]
+    foreach s [dict get $g(lo) tall] net [dict get $lo strips] { dict set below [lindex $s 0] $net }
+    if {![dict exists $below $xnd] || [dict get $below $xnd] ne [dict get $lo gate]} {
+        error "squarer_quad: the $nm drop meets a strip of the lower mirror that is not its diode"
     }
-    # gate bar vias and the vdd tap on pad centres (strip midpoints), clear of each other: down to channel B
-    set mids {}
-    foreach p [dict get $g(lo) wide] { lappend mids [expr {([lindex $p 0] + [lindex $p 1]) / 2}] }
-    set n [llength $mids]
-    foreach {what j} [list up [expr {$n / 2 - 1}] lo [expr {$n / 2}] vdd [expr {$n / 2 + 2}]] {
-        set x [lindex $mids $j]
-        if {$what eq "vdd"} {
-            rec via1 $x $H h v
-            term vdd $x $H down
-        } else {
-            lassign $bar($what) net y
-            rec via1 $x $y h v
-            term $net $x $y down
-        }
-    }
-    return [dict create ops $ops width $W height [expr {2 * $H}]]
+    if {$xnd + 126 > $zx1} { error "squarer_quad: the $nm drop to XNM's gate meets the $z bar" }
+    rec rect metal2 [expr {$xnd - 26}] [expr {$ynb - 26}] [expr {[tcl::mathfunc::max {*}$nmdown] + 26}] [expr {$ynb + 26}]
+    rec rect metal2 [expr {$xnd - 26}] $ygN [expr {$xnd + 26}] $ynb
+    set gb [dict get $gN wide]
+    rec rect metal1 [expr {min($xnd - 36, [lindex $gb 0 0])}] [lindex $gb 0 2] [lindex $gb 0 1] [lindex $gb 0 3]
+    rec via1 $xnd $ygN h v
+    set x2 [expr {max($Wm, $xR + $wR)}]
+    return [dict create ops $ops x1 -556 x2 $x2 height [expr {$ynb + 26}] vsq $vsqpin]
 }
-
-# ---- the field: resistors in their ring, the caps over them -------------------------------------------------
-
 # A folded res_high_po of extracted length L in nx segments (even nx: both heads at the bottom). The bends make
 # it extract 4.29 - 0.13 nx um shorter than nx times the segment (docs/flow-traps.md, checked here again on
 # nx = 2..25); the segment is rounded to 0.01 um, since one on an odd 5 nm extracts about 0.09 um per segment
@@ -490,12 +644,14 @@ proc squarer_quad::cap_dev {par} {
 
 # Field (local: x 0 at the first resistor, y 0 at the resistors' bottom): returns ops, width, height, ring box,
 # top (the pins' y) and pins {net x}.
-proc squarer_quad::field {P} {
+
+# ---- the coupling -------------------------------------------------------------------------------------------
+
+# The AC coupling of the netlist: for each VGA output (pin order) its two caps, each with the resistor on its node:
+# out -> {u {cap res node} l {cap res node}}, u the node whose resistor returns to hu, l the one returning to vcm.
+proc squarer_quad::coupling {} {
     variable N
-    variable used
-    variable ops {}
-    # caps by their VGA output (top plate), in pin order; each column's resistors: its two caps' bottom nets
-    set cols {}
+    set cols [dict create]
     foreach out {oip oim oqp oqm} {
         set caps {}
         dict for {inst d} $N {
@@ -504,8 +660,6 @@ proc squarer_quad::field {P} {
             }
         }
         if {[llength $caps] != 2} { error "squarer_quad: $out has [llength $caps] caps, not 2" }
-        # the cap to hu's level (its resistor's other end is hu) above, the one to vcm below
-        set order {}
         foreach c $caps {
             set node [lindex [dict get $N $c nets] 1]
             set res ""
@@ -516,152 +670,259 @@ proc squarer_quad::field {P} {
             }
             if {$res eq ""} { error "squarer_quad: no resistor on $node" }
             set other [lsearch -inline -not -exact [lrange [dict get $N $res nets] 0 1] $node]
-            lappend order [list $c $res $node $other]
-        }
-        set order [lsort -index 3 $order]
-        if {[lindex $order 0 3] ne "hu" || [lindex $order 1 3] ne "vcm"} { error "squarer_quad: $out's resistors do not go to hu and vcm" }
-        lappend cols $out $order
-    }
-    # resistors: R2, the column pairs, R_L (vsq east, by the mirror)
-    set res {XR2}
-    foreach {out order} $cols { foreach o $order { lappend res [lindex $o 1] } }
-    lappend res XRL
-    set nx [dict get $P rb_nx]
-    set devs {}
-    foreach r $res {
-        set d [dict get $N $r]
-        set L [dict get $d par l]
-        # R_b: rb_nx segments; the others: the fewest even segments no longer than R_b's
-        set n [expr {$r in {XRL XR2} ? 2 : $nx}]
-        lappend devs [list $r [dict get $d model] $L $n]
-    }
-    set lb [expr {([dict get $N [lindex $res 1] par l] + 4.29 - 0.13 * $nx) / $nx}]
-    for {set i 0} {$i < [llength $devs]} {incr i} {
-        lassign [lindex $devs $i] r model L n
-        if {$r in {XRL XR2}} {
-            while {($L + 4.29 - 0.13 * $n) / $n > $lb} { incr n 2 }
-            lset devs $i 3 $n
-        }
-    }
-    # heights, then guard contacts dropped beside a taller neighbour
-    set hs [lmap d $devs {lassign $d r model L n; lay::height [snake $model $L $n {}]}]
-    set x 0
-    set heads {}
-    set nd [llength $devs]
-    for {set i 0} {$i < $nd} {incr i} {
-        lassign [lindex $devs $i] r model L n
-        set extra [lay::side_contacts $hs $i]
-        set dev [snake $model $L $n $extra]
-        rec place $r $dev $x 0
-        dict incr used $r
-        lassign [dict get $dev bbox] bx1 by1 bx2
-        set dx [expr {$x - $bx1}]
-        set dy [expr {0 - $by1}]
-        set hh {}
-        foreach h [dict get $dev heads] {
-            lassign $h xc y1 y2
-            lappend hh [list [expr {$xc + $dx}] [expr {$y1 + $dy}] [expr {$y2 + $dy}]]
-        }
-        lappend heads [list $r {*}[lrange [dict get $N $r nets] 0 1] $hh]
-        set xr($r) [list $x [expr {$x + $bx2 - $bx1}]]
-        incr x [expr {$bx2 - $bx1}]
-    }
-    set W $x
-    set H [tcl::mathfunc::max {*}$hs]
-    set rg [dict get $P ring_gap]
-    rec ring [expr {-$rg}] [expr {-$rg}] [expr {$W + $rg}] [expr {$H + $rg}]
-
-    # heads: mcon and metal1 in the poly contact (the kit draws none), via1 and a riser down; the left head of a
-    # resistor on its first net. vss (R_L's end) runs down to the ring on metal1.
-    set hx {}
-    foreach h $heads {
-        lassign $h r a b hh
-        foreach head $hh net [list $a $b] {
-            lassign $head xc y1 y2
-            set y1 [expr {$y1 + 28}]
-            set y2 [expr {$y2 - 28}]
-            rec rect mcon [expr {$xc - 17}] [expr {$y1 + 12}] [expr {$xc + 17}] [expr {$y2 - 12}]
-            rec rect metal1 [expr {$xc - 23}] $y1 [expr {$xc + 23}] $y2
-            if {$net eq "vss"} {
-                rec rect metal1 [expr {$xc - 23}] [expr {-$rg}] [expr {$xc + 23}] $y1
-                continue
+            switch -- $other {
+                hu { set lv u }
+                vcm { set lv l }
+                default { error "squarer_quad: $res returns $node to $other, not to hu or vcm" }
             }
-            set yv [expr {$y1 + 36}]
-            rec via1 $xc $yv v v
-            term $net $xc $yv down
-            lappend hx $xc
+            dict set cols $out $lv [list $c $res $node]
+        }
+        if {![dict exists $cols $out u] || ![dict exists $cols $out l]} {
+            error "squarer_quad: $out's resistors do not go to hu and vcm"
         }
     }
+    return $cols
+}
 
-    # caps: column k over its two resistors, centred on the block of coupling resistors; its u cap on top. The
-    # bottom plates' via2 sit in the strip of metal3 right of each capm (0.1 um from it, capm.8), their metal2
-    # runs down over the field; the block is shifted until those runs keep clear of the head risers.
-    set cp [cap_dev [dict get $N [lindex $cols 1 0 0] par]]
+# The switch of a coupled node: the one fet whose drain is on it.
+proc squarer_quad::switch_of {node} {
+    variable N
+    set found {}
+    dict for {inst d} $N {
+        if {[string match *fet* [dict get $d model]] && [lindex [dict get $d nets] 0] eq $node} { lappend found $inst }
+    }
+    if {[llength $found] != 1} { error "squarer_quad: $node has [llength $found] fets with their drain on it, not 1" }
+    return [lindex $found 0]
+}
+
+# A resistor head: mcon and metal1 in the poly contact (the kit draws none) and a via1 near its bottom; returns the
+# via's y.
+proc squarer_quad::head {xc y1 y2} {
+    set y1 [expr {$y1 + 28}]
+    set y2 [expr {$y2 - 28}]
+    rec rect mcon [expr {$xc - 17}] [expr {$y1 + 12}] [expr {$xc + 17}] [expr {$y2 - 12}]
+    rec rect metal1 [expr {$xc - 23}] $y1 [expr {$xc + 23}] $y2
+    set yv [expr {$y1 + 36}]
+    rec via1 $xc $yv v v
+    return $yv
+}
+
+# ---- the field: resistors in their ring, the caps over them -------------------------------------------------
+# Column k (x from k times the column pitch): the l node's R_b, then the u node's, abutted, each with its node on
+# its right head (netgen takes a resistor's ends either way round); the caps of both levels over the column, their
+# bottom-plate vias in the strip right of the capm. The u cap's via stands over the u head: its run is the start of the u line. The l cap's run comes down
+# 0.6 um left of it and jogs above the heads onto the l head, where the l line starts. R2 stands west of the first
+# column, far from its lines; east of the last, a pad on vdd where a fifth column's vcm head would be, and ghosts
+# of the caps' edges at both ends (below). Columns further apart than two resistors get the gap between their
+# rings filled with tap.
+# Local: x 0 at the first column, y 0 at the resistors' bottom. Returns ops, width, height, x1 x2 (the ring's west
+# and east sides), top (the pins' y), pins {net x}, lines (node -> {x y of its head via}), levels {u {nodes} l
+# {nodes}} in pin order, ov (a folded resistor's height above its segment), ties ({x y}: where a ghost's tie
+# starts, for channel A's vdd).
+proc squarer_quad::field {P} {
+    variable N
+    variable used
+    variable ops {}
+    set cols [coupling]
+    set rmod ""
+    set cpar ""
+    dict for {out d} $cols {
+        foreach lv {u l} {
+            lassign [dict get $d $lv] c r
+            set m [dict get $N $r model]
+            set l [dict get $N $r par l]
+            if {$rmod eq ""} { set rmod $m; set rl $l } elseif {$m ne $rmod || $l != $rl} {
+                error "squarer_quad: the coupling resistors differ ($r): the columns are one drawing"
+            }
+            set p [list [dict get $N $c par w] [dict get $N $c par l]]
+            if {$cpar eq ""} { set cpar $p; set cinst $c } elseif {$p ne $cpar} {
+                error "squarer_quad: the coupling caps differ ($c): the columns are one drawing"
+            }
+        }
+    }
+    set nx [dict get $P rb_nx]
+    set rb [snake $rmod $rl $nx {}]
+    lassign [dict get $rb bbox] rbx1 rby1 rbx2 rby2
+    set wr [expr {$rbx2 - $rbx1}]
+    set hr [expr {$rby2 - $rby1}]
+    set lseg [expr {round(($rl + 4.29 - 0.13 * $nx) / $nx * 100) / 100.0}]
+    set ov [expr {$hr - round($lseg * 200)}]
+    # heads from the bbox's lower left
+    set hd [lmap h [dict get $rb heads] {
+        lassign $h xc y1 y2
+        list [expr {$xc - $rbx1}] [expr {$y1 - $rby1}] [expr {$y2 - $rby1}]
+    }]
+    lassign $hd hL hR
+    # R2: the fewest even segments no longer than R_b's
+    set d2 [dict get $N XR2]
+    set L2 [dict get $d2 par l]
+    set n2 2
+    while {($L2 + 4.29 - 0.13 * $n2) / $n2 > ($rl + 4.29 - 0.13 * $nx) / $nx} { incr n2 2 }
+    set r2 [snake [dict get $d2 model] $L2 $n2 {}]
+    lassign [dict get $r2 bbox] r2x1 r2y1 r2x2 r2y2
+
+    # caps
+    set cp [cap_dev [dict create w [lindex $cpar 0] l [lindex $cpar 1]]]
     lassign [dict get $cp capm] cx1 cy1 cx2 cy2
     lassign [dict get $cp m3] m3y1 m3x2 m3y2
-    set px [dict get $P cap_pitch_x]
-    set py [dict get $P cap_pitch_y]
-    if {$m3x2 - $cx2 + 268 + ($cx2 - $cx1) > $px} { error "squarer_quad: cap_pitch_x below capm + 1.34 um to the next" }
-    set vmin [expr {$cx2 + 20 + 28}]
-    set vmax [expr {[dict get $cp via3x1] - 28}]
-    set vl $vmin
-    set vu [expr {$vmin + 120}]
-    if {$vu > $vmax} { error "squarer_quad: no room for two bottom-plate runs right of the capm" }
-    set rb_mid [expr {([lindex $xr([lindex $res 1]) 0] + [lindex $xr([lindex $res end-1]) 1]) / 2}]
-    set c0 [expr {$rb_mid - 3 * $px / 2}]
-    set found ""
-    for {set k 0} {$k < 1000} {incr k} {
-        foreach s {1 -1} {
-            set c [expr {$c0 + $s * 2 * $k}]
-            if {$c + $cx1 - 40 < -$rg + 100 || $c + 3 * $px + $m3x2 > $W + $rg - 100} continue
-            set ok 1
-            for {set j 0} {$j < 4 && $ok} {incr j} {
-                foreach v [list $vl $vu] {
-                    set xv [expr {$c + $j * $px + $v}]
-                    foreach h $hx { if {abs($xv - $h) < 100} { set ok 0 } }
-                }
-            }
-            if {$ok} { set found $c; break }
-        }
-        if {$found ne ""} break
-    }
-    if {$found eq ""} { error "squarer_quad: no cap position clears the resistor heads" }
+    set pc [expr {max([dict get $P cap_pitch_x], 2 * $wr)}]
+    if {$m3x2 - $cx1 + 268 > $pc} { error "squarer_quad: column pitch below capm + 1.34 um to the next" }
+    set vu [expr {[dict get $cp via3x1] - 28}]
+    set vl [expr {$vu - 120}]
+    if {$vl < $cx2 + 48} { error "squarer_quad: no room for two bottom-plate runs right of the capm" }
+    # the cap's origin in the column: its u via over the u head
+    set coff [expr {$wr + [lindex $hR 0] - $vu}]
+    set H [expr {max($hr, $r2y2 - $r2y1)}]
     set yu [expr {$H - [dict get $P cap_top] - $m3y2}]
-    set yl [expr {$yu - $py}]
+    set yl [expr {$yu - [dict get $P cap_pitch_y]}]
     if {$yl + $m3y1 < 600} { error "squarer_quad: the caps do not fit over the field" }
+    set rg [dict get $P ring_gap]
     set ytop [expr {$H + $rg + 200}]
+    # the l run's jog: 0.6 um above the heads' metal1
+    set yj [expr {max([lindex $hL 2], [lindex $hR 2]) - 28 + 120}]
+
+    set lines [dict create]
+    set levels [dict create u {} l {}]
     set pins {}
-    set j 0
-    foreach {out order} $cols {
-        set cx [expr {$found + $j * $px}]
-        foreach o $order yc [list $yu $yl] v [list $vu $vl] {
-            lassign $o c r node
-            lassign [dict get $cp bbox] bx1 by1
+    set k 0
+    foreach out {oip oim oqp oqm} {
+        set X [expr {$k * $pc}]
+        foreach lv {l u} xr [list $X [expr {$X + $wr}]] {
+            lassign [dict get $cols $out $lv] c r node
+            rec place $r $rb $xr 0
+            dict incr used $r
+            set other [lsearch -inline -not -exact [lrange [dict get $N $r nets] 0 1] $node]
+            set yv [head [expr {$xr + [lindex $hL 0]}] [lindex $hL 1] [lindex $hL 2]]
+            term $other [expr {$xr + [lindex $hL 0]}] $yv down
+            set xh [expr {$xr + [lindex $hR 0]}]
+            set yv [head $xh [lindex $hR 1] [lindex $hR 2]]
+            dict set lines $node [list $xh $yv]
+            dict lappend levels $lv $node
+        }
+        if {$k < 3 && $pc - 2 * $wr > 64} {
+            # the gap to the next column's ring filled with tap between the rings' taps, so they join
+            rec rect psubdiff [expr {$X + 2 * $wr + 17}] -17 [expr {$X + $pc - 17}] [expr {$hr + 17}]
+        }
+        # caps and their bottom-plate runs: u straight down onto the u head, l down and over onto the l head
+        set cx [expr {$X + $coff}]
+        lassign [dict get $cp bbox] bx1 by1
+        foreach lv {u l} yc [list $yu $yl] v [list $vu $vl] {
+            lassign [dict get $cols $out $lv] c r node
             rec place $c $cp [expr {$cx + $bx1}] [expr {$yc + $by1}]
             dict incr used $c
             set xv [expr {$cx + $v}]
-            set yv [expr {$yc + $m3y1 + 60}]
-            rec via2 $xv $yv v
-            term $node $xv $yv down
+            set yv2 [expr {$yc + $m3y1 + 60}]
+            rec via2 $xv $yv2 v
+            lassign [dict get $lines $node] xh yh
+            if {$lv eq "u"} {
+                if {$xv != $xh} { error "squarer_quad: the u via is off the u head" }
+                rec rect metal2 [expr {$xh - 26}] $yh [expr {$xh + 26}] $yv2
+            } else {
+                rec rect metal2 [expr {$xv - 26}] [expr {$yj - 26}] [expr {$xv + 26}] $yv2
+                rec rect metal2 [expr {min($xv, $xh) - 26}] [expr {$yj - 26}] [expr {max($xv, $xh) + 26}] [expr {$yj + 26}]
+                rec rect metal2 [expr {$xh - 26}] $yh [expr {$xh + 26}] [expr {$yj + 26}]
+            }
         }
         # top plates: one metal4 strap down the middle of the column, up to the pin
         lassign [dict get $cp top] t1 t2
         set xm [expr {$cx + ($t1 + $t2) / 2}]
         rec rect metal4 [expr {$xm - 100}] [expr {$yl - 1000}] [expr {$xm + 100}] $ytop
         lappend pins $out $xm
-        incr j
+        incr k
     }
-    return [dict create ops $ops width $W height $H ring [list [expr {-$rg}] [expr {-$rg}] [expr {$W + $rg}] [expr {$H + $rg}]] \
-                top $ytop pins $pins]
+    # R2 west of the first column, its heads more than the halo from that column's l line; its ring joined to
+    # the column's by tap
+    set x2 [expr {-200 - ($r2x2 - $r2x1)}]
+    rec place XR2 $r2 $x2 0
+    dict incr used XR2
+    rec rect psubdiff -183 -17 -17 [expr {$r2y2 - $r2y1 + 17}]
+    foreach h [dict get $r2 heads] net [lrange [dict get $d2 nets] 0 1] {
+        lassign $h xc y1 y2
+        set xc [expr {$xc - $r2x1 + $x2}]
+        set yv [head $xc [expr {$y1 - $r2y1}] [expr {$y2 - $r2y1}]]
+        term $net $xc $yv down
+    }
+    # where a fifth column's vcm head would stand (the last u line's neighbour), a pad on vdd with its riser
+    set xd [expr {4 * $pc + [lindex $hL 0]}]
+    set yd1 [expr {[lindex $hL 1] + 28}]
+    rec rect metal1 [expr {$xd - 23}] $yd1 [expr {$xd + 23}] [expr {[lindex $hL 2] - 28}]
+    rec via1 $xd [expr {$yd1 + 36}] v v
+    term vdd $xd [expr {$yd1 + 36}] down
+    set W [expr {4 * $pc}]
+    # ghosts: metal where a column west of the first and one east of the last would have the edges that face the
+    # end columns (ghost_w deep), so that the nodes of the end columns have the neighbours of the middle ones: west,
+    # column -1's caps' east strips (plate, strap, top plate) and its two runs; east, column 4's caps' west edges.
+    # They are on vdd, quiet like the signals they stand for are not, but a net apart from vss, which the
+    # extraction lumps into the substrate: a metal4 tie from each ghost down to channel A's vdd track (ties).
+    set gw [dict get $P ghost_w]
+    set shapes [lay::mag_shapes [dict get $cp name]]
+    # the cap's top plate (metal4 over the mimcapcontact) and its bottom plate's metal4 strap with its via3
+    set tp [lindex [lay::layer_rects $shapes mimcapcontact] 0]
+    lassign $tp t1 t2 t3 t4
+    set tp [list [expr {$t1 - 1}] [expr {$t2 - 1}] [expr {$t3 + 1}] [expr {$t4 + 1}]]
+    set st {}
+    foreach layer {metal4 via3} {
+        foreach r [lay::layer_rects $shapes $layer] { if {[lindex $r 0] > [lindex $tp 2]} { lappend st [list $layer {*}$r] } }
+    }
+    set cw [expr {$coff - $pc}]
+    set ce [expr {$coff + 4 * $pc}]
+    set gwin [list [expr {$cw + $m3x2 - $gw}] [expr {$cw + $m3x2}] [expr {$ce - $m3x2}] [expr {$ce - $m3x2 + $gw}]]
+    set ties {}
+    foreach {a b} $gwin c [list $cw $ce] {
+        # the tie: through the top plate's piece, or the plate's middle where there is none
+        set v1 [expr {max([lindex $tp 0] + $c, $a)}]
+        set v2 [expr {min([lindex $tp 2] + $c, $b)}]
+        set xt [expr {$v2 - $v1 >= 100 ? ($v1 + $v2) / 2 : ($a + $b) / 2}]
+        foreach yc [list $yu $yl] {
+            set pieces [list [list metal3 [expr {-$m3x2}] $m3y1 $m3x2 $m3y2] [list metal4 {*}$tp] {*}$st]
+            foreach r $pieces {
+                lassign $r layer r1 r2 r3 r4
+                set r1 [expr {max($r1 + $c, $a)}]
+                set r3 [expr {min($r3 + $c, $b)}]
+                if {$r1 < $r3} { rec rect $layer $r1 [expr {$r2 + $yc}] $r3 [expr {$r4 + $yc}] }
+            }
+            rec via3 $xt $yc
+        }
+        lappend ties [list $xt $yu]
+    }
+    foreach v [list $vu $vl] yc [list $yu $yl] {
+        set xv [expr {$cw + $v}]
+        set yv2 [expr {$yc + $m3y1 + 60}]
+        rec via2 $xv $yv2 v
+        rec rect metal2 [expr {$xv - 26}] [expr {$yl + $m3y1 - [dict get $P halo]}] [expr {$xv + 26}] $yv2
+    }
+    set x1r [expr {min($x2 - $rg, [lindex $gwin 0] - $rg)}]
+    set x2r [expr {max($W + $rg, [lindex $gwin 3] + $rg)}]
+    rec ring $x1r [expr {-$rg}] $x2r [expr {$H + $rg}]
+    return [dict create ops $ops width $W height $H x1 $x1r x2 $x2r \
+                top $ytop pins $pins lines $lines levels $levels ov $ov ties $ties]
+}
+
+# ---- row W: the pre-charge switches ---------------------------------------------------------------------------
+# lines: node -> x. Each node's switch (drain on the right) stands with its drain strip under the node's line, the
+# drain's via1 on the line (no terminal of its own); gate, source and body go up to channel A.
+proc squarer_quad::switches {lines} {
+    set items {}
+    foreach {node x} [lsort -stride 2 -index 1 -integer $lines] {
+        set sw [switch_of $node]
+        set d [diffusion $sw [list [list $sw 1]]]
+        set dev [gen_diff $d {topc 1 botc 0}]
+        if {[lindex [dict get $d strips] 1] ne $node} { error "squarer_quad: $sw's drain is not on the right" }
+        lassign [dict get $dev bbox] bx1
+        lappend items [list at [expr {$x - ([lindex [dict get $dev tall] end 0] - $bx1)}]] $d
+    }
+    return [row $items [dict keys $lines]]
 }
 
 # ---- the sq_cell array ----------------------------------------------------------------------------------------
 # Local: x 0 at the left of column 0, y 0 on the bottom row's vss rail. Bottom row as drawn (x pins up), top row
 # turned 180 degrees (x pins down): both rows land their x inputs in the middle channel M, the top row its y
-# inputs in T above it, the bottom row in Bm below it. Each channel gets one track per net (plan), so the array's
-# height is known before the block's channels are routed.
+# inputs in T above it, the bottom row in Bm below it. Every channel holds the four nodes of its level as two pairs
+# (one VGA channel's + and -) between vss shields, each node's track the width of the array, whether or not a leaf
+# of that row takes it (a node of the lower level has a track in T and one in Bm).
 
-proc squarer_quad::array_plan {S} {
+# levels: {u {nodes} l {nodes}}, the nodes in pin order (I+, I-, Q+, Q-).
+proc squarer_quad::array_plan {S levels} {
     variable used
     set L [leaves]
     set rows {{XCS1 XCI XCD1} {XCD2 XCQ XCS2}}
@@ -684,8 +945,13 @@ proc squarer_quad::array_plan {S} {
             dict lappend plan Bm [list [dict get $L $bot $pin] [expr {$c * $W + $px}] down]
         }
     }
-    foreach ch {T M Bm} {
-        dict set plan nets$ch [lsort -unique [lmap t [dict get $plan $ch] {lindex $t 0}]]
+    # tracks bottom up: shield, pair, shield, pair, shield
+    foreach ch {T M Bm} lv {l u l} {
+        set n [dict get $levels $lv]
+        foreach t [dict get $plan $ch] {
+            if {[lindex $t 0] ni $n} { error "squarer_quad: leaf input on [lindex $t 0] in channel $ch, not a node of level $lv" }
+        }
+        dict set plan lines$ch [list vss [lindex $n 0] [lindex $n 1] vss [lindex $n 2] [lindex $n 3] vss]
     }
     return $plan
 }
@@ -701,7 +967,7 @@ proc squarer_quad::array_layout {S plan P} {
     set m [dict get $P array_margin]
     set rg [dict get $P aring_gap]
     set nt [dict create]
-    foreach ch {T M Bm} { dict set nt $ch [llength [dict get $plan nets$ch]] }
+    foreach ch {T M Bm} { dict set nt $ch [llength [dict get $plan lines$ch]] }
     # bottom row at y 0; Bm below it, M above it, the top row (turned) above M, T above that
     set yBm [expr {$bot - $m - ([dict get $nt Bm] - 1) * $pitch}]
     set yM [expr {$top + $m}]
@@ -742,6 +1008,55 @@ proc squarer_quad::array_layout {S plan P} {
                 chan [dict create T $yT M $yM Bm $yBm] rails $rails oy $oy]
 }
 
+# The array's channels at (ax, ay): each line of the plan over the ring's inside (a shield on to the ring's sides,
+# where a via stack ties it down), every leaf input's riser across its whole channel with a via2 on its own track.
+# Returns line -> y for the trunks: {ch net} -> y (nodes), shields: list of y.
+proc squarer_quad::array_channels {S plan A0 ax ay} {
+    variable pitch
+    set top [dict get $S top]
+    set bot [dict get $S bottom]
+    set oy [dict get $A0 oy]
+    set rx1 [expr {$ax + [dict get $A0 x1]}]
+    set rx2 [expr {$ax + [dict get $A0 x2]}]
+    set ys [dict create]
+    set shields {}
+    foreach ch {T M Bm} {
+        set y0 [expr {$ay + [dict get $A0 chan $ch]}]
+        set lines [dict get $plan lines$ch]
+        set k 0
+        foreach net $lines {
+            set y [expr {$y0 + $k * $pitch}]
+            if {$net eq "vss"} {
+                lay::rect metal3 [expr {$rx1 + 82}] [expr {$y - 33}] [expr {$rx2 - 82}] [expr {$y + 33}]
+                foreach xr [list $rx1 $rx2] s {1 -1} {
+                    lay::via2 [expr {$xr + $s * 120}] $y h
+                    lay::rect metal2 [expr {min($xr, $xr + $s * 120)}] [expr {$y - 26}] [expr {max($xr, $xr + $s * 120)}] [expr {$y + 26}]
+                    lay::via1 $xr $y v h
+                }
+                lappend shields $y
+            } else {
+                lay::rect metal3 [expr {$rx1 + 300}] [expr {$y - 33}] [expr {$rx2 - 300}] [expr {$y + 33}]
+                dict set ys [list $ch $net] $y
+            }
+            incr k
+        }
+        set ylo [expr {$y0 - 38}]
+        set yhi [expr {$y0 + ([llength $lines] - 1) * $pitch + 38}]
+        foreach t [dict get $plan $ch] {
+            lassign $t net x dir
+            set x [expr {$x + $ax}]
+            switch -- $ch {
+                M { set yp [expr {$ay + ($dir eq "up" ? $top - 52 : $oy - $top + 52)}] }
+                T { set yp [expr {$ay + $oy - $bot - 52}] }
+                Bm { set yp [expr {$ay + $bot + 52}] }
+            }
+            set yend [expr {$dir eq "up" ? $yhi : $ylo}]
+            lay::rect metal2 [expr {$x - 26}] [expr {min($yp, $yend)}] [expr {$x + 26}] [expr {max($yp, $yend)}]
+            lay::via2 $x [dict get $ys [list $ch $net]] v
+        }
+    }
+    return [dict create ys $ys shields $shields]
+}
 # ---- channels ---------------------------------------------------------------------------------------------
 # A channel: terminals {net x y dir group} (dir: up = enters from below), trunk landings {net x}, pins {net side}.
 # Tracks by lay::assign_tracks (constrained left edge: a riser from below and one from above closer than 0.55 um put
@@ -807,6 +1122,8 @@ proc squarer_quad::chan_draw {ch y0 gy bx1 bx2} {
 
 # ---- the block --------------------------------------------------------------------------------------------
 
+# ---- the block --------------------------------------------------------------------------------------------
+
 proc squarer_quad::draw {{params {}}} {
     variable defaults
     variable pitch
@@ -817,40 +1134,29 @@ proc squarer_quad::draw {{params {}}} {
     set S [sq_cell::draw]
     set P [lay::begin squarer_quad $defaults $params]
     set N [devices]
+    set halo [dict get $P halo]
+    set tp [dict get $P trunk_pitch]
 
     # ---- groups, each in its own coordinates
     set group field
     set F [field $P]
-    set group stack
-    set K [stack]
+    set lines [dict get $F lines]
+    set levels [dict get $F levels]
+    set group sw
+    set lx {}
+    dict for {n v} $lines { lappend lx $n [lindex $v 0] }
+    set SW [switches $lx]
     set group array
-    set plan [array_plan $S]
+    set plan [array_plan $S $levels]
     set A0 [array_layout $S $plan $P]
-
-    # ---- x: field from 0; the array's ring under the field's ring on the west, the mirror east of it (its n-well
-    # 2 um from the ring), row S from the west edge with the mirror's nfets and XPCS under the mirror
-    set rgf [dict get $P ring_gap]
-    set bx1 [expr {-$rgf}]
-    set ax [expr {$bx1 - [dict get $A0 x1]}]
-    set kx [expr {$ax + [dict get $A0 x2] + 2 * [dict get $P well_gap] + 60}]
-    set rx [expr {$bx1 + 60}]
+    set group output
+    set O [output $P [expr {[dict get $A0 y2] - [dict get $A0 y1]}] [dict get $F ov]]
     set group rows
-    set items [list \
+    set R [row [list \
         [diffusion XNBP {{XNB 0} {XNP 1}}] \
         [diffusion XNC {{XNC 1} {XNC 0}}] \
-        [list at [dict get $P sw_at]] \
-        [diffusion SN0 {{XSIPL 0}}] [diffusion SN1 {{XSIML 0}}] [diffusion SN2 {{XSQPL 0}}] [diffusion SN3 {{XSQML 0}}] \
         [list gap [dict get $P well_gap]] \
-        [diffusion SP0 {{XSIPU 0}}] [diffusion SP1 {{XSIMU 0}}] [diffusion SP2 {{XSQPU 0}}] [diffusion SP3 {{XSQMU 0}}] \
-        [diffusion XPB {{XPB 1}}] [diffusion XPC {{XPC 1} {XPC 0}}] \
-        [list at [expr {$kx - $rx}]] \
-        [diffusion XNM {{XNMD 0} {XNMM 1} {XNMM 0} {XNMD 1}}] \
-        [list gap [dict get $P well_gap]] \
-        [diffusion XPCS {{XPCS 1}}]]
-    # XPCS's well is on z (its source; no body effect): alone at the row's east end, well_gap from the mirror's
-    # nfets, far from the vdd wells west of them, and under the mirror's vdd well by channel B (over 2.6 um); row
-    # fails on two wells of different bodies closer than the rules allow
-    set R [row $items]
+        [diffusion XPB {{XPB 1}}] [diffusion XPC {{XPC 1} {XPC 0}}]]]
 
     # every device of the netlist drawn once, with all its fingers
     dict for {inst d} $N {
@@ -859,53 +1165,98 @@ proc squarer_quad::draw {{params {}}} {
         if {[dict get $used $inst] != $want} { error "squarer_quad: $inst drawn with [dict get $used $inst] fingers, netlist has $want" }
     }
 
-    set bx2 [expr {max([dict get $F width] + $rgf, $kx + [dict get $K width] + 60, $rx + [dict get $R width])}]
-    set gx [dict create field 0 stack $kx rows $rx array $ax]
+    # ---- x: field and row W from 0; the array's ring under the field's ring on the west, the output group east of
+    # it (the mirror's n-well 2 um from the ring, its west risers between), row S from the west edge
+    set rgf [dict get $P ring_gap]
+    set bx1 [dict get $F x1]
+    set ax [expr {$bx1 - [dict get $A0 x1]}]
+    set kx [expr {$ax + [dict get $A0 x2] + 2 * [dict get $P well_gap] + 60}]
+    if {$kx + [dict get $O x1] < $ax + [dict get $A0 x2] + 200} { error "squarer_quad: the mirror's west risers reach the array's ring" }
+    set rx [expr {$bx1 + 60}]
+    set bx2 [expr {max([dict get $F x2], $kx + [dict get $O x2] + 60, $rx + [dict get $R width], [dict get $SW width] + 60)}]
+    set gx [dict create field 0 sw 0 output $kx rows $rx array $ax]
 
-    # ---- channels: terminals by the side of their group
+    # ---- the coupled nodes' lines (x) and the band of trunks over the array: per column its u and l trunks,
+    # shields between the columns' pairs; the band's east end at the array's
+    set cols {}
+    foreach i {0 1 2 3} { lappend cols [list [lindex [dict get $levels u] $i] [lindex [dict get $levels l] $i]] }
     set W [dict get $S width]
-    foreach c {A B T M Bm} { set ch($c) [dict create terms {} landings {} pins {}] }
+    set tb2 [expr {$ax + 3 * $W - 200}]
+    set tb1 [expr {$tb2 - 12 * $tp}]
+    if {$tb1 < $ax + 200} { error "squarer_quad: the band of trunks does not fit over the array" }
+    set tcol {}
+    set k 0
+    foreach c $cols {
+        lappend tcol vss {*}$c
+    }
+    lappend tcol vss
+    set tx [dict create]
+    set sx {}
+    for {set i 0} {$i < 13} {incr i} {
+        set x [expr {$tb1 + $i * $tp}]
+        if {[lindex $tcol $i] eq "vss"} { lappend sx $x } else { dict set tx [lindex $tcol $i] $x }
+    }
+    # band N: one track per node, pairs of a column with equal spans, all spans as long as the longest
+    set spans {}
+    set L 0
+    foreach c $cols {
+        set xs {}
+        foreach n $c { lappend xs [lindex [dict get $lines $n] 0] [dict get $tx $n] }
+        set a [expr {[tcl::mathfunc::min {*}$xs] - 45}]
+        set b [expr {[tcl::mathfunc::max {*}$xs] + 45}]
+        lappend spans [list $a $b]
+        set L [expr {max($L, $b - $a)}]
+    }
+    set spans [lmap s $spans {
+        lassign $s a b
+        if {$a + $L <= $bx2 - 100} { list $a [expr {$a + $L}] } else { list [expr {$b - $L}] $b }
+    }]
+    set xl1 [tcl::mathfunc::min {*}[lmap v [dict values $lines] {lindex $v 0}]]
+
+    # ---- channels A and B: terminals by the side of their group
+    foreach c {A B} { set ch($c) [dict create terms {} landings {} pins {}] }
     foreach t $terms {
         lassign $t net x y dir grp
-        set t [lreplace $t 1 1 [expr {$x + [dict get $gx $grp]}]]
-        # the field's terminals go down into A; the rows', the mirror's and the leaves' ring's into B
-        dict lappend ch([expr {$grp eq "field" ? "A" : "B"}]) terms $t
-    }
-    # the array's pins: terminals on the pins' inner ends (group array: y in the array's coordinates)
-    set top [dict get $S top]
-    set bot [dict get $S bottom]
-    set oy [dict get $A0 oy]
-    foreach c {T M Bm} {
-        foreach t [dict get $plan $c] {
-            lassign $t net x dir
-            set x [expr {$x + $ax}]
-            switch -- $c {
-                M { set y [expr {$dir eq "up" ? $top - 52 : $oy - $top + 52}] }
-                T { set y [expr {$oy - $bot - 52}] }
-                Bm { set y [expr {$bot + 52}] }
+        set x [expr {$x + [dict get $gx $grp]}]
+        set t [lreplace $t 1 1 $x]
+        set c [expr {$grp in {field sw} ? "A" : "B"}]
+        # metal2 of channel A passes the nodes' lines, which carry none of it
+        if {$c eq "A"} {
+            dict for {n v} $lines {
+                if {abs($x - [lindex $v 0]) < 80} { error "squarer_quad: the $net riser at [expr {$x * 0.005}] um meets the line of $n" }
             }
-            dict lappend ch($c) terms [list $net $x $y $dir array]
         }
-        dict set ch($c) fixed [dict get $plan nets$c]
+        dict lappend ch($c) terms $t
     }
-    dict set ch(A) pins {{vcm west}}
-    dict set ch(B) pins {{ib west} {pre west} {preb west} {vdd east} {vss east} {vsq east}}
+    dict set ch(A) pins {{vcm west} {pre west} {preb west}}
+    dict set ch(B) pins {{ib west} {vdd east} {vss east}}
 
-    # ---- trunks: a net in more than one channel, or on the leaves' rails (op om nb), gets one metal4 column
-    set order {A T M Bm B}
+    # ---- trunks: a net in both channels, or on the leaves' rails (op om nb), gets one metal4 column. Channel
+    # order for the spans a column blocks: A, band N, T, M, Bm, B. A column from A to B crosses band N: it stands
+    # west of the nodes' lines by more than the coupling halo, so no node gets its crossings
+    set order {A N T M Bm B}
     set sites [dict create]
-    foreach c $order {
+    foreach c {A B} {
         set nets {}
         foreach t [dict get $ch($c) terms] { lappend nets [lindex $t 0] }
         foreach p [dict get $ch($c) pins] { lappend nets [lindex $p 0] }
         foreach n [lsort -unique $nets] { dict lappend sites $n $c }
     }
     set rails [dict get $A0 rails]
-    # the leaves' rails carry via2 of their own (op/om risers, the nb stack): trunk landings keep off them
     set railvia [dict get $S railvias]
     set trunks [dict create]
     set busy {}
-    set tp [dict get $P trunk_pitch]
+    foreach x [concat [dict values $tx] $sx] { lappend busy [list $x 1 4] }
+    # every track of channel A reaches past the outermost nodes' lines: each line crosses the same tracks
+    set xl2 [tcl::mathfunc::max {*}[lmap v [dict values $lines] {lindex $v 0}]]
+    foreach n [lsort -unique [concat [lmap t [dict get $ch(A) terms] {lindex $t 0}] [lmap p [dict get $ch(A) pins] {lindex $p 0}]]] {
+        dict lappend ch(A) landings [list $n [expr {$xl1 - 300}]] [list $n [expr {$xl2 + 300}]]
+    }
+    # the ghosts' ties land on channel A's vdd track
+    foreach t [dict get $F ties] {
+        lappend busy [list [lindex $t 0] 0 0]
+        dict lappend ch(A) landings [list vdd [lindex $t 0]]
+    }
     set want {}
     dict for {n cs} $sites {
         set rl [lsearch -all -inline -index 0 $rails $n]
@@ -921,10 +1272,12 @@ proc squarer_quad::draw {{params {}}} {
         lassign $w n target cs rl
         set i1 [lsearch $order [lindex $cs 0]]
         set i2 [lsearch $order [lindex $cs end]]
-        if {[llength $rl]} { set i1 [expr {min($i1, 1)}]; set i2 [expr {max($i2, 3)}] }
+        if {[llength $rl]} { set i1 [expr {min($i1, 2)}]; set i2 [expr {max($i2, 4)}] }
         set lo [expr {$bx1 + 200}]
         set hi [expr {$bx2 - 200}]
         if {[llength $rl]} { set lo [expr {$ax + 100}]; set hi [expr {$ax + 3 * $W - 100}] }
+        if {$i1 <= 1 && $i2 >= 1} { set hi [expr {min($hi, $xl1 - $halo)}] }
+        set target [expr {min(max($target, $lo), $hi)}]
         set best ""
         for {set k 0} {$k < 4000 && $best eq ""} {incr k} {
             foreach s {1 -1} {
@@ -949,27 +1302,31 @@ proc squarer_quad::draw {{params {}}} {
     }
 
     # ---- tracks
-    foreach c $order { set ch($c) [chan_assign $ch($c) $bx1 $bx2] }
+    foreach c {A B} { set ch($c) [chan_assign $ch($c) $bx1 $bx2] }
 
-    # ---- y: row S on y 0, channel B, the band of the array and the mirror, channel A, the field
+    # ---- y: row S on y 0, channel B, the band of the array and the output, band N, row W, channel A, the field
     set m [dict get $P chan_margin]
     set y0B [expr {[dict get $R height] + $m + 60}]
     set yb2 [expr {$y0B + ([dict get $ch(B) ntracks] - 1) * $pitch + $m + 60}]
     set ay [expr {$yb2 - [dict get $A0 y1]}]
     set ky [expr {$yb2 + 200}]
-    set yt2 [expr {max($ay + [dict get $A0 y2], $ky + [dict get $K height])}]
-    set y0A [expr {$yt2 + $m + 60}]
+    set yt2 [expr {max($ay + [dict get $A0 y2], $ky + [dict get $O height])}]
+    set y0N [expr {$yt2 + $m + 60}]
+    set yN2 [expr {$y0N + 12 * $pitch}]
+    set ysw [expr {$yN2 + 33 + 300}]
+    set y0A [expr {$ysw + [dict get $SW height] + $m + 60}]
     set fy [expr {$y0A + ([dict get $ch(A) ntracks] - 1) * $pitch + $m + 60 + $rgf}]
-    set gy [dict create field $fy stack $ky rows 0 array $ay]
+    set gy [dict create field $fy sw $ysw output $ky rows 0 array $ay]
 
     # ---- draw
     lay::emit [dict get $R ops] $rx 0
-    lay::emit [dict get $K ops] $kx $ky
+    lay::emit [dict get $O ops] $kx $ky
     lay::emit [dict get $A0 ops] $ax $ay
+    lay::emit [dict get $SW ops] 0 $ysw
     lay::emit [dict get $F ops] 0 $fy
     set ybase [dict create A $y0A B $y0B]
-    foreach c {T M Bm} { dict set ybase $c [expr {$ay + [dict get $A0 chan $c]}] }
-    foreach c $order { chan_draw $ch($c) [dict get $ybase $c] $gy $bx1 $bx2 }
+    foreach c {A B} { chan_draw $ch($c) [dict get $ybase $c] $gy $bx1 $bx2 }
+    set AC [array_channels $S $plan $A0 $ax $ay]
     dict for {n tr} $trunks {
         lassign $tr x cs rl
         set ys {}
@@ -977,8 +1334,58 @@ proc squarer_quad::draw {{params {}}} {
         foreach r $rl { lappend ys [expr {$ay + [lindex $r 1]}] }
         lay::trunk $x $ys
     }
+    foreach t [dict get $F ties] {
+        lassign $t x y
+        lay::trunk $x [list [expr {$y0A + [dict get $ch(A) tracks vdd] * $pitch}] [expr {$fy + $y}]]
+    }
     # vss: the field's ring and the array's ring joined down the west edge
     lay::rect metal1 [expr {$bx1 - 23}] [expr {$ay + [dict get $A0 y2]}] [expr {$bx1 + 23}] [expr {$fy - $rgf}]
+
+    # ---- the coupled nodes: lines, band N, trunks
+    # band N, bottom up: shield, then per column (east first) its l and u tracks and a shield
+    set bandy [dict create]
+    set bshield {}
+    set k 0
+    foreach c [lreverse $cols] {
+        lappend bshield [expr {$y0N + $k * $pitch}]
+        lassign $c nu nl
+        dict set bandy $nl [expr {$y0N + ($k + 1) * $pitch}]
+        dict set bandy $nu [expr {$y0N + ($k + 2) * $pitch}]
+        incr k 3
+    }
+    lappend bshield $yN2
+    set sa [expr {[tcl::mathfunc::min {*}[lmap s $spans {lindex $s 0}]] - 100}]
+    set sb [expr {[tcl::mathfunc::max {*}[lmap s $spans {lindex $s 1}]] + 100}]
+    foreach y $bshield { lay::rect metal3 $sa [expr {$y - 33}] $sb [expr {$y + 33}] }
+    foreach c $cols s $spans {
+        lassign $s a b
+        foreach n $c { lay::rect metal3 $a [expr {[dict get $bandy $n] - 33}] $b [expr {[dict get $bandy $n] + 33}] }
+    }
+    # each node's line: from its head down through channel A and row W (its switch's drain) across band N
+    dict for {n v} $lines {
+        lassign $v x yh
+        lay::rect metal2 [expr {$x - 26}] [expr {$y0N - 38}] [expr {$x + 26}] [expr {$fy + $yh}]
+        lay::via2 $x [dict get $bandy $n] v
+    }
+    # trunks from the top of band N: u to its M track, l to its T and Bm tracks; shields to the last Bm track
+    set ys [dict get $AC ys]
+    set ybot [expr {$ay + [dict get $A0 chan Bm] - 33}]
+    foreach c $cols {
+        lassign $c nu nl
+        set x [dict get $tx $nu]
+        lay::via3 $x [dict get $bandy $nu]
+        lay::via3 $x [dict get $ys [list M $nu]]
+        lay::rect metal4 [expr {$x - 33}] [expr {[dict get $ys [list M $nu]] - 33}] [expr {$x + 33}] [expr {$yN2 + 33}]
+        set x [dict get $tx $nl]
+        lay::via3 $x [dict get $bandy $nl]
+        lay::via3 $x [dict get $ys [list T $nl]]
+        lay::via3 $x [dict get $ys [list Bm $nl]]
+        lay::rect metal4 [expr {$x - 33}] [expr {[dict get $ys [list Bm $nl]] - 33}] [expr {$x + 33}] [expr {$yN2 + 33}]
+    }
+    foreach x $sx {
+        foreach y [concat $bshield [dict get $AC shields]] { lay::via3 $x $y }
+        lay::rect metal4 [expr {$x - 33}] $ybot [expr {$x + 33}] [expr {$yN2 + 33}]
+    }
 
     # ---- pins in the netlist's port order
     set index 0
@@ -986,21 +1393,26 @@ proc squarer_quad::draw {{params {}}} {
         set y [expr {$fy + [dict get $F top]}]
         lay::pin $net [incr index] metal4 [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] $y
     }
-    foreach {net c} {vcm A ib B pre B preb B vdd B vss B vsq B} {
+    foreach {net c} {vcm A ib B pre A preb A vdd B vss B} {
         set yt [expr {[dict get $ybase $c] + [dict get $ch($c) tracks $net] * $pitch}]
         set side [lindex [lsearch -inline -index 0 [dict get $ch($c) pins] $net] 1]
         set x [expr {$side eq "west" ? $bx1 : $bx2 - 84}]
         lay::pin $net [incr index] metal3 $x [expr {$yt - 33}] [expr {$x + 84}] [expr {$yt + 33}]
     }
+    # vsq: from XRL's head east on metal3 to the edge
+    lassign [dict get $O vsq] x y
+    set x [expr {$x + $kx}]
+    set y [expr {$y + $ky}]
+    lay::rect metal3 $x [expr {$y - 33}] [expr {$bx2 - 84}] [expr {$y + 33}]
+    lay::pin vsq [incr index] metal3 [expr {$bx2 - 84}] [expr {$y - 33}] $bx2 [expr {$y + 33}]
     foreach c {A B} {
-        set lines {}
+        set out {}
         dict for {n k} [dict get $ch($c) tracks] {
             lassign [dict get $ch($c) spans $n] a b
-            lappend lines [format "%2d %-5s %7.2f %7.2f" $k $n [expr {$a * 0.005}] [expr {$b * 0.005}]]
+            lappend out [format "%2d %-5s %7.2f %7.2f" $k $n [expr {$a * 0.005}] [expr {$b * 0.005}]]
         }
-        puts "squarer_quad: channel $c\n[join [lsort $lines] \n]"
+        puts "squarer_quad: channel $c\n[join [lsort $out] \n]"
     }
-    puts [format "squarer_quad: channels A %d B %d T %d M %d Bm %d tracks, %d trunks" [dict get $ch(A) ntracks] \
-              [dict get $ch(B) ntracks] [dict get $ch(T) ntracks] [dict get $ch(M) ntracks] [dict get $ch(Bm) ntracks] \
-              [dict size $trunks]]
+    puts [format "squarer_quad: channels A %d B %d tracks, %d trunks; band N tracks %.2f um long" \
+              [dict get $ch(A) ntracks] [dict get $ch(B) ntracks] [dict size $trunks] [expr {$L * 0.005}]]
 }
