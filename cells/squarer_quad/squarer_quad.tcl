@@ -32,7 +32,7 @@
 # other level of its column) and a vss shield; a metal4 trunk in a band of trunks over the array (pairs between
 # vss shields) takes it down to the array's channels, where each node of a level has a track the whole width of
 # the array (T and Bm the lower level, M the upper), pairs of one VGA channel between vss shields, and every leaf
-# input's riser crosses its whole channel. Generic metal that crosses band N keeps west of the nodes' lines.
+# input's riser crosses its whole channel. The trunks from channel A to channel B stand west of the nodes' lines.
 # The output nodes z and vsq are kept small: the mirror's z drains (lower diffusion) drop onto a short bar that
 # XNMM's drain and XPCS's source reach from just below, XRL stands beside XPCS, the vsq pin beside XRL.
 #

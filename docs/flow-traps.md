@@ -291,3 +291,20 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
   the fit tilts with the ripple's phase. The line through the means of the first and the last period is free of it
   (a periodic part adds the same to every period's mean).
 
+
+## Found while drawing the squarer's coupled nodes alike (squarer_quad)
+- Magic counts a net's coupling to metal on the substrate's net (vss here: shields, rings) as substrate
+  capacitance in the `.ext`, not as a coupling; only couplings between two other nets appear as `cap` lines.
+- The reduced netlists of `make pex` (ext2sim, extresist, `ext2spice extresist on`, Magic 8.3.629) lose the
+  substrate capacitance of every net that is not a port: ext2sim writes it as `C a_223_7474#0 29.3` (the node's
+  name run into the substrate's `0`), extresist then gives the net's RC nodes only the sum of its couplings, which
+  ext2spice writes as capacitors to vss; a port keeps its substrate part as a capacitor of its own. In
+  build/pex/squarer_quad.spice each coupled node carries its couplings (75 .. 77 fF) and none of its 38 .. 44 fF to
+  the substrate and the vss shields (Magic's `.ext` totals 114 .. 121 fF), z 16.2 of 19.9 fF. Shields on vss
+  therefore add nothing to the extracted view; metal that stands in for a signal neighbour (the squarer's ghost
+  columns) is put on vdd, which the extracted view counts like the signal it replaces.
+- netgen's kit setup takes a resistor's two ends either way round (`permute ... 1 2`): a folded resistor's node may
+  sit on whichever head suits the wiring.
+- An extracted bench's pole can stay below the schematic's whatever the wiring: the schematic's devices carry no
+  AD/AS (no drain junctions), the extracted ones do, and the kit's device cells add their own couplings (a 12 um
+  drain strip of a pfet at L = 2 couples 0.85 fF to each of its gates and 0.4 fF to each neighbouring strip).

@@ -65,6 +65,96 @@ inversion their law expands a little. It only scales the loop gain, which the de
 sq_exponent's limit is 2.2: at tt (2.26), ff_cold (2.36) and sf_hl (2.35) the squarer misses it on both views, and
 the row stays a miss (`spec/misses.tsv`, `make unmet`) until the squarer meets it.
 
-The other rows the extracted squarer misses: sq_ripple (<= 0.5 %) at tt (0.505 %) and sf_hl (0.53 %), where the
-wiring of the coupled nodes leaves a 2f line of 0.34 .. 0.48 % that the schematic does not have (below 0.001 %);
-sq_bw (>= 10 MHz) at ss_hot (7.5 MHz) and sf_hl (9.5 MHz), where the schematic gives 10.8 .. 15.2 MHz.
+The extracted squarer's 2f line and output pole, and the layout that sets them, are the next section's: of the
+two rows, only sq_bw at ss_hot still misses on the extracted view.
+
+## The layout and its parasitics
+
+Run: `make -j3 build/results/{sch,pex}/tb_squarer_quad_{law,bw}/<corner>.txt` (full form: every spec corner of both views, the squarer's two benches; 276 s), sources at commit 5650736875, corners tt ss_hot ff_cold sf_hl fs_lh, seed none.
+
+Run: the same `make -j3 ...` on the layout this one replaces ("before": full form, extracted view), sources at commit 60f90d35e5, corners tt ss_hot ff_cold sf_hl fs_lh, seed none.
+
+Both runs hold the schematic with XPCS at 3/0.15 (the schematic view's figures are the same in both).
+
+The floor plan is the generator's header (`cells/squarer_quad/squarer_quad.tcl`). Two aims drive it.
+
+**The eight coupled nodes drawn alike.** A coupled node's wiring capacitance divides its signal with the 1 pF
+coupling cap; where the I nodes carry more than the Q nodes (or the other way round) I and Q reach the cells
+unequal and vsq keeps a line at 2f. The four columns of the field (one per VGA output: its u and l caps, their two
+R_b) are one drawing moved by the column pitch; each node is one metal2 line from its cap's bottom plate through its
+R_b head and its switch's drain (the switches stand in a row of their own, each under its line) down to band N,
+where every node has a metal3 track of one length (47 um) beside the other node of its column (the same signal)
+between vss shields; a band of metal4 trunks over the array (the same pairs between shields) takes each node down
+to the array's channels, where every node of a level has a track the array's width (M the upper level, T and Bm
+the lower), the two nodes of one VGA channel side by side between vss shields, and every leaf input's riser crosses
+its whole channel. At both ends of the field stand ghosts of the missing neighbour columns' cap edges (3 um deep,
+on vdd), east a pad on vdd where a fifth column's vcm head would stand; R2 stands west, and the trunks from channel A to
+channel B stand 8 um (Magic's coupling halo) west of the lines.
+
+Each node's capacitance, measured two ways: in the extracted view the benches run (`build/pex/squarer_quad.spice`:
+all capacitors on the net's RC sub-nodes, summed), and in Magic's extraction before the RC reduction (the `.ext` of
+the flattened cell in `build/signoff/pex/squarer_quad/`: the node's substrate capacitance plus its couplings to
+every other net). The two differ by the substrate part, which the reduction loses for every net that is not a
+port (docs/flow-traps.md): it includes the capacitance to the vss shields and rings, which Magic counts as
+substrate. Both without the 1 pF coupling cap itself; 43.3 .. 43.4 fF of each is the cap's own fringe to its top
+plate, which the extraction adds beside the device.
+
+| node | extracted view, before | after | Magic, substrate + coupling, before | after |
+|------|-----:|-----:|-----:|-----:|
+| ipu | 77.65 | 76.29 | 106.93 | 119.71 |
+| imu | 75.10 | 75.23 | 97.83 | 113.94 |
+| qpu | 74.95 | 75.87 | 101.72 | 117.33 |
+| qmu | 82.74 | 75.13 | 109.08 | 114.86 |
+| ipl | 65.82 | 77.34 | 85.60 | 121.20 |
+| iml | 73.06 | 77.37 | 91.27 | 121.05 |
+| qpl | 73.18 | 77.34 | 89.66 | 120.70 |
+| qml | 78.56 | 77.28 | 99.55 | 120.60 |
+
+(fF.) What the 2f line sees is I against Q at each level, (ipu + imu) - (qpu + qmu) and the same for the lower
+level: before -4.9 and -12.9 fF in the extracted view (-6.0 and -12.3 fF in Magic's), after +0.5 and +0.1 fF (+1.5
+and +1.0 fF). The lower level's four nodes are equal within 0.1 fF. The upper level's spread (1.2 fF extracted, 5.8
+fF in Magic's) is the leaf's own: sq_cell's xp carries more than its xm (xp's gate bar runs the cell's width one
+level above the pads, xm joins its two inner pads: 0.37 fF more coupling and 1.5 fF more substrate per leaf), and
+ipu takes three xp inputs, imu three xm, qpu two xp and qmu one; I and Q each take three of each, so it cancels in
+I against Q. The shields and the longer, equal routes add 13 .. 27 fF of substrate capacitance to every node,
+which the extracted view does not carry.
+
+The law bench with an ideal quadrature tone, extracted view (the schematic's line at 2f is below 0.0005 %, its
+ripple 0.12 .. 0.21 %, the same before and after):
+
+| corner | ripple % before | after | line at 2f % before | after | line at 4f % after |
+|--------|-----:|-----:|-----:|-----:|-----:|
+| tt | 0.455 | 0.214 | 0.364 | 0.0116 | 0.203 |
+| ss_hot | 0.337 | 0.123 | 0.290 | 0.0091 | 0.112 |
+| ff_cold | 0.446 | 0.132 | 0.412 | 0.0143 | 0.121 |
+| sf_hl | 0.478 | 0.158 | 0.421 | 0.0139 | 0.143 |
+| fs_lh | 0.406 | 0.201 | 0.314 | 0.0099 | 0.193 |
+
+What is left of the ripple is the 4f line of the cells' compression (the section "Four cells, six leaves"), as on
+the schematic.
+
+**The output nodes z and vsq small.** The output pole is set mostly by z (the copies' drains, XPCS's source and
+well) and vsq (XPCS's drain, R_L, the pin): on the schematic at ss_hot, 20 fF more on vsq takes sq_bw from 11.04 to
+9.39 MHz and on z to 9.91 MHz, on nm only to 10.97. The mirror's fingers are AABBBBAA (op op z z z z op op below, nm
+nm om om om om nm nm above), so z's four drains stand together in the lower diffusion and drop onto a short metal2
+bar right under it; XNM (XNMM's drain in its middle), XPCS and XRL stand under the bar, XRL beside XPCS and the vsq
+pin beside XRL; nm goes up onto a bar over the mirror and comes down once at its west end. In the extracted view z
+carries 16.2 fF (24.6 before) and vsq 4.1 fF (8.9 before); of z's, 14.9 fF are the devices' own (each z drain strip
+of XPMP couples 0.85 fF to each of its two op gates and 1.4 fF to the vdd strips and well beside it, XNMM's drain
+1.6 fF to its nm gates, XPCS's drain 0.9 fF to its source).
+
+| corner | sq_bw sch | pex before | pex after |
+|--------|-----:|-----:|-----:|
+| tt | 13.00 | 10.32 | 10.96 |
+| ss_hot | 11.04 | 7.84 | 8.45 |
+| ff_cold | 15.02 | 12.57 | 13.27 |
+| sf_hl | 13.02 | 9.76 | 10.49 |
+| fs_lh | 13.36 | 10.81 | 11.39 |
+
+(MHz.) At ss_hot the extracted pole stays below the limit (a listed miss, `spec/misses.tsv`), and the layout cannot
+lift it there: with every capacitor on z and vsq taken out of the extracted netlist (the devices' own couplings
+too) it reads 9.56 MHz, with also the drain junctions on z zeroed (AD, PD of XPMP, XNMM, XPCS) 10.18 MHz, with
+only those junctions zeroed 9.05 MHz. The schematic's devices carry no AD/AS, so its junctions are not there; the
+drain junctions of XPMP's eight 12/2 fingers (AD 1.74 um2, PD 12.3 um each) and the mirror's strip-to-gate coupling
+are, in the extracted view. What remains between 10.2 and the schematic's 11.0 MHz is on the other nodes (op, om,
+nm: their wiring and junctions).
