@@ -118,9 +118,9 @@ N 1800 -30 1800 -60 {lab=oip}
 C {devices/lab_pin.sym} 1800 -60 0 1 {name=l_24 sig_type=std_logic lab=oip}
 N 1800 30 1800 60 {lab=ipu}
 C {devices/lab_pin.sym} 1800 60 0 1 {name=l_25 sig_type=std_logic lab=ipu}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=RIPU
-L=400
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 2100 0 0 0 {name=RIPU
+L=846
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 N 2100 -30 2100 -60 {lab=ipu}
@@ -139,9 +139,9 @@ N 2400 -30 2400 -60 {lab=oip}
 C {devices/lab_pin.sym} 2400 -60 0 1 {name=l_29 sig_type=std_logic lab=oip}
 N 2400 30 2400 60 {lab=ipl}
 C {devices/lab_pin.sym} 2400 60 0 1 {name=l_30 sig_type=std_logic lab=ipl}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2700 0 0 0 {name=RIPL
-L=400
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 2700 0 0 0 {name=RIPL
+L=846
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 N 2700 -30 2700 -60 {lab=ipl}
@@ -192,9 +192,9 @@ N 600 270 600 240 {lab=oim}
 C {devices/lab_pin.sym} 600 240 0 1 {name=l_42 sig_type=std_logic lab=oim}
 N 600 330 600 360 {lab=imu}
 C {devices/lab_pin.sym} 600 360 0 1 {name=l_43 sig_type=std_logic lab=imu}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 300 0 0 {name=RIMU
-L=400
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 900 300 0 0 {name=RIMU
+L=846
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 N 900 270 900 240 {lab=imu}
@@ -213,9 +213,9 @@ N 1200 270 1200 240 {lab=oim}
 C {devices/lab_pin.sym} 1200 240 0 1 {name=l_47 sig_type=std_logic lab=oim}
 N 1200 330 1200 360 {lab=iml}
 C {devices/lab_pin.sym} 1200 360 0 1 {name=l_48 sig_type=std_logic lab=iml}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 300 0 0 {name=RIML
-L=400
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 1500 300 0 0 {name=RIML
+L=846
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 N 1500 270 1500 240 {lab=iml}
@@ -266,9 +266,9 @@ N 2400 270 2400 240 {lab=oqp}
 C {devices/lab_pin.sym} 2400 240 0 1 {name=l_60 sig_type=std_logic lab=oqp}
 N 2400 330 2400 360 {lab=qpu}
 C {devices/lab_pin.sym} 2400 360 0 1 {name=l_61 sig_type=std_logic lab=qpu}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2700 300 0 0 {name=RQPU
-L=400
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 2700 300 0 0 {name=RQPU
+L=846
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 N 2700 270 2700 240 {lab=qpu}
@@ -287,9 +287,9 @@ N 0 570 0 540 {lab=oqp}
 C {devices/lab_pin.sym} 0 540 0 1 {name=l_65 sig_type=std_logic lab=oqp}
 N 0 630 0 660 {lab=qpl}
 C {devices/lab_pin.sym} 0 660 0 1 {name=l_66 sig_type=std_logic lab=qpl}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 600 0 0 {name=RQPL
-L=400
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 600 0 0 {name=RQPL
+L=846
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 N 300 570 300 540 {lab=qpl}
@@ -340,9 +340,9 @@ N 1200 570 1200 540 {lab=oqm}
 C {devices/lab_pin.sym} 1200 540 0 1 {name=l_78 sig_type=std_logic lab=oqm}
 N 1200 630 1200 660 {lab=qmu}
 C {devices/lab_pin.sym} 1200 660 0 1 {name=l_79 sig_type=std_logic lab=qmu}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 600 0 0 {name=RQMU
-L=400
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 1500 600 0 0 {name=RQMU
+L=846
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 N 1500 570 1500 540 {lab=qmu}
@@ -361,9 +361,9 @@ N 1800 570 1800 540 {lab=oqm}
 C {devices/lab_pin.sym} 1800 540 0 1 {name=l_83 sig_type=std_logic lab=oqm}
 N 1800 630 1800 660 {lab=qml}
 C {devices/lab_pin.sym} 1800 660 0 1 {name=l_84 sig_type=std_logic lab=qml}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 600 0 0 {name=RQML
-L=400
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 2100 600 0 0 {name=RQML
+L=846
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 N 2100 570 2100 540 {lab=qml}

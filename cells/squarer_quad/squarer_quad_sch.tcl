@@ -32,8 +32,9 @@ schgen::res R2 res_high_po_0p35 {hu vcm vss} 76
 # the same 5 uA taken back out of vcm: bias's vcm buffer sees no DC load (sinking the shift current, it rang at
 # ff_cold with the detector around it)
 schgen::mos NC nfet_01v8 {vcm ib vss vss} {W 16 L 2 nf 2}
-# AC coupling: C_ac and R_b per half output and level. R_b (400 um, about 0.4 MOhm: a 400 kHz high pass, 0.6 dB
-# below the tone at 1 MHz) sets how long a change of the VGA's output offset takes to leave the coupled nodes: the
+# AC coupling: C_ac and R_b per half output and level. R_b (res_high_po_0p69, 846 um, about 0.4 MOhm: a 400 kHz
+# high pass, 0.6 dB below the tone at 1 MHz; the wider strip keeps the folded resistors as tall as the two caps
+# standing over each pair of them, which 400 um of 0p35 was not) sets how long a change of the VGA's output offset takes to leave the coupled nodes: the
 # offset of a VGA half moves with its gain (Vc steers the tail from one segment pair to the next, each with its own
 # offset), the coupling passes the move as an offset that decays with R_b C_ac, and the offset times the tone is a
 # line at f on vsq and so on Vc. With 1000 um (1 us) the Monte Carlo detector still carried that line 6 us after a
@@ -41,7 +42,7 @@ schgen::mos NC nfet_01v8 {vcm ib vss vss} {W 16 L 2 nf 2}
 foreach {src u l} {oip ipu ipl oim imu iml oqp qpu qpl oqm qmu qml} {
     foreach {node lvl} [list $u hu $l vcm] {
         schgen::cap C[string toupper $node] [list $src $node] 22 22
-        schgen::res R[string toupper $node] res_high_po_0p35 [list $node $lvl vss] 400
+        schgen::res R[string toupper $node] res_high_po_0p69 [list $node $lvl vss] 846
     }
     schgen::mos S[string toupper $u] pfet_01v8 [list $u preb hu vdd] {W 1 L 0.15}
     schgen::mos S[string toupper $l] nfet_01v8 [list $l pre vcm vss] {W 1 L 0.15}
