@@ -129,8 +129,12 @@ SPEF of each corner's RC corner).
   `make hand`).
 - **Plots**: `docs/plots/` (committed, made by `make plots` with gnuplot): every `curve_*` key of the results (gain
   against Vc per corner) and every `samples_*` key (Monte Carlo histograms), linked from the datasheet.
-- **Monte Carlo**: 30 runs with the fixed seed of `spec/conditions.tsv` in `make` and `make test`; `make mc RUNS=200`
-  for more (seed and runs are in the result's header).
+- **Monte Carlo**: 30 runs with the fixed seed of `spec/conditions.tsv` (mc_seed, mc_runs) in `make` and `make test`;
+  `make mc RUNS=200` for more (seed and runs are in the result's header). The detector's Monte Carlo bench
+  (tb_detector_mc, `variable seeds`) runs in make's full form at the fixed seed and at the two further seeds of
+  mc_seeds_other, mc_runs_full (200) runs each, in an ngspice per seed at once; its rows' figures are the worst over
+  the three seeds, each seed's own figures are extras of the result (`<figure>_s<seed>`), and the header names the
+  seeds and their runs. CI's short form runs it at the fixed seed alone, mc_runs runs.
 
 ## Tree
 
@@ -204,7 +208,8 @@ A bench script `tb_<block>_<analysis>.tcl` defines in namespace `tb_<block>_<ana
 (the figures from the deck's `RESULT` lines), `variable extras` (figures besides the rows' measures), and where they
 apply `variable reads` / `reads_figures` (the bench whose result of the same view and corner it reads, and the
 figures it needs), `proc tokens {ref tokens}` (deck tokens from that result, or from anything else),
-`variable mc 1` (Monte Carlo), `variable kit_cell` and `proc conditions {view corner}` (above), `variable beside
+`variable mc 1` (Monte Carlo), `variable seeds <key>` (a Monte Carlo bench that make's full form also runs at the
+further seeds of that key of spec/conditions.tsv), `variable kit_cell` and `proc conditions {view corner}` (above), `variable beside
 <view>` (the deck also simulates the block's netlist of that view in the same run, as a second circuit: the driver
 writes it as `beside.spice` with the subcircuit renamed `<block>_<view>`; `cells/detector/tb_detector_op`).
 

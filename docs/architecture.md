@@ -212,7 +212,9 @@ rc tt
 temp 27
 vdd 1.80
 seed 0               (mc_seed of spec/conditions.tsv for a Monte Carlo bench, else 0)
-runs 30              (Monte Carlo benches only)
+runs 30              (Monte Carlo benches only: the runs at mc_seed)
+seeds 20261216,7031,9157   (a bench with `seeds`, in make's full form only: every seed it ran, mc_seed first)
+seed_runs 200,200,200      (the runs at each of those seeds, in the same order)
 netlist build/netlist/lvga_n2.spice    (sch: build/netlist/<block>.spice, pex: build/pex/<block>.spice; a digital
                                         block: build/digital/<block>/<block>.syn|route.spice|v; a kit cell: the
                                         kit's library as $PDK_ROOT/...; cells::bench_netlist)

@@ -11,9 +11,9 @@ spec corner below, beside their limits. The tile (the mux, the pads, the tile to
 
 Written by `make datasheet` (flow/datasheet.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand. The method cross-checks (spec rows of kind xcheck) are gates too; their report is docs/xcheck.md.
 
-Run: `make` (full form: every spec corner of both views), sources at commit 3a9eb67a40, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, levels tb_detector_sweep pex: 26 levels of 2 dB; tb_detector_sweep sch: 26 levels of 2 dB, Monte Carlo seed 20261216 (30 runs).
+Run: `make` (full form: every spec corner of both views), sources at commit 0e1b02a020-dirty, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, levels tb_detector_sweep pex: 26 levels of 2 dB; tb_detector_sweep sch: 26 levels of 2 dB, Monte Carlo seed 20261216 (200 runs), seed 20261216 (30 runs).
 
-Unmet rows: 21; not built yet: 7 (the list with reasons: `make unmet`).
+Unmet rows: 16; not built yet: 8 (the list with reasons: `make unmet`).
 
 ## Figures
 
@@ -21,15 +21,15 @@ Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: x
 
 | id | kind | figure | unit | limit | sch min / typ / max | pex min / typ / max | margin | status |
 |---|---|---|---|---|---|---|---|---|
-| log_range | binding | log range within the conformance band, 1 MHz quadrature tone | dB | >= 30 | 35.25 / 35.35 / 37.26 | 35.01 / 35.72 / 36.73 | 5.01 dB | pass (10 of 10) |
-| log_conformance | binding | log conformance error over the log range | dB | <= 1.5 | 0.3742 / 0.4969 / 0.6144 | 0.4619 / 0.5866 / 0.6054 | 0.886 dB | pass (10 of 10) |
-| settle_en | binding | settling, enable to +-1 dB of final value | us | <= 10 | 4.27 / 5.17 / 5.695 | 4.35 / 5.335 / 5.835 | 4.17 us | pass (10 of 10) |
-| ripple | binding | ripple on Vc, 1 MHz quadrature tone | mV | <= 30 | 0.2479 / 0.316 / 0.6435 | 0.906 / 1.4 / 1.518 | 28.5 mV | pass (10 of 10) |
-| idd_on | binding | supply current, enabled, from 1.8 V | mA | <= 2 | 0.3626 / 0.4562 / 0.5878 | 0.3723 / 0.4537 / 0.5676 | 1.41 mA | pass (10 of 10) |
-| idd_off | binding | supply current, disabled (tt, 27 C) | uA | <= 1 | 0.003155 / 0.003155 / 0.003155 | 0.003853 / 0.003853 / 0.003853 | 0.996 uA | pass (2 of 2) |
-| slope_var | binding | log slope variation across corners | % | <= 10 | 1.124 / 4.598 / 9.13 | 1.098 / 3.518 / 8.881 | 0.87 % | pass (10 of 10) |
-| log_range_x | stretch | log range within the conformance band (stretch) | dB | >= 36 | 35.25 / 35.35 / 37.26 | 35.01 / 35.72 / 36.73 | -0.994 dB | not met |
-| settle_en_x | stretch | settling, enable to +-1 dB (stretch) | us | <= 2 | 4.27 / 5.17 / 5.695 | 4.35 / 5.335 / 5.835 | -3.83 us | not met |
+| log_range | binding | log range within the conformance band, 1 MHz quadrature tone | dB | >= 30 | 35.2 / 36.09 / 37.28 | 35 / 35.71 / 36.6 | 5 dB | pass (10 of 10) |
+| log_conformance | binding | log conformance error over the log range | dB | <= 1.5 | 0.3361 / 0.5712 / 0.6274 | 0.4597 / 0.5901 / 0.6203 | 0.873 dB | pass (10 of 10) |
+| settle_en | binding | settling, enable to +-1 dB of final value | us | <= 10 | 2.81 / 3.36 / 3.925 | 2.85 / 3.485 / 4.085 | 5.92 us | pass (10 of 10) |
+| ripple | binding | ripple on Vc, 1 MHz quadrature tone | mV | <= 30 | 0.1813 / 0.3453 / 0.7307 | 0.3845 / 0.7009 / 0.7009 | 29.3 mV | pass (10 of 10) |
+| idd_on | binding | supply current, enabled, from 1.8 V | mA | <= 2 | 0.3627 / 0.4563 / 0.5879 | 0.3723 / 0.4536 / 0.5675 | 1.41 mA | pass (10 of 10) |
+| idd_off | binding | supply current, disabled (tt, 27 C) | uA | <= 1 | 0.003155 / 0.003155 / 0.003155 | 0.003854 / 0.003854 / 0.003854 | 0.996 uA | pass (2 of 2) |
+| slope_var | binding | log slope variation across corners | % | <= 10 | 1.15 / 3.202 / 9.052 | 1.096 / 3.514 / 8.837 | 0.948 % | pass (10 of 10) |
+| log_range_x | stretch | log range within the conformance band (stretch) | dB | >= 36 | 35.2 / 36.09 / 37.28 | 35 / 35.71 / 36.6 | -1 dB | not met |
+| settle_en_x | stretch | settling, enable to +-1 dB (stretch) | us | <= 2 | 2.81 / 3.36 / 3.925 | 2.85 / 3.485 / 4.085 | -2.08 us | not met |
 | area_x | stretch | tile area (stretch) | mm2 | <= 0.04 | n/a | - | - | not measured |
 | lvga_step | derived | gain step between Vc extremes (t0 over t1), nominal 6.02 dB | dB | 5.72 .. 6.32 | 5.979 / 6.001 / 6.016 | 5.981 / 6.007 / 6.026 | 0.259 dB | pass (10 of 10) |
 | lvga_mono | derived | gain steps that fall as Vc rises (fine Vc sweep) | count | <= 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (10 of 10) |
@@ -55,15 +55,15 @@ Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: x
 | bias_vr_step_sigma | derived | VR spacing, Monte Carlo sigma | % | <= 1 | 0.5951 / 0.5951 / 0.5951 | n/a | 0.405 % | pass (1 of 1) |
 | bias_vref_sigma | derived | Vref at the mid code, Monte Carlo sigma, as intercept | dB | <= 0.2 | 0.02614 / 0.02614 / 0.02614 | n/a | 0.174 dB | pass (1 of 1) |
 | bias_trim_step_sigma | derived | trim step, Monte Carlo sigma | dB | <= 0.05 | 0.008873 / 0.008873 / 0.008873 | n/a | 0.0411 dB | pass (1 of 1) |
-| vga_range | derived | gain range of the 1 MHz law within +-1 dB of its best straight line (method of docs/hand-analysis.md section 2; the VGA's share of the band; the +-1.5 dB range is printed beside it) | dB | >= 33 | 33.08 / 33.55 / 34.97 | 32.55 / 33.28 / 34.91 | -0.45 dB | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
-| vga_conformance | derived | largest departure of the 1 MHz law from the best line of the +-1 dB range over the central 30 dB of that range | dB | <= 0.75 | 0.2835 / 0.3056 / 0.3975 | 0.3319 / 0.3542 / 0.4386 | 0.311 dB | pass (10 of 10) |
+| vga_range | derived | gain range of the 1 MHz law within +-1 dB of its best straight line (method of docs/hand-analysis.md section 2; the VGA's share of the band; the +-1.5 dB range is printed beside it) | dB | >= 33 | 33.08 / 33.55 / 34.97 | 32.54 / 33.27 / 34.91 | -0.455 dB | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
+| vga_conformance | derived | largest departure of the 1 MHz law from the best line of the +-1 dB range over the central 30 dB of that range | dB | <= 0.75 | 0.2835 / 0.3056 / 0.3975 | 0.3309 / 0.3573 / 0.4411 | 0.309 dB | pass (10 of 10) |
 | vga_slope | derived | slope of the best line of the 1 MHz law over its +-1.5 dB range (the note's fit), Vc per dB of gain, references from bias | mV/dB | 13 .. 15.6 | 13.53 / 14.24 / 14.86 | 13.56 / 14.03 / 14.73 | 0.53 mV/dB | pass (10 of 10) |
-| vga_slope_var | derived | slope variation across corners, references of bias included: \|slope / vga_slope_nom - 1\| at each corner, vga_slope_nom the note's 14.28 mV/dB at tt (a result cannot read another corner's) | % | <= 7 | 0.3024 / 0.3024 / 5.251 | 1.287 / 1.769 / 5.008 | 1.75 % | pass (10 of 10) |
+| vga_slope_var | derived | slope variation across corners, references of bias included: \|slope / vga_slope_nom - 1\| at each corner, vga_slope_nom the note's 14.28 mV/dB at tt (a result cannot read another corner's) | % | <= 7 | 0.3024 / 0.3024 / 5.251 | 1.271 / 1.784 / 5.024 | 1.75 % | pass (10 of 10) |
 | vga_mono | derived | gain steps that fall as Vc rises (fine Vc sweep) | count | <= 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (10 of 10) |
-| vga_gain_max | derived | gain at the full tap, 1 + R2/R1: the low-frequency law at the top of the Vc sweep (vga_vc_max) | dB | 23.6 .. 24.6 | 23.77 / 23.93 / 23.97 | 23.73 / 23.88 / 23.92 | 0.134 dB | pass (10 of 10) |
+| vga_gain_max | derived | gain at the full tap, 1 + R2/R1: the low-frequency law at the top of the Vc sweep (vga_vc_max) | dB | 23.6 .. 24.6 | 23.77 / 23.93 / 23.97 | 23.73 / 23.88 / 23.92 | 0.133 dB | pass (10 of 10) |
 | vga_bw | derived | closed-loop -3 dB bandwidth of a half, worst Vc | MHz | >= 4 | 6.484 / 9.092 / 12.71 | 6.616 / 9.4 / 13.19 | 2.48 MHz | pass (10 of 10) |
-| vga_droop_var | derived | change of the 1 MHz gain against the low-frequency law over Vc: max - min over the Vc sweep of (gain at f_lo - gain at f_tone) | dB | <= 0.1 | 0.01412 / 0.03016 / 0.06029 | 0.01072 / 0.02451 / 0.05443 | 0.0397 dB | pass (10 of 10) |
-| vga_thd | derived | distortion at the squarer level (a_sq / 2 per half), 1 MHz, of the channels' differential outputs (what the squarer takes), worst Vc | % | <= 1 | 0.05822 / 0.4352 / 0.7718 | 0.08112 / 0.4315 / 0.8276 | 0.172 % | pass (10 of 10) |
+| vga_droop_var | derived | change of the 1 MHz gain against the low-frequency law over Vc: max - min over the Vc sweep of (gain at f_lo - gain at f_tone) | dB | <= 0.1 | 0.01412 / 0.03016 / 0.06029 | 0.01071 / 0.02451 / 0.05433 | 0.0397 dB | pass (10 of 10) |
+| vga_thd | derived | distortion at the squarer level (a_sq / 2 per half), 1 MHz, of the channels' differential outputs (what the squarer takes), worst Vc | % | <= 1 | 0.05822 / 0.4352 / 0.7718 | 0.08121 / 0.4333 / 0.8297 | 0.17 % | pass (10 of 10) |
 | vga_pm | derived | phase margin of a closed half (loop-break probe), lowest and highest gain | deg | >= 60 | 68.32 / 70.65 / 72.89 | 62.93 / 66.51 / 68.97 | 2.93 deg | pass (10 of 10) |
 | vga_iq_gain_sigma | derived | I/Q gain match at 1 MHz, Monte Carlo sigma | dB | <= 0.2 | 0.1264 / 0.1264 / 0.1264 | n/a | 0.0736 dB | pass (1 of 1) |
 | vga_iq_phase_sigma | derived | I/Q phase match at 1 MHz, Monte Carlo sigma | deg | <= 0.5 | 0.08562 / 0.08562 / 0.08562 | n/a | 0.414 deg | pass (1 of 1) |
@@ -71,21 +71,21 @@ Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: x
 | vga_window | derived | conveyor headroom: window top minus the top reference; window top: the level of vr6 (Vc far above it) at which the top stage's tail current, read as the supply current above its value with that pair off, has fallen 1 % (its tail pfet leaving saturation) | mV | >= 50 | 80.63 / 89.09 / 128.7 | 71.24 / 82.34 / 124.2 | 21.2 mV | pass (10 of 10) |
 | vga_idd | derived | supply current from vdd (ib and nb2 sourced apart), enabled, largest over the Vc sweep | uA | <= 500 | 341.8 / 360.6 / 380.4 | 339 / 352.9 / 367.4 | 120 uA | pass (10 of 10) |
 | vga_idd_off | derived | supply current, disabled (ib = nb2 = 0) | nA | <= 200 | 1.615 / 1.615 / 1.615 | 2.391 / 2.391 / 2.391 | 198 nA | pass (2 of 2) |
-| sq_intercept | derived | intercept moved by the squarer's constant and load over corners | dB | <= 2.5 | 0.14 / 0.14 / 1.784 | 0.02725 / 0.6963 / 2.3 | 0.2 dB | pass (10 of 10) |
-| sq_exponent | derived | law exponent d ln(v_sq) / d ln(A) at the set point | 1 | 1.6 .. 2.2 | 2.056 / 2.264 / 2.358 | 2.055 / 2.26 / 2.356 | -0.158 1 | fail (unmet): 6 of 10 listed misses (spec/misses.tsv) |
-| sq_ripple | derived | relative output ripple with an ideal quadrature tone at the set point | % | <= 0.5 | 0.09405 / 0.216 / 0.216 | 0.3885 / 0.5049 / 0.5333 | -0.0333 % | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
-| sq_ripple_mc | derived | relative output ripple at f, Monte Carlo 3 sigma | % | <= 8 | 6.328 / 6.328 / 6.328 | n/a | 1.67 % | pass (1 of 1) |
-| sq_bw | derived | output pole | MHz | >= 10 | 10.82 / 12.99 / 15.24 | 7.473 / 10.33 / 13.14 | -2.53 MHz | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
-| sq_idd | derived | supply current, enabled | uA | <= 80 | 50.23 / 51.03 / 51.6 | 49.89 / 50.84 / 51.45 | 28.4 uA | pass (10 of 10) |
-| loop_gm | derived | transconductance of the loop transconductor | uS | 12.7 .. 23.5 | 10.19 / 12.12 / 14.36 | 10.19 / 12.1 / 14.32 | -2.51 uS | fail (unmet): 6 of 10 listed misses (spec/misses.tsv) |
-| loop_slew | derived | slew rate of Vc on the loop capacitor | V/us | >= 0.5 | 0.5481 / 0.643 / 0.7343 | 0.5303 / 0.621 / 0.7048 | 0.0303 V/us | pass (10 of 10) |
-| loop_vc_min | derived | lowest Vc the transconductor reaches | V | <= 0.05 | 1.279e-05 / 3.175e-05 / 0.0001084 | 6.627e-05 / 8.223e-05 / 0.0001575 | 0.0498 V | pass (10 of 10) |
-| loop_vc_max | derived | Vc clamp, highest Vc | V | 0.75 .. 0.95 | 0.7877 / 0.8206 / 0.8416 | 0.7888 / 0.8205 / 0.8403 | 0.0377 V | pass (10 of 10) |
-| loop_cap | derived | loop capacitor | pF | 8.5 .. 11.5 | 9.055 / 10.24 / 11.49 | 9.541 / 10.72 / 11.97 | -0.475 pF | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
-| loop_fc | derived | loop crossover (behavioural squarer and VGA), probe | MHz | 0.5 .. 2 | 0.4476 / 0.5264 / 0.6173 | 0.4394 / 0.5119 / 0.5944 | -0.0606 MHz | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
-| loop_pm | derived | loop phase margin, probe | deg | >= 50 | 76.35 / 84.07 / 91.71 | 73.46 / 80.97 / 88.4 | 23.5 deg | pass (10 of 10) |
-| loop_precharge | derived | abs(Vc - Vmid) at the end of the pre-charge | mV | <= 10 | 2.564 / 3.83 / 6.869 | 2.915 / 4.22 / 7.107 | 2.89 mV | pass (10 of 10) |
-| loop_idd | derived | supply current, enabled | uA | <= 20 | 14.06 / 14.27 / 14.47 | 14.23 / 14.26 / 14.34 | 5.53 uA | pass (10 of 10) |
+| sq_intercept | derived | intercept moved by the squarer's constant and load over corners | dB | <= 2.5 | 0.1491 / 0.1491 / 1.497 | 0.3229 / 0.7509 / 2.083 | 0.417 dB | pass (10 of 10) |
+| sq_exponent | derived | law exponent d ln(v_sq) / d ln(A) at the set point | 1 | 1.6 .. 2.2 | 1.719 / 1.964 / 2.043 | 1.752 / 2.006 / 2.087 | 0.113 1 | pass (10 of 10) |
+| sq_ripple | derived | relative output ripple with an ideal quadrature tone at the set point | % | <= 0.5 | 0.1285 / 0.2135 / 0.214 | 0.1237 / 0.2162 / 0.2162 | 0.284 % | pass (10 of 10) |
+| sq_ripple_mc | derived | relative output ripple at f, Monte Carlo 3 sigma | % | <= 8 | 5.838 / 5.838 / 5.838 | n/a | 2.16 % | pass (1 of 1) |
+| sq_bw | derived | output pole | MHz | >= 10 | 11.56 / 13.43 / 15.27 | 8.57 / 10.99 / 13.14 | -1.43 MHz | fail (unmet): 1 of 10 listed misses (spec/misses.tsv) |
+| sq_idd | derived | supply current, enabled | uA | <= 80 | 50.28 / 51.08 / 51.65 | 50.02 / 50.96 / 51.57 | 28.4 uA | pass (10 of 10) |
+| loop_gm | derived | transconductance of the loop transconductor | uS | 12.7 .. 23.5 | 11.99 / 14.3 / 16.98 | 11.99 / 14.28 / 16.93 | -0.708 uS | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
+| loop_slew | derived | slew rate of Vc on the loop capacitor | V/us | >= 0.5 | 0.591 / 0.7321 / 0.8301 | 0.5978 / 0.7079 / 0.7866 | 0.091 V/us | pass (10 of 10) |
+| loop_vc_min | derived | lowest Vc the transconductor reaches | V | <= 0.05 | 1.194e-05 / 1.791e-05 / 5.681e-05 | 6.563e-05 / 7.117e-05 / 0.0001098 | 0.0499 V | pass (10 of 10) |
+| loop_vc_max | derived | Vc clamp, highest Vc | V | 0.75 .. 0.95 | 0.8025 / 0.834 / 0.8548 | 0.8036 / 0.8339 / 0.8535 | 0.0525 V | pass (10 of 10) |
+| loop_cap | derived | loop capacitor | pF | 8.5 .. 11.5 | 8.608 / 9.733 / 10.92 | 9.065 / 10.19 / 11.38 | 0.108 pF | pass (10 of 10) |
+| loop_fc | derived | loop crossover (behavioural squarer and VGA), probe | MHz | 0.5 .. 2 | 0.6118 / 0.6886 / 0.7792 | 0.6015 / 0.6712 / 0.7533 | 0.101 MHz | pass (10 of 10) |
+| loop_pm | derived | loop phase margin, probe | deg | >= 50 | 79.53 / 86.98 / 94.17 | 74.65 / 81.64 / 88.31 | 24.7 deg | pass (10 of 10) |
+| loop_precharge | derived | abs(Vc - Vmid) at the end of the pre-charge | mV | <= 10 | 2.321 / 3.294 / 5.759 | 2.588 / 3.581 / 5.887 | 4.11 mV | pass (10 of 10) |
+| loop_idd | derived | supply current, enabled | uA | <= 20 | 14.07 / 14.27 / 14.47 | 14.23 / 14.26 / 14.34 | 5.53 uA | pass (10 of 10) |
 | loop_idd_off | derived | supply current, disabled | nA | <= 50 | 0.3684 / 0.3684 / 0.3684 | 0.389 / 0.389 / 0.389 | 49.6 nA | pass (2 of 2) |
 | trim_readback | derived | trim codes (16) and msel values (4) not read back right on the DAC and mux inputs after a serial load; gate-level functional simulation (sch: synthesized netlist, pex: routed netlist; the same at every corner, timing is trim_setup_slack and trim_hold_slack) | count | <= 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 count | pass (6 of 6) |
 | trim_reset | derived | code after reset as 16 msel + trim (8: trim 8 with msel 0); gate-level functional simulation (sch: synthesized netlist, pex: routed netlist; the same at every corner) | code | 8 .. 8 | 8 / 8 / 8 | 8 / 8 / 8 | 0 code | pass (6 of 6) |
@@ -96,13 +96,13 @@ Values over the row's corners as min / typ (tt) / max, in the row's unit. sch: x
 | mux_offset | derived | offset of the pad buffer | mV | <= 5 | - | - | - | unmet (no bench yet) |
 | mux_settle | derived | pad buffer settling to 1 mV into 20 pF | us | <= 10 | - | - | - | unmet (no bench yet) |
 | mux_idd | derived | supply current, enabled | uA | <= 30 | - | - | - | unmet (no bench yet) |
-| det_fc | derived | loop crossover, probe at Vc while the tone runs | MHz | 0.5 .. 2 | 0.4115 / 0.5708 / 0.7191 | 0.3845 / 0.553 / 0.6857 | -0.115 MHz | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
-| det_pm | derived | loop phase margin, probe | deg | >= 45 | 61.43 / 68.05 / 75.95 | 52.79 / 59.65 / 69.12 | 7.79 deg | pass (10 of 10) |
-| det_intercept | derived | input level at Vc = Vmid against nominal, trim at the mid code | dB | -3 .. 3 | -1.721 / -0.001242 / 2.009 | -1.057 / 0.5984 / 2.561 | 0.439 dB | pass (10 of 10) |
-| det_slope | derived | slope magnitude of Vc against input level | mV/dB | 12.9 .. 15.7 | 12.98 / 13.62 / 14.44 | 13.01 / 13.78 / 14.44 | 0.0762 mV/dB | pass (10 of 10) |
-| det_ripple_mc | derived | ripple on Vc, largest of the Monte Carlo runs | mV | <= 30 | 28.21 / 28.21 / 28.21 | n/a | 1.79 mV | pass (1 of 1) |
-| det_intercept_sigma | derived | intercept (input level at Vc = Vmid), Monte Carlo sigma over comparator offset and squarer mismatch | dB | <= 0.5 | 0.6439 / 0.6439 / 0.6439 | n/a | -0.144 dB | fail (unmet): 1 of 1 listed misses (spec/misses.tsv) |
-| det_conformance_mc | derived | largest departure of the middle level from the line through both ends of the range, over the Monte Carlo runs | dB | <= 1.5 | 1.032 / 1.032 / 1.032 | n/a | 0.468 dB | pass (1 of 1) |
+| det_fc | derived | loop crossover, probe at Vc while the tone runs | MHz | 0.5 .. 2 | 0.4512 / 0.6106 / 0.7207 | 0.4269 / 0.5929 / 0.6912 | -0.0731 MHz | fail (unmet): 2 of 10 listed misses (spec/misses.tsv) |
+| det_pm | derived | loop phase margin, probe | deg | >= 45 | 56.35 / 63.36 / 72.27 | 46.78 / 53.53 / 63.11 | 1.78 deg | pass (10 of 10) |
+| det_intercept | derived | input level at Vc = Vmid against nominal, trim at the mid code | dB | -3 .. 3 | -1.659 / 0.0312 / 2.041 | -1.043 / 0.5972 / 2.577 | 0.423 dB | pass (10 of 10) |
+| det_slope | derived | slope magnitude of Vc against input level | mV/dB | 12.9 .. 15.7 | 12.99 / 13.82 / 14.44 | 13.02 / 13.78 / 14.44 | 0.0873 mV/dB | pass (10 of 10) |
+| det_ripple_mc | derived | ripple on Vc, largest of the Monte Carlo runs | mV | <= 30 | 19.87 / 19.87 / 19.87 | n/a | 10.1 mV | pass (1 of 1) |
+| det_intercept_sigma | derived | intercept (input level at Vc = Vmid), Monte Carlo sigma over comparator offset and squarer mismatch | dB | <= 0.5 | 0.8309 / 0.8309 / 0.8309 | n/a | -0.331 dB | fail (unmet): 1 of 1 listed misses (spec/misses.tsv) |
+| det_conformance_mc | derived | largest departure of the middle level from the line through both ends of the range, over the Monte Carlo runs | dB | <= 1.5 | 1.475 / 1.475 / 1.475 | n/a | 0.0255 dB | pass (1 of 1) |
 | det_idd_off_hot | derived | supply current, disabled, at the hot corner (idd_off binds tt at 27 C; the note expects 42 nA here) | uA | <= 1 | 0.07841 / - / 0.07841 | 0.1249 / - / 0.1249 | 0.875 uA | pass (2 of 2) |
 
 ## What the blocks give the binding rows
@@ -115,11 +115,11 @@ From spec/feeds.tsv: a block's figure beside the binding row it feeds, min / typ
 | idd_on | <= 2 mA | bias_idd | idd_ua | supply current of bias | 38.48 / 45.6 / 55.73 | 38.77 / 45.35 / 54.75 |
 | idd_off | <= 1 uA | bias_idd_off | idd_off_na | disabled current of bias | 0.362 / 0.362 / 0.362 | 0.3942 / 0.3942 / 0.3942 |
 | idd_off | <= 1 uA | trim_idd_off | idd_off_na | leakage of the trim register | 0.4573 / 0.4573 / 0.4573 | 0.4577 / 0.4577 / 0.4577 |
-| log_range | >= 30 dB | vga_range | range_db | the VGA law's range within +-1 dB of its best line (the VGA's share of the band) | 33.08 / 33.55 / 34.97 | 32.55 / 33.28 / 34.91 |
-| log_range | >= 30 dB | vga_range | range15_db | the VGA law's range within +-1.5 dB of its best line (log_conformance's band, the law alone) | 35.77 / 36.26 / 36.89 | 35.42 / 35.46 / 36.4 |
-| log_conformance | <= 1.5 dB | vga_conformance | conformance_db | the VGA law's largest departure from its line over the central 30 dB | 0.2835 / 0.3056 / 0.3975 | 0.3319 / 0.3542 / 0.4386 |
+| log_range | >= 30 dB | vga_range | range_db | the VGA law's range within +-1 dB of its best line (the VGA's share of the band) | 33.08 / 33.55 / 34.97 | 32.54 / 33.27 / 34.91 |
+| log_range | >= 30 dB | vga_range | range15_db | the VGA law's range within +-1.5 dB of its best line (log_conformance's band, the law alone) | 35.77 / 36.26 / 36.89 | 35.42 / 35.46 / 36.39 |
+| log_conformance | <= 1.5 dB | vga_conformance | conformance_db | the VGA law's largest departure from its line over the central 30 dB | 0.2835 / 0.3056 / 0.3975 | 0.3309 / 0.3573 / 0.4411 |
 | slope_var | <= 10 % | vga_slope | slope_mv_db | the VGA's slope, Vc per dB, with bias's references at each corner: its spread is the tile's slope spread less the loop's | 13.53 / 14.24 / 14.86 | 13.56 / 14.03 / 14.73 |
-| slope_var | <= 10 % | vga_slope_var | slope_var_pct | the VGA's slope against the note's 14.28 mV/dB | 0.3024 / 0.3024 / 5.251 | 1.287 / 1.769 / 5.008 |
+| slope_var | <= 10 % | vga_slope_var | slope_var_pct | the VGA's slope against the note's 14.28 mV/dB | 0.3024 / 0.3024 / 5.251 | 1.271 / 1.784 / 5.024 |
 | idd_on | <= 2 mA | vga_idd | idd_ua | supply current of the VGA (four halves and the conveyor), largest over Vc | 341.8 / 360.6 / 380.4 | 339 / 352.9 / 367.4 |
 | idd_off | <= 1 uA | vga_idd_off | idd_off_na | current of the VGA with bias off | 1.615 / 1.615 / 1.615 | 2.391 / 2.391 / 2.391 |
 
@@ -130,10 +130,10 @@ The layouts of the blocks the spec rows measure, as `make layout` drew them (bui
 | layout | width (um) | height (um) | area (mm2) | places | sum of their areas (mm2) |
 |---|---|---|---|---|---|
 | bias | 72.68 | 145.59 | 0.0106 |  |  |
-| detector | 635.16 | 216.72 | 0.1377 | bias, vga, squarer_quad, loop | 0.0777 |
-| loop | 99.08 | 93.70 | 0.0093 |  |  |
+| detector | 652.64 | 221.10 | 0.1443 | bias, vga, squarer_quad, loop | 0.083 |
+| loop | 97.62 | 91.52 | 0.0089 |  |  |
 | lvga_n2 | 37.78 | 24.95 | 0.0009 |  |  |
-| squarer_quad | 105.87 | 131.46 | 0.0139 |  |  |
+| squarer_quad | 130.53 | 150.39 | 0.0196 |  |  |
 | vga | 284.52 | 154.20 | 0.0439 |  |  |
 
 area_x (stretch, tile): tile area (stretch), limit <= 0.04 mm2; not measured: no tile layout yet (spec/unbuilt.tsv).
@@ -144,15 +144,15 @@ Each row with a bench at each spec corner, schematic / extracted, in the row's u
 
 | id | unit | tt | ss_hot | ff_cold | sf_hl | fs_lh |
 |---|---|---|---|---|---|---|
-| log_range | dB | 35.35 / 35.72 | 35.82 / 35.71 | 37.26 / 36.73 | 35.25 / 35.01 | 35.86 / 35.9 |
-| log_conformance | dB | 0.4969 / 0.5866 | 0.6144 / 0.5507 | 0.3742 / 0.4772 | 0.5552 / 0.6054 | 0.5271 / 0.4619 |
-| settle_en | us | 5.17 / 5.335 | 5.695 / 5.835 | 4.27 / 4.35 | 5.18 / 5.285 | 5.12 / 5.295 |
-| ripple | mV | 0.316 / 1.4 | 0.6435 / 0.906 | 0.4951 / 1.518 | 0.2479 / 1.064 | 0.5337 / 1.3 |
-| idd_on | mA | 0.4562 / 0.4537 | 0.4117 / 0.4083 | 0.5252 / 0.5246 | 0.3626 / 0.3723 | 0.5878 / 0.5676 |
-| idd_off | uA | 0.003155 / 0.003853 | - / - | - / - | - / - | - / - |
-| slope_var | % | 4.598 / 3.518 | 2.531 / 2.524 | 3.305 / 4.2 | 9.13 / 8.881 | 1.124 / 1.098 |
-| log_range_x | dB | 35.35 / 35.72 | 35.82 / 35.71 | 37.26 / 36.73 | 35.25 / 35.01 | 35.86 / 35.9 |
-| settle_en_x | us | 5.17 / 5.335 | 5.695 / 5.835 | 4.27 / 4.35 | 5.18 / 5.285 | 5.12 / 5.295 |
+| log_range | dB | 36.09 / 35.71 | 35.84 / 35.7 | 37.28 / 36.6 | 35.2 / 35 | 35.85 / 35.91 |
+| log_conformance | dB | 0.5712 / 0.5901 | 0.6274 / 0.5865 | 0.3361 / 0.4785 | 0.5436 / 0.6203 | 0.523 / 0.4597 |
+| settle_en | us | 3.36 / 3.485 | 3.925 / 4.085 | 2.81 / 2.85 | 3.42 / 4.015 | 3.215 / 3.345 |
+| ripple | mV | 0.3453 / 0.7009 | 0.7307 / 0.5475 | 0.529 / 0.5604 | 0.1813 / 0.3845 | 0.6426 / 0.5774 |
+| idd_on | mA | 0.4563 / 0.4536 | 0.4117 / 0.4081 | 0.5255 / 0.5247 | 0.3627 / 0.3723 | 0.5879 / 0.5675 |
+| idd_off | uA | 0.003155 / 0.003854 | - / - | - / - | - / - | - / - |
+| slope_var | % | 3.202 / 3.514 | 2.514 / 2.608 | 3.199 / 4.268 | 9.052 / 8.837 | 1.15 / 1.096 |
+| log_range_x | dB | 36.09 / 35.71 | 35.84 / 35.7 | 37.28 / 36.6 | 35.2 / 35 | 35.85 / 35.91 |
+| settle_en_x | us | 3.36 / 3.485 | 3.925 / 4.085 | 2.81 / 2.85 | 3.42 / 4.015 | 3.215 / 3.345 |
 | lvga_step | dB | 6.001 / 6.007 | 5.979 / 5.981 | 6.015 / 6.026 | 6.016 / 6.019 | 5.992 / 6.002 |
 | lvga_mono | count | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | lvga_lindev | dB | 0.393 / 0.398 | 0.4142 / 0.4151 | 0.329 / 0.3322 | 0.4156 / 0.4233 | 0.3732 / 0.3755 |
@@ -177,15 +177,15 @@ Each row with a bench at each spec corner, schematic / extracted, in the row's u
 | bias_vr_step_sigma | % | 0.5951 / - | - / - | - / - | - / - | - / - |
 | bias_vref_sigma | dB | 0.02614 / - | - / - | - / - | - / - | - / - |
 | bias_trim_step_sigma | dB | 0.008873 / - | - / - | - / - | - / - | - / - |
-| vga_range | dB | 33.55 / 33.28 | 33.08 / 32.55 | 34.97 / 34.91 | 33.71 / 32.56 | 34.1 / 33.95 |
-| vga_conformance | dB | 0.3056 / 0.3542 | 0.3548 / 0.4386 | 0.2835 / 0.3319 | 0.3975 / 0.3564 | 0.3288 / 0.3716 |
-| vga_slope | mV/dB | 14.24 / 14.03 | 14.43 / 14.46 | 13.98 / 13.92 | 13.53 / 13.56 | 14.86 / 14.73 |
-| vga_slope_var | % | 0.3024 / 1.769 | 1.016 / 1.287 | 2.08 / 2.553 | 5.251 / 5.008 | 4.055 / 3.139 |
+| vga_range | dB | 33.55 / 33.27 | 33.08 / 32.54 | 34.97 / 34.91 | 33.71 / 32.55 | 34.1 / 33.94 |
+| vga_conformance | dB | 0.3056 / 0.3573 | 0.3548 / 0.4411 | 0.2835 / 0.3309 | 0.3975 / 0.3585 | 0.3288 / 0.3696 |
+| vga_slope | mV/dB | 14.24 / 14.03 | 14.43 / 14.46 | 13.98 / 13.91 | 13.53 / 13.56 | 14.86 / 14.73 |
+| vga_slope_var | % | 0.3024 / 1.784 | 1.016 / 1.271 | 2.08 / 2.569 | 5.251 / 5.024 | 4.055 / 3.121 |
 | vga_mono | count | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | vga_gain_max | dB | 23.93 / 23.88 | 23.77 / 23.73 | 23.97 / 23.9 | 23.97 / 23.92 | 23.86 / 23.8 |
 | vga_bw | MHz | 9.092 / 9.4 | 6.484 / 6.616 | 12.71 / 13.19 | 10.07 / 10.61 | 8.233 / 8.325 |
-| vga_droop_var | dB | 0.03016 / 0.02451 | 0.06029 / 0.05443 | 0.01412 / 0.01072 | 0.02614 / 0.01988 | 0.0342 / 0.02928 |
-| vga_thd | % | 0.4352 / 0.4315 | 0.7718 / 0.8276 | 0.05822 / 0.08112 | 0.6846 / 0.6993 | 0.1903 / 0.1575 |
+| vga_droop_var | dB | 0.03016 / 0.02451 | 0.06029 / 0.05433 | 0.01412 / 0.01071 | 0.02614 / 0.01978 | 0.0342 / 0.02928 |
+| vga_thd | % | 0.4352 / 0.4333 | 0.7718 / 0.8297 | 0.05822 / 0.08121 | 0.6846 / 0.7016 | 0.1903 / 0.1586 |
 | vga_pm | deg | 70.65 / 66.51 | 71.37 / 66.98 | 69.21 / 64.16 | 68.32 / 62.93 | 72.89 / 68.97 |
 | vga_iq_gain_sigma | dB | 0.1264 / - | - / - | - / - | - / - | - / - |
 | vga_iq_phase_sigma | deg | 0.08562 / - | - / - | - / - | - / - | - / - |
@@ -193,34 +193,34 @@ Each row with a bench at each spec corner, schematic / extracted, in the row's u
 | vga_window | mV | 89.09 / 82.34 | 82.55 / 74.75 | 128.7 / 124.2 | 80.63 / 71.24 | 96.68 / 92.85 |
 | vga_idd | uA | 360.6 / 352.9 | 373.5 / 364.4 | 361.4 / 355.9 | 341.8 / 339 | 380.4 / 367.4 |
 | vga_idd_off | nA | 1.615 / 2.391 | - / - | - / - | - / - | - / - |
-| sq_intercept | dB | 0.14 / 0.6963 | 1.784 / 2.3 | 0.5875 / 0.02725 | 0.4947 / 1.137 | 0.6239 / 1.089 |
-| sq_exponent | 1 | 2.264 / 2.26 | 2.056 / 2.055 | 2.358 / 2.356 | 2.346 / 2.35 | 2.166 / 2.159 |
-| sq_ripple | % | 0.216 / 0.5049 | 0.1179 / 0.3885 | 0.09405 / 0.4922 | 0.1203 / 0.5333 | 0.2102 / 0.4363 |
-| sq_ripple_mc | % | 6.328 / - | - / - | - / - | - / - | - / - |
-| sq_bw | MHz | 12.99 / 10.33 | 10.82 / 7.473 | 15.24 / 13.14 | 12.86 / 9.474 | 13.27 / 10.77 |
-| sq_idd | uA | 51.03 / 50.84 | 51.6 / 51.21 | 50.23 / 50.35 | 51.19 / 51.45 | 50.5 / 49.89 |
-| loop_gm | uS | 12.12 / 12.1 | 10.19 / 10.19 | 14.36 / 14.32 | 11.1 / 10.98 | 13.47 / 13.6 |
-| loop_slew | V/us | 0.643 / 0.621 | 0.5481 / 0.5303 | 0.7343 / 0.7048 | 0.6978 / 0.664 | 0.5551 / 0.5534 |
-| loop_vc_min | V | 3.175e-5 / 8.223e-5 | 0.0001084 / 0.0001575 | 1.279e-5 / 6.627e-5 | 3.051e-5 / 7.731e-5 | 2.079e-5 / 7.538e-5 |
-| loop_vc_max | V | 0.8206 / 0.8205 | 0.7877 / 0.7888 | 0.8416 / 0.8403 | 0.8176 / 0.8154 | 0.8258 / 0.8275 |
-| loop_cap | pF | 10.24 / 10.72 | 11.49 / 11.96 | 9.055 / 9.552 | 9.056 / 9.541 | 11.48 / 11.97 |
-| loop_fc | MHz | 0.5264 / 0.5119 | 0.4476 / 0.4394 | 0.6173 / 0.5944 | 0.5607 / 0.5246 | 0.5019 / 0.5044 |
-| loop_pm | deg | 84.07 / 80.97 | 91.71 / 88.4 | 76.35 / 73.46 | 84.21 / 80.66 | 82.87 / 80.23 |
-| loop_precharge | mV | 3.83 / 4.22 | 6.869 / 7.107 | 2.564 / 2.915 | 3.448 / 4.636 | 5.394 / 4.157 |
-| loop_idd | uA | 14.27 / 14.26 | 14.29 / 14.27 | 14.33 / 14.34 | 14.47 / 14.23 | 14.06 / 14.29 |
+| sq_intercept | dB | 0.1491 / 0.7509 | 1.497 / 2.083 | 0.2929 / 0.3229 | 0.4816 / 1.168 | 0.6965 / 1.201 |
+| sq_exponent | 1 | 1.964 / 2.006 | 1.719 / 1.752 | 2.042 / 2.086 | 2.043 / 2.087 | 1.889 / 1.923 |
+| sq_ripple | % | 0.2135 / 0.2162 | 0.1287 / 0.1237 | 0.1285 / 0.1377 | 0.144 / 0.1566 | 0.214 / 0.2065 |
+| sq_ripple_mc | % | 5.838 / - | - / - | - / - | - / - | - / - |
+| sq_bw | MHz | 13.43 / 10.99 | 11.56 / 8.57 | 15.27 / 13.14 | 13.21 / 10.37 | 14.12 / 11.66 |
+| sq_idd | uA | 51.08 / 50.96 | 51.65 / 51.32 | 50.28 / 50.49 | 51.23 / 51.57 | 50.56 / 50.02 |
+| loop_gm | uS | 14.3 / 14.28 | 11.99 / 11.99 | 16.98 / 16.93 | 13.16 / 13.01 | 15.79 / 15.94 |
+| loop_slew | V/us | 0.7321 / 0.7079 | 0.6549 / 0.6319 | 0.788 / 0.7623 | 0.8301 / 0.7866 | 0.591 / 0.5978 |
+| loop_vc_min | V | 1.791e-5 / 7.117e-5 | 5.681e-5 / 0.0001098 | 1.194e-5 / 6.563e-5 | 1.996e-5 / 7.056e-5 | 1.582e-5 / 7.058e-5 |
+| loop_vc_max | V | 0.834 / 0.8339 | 0.8025 / 0.8036 | 0.8548 / 0.8535 | 0.8306 / 0.8285 | 0.8397 / 0.8413 |
+| loop_cap | pF | 9.733 / 10.19 | 10.92 / 11.36 | 8.608 / 9.079 | 8.608 / 9.065 | 10.92 / 11.38 |
+| loop_fc | MHz | 0.6886 / 0.6712 | 0.6118 / 0.6015 | 0.7792 / 0.7533 | 0.7369 / 0.6925 | 0.6482 / 0.6528 |
+| loop_pm | deg | 86.98 / 81.64 | 94.17 / 88.31 | 79.53 / 74.65 | 87.07 / 80.88 | 85.81 / 81.39 |
+| loop_precharge | mV | 3.294 / 3.581 | 5.759 / 5.887 | 2.321 / 2.588 | 2.904 / 3.818 | 4.915 / 3.643 |
+| loop_idd | uA | 14.27 / 14.26 | 14.29 / 14.27 | 14.33 / 14.34 | 14.47 / 14.23 | 14.07 / 14.29 |
 | loop_idd_off | nA | 0.3684 / 0.389 | - / - | - / - | - / - | - / - |
 | trim_readback | count | 0 / 0 | 0 / 0 | 0 / 0 | - / - | - / - |
 | trim_reset | code | 8 / 8 | 8 / 8 | 8 / 8 | - / - | - / - |
 | trim_setup_slack | ns | 39 / 38.99 | 38.44 / 38.41 | 39.14 / 39.13 | - / - | - / - |
 | trim_hold_slack | ns | 0.294 / 0.3021 | 0.7043 / 0.7242 | 0.1524 / 0.1571 | - / - | - / - |
 | trim_idd_off | nA | 0.4573 / 0.4577 | - / - | - / - | - / - | - / - |
-| det_fc | MHz | 0.5708 / 0.553 | 0.4115 / 0.3845 | 0.7191 / 0.6857 | 0.5458 / 0.5078 | 0.6101 / 0.6067 |
-| det_pm | deg | 68.05 / 59.65 | 72.4 / 67.35 | 67.01 / 56.68 | 61.43 / 52.79 | 75.95 / 69.12 |
-| det_intercept | dB | -0.001242 / 0.5984 | 1.4 / 1.911 | -0.9463 / -0.2201 | -1.721 / -1.057 | 2.009 / 2.561 |
-| det_slope | mV/dB | 13.62 / 13.78 | 13.92 / 13.92 | 13.81 / 13.68 | 12.98 / 13.01 | 14.44 / 14.44 |
-| det_ripple_mc | mV | 28.21 / - | - / - | - / - | - / - | - / - |
-| det_intercept_sigma | dB | 0.6439 / - | - / - | - / - | - / - | - / - |
-| det_conformance_mc | dB | 1.032 / - | - / - | - / - | - / - | - / - |
+| det_fc | MHz | 0.6106 / 0.5929 | 0.4512 / 0.4269 | 0.7207 / 0.6912 | 0.5948 / 0.5493 | 0.6317 / 0.6328 |
+| det_pm | deg | 63.36 / 53.53 | 68.35 / 62 | 64.98 / 53.63 | 56.35 / 46.78 | 72.27 / 63.11 |
+| det_intercept | dB | 0.0312 / 0.5972 | 1.23 / 1.724 | -0.6835 / -0.03037 | -1.659 / -1.043 | 2.041 / 2.577 |
+| det_slope | mV/dB | 13.82 / 13.78 | 13.92 / 13.91 | 13.82 / 13.67 | 12.99 / 13.02 | 14.44 / 14.44 |
+| det_ripple_mc | mV | 19.87 / - | - / - | - / - | - / - | - / - |
+| det_intercept_sigma | dB | 0.8309 / - | - / - | - / - | - / - | - / - |
+| det_conformance_mc | dB | 1.475 / - | - / - | - / - | - / - | - / - |
 | det_idd_off_hot | uA | - / - | 0.07841 / 0.1249 | - / - | - / - | - / - |
 
 ## Plots
@@ -231,8 +231,8 @@ Each row with a bench at each spec corner, schematic / extracted, in the row's u
 - tb_bias_mc sch tt: vref_v histogram, n 30, mean 0.2 V, sigma 0.001204 V, seed 20261216, runs 30: ![tb_bias_mc_sch_samples_vref_v_tt](plots/tb_bias_mc_sch_samples_vref_v_tt.png)
 - tb_detector_enable pex: vc_v vs t_us, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_detector_enable_pex_curve_vc_v_vs_t_us](plots/tb_detector_enable_pex_curve_vc_v_vs_t_us.png)
 - tb_detector_enable sch: vc_v vs t_us, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_detector_enable_sch_curve_vc_v_vs_t_us](plots/tb_detector_enable_sch_curve_vc_v_vs_t_us.png)
-- tb_detector_mc sch tt: intercept_db histogram, n 30, mean -0.6545 dB, sigma 0.6439 dB, seed 20261216, runs 30: ![tb_detector_mc_sch_samples_intercept_db_tt](plots/tb_detector_mc_sch_samples_intercept_db_tt.png)
-- tb_detector_mc sch tt: ripple_mv histogram, n 30, mean 13.83 mV, sigma 4.532 mV, seed 20261216, runs 30: ![tb_detector_mc_sch_samples_ripple_mv_tt](plots/tb_detector_mc_sch_samples_ripple_mv_tt.png)
+- tb_detector_mc sch tt: intercept_db histogram, n 600, mean -0.5864 dB, sigma 0.7959 dB, seed 20261216, runs 200: ![tb_detector_mc_sch_samples_intercept_db_tt](plots/tb_detector_mc_sch_samples_intercept_db_tt.png)
+- tb_detector_mc sch tt: ripple_mv histogram, n 600, mean 10.3 mV, sigma 2.844 mV, seed 20261216, runs 200: ![tb_detector_mc_sch_samples_ripple_mv_tt](plots/tb_detector_mc_sch_samples_ripple_mv_tt.png)
 - tb_detector_probe pex: lmag vs f_mhz, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_detector_probe_pex_curve_lmag_vs_f_mhz](plots/tb_detector_probe_pex_curve_lmag_vs_f_mhz.png)
 - tb_detector_probe pex: lph_deg vs f_mhz, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_detector_probe_pex_curve_lph_deg_vs_f_mhz](plots/tb_detector_probe_pex_curve_lph_deg_vs_f_mhz.png)
 - tb_detector_probe sch: lmag vs f_mhz, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_detector_probe_sch_curve_lmag_vs_f_mhz](plots/tb_detector_probe_sch_curve_lmag_vs_f_mhz.png)
@@ -246,7 +246,7 @@ Each row with a bench at each spec corner, schematic / extracted, in the row's u
 - tb_lvga_n2_sweep sch: gain_db vs vc, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_lvga_n2_sweep_sch_curve_gain_db_vs_vc](plots/tb_lvga_n2_sweep_sch_curve_gain_db_vs_vc.png)
 - tb_squarer_quad_law pex: vsq_v vs a, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_squarer_quad_law_pex_curve_vsq_v_vs_a](plots/tb_squarer_quad_law_pex_curve_vsq_v_vs_a.png)
 - tb_squarer_quad_law sch: vsq_v vs a, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_squarer_quad_law_sch_curve_vsq_v_vs_a](plots/tb_squarer_quad_law_sch_curve_vsq_v_vs_a.png)
-- tb_squarer_quad_mc sch tt: ripple_f_pct histogram, n 30, mean 2.579 %, sigma 1.349 %, seed 20261216, runs 30: ![tb_squarer_quad_mc_sch_samples_ripple_f_pct_tt](plots/tb_squarer_quad_mc_sch_samples_ripple_f_pct_tt.png)
+- tb_squarer_quad_mc sch tt: ripple_f_pct histogram, n 30, mean 2.38 %, sigma 1.244 %, seed 20261216, runs 30: ![tb_squarer_quad_mc_sch_samples_ripple_f_pct_tt](plots/tb_squarer_quad_mc_sch_samples_ripple_f_pct_tt.png)
 - tb_vga_law pex: gain_db vs vc, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_vga_law_pex_curve_gain_db_vs_vc](plots/tb_vga_law_pex_curve_gain_db_vs_vc.png)
 - tb_vga_law sch: gain_db vs vc, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_vga_law_sch_curve_gain_db_vs_vc](plots/tb_vga_law_sch_curve_gain_db_vs_vc.png)
 - tb_vga_loop pex: bw_mhz vs vc, corners tt, ss_hot, ff_cold, sf_hl, fs_lh: ![tb_vga_loop_pex_curve_bw_mhz_vs_vc](plots/tb_vga_loop_pex_curve_bw_mhz_vs_vc.png)
@@ -279,4 +279,4 @@ Set in spec/conditions.tsv: seed 20261216, 30 runs in make test.
 - tb_bias_mc, sch, tt: seed 20261216, runs 30
 - tb_vga_mc, sch, tt: seed 20261216, runs 30
 - tb_squarer_quad_mc, sch, tt: seed 20261216, runs 30
-- tb_detector_mc, sch, tt: seed 20261216, runs 30
+- tb_detector_mc, sch, tt: seed 20261216, runs 200

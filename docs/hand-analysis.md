@@ -10,7 +10,7 @@ hand-check` fails on a miss, or when this file no longer matches a fresh run). R
 measured on the machine that ran `make hand` and are left out of that comparison, and so is the Run line below (the
 commit it names changes with every commit).
 
-Run: `make hand` (full form), sources at commit 3a9eb67a40, corners tt ss_hot ff_cold sf_hl fs_lh, seed none.
+Run: `make hand` (full form), sources at commit 0e1b02a020-dirty, corners tt ss_hot ff_cold sf_hl fs_lh, seed none.
 
 The blocks that follow (bias, vga, squarer, loop, trim, mux, detector) take their sizes and levels from here. The
 N = 2 input stage `lvga_n2`, signed off before this note, is kept as Appendix A with its own analysis.
@@ -303,6 +303,40 @@ mismatch: 0.154 deg. **Total 7.6 mV p-p at 3 sigma**, the lines added in amplitu
 ripple's 30 mV. The behavioural model, with 2 mV on every cell, 1 % gain and 0.5 deg phase error, gives
 4.38 mV p-p. Without the AC coupling the VGA offsets alone would give about 355 mV.
 
+**What the circuit showed (issue 16).** Under mismatch the detector's ripple was far above this estimate:
+tb_detector_mc's largest ripple of 40 runs read 34.9 and 44.6 mV at two seeds, against 7.6 mV at 3 sigma here.
+hand/ripple_split.tcl runs tb_detector_mc's stimulus with one group of devices mismatched at a time and splits each
+sample's Vc into the tone's lines (tt, schematic, seed 20261216, 40 samples a group; `tclsh hand/ripple_split.tcl`
+at commit 188529b before, `tclsh hand/ripple_split.tcl -j 2` at commit 0e1b02a after; the largest peak-to-peak of
+a sample over the three levels, mean and largest over the samples, and the RMS of the line at f and 2f on Vc at
+det_lvl_mid, mV):
+
+| mismatch on | before: pp mean / max | f | 2f | after: pp mean / max | f | 2f |
+|---|---|---|---|---|---|---|
+| none (nominal) | 4.99 | 1.34 | 0.12 | 5.47 | 0.04 | 0.01 |
+| every device | 16.2 / 31.9 | 4.55 | 1.49 | 11.1 / 20.3 | 2.98 | 1.33 |
+| the squarer's cells | 7.25 / 11.6 | 2.75 | 0.47 | 9.28 / 13.6 | 2.97 | 0.53 |
+| the VGA | 16.4 / 38.6 | 3.27 | 1.24 | 10.2 / 15.8 | 0.58 | 1.12 |
+| the couplings, the squarer's output, the loop, bias | 4.9 .. 5.0 | 1.3 | 0.12 | 5.3 .. 5.5 | 0.04 .. 0.05 | 0.01 .. 0.02 |
+
+Three things this section left out:
+- The ripple the Monte Carlo bench reads 6 us after each 12 dB step was mostly the VGA's, at f, and not steady: a
+  VGA half's output offset moves with its gain (each segment pair has its own offset, and Vc moves the tail from one
+  pair to the next), the coupling passes the move as an offset at the cells that decays with R_b C_ac (1.1 to 1.4 us
+  with R_b at 1 MOhm), and that offset times the tone is a line at f. Held 20 us a level the VGA's line at f fell to
+  0.13 to 0.18 mV RMS. With R_b at 0.4 MOhm (a 400 kHz high pass; docs/squarer.md) it decays in 0.4 to 0.6 us and
+  the VGA's line at f at the middle level fell from 3.27 to 0.58 mV RMS; what the VGA leaves is its I/Q mismatch at
+  2f, as above.
+- The loop filter is no pure integrator: R_Z in series with C passes vsq's ripple to Vc through |R_Z + 1/(jwC)|,
+  which is |1 + jw R_Z C| times the integrator's: 2.1 at f, 3.9 at 2f and 7.6 at 4f with R_Z about 30 kOhm and
+  9.7 pF.
+  The squarer's offsets at f now set the ripple at the low and middle levels (2.97 mV RMS at f on Vc), about 2.7
+  times the table's 3-sigma line; the cells' own f line on vsq (3.2 % RMS) is larger than the 4.07 % at 3 sigma of
+  the offset estimate, and R_Z doubles it on Vc.
+- At det_lvl_hi the nominal detector is still creeping in the bench's last window (Vc 0.160 V 6 us after the step,
+  its 4f line 2.5 mV): the largest ripple of a sample is read there, with the VGA's f line of a gain still moving
+  (2.6 mV RMS at hi). The slow end of the loop at high levels is the gain-control port's (its own issue).
+
 ## 9. Budgets
 
 **Supply current** (tt; every bias current is V_x / R, so the worst corner is about +26 %):
@@ -362,36 +396,36 @@ on Vc would cut the loop's crossover to 0.33 MHz. Behind the buffer the switch s
 ## 11. CI budget
 
 ngspice's speed on our netlists, measured by `hand::calibrate` on <!--v-->lvga_n2<!--/v--> (<!--v-->42<!--/v--> devices), a
-10 us transient with a 1 MHz tone: <!--v-->0.30<!--/v--> s on the schematic view, <!--v-->1.54<!--/v--> s extracted (x
-<!--v-->5.1<!--/v-->); <!--v-->0.714<!--/v--> ms per us of transient and device. The benches the detector will need, at 5 ns steps,
+10 us transient with a 1 MHz tone: <!--v-->0.34<!--/v--> s on the schematic view, <!--v-->1.62<!--/v--> s extracted (x
+<!--v-->4.7<!--/v-->); <!--v-->0.814<!--/v--> ms per us of transient and device. The benches the detector will need, at 5 ns steps,
 full form by `make` and short form in CI:
 
 <!--v-->
 | block | bench | devices | tran (us) | runs | views | s per run (sch) | corners full / CI | full (s) | CI (s) | what |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bias | tb_bias_dc | 40 | 0 | 1 | sch,pex | 1 | 5 / 5 | 32 | 32 | op and dc sweeps of vdd, trim codes |
-| bias | tb_bias_start | 40 | 20 | 1 | sch,pex | 2 | 5 / 5 | 48 | 48 | enable step, vdd ramp 0 to vdd in 10 us |
+| bias | tb_bias_dc | 40 | 0 | 1 | sch,pex | 1 | 5 / 5 | 31 | 31 | op and dc sweeps of vdd, trim codes |
+| bias | tb_bias_start | 40 | 20 | 1 | sch,pex | 2 | 5 / 5 | 47 | 47 | enable step, vdd ramp 0 to vdd in 10 us |
 | bias | tb_bias_mc | 40 | 0 | 30 | sch | 3 | 1 / 1 | 3 | 2 | 30 runs, dc |
 | trim | tb_trim_gl | 0 | 0 | 1 | sch | 1 | 1 / 1 | 1 | 1 | gate-level read-back of 16 codes (iverilog) |
 | trim | tb_trim_cq | 20 | 0 | 1 | sch | 1 | 3 / 3 | 3 | 3 | clock-to-Q of the flop, kit transistor netlist |
-| vga | tb_vga_law | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 46 | 46 | ac at 161 Vc points (5 mV): counted as 2 us each |
-| vga | tb_vga_tran | 360 | 20 | 1 | sch,pex | 6 | 5 / 5 | 188 | 188 | tone at the two ends of the range |
-| vga | tb_vga_stab | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 46 | 46 | loop-break probe, ac |
-| vga | tb_vga_mc | 360 | 4 | 30 | sch | 32 | 1 / 1 | 32 | 11 | 30 runs: ac at ends + I/Q tone |
-| squarer | tb_squarer_law | 40 | 10 | 1 | sch,pex | 1 | 5 / 5 | 39 | 39 | tone sweep of amplitude |
-| loop | tb_loop_tran | 25 | 20 | 1 | sch,pex | 1 | 5 / 5 | 42 | 42 | pre-charge, slew, range |
-| detector | tb_detector_sweep | 480 | 80 | 1 | sch | 28 | 5 / 3 | 142 | 33 | 19 levels x 4 us (2 dB steps); short: 7 levels (6 dB) |
-| detector | tb_detector_enable | 480 | 30 | 1 | sch | 11 | 5 / 3 | 56 | 34 | 3 levels x 10 us |
-| detector | tb_detector_probe | 480 | 40 | 1 | sch | 15 | 5 / 1 | 74 | 15 | 4 injection frequencies x 10 us |
-| detector | tb_detector_mc | 480 | 30 | 30 | sch | 310 | 1 / 1 | 310 | 104 | 30 runs x 3 levels x 10 us; short: 10 runs |
+| vga | tb_vga_law | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 45 | 45 | ac at 161 Vc points (5 mV): counted as 2 us each |
+| vga | tb_vga_tran | 360 | 20 | 1 | sch,pex | 7 | 5 / 5 | 197 | 197 | tone at the two ends of the range |
+| vga | tb_vga_stab | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 45 | 45 | loop-break probe, ac |
+| vga | tb_vga_mc | 360 | 4 | 30 | sch | 36 | 1 / 1 | 36 | 13 | 30 runs: ac at ends + I/Q tone |
+| squarer | tb_squarer_law | 40 | 10 | 1 | sch,pex | 1 | 5 / 5 | 38 | 38 | tone sweep of amplitude |
+| loop | tb_loop_tran | 25 | 20 | 1 | sch,pex | 1 | 5 / 5 | 40 | 40 | pre-charge, slew, range |
+| detector | tb_detector_sweep | 480 | 80 | 1 | sch | 32 | 5 / 3 | 161 | 38 | 19 levels x 4 us (2 dB steps); short: 7 levels (6 dB) |
+| detector | tb_detector_enable | 480 | 30 | 1 | sch | 13 | 5 / 3 | 64 | 38 | 3 levels x 10 us |
+| detector | tb_detector_probe | 480 | 40 | 1 | sch | 17 | 5 / 1 | 83 | 17 | 4 injection frequencies x 10 us |
+| detector | tb_detector_mc | 480 | 30 | 30 | sch | 353 | 1 / 1 | 353 | 118 | 30 runs x 3 levels x 10 us; short: 10 runs |
 <!--/v-->
 
-Simulation <!--v-->18<!--/v--> min (full) and <!--v-->11<!--/v--> min (short) on one core; with sign-off growing from about
+Simulation <!--v-->19<!--/v--> min (full) and <!--v-->11<!--/v--> min (short) on one core; with sign-off growing from about
 <!--v-->4<!--/v--> to about <!--v-->16<!--/v--> min on 2 cores as the blocks arrive, **.ci/run stays near
-<!--v-->24<!--/v--> min on 2 cores**. The short forms: the detector's sweep in 6 dB steps (7 levels), its enable step
+<!--v-->25<!--/v--> min on 2 cores**. The short forms: the detector's sweep in 6 dB steps (7 levels), its enable step
 and probe at three corners, Monte Carlo at 10 runs in CI and 30 in `make`; every block's own benches keep all
 five corners on both views. The extracted detector (the next issue after the loop) is the largest single item:
-at x <!--v-->5.1<!--/v--> its sweep alone would take about as long as the whole schematic set, so CI runs it at tt only.
+at x <!--v-->4.7<!--/v--> its sweep alone would take about as long as the whole schematic set, so CI runs it at tt only.
 
 ## 12. The behavioural loop model
 

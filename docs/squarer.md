@@ -25,9 +25,16 @@ the trim covers it.
 
 x and y are the same signal, but the upper quad's gates must sit about 0.38 V above the lower pair's. Each VGA half
 output therefore reaches the cells through two coupling caps (MiM 22 x 22 um, 1 pF): one to an upper node held at
-hu by R_b (res_high_po_0p35, 1000 um, about 1 MOhm: a 160 kHz high pass, the note's section 3), one to a lower node
-held at vcm. The caps keep the VGA's output offsets (40 mV sigma: vga_vos_out_sigma, tb_vga_mc) out of the cells,
-which would otherwise turn them into ripple at the tone's frequency.
+hu by R_b, one to a lower node held at vcm. The caps keep the VGA's output offsets (40 mV sigma: vga_vos_out_sigma,
+tb_vga_mc) out of the cells, which would otherwise turn them into ripple at the tone's frequency. But a VGA half's
+offset is no constant: each segment pair has its own, and as Vc moves the tail from one pair to the next the
+output offset moves with the gain. The coupling passes that move as an offset at the cells, which decays with
+R_b C_ac, and the offset times the tone is a line at f on vsq. With R_b at 1 MOhm (res_high_po_0p35, 1000 um: a
+160 kHz high pass, the note's section 3) it decayed with 1.1 to 1.4 us, and under mismatch the detector still
+carried it 6 us after a 12 dB step, where tb_detector_mc reads the ripple (docs/detector.md, "Ripple under
+mismatch"). R_b is now about 0.4 MOhm (res_high_po_0p69, 846 um, folded in 12 segments so that the field under the
+caps keeps its height): a 400 kHz high pass, 0.6 dB below the tone at 1 MHz, the same at I and Q, so the quadrature
+holds; the offset decays with 0.4 to 0.6 us.
 - The lower level is vcm itself (bias's buffered 0.9 V), where the VGA outputs sit: the lower caps carry no dc, and
   at enable, when vcm and the VGA outputs fall together from vdd, no lower node is kicked.
 - The upper level hu = vcm + 5 uA x R2 (76 um, 0.38 V) follows vcm the same way; the 5 uA is bias's V_x / R, so the
@@ -57,16 +64,59 @@ leaves through XPCS (pfet, gate at vss) into R_L (165 um) to ground: vsq = R_L (
 0.2 V at 0.127 V differential peak per channel at tt (0.135 V extracted): what the loop's pfet-input transconductor
 compares with Vref.
 
-XPCS stands in an n-well of its own tied to z. With its well at vdd (body effect), z would have to climb well above
-the mirrors' drains before any current flowed: their output conductance over that difference eats part of the
-difference current, and the law gets a dead zone at small amplitudes. With the well on z the exponent at the set
-point is 2.06 (ss_hot) to 2.36 (ff_cold) on both views. What is left above 2 is the cells' own: in moderate
-inversion their law expands a little. It only scales the loop gain, which the detector's probe measures, but
-sq_exponent's limit is 2.2: at tt (2.26), ff_cold (2.36) and sf_hl (2.35) the squarer misses it on both views, and
-the row stays a miss (`spec/misses.tsv`, `make unmet`) until the squarer meets it.
+XPCS stands in an n-well of its own tied to z (with its well at vdd, z had to climb well above the mirrors' drains
+before any current flowed, and the law had a dead zone). Its gate is at vss, so z is XPCS's own Vsg. The mirrors
+copy exactly only where z equals their balance point (op 0.72 V for XPMP, nm 0.69 V for XNMM at tt); away from it
+their output conductance times z's distance is a current lost from i(op) - i(om), nearly the same at every
+amplitude, and a constant loss makes the law expand. Issue 16 found this by taking the output apart
+(`tclsh flow/bench.tcl tb_squarer_quad_law sch <corner> -netlist <variant>` on variants of squarer_quad.spice at
+commit 188529b, tt):
+- the cells alone, op and om held at 0.72 V by ideal sources and vsq made by an ideal R_L (current-controlled
+  sources): exponent 2.06 at tt, where the squarer gave 2.26; the output stage added 0.2;
+- the output stage alone (ideal current sinks of 12 uA +- d/2 on op and om, a dc sweep of d): z stood at 0.94 V at
+  the set point (d = 1.3 uA), 0.24 V above the balance, and vsq / R_L fell about 0.1 uA short of d at every d;
+- XPCS at the least length, whose threshold is about 0.25 V lower, brings z to the balance point: with W 3 um,
+  L 0.15 um (nf 1) the exponent is 1.72 (ss_hot) to 2.04 (ff_cold, sf_hl), inside sq_exponent's 1.6 .. 2.2 at every
+  corner on both views. W 2 um gave 1.75 .. 2.05 but the kit named its device cell like the pre-charge switch's
+  (docs/flow-traps.md); 4 um gave 1.70 .. 2.04. With no signal, z falls and XPCS, now conducting at a lower Vsg,
+  carries what the mirrors' mismatch leaves: vsq is 10 to 42 mV with no tone (ss_hot the highest), far below Vref.
+
+The law no longer expands, and that costs the loop 13 % of its gain (the loop gain is the exponent times vsq's
+share per dB): det_fc fell from 0.571 to 0.495 MHz at tt with the couplings unchanged, which the loop filter's R_S
+and R_Z take back (docs/loop.md). It also makes the detector's intercept spread larger by the same ratio: a
+relative error e of vsq moves the intercept by e / exponent in amplitude (below, "The intercept spread").
 
 The extracted squarer's 2f line and output pole, and the layout that sets them, are the next section's: of the
 two rows, only sq_bw at ss_hot still misses on the extracted view.
+
+## The intercept spread (det_intercept_sigma): what was tried
+
+The detector's intercept moves with every relative error e of vsq by e / exponent in amplitude, and the squarer's
+mismatch makes most of it: its output mirror carries 12 uA of dc per side against about 1.3 uA of signal at the set
+point, and the upper quads' offsets make a dc difference of the same order. The squarer alone, under mismatch, with
+an ideal quadrature tone at A = vga_a_sq (the transient of tb_squarer_quad_mc's deck, the sigma of vsq's mean over
+the samples; `tclsh flow/bench.tcl tb_squarer_quad_mc sch tt -netlist <variant> -runs N`, seed 20261216, commit
+764c401 with the variants' netlists):
+- split (30 runs): the cells and couplings alone, the output made ideal (op and om held by sources, vsq by an ideal
+  R_L), 6.9 % of vsq; the whole squarer 11.8 %: the output stage adds about 9.5 % (in quadrature);
+- this design (XPCS 3/0.15), 100 runs: 14.4 % (0.63 dB of intercept at exponent 2); the old XPCS (8/0.5) read
+  11.8 % on 30 runs, and its expanding law (2.26) divided the error by more.
+
+| attempt (100 runs unless said) | vsq sigma | what it cost |
+|---|---|---|
+| every current and width x 1.5, R_L / 1.5 | 11.9 % | sq_idd 75 uA (80), sq_bw +5 % only |
+| mirror 48/4 (stronger inversion, same area), hu 0.12 V lower (R2 52 um) for the headroom | 12.1 % | sq_intercept 2.62 dB at ss_hot (2.5), sq_bw 9.8 MHz at ss_hot on the schematic |
+| mirror 64/4, hu lower | 12.0 % | sq_bw 8.0 MHz at ss_hot on the schematic |
+| mirror 96/3 and upper quad 2/8 | 11.7 % | sq_bw 7.4 MHz at ss_hot on the schematic |
+| upper quad 2/8 alone (offsets / 2: cells alone 3.2 %, 30 runs) | 14.0 % | the coupled nodes 4x the gate capacitance, sq_bw 9.4 MHz |
+| output mirrors cascoded (gates at vss and hu), 30 runs | 17.0 % | none on the law (exponent 2.04 .. 2.06), but every copy now exact and the error larger |
+| one mirror (XPMP into om, the other branch gone), 30 runs | 11.6 % | om collapses without signal: vsq 61 to 87 mV with no tone, exponent 1.5 at tt |
+| bleed resistors from vdd to op and om carrying 3/4 of the dc | 9.3 % (30 runs) | the mirrors starve at ff_cold (vdd 1.98 V): sq_intercept 2.7 dB, ripple 1 % |
+
+Each step that lowers the mirrors' share of the error raises the capacitance on op, om and z or takes the headroom
+the upper quads need at ss_hot (vdd 1.62 V), and sq_bw (10 MHz) and sq_intercept bind first. The detector's
+intercept sigma stays a miss (`spec/misses.tsv`): what would remove it is an output without a large standing
+current in matched devices (a different output topology), not a resize.
 
 ## The layout and its parasitics
 

@@ -2,7 +2,7 @@
 
 Each row measures a figure of the datasheet a second way and bounds the difference (the reasons and limits: docs/hand-analysis.md). Written by `make datasheet` (flow/xcheck_report.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand.
 
-Run: `make` (full form: every spec corner of both views), sources at commit 3a9eb67a40, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, levels tb_detector_sweep pex: 26 levels of 2 dB; tb_detector_sweep sch: 26 levels of 2 dB, Monte Carlo seed 20261216 (30 runs).
+Run: `make` (full form: every spec corner of both views), sources at commit 0e1b02a020-dirty, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, levels tb_detector_sweep pex: 26 levels of 2 dB; tb_detector_sweep sch: 26 levels of 2 dB, Monte Carlo seed 20261216 (200 runs), seed 20261216 (30 runs).
 
 Values over the row's corners as min / max, in the row's unit; n/a: the row is not judged on that view. A miss listed in spec/misses.tsv is a known one (its reason there); any other fails make verdicts.
 
@@ -61,33 +61,33 @@ Values over the row's corners as min / max, in the row's unit; n/a: the row is n
 | trim_cq_set_fall_xcheck | clock-to-Q fall of the register's set flop, ngspice minus the kit Liberty, % of the Liberty (as trim_cq_set_rise_xcheck; -34 % at ss_hot, and -42 % against the tt Liberty at ff_cold, which the bound must catch) | % | -38 .. 5 | tb_trim_cq_set | -34.02 / -13.76 | n/a | pass (3 of 3) |
 | trim_cq_set_order_xcheck | clock-to-Q of the set flop: the slower edge by ngspice is not the Liberty's slower edge (as trim_cq_set_rise_xcheck) | count | 0 .. 0 | tb_trim_cq_set | 0 / 0 | n/a | pass (3 of 3) |
 | trim_cq_sta_xcheck | clock-to-Q of every flop of the register (each checked by its clock-to-Q bench) as OpenSTA reports it at the point of trim_cq_rise_xcheck minus flow/liberty.tcl's reading of the same Liberty, largest over flops and edges, % of the Liberty | % | -0.5 .. 0.5 | sta_trim | 2.43e-05 / 5.288e-05 | n/a | pass (3 of 3) |
-| det_sweep_xcheck | Vc of the stepped sweep at the enable bench's three levels minus the enable bench's settled Vc, largest \|difference\| in dB of input | dB | <= 0.3 | tb_detector_sweep | 0.04437 / 0.1463 | 0.04306 / 0.1965 | pass (10 of 10) |
-| det_ripple_xcheck | ripple as twice the sum of the Vc spectrum's lines at the tone's harmonics over the peak-to-peak ripple, worst level | 1 | 0.9 .. 1.9 | tb_detector_enable | 1.025 / 1.391 | 1.103 / 1.241 | pass (10 of 10) |
-| det_settle_xcheck | settling read on vsq (within +-26 % of its final value, 1 dB of amplitude) over settling read on Vc, worst level | 1 | 0.6 .. 1.6 | tb_detector_enable | 0.8994 / 1.065 | 0.9509 / 1.066 | pass (10 of 10) |
-| det_idd_xcheck | supply current of the enable bench's middle level minus the sweep's at the same level | % | -3 .. 3 | tb_detector_sweep | -0.005808 / 0.02569 | -0.0118 / 0.03701 | pass (10 of 10) |
-| det_fc_xcheck | crossover from the path product gm(tb_loop_ac) K(vsq/Vc) Z(loop filter) over the crossover from the injection | 1 | 0.8 .. 1.25 | tb_detector_probe | 0.9495 / 1.022 | 0.9156 / 0.9765 | pass (10 of 10) |
-| det_pm_xcheck | phase margin from the path product minus the margin from the injection | deg | -10 .. 10 | tb_detector_probe | -6.922 / -0.7099 | -10.49 / -5.532 | fail (unmet): 1 of 10 listed misses (spec/misses.tsv) |
+| det_sweep_xcheck | Vc of the stepped sweep at the enable bench's three levels minus the enable bench's settled Vc, largest \|difference\| in dB of input | dB | <= 0.3 | tb_detector_sweep | 0.02638 / 0.1379 | 0.04751 / 0.1783 | pass (10 of 10) |
+| det_ripple_xcheck | ripple as twice the sum of the Vc spectrum's lines at the tone's harmonics over the peak-to-peak ripple, worst level | 1 | 0.9 .. 1.9 | tb_detector_enable | 1.008 / 1.577 | 1.137 / 1.386 | pass (10 of 10) |
+| det_settle_xcheck | settling read on vsq (within +-26 % of its final value, 1 dB of amplitude) over settling read on Vc, worst level | 1 | 0.6 .. 1.6 | tb_detector_enable | 0.8381 / 1.054 | 0.8842 / 1.064 | pass (10 of 10) |
+| det_idd_xcheck | supply current of the enable bench's middle level minus the sweep's at the same level | % | -3 .. 3 | tb_detector_sweep | -0.002755 / 0.02159 | -0.02379 / 0.02736 | pass (10 of 10) |
+| det_fc_xcheck | crossover from the path product gm(tb_loop_ac) K(vsq/Vc) Z(loop filter) over the crossover from the injection | 1 | 0.8 .. 1.25 | tb_detector_probe | 0.9551 / 1.019 | 0.9111 / 0.9851 | pass (10 of 10) |
+| det_pm_xcheck | phase margin from the path product minus the margin from the injection | deg | -10 .. 10 | tb_detector_probe | -6.793 / -0.1853 | -10.3 / -3.581 | fail (unmet): 1 of 10 listed misses (spec/misses.tsv) |
 | det_mc_xcheck | intercept sigma by the pairwise formula over the reported sigma | 1 | 0.99 .. 1.01 | tb_detector_mc | 1 / 1 | n/a | pass (1 of 1) |
 | det_idd_off_xcheck | disabled supply current by a one-point dc sweep over the operating point, minus 1 | % | -2 .. 2 | tb_detector_off | 0 / 0 | 0 / 0 | pass (4 of 4) |
-| det_pex_op | supply current of one operating point of the enabled detector (no tone, trim at the mid code) on the extracted view over the schematic's, from one run holding both, minus 1: the smoke test of the extracted detector | % | -5 .. 5 | tb_detector_op | n/a | -0.6565 / -0.6565 | pass (1 of 1) |
-| det_drift_xcheck | drift of Vc across the enable bench's final window (the straight line through the means of its first and last tone periods), largest of the three levels, in dB of input at the nominal slope: the final value and the ripple are read where the creep has ended | dB | <= 0.1 | tb_detector_enable | 0.005875 / 0.0186 | 0.004338 / 0.01245 | pass (10 of 10) |
-| det_reduce_vc_xcheck | final Vc of the reduced extracted detector (the pex view: no resistor network on vdd and vss) minus that of its full extraction, one run holding both from enable at det_lvl_hi, in dB of input at the nominal slope | dB | -0.2 .. 0.2 | tb_detector_reduce | n/a | -0.06779 / -0.06779 | pass (1 of 1) |
-| det_reduce_settle_xcheck | settling to +-1 dB of the reduced extracted detector minus that of its full extraction (same run) | us | -0.5 .. 0.5 | tb_detector_reduce | n/a | 0.01 / 0.01 | pass (1 of 1) |
-| det_reduce_idd_xcheck | supply current of the reduced extracted detector over that of its full extraction (same run), minus 1 | % | -5 .. 5 | tb_detector_reduce | n/a | 2.73 / 2.73 | pass (1 of 1) |
-| det_reduce_ripple_xcheck | ripple (the tone's part of Vc) of the reduced extracted detector minus that of its full extraction (same run), in mV: a tenth of the ripple row's limit | mV | -3 .. 3 | tb_detector_reduce | n/a | 0.06144 / 0.06144 | pass (1 of 1) |
+| det_pex_op | supply current of one operating point of the enabled detector (no tone, trim at the mid code) on the extracted view over the schematic's, from one run holding both, minus 1: the smoke test of the extracted detector | % | -5 .. 5 | tb_detector_op | n/a | -0.6792 / -0.6792 | pass (1 of 1) |
+| det_drift_xcheck | drift of Vc across the enable bench's final window (the straight line through the means of its first and last tone periods), largest of the three levels, in dB of input at the nominal slope: the final value and the ripple are read where the creep has ended | dB | <= 0.1 | tb_detector_enable | 0.005594 / 0.01889 | 0.005107 / 0.01317 | pass (10 of 10) |
+| det_reduce_vc_xcheck | final Vc of the reduced extracted detector (the pex view: no resistor network on vdd and vss) minus that of its full extraction, one run holding both from enable at det_lvl_hi, in dB of input at the nominal slope | dB | -0.2 .. 0.2 | tb_detector_reduce | n/a | -0.1438 / -0.1438 | pass (1 of 1) |
+| det_reduce_settle_xcheck | settling to +-1 dB of the reduced extracted detector minus that of its full extraction (same run) | us | -0.5 .. 0.5 | tb_detector_reduce | n/a | 0.005 / 0.005 | pass (1 of 1) |
+| det_reduce_idd_xcheck | supply current of the reduced extracted detector over that of its full extraction (same run), minus 1 | % | -5 .. 5 | tb_detector_reduce | n/a | 2.674 / 2.674 | pass (1 of 1) |
+| det_reduce_ripple_xcheck | ripple (the tone's part of Vc) of the reduced extracted detector minus that of its full extraction (same run), in mV: a tenth of the ripple row's limit | mV | -3 .. 3 | tb_detector_reduce | n/a | -0.5919 / -0.5919 | pass (1 of 1) |
 | det_models_xcheck | binding rows of the detector (its sweep, enable and disabled benches) whose figure at tt on the kit's other model set (libs.tech/ngspice, binned) misses the row's limit | count | <= 0 | tb_detector_models | 0 / 0 | n/a | pass (1 of 1) |
-| det_models_idd_xcheck | supply current enabled at tt on the kit's other model set over that on the reference set (libs.tech/combined), minus 1 | % | -10 .. 10 | tb_detector_models | 6.533 / 6.533 | n/a | pass (1 of 1) |
-| det_models_settle_xcheck | settling to +-1 dB at tt on the kit's other model set minus that on the reference set (slowest of the three levels) | us | -2 .. 2 | tb_detector_models | 0.55 / 0.55 | n/a | pass (1 of 1) |
-| sq_ripple_xcheck | ripple of vsq at A_set again from its DFT lines: the waveform rebuilt from the harmonics f to 8f (amplitudes and phases) on the same samples, its (max - min) / (2 mean), over the reported (max - min) / (2 mean) of the two periods | 1 | 0.97 .. 1.03 | tb_squarer_quad_law | 0.9873 / 1.019 | 0.9929 / 1 | pass (10 of 10) |
-| sq_intercept_xcheck | A_set by log-log interpolation between the runs at A_set -1 dB and +1 dB minus the reported (interpolated between the closest bracketing runs) | dB | -0.1 .. 0.1 | tb_squarer_quad_law | -0.002718 / 0.01627 | -0.002616 / 0.01623 | pass (10 of 10) |
-| sq_exponent_xcheck | law exponent of the bracketing pair of runs (vga_a_sq and its first step towards vref_nom) minus the reported (A_set -+ 1 dB) | 1 | -0.1 .. 0.1 | tb_squarer_quad_law | -0.009647 / 0.009265 | -0.01949 / 0.0008219 | pass (10 of 10) |
-| sq_idd_xcheck | supply current by an op without signal over the transient mean at A_set, less 1 (the op's is higher by 0.5 to 0.7 %: without signal the output node z sits lower and the copy XPMP carries more) | % | -1.5 .. 1.5 | tb_squarer_quad_law | 0.1041 / 0.2962 | 0.1419 / 0.3237 | pass (10 of 10) |
-| sq_bw_xcheck | output pole from the tone pair f_tone and sq_bw_f_x over the reported (f_tone and sq_bw_f_hi) | 1 | 0.85 .. 1.15 | tb_squarer_quad_bw | 1.002 / 1.061 | 1.019 / 1.115 | pass (10 of 10) |
+| det_models_idd_xcheck | supply current enabled at tt on the kit's other model set over that on the reference set (libs.tech/combined), minus 1 | % | -10 .. 10 | tb_detector_models | 6.504 / 6.504 | n/a | pass (1 of 1) |
+| det_models_settle_xcheck | settling to +-1 dB at tt on the kit's other model set minus that on the reference set (slowest of the three levels) | us | -2 .. 2 | tb_detector_models | 0.07 / 0.07 | n/a | pass (1 of 1) |
+| sq_ripple_xcheck | ripple of vsq at A_set again from its DFT lines: the waveform rebuilt from the harmonics f to 8f (amplitudes and phases) on the same samples, its (max - min) / (2 mean), over the reported (max - min) / (2 mean) of the two periods | 1 | 0.97 .. 1.03 | tb_squarer_quad_law | 0.9915 / 1.01 | 0.983 / 0.9999 | pass (10 of 10) |
+| sq_intercept_xcheck | A_set by log-log interpolation between the runs at A_set -1 dB and +1 dB minus the reported (interpolated between the closest bracketing runs) | dB | -0.1 .. 0.1 | tb_squarer_quad_law | -0.02387 / -0.002406 | -0.02173 / 6.439e-05 | pass (10 of 10) |
+| sq_exponent_xcheck | law exponent of the bracketing pair of runs (vga_a_sq and its first step towards vref_nom) minus the reported (A_set -+ 1 dB) | 1 | -0.1 .. 0.1 | tb_squarer_quad_law | -0.0349 / 0.009601 | -0.05704 / 0.001074 | pass (10 of 10) |
+| sq_idd_xcheck | supply current by an op without signal over the transient mean at A_set, less 1 (the op's is higher by 0.5 to 0.7 %: without signal the output node z sits lower and the copy XPMP carries more) | % | -1.5 .. 1.5 | tb_squarer_quad_law | 0.04753 / 0.2338 | 0.06041 / 0.2331 | pass (10 of 10) |
+| sq_bw_xcheck | output pole from the tone pair f_tone and sq_bw_f_x over the reported (f_tone and sq_bw_f_hi) | 1 | 0.85 .. 1.15 | tb_squarer_quad_bw | 1.057 / 1.147 | 1.052 / 1.14 | pass (10 of 10) |
 | sq_mc_xcheck | Monte Carlo sigma of the line at f by the pairwise formula over the reported sigma | 1 | 0.99 .. 1.01 | tb_squarer_quad_mc | 1 / 1 | n/a | pass (1 of 1) |
 | loop_gm_xcheck | transconductance by the slope of a dc sweep of vsq at vref_nom over the AC value, signed (a swapped sense reads -1) | 1 | 0.98 .. 1.02 | tb_loop_ac | 1 / 1 | 1 / 1 | pass (10 of 10) |
-| loop_cap_xcheck | loop capacitor from Z at loop_f_cap_x over the reported (loop_f_cap) | 1 | 0.97 .. 1.03 | tb_loop_ac | 1 / 1 | 1.002 / 1.004 | pass (10 of 10) |
-| loop_slew_xcheck | smaller slope of the large differential step's two swings (down and up) predicted quasi-statically from the dc output current against Vc (tb_loop_tran's sweeps) with tb_loop_ac's C and R_Z, over the smaller of the transient's, each between the reported's 20 % and 80 % levels (the lower one at least 10 % of the swing past the step's I R_Z jump, whose end the transconductor's switching rounds off and no quasi-static model times) | 1 | 0.95 .. 1.05 | tb_loop_tran | 0.9972 / 1.001 | 0.9961 / 1 | pass (10 of 10) |
-| loop_vcmax_xcheck | Vc at the end of the rise in use (vsq = 0, vref_nom) minus the dc clamp (Vc held by a swept source, vsq = 0, where the output current crosses zero) | mV | -1 .. 1 | tb_loop_tran | -0.02374 / 0.005394 | -0.03458 / 0.001022 | pass (10 of 10) |
-| loop_idd_xcheck | enabled supply current by an op (vsq = vref_nom, Vc free) over the mean of the transient's quiet interval, less 1 | % | -0.5 .. 0.5 | tb_loop_tran | 0.002073 / 0.03768 | 0.01827 / 0.03009 | pass (10 of 10) |
-| loop_probe_xcheck | loop crossover by transient injections at fc / 1.25, fc and 1.25 fc (DFT, interpolated in log f) over the AC crossover | 1 | 0.98 .. 1.02 | tb_loop_probe | 0.999 / 0.9998 | 0.9991 / 0.9998 | pass (10 of 10) |
-| loop_probe_pm_xcheck | phase margin by the same transient injections minus the AC margin | deg | -1 .. 1 | tb_loop_probe | -0.001824 / 0.0004285 | 0.0008712 / 0.004899 | pass (10 of 10) |
+| loop_cap_xcheck | loop capacitor from Z at loop_f_cap_x over the reported (loop_f_cap) | 1 | 0.97 .. 1.03 | tb_loop_ac | 1 / 1 | 1.002 / 1.005 | pass (10 of 10) |
+| loop_slew_xcheck | smaller slope of the large differential step's two swings (down and up) predicted quasi-statically from the dc output current against Vc (tb_loop_tran's sweeps) with tb_loop_ac's C and R_Z, over the smaller of the transient's, each between the reported's 20 % and 80 % levels (the lower one at least 10 % of the swing past the step's I R_Z jump, whose end the transconductor's switching rounds off and no quasi-static model times) | 1 | 0.95 .. 1.05 | tb_loop_tran | 0.9948 / 1.001 | 0.9871 / 0.9979 | pass (10 of 10) |
+| loop_vcmax_xcheck | Vc at the end of the rise in use (vsq = 0, vref_nom) minus the dc clamp (Vc held by a swept source, vsq = 0, where the output current crosses zero) | mV | -1 .. 1 | tb_loop_tran | -0.01432 / -0.0007781 | -0.01972 / -0.0008084 | pass (10 of 10) |
+| loop_idd_xcheck | enabled supply current by an op (vsq = vref_nom, Vc free) over the mean of the transient's quiet interval, less 1 | % | -0.5 .. 0.5 | tb_loop_tran | 0.002073 / 0.03626 | 0.01827 / 0.03009 | pass (10 of 10) |
+| loop_probe_xcheck | loop crossover by transient injections at fc / 1.25, fc and 1.25 fc (DFT, interpolated in log f) over the AC crossover | 1 | 0.98 .. 1.02 | tb_loop_probe | 0.9991 / 0.9992 | 0.9991 / 0.9997 | pass (10 of 10) |
+| loop_probe_pm_xcheck | phase margin by the same transient injections minus the AC margin | deg | -1 .. 1 | tb_loop_probe | -0.001288 / 0.003743 | 0.00148 / 0.007044 | pass (10 of 10) |
