@@ -2,7 +2,8 @@
 # A result file's header is written by the same driver that wrote the deck, so checking the header alone would
 # trust the driver. This test reads the run folder behind every result instead: the kit pieces the corner library
 # includes (FET corner, res_high_po corner, cap_mim corner), the temperature ngspice reports it simulated at, the
-# supply the deck applies, the netlist of the view, mismatch on only in Monte Carlo, and the fixed seed; and
+# supply the deck applies, the netlist of the view, mismatch on only in Monte Carlo, and the fixed seed (each seed
+# of a bench that ran several, in its seed_<seed>/ folder, against the header's seeds); and
 # compares each with spec/corners.tsv and spec/conditions.tsv. A Verilog bench (of a digital block) has no corner to
 # check: its command file sim.f must name the kit's cell models in their functional form, the view's netlist and
 # the block's RTL, and the simulation must have ended.
@@ -50,7 +51,8 @@ proc verilog_run_errors {rundir view bench} {
 }
 
 # The errors of one run folder made for (view, bench, corner id).
-proc run_errors {rundir view bench cid} {
+proc run_errors {rundir view bench cid {seed ""}} {
+    if {$seed eq ""} { set seed [spec::cond mc_seed] }
     if {[dict get [cells::bench $bench] kind] eq "verilog"} { return [verilog_run_errors $rundir $view $bench] }
     set errs {}
     set c [spec::corner $cid]
@@ -106,8 +108,8 @@ proc run_errors {rundir view bench cid} {
     if {![info exists vdd] || ![string is double -strict $vdd] || abs($vdd - [dict get $cond vdd]) > 1e-9} {
         lappend errs "supply [expr {[info exists vdd] ? $vdd : {not found}}] V, corner $cid has [dict get $cond vdd] V"
     }
-    if {$mc && ![regexp -line "^\\s*setseed\\s+[spec::cond mc_seed]\\s*\$" $deck]} {
-        lappend errs "no 'setseed [spec::cond mc_seed]' in the Monte Carlo deck"
+    if {$mc && ![regexp -line "^\\s*setseed\\s+$seed\\s*\$" $deck]} {
+        lappend errs "no 'setseed $seed' in the Monte Carlo deck"
     }
     # ngspice's own word on the temperature of every analysis it ran
     set temps [regexp -all -inline {TEMP = (-?[0-9.]+) and TNOM} [slurp [file join $rundir ngspice.log]]]
@@ -139,8 +141,20 @@ proc tree_errors {results runs} {
         # a timing run has no simulator inputs: flow/sta.tcl checks what OpenSTA read back, tests/test_sdc.tcl bites
         if {![catch {cells::bench $bench} info] && [dict get $info kind] eq "sta"} continue
         incr n
-        foreach e [run_errors [file join $runs $view $bench $cid] $view $bench $cid] {
-            lappend errs "$view/$bench/$cid: $e"
+        set rundir [file join $runs $view $bench $cid]
+        # a Monte Carlo bench that ran several seeds (its header's seeds) ran each in seed_<seed>/ of its folder
+        set res [spec::read_result $path]
+        set runs_of {}
+        if {[dict exists $res seeds]} {
+            set seeds [split [dict get $res seeds] ,]
+            set have [lsort [lmap d [glob -nocomplain -directory $rundir -type d seed_*] {string range [file tail $d] 5 end}]]
+            if {$have ne [lsort $seeds]} { lappend errs "$view/$bench/$cid: seed folders {$have}, the header's seeds {$seeds}" }
+            foreach s $seeds { lappend runs_of [file join $rundir seed_$s] $s }
+        } else {
+            lappend runs_of $rundir ""
+        }
+        foreach {dir s} $runs_of {
+            foreach e [run_errors $dir $view $bench $cid $s] { lappend errs "$view/$bench/$cid[expr {$s ne {} ? " seed $s" : {}}]: $e" }
         }
     }
     return [list $n $errs]

@@ -6,7 +6,25 @@ R-2R ladder whose taps feed segment input pairs of one amplifier (section III.2)
 III.3) and a loop that settles Vc so that the output power meets a reference; Vc then reads the input power in dB.
 Signed off with open tools only.
 
-**This release** (issue 15) runs every bench of the detector on its extracted layout at every spec corner, beside
+**This release** (issue 16) finds where the detector's ripple under mismatch came from and takes it out at its
+source, and puts the squarer and the loop capacitor at the limits first set for them (`docs/detector.md`, "Ripple
+and the intercept under mismatch"; `docs/squarer.md`; `docs/loop.md`). `hand/ripple_split.tcl` runs the Monte Carlo
+detector with one block's mismatch on at a time and splits Vc into the tone's lines: the ripple tb_detector_mc read
+was mostly the VGA's line at f, the VGA's output offset moving with its gain and passed by the squarer's couplings
+as an offset that still decayed when the bench read each level. The couplings now high-pass at 400 kHz (R_b 0.4
+MOhm), and the largest ripple of 200 runs is 18.2 / 19.9 / 19.5 mV at the three seeds make's full form now runs
+(tb_detector_mc's `seeds`: mc_seed and mc_seeds_other), where 40 runs had read 34.9 and 44.6 mV. The squarer's law no
+longer expands (its output pfet XPCS at the least length holds z where the mirrors balance: exponent 1.72 .. 2.09
+on both views), its eight coupled nodes are drawn alike (the extracted 2f line 0.008 .. 0.012 % of vsq, was 0.29 ..
+0.42 %), z and vsq are small; the loop capacitor's units are 28.27 um (8.61 .. 11.38 pF over the corners and
+views); the loop filter's R_S and R_Z bring the crossover back (det_fc over 0.5 MHz again at tt and sf_hl). Two rows
+stay misses, with what was tried: det_intercept_sigma (0.73 .. 0.83 dB: the squarer's output mirror and cells, now
+divided by a law that no longer expands) and sq_bw extracted at ss_hot (8.57 MHz: the drain junctions the schematic
+does not carry). A flow find goes on the unmet list: the reduced extraction drops the substrate capacitance of
+every net that is not a port (`spec/unbuilt.tsv`, pex.substrate_cap). `lay::make` stops when the kit's hash gives
+two device cells one name.
+
+Issue 15 ran every bench of the detector on its extracted layout at every spec corner, beside
 the schematic's (`docs/detector.md`, "The detector after extraction"). The extracted view the benches run is a
 reduced extraction: the detector's `signoff.tcl` declares `pex_lumped {vdd vss}`, so `make pex` leaves out the
 resistor networks of its two supply nets (most of them Magic's mesh of the substrate between the taps: 15602 of

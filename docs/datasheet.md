@@ -11,7 +11,7 @@ spec corner below, beside their limits. The tile (the mux, the pads, the tile to
 
 Written by `make datasheet` (flow/datasheet.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand. The method cross-checks (spec rows of kind xcheck) are gates too; their report is docs/xcheck.md.
 
-Run: `make` (full form: every spec corner of both views), sources at commit 0e1b02a020-dirty, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, levels tb_detector_sweep pex: 26 levels of 2 dB; tb_detector_sweep sch: 26 levels of 2 dB, Monte Carlo seed 20261216 (200 runs), seed 20261216 (30 runs).
+Run: `make` (full form: every spec corner of both views), sources at commit f878b56c39, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, levels tb_detector_sweep pex: 26 levels of 2 dB; tb_detector_sweep sch: 26 levels of 2 dB, Monte Carlo seed 20261216 (200 runs), seed 20261216 (30 runs).
 
 Unmet rows: 16; not built yet: 8 (the list with reasons: `make unmet`).
 

@@ -427,6 +427,60 @@ took 428 s of that run, 348 s in the run above) and make faults reads the baseli
 views' DRC, LVS and guard reports, and the bench results at tt, where `make -q` finds them up to date); the step sim
 may take up to 2700 s (tests/run.tcl) where 1800 s cut it on two cores.
 
+## Ripple and the intercept under mismatch (issue 16)
+
+Run: `make -j5` with tb_detector_mc made by `make -j1` beside it (full form: every spec corner of both views; the sweep in 2 dB steps; tb_detector_mc at mc_seed 20261216, 7031 and 9157, 200 runs each), sources at commit f878b56, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seeds 20261216, 7031, 9157.
+
+"Before": the same form at commit 188529b (the sources of issue 15's release), seed 20261216, 30 runs.
+
+**Where the ripple came from.** hand/ripple_split.tcl switches each block's mismatch on alone and splits Vc into the
+tone's lines (docs/hand-analysis.md section 8 has the table before and after). Under mismatch, the largest ripple
+tb_detector_mc read was the VGA's, at f, and it was no steady ripple: a VGA half's output offset moves with its
+gain, the squarer's couplings passed each move as an offset decaying with R_b C_ac (1.1 to 1.4 us), and the bench
+reads each level 6 us after a 12 dB step. The couplings now high-pass at 400 kHz (docs/squarer.md); the VGA's line
+at f at the middle level fell from 3.27 to 0.58 mV RMS, and the squarer's cells' own offsets (2.97 mV RMS at f,
+through the loop filter's R_Z) and the VGA's I/Q mismatch at 2f (1.1 mV RMS) are what remains, with the nominal
+detector's creep at det_lvl_hi (the slow end of the gain-control port).
+
+**Monte Carlo** (tt, schematic, 200 runs a seed; rows' limits in spec/spec.tsv):
+
+| seed | det_ripple_mc (mV, <= 30) | det_intercept_sigma (dB, <= 0.5) | det_conformance_mc (dB, <= 1.5) |
+|---|---|---|---|
+| 20261216 | 18.21 | 0.831 | 1.254 |
+| 7031 | 19.87 | 0.824 | 1.475 |
+| 9157 | 19.48 | 0.727 | 1.335 |
+| before (20261216, 30 runs; 7031 and 9157, 40 runs) | 28.2; 34.9; 44.6 | 0.644; 0.511; 0.720 | 1.032 |
+
+The ripple holds at every seed with 10 mV to spare (the aim of 15 mV is not reached: the cells' offsets at f and
+the creep at the high level are most of what is left). The intercept sigma misses at every seed, now by more:
+the squarer's law no longer expands, so a relative error of vsq moves the intercept by more (docs/squarer.md, "The
+intercept spread", with the eight attempts). det_conformance_mc holds at all three seeds, with 0.025 dB to spare at
+seed 7031: 200 runs at three seeds find samples the 30 runs of one did not.
+
+**The binding rows and the loop rows** (schematic / extracted, before -> after; the smallest margin over corners):
+
+| row (limit) | tt | ss_hot | ff_cold | sf_hl | fs_lh | least margin |
+|---|---|---|---|---|---|---|
+| log_range (30..-) | 35.35->36.09 / 35.72->35.71 | 35.82->35.84 / 35.71->35.7 | 37.26->37.28 / 36.72->36.6 | 35.25->35.2 / 35.01->35 | 35.86->35.85 / 35.91->35.91 | 5 (pex sf_hl) |
+| log_conformance (-..1.5) | 0.4969->0.5712 / 0.5824->0.5901 | 0.6144->0.6274 / 0.5438->0.5865 | 0.3742->0.3361 / 0.4718->0.4785 | 0.5552->0.5436 / 0.608->0.6203 | 0.5271->0.523 / 0.4598->0.4597 | 0.873 (sch ss_hot) |
+| settle_en (-..10) | 5.17->3.36 / 5.335->3.485 | 5.695->3.925 / 5.835->4.085 | 4.27->2.81 / 4.895->2.85 | 5.18->3.42 / 5.285->4.015 | 5.12->3.215 / 5.295->3.345 | 5.92 (pex ss_hot) |
+| ripple (-..30) | 0.316->0.3453 / 0.9799->0.7009 | 0.6435->0.7307 / 0.7074->0.5475 | 0.4951->0.529 / 1.014->0.5604 | 0.2479->0.1813 / 0.6717->0.3845 | 0.5337->0.6426 / 0.9762->0.5774 | 29.3 (sch ss_hot) |
+| idd_on (-..2) | 0.4562->0.4563 / 0.4537->0.4536 | 0.4117->0.4117 / 0.4083->0.4081 | 0.5252->0.5255 / 0.5246->0.5247 | 0.3626->0.3627 / 0.3724->0.3723 | 0.5878->0.5879 / 0.5677->0.5675 | 1.41 (sch fs_lh) |
+| idd_off (-..1) | 0.003155->0.003155 / 0.003853->0.003854 |  /  |  /  |  /  |  /  | 0.996 (pex tt) |
+| slope_var (-..10) | 4.598->3.202 / 3.493->3.514 | 2.531->2.514 / 2.486->2.608 | 3.305->3.199 / 4.168->4.268 | 9.13->9.052 / 8.849->8.837 | 1.124->1.15 / 1.151->1.096 | 0.948 (sch sf_hl) |
+| det_fc (0.5..2) | 0.5708->0.6106 / 0.5536->0.5929 | 0.4115->0.4512(MISS) / 0.3847->0.4269(MISS) | 0.7191->0.7207 / 0.6866->0.6912 | 0.5458->0.5948 / 0.5086->0.5493 | 0.6101->0.6317 / 0.6072->0.6328 | -0.0731 (pex ss_hot) |
+| det_pm (45..-) | 68.05->63.36 / 59.62->53.53 | 72.4->68.35 / 67.39->62 | 67.01->64.98 / 56.68->53.63 | 61.43->56.35 / 52.77->46.78 | 75.95->72.27 / 69.08->63.11 | 1.78 (pex sf_hl) |
+| det_intercept (-3..3) | -0.001242->0.0312 / 0.6077->0.5972 | 1.4->1.23 / 1.92->1.724 | -0.9463->-0.6835 / -0.2093->-0.03037 | -1.721->-1.659 / -1.047->-1.043 | 2.009->2.041 / 2.572->2.577 | 0.423 (pex fs_lh) |
+| det_slope (12.9..15.7) | 13.62->13.82 / 13.78->13.78 | 13.92->13.92 / 13.93->13.91 | 13.81->13.82 / 13.68->13.67 | 12.98->12.99 / 13.02->13.02 | 14.44->14.44 / 14.44->14.44 | 0.0873 (sch sf_hl) |
+| det_ripple_mc (-..30) | 28.21->19.87 /  |  /  |  /  |  /  |  /  | 10.1 (sch tt) |
+| det_intercept_sigma (-..0.5) | 0.6439->0.8309(MISS) /  |  /  |  /  |  /  |  /  | -0.331 (sch tt) |
+| det_conformance_mc (-..1.5) | 1.032->1.475 /  |  /  |  /  |  /  |  /  | 0.0255 (sch tt) |
+
+Settling from enable is 1.4 to 2 us faster at every corner: the couplings restore their level in 0.4 us. det_fc is
+back above 0.5 MHz at tt, ff_cold, sf_hl and fs_lh after the loop filter's change (docs/loop.md) and better at
+ss_hot, where it stays the miss it was (0.451 / 0.427 MHz, listed). det_pm lost 4 to 6 deg at every corner (the
+couplings' phase near the crossover): 46.8 deg extracted at sf_hl, 1.8 deg over its limit of 45.
+
 ## Planted faults (`cells/detector/signoff.tcl`, each a deliberate test bug applied to a copy)
 
 | fault | what | must fail |

@@ -21,7 +21,7 @@ Run: `make -j3` of the results of tb_loop_ac, tb_loop_tran and tb_loop_probe (fu
 | transconductor | XT1 XT2 (pfet 7/2, 3.5 uA each), XPA XPB2 (pfet 8/0.5), XRS (100 um, ~100 kOhm) | a pfet pair with its gates near ground (vsq and Vref sit at 0..0.4 V), each side on its own tail, degenerated between the sources by R_S: gm 12.1 uS at tt, 10.2 .. 14.4 uS over the corners (tb_loop_ac, both views) |
 | output | XNA XNBD (nfet diodes), XM2 (pull-down, i(B)), XM1 / XP1 / XP2 (pull-up, i(A) halved and doubled back) | i(A) - i(B) into Vc: vsq below Vref (too little amplitude) raises Vc and the gain |
 | clamp | XC1 (vcm) / XC2 (Vc, 4x wider) | the pull-up current is taken away from XP1 as Vc nears vcm: Vc stops at 0.79 .. 0.84 V over the corners, vcm being 0.9 V (tb_loop_tran's vc_max_v; the note's clamp near 0.85 V: above the top reference the gain no longer moves) |
-| filter | XCL0..XCL5 (MiM 28.27 x 28.27 um) in series with XRZ (25 um) | integrator with a zero: C 9.73 pF and R_Z 25.6 kOhm at tt on the schematic (10.2 pF, 23.3 kOhm extracted; tb_loop_ac), a zero at 0.64 MHz; C 8.61 .. 10.92 pF over the corners on the schematic, 9.08 .. 11.39 pF extracted (section Layout) |
+| filter | XCL0..XCL5 (MiM 28.27 x 28.27 um) in series with XRZ (30 um; 25 um before issue 16) | integrator with a zero: C 9.73 pF and R_Z 30.5 kOhm at tt on the schematic (10.2 pF, 27.8 kOhm extracted; tb_loop_ac), a zero at 0.54 MHz; C 8.61 .. 10.92 pF over the corners on the schematic, 9.08 .. 11.39 pF extracted (section Layout) |
 | pre-charge | XSA1/XSA2, XSB1/XSB2 (input switches), XSRS (pfet 1/0.15, gate preb), XSRZ (nfet 1/0.15, gate pre) | while pre is high the transconductor's inputs are (Vc, vmid) instead of (vsq, Vref): it is a follower and drives Vc to vmid itself; XSRS shorts R_S (sa, sb near 1.2 V) and XSRZ shorts R_Z (cz to vss), so that the follower has the pair's own gm and no zero |
 | timer | XPT (0.25 uA from pb), XCT (MiM 20 x 20), XRT, XI1 XI2 XI3, NAND XNDP1/2 XNDN1/2 | pre = en and (vt below XI2's threshold); vt is held at 0 while disabled and charged once bias's current flows: the pre-charge lasts the bias start-up plus 1.2 .. 1.7 us (tb_loop_tran) |
 | disabled | XDV | Vc held at 0; every branch is off with bias's current; the logic is static CMOS |
@@ -76,6 +76,26 @@ bring det_fc back above 0.5 at tt and sf_hl with the smallest ripple of the sett
 (0.397 on this run, 0.411 recorded) stays the miss it was, which the faster gain-control port (its own issue) is
 to remove. With the larger R_Z the zero sits at 0.55 MHz, and the margin grows (the crossover moves into the
 zero's phase).
+
+## The loop after issue 16
+
+Each figure schematic / extracted, before -> after (MISS: a miss listed in spec/misses.tsv); the least margin over the
+corners of both views:
+
+Run: `make -j5` (full form: every spec corner of both views), sources at commit f878b56, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, seed none. "Before" (the left figure of each pair): the same form at commit 188529b.
+
+| row (limit) | tt | ss_hot | ff_cold | sf_hl | fs_lh | least margin |
+|---|---|---|---|---|---|---|
+| loop_gm (12.7..23.5) | 12.12->14.3 / 12.1->14.28 | 10.19->11.99(MISS) / 10.19->11.99(MISS) | 14.36->16.98 / 14.32->16.93 | 11.1->13.16 / 10.98->13.01 | 13.47->15.79 / 13.6->15.94 | -0.708 (sch ss_hot) |
+| loop_slew (0.5..-) | 0.643->0.7321 / 0.621->0.7079 | 0.5481->0.6549 / 0.5303->0.6319 | 0.7343->0.788 / 0.7048->0.7623 | 0.6978->0.8301 / 0.664->0.7866 | 0.5551->0.591 / 0.5534->0.5978 | 0.091 (sch fs_lh) |
+| loop_vc_min (-..0.05) | 3.175e-05->1.791e-05 / 8.223e-05->7.117e-05 | 0.0001084->5.681e-05 / 0.0001575->0.0001098 | 1.279e-05->1.194e-05 / 6.627e-05->6.563e-05 | 3.051e-05->1.996e-05 / 7.731e-05->7.056e-05 | 2.079e-05->1.582e-05 / 7.538e-05->7.058e-05 | 0.0499 (pex ss_hot) |
+| loop_vc_max (0.75..0.95) | 0.8206->0.834 / 0.8205->0.8339 | 0.7877->0.8025 / 0.7888->0.8036 | 0.8416->0.8548 / 0.8403->0.8535 | 0.8176->0.8306 / 0.8154->0.8285 | 0.8258->0.8397 / 0.8275->0.8413 | 0.0525 (sch ss_hot) |
+| loop_cap (8.5..11.5) | 10.24->9.733 / 10.72->10.19 | 11.49->10.92 / 11.96->11.36 | 9.055->8.608 / 9.552->9.079 | 9.056->8.608 / 9.541->9.065 | 11.48->10.92 / 11.97->11.38 | 0.108 (sch ff_cold) |
+| loop_fc (0.5..2) | 0.5264->0.6886 / 0.5119->0.6712 | 0.4476->0.6118 / 0.4394->0.6015 | 0.6173->0.7792 / 0.5944->0.7533 | 0.5607->0.7369 / 0.5246->0.6925 | 0.5019->0.6482 / 0.5044->0.6528 | 0.101 (pex ss_hot) |
+| loop_pm (50..-) | 84.07->86.98 / 80.97->81.64 | 91.71->94.17 / 88.4->88.31 | 76.35->79.53 / 73.46->74.65 | 84.21->87.07 / 80.66->80.88 | 82.87->85.81 / 80.23->81.39 | 24.7 (pex ff_cold) |
+| loop_precharge (-..10) | 3.83->3.294 / 4.22->3.581 | 6.869->5.759 / 7.107->5.887 | 2.564->2.321 / 2.915->2.588 | 3.448->2.904 / 4.636->3.818 | 5.394->4.915 / 4.157->3.643 | 4.11 (pex ss_hot) |
+| loop_idd (-..20) | 14.27->14.27 / 14.26->14.26 | 14.29->14.29 / 14.27->14.27 | 14.33->14.33 / 14.34->14.34 | 14.47->14.47 / 14.23->14.23 | 14.06->14.07 / 14.29->14.29 | 5.53 (sch sf_hl) |
+| loop_idd_off (-..50) | 0.3684->0.3684 / 0.389->0.389 |  /  |  /  |  /  |  /  | 49.6 (pex tt) |
 
 ## Pre-charge
 

@@ -118,6 +118,21 @@ the upper quads need at ss_hot (vdd 1.62 V), and sq_bw (10 MHz) and sq_intercept
 intercept sigma stays a miss (`spec/misses.tsv`): what would remove it is an output without a large standing
 current in matched devices (a different output topology), not a resize.
 
+## The squarer after issue 16
+
+Each figure schematic / extracted, before -> after (MISS: a miss listed in spec/misses.tsv); the least margin
+over the corners of both views:
+
+Run: `make -j5` (full form: every spec corner of both views), sources at commit f878b56, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, seed none. "Before" (the left figure of each pair): the same form at commit 188529b.
+
+| row (limit) | tt | ss_hot | ff_cold | sf_hl | fs_lh | least margin |
+|---|---|---|---|---|---|---|
+| sq_intercept (-..2.5) | 0.14->0.1491 / 0.6963->0.7509 | 1.784->1.497 / 2.3->2.083 | 0.5875->0.2929 / 0.02725->0.3229 | 0.4947->0.4816 / 1.137->1.168 | 0.6239->0.6965 / 1.089->1.201 | 0.417 (pex ss_hot) |
+| sq_exponent (1.6..2.2) | 2.264->1.964 / 2.26->2.006 | 2.056->1.719 / 2.055->1.752 | 2.358->2.042 / 2.356->2.086 | 2.346->2.043 / 2.35->2.087 | 2.166->1.889 / 2.159->1.923 | 0.113 (pex sf_hl) |
+| sq_ripple (-..0.5) | 0.216->0.2135 / 0.5049->0.2162 | 0.1179->0.1287 / 0.3885->0.1237 | 0.09405->0.1285 / 0.4922->0.1377 | 0.1203->0.144 / 0.5333->0.1566 | 0.2102->0.214 / 0.4363->0.2065 | 0.284 (pex tt) |
+| sq_bw (10..-) | 12.99->13.43 / 10.33->10.99 | 10.82->11.56 / 7.473->8.57(MISS) | 15.24->15.27 / 13.14->13.14 | 12.86->13.21 / 9.474->10.37 | 13.27->14.12 / 10.77->11.66 | -1.43 (pex ss_hot) |
+| sq_idd (-..80) | 51.03->51.08 / 50.84->50.96 | 51.6->51.65 / 51.21->51.32 | 50.23->50.28 / 50.35->50.49 | 51.19->51.23 / 51.45->51.57 | 50.5->50.56 / 49.89->50.02 | 28.4 (sch ss_hot) |
+
 ## The layout and its parasitics
 
 Run: `make -j3 build/results/{sch,pex}/tb_squarer_quad_{law,bw}/<corner>.txt` (full form: every spec corner of both views, the squarer's two benches; 276 s), sources at commit 5650736875, corners tt ss_hot ff_cold sf_hl fs_lh, seed none.

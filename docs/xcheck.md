@@ -2,7 +2,7 @@
 
 Each row measures a figure of the datasheet a second way and bounds the difference (the reasons and limits: docs/hand-analysis.md). Written by `make datasheet` (flow/xcheck_report.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand.
 
-Run: `make` (full form: every spec corner of both views), sources at commit 0e1b02a020-dirty, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, levels tb_detector_sweep pex: 26 levels of 2 dB; tb_detector_sweep sch: 26 levels of 2 dB, Monte Carlo seed 20261216 (200 runs), seed 20261216 (30 runs).
+Run: `make` (full form: every spec corner of both views), sources at commit f878b56c39, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, levels tb_detector_sweep pex: 26 levels of 2 dB; tb_detector_sweep sch: 26 levels of 2 dB, Monte Carlo seed 20261216 (200 runs), seed 20261216 (30 runs).
 
 Values over the row's corners as min / max, in the row's unit; n/a: the row is not judged on that view. A miss listed in spec/misses.tsv is a known one (its reason there); any other fails make verdicts.
 
