@@ -83,7 +83,9 @@ make test     # every gate in order (tests/run.tcl), the unmet list, and the clo
 `make` is the full form: every row at every corner of both views. With `CI` set (as `.ci/run` sets it) the extracted
 view runs at the corners of `ci_pex_corners` (spec/conditions.tsv: tt) only and the detector's sweep in 6 dB steps
 (`det_lvl_step_ci`, where `make` takes 2 dB): CI's short form, which `make release` refuses. The datasheet's run line
-names the form, the commit, the corners of each view and the sweep's levels. `make` on a clean clone took 47.6 min on
+names the form, the commit, the corners of each view and the sweep's levels. Since issue 16 the full form also runs tb_detector_mc at three seeds x 200 runs (28.3 min in three ngspice processes at
+once; the whole full form re-run with the layouts built: 49.0 min, `make -j5` with that bench by `make -j1` beside
+it, at commit f878b56). `make` on a clean clone took 47.6 min on
 six cores (commit 3a9eb67a40, docs/detector.md); `.ci/run` on two cores (`taskset -c 0,1`) took 50 min at commit
 b77032b (docs/detector.md, "Run times and CI's short form", says what each step took and what was cut since), and
 19.8 min on six cores (`taskset -c 2-7`) at commit 0fe08fe (the step sim 847 s, the faults 169 s).
