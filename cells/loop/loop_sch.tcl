@@ -9,7 +9,7 @@
 # - Clamp: the pair XC1 (vcm) / XC2 (Vc, 4x wider) takes the pull-up current away from XP1 as Vc nears vcm, so Vc
 #   stops below vcm (tb_loop_tran's vc_max_v; docs/hand-analysis.md section 4: above the top reference the gain no
 #   longer moves).
-# - Filter: six MiM 28.27 x 28.27 um in parallel (9.7 pF at tt) in series with R_Z (30 um, about 29 kOhm): a zero near 0.55 MHz.
+# - Filter: six MiM 28.27 x 28.27 um in parallel (9.7 pF at tt) in series with R_Z (30 um, 30.5 kOhm): a zero near 0.54 MHz.
 #   The MiM corners move C by about +-12 % and the layout adds about 0.47 pF of wiring on vc, so loop_cap's window
 #   holds only for a unit between about 28.1 and 28.4 um: 28.27 um leaves equal margins at both ends (the schematic
 #   at the C-low corners, 8.61 pF against 8.5; the extraction at the C-high corners, 11.39 pF against 11.5). The VGA's
@@ -19,7 +19,7 @@
 #   ripple at the tone's frequency to Vc (gm R_Z of it, against gm / (w C) for the capacitor): a larger R_Z buys
 #   margin with ripple. R_S and R_Z (100 um and 25 um before issue 16) were set again when the squarer's law stopped
 #   expanding (its exponent 2.26 -> 1.96 at tt took 13 % of the loop gain, det_fc 0.571 -> 0.495 MHz at tt) and its
-#   couplings' high pass moved to 400 kHz: 80 and 30 um bring det_fc back to 0.55 MHz at tt and sf_hl with 16 to
+#   couplings' high pass moved to 400 kHz: 80 and 30 um bring det_fc back to 0.61 and 0.59 MHz at tt and sf_hl with 16 to
 #   20 mV as the largest Monte Carlo ripple of 40 runs at three seeds (docs/loop.md, "Loop filter, issue 16").
 # - Pre-charge: while pre is high the transconductor's inputs are switched from (vsq, vref) to (Vc, vmid): it is a
 #   follower that drives Vc to vmid by itself (vmid, a tap of bias's reference string, could not charge the loop

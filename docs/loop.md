@@ -53,29 +53,33 @@ the former 10.2 pF, 0.64 MHz now) the detector crossed at 0.41 .. 0.72 MHz with 
 Issue 16 took two things from the loop's gain and margin. The squarer's law no longer expands (docs/squarer.md,
 "Output": exponent 2.26 -> 1.96 at tt), which is 13 % less loop gain, and the squarer's couplings now high-pass at
 400 kHz (R_b 0.4 MOhm, for the VGA's offset steps to leave the coupled nodes in time), which costs the envelope
-some phase near the crossover. On the schematic detector at tt, commit 764c401 with the loop as it was (R_S 100 um,
-R_Z 25 um), det_fc read 0.487 MHz at tt and 0.480 at sf_hl, under det_fc's 0.5 (0.495 and 0.491 with the couplings
-at 1 MOhm). What the two resistors do (tb_detector_probe on the schematic detector with variants of loop.spice;
-`tclsh flow/bench.tcl tb_detector_probe sch <corner> -netlist <variant>`; and tb_detector_mc at the three seeds of
-make's full form, 40 runs each, tt; fc in MHz, pm in deg, ripple the largest of each seed in mV p-p):
+some phase near the crossover. With the loop as it was (R_S 100 um, R_Z 25 um), tb_detector_probe on the schematic
+detector read det_fc 0.487 MHz at tt and 0.480 at sf_hl, under det_fc's 0.5, and det_pm 64.0 and 57.1 deg
+(`tclsh flow/bench.tcl tb_detector_probe sch <corner> -netlist <variant>` with that loop's own tb_loop_ac result
+as its reference, commit 764c401). R_S 80 um and R_Z 30 um (gm 14.3 uS, R_Z 30.5 kOhm at tt) give det_fc 0.611
+and 0.595 MHz and det_pm 63.4 and 56.4 deg there (make's full form at f878b56, table below).
 
-| R_S, R_Z (um) | fc tt | fc ss_hot | fc sf_hl | pm tt | pm sf_hl | ripple, 40 runs |
-|---|---|---|---|---|---|---|
-| 100, 25 | 0.487 | 0.350 | 0.480 | 64.0 | 57.1 | 12.0 (fixed seed only) |
-| 60, 25 | 0.545 | 0.384 | 0.548 | 84.0 | 74.5 | 17.5 / 17.0 / 20.4 |
-| 85, 30 | 0.543 | 0.392 | 0.537 | 73.0 | 65.5 | 18.7 (fixed seed only) |
-| **80, 30** | **0.551** | **0.397** | **0.546** | **75.3** | **67.5** | **16.6 / 16.3 / 19.6** |
-| 90, 35 | 0.576 | 0.420 | 0.569 | 73.3 | 65.9 | 21.0 (fixed seed only) |
-| 80, 40 | 0.631 | 0.468 | 0.628 | 79.0 | 70.8 | 21.1 (fixed seed only) |
-| 80, 50 | 0.715 | 0.577 | 0.715 | 78.8 | 69.7 | 24.8 (fixed seed only) |
+The settings between were compared by the largest Monte Carlo ripple (tb_detector_mc at the three seeds of make's
+full form, 40 runs each, tt, schematic; mV p-p, the fixed seed's / 7031's / 9157's):
 
-Above the zero the loop is proportional, gm R_Z K, so the crossover and the ripple R_Z passes to Vc grow together:
-the same gm R_Z that brings det_fc back raises the largest ripple. A shorter R_S alone adds less than its share of
-transconductance (the pair's own gm limits it: 100 -> 60 um gave 12 % more crossover) and more margin. 80 and 30 um
-bring det_fc back above 0.5 at tt and sf_hl with the smallest ripple of the settings that do; det_fc at ss_hot
-(0.397 on this run, 0.411 recorded) stays the miss it was, which the faster gain-control port (its own issue) is
-to remove. With the larger R_Z the zero sits at 0.55 MHz, and the margin grows (the crossover moves into the
-zero's phase).
+| R_S, R_Z (um) | ripple, 40 runs |
+|---|---|
+| 100, 25 | 12.0 (fixed seed only) |
+| 60, 25 | 17.5 / 17.0 / 20.4 |
+| 85, 30 | 18.7 (fixed seed only) |
+| **80, 30** | **16.6 / 16.3 / 19.6** |
+| 90, 35 | 21.0 (fixed seed only) |
+| 80, 40 | 21.1 (fixed seed only) |
+| 80, 50 | 24.8 (fixed seed only) |
+
+Above the zero the loop is proportional, gm R_Z K, so the crossover and the ripple R_Z passes to Vc grow together.
+The crossover and margin of these settings were read too, but with the reference of the loop before the change:
+tb_detector_probe takes the transconductance from tb_loop_ac's result to split the loop at Vc, and with R_S
+shortened that gm was no longer the variant's, so those figures are not reported here (the probe of the chosen
+setting with its own reference is the table below). 80 and 30 um were taken as the setting with the smallest
+ripple that brings det_fc back above 0.5 MHz at tt and sf_hl; det_fc at ss_hot stays the miss it was, now at 0.451
+(0.411 before), which the faster gain-control port (its own issue) is to remove. det_pm fell 4 to 6 deg at every
+corner (the couplings' phase): 46.8 deg extracted at sf_hl, 1.8 deg over its limit.
 
 ## The loop after issue 16
 
