@@ -339,6 +339,44 @@ proc bench::read_ref {path reads figures view corner netlist} {
 
 # The inputs of an ngspice run in RUNDIR: .spiceinit, corner.lib, dut.spice and the filled deck. Returns the dict
 # of the deck's tokens.
+# ngspice's start-up file of a run folder: the kit's behaviour, no model check, one thread a run.
+proc bench::write_spiceinit {dir} {
+    files::write [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+}
+
+# Runs `ngspice -b DECK` in each of the folders DIRS, at most J at once, and waits for all; returns dict dir ->
+# {ok seconds}. Each run writes its exit status to rc in its folder when it ends, which is what is watched (the end
+# of a pipe from a process, open |, was seen only when the processes started after it had ended too, which kept
+# free slots waiting). REPORT, when given, is called with the count done, the total, the folder, ok and seconds.
+proc bench::run_jobs {dirs deck j {report ""}} {
+    set left $dirs
+    set running {}
+    set state {}
+    set done 0
+    set total [llength $dirs]
+    while {[llength $left] || [dict size $running]} {
+        while {[dict size $running] < $j && [llength $left]} {
+            set left [lassign $left d]
+            file delete -force [file join $d rc] [file join $d rc.tmp]
+            exec sh -c "cd '$d' && ngspice -b '$deck' > ngspice.log 2> ngspice.err; echo \$? > rc.tmp; mv rc.tmp rc" \
+                < /dev/null > /dev/null 2> /dev/null &
+            dict set running $d [clock milliseconds]
+        }
+        after 500
+        foreach d [dict keys $running] {
+            set rc [file join $d rc]
+            if {![file exists $rc]} continue
+            set ok [expr {[string trim [files::read $rc]] eq "0"}]
+            set secs [expr {([clock milliseconds] - [dict get $running $d]) / 1000.0}]
+            dict unset running $d
+            dict set state $d [list $ok $secs]
+            incr done
+            if {$report ne ""} { {*}$report $done $total $d $ok $secs }
+        }
+    }
+    return $state
+}
+
 # The seeds a Monte Carlo bench runs and the samples at each, in order (mc_seed first): a list seed runs ...
 # runs_opt: the -runs option ("" when not given). mc_seed alone, at mc_runs, for a bench without `seeds` and in CI's
 # short form; a bench with `seeds` runs in make's full form mc_seed and each further seed, mc_runs_full at every one.
@@ -358,9 +396,7 @@ proc bench::seed_plan {info runs_opt} {
 }
 
 proc bench::write_spice_run {rundir name info view corner_id netlist cell cond ref seed runs {beside ""}} {
-    set fh [open [file join $rundir .spiceinit] w]
-    puts $fh "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $fh
+    write_spiceinit $rundir
     # the model set: the reference one, or the one the bench's conditions name (key models)
     set corner [spec::corner $corner_id]
     if {[dict exists $cond models]} { dict set corner models [dict get $cond models] }
@@ -459,35 +495,35 @@ proc bench::run {name view corner_id args} {
         set log ngspice.log
         set command "exec ngspice -b $name.spice > ngspice.log 2> ngspice.err"
     } else {
-        # one ngspice per seed, all at once; each leaves its exit code beside its log
+        # one ngspice per seed, all at once (bench::run_jobs)
         set tool ngspice
         set log ngspice.log
-        set parts {}
+        set subs {}
         foreach {s r} $plan {
             set sub [file join $rundir seed_$s]
             file mkdir $sub
             write_spice_run $sub $name $info $view $corner_id $netlist $cell $cond $ref $s $r $beside
-            lappend parts "(cd '$sub' && ngspice -b $name.spice > ngspice.log 2> ngspice.err; echo \$? > rc) &"
+            lappend subs $sub
         }
-        set command "{ [join $parts { }] wait; }"
     }
 
     set t0 [clock milliseconds]
-    set failed [catch { exec sh -c "cd '$rundir' && $command" } msg]
-    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     if {$kind ne "verilog" && [llength $plan] > 2} {
+        set state [run_jobs $subs $name.spice [llength $subs]]
+        set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
         # every seed's run must have ended well and printed its done line; its lines follow `seed <seed>`
         set lines {}
         set done 1
-        foreach {s r} $plan {
-            set sub [file join $rundir seed_$s]
-            set rc [expr {[file exists [file join $sub rc]] ? [string trim [files::read [file join $sub rc]]] : "none"}]
+        set failed 0
+        foreach {s r} $plan sub $subs {
             set sl [expr {[file exists [file join $sub $log]] ? [raw_lines [files::read [file join $sub $log]]] : {}}]
-            if {$rc ne "0" || ![dict exists [raw_dict $sl] done]} { set done 0; set failed 1 }
+            if {![lindex [dict get $state $sub] 0] || ![dict exists [raw_dict $sl] done]} { set done 0; set failed 1 }
             lappend lines [list seed $s] {*}$sl
         }
         set log seed_*/ngspice.log
     } else {
+        set failed [catch { exec sh -c "cd '$rundir' && $command" } msg]
+        set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
         set lines [expr {[file exists [file join $rundir $log]] ? [raw_lines [files::read [file join $rundir $log]]] : {}}]
         set done [expr {[dict exists [raw_dict $lines] done]}]
     }

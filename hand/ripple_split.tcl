@@ -459,7 +459,7 @@ proc rs::write_run {dir lib netlist cell pins tokens {control ""}} {
     variable top
     file delete -force $dir
     file mkdir $dir
-    files::write [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    bench::write_spiceinit $dir
     file copy -force $lib [file join $dir corner.lib]
     bench::write_dut [file join $dir dut.spice] $netlist $cell $pins
     set deck [bench::fill_template [file join $top hand ripple_split.spice] $tokens]
@@ -469,37 +469,13 @@ proc rs::write_run {dir lib netlist cell pins tokens {control ""}} {
     files::write [file join $dir deck.spice] $deck
 }
 
-# Runs the folders' decks, at most j at once; returns dict dir -> {ok seconds}. Each run writes its exit status to
-# rc in its folder when it ends, which is what is watched: the end of a pipe from a process (open |) was seen only
-# when the processes started after it had ended too (they held it open), which kept the free slots waiting.
-proc rs::run_jobs {dirs j} {
-    set left $dirs
-    set running {}
-    set state {}
-    set done 0
-    set total [llength $dirs]
-    while {[llength $left] || [dict size $running]} {
-        while {[dict size $running] < $j && [llength $left]} {
-            set left [lassign $left d]
-            file delete -force [file join $d rc] [file join $d rc.tmp]
-            exec sh -c "cd '$d' && ngspice -b deck.spice > ngspice.log 2> ngspice.err; echo \$? > rc.tmp; mv rc.tmp rc" \
-                < /dev/null > /dev/null 2> /dev/null &
-            dict set running $d [clock milliseconds]
-        }
-        after 500
-        foreach d [dict keys $running] {
-            set rc [file join $d rc]
-            if {![file exists $rc]} continue
-            set ok [expr {[string trim [files::read $rc]] eq "0"}]
-            set s [expr {([clock milliseconds] - [dict get $running $d]) / 1000.0}]
-            dict unset running $d
-            dict set state $d [list $ok $s]
-            incr done
-            puts "  [format %3d $done]/$total [rel $d]: [expr {$ok ? "done" : "FAILED"}] in [format %.0f $s] s"
-            flush stdout
-        }
-    }
-    return $state
+# Runs the folders' decks, at most j at once (bench::run_jobs), printing each as it ends; returns dict dir -> {ok
+# seconds}.
+proc rs::run_jobs {dirs j} { return [bench::run_jobs $dirs deck.spice $j rs::job_done] }
+
+proc rs::job_done {done total d ok s} {
+    puts "  [format %3d $done]/$total [rel $d]: [expr {$ok ? "done" : "FAILED"}] in [format %.0f $s] s"
+    flush stdout
 }
 
 # The RESULT lines of a run folder's log as word lists (after RESULT).
@@ -905,7 +881,10 @@ proc rs::check {S out seed j} {
     }
     lappend report "params: [expr {$fails ? "FAIL" : "PASS"}]: $nprobe comparisons (devices x parameters x groups x samples 0, 2): each group carries exactly its own devices' numbers of \`all\`, the others nominal"
     # mc
-    set bl [bench::raw_lines [files::read [file join $bench_rundir ngspice.log]]]
+    # make's full form runs the bench at its further seeds too, each in seed_<seed>/ (flow/bench.tcl, `seeds`)
+    set blog [file join $bench_rundir seed_$mc_seed ngspice.log]
+    if {![file exists $blog]} { set blog [file join $bench_rundir ngspice.log] }
+    set bl [bench::raw_lines [files::read $blog]]
     set brows [lmap r $bl {if {[lindex $r 0] eq "run"} {lrange $r 1 end} else continue}]
     set mrows {}
     foreach d {mc_all_0 mc_all_2} {

@@ -206,6 +206,31 @@ proc squarer_quad::fix_pads {dev} {
 # nfets, vdd for the pfets). A strip on a net of `quiet` gets its via1 but no terminal: a line of the caller's
 # passes over it. Returns dict ops width height (terminals are recorded).
 
+# The strips of placed device g (strip nets: strips) in a row standing on its rail: rail strips down to the rail
+# (y = 0) on metal1, gate strips (diodes) up into the gate pads' bar, every other strip a via1 for its riser. The
+# bar takes in a diode strip at either end of the pads. Returns {px1 py1 px2 py2 risers}: the bar's extent and
+# {net x y} of each riser's via1.
+proc squarer_quad::strap_strips {g strips rail gate} {
+    set pads [dict get $g wide]
+    lassign [lindex $pads 0] px1 - py1 py2
+    set px2 [lindex $pads end 1]
+    set risers {}
+    foreach s [dict get $g tall] net $strips {
+        lassign $s xc y1 y2
+        if {$net eq $rail} {
+            rec rect metal1 [expr {$xc - 23}] 0 [expr {$xc + 23}] $y1
+        } elseif {$net eq $gate} {
+            rec rect metal1 [expr {$xc - 23}] $y2 [expr {$xc + 23}] $py2
+            set px1 [expr {min($px1, $xc - 23)}]
+            set px2 [expr {max($px2, $xc + 23)}]
+        } else {
+            rec via1 $xc [expr {$y2 - 36}] v v
+            lappend risers [list $net $xc [expr {$y2 - 36}]]
+        }
+    }
+    return [list $px1 $py1 $px2 $py2 $risers]
+}
+
 proc squarer_quad::row {items {quiet {}}} {
     variable ops {}
     # {at X}: a gap up to x = X (row coordinates)
@@ -298,25 +323,12 @@ proc squarer_quad::row {items {quiet {}}} {
     set prev ""
     for {set i 0} {$i < [llength $placed]} {incr i} {
         lassign [lindex $placed $i] it g
-        set rail [dict get $it body]
         set gate [dict get $it gate]
-        set pads [dict get $g wide]
-        lassign [lindex $pads 0] px1 - py1 py2
-        set px2 [lindex $pads end 1]
-        foreach s [dict get $g tall] net [dict get $it strips] {
-            lassign $s xc y1 y2
-            if {$net eq $rail} {
-                rec rect metal1 [expr {$xc - 23}] 0 [expr {$xc + 23}] $y1
-            } elseif {$net eq $gate} {
-                rec rect metal1 [expr {$xc - 23}] $y2 [expr {$xc + 23}] $py2
-                # the bar runs on under a diode strip at either end of the pads
-                set px1 [expr {min($px1, $xc - 23)}]
-                set px2 [expr {max($px2, $xc + 23)}]
-            } else {
-                rec via1 $xc [expr {$y2 - 36}] v v
-                if {$net ni $quiet} { term $net $xc [expr {$y2 - 36}] up }
-                lappend risers $xc
-            }
+        lassign [strap_strips $g [dict get $it strips] [dict get $it body] $gate] px1 py1 px2 py2 rs
+        foreach r $rs {
+            lassign $r net xc y
+            if {$net ni $quiet} { term $net $xc $y up }
+            lappend risers $xc
         }
         lassign [dict get $g bbox] bx1 - bx2
         set lim1 [expr {[dict get $gapl $i] ? $bx1 - [dict get $gapl $i] / 2 : $px1}]
@@ -478,22 +490,8 @@ proc squarer_quad::output {P hband ov} {
     rec rect metal1 $xN -23 [expr {$xR + $wR}] 23
     rec tap_rail $xP [expr {$xP + $wP}] $yP
     # XNM: sources to the rail, diodes into the gate bar, z up to the bar
-    set pads [dict get $gN wide]
-    lassign [lindex $pads 0] px1 - py1 py2
-    set px2 [lindex $pads end 1]
-    foreach s [dict get $gN tall] net [dict get $dn strips] {
-        lassign $s xc y1 y2
-        if {$net eq [dict get $dn body]} {
-            rec rect metal1 [expr {$xc - 23}] 0 [expr {$xc + 23}] $y1
-        } elseif {$net eq $nm} {
-            rec rect metal1 [expr {$xc - 23}] $y2 [expr {$xc + 23}] $py2
-            set px1 [expr {min($px1, $xc - 23)}]
-            set px2 [expr {max($px2, $xc + 23)}]
-        } else {
-            rec via1 $xc [expr {$y2 - 36}] v v
-            lappend zup [list $xc [expr {$y2 - 36}]]
-        }
-    }
+    lassign [strap_strips $gN [dict get $dn strips] [dict get $dn body] $nm] px1 py1 px2 py2 rs
+    foreach r $rs { lappend zup [lrange $r 1 2] }
     rec rect metal1 $px1 $py1 $px2 $py2
     set ygN [expr {($py1 + $py2) / 2}]
     # XPCS: source to its rail (its well's ring), z up to the bar, drain down to XRL's head, gate bar west to vss
