@@ -48,6 +48,7 @@
 #
 # Output (DIR): samples.tsv (every sample, group and level), report.tsv (one row per group and level: n, mean and
 # max of pp, RMS over the samples and max of each line), summary.md (the tables, the worst sample of each group, the
+# intercept spread of each group by tb_detector_mc's arithmetic with the other groups' shares in quadrature, the
 # three worst of `all`), groups.tsv (each device and its group), runs/ (a folder per process), models/ (the
 # corner library and the _nomm copies), netlists/ (each group's netlist). Nothing here is committed.
 #
@@ -65,6 +66,8 @@
 set ::rs_top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::rs_top flow bench.tcl]
 source [file join $::rs_top cells detector tb_detector_enable.tcl]
+# the intercept of each sample by tb_detector_mc's own arithmetic (sample_figures), not a second copy of it
+source [file join $::rs_top cells detector tb_detector_mc.tcl]
 
 namespace eval rs {
     namespace import ::files::rel
@@ -729,6 +732,38 @@ proc rs::report {out samples groups levels header} {
         lassign [dict get $worst_of $g] k pp l d
         append md "| [join [concat $g $k $l [fmt $pp 3] [fmt [dict get $d drift_mv] 3] [fmt [dict get $d vc_v] 4] \
             [lmap v [dict get $d vc_mv] {fmt $v 3}] [lmap v [dict get $d vsq_pct] {fmt $v 3}]] { | }] |\n"
+    }
+    # the intercept spread per group, as tb_detector_mc's det_intercept_sigma: each group's share of it, and what the
+    # groups' shares give added in quadrature (against `all`, which also holds their correlation)
+    if {[lsort $levels] eq [lsort {lo mid hi}]} {
+        append md "\n## The intercept spread per group (tb_detector_mc's intercept_sigma_db, its arithmetic)\n\n"
+        # each group's row also says what the other groups' shares give in quadrature: the spread left were that
+        # group's mismatch gone
+        set figs {}
+        foreach g $groups {
+            set by {}
+            # Vc of each level as tb_detector_mc's own deck measured it (the sample's mc figures), as the bench reads it
+            foreach s [dict get $samples $g] {
+                lassign $s k l d mc
+                dict set by $k $l [lindex $mc 0]
+            }
+            # sample_figures takes {vlo vmi vhi plo pmi phi}: the pp terms do not enter the intercept
+            set rows [lmap {k v} $by {list [dict get $v lo] [dict get $v mid] [dict get $v hi] 0 0 0}]
+            set fig [tb_detector_mc::sample_figures $rows]
+            if {![dict size $fig]} continue
+            dict set figs $g [list [llength $rows] {*}[bench::mean_sigma [dict get $fig icpt]]]
+        }
+        set shares [dict filter $figs script {g v} {expr {$g ni {all none}}}]
+        append md "| group | n | intercept mean (dB) | intercept sigma (dB) | the other groups in quadrature (dB) |\n"
+        append md "|---|---|---|---|---|\n"
+        dict for {g v} $figs {
+            lassign $v n m sg
+            set rest [lmap {h w} $shares {if {$h eq $g} continue; expr {[lindex $w 2] ** 2}}]
+            set q [expr {$g eq "all" || ![llength $rest] ? "" : [fmt [expr {sqrt([tcl::mathop::+ {*}$rest])}] 3]}]
+            append md "| $g | $n | [fmt $m 3] | [fmt $sg 3] | $q |\n"
+        }
+        set q [expr {sqrt([tcl::mathop::+ 0 {*}[lmap {h w} $shares {expr {[lindex $w 2] ** 2}}]])}]
+        append md "| every group's share in quadrature | | | [fmt $q 3] | |\n"
     }
     if {"all" in $groups} {
         append md "\n## The three worst samples of \`all\` (by pp at any level): every level's lines\n\n"
