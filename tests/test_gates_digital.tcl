@@ -5,7 +5,10 @@
 #           digital_route_drc_one.rpt (one violation) FAIL; digital_pnr_illegal.txt (placement not legal) FAIL.
 #   DRC     every digital block's layout (build/mag) flat in Magic PASS; the same with each tap cell swapped for a
 #           fill cell of its width (wells unbroken, no tap) must FAIL on the latch-up and well-tap rules (LU.2,
-#           LU.3, nwell.4) and on no other: the tap cells are what keeps it clean.
+#           LU.3, nwell.4) and on no other: the tap cells are what keeps it clean. Then each tap cell alone swapped
+#           so (every other tap kept): at least one such single removal must FAIL on those rules alone (a removal
+#           whose neighbouring taps still reach every diffusion within the latch-up distance passes: the twins);
+#           a removal failing on any other rule is a FAIL of this test. About 1 s of Magic per tap cell (trim: 14).
 #   LVS     every digital block's extraction (build/ext) against its routed netlist PASS; against the same netlist
 #           with one logic instance's cell swapped for the next drive strength (same pins, other transistors) FAIL.
 #   benches trim's gate-level bench tb_trim_load on its synthesized netlist PASS on every row it feeds; on copies
@@ -79,6 +82,38 @@ foreach block [cells::digital] {
     set rules [lrange [split [string trim [signoff::read_file $report]] \n] 1 end]
     set why [expr {$taps > 0 && [llength $rules] && [llength [lsearch -all -regexp $rules {\((LU\.[23]|nwell\.4)\)$}]] == [llength $rules]}]
     expect drc_flat_${block}_notap FAIL [outcome $ok [expr {$count < 0}] $why] "$taps taps removed, count=$count [join $rules {; }]"
+    # One tap cell at a time swapped for a fill cell, every other tap kept: a removal that leaves a diffusion farther
+    # than the latch-up distance from every tap of its kind must fail on LU.2, LU.3 or nwell.4 alone; one whose
+    # neighbouring taps still reach every diffusion passes with count 0. At least one single removal must fail (the
+    # check counts distances, not whether taps exist at all).
+    set names [lmap {- n} [regexp -all -inline -line "^use $digital::tap_cell\\s+(\\S+)" $text] {set n}]
+    set failed {}
+    set clean {}
+    foreach name $names {
+        set dir [file join $work onetap $name]
+        file mkdir $dir
+        set one [regsub -line "^use [set digital::tap_cell](\\s+$name)(\\s|\$)" $text "use $fill_for_tap\\1\\2"]
+        if {[regexp -all -line "^use $digital::tap_cell " $one] != [llength $names] - 1} {
+            expect drc_flat_${block}_onetap_$name FAIL ERROR "the swap did not take exactly one tap"
+            continue
+        }
+        files::write [file join $dir $block.mag] $one
+        set report [file join $dir drc_magic.txt]
+        lassign [drc_magic::run $block $dir $report 1] ok count
+        if {$count < 0} { expect drc_flat_${block}_onetap_$name PASS ERROR [first_line $report]; continue }
+        set rules [lrange [split [string trim [signoff::read_file $report]] \n] 1 end]
+        set lu [expr {[llength $rules] && [llength [lsearch -all -regexp $rules {\((LU\.[23]|nwell\.4)\)$}]] == [llength $rules]}]
+        if {$ok} {
+            lappend clean $name
+        } elseif {$lu} {
+            lappend failed "$name ($count: [join [lmap r $rules {string cat [lindex $r 0] [regexp -inline {\(\S+\)$} $r]}] { }])"
+        } else {
+            expect drc_flat_${block}_onetap_$name FAIL FAIL-other-reason "count=$count [join $rules {; }]"
+        }
+    }
+    puts "  $block, one tap of [llength $names] removed: [llength $failed] fail ([join $failed {, }]); [llength $clean] pass ([join $clean {, }])"
+    expect drc_flat_${block}_onetap FAIL [expr {[llength $failed] ? "FAIL" : "PASS"}] \
+        "[llength $failed] of [llength $names] single removals fail on the latch-up and well-tap rules alone"
 }
 
 # --- LVS: the routed netlist with one cell swapped ----------------------------------------------------------------

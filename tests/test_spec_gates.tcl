@@ -187,6 +187,167 @@ if {[llength $gated]} {
 }
 group scripts $errs
 
+# --- One item failing alone ------------------------------------------------------------------------------------
+# A tree where every (row, view, corner) passes but one item: the verdict must fail exactly that item, and its twin
+# just inside must pass the whole tree. The items: a figure one unit of its limit's last printed digit below a
+# lower limit (a row with a min, on the last live view at the row's first corner) and above an upper limit (another
+# row with a max, on the first live view at its last corner); then, for each header field verdict::want_header asks
+# of any bench (bench, view, corner, the corner's conditions, seed, seeds, models, beside, the Liberty, the RC
+# corner, the SPEF, netlist, status), one result file with that field wrong: every row of that file fails there and
+# no other; temp and vdd, compared as numbers within 1e-9, also fail 2e-9 off on either side and pass 5e-10 off.
+# Each case is one run of flow/verdict.tcl on the tree (its exit status and VERDICT lines); the tree is restored
+# after each.
+set one [file join $work one_item]
+set ofiles [inside_tree $one {commit 0123456789}]
+
+# The items (row view corner) flow/verdict.tcl fails on DIR, with its exit status: {status {item ...} passes}.
+proc verdict_fails {dir} {
+    lassign [run [file join $::top flow verdict.tcl] -results $dir] status out
+    set fails [lmap {- id v c} [regexp -all -inline -line {^VERDICT spec (\S+) (\S+) (\S+) FAIL } $out] {list $id $v $c}]
+    return [list $status [lsort $fails] [count {^VERDICT spec \S+ \S+ \S+ PASS } $out] $out]
+}
+# The file of KEY (view bench corner) rewritten with FIGURES merged into the inside ones and HEADER merged into the
+# header it must carry (a value "-absent-" drops the key).
+proc rewrite {key {figures {}} {header {}}} {
+    global one ofiles
+    lassign $key view bench corner
+    set path [verdict::result_path $view $bench $corner $one]
+    set h [dict merge [verdict::want_header $view $bench $corner] {commit 0123456789} $header]
+    set lines [lmap {k v} $h {if {$v eq "-absent-"} continue; string cat $k " " $v}]
+    dict for {k v} [dict merge [dict get $ofiles $key] $figures] { lappend lines "$k $v" }
+    write $path $lines
+}
+# The checks of the tree as judged (non-stretch rows of the key's bench at its view and corner): {row view corner}.
+proc items_of {key} {
+    lassign $key view bench corner
+    set out {}
+    foreach r [spec::rows] {
+        if {[dict get $r bench] ne $bench || [dict get $r kind] eq "stretch" || $view ni [cells::live_views $r]} continue
+        if {$corner in [spec::view_corners $r $view]} { lappend out [list [dict get $r id] $view $corner] }
+    }
+    return [lsort $out]
+}
+# The same judged in this process by the procs verdict.tcl's main calls (verdict::row_checks, verdict::state) for the
+# cases of many runs: {status {item ...} {why ...}}, status 1 on any FAIL of a non-stretch row.
+proc judge_tree {dir} {
+    set fails {}
+    set whys {}
+    set record [record::misses]
+    foreach row [spec::rows] {
+        if {![verdict::has_bench $row] || [dict get $row kind] eq "stretch"} continue
+        foreach c [verdict::row_checks $row {} $dir $record] {
+            if {[verdict::state $c] ne "FAIL"} continue
+            lappend fails [list [dict get $row id] [dict get $c view] [dict get $c corner]]
+            lappend whys [dict get $c why]
+        }
+    }
+    return [list [expr {[llength $fails] > 0}] [lsort $fails] $whys]
+}
+# One case: the tree with KEY rewritten; WANT the items that must fail (none: the whole tree passes), each with a
+# why matching WHY. HOW: script (flow/verdict.tcl run on the tree) or judge (judge_tree).
+proc one_case {how name key figures header want {why *}} {
+    rewrite $key $figures $header
+    if {$how eq "script"} {
+        lassign [verdict_fails $::one] status fails passes out
+        set whys [lmap l [regexp -all -inline -line {^VERDICT spec \S+ \S+ \S+ FAIL .*$} $out] {set l}]
+    } else {
+        lassign [judge_tree $::one] status fails whys
+    }
+    rewrite $key
+    if {![llength $want]} {
+        if {$status != 0 || [llength $fails]} { return [list "$name: exit $status, FAIL on $fails (want none)"] }
+        return {}
+    }
+    if {$status == 0 || $fails ne [lsort $want]} {
+        return [list "$name: exit $status, FAIL on {$fails}, want {[lsort $want]}"]
+    }
+    foreach w $whys { if {![string match $why $w]} { return [list "$name: failed for another reason: $w"] } }
+    return {}
+}
+
+set record [record::misses]
+# the gated (row, view, corner) not in the record of known misses, for a row of the given side
+proc pick {side views_at corner_at exclude} {
+    global rows record
+    set best {}
+    foreach r $rows {
+        if {![verdict::has_bench $r] || [dict get $r kind] eq "stretch" || [dict get $r id] in $exclude} continue
+        if {[dict get $r $side] eq "" || ![llength [cells::live_views $r]]} continue
+        set view [lindex [cells::live_views $r] $views_at]
+        set corner [lindex [spec::view_corners $r $view] $corner_at]
+        if {[llength [record::lookup $record [dict get $r id] $view $corner]]} continue
+        # a row with this limit alone first, then a row with both (its twin must stay inside the other one)
+        set other [expr {$side eq "lo" ? "hi" : "lo"}]
+        set item [list $r $view $corner]
+        if {[dict get $r $other] eq ""} { return $item }
+        if {$best eq "" && [dict get $r lo] < [dict get $r hi]} { set best $item }
+    }
+    return $best
+}
+set errs {}
+set ncases 0
+lassign [verdict_fails $one] status fails passes
+if {$status != 0 || [llength $fails]} { lappend errs "the untouched tree: exit $status, FAIL on $fails" }
+set picked {}
+foreach {side at_view at_corner sign} {lo end 0 -1 hi 0 end 1} {
+    set item [pick $side $at_view $at_corner $picked]
+    if {$item eq ""} { lappend errs "no row with a $side limit to plant a case on"; continue }
+    lassign $item r view corner
+    lappend picked [dict get $r id]
+    set limit [dict get $r $side]
+    set eps [tcl::mathfunc::min {*}[eps_list $limit]]
+    set key [list $view [dict get $r bench] $corner]
+    set past [expr {$limit + $sign * $eps}]
+    set in [expr {$limit - $sign * $eps}]
+    # every row of the file that reads this figure and misses with it (the row picked among them)
+    set want {}
+    foreach r2 $rows {
+        if {[dict get $r2 bench] ne [dict get $r bench] || [dict get $r2 measure] ne [dict get $r measure]} continue
+        if {[dict get $r2 kind] eq "stretch" || $view ni [cells::live_views $r2] || $corner ni [spec::view_corners $r2 $view]} continue
+        if {[verdict::judge $past $r2] eq "FAIL"} { lappend want [list [dict get $r2 id] $view $corner] }
+    }
+    if {[list [dict get $r id] $view $corner] ni $want} { lappend errs "[dict get $r id]: $past is not past its limit"; continue }
+    lappend errs {*}[one_case script "[dict get $r id] $view/$corner $side past ($past)" $key [list [dict get $r measure] $past] {} $want]
+    lappend errs {*}[one_case script "[dict get $r id] $view/$corner $side inside ($in)" $key [list [dict get $r measure] $in] {} {}]
+    puts "  one item: [dict get $r id] $view/$corner [dict get $r measure] $past fails alone, $in passes (limit $side $limit)"
+    incr ncases 2
+}
+group "one_item_value ($ncases cases)" $errs
+
+# Every header field of any bench: the first file that carries it (by view, bench, corner), made wrong with the value
+# another file carries for it (or a value no file carries), fails every row of that file and no other.
+set errs {}
+set ncases 0
+set keys [lsort [dict keys $ofiles]]
+set field_at [dict create]
+set values [dict create]
+foreach key $keys {
+    dict for {k v} [verdict::want_header {*}$key] {
+        if {![dict exists $field_at $k]} { dict set field_at $k $key }
+        dict lappend values $k $v
+    }
+}
+dict for {k key} $field_at {
+    set w [dict get [verdict::want_header {*}$key] $k]
+    set wrong [lindex [lsearch -all -inline -not -exact [lsort -unique [dict get $values $k]] $w] 0]
+    if {$wrong eq ""} { set wrong "${w}_other" }
+    if {$k in {temp vdd}} { set wrong [expr {$w + 1}] }
+    # the first field by the script itself (its exit status and lines), the rest by the same procs in this process
+    set how [expr {$ncases ? "judge" : "script"}]
+    set why [expr {$how eq "judge" ? "header: *$k=*" : "* (header: *$k=*)"}]
+    lappend errs {*}[one_case $how "header $k=$wrong at [join $key /] (asked: $w)" $key {} [list $k $wrong] [items_of $key] $why]
+    lappend errs {*}[one_case judge "header $k absent at [join $key /]" $key {} [list $k -absent-] [items_of $key] "header: *no '$k' in header*"]
+    incr ncases 2
+    if {$k in {temp vdd}} {
+        foreach d {2e-9 -2e-9} { lappend errs {*}[one_case judge "header $k $w + ($d)" $key {} [list $k [expr {$w + $d}]] [items_of $key] "header: *$k=*"] }
+        foreach d {5e-10 -5e-10} { lappend errs {*}[one_case judge "header $k $w + ($d)" $key {} [list $k [expr {$w + $d}]] {}] }
+        incr ncases 4
+    }
+}
+puts "  header fields: [join [dict keys $field_at] { }]"
+if {[llength [dict keys $field_at]] < 10} { lappend errs "only [dict size $field_at] header fields found" }
+group "one_item_header ($ncases cases)" $errs
+
 # The datasheet and the cross-check report: the same file from the same results, no host path, no date; the
 # datasheet holds every row of the circuit's figures and no cross-check, the report every cross-check.
 set errs {}
