@@ -5,13 +5,21 @@
 #         rule poly.2 0.21 um) and gate_drc_diff_gap0p265.mag (ndiff gap 0.265 um, rule diff/tap.3 0.27 um, with a
 #         contacted tap for LU.2) must FAIL on both; their twins gate_drc_poly_gap0p21 and gate_drc_diff_gap0p27
 #         must PASS on both. A FAIL counts only when the report names the case's rule and no other.
+#         One layer failing among passing ones: gate_drc_multi_clean.mag holds a met1 pair (gap 0.14 um), a met2
+#         pair (0.14 um, rule met2.2 0.14 um), a poly pair (0.21 um) and an ndiff pair with its tap (0.27 um), each
+#         at its limit: PASS on both decks; gate_drc_multi_met1, _met2, _poly and _diff are the same cell with that
+#         one pair a grid step (5 nm) closer, every other pair kept at its limit: each must FAIL on both decks with
+#         its own rule named and no other (about 17 s for the five cells on both decks).
 #   LVS   gate_lvs_cell.mag (nfet W=2 L=0.5 + res_high_po_0p69 L=10, device cells gate_lvs_nfet/gate_lvs_res)
 #         against gate_lvs_ref_*.spice: clean, and each size 0.95 % off (nfet W under and over, nfet L under and
 #         over, resistor L under and over) PASS; the same sizes 1.05 % off (kit tolerance 1 %) FAIL on properties,
 #         and a moved resistor terminal FAILs on nets.
 #   guard gate_guard_closed.mag (tap ring around two gate_guard_unit) must PASS; the same ring cut by one grid step
 #         (5 nm) must FAIL: gate_guard_gap (west side, mid-span), gate_guard_cut_n, _s, _e (mid-span) and
-#         gate_guard_cut_w (west side at the south-west corner).
+#         gate_guard_cut_w (west side at the south-west corner), each with the other three sides closed. Their twins
+#         just inside, gate_guard_thin_gap, _n, _s, _e, _w: the same cut across all of the bar but one grid step of
+#         its outer edge (a 5 nm x 5 nm bridge left), so the loop is still closed: each must PASS (the check judges
+#         closure; the bridge's width is DRC's to judge).
 #   PEX   gate_lvs_cell.mag against gate_lvs_ref_clean.spice must PASS; against gate_pex_ref_pins.spice (one pin
 #         more) and gate_pex_ref_fingers.spice (nf=2, the layout has one finger) must FAIL; gate_pex_bare.mag (two
 #         metal1 pads, no device, so no parasitic R) against gate_pex_ref_bare.spice must FAIL on parasitics.
@@ -67,10 +75,17 @@ set drc_cases {
     gate_drc_poly_gap0p21   PASS poly.2     poly.2
     gate_drc_diff_gap0p265  FAIL diff/tap.3 difftap.3
     gate_drc_diff_gap0p27   PASS diff/tap.3 difftap.3
+    gate_drc_multi_clean    PASS -          -
+    gate_drc_multi_met1     FAIL met1.2     m1.2
+    gate_drc_multi_met2     FAIL met2.2     m2.2
+    gate_drc_multi_poly     FAIL poly.2     poly.2
+    gate_drc_multi_diff     FAIL diff/tap.3 difftap.3
 }
 set guard_cases {
     gate_guard_closed PASS gate_guard_gap FAIL
     gate_guard_cut_n FAIL gate_guard_cut_s FAIL gate_guard_cut_e FAIL gate_guard_cut_w FAIL
+    gate_guard_thin_gap PASS
+    gate_guard_thin_n PASS gate_guard_thin_s PASS gate_guard_thin_e PASS gate_guard_thin_w PASS
 }
 
 set layouts [concat [lmap {c - - -} $drc_cases {set c}] [lmap {c -} $guard_cases {set c}]]
