@@ -1,6 +1,10 @@
 # test_sdc.tcl: the timing of the digital blocks against spec/timing.tsv and the spec rows, and the cases that prove
 # each of its gates bites.
 #   tclsh tests/test_sdc.tcl        (a step of make test; needs the kit, OpenSTA and ngspice; about half a minute)
+# One corner failing alone (group one_corner, about 10 s): for each view and each kind (setup, hold) one SDC for
+# every corner makes the corner of least slack miss by 1 ps (or, its twin, meet by 1 ps) while the others keep their
+# margin; the slack rows judged over every corner and view (verdict::row_checks) fail that one item alone, and
+# nothing in the twin.
 # What the flow really used is read back, not taken from its inputs: the SDC OpenSTA writes back, the library it
 # reports loading, the temperature and supply it reports timing at, and the path type of its setup and hold reports;
 # the clock-to-Q benches' headers and Liberty. Runs on tests/cases/sta_tiny (a netlist synthesized by Yosys: two
@@ -240,6 +244,84 @@ if {[dict exists $runs sch,$corner]} {
     lappend errs "no run at $corner to make the cases from"
 }
 group slack_cases $errs
+
+# --- one corner failing alone: the slack rows judged over every corner and view (verdict::row_checks) ----------
+# For each view and kind (setup, hold) the case's corner of least slack is made to miss by 1 ps and, in its twin, to
+# meet by 1 ps, with ONE SDC for every corner (the period, or the hold uncertainty, moved by that corner's slack plus
+# or minus 1 ps), so the other corners keep the margin they have over it. Each corner is run (OpenSTA, the case
+# netlist); the figures of the runs are written under the header the verdict asks of sta_trim at that view and corner
+# (the runs themselves fail, their SDC being off the table: slack_cases), the other view's from the good runs. The
+# judge must fail exactly that (row, view, corner) in the case and nothing in its twin; the other slack row passes
+# everywhere in both.
+set slack_rows [lmap r [spec::rows] {if {[dict get $r bench] eq $bench && [dict get $r kind] ne "stretch"} {set r} else continue}]
+# a results tree of every view and corner: FIGS dict view,corner -> result dict
+proc sta_tree {dir figs} {
+    global slack_rows bench
+    file delete -force $dir
+    dict for {vc res} $figs {
+        lassign [split $vc ,] view corner
+        set f [dict create]
+        foreach r $slack_rows { dict set f [dict get $r measure] [verdict::field $res [dict get $r measure] nan] }
+        write_result $dir $view $bench $corner $f
+    }
+}
+# the (row view corner) the judge fails on DIR
+proc sta_fails {dir} {
+    global slack_rows
+    set out {}
+    foreach r $slack_rows {
+        foreach c [verdict::row_checks $r {} $dir {}] {
+            if {[verdict::state $c] eq "FAIL"} { lappend out [list [dict get $r id] [dict get $c view] [dict get $c corner]] }
+        }
+    }
+    return [lsort $out]
+}
+set errs {}
+set ncases 0
+set judged_corners [lsort -unique [concat {*}[lmap r $slack_rows {spec::row_corners $r}]]]
+if {[lsort [dict keys $runs]] ne [lsort [concat {*}[lmap v {sch pex} {lmap c $judged_corners {string cat $v , $c}}]]]} {
+    lappend errs "the good runs ([lsort [dict keys $runs]]) are not every view and corner of the slack rows ($judged_corners)"
+} else {
+    sta_tree [file join $work one_corner good] $runs
+    set f [sta_fails [file join $work one_corner good]]
+    if {[llength $f]} { lappend errs "the good runs fail: $f" }
+    foreach view {sch pex} {
+        foreach kind {setup hold} {
+            set fig ${kind}_slack_ns
+            set worst [lindex [lsort -real -index 1 [lmap c $judged_corners {list $c [dict get $runs $view,$c $fig]}]] 0 0]
+            set s [dict get $runs $view,$worst $fig]
+            set next [lsort -real [lmap c $judged_corners {if {$c eq $worst} continue; dict get $runs $view,$c $fig}]]
+            if {[lindex $next 0] - $s <= 0.002} {
+                lappend errs "$view $kind: the corners' slacks ($s at $worst, $next) are too close to single one out"
+                continue
+            }
+            foreach past {-0.001 0.001} {
+                set change [expr {$kind eq "setup" ?
+                    [list {-period \S+} "-period [expr {[timing::ns clock_period] - $s + $past}]"] :
+                    [list {-hold \S+} "-hold [expr {[timing::ns uncertainty_hold] + $s - $past}]"]}]
+                set name one_${view}_${kind}_$past
+                set sdc [write_file [file join $work cases $name.sdc] [sdc_with $change]]
+                set figs [dict filter $runs key "[expr {$view eq "sch" ? "pex" : "sch"}],*"]
+                foreach c $judged_corners {
+                    lassign [sta_case $name $view $c -sdc $sdc] ok res err
+                    if {![dict size $res]} { lappend errs "$name $c: no figures ($err)"; continue }
+                    dict set figs $view,$c $res
+                }
+                if {[dict size $figs] != 2 * [llength $judged_corners]} continue
+                set v [dict get $figs $view,$worst $fig]
+                if {![verdict::is_number $v] || abs($v - $past) > 1e-4} { lappend errs "$name: slack $v ns at $worst, made to be $past ns" }
+                set tree [file join $work one_corner $name]
+                sta_tree $tree $figs
+                set got [sta_fails $tree]
+                set want [expr {$past < 0 ? [list [list trim_${kind}_slack $view $worst]] : {}}]
+                if {$got ne $want} { lappend errs "$name: the judge fails {$got}, want {$want}" }
+                puts "  one corner: $view $kind slack $v ns at $worst ([join [lmap c $judged_corners {if {$c eq $worst} continue; format "%s %.4g" $c [dict get $figs $view,$c $fig]}] {, }]): [expr {[llength $got] ? "FAIL [join $got]" : "PASS"}]"
+                incr ncases
+            }
+        }
+    }
+}
+group "one_corner ($ncases cases)" $errs
 
 # --- gates of the SDC: a derate, period, uncertainty, delay or load off the table fails, early and late swapped
 # fails, a port left unconstrained fails --------------------------------------------------------------------------

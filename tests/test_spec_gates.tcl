@@ -1,5 +1,10 @@
 # test_spec_gates.tcl: the spec judge fails just past every limit and passes just inside, fails nan, text and a
 # missing file, and the verdict, unmet, release and datasheet scripts behave on a results tree made here.
+# One item failing alone (groups one_item_value, one_item_header; about 12 s of the step's 20 s): a tree where every
+# (row, view, corner) passes but one: a figure just past a lower limit (one corner of one view) and just past an upper
+# limit (another row, view and corner), each with its twin just inside; each header field the verdict asks of any
+# bench wrong, and absent, in one result file (temp and vdd also just past and just inside their tolerance on both
+# sides). flow/verdict.tcl must fail exactly that item (every row of that file for a header field) and no other.
 # Run:  tclsh tests/test_spec_gates.tcl        (a step of make test; writes build/test/spec_gates/)
 # Calls the real verdict::judge and the real scripts, never a copy. One VERDICT line per group; exit 1 on a miss.
 set top [file normalize [file join [file dirname [info script]] ..]]
