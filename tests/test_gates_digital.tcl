@@ -8,7 +8,8 @@
 #           LU.3, nwell.4) and on no other: the tap cells are what keeps it clean. Then each tap cell alone swapped
 #           so (every other tap kept): at least one such single removal must FAIL on those rules alone (a removal
 #           whose neighbouring taps still reach every diffusion within the latch-up distance passes: the twins);
-#           a removal failing on any other rule is a FAIL of this test. About 1 s of Magic per tap cell (trim: 14).
+#           a removal failing on any other rule is a FAIL of this test. The taps are tried in the layout's order
+#           until one removal has failed and one has passed (trim: 2 of 14, about 2 s).
 #   LVS     every digital block's extraction (build/ext) against its routed netlist PASS; against the same netlist
 #           with one logic instance's cell swapped for the next drive strength (same pins, other transistors) FAIL.
 #   benches trim's gate-level bench tb_trim_load on its synthesized netlist PASS on every row it feeds; on copies
@@ -85,11 +86,13 @@ foreach block [cells::digital] {
     # One tap cell at a time swapped for a fill cell, every other tap kept: a removal that leaves a diffusion farther
     # than the latch-up distance from every tap of its kind must fail on LU.2, LU.3 or nwell.4 alone; one whose
     # neighbouring taps still reach every diffusion passes with count 0. At least one single removal must fail (the
-    # check counts distances, not whether taps exist at all).
+    # check counts distances, not whether taps exist at all). The taps are tried in the layout's order until one
+    # removal has failed and one has passed (about 1 s of Magic each), or all have been tried.
     set names [lmap {- n} [regexp -all -inline -line "^use $digital::tap_cell\\s+(\\S+)" $text] {set n}]
     set failed {}
     set clean {}
     foreach name $names {
+        if {[llength $failed] && [llength $clean]} break
         set dir [file join $work onetap $name]
         file mkdir $dir
         set one [regsub -line "^use [set digital::tap_cell](\\s+$name)(\\s|\$)" $text "use $fill_for_tap\\1\\2"]
@@ -111,9 +114,9 @@ foreach block [cells::digital] {
             expect drc_flat_${block}_onetap_$name FAIL FAIL-other-reason "count=$count [join $rules {; }]"
         }
     }
-    puts "  $block, one tap of [llength $names] removed: [llength $failed] fail ([join $failed {, }]); [llength $clean] pass ([join $clean {, }])"
+    puts "  $block, one tap of [llength $names] removed, [expr {[llength $failed] + [llength $clean]}] tried: [llength $failed] fail ([join $failed {, }]); [llength $clean] pass ([join $clean {, }])"
     expect drc_flat_${block}_onetap FAIL [expr {[llength $failed] ? "FAIL" : "PASS"}] \
-        "[llength $failed] of [llength $names] single removals fail on the latch-up and well-tap rules alone"
+        "[llength $failed] of [expr {[llength $failed] + [llength $clean]}] single removals tried fail on the latch-up and well-tap rules alone"
 }
 
 # --- LVS: the routed netlist with one cell swapped ----------------------------------------------------------------

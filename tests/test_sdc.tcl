@@ -265,15 +265,19 @@ proc sta_tree {dir figs} {
         write_result $dir $view $bench $corner $f
     }
 }
-# the (row view corner) the judge fails on DIR
+# the (row view corner) the judge fails on DIR, judged in its full form (every corner of both views: CI's short form
+# would judge the extracted view at ci_pex_corners only, spec::view_corners)
 proc sta_fails {dir} {
-    global slack_rows
+    global slack_rows env
+    set ci [expr {[info exists env(CI)] ? [list $env(CI)] : {}}]
+    unset -nocomplain env(CI)
     set out {}
     foreach r $slack_rows {
         foreach c [verdict::row_checks $r {} $dir {}] {
             if {[verdict::state $c] eq "FAIL"} { lappend out [list [dict get $r id] [dict get $c view] [dict get $c corner]] }
         }
     }
+    if {[llength $ci]} { set env(CI) [lindex $ci 0] }
     return [lsort $out]
 }
 set errs {}

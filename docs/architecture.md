@@ -244,5 +244,5 @@ past its limit while every other item passes, and passing on the twin just insid
 | spec verdicts (`flow/verdict.tcl`) | a tree of every (row, view, corner) inside its limits but one: a figure just past a lower limit on one corner of one view and just past an upper limit on another (each with its twin just inside); each header field the verdict asks of any bench (bench, view, corner, fet, rc, temp, vdd, seed, seeds, models, beside, liberty, rc_corner, spef, netlist, status) wrong, and absent, in one file; temp and vdd just past and just inside their 1e-9 tolerance on both sides | `tests/test_spec_gates.tcl` (one_item_value, one_item_header) |
 | DRC per layer, Magic and KLayout | `tests/cases/gate_drc_multi_clean.mag` (met1, met2, poly and diff pairs each at its spacing limit: PASS) and `gate_drc_multi_{met1,met2,poly,diff}.mag` (that one pair a grid step closer: FAIL with that rule alone named) | `tests/test_gates_signoff.tcl` |
 | guard ring per side | `gate_guard_cut_{n,s,e,w}.mag` and `gate_guard_gap.mag` (one side cut by a grid step, the others closed: FAIL); twins `gate_guard_thin_{n,s,e,w,gap}.mag` (the same cut leaving one grid step of tap: PASS) | `tests/test_gates_signoff.tcl` |
-| digital DRC taps (Magic, flat) | each tap cell of a digital block alone swapped for a fill cell: at least one removal FAILs on LU.2 / LU.3 / nwell.4 alone; removals whose neighbouring taps still reach every diffusion pass | `tests/test_gates_digital.tcl` (drc_flat_<block>_onetap) |
+| digital DRC taps (Magic, flat) | one tap cell of a digital block at a time swapped for a fill cell, in the layout's order until one removal has failed and one has passed: a removal FAILs on LU.2 / LU.3 / nwell.4 alone (at least one must); one whose neighbouring taps still reach every diffusion passes (trim: TAP_TAPCELL_ROW_0_0 fails, _0_1 passes) | `tests/test_gates_digital.tcl` (drc_flat_<block>_onetap) |
 | STA per corner | per view and kind (setup, hold), one SDC for every corner puts the corner of least slack 1 ps past its limit (FAIL at that corner alone) and, its twin, 1 ps inside (PASS everywhere) | `tests/test_sdc.tcl` (one_corner) |
