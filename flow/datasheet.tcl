@@ -107,8 +107,15 @@ proc datasheet::run_line {rows dir} {
                     [num [verdict::field $res level_step_db ?]] dB" 1
             }
             if {![catch {cells::bench [dict get $row bench]} info] && [dict get $info mc]} {
-                set runs [expr {[dict exists $res runs] ? " ([dict get $res runs] runs)" : ""}]
-                lappend seeds "seed [verdict::field $res seed ?]$runs"
+                # a bench that ran further seeds (flow/bench.tcl, `seeds`) names them all, with the runs at each
+                if {[dict exists $res seeds] && [llength [split [dict get $res seeds] ,]] > 1} {
+                    set rs [lsort -unique [split [verdict::field $res seed_runs ?] ,]]
+                    set each [expr {[llength $rs] == 1 ? "[lindex $rs 0] runs each" : "runs [verdict::field $res seed_runs ?]"}]
+                    lappend seeds "seeds [join [split [dict get $res seeds] ,] {, }] ($each)"
+                } else {
+                    set runs [expr {[dict exists $res runs] ? " ([dict get $res runs] runs)" : ""}]
+                    lappend seeds "seed [verdict::field $res seed ?]$runs"
+                }
             }
         }
     }

@@ -66,7 +66,7 @@ proc verdict::show_path {path} {
 # The header a result made for (view, bench, corner) must carry: the bench, view and corner; the conditions of the
 # bench at that corner (cells::conditions: the corner's fet, rc, temp and vdd, or those the bench runs at instead,
 # with every further key such as the Liberty it must use); seed mc_seed for a Monte Carlo bench, else 0 (and seeds,
-# mc_seed and the further seeds, for a bench that runs them); the DUT
+# mc_seed and the further seeds, for a bench that runs them); a Monte Carlo bench's least runs (and seed_runs); the DUT
 # netlist of the view (cells::bench_netlist); the netlist run beside it (a bench with `beside`); status ok. Errors
 # when the bench or the corner is unknown.
 proc verdict::want_header {view bench corner} {
@@ -74,9 +74,16 @@ proc verdict::want_header {view bench corner} {
     set want [dict create bench $bench view $view corner $corner]
     set want [dict merge $want [cells::conditions $bench $view $corner]]
     dict set want seed [expr {[dict get $info mc] ? [spec::cond mc_seed] : 0}]
+    # a Monte Carlo figure stands on at least the samples the form asks (runs, and seed_runs at every seed: header_errors
+    # takes these two as least counts, since `make mc RUNS=N` may run more): mc_runs, or mc_runs_full at each seed of a
+    # bench that runs further seeds in make's full form
+    if {[dict get $info mc]} { dict set want runs [spec::cond mc_runs] }
     # a bench that also runs further seeds in make's full form (its `seeds`, flow/bench.tcl) must have run them all
     if {[dict get $info mc] && [dict exists $info seeds] && [dict get $info seeds] ne "" && ![spec::short_form]} {
-        dict set want seeds [join [concat [spec::cond mc_seed] [split [spec::cond [dict get $info seeds]] ,]] ,]
+        set seeds [concat [spec::cond mc_seed] [split [spec::cond [dict get $info seeds]] ,]]
+        dict set want seeds [join $seeds ,]
+        dict set want runs [spec::cond mc_runs_full]
+        dict set want seed_runs [join [lrepeat [llength $seeds] [spec::cond mc_runs_full]] ,]
     }
     dict set want netlist [cells::bench_netlist $view $bench]
     if {[dict exists $info beside] && [dict get $info beside] ne ""} { dict set want beside [cells::beside_netlist [dict get $info beside] [dict get $info block]] }
@@ -94,6 +101,15 @@ proc verdict::header_errors {res view bench corner} {
         set got [dict get $res $k]
         if {$k in {temp vdd}} {
             set ok [expr {[is_number $got] && abs($got - $w) < 1e-9}]
+        } elseif {$k in {runs seed_runs}} {
+            # least counts, one per seed: as many as asked, each a whole number at least the one asked
+            set gs [split $got ,]
+            set ws [split $w ,]
+            set ok [expr {[llength $gs] == [llength $ws]}]
+            foreach g $gs x $ws {
+                if {![string is integer -strict $g] || $g < $x} { set ok 0 }
+            }
+            if {!$ok} { lappend errs "$k=$got (asked: at least $w)"; continue }
         } else {
             set ok [expr {$got eq $w}]
         }

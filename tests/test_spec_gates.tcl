@@ -337,6 +337,8 @@ dict for {k key} $field_at {
     set wrong [lindex [lsearch -all -inline -not -exact [lsort -unique [dict get $values $k]] $w] 0]
     if {$wrong eq ""} { set wrong "${w}_other" }
     if {$k in {temp vdd}} { set wrong [expr {$w + 1}] }
+    # runs and seed_runs are least counts: one sample fewer at the first seed is wrong (more is checked below)
+    if {$k in {runs seed_runs}} { set wrong [join [lreplace [split $w ,] 0 0 [expr {[lindex [split $w ,] 0] - 1}]] ,] }
     # the first field by the script itself (its exit status and lines), the rest by the same procs in this process
     set how [expr {$ncases ? "judge" : "script"}]
     set why [expr {$how eq "judge" ? "header: *$k=*" : "* (header: *$k=*)"}]
@@ -347,6 +349,17 @@ dict for {k key} $field_at {
         foreach d {2e-9 -2e-9} { lappend errs {*}[one_case judge "header $k $w + ($d)" $key {} [list $k [expr {$w + $d}]] [items_of $key] "header: *$k=*"] }
         foreach d {5e-10 -5e-10} { lappend errs {*}[one_case judge "header $k $w + ($d)" $key {} [list $k [expr {$w + $d}]] {}] }
         incr ncases 4
+    }
+    if {$k in {runs seed_runs}} {
+        # the twin: one sample more than asked at the first seed passes; a seed left out fails
+        set more [join [lreplace [split $w ,] 0 0 [expr {[lindex [split $w ,] 0] + 1}]] ,]
+        lappend errs {*}[one_case judge "header $k=$more at [join $key /] (asked: at least $w)" $key {} [list $k $more] {}]
+        incr ncases
+        if {[llength [split $w ,]] > 1} {
+            set fewer [join [lrange [split $w ,] 1 end] ,]
+            lappend errs {*}[one_case judge "header $k=$fewer at [join $key /] (a seed's count left out)" $key {} [list $k $fewer] [items_of $key] "header: *$k=*"]
+            incr ncases
+        }
     }
 }
 puts "  header fields: [join [dict keys $field_at] { }]"
@@ -368,9 +381,12 @@ foreach {script name kinds} {datasheet.tcl datasheet {binding stretch derived} x
     if {$a ne $b} { lappend errs "$name: two runs differ" }
     if {[string first $top $a] >= 0 || [string first $work $a] >= 0} { lappend errs "host path in the $name" }
     if {[regexp {\d{4}-\d\d-\d\d|\d\d:\d\d:\d\d} $a]} { lappend errs "a date or time in the $name" }
-    # the run line: the command and form, the commit the results name, the corners, the Monte Carlo seed
+    # the run line: the command and form, the commit the results name, the corners, the Monte Carlo seed and runs (the
+    # fixed seed's mc_runs, and a bench with further seeds: every seed, mc_runs_full at each)
     set want "^Run: `make` \\(full form: every spec corner of both views\\), sources at commit 0123456789, corners sch tt\
-        ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed [spec::cond mc_seed]( \\(\[0-9\]+ runs\\))?\\.\$"
+        ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed [spec::cond mc_seed] \\([spec::cond mc_runs]\
+        runs\\), seeds [join [concat [spec::cond mc_seed] [split [spec::cond mc_seeds_other] ,]] {, }]\
+        \\([spec::cond mc_runs_full] runs each\\)\\.\$"
     if {$name eq "xcheck"} { set want "^Run: `make` \\(full form: every spec corner of both views\\), sources at commit 0123456789, " }
     if {![regexp -line $want $a]} { lappend errs "$name: no run line matching {$want}: [regexp -inline -line {^Run: .*$} $a]" }
     foreach row $rows {
