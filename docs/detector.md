@@ -454,7 +454,8 @@ detector's creep at det_lvl_hi (the slow end of the gain-control port).
 The ripple holds at every seed with 10 mV to spare (the aim of 15 mV is not reached: the cells' offsets at f and
 the creep at the high level are most of what is left). The intercept sigma misses at every seed, now by more:
 the squarer's law no longer expands, so a relative error of vsq moves the intercept by more (docs/squarer.md, "The
-intercept spread", with the eight attempts). det_conformance_mc holds at all three seeds, with 0.025 dB to spare at
+intercept spread", with the eight attempts, and its split by block: with the squarer's output stage's mismatch gone
+the other blocks still give 0.51 dB, so the row stands as out of reach of the squarer's work). det_conformance_mc holds at all three seeds, with 0.025 dB to spare at
 seed 7031: 200 runs at three seeds find samples the 30 runs of one did not.
 
 **The binding rows and the loop rows** (schematic / extracted, before -> after; the smallest margin over corners):

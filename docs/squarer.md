@@ -114,9 +114,31 @@ the samples; `tclsh flow/bench.tcl tb_squarer_quad_mc sch tt -netlist <variant> 
 | bleed resistors from vdd to op and om carrying 3/4 of the dc | 9.3 % (30 runs) | the mirrors starve at ff_cold (vdd 1.98 V): sq_intercept 2.7 dB, ripple 1 % |
 
 Each step that lowers the mirrors' share of the error raises the capacitance on op, om and z or takes the headroom
-the upper quads need at ss_hot (vdd 1.62 V), and sq_bw (10 MHz) and sq_intercept bind first. The detector's
-intercept sigma stays a miss (`spec/misses.tsv`): what would remove it is an output without a large standing
-current in matched devices (a different output topology), not a resize.
+the upper quads need at ss_hot (vdd 1.62 V), and sq_bw (10 MHz) and sq_intercept bind first.
+
+**The spread split by block.** Would a different output (one without a large standing current in matched devices)
+meet the row? hand/ripple_split.tcl switches each block's mismatch on alone; its summary gives each group's
+intercept spread by tb_detector_mc's own arithmetic, and what the other groups give in quadrature, i.e. the spread
+that would be left if that group's mismatch were gone entirely:
+
+Run: `tclsh hand/ripple_split.tcl -j 3` (full form: tb_detector_mc's three levels, 40 samples a group, the schematic at tt), sources at commit 08a7345, corners sch tt, seed 20261216.
+
+| group (its devices: hand/ripple_split.tcl) | intercept sigma (dB) | the other groups in quadrature (dB) |
+|---|---:|---:|
+| all (every device) | 0.756 | |
+| sq_out (the output stage: the mirrors, XPCS, R_L) | 0.496 | 0.509 |
+| sq_cells (the six Gilbert cells) | 0.321 | 0.634 |
+| loop (the transconductor against Vref) | 0.289 | 0.649 |
+| bias (Vref, vcm, the VR taps) | 0.252 | 0.664 |
+| vga | 0.096 | 0.704 |
+| sq_couple (the couplings and level devices) | 0.014 | 0.710 |
+
+(40 samples a group: `all` reads 0.756 dB where make's 200 runs at the same seed read 0.831.) The output stage
+makes the largest share, but with its mismatch gone altogether the other blocks still give 0.51 dB, above
+det_intercept_sigma's 0.5: no output stage, resized or of another topology, meets the row by itself. Meeting it
+takes a budget across four blocks (the cells, the loop's transconductor and bias each brought down with the
+output), beyond this squarer's work. The row stands on the unmet list as out of reach (`spec/misses.tsv`: the
+analysis above and the attempts of the table), with its figure from make's full form, 0.831 dB.
 
 ## The squarer after issue 16
 
@@ -223,3 +245,15 @@ only those junctions zeroed 9.05 MHz. The schematic's devices carry no AD/AS, so
 drain junctions of XPMP's eight 12/2 fingers (AD 1.74 um2, PD 12.3 um each) and the mirror's strip-to-gate coupling
 are, in the extracted view. What remains between 10.2 and the schematic's 11.0 MHz is on the other nodes (op, om,
 nm: their wiring and junctions).
+
+sq_bw at ss_hot on the extracted view stands on the unmet list as out of reach (`spec/misses.tsv`), on that analysis
+and three attempts, each above:
+1. the layout with z and vsq made small (this section): 7.84 -> 8.45 MHz; the devices' own junctions and
+   strip-to-gate couplings on z stay;
+2. every current and width x 1.25 and x 1.5 (R_L divided alike, "The intercept spread"): the schematic's pole +4
+   and +5 % only (each device's capacitance grows with its width), and sq_idd 75 uA at x 1.5 against its 80;
+3. the couplings at 0.4 MOhm (issue 16): 8.57 MHz, the figure listed.
+
+With every capacitance of z and vsq gone, the junctions too, the extracted pole reads 10.18 MHz: within 2 % of the
+limit with nothing left on those nodes, so no drawing of this output stage meets the row at ss_hot; an output with
+less capacitance per microampere of signal (another topology) is the work, as for the intercept spread.
