@@ -169,8 +169,9 @@ proc digital::foreign_cells {netlist} {
 
 # The SPICE text of a netlist: one subcircuit BLOCK with the port bits and then the supplies as pins, an X line
 # per instance in the kit cell's pin order. A supply pin the netlist leaves out goes to its supply net; any other
-# pin left out is an error (an open input would float in the simulation and pass LVS unseen).
-proc digital::spice_text {netlist block source} {
+# pin left out is an error (an open input would float in the simulation and pass LVS unseen). ORDER (port bits):
+# the order of the .subckt line's signals in place of the netlist's own, which must hold the same ports.
+proc digital::spice_text {netlist block source {order {}}} {
     variable supplies
     variable lib
     if {[dict get $netlist module] ne $block} { error "$source holds module [dict get $netlist module], not $block" }
@@ -181,6 +182,11 @@ proc digital::spice_text {netlist block source} {
     dict for {net cellpins} $supplies { foreach p $cellpins { dict set rail $p $net } }
     # a netlist written with its supply pins has them as ports already: signals first, then the supplies
     set signals [lmap p [dict get $netlist ports] {if {[dict exists $supplies $p]} continue else {set p}}]
+    if {[llength $order]} {
+        set want [lmap p $order {if {[dict exists $supplies $p]} continue else {set p}}]
+        if {[lsort $want] ne [lsort $signals]} { error "$source: ports {$signals}, not {$want}" }
+        set signals $want
+    }
     set lines [list "* $block: $source as SPICE, instances of the kit's cell netlists (written by flow/digital.tcl)" \
                    ".include [libref spice $lib.spice]" \
                    ".subckt $block [join $signals] [join [dict keys $supplies]]"]
@@ -205,10 +211,10 @@ proc digital::spice_text {netlist block source} {
     return "[join $lines \n]\n"
 }
 
-# SOURCE: the name the SPICE text gives as its source (default: the netlist's path)
-proc digital::write_spice {netlist_v out block {source ""}} {
+# SOURCE: the name the SPICE text gives as its source (default: the netlist's path); ORDER: as spice_text's
+proc digital::write_spice {netlist_v out block {source ""} {order {}}} {
     if {$source eq ""} { set source [rel $netlist_v] }
-    files::write $out [spice_text [read_netlist $netlist_v] $block $source]
+    files::write $out [spice_text [read_netlist $netlist_v] $block $source $order]
 }
 
 # The cell check of a netlist: every instance a kit cell, at least one instance. Writes REPORT (VERDICT line first,
@@ -355,8 +361,11 @@ proc digital::pnr {block} {
     set ok [check_pnr $block [file join $work pnr_report.txt] [file join $work route_drc.rpt] \
                 [signoff::path build reports pnr_$block.txt]]
     if {!$ok} { return 0 }
+    # OpenROAD writes the ports in an order of its own (clk ld rst_n sdi sdo msel trim for trim, where the RTL has
+    # clk rst_n sdi ld sdo trim msel): the routed netlist keeps the synthesized one's order, the RTL's, which a
+    # parent instancing the block by position would follow (flow/lvs.tcl checks it)
     write_spice [file join $work $block.route.pg.v] [file join $work $block.route.spice] $block \
-        [rel [file_of $block route.pg.v]]
+        [rel [file_of $block route.pg.v]] [dict get [read_netlist [file_of $block syn.v]] ports]
     foreach f [concat [lrange $outs 0 2] [list $block.route.spice] [lrange $outs 5 end]] {
         file rename -force [file join $work $f] [file join [dir $block] $f]
     }
