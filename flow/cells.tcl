@@ -46,6 +46,8 @@
 #   cells::bench_netlist VIEW B      the DUT netlist of B in a view, as its result header names it: its block's, in
 #                                    its deck's language (Verilog for static timing), or the kit library of its kit_cell
 #   cells::lvs_reference C           the netlist C's layout is compared with (schematic, or routed netlist)
+#   cells::lvs_interface C           the file whose pin order C's reference must keep (its symbol, or a digital
+#                                    block's synthesized netlist), repository-relative
 #   tclsh flow/cells.tcl make FILE   writes these as make variables into FILE (included by mk/discover.mk)
 source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] files.tcl]
@@ -365,6 +367,16 @@ proc cells::lvs_reference {cell} {
     return [view_netlist sch $cell]
 }
 
+# A parent's schematic instances a cell by position, in the order of its symbol's pins (xschem writes every instance
+# line and the cell's own .subckt line in that order), and netgen matches the pins of a compared pair by name: the
+# pin order of the LVS reference is therefore checked against this file (flow/lvs.tcl). A digital block has no
+# symbol; its routed netlist keeps the order of its synthesized one (its sch view, the RTL's port order).
+proc cells::lvs_interface {cell} {
+    if {[is_digital $cell]} { return [view_netlist sch $cell] }
+    if {![is_schematic $cell]} { error "cells: $cell is no schematic cell or digital block, so it has no pin order" }
+    return cells/$cell/$cell.sym
+}
+
 # Sign-off declarations: cells/<block>/signoff.tcl is sourced in namespace ::block::<block>, where these commands
 # are found. A fault's plant proc is defined in that namespace, so it may call helpers the same file defines.
 #   guard UNITS               flow/guard.py checks one closed substrate ring around every instance of each unit
@@ -466,7 +478,9 @@ proc cells::make_text {} {
     }
     lappend out "BENCH_VIEWS := [dict keys $views]" "CELLS_SCH := [schematic]" "CELLS_LAYOUT := [layout]" \
         "CELLS_PEX := [pex]" "CELLS_GUARD := $guarded" "CELLS_DIGITAL := [digital]"
-    foreach c [concat [layout] [digital]] { lappend out "lvs_ref.$c := [lvs_reference $c]" }
+    foreach c [concat [layout] [digital]] {
+        lappend out "lvs_ref.$c := [lvs_reference $c]" "lvs_pins.$c := [lvs_interface $c]"
+    }
     foreach c [schematic] {
         lappend out "subcells.$c := [subcells $c]" "subtree.$c := [subtree $c]"
         if {[is_layout $c]} { lappend out "libs.$c := [libraries_of $c]" }

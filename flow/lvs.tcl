@@ -5,8 +5,11 @@
 #         [-ext build/ext] [-report build/reports/lvs_CELL.txt] CELL
 # (-step extract only writes build/ext/CELL.spice; -step compare reads it: make runs the two as separate rules)
 # prints `VERDICT lvs CELL PASS|FAIL <reason>`, exits 1 on FAIL. netgen's own reports: lvs_CELL.out and .json next
-# to the verdict report. Sourced by faults.tcl (lvs::run) and tests/test_gates_signoff.tcl (lvs::judge).
+# to the verdict report. Besides netgen's verdict, the reference's pin order (lvs::pin_order): netgen matches pins by
+# name, a parent instances the cell by position. Sourced by faults.tcl (lvs::run), tests/test_gates_signoff.tcl
+# (lvs::judge) and tests/test_lvs_damage.tcl (lvs::compare).
 source [file join [file dirname [info script]] signoff_lib.tcl]
+source [file join [file dirname [info script]] cells.tcl]
 package require json
 
 namespace eval lvs {}
@@ -52,6 +55,67 @@ proc lvs::judge {cell json texts} {
     list 1 "match"
 }
 
+# The .subckt lines of a SPICE text (continuation lines joined; an .include is not followed): dict name -> pins.
+proc lvs::subckt_pins {text} {
+    set out [dict create]
+    foreach line [split [regsub -all {\n\+} $text " "] \n] {
+        # words, not a Tcl list: a kit library's comments hold quotes that are no list syntax
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] ne ".subckt"} continue
+        set pins {}
+        foreach p [lrange $w 2 end] {
+            if {[string first = $p] >= 0} break
+            lappend pins $p
+        }
+        dict set out [lindex $w 1] $pins
+    }
+    return $out
+}
+
+# The pins of an xschem symbol in its order (its `B 5` pin boxes: the order xschem writes instance lines in).
+proc lvs::sym_pins {path} {
+    set out {}
+    foreach {- name} [regexp -all -inline -line {^B 5 \S+ \S+ \S+ \S+ \{name=([^\s\}]+)} [signoff::read_file $path]] {
+        lappend out $name
+    }
+    if {![llength $out]} { error "[files::rel $path] holds no pin" }
+    return $out
+}
+
+# The pin order NAME must keep, and the file it comes from: cells::lvs_interface for a cell of cells/ (its symbol,
+# or a digital block's synthesized netlist); a cell outside cells/ (the gate cases of tests/) takes the symbol
+# NAME.sym beside the reference. Without one the check cannot run: an error.
+proc lvs::interface {name ref} {
+    if {[cells::is_schematic $name] || [cells::is_digital $name]} {
+        set file [file join $::spec::top [cells::lvs_interface $name]]
+    } else {
+        set file [file join [file dirname [file normalize $ref]] $name.sym]
+    }
+    if {![file exists $file]} { error "no [files::rel $file] to take the pin order of $name from" }
+    if {[file extension $file] eq ".sym"} { return [list $file [sym_pins $file]] }
+    set pins [subckt_pins [signoff::read_file $file]]
+    if {![dict exists $pins $name]} { error "no .subckt $name in [files::rel $file]" }
+    return [list $file [dict get $pins $name]]
+}
+
+# A parent's schematic instances a cell by position, while netgen pairs the pins of two compared cells by name
+# ("Cell pin lists are equivalent" whatever their order): a reference whose .subckt line lists the pins in another
+# order than the parents wire them passes netgen. Every .subckt of the reference that is the top cell or a cell of
+# cells/ (the subcells its netlist carries) must list its pins in its interface's order. Returns the misses.
+proc lvs::pin_order {cell ref} {
+    set subckts [subckt_pins [signoff::read_file $ref]]
+    if {![dict exists $subckts $cell]} { return [list "no .subckt $cell in the reference"] }
+    set bad {}
+    dict for {name pins} $subckts {
+        if {$name ne $cell && ![cells::is_schematic $name]} continue
+        lassign [interface $name $ref] file want
+        if {$pins ne $want} {
+            lappend bad "pin order of $name: {[join $pins]} vs {[join $want]} ([files::rel $file])"
+        }
+    }
+    return $bad
+}
+
 proc lvs::judge_files {cell jsonfile args} {
     set texts {}
     foreach f $args {lappend texts [signoff::read_file $f]}
@@ -95,7 +159,7 @@ proc lvs::run {cell magdir ref extdir report} {
     lvs::compare $cell $spice $ref $report
 }
 
-# netgen on an extracted netlist against the reference; returns {ok reason}.
+# netgen on an extracted netlist against the reference, and the reference's pin order; returns {ok reason}.
 proc lvs::compare {cell spice ref report} {
     set base [file normalize [file rootname $report]]
     signoff::checked lvs $cell $report {
@@ -107,6 +171,11 @@ proc lvs::compare {cell spice ref report} {
                    $base.out -json > $base.netgen_log 2>@1}
         if {![file exists $base.json] || ![file exists $base.out]} {error "netgen wrote no report (see $base.netgen_log)"}
         lassign [lvs::judge_files $cell $base.json $base.out $base.netgen_log] ok detail
+        set order [lvs::pin_order $cell $ref]
+        if {[llength $order]} {
+            set detail [join [concat [expr {$ok ? {} : [list $detail]}] $order] "; "]
+            set ok 0
+        }
     }
     list $ok $detail
 }

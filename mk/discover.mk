@@ -9,6 +9,7 @@
 #   pex_lumped.<c>  nets the pex view of <c> leaves without resistance (its signoff.tcl); pex_full.<c>: the full
 #                   extraction beside it (only for a block that declares some)
 #   subcells.<c>    the cells <c>'s schematic places; subtree.<c>: and theirs, leaves first
+#   lvs_ref.<c>     the netlist <c>'s layout is compared with; lvs_pins.<c>: the file whose pin order it keeps
 #   libs.<c>        library folders (a generator without a schematic) <c>'s layout is drawn with
 #   BENCHES         every bench (<bench>.spice with <bench>.tcl in a block folder); BENCHES_MC: the Monte Carlo ones
 #   block.<b>       the block (DUT) of bench <b>; reads.<b>: the bench whose result it reads

@@ -4,7 +4,8 @@
 #                  and digital block (Magic checks a digital block flat: its well taps are tap cells beside the
 #                  logic cells, which Magic would otherwise judge one by one)
 #   make lvs       build/ext/X.spice (Magic) against build/netlist/X.spice (netgen), every layout cell; a digital
-#                  block against its routed netlist (lvs_ref.X)
+#                  block against its routed netlist (lvs_ref.X); the reference's pin order against lvs_pins.X (the
+#                  symbol, or a digital block's synthesized netlist)
 #   make pex       build/pex/X.spice, RC-extracted, pins named as the schematic's, every cell of CELLS_PEX
 #   make guard     a closed tap ring around every instance of each guard unit U of X (build/gds/X.gds), X in
 #                  CELLS_GUARD
@@ -57,7 +58,8 @@ $(SO_REPORTS)/drc_klayout_$1.txt: $(BUILD)/gds/$1.gds $(SO_FLOW)/drc_klayout.tcl
 $(BUILD)/ext/$1.spice: $(call SO_LAYOUT,$1) $(SO_FLOW)/lvs.tcl $(SO_LIB) | $(SO_ALL)
 	@tclsh $(SO_FLOW)/lvs.tcl -step extract -mag $(BUILD)/mag -ext $(BUILD)/ext $1
 
-$(SO_REPORTS)/lvs_$1.txt: $(BUILD)/ext/$1.spice $(TOP)/$(lvs_ref.$1) $(SO_FLOW)/lvs.tcl $(SO_LIB)
+$(SO_REPORTS)/lvs_$1.txt: $(BUILD)/ext/$1.spice $(TOP)/$(lvs_ref.$1) $(TOP)/$(lvs_pins.$1) $(SO_FLOW)/lvs.tcl \
+		$(SO_LIB)
 	@$$(call so_report,tclsh $(SO_FLOW)/lvs.tcl -step compare -ext $(BUILD)/ext -ref $(TOP)/$(lvs_ref.$1) \
 		-report $$@ $1,$$@)
 endef
