@@ -26,6 +26,7 @@ set steps {
     layout            -  {make layout}
     drc               V  {make drc}
     lvs               V  {make lvs}
+    lvs_damage        V  {tclsh tests/test_lvs_damage.tcl}
     guard             V  {make guard}
     pex               V  {make pex}
     gates_signoff     V  {tclsh tests/test_gates_signoff.tcl}
