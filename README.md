@@ -198,11 +198,16 @@ Add `cells/<block>/` and its spec rows (and record the rows in `spec/limits.tsv`
 - a **schematic cell** from `<block>.sch` (with `<block>.sym` and the committed netlist `<block>.spice`, which
   `make netlist-update` writes); its subcells from the `C {../<sub>/<sub>.sym} ...` lines, so its netlist and layout
   are made after theirs;
-- a **layout cell** from a generator `<block>.tcl` beside the schematic (the LVS reference): DRC, LVS; a generator
-  without a schematic is a **library** that other generators source (a cell uses the libraries its generators name);
+- a **layout cell** from a generator `<block>.tcl` beside the schematic (the LVS reference): DRC, LVS (netgen with
+  sizes, and the reference's pin order against the symbol's, since a parent places the cell by position); make
+  test's step lvs_damage (`tests/test_lvs_damage.tcl`) then damages copies of its reference (a device of each type
+  just past and just inside netgen's tolerance, two pins swapped on a subcell's line and on its own) and wants each
+  caught, its twin passed; a generator without a schematic is a **library** that other generators source (a cell
+  uses the libraries its generators name);
 - a **digital block** from its RTL `<block>.v` (module `<block>`, no schematic): Yosys synthesis to the kit's
   sky130_fd_sc_hd cells, OpenROAD place and route, the layout by Magic from the DEF over the kit's cell layouts,
-  then DRC and LVS (against the routed netlist) like any layout cell; its views are the synthesized (sch) and
+  then DRC and LVS (against the routed netlist, which keeps the synthesized netlist's pin order) like any layout
+  cell; its views are the synthesized (sch) and
   routed (pex) netlists, and its benches may be Verilog (`tb_<block>_<analysis>.v`, iverilog on the kit's
   functional cell models, `docs/architecture.md`);
 - **benches** from every `<bench>.spice` with `<bench>.tcl` beside it, named `tb_<block>_<analysis>`; the DUT is the

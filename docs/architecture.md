@@ -137,7 +137,9 @@ Then the block is signed off like every layout cell: DRC on both decks (Magic ch
 tapless, its well taps are the tap cells beside the logic cells, and Magic judges a subcell on its own, where
 every logic cell fails nwell.4, LU.2 and LU.3), LVS of the Magic extraction against `<b>.route.spice` (the routed
 netlist as instances of the kit's cell netlists, `$PDK_ROOT/.../spice/sky130_fd_sc_hd.spice`; netgen compares each
-kit cell down to its transistors).
+kit cell down to its transistors). OpenROAD writes the ports in an order of its own; `<b>.route.spice` lists them in
+the order of `<b>.syn.spice` (the RTL's), and LVS checks that order (`cells::lvs_interface`), as it checks a layout
+cell's reference against its symbol: netgen pairs pins by name, a parent's instance line wires by position.
 
 Its **views** for the benches are netlists: `sch` the synthesized netlist, `pex` the routed one (with its taps and
 decaps), each in Verilog (`.syn.v`, `.route.v`) for the Verilog benches and in SPICE (`.syn.spice`,
@@ -195,7 +197,7 @@ the flop driving trim[3] tied low in the synthesized netlist; trim_readback catc
 | reports | `docs/datasheet.md` (intro `docs/datasheet_intro.md`), `docs/xcheck.md` (rows of kind xcheck) |
 | digital blocks | `cells/<block>/<block>.v` (RTL), Verilog benches `tb_<block>_<analysis>.v` with `.tcl`; views by `flow/digital.tcl` (+ `flow/openroad_pnr.tcl`) under `build/digital/<block>/`, `make synth pnr` (`mk/digital.mk`); static timing `sta_<block>` by `flow/sta.tcl` (+ `flow/sdc.tcl`, `flow/timing.tcl`, `spec/timing.tsv`), `make sta poststa` (`mk/timing.mk`); the kit Liberty read by `flow/liberty.tcl` (timing tables, cell logic and leakage) |
 | built things | `build/` (never committed): `build/make` (discovered lists), `build/mag`, `build/gds`, `build/netlist`, `build/digital`, `build/ext`, `build/pex`, `build/runs/<view>/<bench>/<corner>/`, `build/results/<view>/<bench>/<corner>.txt`, `build/reports`, `build/faults` |
-| tests | `tests/run.tcl` (the harness), `tests/lib.tcl`, `tests/test_*.tcl`, the gates' inputs (written by us) in `tests/cases/` |
+| tests | `tests/run.tcl` (the harness), `tests/lib.tcl`, `tests/test_*.tcl`, the gates' inputs (written by us) in `tests/cases/`; the judges on damaged copies of the product's own views: `tests/test_lvs_damage.tcl` (every cell's LVS reference) |
 
 ## Result files
 

@@ -333,3 +333,25 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
 - An extracted bench's pole can stay below the schematic's whatever the wiring: the schematic's devices carry no
   AD/AS (no drain junctions), the extracted ones do, and the kit's device cells add their own couplings (a 12 um
   drain strip of a pfet at L = 2 couples 0.85 fF to each of its gates and 0.4 fF to each neighbouring strip).
+
+## Found while damaging every cell's LVS reference (tests/test_lvs_damage.tcl)
+- netgen pairs the pins of two compared cells by name: lvga_n2's reference with vdd and vss swapped on its own
+  `.subckt` line passed ("Cell pin lists are equivalent"), while every parent's instance line wires the cell by
+  position. flow/lvs.tcl now holds every `.subckt` line of the reference that is one of our cells to its symbol's
+  pin order (a digital block's to its synthesized netlist's) and fails on any other order. The same two pins
+  swapped on a subcell's line under its parent are seen by netgen itself (nets and pins of the parent unmatched).
+- OpenROAD writes a block's ports in an order of its own: trim's routed netlist read `clk ld rst_n sdi sdo msel
+  trim` where the RTL and the synthesized netlist have `clk rst_n sdi ld sdo trim msel`. flow/digital.tcl writes
+  `<b>.route.spice` in the synthesized order.
+- Extracted resistors are not exactly their reference: bias XR3 91.36 um against 91 (+0.40 %), XR1 40.175 against
+  40, XRZ2 30.175 against 30 (+0.58 %); squarer_quad XRIPU 847.65 against 846 (+0.20 %). All pass the 1 %, but a
+  damage measured from the reference reads less than it says: XR3 made 1.05 % longer in a copy read 0.65 % and
+  passed. The damage cases take the extracted value netgen pairs the device with (a probe copy 20 % off, its JSON).
+- netgen's kit setup merges series resistors (l add) and parallel devices (w add) and checks its 1 % on the sums:
+  one strip of a merged group may be off by its share of the tolerance times the group (bias's XRV0 .. XRV2, three
+  strips of 7 um between vss and the tap vr0, read as one of 21 um). The damage cases take a device that merges with
+  no other where the type has one, else set the sum just past / inside.
+- A size damage on one device of a symmetric pair (sq_cell's XL1 with its twin) is not reported as a property error:
+  netgen resolves the symmetry by the property value and ends with nets and pins unmatched ("no matching pin").
+- The kit's standard-cell netlists give sizes with a unit (`w=870000u l=4.73e+06u`): netgen reads them as 0.87 and
+  4.73, the values of the extracted kit cell.
