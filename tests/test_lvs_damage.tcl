@@ -7,9 +7,9 @@
 #   <type>_<w|l>_past      one device of each device type the cell holds (each kit model: nfet_01v8, pfet_01v8,
 #                          res_high_po_0p35, res_high_po_0p69, cap_mim_m3_1; a digital block's kit cells hold
 #                          pfet_01v8_hvt, nfet_01v8, special_nfet_01v8), its W and its L (each the device line
-#                          carries: a resistor's L, a MiM's W and L), set so that netgen reads the reference 1.05 %
-#                          above the extracted value it pairs the device with (1.044 % of the two values' mean, which
-#                          netgen measures its 1 % against): FAIL
+#                          carries: a resistor's L, a MiM's W and L), set so that netgen reads the copy's value
+#                          1.05 % above the extracted value it pairs the device with (1.044 % of the two values'
+#                          mean, which netgen measures its 1 % against): FAIL
 #   <type>_<w|l>_inside    the same device read 0.95 % above (0.946 % of the mean): PASS
 #   child_<sub>_ports      two pins swapped on the .subckt line of each subcell <sub> the cell's own subcircuit places
 #                          (each that holds devices; a digital block's kit cells too): the instance lines stay, so the
