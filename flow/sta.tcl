@@ -234,36 +234,53 @@ proc sta::cell_figure {text} {
     return $out
 }
 
-# figures of the parsed log: slacks, endpoints, flops, clock-to-Q against the Tcl Liberty reader.
-proc sta::figures {parsed libname} {
+# The slack figures of the parsed log's paths ({kind pin slack role} each): setup_slack_ns and hold_slack_ns, the
+# least slack of the max (setup, recovery) and min (hold, removal) paths, and setup_endpoints hold_endpoints, the
+# three of least slack, least first. A kind without a path gives no figure.
+proc sta::slack_figures {paths} {
     set f [dict create]
     foreach {k role_name} {max setup min hold} {
-        set paths [lmap p [dict get $parsed paths] {if {[lindex $p 0] eq $k} {set p} else continue}]
-        set paths [lsort -real -index 2 $paths]
-        if {[llength $paths]} {
-            dict set f ${role_name}_slack_ns [lindex $paths 0 2]
-            dict set f ${role_name}_endpoints [join [lmap p [lrange $paths 0 2] {format %s:%.4f [lindex $p 1] [lindex $p 2]}] ,]
+        set these [lmap p $paths {if {[lindex $p 0] eq $k} {set p} else continue}]
+        set these [lsort -real -index 2 $these]
+        if {[llength $these]} {
+            dict set f ${role_name}_slack_ns [lindex $these 0 2]
+            dict set f ${role_name}_endpoints [join [lmap p [lrange $these 0 2] {format %s:%.4f [lindex $p 1] [lindex $p 2]}] ,]
         }
     }
+    return $f
+}
+
+# The clock-to-Q difference of largest size, signed, in % of the Liberty figure, over the cells and both edges of
+# sta and lib (dicts cell -> {rise fall}, the same cells in the same order); empty when there is none. Of two of
+# the same size the first (in cell order, rise before fall) is kept.
+proc sta::cq_diff_pct {sta lib} {
+    set worst ""
+    dict for {cell s} $sta {
+        foreach x $s l [dict get $lib $cell] {
+            set diff [expr {100.0 * ($x - $l) / $l}]
+            if {$worst eq "" || abs($diff) > abs($worst)} { set worst $diff }
+        }
+    }
+    return $worst
+}
+
+# figures of the parsed log: slacks, endpoints, flops, clock-to-Q against the Tcl Liberty reader.
+proc sta::figures {parsed libname} {
+    set f [slack_figures [dict get $parsed paths]]
     set flops [flops $parsed [timing::liberty_file $libname]]
     if {[dict size $flops]} { dict set f cq_cells [join [lmap {c n} $flops {string cat $c : $n}] ,] }
     set sta [dict create]
     set lib [dict create]
-    set worst ""
     dict for {cell dc} [dict get $parsed dcalc] {
         if {![dict exists $dc rise] || ![dict exists $dc fall]} continue
         set l [timing::cq_liberty $libname $cell]
         dict set sta $cell [list [dict get $dc rise] [dict get $dc fall]]
         dict set lib $cell [list [dict get $l rise] [dict get $l fall]]
-        foreach e {rise fall} {
-            set diff [expr {100.0 * ([dict get $dc $e] - [dict get $l $e]) / [dict get $l $e]}]
-            if {$worst eq "" || abs($diff) > abs($worst)} { set worst $diff }
-        }
     }
     if {[dict size $sta]} {
         dict set f sta_cq_ns [cell_text $sta]
         dict set f lib_cq_ns [cell_text $lib]
-        dict set f cq_sta_diff_pct $worst
+        dict set f cq_sta_diff_pct [cq_diff_pct $sta $lib]
     }
     return $f
 }
