@@ -609,6 +609,11 @@ proc hand::liberty_leakage {lib cells} {
     return $out
 }
 
+# Off leakage per um of width at a condition: the larger of the nfet's and the pfet's (devices.spice: 10 um each).
+proc hand::leak_per_um {cid} {
+    return [expr {max(abs([d $cid i_leak_n]), abs([d $cid i_leak_p])) / 10.0}]
+}
+
 proc hand::budgets_section {} {
     # supply current per block (nominal, tt): what each block's issue may spend
     set vga_half [expr {[c i_tail] + 30e-6 + 10e-6}]
@@ -640,7 +645,7 @@ proc hand::budgets_section {} {
     set width 4000.0
     put width_off $width %.0f um
     foreach cid {tt ss_hot} {
-        set leak [expr {max(abs([d $cid i_leak_n]), abs([d $cid i_leak_p])) / 10.0}]
+        set leak [leak_per_um $cid]
         put leak_um_$cid [expr {$leak * 1e12}] %.3g pA/um
         put ioff_analog_$cid [expr {$leak * $width * 1e9}] %.3g nA
     }
@@ -912,6 +917,13 @@ proc hand::extremes {} {
     put iq_gain_sigma_db [expr {20 * log10(1 + [get eps_iq_sigma] / 100)}] %.3f dB
 }
 
+# settling: the hand formula leaves out the ringing the AC coupling adds; the model has it. The slowest level of the
+# model, and the slower of the formula's and the model's.
+proc hand::settle_worst {} {
+    put settle_model_max [expr {max([get model_settle_us_lo], [get model_settle_us_mid], [get model_settle_us_hi])}] %.2f us
+    put settle_worst [expr {max([get settle_max], [get settle_model_max])}] %.2f us
+}
+
 proc hand::read_model {dir} {
     set path [file join $dir figures.tsv]
     if {![file exists $path]} { error "hand: the loop model wrote no $path" }
@@ -1051,9 +1063,7 @@ proc hand::main {argv} {
     }
     set fh [open [file join $out model.log] w]; puts $fh $mlog; close $fh
     read_model $mdir
-    # settling: the hand formula leaves out the ringing the AC coupling adds; the model has it
-    put settle_model_max [expr {max([get model_settle_us_lo], [get model_settle_us_mid], [get model_settle_us_hi])}] %.2f us
-    put settle_worst [expr {max([get settle_max], [get settle_model_max])}] %.2f us
+    settle_worst
     lassign [limits_check] fails lines
     set rows {}
     dict for {name f} $hand::fig { lappend rows [join [list $name [dict get $f text] [dict get $f unit]] \t] }
