@@ -27,15 +27,18 @@ proc loglaw::fit {xs ys} {
 # |error| inside), range_x_db (the span between the interpolated band crossings beyond the run's ends).
 proc loglaw::log_range {xs ys band} {
     set n [llength $xs]
-    # the first line goes through the middle 40 % of the gain span (the curve is monotonic in Vc)
+    # the first line goes through the middle 40 % of the gain span (the curve is monotonic in Vc, rising or falling):
+    # from the first point inside it to the last
     set ymin [tcl::mathfunc::min {*}$ys]
     set span [expr {[tcl::mathfunc::max {*}$ys] - $ymin}]
     set i0 -1
     set i1 -1
     for {set i 0} {$i < $n} {incr i} {
         set y [expr {[lindex $ys $i] - $ymin}]
-        if {$i0 < 0 && $y >= 0.3 * $span} { set i0 $i }
-        if {$y <= 0.7 * $span} { set i1 $i }
+        if {$y >= 0.3 * $span && $y <= 0.7 * $span} {
+            if {$i0 < 0} { set i0 $i }
+            set i1 $i
+        }
     }
     if {$i1 - $i0 < 2} { error "loglaw: log_range: no middle part in the curve" }
     set run {}
