@@ -578,6 +578,25 @@ proc model::load {opt} {
     return [list [values $base] [values $mmrows] $head]
 }
 
+# The transient against the law, over the levels whose law Vc is inside the output range (the loop not clamped):
+# {law_dev drift free}, the largest |Vc - law Vc| and the largest drift of those levels, and the levels (dBV); each
+# level printed as a LAW line.
+proc model::law_check {p lv vcs drifts} {
+    set law_dev 0.0
+    set drift 0.0
+    set free {}
+    foreach l $lv vc $vcs d $drifts {
+        set vl [law_vc $p [dbv2v $l]]
+        set c [clamped $p $vl]
+        puts [format "LAW %6.1f dBV  Vc tran %.4f V  law %.4f V%s" $l $vc $vl [expr {$c ? "  (clamped)" : ""}]]
+        if {$c} continue
+        lappend free $l
+        set law_dev [expr {max($law_dev, abs($vc - $vl))}]
+        set drift [expr {max($drift, $d)}]
+    }
+    return [list $law_dev $drift $free]
+}
+
 # a) the static law and its figures; returns {slope_v levels-dict law_dev drift}.
 proc model::stage_static {p out} {
     set st [static_law $p $out]
@@ -589,19 +608,7 @@ proc model::stage_static {p out} {
         "levels [lindex $lv $i] .. [lindex $lv $j] dBV (tone peak), 2 dB steps"
     fig conformance_db $err dB "largest error to the line fitted on the log range"
     fig slope_mv_db [expr {1e3 * $slope_v}] mV/dB "Vc falls as the input rises"
-    # the transient against the law, and the levels whose law Vc is inside the output range (the loop not clamped)
-    set law_dev 0.0
-    set drift 0.0
-    set free {}
-    foreach l $lv vc $vcs d [dict get $st drifts] {
-        set vl [law_vc $p [dbv2v $l]]
-        set c [clamped $p $vl]
-        puts [format "LAW %6.1f dBV  Vc tran %.4f V  law %.4f V%s" $l $vc $vl [expr {$c ? "  (clamped)" : ""}]]
-        if {$c} continue
-        lappend free $l
-        set law_dev [expr {max($law_dev, abs($vc - $vl))}]
-        set drift [expr {max($drift, $d)}]
-    }
+    lassign [law_check $p $lv $vcs [dict get $st drifts]] law_dev drift free
     fig law_dev_mv [expr {1e3 * $law_dev}] mV "largest |transient - law| of the settled Vc, clamped levels left out"
     # levels of b) c) d): both ends and the middle of the log range, its clamped levels left out (a clamped loop
     # neither settles nor ripples: it reads within 1.5 dB only because the line passes near the clamp)
