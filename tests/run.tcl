@@ -18,6 +18,7 @@ set steps {
     hand_gates        V  {tclsh tests/test_hand_gates.tcl}
     plots_gates       V  {tclsh tests/test_plots.tcl}
     detector_post     V  {tclsh tests/test_detector_post.tcl}
+    minmax            V  {tclsh tests/test_minmax.tcl}
     harness           V  {tclsh tests/test_harness.tcl}
     netlist-check     V  {make netlist-check}
     gates_netlist     V  {tclsh tests/test_gates_netlist.tcl}
