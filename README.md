@@ -149,6 +149,14 @@ SPEF of each corner's RC corner).
   `make hand`).
 - **Plots**: `docs/plots/` (committed, made by `make plots` with gnuplot): every `curve_*` key of the results (gain
   against Vc per corner) and every `samples_*` key (Monte Carlo histograms), linked from the datasheet.
+- **Worst, least and greatest**: `tests/test_minmax.tcl` (step minmax of `make test`, no tool, about 20 s) feeds
+  every reducer that takes a worst, least, greatest, spread or margin of a judged or reported figure (the
+  datasheet's spread and margin, the cross-check report, the unmet list's stretch text, a listed miss grown worse,
+  STA's worst slack and clock-to-Q difference, the log-law range, lindev, the histogram's span, the design note's
+  and the loop model's extremes, ripple_split's report, and the worst-of of every bench post) unequal made-up inputs
+  in both orders; for each, a planted copy of its source with min and max swapped, applied to a copy under
+  `build/test/minmax/planted/`, must fail the same case. Its header lists every reducer with its file and proc, and
+  what is left out and why.
 - **Monte Carlo**: 30 runs with the fixed seed of `spec/conditions.tsv` (mc_seed, mc_runs) in `make` and `make test`;
   `make mc RUNS=200` for more (seed and runs are in the result's header). The detector's Monte Carlo bench
   (tb_detector_mc, `variable seeds`) runs in make's full form at the fixed seed and at the two further seeds of

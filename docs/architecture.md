@@ -195,7 +195,7 @@ the flop driving trim[3] tied low in the synthesized netlist; trim_readback catc
 | reports | `docs/datasheet.md` (intro `docs/datasheet_intro.md`), `docs/xcheck.md` (rows of kind xcheck) |
 | digital blocks | `cells/<block>/<block>.v` (RTL), Verilog benches `tb_<block>_<analysis>.v` with `.tcl`; views by `flow/digital.tcl` (+ `flow/openroad_pnr.tcl`) under `build/digital/<block>/`, `make synth pnr` (`mk/digital.mk`); static timing `sta_<block>` by `flow/sta.tcl` (+ `flow/sdc.tcl`, `flow/timing.tcl`, `spec/timing.tsv`), `make sta poststa` (`mk/timing.mk`); the kit Liberty read by `flow/liberty.tcl` (timing tables, cell logic and leakage) |
 | built things | `build/` (never committed): `build/make` (discovered lists), `build/mag`, `build/gds`, `build/netlist`, `build/digital`, `build/ext`, `build/pex`, `build/runs/<view>/<bench>/<corner>/`, `build/results/<view>/<bench>/<corner>.txt`, `build/reports`, `build/faults` |
-| tests | `tests/run.tcl` (the harness), `tests/lib.tcl`, `tests/test_*.tcl`, the gates' inputs (written by us) in `tests/cases/` |
+| tests | `tests/run.tcl` (the harness), `tests/lib.tcl`, `tests/test_*.tcl`, the gates' inputs (written by us) in `tests/cases/`; every reducer of a judged or reported figure (worst, least, greatest, spread, margin) and its planted min/max swaps in `tests/test_minmax.tcl` (the reducers listed in its header) |
 
 ## Result files
 
