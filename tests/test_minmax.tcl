@@ -800,12 +800,13 @@ proc case::detector_sweep {} {
             }
         }
         write [file join $dir sweep.txt] $rows
-        set ref [dict create idd_mid_ma 0.44]
+        set enable [dict create idd_mid_ma 0.44]
         foreach name {lo mid hi} off $offs {
-            dict set ref vc_${name}_v [expr {[dict get $vc_of [spec::cond det_lvl_$name]] + $off * 1e-3}]
+            dict set enable vc_${name}_v [expr {[dict get $vc_of [spec::cond det_lvl_$name]] + $off * 1e-3}]
         }
         context $dir
-        set g [tb_detector_sweep::post {} $ref 1]
+        # the short form's grid (1), the enable run's figures
+        set g [tb_detector_sweep::post {} $enable 1]
         lappend errs {*}[want $order $g ripple_max_mv 1.9 1e-3] {*}[want $order $g idd_max_ma 0.47 1e-9]
         lappend errs {*}[want $order $g vc_diff_db [expr {3e-3 / $slope}] 1e-6]
         # the largest error over the central 30 dB of the range, by its own line: the bump at -44 dBV is outside
