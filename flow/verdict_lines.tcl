@@ -3,7 +3,7 @@
 # FAIL, ERROR, ...): only PASS passes, and a line with no state word fails. STRETCH lines and any other lines are
 # not judged.
 #   tclsh flow/verdict_lines.tcl FILE...   prints the VERDICT lines of the files; exits 1 when one is not PASS or
-#                                          a file is missing or empty
+#                                          a file is missing, empty or holds no VERDICT line
 #   source it:  verdict_lines::state LINE  -> the state word, "" when there is none
 #               verdict_lines::judge TEXT  -> {count bad}: the number of VERDICT lines and those not PASS
 namespace eval verdict_lines {}
@@ -38,7 +38,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set text [read $fh]
         close $fh
         foreach line [split $text \n] { if {[regexp {^VERDICT\s} $line]} { puts $line } }
-        if {[llength [lindex [verdict_lines::judge $text] 1]]} { set rc 1 }
+        lassign [verdict_lines::judge $text] count bad
+        if {[llength $bad]} { set rc 1 }
+        # a report without its verdict (cut short, or not a report) says nothing: never a pass
+        if {$count == 0} {
+            puts "VERDICT missing $f FAIL no VERDICT line in it"
+            set rc 1
+        }
     }
     exit $rc
 }
