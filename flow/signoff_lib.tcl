@@ -10,8 +10,10 @@ source [file join [file dirname [info script]] files.tcl]
 namespace eval signoff {
     variable top [file normalize [file join [file dirname [info script]] ..]]
     # Set by callers that judge the judges (faults, gate tests): a FAIL they expect must not read as a FAIL
-    # verdict of the design in the make test output, so the line then goes to the report only.
-    variable quiet 0
+    # verdict of the design in the make test output, so the line then goes to the report only. Kept when this file
+    # is sourced again (a bench script of a digital block sources the flow files it reads).
+    variable quiet
+    if {![info exists quiet]} { set quiet 0 }
 }
 
 proc signoff::path {args} {
@@ -59,12 +61,21 @@ proc signoff::magic_run {workdir name body} {
     cd $workdir
     catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > $log 2>@1} msg
     cd $here
+    if {[catch {signoff::magic_log $log} text]} {error "$text: $msg"}
+    return $text
+}
+
+# The log of a batch Magic run of magic_run, judged: errors when the file is missing, the body failed, a subcell
+# could not be read, or the run did not reach its end (SIGNOFF_DONE, the body's last line: a log cut short lacks
+# it); else returns the text. Magic's own lines around the body's are free text and not judged here.
+proc signoff::magic_log {log} {
+    if {![file exists $log]} {error "magic wrote no log $log"}
     set fh [open $log]; set text [read $fh]; close $fh
     if {[regexp -line {^SIGNOFF_ERROR: (.*)$} $text -> err]} {error "magic: $err (see $log)"}
     if {[regexp -line {^(Failure to read in entire subtree.*|Failed on cell.*)$} $text line]} {
         error "magic: $line (see $log)"
     }
-    if {![regexp -line {^SIGNOFF_DONE$} $text]} {error "magic did not finish (see $log): $msg"}
+    if {![regexp -line {^SIGNOFF_DONE$} $text]} {error "magic did not finish (see $log)"}
     return $text
 }
 
