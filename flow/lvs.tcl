@@ -5,19 +5,22 @@
 #         [-ext build/ext] [-report build/reports/lvs_CELL.txt] CELL
 # (-step extract only writes build/ext/CELL.spice; -step compare reads it: make runs the two as separate rules)
 # prints `VERDICT lvs CELL PASS|FAIL <reason>`, exits 1 on FAIL. netgen's own reports: lvs_CELL.out and .json next
-# to the verdict report. Sourced by faults.tcl (lvs::run) and tests/test_gates_signoff.tcl (lvs::judge).
+# to the verdict report. Sourced by faults.tcl (lvs::run), tests/test_gates_signoff.tcl (lvs::run) and
+# tests/test_garbled.tcl (lvs::judge_files: netgen's files missing, empty, cut short or garbled fail).
 source [file join [file dirname [info script]] signoff_lib.tcl]
 package require json
 
 namespace eval lvs {}
 
-# Verdict from netgen's JSON and text (a list of the .out report and the console log). Every compared circuit
-# pair must be clean (no bad nets, bad elements or property errors; equal device counts per class and net counts;
-# the same pin names), the top pair must be there, and the text must hold the unique match with no property errors
-# and no black box among our own cells (the kit's devices are black boxes by design). Returns {ok reason}.
-proc lvs::judge {cell json texts} {
-    set text [join $texts \n]
+# Verdict from netgen's JSON, its report (.out) and its console log. The JSON must be JSON (json::validate: a line
+# that is not, which tcllib's json2dict would skip, fails) and every compared circuit pair in it clean (no bad nets,
+# bad elements or property errors; equal device counts per class and net counts; the same pin names), the top pair
+# there. The report is netgen's free text: its last section must be there, its final result the unique match (a
+# report cut short lacks it), with no property errors and no black box among our own cells (the kit's devices are black
+# boxes by design); the console log must end the run ("LVS Done."). Returns {ok reason}.
+proc lvs::judge {cell json out log} {
     set bad {}
+    if {![json::validate $json]} {error "the JSON report is not JSON (cut short or garbled)"}
     set seen 0
     foreach entry [json::json2dict $json] {
         if {![dict exists $entry name]} continue
@@ -27,6 +30,9 @@ proc lvs::judge {cell json texts} {
             if {[dict exists $entry $key] && [llength [dict get $entry $key]]} {
                 lappend bad "$key in $c1 ([llength [dict get $entry $key]])"
             }
+        }
+        foreach key {devices nets} {
+            if {![dict exists $entry $key]} {error "no $key of $c1 in the JSON report"}
         }
         lassign [dict get $entry devices] d1 d2
         if {[lsort -index 0 $d1] ne [lsort -index 0 $d2]} {lappend bad "devices in $c1: {$d1} vs {$d2}"}
@@ -40,7 +46,16 @@ proc lvs::judge {cell json texts} {
         }
     }
     if {!$seen} {lappend bad "no comparison of $cell in the JSON"}
-    if {![regexp {Final result:\s+Circuits match uniquely\.} $text]} {lappend bad "no unique match"}
+    # the report's last section: "Final result:" and the result on its line (then netgen's "." lines, or the
+    # cells with property errors)
+    set at [string last "Final result:" $out]
+    if {$at < 0} {
+        lappend bad "the report has no final result (cut short?)"
+    } elseif {[string trim [lindex [split [string range $out [expr {$at + 13}] end] \n] 0]] ne "Circuits match uniquely."} {
+        lappend bad "no unique match"
+    }
+    if {![regexp -line {^LVS Done\.$} $log]} {lappend bad "netgen did not finish (no 'LVS Done.' in its console log)"}
+    set text "$out\n$log"
     if {[regexp {Property errors were found} $text]} {lappend bad "property errors"}
     foreach {- c} [regexp -all -inline {cell (\S+) is a placeholder, treated as a black box} $text] {
         if {![string match sky130_fd_pr__* $c]} {lappend bad "black box $c"}
@@ -52,10 +67,17 @@ proc lvs::judge {cell json texts} {
     list 1 "match"
 }
 
-proc lvs::judge_files {cell jsonfile args} {
-    set texts {}
-    foreach f $args {lappend texts [signoff::read_file $f]}
-    lvs::judge $cell [signoff::read_file $jsonfile] $texts
+# The verdict from netgen's three files (any missing, empty, cut short or not read is a FAIL); writes the report
+# (VERDICT line first) and returns {ok reason}. lvs::compare calls it after netgen; tests/test_garbled.tcl on copies.
+proc lvs::judge_files {cell jsonfile outfile logfile report} {
+    signoff::checked lvs $cell $report {
+        foreach f [list $jsonfile $outfile $logfile] {
+            if {![file exists $f] || [file size $f] == 0} {error "netgen's [file tail $f] missing or empty"}
+        }
+        lassign [lvs::judge $cell [signoff::read_file $jsonfile] [signoff::read_file $outfile] \
+                     [signoff::read_file $logfile]] ok detail
+    }
+    list $ok $detail
 }
 
 # Extraction of CELL from magdir into extdir/CELL.spice (the .ext files in extdir/CELL/). ext2spice writes into
@@ -98,17 +120,21 @@ proc lvs::run {cell magdir ref extdir report} {
 # netgen on an extracted netlist against the reference; returns {ok reason}.
 proc lvs::compare {cell spice ref report} {
     set base [file normalize [file rootname $report]]
-    signoff::checked lvs $cell $report {
-        foreach f [list $spice $ref] {if {![file exists $f]} {error "$f not found"}}
-        file mkdir [file dirname $base]
-        set setup [signoff::pdk_file libs.tech netgen sky130A_setup.tcl]
-        file delete $base.out $base.json
-        catch {exec netgen -batch lvs "[file normalize $spice] $cell" "[file normalize $ref] $cell" $setup \
-                   $base.out -json > $base.netgen_log 2>@1}
-        if {![file exists $base.json] || ![file exists $base.out]} {error "netgen wrote no report (see $base.netgen_log)"}
-        lassign [lvs::judge_files $cell $base.json $base.out $base.netgen_log] ok detail
+    file mkdir [file dirname $base]
+    file delete $base.out $base.json $base.netgen_log
+    foreach f [list $spice $ref] {
+        if {![file exists $f]} {
+            signoff::verdict lvs $cell 0 "error: $f not found" $report
+            return [list 0 "error: $f not found"]
+        }
     }
-    list $ok $detail
+    if {[catch {signoff::pdk_file libs.tech netgen sky130A_setup.tcl} setup]} {
+        signoff::verdict lvs $cell 0 "error: $setup" $report
+        return [list 0 "error: $setup"]
+    }
+    catch {exec netgen -batch lvs "[file normalize $spice] $cell" "[file normalize $ref] $cell" $setup \
+               $base.out -json > $base.netgen_log 2>@1}
+    lvs::judge_files $cell $base.json $base.out $base.netgen_log $report
 }
 
 if {[signoff::is_main [info script]]} {
