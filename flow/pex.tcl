@@ -136,25 +136,52 @@ proc pex::net_resistors {text nets} {
 # $full the cell extracted with every net's resistance, for the cross-check of the one against the other.
 proc pex::run {cell magdir ref out report {lumped {}} {full ""}} {
     set work [signoff::path build signoff pex $cell]
-    signoff::checked pex $cell $report {
-        set mag [file normalize [file join $magdir $cell.mag]]
-        if {![file exists $mag]} {error "$mag not found"}
-        if {![file exists $ref]} {error "reference $ref not found"}
-        if {[llength $lumped] && $full eq ""} {error "lumped nets {$lumped} but no file for the full netlist"}
+    set err ""
+    set mag [file normalize [file join $magdir $cell.mag]]
+    if {![file exists $mag]} {
+        set err "$mag not found"
+    } elseif {![file exists $ref]} {
+        set err "reference $ref not found"
+    } elseif {[llength $lumped] && $full eq ""} {
+        set err "lumped nets {$lumped} but no file for the full netlist"
+    } else {
         set out [file normalize $out]
         file mkdir [file dirname $out]
         # the full netlist first: the ignored nets would stay ignored for a later extresist of the same run
         set outs {}
-        set names {}
         if {[llength $lumped]} {
             set full [file normalize $full]
             file mkdir [file dirname $full]
             lappend outs $full {}
-            lappend names full
         }
         lappend outs $out $lumped
+        if {[catch {pex::extract $cell $mag $work $outs} e]} {set err $e}
+    }
+    pex::judge $cell $ref $out $report $lumped $full $err
+}
+
+# The verdict on the extracted netlist(s) against the reference netlist REF (or a FAIL with the error `err` of the
+# extraction): each netlist must be read whole (pex::netlist_errors), its pins the reference's, each device type
+# as often as the reference has fingers, with R and C parasitics; with lumped nets, none of their resistors left
+# in the reduced netlist OUT and some in the full one FULL. Writes the report; returns {ok detail}. pex::run calls
+# it after the extraction; tests/test_garbled.tcl calls it on copies (missing, empty, cut short or garbled fail).
+proc pex::judge {cell ref out report {lumped {}} {full ""} {err ""}} {
+    signoff::checked pex $cell $report {
+        if {$err ne ""} {error $err}
+        if {![file exists $ref]} {error "reference $ref not found"}
+        set names {}
+        set files {}
+        if {[llength $lumped]} { lappend names full; lappend files $full }
         lappend names out
-        set texts [pex::extract $cell $mag $work $outs]
+        lappend files $out
+        set texts {}
+        foreach f $files {
+            if {![file exists $f] || [file size $f] == 0} {error "extracted netlist $f missing or empty"}
+            set text [signoff::read_file $f]
+            set errs [pex::netlist_errors $text $cell]
+            if {[llength $errs]} {error "[file tail $f]: [join $errs {; }]"}
+            lappend texts $text
+        }
 
         set bad {}
         set details {}
@@ -193,6 +220,35 @@ proc pex::run {cell magdir ref out report {lumped {}} {full ""}} {
         set detail [expr {$ok ? [join [lreverse $details] "; "] : [join $bad "; "]}]
     }
     list $ok $detail
+}
+
+# What an extracted netlist of CELL holds that ext2spice does not write, as a list of errors: its lines (comments
+# dropped, continuations joined) must be the one `.subckt CELL pins` first, then only device lines (X name, nodes,
+# the kit device, key=value parameters), resistors and capacitors (R or C name, two nodes, a value), and the one
+# `.ends` last. A line of anything else, a value that is not a number or a netlist cut short (no .ends) is an error.
+proc pex::netlist_errors {text cell} {
+    set lines [pex::spice_lines $text]
+    set errs {}
+    if {![llength $lines]} { return [list "no line"] }
+    if {[lrange [lindex $lines 0] 0 1] ne [list .subckt $cell]} { lappend errs "the first line is not .subckt $cell" }
+    if {[string tolower [lindex $lines end 0]] ne ".ends"} { lappend errs "no .ends at the end (cut short?)" }
+    set num {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?[a-zA-Z]*$}
+    foreach l [lrange $lines 1 end-1] {
+        set ok 0
+        switch -regexp -- [lindex $l 0] {
+            {^[Xx]\S+$} {
+                set words [lsearch -all -inline -not -glob $l *=*]
+                set params [lsearch -all -inline -glob $l *=*]
+                set ok [expr {[llength $words] >= 3 && [string match sky130_* [lindex $words end]] &&
+                              [lsearch -all -inline -not -glob [lrange $l [llength $words] end] *=*] eq ""}]
+                foreach p $params { if {![regexp {^[A-Za-z_]\w*=} $p] || ![regexp $num [lindex [split $p =] 1]]} { set ok 0 } }
+            }
+            {^[RrCc]\S+$} { set ok [expr {[llength $l] == 4 && [regexp $num [lindex $l 3]]}] }
+        }
+        if {!$ok} { lappend errs "a line not understood: '[string range $l 0 80]'" }
+        if {[llength $errs] > 5} break
+    }
+    return $errs
 }
 
 if {[signoff::is_main [info script]]} {
