@@ -2,8 +2,10 @@
 # Run:  tclsh flow/verdict.tcl ?-views sch,pex? ?-results DIR? ?-misses FILE?     (make verdicts ?VIEWS=sch?)
 # Prints, for every row with a bench, every view of the row (or of -views) and every corner of the row:
 #   VERDICT spec <id> <view> <corner> PASS|FAIL value=<v> lo=<lo> hi=<hi> [why]
-# and exits 1 on any FAIL. A row also fails where its result's header differs from what was asked (want_header:
-# the corner, the view's netlist of the bench's block, the seed, status ok), and where its view is missing (the
+# and exits 1 on any FAIL. A row fails where its result file is not read whole (result_read: a line not understood,
+# a key twice, cut short or empty; key_errors: a key its bench does not write), where its result's header differs
+# from what was asked (want_header: the corner, the view's netlist of the bench's block, the seed, status ok), and
+# where its view is missing (the
 # extracted view of a block without layout generator and without an entry of spec/unbuilt.tsv). A figure past its
 # limit that the record of known misses (spec/misses.tsv, -misses FILE) lists at that (row, view, corner) prints
 #   LISTED spec <id> <view> <corner> MISS value=<v> lo=<lo> hi=<hi> (a known miss, recorded at <figure> ...)
@@ -102,6 +104,48 @@ proc verdict::header_errors {res view bench corner} {
     return $errs
 }
 
+# A result file read whole: returns {res errs}, res the dict of spec::read_result and errs what is wrong with its
+# form. Every writer (flow/bench.tcl, flow/sta.tcl) writes a line `key value` per key, each key once, and ends with
+# `sim_s <seconds>` and a line end: a line of another shape, a key twice, or a file that does not end so (cut short,
+# or empty) is an error. Comment lines (#) and blank lines are not judged.
+proc verdict::result_read {path} {
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set errs {}
+    set seen {}
+    set last ""
+    foreach line [split $text \n] {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        if {![regexp {^\s*([A-Za-z][A-Za-z0-9_]*)[ \t]+(\S.*)$} $line -> key]} {
+            lappend errs "a line not understood: '[string range $line 0 60]'"
+            continue
+        }
+        if {$key in $seen} { lappend errs "key '$key' twice" }
+        lappend seen $key
+        set last $line
+    }
+    if {$text eq ""} {
+        lappend errs "empty"
+    } elseif {[string index $text end] ne "\n" || ![regexp {^\s*sim_s[ \t]+\S+\s*$} $last]} {
+        lappend errs "cut short: it does not end with its sim_s line"
+    }
+    return [list [spec::read_result $path] $errs]
+}
+
+# The keys of a result that its bench does not write: every key must be a header key (want_header's, and commit,
+# runs, seeds, seed_runs, the timing keys liberty, rc_corner, spef), the measure of a row of the bench, one of the
+# bench's extras, or sim_s. Returns the errors (a key no writer of the bench writes is a garbled line).
+proc verdict::key_errors {res view bench corner} {
+    if {[catch {want_header $view $bench $corner} want]} { return [list $want] }
+    set allowed [concat [dict keys $want] {commit runs seeds seed_runs sim_s liberty rc_corner spef}]
+    foreach r [spec::rows] { if {[dict get $r bench] eq $bench} { lappend allowed [dict get $r measure] } }
+    lappend allowed {*}[dict get [cells::bench $bench] extras]
+    set errs {}
+    foreach k [dict keys $res] { if {$k ni $allowed} { lappend errs "'$k' is no key of $bench's results" } }
+    return $errs
+}
+
 # One (row, view, corner): dict with status (PASS|FAIL), value (the number, nan, or 'missing') and why.
 proc verdict::judge_file {row view corner {dir ""}} {
     set bench [dict get $row bench]
@@ -109,8 +153,14 @@ proc verdict::judge_file {row view corner {dir ""}} {
     if {![file exists $path]} {
         return [dict create status FAIL value missing why "no result file [show_path $path]"]
     }
-    if {[catch {spec::read_result $path} res]} {
-        return [dict create status FAIL value missing why "unreadable [show_path $path]: $res"]
+    if {[catch {result_read $path} got]} {
+        return [dict create status FAIL value missing why "unreadable [show_path $path]: $got"]
+    }
+    lassign $got res errs
+    lappend errs {*}[key_errors $res $view $bench $corner]
+    if {[llength $errs]} {
+        return [dict create status FAIL value [field $res [dict get $row measure] missing] \
+            why "result file [show_path $path] not read whole: [join [lrange $errs 0 2] {; }]"]
     }
     set measure [dict get $row measure]
     set value [field $res $measure missing]

@@ -6,7 +6,7 @@
 # descends TOP A B: 1 when commit B is A or descends from it (git merge-base --is-ancestor), else 0.
 # For the tests that write a results tree and run the flow's scripts on it (they source flow/verdict.tcl first):
 # inside LO HI: a figure inside a limit; write_result DIR VIEW BENCH CORNER FIGURES ?EXTRA?: a result file with the
-# header the verdicts ask for (verdict::want_header) and the EXTRA header keys; write PATH LINES: a text file;
+# header the verdicts ask for (verdict::want_header) and the EXTRA header keys, ending with sim_s as every result does; write PATH LINES: a text file;
 # inside_tree DIR ?EXTRA?: every (view, bench, corner) of the spec rows with a bench written under DIR with every
 # figure inside its row's limits -> the dict {view bench corner} -> figures; run ARGS: a Tcl script of the flow run in a child tclsh -> {exit-status output}; count PATTERN TEXT: its lines
 # matching PATTERN.
@@ -50,6 +50,8 @@ proc write_result {dir view bench corner figures {extra {}}} {
     set fh [open $path w]
     dict for {k v} [dict merge [verdict::want_header $view $bench $corner] $extra] { puts $fh "$k $v" }
     dict for {k v} $figures { puts $fh "$k $v" }
+    # every result ends with its run time (flow/bench.tcl): a file without it reads as cut short
+    puts $fh "sim_s 0.0"
     close $fh
 }
 

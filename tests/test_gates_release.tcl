@@ -96,6 +96,7 @@ proc scratch {name rows res {layout 1} {misses {}} {unbuilt {}}} {
         set lines [list "bench $bench" "view $view" "corner $corner" "fet $fet" "rc $rc" "temp $temp" "vdd $vdd" \
                        "seed 0" "netlist $netlist" "status ok"]
         dict for {k v} $figures {lappend lines "$k $v"}
+        lappend lines "sim_s 0.0"
         write [file join $rdir $view $bench $corner.txt] $lines
     }
     git $dir init -q
