@@ -5,7 +5,9 @@
 #   curve_<y>_vs_<x>  x:y,x:y,...   one PNG per (bench, view, key), one line per corner: <bench>_<view>_<key>.png
 #   samples_<name>    v,v,...       one histogram per (bench, view, corner, key): <bench>_<view>_<key>_<corner>.png
 # then OUTDIR/index.tsv (file, caption), read back by plot::index for the datasheet. One line "plot: wrote FILE" per
-# PNG. Exits 1 when gnuplot is missing, a curve or samples value is malformed, or gnuplot fails.
+# PNG. Exits 1 when gnuplot is missing, a curve or samples value is malformed, a result file is not read whole
+# (verdict::result_read: a line not understood, cut short, empty; a key its bench does not write), no result file
+# holds a curve_ or samples_ key (nothing is then touched), or gnuplot fails.
 # The value `nan` alone is what a bench writes for a figure it could not measure: never skipped in silence. Each one
 # prints "plot: MISS <bench> <view> <key> at <corner>: not measured (nan)", the other corners and keys are still
 # drawn, and the run exits 1 naming every one.
@@ -116,7 +118,14 @@ proc plot::corner_order {ids} {
 proc plot::collect {dir} {
     set found {}
     foreach path [files $dir] {
-        set res [spec::read_result $path]
+        # every result is read whole (verdict::result_read): a line not understood, a key twice, a file cut short
+        # or empty stops the plots; a bench the project knows may hold only its own keys (verdict::key_errors)
+        lassign [verdict::result_read $path] res errs
+        set bench [verdict::field $res bench ""]
+        if {![llength $errs] && ![catch {cells::bench $bench}]} {
+            set errs [verdict::key_errors $res [verdict::field $res view ""] $bench [verdict::field $res corner ""]]
+        }
+        if {[llength $errs]} { error "[verdict::show_path $path]: [join [lrange $errs 0 2] {; }]" }
         set keys [lsearch -all -inline -regexp [dict keys $res] {^(curve_.+_vs_.+|samples_.+)$}]
         if {![llength $keys]} continue
         foreach h {bench view corner} {
@@ -243,6 +252,8 @@ proc plot::run {dir outdir} {
     if {[auto_execok gnuplot] eq ""} { error "gnuplot not found on PATH (Debian package gnuplot-nox)" }
     if {![file isdirectory $dir]} { error "no results directory [verdict::show_path $dir]" }
     set found [collect $dir]
+    # nothing to plot is no plot made: the outputs are left as they were
+    if {![dict size $found]} { error "no curve_ or samples_ key in any result file under [verdict::show_path $dir]" }
     file mkdir $outdir
     set old [lmap e [index $outdir] {lindex $e 0}]
     set wrote {}
@@ -287,9 +298,6 @@ proc plot::run {dir outdir} {
     puts $fh "file\tcaption"
     foreach e $wrote { puts $fh [join $e \t] }
     close $fh
-    if {![llength $wrote]} {
-        puts "plot: no PNG written: no measured curve_ or samples_ value under [verdict::show_path $dir]"
-    }
     if {[llength $misses]} { error "[llength $misses] value(s) not measured (nan): [join $misses {; }]" }
     return $wrote
 }

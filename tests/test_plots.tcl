@@ -1,7 +1,7 @@
 # test_plots.tcl: flow/plot.tcl on the small results tree of tests/cases/plots_results/ (a curve key at two corners,
 # a samples key of 30 values): one PNG per curve key and per samples key and corner, each a real PNG of the set size
 # with no text chunk, byte-identical on a second run, listed by plot::index with n / mean / sigma in the caption,
-# stale plots removed; and a malformed curve value (tests/cases/plots_bad_curve/), a value not measured (nan at one
+# a stale plot removed (a tree without its key); and a malformed curve value (tests/cases/plots_bad_curve/), a value not measured (nan at one
 # corner: tests/cases/plots_nan/, named as a miss, the other corner still drawn) or no gnuplot fails the run.
 # Run:  tclsh tests/test_plots.tcl        (writes build/test/plots/)
 # Calls the real plot.tcl, never a copy. One VERDICT line per group (tests/lib.tcl); exit 1 on a miss.
@@ -110,13 +110,18 @@ foreach e $idx {
 }
 group index $errs
 
-# A tree without those keys, plotted into the same folder, removes the plots it no longer makes.
+# A tree without the curve key (the samples result alone), plotted into the same folder, removes the plot it no
+# longer makes and keeps the other. (A tree with no plottable key at all fails and touches nothing:
+# tests/test_garbled.tcl, plots_empty_tree.)
 set errs {}
-file mkdir [file join $work empty]
-lassign [plot_run [file join $work empty] [file join $work b]] status text
-set left [glob -nocomplain -tails -directory [file join $work b] *.png]
-if {$status || [llength $left] || [llength [plot::index [file join $work b]]]} {
-    lappend errs "empty tree: exit $status, PNGs left: [join $left {, }]"
+set part [file join $work part sch tb_case_mc]
+file mkdir $part
+file copy [file join $good sch tb_case_mc tt.txt] $part
+lassign [plot_run [file join $work part] [file join $work b]] status text
+set left [lsort [glob -nocomplain -tails -directory [file join $work b] *.png]]
+set kept [list tb_case_mc_sch_samples_step_db_tt.png]
+if {$status || $left ne $kept || [lmap e [plot::index [file join $work b]] {lindex $e 0}] ne $kept} {
+    lappend errs "samples-only tree: exit $status, PNGs left: [join $left {, }], want $kept"
 }
 group stale $errs
 
