@@ -938,16 +938,38 @@ proc hand::volatile {name} {
     return [regexp {^(calib_|speed|ci_|ci$|model_sim_s|model_run_s)} $name]
 }
 
-# The committed note against a fresh one, run-time spans left out; returns the first differing line or "".
+# The committed note against a fresh one, run times left out; returns the first differing line or "". Inside a
+# marked span only the numbers are left out (each becomes ~): the span's words, lines and table cells must still
+# be the fresh note's, so a line garbled or dropped inside a run-time table is a difference too.
 proc hand::compare {a b} {
-    set strip {<!--v-->.*?<!--/v-->}
     set run {(?n)^Run: `make hand`.*$}
-    set la [split [regsub -all $run [regsub -all $strip $a ~] ~] \n]
-    set lb [split [regsub -all $run [regsub -all $strip $b ~] ~] \n]
+    set la [split [regsub -all $run [blank_spans $a] ~] \n]
+    set lb [split [regsub -all $run [blank_spans $b] ~] \n]
     foreach x $la y $lb {
         if {$x ne $y} { return "committed: '$x' / fresh: '$y'" }
     }
     return ""
+}
+
+# TEXT with every number inside a <!--v--> .. <!--/v--> span replaced by ~.
+proc hand::blank_spans {text} {
+    set out ""
+    set num {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    while {[regexp -indices {<!--v-->(.*?)<!--/v-->} $text -> span]} {
+        lassign $span i j
+        append out [string range $text 0 [expr {$i - 1}]] [regsub -all $num [string range $text $i $j] ~]
+        set text [string range $text [expr {$j + 1}] end]
+    }
+    return $out$text
+}
+
+# The stale-note check of make hand-check: the committed note COMMITTED (a path) against the fresh note's text;
+# returns "" when they agree (hand::compare), else why not (no committed note, or the first difference).
+proc hand::check_note {committed fresh} {
+    if {![file exists $committed]} { return "no committed note $committed" }
+    set text [read [set fh [open $committed]]][close $fh]
+    if {[string trim $text] eq ""} { return "the committed note $committed is empty" }
+    return [compare $text $fresh]
 }
 
 # The note: every @name@ of the template is a figure's text, @table:name@ a table; anything else stops the run.
@@ -1062,11 +1084,7 @@ proc hand::main {argv} {
     foreach l $lines { puts $l }
     if {$check ne ""} {
         set fresh [read [set fh [open [file join $out hand-analysis.md]]]][close $fh]
-        if {![file exists $check]} {
-            set diff "no committed note $check"
-        } else {
-            set diff [compare [read [set fh [open $check]]][close $fh] $fresh]
-        }
+        set diff [check_note $check $fresh]
         if {$diff eq ""} {
             puts "VERDICT hand note PASS the committed note holds the numbers of a fresh run"
         } else {

@@ -1,6 +1,7 @@
 # test_hand_gates.tcl: the two gates of the design note bite. (1) A hand figure just past its spec limit FAILs its
 # VERDICT hand line and just inside PASSes (hand::limits_check on the real spec rows); (2) the stale-note check
-# (hand::compare) fails on one changed digit and ignores a changed run time.
+# (hand::compare) fails on one changed digit and ignores a changed run time. (A note missing, empty, cut short or
+# with a garbled line: tests/test_garbled.tcl.)
 #   tclsh tests/test_hand_gates.tcl        (a step of make test; no simulation)
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top hand hand.tcl]
@@ -49,8 +50,9 @@ if {![regexp -indices {\| (\d+) \(\d+\), } $note -> idx]} {
     set changed [string replace $note [lindex $idx 0] [lindex $idx 1] 9]
     if {[hand::compare $note $changed] eq ""} { lappend errs "a changed figure passes the stale-note check" }
 }
-# a run time changed inside its marks: still the same note
-if {![regexp -indices {<!--v-->([^<]+)<!--/v-->} $note -> idx]} {
+# a run time changed inside its marks: still the same note (the first marked span that is a number: inside a span
+# only the numbers are left out, hand::compare)
+if {![regexp -indices {<!--v-->([0-9.]+)<!--/v-->} $note -> idx]} {
     lappend errs "no marked run time in the note"
 } else {
     set timed [string replace $note [lindex $idx 0] [lindex $idx 1] 12345]
