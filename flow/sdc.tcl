@@ -5,8 +5,9 @@
 #                                        and those sdc::text writes): period uncertainty_setup uncertainty_hold
 #                                        input_delay_min/max output_delay_min/max (per port: the set of values)
 #                                        input_transition output_load (sets of values) derate_early derate_late
-#                                        propagated clock_port
-#               sdc::errors FILE      -> how the SDC in FILE differs from the table (empty when it matches)
+#                                        propagated clock_port, and unknown: the lines of any other command
+#               sdc::errors FILE      -> how the SDC in FILE differs from the table (empty when it matches; a line
+#                                        not understood, a constraint missing, e.g. in an SDC cut short, differs)
 #               sdc::coverage_errors FILE INPUTS OUTPUTS   -> the ports an SDC written back port by port (write_sdc)
 #                                        leaves without a delay, transition or load
 # The clock is propagated, so the extracted view's clock net counts; with no wires (sch) that adds nothing.
@@ -103,6 +104,8 @@ proc sdc::read {path} {
                 if {![llength $sides]} { set sides {early late} }
                 foreach s $sides { dict lappend d derate_$s $v }
             }
+            current_design {}
+            default { dict lappend d unknown $line }
         }
     }
     return $d
@@ -125,6 +128,10 @@ proc sdc::errors {path} {
                 lappend errs "$k: $v (table: $w)"
             }
         }
+    }
+    # a line of no command the flow writes (or OpenSTA's write_sdc writes back) is not understood: garbled
+    foreach l [expr {[dict exists $got unknown] ? [dict get $got unknown] : {}}] {
+        lappend errs "a line not understood: '[string range $l 0 60]'"
     }
     if {![dict exists $got propagated]} { lappend errs "the clock is not propagated" }
     set clk [timing::value clock_port]

@@ -13,6 +13,7 @@
 #      kit_cell is that flop: cells/<block>/) as the run reports it at the point cq_slew, cq_load (a probe design
 #      of those cells): sta_cq_ns, against lib_cq_ns (flow/liberty.tcl at the same point; both cell:rise/fall,...)
 #      and cq_sta_diff_pct (the largest |difference| of the two over cells and edges, % of the Liberty figure)
+# The log is read whole (sta::log_errors: the script's own lines, its report markers and its last line STA_DONE).
 # What the run really used is read back from OpenSTA, not from our own inputs: the library it loaded, the
 # temperature, supply and units it reports, the path type of every setup and hold report, the cells it linked and
 # the SDC it wrote back. Each must match spec/timing.tsv, and every flop the block uses must be one a clock-to-Q
@@ -145,7 +146,8 @@ proc sta::script {lib netlist top spef sdc back probe arcs cq_slew cq_load} {
                 "report_dcalc -from \[get_pins $inst/$clk\] -to \[get_pins $inst/$out\] -digits 6"
         }
     }
-    lappend s "exit"
+    # the log's last line: a log without it was cut short (sta::log_errors)
+    lappend s "puts \"STA_DONE\"" "exit"
     return "[join $s \n]\n"
 }
 
@@ -182,6 +184,39 @@ proc sta::parse_log {log} {
         }
     }
     return $d
+}
+
+# What is wrong with the form of an OpenSTA log of sta::script, as a list of errors. OpenSTA's reports are free text
+# and not judged line by line; the script's own lines are: LIBRARY <name>, CELL <cell>, PORT <name> <direction>,
+# PATH <max|min> <pin> <slack> <role>, DCALC <cell>, each with its words; the markers REPORT max, REPORT min,
+# REPORT end once each and in that order, a DCALC section per clock-to-Q probe cell with its delays, and STA_DONE,
+# the script's last line (a log cut short lacks it). COVERED: the cells the probe reports.
+proc sta::log_errors {log covered} {
+    set errs {}
+    set reports {}
+    set dcalc {}
+    foreach line [split $log \n] {
+        set w [regexp -all -inline {\S+} $line]
+        switch -regexp -- [lindex $w 0] {
+            {^LIBRARY$} - {^CELL$} - {^DCALC$} { set ok [expr {[llength $w] == 2}]; if {[lindex $w 0] eq "DCALC"} { lappend dcalc [lindex $w 1] } }
+            {^PORT$}    { set ok [expr {[llength $w] == 3 && [lindex $w 2] in {input output bidirect tristate internal}}] }
+            {^PATH$}    { set ok [expr {[llength $w] == 5 && [lindex $w 1] in {max min} && [string is double -strict [lindex $w 3]]}] }
+            {^REPORT$}  { set ok [expr {[llength $w] == 2 && [lindex $w 1] in {max min end}}]; lappend reports [lindex $w 1] }
+            {^STA_DONE$} { set ok [expr {[llength $w] == 1}] }
+            default     { set ok 1 }
+        }
+        if {!$ok} { lappend errs "a line of the script not understood: '[string range $line 0 60]'" }
+    }
+    if {$reports ne {max min end}} { lappend errs "the reports marked [list $reports], want {max min end}" }
+    foreach c $covered { if {$c ni $dcalc} { lappend errs "no clock-to-Q section (DCALC) of $c" } }
+    if {![regexp -line {^STA_DONE$} $log]} { lappend errs "the log does not end with STA_DONE (cut short)" }
+    return $errs
+}
+
+# log_errors of the log file PATH; a missing file is an error of its own.
+proc sta::log_file_errors {path covered} {
+    if {![file exists $path]} { return [list "no log [rel $path]"] }
+    return [log_errors [files::read $path] $covered]
 }
 
 # The misses of one run against what it was asked: libraries, units, conditions, path types, and the flops the
@@ -320,12 +355,14 @@ proc sta::run {bench view corner_id args} {
     set t0 [clock milliseconds]
     set tool_failed [catch {exec sh -c "cd '$rundir' && exec sta -no_init -exit sta.tcl > sta.log 2> sta.err"} msg]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set log [files::read [file join $rundir sta.log]]
+    set logfile [file join $rundir sta.log]
+    set log [expr {[file exists $logfile] ? [files::read $logfile] : ""}]
     set parsed [parse_log $log]
     set figs [figures $parsed $libname]
 
     set errs {}
     if {$tool_failed} { lappend errs "sta failed in [rel $rundir] (see sta.log and sta.err)" }
+    foreach e [log_file_errors $logfile $covered] { lappend errs "sta.log: $e" }
     foreach m [unexpected_messages "[files::read [file join $rundir sta.err]]\n$log" $libfile] {
         lappend errs "sta said: $m"
     }
