@@ -239,13 +239,42 @@ proc digital::check_cells {netlist_v block report} {
 # The place and route check: the figures openroad_pnr.tcl wrote (placement_ok 1) and the detailed router's
 # violation report (one `violation type` line per violation). Writes REPORT (VERDICT line first, the figures after
 # it); returns 1 when it passes.
+# Both files are read whole: a figures line must be `<figure> <number>` of a figure openroad_pnr.tcl writes, each
+# once, placement_ok among them; a router report line must be a violation's type, srcs or bbox line, each violation
+# with its bbox. A line not understood, a file cut short (placement_ok gone, a violation without its bbox) or a
+# file missing is an error, never a pass.
 proc digital::check_pnr {block figures_file drc_file report} {
     set ok 0
     set lines {}
     signoff::checked pnr $block $report {
         set figures [signoff::read_file $figures_file]
         set lines [split [string trim $figures] \n]
-        set drc [regexp -all -line {^\s*violation type} [signoff::read_file $drc_file]]
+        set keys {die_w_um die_h_um die_area_um2 core_area_um2 logic_cells logic_area_um2 utilisation physical_cells
+                  physical_area_um2 placement_ok}
+        set seen {}
+        foreach l $lines {
+            if {![regexp {^(\S+) (\S+)$} $l -> k v] || $k ni $keys || ![string is double -strict $v] || $k in $seen} {
+                error "[file tail $figures_file]: a line not understood: '[string range $l 0 60]'"
+            }
+            lappend seen $k
+        }
+        if {"placement_ok" ni $seen} { error "[file tail $figures_file]: no placement_ok (cut short?)" }
+        set drc 0
+        set open 0
+        foreach l [split [signoff::read_file $drc_file] \n] {
+            if {[string trim $l] eq ""} continue
+            if {[regexp {^\s*violation type: \S} $l]} {
+                if {$open} { error "[file tail $drc_file]: a violation without its bbox" }
+                incr drc
+                set open 1
+            } elseif {$open && [regexp {^\s*srcs:} $l]} {
+            } elseif {$open && [regexp {^\s*bbox = \([^()]*\) - \([^()]*\) on Layer \S+\s*$} $l]} {
+                set open 0
+            } else {
+                error "[file tail $drc_file]: a line not understood: '[string range $l 0 60]'"
+            }
+        }
+        if {$open} { error "[file tail $drc_file]: a violation without its bbox (cut short?)" }
         set placed [regexp -line {^placement_ok 1$} $figures]
         lappend lines "route_violations $drc"
         set ok [expr {$drc == 0 && $placed}]
