@@ -1,5 +1,5 @@
 # unmet.tcl: THE one list of what is not met or not built yet (make unmet; printed by make test and CI).
-# Run:  tclsh flow/unmet.tcl ?-results DIR? ?-misses FILE?
+# Run:  tclsh flow/unmet.tcl ?-results DIR? ?-misses FILE? ?-unbuilt FILE?   (the records: spec/misses.tsv, spec/unbuilt.tsv)
 # UNMET lines: every binding, derived or xcheck row without a bench yet ("no bench yet"), failing at any (view,
 # corner) (a listed miss of spec/misses.tsv says so, with its recorded figure; one not listed says "not in the
 # record"), missing a view, with a view not built yet (by its entry in spec/unbuilt.tsv), or with a miss the record
@@ -169,7 +169,8 @@ proc unmet::main {argv} {
         switch -- $opt {
             -results { set dir $val }
             -misses  { set record::misses_file $val }
-            default  { puts stderr "usage: unmet.tcl ?-results DIR? ?-misses FILE?"; exit 2 }
+            -unbuilt { set cells::unbuilt_file $val }
+            default  { puts stderr "usage: unmet.tcl ?-results DIR? ?-misses FILE? ?-unbuilt FILE?"; exit 2 }
         }
     }
     if {[catch {print $dir} err]} {
