@@ -31,6 +31,7 @@ set steps {
     gates_signoff     V  {tclsh tests/test_gates_signoff.tcl}
     gates_digital     V  {tclsh tests/test_gates_digital.tcl}
     gates_release     V  {tclsh tests/test_gates_release.tcl}
+    garbled           V  {tclsh tests/test_garbled.tcl}
     hand              V  {make hand-check}
     sim               -  {make postsim sim}
     sta               -  {make sta poststa}

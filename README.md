@@ -155,6 +155,13 @@ SPEF of each corner's RC corner).
   mc_seeds_other, mc_runs_full (200) runs each, in an ngspice per seed at once; its rows' figures are the worst over
   the three seeds, each seed's own figures are extras of the result (`<figure>_s<seed>`), and the header names the
   seeds and their runs. CI's short form runs it at the fixed seed alone, mc_runs runs.
+- **Gates of the gates**: `tests/run.tcl` lists every step of `make test`; each `tests/test_*.tcl` says in its header
+  what it proves. The gate tests feed each judge cases just past and just inside its limits (test_gates_signoff,
+  test_gates_digital, test_spec_gates, test_hand_gates, test_sdc, ...), and `tests/test_garbled.tcl` feeds every
+  judge of a file (DRC on both decks, LVS, guard, PEX, the spec verdicts, the unmet list, the release gate, the
+  stale-note check, plots, STA and SDC, netlist-check, schgen, synthesis, place and route, make's summaries) its
+  input missing, empty, cut short and garbled, each of which must fail, beside the untouched twin, which must pass.
+  A result file is read whole: every line `key value` of a key its bench writes, each once, ending with `sim_s`.
 
 ## Tree
 
