@@ -112,25 +112,33 @@ proc verdict::result_read {path} {
     set fh [open $path r]
     set text [read $fh]
     close $fh
+    set res [dict create]
     set errs {}
-    set seen {}
     set last ""
     foreach line [split $text \n] {
-        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
-        if {![regexp {^\s*([A-Za-z][A-Za-z0-9_]*)[ \t]+(\S.*)$} $line -> key]} {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        # a key of letters, digits and _ (a letter first), blanks, then the value as written, as spec::read_result
+        # takes it (a value such as $PDK_ROOT/... is text); string commands: a regexp here cost most of the verdicts'
+        # time
+        set end [string wordend $line 0]
+        set key [string range $line 0 [expr {$end - 1}]]
+        set value [string trimleft [string range $line $end end]]
+        if {![string is alpha -strict [string index $key 0]] || [string first [string index $line $end] " \t"] < 0 ||
+            $value eq ""} {
             lappend errs "a line not understood: '[string range $line 0 60]'"
             continue
         }
-        if {$key in $seen} { lappend errs "key '$key' twice" }
-        lappend seen $key
-        set last $line
+        if {[dict exists $res $key]} { lappend errs "key '$key' twice" }
+        dict set res $key $value
+        set last $key
     }
     if {$text eq ""} {
         lappend errs "empty"
-    } elseif {[string index $text end] ne "\n" || ![regexp {^\s*sim_s[ \t]+\S+\s*$} $last]} {
+    } elseif {[string index $text end] ne "\n" || $last ne "sim_s"} {
         lappend errs "cut short: it does not end with its sim_s line"
     }
-    return [list [spec::read_result $path] $errs]
+    return [list $res $errs]
 }
 
 # The keys of a result that its bench does not write: every key must be a header key (want_header's, and commit,
@@ -138,12 +146,26 @@ proc verdict::result_read {path} {
 # bench's extras, or sim_s. Returns the errors (a key no writer of the bench writes is a garbled line).
 proc verdict::key_errors {res view bench corner} {
     if {[catch {want_header $view $bench $corner} want]} { return [list $want] }
-    set allowed [concat [dict keys $want] {commit runs seeds seed_runs sim_s liberty rc_corner spef}]
-    foreach r [spec::rows] { if {[dict get $r bench] eq $bench} { lappend allowed [dict get $r measure] } }
-    lappend allowed {*}[dict get [cells::bench $bench] extras]
+    set allowed [concat [dict keys $want] {commit runs seeds seed_runs sim_s liberty rc_corner spef} [bench_figures $bench]]
     set errs {}
     foreach k [dict keys $res] { if {$k ni $allowed} { lappend errs "'$k' is no key of $bench's results" } }
     return $errs
+}
+
+# The figures a bench writes: the measures of its rows and its extras. Kept per bench while spec/spec.tsv stays the
+# same file (the verdicts ask for every row, view and corner: reading the table each time cost most of their time).
+proc verdict::bench_figures {bench} {
+    variable figures_read
+    set path [spec::path spec.tsv]
+    set key [list $path [file mtime $path] [file size $path]]
+    if {![info exists figures_read] || [lindex $figures_read 0] ne $key} { set figures_read [list $key {}] }
+    if {![dict exists [lindex $figures_read 1] $bench]} {
+        set out {}
+        foreach r [spec::rows] { if {[dict get $r bench] eq $bench} { lappend out [dict get $r measure] } }
+        lappend out {*}[dict get [cells::bench $bench] extras]
+        lset figures_read 1 [dict merge [lindex $figures_read 1] [dict create $bench $out]]
+    }
+    return [dict get [lindex $figures_read 1] $bench]
 }
 
 # One (row, view, corner): dict with status (PASS|FAIL), value (the number, nan, or 'missing') and why.
