@@ -3,7 +3,7 @@
 # Prints, for every row with a bench, every view of the row (or of -views) and every corner of the row:
 #   VERDICT spec <id> <view> <corner> PASS|FAIL value=<v> lo=<lo> hi=<hi> [why]
 # and exits 1 on any FAIL. A row fails where its result file is not read whole (result_read: a line not understood,
-# a key twice, cut short or empty; key_errors: a key its bench does not write), where its result's header differs
+# a key with two values, cut short or empty; key_errors: a key its bench does not write), where its result's header differs
 # from what was asked (want_header: the corner, the view's netlist of the bench's block, the seed, status ok), and
 # where its view is missing (the
 # extracted view of a block without layout generator and without an entry of spec/unbuilt.tsv). A figure past its
@@ -105,9 +105,10 @@ proc verdict::header_errors {res view bench corner} {
 }
 
 # A result file read whole: returns {res errs}, res the dict of spec::read_result and errs what is wrong with its
-# form. Every writer (flow/bench.tcl, flow/sta.tcl) writes a line `key value` per key, each key once, and ends with
-# `sim_s <seconds>` and a line end: a line of another shape, a key twice, or a file that does not end so (cut short,
-# or empty) is an error. Comment lines (#) and blank lines are not judged.
+# form. Every writer (flow/bench.tcl, flow/sta.tcl) writes a line `key value` per key (bench.tcl a measure two rows
+# share twice, with one value) and ends with `sim_s <seconds>` and a line end: a line of another shape, a key with
+# two values, or a file that does not end so (cut short, or empty) is an error. Comment lines (#) and blank lines are
+# not judged.
 proc verdict::result_read {path} {
     set fh [open $path r]
     set text [read $fh]
@@ -129,7 +130,8 @@ proc verdict::result_read {path} {
             lappend errs "a line not understood: '[string range $line 0 60]'"
             continue
         }
-        if {[dict exists $res $key]} { lappend errs "key '$key' twice" }
+        # bench.tcl writes a measure two rows share twice, with one value: two values are two readings of one key
+        if {[dict exists $res $key] && [dict get $res $key] ne $value} { lappend errs "key '$key' twice, with two values" }
         dict set res $key $value
         set last $key
     }

@@ -21,7 +21,7 @@
 #                 cut at half, a line inserted at its middle.
 #   spec          a result file (tests/cases/spec_good, verdict::judge_file of make verdicts): missing, empty, cut
 #                 at half, a line inserted at its middle (shaped as a key and value: a key its bench does not write),
-#                 a line that is no key and value, a key twice.
+#                 a line that is no key and value, a key written twice with two values.
 #   unmet         flow/unmet.tcl with copies of spec/misses.tsv and spec/unbuilt.tsv (-misses, -unbuilt): each
 #                 missing, empty, cut at half, a line inserted among its entries (exit 1, "cannot make the list").
 #   release       flow/release.tcl in scratch trees (a git repository with flow/, a spec of two rows, one of them a
@@ -201,7 +201,7 @@ gate spec {
         "tt" in [spec::row_corners $r]} {set r} else continue}] 0]
     if {$row eq ""} { error "no sch row of tb_lvga_n2_ac at tt" }
     set cases [list twin $data empty "" truncated [cut $data] garbled [garble $data "" {^#}] \
-        not_key_value [garble $data "%% 1.0" {^#}] key_twice [garble $data "idd_ua 63.2" {^#}]]
+        not_key_value [garble $data "%% 1.0" {^#}] key_twice [garble $data "idd_ua 99.9" {^#}]]
     foreach {c text} [concat $cases missing {}] {
         set dir [file join $work spec $c]
         if {$c ne "missing"} { spit [file join $dir sch tb_lvga_n2_ac tt.txt] $text }

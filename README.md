@@ -161,7 +161,7 @@ SPEF of each corner's RC corner).
   judge of a file (DRC on both decks, LVS, guard, PEX, the spec verdicts, the unmet list, the release gate, the
   stale-note check, plots, STA and SDC, netlist-check, schgen, synthesis, place and route, make's summaries) its
   input missing, empty, cut short and garbled, each of which must fail, beside the untouched twin, which must pass.
-  A result file is read whole: every line `key value` of a key its bench writes, each once, ending with `sim_s`.
+  A result file is read whole: every line `key value` of a key its bench writes, one value a key, ending with `sim_s`.
 
 ## Tree
 
