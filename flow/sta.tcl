@@ -188,7 +188,7 @@ proc sta::parse_log {log} {
 
 # What is wrong with the form of an OpenSTA log of sta::script, as a list of errors. OpenSTA's reports are free text
 # and not judged line by line; the script's own lines are: LIBRARY <name>, CELL <cell>, PORT <name> <direction>,
-# PATH <max|min> <pin> <slack> <role>, DCALC <cell>, each with its words; the markers REPORT max, REPORT min,
+# PATH <max|min> <pin> <slack> <role> (a role may be two words: output setup), DCALC <cell>, each with its words; the markers REPORT max, REPORT min,
 # REPORT end once each and in that order, a DCALC section per clock-to-Q probe cell with its delays, and STA_DONE,
 # the script's last line (a log cut short lacks it). COVERED: the cells the probe reports.
 proc sta::log_errors {log covered} {
@@ -200,7 +200,7 @@ proc sta::log_errors {log covered} {
         switch -regexp -- [lindex $w 0] {
             {^LIBRARY$} - {^CELL$} - {^DCALC$} { set ok [expr {[llength $w] == 2}]; if {[lindex $w 0] eq "DCALC"} { lappend dcalc [lindex $w 1] } }
             {^PORT$}    { set ok [expr {[llength $w] == 3 && [lindex $w 2] in {input output bidirect tristate internal}}] }
-            {^PATH$}    { set ok [expr {[llength $w] == 5 && [lindex $w 1] in {max min} && [string is double -strict [lindex $w 3]]}] }
+            {^PATH$}    { set ok [expr {[llength $w] >= 5 && [lindex $w 1] in {max min} && [string is double -strict [lindex $w 3]]}] }
             {^REPORT$}  { set ok [expr {[llength $w] == 2 && [lindex $w 1] in {max min end}}]; lappend reports [lindex $w 1] }
             {^STA_DONE$} { set ok [expr {[llength $w] == 1}] }
             default     { set ok 1 }
