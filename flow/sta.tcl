@@ -340,6 +340,7 @@ proc sta::run {bench view corner_id args} {
 
     set sdcfile [file join $rundir block.sdc]
     if {[dict get $opt -sdc] ne ""} {
+        if {![file exists [dict get $opt -sdc]]} { error "sta: no SDC [rel [dict get $opt -sdc]]" }
         file copy -force [dict get $opt -sdc] $sdcfile
     } else {
         files::write $sdcfile [sdc::text]
@@ -388,7 +389,10 @@ proc sta::run {bench view corner_id args} {
         set v nan
         if {[dict exists $figs $k]} { set v [dict get $figs $k] }
         if {$k in $text_figures ? $v in {nan ""} : ![bench_num $v]} { lappend errs "not measured: $k" }
-        lappend lines "$k [expr {[bench_num $v] ? [format %.6g $v] : $v}]"
+        # not expr's ?: here: an expression whose value is nan is a Tcl error ("domain error"), which ended the
+        # run before it could write what it measured
+        if {[bench_num $v]} { set v [format %.6g $v] }
+        lappend lines "$k $v"
     }
     lappend lines "sim_s [format %.1f $secs]"
 
