@@ -49,7 +49,7 @@
 #                 VERDICT line cut before its state, its VERDICT line garbled (no VERDICT line left).
 # "Cut at half": the first half of the bytes. "Garbled": the line `garbled line 1.0 of no format` inserted after the
 # middle line (of the entries, where the file has comments above them), or what the case says.
-#   tclsh tests/test_garbled.tcl      (a step of make test, after pnr, layout, drc, lvs, guard, pex; about 20 s)
+#   tclsh tests/test_garbled.tcl      (a step of make test, after pnr, layout, drc, lvs, guard, pex; 6 s on this machine)
 # One VERDICT line per gate and case (tests/lib.tcl); exit 1 on any miss.
 set top [file normalize [file join [file dirname [info script]] ..]]
 # judged in the full form, as tests/test_spec_gates.tcl does: CI's short form would judge fewer corners
@@ -92,10 +92,10 @@ proc variants {src dir {garbled ""}} {
     }
     return $out
 }
-# One case: its verdict line, PASS when the judge said WANT. GOT: PASS, FAIL or ERROR (the judge broke: a miss of
-# a twin, and for a case that must fail a fail all the same, since the product's caller fails on it too).
+# One case: its verdict line, PASS when the judge said WANT. GOT: PASS, FAIL or ERROR (the judge broke: a crash, no
+# verdict of its own), which is a miss whatever was wanted: a judge must say why it fails.
 proc case {gate name want got detail} {
-    set ok [expr {$want eq $got || ($want eq "FAIL" && $got eq "ERROR")}]
+    set ok [expr {$want eq $got}]
     group "$gate $name" [expr {$ok ? {} : [list "want $want, got $got: $detail"]}]
 }
 proc need {path} {
@@ -353,7 +353,11 @@ gate sta {
     foreach {c s f} $cases {
         set rc [catch {sta::run sta_trim pex tt -spef $s -sdc $f -rundir [file join $d run_$c] \
                            -result [file join $d result_$c tt.txt]} err]
-        case sta $c [expr {$c eq "twin" ? "PASS" : "FAIL"}] [expr {$rc ? "FAIL" : "PASS"}] [string range $err 0 300]
+        # a failed run says why (sta: ...; one that ran leaves what it measured as tt.failed); any other error is a
+        # crash
+        set got [expr {!$rc ? "PASS" : ([string match "sta: *" $err] && ([string match *missing $c] ||
+                                         [file exists [file join $d result_$c tt.failed]]) ? "FAIL" : "ERROR")}]
+        case sta $c [expr {$c eq "twin" ? "PASS" : "FAIL"}] $got [string range $err 0 300]
     }
     # the twin's run folder: its log and the SDC OpenSTA wrote back
     set covered [dict keys [sta::cq_benches trim tt [timing::liberty_file [dict get [cells::conditions sta_trim pex tt] liberty]]]]
