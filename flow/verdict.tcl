@@ -2,8 +2,10 @@
 # Run:  tclsh flow/verdict.tcl ?-views sch,pex? ?-results DIR? ?-misses FILE?     (make verdicts ?VIEWS=sch?)
 # Prints, for every row with a bench, every view of the row (or of -views) and every corner of the row:
 #   VERDICT spec <id> <view> <corner> PASS|FAIL value=<v> lo=<lo> hi=<hi> [why]
-# and exits 1 on any FAIL. A row also fails where its result's header differs from what was asked (want_header:
-# the corner, the view's netlist of the bench's block, the seed, status ok), and where its view is missing (the
+# and exits 1 on any FAIL. A row fails where its result file is not read whole (result_read: a line not understood,
+# a key with two values, cut short or empty; key_errors: a key its bench does not write), where its result's header differs
+# from what was asked (want_header: the corner, the view's netlist of the bench's block, the seed, status ok), and
+# where its view is missing (the
 # extracted view of a block without layout generator and without an entry of spec/unbuilt.tsv). A figure past its
 # limit that the record of known misses (spec/misses.tsv, -misses FILE) lists at that (row, view, corner) prints
 #   LISTED spec <id> <view> <corner> MISS value=<v> lo=<lo> hi=<hi> (a known miss, recorded at <figure> ...)
@@ -118,6 +120,72 @@ proc verdict::header_errors {res view bench corner} {
     return $errs
 }
 
+# A result file read whole: returns {res errs}, res the dict of spec::read_result and errs what is wrong with its
+# form. Every writer (flow/bench.tcl, flow/sta.tcl) writes a line `key value` per key (bench.tcl a measure two rows
+# share twice, with one value) and ends with `sim_s <seconds>` and a line end: a line of another shape, a key with
+# two values, or a file that does not end so (cut short, or empty) is an error. Comment lines (#) and blank lines are
+# not judged.
+proc verdict::result_read {path} {
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set res [dict create]
+    set errs {}
+    set last ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        # a key of letters, digits and _ (a letter first), blanks, then the value as written, as spec::read_result
+        # takes it (a value such as $PDK_ROOT/... is text); string commands: a regexp here cost most of the verdicts'
+        # time
+        set end [string wordend $line 0]
+        set key [string range $line 0 [expr {$end - 1}]]
+        set value [string trimleft [string range $line $end end]]
+        if {![string is alpha -strict [string index $key 0]] || [string first [string index $line $end] " \t"] < 0 ||
+            $value eq ""} {
+            lappend errs "a line not understood: '[string range $line 0 60]'"
+            continue
+        }
+        # bench.tcl writes a measure two rows share twice, with one value: two values are two readings of one key
+        if {[dict exists $res $key] && [dict get $res $key] ne $value} { lappend errs "key '$key' twice, with two values" }
+        dict set res $key $value
+        set last $key
+    }
+    if {$text eq ""} {
+        lappend errs "empty"
+    } elseif {[string index $text end] ne "\n" || $last ne "sim_s"} {
+        lappend errs "cut short: it does not end with its sim_s line"
+    }
+    return [list $res $errs]
+}
+
+# The keys of a result that its bench does not write: every key must be a header key (want_header's, and commit,
+# runs, seeds, seed_runs, the timing keys liberty, rc_corner, spef), the measure of a row of the bench, one of the
+# bench's extras, or sim_s. Returns the errors (a key no writer of the bench writes is a garbled line).
+proc verdict::key_errors {res view bench corner} {
+    if {[catch {want_header $view $bench $corner} want]} { return [list $want] }
+    set allowed [concat [dict keys $want] {commit runs seeds seed_runs sim_s liberty rc_corner spef} [bench_figures $bench]]
+    set errs {}
+    foreach k [dict keys $res] { if {$k ni $allowed} { lappend errs "'$k' is no key of $bench's results" } }
+    return $errs
+}
+
+# The figures a bench writes: the measures of its rows and its extras. Kept per bench while spec/spec.tsv stays the
+# same file (the verdicts ask for every row, view and corner: reading the table each time cost most of their time).
+proc verdict::bench_figures {bench} {
+    variable figures_read
+    set path [spec::path spec.tsv]
+    set key [list $path [file mtime $path] [file size $path]]
+    if {![info exists figures_read] || [lindex $figures_read 0] ne $key} { set figures_read [list $key {}] }
+    if {![dict exists [lindex $figures_read 1] $bench]} {
+        set out {}
+        foreach r [spec::rows] { if {[dict get $r bench] eq $bench} { lappend out [dict get $r measure] } }
+        lappend out {*}[dict get [cells::bench $bench] extras]
+        lset figures_read 1 [dict merge [lindex $figures_read 1] [dict create $bench $out]]
+    }
+    return [dict get [lindex $figures_read 1] $bench]
+}
+
 # One (row, view, corner): dict with status (PASS|FAIL), value (the number, nan, or 'missing') and why.
 proc verdict::judge_file {row view corner {dir ""}} {
     set bench [dict get $row bench]
@@ -125,8 +193,14 @@ proc verdict::judge_file {row view corner {dir ""}} {
     if {![file exists $path]} {
         return [dict create status FAIL value missing why "no result file [show_path $path]"]
     }
-    if {[catch {spec::read_result $path} res]} {
-        return [dict create status FAIL value missing why "unreadable [show_path $path]: $res"]
+    if {[catch {result_read $path} got]} {
+        return [dict create status FAIL value missing why "unreadable [show_path $path]: $got"]
+    }
+    lassign $got res errs
+    lappend errs {*}[key_errors $res $view $bench $corner]
+    if {[llength $errs]} {
+        return [dict create status FAIL value [field $res [dict get $row measure] missing] \
+            why "result file [show_path $path] not read whole: [join [lrange $errs 0 2] {; }]"]
     }
     set measure [dict get $row measure]
     set value [field $res $measure missing]
