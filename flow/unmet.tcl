@@ -113,7 +113,8 @@ proc unmet::passing_listed {{dir ""}} {
     return $out
 }
 
-# A stretch row's state: "not measured", or its worst-to-best values and whether the goal is met everywhere.
+# A stretch row's state: "not measured", or the least .. greatest of its values over the views and corners (whatever side
+# its goal is on) and whether the goal is met everywhere.
 proc unmet::stretch_text {row {dir ""}} {
     if {![verdict::has_bench $row]} { return "not measured" }
     set values {}

@@ -218,6 +218,14 @@ set g [tb_detector_mc::post [lrange [mc_lines $seed0 $sb] 1 end] {}]
 if {![dict exists $g ripple_max_mv_s$seed0] || ![near [dict get $g ripple_max_mv] 9.0 1e-9]} {
     lappend errs "lines without a seed line are not mc_seed's ($g)"
 }
+# every sample alike (no spread): the sigma is 0 and the pairwise ratio has nothing to divide by; the post writes nan
+# for it (which its row then fails), where an expr with "nan" in a branch would stop the post with a domain error
+set same {{0.50 0.35 0.20 1e-3} {0.50 0.35 0.20 1e-3} {0.50 0.35 0.20 1e-3}}
+if {[catch {tb_detector_mc::post [mc_lines $seed0 $same] {}} g]} {
+    lappend errs "no spread: the post stopped ($g)"
+} elseif {[dict get $g sigma_ratio] ne "nan" || [dict get $g intercept_sigma_db] != 0} {
+    lappend errs "no spread: sigma_ratio [dict get $g sigma_ratio] (want nan), intercept_sigma_db [dict get $g intercept_sigma_db] (want 0)"
+}
 group mc_seeds $errs
 
 set errs {}

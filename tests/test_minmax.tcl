@@ -588,7 +588,10 @@ proc case::ripple_report {} {
                 foreach l {lo mid hi} p $r {
                     set vcmv [list [expr {$p / 3.0}] 0.1 0.05 [expr {$k == 1 ? 0.9 : 0.02}]]
                     set d [dict create pp_mv $p drift_mv 0.1 vc_v 0.3 vsq_v 0.2 vc_mv $vcmv vsq_pct {0.1 0.2 0.3 0.4}]
-                    lappend list [list $k $l $d {0.3 0.001}]
+                    # the deck's Vc of the level falls with the level, as the detector's does (the summary's intercept
+                    # section interpolates between the levels)
+                    set vcl [expr {[dict get {lo 0.5 mid 0.35 hi 0.2} $l] + 0.002 * $k}]
+                    lappend list [list $k $l $d [list $vcl 0.001]]
                 }
                 incr k
             }

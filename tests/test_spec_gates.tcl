@@ -219,7 +219,11 @@ proc rewrite {key {figures {}} {header {}}} {
     set path [verdict::result_path $view $bench $corner $one]
     set h [dict merge [verdict::want_header $view $bench $corner] {commit 0123456789} $header]
     set lines [lmap {k v} $h {if {$v eq "-absent-"} continue; string cat $k " " $v}]
-    dict for {k v} [dict merge [dict get $ofiles $key] $figures] { lappend lines "$k $v" }
+    set figs [dict merge [dict get $ofiles $key] $figures]
+    # a result ends with its sim_s line (the verdict reads a file without it as cut short)
+    set sim [expr {[dict exists $figs sim_s] ? [dict get $figs sim_s] : 1}]
+    dict for {k v} [dict remove $figs sim_s] { lappend lines "$k $v" }
+    lappend lines "sim_s $sim"
     write $path $lines
 }
 # The checks of the tree as judged (non-stretch rows of the key's bench at its view and corner): {row view corner}.
