@@ -18,6 +18,8 @@
 #   sta benches     sta_<block>, named by a spec row, for a digital block: static timing of the block's Verilog
 #                   netlists (flow/sta.tcl; conditions from flow/timing.tcl and spec/timing.tsv)
 #   signoff.tcl     the sign-off declarations the views cannot give (cells::decl below)
+# Planted faults are no part of a block's folder: each is a deliberate test bug defined under tests/faults/<block>/
+# (cells::faults below), found by its folder and file like the blocks.
 #   pex             a block gets an RC-extracted view when a spec row of one of its benches lists view pex
 # Procs:
 #   cells::names                     every block folder
@@ -39,7 +41,9 @@
 #                                    spec/unbuilt.tsv for its bench or block is not built; else live with a
 #                                    layout, missing without); live_views R / pending_views R: R's views in those
 #                                    states; built_when TEST: an unbuilt entry's test
-#   cells::guard_units C / faults    declarations of signoff.tcl (faults: list of {block name})
+#   cells::guard_units C             declarations of signoff.tcl
+#   cells::faults                    the planted faults of tests/faults/<block>/<name>.tcl: list of {block name};
+#                                    fault_what F: what fault F damages (its definition's first line)
 #   cells::view_netlist VIEW C ?L?   repository-relative netlist of C in a view (sch: xschem, pex: RC-extracted;
 #                                    a digital block: synthesized, routed) in language L (spice, or verilog)
 #   cells::digital_file C WHAT       repository-relative file of digital block C's flow (build/digital/C/C.WHAT)
@@ -59,6 +63,8 @@ namespace eval cells {
     variable digital_stages {sch syn pex route}
     # the record of what is not built yet (flow/record.tcl reads it whole; here: the views it holds)
     variable unbuilt_file [spec::path unbuilt.tsv]
+    # the planted faults' definitions: <faults_root>/<block>/<name>.tcl
+    variable faults_root [file join $::spec::top tests faults]
 }
 
 proc cells::path {name args} {
@@ -263,7 +269,8 @@ proc cells::unbuilt_views {} {
 }
 
 # The test of an unbuilt entry's built_when (spec/unbuilt.tsv; flow/record.tcl checks the record): layout:<cell>,
-# cell:<cell>, file:<path>, guard:<block>, fault:<block>/<name>, step:<name> (a step of tests/run.tcl),
+# cell:<cell>, file:<path>, guard:<block>, fault:<block>/<name> (tests/faults/<block>/<name>.tcl defines that planted
+# fault), step:<name> (a step of tests/run.tcl),
 # caught:<fault>/<gate> (make faults' last report has the fault caught by that gate), harmless.
 proc cells::built_when {test} {
     if {$test eq "harmless"} { return 1 }
@@ -366,9 +373,8 @@ proc cells::lvs_reference {cell} {
 }
 
 # Sign-off declarations: cells/<block>/signoff.tcl is sourced in namespace ::block::<block>, where these commands
-# are found. A fault's plant proc is defined in that namespace, so it may call helpers the same file defines.
+# are found (a planted fault is no sign-off declaration: cells::faults below).
 #   guard UNITS               flow/guard.py checks one closed substrate ring around every instance of each unit
-#   fault NAME PARAMS BODY    a fault flow/faults.tcl plants: proc ::block::<block>::plant_NAME PARAMS BODY
 #   pex_lumped NETS           the nets (wide supply nets) whose resistor network the pex view leaves out, their
 #                             capacitance kept (flow/pex.tcl); the full extraction stays beside it as the netlist
 #                             kind `full` (beside_netlist), for a bench that holds the one against the other
@@ -382,12 +388,6 @@ proc cells::decl::pex_lumped {nets} {
 proc cells::decl::guard {units} {
     upvar #0 ::cells::guards guards ::cells::loading block
     dict lappend guards $block {*}$units
-}
-
-proc cells::decl::fault {name params body} {
-    upvar #0 ::cells::fault_names names ::cells::loading block
-    dict lappend names $block $name
-    uplevel 1 [list proc plant_$name $params $body]
 }
 
 proc cells::signoff {block} {
@@ -436,22 +436,81 @@ proc cells::beside_netlist {kind block} {
     return [view_netlist $kind $block]
 }
 
+# Planted faults, each a deliberate test bug applied to a copy of the built views (flow/faults.tcl plants it and
+# runs the gates that must catch it). One file a fault: tests/faults/<block>/<name>.tcl, <block> a folder of cells/;
+# adding a fault is adding its file. The file's first line is `# Deliberate test bug: <what it damages>`, then its
+# comment and exactly one declaration
+#   fault <name> {dir} BODY     BODY plants the fault in the copy under $dir and returns what must catch it (the
+#                               dict flow/faults.tcl describes); <name> is the file's name
+# sourced in namespace ::fault::<name> (the plant proc is ::fault::<name>::plant, and helper procs the file defines
+# stay its own). A file that breaks any of this stops the discovery with an error: a garbled fault is never skipped.
+namespace eval cells::faultdecl {}
+
+proc cells::faultdecl::fault {name params body} {
+    upvar #0 ::cells::fault_loading loading
+    if {[llength $params] != 1} { error "fault $name takes one argument (the copy's folder), not {$params}" }
+    lappend loading $name
+    uplevel 1 [list proc plant $params $body]
+}
+
+# The first line of a fault's definition: what it damages, or an error.
+proc cells::fault_first_line {file} {
+    set fh [open $file r]
+    set first [gets $fh]
+    close $fh
+    if {![regexp {^# Deliberate test bug: (\S.*)$} $first -> what]} {
+        error "cells: [files::rel $file] does not begin with the line '# Deliberate test bug: <what it damages>'\
+            (it begins '[string range $first 0 79]')"
+    }
+    return [string trim $what]
+}
+
 proc cells::faults {} {
-    variable fault_names
+    variable faults_root
+    variable faults_read
+    variable fault_whats
+    if {[info exists faults_read] && [lindex $faults_read 0] eq $faults_root} { return [lindex $faults_read 1] }
     set out {}
-    set seen {}
-    foreach block [names] {
-        signoff $block
-        if {![info exists fault_names] || ![dict exists $fault_names $block]} continue
-        foreach name [dict get $fault_names $block] {
+    set seen [dict create]
+    set whats [dict create]
+    foreach dir [lsort [glob -nocomplain -types d -directory $faults_root *]] {
+        set block [file tail $dir]
+        if {![file isdirectory [path $block]]} {
+            error "cells: [files::rel $dir] names no block (no cells/$block/)"
+        }
+        set others [lsearch -all -inline -not -glob [glob -nocomplain -types f -directory $dir *] *.tcl]
+        if {[llength $others]} { error "cells: [files::rel $dir] holds files that are no fault definition: [lmap f $others {file tail $f}]" }
+        foreach file [lsort [glob -nocomplain -types f -directory $dir *.tcl]] {
+            set name [file rootname [file tail $file]]
+            if {![regexp {^[a-z][a-z0-9_]*$} $name]} { error "cells: fault file [files::rel $file]: '$name' is no fault name" }
             if {[dict exists $seen $name]} {
-                error "cells: fault $name declared by [dict get $seen $name] and $block"
+                error "cells: fault $name defined twice ([files::rel [dict get $seen $name]], [files::rel $file])"
             }
-            dict set seen $name $block
+            dict set whats $name [fault_first_line $file]
+            variable fault_loading {}
+            if {[namespace exists ::fault::$name]} { namespace delete ::fault::$name }
+            namespace eval ::fault::$name [list namespace path ::cells::faultdecl]
+            if {[catch {namespace eval ::fault::$name [list source $file]} err]} {
+                error "cells: fault file [files::rel $file] does not load: $err"
+            }
+            if {$fault_loading ne [list $name]} {
+                error "cells: [files::rel $file] must declare the one fault $name (it declares: [expr {[llength $fault_loading] ? $fault_loading : "none"}])"
+            }
+            dict set seen $name $file
             lappend out [list $block $name]
         }
     }
+    set fault_whats $whats
+    set faults_read [list $faults_root $out]
     return $out
+}
+
+# What fault NAME damages: its definition's first line after "Deliberate test bug: ".
+proc cells::fault_what {name} {
+    variable fault_whats
+    faults
+    if {![dict exists $fault_whats $name]} { error "cells: no fault $name" }
+    return [dict get $fault_whats $name]
 }
 
 # The make variables (mk/discover.mk says what each holds).

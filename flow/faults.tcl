@@ -1,14 +1,20 @@
-# Planted faults: every block declares its faults in cells/<block>/signoff.tcl (`fault NAME {dir} BODY`, see
-# flow/cells.tcl). Each is planted in a scratch copy of the built views (build/mag, build/gds, build/netlist, and
-# the digital blocks' netlists build/digital/<block>/) under
-# build/faults/<fault>/, never in the sources, and counts as caught when its gate passes on an untouched copy
-# (build/faults/baseline/) and fails on the planted one; a gate that breaks (tool error) catches nothing.
-#   tclsh flow/faults.tcl [-j N] [FAULT ...]  (make faults ?FAULTS="..."?; no FAULT = every declared fault; -j: in N
+# Planted faults: each is a deliberate test bug defined in a file of its own, tests/faults/<block>/<name>.tcl (its
+# first line says what it damages; flow/cells.tcl, cells::faults, finds them by folder and file and fails on a file
+# that breaks the form). Each is planted in a scratch copy of the built views (build/mag, build/gds, build/netlist,
+# and the digital blocks' netlists build/digital/<block>/) under build/faults/<fault>/, never in the sources or the
+# product's views, and counts as caught when its gate passes on an untouched copy (build/faults/baseline/) and fails
+# on the planted one; a gate that breaks (tool error) catches nothing.
+#   tclsh flow/faults.tcl [-j N] [FAULT ...]  (make faults ?FAULTS="..."?; no FAULT = every defined fault; -j: in N
 #                                             worker processes, each with its own untouched copy)
 # prints `VERDICT fault <name> PASS caught by <gate> <detail>` or `VERDICT fault <name> FAIL missed by <gate> ...`
 # per fault and gate (also in build/reports/faults.txt), exits 1 when any is missed; a gate that spec/unbuilt.tsv
 # lists as not catching the fault yet (built_when caught:<fault>/<gate>) and that passes on the planted copy prints
 # `LISTED fault <name> missed by <gate> ...` instead (no verdict: the unmet list holds it).
+# Markers: every file a plant writes into its copy (new, or changed from the untouched copy) is marked as a planted
+# copy before any gate runs: a netlist's first line `* DELIBERATE TEST BUG (planted fault <block>/<name>): <what>`
+# (`// ...` in Verilog), a property DELIBERATE_TEST_BUG in a Magic .mag, the library name of a GDS. A plant that
+# writes nothing, or a file of a kind with no marker, fails the fault. Then `VERDICT fault_marker product ...`: no
+# product view (build/netlist, build/mag, build/gds, build/pex, build/digital, cells/) may carry a marker.
 # A plant body edits the copy in $dir and returns a dict {cell C gates {G ...}} (optional key match: a regexp the
 # gate's detail must hold). Gates, on cell C of the copy: drc_magic, drc_klayout, lvs, guard (its layout; guard
 # around the units C's signoff.tcl declares) and spec:<row> (the row's bench, view sch, at the row's first corner,
@@ -49,6 +55,134 @@ proc faults::copy {name} {
     return $dir
 }
 
+# --- markers of planted copies ------------------------------------------------------------------------------
+
+# The folders of a copy a plant may write into (relative to the copy), as faults::copy makes them.
+proc faults::copy_dirs {dir} {
+    set out {mag gds netlist}
+    foreach d [glob -nocomplain -types d -directory [file join $dir digital] *] { lappend out digital/[file tail $d] }
+    return $out
+}
+
+proc faults::read_bytes {path} {
+    set fh [open $path rb]
+    set data [read $fh]
+    close $fh
+    return $data
+}
+
+# Every file of the copy's view folders: relative path -> its bytes.
+proc faults::snapshot {dir} {
+    set snap [dict create]
+    foreach d [copy_dirs $dir] {
+        foreach f [glob -nocomplain -types f -directory [file join $dir $d] *] {
+            dict set snap $d/[file tail $f] [read_bytes $f]
+        }
+    }
+    return $snap
+}
+
+# The files of the copy that are new or differ from the snapshot taken before the plant (relative paths).
+proc faults::written {dir snap} {
+    set out {}
+    foreach d [copy_dirs $dir] {
+        foreach f [lsort [glob -nocomplain -types f -directory [file join $dir $d] *]] {
+            set rel $d/[file tail $f]
+            if {![dict exists $snap $rel] || [dict get $snap $rel] ne [read_bytes $f]} { lappend out $rel }
+        }
+    }
+    return $out
+}
+
+# The marker text of a planted fault, and the pattern any marker matches (in any file, as bytes).
+proc faults::marker_text {block name what} { return "DELIBERATE TEST BUG (planted fault $block/$name): $what" }
+namespace eval faults { variable marker_re {DELIBERATE[ _]TEST[ _]BUG} }
+
+# Marks one planted file as a deliberate test bug of fault block/name, by its kind: a netlist's first line (SPICE
+# `*`, Verilog `//`), a property of a Magic .mag, the library name of a GDS. An unknown kind is an error.
+proc faults::mark {path block name what} {
+    set text [marker_text $block $name $what]
+    switch -- [file extension $path] {
+        .spice { files::write $path "* $text\n[files::read $path]" }
+        .v     { files::write $path "// $text\n[files::read $path]" }
+        .mag   { files::write $path [mag_marked [files::read $path] "string DELIBERATE_TEST_BUG planted fault $block/$name: $what"] }
+        .gds   { gds_marked $path "DELIBERATE_TEST_BUG planted fault $block/$name" }
+        default { error "no marker for a planted [file extension $path] file ([file tail $path])" }
+    }
+}
+
+# A .mag's text with LINE in its properties section (made before `<< end >>` when the cell has none).
+proc faults::mag_marked {text line} {
+    set lines [split [string trimright $text \n] \n]
+    set end [lsearch -exact $lines "<< end >>"]
+    if {$end < 0} { error "a .mag without '<< end >>'" }
+    set sections [lsearch -all -regexp [lrange $lines 0 $end-1] {^<< \S+ >>$}]
+    set last [expr {[llength $sections] ? [lindex $lines [lindex $sections end]] : ""}]
+    set add [expr {$last eq "<< properties >>" ? [list $line] : [list "<< properties >>" $line]}]
+    return "[join [linsert $lines $end {*}$add] \n]\n"
+}
+
+# A GDS file with its library name (the LIBNAME record, among the first records) replaced by NAME.
+proc faults::gds_marked {path name} {
+    set data [read_bytes $path]
+    set pos 0
+    while {$pos + 4 <= [string length $data]} {
+        binary scan $data @${pos}Sucuc len type dtype
+        if {$len < 4} break
+        if {$type == 0x02} {
+            set str [encoding convertto ascii $name]
+            if {[string length $str] % 2} { append str \0 }
+            set rec [binary format Sucuc [expr {[string length $str] + 4}] 0x02 0x06]$str
+            set fh [open $path wb]
+            puts -nonewline $fh [string range $data 0 $pos-1]$rec[string range $data [expr {$pos + $len}] end]
+            close $fh
+            return
+        }
+        if {$type == 0x05} break
+        incr pos $len
+    }
+    error "[file tail $path]: no library name before the first cell"
+}
+
+# The marker of fault block/name is in the file (its bytes).
+proc faults::has_mark {path block name} {
+    variable marker_re
+    set data [read_bytes $path]
+    return [expr {[string first "planted fault $block/$name" $data] >= 0 && [regexp $marker_re $data]}]
+}
+
+# The files under DIRS (recursively) that carry any planted fault's marker: a product view must carry none.
+proc faults::marked_files {dirs} {
+    variable marker_re
+    set out {}
+    set todo $dirs
+    while {[llength $todo]} {
+        set todo [lassign $todo d]
+        if {![file isdirectory $d]} continue
+        foreach f [glob -nocomplain -directory $d *] {
+            if {[file isdirectory $f]} { lappend todo $f; continue }
+            if {[regexp $marker_re [read_bytes $f]]} { lappend out $f }
+        }
+    }
+    return [lsort $out]
+}
+
+# The product's views, where no marker may be: the built views and the block folders.
+proc faults::product_dirs {} {
+    return [list {*}[lmap d {netlist mag gds pex digital} {signoff::path build $d}] [file join $::spec::top cells]]
+}
+
+# The verdict line of the product check.
+proc faults::product_verdict {{dirs {}}} {
+    if {![llength $dirs]} { set dirs [product_dirs] }
+    set leaks [marked_files $dirs]
+    set names [join [lmap d $dirs {files::rel $d}] ", "]
+    if {[llength $leaks]} {
+        return "VERDICT fault_marker product FAIL a planted fault's marker in a product view: [join [lmap f $leaks {files::rel $f}] {, }]"
+    }
+    return "VERDICT fault_marker product PASS no planted fault's marker in $names"
+}
+
 # Paint rectangles of one layer drawn in the cell itself (not its subcells), in internal units (5 nm).
 proc faults::mag_rects {file layer} {
     set rects {}
@@ -73,6 +207,25 @@ proc faults::extent {rects} {
     set xs [lsort -integer [concat {*}[lmap r $rects {list [lindex $r 0] [lindex $r 2]}]]]
     set ys [lsort -integer [concat {*}[lmap r $rects {list [lindex $r 1] [lindex $r 3]}]]]
     list [lindex $xs 0] [lindex $ys 0] [lindex $xs end] [lindex $ys end]
+}
+
+# The longest rectangle of `layer` drawn in `cell` itself (a .mag of the copy) whose middle lies within 0.1 um of y
+# (internal units): the piece of a horizontal track at that height.
+proc faults::track_at {dir cell layer y} {
+    set best {}
+    foreach r [mag_rects [file join $dir mag $cell.mag] $layer] {
+        lassign $r x0 y0 x1 y1
+        if {abs(($y0 + $y1) / 2 - $y) > 20} continue
+        if {![llength $best] || $x1 - $x0 > [lindex $best 2] - [lindex $best 0]} { set best $r }
+    }
+    if {![llength $best]} { error "$cell: no $layer track at y = [expr {$y * 0.005}] um" }
+    return $best
+}
+
+# Another fault's plant applied to the copy in dir (a fault of a block that places the other's cell): its plan.
+proc faults::plant {name dir} {
+    if {[info commands ::fault::${name}::plant] eq ""} { error "no fault $name (tests/faults/*/$name.tcl)" }
+    ::fault::${name}::plant $dir
 }
 
 # Port labels of a cell: name -> {layer x0 y0 x1 y1}.
@@ -421,9 +574,22 @@ proc faults::listed {} {
 proc faults::run {block name} {
     if {[catch {
         set dir [faults::copy $name]
-        set plan [::block::${block}::plant_$name $dir]
+        set snap [faults::snapshot $dir]
+        set plan [faults::plant $name $dir]
     } err]} {
         return [list "VERDICT fault $name FAIL missed by - planting broke: $err"]
+    }
+    # every file the plant wrote is marked as a planted copy before a gate sees it
+    if {[catch {
+        set written [faults::written $dir $snap]
+        if {![llength $written]} { error "the plant wrote nothing into its copy" }
+        set what [cells::fault_what $name]
+        foreach f $written {
+            faults::mark [file join $dir $f] $block $name $what
+            if {![faults::has_mark [file join $dir $f] $block $name]} { error "$f carries no marker after marking" }
+        }
+    } err]} {
+        return [list "VERDICT fault $name FAIL missed by - marking the planted copy broke: $err"]
     }
     set cell [dict get $plan cell]
     set match [expr {[dict exists $plan match] ? [dict get $plan match] : ""}]
@@ -489,7 +655,13 @@ proc faults::parallel {todo jobs} {
 
 if {[signoff::is_main [info script]]} {
     set signoff::quiet 1
-    set declared [cells::faults]
+    # a fault file that breaks the form stops the run: no fault is skipped
+    if {[catch {cells::faults} declared]} {
+        set line "VERDICT fault - FAIL the planted faults could not be found: $declared"
+        puts $line
+        files::write [signoff::path build reports faults.txt] "$line\n"
+        exit 1
+    }
     set names [lmap f $declared {lindex $f 1}]
     # -j N: N worker processes (make test runs this step alone); -worker K: one of them
     set jobs 1
@@ -529,7 +701,10 @@ if {[signoff::is_main [info script]]} {
             }
         }
     }
-    if {![llength $all]} { lappend all "VERDICT fault - FAIL no fault declared in any cells/*/signoff.tcl" }
+    if {![llength $all]} { lappend all "VERDICT fault - FAIL no fault defined under tests/faults/<block>/" }
+    # no marker of a planted copy may reach the product's views
+    lappend all [faults::product_verdict]
+    puts [lindex $all end]
     files::write [signoff::path build reports faults.txt] "[join $all \n]\n"
-    exit [expr {[lsearch -glob $all "VERDICT fault * FAIL *"] >= 0}]
+    exit [expr {[lsearch -regexp $all {^VERDICT \S+ \S+ FAIL }] >= 0}]
 }

@@ -1,5 +1,6 @@
 # Sign-off of the layout views: DRC on two decks, LVS, PEX, guard rings, planted faults. The cells come from
-# mk/discover.mk; what cannot be derived from the views (guard units, faults) from cells/<block>/signoff.tcl.
+# mk/discover.mk; what cannot be derived from the views (guard units, lumped nets) from cells/<block>/signoff.tcl;
+# the planted faults from tests/faults/<block>/<fault>.tcl (flow/faults.tcl finds them).
 #   make drc       Magic full DRC of build/mag/X.mag and KLayout sky130A_mr.drc of build/gds/X.gds, every layout cell
 #                  and digital block (Magic checks a digital block flat: its well taps are tap cells beside the
 #                  logic cells, which Magic would otherwise judge one by one)
@@ -8,8 +9,8 @@
 #   make pex       build/pex/X.spice, RC-extracted, pins named as the schematic's, every cell of CELLS_PEX
 #   make guard     a closed tap ring around every instance of each guard unit U of X (build/gds/X.gds), X in
 #                  CELLS_GUARD
-#   make faults    plants every declared fault in build/faults/<fault>/ and checks that its gate catches it
-#                  (FAULTS="a b": those only)
+#   make faults    plants every fault of tests/faults/ in build/faults/<fault>/ and checks that its gate catches
+#                  it (FAULTS="a b": those only), and that no product view carries a planted copy's marker
 # Each report build/reports/<check>_X.txt starts with its VERDICT line. A report is remade only when its inputs
 # change, so the summary targets print every VERDICT line and fail on any that is not PASS, also when nothing was
 # rerun. A cell's layout run rewrites its subcells' .mag files too, so no check starts before every layout file is

@@ -263,15 +263,24 @@ group pending_views $errs
 source [file join $top flow faults.tcl]
 source [file join $top flow verdict_lines.tcl]
 set errs {}
-proc faults::copy {name} { set d [file join $::work faultcopy $name]; file mkdir $d; return $d }
+proc faults::copy {name} {
+    set d [file join $::work faultcopy $name]
+    file delete -force $d
+    file mkdir [file join $d netlist]
+    return $d
+}
+proc cells::fault_what {name} { return "a made-up fault of this test" }
 proc faults::gate_fake {cell dir state} {
     return [list [expr {[string match *baseline* $dir] ? "PASS" : $state}] "fake=$state"]
 }
 proc faults::gate_fake_base {cell dir state} {
     return [list [expr {[string match *baseline* $dir] ? $state : "FAIL"}] "fake_base=$state"]
 }
-namespace eval ::block::testblk {}
-proc ::block::testblk::plant_tf {dir} { return [dict create cell testblk gates [list $::tf_gate]] }
+namespace eval ::fault::tf {}
+proc ::fault::tf::plant {dir} {
+    files::write [file join $dir netlist testblk.spice] "* the made-up fault's copy\n"
+    return [dict create cell testblk gates [list $::tf_gate]]
+}
 set saved $cells::unbuilt_file
 set cells::unbuilt_file [file join $work unbuilt_faults.tsv]
 # case, the gate, whether the record lists that gate for tf, the line wanted (its first word and state)

@@ -1,9 +1,6 @@
-# signoff.tcl of sq_cell: the sign-off declarations its views cannot give (flow/cells.tcl reads them; the commands
-# are described there). Each fault is planted by flow/faults.tcl in a copy of the built views under $dir and returns
-# what must catch it: {cell C gates {G ...}}.
-
-# A metal1 bar 0.10 um (met1.2 asks 0.14 um) above the quad's xp bar, the topmost metal1 of sq_cell (above it only
-# the op/om risers on metal2 and the rails on metal3): both decks must flag the spacing in the Gilbert leaf.
+# Deliberate test bug: a metal1 spacing violation in the Gilbert leaf sq_cell (a bar 0.10 um above its xp bar).
+# The quad's xp bar is the topmost metal1 of sq_cell (above it only the op/om risers on metal2 and the rails on
+# metal3); the new bar sits 0.10 um above it (met1.2 asks 0.14 um): both decks must flag the spacing.
 fault sq_cell_spacing {dir} {
     set rects [faults::mag_rects [file join $dir mag sq_cell.mag] metal1]
     if {![llength $rects]} {error "sq_cell has no metal1 of its own"}

@@ -1,14 +1,9 @@
-# signoff.tcl of trim: the sign-off declarations its views cannot give (flow/cells.tcl reads them; the commands are
-# described there). Each fault is planted by flow/faults.tcl in a copy of the built views under $dir and returns
-# what must catch it: {cell C gates {G ...} ?match RE?}.
-
-# The flop that drives trim[3] (the DAC's MSB) with its clock pin tied low, in the synthesized netlist the
-# gate-level bench simulates: the bit keeps its reset value 1, so every code below 8 reads back wrong.
+# Deliberate test bug: the clock of the trim register's flop that drives trim[3] tied low (synthesized netlist).
+# The flop drives the Vref DAC's MSB; in the synthesized netlist the gate-level bench simulates, its CLK pin is tied
+# to 1'b0: the bit keeps its reset value 1, so every code below 8 reads back wrong. trim_readback must fail.
 fault clk_tied {dir} {
     set path [file join $dir digital trim trim.syn.v]
-    set text [signoff::read_file $path]
-    set out [clock_tie $text {trim[3]}]
-    files::write $path "// fault clk_tied: the clock of the flop driving trim\[3\] tied low\n$out"
+    files::write $path [clock_tie [signoff::read_file $path] {trim[3]}]
     dict create cell trim gates spec:trim_readback
 }
 
