@@ -19,6 +19,7 @@ set steps {
     plots_gates       V  {tclsh tests/test_plots.tcl}
     detector_post     V  {tclsh tests/test_detector_post.tcl}
     harness           V  {tclsh tests/test_harness.tcl}
+    fault_defs        V  {tclsh tests/test_fault_defs.tcl}
     netlist-check     V  {make netlist-check}
     gates_netlist     V  {tclsh tests/test_gates_netlist.tcl}
     synth             V  {make synth}
