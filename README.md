@@ -169,7 +169,7 @@ cells/<block>/      one folder per block, every file under the block's name:
                       <block>.sch .sym .spice   schematic, symbol, committed netlist view
                       <block>.tcl               Magic generator (namespace <block>, proc draw)
                       tb_<block>_<analysis>.spice / .tcl   bench deck / its figures (extras, reads, mc, post)
-                      signoff.tcl               what cannot be derived: guard unit, planted faults
+                      signoff.tcl               what cannot be derived: guard unit, reduced extraction
                     cells/ladder_unit seg_pair conv_stage fs_load: the leaves; cells/lvga_n2: the N = 2 half with
                     its benches and sign-off declarations; cells/lvga_tiler: the tiler, a library (a generator
                     without a schematic) that lvga_n2.tcl calls with n 2; cells/bias: the bias block, flat, its
@@ -183,7 +183,8 @@ flow/               Tcl library of the flow: discovery (cells.tcl), spec reading
                     DRC, LVS, PEX, guard, bench driver, faults, verdict.tcl, unmet.tcl, datasheet.tcl,
                     xcheck_report.tcl, release.tcl; timing: sdc.tcl (SDC from spec/timing.tsv), sta.tcl (OpenSTA),
                     liberty.tcl (a Tcl reader of the kit Liberty), timing.tcl; names no cell or bench
-tests/              run.tcl (the harness), lib.tcl, test_*.tcl, cases/ (the gates' inputs, written here)
+tests/              run.tcl (the harness), lib.tcl, test_*.tcl, cases/ (the gates' inputs, written here),
+                    faults/<block>/<fault>.tcl (the planted faults: deliberate test bugs, one file each)
 docs/               architecture, hand analysis (written by make hand), datasheet (+ its intro), cross-check report,
                     plots/ (PNG, by make plots), flow traps; a note per block: bias, vga, squarer, loop, detector
 .ci/run             CI: install what is missing, make test
@@ -221,8 +222,15 @@ Add `cells/<block>/` and its spec rows (and record the rows in `spec/limits.tsv`
   (`flow/sta.tcl`, `mk/timing.mk`), for a digital block only; every flop the block uses must be the `kit_cell` of a
   clock-to-Q bench of the block;
 - **sign-off declarations** from `signoff.tcl`: `guard UNIT` (a closed substrate ring around every instance of UNIT)
-  and `fault NAME {dir} BODY` (a planted fault and the gate that must catch it: drc_magic, drc_klayout, lvs, guard,
-  or spec:<row>). `flow/faults.tcl` lists the gates.
+  and `pex_lumped NETS` (the nets whose resistor network the extracted view leaves out);
+- **planted faults** from `tests/faults/<block>/<fault>.tcl`, one file each, outside the block's folder: a
+  deliberate test bug that `make faults` applies to a copy of the built views, never to the product. The file's
+  first line is `# Deliberate test bug: <what it damages>` (a file without it stops the discovery), then its
+  comment and `fault <fault> {dir} BODY` (the plant, and the gates that must catch it: drc_magic, drc_klayout, lvs,
+  guard, or spec:<row>; `flow/faults.tcl` lists them). Every file a plant writes into its copy is marked
+  (`* DELIBERATE TEST BUG (planted fault <block>/<fault>): ...` in a netlist, a property of a .mag, the library name
+  of a GDS), and make faults fails when a product view carries such a marker. No generator or bench has a switch for
+  a fault (tests/test_fault_defs.tcl).
 
 A bench script `tb_<block>_<analysis>.tcl` defines in namespace `tb_<block>_<analysis>`: `proc post {lines ref}`
 (the figures from the deck's `RESULT` lines), `variable extras` (figures besides the rows' measures), and where they

@@ -3,7 +3,7 @@
 The block every other block takes its currents and levels from, and the one that sets the log slope over the
 corners (the VR spacing). Schematic `cells/bias/bias.sch` (netlist view `bias.spice`), layout generator
 `cells/bias/bias.tcl`, benches `tb_bias_dc`, `tb_bias_start`, `tb_bias_ramp`, `tb_bias_mc`, planted faults in
-`signoff.tcl`. Limits: the `bias_*` rows of `spec/spec.tsv`; figures per corner: `docs/datasheet.md`. The measured
+`tests/faults/bias/`. Limits: the `bias_*` rows of `spec/spec.tsv`; figures per corner: `docs/datasheet.md`. The measured
 figures in this note (tb_bias_dc, tb_bias_start, tb_bias_ramp on both views at every spec corner, tb_bias_mc) are
 those of this run:
 
@@ -91,7 +91,7 @@ left to a later issue of this block, and it is the way to the rows above that fo
 
 ## Planted faults
 
-`make faults` plants each and prints the figure its gate read (build/reports/faults.txt); `make` does not run them.
+`make faults` plants each (deliberate test bugs in `tests/faults/bias/`, applied to a copy) and prints the figure its gate read (build/reports/faults.txt); `make` does not run them.
 
 | fault | what | caught by |
 |---|---|---|

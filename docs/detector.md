@@ -481,14 +481,14 @@ back above 0.5 MHz at tt, ff_cold, sf_hl and fs_lh after the loop filter's chang
 ss_hot, where it stays the miss it was (0.451 / 0.427 MHz, listed). det_pm lost 4 to 6 deg at every corner (the
 couplings' phase near the crossover): 46.8 deg extracted at sf_hl, 1.8 deg over its limit of 45.
 
-## Planted faults (`cells/detector/signoff.tcl`, each a deliberate test bug applied to a copy)
+## Planted faults (`tests/faults/detector/`, each a deliberate test bug applied to a copy)
 
 | fault | what | must fail |
 |---|---|---|
 | iq_short | the squarer's Q inputs on the I channel's outputs: I^2 + I^2 has a 2f line as large as its mean | ripple |
 | loop_cap_open | the six loop caps on a node of their own: no integrator | settle_en, ripple |
 | gm_swap | the transconductor's inputs swapped: the loop runs the wrong way | settle_en |
-| det_seg_spacing | one segment pair of the detector (XP0 of the half XHIP, moved onto a copy of vga_seg) with a metal1 bar 0.10 um above its top bar (met1.2: 0.14 um); the other 63 pairs untouched | drc_magic, drc_klayout |
+| det_seg_spacing | one segment pair of the detector (XP0 of the half XHIP, moved onto a copy of vga_seg) with a metal1 bar 0.10 um above its top bar (met1.2: 0.14 um); the other 31 pairs of the VGA untouched | drc_magic, drc_klayout |
 | det_route_short | vref's track and vmid's, one pitch apart in the DC bundle, joined by a metal3 box | lvs |
 | det_route_open | Vc's track in the DC bundle cut in the middle: the conveyor no longer sees Vc | lvs |
 | det_lvs_width | the loop's tail XT1 1.05 % wider in the copy's reference netlist (netgen reads 1.04 % against its 1 %); the layout untouched | lvs (property) |

@@ -156,10 +156,12 @@ extracted capacitor read 11.96 pF at ss_hot and 11.97 pF at fs_lh, past the limi
 
 ## Planted faults
 
+Deliberate test bugs in `tests/faults/loop/`, applied by `make faults` to a copy of the built views.
+
 | fault | what | caught by |
 |---|---|---|
 | loop_vc_open | the vc track cut between the device rows and the capacitor array | LVS |
 | loop_vsq_vref_short | vsq and vref joined by metal3 at the west edge | LVS |
 
-The detector's faults that act on the loop (`cells/detector/signoff.tcl`): `loop_cap_open` (the six caps left on a
+The detector's faults that act on the loop (`tests/faults/detector/`): `loop_cap_open` (the six caps left on a
 node of their own: settle_en and ripple must fail) and `gm_swap` (the transconductor's inputs swapped: settle_en).

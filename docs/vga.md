@@ -69,7 +69,8 @@ Both rows stay misses (`spec/misses.tsv`, `make unmet`) until the VGA meets them
 
 ## Planted faults
 
-`make faults` plants each and prints the figure its gate read (build/reports/faults.txt); `make` does not run them.
+`make faults` plants each (deliberate test bugs in `tests/faults/vga/`, `vga_half/` and `vga_seg/`, applied to a copy)
+and prints the figure its gate read (build/reports/faults.txt); `make` does not run them.
 
 | fault | what | caught by |
 |---|---|---|
