@@ -61,6 +61,8 @@ source [file join [file dirname [info script]] corners.tcl]
 source [file join [file dirname [info script]] cells.tcl]
 # the one judge of a figure against a row's limits (verdict::judge), for a bench whose figures judge other rows
 source [file join [file dirname [info script]] verdict.tcl]
+# the counts that bound every ngspice run, and the judgement of a run that hit them
+source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval bench {
     namespace import ::files::rel
@@ -339,10 +341,8 @@ proc bench::read_ref {path reads figures view corner netlist} {
 
 # The inputs of an ngspice run in RUNDIR: .spiceinit, corner.lib, dut.spice and the filled deck. Returns the dict
 # of the deck's tokens.
-# ngspice's start-up file of a run folder: the kit's behaviour, no model check, one thread a run.
-proc bench::write_spiceinit {dir} {
-    files::write [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-}
+# ngspice's start-up file of a run folder (flow/ngspice.tcl).
+proc bench::write_spiceinit {dir} { ngspice::write_spiceinit $dir }
 
 # Runs `ngspice -b DECK` in each of the folders DIRS, at most J at once, and waits for all; returns dict dir ->
 # {ok seconds}. Each run writes its exit status to rc in its folder when it ends, which is what is watched (the end
@@ -358,7 +358,7 @@ proc bench::run_jobs {dirs deck j {report ""}} {
         while {[dict size $running] < $j && [llength $left]} {
             set left [lassign $left d]
             file delete -force [file join $d rc] [file join $d rc.tmp]
-            exec sh -c "cd '$d' && ngspice -b '$deck' > ngspice.log 2> ngspice.err; echo \$? > rc.tmp; mv rc.tmp rc" \
+            exec sh -c "cd '$d' && ngspice -b '$deck' < /dev/null > ngspice.log 2> ngspice.err; echo \$? > rc.tmp; mv rc.tmp rc" \
                 < /dev/null > /dev/null 2> /dev/null &
             dict set running $d [clock milliseconds]
         }
@@ -419,6 +419,8 @@ proc bench::write_spice_run {rundir name info view corner_id netlist cell cond r
     }
     set deck [fill_template [dict get $info deck] $tokens]
     check_wiring $name $deck $pins $cell
+    # every run bounded by counts (flow/ngspice.tcl)
+    set deck [ngspice::limit_deck $deck]
     files::write [file join $rundir $name.spice] $deck
     return $tokens
 }
@@ -515,17 +517,20 @@ proc bench::run {name view corner_id args} {
         set lines {}
         set done 1
         set failed 0
+        set hit ""
         foreach {s r} $plan sub $subs {
             set sl [expr {[file exists [file join $sub $log]] ? [raw_lines [files::read [file join $sub $log]]] : {}}]
             if {![lindex [dict get $state $sub] 0] || ![dict exists [raw_dict $sl] done]} { set done 0; set failed 1 }
+            if {$hit eq ""} { set hit [ngspice::limit_hit $sub] }
             lappend lines [list seed $s] {*}$sl
         }
         set log seed_*/ngspice.log
     } else {
-        set failed [catch { exec sh -c "cd '$rundir' && $command" } msg]
+        set failed [catch { exec sh -c "cd '$rundir' && $command" < /dev/null } msg]
         set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
         set lines [expr {[file exists [file join $rundir $log]] ? [raw_lines [files::read [file join $rundir $log]]] : {}}]
         set done [expr {[dict exists [raw_dict $lines] done]}]
+        set hit [expr {$tool eq "ngspice" ? [ngspice::limit_hit $rundir] : ""}]
     }
     set figs [::${name}::post $lines $ref]
 
@@ -545,7 +550,10 @@ proc bench::run {name view corner_id args} {
     }
     lappend lines "sim_s [format %.1f $secs]"
     set why ""
-    if {$failed || !$done} {
+    if {$hit ne ""} {
+        # a run that reached a count is no result, whatever it printed before
+        set why [ngspice::limit_line "$name $corner_id" $hit]
+    } elseif {$failed || !$done} {
         set why "$tool failed in [rel $rundir] (see [file rootname $log].log and .err)"
     } elseif {[llength $missing]} {
         set why "$name $view $corner_id: not measured: $missing"

@@ -16,6 +16,7 @@
 source [file join [file dirname [info script]] .. flow spec.tcl]
 source [file join [file dirname [info script]] .. flow corners.tcl]
 source [file join [file dirname [info script]] .. flow files.tcl]
+source [file join [file dirname [info script]] .. flow ngspice.tcl]
 # fit and log_range: the range-finding of section 2, shared with the VGA benches
 source [file join [file dirname [info script]] .. flow loglaw.tcl]
 
@@ -96,7 +97,7 @@ proc hand::conditions {} {
 proc hand::run_folder {run corner} {
     file delete -force $run
     file mkdir $run
-    files::write [file join $run .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    ngspice::write_spiceinit $run
     corners::write_lib [file join $run corner.lib] $corner
 }
 
@@ -107,12 +108,12 @@ proc hand::run_devices {outdir} {
     foreach {id c} [conditions] {
         set run [file join $outdir dev $id]
         run_folder $run $c
-        set fh [open [file join $run devices.spice] w]
-        puts -nonewline $fh [string map [list @temp@ [dict get $c temp] @vdd@ [dict get $c vdd]] $template]
-        close $fh
-        if {[catch {exec sh -c "cd '$run' && exec ngspice -b devices.spice > ngspice.log 2> ngspice.err"} msg]} {
-            error "hand: ngspice failed at $id (see $run/ngspice.log)"
-        }
+        files::write [file join $run devices.spice] \
+            [ngspice::limit_deck [string map [list @temp@ [dict get $c temp] @vdd@ [dict get $c vdd]] $template]]
+        set failed [catch {exec sh -c "cd '$run' && exec ngspice -b devices.spice < /dev/null > ngspice.log 2> ngspice.err"} msg]
+        set hit [ngspice::limit_hit $run]
+        if {$hit ne ""} { error "hand: [ngspice::limit_line "device run $id" $hit]" }
+        if {$failed} { error "hand: ngspice failed at $id (see $run/ngspice.log)" }
         set d [dict create temp [dict get $c temp] vdd [dict get $c vdd]]
         foreach line [split [read [set fh [open [file join $run ngspice.log]]]][close $fh] \n] {
             if {[lindex $line 0] eq "RESULT" && [llength $line] == 3} { dict set d [lindex $line 1] [lindex $line 2] }
@@ -738,10 +739,12 @@ proc hand::calibrate {outdir} {
             lappend deck "R_$p $p mid_$p 10k" "V_$p mid_$p 0 dc 0.5 sin(0.5 1m 1meg)"
         }
         lappend deck ".control" "tran 5n 10u" "echo RESULT done 1" ".endc" ".end"
-        set fh [open [file join $run calib.spice] w]; puts $fh [join $deck \n]; close $fh
+        files::write [file join $run calib.spice] "[ngspice::limit_deck [join $deck \n]]\n"
         set t0 [clock milliseconds]
-        catch {exec sh -c "cd '$run' && exec ngspice -b calib.spice > ngspice.log 2> ngspice.err"}
+        catch {exec sh -c "cd '$run' && exec ngspice -b calib.spice < /dev/null > ngspice.log 2> ngspice.err"}
         set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+        set hit [ngspice::limit_hit $run]
+        if {$hit ne ""} { error "hand: [ngspice::limit_line "calibration run $view" $hit]" }
         set log [read [set fh [open [file join $run ngspice.log]]]][close $fh]
         if {![regexp -line {^RESULT done 1} $log]} { error "hand: calibration run $view did not finish (see $run/ngspice.log)" }
         put calib_${view}_s $secs %.2f s

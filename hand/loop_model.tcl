@@ -12,6 +12,8 @@
 # Prints one line per figure, then VERDICT model <check> ... lines (law, settledness, hand cross-checks); exits 1
 # on any FAIL. figures.tsv is written under a temporary name and renamed once every figure is a finite number.
 
+source [file join [file dirname [info script]] .. flow ngspice.tcl]
+
 namespace eval model {
     variable here [file normalize [file dirname [info script]]]
     variable top [file dirname $here]
@@ -217,15 +219,14 @@ proc model::run {out name tokens} {
     set rundir [file join $out $name]
     file delete -force $rundir
     file mkdir $rundir
-    set fh [open [file join $rundir .spiceinit] w]
-    puts $fh "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $fh
-    set fh [open [file join $rundir loop_model.spice] w]
-    puts -nonewline $fh [fill $tokens]
-    close $fh
+    ngspice::write_spiceinit $rundir
+    # bounded by counts like every ngspice run (flow/ngspice.tcl)
+    files::write [file join $rundir loop_model.spice] [ngspice::limit_deck [fill $tokens]]
     set t0 [clock milliseconds]
-    set failed [catch {exec sh -c "cd '$rundir' && exec ngspice -b loop_model.spice > ngspice.log 2> ngspice.err"}]
+    set failed [catch {exec sh -c "cd '$rundir' && exec ngspice -b loop_model.spice < /dev/null > ngspice.log 2> ngspice.err"}]
     set sim_s [expr {$sim_s + ([clock milliseconds] - $t0) / 1000.0}]
+    set hit [ngspice::limit_hit $rundir]
+    if {$hit ne ""} { error "model: [ngspice::limit_line [rel $rundir] $hit]" }
     set fh [open [file join $rundir ngspice.log] r]
     set log [read $fh]
     close $fh

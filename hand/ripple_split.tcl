@@ -466,7 +466,8 @@ proc rs::write_run {dir lib netlist cell pins tokens {control ""}} {
     if {$control ne ""} {
         set deck "[string range $deck 0 [expr {[string first "\n.control" $deck]}]]$control\n.end\n"
     }
-    files::write [file join $dir deck.spice] $deck
+    # bounded by counts like every ngspice run (flow/ngspice.tcl)
+    files::write [file join $dir deck.spice] [ngspice::limit_deck $deck]
 }
 
 # Runs the folders' decks, at most j at once (bench::run_jobs), printing each as it ends; returns dict dir -> {ok
@@ -485,8 +486,11 @@ proc rs::log_results {dir} {
     return [bench::raw_lines [files::read $f]]
 }
 
-# A run whose ngspice met a subckt twice may have run another netlist than the one written for it: it fails.
+# A run whose ngspice met a subckt twice may have run another netlist than the one written for it: it fails. So
+# does a run that hit one of ngspice's counts (flow/ngspice.tcl).
 proc rs::check_err {dir} {
+    set hit [ngspice::limit_hit $dir]
+    if {$hit ne ""} { error "ripple_split: [ngspice::limit_line [rel $dir] $hit]" }
     set f [file join $dir ngspice.err]
     if {[file exists $f] && [regexp {redefinition of \.subckt (\S+)} [files::read $f] -> s]} {
         error "ripple_split: [rel $dir]: ngspice met subckt $s twice (see ngspice.err): not the netlist written for the run"
