@@ -20,7 +20,7 @@ proc drc_klayout::run {cell gds report} {
         file mkdir [file dirname $report]
         file delete $rdb
         catch {exec klayout -b -r $deck -rd input=$gds -rd report=$rdb -rd top_cell=$cell \
-                   -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 > $log 2>@1}
+                   -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 < /dev/null > $log 2>@1}
         if {![file exists $rdb] || [file size $rdb] == 0} {error "no report $rdb (see $log)"}
         if {[regexp -line {^ERROR: .*$} [signoff::read_file $log] kerr]} {error "klayout: $kerr"}
         set text [signoff::read_file $rdb]

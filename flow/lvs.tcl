@@ -104,7 +104,7 @@ proc lvs::compare {cell spice ref report} {
         set setup [signoff::pdk_file libs.tech netgen sky130A_setup.tcl]
         file delete $base.out $base.json
         catch {exec netgen -batch lvs "[file normalize $spice] $cell" "[file normalize $ref] $cell" $setup \
-                   $base.out -json > $base.netgen_log 2>@1}
+                   $base.out -json < /dev/null > $base.netgen_log 2>@1}
         if {![file exists $base.json] || ![file exists $base.out]} {error "netgen wrote no report (see $base.netgen_log)"}
         lassign [lvs::judge_files $cell $base.json $base.out $base.netgen_log] ok detail
     }

@@ -42,7 +42,7 @@ namespace eval netlist {
         file mkdir $::env(HOME)
         set cmd [list xschem -n -s -q -x --rcfile $rc --tcl {set lvs_netlist 1; set top_is_subckt 1} \
                      -o [file dirname $out] -N [file tail $out] [file tail $sch]]
-        if {[catch {exec {*}$cmd >& $log} err]} { fail "$cell: xschem failed ($err), see $log" }
+        if {[catch {exec {*}$cmd < /dev/null >& $log} err]} { fail "$cell: xschem failed ($err), see $log" }
         if {![file exists $out]} { fail "$cell: no netlist written, see $log" }
         set text [slurp $out]
         if {[regexp -line {^\*.*IS MISSING.*$} $text miss]} {

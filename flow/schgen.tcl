@@ -193,7 +193,7 @@ proc schgen::check {generator {dir ""}} {
     set scratch [file join $files::top build schgen $cell]
     file delete -force $scratch
     file mkdir $scratch
-    if {[catch {exec tclsh $generator $scratch} err]} {
+    if {[catch {exec tclsh $generator $scratch < /dev/null} err]} {
         puts "VERDICT schgen $cell ERROR generator failed: $err"
         return 1
     }

@@ -318,7 +318,7 @@ proc sta::run {bench view corner_id args} {
         [file join $rundir probe.v] $arcs [timing::ns cq_slew] [timing::value cq_load]]
 
     set t0 [clock milliseconds]
-    set tool_failed [catch {exec sh -c "cd '$rundir' && exec sta -no_init -exit sta.tcl > sta.log 2> sta.err"} msg]
+    set tool_failed [catch {exec sh -c "cd '$rundir' && exec sta -no_init -exit sta.tcl < /dev/null > sta.log 2> sta.err"} msg]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set log [files::read [file join $rundir sta.log]]
     set parsed [parse_log $log]

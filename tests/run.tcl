@@ -20,6 +20,7 @@ set steps {
     detector_post     V  {tclsh tests/test_detector_post.tcl}
     harness           V  {tclsh tests/test_harness.tcl}
     fault_defs        V  {tclsh tests/test_fault_defs.tcl}
+    sim_counts        V  {tclsh tests/test_sim_counts.tcl}
     netlist-check     V  {make netlist-check}
     gates_netlist     V  {tclsh tests/test_gates_netlist.tcl}
     synth             V  {make synth}
@@ -49,10 +50,10 @@ set steps {
 # The extracted view's benches come first: make starts its jobs in the order of its goals, and with sim first
 # tb_vga_law at pex started only after most schematic benches (a CI run on 6 cores was cut at this step's limit
 # with it still running).
-# A hung tool (Magic waiting on a prompt) must not eat the CI budget: every step is cut at this many seconds. The
-# step sim is the longest: on two cores it runs every bench of CI's short form, the extracted detector's among them,
-# about half of .ci/run's hour (docs/detector.md gives the run times); 1800 s cut it there.
-set step_timeout 2700
+# No step has a clock of its own: every simulation is bounded by counts (flow/ngspice.tcl), and the one clock is
+# the whole-run budget of .ci/run. No tool can wait on a prompt: each step runs with stdin closed (below), which every
+# tool it starts inherits, and the drivers close it again where they start Magic, ngspice and the other tools, so a
+# tool that falls back to reading commands reads end of file and exits.
 set tail_lines 15
 
 set top [file normalize [file join [file dirname [info script]] ..]]
@@ -100,7 +101,7 @@ foreach {name flag cmd} $steps {
     flush stdout
     set t0 [clock seconds]
     set status 0
-    if {[catch {exec timeout $step_timeout bash -c $cmd < /dev/null > $out 2>@1} msg opts]} {
+    if {[catch {exec bash -c $cmd < /dev/null > $out 2>@1} msg opts]} {
         set code [dict get $opts -errorcode]
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
     }
@@ -109,11 +110,7 @@ foreach {name flag cmd} $steps {
     close $fh
     lassign [verdict_lines::judge $text] count bad
     set why {}
-    if {$status == 124} {
-        lappend why "timed out after $step_timeout s"
-    } elseif {$status != 0} {
-        lappend why "exit $status"
-    }
+    if {$status != 0} { lappend why "exit $status" }
     if {[llength $bad]} { lappend why "[llength $bad] VERDICT line(s) not PASS" }
     if {$flag eq "V" && $count == 0} { lappend why "no VERDICT line" }
     set secs [expr {[clock seconds] - $t0}]
