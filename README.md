@@ -90,6 +90,18 @@ six cores (commit 3a9eb67a40, docs/detector.md); `.ci/run` on two cores (`taskse
 b77032b (docs/detector.md, "Run times and CI's short form", says what each step took and what was cut since), and
 19.8 min on six cores (`taskset -c 2-7`) at commit 0fe08fe (the step sim 847 s, the faults 169 s).
 
+**Limits by count.** Every ngspice run of the flow (the benches, `make hand`, `hand/ripple_split.tcl`) is bounded by
+counts, not by seconds (`flow/ngspice.tcl`): ngspice's iteration counts written into every deck (`.options itl1=100
+itl2=50 itl4=10 gminsteps=1 srcsteps=1`, its defaults: no figure moves, and a deck that sets one itself is refused)
+and `stop after 200000` before every analysis (output points of one analysis, about 7 times the largest the flow
+makes). A run that reaches a count fails with the line `ngspice hit its iteration/time-point limit: <bench> <corner>
+(...)` and leaves no result (`tests/test_sim_counts.tcl`, cases in `tests/cases/sim_count/`). No step of `make test`
+and no tool run has a clock of its own; the whole-run budget of `.ci/run` (an hour) is the one clock, and every tool
+runs with stdin closed, so none waits on a prompt. Not bounded by a count of ours: ngspice's own fallbacks for an
+operating point it cannot find (its dynamic gmin and source stepping, each step bounded by itl2, end at a step-factor
+floor; then a transient op of 10 us without output points, which `stop after` does not reach), a Magic, netgen,
+KLayout or OpenROAD run that loops, and Verilog benches (iverilog: their own `$finish`): .ci/run's clock covers these.
+
 Both need the sky130A kit at `$PDK_ROOT` (`$PDK_ROOT/sky130A/libs.tech`); without it `make test` prints
 `nokit: no sky130A kit at $PDK_ROOT` and counts a failure. Magic, OpenROAD, netgen, ngspice, xschem, KLayout, Yosys
 and Icarus Verilog come with the machine (Magic, OpenROAD and the kit are in no package registry); `.ci/run`

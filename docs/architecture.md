@@ -173,7 +173,7 @@ trim_sdo_xcheck, trim_rtl_xcheck; `tb_trim_leak.spice` (ngspice, the register at
 cells each alone in the state the kit Liberty's logic gives them; the kit Liberty's own leakage figure beside it)
 for trim_idd_off, trim_leak_xcheck, trim_leak_lib_xcheck; `tb_trim_cq` (`dfrtp_1`) and `tb_trim_cq_set` (`dfstp_1`),
 the clock-to-Q of its two flops, for trim_cq_* and trim_cq_set_*; `sta_trim` (static timing) for trim_setup_slack,
-trim_hold_slack and trim_cq_sta_xcheck. Fault `clk_tied` (`cells/trim/signoff.tcl`): the clock of
+trim_hold_slack and trim_cq_sta_xcheck. Fault `clk_tied` (`tests/faults/trim/clk_tied.tcl`): the clock of
 the flop driving trim[3] tied low in the synthesized netlist; trim_readback catches it.
 
 ## Files and ownership
@@ -184,10 +184,11 @@ the flop driving trim[3] tied low in the synthesized netlist; trim_readback catc
 | records beside the spec table | `spec/limits.tsv` (the first limit of every row, `tests/test_spec_limits.tcl`), `spec/misses.tsv` (the known misses), `spec/unbuilt.tsv` (what is not built yet): `flow/record.tcl` reads the last two for the verdicts, the unmet list and the release gate (`tests/test_records.tcl`) |
 | one folder per block | `cells/<block>/`, every file under the block's name: `<block>.{sch,sym,spice}` (schematic, symbol, committed netlist view), `<block>.tcl` (Magic generator, namespace `<block>`, proc `draw`) |
 | the leaves | `cells/ladder_unit`, `cells/seg_pair`, `cells/conv_stage`, `cells/fs_load` |
-| lvga_n2 | `cells/lvga_n2/`: views, a generator that calls the tiler with n 2, benches, `signoff.tcl` |
+| lvga_n2 | `cells/lvga_n2/`: views, a generator that calls the tiler with n 2, benches, `signoff.tcl`; its planted faults in `tests/faults/lvga_n2/` |
 | the tiler | `cells/lvga_tiler/lvga_tiler.tcl`: a library (a generator without a schematic), for every lvga_n<N> |
 | benches | `cells/<block>/tb_<block>_<analysis>.spice` (ngspice deck, @token@ scheme) and `.tcl` beside it (figures from the deck's RESULT lines: `post`, `extras`, `reads`, `mc`, `tokens`, `conditions`); the DUT is the block, or the kit standard cell the script names (`kit_cell`) |
-| sign-off declarations | `cells/<block>/signoff.tcl`: `guard UNIT`, `fault NAME {dir} BODY` |
+| sign-off declarations | `cells/<block>/signoff.tcl`: `guard UNIT`, `pex_lumped NETS` |
+| planted faults | `tests/faults/<block>/<fault>.tcl`, one deliberate test bug a file (first line `# Deliberate test bug: <what it damages>`, then `fault <fault> {dir} BODY`), found by folder and file (`cells::faults`); `flow/faults.tcl` plants each in a copy under `build/faults/<fault>/`, marks every file it wrote there, and fails on a marker in a product view |
 | discovery | `flow/cells.tcl`: cells, libraries, subcells, benches, pex cells, declarations; `mk/discover.mk` turns them into make variables |
 | Tcl library of the flow | `flow/*.tcl` (spec reading, corners, bench driver, faults runner, verdicts, datasheet, cross-check report); names no cell or bench |
 | sign-off drivers | `flow/` (magic DRC, KLayout DRC, LVS, PEX, guard check) |
@@ -195,7 +196,8 @@ the flop driving trim[3] tied low in the synthesized netlist; trim_readback catc
 | reports | `docs/datasheet.md` (intro `docs/datasheet_intro.md`), `docs/xcheck.md` (rows of kind xcheck) |
 | digital blocks | `cells/<block>/<block>.v` (RTL), Verilog benches `tb_<block>_<analysis>.v` with `.tcl`; views by `flow/digital.tcl` (+ `flow/openroad_pnr.tcl`) under `build/digital/<block>/`, `make synth pnr` (`mk/digital.mk`); static timing `sta_<block>` by `flow/sta.tcl` (+ `flow/sdc.tcl`, `flow/timing.tcl`, `spec/timing.tsv`), `make sta poststa` (`mk/timing.mk`); the kit Liberty read by `flow/liberty.tcl` (timing tables, cell logic and leakage) |
 | built things | `build/` (never committed): `build/make` (discovered lists), `build/mag`, `build/gds`, `build/netlist`, `build/digital`, `build/ext`, `build/pex`, `build/runs/<view>/<bench>/<corner>/`, `build/results/<view>/<bench>/<corner>.txt`, `build/reports`, `build/faults` |
-| tests | `tests/run.tcl` (the harness), `tests/lib.tcl`, `tests/test_*.tcl`, the gates' inputs (written by us) in `tests/cases/` |
+| tests | `tests/run.tcl` (the harness), `tests/lib.tcl`, `tests/test_*.tcl`, the gates' inputs (written by us) in `tests/cases/`, the planted faults in `tests/faults/` |
+| ngspice runs | `flow/ngspice.tcl`: the start-up file, the counts every deck gets (iteration options, `stop after` a count of time points), the judgement of a run that hit them; used by `flow/bench.tcl` and `hand/` |
 
 ## Result files
 
@@ -231,5 +233,7 @@ figure that could not be measured is written as `nan` and fails its row. Two kin
 `samples_step_db` of tb_lvga_n2_mc).
 
 The driver writes a result under a temporary name and renames it only when ngspice finished and every figure was
-measured. A failed run leaves no result but `<corner>.failed` beside it (the same text with `status failed`), which
+measured, and a run that reached one of ngspice's counts (flow/ngspice.tcl: its iteration counts, and `stop after`
+200000 output points of one analysis) is no result: the driver fails it with the line `ngspice hit its
+iteration/time-point limit: <bench> <corner> (...)`. A failed run leaves no result but `<corner>.failed` beside it (the same text with `status failed`), which
 no rule reads: the next `make` runs the bench again.

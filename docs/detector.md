@@ -424,8 +424,9 @@ schematic): 1504 s of CPU in the run below, the reduction's cross-check (its ful
 this issue: the prelude to the hand step 4.9 min, the step sim (both views' benches, 4617 s of CPU) 2345 s, the
 faults 268 s, the rest under a minute. Since then the model sets' sweep runs on CI's grid in both forms (its bench
 took 428 s of that run, 348 s in the run above) and make faults reads the baselines make already holds (the untouched
-views' DRC, LVS and guard reports, and the bench results at tt, where `make -q` finds them up to date); the step sim
-may take up to 2700 s (tests/run.tcl) where 1800 s cut it on two cores.
+views' DRC, LVS and guard reports, and the bench results at tt, where `make -q` finds them up to date). Since issue
+17 no step has a clock of its own (tests/run.tcl had cut each at 2700 s): counts bound every simulation
+(flow/ngspice.tcl) and .ci/run's hour is the one clock.
 
 ## Ripple and the intercept under mismatch (issue 16)
 

@@ -333,3 +333,30 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
 - An extracted bench's pole can stay below the schematic's whatever the wiring: the schematic's devices carry no
   AD/AS (no drain junctions), the extracted ones do, and the kit's device cells add their own couplings (a 12 um
   drain strip of a pfet at L = 2 couples 0.85 fF to each of its gates and 0.4 fF to each neighbouring strip).
+
+## Found while bounding the runs by counts and marking the planted faults (issue 17)
+- ngspice-45's `stop after N` (a breakpoint on the count of an analysis's output points, its "No. of Data Rows")
+  needs a loaded circuit: in `.spiceinit` it prints "No circuit loaded. Stopping is not possible." and bounds
+  nothing. It belongs to the circuit: it holds for every later analysis of that circuit and is gone after `reset`
+  and `mc_source` (a tran of 2125 points stopped at 500 before either, ran whole after). flow/ngspice.tcl writes one
+  before every analysis of a control section.
+- An analysis that reaches it prints "condition met: stop after N" and "tran simulation interrupted" on stderr, keeps
+  the points it has, and the control section goes on: ngspice exits 0, and a deck that echoes its figures and its
+  done line looks finished. The driver reads the outputs for those lines.
+- NIiter raises any iteration count below 100 to 100: itl2 (50) and itl4 (10) act as 100.
+- ngspice-45 tries a transient operating point (optran: 10 us at 100 ns steps) after gmin and source stepping fail,
+  by default. It writes no output points, so `stop after` does not reach it: a cube-root current law on a node with
+  1 pF was still in it after 14 minutes (stopped by hand), where on a node without capacitance it stopped at once
+  ("Transient op failed, timestep too small"). No bench of the product reaches it (no "Transient op started" in the
+  5280 analyses of a full build), but the planted fault loop_cap_open does: its caps' floating plate makes the matrix
+  singular, gmin and source stepping fail, and the transient op finds the point, so "source stepping failed" alone
+  is no failed run. `optran` in `.spiceinit` would change it, but its first three fields also set noopiter,
+  gminsteps and srcsteps for every circuit, which decks set themselves: left as it is.
+- A failed operating point prints "DC solution failed" (stdout) after "source stepping failed" and the transient op's
+  failure (stderr); a dc sweep
+  whose point fails prints "Timestep too small" and "dc simulation(s) aborted" (stderr); a batch run whose only
+  analysis failed may end "no simulations run!" with exit 1, or exit 0 when another analysis ran.
+- Magic keeps an unknown property of a .mag (`string KEY value` in `<< properties >>`) and `property KEY` reads it
+  back: the marker of a planted copy. A GDS has no comment; its library name (LIBNAME, among the first records)
+  carries the marker, which no check of the flow reads (make faults gave the same 40 lines with the markers as
+  without).
