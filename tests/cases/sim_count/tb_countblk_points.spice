@@ -1,4 +1,4 @@
-* tb_countblk_points: a transient of 400001 time points (1 ps steps over 400 ns), past the flow's count of 200000
+* tb_countblk_points: a transient of about 400000 time points (1 ps steps over 400 ns), past the flow's count of 200000
 * points an analysis may take (flow/ngspice.tcl): the run must fail with ngspice's time-point limit and leave no
 * result (tests/test_sim_counts.tcl). Its twin tb_countblk_points_twin takes 100 ns and passes.
 .include dut.spice

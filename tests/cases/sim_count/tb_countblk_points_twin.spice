@@ -1,4 +1,4 @@
-* tb_countblk_points_twin: the twin of tb_countblk_points, 100001 time points (1 ps steps over 100 ns), inside
+* tb_countblk_points_twin: the twin of tb_countblk_points, about 100000 time points (1 ps steps over 100 ns), inside
 * the flow's count of 200000 points an analysis may take (flow/ngspice.tcl): it must pass
 * (tests/test_sim_counts.tcl).
 .include dut.spice
