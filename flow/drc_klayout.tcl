@@ -24,7 +24,7 @@ proc drc_klayout::run {cell gds report} {
         set err $deck
     } else {
         catch {exec klayout -b -r $deck -rd input=$gds -rd report=$rdb -rd top_cell=$cell \
-                   -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 > $log 2>@1}
+                   -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 < /dev/null > $log 2>@1}
     }
     judge $cell $rdb $log $report $err
 }

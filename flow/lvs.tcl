@@ -202,7 +202,7 @@ proc lvs::compare {cell spice ref report} {
         return [list 0 "error: $setup"]
     }
     catch {exec netgen -batch lvs "[file normalize $spice] $cell" "[file normalize $ref] $cell" $setup \
-               $base.out -json > $base.netgen_log 2>@1}
+               $base.out -json < /dev/null > $base.netgen_log 2>@1}
     # a pin order that cannot be checked (no interface to take it from) is a miss too, never a silent pass
     if {[catch {lvs::pin_order $cell $ref} order]} { set order [list "pin order: $order"] }
     lvs::judge_files $cell $base.json $base.out $base.netgen_log $report $order
