@@ -78,7 +78,160 @@ through the start-up, and stay misses (`spec/misses.tsv`, `make unmet`) until th
 
 A reference whose nfet and pfet thresholds cancel at the skewed corners (sf moves them in opposite directions) would
 take the spread to about +-1.5 %; it needs a second, pfet-based CTAT term summed into the string current. It is
-left to a later issue of this block, and it is the way to the rows above that follow V_x.
+the way to the rows above that follow V_x: issue 18 designs it (the next section), not yet in the product.
+
+## The reference over the skewed corners (issue 18): design
+
+State: a design on paper from single-device simulations, and a check of the recommended candidate on the schematic
+(a variant of bias.spice written under build/, run by the benches). The product, `cells/bias/`, is unchanged: no
+layout, no extraction and no Monte Carlo of the candidate exist yet, and it makes one known miss worse (bias_start,
+below). `hand/vx_study.tcl` (deck `hand/vx_study.spice`) simulates the devices of the reference at the five spec
+corners and at tt -40 C and 125 C, solves today's reference and the candidates on those tables, writes each
+candidate's variant of bias.spice, and holds the model against the circuit's own operating point
+(`hand/vx_circuit.spice`: bias itself, today's and the candidate's, at every condition and at vdd -10 % / +10 %).
+
+Run: `tclsh hand/vx_study.tcl -check build/vxr/today_tb_bias_dc -cand build/vxr/E_tb_bias_dc` (full form: the script has no other; seven device runs, then today's bias and candidate E at their operating points at seven conditions and vdd -10 % / +10 %, one ngspice run at a time), sources at commit d36c4d8, corners tt ss_hot ff_cold sf_hl fs_lh and tt at -40 C and 125 C (tt_m40, tt_125), seed none.
+
+**The devices.** At 2 uA the nfet diode MN1 (8/2) moves -27.4 mV at sf_hl and +27.5 mV at fs_lh against tt; a pfet
+diode of MPA's size (16/4 nf 2, source and well at its node, gate and drain at vss) moves +37.8 / -37.8 mV: the two
+thresholds move against each other at the skewed corners, and the same way at ss and ff (at 125 C ss_hot against
+tt_125: nfet +15.8 mV, pfet +11.1 mV; at -40 C ff_cold against tt_m40: -15.6 and -10.7 mV). Between -40 C and 125 C
+the nfet diode falls 0.68 mV/K and the pfet diode 1.52 mV/K. The sheet of res_high_po_0p35 (from L 40 and 91 um) is
+348 Ohm/sq at tt, 396 at sf_hl (R high) and 297 at fs_lh (R low); the beta multiplier's current, solved from the
+tables, is 1.84 uA at tt, 1.59 uA at sf_hl and 2.21 uA at fs_lh.
+
+| condition | T (C) | vdd (V) | Vgs MN1 8/2 at 2 uA (V) | Vsg pfet diode 16/4 nf 2 at 2 uA (V) | Vsg 4/4 (V) | Vsg 2/8 (V) | res_high_po_0p35 sheet (Ohm/sq) | head (Ohm) | beta multiplier's current, model (uA) | dVgs = I R1 (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.80 | 0.5925 | 1.1368 | 1.2583 | 1.5000 | 348.2 | 963 | 1.844 | 75.2 |
+| ss_hot | 125 | 1.62 | 0.5441 | 0.9975 | 1.1475 | 1.4410 | 407.1 | 1077 | 2.036 | 96.9 |
+| ff_cold | -40 | 1.98 | 0.6243 | 1.2259 | 1.3256 | 1.5290 | 298.4 | 853 | 1.771 | 61.9 |
+| sf_hl | 27 | 1.80 | 0.5651 | 1.1746 | 1.2982 | 1.5423 | 396.4 | 1087 | 1.589 | 73.7 |
+| fs_lh | 27 | 1.80 | 0.6200 | 1.0990 | 1.2185 | 1.4578 | 296.8 | 837 | 2.212 | 76.9 |
+| tt_m40 | -40 | 1.80 | 0.6399 | 1.2366 | 1.3376 | 1.5444 | 338.3 | 956 | 1.526 | 60.5 |
+| tt_125 | 125 | 1.80 | 0.5283 | 0.9864 | 1.1347 | 1.4227 | 369.6 | 978 | 2.276 | 98.4 |
+
+**Today's reference, modelled.** The beta multiplier solved on the tables: MN1's Vgs at its current equals MN2's
+gate at MN2's current with MN2's source on R1 (I R1) and its drain on pg (vdd - Vsg of MPB); MN1's current is MPA's
+copy, read at MPA's own Vsd; V_x = Vgs(MN1) + I1 R3, the spacing V_x x 2/19. At sf_hl Vgs(MN1) falls 34.7 mV (the
+nfet's threshold, and the lower current of high R) and the PTAT term I1 R3 3.1 mV: -5.00 %; at fs_lh +36.5 and
++3.8 mV: +5.33 %. tb_bias_dc reads -4.99 / +5.32 %: the model reproduces the circuit's spread within 0.03 points of
+% at the five corners; against the circuit's operating point at the seven conditions and vdd -10 % / +10 % (21
+points) within 0.23 points, the largest at tt_125 (the model 0.2 % high at 125 C; not traced). The temperature
+alone moves today's V_x +0.94 % at -40 C and -0.18 % at 125 C (the circuit's operating point), figures no bench
+gave before.
+
+| condition | I1 (uA) | Vgs MN1 (V) | V_x model (V) | spacing, model (mV) | against tt (%) | vdd -10 % / +10 % (%) | spacing, tb_bias_dc (mV) | against tt (%) | model minus circuit (points of %) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.843 | 0.5885 | 0.7571 | 79.70 | +0.00 | -0.47 / +0.46 | 79.75 | +0.00 | +0.00 |
+| ss_hot | 2.033 | 0.5451 | 0.7625 | 80.26 | +0.71 | -0.46 / +0.44 | 80.32 | +0.71 | -0.00 |
+| ff_cold | 1.771 | 0.6193 | 0.7582 | 79.81 | +0.14 | -0.51 / +0.49 | 79.85 | +0.12 | +0.03 |
+| sf_hl | 1.588 | 0.5538 | 0.7193 | 75.71 | -5.00 | -0.49 / +0.48 | 75.77 | -4.99 | -0.01 |
+| fs_lh | 2.211 | 0.6250 | 0.7974 | 83.94 | +5.33 | -0.45 / +0.44 | 83.99 | +5.32 | +0.01 |
+| tt_m40 | 1.524 | 0.6288 | 0.7643 | 80.45 | +0.95 | -0.46 / +0.45 | no bench (not a spec corner) |  |  |
+| tt_125 | 2.276 | 0.5364 | 0.7574 | 79.73 | +0.04 | -0.50 / +0.49 | no bench (not a spec corner) |  |  |
+
+**The candidates.** The pfet term is added as a voltage referred to ground and summed with resistors into a new
+node vm that the string amplifier (XMA2's gate) reads in place of vx; today's core stays as drawn (its node vx is
+vx0 in the variant):
+
+```
+  vdd ---+-----------+------------+------------+        pfets L 4, gates on pg: MPB MPA MPQ 16/4 nf 2, MPX 8/4
+         |           |            |            |
+       MPB(pg)      MPA          MPQ          MPX
+         |           |            |            |
+        pg          vx0 --R_a--+  q  --R_b--+  |
+         |           |         |  |         |  |
+        MN2          R3        +--|---------+--+--- vm --> XMA2's gate (the VR string's amplifier; was vx)
+         |           |            |            |
+         R1         ng (MN1)     MPD          R_g
+         |           |            |            |
+  vss ---+-----------+------------+------------+
+```
+R_a 653 um, R_b 401 um, R_g 434 um of res_high_po_0p35; MPD 16/4 nf 2 with its source and its own well at q, its gate
+and drain at vss. R_a runs from vx0 to vm, R_b from q to vm, R_g from vm to vss. Then
+V_x = R_p (vx0 / R_a + q / R_b + I_x), R_p = R_a || R_b || R_g: the nfet term (vx0, with today's PTAT part),
+the pfet diode's Vsg (q) and a PTAT current I_x (MPX, a copy of MPA), each weighted by a ratio of resistors or of
+mirrors, so the sheet's corner leaves only through the currents. For each choice of the pfet diode and of its feeds
+the script solves the three lengths (Newton) for three conditions: V_x at tt equal to today's (the VR, vcm and Vref
+strings stay as drawn), sf_hl equal to fs_lh (the threshold moves cancel), tt -40 C equal to tt 125 C (flat over
+temperature). The feeds are simulated as drawn (a 4/4 pfet carries more than a quarter of a 16/4 nf 2 at the same
+gate: a first variant, its feeds sized by the ratio of W in an uncommitted state of the script, read 3.9 % high at
+tt on the schematic). Each cell gives V_x
+against today's tt at the condition's vdd and, in brackets, at its vdd -10 % / +10 %; the extra current is that of
+MPQ and MPX; vdd - q is the headroom of MPQ, least over every condition and its vdd -10 % (down to 1.458 V at
+ss_hot).
+
+| candidate | pfet diode | feed of q | feed of vm | R_a / R_b / R_g (um of 0p35) | tt | ss_hot | ff_cold | sf_hl | fs_lh | tt_m40 | tt_125 | spread (%) | extra current tt / largest (uA) | vdd - q, least (V) | pfet diode's current, least (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| A | 16/4 nf 2 | W=32 L=4 nf=4 | W=8 L=4 nf=1 | 591 / 385 / 386 | -0.00 (-0.51 / +0.50) | -0.26 (-0.76 / +0.22) | +0.53 (-0.04 / +1.09) | +0.14 (-0.36 / +0.63) | +0.14 (-0.39 / +0.66) | +0.19 (-0.33 / +0.70) | +0.19 (-0.34 / +0.71) | -0.76 .. +1.09 | 4.59 / 5.68 | 0.394 | 1.70 |
+| B | 16/4 nf 2 | W=16 L=4 nf=2 | W=4 L=4 nf=1 | 7755 / 938 / 813 | +0.00 (-0.61 / +0.60) | -0.57 (-1.14 / -0.03) | +1.03 (+0.33 / +1.71) | +0.16 (-0.44 / +0.75) | +0.16 (-0.46 / +0.78) | +0.29 (-0.35 / +0.91) | +0.29 (-0.33 / +0.89) | -1.14 .. +1.71 | 2.39 / 2.93 | 0.424 | 1.00 |
+| C | 4/4 | W=16 L=4 nf=2 | W=4 L=4 nf=1 | 2731 / 576 / 582 | -0.00 (-0.54 / +0.52) | -0.71 (-1.21 / -0.23) | +0.73 (+0.09 / +1.35) | +0.19 (-0.34 / +0.71) | +0.19 (-0.36 / +0.74) | +0.08 (-0.52 / +0.64) | +0.08 (-0.46 / +0.59) | -1.21 .. +1.35 | 2.39 / 2.92 | 0.354 | 0.62 |
+| D | 4/4 | W=8 L=4 nf=1 | W=4 L=4 nf=1 | 3220 / 450 / 610 | -0.00 (-0.65 / +0.62) | -1.32 (-1.81 / -0.85) | -0.96 (-1.38 / -0.07) | +0.08 (-0.62 / +0.75) | +0.08 (-0.54 / +0.69) | -0.70 (-1.03 / -0.38) | -0.70 (-1.23 / -0.19) | -1.81 .. +0.75 | 1.47 / 1.79 | 0.468 | 0.01 |
+| E | 16/4 nf 2 | W=16 L=4 nf=2 | W=8 L=4 nf=1 | 653 / 401 / 434 | -0.00 (-0.56 / +0.54) | -0.35 (-0.86 / +0.15) | +0.41 (-0.25 / +1.05) | +0.12 (-0.43 / +0.66) | +0.12 (-0.45 / +0.67) | +0.04 (-0.59 / +0.64) | +0.04 (-0.52 / +0.59) | -0.86 .. +1.05 | 2.76 / 3.41 | 0.464 | 0.44 |
+| G | 16/4 nf 2 | W=8 L=4 nf=1 | W=8 L=4 nf=1 | 2167 / 321 / 461 | -0.00 (-0.77 / +0.73) | -0.23 (-0.76 / +0.29) | -0.12 (-0.53 / +0.29) | +0.00 (-0.86 / +0.81) | +0.00 (-0.70 / +0.69) | +0.23 (-0.15 / +0.59) | +0.23 (-0.35 / +0.78) | -0.86 .. +0.81 | 1.84 / 2.28 | 0.559 | 0.01 |
+
+Every candidate meets the aim (within +-2 % of tt over the corners, temperature and vdd +-10 %); they differ in
+area, current and the pfet diode's least current. A (twice the feed) costs 4.6 uA at tt, beyond what the budget
+leaves (idd 55.7 uA at fs_lh today, 60 uA limit); B and C (a 4/4 feed of vm) need R_a of 2.7 .. 7.8 mm of strip; D
+and G starve the pfet diode (0.01 uA at their least). **E is the recommendation**: its three new pfets are MPA's size or
+one finger of it (16/4 nf 2 twice, 8/4), its strips total 1488 um (today's block holds 605 um of res_high_po_0p35),
+it adds 2.8 uA at tt, MPQ keeps 0.65 V at ss_hot's 1.62 V (least 0.46 V, at tt -40 C with vdd 1.62 V), and the model's spread is -0.35 ..
++0.41 % at the spec corners, -0.86 .. +1.05 % with vdd -10 % / +10 % on every condition.
+
+**E held against the circuit.** The second computation runs bias itself (the variant) at its operating point. At
+the skewed corners the sum cancels, so the two terms are held apart: vx0 moves -3.88 % (sf_hl) / +4.16 % (fs_lh) and
+q +2.27 / -2.06 % in the model, and the circuit's values agree within 0.2 mV at both corners: a factor of 2 or a
+swapped sign in either term would show as 2 points of % or more. Over the seven conditions and vdd -10 % / +10 %
+the model and the circuit agree within 0.26 points (the largest again at tt_125); the circuit's own spread is
+-0.42 .. +0.42 % over the seven conditions at their vdd, -0.98 .. +1.05 % with vdd -10 % / +10 %.
+
+| condition | vdd | V_x model (V) | V_x circuit (V) | spacing circuit (mV) | model against tt (%) | circuit against tt (%) | model minus circuit (points of %) | vx0 model / circuit (V) | q model / circuit (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.800 | 0.7571 | 0.7573 | 79.76 | +0.00 | +0.00 | +0.00 | 0.7571 / 0.7573 | 1.0889 / 1.0890 |
+| ss_hot | 1.620 | 0.7545 | 0.7542 | 79.48 | -0.35 | -0.42 | +0.07 | 0.7608 / 0.7605 | 0.9748 / 0.9747 |
+| ff_cold | 1.980 | 0.7603 | 0.7605 | 80.07 | +0.41 | +0.42 | -0.01 | 0.7587 / 0.7589 | 1.1601 / 1.1603 |
+| sf_hl | 1.800 | 0.7580 | 0.7581 | 79.85 | +0.12 | +0.11 | +0.01 | 0.7277 / 0.7279 | 1.1136 / 1.1137 |
+| fs_lh | 1.800 | 0.7580 | 0.7582 | 79.84 | +0.12 | +0.11 | +0.01 | 0.7886 / 0.7888 | 1.0665 / 1.0665 |
+| tt_m40 | 1.800 | 0.7574 | 0.7575 | 79.76 | +0.04 | +0.03 | +0.01 | 0.7628 / 0.7629 | 1.1597 / 1.1597 |
+| tt_125 | 1.800 | 0.7574 | 0.7558 | 79.62 | +0.04 | -0.20 | +0.24 | 0.7574 / 0.7559 | 0.9748 / 0.9741 |
+
+Run: `tclsh flow/bench.tcl tb_bias_dc sch CORNER -netlist NETLIST -result build/vxr/NAME_tb_bias_dc/CORNER.txt` and the same for tb_bias_start and tb_bias_ramp (full form), NETLIST cells/bias/bias.spice (today) and build/vx_study/bias_E.spice (candidate E, written by the run above), sources at commit d36c4d8, corners tt ss_hot ff_cold sf_hl fs_lh, seed none.
+
+tb_bias_dc on the variant: the spacing is 79.48 .. 80.07 mV over the five corners (-0.35 .. +0.39 % against tt,
+was -4.99 .. +5.32 %), within 0.02 points of the model:
+
+| corner | V_x model (V) | spacing, model (mV) | against tt (%) | spacing, tb_bias_dc (mV) | against tt (%) | model minus circuit (points of %) | vdd_sens, tb_bias_dc (%) | idd, tb_bias_dc (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.7571 | 79.70 | -0.00 | 79.76 | +0.00 | -0.00 | 0.58 | 48.4 |
+| ss_hot | 0.7545 | 79.42 | -0.35 | 79.48 | -0.35 | +0.01 | 0.36 | 47.7 |
+| ff_cold | 0.7603 | 80.03 | +0.41 | 80.07 | +0.39 | +0.02 | 0.68 | 51.4 |
+| sf_hl | 0.7580 | 79.79 | +0.12 | 79.85 | +0.11 | +0.01 | 0.57 | 42.7 |
+| fs_lh | 0.7580 | 79.79 | +0.12 | 79.84 | +0.11 | +0.01 | 0.58 | 56.4 |
+
+The rows that follow V_x, today / candidate E (schematic): bias_vmid, bias_vcm and bias_trim_mid come inside
+their limits at every corner (vmid 0.358 .. 0.362 V, vcm 0.897 .. 0.904 V, trim_mid -0.026 .. +0.022 dB); idd
+rises to 56.4 uA at fs_lh (60 uA limit) and vdd_sens to 0.68 % at ff_cold (1 % limit).
+
+| corner | vmid (V) | vcm (V) | trim_mid (dB) | VR0 (V) | iref (uA) | idd (uA) | vdd_sens (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.3598 / 0.3598 | 0.9001 / 0.9002 | -0.002 / -0.002 | 0.1196 / 0.1196 | 1.932 / 1.932 | 45.6 / 48.4 | 0.48 / 0.58 |
+| ss_hot | 0.3617 / 0.3579 | 0.9068 / 0.8972 | +0.021 / -0.026 | 0.1205 / 0.1192 | 1.640 / 1.623 | 45.0 / 47.7 | 0.27 / 0.36 |
+| ff_cold | 0.3608 / 0.3618 | 0.9011 / 0.9036 | +0.010 / +0.022 | 0.1198 / 0.1201 | 2.294 / 2.300 | 48.6 / 51.4 | 0.52 / 0.68 |
+| sf_hl | 0.3417 / 0.3601 | 0.8552 / 0.9011 | -0.226 / +0.002 | 0.1137 / 0.1198 | 1.582 / 1.668 | 38.5 / 42.7 | 0.51 / 0.57 |
+| fs_lh | 0.3793 / 0.3605 | 0.9481 / 0.9012 | +0.227 / +0.007 | 0.1260 / 0.1198 | 2.422 / 2.303 | 55.7 / 56.4 | 0.45 / 0.58 |
+
+**What it costs, and what is open.**
+- Start-up: tb_bias_start reads 0.70 .. 0.81 us on the variant against 0.45 .. 0.62 us today (bias_start, 0.5 us,
+  is already a listed miss; E makes it worse at every corner). tb_bias_ramp stays inside (-1.15 .. -0.17 us against
+  1 us). The cause is not traced; a likely one, not checked: q starts at 0 V and MPQ (about 1.8 uA) must charge
+  MPD's gate and its well to about 1.1 V. A pre-charge of q at enable, or a smaller pfet diode with its own design
+  (C, D), are the next things to try.
+- Area: 1488 um of res_high_po_0p35 strips and three pfets (160 um2 of gate); no layout yet.
+- Not run: the extracted view (no layout), Monte Carlo (the new strips' and mirrors' mismatch adds to
+  bias_vr_step_sigma, 0.60 % today against 1 %), the detector's slope_var on the variant, a phase margin of the
+  string loop (its input now comes through R_p, about 0.16 MOhm, at vm; tb_bias_start's settling is the only look).
+- slope_var: the references' share would fall from +-5.3 % to about +-0.4 % on the schematic; not measured on the
+  detector.
 
 ## Benches (all five corners, schematic and extracted; Monte Carlo tt, schematic)
 
