@@ -223,9 +223,12 @@ rises to 56.4 uA at fs_lh (60 uA limit) and vdd_sens to 0.68 % at ff_cold (1 % l
 **What it costs, and what is open.**
 - Start-up: tb_bias_start reads 0.70 .. 0.81 us on the variant against 0.45 .. 0.62 us today (bias_start, 0.5 us,
   is already a listed miss; E makes it worse at every corner). tb_bias_ramp stays inside (-1.15 .. -0.17 us against
-  1 us). The cause is not traced; a likely one, not checked: q starts at 0 V and MPQ (about 1.8 uA) must charge
-  MPD's gate and its well to about 1.1 V. A pre-charge of q at enable, or a smaller pfet diode with its own design
-  (C, D), are the next things to try.
+  1 us). A look at tt only (tb_bias_start's first transient with internal nodes measured as well, the deck copied by
+  hand into build/ and not committed; times from enable to within 1 %): the core's ng settles at 0.37 us against
+  0.31 us today (pg now also drives MPQ's and MPX's gates), q at 0.38, vx0 at 0.46 and vm at 0.48 us (today's vx
+  0.39 us), the VR taps at 0.55 .. 0.63 us and vcm last at 0.75 us (today 0.39 us, VR0 last at 0.51 us). Why vcm
+  now lags that much is not traced. The next things to try are a faster start of the core with the added gate
+  load and a look at the vcm buffer during the start.
 - Area: 1488 um of res_high_po_0p35 strips and three pfets (160 um2 of gate); no layout yet.
 - Not run: the extracted view (no layout), Monte Carlo (the new strips' and mirrors' mismatch adds to
   bias_vr_step_sigma, 0.60 % today against 1 %), the detector's slope_var on the variant, a phase margin of the
