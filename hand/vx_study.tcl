@@ -34,14 +34,12 @@ source [file join [file dirname [info script]] .. flow spec.tcl]
 source [file join [file dirname [info script]] .. flow corners.tcl]
 source [file join [file dirname [info script]] .. flow files.tcl]
 source [file join [file dirname [info script]] .. flow ngspice.tcl]
+# the design note's conditions (the spec corners and tt at -40 / 125 C): hand::conditions, one list for both
+source [file join [file dirname [info script]] hand.tcl]
 
 namespace eval vx {
     variable here [file normalize [file dirname [info script]]]
     variable top [file normalize [file join [file dirname [info script]] ..]]
-    variable extra_conditions {
-        tt_m40 {fet tt rc tt temp -40 vdd 1.80}
-        tt_125 {fet tt rc tt temp 125 vdd 1.80}
-    }
     # today's reference (cells/bias/bias.spice): lengths of res_high_po_0p35 (um), strips of the VR string
     variable today {L1 40 L3 91 n_sx 19 n_step 2}
     # the candidate pfet diodes of the deck: name -> size
@@ -62,13 +60,8 @@ namespace eval vx {
     variable fig
 }
 
-proc vx::conditions {} {
-    variable extra_conditions
-    set out {}
-    foreach c [spec::corners] { lappend out [dict get $c id] $c }
-    dict for {id c} $extra_conditions { lappend out $id [dict merge $c [dict create id $id]] }
-    return $out
-}
+# the spec corners and the design note's temperatures at tt (hand.tcl's list, so the two studies run the same ones)
+proc vx::conditions {} { return [hand::conditions] }
 
 proc vx::read_cols {path} {
     set rows {}
