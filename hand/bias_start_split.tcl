@@ -80,6 +80,9 @@ namespace eval bss {
     # the start-up device from pg to ng (it charges ng directly, not through R3): no overshoot of V_x
     set start_ng [lreplace $start 0 0 [list r XMS1 "XMS1 pg su ng vss $nf L=0.5 W=1 nf=1 m=1"]]
     dict set edits tails_miller_start_ng [concat $tails $miller $start_ng]
+    # MS2 twice as strong again (L 5 um): the start-up's release margin
+    set strong [lreplace $start 1 1 [list r XMS2 "XMS2 su enb vdd vdd $pf L=5 W=0.42 nf=1 m=1"]]
+    dict set edits tails_miller_start_ms2l5 [concat $tails $miller $strong]
     dict set edits ideal_core_string_miller [concat [dict get $edits ideal_core] $string $miller]
 }
 
