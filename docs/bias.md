@@ -70,7 +70,8 @@ through the start-up, and stay misses (`spec/misses.tsv`, `make unmet`) until th
   schematic, -0.19 and +0.24 dB extracted; the trim's +-3 dB takes it out;
 - `bias_start` (0.5 us): each VR tap carries a conveyor gate (1 pF); within the 60 uA budget the string and the
   vcm buffer settle to 1 % in 0.45 .. 0.62 us on the schematic (fs_lh alone inside) and 0.53 .. 0.76 us
-  extracted (every corner past it). The loop has the room: the detector settles in 4.3 .. 5.7 us against
+  extracted (every corner past it). Where the time goes, and a change that brings the schematic inside: "Start-up: where the
+  time goes (issue 18)" below. The loop has the room: the detector settles in 4.3 .. 5.7 us against
   settle_en's 10 us (docs/detector.md);
 - `bias_start_ramp` (1 us): with a 10 us supply ramp, 90 % comes before the ramp ends, and vcm follows the ramp's
   slope (its buffer's Miller capacitor carries C dV/dt): every corner is inside on the schematic (-1.44 .. -0.12 us,
@@ -79,6 +80,137 @@ through the start-up, and stay misses (`spec/misses.tsv`, `make unmet`) until th
 A reference whose nfet and pfet thresholds cancel at the skewed corners (sf moves them in opposite directions) would
 take the spread to about +-1.5 %; it needs a second, pfet-based CTAT term summed into the string current. It is
 left to a later issue of this block, and it is the way to the rows above that follow V_x.
+
+## Start-up: where the time goes (issue 18)
+
+A study, not a change of the block: cells/bias is as above. `hand/bias_start_split.tcl` runs tb_bias_start (and
+tb_bias_ramp, tb_bias_dc) through `flow/bench.tcl ... -netlist` on variants of `cells/bias/bias.spice`, each made
+by element-line edits (the script's table `bss::edits` holds them), with the benches' own loads (c_vr 1 pF on each
+VR tap, c_vcm 2 pF): every reference's 1 % time (the deck's `st` lines, counted from the enable edge). Three
+variants carry ideal elements and are study only: cvr_off (a -1 pF capacitor on each VR tap inside the netlist
+cancels the bench's c_vr), ideal_core (the string amplifier's reference and the gates of the tail mirrors driven by
+ideal sources that step with en to the base netlist's op values of V_x and ng), ng_free (the tail mirrors' gates on
+an ideal copy of ng, so that ng carries only the core's own gates). `rc` is the VR string below sx alone (XRV0 ..
+XRV18, c_vr on each tap) driven by an ideal step to V_x.
+
+Run: `tclsh hand/bias_start_split.tcl -corners tt,ss_hot` (each bench `tclsh flow/bench.tcl tb_bias_start sch <corner> -netlist build/bias_start/var/<variant>.spice`; full form of this study: every variant of the script at both corners, schematic), sources at commit e235f2b8c4, corners tt ss_hot, seed none.
+
+| variant | what changes | tt: VR0 / VR6 / vref / vcm, us | tt: all | ss_hot: VR0 / VR6 / vref / vcm, us | ss_hot: all |
+|---|---|---|---|---|---|
+| base | bias.spice as it stands | 0.512 / 0.436 / 0.397 / 0.389 | 0.512 | 0.623 / 0.536 / 0.497 / 0.485 | 0.623 |
+| cvr_off | c_vr cancelled | 0.394 / 0.394 / 0.418 / 0.414 | 0.418 | 0.488 / 0.488 / 0.516 / 0.509 | 0.516 |
+| ideal_core | V_x and ng ideal steps | 0.475 / 0.377 / 0.387 / 0.416 | 0.475 | 0.521 / 0.404 / 0.420 / 0.427 | 0.521 |
+| ideal_core_cvr_off | both | 0.181 / 0.181 / 0.205 / 0.418 | 0.418 | 0.170 / 0.169 / 0.208 / 0.433 | 0.433 |
+| rc | VR string alone, ideal step at sx | 0.356 / 0.261 / - / - | 0.356 | 0.421 / 0.308 / - / - | 0.421 |
+| ng_free | tail mirrors off ng (ideal copy) | 0.426 / 0.352 / 0.323 / 0.304 | 0.426 | 0.520 / 0.432 / 0.399 / 0.401 | 0.520 |
+| tails | tail mirrors at L 0.5 um (a quarter of the gate area) | 0.469 / 0.389 / 0.322 / 0.623 | 0.623 | 0.586 / 0.479 / 0.390 / 0.516 | 0.586 |
+| tails_l1 | tail mirrors XMT1, XMB1 at L 1 um | 0.484 / 0.404 / 0.351 / 0.336 | 0.484 | 0.595 / 0.501 / 0.441 / 0.434 | 0.595 |
+| miller | XCB 17 x 17 um, XRZ 24 um | 0.483 / 0.410 / 0.381 / 0.476 | 0.483 | 0.592 / 0.501 / 0.473 / 0.529 | 0.592 |
+| start | MS1 0.42/1, MS2 0.42/10, MS3 16/2 | 0.359 / 0.407 / 0.428 / 0.416 | 0.428 | 0.494 / 0.357 / 0.549 / 0.546 | 0.549 |
+| string | VR string at 1.5 x its current | 0.490 / 0.434 / 0.386 / 0.379 | 0.490 | 0.602 / 0.535 / 0.483 / 0.474 | 0.602 |
+| ideal_core_string_miller | ideal core, string x 1.5, miller | 0.367 / 0.296 / 0.322 / 0.290 | 0.367 | 0.394 / 0.309 / 0.344 / 0.320 | 0.394 |
+| tails_l1_miller_start | tails_l1 + miller + start | 0.331 / 0.307 / 0.376 / 0.358 | 0.376 | 0.464 / 0.310 / 0.478 / 0.458 | 0.478 |
+| tails_miller_start | tails + miller + start (the proposal) | 0.309 / 0.297 / 0.348 / 0.328 | 0.348 | 0.441 / 0.278 / 0.448 / 0.427 | 0.448 |
+| tails_miller_start_ng | the proposal with MS1 from pg to ng (W/L 1/0.5) | 0.620 / 0.518 / 0.548 / 0.530 | 0.620 | 0.702 / 0.585 / 0.603 / 0.581 | 0.702 |
+| tails_miller_start_ms2l5 | the proposal with MS2 at L 5 um | 0.296 / 0.293 / 0.342 / 0.324 | 0.342 | 0.424 / 0.264 / 0.427 / 0.407 | 0.427 |
+| tails_l1_string_miller_start | tails_l1 + string + miller + start | 0.427 / 0.373 / 0.348 / 0.330 | 0.427 | 0.505 / 0.447 / 0.439 / 0.417 | 0.505 |
+
+What the table says:
+- **VR0 is last on the untouched block**, the taps in order from the bottom of the string (VR6 0.08 us earlier),
+  vmid, vref and vcm 0.12 .. 0.14 us before VR0. Every reference is a ratio of V_x, so none settles before V_x: with c_vr
+  cancelled the taps settle together at 0.394 / 0.488 us and vref is last (0.418 / 0.516 us). The core's approach
+  alone misses 0.5 us at ss_hot.
+- **The core's approach** is slow because the start-up (MS1) pulls pg far down until MS3 sees ng rise: MPA's current
+  then lifts V_x well above its final value while ng, the gates of MN1, MN2, MS3 and the three tail mirrors (312
+  um2 of gate on ng), charges through R3; V_x comes back with the core's slow mode (R3 into ng's capacitance). The
+  tail mirrors' share of ng is worth 0.086 us at tt and 0.103 us at ss_hot (ng_free).
+- **The VR string's own RC**: from an ideal step at sx, VR0 needs 0.356 us at tt and 0.421 us at ss_hot (R high)
+  to enter its band: with the taps' c_vr on a string of about 10 uA the time constant is c_vr V_x / I of the
+  string, and only more string current or a voltage above V_x at sx for a while shortens it. The string loop itself
+  is quick (0.17 .. 0.18 us with the core and c_vr ideal).
+- **The core's overshoot speeds the string**: it drives sx above V_x while the taps charge. With the start-up
+  moved so that V_x comes up without overshoot (tails_miller_start_ng) every reference is later (0.620 / 0.702 us),
+  although V_x itself settles early. A new V_x core that comes up cleanly will therefore meet the string's own RC
+  in full: the string then needs more current (ideal_core_string_miller: 0.367 / 0.394 us with 1.5 x), which with
+  this core only moves the time to the overshoot's tail (string: 0.490 / 0.602 us).
+- **The vcm buffer** slews twice through XCB (24 x 24 um of MiM) on its tail (about 7 uA): b2 from vdd (en low holds it there) down
+  to MB6's gate level, then vcm up; at ff_cold vcm follows the string top's overshoot up through MB6 and comes back
+  down on MB7's 7 uA into c_vcm. With the core ideal it takes 0.418 / 0.433 us alone; with XCB at half its area
+  (17 x 17 um) and XRZ doubled (24 um, the zero kept), the string at 1.5 x beside it, vcm enters its band at
+  0.290 / 0.320 us.
+
+### The proposal (tails_miller_start)
+
+Element-line edits against `cells/bias/bias.spice` (every other line as it stands; the enable devices untouched):
+
+```
+XMT1 ot ng vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=25 nf=2 m=1        (was L=2 W=32 nf=2)
+XMB1 bt ng vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=25 nf=2 m=1        (was L=2 W=32 nf=2)
+XMB7 vcm ng vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=22 nf=2 m=1       (was L=1 W=24 nf=2)
+XCB b2 bz sky130_fd_pr__cap_mim_m3_1 W=17 L=17 m=1                    (was W=24 L=24)
+XRZ bz vcm vss sky130_fd_pr__res_high_po_0p35 L=24 mult=1 m=1         (was L=12)
+XMS1 pg su vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 m=1        (was L=0.5 W=1)
+XMS2 su enb vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=0.42 nf=1 m=1      (was L=20)
+XMS3 su ng vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=1 m=1          (was W=8)
+```
+
+The tail mirrors keep their currents at tt (W set for it at L 0.5 um, where the kit's nfet carries less per W/L
+than at L 2 um) with a quarter of their gate area on ng; the vcm buffer's Miller capacitor has half its area and
+its nulling resistor twice the length; the start-up pulls pg less hard, is released by a stronger MS3, and MS2
+(twice as strong) shortens the wait before it acts. tails_l1_miller_start (XMT1 and XMB1 at L 1 um W 26 um, XMB7
+as it stands, the same XCB, XRZ and start-up) is the milder form.
+
+Run: `tclsh hand/bias_start_split.tcl -variants tails_miller_start,tails_l1_miller_start,tails_miller_start_ng,tails_miller_start_ms2l5 -corners tt,ss_hot,ff_cold,sf_hl,fs_lh -benches tb_bias_start,tb_bias_ramp,tb_bias_dc -out build/bias_start/five` (full form of this study: every spec corner, schematic; base runs with it), and `-variants tails_l1_string_miller_start -corners tt,fs_lh -benches tb_bias_start,tb_bias_dc -out build/bias_start/string`, sources at commit e235f2b8c4, corners tt ss_hot ff_cold sf_hl fs_lh, seed none.
+
+| corner | base: start / ramp us | proposal: start / ramp us | proposal: gear start us | milder form: start / ramp us | base / proposal: idd uA | proposal: idd_off nA |
+|---|---|---|---|---|---|---|
+| tt | 0.512 / -0.649 | 0.348 / -0.881 | 0.353 | 0.376 / -0.853 | 45.60 / 45.74 | 0.362 |
+| ss_hot | 0.623 / -0.117 | 0.448 / -0.231 | 0.449 | 0.478 / -0.272 | 45.05 / 46.05 | 6.28 |
+| ff_cold | 0.507 / -1.438 | 0.453 / -1.663 | 0.444 | 0.385 / -1.420 | 48.63 / 47.96 | 0.112 |
+| sf_hl | 0.576 / -0.435 | 0.433 / -0.672 | 0.415 | 0.411 / -0.655 | 38.48 / 39.30 | 0.094 |
+| fs_lh | 0.448 / -0.929 | 0.318 / -0.928 | 0.318 | 0.336 / -1.049 | 55.73 / 55.03 | 1.73 |
+
+Last reference of the proposal: vref at tt and ss_hot (VR0 0.441 us at ss_hot), vcm at ff_cold and sf_hl, vref at
+fs_lh. The gear cross-check is inside bias_start_xcheck's +-20 % (-4.3 .. +1.5 %) and the ramp's gear difference
+inside 0.1 us (0.004 us at most). The milder form's largest idd is 56.28 uA (fs_lh), the proposal's 55.03 uA; the
+other tb_bias_dc figures (iref, spacing, vcm) move by less than 0.01 %. The VR string at 1.5 x its current
+(tails_l1_string_miller_start) reads 61.88 uA at fs_lh, past bias_idd's 60 uA: the string's current has no room in
+the budget unless another branch gives it up.
+
+The start-up's release has little room: with MS2 at L 5 um (tails_miller_start_ms2l5) the start-up is never
+released at ff_cold (tb_bias_start and tb_bias_ramp read 4.997 and 3.994 us: the references end elsewhere). At
+L 10 um (the proposal) it is released at every spec corner (the table above). Its margin under mismatch is not
+run.
+
+The loops, broken at the amplifier's feedback gate (XMA1's gate for the string loop, XMB2's for the vcm buffer) by
+a 1 kH inductor with the test signal through a 1 F capacitor (ideal elements, study only), enabled at code 8 with
+the benches' loads; and a 2 uA current step pulled from vcm, then from sx: the largest excursion past the final
+value after the dip, in % of the dip.
+
+Run: `tclsh hand/bias_start_split.tcl -loops -variants base,tails_miller_start,tails_l1_miller_start -corners tt,ss_hot,ff_cold,sf_hl,fs_lh` (full form of this study: every spec corner, schematic), sources at commit e235f2b8c4, corners tt ss_hot ff_cold sf_hl fs_lh, seed none.
+
+| corner | string loop, base: fu MHz / PM deg | proposal | vcm buffer, base: fu MHz / PM deg | proposal | step ringing, base: vcm / sx % | proposal |
+|---|---|---|---|---|---|---|
+| tt | 12.79 / 62.8 | 12.55 / 63.8 | 7.23 / 95.4 | 12.62 / 75.3 | 3.0 / 2.1 | 0.5 / 1.6 |
+| ss_hot | 10.15 / 65.0 | 10.23 / 65.7 | 5.97 / 97.2 | 11.52 / 80.7 | 2.3 / 2.7 | 0.4 / 2.4 |
+| ff_cold | 15.70 / 59.7 | 14.91 / 60.6 | 8.92 / 92.6 | 14.22 / 69.7 | 1.3 / 1.8 | 0.2 / 1.2 |
+| sf_hl | 12.00 / 60.2 | 12.16 / 61.1 | 6.87 / 91.6 | 12.20 / 70.7 | 3.8 / 2.1 | 0.6 / 1.6 |
+| fs_lh | 13.92 / 64.8 | 13.28 / 65.7 | 7.82 / 97.5 | 13.47 / 78.7 | 2.2 / 2.0 | 0.4 / 1.5 |
+
+The string loop is the same (60 .. 66 degrees); the vcm buffer's margin falls from 92 .. 98 to 70 .. 81 degrees
+with half its Miller capacitor, and both step responses ring by less than 3 %.
+
+**What this does not reach, and what is not checked.** The proposal brings every corner inside 0.5 us on the
+schematic (0.318 .. 0.453 us) but not with the margin extraction asks: the extracted view reads 0.1 .. 0.14 us
+slower today, so ss_hot, ff_cold and sf_hl would stand near 0.53 .. 0.59 us extracted if that difference holds.
+What is left is the core's approach after its start (the slow mode of R3 into ng's gates), a matter of the V_x
+core, and, once a core comes up without overshoot, the VR string's own RC (0.356 / 0.421 us at tt / ss_hot), which
+only more string current shortens, and which bias_idd leaves no room for at fs_lh unless another branch gives up
+current. Not checked: the extracted view (the layout follows the netlist: XCB smaller, XRZ twice as long, the tail
+mirrors at L 0.5 um with nf 2, which the generator draws as two nf = 1 cells below the kit's min_allc), the
+start-up's release and the settling under mismatch (tb_bias_mc does not time the start-up), tb_bias_mc's figures
+(the tail mirrors' mismatch moves tail currents only, not a reference) and the detector's benches with the variant.
+The variant netlists stay in build/ (the script writes them); cells/bias is unchanged.
 
 ## Benches (all five corners, schematic and extracted; Monte Carlo tt, schematic)
 
