@@ -175,6 +175,12 @@ proc bench::sigma_pairs {xs} {
     return [expr {sqrt($ss / ($n * ($n - 1)))}]
 }
 
+# num / den, or nan where den is 0 (a figure that cannot be made, which its row then fails, not a stopped post)
+proc bench::ratio {num den} {
+    if {$den == 0} { return nan }
+    return [expr {double($num) / $den}]
+}
+
 proc bench::mean_sigma {xs} {
     set n [llength $xs]
     set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]

@@ -42,7 +42,14 @@ proc files::commit {} {
     if {[info exists commit]} { return $commit }
     if {[catch {exec git -C $top rev-parse --short=10 HEAD 2>/dev/null} hash]} { return [set commit none] }
     if {[catch {exec git -C $top status --porcelain --untracked-files=no -- . :!docs 2>/dev/null} changed]} { set changed ? }
-    return [set commit [expr {$changed eq "" ? $hash : "$hash-dirty"}]]
+    return [set commit [commit_text $hash $changed]]
+}
+
+# The commit a result names: the short hash, with -dirty when tracked files outside docs/ changed. Plain strings:
+# an expr would take a hash of digits and one e (26e5595112) for a number and give back Inf.
+proc files::commit_text {hash changed} {
+    if {$changed eq ""} { return $hash }
+    return "$hash-dirty"
 }
 
 proc files::rel {path} {

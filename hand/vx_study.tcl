@@ -384,6 +384,20 @@ proc vx::held {title d circ cand} {
 
 proc vx::pct {v ref} { return [format %+.2f [expr {($v / $ref - 1) * 100}]] }
 
+# A design solved at a condition's vdd and at vdd -10 % / +10 %: the three solutions (vdd factors 1.0 0.9 1.1, in
+# that order), each solved once.
+proc vx::at_vdds {cid vdd d} {
+    return [lmap f {1.0 0.9 1.1} {solve $cid [expr {$vdd * $f}] $d}]
+}
+
+# model.tsv's rows of one design at one condition: V_x and the spacing at each vdd factor.
+proc vx::model_rows {name cid sols} {
+    return [lmap f {1.0 0.9 1.1} s $sols {
+        set x [dict get $s vx]
+        join [list $name $cid $f $x [expr {$x * 2 / 19.0 * 1e3}]] \t
+    }]
+}
+
 proc vx::main {argv} {
     variable top
     variable today
@@ -434,14 +448,10 @@ proc vx::main {argv} {
     set rt [file join [dict get $opts -check] tt.txt]
     if {[file exists $rt]} { set bench_tt [dict get [spec::read_result $rt] vr_step_mv] }
     foreach cid $conds {
-        set vdd [dict get $tab $cid vdd]
-        set s [solve $cid $vdd $today]
-        set v [dict get $s vx]
-        set lo [dict get [solve $cid [expr {$vdd * 0.9}] $today] vx]
-        set hi [dict get [solve $cid [expr {$vdd * 1.1}] $today] vx]
-        foreach {fac x} [list 1.0 $v 0.9 $lo 1.1 $hi] {
-            lappend mtsv [join [list today $cid $fac $x [expr {$x * 2 / 19.0 * 1e3}]] \t]
-        }
+        set sols [at_vdds $cid [dict get $tab $cid vdd] $today]
+        lassign $sols s
+        lassign [lmap x $sols {dict get $x vx}] v lo hi
+        lappend mtsv {*}[model_rows today $cid $sols]
         set sp [expr {$v * 2 / 19.0 * 1e3}]
         set b "not run"; set bp ""; set dd ""
         set rf [file join [dict get $opts -check] $cid.txt]
@@ -477,20 +487,15 @@ proc vx::main {argv} {
         set ipds {}
         foreach cid $conds {
             set vdd [dict get $tab $cid vdd]
-            set s [solve $cid $vdd $d]
-            set v [dict get $s vx]
-            set lo [dict get [solve $cid [expr {$vdd * 0.9}] $d] vx]
-            set hi [dict get [solve $cid [expr {$vdd * 1.1}] $d] vx]
-            foreach {fac x} [list 1.0 $v 0.9 $lo 1.1 $hi] {
-                lappend mtsv [join [list $name $cid $fac $x [expr {$x * 2 / 19.0 * 1e3}]] \t]
-                lappend all [expr {($x / $vx_tt - 1) * 100}]
-            }
+            set sols [at_vdds $cid $vdd $d]
+            lassign $sols s
+            lassign [lmap x $sols {dict get $x vx}] v lo hi
+            lappend mtsv {*}[model_rows $name $cid $sols]
+            foreach x [list $v $lo $hi] { lappend all [expr {($x / $vx_tt - 1) * 100}] }
             lappend cells "[pct $v $vx_tt] ([pct $lo $vx_tt] / [pct $hi $vx_tt])"
             lappend extra [expr {([dict get $s iq] + [dict get $s ix]) * 1e6}]
-            lappend head [expr {$vdd - [dict get $s q]}]
-            lappend ipds [expr {[dict get $s ipd] * 1e6}]
-            foreach f {0.9 1.1} {
-                set s2 [solve $cid [expr {$vdd * $f}] $d]
+            # the pfet diode's headroom and current at each vdd factor
+            foreach f {1.0 0.9 1.1} s2 $sols {
                 lappend head [expr {$vdd * $f - [dict get $s2 q]}]
                 lappend ipds [expr {[dict get $s2 ipd] * 1e6}]
             }

@@ -145,5 +145,16 @@ if {![llength [glob -nocomplain -directory [file join $top tests cases spec_good
 }
 group result_header_cases $errs
 
+# The commit a result names stays the hash as written, also where the hash reads as a number (digits and one e, or
+# digits alone with a leading zero), clean and dirty.
+set errs {}
+foreach hash {26e5595112 0123456789 b7c14a5d3e} {
+    foreach {changed want} [list "" $hash " M flow/x.tcl" "$hash-dirty"] {
+        set got [files::commit_text $hash $changed]
+        if {$got ne $want} { lappend errs "commit_text $hash '$changed': '$got', want '$want'" }
+    }
+}
+group commit_text $errs
+
 puts "test_spec_consistency: [expr {$misses ? "$misses miss(es)" : "all checks pass"}]"
 exit [expr {$misses > 0}]

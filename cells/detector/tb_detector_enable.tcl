@@ -167,11 +167,11 @@ proc tb_detector_enable::post {lines ref} {
     set ws [lindex [lsort -real -index 0 $settle] end]
     dict set f settle_us [lindex $ws 0]
     dict set f settle_vsq_us [lindex $ws 1]
-    dict set f settle_ratio [if {[lindex $ws 0] > 0} {expr {[lindex $ws 1] / [lindex $ws 0]}} else {string cat nan}]
+    dict set f settle_ratio [bench::ratio [lindex $ws 1] [lindex $ws 0]]
     set wr [lindex [lsort -real -index 0 $ripple] end]
     dict set f ripple_mv [lindex $wr 0]
     dict set f ripple_dft_mv [lindex $wr 1]
-    dict set f ripple_ratio [if {[lindex $wr 0] > 0} {expr {[lindex $wr 1] / [lindex $wr 0]}} else {string cat nan}]
+    dict set f ripple_ratio [bench::ratio [lindex $wr 1] [lindex $wr 0]]
     dict set f idd_ma [tcl::mathfunc::max {*}$idd]
     dict set f drift_db [expr {[tcl::mathfunc::max {*}$drifts] / $band}]
     return $f

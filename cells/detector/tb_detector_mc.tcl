@@ -97,7 +97,7 @@ proc tb_detector_mc::post {lines ref} {
         dict set f conformance_max_db_s$seed $cmax
         if {$worst_sigma eq "" || $sigma > $worst_sigma} {
             set worst_sigma $sigma
-            dict set f sigma_ratio [if {$sigma > 0} {expr {[bench::sigma_pairs [dict get $g icpt]] / $sigma}} else {string cat nan}]
+            dict set f sigma_ratio [bench::ratio [bench::sigma_pairs [dict get $g icpt]] $sigma]
         }
         foreach {k v} [list ripple_max_mv $rmax conformance_max_db $cmax] {
             if {![dict exists $f $k] || $v > [dict get $f $k]} { dict set f $k $v }
