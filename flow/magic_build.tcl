@@ -657,8 +657,9 @@ proc lay::net_channels {risers} {
 # Metal4 trunk columns for the nets in more than one channel (chans: lay::net_channels), the longest range first:
 # on the pitch grid from xl + 200 to xr - 200, nearest the median x of the net's risers (those at x <= xcut only,
 # when given), 1 um off the metal4 drops that enter a channel from above and off the column of a net whose
-# channels overlap. Returns dict net -> x; who names the generator in the error.
-proc lay::trunk_columns {who risers chans xl xr pitch {xcut ""}} {
+# channels overlap, and outside each keep-out {x1 x2 row} (a MiM cap's metal4 in row `row`) that it would cross.
+# Returns dict net -> x; who names the generator in the error.
+proc lay::trunk_columns {who risers chans xl xr pitch {xcut ""} {keepout {}}} {
     set reserved {}
     dict for {c rs} $risers {
         foreach r [dict get $rs above] { if {[lindex $r 3] eq "m4"} { lappend reserved [lindex $r 1] } }
@@ -690,6 +691,12 @@ proc lay::trunk_columns {who risers chans xl xr pitch {xcut ""}} {
                 if {$xc < $xl + 200 || $xc > $xr - 200} continue
                 set ok 1
                 foreach rx $reserved { if {abs($xc - $rx) < 200} { set ok 0 } }
+                foreach ko $keepout {
+                    lassign $ko kx1 kx2 krow
+                    if {[lindex $cs 0] <= $krow && [lindex $cs end] > $krow && $xc > $kx1 - 200 && $xc < $kx2 + 200} {
+                        set ok 0
+                    }
+                }
                 if {$ok && [dict exists $colbusy $col]} {
                     foreach iv [dict get $colbusy $col] {
                         if {!([lindex $cs end] < [lindex $iv 0] || [lindex $cs 0] > [lindex $iv 1])} { set ok 0 }

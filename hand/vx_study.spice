@@ -19,7 +19,7 @@ Ipb pb 0 2u
 * MPA: the same pfet, gate on MPB's at 2 uA, drain held by Vpa (swept): the mirror's ratio against its Vsd
 Xpa pad pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2
 Vpa pad 0 0.8
-* the candidates' feeds: pfets L 4 with their gate on MPB's (2 uA), each drain held by its own source (swept)
+* the candidates' feeds: pfets (L 4 but f6) with their gate on MPB's (2 uA), each drain held by its own source (swept)
 Xf1 f1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=4 nf=4
 Vf1 f1 0 0.8
 Xf2 f2 pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2
@@ -30,6 +30,9 @@ Xf4 f4 pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1
 Vf4 f4 0 0.8
 Xf5 f5 pb vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=4 nf=1
 Vf5 f5 0 0.8
+* the feed of q as drawn since issue 18 (L 2: a quarter of 16/4 nf 2's gate area on pg, for the start-up)
+Xf6 f6 pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
+Vf6 f6 0 0.8
 * candidate pfet diodes, referred to ground: gate and drain at 0, source and body (a well of its own) at q
 Xq1 q1 0 0 q1 sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2
 Iq1 vdd q1 2u
@@ -65,6 +68,8 @@ dc Vf4 0 2.0 0.01
 wrdata f4.txt i(Vf4)
 dc Vf5 0 2.0 0.01
 wrdata f5.txt i(Vf5)
+dc Vf6 0 2.0 0.01
+wrdata f6.txt i(Vf6)
 dc Iq1 0.1u 10u 0.02u
 wrdata q1.txt v(q1)
 dc Iq2 0.1u 10u 0.02u

@@ -53,9 +53,10 @@ namespace eval vx {
         D {pd q2 fq f3 fx f4}
         E {pd q1 fq f2 fx f3}
         G {pd q1 fq f3 fx f3}
+        H {pd q1 fq f6 fx f3 pieces {15 6 7}}
     }
-    variable feeds {f1 {W=32 L=4 nf=4} f2 {W=16 L=4 nf=2} f3 {W=8 L=4 nf=1} f4 {W=4 L=4 nf=1} f5 {W=6 L=4 nf=1}}
-    variable recommended E
+    variable feeds {f1 {W=32 L=4 nf=4} f2 {W=16 L=4 nf=2} f3 {W=8 L=4 nf=1} f4 {W=4 L=4 nf=1} f5 {W=6 L=4 nf=1} f6 {W=8 L=2 nf=1}}
+    variable recommended H
     variable tab
     variable fig
 }
@@ -139,7 +140,7 @@ proc vx::run_devices {outdir {sim 1}} {
             dict set t $name [list $xs $ys]
         }
         # MPA and the feeds: current over MPB's 2 uA against Vsd (ascending Vsd)
-        foreach name {mpa f1 f2 f3 f4 f5} {
+        foreach name {mpa f1 f2 f3 f4 f5 f6} {
             set xs {}; set ys {}
             foreach row [lreverse [read_cols [file join $run $name.txt]]] {
                 lappend xs [expr {$vdd - [lindex $row 0]}]
@@ -193,10 +194,15 @@ proc vx::vg2 {cid i vs vd} {
     lassign $out g05 g11
     return [expr {$g05 + ($g11 - $g05) * ($vd - 0.5) / 0.6}]
 }
-proc vx::res {cid l} {
+proc vx::res {cid l {n 1}} {
     variable tab
     variable w_res
-    return [expr {[dict get $tab $cid rhead] + $l / $w_res * [dict get $tab $cid rsq]}]
+    return [expr {$n * [dict get $tab $cid rhead] + $l / $w_res * [dict get $tab $cid rsq]}]
+}
+# the number of strips in series a candidate draws each of R_a R_b R_g as (its `pieces`; one where it names none)
+proc vx::pieces {d} {
+    if {[dict exists $d pieces]} { return [dict get $d pieces] }
+    return {1 1 1}
 }
 
 # The reference at condition cid, supply vdd: design d (dict: L1 L3 today's; a candidate adds pd r x La Lb Lg) ->
@@ -208,9 +214,10 @@ proc vx::solve {cid vdd d} {
     set r3 [res $cid [dict get $d L3]]
     set cand [dict exists $d pd]
     if {$cand} {
-        set ra [res $cid [dict get $d La]]
-        set rb [res $cid [dict get $d Lb]]
-        set rg [res $cid [dict get $d Lg]]
+        lassign [pieces $d] na nb ng
+        set ra [res $cid [dict get $d La] $na]
+        set rb [res $cid [dict get $d Lb] $nb]
+        set rg [res $cid [dict get $d Lg] $ng]
         set fq [dict get $d fq]
         set fx [dict get $d fx]
         set pd [dict get $d pd]
@@ -289,33 +296,51 @@ proc vx::design {cand target} {
     error "vx: the design of [dict get $cand name] did not converge (residuals $e)"
 }
 
-# the variant of bias.spice for a candidate (build/ only; the product is not changed): the amplifier's input vx
-# becomes the tap vm of the summing network; MPA and R3 keep the node, renamed vx0
-proc vx::variant {d path} {
+# The reference before issue 18 (its core's node vx straight into the string amplifier), from the netlist view
+# cells/bias/bias.spice, which since issue 18 holds candidate H: the summing network (MPD MPQ MPX and the strips
+# XRA_* XRB_* XRG_*) left out, vx0 and vm named vx again. Every other line as drawn. -> the netlist text
+proc vx::core_netlist {} {
     variable top
     set lines {}
-    foreach line [split [files::read [file join $top cells bias bias.spice]] \n] {
+    set dropped 0
+    foreach line [split [string trimright [files::read [file join $top cells bias bias.spice]]] \n] {
+        if {[regexp {^X(MPD|MPQ|MPX|RA_\d+|RB_\d+|RG_\d+) } $line]} { incr dropped; continue }
+        if {[regexp {^(XMPA|XR3|XMA2) } $line]} { set line [regsub -all {\m(vx0|vm)\M} $line vx] }
+        lappend lines $line
+    }
+    if {[llength [lsearch -all -regexp $lines {\m(vx0|vm|q)\M}]] != 0 || [llength [lsearch -all -regexp $lines {^(XMPA|XR3) vx }]] != 2
+        || [llength [lsearch -all -regexp $lines {^XMA2 \S+ vx }]] != 1} {
+        error "vx: bias.spice is neither the core alone nor the core with its summing network"
+    }
+    return "[join $lines \n]\n"
+}
+
+# the variant of bias.spice for a candidate (build/ only): the amplifier's input vx becomes the tap vm of the
+# summing network; MPA and R3 keep the node, renamed vx0; R_a R_b R_g drawn as `pieces` equal strips in series
+proc vx::variant {d path} {
+    set lines {}
+    foreach line [split [string trimright [core_netlist]] \n] {
         if {[regexp {^XMPA } $line]} { set line [string map {"XMPA vx " "XMPA vx0 "} $line] }
         if {[regexp {^XR3 } $line]} { set line [string map {"XR3 vx " "XR3 vx0 "} $line] }
         if {[regexp {^XMA2 } $line]} { set line [string map {" vx " " vm "} $line] }
         if {[regexp {^\.ends} $line]} {
             set pw [dict get {q1 {W=16 L=4 nf=2} q2 {W=4 L=4 nf=1} q3 {W=2 L=8 nf=1}} [dict get $d pd]]
-            lappend lines "* issue 18 candidate [dict get $d name] (hand/vx_study.tcl): pfet diode at q, feeds of q and vm, summing network"
-            lappend lines "XMPD q vss vss q sky130_fd_pr__pfet_01v8 $pw m=1"
             variable feeds
-            lappend lines "XMPQ q pg vdd vdd sky130_fd_pr__pfet_01v8 [dict get $feeds [dict get $d fq]] m=1"
-            lappend lines "XMPX vm pg vdd vdd sky130_fd_pr__pfet_01v8 [dict get $feeds [dict get $d fx]] m=1"
-            lappend lines [format "XRA vx0 vm vss sky130_fd_pr__res_high_po_0p35 L=%.2f mult=1 m=1" [dict get $d La]]
-            lappend lines [format "XRB q vm vss sky130_fd_pr__res_high_po_0p35 L=%.2f mult=1 m=1" [dict get $d Lb]]
-            lappend lines [format "XRG vm vss vss sky130_fd_pr__res_high_po_0p35 L=%.2f mult=1 m=1" [dict get $d Lg]]
+            lappend lines "XMPQ q pg vdd vdd sky130_fd_pr__pfet_01v8 [lindex [dict get $feeds [dict get $d fq]] 1] [lindex [dict get $feeds [dict get $d fq]] 0] [lindex [dict get $feeds [dict get $d fq]] 2] m=1"
+            lappend lines "XMPX vm pg vdd vdd sky130_fd_pr__pfet_01v8 [lindex [dict get $feeds [dict get $d fx]] 1] [lindex [dict get $feeds [dict get $d fx]] 0] [lindex [dict get $feeds [dict get $d fx]] 2] m=1"
+            lappend lines "XMPD vss vss q q sky130_fd_pr__pfet_01v8 [lindex $pw 1] [lindex $pw 0] [lindex $pw 2] m=1"
+            foreach {name a z L} [list RA vx0 vm [dict get $d La] RB q vm [dict get $d Lb] RG vm vss [dict get $d Lg]] n [pieces $d] {
+                for {set k 0} {$k < $n} {incr k} {
+                    set p [expr {$k ? "[string tolower $name]$k" : $a}]
+                    set m [expr {$k < $n - 1 ? "[string tolower $name][expr {$k + 1}]" : $z}]
+                    set inst [expr {$n > 1 ? "X${name}_$k" : "X$name"}]
+                    lappend lines [format "%s %s %s vss sky130_fd_pr__res_high_po_0p35 L=%.2f mult=1 m=1" $inst $p $m [expr {$L / $n}]]
+                }
+            }
         }
         lappend lines $line
     }
-    if {[llength [lsearch -all -regexp $lines {^(XMPA|XR3) vx0 }]] != 2 || [llength [lsearch -all -regexp $lines {^XMA2 .* vm }]] != 1
-        || [llength [lsearch -all -regexp $lines {\mvx\M}]] != 0} {
-        error "vx: the variant of bias.spice did not find MPA, R3 and MA2 as expected"
-    }
-    files::write $path [join $lines \n]
+    files::write $path "[join $lines \n]\n"
 }
 
 # The circuit's own operating point (hand/vx_circuit.spice) of a netlist of bias at every condition and at its vdd
@@ -511,7 +536,8 @@ proc vx::main {argv} {
     # the second computation: the circuit's own operating point at every condition, today's and the recommended
     variable recommended
     if {[dict get $opts -circuit]} {
-        lassign [held "Today's reference: the model against the circuit's operating point (hand/vx_circuit.spice)"             $today [circuit $out today [file join $top cells bias bias.spice] 0] 0] m1 w1
+        files::write [file join $out bias_core.spice] [core_netlist]
+        lassign [held "Today's reference: the model against the circuit's operating point (hand/vx_circuit.spice)"             $today [circuit $out today [file join $out bias_core.spice] 0] 0] m1 w1
         lassign [held "Candidate $recommended: the model against the circuit's operating point (hand/vx_circuit.spice)"             [dict get $designs $recommended] [circuit $out $recommended [file join $out bias_$recommended.spice] 1] 1] m2 w2
         lappend md {*}$m1 {*}$m2
     }

@@ -11,17 +11,20 @@
 #   +-- P+ substrate ring (vss) ------------------------------------------------------------------+
 #   RD  res_high_po_0p35: XRD17_3..0 XRD16 .. XRD1 XRD0 | XR1 XR3 XRZ2 XRZ, heads shared in a serpentine;
 #       resistors longer than seg um are one folded (snake) device each
+#       then the summing network of V_x (issue 18): XRA_0..14 (vx0 to vm) XRB_5..0 (vm to q) XRG_0..6 (vm to vss)
 #   C3  DAC top heads, VR bottom heads
 #   RV  res_high_po_0p69 VR string XRV0..XRV22, identical strips abutted (no dummies: a dummy strip would
 #       extract as a device the schematic does not have)
 #   +---------------------------------------------------------------------------------------------+
-#   C4  vr0..vr6 (pins right), ng vx ns ...
+#   C4  vr0..vr6 (pins right), ng vx0 vm ns ...
 #   RA  analog nfets: XMB7 XMB1 | XMB2/3 ABBA | XMN2a XMN1 XMN2b (1:8 common centroid) | XMS3 |
 #       XMA1/2 ABBA | XMT1; gates up, vss rail below
 #   C5
-#   RQ  analog pfets: XMB4 XMB5 XMB6 | XML1 XML2 | XMPA/B ABBA | XMP(3) XMO0..3 XMP(3); gates up, vdd rail below
+#   RQ  analog pfets: XMB4 XMB5 XMB6 | XML1 XML2 | XMPA/B ABBA XMPX XMPQ | XMP(3) XMO0..3 XMP(3); gates up, vdd
+#       rail below
 #   C6  ib0..ib3 (pins right), pp top b2 cz bz
-#   RC  MiM caps XCB XCC; both plates reach down on metal4; nothing is drawn under them
+#   RC  the pfet diode XMPD of V_x in a well of its own (source and well at q, the row's rail; gate up), then the
+#       MiM caps XCB XCC; both plates reach down on metal4; nothing is drawn under them
 #
 # Routing: every terminal leaves its device on a metal2 riser (via1 on the strip, gate bar or resistor head) into
 # the channel above or below its row, where each net has a metal3 track (nets with disjoint spans share a track;
@@ -81,6 +84,11 @@ proc bias::rows {} {
     foreach inst {XRD17_3 XRD17_2 XRD17_1 XRD17_0 XRD16 XRD15} { lappend rd [list res $inst] }
     for {set k 14} {$k >= 0} {incr k -1} { lappend rd [list res XRD$k] }
     foreach inst {XR1 XR3 XRZ2 XRZ} { lappend rd [list res $inst] }
+    # the summing network of V_x (issue 18), each chain in order so that neighbours share their heads: R_a from vx0
+    # up to vm, R_b from vm down to q, then R_g from vm to vss
+    for {set k 0} {$k <= 14} {incr k} { lappend rd [list res XRA_$k] }
+    for {set k 5} {$k >= 0} {incr k -1} { lappend rd [list res XRB_$k] }
+    for {set k 0} {$k <= 6} {incr k} { lappend rd [list res XRG_$k] }
     set rv {}
     for {set k 0} {$k <= 22} {incr k} { lappend rv [list res XRV$k] }
 
@@ -92,15 +100,16 @@ proc bias::rows {} {
         {fet XMA1 part b fingers 1 flip 1} {fet XMT1}}
     set rq {{fet XMB4} {fet XMB5} {fet XMB6} {fet XML1} {fet XML2}
         {fet XMPA part a fingers 1} {fet XMPB part a fingers 1} {fet XMPB part b fingers 1 flip 1}
-        {fet XMPA part b fingers 1 flip 1}
+        {fet XMPA part b fingers 1 flip 1} {fet XMPX} {fet XMPQ}
         {fet XMP part a fingers 3} {fet XMO0} {fet XMO1} {fet XMO2} {fet XMO3} {fet XMP part b fingers 3 flip 1}}
-    set rc {{cap XCB} {cap XCC}}
+    # the pfet diode of V_x (source and well at q, a well of its own, q its rail) beside the caps
+    set rc {{fet XMPD} {cap XCB} {cap XCC}}
 
     # name orient rail ring items
     return [list \
         [list RP up vdd 0 $rp] [list RN down vss 0 $rn] \
         [list RD up vss 1 $rd] [list RV up vss 2 $rv] \
-        [list RA up vss 0 $ra] [list RQ up vdd 0 $rq] [list RC up {} 0 $rc]]
+        [list RA up vss 0 $ra] [list RQ up vdd 0 $rq] [list RC up q 0 $rc]]
 }
 
 # ---- one row, in row coordinates (x from 0, y from the row's bottom) ------------------------------------------
@@ -226,19 +235,26 @@ proc bias::row_build {name orient rail items} {
     lassign [join_heads $terms] o terms
     lappend ops {*}$o
     if {$rail ne ""} {
-        set x1 [lindex [dict get [lindex $geo 0] bbox] 0]
-        set x2 [lindex [dict get [lindex $geo end] bbox] 2]
+        # the rail spans the row's fets and resistors (a cap has no geometry entry)
+        set drawn [lsearch -all -inline -not -exact $geo {}]
+        set x1 [lindex [dict get [lindex $drawn 0] bbox] 0]
+        set x2 [lindex [dict get [lindex $drawn end] bbox] 2]
         lappend ops [list rect mcon [expr {$x1 + 40}] [expr {$railY - 17}] [expr {$x2 - 40}] [expr {$railY + 17}]]
         lappend ops [list rect metal1 $x1 [expr {$railY - 23}] $x2 [expr {$railY + 23}]]
         # rail taps at device boundaries clear of the risers leaving on the same side
         set tdir [expr {$orient eq "up" ? "down" : "up"}]
-        lassign [lay::rail_taps $geo $terms $rail $railY $tdir [dict get $P tap_step] $x2] o t
+        lassign [lay::rail_taps $drawn $terms $rail $railY $tdir [dict get $P tap_step] $x2] o t
         lappend ops {*}$o
         lappend terms {*}$t
     }
-    if {[string match RQ $name] || [string match RP $name]} {
+    if {$name in {RQ RP}} {
         # one well under the whole pfet row
         lappend ops [list rect nwell 0 0 $width $H]
+    }
+    if {$name eq "RC"} {
+        # the pfet diode's own well (q), over its cell only
+        lassign [dict get [lindex $geo 0] bbox] a b c e
+        lappend ops [list rect nwell $a $b $c $e]
     }
     return [dict create ops $ops terms $terms width $width height $H]
 }
@@ -417,7 +433,17 @@ proc bias::draw {{params {}}} {
     set chans [lay::net_channels $risers]
 
     # trunks on metal4: one column per net that uses more than one channel, off the cap stubs
-    set trunk [lay::trunk_columns bias $risers $chans $xl $xr $pitch]
+    # no trunk crosses the caps (their top plates are on metal4)
+    set keepout {}
+    for {set i 0} {$i < $nr} {incr i} {
+        set b [lindex $rows $i]
+        foreach op [dict get $b ops] {
+            if {[lindex $op 0] ne "place" || ![string match XC* [lindex $op 1]]} continue
+            set cx [expr {[dict get $b x0] + [lindex $op 3]}]
+            lappend keepout [list $cx [expr {$cx + [lay::width [lindex $op 2]]}] $i]
+        }
+    }
+    set trunk [lay::trunk_columns bias $risers $chans $xl $xr $pitch "" $keepout]
 
     # pins: in the lowest channel of their net
     set pinchan [dict create]
@@ -487,7 +513,7 @@ proc bias::draw {{params {}}} {
     if {$r1 >= 0} {
         set bx1 1000000
         set bx2 -1000000
-        foreach i [list $r1 $r2] {
+        for {set i $r1} {$i <= $r2} {incr i} {
             set b [lindex $rows $i]
             set bx1 [expr {min($bx1, [dict get $b x0])}]
             set bx2 [expr {max($bx2, [dict get $b x0] + [dict get $b width])}]
@@ -498,7 +524,7 @@ proc bias::draw {{params {}}} {
         set ry2 [expr {[lindex $rowy $r2] + [dict get [lindex $rows $r2] height] + $rg}]
         lay::ring $rx1 $ry1 $rx2 $ry2
         # the rails of the rows inside run out onto the ring's left side
-        foreach i [list $r1 $r2] {
+        for {set i $r1} {$i <= $r2} {incr i} {
             set yr [lindex $rowy $i]
             lay::rect metal1 $rx1 [expr {$yr - 23}] [expr {[dict get [lindex $rows $i] x0] + 40}] [expr {$yr + 23}]
         }
