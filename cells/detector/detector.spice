@@ -12,23 +12,23 @@ XL en ib3 vsq vref vmid vcm vdd vss vc pre preb loop
 *+ ib3:O
 XI1p enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
 XI1n enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
-XMPA vx pg vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=16 nf=2 m=1
+XMPA vx0 pg vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=16 nf=2 m=1
 XMPB pg pg vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=16 nf=2 m=1
-XR3 vx ng vss sky130_fd_pr__res_high_po_0p35 L=91 mult=1 m=1
+XR3 vx0 ng vss sky130_fd_pr__res_high_po_0p35 L=91 mult=1 m=1
 XMN1 ng ng vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 m=1
 XMN2 pg ng ns vss sky130_fd_pr__nfet_01v8 L=2 W=64 nf=8 m=1
 XR1 ns vss vss sky130_fd_pr__res_high_po_0p35 L=40 mult=1 m=1
-XMS1 pg su vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=1
-XMS2 su enb vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 m=1
-XMS3 su ng vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 m=1
+XMS1 pg su vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 m=1
+XMS2 su enb vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=0.42 nf=1 m=1
+XMS3 su ng vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=1 m=1
 XME1 pg en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
 XME2 ng enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 XME3 pp en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
 XME4 su enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 XME5 b2 en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
-XMT1 ot ng vss vss sky130_fd_pr__nfet_01v8 L=2 W=32 nf=2 m=1
+XMT1 ot ng vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=25 nf=2 m=1
 XMA1 oa sx ot vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=2 m=1
-XMA2 pp vx ot vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=2 m=1
+XMA2 pp vm ot vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=2 m=1
 XML1 oa oa vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
 XML2 pp oa vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
 XCC pp cz sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1
@@ -120,15 +120,46 @@ XT2p t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
 XT2n t2b t2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
 XT3p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
 XT3n t3b t3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
-XMB1 bt ng vss vss sky130_fd_pr__nfet_01v8 L=2 W=32 nf=2 m=1
+XMB1 bt ng vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=25 nf=2 m=1
 XMB2 b1 vcm bt vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 m=1
 XMB3 b2 top bt vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 m=1
 XMB4 b1 b1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 m=1
 XMB5 b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 m=1
 XMB6 vcm b2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 m=1
-XMB7 vcm ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=24 nf=2 m=1
-XCB b2 bz sky130_fd_pr__cap_mim_m3_1 W=24 L=24 m=1
-XRZ bz vcm vss sky130_fd_pr__res_high_po_0p35 L=12 mult=1 m=1
+XMB7 vcm ng vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=22 nf=2 m=1
+XCB b2 bz sky130_fd_pr__cap_mim_m3_1 W=17 L=17 m=1
+XRZ bz vcm vss sky130_fd_pr__res_high_po_0p35 L=24 mult=1 m=1
+XMPQ q pg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 m=1
+XMPX vm pg vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 m=1
+XMPD vss vss q q sky130_fd_pr__pfet_01v8 L=4 W=16 nf=2 m=1
+XRA_0 vx0 ra1 vss sky130_fd_pr__res_high_po_0p35 L=65.37 mult=1 m=1
+XRA_1 ra1 ra2 vss sky130_fd_pr__res_high_po_0p35 L=65.37 mult=1 m=1
+XRA_2 ra2 ra3 vss sky130_fd_pr__res_high_po_0p35 L=65.37 mult=1 m=1
+XRA_3 ra3 ra4 vss sky130_fd_pr__res_high_po_0p35 L=65.37 mult=1 m=1
+XRA_4 ra4 ra5 vss sky130_fd_pr__res_high_po_0p35 L=65.37 mult=1 m=1
+XRA_5 ra5 ra6 vss sky130_fd_pr__res_high_po_0p35 L=65.37 mult=1 m=1
+XRA_6 ra6 ra7 vss sky130_fd_pr__res_high_po_0p35 L=65.37 mult=1 m=1
+XRA_7 ra7 ra8 vss sky130_fd_pr__res_high_po_0p35 L=65.37 mult=1 m=1
+XRA_8 ra8 ra9 vss sky130_fd_pr__res_high_po_0p35 L=65.37 mult=1 m=1
+XRA_9 ra9 ra10 vss sky130_fd_pr__res_high_po_0p35 L=65.37 mult=1 m=1
+XRA_10 ra10 ra11 vss sky130_fd_pr__res_high_po_0p35 L=65.37 mult=1 m=1
+XRA_11 ra11 ra12 vss sky130_fd_pr__res_high_po_0p35 L=65.37 mult=1 m=1
+XRA_12 ra12 ra13 vss sky130_fd_pr__res_high_po_0p35 L=65.37 mult=1 m=1
+XRA_13 ra13 ra14 vss sky130_fd_pr__res_high_po_0p35 L=65.37 mult=1 m=1
+XRA_14 ra14 vm vss sky130_fd_pr__res_high_po_0p35 L=65.37 mult=1 m=1
+XRB_0 q rb1 vss sky130_fd_pr__res_high_po_0p35 L=69.66 mult=1 m=1
+XRB_1 rb1 rb2 vss sky130_fd_pr__res_high_po_0p35 L=69.66 mult=1 m=1
+XRB_2 rb2 rb3 vss sky130_fd_pr__res_high_po_0p35 L=69.66 mult=1 m=1
+XRB_3 rb3 rb4 vss sky130_fd_pr__res_high_po_0p35 L=69.66 mult=1 m=1
+XRB_4 rb4 rb5 vss sky130_fd_pr__res_high_po_0p35 L=69.66 mult=1 m=1
+XRB_5 rb5 vm vss sky130_fd_pr__res_high_po_0p35 L=69.66 mult=1 m=1
+XRG_0 vm rg1 vss sky130_fd_pr__res_high_po_0p35 L=61.56 mult=1 m=1
+XRG_1 rg1 rg2 vss sky130_fd_pr__res_high_po_0p35 L=61.56 mult=1 m=1
+XRG_2 rg2 rg3 vss sky130_fd_pr__res_high_po_0p35 L=61.56 mult=1 m=1
+XRG_3 rg3 rg4 vss sky130_fd_pr__res_high_po_0p35 L=61.56 mult=1 m=1
+XRG_4 rg4 rg5 vss sky130_fd_pr__res_high_po_0p35 L=61.56 mult=1 m=1
+XRG_5 rg5 rg6 vss sky130_fd_pr__res_high_po_0p35 L=61.56 mult=1 m=1
+XRG_6 rg6 vss vss sky130_fd_pr__res_high_po_0p35 L=61.56 mult=1 m=1
 .ends
 
 
