@@ -41,6 +41,8 @@
 #                              spice library, which dut.spice includes; the header names that library by $PDK_ROOT)
 #   proc conditions {view corner}  -> (optional) dict temp vdd ... the bench runs at instead of the spec corner's
 #                              (a Liberty's conditions: flow/timing.tcl); the header carries them, every key
+#   variable sources           repository-relative files outside the block's folder that the script or the deck
+#                              reads (a study's model the bench runs): make reruns the bench when one changes
 #   variable beside            a view (sch), or full (the block's extraction with every net's resistance, where its
 #                              pex view is the reduced one: cells::beside_netlist): the deck also simulates its
 #                              block's netlist of that kind, beside the

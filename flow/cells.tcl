@@ -188,7 +188,7 @@ proc cells::bench_block {bench} {
     return [dict get $index $bench]
 }
 
-# What a bench's script declares (namespace <bench>: variables mc, seeds, extras, reads, reads_figures, kit_cell, procs
+# What a bench's script declares (namespace <bench>: variables mc, seeds, extras, reads, reads_figures, kit_cell, sources, procs
 # post and conditions; flow/bench.tcl says what each means); an STA bench has no script, its record is fixed here.
 proc cells::bench {name} {
     variable bench_info
@@ -208,7 +208,7 @@ proc cells::bench {name} {
     variable deck_index
     set deck [dict get $deck_index $name]
     set info [dict create block $block kind [dict get {.spice spice .v verilog} [file extension $deck]] deck $deck]
-    foreach {key default} {mc 0 seeds "" extras {} reads {} reads_figures {} kit_cell "" beside ""} {
+    foreach {key default} {mc 0 seeds "" extras {} reads {} reads_figures {} kit_cell "" beside "" sources {}} {
         dict set info $key [expr {[info exists ::${name}::$key] ? [set ::${name}::$key] : $default}]
     }
     dict set info conditions [expr {[info commands ::${name}::conditions] ne "" ? "::${name}::conditions" : ""}]
@@ -555,6 +555,11 @@ proc cells::make_text {} {
         if {[dict get $info mc]} { lappend mc $b }
         lappend out "block.$b := [dict get $info block]" "reads.$b := [dict get $info reads]" \
             "deck.$b := [file tail [dict get $info deck]]"
+        # files outside the block's folder that the bench's script or deck reads (its `sources`) are inputs too
+        foreach f [dict get $info sources] {
+            if {![file exists [file join $::spec::top $f]]} { error "cells: bench $b names a source $f that does not exist" }
+        }
+        lappend out "srcs.$b := [join [lmap f [dict get $info sources] {make_path $f}] { }]"
         # a deck that simulates its block's netlist of another view beside the DUT reads that netlist too
         if {[dict get $info beside] ne ""} {
             lappend out "beside.$b := [make_path [beside_netlist [dict get $info beside] [dict get $info block]]]"

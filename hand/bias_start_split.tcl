@@ -9,6 +9,9 @@
 #     -out       output folder (default build/bias_start): var/<variant>.spice, runs/ and results/ per variant,
 #                summary.txt
 #     -j         benches at once (default 2), each one ngspice on one thread
+#     -base      the netlist the variants edit (default cells/bias/bias.spice). The variants' edits are written
+#                against bias.spice as it stood before issue 18 drew its reference (commit e235f2b8c4): since then
+#                its figures are reproduced with -base FILE, FILE that netlist (git show e235f2b8c4:cells/bias/bias.spice)
 #     -loops     instead of the benches: the loop gain of the string loop and of the vcm buffer of each variant at
 #                each corner (enabled, code 8, the bench loads), each loop broken at its amplifier's feedback gate by
 #                a 1 kH inductor with a 1 F capacitor injecting the test signal (ideal elements, study only): unity-gain
@@ -29,6 +32,8 @@ source [file join $top flow ngspice.tcl]
 source [file join $top flow corners.tcl]
 
 namespace eval bss {
+    # the netlist the variants edit (-base)
+    variable base [file join $::top cells bias bias.spice]
     variable refs {vr0 vr1 vr2 vr3 vr4 vr5 vr6 vmid vref vcm}
     # name -> edits: {r NAME LINE} replaces the element NAME's line, {a LINE} adds a line before .ends
     variable edits
@@ -89,7 +94,7 @@ namespace eval bss {
 # The variant's netlist text from bias.spice; tokens (@name@) filled from subst.
 proc bss::variant {name subst} {
     variable edits
-    set lines [split [string trimright [files::read [file join $::top cells bias bias.spice]]] \n]
+    set lines [split [string trimright [files::read $::bss::base]] \n]
     set out {}
     set added {}
     set done {}
@@ -136,7 +141,7 @@ proc bss::core_op {out corner} {
     set c [spec::corner $corner]
     set vdd [dict get $c vdd]
     set deck [string cat "* op of bias (base) at $corner\n.lib [file normalize $lib] corner\n" \
-        ".include [file join $::top cells bias bias.spice]\n" \
+        ".include $::bss::base\n" \
         "XDUT vdd vss en t0 t1 t2 t3 vr0 vr1 vr2 vr3 vr4 vr5 vr6 vmid vref vcm ib0 ib1 ib2 ib3 bias\n" \
         ".temp [dict get $c temp]\nVsup vdd 0 $vdd\nVss vss 0 0\nVen en 0 $vdd\nVt0 t0 0 0\nVt1 t1 0 0\nVt2 t2 0 0\n" \
         "Vt3 t3 0 $vdd\n" [join [lmap k {0 1 2 3} {string cat "Vib$k ib$k 0 [spec::cond v_ib]"}] \n] "\n" \
@@ -150,7 +155,7 @@ proc bss::core_op {out corner} {
 proc bss::rc {out corner vx} {
     set lib [file join $out runs base tb_bias_start $corner corner.lib]
     set deck "* the VR string below sx alone at $corner\n.lib [file normalize $lib] corner\n.temp [dict get [spec::corner $corner] temp]\n"
-    foreach line [split [files::read [file join $::top cells bias bias.spice]] \n] {
+    foreach line [split [files::read $::bss::base] \n] {
         if {[regexp {^XRV([0-9]+) } $line -> k] && $k <= 18} { append deck $line\n }
     }
     foreach k {0 1 2 3 4 5 6} { append deck "Cr$k vr$k 0 [spec::cond c_vr]\n" }
@@ -168,7 +173,7 @@ proc bss::main {args} {
     variable edits
     variable refs
     set opt [dict create -variants [join [dict keys $edits] ,] -corners tt,ss_hot -benches tb_bias_start \
-        -out [file join $::top build bias_start] -j 2 -loops 0]
+        -out [file join $::top build bias_start] -j 2 -loops 0 -base $bss::base]
     if {"-loops" in $args} {
         set i [lsearch -exact $args -loops]
         set args [lreplace $args $i $i]
@@ -178,6 +183,7 @@ proc bss::main {args} {
         if {![dict exists $opt $k]} { error "bias_start_split: unknown option $k" }
         dict set opt $k $v
     }
+    set bss::base [file normalize [dict get $opt -base]]
     if {[dict get $opt -loops]} { return [bss::loops $opt] }
     set out [file normalize [dict get $opt -out]]
     set variants [split [dict get $opt -variants] ,]

@@ -111,69 +111,77 @@ proc vx::run_devices {outdir {sim 1}} {
         ngspice::write_spiceinit $run
         corners::write_lib [file join $run corner.lib] $c
         files::write [file join $run vx_study.spice] \
-            [ngspice::limit_deck [string map [list @temp@ [dict get $c temp] @vdd@ $vdd] $template]]
+            [ngspice::limit_deck [string map [list @temp@ [dict get $c temp] @vdd@ $vdd \
+                @devices@ [file join $here vx_devices.spice]] $template]]
         set failed [catch {exec sh -c "cd '$run' && exec ngspice -b vx_study.spice < /dev/null > ngspice.log 2> ngspice.err"}]
         set hit [ngspice::limit_hit $run]
         if {$hit ne ""} { error "vx: [ngspice::limit_line "device run $id" $hit]" }
         if {$failed} { error "vx: ngspice failed at $id (see $run/ngspice.log)" }
         }
-        set r [dict create]
-        foreach line [split [files::read [file join $run ngspice.log]] \n] {
-            if {[lindex $line 0] eq "RESULT" && [llength $line] == 3} { dict set r [lindex $line 1] [lindex $line 2] }
-        }
-        if {![dict exists $r done]} { error "vx: device run $id did not finish" }
-        set t [dict create vdd $vdd temp [dict get $c temp]]
-        # resistors: R at 0.1 V, sheet and heads from L 40 and 91
-        set r40 [expr {0.1 / abs([num [dict get $r i_r40] "$id i_r40"])}]
-        set r91 [expr {0.1 / abs([num [dict get $r i_r91] "$id i_r91"])}]
-        set rsq [expr {($r91 - $r40) / ((91.0 - 40.0) / 0.35)}]
-        dict set t rsq $rsq
-        dict set t rhead [expr {$r40 - 40.0 / 0.35 * $rsq}]
-        # MN1, MPB, pfet diodes: current -> voltage
-        foreach {name file node} {mn1 mn1.txt n1 mpb mpb.txt pb q1 q1.txt q1 q2 q2.txt q2 q3 q3.txt q3} {
-            set xs {}; set ys {}
-            foreach row [read_cols [file join $run $file]] {
-                lappend xs [num [lindex $row 0] "$id $file"]
-                set v [num [lindex $row 1] "$id $file"]
-                lappend ys [expr {$name eq "mpb" ? $vdd - $v : $v}]
-            }
-            dict set t $name [list $xs $ys]
-        }
-        # MPA and the feeds: current over MPB's 2 uA against Vsd (ascending Vsd)
-        foreach name {mpa f1 f2 f3 f4 f5 f6} {
-            set xs {}; set ys {}
-            foreach row [lreverse [read_cols [file join $run $name.txt]]] {
-                lappend xs [expr {$vdd - [lindex $row 0]}]
-                lappend ys [expr {abs([num [lindex $row 1] "$id $name"]) / 2e-6}]
-            }
-            dict set t $name [list $xs $ys]
-        }
-        # MN2: per drain level and per source level, Id -> Vg (absolute)
-        foreach {vd file} {0.5 mn2_d05.txt 1.1 mn2_d11.txt} {
-            set per [dict create]
-            foreach row [read_cols [file join $run $file]] {
-                set vs [format %.3f [lindex $row 3]]
-                set id_ [expr {abs([num [lindex $row 1] "$id $file"])}]
-                dict lappend per $vs [list $id_ [lindex $row 0]]
-            }
-            set vss {}
-            set tabs {}
-            foreach vs [lsort -real [dict keys $per]] {
-                set pts [lsort -real -index 0 [dict get $per $vs]]
-                # keep the part where Id rises (above 1 nA), as Id -> Vg
-                set xs {}; set ys {}
-                foreach p $pts {
-                    if {[lindex $p 0] < 1e-9} continue
-                    if {[llength $xs] && [lindex $p 0] <= [lindex $xs end]} continue
-                    lappend xs [lindex $p 0]; lappend ys [lindex $p 1]
-                }
-                lappend vss $vs
-                lappend tabs [list $xs $ys]
-            }
-            dict set t mn2_$vd [list $vss $tabs]
-        }
-        dict set tab $id $t
+        dict set tab $id [read_tables $run $id $vdd [dict get $c temp]]
     }
+}
+
+# The device tables of one run folder of hand/vx_devices.spice (its ngspice.log and wrdata files) at supply vdd and
+# temperature temp: -> the dict solve reads for that condition (vdd temp rsq rhead, the I-V tables).
+proc vx::read_tables {run id vdd temp} {
+    set r [dict create]
+    # RESULT lines only: the log also echoes the decks' titles, which are not Tcl lists
+    foreach line [split [files::read [file join $run ngspice.log]] \n] {
+        if {[regexp {^RESULT (\S+) (\S+)$} $line -> k v]} { dict set r $k $v }
+    }
+    if {![dict exists $r done]} { error "vx: device run $id did not finish" }
+    set t [dict create vdd $vdd temp $temp]
+    # resistors: R at 0.1 V, sheet and heads from L 40 and 91
+    set r40 [expr {0.1 / abs([num [dict get $r i_r40] "$id i_r40"])}]
+    set r91 [expr {0.1 / abs([num [dict get $r i_r91] "$id i_r91"])}]
+    set rsq [expr {($r91 - $r40) / ((91.0 - 40.0) / 0.35)}]
+    dict set t rsq $rsq
+    dict set t rhead [expr {$r40 - 40.0 / 0.35 * $rsq}]
+    # MN1, MPB, pfet diodes: current -> voltage
+    foreach {name file node} {mn1 mn1.txt n1 mpb mpb.txt pb q1 q1.txt q1 q2 q2.txt q2 q3 q3.txt q3} {
+        set xs {}; set ys {}
+        foreach row [read_cols [file join $run $file]] {
+            lappend xs [num [lindex $row 0] "$id $file"]
+            set v [num [lindex $row 1] "$id $file"]
+            lappend ys [expr {$name eq "mpb" ? $vdd - $v : $v}]
+        }
+        dict set t $name [list $xs $ys]
+    }
+    # MPA and the feeds: current over MPB's 2 uA against Vsd (ascending Vsd)
+    foreach name {mpa f1 f2 f3 f4 f5 f6} {
+        set xs {}; set ys {}
+        foreach row [lreverse [read_cols [file join $run $name.txt]]] {
+            lappend xs [expr {$vdd - [lindex $row 0]}]
+            lappend ys [expr {abs([num [lindex $row 1] "$id $name"]) / 2e-6}]
+        }
+        dict set t $name [list $xs $ys]
+    }
+    # MN2: per drain level and per source level, Id -> Vg (absolute)
+    foreach {vd file} {0.5 mn2_d05.txt 1.1 mn2_d11.txt} {
+        set per [dict create]
+        foreach row [read_cols [file join $run $file]] {
+            set vs [format %.3f [lindex $row 3]]
+            set id_ [expr {abs([num [lindex $row 1] "$id $file"])}]
+            dict lappend per $vs [list $id_ [lindex $row 0]]
+        }
+        set vss {}
+        set tabs {}
+        foreach vs [lsort -real [dict keys $per]] {
+            set pts [lsort -real -index 0 [dict get $per $vs]]
+            # keep the part where Id rises (above 1 nA), as Id -> Vg
+            set xs {}; set ys {}
+            foreach p $pts {
+                if {[lindex $p 0] < 1e-9} continue
+                if {[llength $xs] && [lindex $p 0] <= [lindex $xs end]} continue
+                lappend xs [lindex $p 0]; lappend ys [lindex $p 1]
+            }
+            lappend vss $vs
+            lappend tabs [list $xs $ys]
+        }
+        dict set t mn2_$vd [list $vss $tabs]
+    }
+    return $t
 }
 
 proc vx::f1 {cid name x} {
