@@ -30,7 +30,10 @@
 # the channel above or below its row, where each net has a metal3 track (nets with disjoint spans share a track;
 # a riser from below lands lower than a riser from above at the same x). A net in several channels joins its
 # tracks with one metal4 trunk. Pins are their net's track carried to the left (supplies, digital) or right
-# (analog outputs) edge on metal3.
+# (analog outputs) edge on metal3, in the lowest channel of the net; vss in the channel under RA (pin_below): the
+# core's nfets (RA), its resistors (RD) and the VR string (RV) then sit at even drops along vss (within 0.2 mV at
+# tt in the detector's full extraction, against 0.7 mV with vss in the lowest channel), which V_x and the
+# references would otherwise carry (det_reduce_vc_xcheck).
 # A schematic nf=2 pair is drawn as two nf=1 cells where the layout interleaves it (netgen adds parallel
 # fingers). Devices, nets and sizes are read from the netlist view bias.spice.
 # Needs the lay:: helpers of flow/magic_build.tcl; build with `CELL=bias magic ... flow/magic_build.tcl`.
@@ -42,6 +45,7 @@ namespace eval bias {
         ring_gap 120
         chan_min 300
         tap_step 3000
+        pin_below {vss RA}
     }
     # pins: left edge (supplies, digital inputs) and right edge (analog outputs), in the symbol's port order
     variable pins_left  {vdd vss en t0 t1 t2 t3}
@@ -450,6 +454,13 @@ proc bias::draw {{params {}}} {
     dict for {n side} $pin_side {
         if {![dict exists $chans $n]} { error "bias: pin $n has no terminal" }
         dict set pinchan $n [lindex [dict get $chans $n] 0]
+        # a pin named in pin_below leaves from the channel under that row instead (vss: between the rows whose
+        # grounds set V_x and the VR taps, so that the drops along vss from the pin to them stay even)
+        if {[dict exists $P pin_below $n]} {
+            set want [lsearch -exact [lmap b $rows {dict get $b name}] [dict get $P pin_below $n]]
+            if {$want < 0 || $want ni [dict get $chans $n]} { error "bias: pin $n has no track under row [dict get $P pin_below $n]" }
+            dict set pinchan $n $want
+        }
     }
 
     # tracks per channel
