@@ -7,7 +7,7 @@ corners (the VR spacing). Schematic `cells/bias/bias.sch` (netlist view `bias.sp
 figures in this note (tb_bias_dc, tb_bias_start, tb_bias_ramp on both views at every spec corner, tb_bias_mc) are
 those of this run:
 
-Run: `make -j8` (full form), sources at commit 744b3aa, corners tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed 20261216.
+Run: `make -j7` (full form), sources at commit c196c0f, corners tt ss_hot ff_cold sf_hl fs_lh, Monte Carlo seed 20261216.
 
 ## Pins
 
@@ -25,12 +25,20 @@ Run: `make -j8` (full form), sources at commit 744b3aa, corners tt ss_hot ff_col
 
 ## The circuit
 
-**Reference V_x.** A beta multiplier: nfet diode MN1 (W/L 8/2) against MN2 (eight of them, 64/2, on R1 = 40 um of
-res_high_po_0p35), mirrored by the pfets MPA/MPB (8/2), carries dVgs / R1 per branch. MPA's copy runs through R3
-(91 um) into MN1, so the top of R3 sits at V_x = Vgs(MN1) + (R3/R1) dVgs: a falling Vgs plus a PTAT term whose
-ratio of resistors nulls the drift. At this current density the null lies at R3/R1 = 2.2 (dVgs is reduced by MN2's
-source resistor and body). V_x = 0.758 V at tt (the spacing times 19/2); its drift over temperature at one process
-corner is not a bench of its own: the spec corners mix temperature with process and supply.
+**Reference V_x.** Two terms whose threshold moves cancel at the skewed corners (issue 18; the design, from single
+devices, in "The reference over the skewed corners" below), summed at the node vm that the string amplifier reads:
+- the core, a beta multiplier: nfet diode MN1 (W/L 8/2) against MN2 (eight of them, 64/2, on R1 = 40 um of
+  res_high_po_0p35), mirrored by the pfets MPA/MPB (16/4 nf 2), carries dVgs / R1 per branch. MPA's copy runs through
+  R3 (91 um) into MN1, so the top of R3 sits at vx0 = Vgs(MN1) + (R3/R1) dVgs: a falling Vgs plus a PTAT term whose
+  ratio of resistors nulls the drift. vx0 follows the nfet threshold (-4.2 % at sf_hl, +4.5 % at fs_lh against tt);
+- a pfet diode MPD (16/4 nf 2, its source and its own well at q, gate and drain at vss) fed by MPQ (8/2 on MPB's
+  gate): q = Vsg(MPD), which moves against the nfet term at the skewed corners (+2.0 % at sf_hl, -1.8 % at fs_lh);
+- a PTAT current I_x from MPX (8/4, a copy of MPA's half) into vm.
+R_a (15 strips, 981 um in all) from vx0, R_b (6 strips, 418 um) from q and R_g (7 strips, 431 um) to vss make
+V_x = R_p (vx0 / R_a + q / R_b + I_x), R_p = R_a || R_b || R_g: every weight a ratio of resistors or of mirrors, so
+the sheet's corner leaves only through the currents. V_x = 0.757 V at tt (the spacing times 19/2). Over the five
+spec corners the spacing moves -0.4 .. +0.6 % against tt (was -5.0 .. +5.3 % with vx0 alone), and between
+-40 C and 125 C at tt by less than 0.2 % (the circuit's operating point, hand/vx_study.tcl).
 
 **The strings.** An nfet amplifier (XMA1/XMA2 on a 7.4 uA tail, pfet mirror load) forces V_x onto the tap sx of
 the VR string through the pass pfet XMP: the string current is V_x / R and every tap is a ratio of identical
@@ -43,55 +51,67 @@ compensation with a nulling resistor (XCC 12 x 12 um, XRZ2) keeps the string loo
 phase margin; tb_bias_start's enable step and tb_bias_ramp show the settling).
 
 **vcm.** A two-stage buffer (nfet pair on 7.4 uA, pfet common source with an nfet sink) in unity gain from the
-string top; XCB 24 x 24 um with XRZ compensates it into 2 pF (c_vcm of spec/conditions.tsv).
+string top; XCB 17 x 17 um with XRZ (24 um) compensates it into 2 pF (c_vcm of spec/conditions.tsv). Its tail XMB1
+and its sink XMB7, like the string amplifier's tail XMT1, are nfets at L 0.5 um on ng (issue 18: a quarter of the
+gate area they put on ng at L 2, for the start-up).
 
 **Outputs.** ib0..ib3 are pfets on the pass device's gate (W 3.7 against the pass's 24): currents of V_x / R.
 
-**Start-up and enable.** MS1 pulls the core's pfet gates low while MS3 (a copy of MN1's current) lets the weak
-pfet MS2 hold its gate high, i.e. while the core carries no current; once it does, MS3 wins and MS1 is off. Enable
-low pulls the pfet gates (pg, the pass gate, the buffer's output gate) to vdd and the nfet gate line ng to ground,
-and turns MS2 off: what remains is leakage (tb_bias_dc: 0.36 nA at tt and 6.3 nA at ss_hot on the schematic, 0.39 and
+**Start-up and enable.** MS1 (0.42/2) pulls the core's pfet gates low while MS3 (16/2, on ng) lets the weak pfet
+MS2 (0.42/10) hold its gate high, i.e. while the core carries no current; once it does, MS3 wins and MS1 is off.
+Enable low pulls the pfet gates (pg, which MPQ and MPX share, the pass gate, the buffer's output gate) to vdd and the
+nfet gate line ng to ground, and turns MS2 off; the summing network then carries nothing: what remains is leakage (tb_bias_dc: 0.36 nA at tt and 6.3 nA at ss_hot on the schematic, 0.39 and
 7.5 nA extracted).
 
 ## What the corners do, and the limits the block misses
 
-The spacing follows V_x alone, and V_x moves -5.0 % (sf_hl) / +5.3 % (fs_lh) between the skewed corners (the
-spacing of tb_bias_dc: 75.8 / 84.0 mV on the schematic, 76.1 / 83.9 mV extracted, against 79.8 at tt): the nfet
-threshold moves Vgs, and the spec pairs the fast nfet with high R (less current, Vgs lower still) and the slow nfet
-with low R. The note had assumed +-3.3 % from Vgs at a fixed current. The slope's share is therefore +-5 % (within
-slope_var's +-10 % with the law's 1.4 %, docs/hand-analysis.md section 5), and the VR spacing stays inside
-bias_vr_step's limit. Five rows miss their limits at some corners, three because their figures follow V_x and two
-through the start-up, and stay misses (`spec/misses.tsv`, `make unmet`) until the block meets them:
-- `bias_vmid` (0.34 .. 0.38 V): 0.342 .. 0.379 V on the schematic, 0.344 .. 0.380 V extracted: fs_lh extracted
-  is just above;
-- `bias_vcm` (0.87 .. 0.93 V): 0.855 V at sf_hl and 0.948 V at fs_lh on the schematic, 0.859 and 0.948 V
-  extracted: both skewed corners, both views;
-- `bias_trim_mid` (+-0.2 dB): Vref at code 8 follows V_x, -0.23 dB at sf_hl and +0.23 dB at fs_lh on the
-  schematic, -0.19 and +0.24 dB extracted; the trim's +-3 dB takes it out;
-- `bias_start` (0.5 us): each VR tap carries a conveyor gate (1 pF); within the 60 uA budget the string and the
-  vcm buffer settle to 1 % in 0.45 .. 0.62 us on the schematic (fs_lh alone inside) and 0.53 .. 0.76 us
-  extracted (every corner past it). Where the time goes, and a change that brings the schematic inside: "Start-up: where the
-  time goes (issue 18)" below. The loop has the room: the detector settles in 4.3 .. 5.7 us against
-  settle_en's 10 us (docs/detector.md);
-- `bias_start_ramp` (1 us): with a 10 us supply ramp, 90 % comes before the ramp ends, and vcm follows the ramp's
-  slope (its buffer's Miller capacitor carries C dV/dt): every corner is inside on the schematic (-1.44 .. -0.12 us,
-  counted from vdd at 90 %), but sf_hl extracted reads 1.002 us.
+Before issue 18 the spacing followed the core's vx0 alone, which moved -5.0 % (sf_hl) / +5.3 % (fs_lh) between the
+skewed corners: the nfet threshold moves Vgs, and the spec pairs the fast nfet with high R (less current, Vgs lower
+still) and the slow nfet with low R. With the pfet diode's term summed in, the spacing of tb_bias_dc reads 79.45 ..
+80.27 mV on the schematic (-0.40 .. +0.64 % against tt's 79.77) and 79.24 .. 80.27 mV extracted (-0.52 .. +0.78 %
+against tt's 79.65), and the rows that follow V_x meet their limits at every corner on both views:
 
-A reference whose nfet and pfet thresholds cancel at the skewed corners (sf moves them in opposite directions) would
-take the spread to about +-1.5 %; it needs a second, pfet-based CTAT term summed into the string current. It is
-the way to the rows above that follow V_x: issue 18 designs it (the next section), not yet in the product.
+| row (limit) | tt | ss_hot | ff_cold | sf_hl | fs_lh | least margin |
+|---|---|---|---|---|---|---|
+| bias_vr_step (75.2 .. 84.8 mV) | 79.77 / 79.65 | 79.45 / 79.24 | 80.27 / 80.27 | 79.88 / 80.21 | 79.83 / 79.27 | 4.04 mV (ss_hot, extracted) |
+| bias_vmid (0.34 .. 0.38 V) | 0.3599 / 0.3606 | 0.3578 / 0.3578 | 0.3627 / 0.3641 | 0.3603 / 0.3628 | 0.3605 / 0.3594 | 15.9 mV (ff_cold, extracted) |
+| bias_vcm (0.87 .. 0.93 V) | 0.9003 / 0.8992 | 0.8969 / 0.8947 | 0.9059 / 0.9061 | 0.9015 / 0.9054 | 0.9011 / 0.8950 | 23.9 mV (ff_cold, extracted) |
+| bias_trim_mid (-0.2 .. 0.2 dB) | -0.001 / +0.015 | -0.027 / -0.019 | +0.033 / +0.058 | +0.003 / +0.041 | +0.006 / +0.002 | 0.142 dB (ff_cold, extracted) |
+| bias_vdd_sens (1 %) | 0.59 / 0.59 | 0.37 / 0.38 | 0.66 / 0.66 | 0.59 / 0.58 | 0.59 / 0.59 | 0.34 % (ff_cold) |
+| bias_idd (60 uA) | 48.7 / 48.2 | 48.8 / 48.2 | 51.1 / 50.8 | 43.6 / 43.9 | 56.2 / 54.7 | 3.8 uA (fs_lh, schematic) |
+| bias_start (0.5 us) | 0.503 / 0.670 | 0.515 / 0.810 | 0.563 / 0.641 | 0.570 / 0.737 | 0.451 / 0.603 | MISS: -0.310 us (ss_hot, extracted) |
+| bias_start_ramp (1 us) | -0.90 / -0.87 | -0.31 / -0.24 | -0.81 / -1.62 | -0.50 / -0.45 | -1.38 / -1.38 | 1.24 us (ss_hot, extracted) |
+
+Each cell: schematic / extracted; the figures of every bias row per corner are in docs/datasheet.md. bias_vmid,
+bias_vcm, bias_trim_mid and bias_start_ramp have left the unmet list. The Monte Carlo figures (tt, schematic, 30 runs
+at seed 20261216): the spacing's sigma 0.675 % (bias_vr_step_sigma, 1 %; 0.60 % before: the summing network's strips
+and mirrors add to the core's), Vref's 0.033 dB (0.2 dB), the largest trim step's 0.009 dB (0.05 dB).
+
+bias_start stays a miss: 0.45 .. 0.57 us on the schematic (0.45 .. 0.62 before) and 0.60 .. 0.81 us extracted (0.53 ..
+0.76 before). Where the time goes, what was tried and what it would take: "Start-up: where the time goes" below.
+
+The log slope's share: the detector's slope variation (slope_var, binding, 10 %; tb_detector_sweep) reads 2.67 ..
+4.59 % on the schematic and 2.93 .. 3.84 % extracted, where it read up to 9.05 / 8.84 % at sf_hl before (the least
+margin 5.41 points, was 0.95). Per corner, schematic / extracted, before -> after: tt 3.20 / 3.51 -> 3.19 / 3.52,
+ss_hot 2.51 / 2.61 -> 3.47 / 3.62, ff_cold 3.20 / 4.27 -> 2.67 / 3.84, sf_hl 9.05 / 8.84 -> 4.59 / 2.93, fs_lh
+1.15 / 1.10 -> 3.31 / 3.84 (before: docs/datasheet.md at commit b42916a). What is left is the VGA's and the squarer's
+law over the corners, no longer the references'.
 
 ## The reference over the skewed corners (issue 18): design
 
-State: a design on paper from single-device simulations, and a check of the recommended candidate on the schematic
-(a variant of bias.spice written under build/, run by the benches). The product, `cells/bias/`, is unchanged: no
-layout, no extraction and no Monte Carlo of the candidate exist yet, and it makes one known miss worse (bias_start,
-below). `hand/vx_study.tcl` (deck `hand/vx_study.spice`) simulates the devices of the reference at the five spec
-corners and at tt -40 C and 125 C, solves today's reference and the candidates on those tables, writes each
+State: drawn. The study below designed the reference from single-device simulations and recommended candidate E;
+the block carries candidate H, E with the pfet diode's feed MPQ at 8/2 in place of 16/4 nf 2 (a quarter of its gate
+area on pg, for the start-up: "Start-up on the drawn reference" below), its three lengths solved again for that
+feed, R_a R_b R_g drawn as 15, 6 and 7 equal strips in series. `hand/vx_study.tcl` (its devices in
+`hand/vx_devices.spice`, run by `hand/vx_study.spice`) simulates the devices of the reference at the five spec corners
+and at tt -40 C and 125 C, solves the reference as it was before this issue ("today's" in the tables: the core alone,
+derived from the netlist view by leaving out the summing network) and the candidates on those tables, writes each
 candidate's variant of bias.spice, and holds the model against the circuit's own operating point
-(`hand/vx_circuit.spice`: bias itself, today's and the candidate's, at every condition and at vdd -10 % / +10 %).
+(`hand/vx_circuit.spice`: bias itself, the core alone and candidate H's variant, at every condition and at vdd -10 % /
++10 %). The same model, with the lengths and sizes read from the netlist view, runs in make as the bench
+`tb_bias_vx` at every spec corner (rows bias_vx_model_xcheck, bias_vx0_model_xcheck, bias_q_model_xcheck, +-0.3 %).
 
-Run: `tclsh hand/vx_study.tcl -check build/vxr/today_tb_bias_dc -cand build/vxr/E_tb_bias_dc` (full form: the script has no other; seven device runs, then today's bias and candidate E at their operating points at seven conditions and vdd -10 % / +10 %, one ngspice run at a time), sources at commit d36c4d8, corners tt ss_hot ff_cold sf_hl fs_lh and tt at -40 C and 125 C (tt_m40, tt_125), seed none.
+Run: `tclsh hand/vx_study.tcl -out build/vx_study -check build/vxr/before_tb_bias_dc -cand build/results/sch/tb_bias_dc` (full form: the script has no other; seven device runs, then the core alone and candidate H at their operating points at seven conditions and vdd -10 % / +10 %, one ngspice run at a time), sources at commit c196c0f, corners tt ss_hot ff_cold sf_hl fs_lh and tt at -40 C and 125 C (tt_m40, tt_125), seed none. build/vxr/before_tb_bias_dc: tb_bias_dc at the five corners on the block before this issue (`git show b42916a:cells/bias/bias.spice > build/bias_before.spice; tclsh flow/bench.tcl tb_bias_dc sch CORNER -netlist build/bias_before.spice -result build/vxr/before_tb_bias_dc/CORNER.txt`).
 
 **The devices.** At 2 uA the nfet diode MN1 (8/2) moves -27.4 mV at sf_hl and +27.5 mV at fs_lh against tt; a pfet
 diode of MPA's size (16/4 nf 2, source and well at its node, gate and drain at vss) moves +37.8 / -37.8 mV: the two
@@ -170,6 +190,7 @@ ss_hot).
 | D | 4/4 | W=8 L=4 nf=1 | W=4 L=4 nf=1 | 3220 / 450 / 610 | -0.00 (-0.65 / +0.62) | -1.32 (-1.81 / -0.85) | -0.96 (-1.38 / -0.07) | +0.08 (-0.62 / +0.75) | +0.08 (-0.54 / +0.69) | -0.70 (-1.03 / -0.38) | -0.70 (-1.23 / -0.19) | -1.81 .. +0.75 | 1.47 / 1.79 | 0.468 | 0.01 |
 | E | 16/4 nf 2 | W=16 L=4 nf=2 | W=8 L=4 nf=1 | 653 / 401 / 434 | -0.00 (-0.56 / +0.54) | -0.35 (-0.86 / +0.15) | +0.41 (-0.25 / +1.05) | +0.12 (-0.43 / +0.66) | +0.12 (-0.45 / +0.67) | +0.04 (-0.59 / +0.64) | +0.04 (-0.52 / +0.59) | -0.86 .. +1.05 | 2.76 / 3.41 | 0.464 | 0.44 |
 | G | 16/4 nf 2 | W=8 L=4 nf=1 | W=8 L=4 nf=1 | 2167 / 321 / 461 | -0.00 (-0.77 / +0.73) | -0.23 (-0.76 / +0.29) | -0.12 (-0.53 / +0.29) | +0.00 (-0.86 / +0.81) | +0.00 (-0.70 / +0.69) | +0.23 (-0.15 / +0.59) | +0.23 (-0.35 / +0.78) | -0.86 .. +0.81 | 1.84 / 2.28 | 0.559 | 0.01 |
+| H | 16/4 nf 2 | W=8 L=2 nf=1 | W=8 L=4 nf=1 | 981 / 418 / 431 | -0.00 (-0.57 / +0.55) | -0.38 (-0.92 / +0.14) | +0.64 (-0.01 / +1.27) | +0.13 (-0.44 / +0.68) | +0.13 (-0.45 / +0.69) | +0.14 (-0.47 / +0.73) | +0.14 (-0.43 / +0.70) | -0.92 .. +1.27 | 2.96 / 3.59 | 0.445 | 0.66 |
 
 Every candidate meets the aim (within +-2 % of tt over the corners, temperature and vdd +-10 %); they differ in
 area, current and the pfet diode's least current. A (twice the feed) costs 4.6 uA at tt, beyond what the budget
@@ -179,68 +200,73 @@ one finger of it (16/4 nf 2 twice, 8/4), its strips total 1488 um (today's block
 it adds 2.8 uA at tt, MPQ keeps 0.65 V at ss_hot's 1.62 V (least 0.46 V, at tt -40 C with vdd 1.62 V), and the model's spread is -0.35 ..
 +0.41 % at the spec corners, -0.86 .. +1.05 % with vdd -10 % / +10 % on every condition.
 
-**E held against the circuit.** The second computation runs bias itself (the variant) at its operating point. At
-the skewed corners the sum cancels, so the two terms are held apart: vx0 moves -3.88 % (sf_hl) / +4.16 % (fs_lh) and
-q +2.27 / -2.06 % in the model, and the circuit's values agree within 0.2 mV at both corners: a factor of 2 or a
-swapped sign in either term would show as 2 points of % or more. Over the seven conditions and vdd -10 % / +10 %
-the model and the circuit agree within 0.26 points (the largest again at tt_125); the circuit's own spread is
--0.42 .. +0.42 % over the seven conditions at their vdd, -0.98 .. +1.05 % with vdd -10 % / +10 %.
+**H, the one drawn.** On the schematic E made the start-up slower at every corner (tb_bias_start 0.70 .. 0.81 us
+against 0.45 .. 0.62 us before): MPQ and MPX add 96 um2 of gate to pg, the core's pfet gate line. H feeds the pfet
+diode from a pfet of the same W/L at L 2 (8/2: 16 um2 of gate where E's MPQ has 64 um2); the model follows the
+feed's own table (f6 of hand/vx_devices.spice), and the three lengths come out 981 / 418 / 431 um (R_a longer
+than E's, the q feed at L 2 giving its current with more channel-length modulation). Its spread is -0.38 ..
++0.64 % at the spec corners and -0.92 .. +1.27 % with vdd -10 % / +10 % on every condition, inside the aim of +-2 %;
+it adds 3.0 uA at tt (3.6 uA at most); its strips total 1830 um.
+
+**H held against the circuit.** The second computation runs bias itself (the netlist view) at its operating point.
+At the skewed corners the sum cancels, so the two terms are held apart: vx0 moves -4.20 % (sf_hl) / +4.50 % (fs_lh)
+and q +2.01 / -1.77 % in the model, and the circuit's values agree within 0.6 mV at both corners: a factor of 2 or a
+swapped sign in either term would show as 0.7 points of % or more in V_x (the weights of vx0 and q in V_x are 0.18
+and 0.42). Over the seven conditions and vdd -10 % / +10 % the model and the circuit agree within 0.29 points (the
+largest at tt_125); the circuit's own spread is -0.46 .. +0.67 % over the seven conditions at their vdd, -1.05 ..
++1.28 % with vdd -10 % / +10 %. The rows at each condition's own vdd (the script's summary holds all 21):
 
 | condition | vdd | V_x model (V) | V_x circuit (V) | spacing circuit (mV) | model against tt (%) | circuit against tt (%) | model minus circuit (points of %) | vx0 model / circuit (V) | q model / circuit (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.800 | 0.7571 | 0.7573 | 79.76 | +0.00 | +0.00 | +0.00 | 0.7571 / 0.7573 | 1.0889 / 1.0890 |
-| ss_hot | 1.620 | 0.7545 | 0.7542 | 79.48 | -0.35 | -0.42 | +0.07 | 0.7608 / 0.7605 | 0.9748 / 0.9747 |
-| ff_cold | 1.980 | 0.7603 | 0.7605 | 80.07 | +0.41 | +0.42 | -0.01 | 0.7587 / 0.7589 | 1.1601 / 1.1603 |
-| sf_hl | 1.800 | 0.7580 | 0.7581 | 79.85 | +0.12 | +0.11 | +0.01 | 0.7277 / 0.7279 | 1.1136 / 1.1137 |
-| fs_lh | 1.800 | 0.7580 | 0.7582 | 79.84 | +0.12 | +0.11 | +0.01 | 0.7886 / 0.7888 | 1.0665 / 1.0665 |
-| tt_m40 | 1.800 | 0.7574 | 0.7575 | 79.76 | +0.04 | +0.03 | +0.01 | 0.7628 / 0.7629 | 1.1597 / 1.1597 |
-| tt_125 | 1.800 | 0.7574 | 0.7558 | 79.62 | +0.04 | -0.20 | +0.24 | 0.7574 / 0.7559 | 0.9748 / 0.9741 |
+| tt | 1.800 | 0.7571 | 0.7574 | 79.77 | +0.00 | +0.00 | +0.00 | 0.7571 / 0.7573 | 1.1016 / 1.1020 |
+| ss_hot | 1.620 | 0.7543 | 0.7539 | 79.45 | -0.38 | -0.46 | +0.09 | 0.7612 / 0.7609 | 0.9823 / 0.9821 |
+| ff_cold | 1.980 | 0.7620 | 0.7625 | 80.27 | +0.64 | +0.67 | -0.03 | 0.7588 / 0.7590 | 1.1799 / 1.1807 |
+| sf_hl | 1.800 | 0.7581 | 0.7584 | 79.88 | +0.13 | +0.13 | -0.00 | 0.7253 / 0.7255 | 1.1237 / 1.1243 |
+| fs_lh | 1.800 | 0.7581 | 0.7581 | 79.83 | +0.13 | +0.09 | +0.05 | 0.7912 / 0.7913 | 1.0821 / 1.0818 |
+| tt_m40 | 1.800 | 0.7582 | 0.7589 | 79.89 | +0.14 | +0.19 | -0.05 | 0.7633 / 0.7635 | 1.1785 / 1.1798 |
+| tt_125 | 1.800 | 0.7582 | 0.7564 | 79.70 | +0.14 | -0.13 | +0.27 | 0.7575 / 0.7560 | 0.9835 / 0.9826 |
 
-Run: `tclsh flow/bench.tcl tb_bias_dc sch CORNER -netlist NETLIST -result build/vxr/NAME_tb_bias_dc/CORNER.txt` and the same for tb_bias_start and tb_bias_ramp (full form), NETLIST cells/bias/bias.spice (today) and build/vx_study/bias_E.spice (candidate E, written by the run above), sources at commit d36c4d8, corners tt ss_hot ff_cold sf_hl fs_lh, seed none.
-
-tb_bias_dc on the variant: the spacing is 79.48 .. 80.07 mV over the five corners (-0.35 .. +0.39 % against tt,
-was -4.99 .. +5.32 %), within 0.02 points of the model:
+tb_bias_dc on the block as drawn (make's results): the spacing is 79.45 .. 80.27 mV over the five corners (-0.40 ..
++0.64 % against tt, was -4.99 .. +5.32 %), within 0.05 points of the model:
 
 | corner | V_x model (V) | spacing, model (mV) | against tt (%) | spacing, tb_bias_dc (mV) | against tt (%) | model minus circuit (points of %) | vdd_sens, tb_bias_dc (%) | idd, tb_bias_dc (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.7571 | 79.70 | -0.00 | 79.76 | +0.00 | -0.00 | 0.58 | 48.4 |
-| ss_hot | 0.7545 | 79.42 | -0.35 | 79.48 | -0.35 | +0.01 | 0.36 | 47.7 |
-| ff_cold | 0.7603 | 80.03 | +0.41 | 80.07 | +0.39 | +0.02 | 0.68 | 51.4 |
-| sf_hl | 0.7580 | 79.79 | +0.12 | 79.85 | +0.11 | +0.01 | 0.57 | 42.7 |
-| fs_lh | 0.7580 | 79.79 | +0.12 | 79.84 | +0.11 | +0.01 | 0.58 | 56.4 |
+| tt | 0.7571 | 79.70 | -0.00 | 79.77 | +0.00 | -0.00 | 0.59 | 48.7 |
+| ss_hot | 0.7543 | 79.39 | -0.38 | 79.45 | -0.40 | +0.02 | 0.37 | 48.8 |
+| ff_cold | 0.7620 | 80.21 | +0.64 | 80.27 | +0.64 | +0.01 | 0.66 | 51.1 |
+| sf_hl | 0.7581 | 79.80 | +0.13 | 79.88 | +0.14 | -0.01 | 0.59 | 43.6 |
+| fs_lh | 0.7581 | 79.80 | +0.13 | 79.83 | +0.08 | +0.05 | 0.59 | 56.2 |
 
-The rows that follow V_x, today / candidate E (schematic): bias_vmid, bias_vcm and bias_trim_mid come inside
-their limits at every corner (vmid 0.358 .. 0.362 V, vcm 0.897 .. 0.904 V, trim_mid -0.026 .. +0.022 dB); idd
-rises to 56.4 uA at fs_lh (60 uA limit) and vdd_sens to 0.68 % at ff_cold (1 % limit).
+The bias rows that follow V_x, before this issue / as drawn (schematic): bias_vmid, bias_vcm and bias_trim_mid come
+inside their limits at every corner; idd rises by 3 to 5 uA (56.2 uA at fs_lh against bias_idd's 60) and vdd_sens to
+0.66 % at ff_cold (1 % limit):
 
 | corner | vmid (V) | vcm (V) | trim_mid (dB) | VR0 (V) | iref (uA) | idd (uA) | vdd_sens (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.3598 / 0.3598 | 0.9001 / 0.9002 | -0.002 / -0.002 | 0.1196 / 0.1196 | 1.932 / 1.932 | 45.6 / 48.4 | 0.48 / 0.58 |
-| ss_hot | 0.3617 / 0.3579 | 0.9068 / 0.8972 | +0.021 / -0.026 | 0.1205 / 0.1192 | 1.640 / 1.623 | 45.0 / 47.7 | 0.27 / 0.36 |
-| ff_cold | 0.3608 / 0.3618 | 0.9011 / 0.9036 | +0.010 / +0.022 | 0.1198 / 0.1201 | 2.294 / 2.300 | 48.6 / 51.4 | 0.52 / 0.68 |
-| sf_hl | 0.3417 / 0.3601 | 0.8552 / 0.9011 | -0.226 / +0.002 | 0.1137 / 0.1198 | 1.582 / 1.668 | 38.5 / 42.7 | 0.51 / 0.57 |
-| fs_lh | 0.3793 / 0.3605 | 0.9481 / 0.9012 | +0.227 / +0.007 | 0.1260 / 0.1198 | 2.422 / 2.303 | 55.7 / 56.4 | 0.45 / 0.58 |
+| tt | 0.3598 / 0.3599 | 0.9001 / 0.9003 | -0.002 / -0.001 | 0.1196 / 0.1197 | 1.932 / 1.933 | 45.6 / 48.7 | 0.48 / 0.59 |
+| ss_hot | 0.3617 / 0.3578 | 0.9068 / 0.8969 | +0.021 / -0.027 | 0.1205 / 0.1192 | 1.640 / 1.622 | 45.0 / 48.8 | 0.27 / 0.37 |
+| ff_cold | 0.3608 / 0.3627 | 0.9011 / 0.9059 | +0.010 / +0.033 | 0.1198 / 0.1204 | 2.294 / 2.306 | 48.6 / 51.1 | 0.52 / 0.66 |
+| sf_hl | 0.3417 / 0.3603 | 0.8552 / 0.9015 | -0.226 / +0.003 | 0.1137 / 0.1198 | 1.582 / 1.669 | 38.5 / 43.6 | 0.51 / 0.59 |
+| fs_lh | 0.3793 / 0.3605 | 0.9481 / 0.9011 | +0.227 / +0.006 | 0.1260 / 0.1197 | 2.422 / 2.303 | 55.7 / 56.2 | 0.45 / 0.59 |
 
-**What it costs, and what is open.**
-- Start-up: tb_bias_start reads 0.70 .. 0.81 us on the variant against 0.45 .. 0.62 us today (bias_start, 0.5 us,
-  is already a listed miss; E makes it worse at every corner). tb_bias_ramp stays inside (-1.15 .. -0.17 us against
-  1 us). A look at tt only (tb_bias_start's first transient with internal nodes measured as well, the deck copied by
-  hand into build/ and not committed; times from enable to within 1 %): the core's ng settles at 0.37 us against
-  0.31 us today (pg now also drives MPQ's and MPX's gates), q at 0.38, vx0 at 0.46 and vm at 0.48 us (today's vx
-  0.39 us), the VR taps at 0.55 .. 0.63 us and vcm last at 0.75 us (today 0.39 us, VR0 last at 0.51 us). Why vcm
-  now lags that much is not traced. The next things to try are a faster start of the core with the added gate
-  load and a look at the vcm buffer during the start.
-- Area: 1488 um of res_high_po_0p35 strips and three pfets (160 um2 of gate); no layout yet.
-- Not run: the extracted view (no layout), Monte Carlo (the new strips' and mirrors' mismatch adds to
-  bias_vr_step_sigma, 0.60 % today against 1 %), the detector's slope_var on the variant, a phase margin of the
-  string loop (its input now comes through R_p, about 0.16 MOhm, at vm; tb_bias_start's settling is the only look).
-- slope_var: the references' share would fall from +-5.3 % to about +-0.4 % on the schematic; not measured on the
-  detector.
+**What it costs.**
+- Current: 3.0 uA more at tt (MPQ and MPX); bias_idd reads 43.6 .. 56.2 uA on the schematic (fs_lh the largest).
+- Area: 1830 um of res_high_po_0p35 strips (the block held 605 um before) and three pfets; the block's layout is
+  140.7 x 142.0 um (72.7 x 145.6 um before), the summing strips beside the DAC's in the resistor row, MPD in a well of
+  its own beside the caps.
+- Mismatch: the spacing's sigma rose from 0.60 % to 0.675 % (tb_bias_mc, 30 runs, bias_vr_step_sigma's 1 %).
+- Start-up: slower where the extraction adds capacitance to the reference's high-impedance nodes: "Start-up on the
+  drawn reference" below.
+- Not run: a phase margin of the string loop with the drawn reference (its input now comes through R_p, about
+  0.16 MOhm, at vm): tb_bias_start's and tb_bias_ramp's settling and the detector's benches are the looks at it.
 
 ## Start-up: where the time goes (issue 18)
 
-A study, not a change of the block: cells/bias is as above. `hand/bias_start_split.tcl` runs tb_bias_start (and
-tb_bias_ramp, tb_bias_dc) through `flow/bench.tcl ... -netlist` on variants of `cells/bias/bias.spice`, each made
+The study that found the start-up change the block now carries (the proposal, below), made on the block as it stood
+before issue 18 drew its reference: its tables are reproduced with `-base` the netlist view of that commit (`git show
+e235f2b8c4:cells/bias/bias.spice > build/bias_e235f2b.spice`, then `-base build/bias_e235f2b.spice`); the drawn
+block's own variants are the last subsection. `hand/bias_start_split.tcl` runs tb_bias_start (and
+tb_bias_ramp, tb_bias_dc) through `flow/bench.tcl ... -netlist` on variants of a netlist of bias, each made
 by element-line edits (the script's table `bss::edits` holds them), with the benches' own loads (c_vr 1 pF on each
 VR tap, c_vcm 2 pF): every reference's 1 % time (the deck's `st` lines, counted from the enable edge). Three
 variants carry ideal elements and are study only: cvr_off (a -1 pF capacitor on each VR tap inside the netlist
@@ -368,6 +394,45 @@ start-up's release and the settling under mismatch (tb_bias_mc does not time the
 (the tail mirrors' mismatch moves tail currents only, not a reference) and the detector's benches with the variant.
 The variant netlists stay in build/ (the script writes them); cells/bias is unchanged.
 
+### Start-up on the drawn reference (issue 18)
+
+The block carries the proposal (tails_miller_start) with the start-up's pull-down MS1 at 0.42/2 (the proposal's
+0.42/1 pulled pg down further than the reference's new gate load lets it recover from: h_ms1_l1 below) and the
+reference of candidate H. Each variant below is one change against the drawn block, the netlist view as the base:
+
+Run: `tclsh hand/bias_start_split.tcl -variants h_e_feed,h_ms1_l1,h_mb7_w30,h_ms3_l05 -corners tt,ss_hot,ff_cold,sf_hl,fs_lh -benches tb_bias_start,tb_bias_dc -out build/bias_start/h` and `-variants h_cvm,h_cvx0 -corners tt,ss_hot -out build/bias_start/hc` (full form of this study: every variant at every spec corner, schematic; the base, the block as drawn, runs with each), sources at commit 8a08aa4, corners tt ss_hot ff_cold sf_hl fs_lh, seed none.
+
+| variant | what changes | tt | ss_hot | ff_cold | sf_hl | fs_lh | idd at fs_lh (uA) |
+|---|---|---|---|---|---|---|---|
+| base | the block as drawn | 0.503 | 0.515 | 0.563 | 0.570 | 0.451 | 56.24 |
+| h_e_feed | the pfet diode's feed as E had it (16/4 nf 2: 48 um2 more gate on pg) | 0.571 | 0.656 | 0.602 | 0.635 | 0.514 | 55.56 |
+| h_ms1_l1 | MS1 at the proposal's 0.42/1 | 0.578 | 0.600 | 0.592 | 0.633 | 0.521 | 56.24 |
+| h_mb7_w30 | the vcm buffer's sink XMB7 30 um wide (+36 % of its current) | 0.507 | 0.518 | 0.464 | 0.553 | 0.463 | 59.25 |
+| h_ms3_l05 | the start-up's release device XMS3 at 4/0.5 | 0.534 | 0.543 | 4.998 (never released: idd 80 uA) | 0.604 | 0.473 | 58.08 |
+| h_cvm | 0.1 pF more on vm (study only) | 0.560 | 0.639 | | | | |
+| h_cvx0 | 0.1 pF more on vx0 (study only) | 0.569 | 0.653 | | | | |
+
+Each figure is tb_bias_start's start_us (us, the slowest reference from the enable edge); the last reference is VR0
+at tt, ss_hot's vref and vmid, and vcm at ff_cold and sf_hl.
+
+What the table says:
+- **The core is the slow part.** The reference's nodes settle in the order the core drives them: pg and ng, then
+  q, vx0 and vm (0.28 .. 0.45 us over the corners, schematic), and the VR string's own RC (0.36 .. 0.42 us from an
+  ideal step, the table above) comes after. Every gate area added to pg slows it (h_e_feed: +0.04 .. +0.14 us).
+- **The extraction's share.** 0.1 pF more on vm or on vx0 delays every reference by 0.06 .. 0.14 us: these are
+  nodes of the core's own loop (vx0) and of its high-impedance output (vm, R_p about 0.16 MOhm). The extracted
+  block puts 34 fF on vm and 20 fF on vx0 to vss (build/pex/bias.spice, the capacitors on those nets), besides the
+  strips' own capacitance along R_a R_b R_g: the extracted view reads 0.13 .. 0.29 us slower than the schematic.
+- **vcm's sink.** Where vcm is last (ff_cold, sf_hl) a stronger sink brings it in (h_mb7_w30: 0.464 us at ff_cold),
+  but costs 3 uA at fs_lh (59.25 uA against bias_idd's 60) and leaves VR0 where it is.
+- **The release has little room**: XMS3 at 4/0.5 never releases the start-up at ff_cold.
+
+bias_start therefore stays a miss on both views (spec/misses.tsv), better on the schematic at tt, ss_hot and sf_hl
+than before this issue and worse at ff_cold and extracted. What would remove it: a core that comes up faster, which
+at its current means less capacitance on pg, ng, vx0 and vm (smaller core devices, whose mismatch bias_vr_step_sigma
+has room for only in part: 0.67 % of its 1 % today), or more current in the core and the summing network, which
+bias_idd's 60 uA leaves about 4 uA for at fs_lh.
+
 ## Benches (all five corners, schematic and extracted; Monte Carlo tt, schematic)
 
 | bench | what | cross-check (another analysis) |
@@ -376,6 +441,7 @@ The variant netlists stay in build/ (the script writes them); cells/bias is unch
 | tb_bias_start | enable edge: the last time any reference leaves 1 % of its final value | the same transient by gear integration (steps of at most 5 ns) |
 | tb_bias_ramp | vdd 0 -> vdd in 10 us with en tied to vdd: the same time, from vdd at 90 % | gear (steps of at most 5 ns) |
 | tb_bias_mc | 30 runs, fixed seed: sigma of the spacing, of Vref at code 8 (as intercept), of each trim step (the largest) | the same samples by a dc sweep, sigma by the pairwise formula |
+| tb_bias_vx | schematic only: V_x (vm), vx0 and q at the operating point, enabled, code 8 | the single-device model of V_x (hand/vx_study.tcl's, its devices swept in the same run, the lengths and sizes read from the netlist view) at the same corner: model over circuit, less 1, each of the three |
 
 ## Planted faults
 
@@ -387,3 +453,5 @@ The variant netlists stay in build/ (the script writes them); cells/bias is unch
 | enable_stuck | every gate on en tied to vdd inside the block | bias_idd_off (the enabled current flows with en low) |
 | trim_weight | the LSB's "1" switches take tap 2i+2: t0 weighs two steps | bias_trim_mono (wrong-sense steps), bias_trim_step |
 | vr_strip_short | the VR string's strip above sx (XRV19) shorted: the string's top, and vcm, vmid and Vref with it, fall | bias_vcm |
+| vx_feed_miswired | the PTAT feed XMPX's drain on vx0 instead of vm | bias_vx_model_xcheck (the model, solved on the drawn topology, reads V_x 22 % above the circuit at tt) |
+| pd_well_vdd | the pfet diode XMPD's well on vdd instead of its source q (body effect) | bias_q_model_xcheck (q 10 % apart at tt) |
