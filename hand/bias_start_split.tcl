@@ -89,6 +89,17 @@ namespace eval bss {
     set strong [lreplace $start 1 1 [list r XMS2 "XMS2 su enb vdd vdd $pf L=5 W=0.42 nf=1 m=1"]]
     dict set edits tails_miller_start_ms2l5 [concat $tails $miller $strong]
     dict set edits ideal_core_string_miller [concat [dict get $edits ideal_core] $string $miller]
+    # Issue 18's drawn reference (candidate H with the proposal; run with the netlist view as -base, the default):
+    # one change each against it. h_e_feed: the pfet diode's feed as E had it (16/4 nf 2: 48 um2 more gate on pg);
+    # h_ms1_l1: the start-up's pull-down at the proposal's L 1 um; h_mb7_w30: the vcm buffer's sink 30 um wide
+    # (+36 % of its current); h_ms3_l05: the start-up's release device small (4/0.5); h_cvm, h_cvx0: 0.1 pF (a MiM
+    # of 7 x 7 um, study only) on vm or on vx0, the extraction's sensitivity at those nodes
+    dict set edits h_e_feed [list [list r XMPQ "XMPQ q pg vdd vdd $pf L=4 W=16 nf=2 m=1"]]
+    dict set edits h_ms1_l1 [list [list r XMS1 "XMS1 pg su vss vss $nf L=1 W=0.42 nf=1 m=1"]]
+    dict set edits h_mb7_w30 [list [list r XMB7 "XMB7 vcm ng vss vss $nf L=0.5 W=30 nf=2 m=1"]]
+    dict set edits h_ms3_l05 [list [list r XMS3 "XMS3 su ng vss vss $nf L=0.5 W=4 nf=1 m=1"]]
+    dict set edits h_cvm {{a "XCPVM vm vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=1"}}
+    dict set edits h_cvx0 {{a "XCPVX vx0 vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=1"}}
 }
 
 # The variant's netlist text from bias.spice; tokens (@name@) filled from subst.
