@@ -112,7 +112,7 @@ proc vx::run_devices {outdir {sim 1}} {
         corners::write_lib [file join $run corner.lib] $c
         files::write [file join $run vx_study.spice] \
             [ngspice::limit_deck [string map [list @temp@ [dict get $c temp] @vdd@ $vdd \
-                @devices@ [file join $here vx_devices.spice]] $template]]
+                @devices@ [file join $here vx_devices.inc]] $template]]
         set failed [catch {exec sh -c "cd '$run' && exec ngspice -b vx_study.spice < /dev/null > ngspice.log 2> ngspice.err"}]
         set hit [ngspice::limit_hit $run]
         if {$hit ne ""} { error "vx: [ngspice::limit_line "device run $id" $hit]" }
@@ -122,7 +122,7 @@ proc vx::run_devices {outdir {sim 1}} {
     }
 }
 
-# The device tables of one run folder of hand/vx_devices.spice (its ngspice.log and wrdata files) at supply vdd and
+# The device tables of one run folder of hand/vx_study.spice (its ngspice.log and wrdata files) at supply vdd and
 # temperature temp: -> the dict solve reads for that condition (vdd temp rsq rhead, the I-V tables).
 proc vx::read_tables {run id vdd temp} {
     set r [dict create]

@@ -1,6 +1,6 @@
 * tb_bias_vx: the reference V_x held against its single-device model (docs/bias.md, "The reference over the skewed
 * corners"). One run at the corner: bias at its operating point (enabled, trim code 8, ib0..ib3 held at v_ib as in
-* tb_bias_dc), then the single devices of the model (hand/vx_devices.spice: the core's nfets and pfets, the pfet
+* tb_bias_dc), then the single devices of the model (hand/vx_devices.inc: the core's nfets and pfets, the pfet
 * diode, the feeds, res_high_po_0p35 at two lengths) swept as a circuit of their own (hand/vx_study.spice, sourced). tb_bias_vx.tcl solves the model on the
 * device tables with the sizes of the DUT's netlist and compares V_x (vm), vx0 and q with the circuit's.
 * Ideal sources as stimulus only. Raw lines: vx, vx0, q (the DUT's nodes), the devices' tables as files.

@@ -2,7 +2,7 @@
 # (flow/bench.tcl runs tb_bias_vx.spice and calls post). The model: the beta multiplier solved on the tables of its
 # devices, the pfet diode at its feed's current, the summing node vm of vx0, q and the PTAT feed through R_a R_b R_g
 # (vx::solve), with the lengths, strip counts and device sizes read from the DUT's netlist; the devices of the
-# tables are those of hand/vx_devices.spice, so a netlist whose core, diode or feeds that file does not hold stops
+# tables are those of hand/vx_devices.inc, so a netlist whose core, diode or feeds that file does not hold stops
 # the bench (no figure). Figures: each of V_x (vm), vx0 (the nfet term, the top of R3) and q (the pfet term, the
 # diode's source), the model over the circuit less 1, in %. At the skewed corners the two terms move against each
 # other by 2 to 4.5 % and their sum by 0.1 %, so a term taken with the wrong sign or twice its weight moves V_x by
@@ -10,7 +10,7 @@
 source [file join [file dirname [info script]] .. .. hand vx_study.tcl]
 namespace eval tb_bias_vx {
     variable extras {vx_model_v vx_circuit_v vx0_model_v vx0_circuit_v q_model_v q_circuit_v}
-    variable sources {hand/vx_study.tcl hand/vx_devices.spice hand/hand.tcl}
+    variable sources {hand/vx_study.tcl hand/vx_study.spice hand/vx_devices.inc hand/hand.tcl}
 }
 
 # The single devices' deck (hand/vx_study.spice at this corner's temperature and supply, its counts written in as
@@ -18,7 +18,7 @@ namespace eval tb_bias_vx {
 proc tb_bias_vx::tokens {ref tokens} {
     set deck [file join [dict get $bench::context rundir] vx_devices_deck.spice]
     set text [string map [list @temp@ [dict get $tokens temp] @vdd@ [dict get $tokens vdd] \
-        @devices@ [file join $::vx::here vx_devices.spice]] [files::read [file join $::vx::here vx_study.spice]]]
+        @devices@ [file join $::vx::here vx_devices.inc]] [files::read [file join $::vx::here vx_study.spice]]]
     files::write $deck [ngspice::limit_deck $text]
     return [dict create vx_deck [file tail $deck]]
 }
@@ -38,7 +38,7 @@ proc tb_bias_vx::elements {netlist} {
     return $out
 }
 
-# The size a table of hand/vx_devices.spice was taken at, as its W= L= nf= words (vx_study's feeds' form)
+# The size a table of hand/vx_devices.inc was taken at, as its W= L= nf= words (vx_study's feeds' form)
 proc tb_bias_vx::size {p what} {
     foreach k {W L nf} { if {![dict exists $p $k]} { error "tb_bias_vx: $what has no $k" } }
     return [format "W=%g L=%g nf=%g" [dict get $p W] [dict get $p L] [dict get $p nf]]
@@ -59,7 +59,7 @@ proc tb_bias_vx::design {netlist} {
         set s [size [dict get $e $inst] X$inst]
         set hit ""
         dict for {name sz} $table { if {$sz eq $s} { set hit $name } }
-        if {$hit eq ""} { error "tb_bias_vx: X$inst ($s) has no table in hand/vx_devices.spice" }
+        if {$hit eq ""} { error "tb_bias_vx: X$inst ($s) has no table in hand/vx_devices.inc" }
         dict set d $key $hit
     }
     set pieces {}

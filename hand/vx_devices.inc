@@ -1,7 +1,7 @@
-* vx_devices.spice: the single devices of bias's reference V_x and their sweeps (issue 18), included by
-* hand/vx_study.spice (the design study, at the design note's conditions) and by cells/bias/tb_bias_vx.spice (the
-* model held against the circuit at every spec corner). The including deck supplies .lib corner.lib corner, .temp
-* and the supply on node vdd; tables are written by wrdata into the run folder, figures as RESULT name value.
+* vx_devices.inc: the single devices of bias's reference V_x (issue 18), element lines only, included by
+* hand/vx_study.spice, the deck that sweeps them (run by hand/vx_study.tcl at the design note's conditions, and by
+* cells/bias/tb_bias_vx.tcl at a spec corner). The including deck supplies .lib corner.lib corner, .temp and the
+* supply on node vdd. Not a deck of its own: its analyses are the including deck's, where the counts reach them.
 * Ideal sources only around single devices: this file measures the kit's devices, it is not a circuit of the tile.
 
 * MN1 (and MS3): nfet W/L 8/2, diode, source and body at 0; In1 swept
@@ -44,41 +44,3 @@ Xr40 r40 0 0 sky130_fd_pr__res_high_po_0p35 L=40 mult=1
 Vr40 r40 0 0.1
 Xr91 r91 0 0 sky130_fd_pr__res_high_po_0p35 L=91 mult=1
 Vr91 r91 0 0.1
-
-.control
-op
-echo RESULT i_r40 $&i(Vr40)
-echo RESULT i_r91 $&i(Vr91)
-echo RESULT vgs_mn1_2u $&v(n1)
-echo RESULT vsg_q1_2u $&v(q1)
-dc In1 0.1u 10u 0.02u
-wrdata mn1.txt v(n1)
-dc Ipb 0.1u 10u 0.02u
-wrdata mpb.txt v(pb)
-dc Vpa 0 2.0 0.01
-wrdata mpa.txt i(Vpa)
-dc Vf1 0 2.0 0.01
-wrdata f1.txt i(Vf1)
-dc Vf2 0 2.0 0.01
-wrdata f2.txt i(Vf2)
-dc Vf3 0 2.0 0.01
-wrdata f3.txt i(Vf3)
-dc Vf4 0 2.0 0.01
-wrdata f4.txt i(Vf4)
-dc Vf5 0 2.0 0.01
-wrdata f5.txt i(Vf5)
-dc Vf6 0 2.0 0.01
-wrdata f6.txt i(Vf6)
-dc Iq1 0.1u 10u 0.02u
-wrdata q1.txt v(q1)
-dc Iq2 0.1u 10u 0.02u
-wrdata q2.txt v(q2)
-dc Iq3 0.1u 10u 0.02u
-wrdata q3.txt v(q3)
-alter Vd2 dc = 0.5
-dc Vg2 0.2 1.0 0.002 Vs2 0 0.2 0.01
-wrdata mn2_d05.txt i(Vs2) v(n2s)
-alter Vd2 dc = 1.1
-dc Vg2 0.2 1.0 0.002 Vs2 0 0.2 0.01
-wrdata mn2_d11.txt i(Vs2) v(n2s)
-.endc

@@ -103,7 +103,7 @@ State: drawn. The study below designed the reference from single-device simulati
 the block carries candidate H, E with the pfet diode's feed MPQ at 8/2 in place of 16/4 nf 2 (a quarter of its gate
 area on pg, for the start-up: "Start-up on the drawn reference" below), its three lengths solved again for that
 feed, R_a R_b R_g drawn as 15, 6 and 7 equal strips in series. `hand/vx_study.tcl` (its devices in
-`hand/vx_devices.spice`, run by `hand/vx_study.spice`) simulates the devices of the reference at the five spec corners
+`hand/vx_devices.inc`, run by `hand/vx_study.spice`) simulates the devices of the reference at the five spec corners
 and at tt -40 C and 125 C, solves the reference as it was before this issue ("today's" in the tables: the core alone,
 derived from the netlist view by leaving out the summing network) and the candidates on those tables, writes each
 candidate's variant of bias.spice, and holds the model against the circuit's own operating point
@@ -203,7 +203,7 @@ it adds 2.8 uA at tt, MPQ keeps 0.65 V at ss_hot's 1.62 V (least 0.46 V, at tt -
 **H, the one drawn.** On the schematic E made the start-up slower at every corner (tb_bias_start 0.70 .. 0.81 us
 against 0.45 .. 0.62 us before): MPQ and MPX add 96 um2 of gate to pg, the core's pfet gate line. H feeds the pfet
 diode from a pfet of the same W/L at L 2 (8/2: 16 um2 of gate where E's MPQ has 64 um2); the model follows the
-feed's own table (f6 of hand/vx_devices.spice), and the three lengths come out 981 / 418 / 431 um (R_a longer
+feed's own table (f6 of hand/vx_devices.inc), and the three lengths come out 981 / 418 / 431 um (R_a longer
 than E's, the q feed at L 2 giving its current with more channel-length modulation). Its spread is -0.38 ..
 +0.64 % at the spec corners and -0.92 .. +1.27 % with vdd -10 % / +10 % on every condition, inside the aim of +-2 %;
 it adds 3.0 uA at tt (3.6 uA at most); its strips total 1830 um.
