@@ -22,7 +22,8 @@
 # 2. Per node (bn0..7, the conveyor's nfet diodes ps0..5, its pfet diodes pb0..6, the stages' tails): an ac current
 #    of 1 A injected into the node alone (Vc ac 0) at 10 kHz: Y = 1 / v(node), R = 1 / Re Y, C = Im Y / w, the
 #    node's own pole 1 / (2 pi R C), at the Vc points of node_points (per period of the references).
-# 3. Second method: a step of Vc (dv_step, 1 ns ramp) at the tran points; each tail current's response s(t) gives
+# 3. Second method: a step of Vc (dv_step, 1 ns ramp, from the point - dv_step / 2 to the point + dv_step / 2, so
+#    that the static second-order part cancels) at the tran points; each tail current's response s(t) gives
 #    H(w) = sum_i (s_i - s_{i-1}) exp(-j w t_i') / dv_step (t_i' the middle of the interval from the ramp's middle),
 #    its phase at 0.2 and 0.6 MHz against the ac's at the same Vc.
 # Poles of a transfer: a fit of K (1 + s/z) / ((1 + s/p1) (1 + s/p2)) to the ac points from 10 kHz to 10 MHz
@@ -250,7 +251,7 @@ proc gcp::deck {cid netlist ref node_points tran_points} {
     set i 0
     foreach p $tran_points {
         set v [point_v $ref $p]
-        lappend d "alter vc dc = $v" "tran 2n $t_stop 0 2n" "wrdata tr_$i [join [concat $it $ic] { }]" \
+        lappend d "alter vc dc = [expr {$v - $dv_step / 2}]" "tran 2n $t_stop 0 2n" "wrdata tr_$i [join [concat $it $ic] { }]" \
             "echo RESULT tran $i $p $v" "destroy all"
         incr i
     }
@@ -290,8 +291,9 @@ proc gcp::run_all {outdir cnames corners jobs law} {
                 set lrun [file join $outdir law $c $cid]
                 file delete -force $lrun
                 file mkdir $lrun
-                set cmd "tclsh '[file join $top flow bench.tcl]' tb_vga_law sch $cid -netlist '[file join $outdir net vga_$c.spice]'"
-                append cmd " -rundir '[file join $lrun run]' -result '[file join $lrun result.txt]' > bench.log 2>&1"
+                set cmd "cd '$top' && tclsh flow/bench.tcl tb_vga_law sch $cid -netlist '[file join $outdir net vga_$c.spice]'"
+                append cmd " -rundir '[file join $lrun run]' -result '[file join $lrun result.txt]'"
+                append cmd " -ref '[file join $top build results sch tb_bias_dc $cid.txt]' > '[file join $lrun bench.log]' 2>&1"
                 lappend queue $lrun $cmd
             }
         }
