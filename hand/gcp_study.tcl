@@ -305,7 +305,7 @@ proc gcp::run_all {outdir cnames corners jobs law} {
             set queue [lassign $queue d cmd]
             lappend dirs $d
             file delete -force [file join $d rc]
-            exec sh -c "cd '$d' && { $cmd; }; echo \$? > rc.tmp; mv rc.tmp rc" < /dev/null > /dev/null 2> /dev/null &
+            exec sh -c "cd '$d' && { $cmd; }; echo \$? > '$d/rc.tmp'; mv '$d/rc.tmp' '$d/rc'" < /dev/null > /dev/null 2> /dev/null &
             dict set running $d [clock milliseconds]
         }
         after 500
@@ -323,6 +323,54 @@ proc gcp::run_all {outdir cnames corners jobs law} {
         if {$hit ne ""} { error "gcp: [ngspice::limit_line [files::rel $d] $hit]" }
         if {[string trim [files::read [file join $d rc]]] ne "0"} { error "gcp: run failed in $d" }
     }
+}
+
+# Further benches of vga (tb_vga_loop, tb_vga_mc: no result read) on each candidate's netlist, at the corners of
+# their rows (tb_vga_mc at tt only): DIR/extra/<cand>/<bench>_<corner>.txt; a table DIR/extra.tsv of their figures.
+proc gcp::run_extra {outdir cnames corners jobs benches} {
+    variable top
+    set figs {tb_vga_loop {bw_mhz pm_deg} tb_vga_mc {iq_gain_sigma_db iq_phase_sigma_deg vos_out_sigma_mv}}
+    set queue {}
+    foreach c $cnames {
+        foreach b $benches {
+            foreach cid [expr {$b eq "tb_vga_mc" ? {tt} : $corners}] {
+                set d [file join $outdir extra $c ${b}_$cid]
+                file delete -force $d
+                file mkdir $d
+                lappend queue $d "cd '$top' && tclsh flow/bench.tcl $b sch $cid -netlist '[file join $outdir net vga_$c.spice]' -rundir '[file join $d run]' -result '[file join $d result.txt]' > '[file join $d bench.log]' 2>&1"
+            }
+        }
+    }
+    set running {}
+    while {[llength $queue] || [dict size $running]} {
+        while {[dict size $running] < $jobs && [llength $queue]} {
+            set queue [lassign $queue d cmd]
+            file delete -force [file join $d rc]
+            exec sh -c "{ $cmd; }; echo \$? > '$d/rc.tmp'; mv '$d/rc.tmp' '$d/rc'" < /dev/null > /dev/null 2> /dev/null &
+            dict set running $d [clock milliseconds]
+        }
+        after 500
+        foreach d [dict keys $running] {
+            if {![file exists [file join $d rc]]} continue
+            puts "gcp: [files::rel $d] rc [string trim [files::read [file join $d rc]]] [expr {([clock milliseconds] - [dict get $running $d]) / 1000.0}] s"
+            flush stdout
+            dict unset running $d
+        }
+    }
+    set tsv [list [join {cand bench corner figure value sim_s} \t]]
+    foreach c $cnames {
+        foreach b $benches {
+            foreach cid [expr {$b eq "tb_vga_mc" ? {tt} : $corners}] {
+                set r [file join $outdir extra $c ${b}_$cid result.txt]
+                if {![file exists $r]} { lappend tsv [join [list $c $b $cid failed - -] \t]; continue }
+                set res [spec::read_result $r]
+                foreach k [dict get $figs $b] {
+                    lappend tsv [join [list $c $b $cid $k [dict get $res $k] [dict get $res sim_s]] \t]
+                }
+            }
+        }
+    }
+    files::write [file join $outdir extra.tsv] [join $tsv \n]\n
 }
 
 # ---- figures -----------------------------------------------------------------------------------------------------
@@ -664,7 +712,7 @@ proc gcp::main {argv} {
     variable cands
     variable what
     set opt [dict create -out [file join $top build gcp_study] -corners {tt ss_hot ff_cold sf_hl fs_lh} \
-        -cands [dict keys $cands] -sim 1 -law 1 -jobs 3]
+        -cands [dict keys $cands] -sim 1 -law 1 -jobs 3 -extra {}]
     foreach {k v} $argv {
         if {![dict exists $opt $k]} { error "gcp: unknown option $k" }
         dict set opt $k $v
@@ -677,6 +725,7 @@ proc gcp::main {argv} {
     set t0 [clock seconds]
     if {[dict get $opt -sim]} { run_all $outdir $cnames $corners [dict get $opt -jobs] [dict get $opt -law] }
     set wall [expr {[clock seconds] - $t0}]
+    if {[llength [dict get $opt -extra]]} { run_extra $outdir $cnames $corners [dict get $opt -jobs] [dict get $opt -extra] }
     set port_tsv [list [join {cand corner vc ph02_deg ph06_deg f45_mhz p1_mhz p2_mhz zero_mhz fit_err dbv} \t]]
     set node_tsv [list [join {cand corner point vc node i_ua r_kohm c_pf f_mhz} \t]]
     set tran_tsv [list [join {cand corner point vc tap ac02_deg tran02_deg ac06_deg tran06_deg dc_ratio} \t]]
