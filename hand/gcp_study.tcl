@@ -55,7 +55,7 @@ namespace eval gcp {
     variable cands {
         base {}
         I2 {
-            vconv_in XNI0 {W 20}
+            vconv_in XNI0 {W 20} vconv_in XPD0 {W 16}
             vconv_stage XMT {W 16}
             vconv_mirror XND {W 8} vconv_mirror XNM {W 8} vconv_mirror XPD {W 16}
             vga_seg XMD {W 8}
@@ -67,25 +67,32 @@ namespace eval gcp {
             vga_seg XMT {W 32 L 0.5 nf 4} vga_seg XMD {W 1 L 0.5}
         }
         I2T4 {
-            vconv_in XNI0 {W 20}
+            vconv_in XNI0 {W 20} vconv_in XPD0 {W 16}
             vconv_stage XMT {W 16}
             vconv_mirror XND {W 8} vconv_mirror XNM {W 8} vconv_mirror XPD {W 16}
             vga_seg XMT {W 64 L 0.5 nf 8} vga_seg XMD {W 4 L 0.5}
         }
-        I2T8 {
-            vconv_in XNI0 {W 20}
-            vconv_stage XMT {W 16}
-            vconv_mirror XND {W 8} vconv_mirror XNM {W 8} vconv_mirror XPD {W 16}
+        I2T4W {
+            vconv_in XNI0 {W 20} vconv_in XPD0 {W 16 L 1}
+            vconv_stage XMT {W 16 L 1}
+            vconv_mirror XND {W 4 L 1} vconv_mirror XNM {W 4 L 1} vconv_mirror XPD {W 16 L 1}
+            vga_seg XMT {W 64 L 0.5 nf 8} vga_seg XMD {W 4 L 0.5}
+        }
+        I2T8W {
+            vconv_in XNI0 {W 20} vconv_in XPD0 {W 16 L 1}
+            vconv_stage XMT {W 16 L 1}
+            vconv_mirror XND {W 4 L 1} vconv_mirror XNM {W 4 L 1} vconv_mirror XPD {W 16 L 1}
             vga_seg XMT {W 32 L 0.5 nf 4} vga_seg XMD {W 2 L 0.5}
         }
     }
     variable what {
         base "today's vga"
-        I2 "conveyor at 10 uA (first tail XNI0 20/2, stage tails 16/2, mirrors 8/2 8/2 16/2), bn diodes 8/1 (x16)"
+        I2 "conveyor at 10 uA (first tail XNI0 20/2 into XPD0 16/2, stage tails 16/2, mirrors 8/2 8/2 16/2), bn diodes 8/1 (x16)"
         T4 "segment tails 64/0.5 nf 8 (a quarter of the gate area, same W/L), bn diodes 2/0.5 (x32)"
         T8 "segment tails 32/0.5 nf 4 (an eighth of the gate area, W/L halved), bn diodes 1/0.5 (x32)"
         I2T4 "I2 and the tails of T4: bn diodes 4/0.5 (x16)"
-        I2T8 "I2 and the tails of T8: bn diodes 2/0.5 (x16)"
+        I2T4W "I2T4 with the conveyor's mirrors at L 1: pfets 16/1 (XPD0, XPD, the stage tails: W/L 16, twice I2's), nfets 4/1"
+        I2T8W "I2T4W with the tails of T8: bn diodes 2/0.5 (x16)"
     }
 }
 
@@ -692,8 +699,9 @@ proc gcp::analyse {run ref tran_points} {
             set aph [unwrap $ah]
             set a02 [expr {[at_logf $fs $aph 2e5] - [lindex $aph 0]}]
             set a06 [expr {[at_logf $fs $aph 6e5] - [lindex $aph 0]}]
-            set t02 [wrap [expr {[deg [lindex $th 1]] - [deg [lindex $th 0]]}]]
-            set t06 [wrap [expr {[deg [lindex $th 2]] - [deg [lindex $th 0]]}]]
+            # the transient's phases on the ac's branch (within 180 deg of it)
+            set t02 [expr {$a02 + [wrap [expr {[deg [lindex $th 1]] - [deg [lindex $th 0]] - $a02}]]}]
+            set t06 [expr {$a06 + [wrap [expr {[deg [lindex $th 2]] - [deg [lindex $th 0]] - $a06}]]}]
             set dcr [expr {hypot(0,0) + [lindex $th 0 0] / [lindex $ah 0 0]}]
             lappend rows_out [list $k $a02 $t02 $a06 $t06 $dcr]
         }
