@@ -78,6 +78,12 @@ namespace eval gcp {
             vconv_mirror XND {W 4 L 1} vconv_mirror XNM {W 4 L 1} vconv_mirror XPD {W 16 L 1}
             vga_seg XMT {W 64 L 0.5 nf 8} vga_seg XMD {W 4 L 0.5}
         }
+        I2T4WP {
+            vconv_in XNI0 {W 20} vconv_in XPD0 {W 16 L 1}
+            vconv_stage XMT {W 16 L 1} vconv_stage XMA {W 64 nf 8} vconv_stage XMB {W 64 nf 8}
+            vconv_mirror XND {W 4 L 1} vconv_mirror XNM {W 4 L 1} vconv_mirror XPD {W 16 L 1}
+            vga_seg XMT {W 64 L 0.5 nf 8} vga_seg XMD {W 4 L 0.5}
+        }
         I2T8W {
             vconv_in XNI0 {W 20} vconv_in XPD0 {W 16 L 1}
             vconv_stage XMT {W 16 L 1}
@@ -92,6 +98,7 @@ namespace eval gcp {
         T8 "segment tails 32/0.5 nf 4 (an eighth of the gate area, W/L halved), bn diodes 1/0.5 (x32)"
         I2T4 "I2 and the tails of T4: bn diodes 4/0.5 (x16)"
         I2T4W "I2T4 with the conveyor's mirrors at L 1: pfets 16/1 (XPD0, XPD, the stage tails: W/L 16, twice I2's), nfets 4/1"
+        I2T4WP "I2T4W with the conveyor's pairs at 64/0.5 nf 8 (half the gate area on each stage's tail node and on Vc)"
         I2T8W "I2T4W with the tails of T8: bn diodes 2/0.5 (x16)"
     }
 }
@@ -711,6 +718,96 @@ proc gcp::analyse {run ref tran_points} {
     return $out
 }
 
+# ---- summary (the tables of docs/vga.md's section on issue 19) ------------------------------------------------
+
+proc gcp::tsv {path} {
+    set rows {}
+    set head {}
+    foreach line [split [files::read $path] \n] {
+        if {$line eq ""} continue
+        set c [split $line \t]
+        if {$head eq ""} { set head $c; continue }
+        set r {}
+        foreach k $head v $c { dict set r $k $v }
+        lappend rows $r
+    }
+    return $rows
+}
+
+proc gcp::summary {outdir cnames corners} {
+    variable what
+    variable cands
+    set md {}
+    set cs [tsv [file join $outdir cands.tsv]]
+    set ns [tsv [file join $outdir nodes.tsv]]
+    set ts [tsv [file join $outdir tran.tsv]]
+    lappend md "### Today's port per corner (base)" "" \
+        "| corner | worst phase at 0.2 / 0.6 MHz (deg) | at Vc (V) | single pole giving it (MHz) | f45 lowest (MHz) | fit p1 lowest (MHz) | port dc slope (dB/V) | range (dB) |" \
+        "|---|---|---|---|---|---|---|---|"
+    foreach r $cs {
+        if {[dict get $r cand] ne "base"} continue
+        lappend md "| [dict get $r corner] | [dict get $r ph02_worst] / [dict get $r ph06_worst] | [dict get $r vc_worst] | [dict get $r feq06_mhz] | [dict get $r f45_min_mhz] | [dict get $r p1_min_mhz] | [dict get $r dbv_mid] | [dict get $r range_db] |"
+    }
+    foreach pt {vr3 vr3+0.04} {
+        lappend md "" "### Nodes of base at $pt (I >= 0.05 uA; the node's own pole 1 / (2 pi R C))" "" \
+            "| node | [join $corners { I uA, R kOhm, C pF, f MHz | }] I, R, C, f |" "|---|[string repeat {---|} [llength $corners]]"
+        set names {}
+        foreach r $ns { if {[dict get $r cand] eq "base" && [dict get $r point] eq $pt && [dict get $r node] ni $names} { lappend names [dict get $r node] } }
+        foreach n $names {
+            set cells {}
+            set any 0
+            foreach cid $corners {
+                set cell "-"
+                foreach r $ns {
+                    if {[dict get $r cand] eq "base" && [dict get $r point] eq $pt && [dict get $r corner] eq $cid && [dict get $r node] eq $n} {
+                        if {[dict get $r i_ua] >= 0.05} {
+                            set cell "[dict get $r i_ua], [dict get $r r_kohm], [dict get $r c_pf], **[dict get $r f_mhz]**"
+                            set any 1
+                        }
+                    }
+                }
+                lappend cells $cell
+            }
+            if {$any} { lappend md "| $n | [join $cells { | }] |" }
+        }
+    }
+    lappend md "" "### Second method: the port's phase (deg) by ac and by the step of Vc (base)" "" \
+        "| corner | Vc point | 0.2 MHz ac / tran | 0.6 MHz ac / tran | taps: largest difference at 0.2 / 0.6 MHz |" "|---|---|---|---|---|"
+    foreach cid $corners {
+        foreach r $ts {
+            if {[dict get $r cand] ne "base" || [dict get $r corner] ne $cid || [dict get $r tap] ne "port"} continue
+            set d2 0; set d6 0
+            foreach q $ts {
+                if {[dict get $q cand] ne "base" || [dict get $q corner] ne $cid || [dict get $q point] ne [dict get $r point] || [dict get $q tap] eq "port"} continue
+                set d2 [expr {max($d2, abs([dict get $q tran02_deg] - [dict get $q ac02_deg]))}]
+                set d6 [expr {max($d6, abs([dict get $q tran06_deg] - [dict get $q ac06_deg]))}]
+            }
+            lappend md "| $cid | [dict get $r point] | [dict get $r ac02_deg] / [dict get $r tran02_deg] | [dict get $r ac06_deg] / [dict get $r tran06_deg] | [fmt $d2] / [fmt $d6] |"
+        }
+    }
+    lappend md "" "### Candidates" "" \
+        "| cand | what | worst phase at 0.6 MHz (deg), single pole (MHz): [join $corners { | }] | range min (dB) | window min (mV) | idd max (uA) | slope_var max (%) | conformance max (dB) |" \
+        "|---|---|[string repeat {---|} [llength $corners]]---|---|---|---|---|"
+    foreach c $cnames {
+        set cells {}
+        set rng {}; set win {}; set idd {}; set sv {}; set cf {}
+        foreach cid $corners {
+            foreach r $cs {
+                if {[dict get $r cand] ne $c || [dict get $r corner] ne $cid} continue
+                lappend cells "[dict get $r ph06_worst], [dict get $r feq06_mhz]"
+                foreach {v k} {rng range_db win window_mv idd idd_ua sv slope_var_pct cf conformance_db} {
+                    if {[string is double -strict [dict get $r $k]]} { lappend $v [dict get $r $k] }
+                }
+            }
+        }
+        set mm [list [expr {[llength $rng] ? [tcl::mathfunc::min {*}$rng] : "-"}] [expr {[llength $win] ? [tcl::mathfunc::min {*}$win] : "-"}] \
+            [expr {[llength $idd] ? [tcl::mathfunc::max {*}$idd] : "-"}] [expr {[llength $sv] ? [tcl::mathfunc::max {*}$sv] : "-"}] \
+            [expr {[llength $cf] ? [tcl::mathfunc::max {*}$cf] : "-"}]]
+        lappend md "| $c | [dict get $what $c] | [join $cells { | }] | [join $mm { | }] |"
+    }
+    return [join $md \n]\n
+}
+
 # ---- main --------------------------------------------------------------------------------------------------------
 
 proc gcp::fmt {x {f %.3g}} { if {[string is double -strict $x]} { return [format $f $x] }; return $x }
@@ -737,7 +834,7 @@ proc gcp::main {argv} {
     set port_tsv [list [join {cand corner vc ph02_deg ph06_deg f45_mhz p1_mhz p2_mhz zero_mhz fit_err dbv} \t]]
     set node_tsv [list [join {cand corner point vc node i_ua r_kohm c_pf f_mhz} \t]]
     set tran_tsv [list [join {cand corner point vc tap ac02_deg tran02_deg ac06_deg tran06_deg dc_ratio} \t]]
-    set cand_tsv [list [join {cand corner ph02_worst ph06_worst vc_worst p1_min_mhz vc_p1 f45_min_mhz dbv_mid sim_s range_db slope_mv_db conformance_db slope_var_pct idd_ua window_mv gain_max_db droop_var_db n_falling} \t]]
+    set cand_tsv [list [join {cand corner ph02_worst ph06_worst vc_worst feq06_mhz p1_min_mhz vc_p1 f45_min_mhz dbv_mid sim_s range_db slope_mv_db conformance_db slope_var_pct idd_ua window_mv gain_max_db droop_var_db n_falling} \t]]
     set md {}
     foreach c $cnames {
         foreach cid $corners {
@@ -777,13 +874,16 @@ proc gcp::main {argv} {
             }]
             set dbmid [expr {[llength $dbm] ? [tcl::mathop::+ {*}$dbm] / [llength $dbm] : "-"}]
             set sim [expr {[file exists [file join $run sim_s]] ? [files::read [file join $run sim_s]] : "-"}]
-            lappend cand_tsv [join [concat [list $c $cid [fmt $w02] [fmt $w06] $vw [fmt $p1m] $vp1 [fmt $f45m] [fmt $dbmid] $sim] $lf] \t]
+            # the single pole that would give the worst phase at 0.6 MHz
+            set feq [expr {$w06 < 0 ? 0.6 / tan(-$w06 * $::gcp::pi / 180) : "-"}]
+            lappend cand_tsv [join [concat [list $c $cid [fmt $w02] [fmt $w06] $vw [fmt $feq] [fmt $p1m] $vp1 [fmt $f45m] [fmt $dbmid] $sim] $lf] \t]
         }
     }
     files::write [file join $outdir port.tsv] [join $port_tsv \n]\n
     files::write [file join $outdir nodes.tsv] [join $node_tsv \n]\n
     files::write [file join $outdir tran.tsv] [join $tran_tsv \n]\n
     files::write [file join $outdir cands.tsv] [join $cand_tsv \n]\n
+    files::write [file join $outdir summary.md] [summary $outdir $cnames $corners]
     puts "gcp: wall ${wall} s; tables in [files::rel $outdir]"
     puts [join $cand_tsv \n]
 }
