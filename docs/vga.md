@@ -88,24 +88,23 @@ as `make netlist` builds it), and tb_vga_law runs on that copy through `flow/ben
 are unchanged. The decks use the references and vcm from bias's tb_bias_dc at the same corner, as tb_vga_law does.
 Ideal sources drive Vc, ib and nb2. They are stimulus only.
 
-Run: `tclsh hand/gcp_study.tcl` (every candidate: the study's decks and tb_vga_law), then `tclsh hand/gcp_study.tcl
--cands "base I2T4W I2T4WP" -sim 0 -law 0 -extra "tb_vga_loop tb_vga_mc"`, branch i19-study at commit df1f43f,
-corners tt ss_hot ff_cold sf_hl fs_lh, seed none (tb_vga_mc: mc_seed, 30 runs, tt). The runs were made in three
-batches while candidates were being added (the decks of base, T4 and T8 from 72e692b, those of I2, I2T4, I2T4W and
-I2T8W from 55629b9, I2T4WP from df1f43f). The deck text is the same in all three, and tb_vga_law's headers read
-"-dirty" for some runs because the study script was edited while they ran. tb_vga_law on the unedited copy gives
-what make's results at c196c0f give (range 33.5519 dB at tt, tb_vga_mc 0.126372 dB).
+Run: `tclsh hand/gcp_study.tcl` then `tclsh hand/gcp_study.tcl -cands "base I2T4W I2T4WP" -sim 0 -law 0 -extra "tb_vga_loop tb_vga_mc"` (full form: every spec corner, schematic view), sources at commit df1f43f (branch i19-study), corners sch tt ss_hot ff_cold sf_hl fs_lh, seed none (tb_vga_mc: Monte Carlo seed 20261216, 30 runs, tt).
+
+The runs were made in three batches while candidates were being added (the decks of base, T4 and T8 from 72e692b,
+those of I2, I2T4, I2T4W and I2T8W from 55629b9, I2T4WP from df1f43f). The deck text is the same in all three, and
+tb_vga_law's headers read "-dirty" for some runs because the study script was edited while they ran. tb_vga_law on
+the unedited copy gives what make's results at c196c0f give (range 33.5519 dB at tt, tb_vga_mc 0.126372 dB).
 
 **What is measured.** (1) ac from Vc to the tail current of each segment of the half I+. A 0 V source sits in series
-with each tail's drain in a probe copy, and 0 V sources sit between the conveyor's outputs and bn0..bn7. The sweep
-runs over Vc from 0.06 to 0.70 V in 20 mV steps, at 20 points a decade from 10 kHz to 100 MHz. The port is
-P(f) = sum_k 2^-k H_k(f): tap k is attenuated 2^-k by the ladder, and a segment's gm follows its tail current. As a
-check of those weights, the low-frequency port over sum_k 2^-k I_k, in dB/V, reads 69.2 .. 72.3 dB/V over vr1..vr5
-against the law's 70.2 dB/V (14.24 mV/dB). (2) For each node (the tap lines bn_k, which carry the four halves' bn
-diodes and segment tails; the conveyor's nfet diodes ps_j and pfet diodes pb_j; each stage's tail): 1 A of ac
-current is injected at 10 kHz into that node alone. That gives R = 1 / Re Y, C = Im Y / w and the node's own pole
-1 / (2 pi R C). (3) A second method: a step of Vc, 1 mV centred on the point, and the response s(t) of each tail
-current, with H(f) = sum (s_i - s_(i-1)) exp(-j w t_i) / 1 mV.
+with each tail's drain in a probe copy, and 0 V sources sit between the conveyor's outputs and bn0..bn7. The sweep runs
+over Vc from 0.06 to 0.70 V in 20 mV steps, at 20 points a decade from 10 kHz to 100 MHz. The port is P(f) = sum_k 2^-k
+H_k(f): tap k is attenuated 2^-k by the ladder, and a segment's gm follows its tail current. As a check of those
+weights, the low-frequency port over sum_k 2^-k I_k, in dB/V, reads 70.2 .. 71.8 dB/V on average over vr1..vr5 on
+today's vga against the law's 70.2 dB/V (14.24 mV/dB). (2) For each node (the tap lines bn_k, which carry the four
+halves' bn diodes and segment tails; the conveyor's nfet diodes ps_j and pfet diodes pb_j; each stage's tail): 1 A of ac
+current is injected at 10 kHz into that node alone. That gives R = 1 / Re Y, C = Im Y / w and the node's own pole 1 / (2
+pi R C). (3) A second method: a step of Vc, 1 mV centred on the point, and the response s(t) of each tail current, with
+H(f) = sum (s_i - s_(i-1)) exp(-j w t_i) / 1 mV.
 
 The port's "pole" below is the single pole that would give its worst phase at 0.6 MHz:
 0.6 MHz / tan(-phase). The script also prints f45 (where the phase has fallen 45 deg) and a two-pole, one-zero fit.
@@ -128,15 +127,15 @@ Between vr1 and vr5 the phase repeats every reference step: about -16 / -40 deg 
 
 **Where the lag comes from.** The slow nodes are the tap lines bn_k, not the conveyor's mirrors. Each bn line carries
 2.1 .. 2.9 pF (the gates of four 128/1 segment tails and four 4/1 diodes), and its resistance is that of the diodes at
-the line's current: about 45 kOhm uA at tt, so 21 kOhm at 2 uA. A line's pole is therefore about 1.3 MHz per uA of
-its conveyor current at tt (1.0 at ss_hot). At any Vc three to five lines carry current, most of them a fraction of a
-uA. The conveyor's nodes carry 0.06 .. 0.33 pF and sit at 10 .. 125 MHz whenever they carry 1 uA or more. They slow
-down only where they carry almost nothing. That is the path to the next-but-one tap (ps5, pb6 and the stage tail
-tail6 at 0.08 uA: 1 .. 3 MHz), and it adds a slow doublet. The port is a difference: the tap losing current moves
-at once (its own line), while the tap gaining it, with twice the weight, follows through the lines. That places a
-right-half-plane zero at 1 .. 5 MHz in the fit, and the port lags more than any one tap carrying most of the change.
-Nodes at Vc = vr3 + 40 mV (I: the conveyor's current through the node; f: the node's own pole; nodes at 10 MHz and
-above are left out, the whole table is build/gcp_study/summary.md):
+the line's current: about 45 kOhm uA at tt, so 21 kOhm at 2 uA. A line's pole is therefore about 1.3 MHz per uA of its
+conveyor current at tt (1.1 at ss_hot). At any Vc three to five lines carry current, most of them a fraction of a uA.
+The conveyor's nodes carry 0.09 .. 0.35 pF and sit at about 10 .. 146 MHz whenever they carry 1 uA or more. They slow
+down only where they carry almost nothing. That is the path to the next-but-one tap (ps5, pb6 and the stage tail tail6
+at 0.08 uA: 1 .. 3 MHz), and it adds a slow doublet. The port is a difference: the tap losing current moves at once (its
+own line), while the tap gaining it, with twice the weight, follows through the lines. That places a right-half-plane
+zero at 1.6 .. 6 MHz in the fit (Vc from vr0 to vr5), and the port lags more than any one tap carrying most of the
+change. Nodes at Vc = vr3 + 40 mV (I: the conveyor's current through the node; f: the node's own pole; nodes at 10 MHz
+and above are left out, the whole table is build/gcp_study/summary.md):
 
 | node | tt: I uA, R kOhm, C pF, f MHz | ss_hot | ff_cold | sf_hl | fs_lh |
 |---|---|---|---|---|---|
@@ -177,9 +176,10 @@ centred on the point gave the same figures.
 
 Each candidate is a set of element edits of the vga netlist (`gcp::cands` in the script). Columns: the port's worst
 phase at 0.6 MHz over vr0..vr6 and the single pole that would give it, per corner; then the worst corner's value of
-tb_vga_law's figures against their rows (vga_range at least 33 dB, vga_window at least 50 mV, vga_idd at most
-500 uA, vga_slope_var at most 7 %, vga_conformance at most 0.75 dB). vga_mono (0 falling steps), vga_slope
-(14.14 .. 14.83 mV/dB) and vga_gain_max (23.73 .. 23.97 dB) hold for every candidate.
+tb_vga_law's figures against their rows (vga_range at least 33 dB, vga_window at least 50 mV, vga_idd at most 500 uA,
+vga_slope_var at most 7 %, vga_conformance at most 0.75 dB). vga_mono (0 falling steps), vga_slope (14.14 .. 14.83
+mV/dB) and vga_gain_max (23.73 .. 23.97 dB) hold for every candidate. vga_droop_var holds for every candidate except
+I2T8W at ss_hot (0.103 dB against 0.1).
 
 | cand | edits | tt | ss_hot | ff_cold | sf_hl | fs_lh | range min | window min | idd max | slope_var max | conf. max |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -205,10 +205,11 @@ What the candidates show:
   left is the conveyor's nodes at low current and the far taps' doublets. Doubling the current alone (I2) is the same
   x1.7, because I2 also doubles the mirrors' gates.
 - Both levers together, with the conveyor's mirrors at L 1 so that their gate area does not grow with the current
-  (I2T4W), give x2.4 .. x3.3 (0.99 MHz at ss_hot, where base has 0.30 MHz). The conveyor's pairs at half size (I2T4WP)
-  or the tails at an eighth (I2T8W) add about 10 % more. I2T4WP loses the window (40.5 mV at sf_hl: the pair's Vsg
-  grows at four times the current density). I2T8W puts the supply current at 487 uA, 13 uA from vga_idd.
-- In I2 and I2T4 the window falls to 41 mV at sf_hl: at 10 uA the pair's Vsg grows by about 25 mV. In I2T4W the stage
+  (I2T4W), give x2.7 .. x3.3 (0.99 MHz at ss_hot, where base has 0.30 MHz). The conveyor's pairs at half size (I2T4WP)
+  or the tails at an eighth (I2T8W) add 10 .. 25 % more. I2T4WP loses the window (40.5 mV at sf_hl: the pair's Vsg grows
+  at four times the current density). I2T8W puts the supply current at 487 uA, 13 uA from vga_idd, and its vga_droop_var
+  at ss_hot reads 0.103 dB against 0.1.
+- In I2 and I2T4 the window falls to 41 mV at sf_hl: at 10 uA the pair's Vsg grows by about 22 mV. In I2T4W the stage
   tails at 16/1 (W/L 16, half I2's current density) take that back (61 mV at sf_hl).
 - Every candidate lowers vga_range at ss_hot, which is 33.04 dB on today's schematic and already a miss on the
   extracted view. At 10 uA the conveyor's pairs (and the tails at L 0.5) bend the law's ends more: I2T4W reads 32.67 dB
