@@ -60,8 +60,8 @@ gate area they put on ng at L 2, for the start-up).
 **Start-up and enable.** MS1 (0.42/2) pulls the core's pfet gates low while MS3 (16/2, on ng) lets the weak pfet
 MS2 (0.42/10) hold its gate high, i.e. while the core carries no current; once it does, MS3 wins and MS1 is off.
 Enable low pulls the pfet gates (pg, which MPQ and MPX share, the pass gate, the buffer's output gate) to vdd and the
-nfet gate line ng to ground, and turns MS2 off; the summing network then carries nothing: what remains is leakage (tb_bias_dc: 0.36 nA at tt and 6.3 nA at ss_hot on the schematic, 0.39 and
-7.5 nA extracted).
+nfet gate line ng to ground, and turns MS2 off; the summing network then carries nothing: what remains is leakage
+(tb_bias_dc: 0.37 nA at tt and 6.3 nA at ss_hot on the schematic, 0.40 and 7.6 nA extracted).
 
 ## What the corners do, and the limits the block misses
 
