@@ -1,5 +1,6 @@
 # test_bench_fail.tcl: a bench that fails leaves no result file, so the next make runs it again (and fails again)
-# instead of taking what the failed run wrote as made. A scratch copy of the flow (Makefile mk flow spec cells) under
+# instead of taking what the failed run wrote as made. A scratch copy of the flow (Makefile mk flow spec cells hand:
+# a bench's script may read files of hand/, its `sources`) under
 # build/test/bench_fail/ gets tests/cases/bench_fail/tb_lvga_n2_ac.spice as its tb_lvga_n2_ac deck (the real deck up
 # to its first Vc state, then `quit 1`), and make is asked twice for that bench's sch/tt result. Then the real deck
 # goes back and the same make must write the result: the failure came from the deck, not from the copy.
@@ -14,7 +15,7 @@ set work [file join $top build test bench_fail]
 set copy [file join $work p]
 file delete -force $work
 file mkdir $copy
-foreach f {Makefile mk flow spec cells} { file copy [file join $top $f] $copy }
+foreach f {Makefile mk flow spec cells hand} { file copy [file join $top $f] $copy }
 set deck [file join $copy cells lvga_n2 tb_lvga_n2_ac.spice]
 set target [file join $copy build results sch tb_lvga_n2_ac tt.txt]
 set failed [file join $copy build results sch tb_lvga_n2_ac tt.failed]
