@@ -29,17 +29,30 @@ namespace eval record {
     variable worse_tolerance 0.10
 }
 
+# A record is whole: its header, then lines of exactly the header's cells (an empty cell is still a tab), and a
+# final newline. A file cut short mostly ends inside a line, which then lacks its last cells or its newline.
 proc record::read_checked {path columns} {
     if {![file exists $path]} { error "no record [files::rel $path]" }
     set fh [open $path r]
-    set header {}
-    foreach line [split [read $fh] \n] {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        set header [split $line \t]
-        break
-    }
+    set data [read $fh]
     close $fh
-    if {$header ne $columns} { error "[files::rel $path]: header '[join $header { }]', want '[join $columns { }]'" }
+    if {$data ne "" && [string index $data end] ne "\n"} { error "[files::rel $path]: no newline at its end (cut short?)" }
+    set header {}
+    set n 0
+    foreach line [split $data \n] {
+        incr n
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        set cells [split $line \t]
+        if {$header eq ""} {
+            set header $cells
+            if {$header ne $columns} { error "[files::rel $path]: header '[join $header { }]', want '[join $columns { }]'" }
+            continue
+        }
+        if {[llength $cells] != [llength $columns]} {
+            error "[files::rel $path]:$n: [llength $cells] cells, want [llength $columns] (cut short or garbled?)"
+        }
+    }
+    if {$header eq ""} { error "[files::rel $path]: header '', want '[join $columns { }]'" }
     return [spec::read_tsv $path]
 }
 
