@@ -100,6 +100,32 @@ namespace eval bss {
     dict set edits h_ms3_l05 [list [list r XMS3 "XMS3 su ng vss vss $nf L=0.5 W=4 nf=1 m=1"]]
     dict set edits h_cvm {{a "XCPVM vm vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=1"}}
     dict set edits h_cvx0 {{a "XCPVX vx0 vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=1"}}
+    # A faster reference at about the same current budget (issue 18, after the drawn block's variants): h_sum2, the
+    # summing network at half its impedance (every strip of R_a R_b R_g half as long; its feeds MPQ, MPX and the pfet
+    # diode MPD twice as wide, so the current densities stay); h_core2, the beta multiplier at twice its current
+    # (R1 and R3 half as long, MPA MPB MN1 MN2 twice as wide), its mirrors to the tails (XMT1 XMB1 XMB7) half as wide
+    # and MPQ MPX twice as wide so that every other branch keeps its current; h_both, the two together
+    set sum2 {}
+    foreach {pre n l} {XRA 14 65.37 XRB 5 69.66 XRG 6 61.56} {
+        for {set k 0} {$k <= $n} {incr k} { lappend sum2 [list l ${pre}_$k "L=$l " "L=[expr {$l / 2.0}] "] }
+    }
+    set feeds2 [list [list r XMPQ "XMPQ q pg vdd vdd $pf L=2 W=16 nf=2 m=1"] [list r XMPX "XMPX vm pg vdd vdd $pf L=4 W=16 nf=2 m=1"]]
+    set mpd2 [list [list r XMPD "XMPD vss vss q q $pf L=4 W=32 nf=4 m=1"]]
+    set core2 {}
+    lappend core2 [list l XR1 {L=40 } {L=20 }] [list l XR3 {L=91 } {L=45.5 }]
+    lappend core2 [list r XMPA "XMPA vx0 pg vdd vdd $pf L=4 W=32 nf=4 m=1"] [list r XMPB "XMPB pg pg vdd vdd $pf L=4 W=32 nf=4 m=1"]
+    lappend core2 [list r XMN1 "XMN1 ng ng vss vss $nf L=2 W=16 nf=2 m=1"] [list r XMN2 "XMN2 pg ng ns vss $nf L=2 W=128 nf=16 m=1"]
+    lappend core2 [list r XMT1 "XMT1 ot ng vss vss $nf L=0.5 W=12.5 nf=2 m=1"] [list r XMB1 "XMB1 bt ng vss vss $nf L=0.5 W=12.5 nf=2 m=1"]
+    lappend core2 [list r XMB7 "XMB7 vcm ng vss vss $nf L=0.5 W=11 nf=2 m=1"]
+    dict set edits h_sum2 [concat $sum2 $feeds2 $mpd2]
+    dict set edits h_core2 [concat $core2 $feeds2]
+    set feeds4 [list [list r XMPQ "XMPQ q pg vdd vdd $pf L=2 W=32 nf=4 m=1"] [list r XMPX "XMPX vm pg vdd vdd $pf L=4 W=32 nf=4 m=1"]]
+    dict set edits h_both [concat $core2 $sum2 $feeds4 $mpd2]
+    # h_string_vcm: the VR string at 1.5 x its current (the `string` edits) with the vcm buffer's tail and sink at
+    # 5/7 of their width, so the supply current stays about where it is
+    set vcm57 [list [list r XMB1 "XMB1 bt ng vss vss $nf L=0.5 W=18 nf=2 m=1"] [list r XMB7 "XMB7 vcm ng vss vss $nf L=0.5 W=16 nf=2 m=1"]]
+    dict set edits h_string [concat $string]
+    dict set edits h_string_vcm [concat $string $vcm57]
 }
 
 # The variant's netlist text from bias.spice; tokens (@name@) filled from subst.

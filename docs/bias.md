@@ -428,10 +428,48 @@ What the table says:
 - **The release has little room**: XMS3 at 4/0.5 never releases the start-up at ff_cold.
 
 bias_start therefore stays a miss on both views (spec/misses.tsv), better on the schematic at tt, ss_hot and sf_hl
-than before this issue and worse at ff_cold and extracted. What would remove it: a core that comes up faster, which
-at its current means less capacitance on pg, ng, vx0 and vm (smaller core devices, whose mismatch bias_vr_step_sigma
-has room for only in part: 0.67 % of its 1 % today), or more current in the core and the summing network, which
-bias_idd's 60 uA leaves about 4 uA for at fs_lh.
+than before this issue and worse at ff_cold and extracted.
+
+### A faster core within the budget: three more attempts, and why the row is out of reach (issue 18)
+
+Where the supply current goes (an operating point of the netlist view at tt, each device's drain current read
+after ngspice `op`; 48.7 uA in all): the VR string and the Vref DAC ladder 12.4 uA (XMP), the vcm buffer 14.1 uA
+(tail XMB1 7.0, sink XMB7 7.1), the four ib outputs 7.7 uA, the string amplifier 6.7 uA (XMT1), the core 3.7 uA
+(MPA and MPB), the summing network's feeds 3.0 uA (MPQ 2.0, MPX 0.9) and the start-up's standing branch 1.1 uA (MS2
+into MS3). At fs_lh the block draws 56.2 uA against bias_idd's 60: any faster branch has to be paid for by another.
+
+The attempts, each against the block as drawn (the netlist view as the base; hand/bias_start_split.tcl's table
+holds each edit):
+- **h_sum2**, the summing network at half its impedance: every strip of R_a, R_b and R_g half as long, MPQ, MPX
+  and the pfet diode MPD twice as wide (the current densities, and with them the reference's corner behaviour,
+  kept). On the extracted view the strips' own capacitance halves with their resistance, so vm's time constant
+  falls to about a quarter. Extracted, the block reads 0.638 / 0.764 / 0.614 / 0.700 / 0.583 us (tt / ss_hot /
+  ff_cold / sf_hl / fs_lh) against 0.670 / 0.810 / 0.641 / 0.737 / 0.603: 0.02 .. 0.05 us gained, every corner
+  still past 0.5 us; on the schematic it is slower (0.538 .. 0.591 us) because MPQ and MPX put 48 um2 more gate on
+  pg (as h_e_feed did). vm's RC is not the part that costs the time.
+- **h_core2**, the beta multiplier at twice its current: R1 and R3 half as long, MPA, MPB, MN1 and MN2 twice as wide
+  (same densities), the tail mirrors XMT1, XMB1 and XMB7 half as wide and MPQ, MPX twice as wide, so that every
+  other branch keeps its current (59.9 uA at fs_lh). The core's gate load doubles with its current, so its own
+  settling keeps its time constant, and the start-up, as strong as before, now pulls twice the gate area on pg:
+  0.543 / 0.743 / 0.398 / 0.558 / 0.536 us on the schematic, ss_hot 0.23 us worse.
+- **h_both** (h_core2 with h_sum2): 0.509 / 0.745 / 0.434 / 0.534 / 0.506 us at 68.8 uA (fs_lh), past bias_idd.
+- **h_string**, the VR string at 1.5 x its current (its RC shortened by a third): 0.484 / 0.571 / 0.546 / 0.550 /
+  0.430 us at 61.6 uA (fs_lh), past bias_idd; **h_string_vcm**, the same with the vcm buffer's tail and sink at
+  5/7 of their width to pay for it (57.1 uA): 0.511 / 0.570 / 0.672 / 0.593 / 0.437 us, vcm now the last reference
+  at ff_cold.
+
+Run: `tclsh hand/bias_start_split.tcl -variants h_sum2,h_core2,h_both,h_string,h_string_vcm -corners tt,ss_hot,ff_cold,sf_hl,fs_lh -benches tb_bias_start,tb_bias_dc -out build/bias_start/more -j 4` (schematic; the base runs with it and reads 0.503 / 0.515 / 0.563 / 0.570 / 0.451 us, 56.24 uA at fs_lh), and for h_sum2 extracted: its netlist (build/bias_start/more/var/h_sum2.spice without its first comment line) copied over cells/bias/bias.spice in a scratch clone, `make build/pex/bias.spice` there (the generator draws the layout from the netlist view; LVS not run, the schematic being unchanged), then `tclsh flow/bench.tcl tb_bias_start pex CORNER` at each corner; sources at commit 3c09c2b, corners tt ss_hot ff_cold sf_hl fs_lh, seed none.
+
+Why the row is out of reach: the time is spent in series by parts whose speed is bought with current. The core
+comes up in 0.28 .. 0.45 us (schematic) after the start-up has pulled pg from vdd, its settling set by its gates'
+capacitance over its transconductance, which scale together with its size; the VR string then needs 0.36 .. 0.42
+us from an ideal step at sx (c_vr of 1 pF on each tap), which only string current
+shortens; and vcm, last at ff_cold and sf_hl, is set by the buffer's 7 uA sink into 2 pF. Each of these was made
+faster in turn (the proposal and h_mb7_w30 earlier in this note, h_sum2, h_core2, h_string above); each either
+moved the time to the next part or took bias_idd past 60 uA, and extraction adds 0.13 .. 0.29 us on top. The best
+figures stay those of the block as drawn: 0.503 / 0.515 / 0.563 / 0.570 us (schematic, tt / ss_hot / ff_cold /
+sf_hl; fs_lh meets at 0.451) and 0.670 / 0.810 / 0.641 / 0.737 / 0.603 us extracted. bias_start stands on the
+unmet list as out of reach with these figures (spec/misses.tsv).
 
 ## Benches (all five corners, schematic and extracted; Monte Carlo tt, schematic)
 
