@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {mux: transmission gates XTN/XTP 0..2 from vc, vref, vsq to bi (msel = m1 m0), park XPK, decoder, unity-gain buffer XMPA/XMPB2, XMN5/XMP6 with Miller XCC0..2 and XRZ into aout} -600 -700 0 0 0.3 0.3 {}
+T {mux: transmission gates XTN/XTP 0..2 from vc, vref, vsq to bi (msel = m1 m0), park XPK, decoder, unity-gain buffer with complementary pairs XMPA/XMPB2 and XMNP1/XMNP2, XMN5/XMP6 with Miller XCC0..2 and XRZ into aout} -600 -700 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -560 -600 0 0 {name=p1 lab=en}
 C {devices/ipin.sym} -560 -570 0 0 {name=p2 lab=m0}
 C {devices/ipin.sym} -560 -540 0 0 {name=p3 lab=m1}
@@ -592,7 +592,7 @@ C {devices/lab_pin.sym} 1560 870 0 1 {name=l_143 sig_type=std_logic lab=vdd}
 N 1520 900 1560 900 {lab=vdd}
 C {devices/lab_pin.sym} 1560 900 0 1 {name=l_144 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 900 0 0 {name=RB
-L=230
+L=270
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -714,7 +714,119 @@ N 920 1230 960 1230 {lab=vss}
 C {devices/lab_pin.sym} 960 1230 0 1 {name=l_174 sig_type=std_logic lab=vss}
 N 920 1200 960 1200 {lab=vss}
 C {devices/lab_pin.sym} 960 1200 0 1 {name=l_175 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MN5
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MPN
+L=2
+W=4
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 1220 1230 1260 1230 {lab=nb}
+C {devices/lab_pin.sym} 1260 1230 0 1 {name=l_176 sig_type=std_logic lab=nb}
+N 1180 1200 1140 1200 {lab=pb}
+C {devices/lab_pin.sym} 1140 1200 0 0 {name=l_177 sig_type=std_logic lab=pb}
+N 1220 1170 1260 1170 {lab=vdd}
+C {devices/lab_pin.sym} 1260 1170 0 1 {name=l_178 sig_type=std_logic lab=vdd}
+N 1220 1200 1260 1200 {lab=vdd}
+C {devices/lab_pin.sym} 1260 1200 0 1 {name=l_179 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=MNN
+L=2
+W=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 1520 1170 1560 1170 {lab=nb}
+C {devices/lab_pin.sym} 1560 1170 0 1 {name=l_180 sig_type=std_logic lab=nb}
+N 1480 1200 1440 1200 {lab=nb}
+C {devices/lab_pin.sym} 1440 1200 0 0 {name=l_181 sig_type=std_logic lab=nb}
+N 1520 1230 1560 1230 {lab=vss}
+C {devices/lab_pin.sym} 1560 1230 0 1 {name=l_182 sig_type=std_logic lab=vss}
+N 1520 1200 1560 1200 {lab=vss}
+C {devices/lab_pin.sym} 1560 1200 0 1 {name=l_183 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MTN
+L=2
+W=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 1820 1170 1860 1170 {lab=tn}
+C {devices/lab_pin.sym} 1860 1170 0 1 {name=l_184 sig_type=std_logic lab=tn}
+N 1780 1200 1740 1200 {lab=nb}
+C {devices/lab_pin.sym} 1740 1200 0 0 {name=l_185 sig_type=std_logic lab=nb}
+N 1820 1230 1860 1230 {lab=vss}
+C {devices/lab_pin.sym} 1860 1230 0 1 {name=l_186 sig_type=std_logic lab=vss}
+N 1820 1200 1860 1200 {lab=vss}
+C {devices/lab_pin.sym} 1860 1200 0 1 {name=l_187 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=MNP1
+L=2
+W=16
+nf=4
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 2120 1170 2160 1170 {lab=o1}
+C {devices/lab_pin.sym} 2160 1170 0 1 {name=l_188 sig_type=std_logic lab=o1}
+N 2080 1200 2040 1200 {lab=bi}
+C {devices/lab_pin.sym} 2040 1200 0 0 {name=l_189 sig_type=std_logic lab=bi}
+N 2120 1230 2160 1230 {lab=tn}
+C {devices/lab_pin.sym} 2160 1230 0 1 {name=l_190 sig_type=std_logic lab=tn}
+N 2120 1200 2160 1200 {lab=vss}
+C {devices/lab_pin.sym} 2160 1200 0 1 {name=l_191 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=MNP2
+L=2
+W=16
+nf=4
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 2420 1170 2460 1170 {lab=pd}
+C {devices/lab_pin.sym} 2460 1170 0 1 {name=l_192 sig_type=std_logic lab=pd}
+N 2380 1200 2340 1200 {lab=aout}
+C {devices/lab_pin.sym} 2340 1200 0 0 {name=l_193 sig_type=std_logic lab=aout}
+N 2420 1230 2460 1230 {lab=tn}
+C {devices/lab_pin.sym} 2460 1230 0 1 {name=l_194 sig_type=std_logic lab=tn}
+N 2420 1200 2460 1200 {lab=vss}
+C {devices/lab_pin.sym} 2460 1200 0 1 {name=l_195 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1200 0 0 {name=MPD
+L=4
+W=8
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 2720 1230 2760 1230 {lab=pd}
+C {devices/lab_pin.sym} 2760 1230 0 1 {name=l_196 sig_type=std_logic lab=pd}
+N 2680 1200 2640 1200 {lab=pd}
+C {devices/lab_pin.sym} 2640 1200 0 0 {name=l_197 sig_type=std_logic lab=pd}
+N 2720 1170 2760 1170 {lab=vdd}
+C {devices/lab_pin.sym} 2760 1170 0 1 {name=l_198 sig_type=std_logic lab=vdd}
+N 2720 1200 2760 1200 {lab=vdd}
+C {devices/lab_pin.sym} 2760 1200 0 1 {name=l_199 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MPM
+L=4
+W=8
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 20 1530 60 1530 {lab=o1}
+C {devices/lab_pin.sym} 60 1530 0 1 {name=l_200 sig_type=std_logic lab=o1}
+N -20 1500 -60 1500 {lab=pd}
+C {devices/lab_pin.sym} -60 1500 0 0 {name=l_201 sig_type=std_logic lab=pd}
+N 20 1470 60 1470 {lab=vdd}
+C {devices/lab_pin.sym} 60 1470 0 1 {name=l_202 sig_type=std_logic lab=vdd}
+N 20 1500 60 1500 {lab=vdd}
+C {devices/lab_pin.sym} 60 1500 0 1 {name=l_203 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=MN5
 L=2
 W=24
 nf=3
@@ -722,15 +834,15 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 1220 1170 1260 1170 {lab=aout}
-C {devices/lab_pin.sym} 1260 1170 0 1 {name=l_176 sig_type=std_logic lab=aout}
-N 1180 1200 1140 1200 {lab=o1}
-C {devices/lab_pin.sym} 1140 1200 0 0 {name=l_177 sig_type=std_logic lab=o1}
-N 1220 1230 1260 1230 {lab=vss}
-C {devices/lab_pin.sym} 1260 1230 0 1 {name=l_178 sig_type=std_logic lab=vss}
-N 1220 1200 1260 1200 {lab=vss}
-C {devices/lab_pin.sym} 1260 1200 0 1 {name=l_179 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=MP6
+N 320 1470 360 1470 {lab=aout}
+C {devices/lab_pin.sym} 360 1470 0 1 {name=l_204 sig_type=std_logic lab=aout}
+N 280 1500 240 1500 {lab=o1}
+C {devices/lab_pin.sym} 240 1500 0 0 {name=l_205 sig_type=std_logic lab=o1}
+N 320 1530 360 1530 {lab=vss}
+C {devices/lab_pin.sym} 360 1530 0 1 {name=l_206 sig_type=std_logic lab=vss}
+N 320 1500 360 1500 {lab=vss}
+C {devices/lab_pin.sym} 360 1500 0 1 {name=l_207 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=MP6
 L=2
 W=24
 nf=3
@@ -738,56 +850,56 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-N 1520 1230 1560 1230 {lab=aout}
-C {devices/lab_pin.sym} 1560 1230 0 1 {name=l_180 sig_type=std_logic lab=aout}
-N 1480 1200 1440 1200 {lab=pb}
-C {devices/lab_pin.sym} 1440 1200 0 0 {name=l_181 sig_type=std_logic lab=pb}
-N 1520 1170 1560 1170 {lab=vdd}
-C {devices/lab_pin.sym} 1560 1170 0 1 {name=l_182 sig_type=std_logic lab=vdd}
-N 1520 1200 1560 1200 {lab=vdd}
-C {devices/lab_pin.sym} 1560 1200 0 1 {name=l_183 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1200 0 0 {name=CC0
+N 620 1530 660 1530 {lab=aout}
+C {devices/lab_pin.sym} 660 1530 0 1 {name=l_208 sig_type=std_logic lab=aout}
+N 580 1500 540 1500 {lab=pb}
+C {devices/lab_pin.sym} 540 1500 0 0 {name=l_209 sig_type=std_logic lab=pb}
+N 620 1470 660 1470 {lab=vdd}
+C {devices/lab_pin.sym} 660 1470 0 1 {name=l_210 sig_type=std_logic lab=vdd}
+N 620 1500 660 1500 {lab=vdd}
+C {devices/lab_pin.sym} 660 1500 0 1 {name=l_211 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1500 0 0 {name=CC0
 W=26
 L=26
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-N 1800 1170 1800 1140 {lab=o1}
-C {devices/lab_pin.sym} 1800 1140 0 1 {name=l_184 sig_type=std_logic lab=o1}
-N 1800 1230 1800 1260 {lab=cz}
-C {devices/lab_pin.sym} 1800 1260 0 1 {name=l_185 sig_type=std_logic lab=cz}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1200 0 0 {name=CC1
+N 900 1470 900 1440 {lab=o1}
+C {devices/lab_pin.sym} 900 1440 0 1 {name=l_212 sig_type=std_logic lab=o1}
+N 900 1530 900 1560 {lab=cz}
+C {devices/lab_pin.sym} 900 1560 0 1 {name=l_213 sig_type=std_logic lab=cz}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1500 0 0 {name=CC1
 W=26
 L=26
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-N 2100 1170 2100 1140 {lab=o1}
-C {devices/lab_pin.sym} 2100 1140 0 1 {name=l_186 sig_type=std_logic lab=o1}
-N 2100 1230 2100 1260 {lab=cz}
-C {devices/lab_pin.sym} 2100 1260 0 1 {name=l_187 sig_type=std_logic lab=cz}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1200 0 0 {name=CC2
+N 1200 1470 1200 1440 {lab=o1}
+C {devices/lab_pin.sym} 1200 1440 0 1 {name=l_214 sig_type=std_logic lab=o1}
+N 1200 1530 1200 1560 {lab=cz}
+C {devices/lab_pin.sym} 1200 1560 0 1 {name=l_215 sig_type=std_logic lab=cz}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1500 0 0 {name=CC2
 W=26
 L=26
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-N 2400 1170 2400 1140 {lab=o1}
-C {devices/lab_pin.sym} 2400 1140 0 1 {name=l_188 sig_type=std_logic lab=o1}
-N 2400 1230 2400 1260 {lab=cz}
-C {devices/lab_pin.sym} 2400 1260 0 1 {name=l_189 sig_type=std_logic lab=cz}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2700 1200 0 0 {name=RZ
+N 1500 1470 1500 1440 {lab=o1}
+C {devices/lab_pin.sym} 1500 1440 0 1 {name=l_216 sig_type=std_logic lab=o1}
+N 1500 1530 1500 1560 {lab=cz}
+C {devices/lab_pin.sym} 1500 1560 0 1 {name=l_217 sig_type=std_logic lab=cz}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1500 0 0 {name=RZ
 L=15
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-N 2700 1170 2700 1140 {lab=cz}
-C {devices/lab_pin.sym} 2700 1140 0 1 {name=l_190 sig_type=std_logic lab=cz}
-N 2700 1230 2700 1260 {lab=aout}
-C {devices/lab_pin.sym} 2700 1260 0 1 {name=l_191 sig_type=std_logic lab=aout}
-N 2680 1200 2640 1200 {lab=vss}
-C {devices/lab_pin.sym} 2640 1200 0 0 {name=l_192 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNO
+N 1800 1470 1800 1440 {lab=cz}
+C {devices/lab_pin.sym} 1800 1440 0 1 {name=l_218 sig_type=std_logic lab=cz}
+N 1800 1530 1800 1560 {lab=aout}
+C {devices/lab_pin.sym} 1800 1560 0 1 {name=l_219 sig_type=std_logic lab=aout}
+N 1780 1500 1740 1500 {lab=vss}
+C {devices/lab_pin.sym} 1740 1500 0 0 {name=l_220 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1500 0 0 {name=MNO
 L=0.15
 W=0.5
 nf=1
@@ -795,15 +907,15 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 20 1470 60 1470 {lab=o1}
-C {devices/lab_pin.sym} 60 1470 0 1 {name=l_193 sig_type=std_logic lab=o1}
-N -20 1500 -60 1500 {lab=enb}
-C {devices/lab_pin.sym} -60 1500 0 0 {name=l_194 sig_type=std_logic lab=enb}
-N 20 1530 60 1530 {lab=vss}
-C {devices/lab_pin.sym} 60 1530 0 1 {name=l_195 sig_type=std_logic lab=vss}
-N 20 1500 60 1500 {lab=vss}
-C {devices/lab_pin.sym} 60 1500 0 1 {name=l_196 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=MND
+N 2120 1470 2160 1470 {lab=o1}
+C {devices/lab_pin.sym} 2160 1470 0 1 {name=l_221 sig_type=std_logic lab=o1}
+N 2080 1500 2040 1500 {lab=enb}
+C {devices/lab_pin.sym} 2040 1500 0 0 {name=l_222 sig_type=std_logic lab=enb}
+N 2120 1530 2160 1530 {lab=vss}
+C {devices/lab_pin.sym} 2160 1530 0 1 {name=l_223 sig_type=std_logic lab=vss}
+N 2120 1500 2160 1500 {lab=vss}
+C {devices/lab_pin.sym} 2160 1500 0 1 {name=l_224 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=MND
 L=0.15
 W=1
 nf=1
@@ -811,11 +923,27 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 320 1470 360 1470 {lab=aout}
-C {devices/lab_pin.sym} 360 1470 0 1 {name=l_197 sig_type=std_logic lab=aout}
-N 280 1500 240 1500 {lab=enb}
-C {devices/lab_pin.sym} 240 1500 0 0 {name=l_198 sig_type=std_logic lab=enb}
-N 320 1530 360 1530 {lab=vss}
-C {devices/lab_pin.sym} 360 1530 0 1 {name=l_199 sig_type=std_logic lab=vss}
-N 320 1500 360 1500 {lab=vss}
-C {devices/lab_pin.sym} 360 1500 0 1 {name=l_200 sig_type=std_logic lab=vss}
+N 2420 1470 2460 1470 {lab=aout}
+C {devices/lab_pin.sym} 2460 1470 0 1 {name=l_225 sig_type=std_logic lab=aout}
+N 2380 1500 2340 1500 {lab=enb}
+C {devices/lab_pin.sym} 2340 1500 0 0 {name=l_226 sig_type=std_logic lab=enb}
+N 2420 1530 2460 1530 {lab=vss}
+C {devices/lab_pin.sym} 2460 1530 0 1 {name=l_227 sig_type=std_logic lab=vss}
+N 2420 1500 2460 1500 {lab=vss}
+C {devices/lab_pin.sym} 2460 1500 0 1 {name=l_228 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1500 0 0 {name=MNBO
+L=0.15
+W=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 2720 1470 2760 1470 {lab=nb}
+C {devices/lab_pin.sym} 2760 1470 0 1 {name=l_229 sig_type=std_logic lab=nb}
+N 2680 1500 2640 1500 {lab=enb}
+C {devices/lab_pin.sym} 2640 1500 0 0 {name=l_230 sig_type=std_logic lab=enb}
+N 2720 1530 2760 1530 {lab=vss}
+C {devices/lab_pin.sym} 2760 1530 0 1 {name=l_231 sig_type=std_logic lab=vss}
+N 2720 1500 2760 1500 {lab=vss}
+C {devices/lab_pin.sym} 2760 1500 0 1 {name=l_232 sig_type=std_logic lab=vss}

@@ -36,7 +36,7 @@ XTN2 bi s2 vsq vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 m=1
 XTP2 bi s2b vsq vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 m=1
 XPK bi s3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
 XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
-XRB rb pb vss sky130_fd_pr__res_high_po_0p35 L=230 mult=1 m=1
+XRB rb pb vss sky130_fd_pr__res_high_po_0p35 L=270 mult=1 m=1
 XMNE rb en vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=1
 XMPE pb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
 XMT tl pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
@@ -44,6 +44,13 @@ XMPA o1 bi tl vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=4 m=1
 XMPB2 nd aout tl vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=4 m=1
 XMNA nd nd vss vss sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 m=1
 XMNB o1 nd vss vss sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 m=1
+XMPN nb pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
+XMNN nb nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 m=1
+XMTN tn nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 m=1
+XMNP1 o1 bi tn vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 m=1
+XMNP2 pd aout tn vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 m=1
+XMPD pd pd vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 m=1
+XMPM o1 pd vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 m=1
 XMN5 aout o1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=24 nf=3 m=1
 XMP6 aout pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=24 nf=3 m=1
 XCC0 o1 cz sky130_fd_pr__cap_mim_m3_1 W=26 L=26 m=1
@@ -52,4 +59,5 @@ XCC2 o1 cz sky130_fd_pr__cap_mim_m3_1 W=26 L=26 m=1
 XRZ aout cz vss sky130_fd_pr__res_high_po_0p35 L=15 mult=1 m=1
 XMNO o1 enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
 XMND aout enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
+XMNBO nb enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
 .ends

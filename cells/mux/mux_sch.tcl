@@ -7,16 +7,21 @@
 #   the pfet's small Vsg) and their widths set mux_ron there (ss_hot at 1.62 V is the worst corner). Park: XPK
 #   pulls bi to vss when msel = 3, so the buffer's input never floats.
 # - Decoder: static CMOS, inverters for m0 and m1, one NOR2 per select, an inverter per complement.
-# - Bias: the pfet diode XMPB with XRB (230 um of high-po 0.35) through the enable switch XMNE: about 2.4 uA at tt,
-#   mirrored into the first stage's tail (XMT, 1:1) and the output stage (XMP6, 1:6).
-# - Buffer: pfet pair XMPA (bi) / XMPB2 (aout, the feedback) on XMT, W 16 L 2 each for the offset over mismatch
-#   (30 Monte Carlo runs at tt: sigma 1.4 mV; W 8 L 1 with source degeneration gave 3.9 mV, the degeneration
-#   multiplying the mirror's share); nfet mirror XMNA/XMNB at L 8 (a small gm: its mismatch counts less at the
-#   input) into o1; common-source nfet XMN5 with the pfet source XMP6 drives aout. Miller: XCC0..2 (three MiM 26 x 26 um,
-#   about 4 pF) with XRZ (15 um) from o1 to aout: with 20 pF on aout the output pole sits near the first stage's
-#   crossover unless Cc exceeds I_tail CL / I6 (otherwise o1 collapses on a falling step and aout overshoots).
-# - Disabled (en = 0): XMNE opens the bias branch, XMPE pulls pb to vdd (every pfet source off), XMNO holds o1 and
-#   XMND holds aout at vss; the decoder is static CMOS and draws only leakage.
+# - Bias: the pfet diode XMPB with XRB (270 um of high-po 0.35) through the enable switch XMNE: about 2 uA at tt,
+#   mirrored into the pfet pair's tail (XMT, 1:1), the output stage (XMP6, 1:6) and through XMPN into the nfet
+#   diode XMNN, which sets the nfet pair's tail XMTN.
+# - Buffer: complementary input pairs sharing the output node o1, so that the buffer follows its input from vss to
+#   1 V at every corner: a pfet pair alone lost its tail above about 0.85 V (tail XMT in triode: 50 us to settle a
+#   50 mV step at 1 V, tt), an nfet pair alone does not work below about 0.7 V.
+#   pfet pair XMPA (bi) / XMPB2 (aout, the feedback) on XMT with the nfet mirror XMNA/XMNB; nfet pair XMNP1 (bi) /
+#   XMNP2 (aout) on XMTN with the pfet mirror XMPD/XMPM, its diode on the feedback side so that both pairs pull
+#   o1 the same way. Both pairs W 16 L 2 for the offset over mismatch (tb_mux_mc, 30 runs at tt: sigma 1.46 mV at
+#   vc = mux_off_lo, the pfet pair alone, the worst of three levels; a pfet pair of W 8 L 1 with source degeneration gave 3.9 mV, the degeneration multiplying the
+#   mirror's share); mirrors long (a small gm: their mismatch counts less at the input), the pfet mirror no longer
+#   than L 4: its diode's Vsg must leave the nfet pair in saturation at 1 V with vdd at 1.62 V (ss_hot; at L 8 the
+#   offset there reached 15 mV). The common-source nfet XMN5 with the pfet source XMP6 drives aout.
+# - Disabled (en = 0): XMNE opens the bias branch, XMPE pulls pb to vdd (every pfet source off), XMNO holds o1, XMNBO
+#   the nfet bias nb and XMND aout at vss; the decoder is static CMOS and draws only leakage.
 #   tclsh cells/mux/mux_sch.tcl ?DIR?
 source [file join [file dirname [info script]] .. .. flow schgen.tcl]
 namespace eval mux_sch {
@@ -24,7 +29,7 @@ namespace eval mux_sch {
     variable wn 3
     variable wp 8
 }
-schgen::begin mux {mux: transmission gates XTN/XTP 0..2 from vc, vref, vsq to bi (msel = m1 m0), park XPK, decoder, unity-gain buffer XMPA/XMPB2, XMN5/XMP6 with Miller XCC0..2 and XRZ into aout}
+schgen::begin mux {mux: transmission gates XTN/XTP 0..2 from vc, vref, vsq to bi (msel = m1 m0), park XPK, decoder, unity-gain buffer with complementary pairs XMPA/XMPB2 and XMNP1/XMNP2, XMN5/XMP6 with Miller XCC0..2 and XRZ into aout}
 foreach {p d} {en in m0 in m1 in vc in vref in vsq in vdd inout vss inout aout out} { schgen::pin $p $d }
 # enable and select inverters
 schgen::mos IEP pfet_01v8 {enb en vdd vdd} {W 1 L 0.15}
@@ -50,7 +55,7 @@ foreach {k in} {0 vc 1 vref 2 vsq} {
 schgen::mos PK nfet_01v8 {bi s3 vss vss} {W 0.5 L 0.15}
 # bias
 schgen::mos MPB pfet_01v8 {pb pb vdd vdd} {W 4 L 2}
-schgen::res RB res_high_po_0p35 {pb rb vss} 230
+schgen::res RB res_high_po_0p35 {pb rb vss} 270
 schgen::mos MNE nfet_01v8 {rb en vss vss} {W 1 L 0.5}
 schgen::mos MPE pfet_01v8 {pb en vdd vdd} {W 1 L 0.15}
 # buffer: first stage
@@ -59,6 +64,13 @@ schgen::mos MPA pfet_01v8 {o1 bi tl vdd} {W 16 L 2 nf 4}
 schgen::mos MPB2 pfet_01v8 {nd aout tl vdd} {W 16 L 2 nf 4}
 schgen::mos MNA nfet_01v8 {nd nd vss vss} {W 4 L 8}
 schgen::mos MNB nfet_01v8 {o1 nd vss vss} {W 4 L 8}
+schgen::mos MPN pfet_01v8 {nb pb vdd vdd} {W 4 L 2}
+schgen::mos MNN nfet_01v8 {nb nb vss vss} {W 2 L 2}
+schgen::mos MTN nfet_01v8 {tn nb vss vss} {W 2 L 2}
+schgen::mos MNP1 nfet_01v8 {o1 bi tn vss} {W 16 L 2 nf 4}
+schgen::mos MNP2 nfet_01v8 {pd aout tn vss} {W 16 L 2 nf 4}
+schgen::mos MPD pfet_01v8 {pd pd vdd vdd} {W 8 L 4}
+schgen::mos MPM pfet_01v8 {o1 pd vdd vdd} {W 8 L 4}
 # output stage and Miller compensation
 schgen::mos MN5 nfet_01v8 {aout o1 vss vss} {W 24 L 2 nf 3}
 schgen::mos MP6 pfet_01v8 {aout pb vdd vdd} {W 24 L 2 nf 3}
@@ -67,4 +79,5 @@ schgen::res RZ res_high_po_0p35 {cz aout vss} 15
 # disabled: o1 and aout held at vss
 schgen::mos MNO nfet_01v8 {o1 enb vss vss} {W 0.5 L 0.15}
 schgen::mos MND nfet_01v8 {aout enb vss vss} {W 1 L 0.15}
+schgen::mos MNBO nfet_01v8 {nb enb vss vss} {W 0.5 L 0.15}
 schgen::write [expr {$argc ? [lindex $argv 0] : [file dirname [info script]]}]
