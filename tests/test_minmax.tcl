@@ -65,6 +65,11 @@
 #   cells/squarer_quad/tb_squarer_quad_law.tcl  the bracketing pair closest in amplitude (a_set_v, intercept_db), the
 #                                          rebuilt waveform's least and greatest (ripple_dft_pct, sq_ripple_xcheck)
 #   cells/squarer_quad/tb_squarer_quad_mc.tcl   ripple_f_max_pct
+#   cells/mux/tb_mux_dc.tcl                ron_kohm and each switch's (largest), ron_ac_diff_pct (the AC twin's largest),
+#                                          worst_abs (offset_mv: largest |offset|), offset_tran_diff_mv, idd_ua (largest
+#                                          level op), route_count (outside the tolerance)
+#   cells/mux/tb_mux_tran.tcl              settle (the last time outside the band), settle_us (slower step), its gear twin
+#   cells/mux/tb_mux_mc.tcl                offset_sigma_mv (widest level), its dc twin, offset_max_abs_mv
 #   cells/vga/tb_vga_law.tcl               conformance_db (largest error), droop_var_db (max - min) and its ends,
 #                                          curve_diff_db, idd_ua and its Vc; the law's middle (min + max) / 2 is
 #                                          symmetric in min and max, so a swap there changes nothing and has no case
@@ -142,7 +147,8 @@ source [file join $top hand ripple_split.tcl]
 foreach b {bias/tb_bias_dc bias/tb_bias_mc bias/tb_bias_start bias/tb_bias_ramp detector/tb_detector_sweep
            lvga_n2/tb_lvga_n2_ac lvga_n2/tb_lvga_n2_mc lvga_n2/tb_lvga_n2_sweep lvga_n2/tb_lvga_n2_tran
            loop/tb_loop_tran squarer_quad/tb_squarer_quad_law squarer_quad/tb_squarer_quad_mc vga/tb_vga_law
-           vga/tb_vga_loop vga/tb_vga_mb vga/tb_vga_mc vga/tb_vga_step vga/tb_vga_thd vga/tb_vga_tran} {
+           vga/tb_vga_loop vga/tb_vga_mb vga/tb_vga_mc vga/tb_vga_step vga/tb_vga_thd vga/tb_vga_tran
+           mux/tb_mux_dc mux/tb_mux_tran mux/tb_mux_mc} {
     source [file join $top cells $b.tcl]
 }
 
@@ -1348,6 +1354,118 @@ proc case::model_law_check {} {
     return $errs
 }
 
+# tb_mux_dc: made-up raw lines of three switches over a few levels; the largest on-resistance at a different switch
+# and level in each order (the AC twin's largest elsewhere), the offset's largest |value| negative in one order and
+# positive in the other, the transient's worst level, the largest current at another select, and one wrong route.
+proc case::mux_dc {} {
+    set errs {}
+    set lv {0.05 0.5 1.0}
+    set vc [spec::cond mux_route_vc]
+    set vr [spec::cond mux_route_vref]
+    set vq [spec::cond mux_route_vsq]
+    set tol [spec::cond mux_route_tol]
+    foreach {order rk rv ak av ok ov osign ik bad} {forward 0 1.0 2 0.05 1 0.5 -1 2 1 reversed 2 0.05 0 1.0 2 1.0 1 0 3} {
+        set lines {}
+        foreach k {0 1 2} {
+            foreach v $lv {
+                set ron [expr {($k == $rk && $v == $rv) ? 4200.0 : 1000.0 + 100 * $k + 1000 * $v}]
+                set zac [expr {($k == $ak && $v == $av) ? 4300.0 : $ron}]
+                set off [expr {($k == $ok && $v == $ov) ? $osign * 2.5e-3 : 0.4e-3 - 0.3e-3 * $k}]
+                lappend lines [list ron $k $v $ron] [list zac $k $v $zac] [list off $k $v [expr {$v + $off}]] \
+                    [list iop $k $v [expr {$k == $ik && $v == 0.5 ? 27e-6 : 20e-6 + 1e-6 * $k}]]
+            }
+        }
+        # routes: msel `bad` 3 tol off; the transient's the same but msel 0 wrong too
+        set want [list 0 $vc 1 $vr 2 $vq 3 0.0]
+        foreach {k w} $want {
+            lappend lines [list route $k [expr {$w + ($k == $bad ? 3 * $tol : 0.1 * $tol)}]]
+            lappend lines [list troute $k [expr {$w + (($k == $bad || $k == 0) ? 3 * $tol : 0.1 * $tol)}]]
+        }
+        # the transient's levels: off 0.02 mV from the op but 0.07 mV at one
+        foreach v $lv {
+            set op [expr {$v + (($ok == 0 && $v == $ov) ? $osign * 2.5e-3 : 0.4e-3)}]
+            lappend lines [list toff $v [expr {$op + ($v == [lindex $lv [expr {$order eq "forward" ? 0 : 2}]] ? 0.07e-3 : 0.02e-3)}]]
+        }
+        lappend lines {idd 20e-6} {tr_idd 20.1e-6} {idd_off 1e-9} {dc_idd_off 1.002e-9}
+        set f [tb_mux_dc::post $lines {}]
+        lappend errs {*}[want $order $f ron_kohm 4.2 1e-9] {*}[want $order $f ron_worst_v $rv 1e-9] \
+            {*}[want $order $f ron_ac_diff_pct [expr {(4.3 / 4.2 - 1) * 100}] 1e-6] \
+            {*}[want $order $f offset_mv 2.5 1e-6] {*}[want $order $f offset_signed_mv [expr {$osign * 2.5}] 1e-6] \
+            {*}[want $order $f offset_tran_diff_mv 0.07 1e-6] {*}[want $order $f idd_ua 27 1e-9] \
+            {*}[want $order $f route_errors 1] {*}[want $order $f route_tran_diff 1]
+        foreach k {0 1 2} name {vc vref vsq} {
+            set m [expr {$k == $rk ? 4.2 : (1000.0 + 100 * $k + 1000) / 1e3}]
+            lappend errs {*}[want $order $f ron_${name}_kohm $m 1e-9]
+        }
+    }
+    return $errs
+}
+
+# tb_mux_tran: made-up waveforms of the two steps, the slower one up in one order and down in the other, the gear
+# run's slower elsewhere; each step first far off, then just outside the band until its settling (the last time
+# outside the band counts, not the first).
+proc case::mux_tran {} {
+    set errs {}
+    set tok [tb_mux_tran::tokens {} [dict create mux_t_hold [spec::cond mux_t_hold]]]
+    set tup [dict get $tok t_up]
+    set tdn [dict get $tok t_dn]
+    set tend [dict get $tok t_end]
+    set tol [spec::cond mux_settle_tol]
+    foreach {order up dn gup gdn} {forward 3e-6 1e-6 2e-6 2.5e-6 reversed 1e-6 3e-6 2.6e-6 2e-6} {
+        set dir [case_dir mux_tran_$order]
+        context $dir
+        foreach {run u d} [list trap $up $dn gear $gup $gdn] {
+            set fh [open [file join $dir aout_$run.txt] w]
+            puts $fh "time v(aout)"
+            for {set i 0} {$i * 5e-9 <= $tend + 1e-12} {incr i} {
+                set t [expr {$i * 5e-9}]
+                if {$t < $tup} { set v 0.1
+                } elseif {$t < $tdn} {
+                    # outside the band until t_up + u, with an excursion inside the band before it
+                    set v [expr {$t < $tup + $u ? ($t < $tup + 0.5 * $u ? 0.5 : 0.9 + 2 * $tol) : 0.9}]
+                } else {
+                    set v [expr {$t < $tdn + $d ? 0.1 - 3 * $tol : 0.1}]
+                }
+                puts $fh "$t $v"
+            }
+            close $fh
+        }
+        set lines {{up_end 0.9} {dn_end 0.1} {g_up_end 0.9} {g_dn_end 0.1}}
+        set f [tb_mux_tran::post $lines {}]
+        set worst [maxof [list $up $dn]]
+        set gworst [maxof [list $gup $gdn]]
+        lappend errs {*}[want $order $f settle_us [expr {$worst * 1e6}] 0.01] \
+            {*}[want $order $f settle_up_us [expr {$up * 1e6}] 0.01] {*}[want $order $f settle_dn_us [expr {$dn * 1e6}] 0.01] \
+            {*}[want $order $f settle_gear_us [expr {$gworst * 1e6}] 0.01]
+    }
+    return $errs
+}
+
+# tb_mux_mc: four samples at three levels, the widest level a different one in each order (by op and by the dc
+# sweep apart), and the largest |offset| at yet another sample.
+proc case::mux_mc {} {
+    set errs {}
+    foreach {order wide wide_dc} {forward 0 2 reversed 2 0} {
+        set lines {{runs 4}}
+        set base {-1.0 0.5 1.0 -0.5}
+        for {set k 0} {$k < 4} {incr k} {
+            foreach j {0 1 2} {
+                set x [expr {[lindex $base $k] * ($j == $wide ? 2.0 : 1.0) * 1e-3}]
+                set y [expr {[lindex $base $k] * ($j == $wide_dc ? 2.2 : 1.0) * 1e-3}]
+                lappend lines [list s $k $j $x] [list d $k $j $y]
+            }
+        }
+        set f [tb_mux_mc::post $lines {}]
+        set sig [lindex [bench::mean_sigma [lmap b $base {expr {2.0 * $b}}]] 1]
+        set sig_dc [bench::sigma_pairs [lmap b $base {expr {2.2 * $b}}]]
+        lappend errs {*}[want $order $f offset_sigma_mv $sig 1e-9] {*}[want $order $f offset_sigma_diff_mv [expr {$sig_dc - $sig}] 1e-6] \
+            {*}[want $order $f offset_max_abs_mv 2.0 1e-9]
+        set lvl [lindex [list [spec::cond mux_off_lo] [spec::cond mux_route_vc] [spec::cond mux_vin_hi]] $wide]
+        lappend errs {*}[want $order $f offset_sigma_level $lvl 1e-9]
+    }
+    return $errs
+}
+
 # ---- the reducers: each with its case (or the group of another test that holds it) and its planted copies ----------
 set reducer_ids {}
 # reducer ID CASE: its case is case::CASE of this file
@@ -1619,6 +1737,58 @@ foreach {id case file name old new what} {
 } {
     reducer $id $case
     # Deliberate test bug: see its WHAT (the sweep's extreme taken from the wrong end).
+    plant $id $name $file $old $new $what
+}
+
+# the mux's bench posts
+foreach {id case file name old new what} {
+    mux_ron mux_dc cells/mux/tb_mux_dc.tcl ron_least
+        {set m [tcl::mathfunc::max {*}$all]} {set m [tcl::mathfunc::min {*}$all]}
+        "tb_mux_dc reports the least on-resistance of the switches and levels"
+    mux_ron_switch mux_dc cells/mux/tb_mux_dc.tcl switch_least
+        {dict set f ron_${name}_kohm [tcl::mathfunc::max {*}$xs]} {dict set f ron_${name}_kohm [tcl::mathfunc::min {*}$xs]}
+        "tb_mux_dc reports each switch's least on-resistance"
+    mux_ron_ac mux_dc cells/mux/tb_mux_dc.tcl ac_least
+        {dict set f ron_ac_diff_pct [expr {([tcl::mathfunc::max {*}$allac] / $m - 1) * 100}]}
+        {dict set f ron_ac_diff_pct [expr {([tcl::mathfunc::min {*}$allac] / $m - 1) * 100}]}
+        "tb_mux_dc compares the least AC on-resistance with the largest dc one"
+    mux_offset mux_dc cells/mux/tb_mux_dc.tcl offset_nearest
+        {if {abs($x) > abs($w)} { set w $x; set at $i }} {if {abs($x) < abs($w)} { set w $x; set at $i }}
+        "tb_mux_dc::worst_abs returns the value nearest 0"
+    mux_offset_tran mux_dc cells/mux/tb_mux_dc.tcl tran_diff_min
+        {set d [expr {max($d, abs($a - [dict get $off 0 $key]) * 1e3)}]} {set d [expr {min($d, abs($a - [dict get $off 0 $key]) * 1e3)}]}
+        "tb_mux_dc keeps min(d, |tran - op|) (0) as offset_tran_diff_mv"
+    mux_idd mux_dc cells/mux/tb_mux_dc.tcl idd_least
+        {dict set f idd_ua [expr {[tcl::mathfunc::max {*}$iop] * 1e6}]} {dict set f idd_ua [expr {[tcl::mathfunc::min {*}$iop] * 1e6}]}
+        "tb_mux_dc reports the least current of the level ops"
+    mux_route mux_dc cells/mux/tb_mux_dc.tcl route_within
+        {if {abs($a - [dict get $want $k]) > $tol} { incr n }} {if {abs($a - [dict get $want $k]) < $tol} { incr n }}
+        "tb_mux_dc::route_count counts the right routes as wrong ones"
+    mux_settle mux_tran cells/mux/tb_mux_tran.tcl settle_faster
+        {dict set f settle_us [expr {max([dict get $f trap_up_us], [dict get $f trap_dn_us])}]}
+        {dict set f settle_us [expr {min([dict get $f trap_up_us], [dict get $f trap_dn_us])}]}
+        "tb_mux_tran reports the faster step's settling"
+    mux_settle_last mux_tran cells/mux/tb_mux_tran.tcl settle_first
+        {if {abs($v - $final) > $tol} { set last $t }} {if {abs($v - $final) > $tol && $last == $t0} { set last $t }}
+        "tb_mux_tran::settle keeps the first time outside the band"
+    mux_settle_gear mux_tran cells/mux/tb_mux_tran.tcl gear_faster
+        {dict set f settle_gear_us [expr {max([dict get $f gear_up_us], [dict get $f gear_dn_us])}]}
+        {dict set f settle_gear_us [expr {min([dict get $f gear_up_us], [dict get $f gear_dn_us])}]}
+        "tb_mux_tran reports the gear run's faster step"
+    mux_sigma mux_mc cells/mux/tb_mux_mc.tcl sigma_narrowest
+        {if {$s > $worst} { set worst $s; set wj $j; set wm $m }} {if {$worst < 0 || $s < $worst} { set worst $s; set wj $j; set wm $m }}
+        "tb_mux_mc reports the narrowest level's sigma"
+    mux_sigma_dc mux_mc cells/mux/tb_mux_mc.tcl dc_sigma_min
+        {set worst_dc [expr {max($worst_dc, [bench::sigma_pairs [dict get $d d,$j]])}]}
+        {set worst_dc [expr {min($worst_dc, [bench::sigma_pairs [dict get $d d,$j]])}]}
+        "tb_mux_mc keeps min(worst_dc, sigma) (0) for the dc twin"
+    mux_max_abs mux_mc cells/mux/tb_mux_mc.tcl max_abs_least
+        {dict set f offset_max_abs_mv [tcl::mathfunc::max {*}[lmap x $all {expr {abs($x)}}]]}
+        {dict set f offset_max_abs_mv [tcl::mathfunc::min {*}[lmap x $all {expr {abs($x)}}]]}
+        "tb_mux_mc reports the least |offset| of the samples"
+} {
+    reducer $id $case
+    # Deliberate test bug: see its WHAT (a mux bench post's extreme taken from the wrong end).
     plant $id $name $file $old $new $what
 }
 

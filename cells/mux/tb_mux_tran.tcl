@@ -2,8 +2,12 @@
 # times. settle_us, the row's figure: the slower of the two steps (settle_up_us, settle_dn_us), each the time from
 # the step to the last instant aout is outside +-mux_settle_tol of its level at the end of the hold (the trapezoidal
 # run); the gear run's the same way, for the cross-check.
+# gain_f1_db, gain_f2_db, gain_f4_db: the buffer's closed-loop gain (vc to aout into c_pad, AC at mux_step_lo) at
+# f_tone and at 2 and 4 f_tone, the lines of the ripple a lab reads through the pad (docs/measurement-plan.md divides
+# the pad's lines by them); bw_mhz its -3 dB bandwidth; gain_tran_diff_db: the gain at f_tone from the transient's
+# tone (DFT bin of aout over that of vc, the last half of the tone's periods) minus the AC figure.
 namespace eval tb_mux_tran {
-    variable extras {settle_up_us settle_dn_us settle_gear_us}
+    variable extras {settle_up_us settle_dn_us settle_gear_us gain_f1_db gain_f2_db gain_f4_db bw_mhz gain_tran_db}
 }
 
 proc tb_mux_tran::tokens {ref tokens} {
@@ -11,8 +15,11 @@ proc tb_mux_tran::tokens {ref tokens} {
     set hold [dict get $tokens mux_t_hold]
     set tup 2e-6
     set tdn [expr {$tup + $hold}]
+    set tend [expr {$tdn + $hold}]
+    set f [dict get $tokens f_tone]
     return [dict create t_up $tup t_up1 [expr {$tup + 1e-9}] t_dn $tdn t_dn1 [expr {$tdn + 1e-9}] \
-                t_end [expr {$tdn + $hold}] t_last [expr {$tdn + $hold - 5e-9}]]
+                t_end $tend t_last [expr {$tend - 5e-9}] t_fin [expr {$tend + [dict get $tokens mux_ac_periods] / $f}] \
+                f_tone2 [expr {2 * $f}] f_tone4 [expr {4 * $f}]]
 }
 
 # two columns of a wrdata file (first line: the names) as {ts vs}
@@ -50,7 +57,8 @@ proc tb_mux_tran::post {lines ref} {
     set r [bench::raw_dict $lines]
     set f {}
     set rundir [dict get $bench::context rundir]
-    set tok [tokens {} [dict create mux_t_hold [spec::cond mux_t_hold]]]
+    set tok [tokens {} [dict create mux_t_hold [spec::cond mux_t_hold] f_tone [spec::cond f_tone] \
+                            mux_ac_periods [spec::cond mux_ac_periods]]]
     set tol [spec::cond mux_settle_tol]
     foreach {run tag} {trap "" gear g_} {
         set file [file join $rundir aout_$run.txt]
@@ -67,6 +75,27 @@ proc tb_mux_tran::post {lines ref} {
         dict set f settle_us [expr {max([dict get $f trap_up_us], [dict get $f trap_dn_us])}]
         dict set f settle_gear_us [expr {max([dict get $f gear_up_us], [dict get $f gear_dn_us])}]
         dict set f settle_gear_diff_pct [expr {([dict get $f settle_gear_us] / [dict get $f settle_us] - 1) * 100}]
+    }
+    # the closed-loop response
+    catch {
+        dict set f gain_f1_db [dict get $r ac_f1]
+        dict set f gain_f2_db [dict get $r ac_f2]
+        dict set f gain_f4_db [dict get $r ac_f4]
+        dict set f bw_mhz [expr {[dict get $r ac_bw] / 1e6}]
+    }
+    set file [file join $rundir sine.txt]
+    if {[file exists $file]} {
+        # the last half of the tone's periods: whole periods, the buffer's start of the tone long gone
+        set np [expr {int([spec::cond mux_ac_periods]) / 2}]
+        set t1 [dict get $tok t_fin]
+        set t0 [expr {$t1 - $np / [spec::cond f_tone]}]
+        lassign [bench::table_window $file [expr {$t0 + 1e-12}] [expr {$t1 + 1e-12}] 2] ya yc
+        if {[llength $ya] > 10} {
+            lassign [bench::dft_bin $ya $np] ar ai
+            lassign [bench::dft_bin $yc $np] cr ci
+            dict set f gain_tran_db [expr {20 * log10(hypot($ar, $ai) / hypot($cr, $ci))}]
+            catch { dict set f gain_tran_diff_db [expr {[dict get $f gain_tran_db] - [dict get $f gain_f1_db]}] }
+        }
     }
     dict unset f trap_up_us
     dict unset f trap_dn_us
