@@ -200,7 +200,8 @@ cells/<block>/      one folder per block, every file under the block's name:
                     cells/ladder_unit seg_pair conv_stage fs_load: the leaves; cells/lvga_n2: the N = 2 half with
                     its benches and sign-off declarations; cells/lvga_tiler: the tiler, a library (a generator
                     without a schematic) that lvga_n2.tcl calls with n 2; cells/bias: the bias block, flat, its
-                    generator reading devices and sizes from bias.spice; cells/trim: a digital block (<block>.v,
+                    generator reading devices and sizes from bias.spice and drawing them in rows with cells/rowgen,
+                    a library (rows of abutted devices, channels, trunks, edge pins); cells/trim: a digital block (<block>.v,
                     Verilog benches tb_*.v, clock-to-Q benches of its flops against the kit's transistor netlists);
                     cells/vga: the VGA, with vga_half, vga_conv and the leaves vga_seg vga_load vga_fb vconv_stage
                     vconv_mirror vconv_in; cells/squarer_quad with its leaf sq_cell; cells/loop; cells/detector:
