@@ -11,14 +11,16 @@
 #   name    the row's name (reports, pin_below)
 #   orient  up: gates up, rail below; down: gates down, rail above
 #   rail    the net of the row's rail (metal1 on the guard rows of the rail side), or ""
-#   ring    1: the first row inside the P+ substrate ring (lay::ring), 2: the last; 0 otherwise
+#   ring    1: the first row inside the P+ substrate ring (lay::ring), 2: the last, 3: the one row inside; 0: none
 #   well    none; row: one nwell under the whole row (a pfet row); first: an nwell over the first device only
 #           (a pfet in a well of its own, its well on the row's rail, beside devices that need none)
 #   lift    extra space (internal units) under the row: MiM caps keep 1.34 um from metal3 of other nets (capm.11)
 #   items   the devices, left to right:
-#     {fet INST ?part P? ?fingers K? ?flip 1? ?sdir up|down?}: K of the instance's fingers in one cell (two cells
-#          of one instance carry parts a and b); strips alternate source, drain from the left (drain first with
-#          flip); sdir: where the non-rail strips leave (default: the gate side).
+#     {fet INST ?part P? ?fingers K? ?flip 1? ?sdir up|down? ?up NETS? ?down NETS?}: K of the instance's fingers in
+#          one cell (two cells of one instance carry parts a and b); strips alternate source, drain from the left
+#          (drain first with flip); sdir: where the non-rail strips leave (default: the gate side); the strips of
+#          NETS leave up or down whatever sdir says (a series fet with both strips off the rail: one strip away
+#          from the gate side leaves its gate via room between the strips).
 #     {res INST}: split into equal strips of at most seg um in series, oriented so that neighbours share a head;
 #          longer than seg: one folded (snake) device.
 #     {cap INST}: a MiM cap; both plates reach down on metal4, and no trunk crosses it.
@@ -33,7 +35,8 @@
 
 namespace eval rowgen {
     # seg: longest resistor strip (um); pitch: track pitch; ring_gap: ring centre line to the devices inside;
-    # chan_min: least inner channel; tap_step: least distance of the rail taps; pin_below: pin net -> row name
+    # chan_min: least inner channel; tap_step: least distance of the rail taps; pin_below: pin net -> row name;
+    # port_order: the pins in the order of their port indices (the symbol's), when not pins_left then pins_right
     # (internal units but seg)
     variable defaults {
         seg      24.0
@@ -42,6 +45,7 @@ namespace eval rowgen {
         chan_min 300
         tap_step 3000
         pin_below {}
+        port_order {}
     }
     # the defaults of a row dict
     variable row_defaults {rail "" ring 0 well none lift 0}
@@ -72,7 +76,7 @@ proc rowgen::row_build {row} {
     foreach it [dict get $row items] {
         set kind [lindex $it 0]
         set inst [lindex $it 1]
-        set opt [dict merge {part "" fingers 0 flip 0 sdir ""} [lrange $it 2 end]]
+        set opt [dict merge {part "" fingers 0 flip 0 sdir "" up {} down {}} [lrange $it 2 end]]
         if {![dict exists $N $inst]} { error "$cell: $inst is not in the netlist" }
         set nd [dict get $N $inst]
         set nets [dict get $nd nets]
@@ -94,7 +98,8 @@ proc rowgen::row_build {row} {
                 set par [list w [format %g $w] l [dict get $np l] nf $k]
                 set par [dict merge $par [expr {$gside eq "up" ? {topc 1 botc 0} : {topc 0 botc 1}}]]
                 lappend devs [dict create kind fet inst $inst[dict get $opt part] gen [dict get $nd model] \
-                                  par $par strips $strips gates $gn sdir $sdir gside $gside]
+                                  par $par strips $strips gates $gn sdir $sdir gside $gside \
+                                  up [dict get $opt up] down [dict get $opt down]]
             }
             res {
                 lassign $nets a z
@@ -256,8 +261,8 @@ proc rowgen::fet_wire {d g rail railY} {
     variable cell
     set tall [dict get $g tall]
     set gside [dict get $d gside]
-    lassign [lay::strip_terms $cell [dict get $d inst] $g [dict get $d strips] $rail $railY [dict get $d sdir] $gside] \
-        ops terms risers
+    lassign [lay::strip_terms $cell [dict get $d inst] $g [dict get $d strips] $rail $railY [dict get $d sdir] $gside \
+                 [dict get $d up] [dict get $d down]] ops terms risers
     set pads [lay::gate_pads $cell [dict get $d inst] $g $gside]
     set gates [dict get $d gates]
     set xs0 [lindex $tall 0 0]
@@ -333,15 +338,16 @@ proc rowgen::join_heads {terms} {
     return [list $ops $out]
 }
 
-# The rows the resistor ring encloses: {first last} (the rows marked ring 1 and ring 2), -1 where none is marked.
+# The rows the resistor ring encloses: {first last} (the rows marked ring 1 and ring 2, or the one marked 3), -1
+# where none is marked.
 proc rowgen::ring_rows {rows} {
     set r1 -1
     set r2 -1
     set i 0
     foreach row $rows {
         set k [dict get $row ring]
-        if {$k == 1} { set r1 $i }
-        if {$k == 2} { set r2 $i }
+        if {$k in {1 3}} { set r1 $i }
+        if {$k in {2 3}} { set r2 $i }
         incr i
     }
     return [list $r1 $r2]
@@ -465,8 +471,8 @@ proc rowgen::draw {name cell_defaults params rows pins_left pins_right {devices 
         set h [expr {$n ? 240 + ($n - 1) * $pitch : 0}]
         if {$inner && $h < [dict get $P chan_min]} { set h [dict get $P chan_min] }
         # ring sides sit in the channel: keep them clear of the tracks
-        set below_ring [expr {$c > 0 && [dict get [lindex $rows [expr {$c - 1}]] ring] == 2}]
-        set above_ring [expr {$c < $nr && [dict get [lindex $rows $c] ring] == 1}]
+        set below_ring [expr {$c > 0 && [dict get [lindex $rows [expr {$c - 1}]] ring] in {2 3}}]
+        set above_ring [expr {$c < $nr && [dict get [lindex $rows $c] ring] in {1 3}}]
         if {$below_ring} { incr y [expr {$rg + 200}] }
         dict set ybase $c [expr {$y + 120}]
         incr y $h
@@ -511,14 +517,22 @@ proc rowgen::draw {name cell_defaults params rows pins_left pins_right {devices 
     for {set i 0} {$i < $nr} {incr i} { dict set rowat $i [lindex $rowy $i] }
     lay::draw_channels $risers $tracks $trunk $chans $ybase $rowat $pitch
 
-    set index 0
+    # port indices in the symbol's order, so that an extracted .subckt lists the pins as the schematic does
+    set order [concat $pins_left $pins_right]
+    if {[llength [dict get $P port_order]]} {
+        if {[lsort [dict get $P port_order]] ne [lsort $order]} {
+            error "$cell: port_order {[dict get $P port_order]} is not the pins {$order}"
+        }
+        set order [dict get $P port_order]
+    }
     foreach n [concat $pins_left $pins_right] {
+        set index [expr {[lsearch -exact $order $n] + 1}]
         set c [dict get $pinchan $n]
         set yt [expr {[dict get $ybase $c] + [dict get $tracks $c tk $n] * $pitch}]
         if {[dict get $pin_side $n] eq "left"} {
-            lay::pin $n [incr index] metal3 $xl [expr {$yt - 33}] [expr {$xl + 84}] [expr {$yt + 33}]
+            lay::pin $n $index metal3 $xl [expr {$yt - 33}] [expr {$xl + 84}] [expr {$yt + 33}]
         } else {
-            lay::pin $n [incr index] metal3 [expr {$xr - 84}] [expr {$yt - 33}] $xr [expr {$yt + 33}]
+            lay::pin $n $index metal3 [expr {$xr - 84}] [expr {$yt - 33}] $xr [expr {$yt + 33}]
         }
     }
     for {set i 0} {$i < $nr} {incr i} {
@@ -528,4 +542,18 @@ proc rowgen::draw {name cell_defaults params rows pins_left pins_right {devices 
     }
     return [dict create rows $rows ybase $ybase tracks $tracks trunk $trunk chans $chans pinchan $pinchan \
                 xl $xl xr $xr pitch $pitch]
+}
+
+# A plain label (no port) on net's metal3 track in its lowest channel (info: rowgen::draw's result), so that the
+# extracted views keep the net's name for an internal node a bench reaches by name. The label sits at the middle
+# of the track's span.
+proc rowgen::label_net {info net} {
+    variable cell
+    if {![dict exists $info chans $net]} { error "$cell: no track of $net to label" }
+    set c [lindex [dict get $info chans $net] 0]
+    set yt [expr {[dict get $info ybase $c] + [dict get $info tracks $c tk $net] * [dict get $info pitch]}]
+    lassign [dict get $info tracks $c iv $net] a b
+    set xm [expr {($a + $b) / 2}]
+    box values [expr {$xm - 33}] [expr {$yt - 33}] [expr {$xm + 33}] [expr {$yt + 33}]
+    label $net c metal3
 }
