@@ -201,7 +201,8 @@ cells/<block>/      one folder per block, every file under the block's name:
                     its benches and sign-off declarations; cells/lvga_tiler: the tiler, a library (a generator
                     without a schematic) that lvga_n2.tcl calls with n 2; cells/bias: the bias block, flat, its
                     generator reading devices and sizes from bias.spice and drawing them in rows with cells/rowgen,
-                    a library (rows of abutted devices, channels, trunks, edge pins); cells/trim: a digital block (<block>.v,
+                    a library (rows of abutted devices, channels, trunks, edge pins); cells/mux: the analog test
+                    mux, flat, drawn with cells/rowgen likewise; cells/trim: a digital block (<block>.v,
                     Verilog benches tb_*.v, clock-to-Q benches of its flops against the kit's transistor netlists);
                     cells/vga: the VGA, with vga_half, vga_conv and the leaves vga_seg vga_load vga_fb vconv_stage
                     vconv_mirror vconv_in; cells/squarer_quad with its leaf sq_cell; cells/loop; cells/detector:

@@ -382,3 +382,17 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
   back: the marker of a planted copy. A GDS has no comment; its library name (LIBNAME, among the first records)
   carries the marker, which no check of the flow reads (make faults gave the same 40 lines with the markers as
   without).
+
+## Found while drawing the mux (cells/rowgen)
+- The kit's name hash collides for gates-down cells too: pfet_01v8 `w 2 l 0.15 topc 0 botc 1` and `w 1 l 0.15
+  topc 0 botc 1 grc 0` both give `sky130_fd_pr__pfet_01v8_FAM2H2`, and in one Magic run the second
+  `gencell_makecell` redraws that one cell with its own parameters, without a word. lay::make stops on it (it reads
+  the first's .mag); in a row, a W 1 pfet left of a W 2 one (it drops its right contacts) is enough to meet it: the
+  mux stands its W 2 pfets ahead of the W 1 ones.
+- Two transmission gates facing each other across one channel (one L 0.15 finger each, both strips off the rail)
+  cannot be routed by lay::assign_tracks even aligned strip by strip: a finger's strips are 0.44 um apart, under the
+  0.45 um within which a riser from below must land below another net's riser from above, so bi must lie under vc
+  and vc under bi ("cyclic riser constraints"). The mux lets the gates face and takes the strips away from them.
+- A single short finger with both strips leaving on its gate side has no place for its gate via 0.42 um clear of
+  either riser between the strips ("no room for the gate via"): one strip must leave the other way (rowgen's item
+  options `up` / `down`; the NOR2's series pfet sends the inner node away).
