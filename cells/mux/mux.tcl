@@ -1,8 +1,9 @@
 # mux: the tile's analog test mux (cells/mux/mux.sch, written by mux_sch.tcl): transmission gates XTN/XTP 0..2
 # from vc, vref, vsq to the buffer input bi, the park switch XPK, the static-CMOS decoder (inverters, one NOR2 per
 # select, complement inverters), the bias branch XMPB XRB XMNE with its enable pull-up XMPE, and the unity-gain
-# buffer (pfet pair XMPA/XMPB2 on the tail XMT, nfet mirror XMNA/XMNB, output XMN5/XMP6, Miller XCC0..2 with XRZ,
-# disable pull-downs XMNO XMND). Drawn flat by the row library cells/rowgen: every device is a kit gencell placed
+# buffer (pfet pair XMPA/XMPB2 on the tail XMT with the nfet mirror XMNA/XMNB, nfet pair XMNP1/XMNP2 on the tail
+# XMTN with the pfet mirror XMPD/XMPM and its bias XMPN/XMNN, output XMN5/XMP6, Miller XCC0..2 with XRZ, disable
+# pull-downs XMNO XMND XMNBO). Drawn flat by the row library cells/rowgen: every device is a kit gencell placed
 # here, so LVS compares one level; devices, nets and sizes are read from the netlist view mux.spice.
 #
 # Floor plan (bottom up; rows are full-width bands of abutted devices, channels C0..C8 between them; the rows are
@@ -18,13 +19,14 @@
 #   C3  s0..s3 from below, s0b..s2b from above
 #   RT  switch pfets XTP0 XTP1 XTP2; gates down, vdd rail above, strips up, one nwell
 #   C4  vc vref vsq bi, vdd vss
-#   RA  analog nfets XMNE XMNO | XMNA XMNB (the mirror side by side) | XMN5 XMND; gates up, vss rail below
-#   C5  aout (pin right), o1 nd rb en enb, vdd
-#   RQ  analog pfets XMPB XMT | XMPA XMPB2 XMPB2 XMPA (common centroid, two fingers a part) | XMP6; gates up, vdd
-#       rail below, one nwell
-#   C6  pb tl bi o1 nd aout, rb and aout from the resistors' bottom heads, vss
+#   RA  analog nfets XMNE XMNO | XMNN XMTN | XMNA XMNB (the mirror side by side) | XMNP1 XMNP2 XMNP2 XMNP1
+#       (common centroid, two fingers a part) | XMN5 XMND XMNBO; gates up, vss rail below
+#   C5  aout (pin right), o1 nd rb en enb nb tn pd bi, vdd
+#   RQ  analog pfets XMPB XMT XMPN | XMPA XMPB2 XMPB2 XMPA (common centroid, two fingers a part) | XMPD XMPM |
+#       XMP6; gates up, vdd rail below, one nwell
+#   C6  pb tl nb pd bi o1 nd aout, rb and aout from the resistors' bottom heads, vss
 #   +-- P+ substrate ring (vss) --+
-#   RR  res_high_po_0p35: XRB folded into 15 segments, XRZ one strip
+#   RR  res_high_po_0p35: XRB folded into 18 segments, XRZ one strip
 #   +-----------------------------+
 #   C7  pb cz (the top heads), o1 and cz down from the caps on metal4
 #   RC  MiM caps XCC0 XCC1 XCC2 (26 x 26 um, top plate o1, bottom cz), lifted 1.5 um clear of C7's metal3
@@ -42,12 +44,11 @@
 source [file join [file dirname [file normalize [info script]]] .. rowgen rowgen.tcl]
 
 namespace eval mux {
-    # seg: longest resistor segment (um): XRB (230 um) folds into 15 segments of 15.49 um, about XRZ's 15 um, and
-    # on the 0.01 um grid, where the kit's snake extracts as the fold formula says (docs/flow-traps.md; it
-    # extracts l = 230.01); pitch, ring_gap, chan_min, tap_step: as rowgen's (internal units); port_order: the
+    # seg: longest resistor segment (um): XRB (270 um) folds into 18 segments of 15.11 um, about XRZ's 15 um, and
+    # on the 0.01 um grid, where the kit's snake extracts as the fold formula says (docs/flow-traps.md); pitch, ring_gap, chan_min, tap_step: as rowgen's (internal units); port_order: the
     # symbol's pins, so that the extracted .subckt lists them as the schematic does
     variable defaults {
-        seg      16.0
+        seg      15.2
         pitch    130
         ring_gap 120
         chan_min 300
@@ -86,11 +87,13 @@ proc mux::rows {} {
     # for two facing transmission gates to share a channel), and trunks join them
     set rs {{fet XTN0 sdir down} {fet XTN1 sdir down} {fet XTN2 sdir down} {fet XPK sdir down}}
     set rt {{fet XTP0 sdir up} {fet XTP1 sdir up} {fet XTP2 sdir up}}
-    set ra {{fet XMNE} {fet XMNO} {fet XMNA} {fet XMNB} {fet XMN5} {fet XMND}}
-    # input pair common-centroid (ABBA), two of the four fingers a part
-    set rq {{fet XMPB} {fet XMT}
+    # input pairs common-centroid (ABBA), two of the four fingers a part
+    set ra {{fet XMNE} {fet XMNO} {fet XMNN} {fet XMTN} {fet XMNA} {fet XMNB}
+        {fet XMNP1 part a fingers 2} {fet XMNP2 part a fingers 2} {fet XMNP2 part b fingers 2}
+        {fet XMNP1 part b fingers 2} {fet XMN5} {fet XMND} {fet XMNBO}}
+    set rq {{fet XMPB} {fet XMT} {fet XMPN}
         {fet XMPA part a fingers 2} {fet XMPB2 part a fingers 2} {fet XMPB2 part b fingers 2}
-        {fet XMPA part b fingers 2} {fet XMP6}}
+        {fet XMPA part b fingers 2} {fet XMPD} {fet XMPM} {fet XMP6}}
     set rr {{res XRB} {res XRZ}}
     set rc {{cap XCC0} {cap XCC1} {cap XCC2}}
     # the MiM row lifted 1.5 um clear of the metal3 below (capm.11)
