@@ -9,12 +9,11 @@ through a transmission gate to a unity-gain buffer that drives the analog pad. T
 Pins: `en m0 m1 vc vref vsq vdd vss aout`. en is the detector's enable (the tile ties them), m1 m0 are the
 register's msel[1] msel[0].
 
-| msel | switch | aout |
-|---|---|---|
-| 0 | XTN0 / XTP0 | Vc, the detector's output (the reset value) |
-| 1 | XTN1 / XTP1 | Vref, the loop's set point |
-| 2 | XTN2 / XTP2 | vsq, the squarer's output |
-| 3 | XPK (nfet to vss) | the buffer's input parked at vss: the output stage bottoms out a few mV above vss |
+The select, msel = 2 m1 + m0:
+- msel 0 (the reset value): switch XTN0 / XTP0, aout follows Vc, the detector's output;
+- msel 1: switch XTN1 / XTP1, Vref, the loop's set point;
+- msel 2: switch XTN2 / XTP2, vsq, the squarer's output;
+- msel 3: XPK (nfet to vss) parks the buffer's input at vss; the output stage bottoms out a few mV above vss.
 
 ## Circuit
 
