@@ -49,8 +49,8 @@ netlist, the squarer's ring cut) each fail their check.
 Issue 13 put every limit back where it was first set: a limit never changes once set (`spec/limits.tsv`,
 `tests/test_spec_limits.tcl`); where a figure misses, the miss stands in the committed record `spec/misses.tsv`
 with its figure, reason and run, and `make verdicts` (and so CI) fails on any miss that is not listed there. What
-the specification asks for and is not built yet (the mux, the pads, the tile, its density and abstract checks, the
-measurement plan, a fault a gate does not catch yet) stands in `spec/unbuilt.tsv`. The unmet list prints both. Signed off so far, each with schematic (or RTL), layout, DRC on both
+the specification asks for and is not built yet (the pads, the tile, its density and abstract checks, a fault a
+gate does not catch yet) stands in `spec/unbuilt.tsv`. The unmet list prints both. Signed off so far, each with schematic (or RTL), layout, DRC on both
 decks, LVS, extraction and simulation of both views at every spec corner of its rows (the figures that miss a limit
 are listed in `spec/misses.tsv`):
 - `lvga_n2`, the log-VGA input stage at N = 2 taps;
@@ -66,10 +66,13 @@ are listed in `spec/misses.tsv`):
   centroid inside one closed guard ring), each VGA output coupled to two levels through MiM caps, the output
   vsq = R_L (i(op) - i(om)) referred to ground;
 - `loop` (`docs/loop.md`): the transconductor that compares vsq with Vref and charges the 10 pF loop capacitor (with
-  a zero: the VGA's gain-control port lags), the clamp, the pre-charge to mid-scale at enable, the timer.
+  a zero: the VGA's gain-control port lags), the clamp, the pre-charge to mid-scale at enable, the timer;
+- `mux` (`docs/mux.md`): the analog test mux, Vc, Vref or vsq by the register's msel bits through transmission gates
+  to a unity-gain pad buffer (complementary input pairs, Miller-compensated into the pad's 20 pF), off while the
+  detector is disabled; drawn by the row library `cells/rowgen` that bias's layout also uses.
 The detector (`docs/detector.md`) measures the binding rows at every spec corner on its schematic and on its
-extracted layout, and under mismatch on its schematic. The mux rows have "no bench yet"; the mux, the pads and the
-tile stand in `spec/unbuilt.tsv`.
+extracted layout, and under mismatch on its schematic. The pads and the tile stand in `spec/unbuilt.tsv`. The lab's
+measurement plan for the first silicon is `docs/measurement-plan.md`.
 
 ## Two commands
 

@@ -196,26 +196,35 @@ Set and check the levels at the pins, not at the source:
 
 Every analog reading passes through a mux switch and the pad buffer. What they add, and the rows that bound it:
 
-- **Offset** (row mux_offset; no bench yet, no figure). It adds to every DC reading. It does not move the slope, the
-  log range, the conformance, the ripple or the settling (each is a difference of Vc readings or a band around a
-  final value). It moves the intercept by the offset over the slope (mV over mV/dB): Vc falls as the input rises, so
-  a positive offset reads the intercept high. It moves Vref readings by the offset, so each trim step reads
-  10 log10((V(k+1) + d) / (V(k) + d)) where 10 log10(V(k+1) / V(k)) is meant (d the offset): the error is largest
-  at the low codes (Vref smallest). When msel 3 parks the buffer's input at a known level, the pad reading at
-  msel 3 less that level is the offset at that level: read it at each condition and subtract it.
-- **Settling** (row mux_settle, "to 1 mV into 20 pF"; no bench yet, no figure). It adds to time readings. A reading
-  taken after a load of msel waits for it. The enable step reads the detector's settling and the buffer's start-up
-  and settling together: the mux is off while disabled.
-- **Load at the pad.** mux_settle's 20 pF is the pad and the probe together (`docs/hand-analysis.md` section 10).
-  Use an active probe; no bare coaxial cable on the pad. Add a capacitor to bring the load to 20 pF when reading
+- **Offset** (row mux_offset: the largest |aout - input| over 0.05 .. 1 V and the three inputs, tb_mux_dc;
+  mux_offset_sigma: its Monte Carlo sigma, tb_mux_mc; per corner in `docs/datasheet.md`). It adds to every DC
+  reading. It does not move the slope, the log range, the conformance, the ripple or the settling (each is a
+  difference of Vc readings or a band around a final value). It moves the intercept by the offset over the slope
+  (mV over mV/dB): Vc falls as the input rises, so a positive offset reads the intercept high. It moves Vref
+  readings by the offset, so each trim step reads 10 log10((V(k+1) + d) / (V(k) + d)) where 10 log10(V(k+1) / V(k))
+  is meant (d the offset): the error is largest at the low codes (Vref smallest). The offset cannot be read on
+  silicon apart: msel 3 parks the buffer's input at vss, where its output stage bottoms out a few mV above vss
+  (no linear reading). The simulated offset per corner and its mismatch sigma bound it; section 9 says how a trim
+  reading carries it.
+- **Settling** (row mux_settle: a 0.1 to 0.9 V step on the selected input to within 1 mV into 20 pF, tb_mux_tran).
+  It adds to time readings. A reading taken after a load of msel waits for it. The enable step reads the
+  detector's settling and the buffer's start-up and settling together: the mux is off while disabled.
+- **Load at the pad.** mux_settle's 20 pF (c_pad, `spec/conditions.tsv`) is the pad and the probe together. Use an
+  active probe; no bare coaxial cable on the pad. Add a capacitor to bring the load to 20 pF when reading
   mux_settle itself (section 10); the pad's own capacitance is needed for that (open point, section 12).
-- **Gain and bandwidth.** A gain error of the buffer scales every Vc difference: it moves det_slope and slope_var
-  by its own size, and no spec row bounds it. The buffer's response at 1, 2 and 4 MHz (the ripple's lines) scales
-  the ripple read through the pad. Neither has a figure yet: both are to come from the mux block's bench.
+- **Gain and bandwidth.** The buffer follows its input to within its offset over 0.05 .. 1 V (the offset's change
+  over that span, tb_mux_dc's ops at msel 0, is its gain error: 0.29 .. 0.44 mV over 0.95 V at tt, ff_cold, sf_hl
+  and fs_lh, 1.14 mV at ss_hot on the schematic (1.03 extracted), at most 0.12 %, so det_slope and slope_var read
+  through it as on Vc). Its bandwidth is not large against the tone: tb_mux_tran's extras give the
+  closed-loop gain from vc to the pad into 20 pF at f_tone, 2 f_tone and 4 f_tone (gain_f1_db, gain_f2_db,
+  gain_f4_db; bw_mhz the -3 dB bandwidth; per corner in the datasheet's tb_mux_tran figures and in
+  `docs/mux.md`): about -5 dB at 1 MHz at tt, -11 dB at ss_hot. The ripple's lines reach the pad attenuated by
+  these (section 7).
 - **Input range.** Vc spans about 0.08 .. 0.65 V over the log range at tt, Vref about 0.096 .. 0.381 V over the
   codes (`docs/hand-analysis.md` sections 4 and 10: `make hand`, sources at commit caeb786b54, corners tt ss_hot
   ff_cold sf_hl fs_lh, seed none); with no tone Vc rests at the loop's clamp (loop_vc_max, 0.8025 .. 0.8548 V over
-  the corners on both views in the datasheet). The buffer must follow every one of them.
+  the corners on both views in the datasheet). The buffer's rows hold over 0.05 .. 1 V (mux_offset) and the
+  switches' over 0 .. 1 V (mux_ron): every one of them is inside.
 - **Switch.** mux_ron times the leakage at the buffer's input: 5.0 uV for a nA (`docs/hand-analysis.md`
   section 10), negligible.
 
@@ -273,10 +282,13 @@ How the readings become the figures (`tb_detector_sweep::post` with `loglaw::log
 8. Floor of the pad path: the same capture at msel 3 with the tone on at det_lvl_max, computed as in 7. Record it
    beside the ripple: it is the tone's coupling into the pad path, not ripple on Vc.
 
-Reading errors: the buffer's offset moves det_intercept only (section 6); its gain error moves det_slope and
-slope_var; its response at the tone's lines scales the ripple. With the buffer's response not known, a ripple read
-through the pad within the row's limit is no proof that Vc's is: record it, and judge it once the mux's bench gives
-the buffer's gain at 1 to 4 MHz.
+Reading errors: the buffer's offset moves det_intercept only (section 6); its gain error (at most 0.12 %) leaves
+det_slope and slope_var as on Vc; its response at the tone's lines scales the ripple down. Judge the ripple row on
+the pad's reading divided by the buffer's gain: take the capture's lines at f_tone, 2 f_tone and 4 f_tone (a DFT
+over the whole periods of the capture), divide each by the buffer's gain at that line at the lab condition's corner
+columns (gain_f1_db, gain_f2_db, gain_f4_db of tb_mux_tran; at N the least gain of tt, sf_hl and fs_lh: it makes the
+largest estimate), rebuild the period from the corrected lines and take its peak-to-peak. A ripple so estimated
+within the row's limit passes; the pad's reading alone, uncorrected, never does.
 
 Expected (schematic / extracted, per spec corner, `docs/datasheet.md` "Per corner"):
 
@@ -343,14 +355,15 @@ Second readings (the silicon form of two cross-check rows; printed, no verdict):
   largest difference over 14.28 mV in dB of input. Its bench analogue is det_sweep_xcheck.
 
 Reading errors: the mux is off while disabled, so the buffer starts with the detector. The pad's settling is the
-detector's plus at most the buffer's start-up and settling (row mux_settle). A reading within settle_en's limit
-passes the row; a reading past it by less than the buffer's own time is not conclusive until the mux's bench gives
-that time. The pre-charge plateau (Vc at vmid during the pre-charge, 1.2 .. 1.7 us after the bias current flows:
+detector's plus at most the buffer's start-up and settling (row mux_settle, per corner in the datasheet). A reading
+within settle_en's limit passes the row; a reading past it by less than the buffer's own settling is not conclusive:
+repeat it with msel 2 (the settling read on vsq, below) and judge on both. The pre-charge plateau (Vc at vmid during the pre-charge, 1.2 .. 1.7 us after the bias current flows:
 `docs/loop.md`, section Pre-charge) shows on the trace only if the buffer follows it in time.
 
 On silicon idd_on and idd_off hold the whole core supply: the detector, the register and the mux. The datasheet's
-figures are the detector's alone (its benches); the mux adds its own current (row mux_idd, no figure yet) and the
-register its leakage (trim_idd_off 0.4573 / 0.4577 nA at tt, schematic / extracted).
+figures are the detector's alone (its benches); the mux adds its own current (row mux_idd, per corner in the
+datasheet: subtract it from the reading before judging idd_on; disabled, row mux_idd_off) and the register its
+leakage (trim_idd_off 0.4573 / 0.4577 nA at tt, schematic / extracted).
 
 Expected (schematic / extracted, per spec corner, `docs/datasheet.md` "Per corner"):
 
@@ -414,8 +427,9 @@ Register checks (functional; the rows' figures are gate-level simulation):
   show that the register works at that clock, not its slack.
 
 Reading errors: the buffer's offset d enters each Vref reading (section 6) and each step as
-10 log10((V(k+1) + d) / (V(k) + d)); subtract the offset read at msel 3 when the park level is known. The buffer's
-gain error cancels in every ratio.
+10 log10((V(k+1) + d) / (V(k) + d)); with |d| at most the mux_offset figure of the condition's corner columns plus
+three mux_offset_sigma, a step at code 0 (Vref near 0.1 V) reads within 10 log10((0.1 + d) / 0.1) dB of its own:
+record that bound beside bias_trim_step and bias_trim_mid. The buffer's gain error cancels in every ratio.
 
 Expected (schematic / extracted, per spec corner, `docs/datasheet.md` "Per corner"):
 
@@ -458,9 +472,10 @@ internal. Row by row:
 | bias_vmid, loop_precharge | indirectly, if the buffer follows | the pre-charge plateau on the enable trace (section 8) |
 | bias_vr_step, vga_range, vga_conformance, vga_slope, vga_slope_var | through the tile's law only | they feed log_range, log_conformance and slope_var (`spec/feeds.tsv`) |
 | bias_idd, bias_idd_off, vga_idd, vga_idd_off | inside idd_on, idd_off | not apart |
-| mux_settle | yes, at the pad (the row has no bench: its method is the mux block's to fix) | load msel 1 with Vc and Vref apart, then msel 0; the time from the loading rising clk edge to within 1 mV of the final reading, the pad loaded to 20 pF |
-| mux_offset | only if msel 3 parks at a known level | pad at msel 3 less the park level |
-| mux_ron, mux_idd | no | mux_ron is inside the buffer's input; mux_idd is inside idd_on, apart only if the mux has an enable of its own (section 12) |
+| mux_settle | yes, at the pad (the bench steps the input; on silicon a select step does it) | with the tone at det_lvl_lo (Vc high) load msel 1 (Vref near 0.2 V), then msel 0; the time from the loading rising clk edge to within 1 mV of the final reading, the pad loaded to 20 pF |
+| mux_offset, mux_offset_sigma | no | msel 3 parks at vss, where the buffer is not linear; the simulated figures bound every reading (section 6) |
+| mux_ron, mux_route | mux_route functionally; mux_ron no | each msel value shows its node (section 9, trim_readback); mux_ron is inside the buffer's input |
+| mux_idd, mux_idd_off | inside idd_on, idd_off | the mux's en is the detector's: not apart |
 | det_fc, det_pm | no | the probe injects a current into Vc while the tone runs; no pad reaches Vc but through the buffer |
 | every other bias_*, vga_*, sq_*, loop_* row | no | internal nodes; the datasheet's simulated figures stand |
 | lvga_* | no | lvga_n2 is not placed in the tile (`spec/unbuilt.tsv`, entry tile) |
@@ -484,12 +499,10 @@ written `nan` and fails its row, as in the benches.
 
 ## 12. Open points
 
-Facts this plan needs that no document of the project holds yet:
+Facts this plan needs that no document of the project holds yet (the mux's figures are in the datasheet and
+`docs/mux.md`):
 
 - The tile's pad names and pin list, and the pads' I/O supply and logic levels (the tile top, `spec/unbuilt.tsv`).
 - Whether vcm reaches a pad (the plan reads it through an input pin otherwise).
-- The level msel 3 parks the buffer's input at (the mux block). Without it the buffer's offset is not measurable.
-- The pad buffer's figures: offset, settling, gain error, response at 1 to 4 MHz, input range down to Vc's lowest,
-  and whether it has an enable of its own (rows mux_offset, mux_settle, mux_idd have no bench yet).
 - The analog pad's own capacitance (for the 20 pF load of mux_settle).
 - The package and the thermal path to the die at 125 C and -40 C.
