@@ -685,7 +685,7 @@ C {devices/lab_pin.sym} 360 1200 0 1 {name=l_167 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MNA
 L=8
 W=4
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -701,7 +701,7 @@ C {devices/lab_pin.sym} 660 1200 0 1 {name=l_171 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MNB
 L=8
 W=4
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -797,7 +797,7 @@ C {devices/lab_pin.sym} 2460 1200 0 1 {name=l_195 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 1200 0 0 {name=MPD
 L=4
 W=8
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -813,7 +813,7 @@ C {devices/lab_pin.sym} 2760 1200 0 1 {name=l_199 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MPM
 L=4
 W=8
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X

@@ -42,15 +42,15 @@ XMPE pb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
 XMT tl pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
 XMPA o1 bi tl vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=4 m=1
 XMPB2 nd aout tl vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=4 m=1
-XMNA nd nd vss vss sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 m=1
-XMNB o1 nd vss vss sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 m=1
+XMNA nd nd vss vss sky130_fd_pr__nfet_01v8 L=8 W=4 nf=2 m=1
+XMNB o1 nd vss vss sky130_fd_pr__nfet_01v8 L=8 W=4 nf=2 m=1
 XMPN nb pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
 XMNN nb nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 m=1
 XMTN tn nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 m=1
 XMNP1 o1 bi tn vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 m=1
 XMNP2 pd aout tn vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 m=1
-XMPD pd pd vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 m=1
-XMPM o1 pd vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 m=1
+XMPD pd pd vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=2 m=1
+XMPM o1 pd vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=2 m=1
 XMN5 aout o1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=24 nf=3 m=1
 XMP6 aout pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=24 nf=3 m=1
 XCC0 o1 cz sky130_fd_pr__cap_mim_m3_1 W=26 L=26 m=1

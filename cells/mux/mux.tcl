@@ -19,11 +19,12 @@
 #   C3  s0..s3 from below, s0b..s2b from above
 #   RT  switch pfets XTP0 XTP1 XTP2; gates down, vdd rail above, strips up, one nwell
 #   C4  vc vref vsq bi, vdd vss
-#   RA  analog nfets XMNE XMNO | XMNN XMTN | XMNA XMNB (the mirror side by side) | XMNP1 XMNP2 XMNP2 XMNP1
-#       (common centroid, two fingers a part) | XMN5 XMND XMNBO; gates up, vss rail below
+#   RA  analog nfets XMNE XMNO | XMNN XMTN | XMNA XMNB XMNB XMNA (the mirror common-centroid, one finger a
+#       part) | XMNP1 XMNP2 XMNP2 XMNP1 (common centroid, two fingers a part) | XMN5 XMND XMNBO; gates up, vss
+#       rail below
 #   C5  aout (pin right), o1 nd rb en enb nb tn pd bi, vdd
-#   RQ  analog pfets XMPB XMT XMPN | XMPA XMPB2 XMPB2 XMPA (common centroid, two fingers a part) | XMPD XMPM |
-#       XMP6; gates up, vdd rail below, one nwell
+#   RQ  analog pfets XMPB XMT XMPN | XMPA XMPB2 XMPB2 XMPA (common centroid, two fingers a part) | XMPD XMPM
+#       XMPM XMPD (one finger a part) | XMP6; gates up, vdd rail below, one nwell
 #   C6  pb tl nb pd bi o1 nd aout, rb and aout from the resistors' bottom heads, vss
 #   +-- P+ substrate ring (vss) --+
 #   RR  res_high_po_0p35: XRB folded into 18 segments, XRZ one strip
@@ -35,10 +36,8 @@
 # where each net has a metal3 track; a net in several channels joins its tracks with one metal4 trunk. Pins are
 # their net's track in its lowest channel carried on metal3 to the left edge (supplies and the digital inputs) or
 # the right edge (the observed nodes and the output), with port indices in the symbol's order. The buffer input bi
-# is an internal net: a plain label on its track in C2 (its lowest channel) keeps its name in the extracted views (a bench injects a
-# test current at xdut.bi to measure the switches' on-resistance).
-# The mirror XMNA/XMNB stands side by side (AB), not ABBA: each is one finger in the schematic, and halving it
-# into parts would add a device to the extraction that flow/pex.tcl counts against the schematic's fingers.
+# is an internal net: a plain label on its track in C2 (its lowest channel) keeps its name in the extracted views
+# (a bench injects a test current at xdut.bi to measure the switches' on-resistance).
 # Needs the lay:: helpers of flow/magic_build.tcl; build with `CELL=mux magic ... flow/magic_build.tcl`.
 
 source [file join [file dirname [file normalize [info script]]] .. rowgen rowgen.tcl]
@@ -87,13 +86,17 @@ proc mux::rows {} {
     # for two facing transmission gates to share a channel), and trunks join them
     set rs {{fet XTN0 sdir down} {fet XTN1 sdir down} {fet XTN2 sdir down} {fet XPK sdir down}}
     set rt {{fet XTP0 sdir up} {fet XTP1 sdir up} {fet XTP2 sdir up}}
-    # input pairs common-centroid (ABBA), two of the four fingers a part
-    set ra {{fet XMNE} {fet XMNO} {fet XMNN} {fet XMTN} {fet XMNA} {fet XMNB}
+    # input pairs common-centroid (ABBA), two of the four fingers a part; the mirrors ABBA, one of two fingers a part
+    set ra {{fet XMNE} {fet XMNO} {fet XMNN} {fet XMTN}
+        {fet XMNA part a fingers 1} {fet XMNB part a fingers 1} {fet XMNB part b fingers 1 flip 1}
+        {fet XMNA part b fingers 1 flip 1}
         {fet XMNP1 part a fingers 2} {fet XMNP2 part a fingers 2} {fet XMNP2 part b fingers 2}
         {fet XMNP1 part b fingers 2} {fet XMN5} {fet XMND} {fet XMNBO}}
     set rq {{fet XMPB} {fet XMT} {fet XMPN}
         {fet XMPA part a fingers 2} {fet XMPB2 part a fingers 2} {fet XMPB2 part b fingers 2}
-        {fet XMPA part b fingers 2} {fet XMPD} {fet XMPM} {fet XMP6}}
+        {fet XMPA part b fingers 2}
+        {fet XMPD part a fingers 1} {fet XMPM part a fingers 1} {fet XMPM part b fingers 1 flip 1}
+        {fet XMPD part b fingers 1 flip 1} {fet XMP6}}
     set rr {{res XRB} {res XRZ}}
     set rc {{cap XCC0} {cap XCC1} {cap XCC2}}
     # the MiM row lifted 1.5 um clear of the metal3 below (capm.11)

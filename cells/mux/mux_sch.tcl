@@ -62,15 +62,15 @@ schgen::mos MPE pfet_01v8 {pb en vdd vdd} {W 1 L 0.15}
 schgen::mos MT pfet_01v8 {tl pb vdd vdd} {W 4 L 2}
 schgen::mos MPA pfet_01v8 {o1 bi tl vdd} {W 16 L 2 nf 4}
 schgen::mos MPB2 pfet_01v8 {nd aout tl vdd} {W 16 L 2 nf 4}
-schgen::mos MNA nfet_01v8 {nd nd vss vss} {W 4 L 8}
-schgen::mos MNB nfet_01v8 {o1 nd vss vss} {W 4 L 8}
+schgen::mos MNA nfet_01v8 {nd nd vss vss} {W 4 L 8 nf 2}
+schgen::mos MNB nfet_01v8 {o1 nd vss vss} {W 4 L 8 nf 2}
 schgen::mos MPN pfet_01v8 {nb pb vdd vdd} {W 4 L 2}
 schgen::mos MNN nfet_01v8 {nb nb vss vss} {W 2 L 2}
 schgen::mos MTN nfet_01v8 {tn nb vss vss} {W 2 L 2}
 schgen::mos MNP1 nfet_01v8 {o1 bi tn vss} {W 16 L 2 nf 4}
 schgen::mos MNP2 nfet_01v8 {pd aout tn vss} {W 16 L 2 nf 4}
-schgen::mos MPD pfet_01v8 {pd pd vdd vdd} {W 8 L 4}
-schgen::mos MPM pfet_01v8 {o1 pd vdd vdd} {W 8 L 4}
+schgen::mos MPD pfet_01v8 {pd pd vdd vdd} {W 8 L 4 nf 2}
+schgen::mos MPM pfet_01v8 {o1 pd vdd vdd} {W 8 L 4 nf 2}
 # output stage and Miller compensation
 schgen::mos MN5 nfet_01v8 {aout o1 vss vss} {W 24 L 2 nf 3}
 schgen::mos MP6 pfet_01v8 {aout pb vdd vdd} {W 24 L 2 nf 3}

@@ -22,7 +22,7 @@ The select, msel = 2 m1 + m0:
 | decoder | XIEP/XIEN, XI0P/XI0N, XI1P/XI1N (inverters), XD<k>PA/PB/NA/NB (NOR2, k = 0..3), XC<k>P/XC<k>N (complements) | static CMOS: s<k> high selects input k, s<k>b its complement |
 | switches | XTN0..2 (nfet 3/0.15), XTP0..2 (pfet 8/0.15), XPK (nfet 0.5/0.15) | transmission gates into bi, the buffer's input |
 | bias | XMPB (pfet diode 4/2), XRB (high-po 0.35, 270 um), XMNE (enable), XMPE (pull-up of pb while disabled) | about 2 uA at tt |
-| buffer | XMT (pfet tail), XMPA/XMPB2 (pfet pair 16/2), XMNA/XMNB (nfet mirror 4/8); XMPN, XMNN, XMTN (nfet tail), XMNP1/XMNP2 (nfet pair 16/2), XMPD/XMPM (pfet mirror 8/4); XMN5 (nfet 24/2), XMP6 (pfet source 24/2, 1:6 of pb) | complementary input pairs sharing o1, a common-source output stage into aout |
+| buffer | XMT (pfet tail), XMPA/XMPB2 (pfet pair 16/2), XMNA/XMNB (nfet mirror 4/8, two fingers); XMPN, XMNN, XMTN (nfet tail), XMNP1/XMNP2 (nfet pair 16/2), XMPD/XMPM (pfet mirror 8/4, two fingers); XMN5 (nfet 24/2), XMP6 (pfet source 24/2, 1:6 of pb) | complementary input pairs sharing o1, a common-source output stage into aout |
 | compensation | XCC0..2 (MiM 26 x 26 um, about 4 pF), XRZ (high-po 0.35, 15 um) | Miller capacitor with its nulling resistor, o1 to aout |
 | disabled | XMNO, XMND, XMNBO | o1, aout and nb held at vss; with XMNE open and XMPE pulling pb to vdd every branch is off |
 
@@ -84,6 +84,22 @@ Run: `tclsh hand/mux_variants.tcl -j 6` (full form of this study: every variant 
   series (XRZ) settle monotonically.
 - **Current.** The bias resistor at 230 um puts mux_idd at 30.1 uA at ff_cold, past its 30 uA; at 270 um it reads
   26.2 uA, the settling still well inside its limit.
+
+## Layout
+
+`cells/mux/mux.tcl` draws the cell flat with the row library `cells/rowgen` (bias's rows, channels, trunks and edge
+pins, moved into a library for the mux; bias's layout came out identical): eight rows, bottom up the decoder's
+pfets and nfets, the switches' nfets and pfets (gates facing across one channel), the analog nfets (the nfet pair and
+the nfet mirror common-centroid ABBA), the analog pfets (the pfet pair and the pfet mirror ABBA), the two resistors in a P+ ring, and the three MiM
+units on top with nothing under them. Pins: vdd vss en m0 m1 on the left edge, vc vref vsq aout on the right
+(metal3). The buffer's input bi carries a plain label, so the extracted view keeps its name (tb_mux_dc injects its
+test current there). 89.40 x 128.34 um; DRC clean on both decks, LVS matches with sizes, the extraction holds 80
+devices (fingers), 1780 resistors and 773 capacitors (make's reports).
+
+Not done, with the reason:
+- The MiM row sets the width (three 26 um units side by side); the device rows are 24 to 38 um wide, so about 40 %
+  of the cell is empty. The caps beside the row stack would make it about 70 x 100 um; the row library places
+  rows only one above the other.
 
 ## Figures
 
