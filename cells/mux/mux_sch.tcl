@@ -11,15 +11,17 @@
 #   mirrored into the pfet pair's tail (XMT, 1:1), the output stage (XMP6, 1:6) and through XMPN into the nfet
 #   diode XMNN, which sets the nfet pair's tail XMTN.
 # - Buffer: complementary input pairs sharing the output node o1, so that the buffer follows its input from vss to
-#   1 V at every corner: a pfet pair alone lost its tail above about 0.85 V (tail XMT in triode: 50 us to settle a
-#   50 mV step at 1 V, tt), an nfet pair alone does not work below about 0.7 V.
+#   1 V at every corner: a pfet pair alone loses its tail near 1 V (XMT in triode: at tt the 1 V slot of
+#   tb_mux_dc's transient is 5.7 mV off its operating point after 20 us, docs/mux.md), an nfet pair alone does not
+#   work below about 0.7 V.
 #   pfet pair XMPA (bi) / XMPB2 (aout, the feedback) on XMT with the nfet mirror XMNA/XMNB; nfet pair XMNP1 (bi) /
 #   XMNP2 (aout) on XMTN with the pfet mirror XMPD/XMPM, its diode on the feedback side so that both pairs pull
 #   o1 the same way. Both pairs W 16 L 2 for the offset over mismatch (tb_mux_mc, 30 runs at tt: sigma 1.46 mV at
-#   vc = mux_off_lo, the pfet pair alone, the worst of three levels; a pfet pair of W 8 L 1 with source degeneration gave 3.9 mV, the degeneration multiplying the
-#   mirror's share); mirrors long (a small gm: their mismatch counts less at the input), the pfet mirror no longer
-#   than L 4: its diode's Vsg must leave the nfet pair in saturation at 1 V with vdd at 1.62 V (ss_hot; at L 8 the
-#   offset there reached 15 mV). The common-source nfet XMN5 with the pfet source XMP6 drives aout.
+#   vc = mux_off_lo, the pfet pair alone, the worst of three levels; a pfet pair of W 8 L 1 with source
+#   degeneration gave 5.9 mV, the degeneration multiplying the mirror's share: docs/mux.md); mirrors long (a
+#   small gm: their mismatch counts less at the input), two fingers each for their common centroid, the pfet
+#   mirror no longer than L 4: its diode's Vsg must leave the nfet pair in saturation at 1 V with vdd at 1.62 V
+#   (ss_hot; at W 4 L 8 the offset there reached 19 mV). The common-source nfet XMN5 with the pfet source XMP6 drives aout.
 # - Disabled (en = 0): XMNE opens the bias branch, XMPE pulls pb to vdd (every pfet source off), XMNO holds o1, XMNBO
 #   the nfet bias nb and XMND aout at vss; the decoder is static CMOS and draws only leakage.
 #   tclsh cells/mux/mux_sch.tcl ?DIR?
