@@ -21,7 +21,8 @@
 #   degeneration gave 5.9 mV, the degeneration multiplying the mirror's share: docs/mux.md); mirrors long (a
 #   small gm: their mismatch counts less at the input), two fingers each for their common centroid, the pfet
 #   mirror no longer than L 4: its diode's Vsg must leave the nfet pair in saturation at 1 V with vdd at 1.62 V
-#   (ss_hot; at W 4 L 8 the offset there reached 19 mV). The common-source nfet XMN5 with the pfet source XMP6 drives aout.
+#   (ss_hot; at W 4 L 8 the offset there reached 19 mV). The common-source nfet XMN5 with the pfet source XMP6
+#   drives aout.
 # - Disabled (en = 0): XMNE opens the bias branch, XMPE pulls pb to vdd (every pfet source off), XMNO holds o1, XMNBO
 #   the nfet bias nb and XMND aout at vss; the decoder is static CMOS and draws only leakage.
 #   tclsh cells/mux/mux_sch.tcl ?DIR?
