@@ -9,7 +9,8 @@
 #     -runs   runs of a Monte Carlo bench (default: mc_runs of spec/conditions.tsv)
 #     -ref    the result of the bench this one reads (its `reads`; default: the one of the same view and corner in
 #             the same results tree); it must come from the same netlist, or from the view's netlist of its own
-#             block when it is a bench of another block
+#             block when it is a bench of another block; for a bench that reads several, a list of results in the
+#             order of its `reads`
 #   -> build/runs/VIEW/BENCH/CORNER/ (run folder), build/results/VIEW/BENCH/CORNER.txt
 # As a library (source it): bench::run BENCH VIEW CORNER ?options? also takes -rundir DIR -result FILE.
 #
@@ -29,7 +30,18 @@
 #                                 set before tokens and post are called, a dict view corner netlist rundir block
 #   variable extras            figures written besides the `measure` names of its spec rows (the datasheet shows them)
 #   variable reads             the bench whose result of the same view and corner it reads (empty: none), and
-#   variable reads_figures     the figures of that result it needs as numbers
+#   variable reads_figures     the figures of that result it needs as numbers. `reads` may list several benches:
+#                              reads_figures is then a dict bench -> its figures, and the ref that tokens and post
+#                              get a dict bench -> the dict of its result (one bench: that result's dict, as before)
+#   variable with              other blocks the deck simulates with its DUT, each in the same view as the DUT (sch:
+#                              build/netlist/<block>.spice, pex: build/pex/<block>.spice): a dict block -> {pin net ..},
+#                              the nets of the pins that do not join the deck's net of the pin's own name (empty:
+#                              every pin joins its namesake). The driver writes with.spice beside dut.spice: each
+#                              block's .include and one instance X<block>, wired by pin name through that map like
+#                              the DUT; the deck must `.include with.spice`, every net of an instance must be a node
+#                              of the deck, and no .subckt may be defined by both a with netlist and the DUT's. make
+#                              takes those netlists as inputs of the bench (with.<view>.<bench>); the header names
+#                              them (with). In a planted fault's copy the with netlists stay the build's own.
 #   variable mc                1 for a Monte Carlo bench: mismatch on, seed mc_seed, `runs` samples
 #   variable seeds             (a Monte Carlo bench) the name of a key of spec/conditions.tsv listing further seeds
 #                              (comma-separated) that make's full form also runs (CI's short form runs mc_seed
@@ -90,9 +102,10 @@ proc bench::dut_pins {netlist cell} {
 }
 
 # Every pin of the DUT must be a node of the deck (a word of an element line before .control): a pin left open
-# would float the DUT's net silently.
-proc bench::check_wiring {name deck pins cell} {
-    set nodes {}
+# would float the DUT's net silently. MORE: further nodes of the circuit (the nets of the instances the driver
+# writes beside the deck: a DUT pin wired to a block simulated with it is wired).
+proc bench::check_wiring {name deck pins cell {more {}}} {
+    set nodes [string tolower $more]
     foreach line [split [regsub -all {\n\+} $deck " "] \n] {
         # words, not a Tcl list: an expression in braces followed by a parenthesis is no list syntax
         set w [regexp -all -inline {\S+} $line]
@@ -131,6 +144,43 @@ proc bench::write_dut {path netlist cell pins} {
     puts $fh ".include [file normalize $netlist]"
     puts $fh "XDUT [join $pins] $cell"
     close $fh
+}
+
+# The names of the .subckt lines of a netlist, lower case (ngspice's own case).
+proc bench::subckt_names {netlist} {
+    set out {}
+    foreach line [split [files::read $netlist] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] eq ".subckt"} { lappend out [string tolower [lindex $w 1]] }
+    }
+    return $out
+}
+
+# with.spice: the other blocks a deck simulates with its DUT (the bench's `with`), each by its .include and one
+# instance X<block> wired by pin name (the pins' nets through the bench's map, else their namesakes): a view's
+# netlist keeps no fixed pin order (an extracted one takes Magic's). WITH: list of {block path text map}. A .subckt
+# defined twice would be read once, silently (ngspice keeps the first and warns on stderr only), so a with netlist
+# that defines one of the DUT's fails here. Returns a dict block -> the nets of its instance.
+proc bench::write_with {path with dut_netlist} {
+    set dut_subckts [subckt_names $dut_netlist]
+    set lines [list "* blocks simulated with the DUT (the bench's with), each wired by pin name"]
+    set nets_of {}
+    foreach w $with {
+        lassign $w block wpath wtext map
+        set clash [lmap c [subckt_names $wpath] {if {$c in $dut_subckts} {set c} else continue}]
+        if {[llength $clash]} {
+            error "bench: $wtext and the DUT's netlist both define .subckt [join $clash {, }] (ngspice would keep one)"
+        }
+        set pins [dut_pins $wpath $block]
+        dict for {p net} $map {
+            if {$p ni $pins} { error "bench: the with map of $block names pin $p, which .subckt $block in $wtext has not" }
+        }
+        set nets [lmap p $pins {expr {[dict exists $map $p] ? [dict get $map $p] : $p}}]
+        lappend lines "* $block: $wtext" ".include [file normalize $wpath]" "X$block [join $nets] $block"
+        dict set nets_of $block $nets
+    }
+    files::write $path "[join $lines \n]\n"
+    return $nets_of
 }
 
 proc bench::fill_template {template tokens} {
@@ -403,7 +453,7 @@ proc bench::seed_plan {info runs_opt} {
     return $plan
 }
 
-proc bench::write_spice_run {rundir name info view corner_id netlist cell cond ref seed runs {beside ""}} {
+proc bench::write_spice_run {rundir name info view corner_id netlist cell cond ref seed runs {beside ""} {with {}}} {
     write_spiceinit $rundir
     # the model set: the reference one, or the one the bench's conditions name (key models)
     set corner [spec::corner $corner_id]
@@ -411,6 +461,7 @@ proc bench::write_spice_run {rundir name info view corner_id netlist cell cond r
     corners::write_lib [file join $rundir corner.lib] $corner [dict get $info mc]
     set pins [dut_pins $netlist $cell]
     write_dut [file join $rundir dut.spice] $netlist $cell $pins
+    set with_nets [expr {[llength $with] ? [write_with [file join $rundir with.spice] $with $netlist] : {}}]
     set tokens [dict merge $cond [dict create seed $seed runs $runs]]
     if {$beside ne ""} {
         set bcell ${cell}_[dict get $info beside]
@@ -426,7 +477,15 @@ proc bench::write_spice_run {rundir name info view corner_id netlist cell cond r
         set tokens [dict merge $tokens [::${name}::tokens $ref $tokens]]
     }
     set deck [fill_template [dict get $info deck] $tokens]
-    check_wiring $name $deck $pins $cell
+    # a DUT pin may be wired to a block simulated with it, and a with block's pin to the DUT
+    check_wiring $name $deck $pins $cell [concat {*}[dict values $with_nets]]
+    if {[llength $with]} {
+        # the blocks of with.spice are simulated only where the deck reads it, and each is wired like the DUT
+        if {![regexp -line -nocase {^\s*\.include\s+with\.spice\s*$} $deck]} {
+            error "bench: $name runs with [dict keys $with_nets], but its deck does not .include with.spice"
+        }
+        dict for {b nets} $with_nets { check_wiring $name $deck $nets "$b (with)" $pins }
+    }
     # every run bounded by counts (flow/ngspice.tcl)
     set deck [ngspice::limit_deck $deck]
     files::write [file join $rundir $name.spice] $deck
@@ -477,13 +536,33 @@ proc bench::run {name view corner_id args} {
     file mkdir $rundir [file dirname $result]
     set ref {}
     set reads [dict get $info reads]
-    if {$reads ne ""} {
+    if {[llength $reads]} {
         if {$kind ne "spice"} { error "bench: $name: a Verilog bench reads no other result" }
-        set reffile [dict get $opt -ref]
-        if {$reffile eq ""} { set reffile [file join [file dirname [file dirname $result]] $reads $corner_id.txt] }
-        set ref_netlist [expr {[cells::bench_block $reads] eq [dict get $info block] ? $netlist_text
-                               : [cells::bench_netlist $view $reads]}]
-        set ref [read_ref $reffile $reads [dict get $info reads_figures] $view $corner_id $ref_netlist]
+        # one bench read: -ref is its file; several: a list of files in the order of reads
+        set reffiles [dict get $opt -ref]
+        if {[llength $reads] == 1} { set reffiles [list $reffiles] }
+        if {[dict get $opt -ref] ne "" && [llength $reffiles] != [llength $reads]} {
+            error "bench: $name reads [llength $reads] results ($reads), -ref gives [llength $reffiles]"
+        }
+        set refs {}
+        foreach r $reads {
+            set reffile [lindex $reffiles [llength $refs]]
+            if {$reffile eq ""} { set reffile [file join [file dirname [file dirname $result]] $r $corner_id.txt] }
+            set ref_netlist [expr {[cells::bench_block $r] eq [dict get $info block] ? $netlist_text
+                                   : [cells::bench_netlist $view $r]}]
+            set figs [expr {[llength $reads] == 1 ? [dict get $info reads_figures] : [dict get $info reads_figures $r]}]
+            dict set refs $r [read_ref $reffile $r $figs $view $corner_id $ref_netlist]
+        }
+        set ref [expr {[llength $reads] == 1 ? [dict get $refs $reads] : $refs}]
+    }
+    # the other blocks the deck simulates with the DUT, in the DUT's view (the build's own netlists)
+    set with {}
+    dict for {wb map} [dict get $info with] {
+        if {$kind ne "spice"} { error "bench: $name: only an ngspice deck simulates other blocks with its DUT" }
+        set wtext [cells::view_netlist $view $wb]
+        set wpath [file join $top $wtext]
+        if {![file exists $wpath]} { error "bench: no $view netlist $wtext of $wb, which $name simulates with its DUT" }
+        lappend with [list $wb $wpath $wtext $map]
     }
     set beside {}
     if {[dict get $info beside] ne ""} {
@@ -500,7 +579,7 @@ proc bench::run {name view corner_id args} {
         set log sim.log
         set command "iverilog -g2005 -s $name -c sim.f -o sim.vvp > iverilog.log 2> iverilog.err && exec vvp -n sim.vvp > sim.log 2> sim.err"
     } elseif {[llength $plan] == 2} {
-        write_spice_run $rundir $name $info $view $corner_id $netlist $cell $cond $ref $seed $runs $beside
+        write_spice_run $rundir $name $info $view $corner_id $netlist $cell $cond $ref $seed $runs $beside $with
         set tool ngspice
         set log ngspice.log
         set command "exec ngspice -b $name.spice > ngspice.log 2> ngspice.err"
@@ -512,7 +591,7 @@ proc bench::run {name view corner_id args} {
         foreach {s r} $plan {
             set sub [file join $rundir seed_$s]
             file mkdir $sub
-            write_spice_run $sub $name $info $view $corner_id $netlist $cell $cond $ref $s $r $beside
+            write_spice_run $sub $name $info $view $corner_id $netlist $cell $cond $ref $s $r $beside $with
             lappend subs $sub
         }
     }
@@ -575,6 +654,7 @@ proc bench::run {name view corner_id args} {
     }
     lappend header netlist $netlist_text
     if {$beside ne ""} { lappend header beside $beside_text }
+    if {[llength $with]} { lappend header with [join [lmap w $with {lindex $w 2}]] }
     lappend header commit [files::commit] status [expr {$why eq "" ? "ok" : "failed"}]
     set text "[join [concat [lmap {k v} $header {string cat $k " " $v}] $lines] \n]\n"
     if {$why ne ""} {

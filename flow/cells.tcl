@@ -29,9 +29,11 @@
 #   cells::subcells C / subtree C    the cells C places / and theirs, leaves first
 #   cells::libraries_of C            libraries C's layout is drawn with
 #   cells::benches                   every bench; bench_block B: its block; bench_corners B VIEW: spec corners
-#   cells::bench B                   dict block kind deck mc seeds extras reads reads_figures kit_cell beside conditions (kind
-#                                    spice or verilog: from B.tcl and its deck's extension; kind sta: a timing
-#                                    run, no deck)
+#   cells::bench B                   dict block kind deck mc seeds extras reads reads_figures kit_cell beside with
+#                                    sources conditions (kind spice or verilog: from B.tcl and its deck's
+#                                    extension; kind sta: a timing run, no deck)
+#   cells::with_netlists VIEW B      repository-relative netlists, in a view, of the other blocks B's deck simulates
+#                                    with its DUT (its `with`)
 #   cells::sta_benches               every sta_<block> a spec row names
 #   cells::conditions B VIEW CORNER  dict fet rc temp vdd (+ the bench's own keys): what a run of B at a spec corner
 #                                    uses; a bench that runs at other conditions (a Liberty's) says so by its
@@ -188,15 +190,15 @@ proc cells::bench_block {bench} {
     return [dict get $index $bench]
 }
 
-# What a bench's script declares (namespace <bench>: variables mc, seeds, extras, reads, reads_figures, kit_cell, sources, procs
-# post and conditions; flow/bench.tcl says what each means); an STA bench has no script, its record is fixed here.
+# What a bench's script declares (namespace <bench>: variables mc, seeds, extras, reads, reads_figures, kit_cell, beside,
+# with, sources, procs post and conditions; flow/bench.tcl says what each means); an STA bench has no script, its record is fixed here.
 proc cells::bench {name} {
     variable bench_info
     if {[info exists bench_info] && [dict exists $bench_info $name]} { return [dict get $bench_info $name] }
     set block [bench_block $name]
     if {$name in [sta_benches]} {
         if {![is_digital $block]} { error "cells: $name times cells/$block/, which is not a digital block (no $block.v)" }
-        set info [dict create block $block kind sta deck "" mc 0 seeds "" reads {} reads_figures {} kit_cell "" \
+        set info [dict create block $block kind sta deck "" mc 0 seeds "" reads {} reads_figures {} kit_cell "" with {} \
             extras {setup_endpoints hold_endpoints cq_cells sta_cq_ns lib_cq_ns} \
             conditions [list timing::sta_conditions $block]]
         dict set bench_info $name $info
@@ -208,7 +210,7 @@ proc cells::bench {name} {
     variable deck_index
     set deck [dict get $deck_index $name]
     set info [dict create block $block kind [dict get {.spice spice .v verilog} [file extension $deck]] deck $deck]
-    foreach {key default} {mc 0 seeds "" extras {} reads {} reads_figures {} kit_cell "" beside "" sources {}} {
+    foreach {key default} {mc 0 seeds "" extras {} reads {} reads_figures {} kit_cell "" beside "" with {} sources {}} {
         dict set info $key [expr {[info exists ::${name}::$key] ? [set ::${name}::$key] : $default}]
     }
     dict set info conditions [expr {[info commands ::${name}::conditions] ne "" ? "::${name}::conditions" : ""}]
@@ -219,6 +221,20 @@ proc cells::bench {name} {
         error "cells: bench $name names a kit_cell, but a kit cell is simulated by an ngspice deck only"
     }
     foreach r [dict get $info reads] { bench_block $r }
+    # a bench that reads several results names the figures it needs of each (flow/bench.tcl)
+    if {[llength [dict get $info reads]] > 1} {
+        set rf [dict get $info reads_figures]
+        if {[catch {dict keys $rf} keys] || [lsort $keys] ne [lsort [dict get $info reads]]} {
+            error "cells: $name reads [dict get $info reads]: its reads_figures must be a dict of those benches -> figures"
+        }
+    }
+    # the other blocks its deck simulates with the DUT: block -> {pin net ...}
+    if {[catch {dict size [dict get $info with]}]} { error "cells: $name: with must be a dict block -> {pin net ...}" }
+    dict for {wb map} [dict get $info with] {
+        if {![is_schematic $wb] && ![is_digital $wb]} { error "cells: $name runs with $wb, which has no cells/$wb/$wb.sch or .v" }
+        if {$wb eq $block} { error "cells: $name runs with its own block $wb (the DUT is already there)" }
+        if {[catch {dict size $map}]} { error "cells: $name: the with map of $wb must be {pin net ...}" }
+    }
     dict set bench_info $name $info
     return $info
 }
@@ -360,6 +376,11 @@ proc cells::bench_netlist {view bench} {
     set info [bench $bench]
     if {[dict get $info kit_cell] ne ""} { return [timing::kit_spice_text [dict get $info kit_cell]] }
     return [view_netlist $view [dict get $info block] [expr {[dict get $info kind] eq "spice" ? "spice" : "verilog"}]]
+}
+
+# The netlists, in a view, of the blocks a bench's deck simulates with its DUT (its `with`), repository-relative.
+proc cells::with_netlists {view bench} {
+    return [lmap b [dict keys [dict get [bench $bench] with]] {view_netlist $view $b}]
 }
 
 # A file as make names it: under $(PDK_ROOT) for the kit's ($PDK_ROOT/... as bench_netlist writes it), else under
@@ -567,6 +588,20 @@ proc cells::make_text {} {
         foreach view [dict keys $views] {
             set corners [bench_corners $b $view]
             lappend out "corners.$view.$b := $corners" "dut.$view.$b := [make_path [bench_netlist $view $b]]"
+            # the netlists of the blocks the deck simulates with its DUT are inputs too; each must be one the flow
+            # builds in that view (an extracted one only for a block with a live extracted view), or make would
+            # find no rule for it: a bench whose with block has none keeps that view pending (spec/unbuilt.tsv)
+            if {[dict size [dict get $info with]]} {
+                lappend out "with.$view.$b := [join [lmap f [with_netlists $view $b] {make_path $f}] { }]"
+                if {[llength $corners]} {
+                    foreach wb [dict keys [dict get $info with]] {
+                        if {$view eq "pex" && ![is_digital $wb] && $wb ni [pex]} {
+                            error "cells: $b runs with $wb on view pex ($corners), but $wb has no extracted view\
+                                (a layout and a spec row of its benches on pex); an entry $b.pex of spec/unbuilt.tsv keeps the view pending"
+                        }
+                    }
+                }
+            }
             # make runs a bench after the result it reads, of the same view and corner: that one must be asked for
             foreach r [dict get $info reads] {
                 foreach c $corners {

@@ -452,14 +452,19 @@ proc faults::gate_spec {cell dir id} {
     # the planted one); one of the same block runs first on the copy's netlist, and its result is read
     set ref {}
     set reads [dict get [cells::bench $bench] reads]
-    if {$reads ne "" && [cells::bench_block $reads] eq $cell} {
-        if {[catch {faults::bench_once $reads $corner $netlist $dir {}} refres]} {
-            return [list ERROR "bench $reads (read by $bench) did not measure: $refres"]
+    set refs {}
+    foreach r $reads {
+        if {[cells::bench_block $r] eq $cell} {
+            if {[catch {faults::bench_once $r $corner $netlist $dir {}} refres]} {
+                return [list ERROR "bench $r (read by $bench) did not measure: $refres"]
+            }
+            lappend refs $refres
+        } else {
+            lappend refs [verdict::result_path sch $r $corner]
         }
-        set ref [list -ref $refres]
-    } elseif {$reads ne ""} {
-        set ref [list -ref [verdict::result_path sch $reads $corner]]
     }
+    # one bench read: -ref is its file; several: the list (flow/bench.tcl)
+    if {[llength $reads] == 1} { set ref [list -ref [lindex $refs 0]] } elseif {[llength $reads]} { set ref [list -ref $refs] }
     if {[catch {faults::bench_once $bench $corner $netlist $dir $ref} result]} {
         return [list ERROR "bench did not measure: $result"]
     }

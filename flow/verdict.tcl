@@ -69,7 +69,8 @@ proc verdict::show_path {path} {
 # bench at that corner (cells::conditions: the corner's fet, rc, temp and vdd, or those the bench runs at instead,
 # with every further key such as the Liberty it must use); seed mc_seed for a Monte Carlo bench, else 0 (and seeds,
 # mc_seed and the further seeds, for a bench that runs them); a Monte Carlo bench's least runs (and seed_runs); the DUT
-# netlist of the view (cells::bench_netlist); the netlist run beside it (a bench with `beside`); status ok. Errors
+# netlist of the view (cells::bench_netlist); the netlist run beside it (a bench with `beside`); the netlists of the
+# blocks simulated with it, in the same view (a bench with `with`); status ok. Errors
 # when the bench or the corner is unknown.
 proc verdict::want_header {view bench corner} {
     set info [cells::bench $bench]
@@ -89,6 +90,7 @@ proc verdict::want_header {view bench corner} {
     }
     dict set want netlist [cells::bench_netlist $view $bench]
     if {[dict exists $info beside] && [dict get $info beside] ne ""} { dict set want beside [cells::beside_netlist [dict get $info beside] [dict get $info block]] }
+    if {[dict exists $info with] && [dict size [dict get $info with]]} { dict set want with [join [cells::with_netlists $view $bench]] }
     dict set want status ok
     return $want
 }

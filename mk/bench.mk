@@ -4,8 +4,9 @@
 #       or the kit's library of a kit cell), the bench's deck and script (cells/<block>/<bench>.spice or .v, .tcl),
 #       the driver, the spec tables, the result the bench reads (reads.<bench>) of the same view and corner; a
 #       digital block's benches also its RTL and the flow files its scripts read; a bench with `beside` also its
-#       block's netlist of that view; the files outside the block's folder its script or deck reads (srcs.<bench>,
-#       the script's `sources`)
+#       block's netlist of that view; a bench with `with` also the netlists, in its view, of the other blocks its
+#       deck simulates with the DUT (with.<view>.<bench>); the files outside the block's folder its script or deck
+#       reads (srcs.<bench>, the script's `sources`)
 # Benches, their blocks and their corners per view come from mk/discover.mk (the spec rows that name a bench):
 # nothing is restated here.
 #   make sim                 every bench of view sch at its corners
@@ -31,7 +32,7 @@ bench_results = $(patsubst %,$(BUILD)/results/$1/$2/%.txt,$(corners.$1.$2))
 # view, bench -> rule for its result files, and the list of them in BENCH_RESULTS_<view>
 define bench_rule
 BENCH_RESULTS_$1 += $(call bench_results,$1,$2)
-$(BUILD)/results/$1/$2/%.txt: $(dut.$1.$2) $(beside.$2) $(srcs.$2) $(call bench_digital,$1,$2) \
+$(BUILD)/results/$1/$2/%.txt: $(dut.$1.$2) $(beside.$2) $(with.$1.$2) $(srcs.$2) $(call bench_digital,$1,$2) \
 		$(call cell_dir,$(block.$2))/$(deck.$2) $(call cell_dir,$(block.$2))/$2.tcl $(BENCH_DEPS) $(if $(call bench_is_mc,$2),$(MC_RUNS_STAMP)) $(foreach r,$(reads.$2),$(BUILD)/results/$1/$(r)/%.txt)
 	cd $(TOP) && tclsh flow/bench.tcl $2 $1 $$* $(if $(call bench_is_mc,$2),$(if $(RUNS),-runs $(RUNS)))
 endef

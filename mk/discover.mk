@@ -12,8 +12,9 @@
 #   lvs_ref.<c>     the netlist <c>'s layout is compared with; lvs_pins.<c>: the file whose pin order it keeps
 #   libs.<c>        library folders (a generator without a schematic) <c>'s layout is drawn with
 #   BENCHES         every bench (<bench>.spice with <bench>.tcl in a block folder); BENCHES_MC: the Monte Carlo ones
-#   block.<b>       the block (DUT) of bench <b>; reads.<b>: the bench whose result it reads; srcs.<b>: the files
-#                   outside its folder it reads (its script's sources)
+#   block.<b>       the block (DUT) of bench <b>; reads.<b>: the benches whose results it reads; srcs.<b>: the files
+#                   outside its folder it reads (its script's sources); with.<v>.<b>: the netlists, in view <v>, of
+#                   the other blocks its deck simulates with the DUT (its script's with)
 #   corners.<v>.<b> corners of the spec rows that name bench <b> and list view <v>
 DISCOVERED := $(BUILD)/make/cells.mk
 discover_error := $(shell cd $(TOP) && tclsh flow/cells.tcl make $(DISCOVERED) 2>&1)

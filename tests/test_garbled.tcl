@@ -68,7 +68,13 @@ set garbled_line "garbled line 1.0 of no format"
 
 proc slurp {path} { set fh [open $path rb]; set d [read $fh]; close $fh; return $d }
 proc spit {path data} { file mkdir [file dirname $path]; set fh [open $path wb]; puts -nonewline $fh $data; close $fh; return $path }
-proc cut {data} { string range $data 0 [expr {[string length $data] / 2 - 1}] }
+# DATA cut at its middle, inside a line: a cut that fell just after a newline would leave a whole, shorter file, which
+# no reader can tell from a record with fewer lines (the case would then depend on where the middle falls).
+proc cut {data} {
+    set end [expr {[string length $data] / 2 - 1}]
+    while {$end > 0 && [string index $data $end] eq "\n"} { incr end -1 }
+    string range $data 0 $end
+}
 # DATA with LINE inserted after its middle line; with SKIP, the lines matching it (comments) do not count.
 proc garble {data {line ""} {skip ""}} {
     if {$line eq ""} { set line $::garbled_line }

@@ -70,6 +70,9 @@
 #                                          level op), route_count (outside the tolerance)
 #   cells/mux/tb_mux_tran.tcl              settle (the last time outside the band), settle_us (slower step), its gear twin
 #   cells/mux/tb_mux_mc.tcl                offset_sigma_mv (widest level), its dc twin, offset_max_abs_mv
+#   cells/detector/tb_detector_mux.tcl     margin (the nearer limit), frac_<row>_s<msel> (largest over levels),
+#                                          mux_shift and worst_msel (largest over rows and selections), the enable
+#                                          runs' level (the reference's slowest)
 #   cells/vga/tb_vga_law.tcl               conformance_db (largest error), droop_var_db (max - min) and its ends,
 #                                          curve_diff_db, idd_ua and its Vc; the law's middle (min + max) / 2 is
 #                                          symmetric in min and max, so a swap there changes nothing and has no case
@@ -148,7 +151,7 @@ foreach b {bias/tb_bias_dc bias/tb_bias_mc bias/tb_bias_start bias/tb_bias_ramp 
            lvga_n2/tb_lvga_n2_ac lvga_n2/tb_lvga_n2_mc lvga_n2/tb_lvga_n2_sweep lvga_n2/tb_lvga_n2_tran
            loop/tb_loop_tran squarer_quad/tb_squarer_quad_law squarer_quad/tb_squarer_quad_mc vga/tb_vga_law
            vga/tb_vga_loop vga/tb_vga_mb vga/tb_vga_mc vga/tb_vga_step vga/tb_vga_thd vga/tb_vga_tran
-           mux/tb_mux_dc mux/tb_mux_tran mux/tb_mux_mc} {
+           mux/tb_mux_dc mux/tb_mux_tran mux/tb_mux_mc detector/tb_detector_mux} {
     source [file join $top cells $b.tcl]
 }
 
@@ -1466,6 +1469,95 @@ proc case::mux_mc {} {
     return $errs
 }
 
+# tb_detector_mux: made-up runs of the detector with the mux (every selection at every level, two probed
+# selections), against made-up references: Vc moves most at one selection and level, the crossover at another; in
+# one order the largest change is Vc's, in the other the crossover's. The crossover's margin is its distance to the
+# nearer limit (0.5 MHz, not 2). The enable runs' level is the reference's slowest, in either order.
+proc case::detector_mux {} {
+    set errs {}
+    set slope [expr {[spec::cond vga_slope_nom] * 1e-3}]
+    set fs [lsort -real [spec::cond det_probe_f]]
+    # the reference's |L| crosses 1 between its third and fourth frequencies
+    set mags {3.0 1.6 1.05 0.65 0.36 0.15}
+    set fa [lindex $fs 2]
+    set fb [lindex $fs 3]
+    set fc_ref 0.6
+    set conf 0.5
+    set en [dict create settle_us 3.0 ripple_mv 0.5 idd_ma 0.5 vsq_mid_v 0.2 vsq_vref_mid 1.0]
+    foreach n {lo mid hi} v {0.5 0.35 0.18} {
+        dict set en settle_${n}_us 0.0
+        dict set en ripple_${n}_mv 0.0
+        dict set en idd_${n}_ma 0.5
+        dict set en vc_${n}_v $v
+    }
+    set pr [dict create fc_mhz $fc_ref c_node_pf 0.6 \
+        curve_lmag_vs_f_mhz [join [lmap f $fs m $mags {string cat [expr {$f / 1e6}] : $m}] ,] \
+        curve_lph_deg_vs_f_mhz [join [lmap f $fs {string cat [expr {$f / 1e6}] : -120}] ,]]
+    set ref [dict create tb_detector_enable $en tb_detector_probe $pr tb_detector_sweep [dict create conformance_db $conf] \
+        tb_loop_ac [dict create gm_us 14 cap_pf 10 r_z_kohm 30]]
+    set tenth_vc [expr {(1.5 - $conf) / 10}]
+    set tenth_fc [expr {($fc_ref - 0.5) / 10}]
+    # fractions of a tenth: Vc's per selection and level, the crossover's per probed selection
+    foreach {order vcf fcf worst wsel} {
+        forward  {0 {lo 0.2 mid 0.1 hi 0.05} 1 {lo 0.1 mid 0.9 hi 0.3} 2 {lo 0.1 mid 0.2 hi 0.3}} {0 0.5 2 0.6} 0.9 1
+        reversed {0 {lo 0.3 mid 0.1 hi 0.2} 1 {lo 0.05 mid 0.2 hi 0.1} 2 {lo 0.4 mid 0.1 hi 0.2}} {0 1.2 2 0.5} 1.2 0
+    } {
+        set dir [case_dir detector_mux_$order]
+        context $dir
+        set lines {}
+        set k 0
+        set t_end [spec::cond det_t_end]
+        set t0 [expr {$t_end - [spec::cond det_t_final]}]
+        foreach sel {0 1 2} {
+            foreach n {lo mid hi} {
+                # Vc steady, its change (of either sign) the fraction asked of a tenth of the conformance's margin
+                set dv [expr {([dict get $vcf $sel $n] * $tenth_vc * $slope) * ($k % 2 ? 1 : -1)}]
+                set vc [expr {[dict get $en vc_${n}_v] + $dv}]
+                set aout [lindex [list $vc 0.2 0.2] $sel]
+                set fh [open [file join $dir wave_$k] w]
+                puts $fh "time v(vc) v(vsq) idd v(vref) v(aout)"
+                for {set t 0.0} {$t < $t0 - 1e-12} {set t [expr {$t + 0.5e-6}]} { puts $fh "$t $vc 0.2 0.0005 0.2 $aout" }
+                for {set i 0} {$i <= 400} {incr i} { puts $fh "[expr {$t0 + $i * 5e-9}] $vc 0.2 0.0005 0.2 $aout" }
+                close $fh
+                lappend lines [list en $k $sel [spec::cond det_lvl_$n]]
+                incr k
+            }
+        }
+        # the probed selections' loop gain: |L| = (fc / f)^1.5 at -120 deg, crossing 1 at fc; vsq from L
+        set win [spec::cond det_probe_win]
+        set iinj [list 0.0 [expr {-[spec::cond det_probe_i]}]]
+        foreach {sel frac} $fcf {
+            set fc [expr {($fc_ref + ($sel == 0 ? -1 : 1) * $frac * $tenth_fc) * 1e6}]
+            foreach f [list $fa $fb] {
+                set m [expr {($fc / $f) ** 1.5}]
+                set l [list [expr {$m * cos(-120 * acos(-1) / 180)}] [expr {$m * sin(-120 * acos(-1) / 180)}]]
+                # i_ota = -L i_inj / (1 + L), vsq = -i_ota / gm
+                set x [tb_detector_probe::cdiv [tb_detector_probe::cmul $l $iinj] [list [expr {1 + [lindex $l 0]}] [lindex $l 1]]]
+                set vsq [list [expr {[lindex $x 0] / 14e-6}] [expr {[lindex $x 1] / 14e-6}]]
+                lappend lines [list pf $sel $f 1e-9 1e-9 [expr {[lindex $vsq 0] * $win / 2}] [expr {-[lindex $vsq 1] * $win / 2}]]
+            }
+        }
+        foreach f [list $fa $fb] { lappend lines [list yx $f 0.0 [expr {2 * acos(-1) * $f * [spec::cond c_det_out]}]] }
+        set tb_detector_mux::en_levels {lo mid hi}
+        set c [catch {tb_detector_mux::post $lines $ref} f]
+        set tb_detector_mux::en_levels {}
+        if {$c} { lappend errs "$order: post failed: $f"; continue }
+        lappend errs {*}[want $order $f tenth_det_fc $tenth_fc 1e-9] {*}[want $order $f tenth_log_conformance $tenth_vc 1e-9]
+        foreach sel {0 1 2} {
+            set m [maxof [dict values [dict get $vcf $sel]]]
+            lappend errs {*}[want "$order msel $sel" $f frac_log_conformance_s$sel $m 1e-6]
+        }
+        foreach {sel frac} $fcf { lappend errs {*}[want "$order msel $sel" $f frac_det_fc_s$sel $frac 1e-6] }
+        lappend errs {*}[want $order $f mux_shift $worst 1e-6] {*}[want $order $f worst_msel $wsel]
+    }
+    # the enable runs' level: the reference's slowest, whichever it is
+    foreach {order lo mid hi want} {lo_slowest 4.0 3.0 3.5 lo mid_slowest 2.8 3.3 3.1 mid} {
+        set got [tb_detector_mux::levels_run [dict create settle_lo_us $lo settle_mid_us $mid settle_hi_us $hi]]
+        if {$got ne [list $want]} { lappend errs "$order: the enable runs' level $got, want $want" }
+    }
+    return $errs
+}
+
 # ---- the reducers: each with its case (or the group of another test that holds it) and its planted copies ----------
 set reducer_ids {}
 # reducer ID CASE: its case is case::CASE of this file
@@ -1789,6 +1881,28 @@ foreach {id case file name old new what} {
 } {
     reducer $id $case
     # Deliberate test bug: see its WHAT (a mux bench post's extreme taken from the wrong end).
+    plant $id $name $file $old $new $what
+}
+
+# the detector-with-mux bench's post
+foreach {id case file name old new what} {
+    dmux_margin detector_mux cells/detector/tb_detector_mux.tcl margin_farther
+        {return [tcl::mathfunc::min {*}$d]} {return [tcl::mathfunc::max {*}$d]}
+        "tb_detector_mux takes the distance to the farther limit as the margin"
+    dmux_frac detector_mux cells/detector/tb_detector_mux.tcl frac_least
+        {$x > [dict get $f frac_${id}_s$sel]} {$x < [dict get $f frac_${id}_s$sel]}
+        "tb_detector_mux keeps the least change of a row and selection over the levels"
+    dmux_worst detector_mux cells/detector/tb_detector_mux.tcl worst_least
+        {if {$x > [lindex $worst 0]} { set worst [list $x $id $sel $lvl] }}
+        {if {[lindex $worst 0] < 0 || $x < [lindex $worst 0]} { set worst [list $x $id $sel $lvl] }}
+        "tb_detector_mux reports the least change of all as mux_shift"
+    dmux_level detector_mux cells/detector/tb_detector_mux.tcl level_fastest
+        {if {[dict get $en_ref settle_${n}_us] > [dict get $en_ref settle_${best}_us]} { set best $n }}
+        {if {[dict get $en_ref settle_${n}_us] < [dict get $en_ref settle_${best}_us]} { set best $n }}
+        "tb_detector_mux runs its enable runs at the reference's fastest level"
+} {
+    reducer $id $case
+    # Deliberate test bug: see its WHAT (the detector-with-mux post's extreme taken from the wrong end).
     plant $id $name $file $old $new $what
 }
 

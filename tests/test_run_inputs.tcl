@@ -2,7 +2,8 @@
 # A result file's header is written by the same driver that wrote the deck, so checking the header alone would
 # trust the driver. This test reads the run folder behind every result instead: the kit pieces the corner library
 # includes (FET corner, res_high_po corner, cap_mim corner), the temperature ngspice reports it simulated at, the
-# supply the deck applies, the netlist of the view, mismatch on only in Monte Carlo, and the fixed seed (each seed
+# supply the deck applies, the netlist of the view (and of each block simulated with the DUT, a bench's `with`),
+# mismatch on only in Monte Carlo, and the fixed seed (each seed
 # of a bench that ran several, in its seed_<seed>/ folder, against the header's seeds); and
 # compares each with spec/corners.tsv and spec/conditions.tsv. A Verilog bench (of a digital block) has no corner to
 # check: its command file sim.f must name the kit's cell models in their functional form, the view's netlist and
@@ -127,6 +128,18 @@ proc run_errors {rundir view bench cid {seed ""}} {
     if {![regexp -line {^\.include\s+(\S+)} [slurp [file join $rundir dut.spice]] -> dut] ||
         ![string match *$want_dut $dut]} {
         lappend errs "view $view simulated [expr {[info exists dut] ? $dut : {no netlist}}], not $want_dut"
+    }
+    # the blocks a deck simulates with its DUT (its `with`): with.spice must include each one's netlist of the same view
+    if {![catch {cells::with_netlists $view $bench} want_with] && [llength $want_with]} {
+        set wfile [file join $rundir with.spice]
+        set got [expr {[file exists $wfile] ? [lmap {- f} [regexp -all -line -inline {^\.include\s+(\S+)} [slurp $wfile]] {set f}] : {}}]
+        if {[llength $got] != [llength $want_with]} {
+            lappend errs "with.spice includes [llength $got] netlists, the bench runs with [llength $want_with] ($want_with)"
+        } else {
+            foreach g $got w $want_with {
+                if {![string match *$w $g]} { lappend errs "view $view simulated $g with the DUT, not $w" }
+            }
+        }
     }
     return $errs
 }

@@ -13,14 +13,14 @@
 #           (at the top of the range Vc creeps about 5 mV from 8 to 14 us as the VGA's high-gain taps' tails decay).
 #   drift_db: that drift across the final window, the largest of the three levels, in dB of input at the nominal
 #           slope: the final value (the mean over the window) is taken where the creep has ended when it is small.
-#   idd: mean supply current over the same window, the largest.
+#   idd: mean supply current over the same window, the largest (each level's: idd_<lvl>_ma).
 # Cross-checks: the ripple again from the spectrum of Vc less its drift (twice the sum of its lines at the tone's
 # first eight harmonics, a DFT over the window) over the peak-to-peak, at the level of the reported ripple; the
 # settling read on vsq (within -1 dB .. +1 dB of amplitude of its final value, x 0.794 .. x 1.259 since vsq goes as
 # the square) over the settling read on Vc, at the level of the reported settling.
 namespace eval tb_detector_enable {
     variable extras {vsq_vref_lo vsq_vref_mid vsq_vref_hi settle_lo_us settle_mid_us settle_hi_us ripple_lo_mv ripple_mid_mv ripple_hi_mv vc_lo_v vc_mid_v
-                     vc_hi_v vsq_mid_v idd_mid_ma settle_vsq_us ripple_dft_mv drift_lo_mv drift_mid_mv drift_hi_mv
+                     vc_hi_v vsq_mid_v idd_lo_ma idd_mid_ma idd_hi_ma settle_vsq_us ripple_dft_mv drift_lo_mv drift_mid_mv drift_hi_mv
                      curve_vc_v_vs_t_us}
     variable names {lo mid hi}
 }
@@ -147,13 +147,13 @@ proc tb_detector_enable::post {lines ref} {
         dict set f ripple_${name}_mv [dict get $g ripple_mv]
         dict set f drift_${name}_mv [expr {[dict get $g drift_v] * 1e3}]
         dict set f vc_${name}_v [dict get $g vc_v]
+        dict set f idd_${name}_ma [dict get $g idd_ma]
         lappend drifts [expr {abs([dict get $g drift_v])}]
         lappend settle [list [dict get $g settle_us] [dict get $g settle_vsq_us]]
         lappend ripple [list [dict get $g ripple_mv] [dict get $g ripple_dft_mv]]
         lappend idd [dict get $g idd_ma]
         if {$name eq "mid"} {
             dict set f vsq_mid_v [dict get $g vsq_v]
-            dict set f idd_mid_ma [dict get $g idd_ma]
             set step [expr {max(1, [llength $ts] / 400)}]
             set xs {}
             set ys {}

@@ -58,45 +58,59 @@ proc tb_detector_probe::crossing {fs ls} {
     return {}
 }
 
+# One probe frequency's raw line {f a1 a2 a3 a4} as {f w vc vsq L yf}: the phasors of Vc and vsq over the window,
+# the reported loop gain L = -i_ota / (i_inj + i_ota) with i_ota = -gm vsq (gm in S), and the loop filter's
+# admittance yf = 1 / (R_Z + 1/(jwC)) (c in F, rz in Ohm). tb_detector_mux takes its points here too.
+proc tb_detector_probe::point {p gm c rz} {
+    set win [spec::cond det_probe_win]
+    set iinj [list 0.0 [expr {-[spec::cond det_probe_i]}]]
+    lassign $p fr a1 a2 a3 a4
+    set vc [list [expr {2 * $a1 / $win}] [expr {-2 * $a2 / $win}]]
+    set vsq [list [expr {2 * $a3 / $win}] [expr {-2 * $a4 / $win}]]
+    set w [expr {2 * acos(-1) * $fr}]
+    set iota [list [expr {-$gm * [lindex $vsq 0]}] [expr {-$gm * [lindex $vsq 1]}]]
+    set l [cdiv [list [expr {-[lindex $iota 0]}] [expr {-[lindex $iota 1]}]] [cadd $iinj $iota]]
+    set yf [cdiv {1.0 0.0} [list $rz [expr {-1.0 / ($w * $c)}]]]
+    return [list $fr $w $vc $vsq $l $yf]
+}
+
+# The node's own capacitance from a point far above the crossover (the highest probe frequency): Im(i_inj / v(vc)
+# - yf) / w.
+proc tb_detector_probe::node_cap {pt} {
+    lassign $pt fr w vc vsq l yf
+    set ymeas [cdiv [list 0.0 [expr {-[spec::cond det_probe_i]}]] $vc]
+    return [expr {([lindex $ymeas 1] - [lindex $yf 1]) / $w}]
+}
+
+# The second way's loop gain at a point: L' = i_inj / (Y v(vc)) - 1, Y = yf + jw cnode.
+proc tb_detector_probe::second {pt cnode} {
+    lassign $pt fr w vc vsq l yf
+    set y [cadd $yf [list 0.0 [expr {$w * $cnode}]]]
+    set x [cdiv [list 0.0 [expr {-[spec::cond det_probe_i]}]] [cmul $y $vc]]
+    return [list [expr {[lindex $x 0] - 1}] [lindex $x 1]]
+}
+
 proc tb_detector_probe::post {lines ref} {
     set f {}
-    set win [spec::cond det_probe_win]
-    set i0 [spec::cond det_probe_i]
     set gm [expr {[dict get $ref gm_us] * 1e-6}]
     set c [expr {[dict get $ref cap_pf] * 1e-12}]
     set rz [expr {[dict get $ref r_z_kohm] * 1e3}]
     set pts [bench::rows $lines pf 5]
     if {[llength $pts] != [llength [spec::cond det_probe_f]]} { return $f }
     set pts [lsort -real -index 0 $pts]
-    set iinj [list 0.0 [expr {-$i0}]]
     set fs {}
     set l1 {}
     set data {}
     foreach p $pts {
-        lassign $p fr a1 a2 a3 a4
-        set vc [list [expr {2 * $a1 / $win}] [expr {-2 * $a2 / $win}]]
-        set vsq [list [expr {2 * $a3 / $win}] [expr {-2 * $a4 / $win}]]
-        set w [expr {2 * acos(-1) * $fr}]
-        set iota [list [expr {-$gm * [lindex $vsq 0]}] [expr {-$gm * [lindex $vsq 1]}]]
-        set l [cdiv [list [expr {-[lindex $iota 0]}] [expr {-[lindex $iota 1]}]] [cadd $iinj $iota]]
-        # the filter's admittance 1 / (R_Z + 1/(jwC))
-        set yf [cdiv {1.0 0.0} [list $rz [expr {-1.0 / ($w * $c)}]]]
-        lappend fs $fr
-        lappend l1 $l
-        lappend data [list $fr $w $vc $yf]
+        set pt [point $p $gm $c $rz]
+        lappend fs [lindex $pt 0]
+        lappend l1 [lindex $pt 4]
+        lappend data $pt
     }
     # the node's own capacitance at the highest frequency
-    lassign [lindex $data end] fr w vc yf
-    set ymeas [cdiv $iinj $vc]
-    set cnode [expr {([lindex $ymeas 1] - [lindex $yf 1]) / $w}]
+    set cnode [node_cap [lindex $data end]]
     dict set f c_node_pf [expr {$cnode * 1e12}]
-    set l2 {}
-    foreach d $data {
-        lassign $d fr w vc yf
-        set y [cadd $yf [list 0.0 [expr {$w * $cnode}]]]
-        set x [cdiv $iinj [cmul $y $vc]]
-        lappend l2 [list [expr {[lindex $x 0] - 1}] [lindex $x 1]]
-    }
+    set l2 [lmap pt $data {second $pt $cnode}]
     set c1 [crossing $fs $l1]
     set c2 [crossing $fs $l2]
     if {![llength $c1] || ![llength $c2]} { return $f }
