@@ -1409,7 +1409,8 @@ proc case::mux_dc {} {
 # outside the band counts, not the first).
 proc case::mux_tran {} {
     set errs {}
-    set tok [tb_mux_tran::tokens {} [dict create mux_t_hold [spec::cond mux_t_hold]]]
+    set tok [tb_mux_tran::tokens {} [dict create mux_t_hold [spec::cond mux_t_hold] f_tone [spec::cond f_tone] \
+                                         mux_ac_periods [spec::cond mux_ac_periods]]]
     set tup [dict get $tok t_up]
     set tdn [dict get $tok t_dn]
     set tend [dict get $tok t_end]
@@ -1538,9 +1539,12 @@ proc case::detector_mux {} {
             }
         }
         foreach f [list $fa $fb] { lappend lines [list yx $f 0.0 [expr {2 * acos(-1) * $f * [spec::cond c_det_out]}]] }
+        # the set these lines hold: every level, the probe at msel 0 and 2 (the bench's own set depends on the form)
+        set keep [list $tb_detector_mux::en_levels $tb_detector_mux::probe_sels]
         set tb_detector_mux::en_levels {lo mid hi}
+        set tb_detector_mux::probe_sels {0 2}
         set c [catch {tb_detector_mux::post $lines $ref} f]
-        set tb_detector_mux::en_levels {}
+        lassign $keep tb_detector_mux::en_levels tb_detector_mux::probe_sels
         if {$c} { lappend errs "$order: post failed: $f"; continue }
         lappend errs {*}[want $order $f tenth_det_fc $tenth_fc 1e-9] {*}[want $order $f tenth_log_conformance $tenth_vc 1e-9]
         foreach sel {0 1 2} {
@@ -1551,10 +1555,13 @@ proc case::detector_mux {} {
         lappend errs {*}[want $order $f mux_shift $worst 1e-6] {*}[want $order $f worst_msel $wsel]
     }
     # the enable runs' level: the reference's slowest, whichever it is
+    set keep $tb_detector_mux::en_levels
+    set tb_detector_mux::en_levels {}
     foreach {order lo mid hi want} {lo_slowest 4.0 3.0 3.5 lo mid_slowest 2.8 3.3 3.1 mid} {
         set got [tb_detector_mux::levels_run [dict create settle_lo_us $lo settle_mid_us $mid settle_hi_us $hi]]
         if {$got ne [list $want]} { lappend errs "$order: the enable runs' level $got, want $want" }
     }
+    set tb_detector_mux::en_levels $keep
     return $errs
 }
 
