@@ -65,6 +65,9 @@
 #   cells/squarer_quad/tb_squarer_quad_law.tcl  the bracketing pair closest in amplitude (a_set_v, intercept_db), the
 #                                          rebuilt waveform's least and greatest (ripple_dft_pct, sq_ripple_xcheck)
 #   cells/squarer_quad/tb_squarer_quad_mc.tcl   ripple_f_max_pct
+#   cells/squarer_quad/tb_squarer_quad_precharge.tcl  farthest (dist_mv, the node of decay_ratio and tau_us), spread
+#                                          (spread_mv: a level's greatest less its least distance, the larger level),
+#                                          tau_u_us and tau_l_us (the longest of each level)
 #   cells/mux/tb_mux_dc.tcl                ron_kohm and each switch's (largest), ron_ac_diff_pct (the AC twin's largest),
 #                                          worst_abs (offset_mv: largest |offset|), offset_tran_diff_mv, idd_ua (largest
 #                                          level op), route_count (outside the tolerance)
@@ -149,7 +152,8 @@ source [file join $top hand loop_model.tcl]
 source [file join $top hand ripple_split.tcl]
 foreach b {bias/tb_bias_dc bias/tb_bias_mc bias/tb_bias_start bias/tb_bias_ramp detector/tb_detector_sweep
            lvga_n2/tb_lvga_n2_ac lvga_n2/tb_lvga_n2_mc lvga_n2/tb_lvga_n2_sweep lvga_n2/tb_lvga_n2_tran
-           loop/tb_loop_tran squarer_quad/tb_squarer_quad_law squarer_quad/tb_squarer_quad_mc vga/tb_vga_law
+           loop/tb_loop_tran squarer_quad/tb_squarer_quad_law squarer_quad/tb_squarer_quad_mc
+           squarer_quad/tb_squarer_quad_precharge vga/tb_vga_law
            vga/tb_vga_loop vga/tb_vga_mb vga/tb_vga_mc vga/tb_vga_step vga/tb_vga_thd vga/tb_vga_tran
            mux/tb_mux_dc mux/tb_mux_tran mux/tb_mux_mc detector/tb_detector_mux} {
     source [file join $top cells $b.tcl]
@@ -1101,6 +1105,53 @@ proc case::squarer_mc {} {
     return $errs
 }
 
+# tb_squarer_quad_precharge: eight coupled nodes with unequal distances from their targets (the farthest an upper
+# node in one order, a lower one in the other, in the middle of the list), unequal spreads of the two levels (the
+# larger the upper level's in one case, the lower's in the other), unequal time constants (the longest of a level in
+# its middle); the farthest node decays with its own time constant, every other with another one, so that the ratio
+# is 1 only on the farthest node.
+proc case::squarer_precharge {} {
+    set errs {}
+    set w [expr {2 * acos(-1) * [spec::cond sq_pre_f_ac]}]
+    set td [spec::cond sq_pre_t_decay]
+    foreach {case dist tau} {
+        upper {ipu -3.0 imu -9.5 qpu -4.0 qmu -3.5 ipl -0.5 iml -0.9 qpl -0.6 qml -0.4}
+              {ipu 0.70 imu 0.72 qpu 0.75 qmu 0.71 ipl 0.40 iml 0.45 qpl 0.41 qml 0.42}
+        lower {ipu -1.0 imu -1.2 qpu -1.1 qmu -1.05 ipl 0.2 iml -6.5 qpl -0.3 qml 0.1}
+              {ipu 0.80 imu 0.78 qpu 0.90 qmu 0.79 ipl 0.40 iml 0.38 qpl 0.44 qml 0.41}
+    } {
+        set lines {}
+        # targets (mV above vcm) and the readings; z from tau: Z = R / (1 + j w tau), R 0.4 MOhm
+        dict for {n d} $dist {
+            set op [expr {[string index $n end] eq "u" ? 356.4 : 0.0}]
+            set t [dict get $tau $n]
+            set re [expr {4e5 / (1 + ($w * $t * 1e-6) ** 2)}]
+            lappend lines [list op $n $op] [list z $n $re [expr {-$re * $w * $t * 1e-6}]] [list at0 $n [expr {$op + $d}]]
+            # the farthest node decays with its own tau, the others as if with twice theirs
+            set k [expr {$n eq [dict get {upper imu lower iml} $case] ? 1.0 : 2.0}]
+            lappend lines [list at1 $n [expr {$op + $d * exp(-$td / ($k * $t * 1e-6))}]]
+        }
+        lappend lines {op hu 356.4} {at0 hu 352.0} {at1 hu 355.0} {t_pre_f 2.9e-6} {done 1}
+        context [case_dir squarer_precharge_$case]
+        set g [tb_squarer_quad_precharge::post $lines [dict create t_pre_us 1.9]]
+        set far [dict get {upper imu lower iml} $case]
+        lappend errs {*}[want $case $g dist_mv [expr {abs([dict get $dist $far])}] 1e-9]
+        set sp {}
+        foreach lvl {u l} {
+            set ds [lmap n [dict keys $dist] {if {[string index $n end] eq $lvl} {dict get $dist $n} else continue}]
+            lappend sp [expr {[maxof $ds] - [minof $ds]}]
+        }
+        lappend errs {*}[want $case $g spread_mv [maxof $sp] 1e-9]
+        lappend errs {*}[want $case $g tau_us [dict get $tau $far] 1e-6]
+        foreach lvl {u l} {
+            set ts [lmap n [dict keys $tau] {if {[string index $n end] eq $lvl} {dict get $tau $n} else continue}]
+            lappend errs {*}[want $case $g tau_${lvl}_us [maxof $ts] 1e-6]
+        }
+        lappend errs {*}[want $case $g decay_ratio 1.0 1e-6]
+    }
+    return $errs
+}
+
 # tb_vga_law on the design note's law (hand::law) at 1 MHz with a droop that varies over Vc (its greatest and least
 # at other points in each order), a dc law off by 0.005 dB but at one point by 0.03 dB, and a supply current with
 # its peak at one Vc.
@@ -2042,6 +2093,27 @@ plant vga_loop_end_figures bw_end_max cells/vga/tb_vga_loop.tcl \
 plant vga_loop_end_figures gain_end_max cells/vga/tb_vga_loop.tcl \
     {dict set f gain_${key}_db [tcl::mathfunc::min} {dict set f gain_${key}_db [tcl::mathfunc::max} \
     "tb_vga_loop takes the highest half's gain at each end"
+reducer squarer_pre_farthest squarer_precharge
+# Deliberate test bug: the node nearest its target taken as the farthest.
+plant squarer_pre_farthest nearest cells/squarer_quad/tb_squarer_quad_precharge.tcl \
+    {if {$worst eq "" || abs($d) > abs($dw)} { set worst $n; set dw $d }} \
+    {if {$worst eq "" || abs($d) < abs($dw)} { set worst $n; set dw $d }} \
+    "tb_squarer_quad_precharge takes the node nearest its target as the farthest (dist_mv, decay_ratio, tau_us)"
+reducer squarer_pre_spread squarer_precharge
+# Deliberate test bug: the spread of a level taken as its least less its greatest distance.
+plant squarer_pre_spread level_swapped cells/squarer_quad/tb_squarer_quad_precharge.tcl \
+    {[tcl::mathfunc::max {*}$ds] - [tcl::mathfunc::min {*}$ds]} {[tcl::mathfunc::min {*}$ds] - [tcl::mathfunc::max {*}$ds]} \
+    "tb_squarer_quad_precharge takes a level's least less its greatest distance as its spread"
+# Deliberate test bug: the smaller spread of the two levels reported.
+plant squarer_pre_spread levels_least cells/squarer_quad/tb_squarer_quad_precharge.tcl \
+    {max($worst, [tcl::mathfunc::max} {min($worst, [tcl::mathfunc::max} \
+    "tb_squarer_quad_precharge keeps min(worst, ...) (0) as spread_mv"
+reducer squarer_pre_tau squarer_precharge
+# Deliberate test bug: the shortest time constant of a level reported as its longest.
+plant squarer_pre_tau tau_least cells/squarer_quad/tb_squarer_quad_precharge.tcl \
+    {[tcl::mathfunc::max {*}[dict values [dict filter $tau key *$lvl]]]} \
+    {[tcl::mathfunc::min {*}[dict values [dict filter $tau key *$lvl]]]} \
+    "tb_squarer_quad_precharge reports the shortest time constant of a level as tau_u_us / tau_l_us"
 foreach {id case file name old new what} {
     loop_slew loop_tran cells/loop/tb_loop_tran.tcl slew_faster
         {dict set f slew_v_us [expr {min($sr, $sf)}]} {dict set f slew_v_us [expr {max($sr, $sf)}]}

@@ -396,3 +396,15 @@ Seen with Yosys 0.69, OpenROAD 26Q2, Icarus Verilog, and the tools above; the dr
 - A single short finger with both strips leaving on its gate side has no place for its gate via 0.42 um clear of
   either riser between the strips ("no room for the gate via"): one strip must leave the other way (rowgen's item
   options `up` / `down`; the NOR2's series pfet sends the inner node away).
+
+## Found while benching the squarer's pre-charge (issue 25)
+- The reduced extraction names only the ports: the squarer's coupled nodes and hu are `a_<x>_<y>.t<n>` nets in
+  build/pex/squarer_quad.spice (a coupled node `a_n447_7994`), so a deck that reads an internal node by its
+  schematic name reads nothing on the extracted view. tb_squarer_quad_precharge finds the nodes by what they join
+  (the MiM cap off a VGA output pin, the switch gated by pre or preb) in whichever netlist it runs; ngspice takes a
+  deck's node `xdut.<net>` as the DUT's internal net, for a source's terminal as for `v()`.
+- `echo $&x` prints six significant digits: a node near 1.25 V read to 10 uV. A distance of a few mV from a level
+  is read as `(v(node) - vcm) * 1e3` (mV above vcm: 1 uV).
+- A reading 20 ns after a switch opens on a node of 1 pF is the charge the switch left there (it decays with the
+  node's R C, 0.4 us); vsq, behind the cells' 13 MHz pole, shows the switches' edge itself at that instant (a dip of
+  0.09 mV for about 40 ns at tt, no signal), which says nothing of the levels.

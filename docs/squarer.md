@@ -257,3 +257,124 @@ and three attempts, each above:
 With every capacitance of z and vsq gone, the junctions too, the extracted pole reads 10.18 MHz: within 2 % of the
 limit with nothing left on those nodes, so no drawing of this output stage meets the row at ss_hot; an output with
 less capacitance per microampere of signal (another topology) is the work, as for the intercept spread.
+
+## The pre-charge at enable (issue 25)
+
+**What it is for.** Disabled, bias holds vcm (and with it the VGA outputs) near vdd and the squarer's 5 uA is off,
+so hu sits on vcm and every coupling cap holds no charge. At enable vcm and the VGA outputs fall together to 0.9 V,
+and hu rises to vcm + 0.36 V as the current comes up. A lower node keeps its level by itself (its cap carries no
+dc), but an upper node would start 0.36 V below hu and reach it only with its time constant (R_b C_ac, 0.4 to
+1 us): the upper quads would sit on the lower pairs' drains and the cells would read almost no power while the loop
+starts. While the loop's pre is high (from the enable until its timer trips, tb_loop_tran's t_pre_us, 1.74 to
+2.22 us after the edge over the corners and views), the eight switches tie each node to its level, pfets on preb
+to hu, nfets on pre to vcm. The random fault draw of issue 25 left two mutations of these switches that no bench
+saw (XSQML at twice its L, XSIPL at twice its W: `spec/unbuilt.tsv`): no bench drove the squarer through an enable.
+
+**The bench.** `tb_squarer_quad_precharge` drives the squarer as the detector's enable does: vcm and the four VGA
+outputs at vdd, ib 0 and pre low until the edge; then pre high, vcm and the outputs down to 0.9 V in 0.45 us
+(sq_pre_t_vcm: the detector's schematic at tt does so, a study transient of tb_detector_enable's circuit at commit
+cffcfbc), ib on 0.5 us after the edge (loop_t_ib, as in tb_loop_tran), and the release at tb_loop_tran's t_pre_us of
+the same view and corner (read from its result). The outputs carry no tone: a tone there would leave on each node
+its own value at the instant of the release, which depends on the phase, not on the switches. Each node is read
+20 ns after pre falls (sq_pre_t_read: the switches are off and their charge has moved) against its target, the
+node's value at the enabled operating point. The deck finds the eight nodes in the DUT's netlist by what they join
+(a coupling cap's plate off a VGA output pin, a switch on pre or preb), since the extracted view's internal nets
+carry no names.
+
+**The row and its limit.** A node d from its level's other nodes is an input offset of the three leaves it drives.
+With x = A cos + d on I's upper input (A = vga_a_sq, the differential peak of a channel), the I leaf adds d A cos,
+and the S and D leaves that take the same node (x = (A/2)(cos + sin) + d and (A/2)(cos - sin) + d, their y with
+amplitude A/sqrt(2)) add d (A/2)(cos + sin) and d (A/2)(cos - sin): 2 d A cos in all, against a mean of
+I^2 + Q^2 + S1 + S2 + D1 + D2 = A^2 / 2 + A^2 / 2 + 4 (A^2 / 4) = 2 A^2. The line at f is r = d / A of vsq's mean (the
+same for a lower node, by symmetry), and it decays with R_b C_ac. docs/hand-analysis.md section 8 puts a relative
+line r at f on Vc as r (10 / ln 10) slope |L0 / (1 + L)| peak, with |L0 / (1 + L)| = 1.00 at f: 4.34 r dB of the
+input. sq_pre_spread (the largest difference between two nodes of one level in their distance from their targets)
+is held to 4 mV: r = 4 mV / 0.125 V = 3.2 %, which moves Vc by 0.14 dB (1.9 mV at 13.3 mV/dB) at the loop's start,
+a seventh of the +-1 dB settling band, and gone in a few R_b C_ac (the limit was first counted with a mean of 3 A^2,
+for 0.1 dB; recounted as above, the recorded limit stands for 0.14 dB). The nodes of a level are pre-charged alike,
+so the row reads 0 on the schematic; a switch that fails to pre-charge its node shows at once: XSQMU at L = 20 um
+(nearly open) leaves qmu 30.4 mV from the other upper nodes (the study below).
+
+**The cross-check.** After the release every node decays to its target with the time constant of its level:
+sq_pre_decay_xcheck holds the farthest node's distance sq_pre_t_decay (0.5 us) later against its first reading
+times exp(-0.5 us / tau), tau from the node's impedance in an AC analysis at sq_pre_f_ac (200 kHz) with 1 A into each
+of the eight nodes at once (the nodes of a level decay together, through R_b and hu's own R2: the upper level's tau,
+C (R_b + 4 R2), is longer than the lower's, C R_b). A reading at the wrong time, a target off by a fraction of the
+distance or a sign turned round moves the ratio far from 1 (0.9 .. 1.1).
+
+**The common distance.** The nodes of a level are tied to it and leave it alike: at the release the upper level is
+still below its final value, because hu itself settles with R2 against the four upper caps it charges through the
+switches (0.36 V / 5 uA, about 72 kOhm, times 4.4 pF: about 0.3 us) and the timer ends 1.2 to 1.7 us after the
+current starts. dist_mv (an extra of the result) is that distance; hu_lag_mv is hu's own at the same instant: let
+go of the caps, hu moves part of the way within the 20 ns and then follows the nodes. A common distance puts no line
+on vsq; it moves the cells' operating point, and so vsq's mean, until it has decayed (the upper tau, 0.55 to
+1.04 us). How much, from tb_squarer_quad_law on the schematic with hu lowered by shortening R2 (the run line below
+the table): at tt vsq at vga_a_sq moves by -0.1 % for 20 mV and -1.1 % for 50 mV; at ss_hot and sf_hl it rises, by
+the figures of the study table. That is not gated here: see "Not done" below.
+
+Run: `make -j2 <result files>` (full form: tb_squarer_quad_precharge at every spec corner of both views, with tb_loop_tran and tb_loop_ac, which it reads), sources at commit 6d156dd, corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, seed none.
+
+| figure | view | tt | ss_hot | ff_cold | sf_hl | fs_lh | least margin |
+|---|---|---|---|---|---|---|---|
+| sq_pre_spread (mV, -..4) | sch | 0 | 0 | 0 | 0 | 0 | 4 (tt) |
+| sq_pre_spread (mV, -..4) | pex | 0.001838 | 0.00143 | 0.001442 | 0.002 | 0.001841 | 4 (sf_hl) |
+| sq_pre_decay_xcheck (0.9..1.1) | sch | 1.011 | 1.007 | 1.014 | 1.004 | 1.014 | 0.086 (fs_lh) |
+| sq_pre_decay_xcheck (0.9..1.1) | pex | 1.01 | 1.007 | 1.012 | 1.003 | 1.012 | 0.0877 (fs_lh) |
+| dist_mv (mV, extra) | sch | 10.38 | 17.43 | 6.592 | 23.85 | 3.441 | - |
+| dist_mv (mV, extra) | pex | 12.24 | 19.22 | 8.356 | 26.43 | 4.328 | - |
+| hu_lag_mv (mV, extra) | sch | -4.499 | -7.459 | -2.979 | -10.46 | -1.411 | - |
+| hu_lag_mv (mV, extra) | pex | -5.309 | -8.443 | -3.715 | -11.76 | -1.717 | - |
+| tau_u_us (us, extra) | sch | 0.7281 | 0.9742 | 0.5452 | 0.7557 | 0.6931 | - |
+| tau_u_us (us, extra) | pex | 0.7835 | 1.039 | 0.5919 | 0.8188 | 0.7404 | - |
+| tau_l_us (us, extra) | sch | 0.4186 | 0.5604 | 0.3108 | 0.4211 | 0.401 | - |
+| tau_l_us (us, extra) | pex | 0.4505 | 0.5985 | 0.3376 | 0.4573 | 0.4284 | - |
+| t_pre_us (us, from tb_loop_tran) | sch | 1.945 | 2.125 | 1.754 | 1.737 | 2.17 | - |
+| t_pre_us (us, from tb_loop_tran) | pex | 1.995 | 2.185 | 1.795 | 1.79 | 2.222 | - |
+| sim_s (s) | sch | 1.2 | 1.4 | 1.3 | 1.6 | 1.3 | - |
+| sim_s (s) | pex | 11.2 | 10.2 | 11.2 | 10.1 | 11.2 | - |
+
+(sim_s: ngspice's own time for the run, the machine shared with another `make -j7`, each run at nice 19.)
+
+The rows read the pre-charge at every corner of both views: the nodes of a level leave it within 2 uV of each other
+in the extracted view, and the decay matches the AC time constant within 1.4 %. The common distance is largest at
+sf_hl (shortest timer, 1.74 us), 24 mV on the schematic and 26 mV extracted.
+
+**The common distance against vsq**: tb_squarer_quad_law's vsq at A = vga_a_sq (vsq_a0_v) with XR2 shortened, so
+that hu stands lower by about the given fraction of its 0.36 V (tt) to 0.42 V (ss_hot) above vcm (R2's current
+unchanged: the figure in mV is that fraction of hu - vcm at the enabled op of tb_squarer_quad_precharge):
+
+Run: `tclsh flow/bench.tcl tb_squarer_quad_law sch <corner> -netlist build/study/hu/sq_<L>.spice` (full form of this study: XR2 at L = 76 um as drawn, and at 73.9, 71.7 and 65.3 um; the schematic), sources at commit 6d156dd, corners sch tt ss_hot sf_hl, seed none.
+
+| XR2 L (um) | hu lower by | tt vsq_a0_v (V) | ss_hot | sf_hl |
+|---|---|---|---|---|
+| 76 (drawn) | 0 | 0.19337 | 0.15035 | 0.17860 |
+| 73.9 | 2.8 % (10 / 11.5 / 11.3 mV) | - | 0.15303 (+1.8 %) | 0.18281 (+2.4 %) |
+| 71.7 | 5.7 % (20 / 23.5 / 23.2 mV) | 0.19319 (-0.1 %) | 0.15557 (+3.5 %) | 0.18672 (+4.5 %) |
+| 65.3 | 14.1 % (50 / 58.5 mV) | 0.19125 (-1.1 %) | 0.16083 (+7.0 %) | - |
+
+At ss_hot and sf_hl the squarer gains as hu falls (its upper quads' headroom against the output mirror's), about
+0.15 to 0.21 % per mV for the first 20 mV; at tt it loses, slowly. With the common distances of the rows' run, the
+squarer reads about 2.6 % more at ss_hot (17 mV, schematic) and 4.7 to 5.1 % more at sf_hl (24 mV on the
+schematic, 26 mV extracted) when the loop takes over: 0.11 and 0.20 to 0.22 dB at the loop's start, gone with the upper tau (0.76 to 0.82 us at sf_hl). By the
+stated amount of sq_pre_spread (0.14 dB) sf_hl is outside, on both views; by the settling band (+-1 dB) it is a
+fifth of it, decaying long before the loop has settled. No row holds it yet: a row at 0.14 dB would miss at its
+first limit at sf_hl, and a miss is recorded in spec/misses.tsv, which this change leaves to its owners. The levers
+are the timer (a pre-charge some 0.5 us longer at sf_hl) or hu's own settling (R2 and the 5 uA against the four
+upper caps).
+
+**The two survivors judged by the new row** (tb_squarer_quad_precharge on copies of the schematic netlist made by
+flow/faults.tcl's own edits, `faults::netlist_edit` with `faults::scale_param`, at tt):
+
+Run: `tclsh flow/bench.tcl tb_squarer_quad_precharge sch tt -netlist build/study/surv/<survivor>.spice -ref build/results/sch/tb_loop_tran/tt.txt` (full form of this study: the two survivors of spec/unbuilt.tsv and XSQMU at L = 20 um, the schematic at tt), sources at commit 6d156dd, corners sch tt, seed none.
+
+| netlist | the node moved (mV from its target) | its level's others | sq_pre_spread (mV, -..4) | line at f it makes (d / A) |
+|---|---|---|---|---|
+| as drawn | - | ipl iml qpl qml -0.4638 | 0 | 0 |
+| XSQML at twice its L (squarer_quad.xsqml_long) | qml -0.5689 | -0.4651 | 0.1038 | 0.083 % (0.004 dB of Vc) |
+| XSIPL at twice its W (squarer_quad.xsipl_wide) | ipl -0.9438 | -0.4698 | 0.474 | 0.38 % (0.016 dB of Vc) |
+| XSQMU at L = 20 um (nearly open) | qmu -45.72 | -15.28 | 30.44 | 24 % (caught) |
+
+Both survivors are harmless by the row: each switch's own charge at the release (its channel and overlap, larger
+in the longer or wider device) takes its node 0.1 and 0.47 mV further than its level's others, 3 and 12 % of
+sq_pre_spread's 4 mV, a line at f of 0.004 and 0.016 dB on Vc that R_b C_ac (0.42 us) takes away. A switch that
+no longer pre-charges its node (XSQMU nearly open) is caught, 30 mV against 4.
