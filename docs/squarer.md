@@ -263,9 +263,9 @@ less capacitance per microampere of signal (another topology) is the work, as fo
 **What it is for.** Disabled, bias holds vcm (and with it the VGA outputs) near vdd and the squarer's 5 uA is off,
 so hu sits on vcm and every coupling cap holds no charge. At enable vcm and the VGA outputs fall together to 0.9 V,
 and hu rises to vcm + 0.36 V as the current comes up. A lower node keeps its level by itself (its cap carries no
-dc), but an upper node would start 0.36 V below hu and reach it only with its time constant (R_b C_ac, 0.4 to
-1 us): the upper quads would sit on the lower pairs' drains and the cells would read almost no power while the loop
-starts. While the loop's pre is high (from the enable until its timer trips, tb_loop_tran's t_pre_us, 1.74 to
+dc), but an upper node would start 0.36 V below hu and reach it only with its time constant (R_b C_ac with hu's R2,
+0.55 to 1.04 us, below): the upper quads would come up far below their operating point, with no headroom over the
+lower pairs, and the loop would start on a squarer that reads too little. While the loop's pre is high (from the enable until its timer trips, tb_loop_tran's t_pre_us, 1.74 to
 2.22 us after the edge over the corners and views), the eight switches tie each node to its level, pfets on preb
 to hu, nfets on pre to vcm. The random fault draw of issue 25 left two mutations of these switches that no bench
 saw (XSQML at twice its L, XSIPL at twice its W: `spec/unbuilt.tsv`): no bench drove the squarer through an enable.
@@ -279,7 +279,9 @@ its own value at the instant of the release, which depends on the phase, not on 
 20 ns after pre falls (sq_pre_t_read: the switches are off and their charge has moved) against its target, the
 node's value at the enabled operating point. The deck finds the eight nodes in the DUT's netlist by what they join
 (a coupling cap's plate off a VGA output pin, a switch on pre or preb), since the extracted view's internal nets
-carry no names.
+carry no names. The squarer's output at that instant is no figure of the bench: without a tone it shows the
+switches' edge through the cells (docs/flow-traps.md) and hardly the levels, and with a tone what the nodes'
+distances do to it is the line at f and the shift of its mean taken up below.
 
 **The row and its limit.** A node d from its level's other nodes is an input offset of the three leaves it drives.
 With x = A cos + d on I's upper input (A = vga_a_sq, the differential peak of a channel), the I leaf adds d A cos,
