@@ -15,6 +15,7 @@ set steps {
     spec_gates        V  {tclsh tests/test_spec_gates.tcl}
     records           V  {tclsh tests/test_records.tcl}
     words             V  {tclsh tests/test_words.tcl}
+    plan              V  {tclsh tests/test_plan.tcl}
     hand_gates        V  {tclsh tests/test_hand_gates.tcl}
     plots_gates       V  {tclsh tests/test_plots.tcl}
     detector_post     V  {tclsh tests/test_detector_post.tcl}

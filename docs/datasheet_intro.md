@@ -5,4 +5,6 @@ docs/bias.md), the trim register (digital, sky130_fd_sc_hd), the log VGA at N = 
 squarer (docs/squarer.md) and the loop filter (docs/loop.md). The detector (bias + VGA + squarer + loop,
 docs/detector.md) is laid out whole and measured on its schematic and on its extracted layout (the reduced
 extraction, held against the full one by det_reduce_*_xcheck): the spec's binding rows have both figures at every
-spec corner below, beside their limits. The tile (the mux, the pads, the tile top) is not built yet.
+spec corner below, beside their limits. The analog test mux with its pad buffer (docs/mux.md) is laid out and
+measured on both views; the detector is also simulated with it on Vc, Vref and vsq (det_mux_shift). The tile (the
+pads, the tile top) is not built yet.

@@ -373,8 +373,8 @@ Expected (schematic / extracted, per spec corner, `docs/datasheet.md` "Per corne
 | settle_en_x | stretch | us | 3.365 / 3.47 | 4.01 / 4.19 | 2.77 / 2.835 | 3.295 / 3.78 | 3.325 / 3.465 |
 | ripple | binding | mV | 0.3232 / 0.3369 | 0.7646 / 0.4165 | 0.6483 / 0.3965 | 0.7162 / 0.2854 | 0.5795 / 0.3717 |
 | idd_on | binding | mA | 0.4594 / 0.4563 | 0.4113 / 0.4075 | 0.5309 / 0.5294 | 0.3868 / 0.3976 | 0.5596 / 0.5378 |
-| idd_off | binding | uA | 0.003161 / 0.003859 | - | - | - | - |
-| det_idd_off_hot | derived | uA | - | 0.07837 / 0.125 | - | - | - |
+| idd_off | binding | uA | 0.003161 / 0.003859 | - / - | - / - | - / - | - / - |
+| det_idd_off_hot | derived | uA | - / - | 0.07837 / 0.125 | - / - | - / - | - / - |
 | loop_precharge | derived | mV | 3.294 / 3.581 | 5.759 / 5.887 | 2.321 / 2.588 | 2.904 / 3.818 | 4.915 / 3.643 |
 
 settle_en_x (a stretch row) is not met at any corner in the datasheet. The trace of Vc from enable per corner is
@@ -439,8 +439,8 @@ Expected (schematic / extracted, per spec corner, `docs/datasheet.md` "Per corne
 | bias_trim_step | derived | dB | 0.3997 / 0.4054 | 0.3966 / 0.3974 | 0.4022 / 0.4092 | 0.3991 / 0.4039 | 0.4012 / 0.4081 |
 | bias_trim_mono | derived | count | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | bias_trim_mid | derived | dB | -0.001108 / 0.01528 | -0.02701 / -0.01904 | 0.03297 / 0.05815 | 0.003364 / 0.04106 | 0.006184 / 0.002193 |
-| trim_readback | derived | count | 0 / 0 | 0 / 0 | 0 / 0 | - | - |
-| trim_reset | derived | code | 8 / 8 | 8 / 8 | 8 / 8 | - | - |
+| trim_readback | derived | count | 0 / 0 | 0 / 0 | 0 / 0 | - / - | - / - |
+| trim_reset | derived | code | 8 / 8 | 8 / 8 | 8 / 8 | - / - | - / - |
 | sq_exponent | derived | 1 | 1.964 / 2.006 | 1.719 / 1.752 | 2.042 / 2.086 | 2.043 / 2.087 | 1.889 / 1.923 |
 
 Vref against code per corner is plotted in the datasheet (section Plots: tb_bias_dc sch and pex, vref_v vs code).
