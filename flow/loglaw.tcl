@@ -3,8 +3,11 @@
 #   source [file join $top flow loglaw.tcl]
 #   loglaw::fit XS YS              least-squares line: {slope intercept}
 #   loglaw::log_range XS YS BAND   dict range_db slope lo hi err (and i_lo i_hi, the run's first and last index)
+#   loglaw::window_conformance XS YS CENTRE WIDTH
+#                                  dict conf_db slope intercept lo hi n: the largest |error| against the best line
+#                                  of the points whose y lies in a fixed window CENTRE +- WIDTH/2
 namespace eval loglaw {
-    namespace export fit log_range
+    namespace export fit log_range window_conformance
 }
 
 # Least-squares line through points (xs, ys): {slope intercept}.
@@ -67,6 +70,36 @@ proc loglaw::log_range {xs ys band} {
                 lo [lindex $xs $lo] hi [lindex $xs $hi] i_lo $lo i_hi $hi err $err]
 }
 
+# The conformance over a fixed window of y (a datasheet's error over a stated input range, not over a range the
+# curve itself defines, which shrinks around a kink and so cannot show it): the points whose y lies within
+# CENTRE +- WIDTH/2, their least-squares line (y on x), and the largest |y - line| among them. Returns a dict
+# conf_db, slope, intercept, lo hi (the least and greatest y of those points) and n (their count). An error, with
+# its reason, when the window reaches past the least or greatest y of the curve (the figure would be taken over
+# less than the window) or holds fewer than 3 points (a line through two has no error).
+proc loglaw::window_conformance {xs ys centre width} {
+    if {[llength $xs] != [llength $ys] || ![llength $ys]} { error "loglaw: window_conformance: [llength $xs] x and [llength $ys] y values" }
+    set wlo [expr {$centre - $width / 2.0}]
+    set whi [expr {$centre + $width / 2.0}]
+    set ymin [tcl::mathfunc::min {*}$ys]
+    set ymax [tcl::mathfunc::max {*}$ys]
+    # 1e-9: a window end on a grid point counts as inside
+    if {$wlo < $ymin - 1e-9 || $whi > $ymax + 1e-9} {
+        error "loglaw: window_conformance: the window [format %.6g $wlo] .. [format %.6g $whi] is not inside the curve's [format %.6g $ymin] .. [format %.6g $ymax]"
+    }
+    set cx {}
+    set cy {}
+    foreach x $xs y $ys {
+        if {$y >= $wlo - 1e-9 && $y <= $whi + 1e-9} { lappend cx $x; lappend cy $y }
+    }
+    if {[llength $cy] < 3} {
+        error "loglaw: window_conformance: [llength $cy] point(s) in the window [format %.6g $wlo] .. [format %.6g $whi], 3 needed"
+    }
+    lassign [fit $cx $cy] m b
+    set conf 0.0
+    foreach x $cx y $cy { set conf [expr {max($conf, abs($y - ($m * $x + $b)))}] }
+    return [dict create conf_db $conf slope $m intercept $b lo [tcl::mathfunc::min {*}$cy] hi [tcl::mathfunc::max {*}$cy] \
+                n [llength $cy]]
+}
 
 # y where the error against the line m x + b reaches +-band between point i (inside) and point o (outside, or no
 # such point: then y at i)

@@ -11,6 +11,15 @@
 #                  largest ripple and conformance, in both orders: the bench reports each row's worst over the seeds
 #                  and each seed's own figures; a seed whose samples fall short of its run count makes no figure;
 #                  lines without a seed line (CI's one seed) are mc_seed's.
+#   sweep window   log_conformance over the fixed window det_conf_width around det_lvl_nom (issue 25), on a made-up
+#                  law: 13.6 mV/dB on the full form's 2 dB grid, the levels above -22 dBV reading a step low.
+#                  sweep_window_figures: steps of 3, 4, 6 and 1 dB read the issue's 1.63, 2.29, 3.77 and 0.49 dB
+#                  by the post and by loglaw::window_conformance with the levels rising and falling (the 3 dB step
+#                  also fails log_range, as the issue found). sweep_window_band: a step of 2.8 dB (1.51 dB) fails
+#                  the row's limit, one of 2.75 dB (1.48 dB) passes, by the post and by the proc in both orders.
+#                  sweep_window_refused: a window reaching past the run's lowest level (the post with det_lvl_nom
+#                  moved to -40 dBV) leaves conformance_db unmeasured and says why; the proc refuses a window off
+#                  either end and one holding 2 points, each with its reason.
 #   mc header      the verdicts ask the full form's result for every seed (seeds mc_seed and mc_seeds_other), CI's
 #                  short form's for none; a result that left one seed out, or ran them in another order, is refused.
 # Run:  tclsh tests/test_detector_post.tcl     (a step of make test; writes build/test/detector_post/)
@@ -22,6 +31,7 @@ source [file join $top flow bench.tcl]
 source [file join $top cells detector tb_detector_enable.tcl]
 source [file join $top cells detector tb_detector_reduce.tcl]
 source [file join $top cells detector tb_detector_mc.tcl]
+source [file join $top cells detector tb_detector_sweep.tcl]
 set work [file join $top build test detector_post]
 file delete -force $work
 file mkdir $work
@@ -227,6 +237,126 @@ if {[catch {tb_detector_mc::post [mc_lines $seed0 $same] {}} g]} {
     lappend errs "no spread: sigma_ratio [dict get $g sigma_ratio] (want nan), intercept_sigma_db [dict get $g intercept_sigma_db] (want 0)"
 }
 group mc_seeds $errs
+
+# The issue's made-up law on the full form's grid: Vc = 0.36 V - 13.6 mV/dB x (level + 20.8 dB), the levels above
+# -22 dBV reading STEP dB low (their Vc is that of STEP dB less input). Returns {levels vcs}, levels rising.
+proc step_law {step} {
+    set lv [tb_detector_sweep::levels 0]
+    set vcs [lmap l $lv {expr {0.36 - 13.6e-3 * ($l - ($l > -22 ? $step : 0) + 20.8)}}]
+    return [list $lv $vcs]
+}
+# A sweep run folder DIR holding that law as the bench writes it (sweep.txt: the levels stepping down from the
+# highest, each with a tone of 1 mV pp over its final window) and the enable bench's figures on the same law.
+# Returns the post's figures (full form's grid).
+proc step_post {dir step} {
+    global pi f
+    lassign [step_law $step] lv vcs
+    file mkdir $dir
+    set win [spec::cond det_t_win]
+    set ddt [expr {1.0 / ($f * 100)}]
+    set npts [expr {round($win / $ddt)}]
+    set nl [llength $lv]
+    set rows [list "time vc vsq idd"]
+    for {set k 0} {$k < $nl} {incr k} {
+        set t1 [tb_detector_sweep::t_end $k]
+        set v [lindex $vcs [expr {$nl - 1 - $k}]]
+        for {set j 0} {$j <= $npts} {incr j} {
+            set t [expr {$t1 - $win + $j * $ddt}]
+            lappend rows [format "%.12e %.9e %.6e %.6e" $t [expr {$v + 0.5e-3 * sin(2 * $pi * $f * $t)}] 0.2 4.5e-4]
+        }
+    }
+    write [file join $dir sweep.txt] $rows
+    set enable [dict create idd_mid_ma 0.45]
+    foreach name {lo mid hi} {
+        dict set enable vc_${name}_v [lindex $vcs [lsearch -real $lv [spec::cond det_lvl_$name]]]
+    }
+    set bench::context [dict create view sch corner tt rundir $dir netlist x block detector]
+    return [tb_detector_sweep::post {} $enable 0]
+}
+# loglaw::window_conformance on the law, its levels rising (forward) or falling (reversed): conf_db
+proc step_window {step order} {
+    lassign [step_law $step] lv vcs
+    if {$order eq "reversed"} { set lv [lreverse $lv]; set vcs [lreverse $vcs] }
+    return [dict get [loglaw::window_conformance $vcs $lv [spec::cond det_lvl_nom] [spec::cond det_conf_width]] conf_db]
+}
+set conf_row [spec::row log_conformance]
+set range_row [spec::row log_range]
+
+set errs {}
+# the issue's figures (to two decimals)
+foreach {step want} {3 1.63 4 2.29 6 3.77 1 0.49} {
+    set g [step_post [file join $work window_$step] $step]
+    if {![dict exists $g conformance_db]} { lappend errs "step $step dB: the post wrote no conformance_db"; continue }
+    set got [format %.2f [dict get $g conformance_db]]
+    if {$got ne $want} { lappend errs "step $step dB: the post reads $got dB, want $want" }
+    foreach order {forward reversed} {
+        set got [format %.2f [step_window $step $order]]
+        if {$got ne $want} { lappend errs "step $step dB, levels $order: window_conformance reads $got dB, want $want" }
+    }
+    # the issue's case: the 3 dB step shrinks the range below log_range's limit
+    if {$step == 3 && (![dict exists $g range_db] || [verdict::judge [dict get $g range_db] $range_row] ne "FAIL")} {
+        lappend errs "step 3 dB: log_range does not fail ([expr {[dict exists $g range_db] ? [dict get $g range_db] : {none}}] dB)"
+    }
+}
+group sweep_window_figures $errs
+
+set errs {}
+# a step just past the band and one just inside it, against the row's own limit
+foreach {step want} {2.8 FAIL 2.75 PASS} {
+    set g [step_post [file join $work band_$step] $step]
+    set v [expr {[dict exists $g conformance_db] ? [dict get $g conformance_db] : "none"}]
+    if {[verdict::judge $v $conf_row] ne $want} { lappend errs "step $step dB: the post's $v dB does not $want log_conformance" }
+    foreach order {forward reversed} {
+        set v [step_window $step $order]
+        if {[verdict::judge $v $conf_row] ne $want} {
+            lappend errs "step $step dB, levels $order: [format %.4f $v] dB does not $want log_conformance"
+        }
+    }
+}
+group sweep_window_band $errs
+
+set errs {}
+# the post with the window's centre at -40 dBV: its low end (-55 dBV) is below the run's lowest level; the figure
+# is left out (the run then fails: not measured) and stderr says why
+rename spec::cond spec::cond_saved
+proc spec::cond {name} { expr {$name eq "det_lvl_nom" ? -40 : [spec::cond_saved $name]} }
+rename puts puts_saved
+set said {}
+proc puts {args} {
+    if {[llength $args] == 2 && [lindex $args 0] eq "stderr"} { lappend ::said [lindex $args 1] } else { puts_saved {*}$args }
+}
+set code [catch {step_post [file join $work window_off] 1} g]
+rename puts {}
+rename puts_saved puts
+rename spec::cond {}
+rename spec::cond_saved spec::cond
+if {$code} {
+    lappend errs "window off the run: the post stopped ($g)"
+} elseif {[dict exists $g conformance_db]} {
+    lappend errs "window off the run: the post wrote conformance_db [dict get $g conformance_db]"
+} elseif {![regexp {conformance_db not measured: .*window -55 \.\. -25 is not inside the curve's -50 \.\. 0} [join $said \n]]} {
+    lappend errs "window off the run: no reason on stderr ([join $said {; }])"
+} elseif {![dict exists $g range_db]} {
+    lappend errs "window off the run: the other figures went with it"
+}
+# the proc: off the low end, off the high end (levels in both orders), and a window of 2 points
+lassign [step_law 1] lv vcs
+foreach {case centre width want} {
+    low_end  -36 30 {window -51 .. -21 is not inside the curve's -50 .. 0}
+    high_end  -5 30 {window -20 .. 10 is not inside the curve's -50 .. 0}
+    two_points -21 3 {2 point(s) in the window -22.5 .. -19.5, 3 needed}
+} {
+    foreach order {forward reversed} {
+        set xs [expr {$order eq "forward" ? $vcs : [lreverse $vcs]}]
+        set ys [expr {$order eq "forward" ? $lv : [lreverse $lv]}]
+        if {![catch {loglaw::window_conformance $xs $ys $centre $width} r]} {
+            lappend errs "$case, $order: taken ([dict get $r conf_db] dB)"
+        } elseif {[string first $want $r] < 0} {
+            lappend errs "$case, $order: refused as '$r', want '$want'"
+        }
+    }
+}
+group sweep_window_refused $errs
 
 set errs {}
 set had_ci [info exists ::env(CI)]

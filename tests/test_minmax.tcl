@@ -25,7 +25,10 @@
 #                            trim_setup_slack, trim_hold_slack; sta::cq_diff_pct: the clock-to-Q difference of largest
 #                            size, signed -> trim_cq_sta_xcheck
 #   flow/loglaw.tcl          loglaw::log_range: least and greatest gain (its first line), the largest error inside
-#                            the range -> vga_range, vga_conformance, log_range, log_conformance, the note's ranges
+#                            the range -> vga_range, vga_conformance, log_range, the note's ranges;
+#                            loglaw::window_conformance: the curve's least and greatest y (the window must lie
+#                            between), the largest error in the window, the least and greatest y inside ->
+#                            log_conformance
 #   flow/bench.tcl           bench::curve_figures: lindev (largest departure from the chord) over min(x10, x90) ..
 #                            max(x10, x90) -> lvga_lindev, lvga_lindev_xcheck
 #   flow/plot.tcl            plot::bins: the least and greatest sample (the histogram's span) -> docs/plots
@@ -53,8 +56,8 @@
 #   cells/detector/tb_detector_enable.tcl  settle (slowest), ripple, idd, |drift| (largest), pp  [test_detector_post]
 #   cells/detector/tb_detector_mc.tcl      per-sample ripple over the levels, ripple and conformance over samples and
 #                                          seeds, the widest seed's sigma  [test_detector_post]
-#   cells/detector/tb_detector_sweep.tcl   ripple_max_mv, idd_max_ma, conformance_db (largest error over the central
-#                                          30 dB: min(15, half the range)), vc_diff_db (largest of three levels)
+#   cells/detector/tb_detector_sweep.tcl   ripple_max_mv, idd_max_ma, conformance_db (loglaw::window_conformance's
+#                                          largest error over the fixed window), vc_diff_db (largest of three levels)
 #   cells/lvga_n2/tb_lvga_n2_ac.tcl        bw_mhz (the smaller state), idd_ua (the larger)
 #   cells/lvga_n2/tb_lvga_n2_mc.tcl        vos_sigma_mv (larger of two), vos_mean_mv, vos_diff_mv, vos_max_abs_mv,
 #                                          step_mc_diff_db
@@ -317,6 +320,41 @@ proc case::sta_cq_diff {} {
         }
         set got [sta::cq_diff_pct $sta $lib]
         if {![near $got $want 1e-9]} { lappend errs "$order: $got %, want $want %" }
+    }
+    return $errs
+}
+
+# loglaw::window_conformance on a falling law (-50 .. 0 dBV in 2 dB, 13.6 mV/dB) with errors of unequal size in the
+# window -35.8 .. -5.8 dBV, the largest at its first, a middle or its last point, and a 3 dB one outside it; the
+# points in the order given, reversed, and with x turned round (a rising law). conf_db is the largest |error| to
+# the line of the window's points, lo / hi their least and greatest level, n their count.
+proc case::loglaw_window {} {
+    set errs {}
+    foreach {where bumps} {
+        first  {-34 -0.9 -20 0.4 -8 0.6 -40 3.0}
+        middle {-34 0.3 -20 -0.9 -8 0.6 -40 3.0}
+        last   {-34 0.3 -20 0.4 -6 -0.9 -40 3.0}
+    } {
+        set lv {}
+        set vc {}
+        for {set l -50} {$l <= 0} {incr l 2} {
+            set e [expr {[dict exists $bumps $l] ? [dict get $bumps $l] : 0.0}]
+            lappend lv $l
+            lappend vc [expr {0.36 - 13.6e-3 * ($l + $e + 20.8)}]
+        }
+        foreach {order xs ys} [list given $vc $lv reversed [lreverse $vc] [lreverse $lv] \
+                                   rising [lmap v $vc {expr {-$v}}] $lv] {
+            if {[catch {loglaw::window_conformance $xs $ys -20.8 30} r]} { lappend errs "$where $order: $r"; continue }
+            set cx {}
+            set cy {}
+            foreach x $xs y $ys { if {$y >= -35.8 && $y <= -5.8} { lappend cx $x; lappend cy $y } }
+            lassign [loglaw::fit $cx $cy] m b
+            set conf 0.0
+            foreach x $cx y $cy { if {abs($y - ($m * $x + $b)) > $conf} { set conf [expr {abs($y - ($m * $x + $b))}] } }
+            lappend errs {*}[want "$where $order" $r conf_db $conf 1e-9] {*}[want "$where $order" $r lo -34] \
+                {*}[want "$where $order" $r hi -6] {*}[want "$where $order" $r n 15]
+            if {$conf < 0.5} { lappend errs "$where $order: the case's error ($conf dB) is too small to tell" }
+        }
     }
     return $errs
 }
@@ -775,7 +813,8 @@ proc case::bias_start {} {
 }
 
 # tb_detector_sweep on CI's grid (-50 .. -2 dBV in 6 dB): Vc on a straight law with a bump of 0.3 dB at a central
-# level and one of 1 dB at -44 dBV (inside the range, outside its central 30 dB), a tone of a different
+# level and one of 1 dB at -44 dBV (inside the range, outside the conformance's window det_conf_width around
+# det_lvl_nom), a tone of a different
 # peak-to-peak and a different current at each level, the largest in the middle; the enable run it reads off by
 # 1, 3 and 2 mV at its three levels (the largest at another level in each order).
 proc case::detector_sweep {} {
@@ -821,15 +860,18 @@ proc case::detector_sweep {} {
         set g [tb_detector_sweep::post {} $enable 1]
         lappend errs {*}[want $order $g ripple_max_mv 1.9 1e-3] {*}[want $order $g idd_max_ma 0.47 1e-9]
         lappend errs {*}[want $order $g vc_diff_db [expr {3e-3 / $slope}] 1e-6]
-        # the largest error over the central 30 dB of the range, by its own line: the bump at -44 dBV is outside
+        # the largest error over the fixed window, by its own line: the bump at -44 dBV is inside the range, outside
+        # the window
         if {![dict exists $g lvl_range_lo_dbv]} { lappend errs "$order: no range ($g)"; continue }
         set lo [dict get $g lvl_range_lo_dbv]
         set hi [dict get $g lvl_range_hi_dbv]
         if {$hi - $lo <= 30 || $lo > -44} { lappend errs "$order: range $lo .. $hi dBV: the case needs more than 30 dB, -44 inside" }
-        set mid [expr {($lo + $hi) / 2.0}]
+        set mid [spec::cond det_lvl_nom]
+        set half [expr {[spec::cond det_conf_width] / 2.0}]
+        if {-44 >= $mid - $half} { lappend errs "$order: the case needs -44 dBV outside the window" }
         set cx {}
         set cy {}
-        foreach l $lv { if {abs($l - $mid) <= 15 + 1e-9} { lappend cx [dict get $vc_of $l]; lappend cy $l } }
+        foreach l $lv { if {abs($l - $mid) <= $half + 1e-9} { lappend cx [dict get $vc_of $l]; lappend cy $l } }
         lassign [loglaw::fit $cx $cy] m b
         set conf 0.0
         foreach x $cx y $cy { if {abs($y - ($m * $x + $b)) > $conf} { set conf [expr {abs($y - ($m * $x + $b))}] } }
@@ -1639,6 +1681,22 @@ plant loglaw_range err_min flow/loglaw.tcl \
     {set err [expr {min($err, abs([lindex $ys $i] - ($m * [lindex $xs $i] + $b)))}]} \
     "loglaw::log_range reports min(err, |error|) (0) as the range's error"
 
+reducer loglaw_window loglaw_window
+# Deliberate test bug: the least error in the window reported as its conformance.
+plant loglaw_window window_conf_min flow/loglaw.tcl \
+    {set conf [expr {max($conf, abs($y - ($m * $x + $b)))}]} {set conf [expr {min($conf, abs($y - ($m * $x + $b)))}]} \
+    "loglaw::window_conformance keeps min(conf, error) (0)"
+# Deliberate test bug: the window's points' greatest level reported as lo, the least as hi.
+plant loglaw_window window_ends_swapped flow/loglaw.tcl \
+    {lo [tcl::mathfunc::min {*}$cy] hi [tcl::mathfunc::max {*}$cy]} {lo [tcl::mathfunc::max {*}$cy] hi [tcl::mathfunc::min {*}$cy]} \
+    "loglaw::window_conformance reports the greatest level in the window as lo and the least as hi"
+# Deliberate test bug: the curve's ends swapped: every window lies outside [greatest, least].
+plant loglaw_window window_run_ends_swapped flow/loglaw.tcl \
+    {set ymin [tcl::mathfunc::min {*}$ys]
+    set ymax [tcl::mathfunc::max {*}$ys]} {set ymin [tcl::mathfunc::max {*}$ys]
+    set ymax [tcl::mathfunc::min {*}$ys]} \
+    "loglaw::window_conformance takes the curve's greatest y as its least and the least as its greatest"
+
 reducer curve_lindev curve_lindev
 # Deliberate test bug: lindev the least departure from the chord.
 plant curve_lindev lindev_min flow/bench.tcl \
@@ -1824,12 +1882,9 @@ foreach {id case file name old new what} {
     sweep_idd detector_sweep cells/detector/tb_detector_sweep.tcl idd_min
         {[tcl::mathfunc::max {*}$idds] * 1e3} {[tcl::mathfunc::min {*}$idds] * 1e3}
         "tb_detector_sweep writes the least current of the levels as idd_max_ma"
-    sweep_conformance detector_sweep cells/detector/tb_detector_sweep.tcl conf_min
-        {set conf [expr {max($conf, abs($y - ($cm * $x + $cb)))}]} {set conf [expr {min($conf, abs($y - ($cm * $x + $cb)))}]}
-        "tb_detector_sweep keeps min(conf, error) (0) as conformance_db"
-    sweep_central detector_sweep cells/detector/tb_detector_sweep.tcl half_max
-        {set half [expr {min(15.0, ($hi - $lo) / 2.0)}]} {set half [expr {max(15.0, ($hi - $lo) / 2.0)}]}
-        "tb_detector_sweep judges the conformance over the whole range when it is wider than 30 dB"
+    sweep_conformance detector_sweep flow/loglaw.tcl sweep_window_conf_min
+        {set conf [expr {max($conf, abs($y - ($m * $x + $b)))}]} {set conf [expr {min($conf, abs($y - ($m * $x + $b)))}]}
+        "loglaw::window_conformance keeps min(conf, error) (0): tb_detector_sweep's conformance_db"
     sweep_vc_diff detector_sweep cells/detector/tb_detector_sweep.tcl vc_diff_min
         {max($d, abs($here - [dict get $ref vc_${name}_v])} {min($d, abs($here - [dict get $ref vc_${name}_v])}
         "tb_detector_sweep keeps min(d, |difference|) (0) as vc_diff_db"

@@ -5,8 +5,11 @@
 # The law is read as the input level (dB) against Vc, as the note reads the VGA's gain against Vc (flow/loglaw.tcl):
 #   range_db        the input span within +-1.5 dB of the law's best straight line, to the band crossings
 #                   interpolated beyond the run's ends (log_range and log_range_x; +-1 dB printed beside it)
-#   conformance_db  the largest departure from that line over the central 30 dB of the range (the binding row's
-#                   error over the range its sibling row asks for; over the whole range when it is shorter)
+#   conformance_db  the largest departure of the law from its own best line over a fixed window of input level,
+#                   det_conf_width centred on the nominal intercept det_lvl_nom (loglaw::window_conformance), not
+#                   over the range: a kink shrinks the range around itself and would never show there. A window
+#                   that reaches past the run's levels or holds fewer than 3 levels leaves it unmeasured (the run
+#                   fails) and says why on stderr
 #   slope_mv_db     1 / the line's slope, in mV of Vc per dB of input (Vc falls as the input rises)
 #   slope_var_pct   |slope / vga_slope_nom - 1| x 100 (the note's nominal slope; its spread is the slope variation)
 #   intercept_db    the input level at Vc = vga_vr0 + 3 vga_vr_step (Vmid, 0.36 V) minus det_lvl_nom
@@ -100,6 +103,12 @@ proc tb_detector_sweep::post {lines ref {short ""}} {
     dict set f level_step_db [expr {[lindex $lv 1] - [lindex $lv 0]}]
     dict set f ripple_max_mv [expr {[tcl::mathfunc::max {*}$rip] * 1e3}]
     dict set f idd_max_ma [expr {[tcl::mathfunc::max {*}$idds] * 1e3}]
+    # the fixed window of input level, its own line (apart from the range: it needs none)
+    if {[catch {loglaw::window_conformance $vcs $lv [spec::cond det_lvl_nom] [spec::cond det_conf_width]} wc]} {
+        puts stderr "bench: tb_detector_sweep: conformance_db not measured: $wc"
+    } else {
+        dict set f conformance_db [dict get $wc conf_db]
+    }
     if {[catch {
         set r15 [loglaw::log_range $vcs $lv 1.5]
         set r1 [loglaw::log_range $vcs $lv 1.0]
@@ -115,16 +124,6 @@ proc tb_detector_sweep::post {lines ref {short ""}} {
     dict set f lvl_range_hi_dbv $hi
     dict set f vc_range_lo_v [dict get $r15 lo]
     dict set f vc_range_hi_v [dict get $r15 hi]
-    # the central 30 dB of the range, its own line
-    set mid [expr {($lo + $hi) / 2.0}]
-    set half [expr {min(15.0, ($hi - $lo) / 2.0)}]
-    set cx {}
-    set cy {}
-    foreach x $vcs y $lv { if {abs($y - $mid) <= $half + 1e-9} { lappend cx $x; lappend cy $y } }
-    lassign [loglaw::fit $cx $cy] cm cb
-    set conf 0.0
-    foreach x $cx y $cy { set conf [expr {max($conf, abs($y - ($cm * $x + $cb)))}] }
-    dict set f conformance_db $conf
     set slope [expr {abs(1e3 / $m)}]
     dict set f slope_mv_db $slope
     dict set f slope_var_pct [expr {abs($slope / [spec::cond vga_slope_nom] - 1) * 100}]

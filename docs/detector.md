@@ -552,7 +552,7 @@ mux (next issue) and for the benches, which centre the input tone on the detecto
 
 | bench | what | figures | second method (cross-check rows) |
 |---|---|---|---|
-| tb_detector_sweep | stepped quadrature tone from det_lvl_min to det_lvl_max in 2 dB steps (6 dB in CI's short form), each level held 5 us (the first 8 us, from enable); Vc, vsq and the current over the last 1 us of each level | log_range, log_range_x (+-1.5 dB, flow/loglaw.tcl's method on level against Vc, band crossings interpolated), log_conformance (largest error over the central 30 dB), slope_var, det_slope, det_intercept (level at Vc = 0.36 V against det_lvl_nom) | det_sweep_xcheck: Vc at the enable bench's levels, from enable instead of stepped; det_idd_xcheck: the current likewise |
+| tb_detector_sweep | stepped quadrature tone from det_lvl_min to det_lvl_max in 2 dB steps (6 dB in CI's short form), each level held 5 us (the first 8 us, from enable); Vc, vsq and the current over the last 1 us of each level | log_range, log_range_x (+-1.5 dB, flow/loglaw.tcl's method on level against Vc, band crossings interpolated), log_conformance (largest error over det_conf_width, 30 dB, centred on det_lvl_nom; before issue 25 over the central 30 dB of the range), slope_var, det_slope, det_intercept (level at Vc = 0.36 V against det_lvl_nom) | det_sweep_xcheck: Vc at the enable bench's levels, from enable instead of stepped; det_idd_xcheck: the current likewise |
 | tb_detector_enable | from the disabled state, enable at 1 us, three levels (det_lvl_lo, _mid, _hi: both ends and the middle of the range), 16 us each | settle_en, settle_en_x (last time Vc is outside +-1 dB x 14.28 mV of its final value), ripple (p-p of Vc over the last 2 us), idd_on | det_ripple_xcheck: the ripple from the Vc spectrum; det_settle_xcheck: the settling read on vsq |
 | tb_detector_off | en low, an operating point | idd_off (tt), det_idd_off_hot (ss_hot) | det_idd_off_xcheck: a one-point dc sweep |
 | tb_detector_probe | a 0.5 uA sinusoid into Vc at six frequencies while the tone runs (det_lvl_mid); lines of Vc and vsq over a 5 us window | det_fc, det_pm from L = -i_ota / (i_inj + i_ota), i_ota = -gm vsq (gm of tb_loop_ac) | det_fc_xcheck, det_pm_xcheck: L from the node's own impedance (the loop filter of tb_loop_ac and the node capacitance read at 5.2 MHz) |

@@ -264,9 +264,11 @@ How the readings become the figures (`tb_detector_sweep::post` with `loglaw::log
    interpolation between the last point inside and the first outside. range_db is the level span between those two
    ends. It is the figure of log_range and of log_range_x (the stretch row, the same figure). The same call with a
    band of 1 dB gives range1_db, printed beside it (no row).
-3. Conformance: the points whose level lies within the central 30 dB of the run (centre at the middle of the run's
-   end levels, half-width the smaller of 15 dB and half the run's span); a least-squares line of level on Vc through
-   those points; conformance_db is the largest |level - line| over them. Figure of log_conformance.
+3. Conformance (`loglaw::window_conformance`, issue 25): the points whose level lies within a fixed window of input
+   level, det_conf_width (30 dB) centred on the nominal intercept det_lvl_nom (-20.8 dBV), -35.8 .. -5.8 dBV: 15
+   points on the 2 dB grid; a least-squares line of level on Vc through those points; conformance_db is the largest
+   |level - line| over them. Figure of log_conformance. The window does not depend on the run, so a step in the law
+   shows in it; a window that reaches past the levels measured gives no figure (the row fails).
 4. Slope: the log range's line has slope m in dB per V; det_slope is |1000 / m| in mV/dB. Vc falls as the level
    rises.
 5. Slope variation: slope_var = |det_slope / 14.28 - 1| x 100 %, 14.28 mV/dB the note's nominal (vga_slope_nom). Per
