@@ -292,8 +292,8 @@ proc cells::unbuilt_views {} {
 # caught:<fault>/<gate> (make faults' last report has the fault caught by that gate), harmless.
 proc cells::built_when {test} {
     if {$test eq "harmless"} { return 1 }
-    if {![regexp {^(layout|cell|file|guard|fault|step|caught):(\S+)$} $test -> what arg]} {
-        error "built_when '$test' (layout:, cell:, file:, guard:, fault:, step:, caught:, harmless)"
+    if {![regexp {^(layout|cell|file|guard|fault|step|caught|row):(\S+)$} $test -> what arg]} {
+        error "built_when '$test' (layout:, cell:, file:, guard:, fault:, step:, caught:, row:, harmless)"
     }
     switch -- $what {
         layout { return [is_layout $arg] }
@@ -303,6 +303,7 @@ proc cells::built_when {test} {
         fault  { return [expr {[split $arg /] in [faults]}] }
         step   { return [expr {$arg in [steps]}] }
         caught { return [caught {*}[split_caught $arg]] }
+        row    { return [expr {![catch {spec::row $arg}]}] }
     }
 }
 
