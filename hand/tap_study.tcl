@@ -92,7 +92,7 @@ proc ts::strips {out corner} {
 proc ts::repost {rundir enable_result} {
     cells::bench tb_detector_sweep
     set ref [spec::read_result $enable_result]
-    set bench::context [dict create rundir $rundir]
+    set ::bench::context [dict create rundir $rundir]
     ::tb_detector_sweep::post {} $ref
 }
 
@@ -129,7 +129,7 @@ proc ts::main {argv} {
                 if {$b eq "tb_detector_sweep"} { lappend cmd -ref [file join $out results $name tb_detector_enable.txt] }
                 lappend cmds [join $cmd " "]
             }
-            lappend jobs [list $name [join $cmds " && "]]
+            lappend jobs [list $name "( [join $cmds { && }] )"]
         }
         # the variants, -j at once (a shell's background jobs and its wait); a job's status is its exit code
         while {[llength $jobs]} {
@@ -167,7 +167,7 @@ proc ts::main {argv} {
         if {[catch {ts::repost [file join $out runs $name tb_detector_sweep] $en} now]} {
             set cnow "error:[string range $now 0 60]"
         } else {
-            set cnow [expr {[dict exists $now conformance_db] ? [dict get $now conformance_db] : "nan"}]
+            set cnow [expr {[dict exists $now conformance_db] ? [format %.6g [dict get $now conformance_db]] : "nan"}]
         }
         set step [expr {[dict exists $d level_step_db] ? [dict get $d level_step_db] : "nan"}]
         lappend lines "$name $status $step [dict get $d commit] [join $figs { }] $cnow"
