@@ -7,6 +7,8 @@
 # waveforms at commit aabdebd), untouched -> planted: conformance over the fixed window 0.56 -> 0.50 dB (over the
 # central 30 dB of the range 0.57 -> 0.50 dB), range 36.1 -> 36.6 dB, slope 13.83 -> 12.67 mV/dB, its variation
 # 3.2 -> 11.3 %: slope_var (10 %) sees it; log_conformance and log_range do not (listed misses in spec/unbuilt.tsv).
+# On CI's 6 dB grid (CI=1 hand/tap_study.tcl, commit aa71003) the variation reads 3.6 -> 7.9 %: slope_var does not see
+# it there either (a listed miss too).
 fault det_tap_series_double {dir} {
     faults::netlist_variant [file join $dir netlist detector.spice] vga_half XU3 ladder_unit ladder_unit_det_tap_series_double \
         {{XRs {faults::scale_param $words L 2}}}

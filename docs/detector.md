@@ -523,6 +523,70 @@ log_conformance" (`spec/unbuilt.tsv`, entry detector.det_tap_ratio.conformance, 
 any miss the record does not list. A conformance that saw this fault would have to judge the law against its
 nominal slope, which slope_var already does.
 
+### Ladder tap faults: what the law shows
+
+What log_conformance, log_range and slope_var see of one ladder element at a wrong ratio (issue 25).
+`hand/tap_study.tcl` runs tb_detector_enable and then tb_detector_sweep (which reads the enable result of the same
+netlist) on copies of the detector's schematic netlist in which one section of vga_half is moved onto its own copy
+of ladder_unit with one element changed, by flow/faults.tcl's faults::netlist_variant, the edit the planted faults
+make; the four VGA halves share vga_half, so every half carries it. A wrong ratio is a strip's length scaled, as the
+VGA's tap faults scale theirs (faults::scale_param L), both strips of a rung together. The strips' heads do not
+scale with L: by an op of one res_high_po_0p69 strip at tt (the script's strips/ run), L 5, 10 and 20 um read 2880.6,
+5235.4 and 9945.2 Ohm, so L x 0.5 is R x 0.550 and L x 2 is R x 1.900. rung_one is det_tap_ratio's own edit (one strip
+of the rung taken away: R x 0.5 exactly). Each section XU0 .. XU6 is a series strip XRs from t_k to t_k+1 and a rung
+XRp1 + XRp2 from t_k+1 to vcm; the last section XU7 has both its ends on t7 (`XU7 t7 t7 vcm vss ladder_unit`), so its
+series strip carries nothing, and XU6 is the last section whose series strip is in the ladder. Conformance is given
+both ways: over the fixed window of input level (det_conf_width, 30 dB, centred on det_lvl_nom: the row's method
+since issue 25), re-read from the same waveforms by the bench's post as it stands at commit aabdebd
+(`tclsh hand/tap_study.tcl -post 1`), and over the central 30 dB of the +-1.5 dB range (the method before, the result
+files of the run).
+
+Run: `tclsh hand/tap_study.tcl -j 2` (full form: 2 dB sweep steps, 26 levels; CI not set), sources at commit a8e15ce, corners tt (schematic), seed none; the fixed-window conformance by `tclsh hand/tap_study.tcl -post 1` on the same runs at commit aabdebd.
+
+| variant | element, section | R of the element | conformance, fixed window (dB) | conformance, central 30 dB of the range (dB) | range (dB) | slope (mV/dB) | slope_var (%) | intercept (dB) |
+|---|---|---|---|---|---|---|---|---|
+| base | none | - | 0.555 | 0.569 | 36.09 | 13.83 | 3.2 | 0.04 |
+| rung_half_XU0 | rung, XU0 (first) | x 0.550 | 0.605 | 0.643 | 36.84 | 13.36 | 6.4 | 1.65 |
+| rung_double_XU0 | rung, XU0 | x 1.900 | 0.729 | 0.495 | 34.42 | 13.83 | 3.2 | -1.08 |
+| rung_half_XU3 | rung, XU3 (middle) | x 0.550 | 0.565 | 0.517 | 35.81 | 12.62 | 11.6 | 0.92 |
+| rung_double_XU3 | rung, XU3 | x 1.900 | 0.613 | 0.512 | 35.48 | 14.55 | 1.9 | -0.69 |
+| rung_one_XU3 | rung, XU3, one strip (det_tap_ratio) | x 0.5 | 0.507 | 0.475 | 35.87 | 12.42 | 13.0 | 1.08 |
+| rung_half_XU7 | rung, XU7 (last, the terminator) | x 0.550 | 0.467 | 0.467 | 38.07 | 13.70 | 4.0 | 0.06 |
+| rung_double_XU7 | rung, XU7 | x 1.900 | 0.802 | 0.599 | 34.40 | 13.82 | 3.2 | 0.01 |
+| series_half_XU0 | series, XU0 (first) | x 0.550 | 1.091 | 0.425 | 33.96 | 14.07 | 1.5 | -2.18 |
+| series_double_XU0 | series, XU0 | x 1.900 | 0.731 | 0.804 | 38.75 | 13.19 | 7.6 | 3.25 |
+| series_half_XU3 | series, XU3 (middle) | x 0.550 | 0.800 | 0.862 | 35.98 | 14.75 | 3.3 | -0.12 |
+| series_double_XU3 | series, XU3 | x 1.900 | 0.499 | 0.499 | 36.63 | 12.67 | 11.3 | 0.24 |
+| series_half_XU6 | series, XU6 (last in the ladder) | x 0.550 | 0.602 | 0.463 | 34.72 | 13.54 | 5.1 | 0.07 |
+| series_double_XU6 | series, XU6 | x 1.900 | 0.526 | 0.545 | 37.24 | 13.89 | 2.7 | -0.01 |
+| series_half_XU7 | series, XU7 (shorted) | x 0.550 | 0.555 | 0.569 | 36.09 | 13.83 | 3.2 | 0.04 |
+| series_double_XU7 | series, XU7 (shorted) | x 1.900 | 0.555 | 0.569 | 36.09 | 13.83 | 3.2 | 0.04 |
+
+Limits: log_conformance <= 1.5 dB, log_range >= 30 dB, slope_var <= 10 %, det_slope 12.9 .. 15.7 mV/dB, det_intercept
+-3 .. 3 dB. No variant brings the conformance near its limit by either method: the largest is 1.09 dB over the fixed
+window (the first section's series strip at x 0.550), 0.86 dB over the central 30 dB of the range (the middle
+section's series strip at x 0.550). No range falls below 33.9 dB. slope_var goes past 10 % only for the three
+middle-section variants whose slope falls (the rung at x 0.550 and at x 0.5, the series strip at x 1.900), and the
+same three fall below det_slope's 12.9 mV/dB (12.62, 12.42, 12.67); no slope reaches 15.7. The first section's series strip at x 1.900 moves the
+intercept by 3.25 dB, past det_intercept's 3 dB, which is not one of the tap faults' gates. The XU7 series variants
+read the untouched figures (to the fifth decimal), as the netlist says they must.
+
+The same middle-section variants on CI's grid (make faults in CI judges on it):
+
+Run: `CI=1 tclsh hand/tap_study.tcl -j 2 -out build/tap_study_ci -variants base,rung_one_XU3,series_half_XU3,series_double_XU3,rung_half_XU3,rung_double_XU3` (CI's short form: 6 dB sweep steps, 9 levels), sources at commit aa71003, corners tt (schematic), seed none.
+
+| variant | conformance, fixed window (dB) | range (dB) | slope (mV/dB) | slope_var (%) | intercept (dB) |
+|---|---|---|---|---|---|
+| base | 0.250 | 33.83 | 13.77 | 3.6 | -0.03 |
+| rung_one_XU3 (det_tap_ratio) | 0.272 | 31.23 | 11.90 | 16.6 | 1.11 |
+| rung_half_XU3 | 0.270 | 31.66 | 12.14 | 15.0 | 0.93 |
+| rung_double_XU3 | 0.211 | 34.73 | 14.62 | 2.4 | -0.80 |
+| series_half_XU3 | 0.422 | 34.54 | 14.62 | 2.4 | -0.24 |
+| series_double_XU3 | 0.409 | 36.79 | 13.16 | 7.9 | 0.21 |
+
+On the 6 dB grid the series strip at x 1.900 reads a slope variation of 7.9 % where the 2 dB grid reads 11.3 %: in CI's
+short form slope_var does not catch it.
+
 ## The schematic (issue 8)
 
 The detector at transistor level, the hand-sized reference of the layout: its benches and what it gives on the
