@@ -7,6 +7,9 @@
 # conformance goes from 0.57 to 0.47 dB (log_conformance 1.5 dB does not see it: a listed miss in spec/unbuilt.tsv),
 # the slope from 13.82 to 12.42 mV/dB (det_slope, 12.9 .. 15.7) and its variation from 3.2 to 13.1 % (slope_var,
 # 10 %): the slope rows catch it.
+# With log_conformance over the fixed window of input level (30 dB centred on det_lvl_nom, issue 25) the run of
+# `tclsh flow/faults.tcl` at commit 9cb62e3 (2 dB steps, tt, schematic) read 0.56 -> 0.51 dB, the slope 13.83 ->
+# 12.42 mV/dB and its variation 3.2 -> 13.0 %: still a listed miss of log_conformance, caught by the slope rows.
 fault det_tap_ratio {dir} {
     faults::netlist_variant [file join $dir netlist detector.spice] vga_half XU3 ladder_unit ladder_unit_det_tap_ratio \
         {{XRp1 {lreplace $words 2 2 vcm}}}

@@ -497,6 +497,10 @@ couplings' phase near the crossover): 46.8 deg extracted at sf_hl, 1.8 deg over 
 | det_lvs_ports | the squarer's vcm and ib2 swapped on its subcircuit line in the copy's reference netlist; the layout untouched | lvs |
 | det_squarer_guard_open | squarer_quad's own guard fault (the leaves' ring cut on its west side) planted in the copy, the detector's GDS written anew | guard |
 | det_tap_ratio | the shunt rung of the fourth ladder section (XU3) of every VGA half drawn at R where 2R belongs (issue 15) | slope_var, det_slope; log_conformance misses it (a listed miss) |
+| det_tap_series_half | the series strip of XU3 of every VGA half at L x 0.5 (R x 0.550) (issue 25) | log_conformance, log_range, slope_var: none catches it (listed misses) |
+| det_tap_series_double | the series strip of XU3 at L x 2 (R x 1.900) (issue 25) | slope_var in the full form; log_conformance, log_range, and slope_var on CI's grid miss it (listed) |
+| det_tap_rung_half | both strips of XU3's rung at L x 0.5 (R x 0.550) (issue 25) | slope_var; log_conformance and log_range miss it (listed) |
+| det_tap_rung_double | both strips of XU3's rung at L x 2 (R x 1.900) (issue 25) | log_conformance, log_range, slope_var: none catches it (listed misses) |
 
 The bench gates (spec:<row>) run the row's bench at tt on the copy's schematic netlist, in the form of the run
 (`make faults`: 2 dB sweep steps; CI: 6 dB). They are not run on the extracted view: each would need the planted
@@ -563,13 +567,13 @@ Run: `tclsh hand/tap_study.tcl -j 2` (full form: 2 dB sweep steps, 26 levels; CI
 | series_double_XU7 | series, XU7 (shorted) | x 1.900 | 0.555 | 0.569 | 36.09 | 13.83 | 3.2 | 0.04 |
 
 Limits: log_conformance <= 1.5 dB, log_range >= 30 dB, slope_var <= 10 %, det_slope 12.9 .. 15.7 mV/dB, det_intercept
--3 .. 3 dB. No variant brings the conformance near its limit by either method: the largest is 1.09 dB over the fixed
-window (the first section's series strip at x 0.550), 0.86 dB over the central 30 dB of the range (the middle
-section's series strip at x 0.550). No range falls below 33.9 dB. slope_var goes past 10 % only for the three
-middle-section variants whose slope falls (the rung at x 0.550 and at x 0.5, the series strip at x 1.900), and the
-same three fall below det_slope's 12.9 mV/dB (12.62, 12.42, 12.67); no slope reaches 15.7. The first section's series strip at x 1.900 moves the
-intercept by 3.25 dB, past det_intercept's 3 dB, which is not one of the tap faults' gates. The XU7 series variants
-read the untouched figures (to the fifth decimal), as the netlist says they must.
+-3 .. 3 dB. No variant reaches the conformance limit by either method: the largest is 1.09 dB over the fixed window
+(the first section's series strip at x 0.550), 0.86 dB over the central 30 dB of the range (the middle section's
+series strip at x 0.550). No range falls below 33.9 dB. slope_var goes past 10 % only for the three middle-section
+variants whose slope falls (the rung at x 0.550 and at x 0.5, the series strip at x 1.900), and the same three fall
+below det_slope's 12.9 mV/dB (12.62, 12.42, 12.67); no slope reaches 15.7. The first section's series strip at x 1.900
+moves the intercept by 3.25 dB, past det_intercept's 3 dB, which is not one of the tap faults' gates. The XU7 series
+variants read the untouched figures (to the fifth decimal), as the netlist says they must.
 
 The same middle-section variants on CI's grid (make faults in CI judges on it):
 
@@ -586,6 +590,31 @@ Run: `CI=1 tclsh hand/tap_study.tcl -j 2 -out build/tap_study_ci -variants base,
 
 On the 6 dB grid the series strip at x 1.900 reads a slope variation of 7.9 % where the 2 dB grid reads 11.3 %: in CI's
 short form slope_var does not catch it.
+
+The five tap faults judged by the fault machinery (flow/faults.tcl, the command `make faults` runs, here called on
+its own: `make faults` first builds every layout, the digital blocks' included, for the layout faults; the detector's
+layout and netlists were built, and the untouched baselines are make's own results of tb_detector_enable and
+tb_detector_sweep at tt, which flow/faults.tcl reads where `make -q` finds them up to date). Each fault's figures are
+the study's to the last printed digit (the same edit on the same netlist). Times: wall time from one fault's last verdict line
+to the next (copy, plant, tb_detector_enable and tb_detector_sweep on the copy, one ngspice at a time), with main's
+`make -j7` running on the same eight cores.
+
+Run: `tclsh flow/faults.tcl det_tap_ratio det_tap_series_half det_tap_series_double det_tap_rung_half det_tap_rung_double` (full form: 2 dB sweep steps; CI not set), sources at commit 9cb62e3, corners tt (schematic), seed none; and the same with `CI=1` (CI's short form: 6 dB steps) on commit 9cb62e3 with a comment of tests/faults/detector/det_tap_ratio.tcl edited, uncommitted (the results' headers mark that commit dirty), baselines made by `CI=1 make build/results/sch/tb_detector_sweep/tt.txt` first.
+
+| fault | full form: caught by | full form: listed misses | full form time (s) | CI's short form: caught by | CI's short form: listed misses | CI time (s) |
+|---|---|---|---|---|---|---|
+| det_tap_ratio | slope_var 13.0 %, det_slope 12.42 mV/dB | log_conformance 0.51 dB | 314 | slope_var 16.6 %, det_slope 11.90 mV/dB | log_conformance 0.27 dB | 197 |
+| det_tap_rung_double | none | log_conformance 0.61 dB, log_range 35.5 dB, slope_var 1.9 % | 308 | none | log_conformance 0.21 dB, log_range 34.7 dB, slope_var 2.4 % | 189 |
+| det_tap_rung_half | slope_var 11.6 % | log_conformance 0.56 dB, log_range 35.8 dB | 327 | slope_var 15.0 % | log_conformance 0.27 dB, log_range 31.7 dB | 174 |
+| det_tap_series_double | slope_var 11.3 % | log_conformance 0.50 dB, log_range 36.6 dB | 320 | none | log_conformance 0.41 dB, log_range 36.8 dB, slope_var 7.9 % | 171 |
+| det_tap_series_half | none | log_conformance 0.80 dB, log_range 36.0 dB, slope_var 3.3 % | 355 | none | log_conformance 0.42 dB, log_range 34.5 dB, slope_var 2.4 % | 167 |
+
+No fault of the five fails make faults: each gate catches it or is listed (`spec/unbuilt.tsv`, entries
+detector.det_tap_*), and every listed miss prints a `LISTED` line. The four new faults add four runs of the enable
+bench and the sweep to make faults; the faults of one block go to one worker (flow/faults.tcl, faults::parallel), so
+in CI they run one after another, after det_tap_ratio and the detector's other faults. In the CI-form run above each new fault
+took 167 .. 189 s of wall time (sim_s: the enable bench 69.5 .. 79.3 s, the sweep 93.3 .. 106.3 s), so the four add
+about 11.7 min to the detector's worker on a machine loaded as this one was (load average about 10 on 8 cores).
 
 ## The schematic (issue 8)
 
