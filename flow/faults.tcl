@@ -617,23 +617,65 @@ proc faults::run {block name} {
     return $lines
 }
 
+# The estimated cost of judging one fault, in seconds, to deal the faults out: each bench its spec gates run on
+# the copy (the gate's bench and the benches of the same block it reads, each once) at the sim_s of make's own
+# result at that corner (default_s where there is none), plus default_s for a fault with no spec gate (DRC, LVS,
+# guard). The gates are read from the fault file's text (its `cell C gates {...}` or `cell C gates G`); a weight only: the verdicts never use it.
+proc faults::cost {block name {default_s 20.0}} {
+    set file [file join $::cells::faults_root $block $name.tcl]
+    set gates {}
+    if {[file exists $file]} { regexp {cell\s+\S+\s+gates\s+(\{[^\}]*\}|\S+)} [files::read $file] -> gates }
+    set gates [string trim $gates "{}"]
+    set benches {}
+    foreach g $gates {
+        if {![regexp {^spec:(\S+)$} $g -> id] || [catch {spec::row $id} row]} continue
+        set todo [list [list [dict get $row bench] [lindex [spec::row_corners $row] 0]]]
+        while {[llength $todo]} {
+            set todo [lassign $todo bc]
+            if {$bc in $benches} continue
+            lappend benches $bc
+            lassign $bc b c
+            if {[catch {dict get [cells::bench $b] reads} reads]} continue
+            foreach r $reads {
+                if {![catch {cells::bench_block $r} rb] && $rb eq $block} { lappend todo [list $r $c] }
+            }
+        }
+    }
+    set s [expr {[llength $benches] ? 0.0 : $default_s}]
+    foreach bc $benches {
+        lassign $bc b c
+        set f [verdict::result_path sch $b $c]
+        set t $default_s
+        if {[file exists $f] && [regexp -line {^sim_s ([0-9.]+)$} [files::read $f] -> v]} { set t $v }
+        set s [expr {$s + $t}]
+    }
+    return $s
+}
+
 # The faults of `todo` ({block name} each) in groups of one worker process each (tclsh faults.tcl -worker K NAME
-# ...), each with its own untouched copy (baseline_K); returns their verdict lines in the order of `todo`. A
-# block's faults go to one worker, so that the baselines they share (the block's gates on its untouched views, a
-# bench run among them) are made once; the blocks are dealt out largest first, each to the worker with the fewest
-# faults. A worker that dies or prints no verdict for one of its faults gives that fault a FAIL line.
-proc faults::parallel {todo jobs} {
-    set by_block [dict create]
-    foreach f $todo { dict lappend by_block [lindex $f 0] [lindex $f 1] }
+# ...), each with its own untouched copy (baseline_K); returns their verdict lines in the order of `todo`. The
+# faults are dealt out one by one, the costliest first (faults::cost), each to the worker with the least cost so
+# far: one block's spec faults (the detector's take minutes each) would otherwise hold one worker while the other
+# idles. A baseline the build holds up to date is read from make's product (faults::built_baseline); one it does
+# not is made once per worker. A worker that dies or prints no verdict for one of its faults gives that fault a
+# FAIL line.
+proc faults::deal {todo jobs} {
+    set costs [lmap f $todo {list [faults::cost {*}$f] $f}]
     set groups [lrepeat $jobs {}]
-    foreach nb [lsort -integer -decreasing -index 0 [lmap {b fs} $by_block {list [llength $fs] $b}]] {
-        set block [lindex $nb 1]
+    set load [lrepeat $jobs 0.0]
+    foreach cf [lsort -real -decreasing -index 0 $costs] {
         set least 0
         for {set k 1} {$k < $jobs} {incr k} {
-            if {[llength [lindex $groups $k]] < [llength [lindex $groups $least]]} { set least $k }
+            if {[lindex $load $k] < [lindex $load $least]} { set least $k }
         }
-        lset groups $least [concat [lindex $groups $least] [dict get $by_block $block]]
+        lset load $least [expr {[lindex $load $least] + [lindex $cf 0]}]
+        lset groups $least [concat [lindex $groups $least] [list [lindex $cf 1 1]]]
     }
+    return $groups
+}
+
+proc faults::parallel {todo jobs} {
+    set groups [faults::deal $todo $jobs]
     set names [lmap f $todo {lindex $f 1}]
     set chans {}
     set k 0
