@@ -483,6 +483,31 @@ back above 0.5 MHz at tt, ff_cold, sf_hl and fs_lh after the loop filter's chang
 ss_hot, where it stays the miss it was (0.451 / 0.427 MHz, listed). det_pm lost 4 to 6 deg at every corner (the
 couplings' phase near the crossover): 46.8 deg extracted at sf_hl, 1.8 deg over its limit of 45.
 
+## Conformance over a fixed window
+
+Issue 25: log_conformance was taken over the central 30 dB of the +-1.5 dB run, which the band itself defines, so
+it could hardly pass 1.5 dB. On a made-up law of 13.6 mV/dB on the 2 dB grid whose levels above -22 dBV read 3, 4
+or 6 dB low, the run shrinks to -50 .. -22 dBV, log_range fails and that conformance read 0.00 dB
+(tests/test_detector_post.tcl, sweep_window_figures, fails so on the old post). It is now taken over a fixed
+window of input level, det_conf_width (30 dB) centred on the nominal intercept det_lvl_nom (-20.8 dBV), against the
+best line of the levels inside (`loglaw::window_conformance`): -34 .. -6 dBV, 15 levels on the 2 dB grid, 5 on
+CI's 6 dB grid. On the same law it reads 1.63 / 2.29 / 3.77 dB for the three steps and 0.49 dB for a 1 dB step; a
+2.8 dB step reads 1.51 dB (fails), 2.75 dB 1.48 dB (passes). A window that reaches past the levels measured leaves
+the figure out, with its reason on stderr, and the run fails. log_range keeps its method; the limit is unchanged.
+
+The detector's own runs read again with the new post (no new simulation: each run folder's RESULT lines and
+sweep.txt, and the enable bench's result it read; every other figure of the post came out equal to the result's):
+
+Run: `tclsh hand/conformance_repost.tcl /work/main/build` (the post at commit 3bb5a0a, no simulation) on the run folder of `make -j7` (full form: 2 dB steps, 26 levels), sources at commit cffcfbc426, corners sch ss_hot, seed none.
+
+| view | corner | conformance_db, central 30 dB of the range | conformance_db, fixed window | log_conformance <= 1.5 dB |
+|---|---|---|---|---|
+| sch | ss_hot | 0.644 dB | 0.667 dB | pass |
+
+That make was stopped after this one run of tb_detector_sweep, and its restart had not reached the bench when this
+was written: the other corners and the extracted view are still to be read again (the same command, once a build
+holds them).
+
 ## Planted faults (`tests/faults/detector/`, each a deliberate test bug applied to a copy)
 
 | fault | what | must fail |
