@@ -495,18 +495,22 @@ CI's 6 dB grid. On the same law it reads 1.63 / 2.29 / 3.77 dB for the three ste
 2.8 dB step reads 1.51 dB (fails), 2.75 dB 1.48 dB (passes). A window that reaches past the levels measured leaves
 the figure out, with its reason on stderr, and the run fails. log_range keeps its method; the limit is unchanged.
 
-The detector's own runs read again with the new post (no new simulation: each run folder's RESULT lines and
-sweep.txt, and the enable bench's result it read; every other figure of the post came out equal to the result's):
+The detector's schematic runs of `make` with the new post, beside the old method's figure recomputed from each
+result's curve and range ends (the central 30 dB of the +-1.5 dB range, its own line). At ss_hot the old figure
+equals the one the old post wrote at commit cffcfbc426 (0.644 dB); `tclsh hand/conformance_repost.tcl BUILD` reads
+a build's sweep runs again with the current post, no simulation (every other figure came out equal):
 
-Run: `tclsh hand/conformance_repost.tcl /work/main/build` (the post at commit 3bb5a0a, no simulation) on the run folder of `make -j7` (full form: 2 dB steps, 26 levels), sources at commit cffcfbc426, corners sch ss_hot, seed none.
+Run: `make -j7` (full form: 2 dB steps, 26 levels), sources at commit 961ce09bbd (the post of 3bb5a0a), corners sch tt ss_hot ff_cold sf_hl fs_lh, seed none.
 
-| view | corner | conformance_db, central 30 dB of the range | conformance_db, fixed window | log_conformance <= 1.5 dB |
-|---|---|---|---|---|
-| sch | ss_hot | 0.644 dB | 0.667 dB | pass |
+| view | corner | +-1.5 dB range | conformance_db, central 30 dB of the range | conformance_db, fixed window | log_conformance <= 1.5 dB |
+|---|---|---|---|---|---|
+| sch | tt | -38 .. -4 dBV | 0.568 dB | 0.555 dB | pass |
+| sch | ss_hot | -38 .. -4 dBV | 0.644 dB | 0.667 dB | pass |
+| sch | ff_cold | -40 .. -4 dBV | 0.331 dB | 0.452 dB | pass |
+| sch | sf_hl | -38 .. -6 dBV | 0.458 dB | 0.524 dB | pass |
+| sch | fs_lh | -38 .. -4 dBV | 0.628 dB | 0.645 dB | pass |
 
-That make was stopped after this one run of tb_detector_sweep, and its restart had not reached the bench when this
-was written: the other corners and the extracted view are still to be read again (the same command, once a build
-holds them).
+The extracted view's sweep had not run when this was written.
 
 ## Planted faults (`tests/faults/detector/`, each a deliberate test bug applied to a copy)
 
