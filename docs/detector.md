@@ -483,6 +483,35 @@ back above 0.5 MHz at tt, ff_cold, sf_hl and fs_lh after the loop filter's chang
 ss_hot, where it stays the miss it was (0.451 / 0.427 MHz, listed). det_pm lost 4 to 6 deg at every corner (the
 couplings' phase near the crossover): 46.8 deg extracted at sf_hl, 1.8 deg over its limit of 45.
 
+## Conformance over a fixed window
+
+Issue 25: log_conformance was taken over the central 30 dB of the +-1.5 dB run, which the band itself defines, so
+it could hardly pass 1.5 dB. On a made-up law of 13.6 mV/dB on the 2 dB grid whose levels above -22 dBV read 3, 4
+or 6 dB low, the run shrinks to -50 .. -22 dBV, log_range fails and that conformance read 0.00 dB
+(tests/test_detector_post.tcl, sweep_window_figures, fails so on the old post). It is now taken over a fixed
+window of input level, det_conf_width (30 dB) centred on the nominal intercept det_lvl_nom (-20.8 dBV), against the
+best line of the levels inside (`loglaw::window_conformance`): -34 .. -6 dBV, 15 levels on the 2 dB grid, 5 on
+CI's 6 dB grid. On the same law it reads 1.63 / 2.29 / 3.77 dB for the three steps and 0.49 dB for a 1 dB step; a
+2.8 dB step reads 1.51 dB (fails), 2.75 dB 1.48 dB (passes). A window that reaches past the levels measured leaves
+the figure out, with its reason on stderr, and the run fails. log_range keeps its method; the limit is unchanged.
+
+The detector's schematic runs of `make` with the new post, beside the old method's figure recomputed from each
+result's curve and range ends (the central 30 dB of the +-1.5 dB range, its own line). At ss_hot the old figure
+equals the one the old post wrote at commit cffcfbc426 (0.644 dB); `tclsh hand/conformance_repost.tcl BUILD` reads
+a build's sweep runs again with the current post, no simulation (every other figure came out equal):
+
+Run: `make -j7` (full form: 2 dB steps, 26 levels), sources at commit 961ce09bbd (the post of 3bb5a0a), corners sch tt ss_hot ff_cold sf_hl fs_lh, seed none.
+
+| view | corner | +-1.5 dB range | conformance_db, central 30 dB of the range | conformance_db, fixed window | log_conformance <= 1.5 dB |
+|---|---|---|---|---|---|
+| sch | tt | -38 .. -4 dBV | 0.568 dB | 0.555 dB | pass |
+| sch | ss_hot | -38 .. -4 dBV | 0.644 dB | 0.667 dB | pass |
+| sch | ff_cold | -40 .. -4 dBV | 0.331 dB | 0.452 dB | pass |
+| sch | sf_hl | -38 .. -6 dBV | 0.458 dB | 0.524 dB | pass |
+| sch | fs_lh | -38 .. -4 dBV | 0.628 dB | 0.645 dB | pass |
+
+The extracted view's sweep had not run when this was written.
+
 ## Planted faults (`tests/faults/detector/`, each a deliberate test bug applied to a copy)
 
 | fault | what | must fail |
