@@ -71,14 +71,17 @@ are listed in `spec/misses.tsv`):
   to a unity-gain pad buffer (complementary input pairs, Miller-compensated into the pad's 20 pF), off while the
   detector is disabled; drawn by the row library `cells/rowgen` that bias's layout also uses.
 The detector (`docs/detector.md`) measures the binding rows at every spec corner on its schematic and on its
-extracted layout, and under mismatch on its schematic. The pads and the tile stand in `spec/unbuilt.tsv`. The lab's
-measurement plan for the first silicon is `docs/measurement-plan.md`.
+extracted layout, and under mismatch on its schematic; tb_detector_mux runs it with the mux of the same view on Vc,
+Vref and vsq (a bench's `with`, flow/bench.tcl). The pads and the tile stand in `spec/unbuilt.tsv`. The lab's
+measurement plan for the first silicon is `docs/measurement-plan.md`: its expected figures are the datasheet's,
+copied by `make plan` and held against it by tests/test_plan.tcl.
 
 ## Two commands
 
 ```
 make          # build the layout, sign it off (DRC, LVS, guard, PEX), simulate sch and pex, Monte Carlo,
               # rerun the design note (make hand), plot, write docs/datasheet.md and docs/xcheck.md,
+              # copy the datasheet's figures into docs/measurement-plan.md (make plan),
               # then judge every spec row (make verdicts)
 make test     # every gate in order (tests/run.tcl), the unmet list, and the closing line "N passed, N failed"
 ```
@@ -110,13 +113,14 @@ Both need the sky130A kit at `$PDK_ROOT` (`$PDK_ROOT/sky130A/libs.tech`); withou
 and Icarus Verilog come with the machine (Magic, OpenROAD and the kit are in no package registry); `.ci/run`
 installs only what is missing.
 
-Other targets: `make verdicts` (`VIEWS=sch` judges the schematic view only), `make unmet`, `make datasheet`,
+Other targets: `make verdicts` (`VIEWS=sch` judges the schematic view only), `make unmet`, `make datasheet`, `make plan`,
 `make release TAG=...` (refused while the unmet list holds anything but a row judged out of reach), `make test STEPS="drc lvs"` (some steps only),
 `make kit`, `make clean`, `make hand` (rewrites docs/hand-analysis.md), `make hand-check` (the note against a fresh
 run, and every hand figure against its spec limit), `make model` (the behavioural loop model alone), `make plots`.
 Signoff and bench targets: `make netlist netlist-check netlist-update synth pnr layout drc lvs guard
 pex sim postsim mc faults` (`make faults FAULTS=tap_ratio`: some faults only, `FAULT_JOBS=N`: in N worker
-processes, by default one a core; `synth pnr`: the digital blocks).
+processes, by default one a core, each fault dealt to the worker with the least estimated cost; `synth pnr`: the
+digital blocks).
 Static timing of the digital blocks: `make sta` (synthesized netlist) and `make poststa` (routed netlist with the
 SPEF of each corner's RC corner).
 
