@@ -39,7 +39,8 @@
 #                    node of the loop's small-signal path (the transconductor compares vsq with it, the bias holds
 #                    it); two frequencies each, the reference's around its crossover
 # What the whole set gave per figure, selection and corner, and so whether the short form's part is the one that
-# binds, is in docs/detector.md ('The mux on the observed nodes'), with its run.
+# binds, is in docs/detector.md ('The mux on the observed nodes'), with its run. The extracted view stands pending
+# (spec/unbuilt.tsv, tb_detector_mux.pex: its cost).
 # Cross-check (det_mux_fc_xcheck): the crossover's shift at msel 0 predicted from the mux alone: its input
 # admittance at vc (AC, the ac run of the deck) less the stand-in c_det_out, added to the node's admittance of the
 # reference loop (tb_loop_ac's filter, C in series with R_Z, and the probe's c_node_pf), which divides the
