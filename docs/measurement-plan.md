@@ -213,12 +213,13 @@ Every analog reading passes through a mux switch and the pad buffer. What they a
   active probe; no bare coaxial cable on the pad. Add a capacitor to bring the load to 20 pF when reading
   mux_settle itself (section 10); the pad's own capacitance is needed for that (open point, section 12).
 - **Gain and bandwidth.** The buffer follows its input to within its offset over 0.05 .. 1 V (the offset's change
-  over that span, tb_mux_dc's ops at msel 0, is its gain error: 0.29 .. 0.44 mV over 0.95 V at tt, ff_cold, sf_hl
-  and fs_lh, 1.14 mV at ss_hot on the schematic (1.03 extracted), at most 0.12 %, so det_slope and slope_var read
-  through it as on Vc). Its bandwidth is not large against the tone: tb_mux_tran's extras give the
+  over that span, tb_mux_dc's ops at msel 0, is its gain error: 0.19 .. 0.53 mV over 0.95 V at tt, ff_cold, sf_hl
+  and fs_lh on the schematic (0.06 .. 0.44 extracted), 1.26 mV at ss_hot (1.15 extracted), at most 0.13 %, so
+  det_slope and slope_var read through it as on Vc; from the RESULT off lines of tb_mux_dc's run folders of `make
+  -j7`, full form, commit 961ce09bbd, every spec corner of both views). Its bandwidth is not large against the tone: tb_mux_tran's extras give the
   closed-loop gain from vc to the pad into 20 pF at f_tone, 2 f_tone and 4 f_tone (gain_f1_db, gain_f2_db,
   gain_f4_db; bw_mhz the -3 dB bandwidth; per corner in the datasheet's tb_mux_tran figures and in
-  `docs/mux.md`): about -5 dB at 1 MHz at tt, -11 dB at ss_hot. The ripple's lines reach the pad attenuated by
+  `docs/mux.md`, from the same run): -4.76 dB at 1 MHz at tt, -10.87 dB at ss_hot on the schematic. The ripple's lines reach the pad attenuated by
   these (section 7).
 - **Input range.** Vc spans about 0.08 .. 0.65 V over the log range at tt, Vref about 0.096 .. 0.381 V over the
   codes (`docs/hand-analysis.md` sections 4 and 10: `make hand`, sources at commit caeb786b54, corners tt ss_hot
@@ -284,7 +285,7 @@ How the readings become the figures (`tb_detector_sweep::post` with `loglaw::log
 8. Floor of the pad path: the same capture at msel 3 with the tone on at det_lvl_max, computed as in 7. Record it
    beside the ripple: it is the tone's coupling into the pad path, not ripple on Vc.
 
-Reading errors: the buffer's offset moves det_intercept only (section 6); its gain error (at most 0.12 %) leaves
+Reading errors: the buffer's offset moves det_intercept only (section 6); its gain error (at most 0.13 %) leaves
 det_slope and slope_var as on Vc; its response at the tone's lines scales the ripple down. Judge the ripple row on
 the pad's reading divided by the buffer's gain: take the capture's lines at f_tone, 2 f_tone and 4 f_tone (a DFT
 over the whole periods of the capture), divide each by the buffer's gain at that line at the lab condition's corner

@@ -109,8 +109,17 @@ Not done, with the reason:
 Per corner in `docs/datasheet.md` (rows mux_ron, mux_offset, mux_settle, mux_idd, mux_idd_off, mux_route,
 mux_offset_sigma; their cross-checks in `docs/xcheck.md`).
 
-The buffer's closed-loop response (tb_mux_tran's extras, vc to aout at 0.1 V into 20 pF): its bandwidth is 0.39 MHz
-at ss_hot, 0.77 at tt, 1.45 at ff_cold (schematic), so the pad carries the tone's ripple lines attenuated: -11 to
--1.4 dB at 1 MHz, -20 to -5.5 dB at 2 MHz, -30 to -13.5 dB at 4 MHz over the corners. A ripple read at the pad is
+The buffer's closed-loop response (tb_mux_tran's extras, vc to aout at 0.1 V into 20 pF), from `make -j7` (full
+form) at commit 961ce09bbd, every spec corner, schematic / extracted:
+
+| corner | bw_mhz | gain_f1_db (1 MHz) | gain_f2_db (2 MHz) | gain_f4_db (4 MHz) |
+|---|---|---|---|---|
+| tt | 0.766 / 0.773 | -4.76 / -4.72 | -12.13 / -12.18 | -21.40 / -21.66 |
+| ss_hot | 0.386 / 0.385 | -10.87 / -11.00 | -19.96 / -20.20 | -29.89 / -30.44 |
+| ff_cold | 1.451 / 1.485 | -1.36 / -1.26 | -5.48 / -5.33 | -13.53 / -13.51 |
+| sf_hl | 0.781 / 0.794 | -4.80 / -4.74 | -12.88 / -13.00 | -22.62 / -23.05 |
+| fs_lh | 0.761 / 0.762 | -4.66 / -4.66 | -11.39 / -11.43 | -20.24 / -20.39 |
+
+The pad thus carries the tone's ripple lines attenuated. A ripple read at the pad is
 divided by these (docs/measurement-plan.md, sections 6 and 7). A faster buffer into 20 pF needs its output pole
 several times higher: about 1.5 mS in XMN5, some 60 uA, twice mux_idd's limit.
