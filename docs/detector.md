@@ -483,6 +483,51 @@ back above 0.5 MHz at tt, ff_cold, sf_hl and fs_lh after the loop filter's chang
 ss_hot, where it stays the miss it was (0.451 / 0.427 MHz, listed). det_pm lost 4 to 6 deg at every corner (the
 couplings' phase near the crossover): 46.8 deg extracted at sf_hl, 1.8 deg over its limit of 45.
 
+## The mux on the observed nodes (issue 20)
+
+tb_detector_mux runs the detector with the analog test mux of the same view (flow/bench.tcl's `with`: the mux's
+netlist included beside the DUT and wired by pin name) in place of the stand-in loads on vc, vref and vsq, the mux
+on a supply of its own and its output into the pad's 20 pF (c_pad). It repeats tb_detector_enable's runs and
+tb_detector_probe's injection with msel 0 (Vc), 1 (Vref) and 2 (vsq), and judges each change against the detector's
+own figure of the same view and corner as a fraction of a tenth of that row's margin: det_fc (the crossover),
+settle_en, ripple, idd_on and the final Vc in dB of input (against log_conformance's margin). det_mux_shift is the
+largest fraction (limit 1); det_mux_fc_xcheck predicts the crossover's shift at msel 0 from the mux alone (its AC
+input admittance at vc) and divides it by the measured one.
+
+Run: `make -j5` on tb_detector_mux's schematic results (inside make's full form, `make -j7`), sources at commit 4e2f145f6c, corners sch tt ss_hot ff_cold sf_hl fs_lh, seed none.
+
+The detector's own results it reads are of the same make at 961ce09bbd, which differs from 4e2f145f6c in no file
+those benches read; the whole set (three levels, the probe at every selection). Fractions of a tenth of the margin,
+the largest over levels, for det_fc per selection (msel 0 / 1 / 2) and for the other rows over the selections:
+
+| corner | det_mux_shift (worst msel) | det_fc 0 / 1 / 2 | settle_en | ripple | idd_on | final Vc | det_fc without the mux (MHz) | crossover with it, msel 0 / 1 / 2 (MHz) | phase margin 0 / 1 / 2 (deg) | mux at vc (fF) | shift measured / predicted % (ratio) | sim_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.551 (0) | 0.551 / 0.005 / 0.472 | 0.068 | 0.033 | 2.1e-05 | 0.003 | 0.6107 | 0.6046 / 0.6107 / 0.6159 | 62.5 / 63.4 / 57.3 | 182 | -1.00 / -0.98 (0.976) | 532 |
+| ss_hot | 1.172 (0) | 1.172 / 0.016 / 0.307 | 0.075 | 0.092 | 1.3e-05 | 0.075 | 0.4451 | 0.4387 / 0.4452 / 0.4468 | 67.1 / 67.8 / 62.1 | 187 | -1.44 / -1.39 (0.960) | 487 |
+| ff_cold | 0.355 (2) | 0.279 / 0.014 / 0.355 | 0.118 | 0.042 | 1.4e-04 | 0.195 | 0.7222 | 0.7160 / 0.7225 / 0.7301 | 64.3 / 65.3 / 59.8 | 151 | -0.86 / -0.88 (1.031) | 646 |
+| sf_hl | 0.623 (0) | 0.623 / 0.007 / 0.380 | 0.127 | 0.071 | 6.7e-05 | 0.019 | 0.6181 | 0.6107 / 0.6182 / 0.6226 | 56.8 / 57.9 / 50.6 | 188 | -1.19 / -1.13 (0.949) | 512 |
+| fs_lh | 0.526 (2) | 0.466 / 0.004 / 0.526 | 0.045 | 0.047 | 6.7e-05 | 0.001 | 0.6103 | 0.6052 / 0.6103 / 0.6161 | 69.1 / 69.9 / 64.7 | 177 | -0.84 / -0.86 (1.020) | 505 |
+
+- The crossover is the figure that binds, as the design note expects: with Vc selected the transmission gate and the
+  buffer's input pairs put 151 .. 188 fF on the loop's node (10 pF plus the stand-in before), and the crossover falls
+  0.8 .. 1.4 %; with vsq selected the same load lowers the squarer's output pole, the crossover rises 0.7 .. 1.1 %
+  and the phase margin falls 5 .. 7 deg (50.6 deg at sf_hl, det_pm's limit 45 deg; det_pm is no binding row and
+  det_mux_shift does not judge it). Vref is held by the bias and is no node of the loop: 0.016 of a tenth at most.
+- The binding rows move by 0.13 of a tenth at most (settle_en at sf_hl, msel 2); the final Vc by 0.2 of a tenth at
+  ff_cold (msel 2, 0.3 mV), the supply current not at all (the mux is on its own supply here).
+- At ss_hot det_fc already misses its limit (0.4451 MHz against 0.5, spec/misses.tsv), so the margin is that miss
+  (0.055 MHz) and a tenth of it 5.5 kHz, less than the 6.4 kHz the mux takes off the crossover: det_mux_shift at
+  ss_hot is a listed miss (spec/misses.tsv) until det_fc is met there.
+- The cross-check agrees within 5 % at every corner: the shift is the mux's capacitance on the loop's node and
+  nothing else.
+- The extracted view is not run (spec/unbuilt.tsv, tb_detector_mux.pex): the extracted detector takes 190 .. 230 s a
+  16 us enable run and about 115 s a probe frequency, so the whole set is some 40 min a corner and CI's short form
+  about 17 min at tt.
+- CI's short form runs the enable runs at the enable bench's slowest level only and the probe at msel 0 and 2: those
+  hold det_mux_shift's figure at every corner (det_fc at msel 0 or 2). The other rows' largest fractions (0.2 at
+  most) fall at other levels at some corners (settle_en at det_lvl_lo at sf_hl and at det_lvl_mid at ff_cold; the
+  run folder's shift.txt lists every change), which only make's full form runs.
+
 ## Conformance over a fixed window
 
 Issue 25: log_conformance was taken over the central 30 dB of the +-1.5 dB run, which the band itself defines, so
@@ -510,7 +555,17 @@ Run: `make -j7` (full form: 2 dB steps, 26 levels), sources at commit 961ce09bbd
 | sch | sf_hl | -38 .. -6 dBV | 0.458 dB | 0.524 dB | pass |
 | sch | fs_lh | -38 .. -4 dBV | 0.628 dB | 0.645 dB | pass |
 
-The extracted view's sweep had not run when this was written.
+The extracted view, from the same make (the sweep's results at commits 961ce09bbd and 4e2f145f6c, which differ from
+961ce09bbd in no file the bench reads), beside the old method's figure as the datasheet of make's full form at commit
+c196c0f91e gave it (before this issue):
+
+| view | corner | +-1.5 dB range (dB) | conformance_db, old method (c196c0f91e) | conformance_db, fixed window | log_conformance <= 1.5 dB |
+|---|---|---|---|---|---|
+| pex | tt | 35.71 | 0.5885 dB | 0.606 dB | pass |
+| pex | ss_hot | 35.70 | 0.625 dB | 0.672 dB | pass |
+| pex | ff_cold | 36.61 | 0.4697 dB | 0.472 dB | pass |
+| pex | sf_hl | 35.75 | 0.6052 dB | 0.612 dB | pass |
+| pex | fs_lh | 35.66 | 0.5615 dB | 0.607 dB | pass |
 
 ## Planted faults (`tests/faults/detector/`, each a deliberate test bug applied to a copy)
 
