@@ -10,7 +10,7 @@ hand-check` fails on a miss, or when this file no longer matches a fresh run). R
 measured on the machine that ran `make hand` and are left out of that comparison, and so is the Run line below (the
 commit it names changes with every commit).
 
-Run: `make hand` (full form), sources at commit caeb786b54, corners tt ss_hot ff_cold sf_hl fs_lh, seed none.
+Run: `make hand` (full form), sources at commit 4eb3dfbf2d, corners tt ss_hot ff_cold sf_hl fs_lh, seed none.
 
 The blocks that follow (bias, vga, squarer, loop, trim, mux, detector) take their sizes and levels from here. The
 N = 2 input stage `lvga_n2`, signed off before this note, is kept as Appendix A with its own analysis.
@@ -397,36 +397,36 @@ on Vc would cut the loop's crossover to 0.33 MHz. Behind the buffer the switch s
 ## 11. CI budget
 
 ngspice's speed on our netlists, measured by `hand::calibrate` on <!--v-->lvga_n2<!--/v--> (<!--v-->42<!--/v--> devices), a
-10 us transient with a 1 MHz tone: <!--v-->0.55<!--/v--> s on the schematic view, <!--v-->2.53<!--/v--> s extracted (x
-<!--v-->4.6<!--/v-->); <!--v-->1.319<!--/v--> ms per us of transient and device. The benches the detector will need, at 5 ns steps,
+10 us transient with a 1 MHz tone: <!--v-->0.84<!--/v--> s on the schematic view, <!--v-->4.03<!--/v--> s extracted (x
+<!--v-->4.8<!--/v-->); <!--v-->1.998<!--/v--> ms per us of transient and device. The benches the detector will need, at 5 ns steps,
 full form by `make` and short form in CI:
 
 <!--v-->
 | block | bench | devices | tran (us) | runs | views | s per run (sch) | corners full / CI | full (s) | CI (s) | what |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bias | tb_bias_dc | 40 | 0 | 1 | sch,pex | 1 | 5 / 5 | 31 | 31 | op and dc sweeps of vdd, trim codes |
-| bias | tb_bias_start | 40 | 20 | 1 | sch,pex | 2 | 5 / 5 | 57 | 57 | enable step, vdd ramp 0 to vdd in 10 us |
-| bias | tb_bias_mc | 40 | 0 | 30 | sch | 4 | 1 / 1 | 4 | 2 | 30 runs, dc |
+| bias | tb_bias_dc | 40 | 0 | 1 | sch,pex | 1 | 5 / 5 | 34 | 34 | op and dc sweeps of vdd, trim codes |
+| bias | tb_bias_start | 40 | 20 | 1 | sch,pex | 3 | 5 / 5 | 75 | 75 | enable step, vdd ramp 0 to vdd in 10 us |
+| bias | tb_bias_mc | 40 | 0 | 30 | sch | 6 | 1 / 1 | 6 | 3 | 30 runs, dc |
 | trim | tb_trim_gl | 0 | 0 | 1 | sch | 1 | 1 / 1 | 1 | 1 | gate-level read-back of 16 codes (iverilog) |
 | trim | tb_trim_cq | 20 | 0 | 1 | sch | 1 | 3 / 3 | 3 | 3 | clock-to-Q of the flop, kit transistor netlist |
-| vga | tb_vga_law | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 54 | 54 | ac at 161 Vc points (5 mV): counted as 2 us each |
-| vga | tb_vga_tran | 360 | 20 | 1 | sch,pex | 10 | 5 / 5 | 292 | 292 | tone at the two ends of the range |
-| vga | tb_vga_stab | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 54 | 54 | loop-break probe, ac |
-| vga | tb_vga_mc | 360 | 4 | 30 | sch | 58 | 1 / 1 | 58 | 20 | 30 runs: ac at ends + I/Q tone |
-| squarer | tb_squarer_law | 40 | 10 | 1 | sch,pex | 2 | 5 / 5 | 43 | 43 | tone sweep of amplitude |
-| loop | tb_loop_tran | 25 | 20 | 1 | sch,pex | 2 | 5 / 5 | 46 | 46 | pre-charge, slew, range |
-| detector | tb_detector_sweep | 480 | 80 | 1 | sch | 52 | 5 / 3 | 258 | 59 | 19 levels x 4 us (2 dB steps); short: 7 levels (6 dB) |
-| detector | tb_detector_enable | 480 | 30 | 1 | sch | 20 | 5 / 3 | 100 | 60 | 3 levels x 10 us |
-| detector | tb_detector_probe | 480 | 40 | 1 | sch | 26 | 5 / 1 | 132 | 26 | 4 injection frequencies x 10 us |
-| detector | tb_detector_mc | 480 | 30 | 30 | sch | 571 | 1 / 1 | 571 | 191 | 30 runs x 3 levels x 10 us; short: 10 runs |
+| vga | tb_vga_law | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 71 | 71 | ac at 161 Vc points (5 mV): counted as 2 us each |
+| vga | tb_vga_tran | 360 | 20 | 1 | sch,pex | 15 | 5 / 5 | 447 | 447 | tone at the two ends of the range |
+| vga | tb_vga_stab | 360 | 0 | 1 | sch,pex | 2 | 5 / 5 | 71 | 71 | loop-break probe, ac |
+| vga | tb_vga_mc | 360 | 4 | 30 | sch | 87 | 1 / 1 | 87 | 30 | 30 runs: ac at ends + I/Q tone |
+| squarer | tb_squarer_law | 40 | 10 | 1 | sch,pex | 2 | 5 / 5 | 52 | 52 | tone sweep of amplitude |
+| loop | tb_loop_tran | 25 | 20 | 1 | sch,pex | 2 | 5 / 5 | 58 | 58 | pre-charge, slew, range |
+| detector | tb_detector_sweep | 480 | 80 | 1 | sch | 78 | 5 / 3 | 389 | 88 | 19 levels x 4 us (2 dB steps); short: 7 levels (6 dB) |
+| detector | tb_detector_enable | 480 | 30 | 1 | sch | 30 | 5 / 3 | 149 | 89 | 3 levels x 10 us |
+| detector | tb_detector_probe | 480 | 40 | 1 | sch | 39 | 5 / 1 | 197 | 39 | 4 injection frequencies x 10 us |
+| detector | tb_detector_mc | 480 | 30 | 30 | sch | 864 | 1 / 1 | 864 | 289 | 30 runs x 3 levels x 10 us; short: 10 runs |
 <!--/v-->
 
-Simulation <!--v-->28<!--/v--> min (full) and <!--v-->16<!--/v--> min (short) on one core; with sign-off growing from about
+Simulation <!--v-->42<!--/v--> min (full) and <!--v-->22<!--/v--> min (short) on one core; with sign-off growing from about
 <!--v-->4<!--/v--> to about <!--v-->16<!--/v--> min on 2 cores as the blocks arrive, **.ci/run stays near
-<!--v-->27<!--/v--> min on 2 cores**. The short forms: the detector's sweep in 6 dB steps (7 levels), its enable step
+<!--v-->30<!--/v--> min on 2 cores**. The short forms: the detector's sweep in 6 dB steps (7 levels), its enable step
 and probe at three corners, Monte Carlo at 10 runs in CI and 30 in `make`; every block's own benches keep all
 five corners on both views. The extracted detector (the next issue after the loop) is the largest single item:
-at x <!--v-->4.6<!--/v--> its sweep alone would take about as long as the whole schematic set, so CI runs it at tt only.
+at x <!--v-->4.8<!--/v--> its sweep alone would take about as long as the whole schematic set, so CI runs it at tt only.
 
 ## 12. The behavioural loop model
 

@@ -26,7 +26,7 @@ of its row in `spec/spec.tsv` (columns min and max), at every condition the row'
 Every expected figure below is copied from `docs/datasheet.md` ("Per corner": schematic / extracted, each spec
 corner), which names its run in its header:
 
-Run: `make` (full form: every spec corner of both views), sources at commits c196c0f91e (594 results), 544809fd3e (11 results), caeb786b54 (3 results), corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, levels tb_detector_sweep pex: 26 levels of 2 dB; tb_detector_sweep sch: 26 levels of 2 dB, Monte Carlo seed 20261216 (30 runs), seeds 20261216, 7031, 9157 (200 runs each).
+Run: `make` (full form: every spec corner of both views), sources at commits 961ce09bbd (637 results), 4e2f145f6c (36 results), 4eb3dfbf2d (3 results), corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, levels tb_detector_sweep pex: 26 levels of 2 dB; tb_detector_sweep sch: 26 levels of 2 dB, Monte Carlo seed 20261216 (30 runs), seeds 20261216, 7031, 9157 (200 runs each).
 
 Stimulus values (levels, times, nominal references) come from `spec/conditions.tsv`, not from a run. Each table of
 expected figures below is from the run above; tables of settings hold conditions only. Where a figure is not in the
@@ -297,13 +297,13 @@ Expected (schematic / extracted, per spec corner, `docs/datasheet.md` "Per corne
 
 | row | kind | unit | tt | ss_hot | ff_cold | sf_hl | fs_lh |
 |---|---|---|---|---|---|---|---|
-| log_range | binding | dB | 36.09 / 35.71 | 35.88 / 35.71 | 37.27 / 36.61 | 35.29 / 35.75 | 35.83 / 35.67 |
-| log_range_x | stretch | dB | 36.09 / 35.71 | 35.88 / 35.71 | 37.27 / 36.61 | 35.29 / 35.75 | 35.83 / 35.67 |
-| log_conformance | binding | dB | 0.5686 / 0.5885 | 0.6438 / 0.625 | 0.3312 / 0.4697 | 0.4581 / 0.6052 | 0.6278 / 0.5615 |
-| slope_var | binding | % | 3.186 / 3.481 | 3.465 / 3.577 | 2.673 / 3.791 | 4.59 / 2.889 | 3.311 / 3.772 |
+| log_range | binding | dB | 36.09 / 35.71 | 35.88 / 35.7 | 37.27 / 36.61 | 35.29 / 35.75 | 35.83 / 35.66 |
+| log_range_x | stretch | dB | 36.09 / 35.71 | 35.88 / 35.7 | 37.27 / 36.61 | 35.29 / 35.75 | 35.83 / 35.66 |
+| log_conformance | binding | dB | 0.5553 / 0.6065 | 0.6672 / 0.6719 | 0.4524 / 0.4724 | 0.524 / 0.6118 | 0.6447 / 0.6071 |
+| slope_var | binding | % | 3.186 / 3.475 | 3.465 / 3.585 | 2.673 / 3.783 | 4.59 / 2.887 | 3.311 / 3.781 |
 | det_slope | derived | mV/dB | 13.82 / 13.78 | 13.79 / 13.77 | 13.9 / 13.74 | 13.62 / 13.87 | 13.81 / 13.74 |
-| det_intercept | derived | dB | 0.03586 / 0.5726 | 0.8299 / 1.308 | -0.5256 / 0.08901 | -0.0254 / 0.6776 | 0.4759 / 0.9055 |
-| ripple | binding | mV | 0.3232 / 0.3369 | 0.7646 / 0.4165 | 0.6483 / 0.3965 | 0.7162 / 0.2854 | 0.5795 / 0.3717 |
+| det_intercept | derived | dB | 0.03586 / 0.5597 | 0.8299 / 1.295 | -0.5256 / 0.07293 | -0.0254 / 0.6655 | 0.4759 / 0.8891 |
+| ripple | binding | mV | 0.3232 / 0.8172 | 0.7646 / 0.7153 | 0.6483 / 1.075 | 0.7162 / 0.7234 | 0.5795 / 1.008 |
 
 The stretch row log_range_x meets its goal at some corners only (datasheet status: not met; a goal, not a gate).
 The curve Vc against level per corner is plotted in the datasheet (section Plots: tb_detector_sweep sch and pex,
@@ -372,11 +372,11 @@ Expected (schematic / extracted, per spec corner, `docs/datasheet.md` "Per corne
 
 | row | kind | unit | tt | ss_hot | ff_cold | sf_hl | fs_lh |
 |---|---|---|---|---|---|---|---|
-| settle_en | binding | us | 3.365 / 3.47 | 4.01 / 4.19 | 2.77 / 2.835 | 3.295 / 3.78 | 3.325 / 3.465 |
-| settle_en_x | stretch | us | 3.365 / 3.47 | 4.01 / 4.19 | 2.77 / 2.835 | 3.295 / 3.78 | 3.325 / 3.465 |
-| ripple | binding | mV | 0.3232 / 0.3369 | 0.7646 / 0.4165 | 0.6483 / 0.3965 | 0.7162 / 0.2854 | 0.5795 / 0.3717 |
-| idd_on | binding | mA | 0.4594 / 0.4563 | 0.4113 / 0.4075 | 0.5309 / 0.5294 | 0.3868 / 0.3976 | 0.5596 / 0.5378 |
-| idd_off | binding | uA | 0.003161 / 0.003859 | - / - | - / - | - / - | - / - |
+| settle_en | binding | us | 3.365 / 3.47 | 4.01 / 4.195 | 2.77 / 2.845 | 3.295 / 3.77 | 3.325 / 3.465 |
+| settle_en_x | stretch | us | 3.365 / 3.47 | 4.01 / 4.195 | 2.77 / 2.845 | 3.295 / 3.77 | 3.325 / 3.465 |
+| ripple | binding | mV | 0.3232 / 0.8172 | 0.7646 / 0.7153 | 0.6483 / 1.075 | 0.7162 / 0.7234 | 0.5795 / 1.008 |
+| idd_on | binding | mA | 0.4594 / 0.4563 | 0.4113 / 0.4074 | 0.5309 / 0.5293 | 0.3868 / 0.3975 | 0.5596 / 0.5377 |
+| idd_off | binding | uA | 0.003161 / 0.00386 | - / - | - / - | - / - | - / - |
 | det_idd_off_hot | derived | uA | - / - | 0.07837 / 0.125 | - / - | - / - | - / - |
 | loop_precharge | derived | mV | 3.294 / 3.581 | 5.759 / 5.887 | 2.321 / 2.588 | 2.904 / 3.818 | 4.915 / 3.643 |
 
@@ -441,7 +441,7 @@ Expected (schematic / extracted, per spec corner, `docs/datasheet.md` "Per corne
 | bias_trim_range | derived | dB | 6 / 5.998 | 5.987 / 5.983 | 6.009 / 6.011 | 5.997 / 5.994 | 6.005 / 6.006 |
 | bias_trim_step | derived | dB | 0.3997 / 0.4054 | 0.3966 / 0.3974 | 0.4022 / 0.4092 | 0.3991 / 0.4039 | 0.4012 / 0.4081 |
 | bias_trim_mono | derived | count | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| bias_trim_mid | derived | dB | -0.001108 / 0.01528 | -0.02701 / -0.01904 | 0.03297 / 0.05815 | 0.003364 / 0.04106 | 0.006184 / 0.002193 |
+| bias_trim_mid | derived | dB | -0.001108 / 0.01286 | -0.02701 / -0.02111 | 0.03297 / 0.05528 | 0.003364 / 0.03891 | 0.006184 / -0.0006515 |
 | trim_readback | derived | count | 0 / 0 | 0 / 0 | 0 / 0 | - / - | - / - |
 | trim_reset | derived | code | 8 / 8 | 8 / 8 | 8 / 8 | - / - | - / - |
 | sq_exponent | derived | 1 | 1.964 / 2.006 | 1.719 / 1.752 | 2.042 / 2.086 | 2.043 / 2.087 | 1.889 / 1.923 |

@@ -2,7 +2,7 @@
 
 Each row measures a figure of the datasheet a second way and bounds the difference (the reasons and limits: docs/hand-analysis.md). Written by `make datasheet` (flow/xcheck_report.tcl) from spec/spec.tsv and the result files under build/results/; do not edit by hand.
 
-Run: `make` (full form: every spec corner of both views), sources at commits c196c0f91e (478 results), caeb786b54 (16 results), 544809fd3e (10 results), corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, levels tb_detector_sweep pex: 26 levels of 2 dB; tb_detector_sweep sch: 26 levels of 2 dB, Monte Carlo seed 20261216 (30 runs), seeds 20261216, 7031, 9157 (200 runs each).
+Run: `make` (full form: every spec corner of both views), sources at commits 961ce09bbd (554 results), 4e2f145f6c (24 results), 4eb3dfbf2d (4 results), corners sch tt ss_hot ff_cold sf_hl fs_lh; pex tt ss_hot ff_cold sf_hl fs_lh, levels tb_detector_sweep pex: 26 levels of 2 dB; tb_detector_sweep sch: 26 levels of 2 dB, Monte Carlo seed 20261216 (30 runs), seeds 20261216, 7031, 9157 (200 runs each).
 
 Values over the row's corners as min / max, in the row's unit; n/a: the row is not judged on that view. A miss listed in spec/misses.tsv is a known one (its reason there); any other fails make verdicts.
 
@@ -23,15 +23,15 @@ Values over the row's corners as min / max, in the row's unit; n/a: the row is n
 | trim_leak_xcheck | leakage of tb_trim_leak over the same cells each simulated alone in the state the kit Liberty's logic gives them after reset (the whole over the sum of its parts) | ratio | 0.95 .. 1.05 | tb_trim_leak | 1 / 1 | 1.001 / 1.001 | pass (2 of 2) |
 | trim_leak_lib_xcheck | leakage of tb_trim_leak over the kit Liberty leakage (the tt Liberty of spec/timing.tsv) of the same instances in that state. The bound 0.2 to 5 is loose on purpose: the kit's Liberty and its own transistor models disagree 2 to 4 times on leakage (docs/flow-traps.md; the ratio is about 4 on the synthesized netlist, about 2 on the routed one, whose decaps leak in the Liberty only), so this row catches gross errors only (a wrong Liberty, power unit or supply, an order of magnitude off); the tight check of the leakage is trim_leak_xcheck (ngspice against ngspice, 0.95 to 1.05) | ratio | 0.2 .. 5 | tb_trim_leak | 4.145 / 4.145 | 2.187 / 2.187 | pass (2 of 2) |
 | bias_vref_xcheck | Vref of every trim code held in a transient minus its op value, largest difference | mV | <= 0.5 | tb_bias_dc | 0.004 / 0.013 | 0.005 / 0.024 | pass (10 of 10) |
-| bias_trim_range_xcheck | trim range computed by ngspice from the transient samples minus the reported one | dB | -0.01 .. 0.01 | tb_bias_dc | -1.006e-06 / 5.551e-05 | -5.114e-06 / 5.94e-05 | pass (10 of 10) |
-| bias_refs_xcheck | VR0..VR6, vmid and vcm at the end of the transient code-8 slot minus their op values, largest difference | mV | <= 0.5 | tb_bias_dc | 0 / 0.011 | 0.002 / 0.024 | pass (10 of 10) |
-| bias_vr_step_xcheck | VR spacing from the transient minus the reported one | mV | -0.05 .. 0.05 | tb_bias_dc | 0 / 0 | 0 / 0.0001667 | pass (10 of 10) |
-| bias_iref_xcheck | reference current from the transient (same output rule) over the reported one, less 1 | % | -0.5 .. 0.5 | tb_bias_dc | -0.0005175 / 0 | -0.0005906 / 0 | pass (10 of 10) |
-| bias_idd_xcheck | supply current from the transient over the op one, less 1 | % | -0.5 .. 0.5 | tb_bias_dc | -0.0001778 / 0 | -0.0002278 / 0 | pass (10 of 10) |
+| bias_trim_range_xcheck | trim range computed by ngspice from the transient samples minus the reported one | dB | -0.01 .. 0.01 | tb_bias_dc | -1.006e-06 / 5.551e-05 | -1.538e-05 / 7.355e-05 | pass (10 of 10) |
+| bias_refs_xcheck | VR0..VR6, vmid and vcm at the end of the transient code-8 slot minus their op values, largest difference | mV | <= 0.5 | tb_bias_dc | 0 / 0.011 | 0.003 / 0.024 | pass (10 of 10) |
+| bias_vr_step_xcheck | VR spacing from the transient minus the reported one | mV | -0.05 .. 0.05 | tb_bias_dc | 0 / 0 | -0.0001667 / 0.0001667 | pass (10 of 10) |
+| bias_iref_xcheck | reference current from the transient (same output rule) over the reported one, less 1 | % | -0.5 .. 0.5 | tb_bias_dc | -0.0005175 / 0 | -0.0005908 / 0 | pass (10 of 10) |
+| bias_idd_xcheck | supply current from the transient over the op one, less 1 | % | -0.5 .. 0.5 | tb_bias_dc | -0.0001778 / 0 | -0.0004557 / 0 | pass (10 of 10) |
 | bias_vdd_sens_xcheck | VR spacing change over vdd from the ends of a dc sweep minus the one from op points | % | -0.01 .. 0.01 | tb_bias_dc | 0 / 0 | 0 / 0 | pass (10 of 10) |
 | bias_idd_off_xcheck | disabled current at a dc sweep point minus the op one | nA | -0.01 .. 0.01 | tb_bias_dc | 0 / 0 | 0 / 0 | pass (2 of 2) |
-| bias_start_xcheck | start-up time by gear integration (steps of at most 5 ns) over the reported (trapezoidal, 2 ns), less 1 | % | -20 .. 20 | tb_bias_start | -3.187 / 0.2565 | -0.6005 / -0.3183 | pass (10 of 10) |
-| bias_start_ramp_xcheck | start-up with the supply ramp by gear integration (steps of at most 5 ns) minus the reported (trapezoidal, 2 ns) | us | -0.1 .. 0.1 | tb_bias_ramp | -0.00346 / 4e-05 | -0.00207 / 0.00189 | pass (10 of 10) |
+| bias_start_xcheck | start-up time by gear integration (steps of at most 5 ns) over the reported (trapezoidal, 2 ns), less 1 | % | -20 .. 20 | tb_bias_start | -3.187 / 0.2565 | -0.6004 / -0.298 | pass (10 of 10) |
+| bias_start_ramp_xcheck | start-up with the supply ramp by gear integration (steps of at most 5 ns) minus the reported (trapezoidal, 2 ns) | us | -0.1 .. 0.1 | tb_bias_ramp | -0.00346 / 4e-05 | -0.0021 / 0.00172 | pass (10 of 10) |
 | bias_vr_step_sigma_xcheck | VR spacing sigma from dc-sweep samples by the pairwise formula minus the reported one | % | -0.02 .. 0.02 | tb_bias_mc | -1.11e-16 / -1.11e-16 | n/a | pass (1 of 1) |
 | bias_vref_sigma_xcheck | Vref sigma from dc-sweep samples by the pairwise formula minus the reported one | dB | -0.002 .. 0.002 | tb_bias_mc | -2.082e-17 / -2.082e-17 | n/a | pass (1 of 1) |
 | bias_trim_step_sigma_xcheck | largest trim step sigma from dc-sweep samples by the pairwise formula minus the reported one | dB | -0.002 .. 0.002 | tb_bias_mc | 0 / 0 | n/a | pass (1 of 1) |
@@ -64,24 +64,33 @@ Values over the row's corners as min / max, in the row's unit; n/a: the row is n
 | trim_cq_set_fall_xcheck | clock-to-Q fall of the register's set flop, ngspice minus the kit Liberty, % of the Liberty (as trim_cq_set_rise_xcheck; -34 % at ss_hot, and -42 % against the tt Liberty at ff_cold, which the bound must catch) | % | -38 .. 5 | tb_trim_cq_set | -34.02 / -13.76 | n/a | pass (3 of 3) |
 | trim_cq_set_order_xcheck | clock-to-Q of the set flop: the slower edge by ngspice is not the Liberty's slower edge (as trim_cq_set_rise_xcheck) | count | 0 .. 0 | tb_trim_cq_set | 0 / 0 | n/a | pass (3 of 3) |
 | trim_cq_sta_xcheck | clock-to-Q of every flop of the register (each checked by its clock-to-Q bench) as OpenSTA reports it at the point of trim_cq_rise_xcheck minus flow/liberty.tcl's reading of the same Liberty, largest over flops and edges, % of the Liberty | % | -0.5 .. 0.5 | sta_trim | 2.43e-05 / 5.288e-05 | n/a | pass (3 of 3) |
-| det_sweep_xcheck | Vc of the stepped sweep at the enable bench's three levels minus the enable bench's settled Vc, largest \|difference\| in dB of input | dB | <= 0.3 | tb_detector_sweep | 0.05092 / 0.1325 | 0.04171 / 0.169 | pass (10 of 10) |
-| det_ripple_xcheck | ripple as twice the sum of the Vc spectrum's lines at the tone's harmonics over the peak-to-peak ripple, worst level | 1 | 0.9 .. 1.9 | tb_detector_enable | 1.008 / 1.667 | 1.051 / 1.52 | pass (10 of 10) |
-| det_settle_xcheck | settling read on vsq (within +-26 % of its final value, 1 dB of amplitude) over settling read on Vc, worst level | 1 | 0.6 .. 1.6 | tb_detector_enable | 0.8321 / 1.058 | 0.843 / 1.072 | pass (10 of 10) |
-| det_idd_xcheck | supply current of the enable bench's middle level minus the sweep's at the same level | % | -3 .. 3 | tb_detector_sweep | -0.005764 / 0.02067 | -0.01679 / 0.02608 | pass (10 of 10) |
-| det_fc_xcheck | crossover from the path product gm(tb_loop_ac) K(vsq/Vc) Z(loop filter) over the crossover from the injection | 1 | 0.8 .. 1.25 | tb_detector_probe | 0.9539 / 1.009 | 0.9134 / 0.9829 | pass (10 of 10) |
-| det_pm_xcheck | phase margin from the path product minus the margin from the injection | deg | -10 .. 10 | tb_detector_probe | -5.554 / 0.08434 | -9.202 / -3.606 | pass (10 of 10) |
+| mux_ron_xcheck | on-resistance from the real part of the AC impedance at bi (mux_f_ron), the largest over switches and levels, over the dc value, less 1 | % | -1 .. 1 | tb_mux_dc | 0.01892 / 0.5521 | 0.02145 / 0.5455 | pass (10 of 10) |
+| mux_offset_xcheck | offset from a transient (msel 0, each offset level of vc held mux_t_slot, sampled at its end) minus the op value, largest \|difference\| over the levels | mV | <= 0.1 | tb_mux_dc | 0.0082 / 0.012 | 0.01 / 0.013 | pass (10 of 10) |
+| mux_idd_xcheck | enabled supply current by an op (msel 0, vc at mux_route_vc) over the mean of the transient's first slot's second half, less 1 | % | -0.5 .. 0.5 | tb_mux_dc | 0 / 0 | 0 / 0 | pass (10 of 10) |
+| mux_idd_off_xcheck | disabled current at a dc sweep point minus the op one | nA | -0.01 .. 0.01 | tb_mux_dc | 0 / 0 | 0 / 0 | pass (2 of 2) |
+| mux_route_xcheck | wrong routes read at the ends of the transient's msel slots minus those of the ops | count | 0 .. 0 | tb_mux_dc | 0 / 0 | 0 / 0 | pass (10 of 10) |
+| mux_settle_xcheck | settling by the gear integrator over the trapezoidal one, less 1 | % | -5 .. 5 | tb_mux_tran | 0 / 0 | 0 / 0 | pass (10 of 10) |
+| mux_gain_xcheck | the pad buffer's gain at f_tone from a transient tone (DFT of aout over vc) minus the AC value (the gain a lab divides the pad's ripple lines by) | dB | -0.05 .. 0.05 | tb_mux_tran | -0.02852 / -0.01201 | -0.03195 / -0.01346 | pass (10 of 10) |
+| mux_offset_sigma_xcheck | offset sigma from dc-sweep samples by the pairwise formula minus the reported one | mV | -0.002 .. 0.002 | tb_mux_mc | 4.441e-16 / 4.441e-16 | n/a | pass (1 of 1) |
+| det_sweep_xcheck | Vc of the stepped sweep at the enable bench's three levels minus the enable bench's settled Vc, largest \|difference\| in dB of input | dB | <= 0.3 | tb_detector_sweep | 0.05092 / 0.1325 | 0.04171 / 0.1675 | pass (10 of 10) |
+| det_ripple_xcheck | ripple as twice the sum of the Vc spectrum's lines at the tone's harmonics over the peak-to-peak ripple, worst level | 1 | 0.9 .. 1.9 | tb_detector_enable | 1.008 / 1.667 | 1.163 / 1.27 | pass (10 of 10) |
+| det_settle_xcheck | settling read on vsq (within +-26 % of its final value, 1 dB of amplitude) over settling read on Vc, worst level | 1 | 0.6 .. 1.6 | tb_detector_enable | 0.8321 / 1.058 | 0.8418 / 1.071 | pass (10 of 10) |
+| det_idd_xcheck | supply current of the enable bench's middle level minus the sweep's at the same level | % | -3 .. 3 | tb_detector_sweep | -0.005764 / 0.02067 | -0.01755 / 0.0254 | pass (10 of 10) |
+| det_fc_xcheck | crossover from the path product gm(tb_loop_ac) K(vsq/Vc) Z(loop filter) over the crossover from the injection | 1 | 0.8 .. 1.25 | tb_detector_probe | 0.9539 / 1.009 | 0.9137 / 0.9829 | pass (10 of 10) |
+| det_pm_xcheck | phase margin from the path product minus the margin from the injection | deg | -10 .. 10 | tb_detector_probe | -5.554 / 0.08434 | -9.227 / -3.651 | pass (10 of 10) |
 | det_mc_xcheck | intercept sigma by the pairwise formula over the reported sigma | 1 | 0.99 .. 1.01 | tb_detector_mc | 1 / 1 | n/a | pass (1 of 1) |
 | det_idd_off_xcheck | disabled supply current by a one-point dc sweep over the operating point, minus 1 | % | -2 .. 2 | tb_detector_off | 0 / 0 | 0 / 0 | pass (4 of 4) |
-| det_pex_op | supply current of one operating point of the enabled detector (no tone, trim at the mid code) on the extracted view over the schematic's, from one run holding both, minus 1: the smoke test of the extracted detector | % | -5 .. 5 | tb_detector_op | n/a | -0.7912 / -0.7912 | pass (1 of 1) |
-| det_drift_xcheck | drift of Vc across the enable bench's final window (the straight line through the means of its first and last tone periods), largest of the three levels, in dB of input at the nominal slope: the final value and the ripple are read where the creep has ended | dB | <= 0.1 | tb_detector_enable | 0.009402 / 0.01698 | 0.00695 / 0.01586 | pass (10 of 10) |
-| det_reduce_vc_xcheck | final Vc of the reduced extracted detector (the pex view: no resistor network on vdd and vss) minus that of its full extraction, one run holding both from enable at det_lvl_hi, in dB of input at the nominal slope | dB | -0.2 .. 0.2 | tb_detector_reduce | n/a | -0.1525 / -0.1525 | pass (1 of 1) |
-| det_reduce_settle_xcheck | settling to +-1 dB of the reduced extracted detector minus that of its full extraction (same run) | us | -0.5 .. 0.5 | tb_detector_reduce | n/a | 0 / 0 | pass (1 of 1) |
-| det_reduce_idd_xcheck | supply current of the reduced extracted detector over that of its full extraction (same run), minus 1 | % | -5 .. 5 | tb_detector_reduce | n/a | 2.916 / 2.916 | pass (1 of 1) |
-| det_reduce_ripple_xcheck | ripple (the tone's part of Vc) of the reduced extracted detector minus that of its full extraction (same run), in mV: a tenth of the ripple row's limit | mV | -3 .. 3 | tb_detector_reduce | n/a | -0.4917 / -0.4917 | pass (1 of 1) |
+| det_pex_op | supply current of one operating point of the enabled detector (no tone, trim at the mid code) on the extracted view over the schematic's, from one run holding both, minus 1: the smoke test of the extracted detector | % | -5 .. 5 | tb_detector_op | n/a | -0.8014 / -0.8014 | pass (1 of 1) |
+| det_drift_xcheck | drift of Vc across the enable bench's final window (the straight line through the means of its first and last tone periods), largest of the three levels, in dB of input at the nominal slope: the final value and the ripple are read where the creep has ended | dB | <= 0.1 | tb_detector_enable | 0.009402 / 0.01698 | 0.007166 / 0.01594 | pass (10 of 10) |
+| det_reduce_vc_xcheck | final Vc of the reduced extracted detector (the pex view: no resistor network on vdd and vss) minus that of its full extraction, one run holding both from enable at det_lvl_hi, in dB of input at the nominal slope | dB | -0.2 .. 0.2 | tb_detector_reduce | n/a | -0.1765 / -0.1765 | pass (1 of 1) |
+| det_reduce_settle_xcheck | settling to +-1 dB of the reduced extracted detector minus that of its full extraction (same run) | us | -0.5 .. 0.5 | tb_detector_reduce | n/a | 0.005 / 0.005 | pass (1 of 1) |
+| det_reduce_idd_xcheck | supply current of the reduced extracted detector over that of its full extraction (same run), minus 1 | % | -5 .. 5 | tb_detector_reduce | n/a | 2.904 / 2.904 | pass (1 of 1) |
+| det_reduce_ripple_xcheck | ripple (the tone's part of Vc) of the reduced extracted detector minus that of its full extraction (same run), in mV: a tenth of the ripple row's limit | mV | -3 .. 3 | tb_detector_reduce | n/a | -0.3014 / -0.3014 | pass (1 of 1) |
 | det_models_xcheck | binding rows of the detector (its sweep, enable and disabled benches) whose figure at tt on the kit's other model set (libs.tech/ngspice, binned) misses the row's limit | count | <= 0 | tb_detector_models | 0 / 0 | n/a | pass (1 of 1) |
 | det_models_idd_xcheck | supply current enabled at tt on the kit's other model set over that on the reference set (libs.tech/combined), minus 1 | % | -10 .. 10 | tb_detector_models | 6.762 / 6.762 | n/a | pass (1 of 1) |
 | det_models_settle_xcheck | settling to +-1 dB at tt on the kit's other model set minus that on the reference set (slowest of the three levels) | us | -2 .. 2 | tb_detector_models | 0.04 / 0.04 | n/a | pass (1 of 1) |
-| sq_ripple_xcheck | ripple of vsq at A_set again from its DFT lines: the waveform rebuilt from the harmonics f to 8f (amplitudes and phases) on the same samples, its (max - min) / (2 mean), over the reported (max - min) / (2 mean) of the two periods | 1 | 0.97 .. 1.03 | tb_squarer_quad_law | 0.9915 / 1.01 | 0.9829 / 0.9999 | pass (10 of 10) |
+| det_mux_fc_xcheck | crossover shift with the mux selecting Vc predicted from the mux alone (its input admittance at vc by an AC analysis, less the stand-in c_det_out, added to the reference loop's node) over the shift the injection measured, signed | 1 | 0.8 .. 1.25 | tb_detector_mux | 0.9491 / 1.031 | - | unmet: 5 of 5 pass; pex not built yet |
+| sq_ripple_xcheck | ripple of vsq at A_set again from its DFT lines: the waveform rebuilt from the harmonics f to 8f (amplitudes and phases) on the same samples, its (max - min) / (2 mean), over the reported (max - min) / (2 mean) of the two periods | 1 | 0.97 .. 1.03 | tb_squarer_quad_law | 0.9915 / 1.01 | 0.983 / 0.9999 | pass (10 of 10) |
 | sq_intercept_xcheck | A_set by log-log interpolation between the runs at A_set -1 dB and +1 dB minus the reported (interpolated between the closest bracketing runs) | dB | -0.1 .. 0.1 | tb_squarer_quad_law | -0.02387 / -0.002406 | -0.02173 / 6.439e-05 | pass (10 of 10) |
 | sq_exponent_xcheck | law exponent of the bracketing pair of runs (vga_a_sq and its first step towards vref_nom) minus the reported (A_set -+ 1 dB) | 1 | -0.1 .. 0.1 | tb_squarer_quad_law | -0.0349 / 0.009601 | -0.05704 / 0.001074 | pass (10 of 10) |
 | sq_idd_xcheck | supply current by an op without signal over the transient mean at A_set, less 1 (the op's is higher by 0.5 to 0.7 %: without signal the output node z sits lower and the copy XPMP carries more) | % | -1.5 .. 1.5 | tb_squarer_quad_law | 0.04753 / 0.2338 | 0.06041 / 0.2331 | pass (10 of 10) |
@@ -94,3 +103,4 @@ Values over the row's corners as min / max, in the row's unit; n/a: the row is n
 | loop_idd_xcheck | enabled supply current by an op (vsq = vref_nom, Vc free) over the mean of the transient's quiet interval, less 1 | % | -0.5 .. 0.5 | tb_loop_tran | 0.002073 / 0.03626 | 0.01827 / 0.03009 | pass (10 of 10) |
 | loop_probe_xcheck | loop crossover by transient injections at fc / 1.25, fc and 1.25 fc (DFT, interpolated in log f) over the AC crossover | 1 | 0.98 .. 1.02 | tb_loop_probe | 0.9991 / 0.9992 | 0.9991 / 0.9997 | pass (10 of 10) |
 | loop_probe_pm_xcheck | phase margin by the same transient injections minus the AC margin | deg | -1 .. 1 | tb_loop_probe | -0.001288 / 0.003743 | 0.00148 / 0.007044 | pass (10 of 10) |
+| sq_pre_decay_xcheck | the farthest coupled node's distance from its bias point sq_pre_t_decay after the first reading, over the one-pole decay of the first reading, exp(-t_decay / tau) with tau from the node's AC impedance at sq_pre_f_ac (the target by an op, the reading by a transient) | 1 | 0.9 .. 1.1 | tb_squarer_quad_precharge | 1.004 / 1.014 | 1.003 / 1.012 | pass (10 of 10) |
